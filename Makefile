@@ -1,0 +1,58 @@
+PDK_ROOT ?= /opt/pdk
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+PYTHON ?= python3
+CORNER ?= typical
+
+CELLS := vco bias_startup pfd charge_pump loop_filter divider clock_buffer
+NETLISTS := $(CELLS:%=build/cells/%.spice)
+
+corner_name = $(or $(filter typical slow fast,$(1)),$(if $(filter tt,$(1)),typical),$(if $(filter ss,$(1)),slow),$(if $(filter ff,$(1)),fast),$(error unknown corner $(1)))
+
+GENERATED := divider clock_buffer
+
+.PHONY: all netlist schematics vco loop test check ring-layout model logic datasheet clean
+
+all: netlist schematics
+
+netlist: $(NETLISTS)
+
+# the committed schematics of the generated cells are compared with these by signoff
+schematics: $(GENERATED:%=build/schematics/%.sch)
+
+build/schematics/%.sch: cells/generator/%.tcl cells/generator/schematic.tcl
+	@mkdir -p build/schematics
+	tclsh cells/generator/schematic.tcl $< $@ cells/generator/schematic.tcl
+
+# xschem exits 1 with no netlist where HOME has no .xschem folder
+build/cells/%.spice: cells/%.sch
+	@mkdir -p build/cells $(HOME)/.xschem
+	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $< > build/cells/$*.log 2>&1
+	@test -s $@ || { cat build/cells/$*.log; echo "no netlist for $*"; exit 1; }
+
+vco: netlist
+	signoff sim signoff/pll.toml tuning --corner $(call corner_name,$(CORNER))
+
+loop: netlist
+	signoff sim signoff/pll.toml loop --corner $(call corner_name,$(CORNER))
+
+test:
+	$(PYTHON) -m pytest -q tests
+	tclsh tests/logic/run.tcl
+
+check: netlist schematics test
+	signoff run signoff/pll.toml; status=$$?; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+
+ring-layout:
+	@echo "ring-layout: the ring is not drawn yet (listed in signoff/pending)"; exit 1
+
+model:
+	@echo "model: the phase-domain model bench is not built yet (listed in signoff/pending)"; exit 1
+
+logic:
+	@echo "logic: the self-checking bench and the OpenROAD flow are not built yet (listed in signoff/pending)"; exit 1
+
+datasheet:
+	@echo "datasheet: not built yet (listed in signoff/pending)"; exit 1
+
+clean:
+	rm -rf build

@@ -1,0 +1,21 @@
+* standby leakage into the loop filter
+.include @HEADER@
+.include @NETLIST@
+.include @STDCELLS@
+.param iunit=22u vmid=0.85 offset=0
+.include @DRIVERS@
+Venable enable_src 0 0
+Vpreset preset_src 0 0
+Xpfd vdd 0 ref fb enable up up_b down down_b in_window pfd
+Xpump vdd 0 pump_bias up up_b down down_b enable preset vmid vctrl c1top charge_pump
+Vforce vctrl 0 0.85
+Vforce_c1 c1top 0 0.85
+
+.control
+set num_threads=1
+dc vforce 0.45 1.25 0.4 vforce_c1 0.45 1.25 0.4
+let leakage_na = (i(vforce) + i(vforce_c1)) * 1e9
+let window_standby = v(in_window) / @VDD@
+print leakage_na[0] leakage_na[4] leakage_na[8] window_standby[4]
+.endc
+.end

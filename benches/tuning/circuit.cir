@@ -1,0 +1,38 @@
+.param supply=1 vc=0.85 b3=0 b2=0 b1=0 b0=0
+.param vsup={vdd*supply}
+
+* supplies, split so the ring's own power can be read
+vvco vdd_vco 0 {vsup}
+vbias vdd_bias 0 {vsup}
+vload vdd_load 0 {vsup}
+
+* static controls
+venable enable 0 {vsup}
+vrun run 0 {vsup}
+vcontrol vctrl 0 {vc}
+vband3 band3 0 {b3*vsup}
+vband2 band2 0 {b2*vsup}
+vband1 band1 0 {b1*vsup}
+vband0 band0 0 {b0*vsup}
+vreset reset_source 0 pwl(0 0 2n 0 2.1n {vsup})
+rreset reset_source reset_b 1k
+
+* device under test with its neighbours; the divider counts N = 7
+xbias vdd_bias 0 enable floor_bias bias_ok bias_startup
+xvco vdd_vco 0 vctrl floor_bias band3 band2 band1 band0 run clk pump_bias vmid vco
+xdivider vdd_load 0 clk 0 vdd_load vdd_load vdd_load reset_b fb divider
+xbuffer vdd_load 0 clk clk_out clock_buffer
+cclock_load clk_out 0 0.5p
+
+* the pump's mirror input, read through a zero-volt source
+vpump pump_bias pump_diode 0
+xpump_diode pump_diode pump_diode 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* wire load estimates between blocks
+cwire_floor floor_bias 0 20f
+cwire_pump pump_bias 0 20f
+cwire_clock clk 0 20f
+cwire_fb fb 0 20f
+
+* one ring node starts low, so every run leaves the metastable point the same way
+.ic v(xvco.n1)=0

@@ -1,0 +1,105 @@
+Design notes
+============
+
+Each failure met while the blocks were designed is kept here with its cause and its fix. The runs named
+are schematic simulations in ngspice unless a note says otherwise.
+
+Charge pump and PFD
+-------------------
+
+Off-side nodes not held at vctrl
+   The first steering switches were 0.42/0.84 um transmission gates and dropped up to 0.4 V at 26 uA, so
+   the idle source drains sat far from vctrl and about 20 fC a cycle was switched into the filter. The
+   gates were widened to 2 um (nfet) and 12 um (pfet). The wide pfet also balances the nfet's injection.
+
+Dead time in the steering
+   At vctrl = 0.45 V both gates of one side were nearly off where their gate voltages crossed, and the
+   down source's drain dropped 170 mV at each edge (about 4 fC, 157 ps of offset). Each side now has a
+   cross-coupled NAND pair, so a switch closes before its partner opens.
+
+Slow switch drive
+   A NOR drive with stacked pfets turned the switches on about 400 ps after up, nearly the whole reset
+   pulse. The NAND-based drive needs two gate delays.
+
+Reset pulse of 790 ps
+   The reset net and the PFD outputs were driven by 1 um devices into 20 fF of wire. The reset NAND and
+   the output inverters were upsized, and the reset pulse is now 498 ps at typical.
+
+Window delay too long
+   With L = 1 um the in_window delay line measured 1.78 ns, so a 1.5 ns error still read as in the window.
+   It was shortened to L = 0.7 um and measures 1.02 ns at typical.
+
+Preset too slow
+   Narrow preset switches (R_on times C1 about 160 ns) and a buffer short of drive took 1.0 to 1.25 us to
+   preset the filter. The kit's pfet_01v8 needs about 1.18 V of source-gate voltage at low current, so a
+   pfet input pair works only near 0.45 V. The C1 switch was widened to 12/24 um, the buffer tail runs at
+   eight times its current during preset only, and the nfet input pair was widened. The filter's C1 node
+   became a port of the pump and the filter, because through R alone the preset took 1 to 2.7 us.
+
+Charge-pump bench started from zero
+   With uic the buffer had not settled and the bench showed a false -20 fC a cycle. The bench now solves
+   the operating point first and applies .ic without uic.
+
+Duplicate instance names
+   Two devices of the pump were given one name, and ngspice stopped with "device already exists". They
+   were renamed.
+
+Preset figure under mismatch
+   Settling was judged against vmid, so a sample with an 11 mV offset crossed the 5 mV band and reported
+   a false time. Settling is now judged against the final value, and the offset is printed apart.
+
+Divider and output buffer
+-------------------------
+
+Counter missed its reload above 1.4 GHz
+   A nor3b_1 decoded the last state and drove four multiplexer selects plus 20 fF, so the counter counted
+   16 at typical above 1.4 GHz. The state before is now decoded and registered in a dfrtp_4, and the
+   counter is a feedback shift register whose start state is computed from n off the critical path.
+
+Dead divider at ff, 125 C
+   A pfet_01v8 of W = 3.36 um with nf = 2 falls in a model bin with two to seven times too little current
+   at ff, and the internal clock reached only 0.6 V. The devices were changed to 1.68 um and 2 um with
+   mult = 2, and the current per um of every width used was checked at every corner.
+
+TSPC stage toggled twice per edge
+   At ff, 125 C the clock pfet sat at the vdd end of the stack, so charge sharing lifted the latch node to
+   0.6 V and the low-threshold evaluation nfet discharged the precharged node. 700 MHz counted half while
+   1.7 GHz passed. The clock pfet now sits next to the latch node and the evaluation nfets have the
+   standard threshold.
+
+Time step too small at 2.25 GHz
+   A corner of the bench's clock source fell within a rounding error of a time step. Clock periods are
+   rounded to 0.1 ps, and N changes and the reset release are offset from the clock corners.
+
+Shift register lock-up
+   A shift-register counter can stay in state 000 after a start without reset. This was found by
+   reasoning, not in a run. A nor3 and an or2 force it out of 000.
+
+Dropped edges stopped the divider bench
+   A run whose divider dropped fb edges ended the bench with an error. Missing cycles now count as a
+   wrong count, so the search for the highest clock goes on.
+
+Control logic
+-------------
+
+Lock counted cycles from before the PFD release
+   The first co-simulation flagged lock exactly 32 cycles after pfd_enable. Each cycle is judged two
+   falling edges after it ends, so two of the counted cycles came from before the release. The detector
+   is now enabled two falling edges later and flags lock 34 cycles after pfd_enable.
+
+Unknown outputs at the start of the reset test
+   The watch for unknown outputs started in the same time step as the reset assertion. It was a race of
+   the test, not of the design, and the watch now starts 1 ns after reset is asserted.
+
+Double clocking through the input bridge
+   adc_bridge gives an unknown state between in_low and in_high, and Verilog takes 0 to x and then x to 1
+   as two rising edges. This was read in the bridge's source and not seen in a run. The bridges into the
+   co-simulation use one threshold at vdd/2.
+
+Loop bench
+----------
+
+Repeated time points in the loop's waveforms
+   Event-driven parts of the co-simulated run write two rows with one time at the printed precision, and
+   the measurement refused the file. It now keeps the later of the two rows and still refuses time that
+   goes back.

@@ -1,0 +1,220 @@
+import argparse
+import sys
+from pathlib import Path
+
+import numpy as np
+
+MINIMUM_ROWS = 10
+MINIMUM_EDGES = 3
+SPUR_HARMONICS = 3
+SMALLEST_PHASE = 1e-15
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+def read_table(path, names):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    with path.open() as stream:
+        header = stream.readline().split()
+    if not header or header[0].lower() != "time":
+        raise MeasurementError(f"{path}: first line must name the vectors, starting with time")
+
+    columns = [name.lower() for name in header]
+    missing = [name for name in names if name.lower() not in columns]
+    if missing:
+        raise MeasurementError(f"{path}: no column {', '.join(missing)} (has {' '.join(header)})")
+
+    try:
+        data = np.loadtxt(path, skiprows=1, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+    if data.shape[1] != len(header):
+        raise MeasurementError(f"{path}: {data.shape[1]} columns of numbers under {len(header)} names")
+    if data.shape[0] < MINIMUM_ROWS:
+        raise MeasurementError(f"{path}: {data.shape[0]} rows, at least {MINIMUM_ROWS} needed")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: values that are not finite numbers")
+
+    time = data[:, 0]
+    if np.any(np.diff(time) < 0):
+        row = int(np.argmax(np.diff(time) < 0)) + 2
+        raise MeasurementError(f"{path}: time goes back after data row {row}")
+
+    # event-driven parts of a run repeat a time point at the printed precision; the later row stands
+    repeated = np.append(np.diff(time) == 0, False)
+    data = data[~repeated]
+    time = data[:, 0]
+
+    table = {"time": time}
+    for name in names:
+        table[name] = data[:, columns.index(name.lower())]
+    return table
+
+
+def edges(t, v, level, rising=True):
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    before, after = v[:-1], v[1:]
+    if rising:
+        crossing = (before < level) & (after >= level)
+    else:
+        crossing = (before > level) & (after <= level)
+    i = np.nonzero(crossing)[0]
+    return t[i] + (level - v[i]) * (t[i + 1] - t[i]) / (v[i + 1] - v[i])
+
+
+def inside(edge_times, t_start, t_stop, minimum=MINIMUM_EDGES, label="edges"):
+    if not t_stop > t_start:
+        raise MeasurementError(f"empty window {t_start:g} s to {t_stop:g} s")
+    edge_times = np.asarray(edge_times, dtype=float)
+    selected = edge_times[(edge_times >= t_start) & (edge_times <= t_stop)]
+    if selected.size < minimum:
+        raise MeasurementError(f"{selected.size} {label} in the window {t_start:g} s to {t_stop:g} s, "
+                               f"at least {minimum} needed")
+    return selected
+
+
+def last_cycles_window(ref_edges, cycles):
+    if cycles < 1 or len(ref_edges) < cycles + 1:
+        raise MeasurementError(f"{len(ref_edges)} reference edges, {cycles + 1} needed for {cycles} cycles")
+    return float(ref_edges[-cycles - 1]), float(ref_edges[-1])
+
+
+def frequency(edge_times, t_start, t_stop):
+    selected = inside(edge_times, t_start, t_stop, label="clock edges")
+    return (selected.size - 1) / (selected[-1] - selected[0])
+
+
+def lock_error_ppm(clk_edges, f_target, t_start, t_stop):
+    return abs(frequency(clk_edges, t_start, t_stop) / f_target - 1) * 1e6
+
+
+def phase_error_ps(ref_edges, fb_edges, t_start, t_stop):
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if ref_edges.size < 2:
+        raise MeasurementError(f"{ref_edges.size} reference edges, at least 2 needed")
+    fb = inside(fb_edges, t_start, t_stop, minimum=2, label="feedback edges")
+
+    # nearest reference edge on either side
+    later = np.clip(np.searchsorted(ref_edges, fb), 1, ref_edges.size - 1)
+    lags = np.stack([fb - ref_edges[later - 1], fb - ref_edges[later]])
+    lag = lags[np.argmin(np.abs(lags), axis=0), np.arange(fb.size)]
+
+    period = np.median(np.diff(ref_edges))
+    if np.any(np.abs(lag) > 0.5 * period):
+        raise MeasurementError("a feedback edge lies beyond the reference edges")
+    return float(np.mean(lag) * 1e12)
+
+
+def phase_modulation(clk_edges, fref, t_start, t_stop, harmonics=SPUR_HARMONICS):
+    selected = inside(clk_edges, t_start, t_stop, minimum=4 * harmonics + 4, label="clock edges")
+    if selected[-1] - selected[0] < 2 / fref:
+        raise MeasurementError("the window spans less than two reference cycles")
+    k = np.arange(selected.size)
+    period = (selected[-1] - selected[0]) / (selected.size - 1)
+    if 1 / period <= 2 * harmonics * fref:
+        raise MeasurementError(f"a clock at {1e-6 / period:.1f} MHz cannot resolve {harmonics} harmonics of fref")
+
+    # line and sidebands fitted together, because a sine over whole cycles is not orthogonal to a ramp
+    nominal = selected[0] + k * period
+    basis = [np.ones_like(nominal), k.astype(float)]
+    for h in range(1, harmonics + 1):
+        basis += [np.cos(2 * np.pi * h * fref * nominal), np.sin(2 * np.pi * h * fref * nominal)]
+    coefficients = np.linalg.lstsq(np.column_stack(basis), selected, rcond=None)[0]
+
+    amplitude = np.hypot(coefficients[2::2], coefficients[3::2])
+    return 2 * np.pi * amplitude / coefficients[1]
+
+
+def sideband_dbc(beta):
+    return 20 * np.log10(np.maximum(beta, SMALLEST_PHASE) / 2)
+
+
+def spur_dbc(clk_edges, fref, t_start, t_stop):
+    return float(sideband_dbc(phase_modulation(clk_edges, fref, t_start, t_stop)[0]))
+
+
+def worst_spur(clk_edges, fref, t_start, t_stop):
+    sidebands = sideband_dbc(phase_modulation(clk_edges, fref, t_start, t_stop))
+    worst = int(np.argmax(sidebands))
+    return worst + 1, float(sidebands[worst])
+
+
+def power_mw(t, source_current, vdd, t_start, t_stop):
+    t = np.asarray(t, dtype=float)
+    source_current = np.asarray(source_current, dtype=float)
+    if not (t[0] <= t_start < t_stop <= t[-1]):
+        raise MeasurementError(f"window {t_start:g} s to {t_stop:g} s lies outside the data")
+    if not vdd > 0:
+        raise MeasurementError(f"supply voltage {vdd!r} is not positive")
+
+    interior = (t > t_start) & (t < t_stop)
+    times = np.concatenate([[t_start], t[interior], [t_stop]])
+    currents = np.concatenate([[np.interp(t_start, t, source_current)], source_current[interior],
+                               [np.interp(t_stop, t, source_current)]])
+    mean = np.sum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times)) / (t_stop - t_start)
+
+    # a voltage source's branch current flows into its + terminal, so a supply delivering power reads negative
+    return float(vdd * -mean * 1e3)
+
+
+def measure_loop(args):
+    table = read_table(args.file, [args.clock, args.ref, args.fb, args.supply])
+    t = table["time"]
+    level = args.vdd / 2 if args.level is None else args.level
+
+    clk_edges = edges(t, table[args.clock], level)
+    ref_edges = edges(t, table[args.ref], level)
+    fb_edges = edges(t, table[args.fb], level)
+    t_start, t_stop = last_cycles_window(ref_edges, args.cycles)
+
+    signed_phase = phase_error_ps(ref_edges, fb_edges, t_start, t_stop)
+    harmonic, worst = worst_spur(clk_edges, args.fref, t_start, t_stop)
+    return {
+        "lock_error_ppm": lock_error_ppm(clk_edges, args.n * args.fref, t_start, t_stop),
+        "frequency_mhz": frequency(clk_edges, t_start, t_stop) / 1e6,
+        "phase_error_ps": abs(signed_phase),
+        "phase_error_signed_ps": signed_phase,
+        "spur_dbc": spur_dbc(clk_edges, args.fref, t_start, t_stop),
+        "spur_worst_dbc": worst,
+        "spur_worst_harmonic": harmonic,
+        "power_mw": power_mw(t, table[args.supply], args.vdd, t_start, t_stop),
+        "window_start_us": t_start * 1e6,
+        "window_stop_us": t_stop * 1e6,
+    }
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.measure")
+    commands = parser.add_subparsers(dest="command", required=True)
+    loop = commands.add_parser("loop", help="lock figures over the last reference cycles of a loop run")
+    loop.add_argument("file", help="ngspice wrdata file with wr_singlescale and wr_vecnames")
+    loop.add_argument("--fref", type=float, required=True, help="reference frequency in Hz")
+    loop.add_argument("--n", type=int, required=True, help="divide ratio")
+    loop.add_argument("--vdd", type=float, required=True, help="supply voltage in V")
+    loop.add_argument("--cycles", type=int, default=20, help="reference cycles in the window")
+    loop.add_argument("--clock", default="v(clk_out)")
+    loop.add_argument("--ref", default="v(ref_clk)")
+    loop.add_argument("--fb", default="v(fb)")
+    loop.add_argument("--supply", default="i(vvdd)", help="branch current of the supply source")
+    loop.add_argument("--level", type=float, help="edge threshold in V, vdd/2 by default")
+    args = parser.parse_args(argv)
+
+    try:
+        if not (args.fref > 0 and args.n > 0 and args.vdd > 0):
+            raise MeasurementError("fref, n and vdd must be positive")
+        figures = measure_loop(args)
+    except (MeasurementError, OSError) as error:
+        print(f"model.measure: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,133 @@
+import math
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model.loop import (Loop, bandwidth, closed_loop_gain, crossover, open_loop_gain, peaking_db,
+                        phase_margin, self_biased_fc, self_biased_loop, self_biased_zeta, size_loop)
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def textbook_loop(fref=None):
+    return Loop(icp=27e-6, kvco=260e6, n=14, r=20e3, c1=45e-12, c2=0.0, fref=fref)
+
+
+def textbook_natural_frequency(loop):
+    omega_n = math.sqrt(loop.icp * loop.kvco / (loop.n * loop.c1))
+    zeta = 0.5 * loop.r * loop.c1 * omega_n
+    return omega_n, zeta
+
+
+def test_textbook_crossover_has_unit_gain():
+    loop = textbook_loop()
+    omega_n, zeta = textbook_natural_frequency(loop)
+    fc = omega_n * math.sqrt(2 * zeta ** 2 + math.sqrt(4 * zeta ** 4 + 1)) / (2 * math.pi)
+
+    assert abs(open_loop_gain(loop, fc)) == pytest.approx(1.0, rel=1e-9)
+    assert crossover(loop) == pytest.approx(fc, rel=1e-9)
+    assert abs(open_loop_gain(loop, fc * 2 * math.pi)) < 0.2
+    assert abs(open_loop_gain(loop, fc / (2 * math.pi))) > 5
+
+
+def test_textbook_phase_margin_and_bandwidth():
+    loop = textbook_loop()
+    omega_n, zeta = textbook_natural_frequency(loop)
+    fc = crossover(loop)
+    f3db = omega_n * math.sqrt(2 * zeta ** 2 + 1 + math.sqrt((2 * zeta ** 2 + 1) ** 2 + 1)) / (2 * math.pi)
+
+    assert phase_margin(loop) == pytest.approx(math.degrees(math.atan(2 * math.pi * fc * loop.r * loop.c1)), abs=1e-9)
+    assert bandwidth(loop) == pytest.approx(f3db, rel=1e-6)
+    assert abs(closed_loop_gain(loop, 1.0)) == pytest.approx(loop.n, rel=1e-6)
+
+
+def test_sampling_delay_is_half_a_reference_period():
+    fref = 50e6
+    plain = textbook_loop()
+    delayed = textbook_loop(fref=fref)
+    fc = crossover(plain)
+
+    assert crossover(delayed) == pytest.approx(fc, rel=1e-12)
+    assert phase_margin(plain) - phase_margin(delayed) == pytest.approx(360 * fc / (2 * fref), rel=1e-9)
+    assert peaking_db(delayed) > peaking_db(plain)
+
+
+def test_ripple_capacitor_lowers_phase_margin():
+    plain = textbook_loop()
+    shunted = Loop(icp=27e-6, kvco=260e6, n=14, r=20e3, c1=45e-12, c2=45e-12 / 40)
+
+    assert phase_margin(shunted) < phase_margin(plain)
+
+
+@pytest.mark.parametrize("g", [4e-6, 8.3e-6, 16e-6])
+def test_sizing_inverts_itself(g):
+    fref = 50e6
+    sizing = size_loop(g, fref, fc_target=1.6e6, zeta_target=1.5, resistor=20e3)
+    c1 = sizing["c1_pf"] * 1e-12
+
+    assert self_biased_fc(sizing["alpha"], g, sizing["r_ohm"], fref) == pytest.approx(1.6e6, rel=1e-12)
+    assert self_biased_zeta(sizing["alpha"], g, sizing["r_ohm"], c1, fref) == pytest.approx(1.5, rel=1e-12)
+    assert sizing["c2_pf"] == pytest.approx(sizing["c1_pf"] / 40, rel=1e-12)
+    assert sizing["alpha"] * g * sizing["r_ohm"] == pytest.approx(2 * math.pi * 1.6e6 / fref, rel=1e-12)
+
+
+def test_sizing_at_design_centre():
+    sizing = size_loop(8.3e-6, 50e6)
+
+    assert sizing["alpha"] == pytest.approx(1.211, rel=1e-3)
+    assert sizing["c1_pf"] == pytest.approx(44.76, rel=1e-3)
+    assert sizing["ref_over_bw_n7"] == pytest.approx(sizing["ref_over_bw_n14"], rel=1e-9)
+    assert 12 < sizing["ref_over_bw_n14"] < 40
+    assert 0 < sizing["peaking_n14_db"] < 1.5
+
+
+def test_self_biased_loop_matches_relations():
+    fref = 50e6
+    sizing = size_loop(8.3e-6, fref)
+    loop = self_biased_loop(sizing["alpha"], 8.3e-6, fref, 14, 20e3, sizing["c1_pf"] * 1e-12, 0.0,
+                            sampling_delay=False)
+    omega_n, zeta = textbook_natural_frequency(loop)
+
+    assert zeta == pytest.approx(1.5, rel=1e-9)
+    assert loop.icp * loop.kvco / loop.n == pytest.approx(sizing["alpha"] * 8.3e-6 * fref, rel=1e-12)
+
+
+@pytest.mark.parametrize("g", [0.0, -8.3e-6, float("nan"), float("inf")])
+def test_garbled_gain_raises(g):
+    with pytest.raises(ValueError):
+        size_loop(g, 50e6)
+
+
+@pytest.mark.parametrize("field, value", [("c1", -45e-12), ("c2", float("nan")), ("n", 0), ("icp", float("nan"))])
+def test_garbled_loop_raises(field, value):
+    parts = dict(icp=27e-6, kvco=260e6, n=14, r=20e3, c1=45e-12, c2=1.1e-12)
+    parts[field] = value
+    with pytest.raises(ValueError):
+        Loop(**parts)
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, "-m", "model.loop", *args], cwd=ROOT, capture_output=True, text=True)
+
+
+def test_cli_prints_figures():
+    result = run_cli("size", "--g", "8.3e-6", "--fref", "50e6")
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+
+    assert result.returncode == 0
+    for name in ("alpha", "r_ohm", "c1_pf", "c2_pf", "fc_mhz", "zeta", "ref_over_bw_n7", "ref_over_bw_n14",
+                 "peaking_n7_db", "peaking_n14_db"):
+        assert np.isfinite(float(figures[name]))
+    assert float(figures["fc_mhz"]) == pytest.approx(1.6, rel=1e-5)
+
+
+@pytest.mark.parametrize("g", ["-8.3e-6", "0", "nan", "eight"])
+def test_cli_garbled_gain_fails(g):
+    result = run_cli("size", "--g", g, "--fref", "50e6")
+
+    assert result.returncode != 0
+    assert result.stderr
+    assert "alpha" not in result.stdout

@@ -1,0 +1,345 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from PIL import Image
+
+from model.measure import (MeasurementError, edges, frequency, last_cycles_window, lock_error_ppm,
+                           phase_error_ps, power_mw, read_table, spur_dbc, worst_spur)
+from model.plot_lock import frequency_per_cycle
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+FREF = 50e6
+VDD = 1.8
+STEP = 5e-12
+
+
+def clock(t, f, delay=0.0, modulation=()):
+    phase = 2 * np.pi * f * (t - delay)
+    for h, beta in modulation:
+        phase = phase + beta * np.sin(2 * np.pi * h * FREF * t)
+    return np.clip(VDD / 2 + 1.5 * VDD * np.sin(phase), 0, VDD)
+
+
+def write_wrdata(path, columns):
+    names = list(columns)
+    data = np.column_stack([columns[name] for name in names])
+    np.savetxt(path, data, fmt="%.12e", header=" ".join(names), comments="")
+    return path
+
+
+def loop_run(path, f_clock, fb_delay, source_current, cycles=24):
+    t = np.arange(0, cycles / FREF, STEP)
+    return write_wrdata(path, {
+        "time": t,
+        "v(clk_out)": clock(t, f_clock),
+        "v(ref_clk)": clock(t, FREF, delay=1e-9),
+        "v(fb)": clock(t, FREF, delay=1e-9 + fb_delay),
+        "i(vvdd)": np.full_like(t, source_current),
+    })
+
+
+def run_cli(*args):
+    return subprocess.run([sys.executable, "-m", "model.measure", *args], cwd=ROOT, capture_output=True, text=True)
+
+
+def loop_cli(path, *extra):
+    return run_cli("loop", str(path), "--fref", "50e6", "--n", "14", "--vdd", "1.8", "--cycles", "20", *extra)
+
+
+def figures(stdout):
+    return {name: float(value) for name, value in (line.split(" = ") for line in stdout.splitlines())}
+
+
+# frequency and lock error
+
+@pytest.mark.parametrize("ppm", [250.0, -250.0])
+def test_lock_error_of_offset_clock(ppm):
+    f_target = 14 * FREF
+    t = np.arange(0, 400e-9, STEP)
+    clk_edges = edges(t, clock(t, f_target * (1 + ppm * 1e-6)), VDD / 2)
+
+    assert frequency(clk_edges, 20e-9, 380e-9) == pytest.approx(f_target * (1 + ppm * 1e-6), rel=1e-7)
+    assert lock_error_ppm(clk_edges, f_target, 20e-9, 380e-9) == pytest.approx(abs(ppm), abs=0.1)
+
+
+def test_edges_interpolate_and_split_by_direction():
+    t = np.array([0.0, 1.0, 2.0, 3.0, 4.0])
+    v = np.array([0.0, 1.0, 0.5, 0.0, 2.0])
+
+    assert edges(t, v, 0.25) == pytest.approx([0.25, 3.125])
+    assert edges(t, v, 0.25, rising=False) == pytest.approx([2.5])
+
+
+def test_falling_edges_give_same_frequency():
+    t = np.arange(0, 200e-9, STEP)
+    v = clock(t, 350e6)
+    rising = edges(t, v, VDD / 2)
+    falling = edges(t, v, VDD / 2, rising=False)
+
+    assert frequency(falling, 10e-9, 190e-9) == pytest.approx(frequency(rising, 10e-9, 190e-9), rel=1e-7)
+    assert np.min(np.abs(falling[5] - rising)) == pytest.approx(0.5 / 350e6, rel=1e-4)
+
+
+def test_too_few_edges_raise():
+    t = np.arange(0, 100e-9, STEP)
+    clk_edges = edges(t, clock(t, 30e6), VDD / 2)
+
+    with pytest.raises(MeasurementError):
+        frequency(clk_edges, 10e-9, 60e-9)
+    with pytest.raises(MeasurementError):
+        lock_error_ppm(np.array([]), 700e6, 0, 1e-6)
+    with pytest.raises(MeasurementError):
+        last_cycles_window(np.arange(5) / FREF, 20)
+
+
+# static phase error
+
+@pytest.mark.parametrize("delay_ps", [300.0, -300.0])
+def test_phase_error_sign(delay_ps):
+    t = np.arange(0, 600e-9, STEP)
+    ref_edges = edges(t, clock(t, FREF, delay=2e-9), VDD / 2)
+    fb_edges = edges(t, clock(t, FREF, delay=2e-9 + delay_ps * 1e-12), VDD / 2)
+    t_start, t_stop = last_cycles_window(ref_edges, 20)
+
+    assert phase_error_ps(ref_edges, fb_edges, t_start, t_stop) == pytest.approx(delay_ps, abs=0.5)
+
+
+def test_phase_error_without_feedback_raises():
+    ref_edges = np.arange(30) / FREF
+    with pytest.raises(MeasurementError):
+        phase_error_ps(ref_edges, np.array([]), ref_edges[5], ref_edges[25])
+
+
+# reference spur
+
+def spur_edges(beta_by_harmonic, f0=14 * FREF, ppm=0.0):
+    t = np.arange(0, 500e-9, STEP)
+    v = clock(t, f0 * (1 + ppm * 1e-6), modulation=beta_by_harmonic)
+    clk_edges = edges(t, v, VDD / 2)
+    ref_edges = np.arange(1, 25) / FREF
+    return clk_edges, ref_edges[-21], ref_edges[-1]
+
+
+@pytest.mark.parametrize("beta", [0.0632, 0.02, 0.0063])
+@pytest.mark.parametrize("ppm", [0.0, 300.0])
+def test_spur_of_known_modulation(beta, ppm):
+    clk_edges, t_start, t_stop = spur_edges([(1, beta)], ppm=ppm)
+
+    assert spur_dbc(clk_edges, FREF, t_start, t_stop) == pytest.approx(20 * np.log10(beta / 2), abs=0.5)
+
+
+def test_spur_at_lowest_output():
+    clk_edges, t_start, t_stop = spur_edges([(1, 0.02)], f0=7 * FREF)
+
+    assert spur_dbc(clk_edges, FREF, t_start, t_stop) == pytest.approx(-40.0, abs=0.5)
+
+
+def test_clean_clock_has_no_spur():
+    clk_edges, t_start, t_stop = spur_edges([])
+
+    assert spur_dbc(clk_edges, FREF, t_start, t_stop) < -80
+
+
+@pytest.mark.parametrize("first, second, harmonic", [(0.02, 0.05, 2), (0.05, 0.02, 1)])
+def test_worst_spur_in_both_orders(first, second, harmonic):
+    clk_edges, t_start, t_stop = spur_edges([(1, first), (2, second)])
+    worst_harmonic, worst = worst_spur(clk_edges, FREF, t_start, t_stop)
+
+    assert worst_harmonic == harmonic
+    assert worst == pytest.approx(20 * np.log10(max(first, second) / 2), abs=0.5)
+    assert spur_dbc(clk_edges, FREF, t_start, t_stop) == pytest.approx(20 * np.log10(first / 2), abs=0.5)
+
+
+# supply power
+
+def test_power_sign_and_mean():
+    t = np.linspace(0, 400e-9, 40001)
+    ripple = 1e-3 * np.sin(2 * np.pi * 700e6 * t)
+    delivering = -2e-3 + ripple
+
+    assert power_mw(t, delivering, VDD, 0.0, 20 / FREF) == pytest.approx(3.6, rel=1e-4)
+    assert power_mw(t, -delivering, VDD, 0.0, 20 / FREF) == pytest.approx(-3.6, rel=1e-4)
+
+
+def test_power_is_a_time_average():
+    t = np.concatenate([np.linspace(0, 100e-9, 1001), np.linspace(101e-9, 200e-9, 100)])
+    current = np.where(t < 100.5e-9, -1e-3, -3e-3)
+
+    assert power_mw(t, current, VDD, 0.0, 200e-9) == pytest.approx(2 * VDD, rel=1e-2)
+
+
+def test_power_of_ngspice_source():
+    table = read_table(CASES / "supply_wrdata.txt", ["i(vvdd)"])
+
+    # 1.8 V across the 1 kOhm load of the generator deck
+    assert power_mw(table["time"], table["i(vvdd)"], VDD, 1e-9, 9e-9) == pytest.approx(3.24, rel=1e-6)
+
+
+def test_power_window_outside_data_raises():
+    t = np.linspace(0, 100e-9, 101)
+    with pytest.raises(MeasurementError):
+        power_mw(t, -np.ones_like(t), VDD, 50e-9, 150e-9)
+
+
+# wrdata input
+
+def test_read_table_columns(tmp_path):
+    path = write_wrdata(tmp_path / "run.txt", {"time": np.arange(20) * 1e-9, "v(a)": np.arange(20.0),
+                                               "v(b)": -np.arange(20.0)})
+    table = read_table(path, ["V(B)"])
+
+    assert table["V(B)"][3] == -3.0
+    assert table["time"][-1] == pytest.approx(19e-9)
+
+
+def test_read_table_missing_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_table(tmp_path / "absent.txt", ["v(a)"])
+
+
+def test_read_table_missing_column(tmp_path):
+    path = write_wrdata(tmp_path / "run.txt", {"time": np.arange(20) * 1e-9, "v(a)": np.zeros(20)})
+    with pytest.raises(MeasurementError):
+        read_table(path, ["v(a)", "v(b)"])
+
+
+@pytest.mark.parametrize("garble", ["1.0e-9 0.5x", "1.0e-9", "1.0e-9 nan", "1.0e-9 0.5 0.7"])
+def test_read_table_garbled_number(tmp_path, garble):
+    path = write_wrdata(tmp_path / "run.txt", {"time": np.arange(20) * 1e-9, "v(a)": np.zeros(20)})
+    lines = path.read_text().splitlines()
+    lines[5] = garble
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        read_table(path, ["v(a)"])
+
+
+def test_read_table_time_must_increase(tmp_path):
+    t = np.arange(20) * 1e-9
+    t[[7, 8]] = t[[8, 7]]
+    path = write_wrdata(tmp_path / "run.txt", {"time": t, "v(a)": np.zeros(20)})
+    with pytest.raises(MeasurementError):
+        read_table(path, ["v(a)"])
+
+
+def test_read_table_keeps_the_later_of_repeated_times(tmp_path):
+    t = np.arange(20) * 1e-9
+    t[8] = t[7]
+    v = np.arange(20.0)
+    path = write_wrdata(tmp_path / "run.txt", {"time": t, "v(a)": v})
+    table = read_table(path, ["v(a)"])
+    assert len(table["time"]) == 19
+    assert table["v(a)"][7] == 8.0
+
+
+def test_read_table_too_few_rows(tmp_path):
+    path = write_wrdata(tmp_path / "run.txt", {"time": np.arange(3) * 1e-9, "v(a)": np.zeros(3)})
+    with pytest.raises(MeasurementError):
+        read_table(path, ["v(a)"])
+
+
+def test_read_table_needs_header(tmp_path):
+    path = tmp_path / "run.txt"
+    np.savetxt(path, np.zeros((20, 2)))
+    with pytest.raises(MeasurementError):
+        read_table(path, ["v(a)"])
+
+
+# command line
+
+@pytest.mark.parametrize("delay_ps", [300.0, -300.0])
+def test_cli_loop_figures(tmp_path, delay_ps):
+    path = loop_run(tmp_path / "loop.txt", 700e6 * (1 + 100e-6), delay_ps * 1e-12, -1.5e-3)
+    result = loop_cli(path)
+    printed = figures(result.stdout)
+
+    assert result.returncode == 0, result.stderr
+    assert printed["lock_error_ppm"] == pytest.approx(100, abs=0.5)
+    assert printed["frequency_mhz"] == pytest.approx(700.07, abs=1e-3)
+    assert printed["phase_error_ps"] == pytest.approx(300, abs=0.5)
+    assert printed["phase_error_signed_ps"] == pytest.approx(delay_ps, abs=0.5)
+    assert printed["spur_dbc"] < -80
+    assert printed["power_mw"] == pytest.approx(2.7, rel=1e-6)
+
+
+def test_cli_missing_file(tmp_path):
+    result = loop_cli(tmp_path / "absent.txt")
+
+    assert result.returncode != 0
+    assert "absent.txt" in result.stderr
+
+
+def test_cli_missing_column(tmp_path):
+    path = loop_run(tmp_path / "loop.txt", 700e6, 0.0, -1e-3)
+    result = loop_cli(path, "--supply", "i(vdd_missing)")
+
+    assert result.returncode != 0
+    assert "i(vdd_missing)" in result.stderr
+
+
+def test_cli_garbled_number(tmp_path):
+    path = loop_run(tmp_path / "loop.txt", 700e6, 0.0, -1e-3)
+    lines = path.read_text().splitlines()
+    lines[100] = lines[100].replace("e", "q", 1)
+    path.write_text("\n".join(lines) + "\n")
+    result = loop_cli(path)
+
+    assert result.returncode != 0
+    assert result.stderr
+
+
+def test_cli_stopped_clock(tmp_path):
+    path = loop_run(tmp_path / "loop.txt", 700e6, 0.0, -1e-3)
+    table = np.loadtxt(path, skiprows=1)
+    table[:, 1] = 0.0
+    write_wrdata(path, dict(zip(["time", "v(clk_out)", "v(ref_clk)", "v(fb)", "i(vvdd)"], table.T)))
+    result = loop_cli(path)
+
+    assert result.returncode != 0
+    assert "clock edges" in result.stderr
+
+
+def test_cli_short_run(tmp_path):
+    path = loop_run(tmp_path / "loop.txt", 700e6, 0.0, -1e-3, cycles=10)
+    result = loop_cli(path)
+
+    assert result.returncode != 0
+    assert "reference edges" in result.stderr
+
+
+# lock plot
+
+def test_frequency_per_cycle():
+    t = np.arange(0, 200e-9, STEP)
+    centres, frequencies = frequency_per_cycle(t, clock(t, 650e6), FREF, VDD / 2)
+
+    assert centres.size >= 8
+    assert frequencies == pytest.approx(np.full(frequencies.size, 650e6), rel=1e-5)
+
+
+def test_lock_plot(tmp_path):
+    t = np.arange(0, 1e-6, 20e-12)
+    vctrl = 0.85 + 0.05 * np.exp(-t / 0.3e-6)
+    f_out = 700e6 * (1 + 0.02 * np.exp(-t / 0.3e-6))
+    phase = 2 * np.pi * np.cumsum(f_out) * 20e-12
+    path = write_wrdata(tmp_path / "lock.txt", {"time": t, "v(vctrl)": vctrl,
+                                                 "v(clk_out)": np.clip(VDD / 2 + 1.5 * VDD * np.sin(phase), 0, VDD)})
+    picture = tmp_path / "lock.png"
+    result = subprocess.run([sys.executable, "-m", "model.plot_lock", str(path), str(picture), "--title", "lock",
+                             "--n", "14"], cwd=ROOT, capture_output=True, text=True)
+
+    assert result.returncode == 0, result.stderr
+    assert picture.stat().st_size < 100e3
+    assert Image.open(picture).size == (800, 500)
+
+
+def test_lock_plot_missing_column(tmp_path):
+    path = write_wrdata(tmp_path / "lock.txt", {"time": np.arange(20) * 1e-9, "v(clk_out)": np.zeros(20)})
+    result = subprocess.run([sys.executable, "-m", "model.plot_lock", str(path), str(tmp_path / "lock.png")],
+                            cwd=ROOT, capture_output=True, text=True)
+
+    assert result.returncode != 0
+    assert not (tmp_path / "lock.png").exists()

@@ -10,7 +10,7 @@ corner_name = $(or $(filter typical slow fast,$(1)),$(if $(filter tt,$(1)),typic
 
 GENERATED := divider clock_buffer
 
-.PHONY: all netlist schematics vco loop test check ring-layout model logic datasheet clean
+.PHONY: all netlist schematics vco loop plots test check ring-layout model logic datasheet clean
 
 all: netlist schematics
 
@@ -34,6 +34,14 @@ vco: netlist
 
 loop: netlist
 	signoff sim signoff/pll.toml loop --corner $(call corner_name,$(CORNER))
+
+# the committed plot is made from the last typical loop run
+LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/typical
+
+plots:
+	@test -s $(LOOP_RUN)/loop.txt || { echo "plots: run make loop CORNER=typical first"; exit 1; }
+	$(PYTHON) -m model.plot_lock $(LOOP_RUN)/loop.txt doc/plots/lock_typical.png --vctrl 'v(xpll.vctrl)' \
+		--title 'lock at N = 14, typical corner, schematic (make loop)'
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -100,7 +100,7 @@ proc divider_check::run {folder header netlist frequency_mhz plan tag {changes {
     set data [file join $folder $tag.txt]
     set step [expr {$period / $steps_per_cycle}]
     set risen [expr {$release + $edge}]
-    set deck [subst -nocommands {* divider at $frequency_mhz MHz through [llength $plan] moduli
+    set deck [subst -nocommands {* divider at $frequency_mhz MHz through $moduli_count moduli
 .include $header
 .include $netlist
 .include $cells

@@ -144,6 +144,7 @@ $drivers
 .control
 set num_threads=1
 option method=trap
+option klu
 save v(ref_clk) v(fb) v(clk_out) v(xpll.vctrl) i(vvdd) v(lock_pin) v(pfd_enable_pin)
 tran ${step_ps}p ${stop_us}u 0 ${step_ps}p uic
 set wr_singlescale
@@ -163,7 +164,8 @@ set wall_s [expr {([clock milliseconds] - $started) / 1000.0}]
 set values [printed_values $log {lock_final first_enable time_points}]
 
 set measured [exec python3 -m model.measure loop $data_file --fref $fref --n $modulus --vdd $vdd \
-    --cycles $window_cycles --clock v(clk_out) --ref v(ref_clk) --fb v(fb) --supply i(vvdd)]
+    --cycles $window_cycles --clock v(clk_out) --ref v(ref_clk) --fb v(fb) --supply i(vvdd) \
+    --enable-time [dict get $values first_enable]]
 puts $measured
 set cycles [expr {$target_mhz * 1e6 * $stop_us * 1e-6}]
 print_figure lock_flagged [expr {[dict get $values lock_final] > $vdd / 2}] %d

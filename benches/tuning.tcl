@@ -2,6 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here lib spice.tcl]
 source [file join $here tuning figures.tcl]
 source [file join $here tuning oscillator.tcl]
+source [file join $here divider_check.tcl]
 set started [clock milliseconds]
 
 set dir [file normalize [required_env SIGNOFF_DIR]]
@@ -141,5 +142,11 @@ print_figure f_700_mhz [expr {$f700 / 1e6}]
 print_figure ring_power_mw [expr {$power700 * 1e3}]
 print_figure ring_max_mhz [expr {$f_max / 1e6}]
 print_figure divider_counts_ok [counts_ok $fb_edges $clock_period $modulus] %d
+# the divider at 30% above the ring's highest frequency, driven by a clean clock
+set margin_clock_mhz [expr {1.3 * $f_max / 1e6}]
+set margin_folder [file join $dir divider_margin]
+file mkdir $margin_folder
+print_figure divider_margin_clock_mhz $margin_clock_mhz
+print_figure divider_counts_with_margin [divider_check::counts_right $margin_folder $header $netlist $margin_clock_mhz] %d
 print_figure steps_per_cycle_min $lowest_steps
 print_figure wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f

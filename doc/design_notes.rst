@@ -4,6 +4,53 @@ Design notes
 Each failure met while the blocks were designed is kept here with its cause and its fix. The runs named
 are schematic simulations in ngspice unless a note says otherwise.
 
+Oscillator and bias
+-------------------
+
+PMOS threshold near 1 V
+   pfet_01v8 needs about 1.1 V of gate drive at the bias currents used, so a pfet_01v8 differential pair
+   has no headroom at 1.71 V. The V-to-I pair is pfet_01v8_lvt with each bulk tied to its source.
+
+Pair clipping at the top of the window
+   At 1.71 V and vctrl = 1.25 V the vctrl side of the pair turned off early, and with a tail of
+   0.35 * I_floor one band spanned only 1.15 to 1.25. The tail is now 0.86 * I_floor with less
+   degeneration, which gives r of 1.34 to 1.38 at band 0 and Kvco/f of about 0.3 per volt at band 7.
+
+Frequency grew too slowly with m
+   The weak PMOS and the saturation voltage of the starving devices gave a band 15 to band 0 ratio of only
+   3.8. Wider starving units and larger ring inverters raised it to 4.1 to 4.5 across the corners. The
+   ring then draws 1.9 mW at 700 MHz, against 0.9 mW in the plan's budget.
+
+Bias core lost regulation when cold
+   The first Vgs/R core stacked the PMOS diode on Vgs of the reference nfet, and its follower went into
+   triode at -40 C. The core now uses an NMOS error amplifier, so nothing stacks on the PMOS threshold.
+
+Bias core oscillated
+   The two-stage loop of the new core rang near 20 MHz with 0.2 pF of compensation and kept kicking the
+   start-up circuit. It has 4 pF of cap_mim_m3_1 on its high-impedance node, and the start-up charges
+   that node.
+
+Bias core latched high
+   At tt, 125 C and 1.89 V the core found a second stable state near 140 uA. The error amplifier's input
+   device is now W = 0.84 um, L = 4 um, which limits how hard it can pull.
+
+Slow restart after stop
+   Cutting the starving gate lines with run made a restart take about 50 ns and glitched pump_bias. The
+   stop switch now sits in series in stage 1 only, with that stage's output pulled low, so the bias lines
+   stay live.
+
+Ring frequency wandered for microseconds
+   In the first transistor loop run the ring drifted by several percent over 3 us at a fixed vctrl, and
+   the loop chased it with 2 to 4 ns of phase error and never flagged lock. The bias nodes had settled
+   within 0.3 us. The PMOS starving gate lines were connected to pbias through pfet pass devices with
+   their gates at 0 V, and pbias sits near 0.53 V, so those devices were off and the lines settled only
+   by leakage. They are now nfet pass devices (W = 1 um) driven by vdd or the band bit.
+
+Band drift over temperature
+   The band centre at vmid moves by about 16% from -40 to 125 C at 1.89 V, against the plan's +-8%. The
+   floor current falls faster with temperature than the ring speeds up. This is open and is carried in
+   the design review as S1.
+
 Charge pump and PFD
 -------------------
 
@@ -51,6 +98,16 @@ Preset figure under mismatch
 Divider and output buffer
 -------------------------
 
+The first divider had a counter of kit standard cells behind the TSPC prescaler. The notes up to the
+shift-register lock-up belong to it. The divider now in cells/ is all TSPC and static gates of its own
+transistors.
+
+Divider too heavy for the loop run
+   The standard-cell counter held about 460 transistors, more than the rest of the PLL together, and
+   the closed-loop run on transistors took close to an hour for 5 us at typical. The counter was redrawn
+   as a 3-bit TSPC shift register with xor feedback and the load built into each stage, and the whole
+   divider now has 148 transistors. 100 ns of a 700 MHz transient fell from 23 s to 5 s in the same deck.
+
 Counter missed its reload above 1.4 GHz
    A nor3b_1 decoded the last state and drove four multiplexer selects plus 20 fF, so the counter counted
    16 at typical above 1.4 GHz. The state before is now decoded and registered in a dfrtp_4, and the
@@ -74,6 +131,31 @@ Time step too small at 2.25 GHz
 Shift register lock-up
    A shift-register counter can stay in state 000 after a start without reset. This was found by
    reasoning, not in a run. A nor3 and an or2 force it out of 000.
+
+Reset state leaked away with the clock stopped
+   After reset_b rose with the clock stopped, the states forced by the asynchronous reset were held only
+   dynamically and drifted within about 40 ns at ff, 125 C, so fb rose with the clock stopped low. The
+   forcing devices now take the synchronised release, so they hold until the first clock edge.
+
+Restart flip-flop fired with the clock stopped high
+   Leakage through the off clock pfet raised the restart flip-flop's first-stage node and released the
+   counter early. The first-stage pfets are now 0.5 um long, the second stage has a weak keeper, and the
+   stage no longer precharges once released. A keeper on the first stage was tried first and killed the
+   release, because it clamped that node to 1.24 V.
+
+Operating point at ff, -40 C
+   The first TSPC version needed dynamic gmin stepping to find its operating point at ff, -40 C, because
+   some dynamic nodes float at time zero, and the bench counts that as a failed run. Later versions
+   converge there with little margin and need no stepping at the other corners.
+
+Slow fb edge
+   The middle output inverter's nfet was too small for the 3.4 um pfet it drives, and fb rose in 125 ps.
+   It was widened from 0.84 to 1.68 um, and fb now rises in 110 ps at typical.
+
+Counter state 000
+   The shift-register counter does not leave state 000 at N = 14 without a restart. Every start and wake
+   restarts the divider through reset_b, so the state is never entered in operation, but an escape gate
+   (two transistors) is not fitted yet.
 
 Dropped edges stopped the divider bench
    A run whose divider dropped fb edges ended the bench with an error. Missing cycles now count as a

@@ -110,6 +110,20 @@ def phase_error_ps(ref_edges, fb_edges, t_start, t_stop):
     return float(np.mean(lag) * 1e12)
 
 
+def initial_phase_error_ps(ref_edges, fb_edges, t_enable):
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    first = fb_edges[fb_edges > t_enable]
+    if first.size == 0:
+        raise MeasurementError("no feedback edge after the loop was enabled")
+    if ref_edges.size < 2:
+        raise MeasurementError(f"{ref_edges.size} reference edges, at least 2 needed")
+    lag = first[0] - ref_edges[np.argmin(np.abs(ref_edges - first[0]))]
+    if abs(lag) > 0.5 * np.median(np.diff(ref_edges)):
+        raise MeasurementError("the first feedback edge lies beyond the reference edges")
+    return float(lag * 1e12)
+
+
 def phase_modulation(clk_edges, fref, t_start, t_stop, harmonics=SPUR_HARMONICS):
     selected = inside(clk_edges, t_start, t_stop, minimum=4 * harmonics + 4, label="clock edges")
     if selected[-1] - selected[0] < 2 / fref:
@@ -174,7 +188,10 @@ def measure_loop(args):
 
     signed_phase = phase_error_ps(ref_edges, fb_edges, t_start, t_stop)
     harmonic, worst = worst_spur(clk_edges, args.fref, t_start, t_stop)
-    return {
+    figures = {}
+    if args.enable_time is not None:
+        figures["initial_phase_error_ps"] = initial_phase_error_ps(ref_edges, fb_edges, args.enable_time)
+    return figures | {
         "lock_error_ppm": lock_error_ppm(clk_edges, args.n * args.fref, t_start, t_stop),
         "frequency_mhz": frequency(clk_edges, t_start, t_stop) / 1e6,
         "phase_error_ps": abs(signed_phase),
@@ -202,6 +219,7 @@ def main(argv=None):
     loop.add_argument("--fb", default="v(fb)")
     loop.add_argument("--supply", default="i(vvdd)", help="branch current of the supply source")
     loop.add_argument("--level", type=float, help="edge threshold in V, vdd/2 by default")
+    loop.add_argument("--enable-time", type=float, help="time in s the loop was closed, for the initial phase error")
     args = parser.parse_args(argv)
 
     try:

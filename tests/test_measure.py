@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from PIL import Image
 
-from model.measure import (MeasurementError, edges, frequency, last_cycles_window, lock_error_ppm,
+from model.measure import (MeasurementError, edges, initial_phase_error_ps, frequency, last_cycles_window, lock_error_ppm,
                            phase_error_ps, power_mw, read_table, spur_dbc, worst_spur)
 from model.plot_lock import frequency_per_cycle
 
@@ -343,3 +343,22 @@ def test_lock_plot_missing_column(tmp_path):
 
     assert result.returncode != 0
     assert not (tmp_path / "lock.png").exists()
+
+
+@pytest.mark.parametrize("delay", [2e-9, -2e-9])
+def test_initial_phase_error_known_sign(delay):
+    ref = np.arange(10) * 20e-9
+    fb = ref[3:] + delay
+    assert initial_phase_error_ps(ref, fb, 45e-9) == pytest.approx(delay * 1e12, abs=1e-3)
+
+
+def test_initial_phase_error_takes_the_first_edge_after_enable():
+    ref = np.arange(10) * 20e-9
+    fb = np.array([40e-9 + 5e-9, 60e-9 + 1e-9, 80e-9 + 3e-9])
+    assert initial_phase_error_ps(ref, fb, 50e-9) == pytest.approx(1000, abs=1e-3)
+
+
+def test_initial_phase_error_needs_an_edge_after_enable():
+    ref = np.arange(10) * 20e-9
+    with pytest.raises(MeasurementError):
+        initial_phase_error_ps(ref, ref[:3] + 1e-9, 100e-9)

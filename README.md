@@ -27,7 +27,45 @@ code absorbs process spread, so the control voltage works near the middle of its
        +------------------------------------------------------------------+
 ```
 
+## Results
+
+Every figure below comes from a simulation of the wire-loaded schematics in ngspice; no block is drawn or
+extracted yet. The loop figures come from the loop bench (`make loop`), the oscillator figures from the
+tuning bench (`make vco`), each named with its corner. The rows of the specification that are not met, or
+not built yet, stand in signoff/pending.
+
 RESULTS_TABLE
+
+## Design
+
+The oscillator is five current-starved stages with m = 4 + band unit devices in each starving array. A
+degenerated pfet_01v8_lvt pair compares vctrl with vmid and adds its share to the threshold-referenced floor
+current from bias_startup, and the sum sets the gates of every starving array. The charge pump mirrors the
+same unit current, so Icp * Kvco / N = alpha * g * fref, and the loop's crossover and damping depend only on
+alpha, the pair's gain g, the filter resistor and C1.
+
+| Quantity | Value | Source |
+|---|---|---|
+| g = dI_unit/dvctrl at vmid | 19.5 uA/V | tuning bench, typical |
+| I_unit at vmid | 48 uA | tuning bench, typical |
+| alpha = Icp / I_unit | 0.6 | charge_pump mirror (6 units over 10) |
+| R, C1, C2 | 20 kOhm, 45 pF, 1.1 pF | loop_filter |
+| fc, zeta from the self-biased relations | 1.9 MHz, 1.6 | `python3 -m model.loop size` with g and alpha above |
+
+The pump current was sized after the oscillator was measured. The plan's 22 uA unit current became 48 uA,
+so alpha fell from 1.2 to 0.6. The model's relation Kvco = g * N * fref / I_unit reads about 20% high
+against the measured Kvco of the band in use, and the pump delivers about 87% of its DC current as charge,
+so the loop's true crossover lies below the figure above. The model bench that fits these from the block
+benches is not built yet.
+
+The charge pump and the loop filter have one port more than the plan's table: c1top, the node between R
+and C1, so that the preset reaches C1 directly and settles in about 0.25 us instead of 1 to 2.7 us.
+
+The bring-up of the loop swapped behavioural stand-ins (benches/behavioural/blocks.spice, selected with
+LOOP_BEHAVIOURAL) for transistors in groups. All seven behavioural blocks locked to 1.1 ppm; with the PFD,
+charge pump and filter on transistors the loop locked to 11 ppm with 1 ps of static phase error and a
+-65 dBc spur; the whole transistor loop is the loop bench. Design failures met on the way are kept in
+doc/design_notes.rst, and the design review with the test or run for each finding in doc/design_review.rst.
 
 ## Use
 

@@ -34,8 +34,9 @@ and each is kept here with what was run for it.
      - critical
      - Source-degenerated differential pair against vmid, tail about 0.35 * I_floor, current bounded
        at both rails.
-     - The tuning bench prints Kvco and r of every band at each corner it runs; reference_spur from
-       the loop bench. Pending: the crossings.
+     - The tuning bench prints Kvco and r of every band; at the three corners r lies between 1.17 and
+       1.39 and the band for 700 MHz has Kvco of 192 to 254 MHz/V. reference_spur from the loop bench,
+       -62 to -79 dBc. Pending: the crossings.
    * - R3
      - The search judged bands only at vmid and failed at band 0 or 15; the N prediction could leave
        0 to 15; a write during search or standby used a trial code or a stopped divider.
@@ -49,8 +50,8 @@ and each is kept here with what was run for it.
      - critical
      - Ring wire loads sized so the schematic runs at about 0.6 of bare; band 0 at or below 300 MHz
        and band 15 at or above 900 MHz at vmid.
-     - The tuning bench prints band0_vmid_mhz and band15_vmid_mhz on the wire-loaded schematic.
-       Pending: the extracted ring.
+     - The tuning bench prints band0_vmid_mhz and band15_vmid_mhz on the wire-loaded schematic: 217 to
+       296 MHz and 905 to 1340 MHz over the three corners. Pending: the extracted ring.
    * - R5
      - A lock detector that accepts one count in 32 passes any error under 3.1%, so lock was flagged
        300 ppm off and a railed loop kept lock.
@@ -71,14 +72,17 @@ and each is kept here with what was run for it.
      - major
      - The divider counts at the ring's highest frequency with 30% margin at every corner and both
        crossings.
-     - The tuning bench's divider check at the ring's highest frequency and the divider bench's
-       highest clock. Pending: the crossings and the logic-bench case.
+     - The tuning bench checks the divider at the ring's highest frequency and at 1.3 times it; the
+       divider bench counts to 2.25 GHz or more at every corner and at both crossings. Pending: the
+       oscillator at the crossings and the logic-bench case.
    * - R8
      - Lock, a phase step and a frequency step need about 9 us of transient, 16 to 64 min a corner.
      - major
      - Preset vctrl near lock, keep the run near 5 to 7.5 us, print steps per cycle and wall time;
        past 30 min a corner the two-run form.
-     - The loop bench prints steps_per_cycle and wall_s at every corner it runs.
+     - The loop bench prints steps_per_cycle and wall_s: 78 to 97 steps a cycle and 27 to 33 minutes for
+       4 us on one thread. Keeping the run inside that needed a divider of its own transistors (148 in
+       place of about 460) and only the probed vectors saved.
    * - R9
      - At zeta = 1.5 the slow closed-loop pole sits near 1/(R * C1), so settling from a few percent
        takes about 3 us.
@@ -108,8 +112,9 @@ and each is kept here with what was run for it.
      - major
      - The divider restarts on a rising reference edge and the PFD and pump are enabled on the
        falling edge between, so the first fb edge meets the next rising edge.
-     - The logic's own tests and the co-simulation smoke deck check the order of the releases; the
-       loop bench prints the time the loop was enabled.
+     - The logic's own tests and the co-simulation smoke deck check the order of the releases. The
+       loop bench runs the sequence with the transistor PFD and divider and prints the first feedback
+       edge's offset from the reference (initial_phase_error_ps).
    * - S4
      - After a long standby vctrl may sit at a rail, and acquisition takes longer than 8 lock windows,
        so the sequencer ends in failed with a good band.

@@ -34,7 +34,43 @@ extracted yet. The loop figures come from the loop bench (`make loop`), the osci
 tuning bench (`make vco`), each named with its corner. The rows of the specification that are not met, or
 not built yet, stand in signoff/pending.
 
-RESULTS_TABLE
+Closed loop on transistors at N = 14, 700 MHz, from the loop bench (`make loop CORNER=...`), schematic,
+4 us transient, all seven analog blocks as transistor circuits and pll_control in co-simulation:
+
+| Figure | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| band chosen, preset vctrl | 7, 0.929 V | 10, 0.714 V | 5, 1.012 V | |
+| frequency error, last 20 reference cycles | 8.7 ppm | 228 ppm (unmet) | 3.2 ppm | 100 ppm |
+| lock flagged by pll_control | yes | yes | yes | |
+| static phase error (fb against ref) | -8.8 ps | +199 ps | -7.8 ps | 250 ps |
+| reference spur at 50 MHz offset | -62.3 dBc | -78.6 dBc | -64.7 dBc | -30 dBc (-35 stretch) |
+| supply power, buffer and 0.5 pF included | 4.02 mW | 3.64 mW | 4.54 mW | 9 mW at typical |
+| time steps per VCO cycle | 90 | 78 | 97 | |
+| wall time of the transient | 31 min | 27 min | 33 min | |
+
+At the slow corner the loop was still settling at the end of the run. The calibration reads the ring 20 ns
+after it starts, and at slow the ring runs about 3.5% faster in that time than in steady state, so vctrl was
+preset 0.13 V low and the loop took longer than the run to pull in.
+
+Oscillator from the tuning bench (`make vco CORNER=...`), schematic with estimated wire loads, the divider
+and clock buffer as load:
+
+| Figure | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| lowest band at vctrl = 0.45 V | 218 MHz | 184 MHz | 242 MHz | at most 350 MHz |
+| highest band at vctrl = 1.25 V | 1185 MHz | 967 MHz | 1456 MHz | at least 700 MHz |
+| least overlap of adjacent bands | 26.6% | 28.6% | 33.4% | at least 10% |
+| supply pushing at 700 MHz | 0.58 %/% | 0.28 %/% | 0.89 %/% | at most 1.5 %/% |
+| band 0 and band 15 at vmid | 260, 1099 MHz | 217, 905 MHz | 296, 1340 MHz | 300 and 900 MHz targets |
+| vmid | 0.848 V | 0.806 V | 0.891 V | |
+| g = dI_unit/dvctrl, I_unit at vmid | 19.5 uA/V, 48 uA | 16.0 uA/V, 40 uA | 23.6 uA/V, 57 uA | |
+| band for 700 MHz, its Kvco and span r | 7, 228 MHz/V, 1.28 | 10, 192 MHz/V, 1.21 | 5, 254 MHz/V, 1.35 | |
+| ring power at 700 MHz | 1.93 mW | 1.73 mW | 2.22 mW | |
+| highest ring frequency, divider counts there | 1192 MHz, yes | 972 MHz, yes | 1473 MHz, yes | |
+
+Divider from its own bench (benches/divider.tcl, run by hand), schematic: it counts every N from 7 to 14 up
+to 2.5 GHz at typical and fast, 2.25 GHz at slow and 2.5 GHz at ff, 125 C, 1.71 V, and draws 0.24 mW at
+700 MHz. The tuning bench also checks the divider at 1.3 times the ring's highest frequency.
 
 ## Design
 

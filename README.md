@@ -57,20 +57,21 @@ and clock buffer as load:
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| lowest band at vctrl = 0.45 V | 218 MHz | 184 MHz | 242 MHz | at most 350 MHz |
-| highest band at vctrl = 1.25 V | 1185 MHz | 967 MHz | 1456 MHz | at least 700 MHz |
-| least overlap of adjacent bands | 26.6% | 28.6% | 33.4% | at least 10% |
-| supply pushing at 700 MHz | 0.58 %/% | 0.28 %/% | 0.89 %/% | at most 1.5 %/% |
-| band 0 and band 15 at vmid | 260, 1099 MHz | 217, 905 MHz | 296, 1340 MHz | 300 and 900 MHz targets |
+| lowest band at vctrl = 0.45 V | 215 MHz | 184 MHz | 242 MHz | at most 350 MHz |
+| highest band at vctrl = 1.25 V | 1183 MHz | 967 MHz | 1456 MHz | at least 700 MHz |
+| least overlap of adjacent bands | 26.9% | 28.6% | 33.4% | at least 10% |
+| supply pushing at 700 MHz | 0.60 %/% | 0.28 %/% | 0.89 %/% | at most 1.5 %/% |
+| band 0 and band 15 at vmid | 257, 1096 MHz | 217, 905 MHz | 296, 1340 MHz | 300 and 900 MHz targets |
 | vmid | 0.848 V | 0.806 V | 0.891 V | |
 | g = dI_unit/dvctrl, I_unit at vmid | 19.5 uA/V, 48 uA | 16.0 uA/V, 40 uA | 23.6 uA/V, 57 uA | |
 | band for 700 MHz, its Kvco and span r | 7, 228 MHz/V, 1.28 | 10, 192 MHz/V, 1.21 | 5, 254 MHz/V, 1.35 | |
-| ring power at 700 MHz | 1.93 mW | 1.73 mW | 2.22 mW | |
-| highest ring frequency, divider counts there | 1192 MHz, yes | 972 MHz, yes | 1473 MHz, yes | |
+| ring power at 700 MHz | 1.92 mW | 1.73 mW | 2.22 mW | |
+| highest ring frequency, divider counts there | 1190 MHz, yes | 972 MHz, yes | 1473 MHz, yes | |
 
 Divider from its own bench (benches/divider.tcl, run by hand), schematic: it counts every N from 7 to 14 up
 to 2.5 GHz at typical and fast, 2.25 GHz at slow and 2.5 GHz at ff, 125 C, 1.71 V, and draws 0.24 mW at
-700 MHz. The tuning bench also checks the divider at 1.3 times the ring's highest frequency.
+700 MHz. The tuning bench also checks the divider at 1.3 times the ring's highest frequency (1547 MHz at
+typical), where it counts right.
 
 ## Design
 

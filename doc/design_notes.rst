@@ -185,3 +185,17 @@ Repeated time points in the loop's waveforms
    Event-driven parts of the co-simulated run write two rows with one time at the printed precision, and
    the measurement refused the file. It now keeps the later of the two rows and still refuses time that
    goes back.
+
+Loop run too slow
+   The first whole transistor loop took close to an hour for 5 us at typical, and its ngspice process
+   grew past 3 GB. It kept every node of every time point, and the divider held about 460 transistors.
+   The loop deck now saves only the probed vectors, uses KLU, runs 4 us, and the divider was redrawn
+   with 148 transistors. The run takes 27 to 33 minutes a corner.
+
+Slow corner not settled at the end of the run
+   The loop bench calibrates the band and the preset control voltage with short runs of the oscillator
+   that read the ring from 20 ns after it starts. At the slow corner the ring runs about 3.5% faster in
+   that time than in steady state, so vctrl was preset at 0.71 V where the loop settles at 0.84 V, and
+   the frequency error was still 228 ppm after 4 us (first attempt at the row lock_corners). The next
+   attempt reads the calibration runs after the ring has settled, which costs about three minutes of
+   calibration a corner.

@@ -190,7 +190,8 @@ Loop run too slow
    The first whole transistor loop took close to an hour for 5 us at typical, and its ngspice process
    grew past 3 GB. It kept every node of every time point, and the divider held about 460 transistors.
    The loop deck now saves only the probed vectors, uses KLU, runs 4 us, and the divider was redrawn
-   with 148 transistors. The run takes 27 to 33 minutes a corner.
+   with 148 transistors. The run takes 34 to 41 minutes a corner in CI with the six benches side by side, so the bench's
+   time-out is 75 minutes.
 
 Slow corner not settled at the end of the run
    The loop bench calibrates the band and the preset control voltage with short runs of the oscillator

@@ -80,8 +80,8 @@ and each is kept here with what was run for it.
      - major
      - Preset vctrl near lock, keep the run near 5 to 7.5 us, print steps per cycle and wall time;
        past 30 min a corner the two-run form.
-     - The loop bench prints steps_per_cycle and wall_s: 78 to 97 steps a cycle and 27 to 33 minutes for
-       4 us on one thread. Keeping the run inside that needed a divider of its own transistors (148 in
+     - The loop bench prints steps_per_cycle and wall_s: 78 to 97 steps a cycle and 34 to 41 minutes for
+       4 us on one thread in CI, with the six benches side by side. Keeping the run inside that needed a divider of its own transistors (148 in
        place of about 460) and only the probed vectors saved.
    * - R9
      - At zeta = 1.5 the slow closed-loop pole sits near 1/(R * C1), so settling from a few percent
@@ -114,7 +114,8 @@ and each is kept here with what was run for it.
        falling edge between, so the first fb edge meets the next rising edge.
      - The logic's own tests and the co-simulation smoke deck check the order of the releases. The
        loop bench runs the sequence with the transistor PFD and divider and prints the first feedback
-       edge's offset from the reference (initial_phase_error_ps).
+       edge's offset from the reference (initial_phase_error_ps): 1.4 to 2.6 ns behind, so the PFD
+       sees the reference edge first.
    * - S4
      - After a long standby vctrl may sit at a rail, and acquisition takes longer than 8 lock windows,
        so the sequencer ends in failed with a good band.

@@ -34,19 +34,21 @@ extracted yet. The loop figures come from the loop bench (`make loop`), the osci
 tuning bench (`make vco`), each named with its corner. The rows of the specification that are not met, or
 not built yet, stand in signoff/pending.
 
-Closed loop on transistors at N = 14, 700 MHz, from the loop bench (`make loop CORNER=...`), schematic,
-4 us transient, all seven analog blocks as transistor circuits and pll_control in co-simulation:
+Closed loop on transistors at N = 14, 700 MHz, from the loop bench (`make loop CORNER=...`, and the same
+run of `signoff run` in `.ci/run`), schematic, 4 us transient, all seven analog blocks as transistor
+circuits and pll_control in co-simulation:
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
 | band chosen, preset vctrl | 7, 0.929 V | 10, 0.714 V | 5, 1.012 V | |
+| first fb edge after the loop closes, against ref | +1.70 ns | +2.58 ns | +1.43 ns | |
 | frequency error, last 20 reference cycles | 8.7 ppm | 228 ppm (unmet) | 3.2 ppm | 100 ppm |
 | lock flagged by pll_control | yes | yes | yes | |
 | static phase error (fb against ref) | -8.8 ps | +199 ps | -7.8 ps | 250 ps |
 | reference spur at 50 MHz offset | -62.3 dBc | -78.6 dBc | -64.7 dBc | -30 dBc (-35 stretch) |
 | supply power, buffer and 0.5 pF included | 4.02 mW | 3.64 mW | 4.54 mW | 9 mW at typical |
 | time steps per VCO cycle | 90 | 78 | 97 | |
-| wall time of the transient | 31 min | 27 min | 33 min | |
+| wall time of the transient in CI, six benches side by side | 39 min | 34 min | 41 min | |
 
 At the slow corner the loop was still settling at the end of the run. The calibration reads the ring 20 ns
 after it starts, and at slow the ring runs about 3.5% faster in that time than in steady state, so vctrl was
@@ -115,7 +117,8 @@ make test
 ```
 
 `make check` builds everything from source, runs the tests and then `signoff run` on each configuration in
-signoff/, and prints the open items. `bash .ci/run` installs the packages first and then runs `make check`.
+signoff/, and prints the open items. `bash .ci/run` installs the packages first and then runs `make check`;
+on 8 cores it takes about 45 minutes, most of it the three loop runs side by side.
 `make vco CORNER=slow` runs the tuning bench at one corner (tt, ss and ff name the same corners as typical,
 slow and fast).
 

@@ -73,7 +73,7 @@ and clock buffer as load:
 Divider from its own bench (benches/divider.tcl, run by hand), schematic: it counts every N from 7 to 14 up
 to 2.5 GHz at typical and fast, 2.25 GHz at slow and 2.5 GHz at ff, 125 C, 1.71 V, and draws 0.24 mW at
 700 MHz. The tuning bench also checks the divider at 1.3 times the ring's highest frequency (1547 MHz at
-typical), where it counts right.
+typical), and in the CI run it counted right there at all three corners.
 
 ## Design
 

@@ -11,6 +11,7 @@ Xpre1 preset_src 0 0 vdd vdd preset_n sky130_fd_sc_hd__inv_2
 Xpre2 preset_n 0 0 vdd vdd preset sky130_fd_sc_hd__inv_2
 
 * pump_bias from a pmos mirror leg at the unit current that the ring bias gives at typical
+.param iunit=48u vmid=0.85
 Vdd vdd 0 {vdd}
 Iunit unit_bias 0 {iunit}
 XPdiode unit_bias unit_bias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 nf=1 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6

@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
-.param iunit=48u vmid=0.85 offset=@OFFSET@
+.param offset=@OFFSET@
 .include @DRIVERS@
 Venable enable_src 0 pulse(0 {vdd} 2n 100p 100p 1 2)
 Vpreset preset_src 0 0

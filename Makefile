@@ -47,8 +47,12 @@ test:
 	$(PYTHON) -m pytest -q tests
 	tclsh tests/logic/run.tcl
 
+CONFIGURATIONS := $(wildcard signoff/*.toml)
+CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGURATIONS))
+
 check: netlist schematics test
-	signoff run signoff/pll.toml; status=$$?; echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
+	status=0; for config in $(CONFIGURATIONS); do signoff run $$config || status=1; done; \
+	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 ring-layout:
 	@echo "ring-layout: the ring is not drawn yet (listed in signoff/pending)"; exit 1

@@ -200,3 +200,9 @@ Slow corner not settled at the end of the run
    the frequency error was still 228 ppm after 4 us (first attempt at the row lock_corners). The next
    attempt reads the calibration runs after the ring has settled, which costs about three minutes of
    calibration a corner.
+
+Loop model
+----------
+
+Noise estimate
+--------------

@@ -172,13 +172,13 @@ module lock_detector_test;
 
         // lock latency from the pfd release
         // with fb running before the divider restart, only cycles after the release may count, so lock comes
-        // 32 counted cycles and 2 pipeline cycles after pfd_enable
+        // 32 counted cycles and 2 pipeline cycles after pfd_enable; the band search comes first
         free_running_fb = 1'b1;
         @(negedge ref_clk) reset_b = 1'b0;
         #5 reset_b = 1'b1;
         start_cycle = cycle_count;
-        while (!pfd_enable && cycle_count - start_cycle < 100) reference_cycle(1'b1, 1);
-        while (!lock && cycle_count - start_cycle < 200) reference_cycle(1'b1, 1);
+        while (!pfd_enable && cycle_count - start_cycle < 1000) reference_cycle(1'b1, 1);
+        while (!lock && cycle_count - start_cycle < 1100) reference_cycle(1'b1, 1);
         check("lock_latency", pfd_enable && lock && lock_time - enable_time == 34 * 20.0,
               $sformatf("lock %0.1f ns after pfd_enable", lock_time - enable_time));
 

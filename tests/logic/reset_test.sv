@@ -29,6 +29,7 @@ module reset_test;
     logic [7:0] band_read;
     logic [7:0] mode_read;
     logic [7:0] status_read;
+    logic [3:0] band_before;
     bit watching = 1'b0;
 
     pll_control control (.*);
@@ -77,6 +78,10 @@ module reset_test;
         reg_write = 1'b0;
     endtask
 
+    task automatic wait_lock(input int cycles);
+        for (int cycle = 0; cycle < cycles && !lock; cycle++) @(posedge ref_clk);
+    endtask
+
     task automatic check_reset_values(input string name);
         logic [7:0] divide_read;
         logic [7:0] mode_read;
@@ -108,29 +113,43 @@ module reset_test;
         repeat (2) @(posedge ref_clk);
         #1 check_reset_values("reset_values_after_release");
 
-        // start-up with the bias coming up late
+        // start-up with the bias coming up late, then the band search
         repeat (10) @(posedge ref_clk);
         check("bias_enabled_first", bias_enable && !run, $sformatf("bias_enable %b run %b", bias_enable, run));
         bias_ok = 1'b1;
-        repeat (60) @(posedge ref_clk);
+        repeat (20) @(posedge ref_clk);
+        reg_address = 2'd3;
+        #1 status_read = reg_read_data;
+        check("search_after_bias", run && divider_reset_b && !pfd_enable && !pump_enable && preset
+              && status_read == 8'h02, $sformatf("outputs %b status %b", outputs, status_read));
+        wait_lock(1000);
         check("loop_running", run && divider_reset_b && pfd_enable && pump_enable && !preset,
               $sformatf("outputs %b", outputs));
-        repeat (40) @(posedge ref_clk);
         check("locks_with_model_loop", lock, "no lock");
 
         // register block
         write_register(2'd0, 8'd6);
-        #1 check("divide_6_refused", n == 4'd10 && error, $sformatf("n %0d error %b", n, error));
+        repeat (2) @(posedge ref_clk);
+        #1 check("divide_6_refused", n == 4'd10 && error && lock, $sformatf("n %0d error %b", n, error));
         write_register(2'd0, 8'd7);
-        #1 check("divide_7_taken", n == 4'd7 && !error, $sformatf("n %0d error %b", n, error));
+        repeat (2) @(posedge ref_clk);
+        #1 check("divide_7_starts_check", n == 4'd7 && !error && !lock && preset,
+                 $sformatf("n %0d error %b lock %b preset %b", n, error, lock, preset));
         write_register(2'd0, 8'd15);
         #1 check("divide_15_refused", n == 4'd7 && error, $sformatf("n %0d error %b", n, error));
         write_register(2'd0, 8'd30);
         #1 check("divide_30_refused", n == 4'd7 && error, $sformatf("n %0d error %b", n, error));
         write_register(2'd0, 8'd14);
-        #1 check("divide_14_taken", n == 4'd14 && !error, $sformatf("n %0d error %b", n, error));
-        write_register(2'd2, 8'd3);
-        #1 check("band_refused_outside_manual", band == 4'd8, $sformatf("band %0d", band));
+        reg_address = 2'd0;
+        #1 check("divide_14_held_in_search", n == 4'd7 && !error && reg_read_data == 8'd14,
+                 $sformatf("n %0d error %b read %h", n, error, reg_read_data));
+        wait_lock(1000);
+        repeat (2) @(posedge ref_clk);
+        wait_lock(1000);
+        #1 check("divide_14_taken", n == 4'd14 && !error && lock, $sformatf("n %0d error %b", n, error));
+        band_before = band;
+        write_register(2'd2, band_before + 8'd1);
+        #1 check("band_refused_outside_manual", band == band_before, $sformatf("band %0d", band));
         write_register(2'd1, 8'h02);
         write_register(2'd2, 8'd3);
         reg_address = 2'd2;

@@ -97,16 +97,18 @@ def test_locked_loop_stays_locked(parameters):
 
 @pytest.mark.parametrize("offset", [+0.01, -0.01])
 def test_frequency_error_decays_with_the_right_sign(parameters, offset):
+    # no restart latency, so the first compare carries the frequency error alone
+    parameters["divider_restart_s"] = 0.0
     target = 14 * parameters["fref_hz"]
     model = start(parameters, 7, 14, lock_voltage(parameters, 7, target * (1 + offset)))
     vctrl = model.filter.vctrl
-    for _ in range(10):
+    for _ in range(5):
         model.step(closed(7, 14))
     assert (model.filter.vctrl - vctrl) * offset < 0
     assert 0 < (model.frequency() / target - 1) / offset < 0.9
     for _ in range(400):
         model.step(closed(7, 14))
-    assert abs(model.frequency() / target - 1) < 1e-3
+    assert abs(model.frequency() / target - 1) < 1e-4
 
 
 def test_standby_leaks_at_the_given_current(parameters):

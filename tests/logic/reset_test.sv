@@ -192,6 +192,7 @@ module reset_test;
 
         watching = 1'b0;
         check("no_unknown_outputs", unknown_samples == 0, $sformatf("%0d unknown samples", unknown_samples));
+        $display("unknown_samples = %0d", unknown_samples);
         $display("DONE %0d passed, %0d failed", passed, failed);
         $finish;
     end

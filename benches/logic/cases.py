@@ -1,0 +1,412 @@
+import os
+import time
+import traceback
+from pathlib import Path
+
+import cocotb
+from cocotb.triggers import FallingEdge, Timer
+
+from benches.logic.coupling import (ADDRESS_BAND, ADDRESS_DIVIDE, ADDRESS_MODE, MANUAL_BAND, STANDBY, AnalogSide,
+                                    load, nearest_bands, scaled, vmid_frequency, voltage_for)
+
+CASES = Path(os.environ.get("LOGIC_CASES", Path(__file__).resolve().parents[2] / "tests" / "cases"))
+ACQUIRE_LIMIT = 3000
+SEARCHING = 0x02
+CALIBRATION_FAILED = 0x04
+LOCK_LOST = 0x08
+
+
+class Check:
+    def __init__(self):
+        self.misses = []
+
+    def __call__(self, condition, text):
+        if not condition:
+            self.misses.append(text)
+        return condition
+
+
+def corner(name):
+    return load(CASES / f"model_{name}.json")
+
+
+async def lock_at(bench, check, n):
+    """Cold start, then a write of n if needed, until locked and settled at n."""
+    await bench.reset()
+    if await bench.until(lambda b: b.history[-1].bias_enable, 50) is None:
+        check(False, "bias_enable never set")
+        return False
+    await bench.write(ADDRESS_DIVIDE, n)
+    cycles = await bench.until(lambda b: b.locked() and b.history[-1].n == n
+                               and abs(b.frequency_error(n)) < 100e-6, ACQUIRE_LIMIT)
+    return check(cycles is not None, f"no lock at N = {n} within {ACQUIRE_LIMIT} cycles of reset")
+
+
+def band_check(bench, check, n):
+    sample = bench.history[-1]
+    expected = nearest_bands(bench.parameters, n * bench.parameters["fref_hz"])
+    check(sample.band in expected, f"band {sample.band}, nearest at vmid {expected}")
+
+
+async def case_cold_start(bench, check, table, n, scale=1.0, expect_band=None):
+    parameters = corner(table) if scale == 1.0 else scaled(corner(table), scale)
+    await bench.restart(parameters)
+    ok = await lock_at(bench, check, n)
+    if ok:
+        sample = bench.history[-1]
+        band_check(bench, check, n)
+        if expect_band is not None:
+            check(sample.band == expect_band, f"band {sample.band}, expected {expect_band}")
+        check(sample.error == 0, "error set")
+        check(not any(s.status & CALIBRATION_FAILED for s in bench.history if s.status >= 0), "failed seen")
+    return f"band {bench.history[-1].band}, lock at {bench.history[-1].time_us:.2f} us"
+
+
+def scale_to_band(parameters, band, n, position=0.0):
+    """Scale the table so that n * fref sits at band (position 0) or the given log fraction toward band + 1."""
+    target = n * parameters["fref_hz"]
+    low = vmid_frequency(parameters, band)
+    high = vmid_frequency(parameters, min(band + 1, 15))
+    return target / (low * (high / low) ** position)
+
+
+async def case_n_step(bench, check, old, new):
+    await bench.restart(corner("typical"))
+    if not await lock_at(bench, check, old):
+        return "no lock before the step"
+    band_before = bench.history[-1].band
+    start = bench.history[-1].time_us
+    await bench.write(ADDRESS_DIVIDE, new)
+    cycles = await bench.until(lambda b: b.locked() and b.history[-1].n == new, ACQUIRE_LIMIT)
+    if not check(cycles is not None, f"no lock at N = {new}"):
+        return "no lock after the step"
+    await bench.cycles(300)
+    band_check(bench, check, new)
+    settled = bench.settled_since(new)
+    check(settled is not None and bench.locked(), "not settled within 100 ppm and locked")
+    settle_us = settled - start if settled is not None else float("nan")
+    check(settle_us < 10.0, f"settled {settle_us:.2f} us after the write")
+    return f"band {band_before} to {bench.history[-1].band}, settled {settle_us:.2f} us after the write"
+
+
+async def case_write_during_search(bench, check):
+    await bench.restart(corner("typical"))
+    await bench.reset()
+    await bench.until(lambda b: b.history[-1].status & SEARCHING, 200)
+    await bench.cycles(100)
+    n_before = bench.history[-1].n
+    await bench.write(ADDRESS_DIVIDE, 12)
+    await bench.cycles(3)
+    check(bench.history[-1].status & SEARCHING and bench.history[-1].n == n_before,
+          "n changed or the search stopped on the write")
+    cycles = await bench.until(lambda b: b.locked() and b.history[-1].n == 12, ACQUIRE_LIMIT)
+    check(cycles is not None, "no lock at N = 12")
+    changed = [s for s in bench.history if s.n == 12]
+    check(changed and not changed[0].pfd_enable, "N applied with the loop closed")
+    band_check(bench, check, 12)
+    return f"band {bench.history[-1].band}"
+
+
+async def case_write_during_acquisition(bench, check):
+    await bench.restart(corner("typical"))
+    await bench.reset()
+    await bench.until(lambda b: b.history[-1].pfd_enable, ACQUIRE_LIMIT)
+    await bench.cycles(5)
+    check(not bench.locked(), "locked too early for the case")
+    n_before = bench.history[-1].n
+    await bench.write(ADDRESS_DIVIDE, 8)
+    await bench.until(AnalogSide.locked, ACQUIRE_LIMIT)
+    held = [s for s in bench.history if s.pfd_enable and not s.lock]
+    check(all(s.n == n_before for s in held), "n changed during acquisition")
+    cycles = await bench.until(lambda b: b.locked() and b.history[-1].n == 8, ACQUIRE_LIMIT)
+    check(cycles is not None, "no lock at N = 8 after the held write")
+    band_check(bench, check, 8)
+    return f"band {bench.history[-1].band}"
+
+
+async def standby(bench, cycles, force=None):
+    await bench.write(ADDRESS_MODE, STANDBY)
+    await bench.cycles(3)
+    if force is not None:
+        bench.model.force_vctrl(force)
+    await bench.cycles(cycles)
+    if force is not None:
+        bench.model.forced_vctrl = None
+
+
+def standby_outputs(bench, check, band, n):
+    sample = bench.history[-1]
+    check(not sample.run and not sample.pfd_enable and not sample.pump_enable and not sample.preset
+          and not sample.divider_reset_b and sample.bias_enable and sample.band == band and sample.n == n
+          and not sample.lock, f"standby outputs {sample}")
+
+
+async def case_write_during_standby(bench, check):
+    await bench.restart(corner("typical"))
+    if not await lock_at(bench, check, 10):
+        return "no lock before standby"
+    band = bench.history[-1].band
+    await bench.write(ADDRESS_MODE, STANDBY)
+    await bench.cycles(20)
+    await bench.write(ADDRESS_DIVIDE, 13)
+    await bench.cycles(20)
+    standby_outputs(bench, check, band, 10)
+    wake = bench.history[-1].time_us
+    await bench.write(ADDRESS_MODE, 0)
+    cycles = await bench.until(lambda b: b.locked() and b.history[-1].n == 13
+                               and abs(b.frequency_error(13)) < 100e-6, ACQUIRE_LIMIT)
+    check(cycles is not None, "no lock at N = 13 after wake")
+    band_check(bench, check, 13)
+    return f"locked at N = 13, {bench.history[-1].time_us - wake:.2f} us after wake"
+
+
+async def case_bad_writes(bench, check):
+    await bench.restart(corner("typical"))
+    if not await lock_at(bench, check, 10):
+        return "no lock"
+    before = bench.history[-1]
+    for value in (0, 6, 15):
+        await bench.write(ADDRESS_DIVIDE, value)
+        await bench.cycles(4)
+        sample = bench.history[-1]
+        check(sample.error == 1 and sample.n == 10 and sample.band == before.band and sample.lock
+              and sample.pfd_enable, f"write of {value}: error {sample.error} n {sample.n} lock {sample.lock}")
+    return "refused"
+
+
+async def case_standby(bench, check, parameters, n, cycles, force=None, limit_us=None):
+    await bench.restart(parameters)
+    if not await lock_at(bench, check, n):
+        return "no lock before standby"
+    band = bench.history[-1].band
+    await standby(bench, cycles, force)
+    standby_outputs(bench, check, band, n)
+    droop = bench.model.filter.vctrl
+    await bench.write(ADDRESS_MODE, 0)
+    wake = bench.history[-1].time_us
+    mark = len(bench.history)
+    cycles_taken = await bench.until(lambda b: b.locked() and abs(b.frequency_error(n)) < 100e-6, ACQUIRE_LIMIT)
+    if not check(cycles_taken is not None, "no lock within 100 ppm after wake"):
+        return f"vctrl {droop:.3f} V at wake"
+    after = bench.history[mark:]
+    searched = any(s.status & SEARCHING for s in after if s.status >= 0)
+    check(not any(s.status & CALIBRATION_FAILED for s in after if s.status >= 0), "failed after wake")
+    relock_us = bench.history[-1].time_us - wake
+    if limit_us is not None:
+        check(not searched, "searched after wake")
+        check(relock_us <= limit_us, f"relock {relock_us:.2f} us")
+    return f"vctrl {droop:.3f} V at wake, {'search, ' if searched else ''}relock {relock_us:.2f} us"
+
+
+async def case_divider_drops(bench, check):
+    parameters = corner("slow")
+    target = 14 * parameters["fref_hz"]
+    limit = 1.07 * target
+    await bench.restart(parameters, divider_limit_hz=limit)
+    await bench.reset()
+    cycles = await bench.until(AnalogSide.locked, ACQUIRE_LIMIT)
+    await bench.write(ADDRESS_DIVIDE, 14)
+    cycles = await bench.until(lambda b: b.locked() and b.history[-1].n == 14
+                               and abs(b.frequency_error(14)) < 100e-6, ACQUIRE_LIMIT)
+    check(cycles is not None, "no lock at N = 14")
+    highest = max(s.band for s in bench.history)
+    band_check(bench, check, 14)
+    above = [band for band in range(16) if vmid_frequency(parameters, band) > limit]
+    return f"band {bench.history[-1].band}, highest band tried {highest}, pulses dropped from band {above[0]}"
+
+
+async def case_one_count_off(bench, check):
+    await bench.restart(corner("typical"))
+    if not await lock_at(bench, check, 14):
+        return "no lock"
+    await bench.cycles(40)
+    bench.model.drop_fb_edges(1)
+    mark = len(bench.history)
+    cleared = await bench.until(lambda b: not b.locked(), 6)
+    check(cleared is not None, "lock held with one fb edge missing")
+    await bench.cycles(2)
+    check(any(s.status & LOCK_LOST for s in bench.history[mark:] if s.status >= 0), "lock_lost not set")
+    relocked = await bench.until(lambda b: b.locked() and abs(b.frequency_error(14)) < 100e-6, ACQUIRE_LIMIT)
+    check(relocked is not None, "no relock")
+    return f"lock cleared {cleared} cycles after the missing edge"
+
+
+async def case_railed(bench, check):
+    parameters = corner("typical")
+    await bench.restart(parameters)
+    if not await lock_at(bench, check, 14):
+        return "no lock"
+    band = bench.history[-1].band
+    bench.model.force_vctrl(voltage_for(parameters, band, 14 * parameters["fref_hz"] * 0.98))
+    cleared = await bench.until(lambda b: not b.locked(), 128)
+    check(cleared is not None, "lock held for 4 windows at 2% off")
+    bench.model.forced_vctrl = None
+    relocked = await bench.until(lambda b: b.locked() and abs(b.frequency_error(14)) < 100e-6, ACQUIRE_LIMIT)
+    check(relocked is not None, "no relock once released")
+    return f"lock cleared {cleared} cycles after vctrl railed 2% low"
+
+
+async def case_wake_off(bench, check):
+    parameters = corner("typical")
+    await bench.restart(parameters)
+    if not await lock_at(bench, check, 14):
+        return "no lock"
+    band = bench.history[-1].band
+    await standby(bench, 50, voltage_for(parameters, band, 14 * parameters["fref_hz"] * 1.025))
+    await bench.write(ADDRESS_MODE, 0)
+    mark = len(bench.history)
+    cycles = await bench.until(AnalogSide.locked, ACQUIRE_LIMIT)
+    if not check(cycles is not None, "no lock after wake"):
+        return "no lock"
+    run = bench.history[mark:]
+    flagged = len(run) - 1
+
+    # the detector judges each cycle two falling edges late, so the 32 cycles behind the flag end 2 back
+    judged = run[max(flagged - 34, 0):flagged - 1]
+    good = all(s.in_window and s.fb_edges == 1 for s in judged[-32:]) and len(judged) >= 32
+    check(good, "lock flagged before 32 model cycles in the window with exact counts")
+    error = bench.frequency_error(14)
+    check(abs(error) < 0.005, f"frequency {error * 1e6:.0f} ppm off at the flag")
+    return f"lock {flagged} cycles after wake, {error * 1e6:.0f} ppm at the flag"
+
+
+async def case_offset_jitter(bench, check):
+    parameters = dict(corner("typical"))
+    parameters["pump_offset_s"] = 250e-12
+    await bench.restart(parameters, jitter_s=0.5e-9, seed=7)
+    if not await lock_at(bench, check, 14):
+        return "no lock"
+    mark = len(bench.history)
+    await bench.cycles(10000)
+    held = all(s.lock for s in bench.history[mark:])
+    check(held, "lock dropped")
+    outside = sum(1 for s in bench.history[mark:] if not s.in_window)
+    return f"lock held for 200 us, {outside} of 10000 cycles outside the window"
+
+
+async def case_loss_of_lock(bench, check):
+    await bench.restart(corner("typical"))
+    if not await lock_at(bench, check, 14):
+        return "no lock"
+    bench.model.force_vctrl(0.0)
+    lost = await bench.until(lambda b: not b.locked(), 200)
+    check(lost is not None, "lock held with vctrl at ground")
+    await bench.cycles(50)
+    bench.model.forced_vctrl = None
+    mark = len(bench.history) - 60
+    relocked = await bench.until(lambda b: b.locked() and abs(b.frequency_error(14)) < 100e-6, ACQUIRE_LIMIT)
+    check(relocked is not None, "no relock")
+    check(any(s.status & SEARCHING for s in bench.history[mark:] if s.status >= 0), "no search after the loss")
+    check(any(s.status & LOCK_LOST for s in bench.history[mark:] if s.status >= 0), "lock_lost never read")
+    band_check(bench, check, 14)
+    return f"lock lost after {lost} cycles, relocked at band {bench.history[-1].band}"
+
+
+async def case_reset_in_search(bench, check):
+    await bench.restart(corner("typical"))
+    await bench.reset()
+    await bench.until(lambda b: b.history[-1].status & SEARCHING, 200)
+    await bench.cycles(150)
+    dut = bench.dut
+    await FallingEdge(dut.ref_clk)
+    await Timer(3, "ns")
+    dut.reset_b.value = 0
+    await Timer(1, "ns")
+    check(int(dut.run.value) == 0 and int(dut.preset.value) == 1 and int(dut.band.value) == 8
+          and int(dut.n.value) == 10 and int(dut.lock.value) == 0 and int(dut.bias_enable.value) == 0,
+          "outputs not at reset values during reset")
+    await Timer(100, "ns")
+    dut.reset_b.value = 1
+    if not await lock_at(bench, check, 10):
+        return "no lock after the reset"
+    band_check(bench, check, 10)
+    return f"band {bench.history[-1].band}"
+
+
+async def case_cannot_calibrate(bench, check):
+    parameters = scaled(corner("typical"), 0.4)
+    await bench.restart(parameters)
+    await bench.reset()
+    await bench.until(lambda b: b.history[-1].bias_enable, 50)
+    await bench.write(ADDRESS_DIVIDE, 14)
+    failed = await bench.until(lambda b: b.history[-1].status >= 0 and b.history[-1].status & CALIBRATION_FAILED,
+                               ACQUIRE_LIMIT)
+    check(failed is not None, "did not end in failed")
+    await bench.cycles(500)
+    sample = bench.history[-1]
+    check(sample.error == 1 and sample.status & CALIBRATION_FAILED, "error or calibration_failed clear")
+    check(sample.band == 15, f"band {sample.band}, expected the last band searched, 15")
+    check(not any(s.lock for s in bench.history), "lock flagged")
+    return f"failed at {bench.history[-1].time_us:.1f} us with band {sample.band}"
+
+
+def cases():
+    typical = corner("typical")
+    s2_scale = scale_to_band(typical, 2, 7, 0.7)
+    table = []
+    for name in ("typical", "slow", "fast"):
+        for n in (7, 14):
+            table.append((f"cold_start_{name}_n{n}", lambda b, c, name=name, n=n: case_cold_start(b, c, name, n)))
+    table += [
+        ("cold_start_target_at_band_0_n14",
+         lambda b, c: case_cold_start(b, c, "typical", 14, scale_to_band(typical, 0, 14), 0)),
+        ("cold_start_target_at_band_15_n7",
+         lambda b, c: case_cold_start(b, c, "typical", 7, scale_to_band(typical, 15, 7), 15)),
+        ("cold_start_nearer_upper_band_n7",
+         lambda b, c: case_cold_start(b, c, "typical", 7, s2_scale, 3)),
+        ("n_step_10_to_14", lambda b, c: case_n_step(b, c, 10, 14)),
+        ("n_step_7_to_14", lambda b, c: case_n_step(b, c, 7, 14)),
+        ("n_step_14_to_7", lambda b, c: case_n_step(b, c, 14, 7)),
+        ("write_during_search", case_write_during_search),
+        ("write_during_acquisition", case_write_during_acquisition),
+        ("write_during_standby", case_write_during_standby),
+        ("bad_divide_writes", case_bad_writes),
+        ("standby_100us_125c", lambda b, c: case_standby(b, c, hot(), 14, 5000, limit_us=3.0)),
+        ("long_standby_vctrl_at_ground", lambda b, c: case_standby(b, c, corner("typical"), 14, 500, 0.0)),
+        ("long_standby_vctrl_at_supply", lambda b, c: case_standby(b, c, corner("typical"), 14, 500, 1.8)),
+        ("divider_drops_pulses", case_divider_drops),
+        ("one_count_off", case_one_count_off),
+        ("railed_2pct_off", case_railed),
+        ("wake_2p5pct_off", case_wake_off),
+        ("offset_250ps_jitter_500ps_200us", case_offset_jitter),
+        ("loss_of_lock", case_loss_of_lock),
+        ("reset_during_search", case_reset_in_search),
+        ("calibration_cannot_succeed", case_cannot_calibrate),
+    ]
+    return table
+
+
+def hot():
+    # the leakage budget at 125 C on the slow table
+    parameters = dict(corner("slow"))
+    parameters["standby_leakage_a"] = -2e-9
+    return parameters
+
+
+@cocotb.test()
+async def logic_bench(dut):
+    bench = AnalogSide(dut, corner("typical"))
+    await bench.start()
+    table = cases()
+    selected = os.environ.get("LOGIC_ONLY")
+    if selected:
+        table = [(name, case) for name, case in table if name in selected.split(",")]
+    print(f"cases = {len(table)}", flush=True)
+    failed = []
+    for name, case in table:
+        check = Check()
+        started = time.time()
+        try:
+            detail = await case(bench, check)
+        except Exception as error:
+            check(False, f"{type(error).__name__}: {error}")
+            traceback.print_exc()
+            detail = "stopped"
+        verdict = "pass" if not check.misses else "FAIL"
+        misses = "; ".join(check.misses)
+        print(f"case {name}: {verdict}, {detail}{'; ' + misses if misses else ''} ({time.time() - started:.1f} s)",
+              flush=True)
+        if check.misses:
+            failed.append(name)
+    print(f"failed cases: {' '.join(failed) if failed else 'none'}", flush=True)
+    print(f"failures = {len(failed)}", flush=True)

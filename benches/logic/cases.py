@@ -52,6 +52,8 @@ async def case_cold_start(bench, check, table, n, scale=1.0, expect_band=None):
     parameters = corner(table) if scale == 1.0 else scaled(corner(table), scale)
     await bench.restart(parameters)
     ok = await lock_at(bench, check, n)
+    if not ok:
+        return f"band {bench.history[-1].band}, no lock"
     if ok:
         sample = bench.history[-1]
         band_check(bench, check, n)
@@ -59,7 +61,7 @@ async def case_cold_start(bench, check, table, n, scale=1.0, expect_band=None):
             check(sample.band == expect_band, f"band {sample.band}, expected {expect_band}")
         check(sample.error == 0, "error set")
         check(not any(s.status & CALIBRATION_FAILED for s in bench.history if s.status >= 0), "failed seen")
-    return f"band {bench.history[-1].band}, lock at {bench.history[-1].time_us:.2f} us"
+    return f"band {bench.history[-1].band}, lock at {bench.history[-1].time_us - bench.origin_us:.2f} us after reset"
 
 
 def scale_to_band(parameters, band, n, position=0.0):
@@ -196,6 +198,30 @@ async def case_standby(bench, check, parameters, n, cycles, force=None, limit_us
         check(not searched, "searched after wake")
         check(relock_us <= limit_us, f"relock {relock_us:.2f} us")
     return f"vctrl {droop:.3f} V at wake, {'search, ' if searched else ''}relock {relock_us:.2f} us"
+
+
+async def case_band_lost_in_standby(bench, check):
+    # the ring slows by a fifth while in standby, so the kept band no longer reaches the target and the wake
+    # must time out, preset and search
+    parameters = corner("typical")
+    await bench.restart(parameters)
+    if not await lock_at(bench, check, 14):
+        return "no lock before standby"
+    band = bench.history[-1].band
+    await bench.write(ADDRESS_MODE, STANDBY)
+    await bench.cycles(100)
+    bench.parameters = scaled(parameters, 0.8)
+    bench.model.parameters = bench.parameters
+    await bench.write(ADDRESS_MODE, 0)
+    wake = bench.history[-1].time_us
+    mark = len(bench.history)
+    cycles = await bench.until(lambda b: b.locked() and abs(b.frequency_error(14)) < 100e-6, 2 * ACQUIRE_LIMIT)
+    check(cycles is not None, "no lock after wake")
+    after = bench.history[mark:]
+    check(any(s.status & SEARCHING for s in after if s.status >= 0), "no search after the time-out")
+    check(not any(s.error for s in after), "error set on the way")
+    band_check(bench, check, 14)
+    return f"band {band} to {bench.history[-1].band}, locked {bench.history[-1].time_us - wake:.2f} us after wake"
 
 
 async def case_divider_drops(bench, check):
@@ -337,7 +363,8 @@ async def case_cannot_calibrate(bench, check):
     check(sample.error == 1 and sample.status & CALIBRATION_FAILED, "error or calibration_failed clear")
     check(sample.band == 15, f"band {sample.band}, expected the last band searched, 15")
     check(not any(s.lock for s in bench.history), "lock flagged")
-    return f"failed at {bench.history[-1].time_us:.1f} us with band {sample.band}"
+    first = next(s for s in bench.history if s.status >= 0 and s.status & CALIBRATION_FAILED)
+    return f"failed {first.time_us - bench.origin_us:.1f} us after reset with band {sample.band}"
 
 
 def cases():
@@ -364,6 +391,7 @@ def cases():
         ("standby_100us_125c", lambda b, c: case_standby(b, c, hot(), 14, 5000, limit_us=3.0)),
         ("long_standby_vctrl_at_ground", lambda b, c: case_standby(b, c, corner("typical"), 14, 500, 0.0)),
         ("long_standby_vctrl_at_supply", lambda b, c: case_standby(b, c, corner("typical"), 14, 500, 1.8)),
+        ("band_lost_during_standby", case_band_lost_in_standby),
         ("divider_drops_pulses", case_divider_drops),
         ("one_count_off", case_one_count_off),
         ("railed_2pct_off", case_railed),

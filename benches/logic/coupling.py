@@ -86,6 +86,8 @@ class AnalogSide:
         self.cycle = 0
         self.bias_cycles = 0
         self.task = None
+        self.origin_us = 0.0
+        self.write_us = 0.0
 
     @property
     def target(self):
@@ -126,6 +128,7 @@ class AnalogSide:
         self.model.time = get_sim_time("ps") * 1e-12
         self.bias_cycles = 0
         self.history = []
+        self.origin_us = get_sim_time("ps") * 1e-6
         await self.reset()
 
     def controls(self):
@@ -188,6 +191,7 @@ class AnalogSide:
         await FallingEdge(dut.ref_clk)
         await Timer(SAMPLE_DELAY_PS * 2, "ps")
         dut.reg_write.value = 1
+        self.write_us = get_sim_time("ps") * 1e-6 + (PERIOD_NS / 2) * 1e-3 - SAMPLE_DELAY_PS * 2e-6
         dut.reg_address.value = address
         dut.reg_write_data.value = data
         await FallingEdge(dut.ref_clk)

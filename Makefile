@@ -60,8 +60,10 @@ ring-layout:
 model:
 	@echo "model: the phase-domain model bench is not built yet (listed in signoff/pending)"; exit 1
 
+# the bench runs the reset test too
 logic:
-	@echo "logic: the self-checking bench and the OpenROAD flow are not built yet (listed in signoff/pending)"; exit 1
+	tclsh benches/logic/run.tcl
+	@echo "logic: the OpenROAD flow of pll_control is later work (listed in signoff/pending) and was not run"
 
 datasheet:
 	@echo "datasheet: not built yet (listed in signoff/pending)"; exit 1

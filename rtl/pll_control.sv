@@ -292,7 +292,7 @@ module pll_control #(
                             RING_START: begin
                                 if (step_count == 5'(RING_START_CYCLES - 1)) begin
                                     step_count <= '0;
-                                    divider_reset_b <= 1'b1;
+                                    divider_reset_b <= !manual_band;
                                     window_cycle <= '0;
                                     window_count <= '0;
                                     if (pending) begin

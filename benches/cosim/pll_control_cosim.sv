@@ -2,7 +2,8 @@
 
 module pll_control_cosim #(
     parameter int DIVIDE = 14,
-    parameter int BAND = 8
+    parameter int BAND = 8,
+    parameter bit SEARCH = 1'b0
 ) (
     input  logic [4:0]  analog_in,
     output logic [15:0] analog_out
@@ -74,11 +75,14 @@ module pll_control_cosim #(
                 reg_address = 2'd0;
                 reg_write_data = 8'(DIVIDE);
             end
+            // with SEARCH set the band comes from pll_control's own search
             3'd4: begin
+                reg_write = !SEARCH;
                 reg_address = 2'd1;
                 reg_write_data = MODE_MANUAL_BAND;
             end
             3'd5: begin
+                reg_write = !SEARCH;
                 reg_address = 2'd2;
                 reg_write_data = 8'(BAND);
             end

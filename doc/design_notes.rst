@@ -178,6 +178,25 @@ Double clocking through the input bridge
    as two rising edges. This was read in the bridge's source and not seen in a run. The bridges into the
    co-simulation use one threshold at vdd/2.
 
+Search after standby ran without the preset
+   Standby entered during a band search did not mark the filter as held, so the pump's preset stayed on
+   through standby, and once marked, the hold was cleared only when the loop closed, so the search after
+   wake would have counted with the filter floating. The Icarus reset test (standby_from_search) showed
+   it. Standby now holds the filter from any state, and the search clears the hold on its first cycle.
+
+Divider restarted twice in manual band mode
+   With a manual band the sequencer released divider_reset_b after the ring start and then pulled it low
+   again for one cycle to restart the divider for the loop. The co-simulation smoke test showed the early
+   release. In manual band mode the divider now stays in reset until the loop closes.
+
+Band search ran away on a divider that drops pulses
+   A divider that drops every other pulse above its limit reads a fast ring as slow. A binary search that
+   only compares each count with 64 walked up to band 15 in the logic bench case divider_drops_pulses
+   (slow table, N = 14, pulses dropped from band 12 up), and the loop never locked (design review R7).
+   The search now keeps the count of the highest band it found too slow and takes a higher trial that
+   counts fewer edges as too fast, and its final pair keeps the lower band unless the upper counts more
+   edges. The same case now ends on band 10, the nearest.
+
 Loop bench
 ----------
 

@@ -285,9 +285,11 @@ module pll_control #(
                     if (standby) begin
                         run <= 1'b0;
                         divider_reset_b <= 1'b0;
+                        hold_filter <= 1'b1;
                         search_after_wake <= 1'b1;
                         state <= STANDBY;
                     end else begin
+                        hold_filter <= 1'b0;
                         case (search_step)
                             RING_START: begin
                                 if (step_count == 5'(RING_START_CYCLES - 1)) begin
@@ -386,9 +388,16 @@ module pll_control #(
                                 end
                             end
 
-                            // restart the divider for the loop, which closes on the next cycle
+                            // a write held during the search is checked from the band just found, and otherwise
+                            // the divider restarts for the loop, which closes on the next cycle
                             default: begin
-                                if (divider_reset_b) begin
+                                if (pending && !manual_band) begin
+                                    pending <= 1'b0;
+                                    divide <= pending_divide;
+                                    band_code <= predict_band(band_code, divide, pending_divide);
+                                    retry_search <= 1'b1;
+                                    search_step <= CHECK;
+                                end else if (divider_reset_b) begin
                                     divider_reset_b <= 1'b0;
                                 end else begin
                                     divider_reset_b <= 1'b1;

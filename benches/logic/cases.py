@@ -98,6 +98,7 @@ async def case_write_during_search(bench, check):
     await bench.cycles(100)
     n_before = bench.history[-1].n
     await bench.write(ADDRESS_DIVIDE, 12)
+    mark = len(bench.history)
     await bench.cycles(3)
     check(bench.history[-1].status & SEARCHING and bench.history[-1].n == n_before,
           "n changed or the search stopped on the write")
@@ -105,6 +106,7 @@ async def case_write_during_search(bench, check):
     check(cycles is not None, "no lock at N = 12")
     changed = [s for s in bench.history if s.n == 12]
     check(changed and not changed[0].pfd_enable, "N applied with the loop closed")
+    check(not any(s.lock and s.n != 12 for s in bench.history[mark:]), "locked at the old N first")
     band_check(bench, check, 12)
     return f"band {bench.history[-1].band}"
 
@@ -229,12 +231,7 @@ async def case_divider_drops(bench, check):
     target = 14 * parameters["fref_hz"]
     limit = 1.07 * target
     await bench.restart(parameters, divider_limit_hz=limit)
-    await bench.reset()
-    cycles = await bench.until(AnalogSide.locked, ACQUIRE_LIMIT)
-    await bench.write(ADDRESS_DIVIDE, 14)
-    cycles = await bench.until(lambda b: b.locked() and b.history[-1].n == 14
-                               and abs(b.frequency_error(14)) < 100e-6, ACQUIRE_LIMIT)
-    check(cycles is not None, "no lock at N = 14")
+    await lock_at(bench, check, 14)
     highest = max(s.band for s in bench.history)
     band_check(bench, check, 14)
     above = [band for band in range(16) if vmid_frequency(parameters, band) > limit]

@@ -89,6 +89,8 @@ module lock_detector_test;
     logic seen_low;
     logic ignore;
     int   start_cycle;
+    int   failed_cycle;
+    logic [3:0] band_found;
 
     initial begin
         #3 reset_b = 1'b0;
@@ -181,6 +183,25 @@ module lock_detector_test;
         while (!lock && cycle_count - start_cycle < 1100) reference_cycle(1'b1, 1);
         check("lock_latency", pfd_enable && lock && lock_time - enable_time == 34 * 20.0,
               $sformatf("lock %0.1f ns after pfd_enable", lock_time - enable_time));
+
+        // calibration failure: fb keeps pace but in_window never rises, so acquisition times out after the
+        // search and the band found is kept
+        @(negedge ref_clk) reset_b = 1'b0;
+        #5 reset_b = 1'b1;
+        start_cycle = cycle_count;
+        while (!pfd_enable && cycle_count - start_cycle < 1000) reference_cycle(1'b0, 1);
+        band_found = band;
+        while (!error && cycle_count - start_cycle < 2000) reference_cycle(1'b0, 1);
+        check("failed_after_timeout", error && reg_read_data[2] && !reg_read_data[1] && !lock && band == band_found
+              && pfd_enable, $sformatf("error %b status %b band %0d", error, reg_read_data, band));
+        failed_cycle = cycle_count - start_cycle;
+        run_cycles(300, 1'b0, 1, seen_high, ignore);
+        check("failed_holds", error && reg_read_data[2] && !seen_high && band == band_found,
+              $sformatf("error %b status %b band %0d", error, reg_read_data, band));
+        write_register(2'd0, 8'd12);
+        run_cycles(3, 1'b0, 1, ignore, ignore);
+        check("write_leaves_failed", !error && reg_read_data[1] && !reg_read_data[2] && n == 4'd12,
+              $sformatf("error %b status %b n %0d", error, reg_read_data, n));
 
         $display("DONE %0d passed, %0d failed", passed, failed);
         $finish;

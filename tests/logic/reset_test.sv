@@ -183,6 +183,29 @@ module reset_test;
         check("wake_without_preset", !preset_seen && run && pfd_enable && lock,
               $sformatf("preset seen %b outputs %b", preset_seen, outputs));
 
+        // standby during a search, then a fresh search on wake
+        write_register(2'd1, 8'h00);
+        write_register(2'd0, 8'd12);
+        repeat (30) @(posedge ref_clk);
+        reg_address = 2'd3;
+        #1 status_read = reg_read_data;
+        check("check_search_after_write", status_read[1] && preset && !pfd_enable && n == 4'd12,
+              $sformatf("outputs %b status %b", outputs, status_read));
+        write_register(2'd1, 8'h01);
+        repeat (3) @(posedge ref_clk);
+        reg_address = 2'd3;
+        #1 status_read = reg_read_data;
+        check("standby_from_search", !run && !divider_reset_b && !pfd_enable && !preset && status_read == 8'd0
+              && n == 4'd12, $sformatf("outputs %b status %b", outputs, status_read));
+        write_register(2'd1, 8'h00);
+        repeat (8) @(posedge ref_clk);
+        reg_address = 2'd3;
+        #1 status_read = reg_read_data;
+        check("search_on_wake", run && status_read[1] && preset, $sformatf("outputs %b status %b", outputs,
+              status_read));
+        wait_lock(1000);
+        check("lock_after_wake_search", lock && n == 4'd12 && !error, $sformatf("outputs %b", outputs));
+
         // asynchronous reset while running
         repeat (50) @(posedge ref_clk);
         #5 reset_b = 1'b0;

@@ -6,11 +6,10 @@ from pathlib import Path
 import cocotb
 from cocotb.triggers import FallingEdge, Timer
 
-from benches.logic.coupling import (ADDRESS_BAND, ADDRESS_DIVIDE, ADDRESS_MODE, MANUAL_BAND, STANDBY, AnalogSide,
-                                    load, nearest_bands, scaled, vmid_frequency, voltage_for)
+from benches.logic.coupling import (ACQUIRE_LIMIT, ADDRESS_DIVIDE, ADDRESS_MODE, STANDBY, AnalogSide, load, lock_at,
+                                    nearest_bands, scaled, vmid_frequency, voltage_for)
 
 CASES = Path(os.environ.get("LOGIC_CASES", Path(__file__).resolve().parents[2] / "tests" / "cases"))
-ACQUIRE_LIMIT = 3000
 SEARCHING = 0x02
 CALIBRATION_FAILED = 0x04
 LOCK_LOST = 0x08
@@ -30,18 +29,6 @@ def corner(name):
     return load(CASES / f"model_{name}.json")
 
 
-async def lock_at(bench, check, n):
-    """Cold start, then a write of n if needed, until locked and settled at n."""
-    await bench.reset()
-    if await bench.until(lambda b: b.history[-1].bias_enable, 50) is None:
-        check(False, "bias_enable never set")
-        return False
-    await bench.write(ADDRESS_DIVIDE, n)
-    cycles = await bench.until(lambda b: b.locked() and b.history[-1].n == n
-                               and abs(b.frequency_error(n)) < 100e-6, ACQUIRE_LIMIT)
-    return check(cycles is not None, f"no lock at N = {n} within {ACQUIRE_LIMIT} cycles of reset")
-
-
 def band_check(bench, check, n):
     sample = bench.history[-1]
     expected = nearest_bands(bench.parameters, n * bench.parameters["fref_hz"])
@@ -54,13 +41,12 @@ async def case_cold_start(bench, check, table, n, scale=1.0, expect_band=None):
     ok = await lock_at(bench, check, n)
     if not ok:
         return f"band {bench.history[-1].band}, no lock"
-    if ok:
-        sample = bench.history[-1]
-        band_check(bench, check, n)
-        if expect_band is not None:
-            check(sample.band == expect_band, f"band {sample.band}, expected {expect_band}")
-        check(sample.error == 0, "error set")
-        check(not any(s.status & CALIBRATION_FAILED for s in bench.history if s.status >= 0), "failed seen")
+    sample = bench.history[-1]
+    band_check(bench, check, n)
+    if expect_band is not None:
+        check(sample.band == expect_band, f"band {sample.band}, expected {expect_band}")
+    check(sample.error == 0, "error set")
+    check(not any(s.status & CALIBRATION_FAILED for s in bench.history if s.status >= 0), "failed seen")
     return f"band {bench.history[-1].band}, lock at {bench.history[-1].time_us - bench.origin_us:.2f} us after reset"
 
 
@@ -386,6 +372,7 @@ def cases():
         ("write_during_standby", case_write_during_standby),
         ("bad_divide_writes", case_bad_writes),
         ("standby_100us_125c", lambda b, c: case_standby(b, c, hot(), 14, 5000, limit_us=3.0)),
+        # a long standby is stood in for by holding vctrl at a rail through a short one
         ("long_standby_vctrl_at_ground", lambda b, c: case_standby(b, c, corner("typical"), 14, 500, 0.0)),
         ("long_standby_vctrl_at_supply", lambda b, c: case_standby(b, c, corner("typical"), 14, 500, 1.8)),
         ("band_lost_during_standby", case_band_lost_in_standby),

@@ -1,5 +1,4 @@
 import copy
-import math
 from dataclasses import dataclass
 
 import cocotb
@@ -13,6 +12,7 @@ PERIOD_NS = 20
 SAMPLE_DELAY_PS = 100
 FB_HIGH_PS = 1500
 BIAS_START_CYCLES = 10
+ACQUIRE_LIMIT = 3000
 ADDRESS_DIVIDE, ADDRESS_MODE, ADDRESS_BAND, ADDRESS_STATUS = range(4)
 STANDBY, MANUAL_BAND, OPEN_LOOP = 1, 2, 4
 
@@ -88,10 +88,6 @@ class AnalogSide:
         self.task = None
         self.origin_us = 0.0
         self.write_us = 0.0
-
-    @property
-    def target(self):
-        return self.history[-1].n * self.parameters["fref_hz"] if self.history else None
 
     def frequency_error(self, n=None):
         n = self.history[-1].n if n is None else n
@@ -233,6 +229,18 @@ class AnalogSide:
             else:
                 since = None
         return since
+
+
+async def lock_at(bench, check, n):
+    """Cold start, then a write of n if needed, until locked and settled at n."""
+    await bench.reset()
+    if await bench.until(lambda b: b.history[-1].bias_enable, 50) is None:
+        check(False, "bias_enable never set")
+        return False
+    await bench.write(ADDRESS_DIVIDE, n)
+    cycles = await bench.until(lambda b: b.locked() and b.history[-1].n == n
+                               and abs(b.frequency_error(n)) < 100e-6, ACQUIRE_LIMIT)
+    return check(cycles is not None, f"no lock at N = {n} within {ACQUIRE_LIMIT} cycles of reset")
 
 
 def load(path):

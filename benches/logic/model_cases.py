@@ -2,8 +2,7 @@ import os
 
 import cocotb
 
-from benches.logic.cases import lock_at
-from benches.logic.coupling import ADDRESS_DIVIDE, ADDRESS_MODE, STANDBY, AnalogSide, load
+from benches.logic.coupling import ADDRESS_DIVIDE, ADDRESS_MODE, STANDBY, AnalogSide, load, lock_at
 
 STANDBY_CYCLES = 5000
 RUN_AFTER_CYCLES = 1000

@@ -8,6 +8,7 @@ from cocotb.triggers import FallingEdge, Timer
 
 from benches.logic.coupling import (ACQUIRE_LIMIT, ADDRESS_DIVIDE, ADDRESS_MODE, STANDBY, AnalogSide, load, lock_at,
                                     nearest_bands, scaled, vmid_frequency, voltage_for)
+from benches.logic.measure import settled_since
 
 CASES = Path(os.environ.get("LOGIC_CASES", Path(__file__).resolve().parents[2] / "tests" / "cases"))
 SEARCHING = 0x02
@@ -70,7 +71,7 @@ async def case_n_step(bench, check, old, new):
         return "no lock after the step"
     await bench.cycles(300)
     band_check(bench, check, new)
-    settled = bench.settled_since(new)
+    settled = settled_since(bench.history, new, bench.parameters["fref_hz"])
     check(settled is not None and bench.locked(), "not settled within 100 ppm and locked")
     settle_us = settled - start if settled is not None else float("nan")
     check(settle_us < 10.0, f"settled {settle_us:.2f} us after the write")

@@ -210,26 +210,6 @@ class AnalogSide:
     def locked(self):
         return bool(self.history) and self.history[-1].lock == 1
 
-    def settled_since(self, n, ppm=100.0):
-        """Time in us from which the ring stayed within ppm of n * fref, or None."""
-        target = n * self.parameters["fref_hz"]
-        since = None
-        for sample in self.history:
-            if sample.n == n and sample.run and abs(sample.frequency / target - 1) <= ppm * 1e-6:
-                since = sample.time_us if since is None else since
-            else:
-                since = None
-        return since
-
-    def lock_since(self):
-        since = None
-        for sample in self.history:
-            if sample.lock:
-                since = sample.time_us if since is None else since
-            else:
-                since = None
-        return since
-
 
 async def lock_at(bench, check, n):
     """Cold start, then a write of n if needed, until locked and settled at n."""

@@ -77,7 +77,7 @@ module pll_control #(
                                                 input logic [3:0] n_new);
         logic [9:0] numerator;
         logic [5:0] quotient;
-        numerator = 10'(({1'b0, band_old} + 5'd4) * n_new) * 10'd2 + 10'(n_old);
+        numerator = (10'(band_old) + 10'd4) * 10'(n_new) * 10'd2 + 10'(n_old);
         quotient = 6'(numerator / (10'(n_old) * 10'd2));
         if (quotient < 6'd4) predict_band = 4'd0;
         else if (quotient > 6'd19) predict_band = 4'd15;
@@ -187,7 +187,7 @@ module pll_control #(
 
     assign close_loop = loop_closed && !open_loop;
     assign ring_running = state == SEARCH || state == ACQUIRE || state == LOCKED || state == FAILED;
-    assign count_wide = window_count + fb_count_delta;
+    assign count_wide = {1'b0, window_count} + {5'd0, fb_count_delta};
     assign count_sum = count_wide[8] ? 8'hff : count_wide[7:0];
     assign window_done = window_cycle == 7'(COUNT_SETTLE_CYCLES + WINDOW_CYCLES - 1);
 
@@ -606,7 +606,7 @@ module pll_control #(
             ADDRESS_DIVIDE: reg_read_data = {4'd0, pending_divide};
             ADDRESS_MODE: reg_read_data = {5'd0, open_loop, manual_band, standby};
             ADDRESS_BAND: reg_read_data = {4'd0, band_code};
-            default: reg_read_data = {4'd0, lock_lost, calibration_failed, searching, lock};
+            ADDRESS_STATUS: reg_read_data = {4'd0, lock_lost, calibration_failed, searching, lock};
         endcase
     end
 

@@ -167,8 +167,8 @@ class AnalogLoop:
 
     def __post_init__(self):
         self.period = 1 / self.parameters["fref_hz"]
-        self.filter = Filter.of(loop_at(self.parameters, 8, 10, self.parameters["vmid_v"]),
-                                self.parameters["vmid_v"])
+        self.loop = loop_at(self.parameters, 8, 10, self.parameters["vmid_v"])
+        self.filter = Filter.of(self.loop, self.parameters["vmid_v"])
         self.random = random.Random(self.seed)
 
     def frequency(self, band=None, vctrl=None):
@@ -249,7 +249,7 @@ class AnalogLoop:
         events = sorted([(reference, "ref")] + [(edge, "fb") for edge in fb_edges])
         pumping = controls.pump_enable and controls.pfd_enable
         leaking = not controls.pump_enable and not controls.preset
-        gain = parameters["pump_gain_a"]
+        gain = self.loop.icp
         phase_error = None
         now = start
 

@@ -23,6 +23,7 @@ proc run_cocotb {root build_dir module log_name {extra_env {}}} {
     set env(TOPLEVEL_LANG) verilog
     set env(COCOTB_RESULTS_FILE) [file join $build_dir results.xml]
     set env(COCOTB_ANSI_OUTPUT) 0
+    set env(COCOTB_RANDOM_SEED) 1
     set env(PYGPI_PYTHON_BIN) [cocotb_config --python-bin]
     set env(GPI_USERS) "[cocotb_config --libpython];[cocotb_config --pygpi-entry-point]"
     set env(PYTHONPATH) [expr {[info exists env(PYTHONPATH)] ? "$root:$env(PYTHONPATH)" : $root}]

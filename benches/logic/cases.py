@@ -183,10 +183,16 @@ async def case_standby(bench, check, parameters, n, cycles, force=None, limit_us
     searched = any(s.status & SEARCHING for s in after if s.status >= 0)
     check(not any(s.status & CALIBRATION_FAILED for s in after if s.status >= 0), "failed after wake")
     relock_us = bench.history[-1].time_us - wake
+    first = next((s.phase_error for s in after if s.pfd_enable and s.phase_error is not None), None)
     if limit_us is not None:
+        restart = parameters["divider_restart_s"]
+        check(first is not None and abs(first - restart) < 1e-9,
+              f"first compare after wake {first}, expected the divider's restart latency")
         check(not searched, "searched after wake")
         check(relock_us <= limit_us, f"relock {relock_us:.2f} us")
-    return f"vctrl {droop:.3f} V at wake, {'search, ' if searched else ''}relock {relock_us:.2f} us"
+    first_ns = f"{first * 1e9:.2f} ns" if first is not None else "none"
+    return (f"vctrl {droop:.3f} V at wake, first compare {first_ns}, {'search, ' if searched else ''}"
+            f"relock {relock_us:.2f} us")
 
 
 async def case_band_lost_in_standby(bench, check):

@@ -1,0 +1,278 @@
+import json
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from model import jitter, plot_phase_noise
+from model.loop import Loop
+
+CASES = Path(__file__).parent / "cases"
+PARAMETERS = CASES / "model_typical.json"
+
+
+# ring phase noise from the sensitivity
+
+def test_white_noise_matches_closed_form():
+    phase = np.arange(64) / 64
+    gamma = 0.8 * np.sin(2 * np.pi * phase) + 0.3 * np.cos(4 * np.pi * phase)
+    q_max = 150e-15
+    white = np.full(64, 4e-22)
+    spectrum, _, flicker_term = jitter.ring_phase_noise([1e6], gamma / q_max, white, white)
+    gamma_rms2 = 0.8 ** 2 / 2 + 0.3 ** 2 / 2
+    expected = gamma_rms2 * 4e-22 / (2 * q_max ** 2 * (2 * np.pi * 1e6) ** 2)
+    assert flicker_term == pytest.approx([0], abs=1e-12 * expected)
+    assert spectrum[0] == pytest.approx(expected, rel=1e-9)
+
+
+def test_cyclostationary_white_noise_weights_the_sensitivity():
+    phase = np.arange(8) / 8
+    sensitivity = np.where(phase < 0.5, 2e12, 0.0)
+    noise = np.where(phase < 0.5, 0.0, 1e-21)
+    spectrum, white_term, _ = jitter.ring_phase_noise([1e6], sensitivity, noise, noise)
+    assert white_term == 0
+    assert spectrum[0] == 0
+
+    spectrum, white_term, _ = jitter.ring_phase_noise([1e6], sensitivity, noise[::-1], noise[::-1])
+    assert white_term == pytest.approx(0.5 * 4e24 * 1e-21)
+
+
+def test_flicker_corner_follows_gamma_dc():
+    phase = np.arange(32) / 32
+    gamma = 0.2 + np.sin(2 * np.pi * phase)
+    white, flicker = 1e-22, 1e-17
+    frequency = np.logspace(2, 8, 601)
+    density = np.tile(white + flicker / frequency, (32, 1))
+    spectrum, white_term, flicker_term = jitter.ring_phase_noise(frequency, gamma, density, np.full(32, white))
+    expected = flicker / white * 0.2 ** 2 / (0.2 ** 2 + 0.5)
+    assert flicker_term * frequency / white_term == pytest.approx(np.full(601, expected), rel=1e-9)
+    assert jitter.flicker_corner(frequency, white_term, flicker_term) == pytest.approx(expected, rel=1e-3)
+    # 1/f^3 below the corner, 1/f^2 above
+    assert spectrum[0] / spectrum[300] == pytest.approx(1e6 * (1 + expected / 1e2) / (1 + expected / 1e5), rel=1e-6)
+
+
+def test_single_sideband_is_half_the_phase_spectrum():
+    assert jitter.single_sideband(2e-10) == pytest.approx(-100.0)
+
+
+# integration
+
+def test_integration_of_one_over_f_squared():
+    frequency = np.logspace(4, np.log10(25e6), 4001)
+    amplitude = 1e-3
+    value = jitter.integrate(frequency, amplitude / frequency ** 2)
+    assert value == pytest.approx(amplitude * (1 / 10e3 - 1 / 25e6), rel=1e-5)
+
+
+def test_jitter_of_a_flat_spectrum():
+    frequency = np.logspace(4, np.log10(25e6), 2001)
+    level = 1e-12
+    expected = math.sqrt(level * (25e6 - 10e3)) / (2 * math.pi * 700e6)
+    assert jitter.jitter_s(frequency, np.full_like(frequency, level), 700e6) == pytest.approx(expected, rel=1e-4)
+
+
+def test_integration_needs_the_whole_band():
+    frequency = np.logspace(5, np.log10(25e6), 100)
+    with pytest.raises(jitter.InputError):
+        jitter.integrate(frequency, np.ones_like(frequency))
+
+
+def test_sources_add_in_either_order():
+    frequency = np.logspace(4, np.log10(25e6), 501)
+    first = {name: np.full_like(frequency, 1e-14 * (k + 1)) for k, name in enumerate(jitter.SOURCES)}
+    second = {name: first[name] for name in reversed(jitter.SOURCES)}
+    result = {"frequency": frequency, "ring_free": np.ones_like(frequency)}
+    total_a, by_source_a, _ = jitter.figures(dict(result, shaped=first), 700e6)
+    total_b, by_source_b, _ = jitter.figures(dict(result, shaped=second), 700e6)
+    assert total_a == pytest.approx(total_b, rel=1e-12)
+    assert total_a == pytest.approx(math.sqrt(sum(value ** 2 for value in by_source_a.values())), rel=1e-9)
+    assert by_source_a["buffer"] == pytest.approx(math.sqrt(6) * by_source_a["ring"], rel=1e-9)
+    assert by_source_a == by_source_b
+
+
+# noise fit and the loop's shaping
+
+def test_spectrum_interpolates_on_log_axes():
+    frequency = np.array([1e3, 1e5])
+    assert jitter.log_interpolate(frequency, 1e-16 / frequency, [1e4]) == pytest.approx([1e-20])
+    with pytest.raises(jitter.InputError):
+        jitter.log_interpolate(frequency, 1e-16 / frequency, [1e6])
+
+
+def test_floor_reaches_the_output_times_n_squared_in_band():
+    loop = Loop(icp=25e-6, kvco=250e6, n=14, r=20e3, c1=45e-12, c2=1.1e-12, fref=50e6)
+    frequency = np.array([10e3, 20e6])
+    shaped = jitter.shaped_sources(frequency, loop, 700e6, np.ones(2), np.full(2, 1e-22), 50e-6, 20e-6, 250e6,
+                                   300.0, 0.025)
+    floor = 2 * 10 ** ((jitter.FLOOR_FOM_DBC + 10 * math.log10(50e6)) / 10)
+    assert shaped["floor"][0] == pytest.approx(floor * 14 ** 2, rel=1e-3)
+    # the loop suppresses the ring at low offsets and leaves it alone far out
+    assert shaped["ring"][0] < 1e-3
+    assert shaped["ring"][1] == pytest.approx(1.0, rel=0.05)
+    assert shaped["pump"][0] > 10 * shaped["pump"][1]
+
+
+def test_bias_noise_through_the_gain_and_kvco():
+    loop = Loop(icp=25e-6, kvco=250e6, n=14, r=20e3, c1=45e-12, c2=1.1e-12, fref=50e6)
+    frequency = np.array([1e9])
+    unit_noise = np.array([1e-20])
+    shaped = jitter.shaped_sources(frequency, loop, 700e6, np.zeros(1), unit_noise, 50e-6, 20e-6, 250e6,
+                                   300.0, 0.025)
+    expected = 1e-20 / (20e-6) ** 2 * (250e6 / 1e9) ** 2
+    assert shaped["bias"][0] == pytest.approx(expected, rel=1e-3)
+
+
+# sensitivity from kicked and reference edges
+
+def _ring(time, frequency, phase, stages=3):
+    # a clean three-node ring with its clock in phase with the first node
+    waves = {f"v(xvco.n{k + 1})": 0.9 + 0.9 * np.sin(2 * np.pi * frequency * time + phase - 2 * np.pi * k / stages)
+             for k in range(stages)}
+    waves["v(clk)"] = waves["v(xvco.n1)"]
+    waves["time"] = time
+    return waves
+
+
+def test_sensitivity_sign_and_size():
+    frequency, charge, vdd, width = 700e6, 2e-15, 1.8, 20e-12
+    cycle = 1 / frequency
+    ring = ["xvco.n1", "xvco.n2", "xvco.n3"]
+    schedule = jitter.kick_schedule(ring, 2, 5.3 * cycle, cycle)
+    steps = [0.01, -0.004, 0.006, 0.002, -0.008, 0.003]
+    time = np.arange(0, schedule[-1]["centre_s"] + 4 * cycle, cycle / 400)
+    phase = np.zeros_like(time)
+    for kick, step in zip(schedule, steps):
+        phase += np.where(time > kick["centre_s"], step, 0.0)
+    reference = _ring(time, frequency, 0.0)
+    kicked = _ring(time, frequency, phase)
+    found = jitter.sensitivities(reference, kicked, schedule, charge, vdd, ring, width)
+    assert [f["node"] for f in found] == [k["node"] for k in schedule]
+    assert [f["rad_per_c"] * charge for f in found] == pytest.approx(steps, abs=1e-5)
+    assert found[0]["phase"] == pytest.approx(0.3, abs=1e-3)
+
+    # a kick that delays the edges is a negative sensitivity
+    swapped = jitter.sensitivities(kicked, reference, schedule, charge, vdd, ring, width)
+    assert swapped[0]["rad_per_c"] == pytest.approx(-found[0]["rad_per_c"], rel=1e-2)
+
+
+def test_kicks_too_close_fail():
+    cycle = 1 / 700e6
+    ring = ["xvco.n1", "xvco.n2", "xvco.n3"]
+    schedule = [{"node": ring[k % 3], "centre_s": (5 + 1.05 * k) * cycle} for k in range(6)]
+    time = np.arange(0, 14 * cycle, cycle / 400)
+    waves = _ring(time, 700e6, 0.0)
+    with pytest.raises(jitter.InputError):
+        jitter.sensitivities(waves, waves, schedule, 2e-15, 1.8, ring, 20e-12)
+
+
+def test_kick_schedule_steps_each_node_through_the_cycle():
+    schedule = jitter.kick_schedule(["a", "b", "c", "d", "e"], 20, 0.0, 1.0)
+    spacing = jitter.kick_spacing(5, 20)
+    assert spacing == pytest.approx(1.21)
+    for node in "abcde":
+        phases = sorted(k["centre_s"] % 1 for k in schedule if k["node"] == node)
+        assert len(phases) == 20
+        assert max(np.diff(phases)) == pytest.approx(1 / 20)
+
+
+def test_periodic_interpolation_wraps():
+    value = jitter.periodic_interpolation([0.1, 0.9], [1.0, 3.0], [0.0, 0.5])
+    assert value == pytest.approx([2.0, 2.0])
+
+
+# operating point and inputs
+
+def test_operating_point_at_700_mhz():
+    band, vctrl, kvco = jitter.operating_point(jitter.read_parameters(PARAMETERS))
+    assert band == 8
+    assert vctrl == pytest.approx(0.648 + 0.2 * (700e6 - 668.022e6) / (714.571e6 - 668.022e6), rel=1e-6)
+    assert kvco == pytest.approx((714.571e6 - 668.022e6) / 0.2, rel=1e-6)
+
+
+@pytest.mark.parametrize("change", [
+    lambda p: p.pop("pump_gain_a"),
+    lambda p: p.update(r_ohm="20k"),
+    lambda p: p.update(band_frequency_hz=p["band_frequency_hz"][:15]),
+    lambda p: p.update(c1_f=float("nan")),
+])
+def test_bad_parameter_file_fails(tmp_path, change):
+    parameters = json.loads(PARAMETERS.read_text())
+    change(parameters)
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(parameters))
+    with pytest.raises(jitter.InputError):
+        jitter.read_parameters(path)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(jitter.InputError):
+        jitter.read_parameters(tmp_path / "none.json")
+
+
+def test_spectrum_is_squared_from_root_hertz():
+    frequency, density = jitter.read_spectrum(CASES / "jitter_spectrum.txt")
+    assert frequency[0] == 1e3
+    assert density[0] == pytest.approx(1e-18)
+
+
+@pytest.mark.parametrize("name", ["jitter_garbled_spectrum.txt", "jitter_short_spectrum.txt", "no_such_spectrum.txt"])
+def test_bad_spectrum_fails(name):
+    with pytest.raises(jitter.InputError):
+        jitter.read_spectrum(CASES / name)
+
+
+def test_garbled_waveform_fails(tmp_path):
+    path = tmp_path / "survey.txt"
+    path.write_text("time v(clk)\n0 0\n1e-12 nan-ish\n")
+    with pytest.raises(jitter.InputError):
+        jitter.read_table(path)
+
+
+def test_missing_log_value_fails(tmp_path):
+    path = tmp_path / "ring_noise.log"
+    path.write_text("cap_0_0 = 1.2e-13\n")
+    assert jitter.log_values(path, ["cap_0_0"]) == {"cap_0_0": 1.2e-13}
+    with pytest.raises(jitter.InputError):
+        jitter.log_values(path, ["cap_0_1"])
+
+
+def test_estimate_command_fails_on_an_empty_run(tmp_path, capsys):
+    code = jitter.main(["estimate", str(tmp_path), str(PARAMETERS), "--vdd", "1.8", "--kvco", "2.5e8",
+                        "--gain", "2e-5", "--unit-current", "5e-5", "--frequency", "7e8",
+                        "--csv", str(tmp_path / "out.csv")])
+    assert code == 1
+    assert "model.jitter" in capsys.readouterr().err
+
+
+def test_ring_nodes_from_a_netlist(tmp_path):
+    path = tmp_path / "cells.spice"
+    path.write_text(
+        ".subckt vco vdd vss out\n"
+        "XM1 a out vdd vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 ad='int((nf+1)/2) * W/nf * 0.29'\n"
+        "XM2 out a vss vss sky130_fd_pr__nfet_01v8 L=0.15\n"
+        "+ W=1 nf=1\n"
+        "C1 a vss 5f\n"
+        ".ends\n")
+    assert jitter.netlist_nodes(path, "vco") == ["a"]
+    with pytest.raises(jitter.InputError):
+        jitter.netlist_nodes(path, "nokit_cell")
+
+
+def test_phase_noise_csv_round_trip(tmp_path):
+    frequency = np.logspace(4, np.log10(25e6), 11)
+    shaped = {name: np.full_like(frequency, 1e-12) for name in jitter.SOURCES}
+    path = tmp_path / "phase_noise.csv"
+    jitter.write_csv(path, frequency, shaped, np.full_like(frequency, 1e-10), 700e6)
+    columns = plot_phase_noise.read_columns(path)
+    assert columns["ring_dbc_hz"][0] == pytest.approx(-123.01, abs=1e-3)
+    assert columns["total_dbc_hz"][0] == pytest.approx(-123.01 + 10 * math.log10(6), abs=1e-3)
+    assert columns["carrier_hz"][0] == 700e6
+
+
+def test_plot_refuses_a_csv_without_its_columns(tmp_path):
+    path = tmp_path / "phase_noise.csv"
+    path.write_text("frequency_hz,total_dbc_hz\n1e4,-80\n")
+    with pytest.raises(ValueError):
+        plot_phase_noise.read_columns(path)
+    assert plot_phase_noise.main([str(path), str(tmp_path / "out.png")]) == 1

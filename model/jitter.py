@@ -438,6 +438,15 @@ def figures(result, carrier):
     return total, by_source, float(single_sideband(np.interp(1e6, frequency, free)))
 
 
+def write_isf(path, nodes):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["node", "phase", "isf", "q_max_c"])
+        for node in nodes:
+            for phase, value in sorted(node["samples"]):
+                writer.writerow([node["node"], f"{phase:.5f}", f"{value:.5g}", f"{node['q_max_c']:.5g}"])
+
+
 def write_csv(path, frequency, shaped, ring_free, carrier):
     with open(path, "w", newline="") as handle:
         writer = csv.writer(handle)
@@ -581,6 +590,7 @@ def _estimate(args):
     result = estimate(args.run, parameters, args.vdd, args.kvco, args.gain, args.unit_current, args.frequency)
     total, by_source, ring_1mhz = figures(result, args.frequency)
     write_csv(args.csv, result["frequency"], result["shaped"], result["ring_free"], args.frequency)
+    write_isf(Path(args.run) / "isf.csv", result["nodes"])
 
     print(f"jitter_ps = {total * 1e12:.4g}")
     for name in SOURCES:
@@ -592,6 +602,8 @@ def _estimate(args):
         print(f"isf_rms_{name} = {node['isf_rms']:.4g}")
         print(f"isf_dc_{name} = {node['isf_dc']:.4g}")
         print(f"q_max_{name}_fc = {node['q_max_c'] * 1e15:.4g}")
+    charge = json.loads((Path(args.run) / "plan.json").read_text())["charge_c"]
+    print(f"kick_share_pct = {100 * charge / min(node['q_max_c'] for node in result['nodes']):.3g}")
     print(f"loop_n = {result['n']}")
     return 0
 

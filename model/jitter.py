@@ -314,9 +314,15 @@ def jitter_s(frequency, spectrum, carrier):
     return math.sqrt(integrate(frequency, spectrum)) / (2 * math.pi * carrier)
 
 
+# noise of a current that flows a fraction of each reference cycle: slow noise is scaled by the mean
+# of the gate and keeps its spectrum, white noise by the fraction itself
+def gated(density, white, on_fraction):
+    return on_fraction ** 2 * np.asarray(density) + (on_fraction - on_fraction ** 2) * white
+
+
 # output phase noise, single-sided rad^2/Hz at the ring's frequency, by source
-def shaped_sources(frequency, loop, carrier, ring_free, unit_noise, unit_current, bias_gain, kvco_measured,
-                   temperature_k, on_fraction):
+def shaped_sources(frequency, loop, carrier, ring_free, unit_noise, unit_white, unit_current, bias_gain,
+                   kvco_measured, temperature_k, on_fraction):
     frequency = np.asarray(frequency, dtype=float)
     s = 2j * np.pi * frequency
     gain = open_loop_gain(loop, frequency)
@@ -332,7 +338,7 @@ def shaped_sources(frequency, loop, carrier, ring_free, unit_noise, unit_current
     return {
         "ring": ring_free * high_pass,
         "bias": unit_noise / bias_gain ** 2 * to_phase * high_pass,
-        "pump": 2 * alpha ** 2 * unit_noise * on_fraction * (2 * np.pi / loop.icp) ** 2 * low_pass,
+        "pump": 2 * alpha ** 2 * gated(unit_noise, unit_white, on_fraction) * (2 * np.pi / loop.icp) ** 2 * low_pass,
         "resistor": 4 * BOLTZMANN * temperature_k * r * divider * (loop.kvco / frequency) ** 2 * high_pass,
         "floor": 2 * 10 ** ((FLOOR_FOM_DBC + 10 * math.log10(fref)) / 10) * low_pass,
         "buffer": np.full_like(frequency, 2 * (2 * np.pi * carrier) ** 2 * BUFFER_EDGE_JITTER_S ** 2 / carrier),
@@ -365,13 +371,16 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1] ** 2
 
 
-def log_values(path, names):
-    text = Path(path).read_text()
+def log_values(paths, names):
+    paths = [paths] if isinstance(paths, (str, Path)) else list(paths)
+    if not paths:
+        raise InputError("no simulator log to read")
+    text = "\n".join(Path(path).read_text() for path in paths)
     found = {}
     for name in names:
         match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", text)
         if not match:
-            raise InputError(f"no value for {name} in {path}")
+            raise InputError(f"no value for {name} in {', '.join(map(str, paths))}")
         found[name] = float(match[1])
     return found
 
@@ -388,7 +397,7 @@ def estimate(run, parameters, vdd, kvco_measured, bias_gain, unit_current, carri
     measured = sensitivities(reference, kicked, plan["schedule"], charge, vdd, ring, plan["width_s"])
 
     names = [f"cap_{j}_{i}" for j in range(phases) for i in range(len(ring))]
-    capacitance = log_values(run / "ring_noise.log", names)
+    capacitance = log_values(sorted(run.glob("ring_noise_*.log")), names)
 
     grid = np.arange(phases) / phases
     frequency = np.logspace(np.log10(LOW_HZ), np.log10(HIGH_HZ), 1201)
@@ -423,7 +432,7 @@ def estimate(run, parameters, vdd, kvco_measured, bias_gain, unit_current, carri
     loop = loop_at(parameters, kvco_table, n)
     temperature = float(parameters["temp_c"]) + 273.15
     on_fraction = PUMP_ON_TIME_S * float(parameters["fref_hz"])
-    shaped = shaped_sources(frequency, loop, carrier, ring_free, unit_noise, unit_current, bias_gain,
+    shaped = shaped_sources(frequency, loop, carrier, ring_free, unit_noise, bias_density[-1], unit_current, bias_gain,
                             kvco_measured, temperature, on_fraction)
 
     return {"frequency": frequency, "shaped": shaped, "ring_free": ring_free, "nodes": nodes, "n": n,

@@ -43,14 +43,14 @@ def plot(columns, output, title):
     carrier = columns["carrier_hz"][0]
     figure, axes = plt.subplots(figsize=(6.4, 4.2), dpi=90)
     frequency = columns["frequency_hz"]
-    axes.semilogx(frequency, columns["ring_free_dbc_hz"], color="0.6", linestyle="--", label="ring, open loop")
+    total = columns["total_dbc_hz"]
+    axes.semilogx(frequency, total, color="0.75", linewidth=4.0,
+                  label=f"total, {rms_ps(frequency, total, carrier):.3g} ps rms")
+    axes.semilogx(frequency, columns["ring_free_dbc_hz"], color="0.4", linestyle="--", label="ring, open loop")
     for name in SOURCES:
         values = columns[f"{name}_dbc_hz"]
         axes.semilogx(frequency, values, linewidth=1.2,
                       label=f"{LABELS[name]}, {rms_ps(frequency, values, carrier):.2g} ps")
-    total = columns["total_dbc_hz"]
-    axes.semilogx(frequency, total, color="black", linewidth=2.0,
-                  label=f"total, {rms_ps(frequency, total, carrier):.3g} ps rms")
     top = max(total)
     axes.set_ylim(top - 95, top + 10)
     axes.set_xlim(frequency[0], frequency[-1])

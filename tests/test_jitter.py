@@ -103,8 +103,8 @@ def test_spectrum_interpolates_on_log_axes():
 def test_floor_reaches_the_output_times_n_squared_in_band():
     loop = Loop(icp=25e-6, kvco=250e6, n=14, r=20e3, c1=45e-12, c2=1.1e-12, fref=50e6)
     frequency = np.array([10e3, 20e6])
-    shaped = jitter.shaped_sources(frequency, loop, 700e6, np.ones(2), np.full(2, 1e-22), 50e-6, 20e-6, 250e6,
-                                   300.0, 0.025)
+    shaped = jitter.shaped_sources(frequency, loop, 700e6, np.ones(2), np.full(2, 1e-22), 1e-22, 50e-6, 20e-6,
+                                   250e6, 300.0, 0.025)
     floor = 2 * 10 ** ((jitter.FLOOR_FOM_DBC + 10 * math.log10(50e6)) / 10)
     assert shaped["floor"][0] == pytest.approx(floor * 14 ** 2, rel=1e-3)
     # the loop suppresses the ring at low offsets and leaves it alone far out
@@ -117,10 +117,16 @@ def test_bias_noise_through_the_gain_and_kvco():
     loop = Loop(icp=25e-6, kvco=250e6, n=14, r=20e3, c1=45e-12, c2=1.1e-12, fref=50e6)
     frequency = np.array([1e9])
     unit_noise = np.array([1e-20])
-    shaped = jitter.shaped_sources(frequency, loop, 700e6, np.zeros(1), unit_noise, 50e-6, 20e-6, 250e6,
-                                   300.0, 0.025)
+    shaped = jitter.shaped_sources(frequency, loop, 700e6, np.zeros(1), unit_noise, 1e-22, 50e-6, 20e-6,
+                                   250e6, 300.0, 0.025)
     expected = 1e-20 / (20e-6) ** 2 * (250e6 / 1e9) ** 2
     assert shaped["bias"][0] == pytest.approx(expected, rel=1e-3)
+
+
+def test_gated_noise_keeps_slow_noise_at_the_mean_and_white_at_the_fraction():
+    assert jitter.gated(1e-22, 1e-22, 0.025) == pytest.approx(0.025 * 1e-22)
+    assert jitter.gated(1e-18, 0.0, 0.025) == pytest.approx(0.025 ** 2 * 1e-18)
+    assert jitter.gated(1e-18, 0.0, 1.0) == pytest.approx(1e-18)
 
 
 # sensitivity from kicked and reference edges

@@ -4,7 +4,7 @@ namespace eval jitter {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
     variable settle 40e-9
-    variable trim_settle 60e-9
+    variable trim_settle 50e-9
     variable steps_per_cycle 200
     variable trim_step 0.02
     variable walls {}
@@ -53,19 +53,20 @@ proc jitter::check_log {log} {
     return $text
 }
 
-# two decks side by side; each must exit 0 and leave a clean log
-proc jitter::run_pair {first second} {
+# decks side by side, at most two; each must exit 0 and leave a clean log
+proc jitter::run_decks {decks} {
     variable walls
+    if {[llength $decks] > 2} { error "jitter::run_decks runs at most two simulations at once" }
     set started [clock milliseconds]
     set script {}
-    foreach deck [list $first $second] {
+    foreach deck $decks {
         set base [file rootname $deck]
         append script "(cd '[file dirname $deck]' && ngspice -b '$deck' > '$base.log' 2>&1; echo \$? > '$base.rc') & "
     }
     append script wait
     exec sh -c $script
     set texts {}
-    foreach deck [list $first $second] {
+    foreach deck $decks {
         set base [file rootname $deck]
         set channel [open $base.rc]
         set code [string trim [read $channel]]
@@ -116,7 +117,7 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
         set deck($tag) [jitter::write_deck $dir trim_$tag $header $netlist {} $control]
     }
     set trim {}
-    foreach text [jitter::run_pair $deck(low) $deck(high)] tag {low high} {
+    foreach text [jitter::run_decks [list $deck(low) $deck(high)]] tag {low high} {
         set found [printed_values $text {ta tb iu}]
         dict set trim $tag f [expr {7.0 / ([dict get $found tb] - [dict get $found ta])}]
         dict set trim $tag iu [dict get $found iu]
@@ -166,7 +167,7 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
             "wrdata $tag.txt $saves"] \n]
         set deck($tag) [jitter::write_deck $dir $tag $header $netlist [join $sources \n] $control]
     }
-    lassign [jitter::run_pair $deck(kicked) $deck(reference)] kicked_text
+    lassign [jitter::run_decks [list $deck(kicked) $deck(reference)]] kicked_text
 
     # bias nodes and the noise phase points, from the settled end of the reference run
     set quiet {}
@@ -200,25 +201,29 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
         lappend sources "vquiet_$index $node 0 dc $voltage"
         incr index
     }
-    set lines {}
-    set run 0
-    foreach voltages $points j [lsearch -all $points *] {
-        foreach voltage $voltages i [lsearch -all $voltages *] {
-            lappend lines "alter vforce_$i dc = $voltage"
+    # the phase points are split over two decks that run side by side
+    foreach half {0 1} {
+        set lines {}
+        set run 0
+        foreach voltages $points j [lsearch -all $points *] {
+            if {$j % 2 != $half} { continue }
+            foreach voltage $voltages i [lsearch -all $voltages *] {
+                lappend lines "alter vforce_$i dc = $voltage"
+            }
+            foreach i [lsearch -all $ring *] {
+                incr run
+                lappend lines "noise v(sense_$i) vnoise_input dec 4 1k 100meg" "setplot noise[expr {2 * $run - 1}]" \
+                    "wrdata ring_noise_${j}_$i.txt onoise_spectrum" \
+                    "alter @vforce_$i\[acmag\] = 1" "ac lin 1 1g 1g" \
+                    "let cap_${j}_$i = abs(imag(i(vforce_$i))) / (2 * pi * 1e9)" "print cap_${j}_$i" \
+                    "alter @vforce_$i\[acmag\] = 0"
+            }
         }
-        foreach i [lsearch -all $ring *] {
-            incr run
-            lappend lines "noise v(sense_$i) vnoise_input dec 4 1k 100meg" "setplot noise[expr {2 * $run - 1}]" \
-                "wrdata ring_noise_${j}_$i.txt onoise_spectrum" \
-                "alter @vforce_$i\[acmag\] = 1" "ac lin 1 1g 1g" \
-                "let cap_${j}_$i = abs(imag(i(vforce_$i))) / (2 * pi * 1e9)" "print cap_${j}_$i" \
-                "alter @vforce_$i\[acmag\] = 0"
-        }
+        lappend ring_decks [jitter::write_deck $dir ring_noise_$half $header $netlist [join $sources \n] [join $lines \n]]
     }
-    set ring_deck [jitter::write_deck $dir ring_noise $header $netlist [join $sources \n] [join $lines \n]]
-    set bias_deck [jitter::write_deck $dir bias_noise $header $netlist [join $bias_sources \n] [join [list \
-        "noise v(sense_pump) vnoise_input dec 4 1k 100meg" "setplot noise1" "wrdata bias_noise.txt onoise_spectrum"] \n]]
-    jitter::run_pair $ring_deck $bias_deck
+    jitter::run_decks $ring_decks
+    jitter::run_decks [list [jitter::write_deck $dir bias_noise $header $netlist [join $bias_sources \n] [join [list \
+        "noise v(sense_pump) vnoise_input dec 4 1k 100meg" "setplot noise1" "wrdata bias_noise.txt onoise_spectrum"] \n]]]
 
     # phase noise and jitter by source
     set csv [file join $dir phase_noise.csv]

@@ -113,14 +113,16 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
             "alterparam vc=$vctrl" [jitter::band_lines $band] "reset" "tran $step $stop 0 $step" \
             "meas tran ta when v(clk)=$threshold rise=1 td=$jitter::trim_settle" \
             "meas tran tb when v(clk)=$threshold rise=8 td=$jitter::trim_settle" \
-            "meas tran iu avg i(vpump) from=\$&ta to=\$&tb" "print ta tb iu" "wrdata trim_$tag.txt $saves"] \n]
+            "meas tran iu avg i(vpump) from=\$&ta to=\$&tb" "let points = length(time)" "print ta tb iu points" \
+            "wrdata trim_$tag.txt $saves"] \n]
         set deck($tag) [jitter::write_deck $dir trim_$tag $header $netlist {} $control]
     }
     set trim {}
     foreach text [jitter::run_decks [list $deck(low) $deck(high)]] tag {low high} {
-        set found [printed_values $text {ta tb iu}]
+        set found [printed_values $text {ta tb iu points}]
         dict set trim $tag f [expr {7.0 / ([dict get $found tb] - [dict get $found ta])}]
         dict set trim $tag iu [dict get $found iu]
+        dict set trim $tag steps [expr {[dict get $found points] / ($stop * [dict get $trim $tag f])}]
     }
     set f0 [dict get $trim low f]
     set f1 [dict get $trim high f]
@@ -240,6 +242,7 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     print_figure jitter_kvco_mhz_per_v [expr {$kvco / 1e6}]
     print_figure jitter_unit_current_ua [expr {$unit_current * 1e6}]
     print_figure jitter_bias_gain_ua_per_v [expr {$gain * 1e6}]
+    print_figure jitter_trim_steps_per_cycle [expr {min([dict get $trim low steps], [dict get $trim high steps])}]
     print_figure jitter_steps_per_cycle $steps
     dict for {name seconds} $jitter::walls {
         print_figure jitter_${name}_wall_s $seconds %.1f

@@ -17,44 +17,57 @@ set circuit [read $channel]
 close $channel
 
 set window {0.45 1.25}
-set settle 20e-9
-set cycles 8
 set steps_per_cycle 50
-set margin 1.35
+set margin 1.15
 set modulus 7
 set supply_step_pct 1.0
-set target 700e6
+set targets {700e6 350e6}
+set hot {125 1.89}
+set cold {-40 1.71}
 
 set runs [dict create]
 set lowest_steps 1e9
+set transients 0
+
+# short runs: one and a half cycles after run rises to settle, three counted; the ring drifts by
+# about 0.4% over the next twenty cycles, well inside the figures' limits
+set cycles 3
+proc short_point {tag band vctrl supply f_guess} {
+    global settle margin transients
+    set settle [expr {0.35e-9 + 1.5 * $margin / $f_guess}]
+    incr transients
+    return [point $tag $band $vctrl $supply $f_guess]
+}
 
 # bias: vmid, and the unit current with its slope against vctrl at the pump's mirror input
-set text [run_deck bias [join {
-    "op"
-    "let vmid_v = v(vmid)"
-    "let v_low = vmid_v - 0.05"
-    "let v_high = vmid_v + 0.05"
-    "print vmid_v"
-    "set vmid_value = \"$&vmid_v\""
-    "set low_value = \"$&v_low\""
-    "set high_value = \"$&v_high\""
-    "dc vcontrol 0.3 1.4 0.005"
-    "meas dc iu_mid find i(vpump) at=$vmid_value"
-    "meas dc iu_low find i(vpump) at=$low_value"
-    "meas dc iu_high find i(vpump) at=$high_value"
-    "print iu_mid iu_low iu_high"
-} \n]]
-set vmid [log_value $text vmid_v]
-set i_unit [log_value $text iu_mid]
-set gain [expr {([log_value $text iu_high] - [log_value $text iu_low]) / 0.1}]
+set sweep {}
+for {set k 0} {$k <= 16} {incr k} {
+    lappend sweep [format %.2f [expr {0.45 + 0.05 * $k}]]
+}
+set lines [list "op" "let vmid_v = v(vmid)" "let v_low = vmid_v - 0.05" "let v_high = vmid_v + 0.05" "print vmid_v" \
+    "set vmid_value = \"\$&vmid_v\"" "set low_value = \"\$&v_low\"" "set high_value = \"\$&v_high\"" \
+    "dc vcontrol 0.45 1.25 0.05" \
+    "meas dc iu_mid find i(vpump) at=\$vmid_value" "meas dc iu_low find i(vpump) at=\$low_value" \
+    "meas dc iu_high find i(vpump) at=\$high_value"]
+set k 0
+foreach v $sweep {
+    lappend lines "meas dc iu_sweep$k find i(vpump) at=$v"
+    incr k
+}
+set text [run_deck bias [join $lines \n]]
+set vmid [printed_value $text vmid_v]
+set i_unit [printed_value $text iu_mid]
+set gain [expr {([printed_value $text iu_high] - [printed_value $text iu_low]) / 0.1}]
+set unit_currents {}
+for {set k 0} {$k < [llength $sweep]} {incr k} {
+    lappend unit_currents [printed_value $text iu_sweep$k]
+}
 if {$vmid < [lindex $window 0] || $vmid > [lindex $window 1]} {
     error "vmid $vmid V lies outside the control window"
 }
 
 # both end bands at vmid, from wide guesses, to scale the grid's steps and lengths
-set text [run_deck ends [join [list \
-    [point e00 0 $vmid 1 300e6 6] \
-    [point e15 15 $vmid 1 1000e6 2]] \n]]
+set text [run_deck ends [join [list [short_point e00 0 $vmid 1 300e6] [short_point e15 15 $vmid 1 1000e6]] \n]]
 set f_end0 [lindex [result $text e00] 0]
 set f_end15 [lindex [result $text e15] 0]
 set exponent [expr {log($f_end15 / $f_end0) / log(19.0 / 4.0)}]
@@ -62,15 +75,16 @@ set exponent [expr {log($f_end15 / $f_end0) / log(19.0 / 4.0)}]
 proc guess {band vctrl} {
     global f_end0 exponent vmid
     set f [expr {$f_end0 * pow((4.0 + $band) / 4.0, $exponent)}]
-    return [expr {$f * min(1.4, max(0.7, 1.0 + 0.35 * ($vctrl - $vmid)))}]
+    return [expr {$f * min(1.4, max(0.7, 1.0 + 0.4 * ($vctrl - $vmid)))}]
 }
 
-# every band at five control voltages
-set controls [list [lindex $window 0] [expr {$vmid - 0.2}] $vmid [expr {$vmid + 0.2}] [lindex $window 1]]
+# every band at the window's ends and 0.1 V either side of vmid; the centre is the mean of the
+# inner two, within a few hundred kHz of a run at vmid because the curve is nearly straight there
+set controls [list [lindex $window 0] [expr {$vmid - 0.1}] [expr {$vmid + 0.1}] [lindex $window 1]]
 set lines {}
 for {set band 0} {$band < 16} {incr band} {
-    foreach vctrl $controls index {0 1 2 3 4} {
-        lappend lines [point [format g%02d%d $band $index] $band $vctrl 1 [guess $band $vctrl]]
+    foreach vctrl $controls index {0 1 2 3} {
+        lappend lines [short_point [format g%02d%d $band $index] $band $vctrl 1 [guess $band $vctrl]]
     }
 }
 set text [run_deck grid [join $lines \n]]
@@ -79,23 +93,42 @@ set highs {}
 set centres {}
 for {set band 0} {$band < 16} {incr band} {
     set curve($band) {}
-    foreach index {0 1 2 3 4} {
+    foreach index {0 1 2 3} {
         lappend curve($band) [lindex [result $text [format g%02d%d $band $index]] 0]
     }
     lappend lows [lindex $curve($band) 0]
-    lappend centres [lindex $curve($band) 2]
-    lappend highs [lindex $curve($band) 4]
+    lappend centres [expr {([lindex $curve($band) 1] + [lindex $curve($band) 2]) / 2.0}]
+    lappend highs [lindex $curve($band) 3]
 }
 
-# supply pushing and ring power at 700 MHz; the highest frequency, with the divider counting there
-set chosen [nearest_band $centres $target]
-set v700 [control_for $controls $curve($chosen) $target $vmid]
+# the bands in use at 700 and 350 MHz get two more points, 0.1 V inside each end of the window;
+# they run in the supply deck
+set used {}
+foreach target $targets {
+    lappend used [nearest_band $centres $target]
+}
+set inner [list [expr {[lindex $window 0] + 0.1}] [expr {[lindex $window 1] - 0.1}]]
+set lines {}
+foreach band [lsort -unique -integer $used] {
+    foreach vctrl $inner index {0 1} {
+        lappend lines [short_point [format k%02d%d $band $index] $band $vctrl 1 [guess $band $vctrl]]
+    }
+}
+set kvco_lines $lines
+
+# supply pushing and ring power at 700 MHz, settled for 10 ns because the step is only 1%; then
+# the highest frequency, with the divider counting there
+set settle 10e-9
+set cycles 8
+set chosen [lindex $used 0]
+set v700 [control_for $controls $curve($chosen) [lindex $targets 0] $vmid]
 set step [expr {$supply_step_pct / 100.0}]
-set lines [list \
-    [point p0 $chosen $v700 1.0 $target] \
-    [point pl $chosen $v700 [expr {1.0 - $step}] $target] \
-    [point ph $chosen $v700 [expr {1.0 + $step}] $target] \
-    [point top 15 $vdd 1.0 [guess 15 $vdd] [expr {6 * $modulus}]]]
+set lines [concat $kvco_lines [list \
+    [point p0 $chosen $v700 1.0 [lindex $targets 0]] \
+    [point pl $chosen $v700 [expr {1.0 - $step}] [lindex $targets 0]] \
+    [point ph $chosen $v700 [expr {1.0 + $step}] [lindex $targets 0]] \
+    [point top 15 $vdd 1.0 [guess 15 $vdd] [expr {6 * $modulus}]]]]
+incr transients 4
 set threshold [expr {$vdd / 2.0}]
 lappend lines "meas tran top_c1 when v(clk)=$threshold rise=1 td=$settle"
 lappend lines "meas tran top_c2 when v(clk)=$threshold rise=[expr {5 * $modulus + 1}] td=$settle"
@@ -104,17 +137,134 @@ for {set k 1} {$k <= 5} {incr k} {
     lappend lines "meas tran top_f$k when v(fb)=$threshold rise=$k td=$settle"
     lappend lines "print top_f$k"
 }
-set text [run_deck supply [join $lines \n] {top_f}]
+set text [run_deck supply [join $lines \n] {top_f1 top_f2 top_f3 top_f4 top_f5}]
 lassign [result $text p0] f700 power700
 set f_minus [lindex [result $text pl] 0]
 set f_plus [lindex [result $text ph] 0]
 set f_max [lindex [result $text top] 0]
-set clock_period [expr {1.0 / [edge_frequency [log_value $text top_c1] [log_value $text top_c2] [expr {5 * $modulus}]]}]
+set clock_period [expr {1.0 / [edge_frequency [printed_value $text top_c1] [printed_value $text top_c2] [expr {5 * $modulus}]]}]
 set fb_edges {}
-for {set k 1} {$k <= 5 && [has_log_value $text top_f$k]} {incr k} {
-    lappend fb_edges [log_value $text top_f$k]
+for {set k 1} {$k <= 5 && [has_printed_value $text top_f$k]} {incr k} {
+    lappend fb_edges [printed_value $text top_f$k]
 }
 if {[llength $fb_edges] < 5} { set fb_edges {} }
+set cycles 3
+foreach band [lsort -unique -integer $used] {
+    lassign $controls v0 v1 v2 v3
+    lassign $curve($band) f0 f1 f2 f3
+    set fa [lindex [result $text [format k%02d0 $band]] 0]
+    set fb [lindex [result $text [format k%02d1 $band]] 0]
+    set fine_controls($band) [list $v0 [lindex $inner 0] $v1 $v2 [lindex $inner 1] $v3]
+    set fine_curve($band) [list $f0 $fa $f1 $f2 $fb $f3]
+}
+
+# band hold: the band the search would pick for each target at one extreme of temperature and
+# supply, checked at the other. Each extreme runs in its own decks under its own .temp; the deck
+# at each temperature also holds the 700 MHz band at vmid and this corner's supply, for the drift.
+proc extreme_runs {name extreme points} {
+    global vdd vmid margin
+    lassign $extreme temperature supply_v
+    set scale [expr {$supply_v / $vdd}]
+    # the guesses come from this corner's temperature, so the step keeps a wider margin here
+    set kept $margin
+    set margin 1.35
+    set lines {}
+    foreach item $points {
+        lassign $item tag band vctrl supply
+        if {$supply eq {}} { set supply $scale }
+        if {$vctrl eq "vmid"} { set vctrl [expr {$vmid * $supply}] }
+        lappend lines [short_point $tag $band $vctrl $supply [guess $band $vctrl]]
+    }
+    set margin $kept
+    set text [run_deck $name [join $lines \n] {} $temperature]
+    set found [dict create]
+    foreach item $points {
+        dict set found [lindex $item 0] [lindex [result $text [lindex $item 0]] 0]
+    }
+    return $found
+}
+
+# centres at vmid of the bands either side of each target's band at this corner, with walks
+# outwards until every target is bracketed
+proc hold_centres {name extreme} {
+    global centres targets chosen
+    set wanted {}
+    foreach target $targets {
+        set band [nearest_band $centres $target]
+        lappend wanted [expr {max(0, $band - 1)}] $band [expr {min(15, $band + 1)}]
+    }
+    set points [lmap band [lsort -unique -integer $wanted] {list c$band $band vmid}]
+    lappend points [list drift $chosen vmid 1.0]
+    set found [extreme_runs ${name}_centres $extreme $points]
+    set bands [dict create]
+    foreach band [lsort -unique -integer $wanted] {
+        dict set bands $band [dict get $found c$band]
+    }
+    for {set pass 0} {$pass < 15} {incr pass} {
+        set more {}
+        foreach target $targets {
+            set listed [lsort -integer [dict keys $bands]]
+            set below {}
+            set above {}
+            foreach band $listed {
+                if {[dict get $bands $band] <= $target} { set below $band }
+                if {[dict get $bands $band] >= $target && $above eq {}} { set above $band }
+            }
+            if {$below eq {} && [lindex $listed 0] > 0} {
+                lappend more [expr {[lindex $listed 0] - 1}]
+            } elseif {$above eq {} && [lindex $listed end] < 15} {
+                lappend more [expr {[lindex $listed end] + 1}]
+            } elseif {$below ne {} && $above ne {} && $above > $below + 1} {
+                lappend more [expr {$below + 1}]
+            }
+        }
+        if {$more eq {}} { break }
+        set extra [extreme_runs ${name}_walk$pass $extreme [lmap band [lsort -unique $more] {list c$band $band vmid}]]
+        foreach band [lsort -unique $more] {
+            dict set bands $band [dict get $extra c$band]
+        }
+    }
+    return [list $bands [dict get $found drift]]
+}
+
+proc hold_windows {name extreme bands} {
+    global window
+    set points {}
+    foreach band $bands {
+        lappend points [list w${band}0 $band [lindex $window 0]] [list w${band}1 $band [lindex $window 1]]
+    }
+    set found [extreme_runs ${name}_windows $extreme $points]
+    set edges [dict create]
+    foreach band $bands {
+        dict set edges $band [list [dict get $found w${band}0] [dict get $found w${band}1]]
+    }
+    return $edges
+}
+
+lassign [hold_centres hold_hot $hot] hot_centres centre_hot
+lassign [hold_centres hold_cold $cold] cold_centres centre_cold
+set picked_hot {}
+set picked_cold {}
+foreach target $targets tag {700 350} {
+    set choice_hot($tag) [search_candidates $hot_centres $target]
+    set choice_cold($tag) [search_candidates $cold_centres $target]
+    lappend picked_hot {*}$choice_hot($tag)
+    lappend picked_cold {*}$choice_cold($tag)
+}
+set at_cold [hold_windows hold_cold $cold [lsort -unique -integer $picked_hot]]
+set at_hot [hold_windows hold_hot $hot [lsort -unique -integer $picked_cold]]
+foreach target $targets tag {700 350} {
+    set least {}
+    foreach band $choice_hot($tag) {
+        set margin_pct [window_margin_pct {*}[dict get $at_cold $band] $target]
+        if {$least eq {} || $margin_pct < $least} { set least $margin_pct }
+    }
+    foreach band $choice_cold($tag) {
+        set margin_pct [window_margin_pct {*}[dict get $at_hot $band] $target]
+        if {$margin_pct < $least} { set least $margin_pct }
+    }
+    set hold($tag) $least
+}
 
 # figures
 print_figure low_mhz [expr {[lindex $lows 0] / 1e6}]
@@ -126,17 +276,32 @@ print_figure band15_vmid_mhz [expr {[lindex $centres 15] / 1e6}]
 print_figure vmid_v $vmid
 for {set band 0} {$band < 16} {incr band} {
     set tag [format b%02d $band]
-    set f_below [lindex $curve($band) 1]
-    set f_above [lindex $curve($band) 3]
-    print_figure kvco_${tag}_mhz_per_v [expr {($f_above - $f_below) / 0.4 / 1e6}]
+    lassign [segment_slopes $controls $curve($band)] k_low k_mid k_high
+    print_figure kvco_low_${tag}_mhz_per_v [expr {$k_low / 1e6}]
+    print_figure kvco_mid_${tag}_mhz_per_v [expr {$k_mid / 1e6}]
+    print_figure kvco_high_${tag}_mhz_per_v [expr {$k_high / 1e6}]
     print_figure ratio_$tag [expr {[lindex $highs $band] / [lindex $lows $band]}]
     print_figure low_${tag}_mhz [expr {[lindex $lows $band] / 1e6}]
     print_figure mid_${tag}_mhz [expr {[lindex $centres $band] / 1e6}]
     print_figure high_${tag}_mhz [expr {[lindex $highs $band] / 1e6}]
 }
+print_figure ratio_min [tcl::mathfunc::min {*}[lmap low $lows high $highs {expr {$high / $low}}]]
+foreach target $targets tag {700 350} band $used {
+    set slopes [segment_slopes $fine_controls($band) $fine_curve($band)]
+    print_figure band_$tag $band %d
+    print_figure kvco_spread_${tag}_pct [spread_pct $slopes [lindex $slopes 2]]
+    print_figure band_hold_margin_${tag}_pct $hold($tag)
+}
+print_figure band_hold_margin_pct [expr {min($hold(700), $hold(350))}]
+puts "bands the search may keep for 700 MHz: $choice_hot(700) hot, $choice_cold(700) cold;\
+ for 350 MHz: $choice_hot(350) hot, $choice_cold(350) cold"
+print_figure centre_cold_mhz [expr {$centre_cold / 1e6}]
+print_figure centre_hot_mhz [expr {$centre_hot / 1e6}]
+print_figure centre_drift_pct [centre_drift_pct $centre_cold $centre_hot]
 print_figure gain_ua_per_v [expr {$gain * 1e6}]
 print_figure i_unit_vmid_ua [expr {$i_unit * 1e6}]
-print_figure band_700 $chosen %d
+puts "unit current at vctrl [join $sweep { }] V:"
+puts "  [join [lmap current $unit_currents {format %.3f [expr {$current * 1e6}]}] { }] uA"
 print_figure vctrl_700_v $v700
 print_figure f_700_mhz [expr {$f700 / 1e6}]
 print_figure ring_power_mw [expr {$power700 * 1e3}]
@@ -148,5 +313,6 @@ set margin_folder [file join $dir divider_margin]
 file mkdir $margin_folder
 print_figure divider_margin_clock_mhz $margin_clock_mhz
 print_figure divider_counts_with_margin [divider_check::counts_right $margin_folder $header $netlist $margin_clock_mhz] %d
+print_figure transients $transients %d
 print_figure steps_per_cycle_min $lowest_steps
 print_figure wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f

@@ -49,3 +49,51 @@ def test_run_ngspice_passes_a_clean_deck(tmp_path):
     done = tcl(f"puts [printed_values [run_ngspice {deck} {tmp_path / 'clean.log'}] {{first}}]")
     assert done.returncode == 0, done.stderr
     assert abs(float(done.stdout.split()[1]) - 1.5e-9) < 1e-11
+
+
+CASES = Path(__file__).resolve().parent / "cases"
+
+
+def log_script(body):
+    text = (CASES / "tuning_log.txt").read_text()
+    return f"set text {{{text}}}\n{body}"
+
+
+def test_printed_value_reads_a_simulator_log():
+    done = tcl(log_script("puts [printed_value $text g000_ta]\nputs [printed_value $text g000_ivco]\n"
+                          "puts [printed_value $text g000_points]"))
+    assert done.returncode == 0, done.stderr
+    assert [float(value) for value in done.stdout.split()] == pytest.approx([2.082726e-08, -3.48542e-04, 1395])
+
+
+def test_log_value_is_the_same_reader():
+    done = tcl(log_script("puts [log_value $text g000_tb]"))
+    assert float(done.stdout) == pytest.approx(3.232711e-08)
+
+
+@pytest.mark.parametrize("name", ["g001_tb", "g002_ta", "g003_ta", "g009_ta", "g00_ta"])
+def test_printed_value_fails_on_failed_garbled_or_missing(name):
+    done = tcl(log_script(f"printed_value $text {name}"))
+    assert done.returncode != 0
+
+
+def test_has_printed_value():
+    done = tcl(log_script("puts [has_printed_value $text g010_ta][has_printed_value $text g003_ta]"))
+    assert done.stdout.strip() == "10"
+
+
+def test_log_failures_name_the_failed_measure_and_excuse_it_by_whole_name():
+    done = tcl(log_script("puts [llength [log_failures $text]]\nputs [llength [log_failures $text g001_tb]]\n"
+                          "puts [llength [log_failures $text g001_t]]"))
+    assert done.stdout.split() == ["2", "0", "2"]
+
+
+def test_run_ngspice_excuses_an_expected_miss(tmp_path):
+    deck = tmp_path / "search.cir"
+    deck.write_text("* search\nv1 a 0 pulse(0 1 1n 1n 1n 5n 10n)\nr1 a 0 1k\n.tran 0.1n 20n\n.control\nrun\n"
+                    "meas tran first when v(a)=0.5 rise=1\nmeas tran late when v(a)=0.5 rise=10\n.endc\n.end\n")
+    done = tcl(f"puts [printed_values [run_ngspice {deck} {tmp_path / 'search.log'} {{late}}] {{first}}]")
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout.split()[1]) == pytest.approx(1.5e-9, abs=1e-11)
+    done = tcl(f"run_ngspice {deck} {tmp_path / 'search.log'} {{first}}")
+    assert done.returncode != 0

@@ -104,24 +104,46 @@ def test_control_for_interpolates_and_falls_back():
     assert float(tcl("puts [control_for {0.45 0.85} {600e6 650e6} 700e6 0.85]")) == pytest.approx(0.85)
 
 
-def test_log_values_read_from_simulator_output():
-    text = (CASES / "tuning_log.txt").read_text()
-    script = f"set text {{{text}}}\n"
-    assert float(tcl(script + "puts [log_value $text g000_ta]")) == pytest.approx(2.082726e-08)
-    assert float(tcl(script + "puts [log_value $text g000_ivco]")) == pytest.approx(-3.48542e-04)
-    assert float(tcl(script + "puts [log_value $text g000_points]")) == pytest.approx(1395)
-
-
-@pytest.mark.parametrize("name", ["g001_tb", "g002_ta", "g003_ta", "g009_ta"])
-def test_missing_or_garbled_log_value_fails(name):
-    text = (CASES / "tuning_log.txt").read_text()
+def test_slopes_and_spread_known_answer():
+    slopes = tcl("puts [segment_slopes {0.45 0.85 1.25} {600e6 700e6 780e6}]").split()
+    assert [float(value) for value in slopes] == pytest.approx([250e6, 200e6])
+    assert float(tcl("puts [spread_pct {250e6 200e6 150e6} 200e6]")) == pytest.approx(25.0)
+    assert float(tcl("puts [spread_pct {150e6 200e6 260e6} 200e6]")) == pytest.approx(30.0)
     with pytest.raises(RuntimeError):
-        tcl(f"set text {{{text}}}\nlog_value $text {name}")
+        tcl("segment_slopes {0.85 0.45} {700e6 600e6}")
+    with pytest.raises(RuntimeError):
+        tcl("spread_pct {} 200e6")
 
 
-def test_log_failures_catch_failed_measures_only():
-    text = (CASES / "tuning_log.txt").read_text()
-    found = tcl(f"set text {{{text}}}\nputs [join [log_failures $text] \\n]").splitlines()
-    assert len(found) == 2
-    assert all("g001_tb" in line for line in found)
-    assert tcl(f"set text {{{text}}}\nputs [llength [log_failures $text g001_tb]]") == "0"
+def test_window_margin_known_answer_and_sign():
+    assert float(tcl("puts [window_margin_pct 600e6 800e6 700e6]")) == pytest.approx(100.0 / 7)
+    assert float(tcl("puts [window_margin_pct 650e6 714e6 700e6]")) == pytest.approx(2.0)
+    assert float(tcl("puts [window_margin_pct 714e6 800e6 700e6]")) == pytest.approx(-2.0)
+    assert float(tcl("puts [window_margin_pct 600e6 686e6 700e6]")) == pytest.approx(-2.0)
+    with pytest.raises(RuntimeError):
+        tcl("window_margin_pct 800e6 600e6 700e6")
+
+
+def test_centre_drift_sign_and_size():
+    assert float(tcl("puts [centre_drift_pct 660e6 740e6]")) == pytest.approx(5.714, rel=1e-3)
+    assert float(tcl("puts [centre_drift_pct 740e6 660e6]")) == pytest.approx(-5.714, rel=1e-3)
+    with pytest.raises(RuntimeError):
+        tcl("centre_drift_pct 0 700e6")
+
+
+def test_search_keeps_the_nearer_band_and_both_when_counts_tie():
+    assert tcl("puts [search_candidates {8 650e6 9 712e6} 700e6]") == "9"
+    assert tcl("puts [search_candidates {9 712e6 8 650e6} 700e6]") == "9"
+    assert tcl("puts [search_candidates {8 690e6 9 760e6} 700e6]") == "8"
+    # 50 and 45 MHz away differ by less than one count in 64 of 700 MHz
+    assert tcl("puts [search_candidates {8 650e6 9 745e6} 700e6]") == "9 8"
+    assert tcl("puts [search_candidates {14 900e6 15 950e6} 1000e6]") == "15"
+
+
+def test_search_fails_where_the_target_is_not_bracketed():
+    with pytest.raises(RuntimeError):
+        tcl("search_candidates {8 720e6 9 780e6} 700e6")
+    with pytest.raises(RuntimeError):
+        tcl("search_candidates {7 600e6 9 780e6} 700e6")
+    with pytest.raises(RuntimeError):
+        tcl("search_candidates {} 700e6")

@@ -11,9 +11,28 @@ proc write_file {path text} {
     close $channel
 }
 
+# lines that void a run. A failed measure keeps its old value in ngspice, so it voids the run too,
+# unless its name is in excused (a search that expects some measures to miss).
+proc log_failures {text {excused {}}} {
+    set found {}
+    foreach line [split $text \n] {
+        if {![regexp -nocase {^\s*error|fatal|aborted|timestep too small|singular matrix|no such vector|could not find|\mfailed\M} $line]} {
+            continue
+        }
+        set pardoned 0
+        foreach name $excused {
+            if {[regexp -- "(^|\[^A-Za-z0-9_\])[string map {. \\.} $name](\[^A-Za-z0-9_\]|$)" $line]} {
+                set pardoned 1
+            }
+        }
+        if {!$pardoned} { lappend found [string trim $line] }
+    }
+    return $found
+}
+
 # ngspice exits 0 after many errors, so its log is searched as well; it runs in the deck's folder,
 # where it leaves its model warnings
-proc run_ngspice {deck log} {
+proc run_ngspice {deck log {excused {}}} {
     set deck [file normalize $deck]
     set log [file normalize $log]
     set failed [catch {
@@ -31,27 +50,37 @@ proc run_ngspice {deck log} {
     set channel [open $log]
     set text [read $channel]
     close $channel
-    foreach pattern {{(?im)^\s*error\M[^\n]*} {(?im)^[^\n]*\mfailed\M[^\n]*} {(?im)^[^\n]*timestep too small[^\n]*}
-                     {(?im)^[^\n]*could not find[^\n]*} {(?im)^[^\n]*singular matrix[^\n]*}} {
-        if {[regexp $pattern $text found]} {
-            error "ngspice reported '[string trim $found]' in $log"
-        }
+    set failures [log_failures $text $excused]
+    if {[llength $failures] > 0} {
+        error "ngspice reported '[lindex $failures 0]' in $log"
     }
     return $text
 }
 
-# values printed as 'name = number' by .meas, print or echo
+# values printed as 'name = number' by meas, print or echo; the first line for each name counts
 proc printed_values {text names} {
+    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
     set values [dict create]
     foreach name $names {
-        set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-        if {![regexp -line -- "^\\s*$name\\s*=\\s*($number)(\\s|$)" $text -> value]} {
+        set pattern "^\\s*[string map {. \\.} $name]\\s*=\\s*($number)(\\s|$)"
+        if {![regexp -line -- $pattern $text -> value]} {
             error "no value for $name in the simulator's output"
         }
         dict set values $name $value
     }
     return $values
 }
+
+proc printed_value {text name} {
+    return [dict get [printed_values $text [list $name]] $name]
+}
+
+proc has_printed_value {text name} {
+    return [expr {![catch {printed_value $text $name}]}]
+}
+
+# older name, still used by the loop bench's calibration
+interp alias {} log_value {} printed_value
 
 proc print_figure {name value {format %.4g}} {
     puts "$name = [format $format $value]"

@@ -8,7 +8,8 @@ vload vdd_load 0 {vsup}
 
 * static controls
 venable enable 0 {vsup}
-vrun run 0 {vsup}
+* run rises after the operating point, so the ring starts from the parked state the stop switch leaves
+vrun run 0 pwl(0 0 0.3n 0 0.35n {vsup})
 vcontrol vctrl 0 {vc}
 vband3 band3 0 {b3*vsup}
 vband2 band2 0 {b2*vsup}
@@ -24,15 +25,15 @@ xdivider vdd_load 0 clk 0 vdd_load vdd_load vdd_load reset_b fb divider
 xbuffer vdd_load 0 clk clk_out clock_buffer
 cclock_load clk_out 0 0.5p
 
-* the pump's mirror input, read through a zero-volt source
-vpump pump_bias pump_diode 0
-xpump_diode pump_diode pump_diode 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* the charge pump held as in lock (enabled, up and down low) with the loop filter on vctrl and c1top;
+* I_unit is read at the pump's own mirror input
+vpump pump_bias pump_input 0
+vhigh pump_high 0 {vsup}
+xpump vdd_load 0 pump_input 0 pump_high 0 pump_high enable 0 vmid vctrl c1top charge_pump
+xfilter vctrl 0 c1top loop_filter
 
 * wire load estimates between blocks
 cwire_floor floor_bias 0 20f
 cwire_pump pump_bias 0 20f
 cwire_clock clk 0 20f
 cwire_fb fb 0 20f
-
-* one ring node starts low, so every run leaves the metastable point the same way
-.ic v(xvco.n1)=0

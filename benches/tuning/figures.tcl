@@ -1,32 +1,3 @@
-# value printed as 'name = number' by ngspice's print, meas or echo
-proc log_value {text name} {
-    set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}
-    if {![regexp -line -- "^\\s*$name\\s*=\\s*($number)\\s*$" $text -> found]} {
-        error "no value for $name in the simulator's output"
-    }
-    return $found
-}
-
-proc has_log_value {text name} {
-    return [expr {![catch {log_value $text $name}]}]
-}
-
-# lines that void a run; a failed measure keeps no value under its own name, but still voids it
-proc log_failures {text {excused {}}} {
-    set found {}
-    foreach line [split $text \n] {
-        if {![regexp -nocase {^\s*error|fatal|aborted|timestep too small|singular matrix|no such vector|could not find|\mmeas\w*\s.*failed} $line]} {
-            continue
-        }
-        set pardoned 0
-        foreach name $excused {
-            if {[string match "*$name*" $line]} { set pardoned 1 }
-        }
-        if {!$pardoned} { lappend found [string trim $line] }
-    }
-    return $found
-}
-
 # frequency from two rising-edge times that enclose a whole number of cycles
 proc edge_frequency {first last cycles} {
     if {![string is double -strict $first] || ![string is double -strict $last]} {
@@ -103,4 +74,76 @@ proc control_for {controls frequencies target fallback} {
         }
     }
     return $fallback
+}
+
+# slopes of a tuning curve between successive control voltages
+proc segment_slopes {controls frequencies} {
+    if {[llength $controls] != [llength $frequencies] || [llength $controls] < 2} {
+        error "control voltages and frequencies must pair up"
+    }
+    set slopes {}
+    for {set index 0} {$index < [llength $controls] - 1} {incr index} {
+        set dv [expr {[lindex $controls $index+1] - [lindex $controls $index]}]
+        if {$dv <= 0} { error "control voltages must ascend" }
+        lappend slopes [expr {([lindex $frequencies $index+1] - [lindex $frequencies $index]) / $dv}]
+    }
+    return $slopes
+}
+
+# largest departure of any slope from the reference slope, in percent of the reference
+proc spread_pct {slopes reference} {
+    if {$reference <= 0 || [llength $slopes] == 0} {
+        error "spread needs slopes and a positive reference"
+    }
+    set worst 0.0
+    foreach slope $slopes {
+        set share [expr {100.0 * abs($slope - $reference) / $reference}]
+        if {$share > $worst} { set worst $share }
+    }
+    return $worst
+}
+
+# how far the target lies inside a band's window, in percent of the target; negative outside
+proc window_margin_pct {f_low f_high target} {
+    if {$target <= 0 || $f_high <= $f_low} {
+        error "window needs a positive target and a rising band"
+    }
+    return [expr {100.0 * min($target - $f_low, $f_high - $target) / $target}]
+}
+
+# half the change of the band centre between the temperature extremes, in percent of their mean
+proc centre_drift_pct {f_cold f_hot} {
+    if {$f_cold <= 0 || $f_hot <= 0} { error "band centres must be positive" }
+    return [expr {100.0 * ($f_hot - $f_cold) / ($f_hot + $f_cold)}]
+}
+
+# bands the search may keep for the target, from a dict of band centres at vmid. It keeps the nearer
+# of the two bands around the target, but its counts over 64 reference cycles resolve one part in 64,
+# so the farther band is kept too where the two distances differ by less than that.
+proc search_candidates {centres target {resolution 64}} {
+    set below {}
+    set above {}
+    foreach band [lsort -integer [dict keys $centres]] {
+        set f [dict get $centres $band]
+        if {$f <= $target} { set below $band }
+        if {$f >= $target && $above eq {}} { set above $band }
+    }
+    if {$below eq {} && $above eq {}} { error "no band centres" }
+    if {$below eq {} || $above eq {}} {
+        set edge [expr {$below eq {} ? $above : $below}]
+        if {$edge != 0 && $edge != 15} {
+            error "target [expr {$target / 1e6}] MHz is not bracketed by the measured bands"
+        }
+        return [list $edge]
+    }
+    if {$below == $above} { return [list $below] }
+    if {$above != $below + 1} { error "bands $below and $above are not adjacent" }
+    set distance_below [expr {$target - [dict get $centres $below]}]
+    set distance_above [expr {[dict get $centres $above] - $target}]
+    set nearer [expr {$distance_below <= $distance_above ? $below : $above}]
+    set farther [expr {$nearer == $below ? $above : $below}]
+    if {abs($distance_below - $distance_above) < $target / double($resolution)} {
+        return [list $nearer $farther]
+    }
+    return [list $nearer]
 }

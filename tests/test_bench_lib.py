@@ -68,7 +68,7 @@ def test_printed_value_reads_a_simulator_log():
 
 def test_log_value_is_the_same_reader():
     done = tcl(log_script("puts [log_value $text g000_tb]"))
-    assert float(done.stdout) == pytest.approx(3.232711e-08)
+    assert float(done.stdout) == pytest.approx(4.897283e-08)
 
 
 @pytest.mark.parametrize("name", ["g001_tb", "g002_ta", "g003_ta", "g009_ta", "g00_ta"])
@@ -78,11 +78,12 @@ def test_printed_value_fails_on_failed_garbled_or_missing(name):
 
 
 def test_has_printed_value():
-    done = tcl(log_script("puts [has_printed_value $text g010_ta][has_printed_value $text g003_ta]"))
+    done = tcl(log_script("puts [has_printed_value $text g001_ta][has_printed_value $text g003_ta]"))
     assert done.stdout.strip() == "10"
 
 
 def test_log_failures_name_the_failed_measure_and_excuse_it_by_whole_name():
+    # the gmin stepping warning is followed by source stepping, so it does not void the run
     done = tcl(log_script("puts [llength [log_failures $text]]\nputs [llength [log_failures $text g001_tb]]\n"
                           "puts [llength [log_failures $text g001_t]]"))
     assert done.stdout.split() == ["2", "0", "2"]

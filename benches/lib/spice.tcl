@@ -12,11 +12,15 @@ proc write_file {path text} {
 }
 
 # lines that void a run. A failed measure keeps its old value in ngspice, so it voids the run too,
-# unless its name is in excused (a search that expects some measures to miss).
+# unless its name is in excused (a measure that may miss, such as an edge past the run's end).
 proc log_failures {text {excused {}}} {
     set found {}
     foreach line [split $text \n] {
         if {![regexp -nocase {^\s*error|fatal|aborted|timestep too small|singular matrix|no such vector|could not find|\mfailed\M} $line]} {
+            continue
+        }
+        # a failed gmin step is followed by source stepping, whose own failure is an error line
+        if {[regexp -nocase {^\s*warning:.*gmin stepping failed} $line]} {
             continue
         }
         set pardoned 0

@@ -29,12 +29,13 @@ set runs [dict create]
 set lowest_steps 1e9
 set transients 0
 
-# short runs: one and a half cycles after run rises to settle, three counted; the ring drifts by
-# about 0.4% over the next twenty cycles, well inside the figures' limits
+# every run settles for 40 ns after run rises, then counts three cycles. The bias lines take up the
+# ring's kickback with a time constant near 15 ns, and the first cycles run up to 9% fast; after
+# 40 ns the count reads about 1% high (typical, band 8).
 set cycles 3
 proc short_point {tag band vctrl supply f_guess} {
-    global settle margin transients
-    set settle [expr {0.35e-9 + 1.5 * $margin / $f_guess}]
+    global settle transients
+    set settle 40e-9
     incr transients
     return [point $tag $band $vctrl $supply $f_guess]
 }
@@ -78,12 +79,11 @@ proc guess {band vctrl} {
     return [expr {$f * min(1.4, max(0.7, 1.0 + 0.4 * ($vctrl - $vmid)))}]
 }
 
-# every band at the window's ends and 0.1 V either side of vmid; the centre is the mean of the
-# inner two, within a few hundred kHz of a run at vmid because the curve is nearly straight there
-set controls [list [lindex $window 0] [expr {$vmid - 0.1}] [expr {$vmid + 0.1}] [lindex $window 1]]
+# every band at the window's ends and at vmid
+set controls [list [lindex $window 0] $vmid [lindex $window 1]]
 set lines {}
 for {set band 0} {$band < 16} {incr band} {
-    foreach vctrl $controls index {0 1 2 3} {
+    foreach vctrl $controls index {0 1 2} {
         lappend lines [short_point [format g%02d%d $band $index] $band $vctrl 1 [guess $band $vctrl]]
     }
 }
@@ -93,32 +93,38 @@ set highs {}
 set centres {}
 for {set band 0} {$band < 16} {incr band} {
     set curve($band) {}
-    foreach index {0 1 2 3} {
+    foreach index {0 1 2} {
         lappend curve($band) [lindex [result $text [format g%02d%d $band $index]] 0]
     }
     lappend lows [lindex $curve($band) 0]
-    lappend centres [expr {([lindex $curve($band) 1] + [lindex $curve($band) 2]) / 2.0}]
-    lappend highs [lindex $curve($band) 3]
+    lappend centres [lindex $curve($band) 1]
+    lappend highs [lindex $curve($band) 2]
 }
+print_figure low_mhz [expr {[lindex $lows 0] / 1e6}]
+print_figure high_mhz [expr {[lindex $highs 15] / 1e6}]
+print_figure overlap_pct [least_overlap_pct $lows $highs]
+print_figure band0_vmid_mhz [expr {[lindex $centres 0] / 1e6}]
+print_figure band15_vmid_mhz [expr {[lindex $centres 15] / 1e6}]
+print_figure vmid_v $vmid
 
-# the bands in use at 700 and 350 MHz get two more points, 0.1 V inside each end of the window;
-# they run in the supply deck
+# the bands in use at 700 and 350 MHz get four more points, 0.1 V inside each end of the window and
+# 0.1 V either side of vmid; they run in the supply deck
 set used {}
 foreach target $targets {
     lappend used [nearest_band $centres $target]
 }
-set inner [list [expr {[lindex $window 0] + 0.1}] [expr {[lindex $window 1] - 0.1}]]
+set extra [list [expr {[lindex $window 0] + 0.1}] [expr {$vmid - 0.1}] [expr {$vmid + 0.1}] [expr {[lindex $window 1] - 0.1}]]
 set lines {}
 foreach band [lsort -unique -integer $used] {
-    foreach vctrl $inner index {0 1} {
+    foreach vctrl $extra index {0 1 2 3} {
         lappend lines [short_point [format k%02d%d $band $index] $band $vctrl 1 [guess $band $vctrl]]
     }
 }
 set kvco_lines $lines
 
-# supply pushing and ring power at 700 MHz, settled for 10 ns because the step is only 1%; then
-# the highest frequency, with the divider counting there
-set settle 10e-9
+# supply pushing and ring power at 700 MHz, counted over eight cycles because the step is only 1%;
+# then the highest frequency, with the divider counting there
+set settle 40e-9
 set cycles 8
 set chosen [lindex $used 0]
 set v700 [control_for $controls $curve($chosen) [lindex $targets 0] $vmid]
@@ -150,12 +156,12 @@ for {set k 1} {$k <= 5 && [has_printed_value $text top_f$k]} {incr k} {
 if {[llength $fb_edges] < 5} { set fb_edges {} }
 set cycles 3
 foreach band [lsort -unique -integer $used] {
-    lassign $controls v0 v1 v2 v3
-    lassign $curve($band) f0 f1 f2 f3
-    set fa [lindex [result $text [format k%02d0 $band]] 0]
-    set fb [lindex [result $text [format k%02d1 $band]] 0]
-    set fine_controls($band) [list $v0 [lindex $inner 0] $v1 $v2 [lindex $inner 1] $v3]
-    set fine_curve($band) [list $f0 $fa $f1 $f2 $fb $f3]
+    lassign $controls v0 v3 v6
+    lassign $curve($band) f0 f3 f6
+    lassign $extra v1 v2 v4 v5
+    lassign [lmap index {0 1 2 3} {lindex [result $text [format k%02d%d $band $index]] 0}] f1 f2 f4 f5
+    set fine_controls($band) [list $v0 $v1 $v2 $v3 $v4 $v5 $v6]
+    set fine_curve($band) [list $f0 $f1 $f2 $f3 $f4 $f5 $f6]
 }
 
 # band hold: the band the search would pick for each target at one extreme of temperature and
@@ -267,18 +273,11 @@ foreach target $targets tag {700 350} {
 }
 
 # figures
-print_figure low_mhz [expr {[lindex $lows 0] / 1e6}]
-print_figure high_mhz [expr {[lindex $highs 15] / 1e6}]
-print_figure overlap_pct [least_overlap_pct $lows $highs]
 print_figure pushing_pct_per_pct [pushing_pct_per_pct $f_minus $f700 $f_plus $supply_step_pct]
-print_figure band0_vmid_mhz [expr {[lindex $centres 0] / 1e6}]
-print_figure band15_vmid_mhz [expr {[lindex $centres 15] / 1e6}]
-print_figure vmid_v $vmid
 for {set band 0} {$band < 16} {incr band} {
     set tag [format b%02d $band]
-    lassign [segment_slopes $controls $curve($band)] k_low k_mid k_high
+    lassign [segment_slopes $controls $curve($band)] k_low k_high
     print_figure kvco_low_${tag}_mhz_per_v [expr {$k_low / 1e6}]
-    print_figure kvco_mid_${tag}_mhz_per_v [expr {$k_mid / 1e6}]
     print_figure kvco_high_${tag}_mhz_per_v [expr {$k_high / 1e6}]
     print_figure ratio_$tag [expr {[lindex $highs $band] / [lindex $lows $band]}]
     print_figure low_${tag}_mhz [expr {[lindex $lows $band] / 1e6}]
@@ -288,8 +287,12 @@ for {set band 0} {$band < 16} {incr band} {
 print_figure ratio_min [tcl::mathfunc::min {*}[lmap low $lows high $highs {expr {$high / $low}}]]
 foreach target $targets tag {700 350} band $used {
     set slopes [segment_slopes $fine_controls($band) $fine_curve($band)]
+    set k_mid [expr {([lindex $slopes 2] + [lindex $slopes 3]) / 2.0}]
     print_figure band_$tag $band %d
-    print_figure kvco_spread_${tag}_pct [spread_pct $slopes [lindex $slopes 2]]
+    print_figure kvco_${tag}_low_mhz_per_v [expr {[lindex $slopes 0] / 1e6}]
+    print_figure kvco_${tag}_mid_mhz_per_v [expr {$k_mid / 1e6}]
+    print_figure kvco_${tag}_high_mhz_per_v [expr {[lindex $slopes end] / 1e6}]
+    print_figure kvco_spread_${tag}_pct [spread_pct $slopes $k_mid]
     print_figure band_hold_margin_${tag}_pct $hold($tag)
 }
 print_figure band_hold_margin_pct [expr {min($hold(700), $hold(350))}]

@@ -46,10 +46,27 @@ Ring frequency wandered for microseconds
    their gates at 0 V, and pbias sits near 0.53 V, so those devices were off and the lines settled only
    by leakage. They are now nfet pass devices (W = 1 um) driven by vdd or the band bit.
 
-Band drift over temperature
-   The band centre at vmid moves by about 16% from -40 to 125 C at 1.89 V, against the plan's +-8%. The
-   floor current falls faster with temperature than the ring speeds up. This is open and is carried in
-   the design review as S1.
+Converter lost the top of the window at 1.71 V
+   At ss, -40 C and 1.71 V a pfet pair needs its sources about 0.8 V above vctrl, so at vctrl = 1.25 V
+   the vctrl side turned off and the pfet_01v8 tail went into triode. One band then spanned only r = 1.04
+   to 1.15 and adjacent bands left gaps. An nfet pair has the same problem at vctrl = 0.45 V, so no pair
+   of ordinary devices follows a 0.8 V window at 1.71 V. The pair is now nfet_03v3_nvt (native, 0 to
+   0.35 V from gate to source) on nfet tails of 9 floor units each, with 21 um of res_high_po between
+   the sources. The vmid side's current, which falls as vctrl rises, is taken out of 29 floor units
+   through a pfet_01v8_lvt mirror and an nfet mirror, so no device sits on a node that moves with vctrl.
+   The tuning bench at the slow corner at -40 C now gives r = 1.28 to 1.42 and 49% least overlap
+   (signoff sim, schematic).
+
+Tuning bench loaded pump_bias with a stand-in
+   pump_bias was loaded by a 2/1 nfet diode, so I_unit and g were read at another voltage than the charge
+   pump's 4/2 mirror input sets. The bench now holds the real charge pump as the loop holds it in lock,
+   with the loop filter on vctrl and c1top, and reads I_unit at the pump's own input.
+
+Tuning bench re-read its netlist for every run
+   Each run set its band, control voltage and supply with alterparam, and the reset that alterparam
+   needs parses the whole netlist and the kit's models again, about 7 s a run against 11 s of
+   transient. The bench now alters its sources in place, starts every ring from the parked state with
+   run low at the operating point, and settles for one and a half cycles instead of 20 ns.
 
 Charge pump and PFD
 -------------------

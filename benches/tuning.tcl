@@ -79,89 +79,133 @@ proc guess {band vctrl} {
     return [expr {$f * min(1.4, max(0.7, 1.0 + 0.4 * ($vctrl - $vmid)))}]
 }
 
-# every band at the window's ends and at vmid
-set controls [list [lindex $window 0] $vmid [lindex $window 1]]
-set lines {}
-for {set band 0} {$band < 16} {incr band} {
-    foreach vctrl $controls index {0 1 2} {
-        lappend lines [short_point [format g%02d%d $band $index] $band $vctrl 1 [guess $band $vctrl]]
-    }
-}
-set text [run_deck grid [join $lines \n]]
-set lows {}
-set highs {}
-set centres {}
-for {set band 0} {$band < 16} {incr band} {
-    set curve($band) {}
-    foreach index {0 1 2} {
-        lappend curve($band) [lindex [result $text [format g%02d%d $band $index]] 0]
-    }
-    lappend lows [lindex $curve($band) 0]
-    lappend centres [lindex $curve($band) 1]
-    lappend highs [lindex $curve($band) 2]
-}
-print_figure low_mhz [expr {[lindex $lows 0] / 1e6}]
-print_figure high_mhz [expr {[lindex $highs 15] / 1e6}]
-print_figure overlap_pct [least_overlap_pct $lows $highs]
-print_figure band0_vmid_mhz [expr {[lindex $centres 0] / 1e6}]
-print_figure band15_vmid_mhz [expr {[lindex $centres 15] / 1e6}]
-print_figure vmid_v $vmid
+# the band hold runs as its own bench (argument hold), so each stays inside its time-out
+set part [expr {[llength $argv] ? [lindex $argv 0] : "grid"}]
+if {$part ni {grid hold}} { error "unknown part $part" }
 
-# the bands in use at 700 and 350 MHz get four more points, 0.1 V inside each end of the window and
-# 0.1 V either side of vmid; they run in the supply deck
-set used {}
-foreach target $targets {
-    lappend used [nearest_band $centres $target]
-}
-set extra [list [expr {[lindex $window 0] + 0.1}] [expr {$vmid - 0.1}] [expr {$vmid + 0.1}] [expr {[lindex $window 1] - 0.1}]]
-set lines {}
-foreach band [lsort -unique -integer $used] {
-    foreach vctrl $extra index {0 1 2 3} {
-        lappend lines [short_point [format k%02d%d $band $index] $band $vctrl 1 [guess $band $vctrl]]
+if {$part eq "grid"} {
+    # every band at the window's ends and at vmid
+    set controls [list [lindex $window 0] $vmid [lindex $window 1]]
+    set lines {}
+    for {set band 0} {$band < 16} {incr band} {
+        foreach vctrl $controls index {0 1 2} {
+            lappend lines [short_point [format g%02d%d $band $index] $band $vctrl 1 [guess $band $vctrl]]
+        }
     }
-}
-set kvco_lines $lines
+    set text [run_deck grid [join $lines \n]]
+    set lows {}
+    set highs {}
+    set centres {}
+    for {set band 0} {$band < 16} {incr band} {
+        set curve($band) {}
+        foreach index {0 1 2} {
+            lappend curve($band) [lindex [result $text [format g%02d%d $band $index]] 0]
+        }
+        lappend lows [lindex $curve($band) 0]
+        lappend centres [lindex $curve($band) 1]
+        lappend highs [lindex $curve($band) 2]
+    }
+    print_figure low_mhz [expr {[lindex $lows 0] / 1e6}]
+    print_figure high_mhz [expr {[lindex $highs 15] / 1e6}]
+    print_figure overlap_pct [least_overlap_pct $lows $highs]
+    print_figure band0_vmid_mhz [expr {[lindex $centres 0] / 1e6}]
+    print_figure band15_vmid_mhz [expr {[lindex $centres 15] / 1e6}]
+    print_figure vmid_v $vmid
 
-# supply pushing and ring power at 700 MHz, counted over eight cycles because the step is only 1%;
-# then the highest frequency, with the divider counting there
-set settle 40e-9
-set cycles 8
-set chosen [lindex $used 0]
-set v700 [control_for $controls $curve($chosen) [lindex $targets 0] $vmid]
-set step [expr {$supply_step_pct / 100.0}]
-set lines [concat $kvco_lines [list \
-    [point p0 $chosen $v700 1.0 [lindex $targets 0]] \
-    [point pl $chosen $v700 [expr {1.0 - $step}] [lindex $targets 0]] \
-    [point ph $chosen $v700 [expr {1.0 + $step}] [lindex $targets 0]] \
-    [point top 15 $vdd 1.0 [guess 15 $vdd] [expr {6 * $modulus}]]]]
-incr transients 4
-set threshold [expr {$vdd / 2.0}]
-lappend lines "meas tran top_c1 when v(clk)=$threshold rise=1 td=$settle"
-lappend lines "meas tran top_c2 when v(clk)=$threshold rise=[expr {5 * $modulus + 1}] td=$settle"
-lappend lines "print top_c1 top_c2"
-for {set k 1} {$k <= 5} {incr k} {
-    lappend lines "meas tran top_f$k when v(fb)=$threshold rise=$k td=$settle"
-    lappend lines "print top_f$k"
-}
-set text [run_deck supply [join $lines \n] {top_f1 top_f2 top_f3 top_f4 top_f5}]
-lassign [result $text p0] f700 power700
-set f_minus [lindex [result $text pl] 0]
-set f_plus [lindex [result $text ph] 0]
-set f_max [lindex [result $text top] 0]
-set clock_period [expr {1.0 / [edge_frequency [printed_value $text top_c1] [printed_value $text top_c2] [expr {5 * $modulus}]]}]
-set fb_edges {}
-for {set k 1} {$k <= 5 && [has_printed_value $text top_f$k]} {incr k} {
-    lappend fb_edges [printed_value $text top_f$k]
-}
-if {[llength $fb_edges] < 5} { set fb_edges {} }
-set cycles 3
-foreach band [lsort -unique -integer $used] {
-    lassign $controls v0 v3 v6
-    lassign $curve($band) f0 f3 f6
-    lassign $extra v1 v2 v4 v5
-    lassign [lmap index {0 1 2 3} {lindex [result $text [format k%02d%d $band $index]] 0}] f1 f2 f4 f5
-    set fine_controls($band) [list $v0 $v1 $v2 $v3 $v4 $v5 $v6]
-    set fine_curve($band) [list $f0 $f1 $f2 $f3 $f4 $f5 $f6]
+    # the bands in use at 700 and 350 MHz get four more points, 0.1 V inside each end of the window and
+    # 0.1 V either side of vmid; they run in the supply deck
+    set used {}
+    foreach target $targets {
+        lappend used [nearest_band $centres $target]
+    }
+    set extra [list [expr {[lindex $window 0] + 0.1}] [expr {$vmid - 0.1}] [expr {$vmid + 0.1}] [expr {[lindex $window 1] - 0.1}]]
+    set lines {}
+    foreach band [lsort -unique -integer $used] {
+        foreach vctrl $extra index {0 1 2 3} {
+            lappend lines [short_point [format k%02d%d $band $index] $band $vctrl 1 [guess $band $vctrl]]
+        }
+    }
+    set kvco_lines $lines
+
+    # supply pushing and ring power at 700 MHz, counted over eight cycles because the step is only 1%;
+    # then the highest frequency, with the divider counting there
+    set settle 40e-9
+    set cycles 8
+    set chosen [lindex $used 0]
+    set v700 [control_for $controls $curve($chosen) [lindex $targets 0] $vmid]
+    set step [expr {$supply_step_pct / 100.0}]
+    set lines [concat $kvco_lines [list \
+        [point p0 $chosen $v700 1.0 [lindex $targets 0]] \
+        [point pl $chosen $v700 [expr {1.0 - $step}] [lindex $targets 0]] \
+        [point ph $chosen $v700 [expr {1.0 + $step}] [lindex $targets 0]] \
+        [point top 15 $vdd 1.0 [guess 15 $vdd] [expr {6 * $modulus}]]]]
+    incr transients 4
+    set threshold [expr {$vdd / 2.0}]
+    lappend lines "meas tran top_c1 when v(clk)=$threshold rise=1 td=$settle"
+    lappend lines "meas tran top_c2 when v(clk)=$threshold rise=[expr {5 * $modulus + 1}] td=$settle"
+    lappend lines "print top_c1 top_c2"
+    for {set k 1} {$k <= 5} {incr k} {
+        lappend lines "meas tran top_f$k when v(fb)=$threshold rise=$k td=$settle"
+        lappend lines "print top_f$k"
+    }
+    set text [run_deck supply [join $lines \n] {top_f1 top_f2 top_f3 top_f4 top_f5}]
+    lassign [result $text p0] f700 power700
+    set f_minus [lindex [result $text pl] 0]
+    set f_plus [lindex [result $text ph] 0]
+    set f_max [lindex [result $text top] 0]
+    set clock_period [expr {1.0 / [edge_frequency [printed_value $text top_c1] [printed_value $text top_c2] [expr {5 * $modulus}]]}]
+    set fb_edges {}
+    for {set k 1} {$k <= 5 && [has_printed_value $text top_f$k]} {incr k} {
+        lappend fb_edges [printed_value $text top_f$k]
+    }
+    if {[llength $fb_edges] < 5} { set fb_edges {} }
+    set cycles 3
+    foreach band [lsort -unique -integer $used] {
+        lassign $controls v0 v3 v6
+        lassign $curve($band) f0 f3 f6
+        lassign $extra v1 v2 v4 v5
+        lassign [lmap index {0 1 2 3} {lindex [result $text [format k%02d%d $band $index]] 0}] f1 f2 f4 f5
+        set fine_controls($band) [list $v0 $v1 $v2 $v3 $v4 $v5 $v6]
+        set fine_curve($band) [list $f0 $f1 $f2 $f3 $f4 $f5 $f6]
+    }
+
+    # figures
+    print_figure pushing_pct_per_pct [pushing_pct_per_pct $f_minus $f700 $f_plus $supply_step_pct]
+    for {set band 0} {$band < 16} {incr band} {
+        set tag [format b%02d $band]
+        lassign [segment_slopes $controls $curve($band)] k_low k_high
+        print_figure kvco_low_${tag}_mhz_per_v [expr {$k_low / 1e6}]
+        print_figure kvco_high_${tag}_mhz_per_v [expr {$k_high / 1e6}]
+        print_figure ratio_$tag [expr {[lindex $highs $band] / [lindex $lows $band]}]
+        print_figure low_${tag}_mhz [expr {[lindex $lows $band] / 1e6}]
+        print_figure mid_${tag}_mhz [expr {[lindex $centres $band] / 1e6}]
+        print_figure high_${tag}_mhz [expr {[lindex $highs $band] / 1e6}]
+    }
+    print_figure ratio_min [tcl::mathfunc::min {*}[lmap low $lows high $highs {expr {$high / $low}}]]
+    foreach target $targets tag {700 350} band $used {
+        set slopes [segment_slopes $fine_controls($band) $fine_curve($band)]
+        set k_mid [expr {([lindex $slopes 2] + [lindex $slopes 3]) / 2.0}]
+        print_figure band_$tag $band %d
+        print_figure kvco_${tag}_low_mhz_per_v [expr {[lindex $slopes 0] / 1e6}]
+        print_figure kvco_${tag}_mid_mhz_per_v [expr {$k_mid / 1e6}]
+        print_figure kvco_${tag}_high_mhz_per_v [expr {[lindex $slopes end] / 1e6}]
+        print_figure kvco_spread_${tag}_pct [spread_pct $slopes $k_mid]
+    }
+    print_figure gain_ua_per_v [expr {$gain * 1e6}]
+    print_figure i_unit_vmid_ua [expr {$i_unit * 1e6}]
+    puts "unit current at vctrl [join $sweep { }] V:"
+    puts "  [join [lmap current $unit_currents {format %.3f [expr {$current * 1e6}]}] { }] uA"
+    print_figure vctrl_700_v $v700
+    print_figure f_700_mhz [expr {$f700 / 1e6}]
+    print_figure ring_power_mw [expr {$power700 * 1e3}]
+    print_figure ring_max_mhz [expr {$f_max / 1e6}]
+    print_figure divider_counts_ok [counts_ok $fb_edges $clock_period $modulus] %d
+    # the divider at 30% above the ring's highest frequency, driven by a clean clock
+    set margin_clock_mhz [expr {1.3 * $f_max / 1e6}]
+    set margin_folder [file join $dir divider_margin]
+    file mkdir $margin_folder
+    print_figure divider_margin_clock_mhz $margin_clock_mhz
+    print_figure divider_counts_with_margin [divider_check::counts_right $margin_folder $header $netlist $margin_clock_mhz] %d
 }
 
 # band hold: the band the search would pick for each target at one extreme of temperature and
@@ -247,75 +291,48 @@ proc hold_windows {name extreme bands} {
     return $edges
 }
 
-lassign [hold_centres hold_hot $hot] hot_centres centre_hot
-lassign [hold_centres hold_cold $cold] cold_centres centre_cold
-set picked_hot {}
-set picked_cold {}
-foreach target $targets tag {700 350} {
-    set choice_hot($tag) [search_candidates $hot_centres $target]
-    set choice_cold($tag) [search_candidates $cold_centres $target]
-    lappend picked_hot {*}$choice_hot($tag)
-    lappend picked_cold {*}$choice_cold($tag)
-}
-set at_cold [hold_windows hold_cold $cold [lsort -unique -integer $picked_hot]]
-set at_hot [hold_windows hold_hot $hot [lsort -unique -integer $picked_cold]]
-foreach target $targets tag {700 350} {
-    set least {}
-    foreach band $choice_hot($tag) {
-        set margin_pct [window_margin_pct {*}[dict get $at_cold $band] $target]
-        if {$least eq {} || $margin_pct < $least} { set least $margin_pct }
+if {$part eq "hold"} {
+    # band centres at this corner from the end bands only; the walk below measures the real ones
+    set centres {}
+    for {set band 0} {$band < 16} {incr band} {
+        lappend centres [guess $band $vmid]
     }
-    foreach band $choice_cold($tag) {
-        set margin_pct [window_margin_pct {*}[dict get $at_hot $band] $target]
-        if {$margin_pct < $least} { set least $margin_pct }
+    set chosen [nearest_band $centres [lindex $targets 0]]
+    lassign [hold_centres hold_hot $hot] hot_centres centre_hot
+    lassign [hold_centres hold_cold $cold] cold_centres centre_cold
+    set picked_hot {}
+    set picked_cold {}
+    foreach target $targets tag {700 350} {
+        set choice_hot($tag) [search_candidates $hot_centres $target]
+        set choice_cold($tag) [search_candidates $cold_centres $target]
+        lappend picked_hot {*}$choice_hot($tag)
+        lappend picked_cold {*}$choice_cold($tag)
     }
-    set hold($tag) $least
+    set at_cold [hold_windows hold_cold $cold [lsort -unique -integer $picked_hot]]
+    set at_hot [hold_windows hold_hot $hot [lsort -unique -integer $picked_cold]]
+    foreach target $targets tag {700 350} {
+        set least {}
+        foreach band $choice_hot($tag) {
+            set margin_pct [window_margin_pct {*}[dict get $at_cold $band] $target]
+            if {$least eq {} || $margin_pct < $least} { set least $margin_pct }
+        }
+        foreach band $choice_cold($tag) {
+            set margin_pct [window_margin_pct {*}[dict get $at_hot $band] $target]
+            if {$margin_pct < $least} { set least $margin_pct }
+        }
+        set hold($tag) $least
+    }
+
+    print_figure band_hold_margin_700_pct $hold(700)
+    print_figure band_hold_margin_350_pct $hold(350)
+    print_figure band_hold_margin_pct [expr {min($hold(700), $hold(350))}]
+    puts "bands the search may keep for 700 MHz: $choice_hot(700) hot, $choice_cold(700) cold;\
+     for 350 MHz: $choice_hot(350) hot, $choice_cold(350) cold"
+    print_figure centre_cold_mhz [expr {$centre_cold / 1e6}]
+    print_figure centre_hot_mhz [expr {$centre_hot / 1e6}]
+    print_figure centre_drift_pct [centre_drift_pct $centre_cold $centre_hot]
 }
 
-# figures
-print_figure pushing_pct_per_pct [pushing_pct_per_pct $f_minus $f700 $f_plus $supply_step_pct]
-for {set band 0} {$band < 16} {incr band} {
-    set tag [format b%02d $band]
-    lassign [segment_slopes $controls $curve($band)] k_low k_high
-    print_figure kvco_low_${tag}_mhz_per_v [expr {$k_low / 1e6}]
-    print_figure kvco_high_${tag}_mhz_per_v [expr {$k_high / 1e6}]
-    print_figure ratio_$tag [expr {[lindex $highs $band] / [lindex $lows $band]}]
-    print_figure low_${tag}_mhz [expr {[lindex $lows $band] / 1e6}]
-    print_figure mid_${tag}_mhz [expr {[lindex $centres $band] / 1e6}]
-    print_figure high_${tag}_mhz [expr {[lindex $highs $band] / 1e6}]
-}
-print_figure ratio_min [tcl::mathfunc::min {*}[lmap low $lows high $highs {expr {$high / $low}}]]
-foreach target $targets tag {700 350} band $used {
-    set slopes [segment_slopes $fine_controls($band) $fine_curve($band)]
-    set k_mid [expr {([lindex $slopes 2] + [lindex $slopes 3]) / 2.0}]
-    print_figure band_$tag $band %d
-    print_figure kvco_${tag}_low_mhz_per_v [expr {[lindex $slopes 0] / 1e6}]
-    print_figure kvco_${tag}_mid_mhz_per_v [expr {$k_mid / 1e6}]
-    print_figure kvco_${tag}_high_mhz_per_v [expr {[lindex $slopes end] / 1e6}]
-    print_figure kvco_spread_${tag}_pct [spread_pct $slopes $k_mid]
-    print_figure band_hold_margin_${tag}_pct $hold($tag)
-}
-print_figure band_hold_margin_pct [expr {min($hold(700), $hold(350))}]
-puts "bands the search may keep for 700 MHz: $choice_hot(700) hot, $choice_cold(700) cold;\
- for 350 MHz: $choice_hot(350) hot, $choice_cold(350) cold"
-print_figure centre_cold_mhz [expr {$centre_cold / 1e6}]
-print_figure centre_hot_mhz [expr {$centre_hot / 1e6}]
-print_figure centre_drift_pct [centre_drift_pct $centre_cold $centre_hot]
-print_figure gain_ua_per_v [expr {$gain * 1e6}]
-print_figure i_unit_vmid_ua [expr {$i_unit * 1e6}]
-puts "unit current at vctrl [join $sweep { }] V:"
-puts "  [join [lmap current $unit_currents {format %.3f [expr {$current * 1e6}]}] { }] uA"
-print_figure vctrl_700_v $v700
-print_figure f_700_mhz [expr {$f700 / 1e6}]
-print_figure ring_power_mw [expr {$power700 * 1e3}]
-print_figure ring_max_mhz [expr {$f_max / 1e6}]
-print_figure divider_counts_ok [counts_ok $fb_edges $clock_period $modulus] %d
-# the divider at 30% above the ring's highest frequency, driven by a clean clock
-set margin_clock_mhz [expr {1.3 * $f_max / 1e6}]
-set margin_folder [file join $dir divider_margin]
-file mkdir $margin_folder
-print_figure divider_margin_clock_mhz $margin_clock_mhz
-print_figure divider_counts_with_margin [divider_check::counts_right $margin_folder $header $netlist $margin_clock_mhz] %d
 print_figure transients $transients %d
 print_figure steps_per_cycle_min $lowest_steps
 print_figure wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f

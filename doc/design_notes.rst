@@ -65,8 +65,23 @@ Tuning bench loaded pump_bias with a stand-in
 Tuning bench re-read its netlist for every run
    Each run set its band, control voltage and supply with alterparam, and the reset that alterparam
    needs parses the whole netlist and the kit's models again, about 7 s a run against 11 s of
-   transient. The bench now alters its sources in place, starts every ring from the parked state with
-   run low at the operating point, and settles for one and a half cycles instead of 20 ns.
+   transient. The bench now alters its sources in place and starts every ring from the parked state,
+   with run low at the operating point.
+
+Ring runs fast for tens of nanoseconds after it starts
+   The bias lines take up the ring's kickback through the starving devices' gate-drain capacitance with
+   a time constant near 15 ns, so a ring started from the operating point runs up to 9% fast in its
+   first cycles (typical, band 8, pbias 10 mV low). A tuning bench that counted cycles 2 to 5 read
+   every band several percent high. The bench now settles for 40 ns, where the count reads about 1%
+   high. A faster bias line would shorten this and the loop's own settling, and is not yet designed.
+
+Band drift over temperature
+   The floor current is still Vgs/R on res_high_po, which falls by 19% from -40 to 125 C at typical
+   (20 units, 55.5 to 44.8 uA). At the slow corner the 700 MHz band's centre at vmid moved from 746 to
+   691 MHz between -40 and 125 C at 1.71 V (short-settle tuning runs), inside +-5%; at typical it moves
+   further. A res_xhigh_po core resistor (temperature coefficient -1.47e-3/K) gives 0.89 of the cold
+   current when hot instead of 0.81, and is the next step. This is open and carried in the design
+   review as S1.
 
 Charge pump and PFD
 -------------------

@@ -54,8 +54,8 @@ Converter lost the top of the window at 1.71 V
    0.35 V from gate to source) on nfet tails of 9 floor units each, with 21 um of res_high_po between
    the sources. The vmid side's current, which falls as vctrl rises, is taken out of 29 floor units
    through a pfet_01v8_lvt mirror and an nfet mirror, so no device sits on a node that moves with vctrl.
-   The tuning bench at the slow corner at -40 C now gives r = 1.28 to 1.42 and 49% least overlap
-   (signoff sim, schematic).
+   The tuning bench at the slow corner at -40 C now gives r = 1.34 to 1.43 for bands 0 to 8 (its run
+   was stopped by the time-out after the grid's first bands; signoff sim, schematic, 29 floor units).
 
 Tuning bench loaded pump_bias with a stand-in
    pump_bias was loaded by a 2/1 nfet diode, so I_unit and g were read at another voltage than the charge
@@ -67,6 +67,12 @@ Tuning bench re-read its netlist for every run
    needs parses the whole netlist and the kit's models again, about 7 s a run against 11 s of
    transient. The bench now alters its sources in place and starts every ring from the parked state,
    with run low at the operating point.
+
+Band 15 short of 900 MHz at the slow corner
+   With 20 floor units at vmid, band 15 reached 879 MHz at vmid at ss, 125 C, 1.71 V while band 0 sat at
+   285 MHz at ff, -40 C, 1.89 V. The unit diode now takes 30 floor units (21 at vmid), which gives 903
+   and 299 MHz (single-point decks in build/try, 40 ns settle). Both ends sit within 0.5% of their
+   limits, because the corner spread of the ring leaves only 3.08 between them against the 3 needed.
 
 Ring runs fast for tens of nanoseconds after it starts
    The bias lines take up the ring's kickback through the starving devices' gate-drain capacitance with

@@ -54,8 +54,9 @@ Converter lost the top of the window at 1.71 V
    0.35 V from gate to source) on nfet tails of 9 floor units each, with 21 um of res_high_po between
    the sources. The vmid side's current, which falls as vctrl rises, is taken out of 29 floor units
    through a pfet_01v8_lvt mirror and an nfet mirror, so no device sits on a node that moves with vctrl.
-   The tuning bench at the slow corner at -40 C now gives r = 1.34 to 1.43 for bands 0 to 8 (its run
-   was stopped by the time-out after the grid's first bands; signoff sim, schematic, 29 floor units).
+   The tuning bench at the slow corner at -40 C now gives r = 1.29 to 1.43 and 50% least overlap
+   (signoff sim with 29 floor units, grid only, because the run reached its 30-minute time-out in the
+   supply runs).
 
 Tuning bench loaded pump_bias with a stand-in
    pump_bias was loaded by a 2/1 nfet diode, so I_unit and g were read at another voltage than the charge
@@ -79,13 +80,16 @@ Ring runs fast for tens of nanoseconds after it starts
    a time constant near 15 ns, so a ring started from the operating point runs up to 9% fast in its
    first cycles (typical, band 8, pbias 10 mV low). A tuning bench that counted cycles 2 to 5 read
    every band several percent high. The bench now settles for 40 ns, where the count reads about 1%
-   high. A faster bias line would shorten this and the loop's own settling, and is not yet designed.
+   high. The grid then takes about 89,000 time points a corner, which ran 28 minutes on the shared
+   machine, so the tuning bench does not fit its time-out under load. A faster bias line would shorten
+   this and the loop's own settling, and is not yet designed.
 
 Band drift over temperature
    The floor current is still Vgs/R on res_high_po, which falls by 19% from -40 to 125 C at typical
-   (20 units, 55.5 to 44.8 uA). At the slow corner the 700 MHz band's centre at vmid moved from 746 to
-   691 MHz between -40 and 125 C at 1.71 V (short-settle tuning runs), inside +-5%; at typical it moves
-   further. A res_xhigh_po core resistor (temperature coefficient -1.47e-3/K) gives 0.89 of the cold
+   (20 units, 55.5 to 44.8 uA), and the ring at fixed current slows further at 1.89 V. At the slow
+   corner band 8, the band the search keeps for 700 MHz at -40 C and 1.71 V (668 MHz at vmid),
+   reaches only 680 MHz at 125 C and 1.89 V, 2.8% short (single-point decks in build/try, 40 ns
+   settle). A res_xhigh_po core resistor (temperature coefficient -1.47e-3/K) gives 0.89 of the cold
    current when hot instead of 0.81, and is the next step. This is open and carried in the design
    review as S1.
 

@@ -86,12 +86,13 @@ Ring runs fast for tens of nanoseconds after it starts
 
 Band drift over temperature
    The floor current is still Vgs/R on res_high_po, which falls by 19% from -40 to 125 C at typical
-   (20 units, 55.5 to 44.8 uA), and the ring at fixed current slows further at 1.89 V. At the slow
-   corner band 8, the band the search keeps for 700 MHz at -40 C and 1.71 V (668 MHz at vmid),
-   reaches only 680 MHz at 125 C and 1.89 V, 2.8% short (single-point decks in build/try, 40 ns
-   settle). A res_xhigh_po core resistor (temperature coefficient -1.47e-3/K) gives 0.89 of the cold
-   current when hot instead of 0.81, and is the next step. This is open and carried in the design
-   review as S1.
+   (20 units, 55.5 to 44.8 uA). At the slow corner and 1.71 V band 9's centre at vmid moves from 712
+   to 652 MHz between -40 and 125 C (-4.4% about the mean). The band the search keeps for 700 MHz at
+   125 C and 1.89 V (band 11, 709 MHz) reaches down to only 688 MHz at -40 C and 1.71 V, a margin of
+   1.8%; the other way round band 9 keeps 4.6% (single-point decks in build/try with 40 ns settle,
+   against the tuning grid run, 29 floor units). Typical and fast were not run this way. A
+   res_xhigh_po core resistor (temperature coefficient -1.47e-3/K) gives 0.89 of the cold current when
+   hot instead of 0.81, and is the next step. This is open and carried in the design review as S1.
 
 Charge pump and PFD
 -------------------

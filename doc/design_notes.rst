@@ -46,10 +46,53 @@ Ring frequency wandered for microseconds
    their gates at 0 V, and pbias sits near 0.53 V, so those devices were off and the lines settled only
    by leakage. They are now nfet pass devices (W = 1 um) driven by vdd or the band bit.
 
+Converter lost the top of the window at 1.71 V
+   At ss, -40 C and 1.71 V a pfet pair needs its sources about 0.8 V above vctrl, so at vctrl = 1.25 V
+   the vctrl side turned off and the pfet_01v8 tail went into triode. One band then spanned only r = 1.04
+   to 1.15 and adjacent bands left gaps. An nfet pair has the same problem at vctrl = 0.45 V, so no pair
+   of ordinary devices follows a 0.8 V window at 1.71 V. The pair is now nfet_03v3_nvt (native, 0 to
+   0.35 V from gate to source) on nfet tails of 9 floor units each, with 21 um of res_high_po between
+   the sources. The vmid side's current, which falls as vctrl rises, is taken out of 29 floor units
+   through a pfet_01v8_lvt mirror and an nfet mirror, so no device sits on a node that moves with vctrl.
+   The tuning bench at the slow corner at -40 C now gives r = 1.29 to 1.43 and 50% least overlap
+   (signoff sim with 29 floor units, grid only, because the run reached its 30-minute time-out in the
+   supply runs).
+
+Tuning bench loaded pump_bias with a stand-in
+   pump_bias was loaded by a 2/1 nfet diode, so I_unit and g were read at another voltage than the charge
+   pump's 4/2 mirror input sets. The bench now holds the real charge pump as the loop holds it in lock,
+   with the loop filter on vctrl and c1top, and reads I_unit at the pump's own input.
+
+Tuning bench re-read its netlist for every run
+   Each run set its band, control voltage and supply with alterparam, and the reset that alterparam
+   needs parses the whole netlist and the kit's models again, about 7 s a run against 11 s of
+   transient. The bench now alters its sources in place and starts every ring from the parked state,
+   with run low at the operating point.
+
+Band 15 short of 900 MHz at the slow corner
+   With 20 floor units at vmid, band 15 reached 879 MHz at vmid at ss, 125 C, 1.71 V while band 0 sat at
+   285 MHz at ff, -40 C, 1.89 V. The unit diode now takes 30 floor units (21 at vmid), which gives 903
+   and 299 MHz (single-point decks in build/try, 40 ns settle). Both ends sit within 0.5% of their
+   limits, because the corner spread of the ring leaves only 3.08 between them against the 3 needed.
+
+Ring runs fast for tens of nanoseconds after it starts
+   The bias lines take up the ring's kickback through the starving devices' gate-drain capacitance with
+   a time constant near 15 ns, so a ring started from the operating point runs up to 9% fast in its
+   first cycles (typical, band 8, pbias 10 mV low). A tuning bench that counted cycles 2 to 5 read
+   every band several percent high. The bench now settles for 40 ns, where the count reads about 1%
+   high. The grid then takes about 89,000 time points a corner, which ran 28 minutes on the shared
+   machine, so the tuning bench does not fit its time-out under load. A faster bias line would shorten
+   this and the loop's own settling, and is not yet designed.
+
 Band drift over temperature
-   The band centre at vmid moves by about 16% from -40 to 125 C at 1.89 V, against the plan's +-8%. The
-   floor current falls faster with temperature than the ring speeds up. This is open and is carried in
-   the design review as S1.
+   The floor current is still Vgs/R on res_high_po, which falls by 19% from -40 to 125 C at typical
+   (20 units, 55.5 to 44.8 uA). At the slow corner and 1.71 V band 9's centre at vmid moves from 712
+   to 652 MHz between -40 and 125 C (-4.4% about the mean). The band the search keeps for 700 MHz at
+   125 C and 1.89 V (band 11, 709 MHz) reaches down to only 688 MHz at -40 C and 1.71 V, a margin of
+   1.8%; the other way round band 9 keeps 4.6% (single-point decks in build/try with 40 ns settle,
+   against the tuning grid run, 29 floor units). Typical and fast were not run this way. A
+   res_xhigh_po core resistor (temperature coefficient -1.47e-3/K) gives 0.89 of the cold current when
+   hot instead of 0.81, and is the next step. This is open and carried in the design review as S1.
 
 Charge pump and PFD
 -------------------

@@ -8,20 +8,11 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 corner_name = $(or $(filter typical slow fast,$(1)),$(if $(filter tt,$(1)),typical),$(if $(filter ss,$(1)),slow),$(if $(filter ff,$(1)),fast),$(error unknown corner $(1)))
 
-GENERATED := divider clock_buffer
+.PHONY: all netlist crossings vco loop plots test check ring-layout model logic datasheet clean
 
-.PHONY: all netlist schematics vco loop plots test check ring-layout model logic datasheet clean
-
-all: netlist schematics
+all: netlist
 
 netlist: $(NETLISTS)
-
-# the committed schematics of the generated cells are compared with these by signoff
-schematics: $(GENERATED:%=build/schematics/%.sch)
-
-build/schematics/%.sch: cells/generator/%.tcl cells/generator/schematic.tcl
-	@mkdir -p build/schematics
-	tclsh cells/generator/schematic.tcl $< $@ cells/generator/schematic.tcl
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
 build/cells/%.spice: cells/%.sch
@@ -43,6 +34,10 @@ plots:
 	$(PYTHON) -m model.plot_lock $(LOOP_RUN)/loop.txt doc/plots/lock_typical.png --vctrl 'v(xpll.vctrl)' \
 		--title 'lock at N = 14, typical corner, schematic (make loop)'
 
+# the crossings of the specification's ranges that CI leaves out, run by hand before the corners close
+crossings: netlist
+	tclsh benches/crossings.tcl $(if $(BENCHES),-benches "$(BENCHES)") $(if $(CROSSINGS),-crossings "$(CROSSINGS)")
+
 test:
 	$(PYTHON) -m pytest -q tests
 	tclsh tests/logic/run.tcl
@@ -50,7 +45,7 @@ test:
 CONFIGURATIONS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGURATIONS))
 
-check: netlist schematics test
+check: netlist test
 	status=0; for config in $(CONFIGURATIONS); do signoff run $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 

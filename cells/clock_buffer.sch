@@ -68,11 +68,13 @@ C {devices/lab_pin.sym} 420 0 0 0 {name=l11 sig_type=std_logic lab=stage1}
 C {devices/lab_pin.sym} 460 0 0 1 {name=l12 sig_type=std_logic lab=vdd}
 T {two 2 um devices: one 4 um device
 falls in a bin that is weak at ff} 380 -120 0 0 0.2 0.2 {}
+T {each finger a device of its own,
+so its width picks its own bin} 380 200 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 440 320 0 0 {name=m2n
 L=0.15
-W=2
-nf=2
-mult=1
+W=1
+nf=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -89,7 +91,7 @@ C {devices/lab_pin.sym} 460 320 0 1 {name=l16 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 880 0 0 0 {name=m3p
 L=0.15
 W=16
-nf=8
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -106,9 +108,9 @@ C {devices/lab_pin.sym} 860 0 0 0 {name=l19 sig_type=std_logic lab=stage2}
 C {devices/lab_pin.sym} 900 0 0 1 {name=l20 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/nfet_01v8.sym} 880 320 0 0 {name=m3n
 L=0.15
-W=8
-nf=4
-mult=1
+W=4
+nf=1
+mult=2
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -124,8 +126,8 @@ C {devices/lab_pin.sym} 860 320 0 0 {name=l23 sig_type=std_logic lab=stage2}
 C {devices/lab_pin.sym} 900 320 0 1 {name=l24 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 1320 0 0 0 {name=m4p
 L=0.15
-W=48
-nf=24
+W=45
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -140,12 +142,13 @@ C {devices/lab_pin.sym} 1340 -30 0 1 {name=l25 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1340 30 0 1 {name=l26 sig_type=std_logic lab=out}
 C {devices/lab_pin.sym} 1300 0 0 0 {name=l27 sig_type=std_logic lab=stage3}
 C {devices/lab_pin.sym} 1340 0 0 1 {name=l28 sig_type=std_logic lab=vdd}
-T {sized for 20-80% edges
-under 100 ps into 0.5 pF} 1260 -120 0 0 0.2 0.2 {}
+T {sized for 20-80% edges near 100 ps into 0.5 pF.
+Fingers near 8 um: the stock library bins by total
+width, and 2 um fingers of a 16 um nfet got negative u0} 1260 -140 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1320 320 0 0 {name=m4n
 L=0.15
-W=16
-nf=8
+W=15.5
+nf=2
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"

@@ -199,3 +199,53 @@ def test_cycle_power_known_answer():
     assert float(found["power_mw"]) == pytest.approx(1.8 * 1.8, rel=1e-3)
     assert command("cycle-power", CASES / "supply_wrdata.txt", "--vdd", VDD, "--supply", "i(vvdd)",
                    "--fb", "v(clk)", "--start", 0.5e-9, "--stop", 1.5e-9).returncode != 0
+
+
+# crossing runs, read from what signoff sim printed
+
+def crossing_verdict(bench, corner, case, failed=0, ring_max=""):
+    script = (f"source {{{ROOT / 'benches' / 'crossings' / 'results.tcl'}}}\n"
+              f"set channel [open {{{CASES / case}}}]\nset text [read $channel]\nclose $channel\n"
+              f"set result [read_result {bench} {{{corner}}} $text {failed}]\n"
+              f"puts [dict get $result figures]\nputs [verdict {bench} $result {{{ring_max}}}]\n")
+    done = subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True)
+    figures, verdict = done.stdout.rstrip("\n").split("\n")
+    return figures.split(), verdict
+
+
+def test_crossing_divider_passes_with_margin():
+    figures, verdict = crossing_verdict("divider", "slow", "crossings_divider.txt", ring_max=1700)
+    assert figures[figures.index("max_clock_mhz") + 1] == "2250"
+    assert verdict == "pass"
+
+
+def test_crossing_divider_fails_without_margin():
+    _, verdict = crossing_verdict("divider", "slow", "crossings_divider.txt", ring_max=1750)
+    assert verdict.startswith("FAIL") and "1.3 times" in verdict
+
+
+def test_crossing_divider_margin_unjudged_without_tuning():
+    _, verdict = crossing_verdict("divider", "slow", "crossings_divider.txt")
+    assert verdict.startswith("pass (") and "not judged" in verdict
+
+
+def test_crossing_divider_wrong_change_fails():
+    _, verdict = crossing_verdict("divider", "fast", "crossings_divider_missed.txt", ring_max=1000)
+    assert verdict.startswith("FAIL") and "n_change_ok" in verdict and "1.3 times" not in verdict
+
+
+def test_crossing_missed_row_fails():
+    figures, verdict = crossing_verdict("tuning", "slow", "crossings_tuning_missed.txt", failed=1)
+    assert figures[figures.index("high_mhz") + 1] == "951.7"
+    assert verdict.startswith("FAIL") and "band_overlap" in verdict and "tuning_low" not in verdict
+
+
+@pytest.mark.parametrize("bench, corner, case, words", [
+    ("pump", "slow", "crossings_no_bench.txt", "not run: there is no bench pump"),
+    ("startup", "slow_passives_low", "crossings_startup_failed.txt", "exited with 1"),
+    ("divider", "slow", "crossings_garbled.txt", "no result line"),
+    ("startup", "slow", "crossings_divider.txt", "no result line"),
+])
+def test_crossing_that_cannot_run_fails(bench, corner, case, words):
+    _, verdict = crossing_verdict(bench, corner, case, failed=1)
+    assert verdict.startswith("FAIL") and words in verdict

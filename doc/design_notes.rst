@@ -102,11 +102,18 @@ The first divider had a counter of kit standard cells behind the TSPC prescaler.
 shift-register lock-up belong to it. The divider now in cells/ is all TSPC and static gates of its own
 transistors.
 
+Both cells are drawn in xschem, with the reason for each size beside its device. They replace drawings
+that a script wrote from device lists. The netlists of the old and new drawings from make netlist hold
+the same sorted device lines (152 devices in the divider before its escape from state 000, 9 in the
+buffer). The divider bench at typical
+gave the same figures from both: it counts to 2.5 GHz, with a restart latency of 0.326 ns and 0.244 mW at
+700 MHz (50 steps a cycle, 264 s and 456 s of wall time on a shared machine).
+
 Divider too heavy for the loop run
    The standard-cell counter held about 460 transistors, more than the rest of the PLL together, and
    the closed-loop run on transistors took close to an hour for 5 us at typical. The counter was redrawn
    as a 3-bit TSPC shift register with xor feedback and the load built into each stage, and the whole
-   divider now has 148 transistors. 100 ns of a 700 MHz transient fell from 23 s to 5 s in the same deck.
+   divider then had 148 transistors. 100 ns of a 700 MHz transient fell from 23 s to 5 s in the same deck.
 
 Counter missed its reload above 1.4 GHz
    A nor3b_1 decoded the last state and drove four multiplexer selects plus 20 fF, so the counter counted
@@ -153,13 +160,38 @@ Slow fb edge
    It was widened from 0.84 to 1.68 um, and fb now rises in 110 ps at typical.
 
 Counter state 000
-   The shift-register counter does not leave state 000 at N = 14 without a restart. Every start and wake
-   restarts the divider through reset_b, so the state is never entered in operation, but an escape gate
-   (two transistors) is not fitted yet.
+   The shift-register counter did not leave state 000 at N = 14 without a restart, and terminal stays
+   high there, so fb pulsed every prescaler cycle. Every start and wake restarts the divider through
+   reset_b, so the state is not entered in operation. A pfet and an nfet gated by c0 in the c0 stage now
+   take 000 to 001 on the next counter clock. Started in 000 with release high at typical, fb pulses
+   every 20 ns (N = 14 at 700 MHz), where the divider without them pulsed every two or three clocks
+   (scratch deck, schematic). With them the divider bench still counts to 2.5 GHz at typical (restart
+   latency 0.321 ns, 0.245 mW at 700 MHz) and to 1.75 GHz at ss, -40 C, 1.71 V, as before (schematic,
+   490 s and 380 s of wall time, 50 steps a cycle).
 
 Dropped edges stopped the divider bench
    A run whose divider dropped fb edges ended the bench with an error. Missing cycles now count as a
    wrong count, so the search for the highest clock goes on.
+
+Output stage refused by the stock library
+   With the kit's stock library (libs.tech/ngspice/sky130.lib.spice, section tt, 27 C), ngspice stopped
+   on the output nfet (W = 16 um, nf = 8) with u0 negative in bin 8. That library picks a bin by the
+   total width, and 2 um fingers lie far outside the 7 to 100 um bin that 16 um selects. signoff's
+   header uses the continuous models, which hid it. Every buffer device now has fingers inside the bin
+   of its width: the wide stages have fingers of 7.5 to 8 um (pfets W = 16, nf = 2 and W = 45, nf = 6,
+   output nfet W = 15.5, nf = 2), and the 1 um and 4 um nfets are separate devices (mult = 2). The
+   output stage lost about 6% of its width, because 8 um fingers drive harder per um than 2 um ones.
+   Into 0.5 pF at 700 MHz, typical, the 20-80% edges were 99.7 ps rising and 93.5 ps falling before and
+   are 100.3 ps and 92.8 ps now (start-up bench of the crossings, schematic). With the stock library at
+   tt, 27 C, 1.8 V the buffer now simulates, with edges of 84.2 ps and 83.6 ps
+   (benches/crossings/stock_library.tcl, schematic), because the binned models drive harder than the
+   continuous ones.
+
+Divider slowest at low supply and cold
+   The earlier crossing run used ss, -40 C at 1.89 V only. At 1.71 V the divider counts every N up to
+   1.75 GHz, against 2.25 GHz at 1.89 V (make crossings, divider bench, schematic). The ring's highest
+   frequency at that crossing is not known yet, because the tuning bench did not finish there within
+   its 30 minutes, so the 30% margin over the ring is not shown at this crossing.
 
 Control logic
 -------------

@@ -185,7 +185,8 @@ Output stage refused by the stock library
    are 100.3 ps and 92.8 ps now (start-up bench of the crossings, schematic). With the stock library at
    tt, 27 C, 1.8 V the buffer now simulates, with edges of 84.2 ps and 83.6 ps
    (benches/crossings/stock_library.tcl, schematic), because the binned models drive harder than the
-   continuous ones.
+   continuous ones. The same script gives 127.1 ps and 101.0 ps at ss, 1.71 V and 63.7 ps and 72.2 ps at
+   ff, 1.89 V, both at 27 C.
 
 Divider slowest at low supply and cold
    The earlier crossing run used ss, -40 C at 1.89 V only. At 1.71 V the divider counts every N up to

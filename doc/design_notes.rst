@@ -105,9 +105,9 @@ transistors.
 Both cells are drawn in xschem, with the reason for each size beside its device. They replace drawings
 that a script wrote from device lists. The netlists of the old and new drawings from make netlist hold
 the same sorted device lines (152 devices in the divider before its escape from state 000, 9 in the
-buffer). The divider bench at typical
-gave the same figures from both: it counts to 2.5 GHz, with a restart latency of 0.326 ns and 0.244 mW at
-700 MHz (50 steps a cycle, 264 s and 456 s of wall time on a shared machine).
+buffer before its resizing). The divider bench at typical gave the same figures from both: it counts to
+2.5 GHz, with a restart latency of 0.326 ns and 0.244 mW at 700 MHz (schematic, 50 steps a cycle, 264 s
+and 456 s of wall time on a shared machine).
 
 Divider too heavy for the loop run
    The standard-cell counter held about 460 transistors, more than the rest of the PLL together, and

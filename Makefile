@@ -57,8 +57,8 @@ check: netlist schematics test
 ring-layout:
 	@echo "ring-layout: the ring is not drawn yet (listed in signoff/pending)"; exit 1
 
-model:
-	@echo "model: the phase-domain model bench is not built yet (listed in signoff/pending)"; exit 1
+model: netlist
+	signoff sim signoff/pll.toml model --corner $(call corner_name,$(CORNER))
 
 logic:
 	@echo "logic: the self-checking bench and the OpenROAD flow are not built yet (listed in signoff/pending)"; exit 1

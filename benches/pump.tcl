@@ -19,28 +19,14 @@ if {![string is double -strict $vdd]} {
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set stdcells [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set templates [file join [file dirname [file normalize [info script]]] pump]
+source [file join $templates measure.tcl]
+set started [clock milliseconds]
 foreach path [list $header $netlist $stdcells] {
     if {![file readable $path]} {
         fail "cannot read $path"
     }
 }
 cd $env(SIGNOFF_DIR)
-
-# the leakage row is judged at 125 C whatever the corner's temperature
-set in [open $header]
-set text [read $in]
-close $in
-set lines {}
-foreach line [split $text \n] {
-    if {![regexp -nocase {^\s*\.temp\M} $line]} {
-        lappend lines $line
-    }
-}
-lappend lines ".temp 125"
-set hot_header [file join [pwd] hot_header.spice]
-set out [open $hot_header w]
-puts $out [join $lines \n]
-close $out
 
 proc deck {template name values} {
     global templates header netlist stdcells vdd
@@ -106,51 +92,76 @@ foreach level $window up [list $up_low $up_mid $up_high] down [list $down_low $d
 figure icp_ua $icp
 figure mismatch_pct $mismatch
 
-# net charge with aligned edges, and the phase offset that cancels it
-set offset 0.0
+# zero-charge phase error at three control levels, each from one deck so the mismatch sample is shared
+set phase_errors {-0.2e-9 0 0.2e-9}
+set offsets {}
 foreach level $window {
     set tag [string map {. p} $level]
-    deck edges aligned_$tag [list @OFFSET@ 0 @VSTART@ $level @FIRST@ {} @PRINTFIRST@ {}]
-    lassign [simulate aligned_$tag {charge_fc reset_ps}] charge reset
-    set offset_here [expr {$charge * 1e-15 / ($icp * 1e-6) * 1e12}]
-    figure charge_fc_$tag $charge
-    figure reset_ps_$tag $reset
-    set offset [expr {max($offset, abs($offset_here))}]
+    set runs {}
+    foreach error $phase_errors index {0 1 2} {
+        lappend runs "alterparam offset=$error" "reset" "tran 5p 45n 0 50p" \
+            "meas tran q$index integ i(vmeter) from=22.5n to=42.5n" "print q$index" \
+            "meas tran level$index find v(in_window) at=44n" "print level$index"
+    }
+    deck charge charge_$tag [list @VSTART@ $level @RUNS@ [join $runs \n]]
+    lassign [simulate charge_$tag {q0 q1 q2 level0 level1 level2}] q0 q1 q2 level0 level1 level2
+    lassign [pump_zero_charge $phase_errors [list $q0 $q1 $q2]] zero slope
+    foreach level [list $level0 $level1 $level2] error $phase_errors {
+        if {[pump_reading $level $vdd] != 1} { fail "in_window reads 0 with fb $error s after ref" }
+    }
+    figure offset_ps_$tag [expr {$zero * 1e12}]
+    figure charge_gain_ua_$tag [expr {$slope * 1e6}]
+    lappend offsets [expr {$zero * 1e12}]
 }
-figure offset_ps $offset
+figure offset_ps [expr {abs([pump_worst $offsets])}]
 
-# in_window for small and large phase errors of either sign
-set change 0.0
-foreach {lead expected} {0.5n 1 -0.5n 1 1.5n 0 -1.5n 0} {
-    set tag [string map {. p - minus} $lead]
-    if {$expected} {
-        set first [list @FIRST@ {meas tran window_first when v(in_window)=@HALF@ rise=1} @PRINTFIRST@ {print window_first}]
-    } else {
-        set first [list @FIRST@ {} @PRINTFIRST@ {}]
+# charge released after a 5 ns one-sided pulse, either way, against a run without the pulse
+set runs {}
+foreach {side kick} {none 0 up 5e-9 down -5e-9} {
+    lappend runs "alterparam kick=$kick" "reset" "tran 5p 95n 0 50p"
+    foreach {name from to} {pulse 35n 55n next 55n 75n later 75n 95n} {
+        lappend runs "meas tran ${side}_$name integ i(vmeter) from=$from to=$to"
     }
-    deck edges window_$tag [concat [list @OFFSET@ $lead @VSTART@ 0.85] $first]
-    lassign [simulate window_$tag {window_level ref_first fb_first}] level ref_first fb_first
-    set reading [expr {$level > 0.5 ? 1 : 0}]
-    figure in_window_$tag $reading %d
-    if {$reading != $expected} {
-        puts stderr "pump: in_window reads $reading with fb $lead after ref"
-    }
-    if {$expected} {
-        lassign [simulate window_$tag {window_first}] first
-        set change [expr {max($change, ($first - max($ref_first, $fb_first)) * 1e9)}]
-    }
+    lappend runs "print ${side}_pulse ${side}_next ${side}_later"
 }
-figure window_change_ns $change
+deck charge kick [list @VSTART@ 0.85 @RUNS@ [join $runs \n]]
+set names {}
+foreach side {none up down} {
+    lappend names ${side}_pulse ${side}_next ${side}_later
+}
+lassign [simulate kick $names] none_pulse none_next none_later up_pulse up_next up_later down_pulse down_next down_later
+set errors {}
+foreach side {up down} {
+    figure kick_${side}_pulse_fc [expr {[set ${side}_pulse] * 1e15}]
+    set error [pump_kick_error [list $none_next $none_later] [list [set ${side}_next] [set ${side}_later]]]
+    figure kick_${side}_error_fc [expr {$error * 1e15}]
+    lappend errors $error
+}
+figure kick_charge_fc [expr {abs([pump_worst $errors]) * 1e15}]
 
-# standby leakage at 125 C
-deck leakage leakage [list @HEADER@ $hot_header]
+# in_window for phase errors beyond the window, and the delay lines that set its width
+set delays {}
+set runs {}
+foreach {side lead} {up 1.5e-9 down -1.5e-9} {
+    lappend runs "alterparam offset=$lead" "reset" "tran 5p 45n 0 50p" \
+        "meas tran ${side}_level find v(in_window) at=44n" \
+        "meas tran ${side}_edge when v($side)=@HALF@ rise=2" \
+        "meas tran ${side}_late when v(xpfd.${side}_late)=@HALF@ rise=1 td=\$&${side}_edge" \
+        "let ${side}_delay = ${side}_late - ${side}_edge" "print ${side}_level ${side}_delay"
+}
+deck charge window [list @VSTART@ 0.85 @RUNS@ [join $runs \n]]
+lassign [simulate window {up_level up_delay down_level down_delay}] up_level up_delay down_level down_delay
+foreach side {up down} level [list $up_level $down_level] {
+    set reading [pump_reading $level $vdd]
+    figure in_window_${side}_1p5ns $reading %d
+    if {$reading != 0} { fail "in_window reads 1 with a 1.5 ns $side pulse" }
+}
+figure window_width_ns [expr {min($up_delay, $down_delay) * 1e9}]
+
+# standby leakage at the bench's temperature
+deck leakage leakage {}
 set values [simulate leakage {leakage_na[0] leakage_na[4] leakage_na[8] window_standby[4]}]
-set worst 0.0
-foreach value [lrange $values 0 2] {
-    if {abs($value) > abs($worst)} {
-        set worst $value
-    }
-}
+set worst [pump_worst [lrange $values 0 2]]
 figure leakage_na [expr {abs($worst)}]
 figure leakage_signed_na $worst
 figure in_window_standby [expr {[lindex $values 3] > 0.5 ? 1 : 0}] %d
@@ -169,3 +180,4 @@ foreach level {0.45 1.25} {
 }
 figure preset_ns $settle
 figure preset_error_mv $error
+figure wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f

@@ -1,13 +1,31 @@
 import argparse
+import json
 import math
 import sys
 from dataclasses import dataclass
+from pathlib import Path
 
 import numpy as np
+from scipy.interpolate import PchipInterpolator
 from scipy.optimize import brentq, minimize_scalar
 
 CAPACITOR_RATIO = 40.0
 DIVIDER_SETTINGS = (7, 14)
+BANDS = 16
+BANDWIDTH_LIMITS = (12.0, 40.0)
+
+# the band search resolves two counts in a 64-cycle window, and a band centre may drift by 5% over
+# temperature after calibration
+SEARCH_RESOLUTION = 2 / 64
+BAND_DRIFTS = (-0.05, -0.025, 0.0, 0.025, 0.05)
+
+SCALAR_KEYS = ("temp_c", "vdd_v", "fref_hz", "vmid_v", "pump_gain_a", "pump_offset_s", "r_ohm", "c1_f", "c2_f",
+               "window_s", "standby_leakage_a", "divider_restart_s", "ring_start_s", "standby_ua")
+LIST_KEYS = ("window_v", "band_vctrl_v", "unit_current_vctrl_v", "unit_current_a")
+
+
+class ParameterError(ValueError):
+    pass
 
 
 def _require_positive(**values):
@@ -139,6 +157,180 @@ def size_loop(g, fref, fc_target=1.6e6, zeta_target=1.5, resistor=20e3):
     return sizing
 
 
+def _number(value):
+    return isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+
+
+def check_parameters(parameters):
+    if not isinstance(parameters, dict):
+        raise ParameterError("the parameter file must hold one object")
+    if not isinstance(parameters.get("corner"), str):
+        raise ParameterError("corner must be a string")
+    for key in SCALAR_KEYS:
+        if key not in parameters:
+            raise ParameterError(f"no {key}")
+        if not _number(parameters[key]):
+            raise ParameterError(f"{key} is not a finite number: {parameters[key]!r}")
+    for key in LIST_KEYS + ("band_frequency_hz",):
+        if key not in parameters:
+            raise ParameterError(f"no {key}")
+    for key in LIST_KEYS:
+        if not isinstance(parameters[key], list) or not all(_number(value) for value in parameters[key]):
+            raise ParameterError(f"{key} must be a list of finite numbers")
+    for key in ("fref_hz", "pump_gain_a", "r_ohm", "c1_f", "window_s", "ring_start_s"):
+        if parameters[key] <= 0:
+            raise ParameterError(f"{key} must be positive")
+    if parameters["c2_f"] < 0:
+        raise ParameterError("c2_f must not be negative")
+
+    low, high = parameters["window_v"] if len(parameters["window_v"]) == 2 else (None, None)
+    if low is None or not low < parameters["vmid_v"] < high:
+        raise ParameterError("window_v must be [low, high] around vmid_v")
+    controls = parameters["band_vctrl_v"]
+    if len(controls) < 3 or np.any(np.diff(controls) <= 0):
+        raise ParameterError("band_vctrl_v must hold at least three ascending control voltages")
+    bands = parameters["band_frequency_hz"]
+    if not isinstance(bands, list) or len(bands) != BANDS:
+        raise ParameterError(f"band_frequency_hz must hold {BANDS} bands")
+    for band, curve in enumerate(bands):
+        if (not isinstance(curve, list) or len(curve) != len(controls)
+                or not all(_number(value) and value > 0 for value in curve)):
+            raise ParameterError(f"band {band} must give one positive frequency for each control voltage")
+    measured = parameters.get("measured_bands", list(range(BANDS)))
+    if not isinstance(measured, list) or not measured or not all(
+            isinstance(band, int) and not isinstance(band, bool) and 0 <= band < BANDS for band in measured):
+        raise ParameterError("measured_bands must list bands 0 to 15")
+    unit_controls = parameters["unit_current_vctrl_v"]
+    if len(unit_controls) < 2 or len(unit_controls) != len(parameters["unit_current_a"]):
+        raise ParameterError("unit_current_vctrl_v and unit_current_a must be two equal lists")
+    if np.any(np.diff(unit_controls) <= 0) or min(parameters["unit_current_a"]) <= 0:
+        raise ParameterError("unit current must be positive at ascending control voltages")
+    return parameters
+
+
+def read_parameters(path):
+    path = Path(path)
+    if not path.is_file():
+        raise ParameterError(f"{path}: no such file")
+    try:
+        parameters = json.loads(path.read_text())
+    except json.JSONDecodeError as error:
+        raise ParameterError(f"{path}: {error}") from None
+    try:
+        return check_parameters(parameters)
+    except ParameterError as error:
+        raise ParameterError(f"{path}: {error}") from None
+
+
+def band_curve(parameters, band):
+    return PchipInterpolator(parameters["band_vctrl_v"], parameters["band_frequency_hz"][band])
+
+
+def unit_current(parameters, vctrl):
+    return float(np.interp(vctrl, parameters["unit_current_vctrl_v"], parameters["unit_current_a"]))
+
+
+def search_bands(parameters, target, resolution=SEARCH_RESOLUTION):
+    # the search keeps the nearer of the bands on either side of the target, and either when their counts
+    # lie within its resolution of each other
+    centres = [float(band_curve(parameters, band)(parameters["vmid_v"])) for band in range(BANDS)]
+    below = [band for band in range(BANDS) if centres[band] <= target]
+    if not below:
+        return [0]
+    if below[-1] == BANDS - 1:
+        return [BANDS - 1]
+    pair = [below[-1], below[-1] + 1]
+    distances = [abs(centres[band] / target - 1) for band in pair]
+    if abs(distances[0] - distances[1]) <= resolution:
+        return pair
+    return [pair[int(np.argmin(distances))]]
+
+
+def crossing(parameters, band, target):
+    low, high = parameters["window_v"]
+    curve = band_curve(parameters, band)
+    if (curve(low) - target) * (curve(high) - target) > 0:
+        return None
+    return float(brentq(lambda v: curve(v) - target, low, high, xtol=1e-9))
+
+
+@dataclass(frozen=True)
+class OperatingPoint:
+    n: int
+    band: int
+    drift: float
+    vctrl: float
+    loop: Loop
+
+
+def operating_points(parameters, n, drifts=BAND_DRIFTS):
+    # the pump's gain follows I_unit, so it is scaled from vmid to the operating point
+    target = n * parameters["fref_hz"]
+    measured = parameters.get("measured_bands", list(range(BANDS)))
+    points = []
+    for band in search_bands(parameters, target):
+        if band not in measured:
+            raise ParameterError(f"band {band}, which the search can leave at {target / 1e6:g} MHz, was not simulated")
+        curve = band_curve(parameters, band)
+        for drift in drifts:
+            vctrl = crossing(parameters, band, target / (1 + drift))
+            if vctrl is None:
+                continue
+            kvco = (1 + drift) * float(curve.derivative()(vctrl))
+            gain = (parameters["pump_gain_a"] * unit_current(parameters, vctrl)
+                    / unit_current(parameters, parameters["vmid_v"]))
+            loop = Loop(icp=gain, kvco=kvco, n=n, r=parameters["r_ohm"], c1=parameters["c1_f"],
+                        c2=parameters["c2_f"], fref=parameters["fref_hz"])
+            points.append(OperatingPoint(n, band, drift, vctrl, loop))
+    if not points:
+        raise ParameterError(f"no band the search can leave reaches {target / 1e6:g} MHz inside the window")
+    return points
+
+
+def resized(parameters, pump_scale=1.0, r_scale=1.0, c1_scale=1.0, c2_scale=1.0):
+    # a mirror ratio or filter scaled from the measured one, so the corner's spread of each part is kept
+    _require_positive(pump_scale=pump_scale, r_scale=r_scale, c1_scale=c1_scale, c2_scale=c2_scale)
+    return check_parameters(dict(parameters, pump_gain_a=parameters["pump_gain_a"] * pump_scale,
+                                 r_ohm=parameters["r_ohm"] * r_scale, c1_f=parameters["c1_f"] * c1_scale,
+                                 c2_f=parameters["c2_f"] * c2_scale))
+
+
+def bandwidth_shortfall(ratio, limits=BANDWIDTH_LIMITS):
+    low, high = limits
+    return max(math.log(low / ratio), math.log(ratio / high))
+
+
+def worst(values, badness):
+    values = list(values)
+    if not values:
+        raise ValueError("no values to pick the worst of")
+    return max(values, key=badness)
+
+
+def loop_figures(parameters):
+    figures = {}
+    details = {}
+    for n in DIVIDER_SETTINGS:
+        ratios = []
+        peaks = []
+        for point in operating_points(parameters, n):
+            ratio = parameters["fref_hz"] / bandwidth(point.loop)
+            peak = peaking_db(point.loop)
+            ratios.append(ratio)
+            peaks.append(peak)
+            tag = f"n{n}_band{point.band}_drift{round(100 * point.drift * 10):+d}"
+            details[f"vctrl_{tag}_v"] = point.vctrl
+            details[f"kvco_{tag}_mhz_per_v"] = point.loop.kvco / 1e6
+            details[f"pump_gain_{tag}_ua"] = point.loop.icp * 1e6
+            details[f"ref_over_bw_{tag}"] = ratio
+            details[f"peaking_{tag}_db"] = peak
+            details[f"crossover_{tag}_mhz"] = crossover(point.loop) / 1e6
+            details[f"phase_margin_{tag}_deg"] = phase_margin(point.loop)
+        figures[f"ref_over_bw_n{n}"] = worst(ratios, bandwidth_shortfall)
+        figures[f"peaking_n{n}_db"] = worst(peaks, lambda peak: peak)
+    return figures | details
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.loop")
     commands = parser.add_subparsers(dest="command", required=True)
@@ -148,10 +340,20 @@ def main(argv=None):
     size.add_argument("--fc", type=float, default=1.6e6, help="crossover target in Hz")
     size.add_argument("--zeta", type=float, default=1.5, help="damping target")
     size.add_argument("--resistor", type=float, default=20e3, help="filter resistor in ohm")
+    figures = commands.add_parser("figures", help="bandwidth and peaking at the worst operating point of a parameter file")
+    figures.add_argument("parameters", help="parameter file written by model.fit")
+    figures.add_argument("--pump-scale", type=float, default=1.0, help="pump gain over the measured one (a new alpha)")
+    figures.add_argument("--r-scale", type=float, default=1.0, help="filter resistor over the measured one")
+    figures.add_argument("--c1-scale", type=float, default=1.0, help="C1 over the measured one")
+    figures.add_argument("--c2-scale", type=float, default=1.0, help="C2 over the measured one")
     args = parser.parse_args(argv)
 
     try:
-        sizing = size_loop(args.g, args.fref, args.fc, args.zeta, args.resistor)
+        if args.command == "size":
+            sizing = size_loop(args.g, args.fref, args.fc, args.zeta, args.resistor)
+        else:
+            sizing = loop_figures(resized(read_parameters(args.parameters), args.pump_scale, args.r_scale,
+                                           args.c1_scale, args.c2_scale))
     except ValueError as error:
         print(f"model.loop: {error}", file=sys.stderr)
         return 1

@@ -1,3 +1,4 @@
+import json
 import math
 import subprocess
 import sys
@@ -6,8 +7,10 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.loop import (Loop, bandwidth, closed_loop_gain, crossover, open_loop_gain, peaking_db,
-                        phase_margin, self_biased_fc, self_biased_loop, self_biased_zeta, size_loop)
+from model.loop import (Loop, ParameterError, bandwidth, bandwidth_shortfall, check_parameters, closed_loop_gain,
+                        crossover, loop_figures, open_loop_gain, operating_points, peaking_db, phase_margin,
+                        read_parameters, search_bands, self_biased_fc, self_biased_loop, self_biased_zeta, size_loop,
+                        worst)
 
 ROOT = Path(__file__).resolve().parents[1]
 
@@ -131,3 +134,104 @@ def test_cli_garbled_gain_fails(g):
     assert result.returncode != 0
     assert result.stderr
     assert "alpha" not in result.stdout
+
+
+def example_parameters():
+    return read_parameters(ROOT / "tests" / "cases" / "model_typical.json")
+
+
+@pytest.mark.parametrize("ratios, expected", [([14.0, 36.0], 36.0), ([36.0, 14.0], 36.0),
+                                              ([13.0, 30.0], 13.0), ([30.0, 13.0], 13.0)])
+def test_worst_bandwidth_is_the_nearer_limit_in_either_order(ratios, expected):
+    assert worst(ratios, bandwidth_shortfall) == expected
+
+
+@pytest.mark.parametrize("peaks", [[0.9, 1.4], [1.4, 0.9]])
+def test_worst_peaking_in_either_order(peaks):
+    assert worst(peaks, lambda peak: peak) == 1.4
+
+
+def test_worst_of_nothing_raises():
+    with pytest.raises(ValueError):
+        worst([], bandwidth_shortfall)
+
+
+def linear_bands(parameters, centres, slope_per_volt=0.3):
+    controls = parameters["band_vctrl_v"]
+    vmid = parameters["vmid_v"]
+    bands = [[centre * (1 + slope_per_volt * (v - vmid)) for v in controls] for centre in centres]
+    return check_parameters(dict(parameters, band_frequency_hz=bands))
+
+
+@pytest.mark.parametrize("centres, expected", [
+    ([300e6, 330e6, 345e6, 380e6] + [400e6 + 40e6 * band for band in range(12)], [2]),
+    ([300e6, 330e6, 355e6, 390e6] + [400e6 + 40e6 * band for band in range(12)], [2]),
+    ([300e6, 330e6, 340e6, 361e6] + [400e6 + 40e6 * band for band in range(12)], [2, 3]),
+])
+def test_search_keeps_the_nearer_band_or_both_when_close(centres, expected):
+    parameters = linear_bands(example_parameters(), centres)
+    assert search_bands(parameters, 350e6) == expected
+
+
+def test_operating_point_reads_kvco_and_pump_gain_at_its_control_voltage():
+    parameters = linear_bands(example_parameters(), [200e6 + 50e6 * band for band in range(16)])
+    points = operating_points(parameters, 7, drifts=(0.0,))
+    (point,) = points
+    vmid = parameters["vmid_v"]
+
+    # band 3 sits at 350 MHz exactly at vmid, with Kvco of 0.3 of its centre per volt
+    assert point.band == 3
+    assert point.vctrl == pytest.approx(vmid, abs=1e-6)
+    assert point.loop.kvco == pytest.approx(0.3 * 350e6, rel=1e-3)
+    assert point.loop.icp == pytest.approx(parameters["pump_gain_a"], rel=1e-6)
+
+
+def test_operating_point_follows_a_drifted_band():
+    parameters = linear_bands(example_parameters(), [200e6 + 50e6 * band for band in range(16)])
+    (slow,) = operating_points(parameters, 7, drifts=(-0.05,))
+
+    # a band running 5% slow sits higher in the window, where I_unit and the pump's gain are larger
+    assert slow.vctrl > parameters["vmid_v"] + 0.1
+    assert slow.loop.icp > parameters["pump_gain_a"]
+
+
+def test_example_figures_are_within_limits():
+    figures = loop_figures(example_parameters())
+    for n in (7, 14):
+        assert 12 < figures[f"ref_over_bw_n{n}"] < 40
+        assert 0 < figures[f"peaking_n{n}_db"] < 1.5
+
+
+@pytest.mark.parametrize("change", [lambda p: p.pop("pump_gain_a"), lambda p: p.update(r_ohm="20k"),
+                                    lambda p: p.update(band_frequency_hz=p["band_frequency_hz"][:15]),
+                                    lambda p: p.update(unit_current_a=p["unit_current_a"][:4]),
+                                    lambda p: p.update(window_v=[1.0, 1.25])])
+def test_reader_fails_on_missing_or_garbled(tmp_path, change):
+    parameters = json.loads((ROOT / "tests" / "cases" / "model_typical.json").read_text())
+    change(parameters)
+    path = tmp_path / "model.json"
+    path.write_text(json.dumps(parameters))
+    with pytest.raises(ParameterError):
+        read_parameters(path)
+
+
+def test_reader_fails_on_garbled_json(tmp_path):
+    path = tmp_path / "model.json"
+    path.write_text('{"corner": "typical",')
+    with pytest.raises(ParameterError):
+        read_parameters(path)
+
+
+def test_cli_figures_of_the_example():
+    result = run_cli("figures", str(ROOT / "tests" / "cases" / "model_typical.json"))
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+
+    assert result.returncode == 0, result.stderr
+    for name in ("ref_over_bw_n7", "ref_over_bw_n14", "peaking_n7_db", "peaking_n14_db"):
+        assert np.isfinite(float(figures[name]))
+
+
+def test_cli_figures_fail_without_a_file(tmp_path):
+    result = run_cli("figures", str(tmp_path / "none.json"))
+    assert result.returncode != 0
+    assert "ref_over_bw" not in result.stdout

@@ -1,6 +1,13 @@
 * clock and control drivers: kit inverters, two in a row, from straight-edged sources
 Vref_src ref_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
-Vfb_src fb_src 0 pulse(0 {vdd} {5n + offset} 100p 100p 9.9n 20n)
+* fb follows ref by offset, and its third edge by kick more
+Vfb_src fb_src 0 pwl(0 0
++ {5n+offset} 0 {5n+offset+100p} {vdd} {5n+offset+10n} {vdd} {5n+offset+10.1n} 0
++ {25n+offset} 0 {25n+offset+100p} {vdd} {25n+offset+10n} {vdd} {25n+offset+10.1n} 0
++ {45n+offset+kick} 0 {45n+offset+kick+100p} {vdd} {45n+offset+kick+10n} {vdd} {45n+offset+kick+10.1n} 0
++ {65n+offset} 0 {65n+offset+100p} {vdd} {65n+offset+10n} {vdd} {65n+offset+10.1n} 0
++ {85n+offset} 0 {85n+offset+100p} {vdd} {85n+offset+10n} {vdd} {85n+offset+10.1n} 0
++ {105n+offset} 0 {105n+offset+100p} {vdd} {105n+offset+10n} {vdd} {105n+offset+10.1n} 0)
 Xref1 ref_src 0 0 vdd vdd ref_n sky130_fd_sc_hd__inv_2
 Xref2 ref_n 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 Xfb1 fb_src 0 0 vdd vdd fb_n sky130_fd_sc_hd__inv_2
@@ -10,13 +17,10 @@ Xen2 enable_n 0 0 vdd vdd enable sky130_fd_sc_hd__inv_2
 Xpre1 preset_src 0 0 vdd vdd preset_n sky130_fd_sc_hd__inv_2
 Xpre2 preset_n 0 0 vdd vdd preset sky130_fd_sc_hd__inv_2
 
-* pump_bias from a pmos mirror leg at the unit current that the ring bias gives at typical
-.param iunit=48u vmid=0.85
 Vdd vdd 0 {vdd}
-Iunit unit_bias 0 {iunit}
-XPdiode unit_bias unit_bias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 nf=1 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
-XPleg pump_bias unit_bias vdd vdd sky130_fd_pr__pfet_01v8 W=10 L=2 nf=1 m=4 ad=2.9 as=2.9 pd=20.6 ps=20.6
 
-* vmid from a high-impedance divider tap
-Vmid_src vmid_src 0 {vmid}
-Rmid vmid_src vmid 100k
+* bias and a stopped ring give pump_bias and vmid, and the ring's pair loads vctrl
+Xbias vdd 0 vdd floor_bias bias_ok bias_startup
+Xvco vdd 0 vctrl floor_bias 0 0 0 0 0 clk pump_bias vmid vco
+Cwire_floor floor_bias 0 20f
+Cwire_pump pump_bias 0 20f

@@ -1,0 +1,86 @@
+set here [file dirname [file normalize [info script]]]
+source [file join $here model measure.tcl]
+set started [clock milliseconds]
+
+set dir [file normalize [required_env SIGNOFF_DIR]]
+set header [file normalize [required_env SIGNOFF_HEADER]]
+set netlist [file normalize [required_env SIGNOFF_NETLIST]]
+set vdd [required_env SIGNOFF_VDD]
+set root [file dirname $here]
+set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
+set status 0
+
+proc complain {message} {
+    global status
+    puts stderr "model: $message"
+    set status 1
+}
+
+# figures printed by a tool as 'name = number'
+proc tool_figures {text names} {
+    set values [dict create]
+    foreach name $names {
+        if {[catch {printed_values $text [list $name]} found]} {
+            error "no $name in the tool's output"
+        }
+        dict set values $name [dict get $found $name]
+    }
+    return $values
+}
+
+# block measurements and the frequency-domain model
+set parameters [measure_blocks [file join $dir blocks] $header $netlist $vdd]
+set text [exec $python -m model.loop figures $parameters 2>@1]
+puts $text
+set channel [open $parameters]
+set fitted [read $channel]
+close $channel
+foreach key {pump_gain_a pump_offset_s r_ohm c1_f c2_f window_s standby_leakage_a divider_restart_s ring_start_s standby_ua vmid_v} {
+    if {![regexp "\"$key\": (\[-+0-9.eE\]+)" $fitted -> value]} {
+        error "no $key in $parameters"
+    }
+    print_figure fitted_$key $value
+}
+if {![regexp {"standby_ua": ([-+0-9.eE]+)} $fitted -> standby]} {
+    error "no standby_ua in $parameters"
+}
+print_figure standby_ua $standby
+set channel [open [file join $dir blocks blocks.txt]]
+set blocks [read $channel]
+close $channel
+print_figure steps_per_cycle [dict get [printed_values $blocks steps_per_cycle_min] steps_per_cycle_min] %.0f
+print_figure measure_wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
+
+# relock and the N step come from the time-domain model around pll_control
+set runner [file join $root benches logic model_runs.tcl]
+if {![file exists $runner]} {
+    complain "relock_us and n_step_us: benches/logic/model_runs.tcl does not exist, so they were not run"
+} elseif {[catch {exec tclsh $runner $parameters [file join $dir runs] 2>@1} text]} {
+    complain "relock_us and n_step_us: the runner failed: $text"
+} elseif {[catch {tool_figures $text {relock_us n_step_us}} values]} {
+    complain "relock_us and n_step_us: $values"
+} else {
+    print_figure relock_us [dict get $values relock_us]
+    print_figure n_step_us [dict get $values n_step_us]
+}
+
+# jitter is estimated at the typical corner only
+set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
+if {$corner eq "typical"} {
+    set noise [file join $root benches jitter noise.tcl]
+    if {![file exists $noise]} {
+        complain "jitter_ps: benches/jitter/noise.tcl does not exist, so the jitter was not estimated"
+    } else {
+        set jitter_dir [file join $dir jitter]
+        file mkdir $jitter_dir
+        if {[catch {
+            source $noise
+            noise_jitter $jitter_dir $header $netlist $vdd $parameters
+        } text]} {
+            complain "jitter_ps: the noise procedure failed: $text"
+        }
+    }
+}
+
+print_figure wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
+exit $status

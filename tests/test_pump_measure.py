@@ -1,0 +1,79 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+MEASURE = ROOT / "benches" / "pump" / "measure.tcl"
+
+
+def tcl(script):
+    return subprocess.run(["tclsh", "/dev/stdin"], input=f"source {MEASURE}\n{script}\n", capture_output=True, text=True)
+
+
+def numbers(done):
+    assert done.returncode == 0, done.stderr
+    return [float(word) for word in done.stdout.split()]
+
+
+def test_zero_charge_of_a_known_line():
+    # 27.5 uA of charge gain with the zero at +12 ps
+    charges = " ".join(f"{27.5e-6 * (error - 12e-12):.6e}" for error in (-0.2e-9, 0.0, 0.2e-9))
+    zero, slope = numbers(tcl(f"puts [pump_zero_charge {{-0.2e-9 0 0.2e-9}} {{{charges}}}]"))
+
+    assert zero == pytest.approx(12e-12, abs=1e-15)
+    assert slope == pytest.approx(27.5e-6, rel=1e-6)
+
+
+def test_zero_charge_sign_follows_the_fb_edge():
+    early = numbers(tcl("puts [pump_zero_charge {-2e-10 2e-10} {-4.95e-15 6.05e-15}]"))[0]
+    late = numbers(tcl("puts [pump_zero_charge {-2e-10 2e-10} {-6.05e-15 4.95e-15}]"))[0]
+
+    assert early == pytest.approx(-20e-12, rel=1e-6)
+    assert late == pytest.approx(20e-12, rel=1e-6)
+
+
+def test_zero_charge_refuses_a_falling_line():
+    assert tcl("pump_zero_charge {-2e-10 2e-10} {5e-15 -5e-15}").returncode != 0
+
+
+@pytest.mark.parametrize("errors, charges", [("{}", "{}"), ("{1e-10}", "{1e-15}"), ("{1e-10 1e-10}", "{1e-15 2e-15}"),
+                                             ("{-1e-10 1e-10}", "{1e-15}"), ("{-1e-10 1e-10}", "{1e-15 abc}"),
+                                             ("{-1e-10 1e-10}", "{1e-15 nan}")])
+def test_zero_charge_fails_on_missing_or_garbled(errors, charges):
+    assert tcl(f"pump_zero_charge {errors} {charges}").returncode != 0
+
+
+@pytest.mark.parametrize("values, expected", [("{1.5 -4.0 2.0}", -4.0), ("{-4.0 1.5 2.0}", -4.0),
+                                              ("{0.4 -0.1 3.0}", 3.0), ("{3.0 -0.1 0.4}", 3.0)])
+def test_worst_keeps_sign_in_either_order(values, expected):
+    assert numbers(tcl(f"puts [pump_worst {values}]")) == [expected]
+
+
+@pytest.mark.parametrize("values", ["{}", "{1.0 x}", "{inf}"])
+def test_worst_fails_on_missing_or_garbled(values):
+    assert tcl(f"pump_worst {values}").returncode != 0
+
+
+@pytest.mark.parametrize("level, expected", [(1.79, 1), (0.01, 0), (1.5, 1), (0.3, 0)])
+def test_reading(level, expected):
+    assert numbers(tcl(f"puts [pump_reading {level} 1.8]")) == [expected]
+
+
+@pytest.mark.parametrize("level", ["0.9", "abc", "{}"])
+def test_reading_fails_between_rails_or_garbled(level):
+    assert tcl(f"pump_reading {level} 1.8").returncode != 0
+
+
+def test_kick_error_against_the_baseline():
+    # two cycles after the pulse, 3 fC and 1 fC above the same cycles without it
+    error = numbers(tcl("puts [pump_kick_error {-0.5e-15 0.2e-15} {2.5e-15 1.2e-15}]"))[0]
+    assert error == pytest.approx(4e-15, rel=1e-9)
+    error = numbers(tcl("puts [pump_kick_error {0.5e-15 0.2e-15} {-2.5e-15 0.2e-15}]"))[0]
+    assert error == pytest.approx(-3e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("baseline, after", [("{x 0}", "{1e-15 0}"), ("{}", "{}"), ("{0}", "{1e-15 2e-15}"),
+                                             ("{0 0}", "{1e-15 y}")])
+def test_kick_error_fails_on_missing_or_garbled(baseline, after):
+    assert tcl(f"pump_kick_error {baseline} {after}").returncode != 0

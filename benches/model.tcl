@@ -2,7 +2,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here model measure.tcl]
 set started [clock milliseconds]
 
-set dir [file normalize [required_env SIGNOFF_DIR]]
+set folder [file normalize [required_env SIGNOFF_DIR]]
 set header [file normalize [required_env SIGNOFF_HEADER]]
 set netlist [file normalize [required_env SIGNOFF_NETLIST]]
 set vdd [required_env SIGNOFF_VDD]
@@ -29,7 +29,7 @@ proc tool_figures {text names} {
 }
 
 # block measurements and the frequency-domain model
-set parameters [measure_blocks [file join $dir blocks] $header $netlist $vdd]
+set parameters [measure_blocks [file join $folder blocks] $header $netlist $vdd]
 set text [exec $python -m model.loop figures $parameters 2>@1]
 puts $text
 set channel [open $parameters]
@@ -45,7 +45,7 @@ if {![regexp {"standby_ua": ([-+0-9.eE]+)} $fitted -> standby]} {
     error "no standby_ua in $parameters"
 }
 print_figure standby_ua $standby
-set channel [open [file join $dir blocks blocks.txt]]
+set channel [open [file join $folder blocks blocks.txt]]
 set blocks [read $channel]
 close $channel
 print_figure steps_per_cycle [dict get [printed_values $blocks steps_per_cycle_min] steps_per_cycle_min] %.0f
@@ -55,7 +55,7 @@ print_figure measure_wall_s [expr {([clock milliseconds] - $started) / 1000.0}] 
 set runner [file join $root benches logic model_runs.tcl]
 if {![file exists $runner]} {
     complain "relock_us and n_step_us: benches/logic/model_runs.tcl does not exist, so they were not run"
-} elseif {[catch {exec tclsh $runner $parameters [file join $dir runs] 2>@1} text]} {
+} elseif {[catch {exec tclsh $runner $parameters [file join $folder runs] 2>@1} text]} {
     complain "relock_us and n_step_us: the runner failed: $text"
 } elseif {[catch {tool_figures $text {relock_us n_step_us}} values]} {
     complain "relock_us and n_step_us: $values"
@@ -71,7 +71,7 @@ if {$corner eq "typical"} {
     if {![file exists $noise]} {
         complain "jitter_ps: benches/jitter/noise.tcl does not exist, so the jitter was not estimated"
     } else {
-        set jitter_dir [file join $dir jitter]
+        set jitter_dir [file join $folder jitter]
         file mkdir $jitter_dir
         if {[catch {
             source $noise

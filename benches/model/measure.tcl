@@ -79,8 +79,6 @@ proc model_blocks::predicted_below {target} {
 }
 
 proc measure_blocks {dir header netlist vdd} {
-    # the tuning procedures work on these globals
-    global circuit settle cycles steps_per_cycle margin runs lowest_steps
     set dir [file normalize $dir]
     set header [file normalize $header]
     set netlist [file normalize $netlist]
@@ -89,6 +87,23 @@ proc measure_blocks {dir header netlist vdd} {
     }
     if {![string is double -strict $vdd] || $vdd <= 0} { error "supply $vdd is not a positive number" }
     file mkdir $dir
+
+    # the tuning procedures read these globals, so the caller's values are put back afterwards
+    set saved {}
+    foreach name {dir header netlist vdd circuit settle cycles steps_per_cycle margin runs lowest_steps} {
+        if {[info exists ::$name]} { dict set saved $name [set ::$name] }
+    }
+    try {
+        return [model_blocks::measure $dir $header $netlist $vdd]
+    } finally {
+        foreach name {dir header netlist vdd circuit settle cycles steps_per_cycle margin runs lowest_steps} {
+            if {[dict exists $saved $name]} { set ::$name [dict get $saved $name] } else { unset -nocomplain ::$name }
+        }
+    }
+}
+
+proc model_blocks::measure {dir header netlist vdd} {
+    global circuit settle cycles steps_per_cycle margin runs lowest_steps
     set ::dir $dir
     set ::header $header
     set ::netlist $netlist

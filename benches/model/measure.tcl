@@ -12,9 +12,9 @@ namespace eval model_blocks {
     variable decks 0
 }
 
-source [file join $model_blocks::root benches lib spice.tcl]
-source [file join $model_blocks::root benches tuning figures.tcl]
-source [file join $model_blocks::root benches tuning oscillator.tcl]
+source [file join $::model_blocks::root benches lib spice.tcl]
+source [file join $::model_blocks::root benches tuning figures.tcl]
+source [file join $::model_blocks::root benches tuning oscillator.tcl]
 
 proc model_blocks::read_text {path} {
     set channel [open $path]
@@ -43,7 +43,7 @@ proc model_blocks::deck {dir name title circuit control {cells 0}} {
     upvar 1 header header netlist netlist
     set lines [list "* $title" ".include $header" ".include $netlist"]
     if {$cells} { lappend lines ".include [stdcells]" }
-    lappend lines [read_text [file join $model_blocks::here $circuit]]
+    lappend lines [read_text [file join $::model_blocks::here $circuit]]
     lappend lines ".control" "set num_threads=1" $control ".endc" ".end"
     set path [file join $dir $name.cir]
     write_file $path [join $lines \n]\n
@@ -108,22 +108,22 @@ proc model_blocks::measure {dir header netlist vdd} {
     set ::header $header
     set ::netlist $netlist
     set ::vdd $vdd
-    set circuit [model_blocks::read_text [file join $model_blocks::here ring.cir]]
+    set circuit [model_blocks::read_text [file join $::model_blocks::here ring.cir]]
     set settle 20e-9
     set cycles 5
     set steps_per_cycle 50
     set margin 1.35
     set runs [dict create]
     set lowest_steps 1e9
-    lassign $model_blocks::window low high
+    lassign $::model_blocks::window low high
     set figures [list "temp_c = [model_blocks::header_temperature $header]" "vdd_v = $vdd" \
-        "fref_hz = $model_blocks::fref" "window_v = $low $high"]
+        "fref_hz = $::model_blocks::fref" "window_v = $low $high"]
 
     # vmid, and the unit current into the pump's mirror at the grid's control voltages
     set text [run_deck model_bias "op\nlet vmid_v = v(vmid)\nprint vmid_v"]
     set vmid [log_value $text vmid_v]
     if {$vmid <= $low || $vmid >= $high} { error "vmid $vmid V lies outside the control window" }
-    set model_blocks::vmid $vmid
+    set ::model_blocks::vmid $vmid
     set controls [list $low [expr {$vmid - 0.2}] $vmid [expr {$vmid + 0.2}] $high]
     set lines {}
     foreach v $controls index {0 1 2 3 4} {
@@ -139,14 +139,14 @@ proc model_blocks::measure {dir header netlist vdd} {
     set text [run_deck model_ends [join [list \
         [point e00 0 $vmid 1 300e6] \
         [point e15 15 $vmid 1 1000e6]] \n]]
-    set model_blocks::f_end0 [lindex [result $text e00] 0]
+    set ::model_blocks::f_end0 [lindex [result $text e00] 0]
     set f_end15 [lindex [result $text e15] 0]
-    set model_blocks::exponent [expr {log($f_end15 / $model_blocks::f_end0) / log(19.0 / 4.0)}]
+    set ::model_blocks::exponent [expr {log($f_end15 / $::model_blocks::f_end0) / log(19.0 / 4.0)}]
 
     # the bands on either side of each target at five control voltages; the band law from the end bands
     # picks them, and a pair that does not straddle its target at vmid is moved by one band
     set measured [dict create]
-    foreach target $model_blocks::targets {
+    foreach target $::model_blocks::targets {
         set below [model_blocks::predicted_below $target]
         for {set attempt 0} {$attempt < 3} {incr attempt} {
             set pair [list $below [expr {$below + 1}]]
@@ -160,7 +160,7 @@ proc model_blocks::measure {dir header netlist vdd} {
                 }
             }
             if {[llength $fresh] > 0} {
-                set text [run_deck model_bands_[incr model_blocks::decks] [join $lines \n]]
+                set text [run_deck model_bands_[incr ::model_blocks::decks] [join $lines \n]]
                 foreach band $fresh {
                     set curve {}
                     foreach index {0 1 2 3 4} {
@@ -191,7 +191,7 @@ proc model_blocks::measure {dir header netlist vdd} {
     dict for {band curve} $measured {
         lappend figures "band_frequency_hz_$band = $curve"
     }
-    lappend figures "band_end_vmid_hz = $model_blocks::f_end0 $f_end15"
+    lappend figures "band_end_vmid_hz = $::model_blocks::f_end0 $f_end15"
 
     # ring start from run and the divider's restart at N = 14, in the band nearest 700 MHz
     set band [nearest_band $centres 700e6]
@@ -227,7 +227,7 @@ proc model_blocks::measure {dir header netlist vdd} {
     # gear, because trap rings on the meter's current and moves the charge of a cycle by about 1 fC
     set control [list "option method=gear"]
     set tags {}
-    foreach error $model_blocks::phase_errors {
+    foreach error $::model_blocks::phase_errors {
         set tag [expr {[llength $tags] + 1}]
         lappend tags $tag
         lappend control "alterparam offset=$error" "alterparam vstart=$vmid" "reset" \
@@ -235,7 +235,7 @@ proc model_blocks::measure {dir header netlist vdd} {
             "meas tran q$tag integ i(vmeter) from=22.5n to=42.5n" \
             "print q$tag"
     }
-    foreach {side error} [list down -$model_blocks::window_probe up $model_blocks::window_probe] {
+    foreach {side error} [list down -$::model_blocks::window_probe up $::model_blocks::window_probe] {
         lappend control "alterparam offset=$error" "reset" "tran 5p 32n 0 50p" \
             "meas tran ${side}_edge when v($side)=$half rise=2" \
             "meas tran ${side}_late when v(xpfd.${side}_late)=$half rise=1 td=\$&${side}_edge" \
@@ -245,7 +245,7 @@ proc model_blocks::measure {dir header netlist vdd} {
     set text [model_blocks::deck $dir model_pump "pump charge against phase error" edges.cir [join $control \n] 1]
     set charges {}
     foreach tag $tags { lappend charges [log_value $text q$tag] }
-    lappend figures "pump_phase_error_s = $model_blocks::phase_errors" "pump_charge_c = $charges" \
+    lappend figures "pump_phase_error_s = $::model_blocks::phase_errors" "pump_charge_c = $charges" \
         "window_delay_s = [log_value $text down_delay] [log_value $text up_delay]"
 
     # standby: net leakage into the filter nodes and the supply current, across the window
@@ -284,7 +284,7 @@ proc model_blocks::measure {dir header netlist vdd} {
     set parameters [file join $dir model.json]
     set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
     set here [pwd]
-    cd $model_blocks::root
+    cd $::model_blocks::root
     try {
         exec $python -m model.fit $blocks $parameters 2>@1
     } finally {

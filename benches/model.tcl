@@ -8,12 +8,10 @@ set netlist [file normalize [required_env SIGNOFF_NETLIST]]
 set vdd [required_env SIGNOFF_VDD]
 set root [file dirname $here]
 set python [expr {[info exists env(PYTHON)] ? $env(PYTHON) : "python3"}]
-set status 0
 
+# a missing or failed tool leaves its figures unprinted, so their rows fail and the others are still judged
 proc complain {message} {
-    global status
     puts stderr "model: $message"
-    set status 1
 }
 
 # figures printed by a tool as 'name = number'
@@ -83,4 +81,3 @@ if {$corner eq "typical"} {
 }
 
 print_figure wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
-exit $status

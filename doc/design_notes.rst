@@ -95,6 +95,31 @@ Preset figure under mismatch
    Settling was judged against vmid, so a sample with an 11 mV offset crossed the 5 mV band and reported
    a false time. Settling is now judged against the final value, and the offset is printed apart.
 
+Pump bias from a stand-in mirror
+   The pump bench fed pump_bias from an ideal 48 uA source into a pfet mirror, so the pump current stayed
+   fixed across the window. The bench now takes pump_bias from bias_startup and the vco with the ring
+   stopped, and Icp follows I_unit from 24.7 uA at 0.45 V to 34.5 uA at 1.25 V (typical, pump bench).
+
+Charge measured too soon after enable
+   With enable rising 2 ns into the run, the first cycles delivered about -20 fC of net charge with
+   aligned edges at 0.45 V. While the pump is disabled its mirror nodes sit at the rails, and pg takes
+   some 40 ns to charge back from the 24 uA leg. The charge decks now hold enable high from the operating
+   point. The same recovery follows every wake from standby, and the relock run must allow for it.
+
+Trap ringing on the charge meter
+   The meter's current rang with trap integration at the 50 ps step, and a cycle's charge moved by about
+   1 fC between windows of one run. The charge decks of the pump and model benches use gear.
+
+Offset mixed two mismatch samples
+   The offset was the charge of one deck divided by the current of another, which need not draw the same
+   mismatch. It is now the zero of a straight line through the charge at -0.2, 0 and 0.2 ns of phase error,
+   all from one deck at each control level.
+
+Charge released after a long pulse
+   After a 5 ns up pulse, 5.6 fC more charge reaches vctrl in the next two cycles than without the pulse
+   (pump bench at typical, gear; L4 of the design review). The limit is 2 fC. A buffer tail of three times
+   the current outside preset left it unchanged (5.3 fC). The row stays open with this figure.
+
 Divider and output buffer
 -------------------------
 
@@ -203,6 +228,97 @@ Slow corner not settled at the end of the run
 
 Loop model
 ----------
+
+The loop model is a phase-domain model of the measured parts, fitted afresh at each corner by the model
+bench (benches/model.tcl). The procedure measure_blocks in benches/model/measure.tcl simulates the blocks
+through the corner's header and netlist and model/fit.py turns the figures into the parameter file that
+model/loop.py and the time-domain model read. The loop bench calls the same procedure.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Part
+     - Measured as
+   * - Kvco
+     - slope of the band's tuning curve at the operating point, from runs of the ring with its bias, the
+       divider, the buffer and the charge pump's mirror input as load
+   * - pump gain
+     - slope of the net charge per cycle against the phase error, with the real PFD, pump and filter at vmid,
+       scaled to the operating point by I_unit
+   * - R, C1, C2
+     - admittances of the loop filter at 1 MHz at the corner
+   * - sampling delay
+     - half a reference period
+
+Bandwidth and peaking are judged at the worst point where the loop can sit after calibration. The band
+search keeps the nearer of the bands on either side of the target, or either one where their counts lie
+within two counts of 64 of each other, and a band centre may drift by up to 5% over temperature after
+calibration. Each such band is evaluated where it reaches the target with its curve scaled by -5, -2.5, 0,
+2.5 and 5%. Bands the search cannot leave are not simulated, and the file fills them from the nearest
+simulated band by the law f proportional to m to the power fitted from band 0 and band 15 at vmid.
+
+Sizing
+   alpha and C1 were chosen with `python3 -m model.loop figures PARAMETERS --pump-scale K --c1-scale C
+   --c2-scale C` on the parameter files of the model bench at typical and slow (schematic, alpha 0.6,
+   R 20 kOhm, C1 45 pF). alpha 0.8 (eight source legs over ten) with C1 34 pF, C2 0.85 pF and R 20 kOhm
+   (R * C1 = 0.68 us) gave the widest margin. No ratio from 0.6 to 1.0 with C1 from 25 to 45 pF held the
+   slow corner inside 12 to 40, because its points spread over a ratio of 3.6.
+
+Figures
+   model bench, schematic. The typical and fast columns ran with the sizing above; the slow column ran
+   with alpha 0.6 and C1 45 pF, and its loop figures for the new sizing come from the model with the pump
+   gain scaled by 8/6 and C1 and C2 by 34/45.
+
+   ============================  ==========  ==========  ==========
+   Figure                        typical     slow        fast
+   ============================  ==========  ==========  ==========
+   fref/BW at N = 7, worst       14.7        12.2        15.6
+   fref/BW at N = 14, worst      30.2        43.5        17.3
+   peaking at N = 7              1.28 dB     0.89 dB     1.07 dB
+   peaking at N = 14             1.25 dB     1.27 dB     1.48 dB
+   pump gain at vmid             33.0 uA     24.0 uA     36.4 uA
+   pump offset (fb against ref)  -12 ps      -37 ps      +28 ps
+   R, C1, C2                     20.0 kOhm,  23.9 kOhm,  16.8 kOhm,
+                                 34.2 pF,    50.5 pF,    30.3 pF,
+                                 0.84 pF     1.24 pF     0.74 pF
+   in_window width               1.02 ns     1.41 ns     0.76 ns
+   standby leakage into vctrl    0.006 nA    0.20 nA     0.007 nA
+   divider restart latency       1.07 ns     1.45 ns     0.98 ns
+   ring start                    20.2 ns     19.5 ns     13.2 ns
+   standby supply current        255 uA      223 uA      307 uA
+   ============================  ==========  ==========  ==========
+
+   With alpha 0.6 and C1 45 pF the model bench gave fref/BW of 44.3 and 42.5 at typical and 34.1 and
+   58.9 at slow (N = 7 and 14).
+
+Top of the window compressed
+   The worst points sit where a band runs slow and the loop works near the top of the window, where the
+   bands' Kvco falls to about a third of its value at vmid (band 1 at typical, 1.2 V: 58 MHz/V against
+   140 MHz/V in band 2). The spread of the loop gain across the points the search can leave is wider
+   than the 12 to 40 window of fref/BW allows at slow, so bandwidth_n14 stays open until the oscillator's
+   headroom redesign lands and the sizing is repeated from the model bench.
+
+Stepped control voltage read the ring wrong
+   A faster tuning run stepped vctrl through the five levels in one transient with 6 ns for the bias to
+   follow. Band 8 read 661 MHz at 0.65 V, where a run held at that level settles at 684.5 MHz. The ring
+   itself settles with a time constant near 15 ns after start (709 MHz at 10 ns, 697 MHz at 20 ns,
+   685 MHz after 60 ns), so each tuning point is again a separate run read from 20 ns, which puts every
+   point about 1.7% high and leaves Kvco nearly unchanged.
+
+Operating point by DC sweep
+   A DC sweep of vctrl with the divider in the deck needed gmin stepping at every point and ran for
+   minutes. The unit current is now read from five operating points.
+
+Gmin warnings voided the model runs
+   The shared ngspice runner treats any line with "failed" as a failure, and "Dynamic gmin stepping
+   failed" before a successful source stepping stopped the bench. The model bench's own decks excuse that
+   warning only.
+
+Bench time
+   The model bench measures two bands on either side of each target at five control voltages, so 20 of its
+   24 tuning runs are spent there, at 50 steps a cycle or more (62 at typical, 51 at fast). It took 800 s
+   at typical (716 s of CPU), 1004 s at slow (896 s) and 1002 s at fast (904 s) with four to six other
+   simulations running, longer than the 10 minutes aimed at.
 
 Noise estimate
 --------------

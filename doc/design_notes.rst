@@ -119,7 +119,8 @@ Charge released after a long pulse
    After a 5 ns up pulse, 5.6 fC more charge reached vctrl in the next two cycles than without the pulse
    (the pump bench's pulse deck at typical with gear, alpha 0.6; L4 of the design review), against a limit
    of 2 fC. The first pump bench run, with trap, read 6.5 fC. A buffer tail of three times the current
-   outside preset read 5.3 fC with trap, no better. The row stays open with these figures.
+   outside preset read 6.6 fC by the same trap measurement, no better. The row stays open with these
+   figures.
 
 Divider and output buffer
 -------------------------

@@ -119,7 +119,10 @@ Charge released after a long pulse
    After a 5 ns up pulse, 5.6 fC more charge reached vctrl in the next two cycles than without the pulse
    (the pump bench's pulse deck at typical with gear, alpha 0.6; L4 of the design review), against a limit
    of 2 fC. The first pump bench run, with trap, read 6.5 fC. A buffer tail of three times the current
-   outside preset read 6.6 fC by the same trap measurement, no better. The row stays open with these
+   outside preset read 6.6 fC by the same trap measurement, no better, and output mirrors of twice the
+   ratio read 5.4 fC with gear. With alpha 0.8 the pump bench reads 10.8 fC at typical process and 125 C.
+   The released charge decays over two cycles, as the filter node recovers after its 0.1 V step on C2,
+   and it does not follow the buffer's drive, so the cause lies elsewhere. The row stays open with these
    figures.
 
 Divider and output buffer

@@ -121,9 +121,9 @@ Charge released after a long pulse
    of 2 fC. The first pump bench run, with trap, read 6.5 fC. A buffer tail of three times the current
    outside preset read 6.6 fC by the same trap measurement, no better, and output mirrors of twice the
    ratio read 5.4 fC with gear. With alpha 0.8 the pump bench reads 10.8 fC at typical process and 125 C.
-   The released charge decays over two cycles, as the filter node recovers after its 0.1 V step on C2,
-   and it does not follow the buffer's drive, so the cause lies elsewhere. The row stays open with these
-   figures.
+   The released charge decays over two cycles while vctrl relaxes from its 0.1 V step on C2, and it
+   barely follows the buffer's drive, so the buffer is not its main cause. The cause is not found yet, and
+   the row stays open with these figures.
 
 Divider and output buffer
 -------------------------

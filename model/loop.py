@@ -318,7 +318,9 @@ def loop_figures(parameters):
             peak = peaking_db(point.loop)
             ratios.append(ratio)
             peaks.append(peak)
-            tag = f"n{n}_band{point.band}_drift{round(100 * point.drift * 10):+d}"
+            permille = round(1000 * point.drift)
+            sign = "minus" if permille < 0 else "plus" if permille > 0 else ""
+            tag = f"n{n}_band{point.band}_drift_{sign}{abs(permille)}_permille"
             details[f"vctrl_{tag}_v"] = point.vctrl
             details[f"kvco_{tag}_mhz_per_v"] = point.loop.kvco / 1e6
             details[f"pump_gain_{tag}_ua"] = point.loop.icp * 1e6

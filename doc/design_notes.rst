@@ -270,22 +270,20 @@ Sizing
    slow corner inside 12 to 40, because its points spread over a ratio of 3.6.
 
 Figures
-   model bench, schematic. The typical and fast columns ran with the sizing above; the slow column ran
-   with alpha 0.6 and C1 45 pF, and its loop figures for the new sizing come from the model with the pump
-   gain scaled by 8/6 and C1 and C2 by 34/45.
+   model bench, schematic, with the sizing above:
 
    ============================  ==========  ==========  ==========
    Figure                        typical     slow        fast
    ============================  ==========  ==========  ==========
-   fref/BW at N = 7, worst       14.7        12.2        15.6
-   fref/BW at N = 14, worst      30.2        43.5        17.3
-   peaking at N = 7              1.28 dB     0.89 dB     1.07 dB
-   peaking at N = 14             1.25 dB     1.27 dB     1.48 dB
-   pump gain at vmid             33.0 uA     24.0 uA     36.4 uA
-   pump offset (fb against ref)  -12 ps      -37 ps      +28 ps
+   fref/BW at N = 7, worst       14.7        12.8        15.6
+   fref/BW at N = 14, worst      30.2        45.4        17.3
+   peaking at N = 7              1.28 dB     0.91 dB     1.07 dB
+   peaking at N = 14             1.25 dB     1.31 dB     1.48 dB
+   pump gain at vmid             33.0 uA     30.7 uA     36.4 uA
+   pump offset (fb against ref)  -12 ps      -35 ps      +28 ps
    R, C1, C2                     20.0 kOhm,  23.9 kOhm,  16.8 kOhm,
-                                 34.2 pF,    50.5 pF,    30.3 pF,
-                                 0.84 pF     1.24 pF     0.74 pF
+                                 34.2 pF,    38.4 pF,    30.3 pF,
+                                 0.84 pF     0.95 pF     0.74 pF
    in_window width               1.02 ns     1.41 ns     0.76 ns
    standby leakage into vctrl    0.006 nA    0.20 nA     0.007 nA
    divider restart latency       1.07 ns     1.45 ns     0.98 ns
@@ -322,7 +320,7 @@ Gmin warnings voided the model runs
 Bench time
    The model bench measures two bands on either side of each target at five control voltages, so 20 of its
    24 tuning runs are spent there, at 50 steps a cycle or more (62 at typical, 51 at fast). It took 800 s
-   at typical (716 s of CPU), 1004 s at slow (896 s) and 1002 s at fast (904 s) with four to six other
+   at typical (716 s of CPU), 869 s at slow (856 s) and 1002 s at fast (904 s) with four to six other
    simulations running, longer than the 10 minutes aimed at.
 
 Noise estimate

@@ -62,9 +62,10 @@ if {![file exists $runner]} {
     print_figure n_step_us [dict get $values n_step_us]
 }
 
-# jitter is estimated at the typical corner only
+# jitter is estimated at the typical corner only, and not again in its run at 125 C for the relock row
 set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
-if {$corner eq "typical"} {
+set temperature [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : ""}]
+if {$corner eq "typical" && [string is double -strict $temperature] && $temperature == 27} {
     set noise [file join $root benches jitter noise.tcl]
     if {![file exists $noise]} {
         complain "jitter_ps: benches/jitter/noise.tcl does not exist, so the jitter was not estimated"

@@ -32,16 +32,17 @@ build/cells/%.spice: cells/%.sch
 vco: netlist
 	signoff sim signoff/pll.toml tuning --corner $(call corner_name,$(CORNER))
 
+# whole transistor acquisition, outside CI; about an hour a corner
 loop: netlist
-	signoff sim signoff/pll.toml loop --corner $(call corner_name,$(CORNER))
+	tclsh benches/loop/acquisition.tcl $(call corner_name,$(CORNER))
 
-# the committed plot is made from the last typical loop run
-LOOP_RUN := build/signoff/pll.sim.loop/spec/loop/typical
+# the committed plot is made from the last typical acquisition
+LOOP_RUN := build/loop/typical
 
 plots:
-	@test -s $(LOOP_RUN)/loop.txt || { echo "plots: run make loop CORNER=typical first"; exit 1; }
-	$(PYTHON) -m model.plot_lock $(LOOP_RUN)/loop.txt doc/plots/lock_typical.png --vctrl 'v(xpll.vctrl)' \
-		--title 'lock at N = 14, typical corner, schematic (make loop)'
+	@test -s $(LOOP_RUN)/acquisition.txt || { echo "plots: run make loop CORNER=typical first"; exit 1; }
+	$(PYTHON) -m model.plot_lock $(LOOP_RUN)/acquisition.txt doc/plots/lock_typical.png --vctrl 'v(xpll.vctrl)' \
+		--n 14 --title 'acquisition at N = 14, typical corner, schematic (make loop)'
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -78,7 +78,10 @@ def inside(edge_times, t_start, t_stop, minimum=MINIMUM_EDGES, label="edges"):
     return selected
 
 
-def last_cycles_window(ref_edges, cycles):
+def last_cycles_window(ref_edges, cycles, end=None):
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if end is not None:
+        ref_edges = ref_edges[ref_edges <= end]
     if cycles < 1 or len(ref_edges) < cycles + 1:
         raise MeasurementError(f"{len(ref_edges)} reference edges, {cycles + 1} needed for {cycles} cycles")
     return float(ref_edges[-cycles - 1]), float(ref_edges[-1])
@@ -158,39 +161,88 @@ def worst_spur(clk_edges, fref, t_start, t_stop):
     return worst + 1, float(sidebands[worst])
 
 
-def power_mw(t, source_current, vdd, t_start, t_stop):
+def time_average(t, v, t_start, t_stop):
     t = np.asarray(t, dtype=float)
-    source_current = np.asarray(source_current, dtype=float)
+    v = np.asarray(v, dtype=float)
     if not (t[0] <= t_start < t_stop <= t[-1]):
         raise MeasurementError(f"window {t_start:g} s to {t_stop:g} s lies outside the data")
+    interior = (t > t_start) & (t < t_stop)
+    times = np.concatenate([[t_start], t[interior], [t_stop]])
+    values = np.concatenate([[np.interp(t_start, t, v)], v[interior], [np.interp(t_stop, t, v)]])
+    return float(np.sum(0.5 * (values[1:] + values[:-1]) * np.diff(times)) / (t_stop - t_start))
+
+
+def power_mw(t, source_current, vdd, t_start, t_stop):
     if not vdd > 0:
         raise MeasurementError(f"supply voltage {vdd!r} is not positive")
 
-    interior = (t > t_start) & (t < t_stop)
-    times = np.concatenate([[t_start], t[interior], [t_stop]])
-    currents = np.concatenate([[np.interp(t_start, t, source_current)], source_current[interior],
-                               [np.interp(t_stop, t, source_current)]])
-    mean = np.sum(0.5 * (currents[1:] + currents[:-1]) * np.diff(times)) / (t_stop - t_start)
-
     # a voltage source's branch current flows into its + terminal, so a supply delivering power reads negative
-    return float(vdd * -mean * 1e3)
+    return float(vdd * -time_average(t, source_current, t_start, t_stop) * 1e3)
+
+
+def lock_time(t, lock, level, t_enable):
+    flagged = edges(t, lock, level)
+    flagged = flagged[flagged > t_enable]
+    if flagged.size == 0:
+        return None
+    return float(flagged[0] - t_enable)
+
+
+def window_errors_ppm(edge_times, ref_edges, f_target, cycles):
+    """Frequency error over each window of the given reference cycles, ending at each reference edge."""
+    edge_times = np.asarray(edge_times, dtype=float)
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    if cycles < 1 or ref_edges.size < cycles + 1:
+        raise MeasurementError(f"{ref_edges.size} reference edges, {cycles + 1} needed for {cycles} cycles")
+    if edge_times.size < 2:
+        raise MeasurementError(f"{edge_times.size} clock edges, at least 2 needed")
+    count = np.arange(edge_times.size, dtype=float)
+    stops = ref_edges[cycles:]
+    starts = ref_edges[:-cycles]
+    usable = (starts >= edge_times[0]) & (stops <= edge_times[-1])
+    counted = np.interp(stops[usable], edge_times, count) - np.interp(starts[usable], edge_times, count)
+    return stops[usable], np.abs(counted / (stops[usable] - starts[usable]) / f_target - 1) * 1e6
+
+
+def settle_time(edge_times, ref_edges, f_target, cycles, t_enable, limit_ppm=100.0):
+    """Time from t_enable to the end of the first window after which every window stays under limit_ppm."""
+    stops, errors = window_errors_ppm(edge_times, ref_edges, f_target, cycles)
+    after = stops > t_enable
+    stops, errors = stops[after], errors[after]
+    if stops.size == 0:
+        raise MeasurementError("no whole window after the loop was enabled")
+    if errors[-1] >= limit_ppm:
+        return None
+    over = np.nonzero(errors >= limit_ppm)[0]
+    first = 0 if over.size == 0 else over[-1] + 1
+    return float(stops[first] - t_enable)
 
 
 def measure_loop(args):
-    table = read_table(args.file, [args.clock, args.ref, args.fb, args.supply])
+    names = [args.clock, args.ref, args.fb, args.supply] + ([args.lock] if args.lock else [])
+    table = read_table(args.file, names)
     t = table["time"]
     level = args.vdd / 2 if args.level is None else args.level
 
     clk_edges = edges(t, table[args.clock], level)
     ref_edges = edges(t, table[args.ref], level)
     fb_edges = edges(t, table[args.fb], level)
-    t_start, t_stop = last_cycles_window(ref_edges, args.cycles)
+    t_start, t_stop = last_cycles_window(ref_edges, args.cycles, args.end)
 
     signed_phase = phase_error_ps(ref_edges, fb_edges, t_start, t_stop)
     harmonic, worst = worst_spur(clk_edges, args.fref, t_start, t_stop)
     figures = {}
     if args.enable_time is not None:
         figures["initial_phase_error_ps"] = initial_phase_error_ps(ref_edges, fb_edges, args.enable_time)
+        if args.lock:
+            flagged = lock_time(t, table[args.lock], level, args.enable_time)
+            figures["lock_flagged"] = int(flagged is not None)
+            if flagged is not None:
+                figures["lock_time_us"] = flagged * 1e6
+        settled = settle_time(clk_edges, ref_edges, args.n * args.fref, args.cycles, args.enable_time)
+        figures["settled"] = int(settled is not None)
+        if settled is not None:
+            figures["settle_time_us"] = settled * 1e6
     return figures | {
         "lock_error_ppm": lock_error_ppm(clk_edges, args.n * args.fref, t_start, t_stop),
         "frequency_mhz": frequency(clk_edges, t_start, t_stop) / 1e6,
@@ -203,6 +255,37 @@ def measure_loop(args):
         "window_start_us": t_start * 1e6,
         "window_stop_us": t_stop * 1e6,
     }
+
+
+def measure_settling(args):
+    """Lock figures of a run whose clock is read through the divider: N times the fb frequency."""
+    names = [args.ref, args.fb, args.lock, args.vctrl, args.c1top]
+    table = read_table(args.file, names)
+    t = table["time"]
+    level = args.vdd / 2 if args.level is None else args.level
+
+    ref_edges = edges(t, table[args.ref], level)
+    fb_edges = edges(t, table[args.fb], level)
+    t_start, t_stop = last_cycles_window(ref_edges, args.cycles)
+    f_target = args.n * args.fref
+    figures = {
+        "lock_error_ppm": abs(args.n * frequency(fb_edges, t_start, t_stop) / f_target - 1) * 1e6,
+        "phase_error_signed_ps": phase_error_ps(ref_edges, fb_edges, t_start, t_stop),
+        "initial_phase_error_ps": initial_phase_error_ps(ref_edges, fb_edges, args.enable_time),
+        "settled_vctrl_v": time_average(t, table[args.vctrl], t_start, t_stop),
+        "settled_c1top_v": time_average(t, table[args.c1top], t_start, t_stop),
+    }
+    flagged = lock_time(t, table[args.lock], level, args.enable_time)
+    figures["lock_flagged"] = int(flagged is not None)
+    if flagged is not None:
+        figures["lock_time_us"] = flagged * 1e6
+
+    # the fb edges are whole counts of N clock cycles, so the error of a window reads in fb cycles
+    settled = settle_time(fb_edges, ref_edges, args.fref, args.cycles, args.enable_time)
+    figures["settled"] = int(settled is not None)
+    if settled is not None:
+        figures["settle_time_us"] = settled * 1e6
+    return figures
 
 
 def main(argv=None):
@@ -219,13 +302,29 @@ def main(argv=None):
     loop.add_argument("--fb", default="v(fb)")
     loop.add_argument("--supply", default="i(vvdd)", help="branch current of the supply source")
     loop.add_argument("--level", type=float, help="edge threshold in V, vdd/2 by default")
+    loop.add_argument("--lock", help="lock flag vector, for the time to lock")
     loop.add_argument("--enable-time", type=float, help="time in s the loop was closed, for the initial phase error")
+    loop.add_argument("--end", type=float, help="latest end in s of the window, the run's end by default")
+
+    settling = commands.add_parser("settling", help="lock figures of a run with the clock read through fb")
+    settling.add_argument("file", help="ngspice wrdata file with wr_singlescale and wr_vecnames")
+    settling.add_argument("--fref", type=float, required=True, help="reference frequency in Hz")
+    settling.add_argument("--n", type=int, required=True, help="divide ratio")
+    settling.add_argument("--vdd", type=float, required=True, help="supply voltage in V")
+    settling.add_argument("--cycles", type=int, default=20, help="reference cycles in the window")
+    settling.add_argument("--ref", default="v(ref_clk)")
+    settling.add_argument("--fb", default="v(fb)")
+    settling.add_argument("--lock", default="v(lock_pin)")
+    settling.add_argument("--vctrl", default="v(vctrl)")
+    settling.add_argument("--c1top", default="v(c1top)")
+    settling.add_argument("--level", type=float, help="edge threshold in V, vdd/2 by default")
+    settling.add_argument("--enable-time", type=float, required=True, help="time in s the loop was closed")
     args = parser.parse_args(argv)
 
     try:
         if not (args.fref > 0 and args.n > 0 and args.vdd > 0):
             raise MeasurementError("fref, n and vdd must be positive")
-        figures = measure_loop(args)
+        figures = measure_loop(args) if args.command == "loop" else measure_settling(args)
     except (MeasurementError, OSError) as error:
         print(f"model.measure: {error}", file=sys.stderr)
         return 1

@@ -7,7 +7,8 @@ import pytest
 from PIL import Image
 
 from model.measure import (MeasurementError, edges, initial_phase_error_ps, frequency, last_cycles_window, lock_error_ppm,
-                           phase_error_ps, power_mw, read_table, spur_dbc, worst_spur)
+                           lock_time, phase_error_ps, power_mw, read_table, settle_time, spur_dbc, time_average,
+                           window_errors_ppm, worst_spur)
 from model.plot_lock import frequency_per_cycle
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -362,3 +363,109 @@ def test_initial_phase_error_needs_an_edge_after_enable():
     ref = np.arange(10) * 20e-9
     with pytest.raises(MeasurementError):
         initial_phase_error_ps(ref, ref[:3] + 1e-9, 100e-9)
+
+
+# windows, settling and lock time
+
+def chirped_edges(f_target, errors_ppm, cycle_time=1 / FREF, per_cycle=14):
+    """Clock edges whose frequency error steps through errors_ppm, one value a reference cycle."""
+    times = [0.0]
+    for error in errors_ppm:
+        period = 1 / (f_target * (1 + error * 1e-6))
+        for _ in range(per_cycle):
+            times.append(times[-1] + period)
+    return np.array(times)
+
+
+def test_window_errors_of_offset_clock():
+    f_target = 14 * FREF
+    clk_edges = chirped_edges(f_target, [300.0] * 30)
+    ref_edges = np.arange(0, 29) / FREF
+    stops, errors = window_errors_ppm(clk_edges, ref_edges, f_target, 5)
+
+    assert stops[0] == pytest.approx(5 / FREF)
+    assert errors == pytest.approx(300.0, rel=1e-3)
+
+
+def test_window_errors_need_enough_edges():
+    with pytest.raises(MeasurementError):
+        window_errors_ppm(np.arange(100) * 1e-9, np.arange(3) / FREF, 700e6, 5)
+
+
+def test_settle_time_after_last_window_over_limit():
+    f_target = 14 * FREF
+    # 500 ppm for ten cycles, then 20 ppm, with one 700 ppm cycle at the thirteenth
+    errors = [500.0] * 10 + [20.0] * 40
+    errors[12] = 700.0
+    clk_edges = chirped_edges(f_target, errors)
+    ref_edges = np.arange(0, 49) / FREF
+
+    # the last window holding cycle 12 ends at edge 13 + 4 = 17 with five-cycle windows
+    assert settle_time(clk_edges, ref_edges, f_target, 5, 0.0) == pytest.approx(18 / FREF, rel=1e-6)
+    assert settle_time(clk_edges, ref_edges, f_target, 5, 2.5 / FREF) == pytest.approx(15.5 / FREF, rel=1e-6)
+
+
+def test_settle_time_none_when_the_end_is_over():
+    f_target = 14 * FREF
+    clk_edges = chirped_edges(f_target, [20.0] * 20 + [500.0] * 10)
+    assert settle_time(clk_edges, np.arange(0, 29) / FREF, f_target, 5, 0.0) is None
+
+
+def test_lock_time_after_enable():
+    t = np.linspace(0, 1e-6, 1001)
+    lock = np.where((t > 0.1e-6) & (t < 0.2e-6) | (t > 0.7e-6), VDD, 0.0)
+
+    assert lock_time(t, lock, VDD / 2, 0.0) == pytest.approx(0.1005e-6, abs=1e-9)
+    assert lock_time(t, lock, VDD / 2, 0.3e-6) == pytest.approx(0.4005e-6, abs=1e-9)
+    assert lock_time(t, np.zeros_like(t), VDD / 2, 0.0) is None
+
+
+def test_time_average_of_ramp():
+    t = np.linspace(0, 1.0, 11)
+    assert time_average(t, 2 * t, 0.25, 0.75) == pytest.approx(1.0)
+    with pytest.raises(MeasurementError):
+        time_average(t, t, 0.5, 1.5)
+
+
+def test_window_ending_before_a_given_time():
+    ref_edges = np.arange(10) * 20e-9
+    assert last_cycles_window(ref_edges, 3, 130e-9) == pytest.approx((60e-9, 120e-9))
+    with pytest.raises(MeasurementError):
+        last_cycles_window(ref_edges, 3, 50e-9)
+
+
+def settling_run(path, fb_delay, lock_at):
+    t = np.arange(0, 30 / FREF, 50e-12)
+    return write_wrdata(path, {
+        "time": t,
+        "v(ref_clk)": clock(t, FREF, delay=1e-9),
+        "v(fb)": clock(t, FREF, delay=1e-9 + fb_delay),
+        "v(lock_pin)": np.where(t > lock_at, VDD, 0.0),
+        "v(vctrl)": np.full_like(t, 0.8),
+        "v(c1top)": np.full_like(t, 0.79),
+    })
+
+
+def settling_cli(path, *extra):
+    return run_cli("settling", str(path), "--fref", "50e6", "--n", "14", "--vdd", "1.8", "--cycles", "20",
+                   "--enable-time", "10e-9", *extra)
+
+
+@pytest.mark.parametrize("delay_ps", [150.0, -150.0])
+def test_cli_settling_figures(tmp_path, delay_ps):
+    result = settling_cli(settling_run(tmp_path / "settling.txt", delay_ps * 1e-12, 400e-9))
+    assert result.returncode == 0, result.stderr
+    values = figures(result.stdout)
+
+    assert values["lock_error_ppm"] == pytest.approx(0.0, abs=1.0)
+    assert values["phase_error_signed_ps"] == pytest.approx(delay_ps, abs=1.0)
+    assert values["lock_time_us"] == pytest.approx(0.39, abs=1e-3)
+    assert values["settled_vctrl_v"] == pytest.approx(0.8)
+    assert values["settled_c1top_v"] == pytest.approx(0.79)
+    assert values["settled"] == 1
+
+
+def test_cli_settling_missing_column(tmp_path):
+    result = settling_cli(settling_run(tmp_path / "settling.txt", 0.0, 400e-9), "--c1top", "v(absent)")
+    assert result.returncode == 1
+    assert "no column" in result.stderr

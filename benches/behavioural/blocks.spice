@@ -1,77 +1,49 @@
-* behavioural stand-ins for the loop's blocks, with the leaf cells' ports
-* bench-only: the settling model of the loop run, never part of the IP
+* behavioural oscillator and divider for the settling run of the loop bench
+* bench-only stand-ins with the leaf cells' ports, never part of the IP
 
-* oscillator: frequency linear in vctrl about vmid, fitted to the tuning bench
+* oscillator: the ring's frequency against vctrl in the chosen band and the unit current sent to the pump's
+* mirror input, both from the top-level models ring_curve and unit_curve that the bench fits at the corner;
+* the band inputs are only loaded, because the bench fits one band. clk stays a digital node into the
+* divider's stand-in, so the run takes no time steps on the ring's edges.
 .subckt vco_behavioural vdd vss vctrl floor_bias band3 band2 band1 band0 run clk pump_bias vmid
-+ f_mid=700e6 kvco=260e6 v_mid=0.85 i_unit=22e-6
-vmid_source vmid vss {v_mid}
-ipump vdd pump_bias {i_unit}
-aosc vctrl oscillation oscillator
-.model oscillator d_osc cntl_array=[-1 0 0.45 1.25 2.5] freq_array=[{f_mid-kvco*(v_mid+1)} {f_mid-kvco*v_mid}
-+ {f_mid-kvco*(v_mid-0.45)} {f_mid+kvco*(1.25-v_mid)} {f_mid+kvco*(2.5-v_mid)}] duty_cycle=0.5 rise_delay=1e-12 fall_delay=1e-12
-arun_input [run] [run_digital] to_digital
-agate [oscillation run_digital] gated gate_and
-.model gate_and d_and rise_delay=1e-12 fall_delay=1e-12
-aout [gated] [clk] to_analog
-.model to_digital adc_bridge in_low=0.6 in_high=1.2 rise_delay=1e-12 fall_delay=1e-12
-.model to_analog dac_bridge out_low=0 out_high=1.8 t_rise=40e-12 t_fall=40e-12
++ vmid_v=0.85 unit_scale=1e-6
+vmid_source vmid vss {vmid_v}
+aunit vctrl unit_level unit_curve
+gunit vdd pump_bias unit_level vss {unit_scale}
+aring vctrl ring ring_curve
+arun [run] [run_digital] to_digital
+agate [ring run_digital] clk ring_and
+.model ring_and d_and rise_delay=1e-12 fall_delay=1e-12
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
+cband3 band3 vss 5f
+cband2 band2 vss 5f
+cband1 band1 vss 5f
+cband0 band0 vss 5f
+cfloor floor_bias vss 50f
 .ends vco_behavioural
 
-* tri-state pfd with a reset delay; in_window held high
-.subckt pfd_behavioural vdd vss ref fb enable up up_b down down_b in_window reset_delay=300e-12
-ain [ref fb enable] [ref_digital fb_digital enable_digital] to_digital
-aone one_digital high
-.model high d_pullup
-aup one_digital ref_digital null clear up_digital up_b_digital flop
-adown one_digital fb_digital null clear down_digital down_b_digital flop
-.model flop d_dff clk_delay=50e-12 set_delay=50e-12 reset_delay=50e-12 rise_delay=30e-12 fall_delay=30e-12
-aboth [up_digital down_digital] both gate_and_delay
-.model gate_and_delay d_and rise_delay={reset_delay} fall_delay=50e-12
-adisable enable_digital disabled inverter
-.model inverter d_inverter rise_delay=30e-12 fall_delay=30e-12
-aclear [both disabled] clear gate_or
-.model gate_or d_or rise_delay=1e-12 fall_delay=1e-12
-aout [up_digital up_b_digital down_digital down_b_digital one_digital] [up up_b down down_b in_window] to_analog
-.model to_digital adc_bridge in_low=0.6 in_high=1.2 rise_delay=1e-12 fall_delay=1e-12
-.model to_analog dac_bridge out_low=0 out_high=1.8 t_rise=40e-12 t_fall=40e-12
-.ends pfd_behavioural
-
-* pump: currents switched by up and down, tri-stated by enable
-.subckt charge_pump_behavioural vdd vss pump_bias up up_b down down_b enable preset vmid vctrl c1top alpha=1.2 i_unit=22e-6
-rbias pump_bias vss 10k
-bpump vss vctrl i = {alpha*i_unit} * (v(enable) > 0.9 ? 1 : 0)
-+ * ((v(up) > 0.9 ? 1 : 0) - (v(down) > 0.9 ? 1 : 0))
-.ends charge_pump_behavioural
-
-* divider: fixed modulus, held while reset_b is low
-.subckt divider_behavioural vdd vss clk n3 n2 n1 n0 reset_b fb modulus=14
-ain [clk reset_b] [clk_digital reset_b_digital] to_digital
-agate [clk_digital reset_b_digital] gated gate_and
-.model gate_and d_and rise_delay=1e-12 fall_delay=1e-12
+* divider: fixed modulus, restarted by reset_b on the clock's rising edge; the first fb edge comes
+* modulus periods and the fitted latency after the first clock edge past the release. clk is the
+* oscillator stand-in's digital output.
+.subckt divider_behavioural vdd vss clk n3 n2 n1 n0 reset_b fb modulus=14 latency=100e-12 period=1.43e-9
+ain [reset_b] [reset_digital] to_digital
+aenable reset_digital clk null null enable null enable_flop
+.model enable_flop d_dff clk_delay=1e-12 rise_delay=1e-12 fall_delay=1e-12
+agate [clk enable] gated divider_and
+.model divider_and d_and rise_delay=1e-12 fall_delay=1e-12
 adivide gated divided divide
-.model divide d_fdiv div_factor={modulus} high_cycles={modulus/2} i_count=0 rise_delay=100e-12 fall_delay=100e-12
+.model divide d_fdiv div_factor={modulus} high_cycles={floor(modulus/2)} i_count=1
++ rise_delay={period+latency} fall_delay={period+latency}
 aout [divided] [fb] to_analog
-.model to_digital adc_bridge in_low=0.6 in_high=1.2 rise_delay=1e-12 fall_delay=1e-12
-.model to_analog dac_bridge out_low=0 out_high=1.8 t_rise=40e-12 t_fall=40e-12
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1e-12 fall_delay=1e-12
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=40e-12 t_fall=40e-12
+cn3 n3 vss 5f
+cn2 n2 vss 5f
+cn1 n1 vss 5f
+cn0 n0 vss 5f
 .ends divider_behavioural
 
-* output buffer: one bridge into the load
-.subckt clock_buffer_behavioural vdd vss in out
-ain [in] [in_digital] to_digital
-aout [in_digital] [out] to_analog
-.model to_digital adc_bridge in_low=0.6 in_high=1.2 rise_delay=1e-12 fall_delay=1e-12
-.model to_analog dac_bridge out_low=0 out_high=1.8 t_rise=60e-12 t_fall=60e-12
-.ends clock_buffer_behavioural
-
-* bias: enable passed through as bias_ok
-.subckt bias_startup_behavioural vdd vss enable floor_bias bias_ok
-rok enable bias_ok 1k
-rfloor floor_bias vss 100k
-.ends bias_startup_behavioural
-
-* filter: the plan's values in ideal parts
-.subckt loop_filter_behavioural vctrl vss c1top r=20e3 c1=45e-12 c2=1.1e-12
-r1 vctrl c1top {r}
-c1 c1top vss {c1}
-c2 vctrl vss {c2}
-.ends loop_filter_behavioural
+* output buffer left out of the settling run, whose clock is digital; out is held low
+.subckt clock_buffer_idle vdd vss in out
+rout out vss 1k
+.ends clock_buffer_idle

@@ -1,0 +1,237 @@
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from model.agreement import (counts_per_cycle, filter_voltage_integral, fit_filter, model_fb_edges, phase_errors,
+                             step_error_pct)
+from model.loop import Loop, impedance
+from model.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+FREF = 50e6
+N = 14
+LOOP = Loop(icp=17e-6, kvco=300e6, n=N, r=20e3, c1=45e-12, c2=1.1e-12, fref=FREF)
+
+
+def reference(cycles=60, phase_step_at=None, phase_step=1e-9, frequency_step_at=None, frequency_step=0.005):
+    edges, time = [], 5e-9
+    for k in range(cycles):
+        if k == phase_step_at:
+            time += phase_step
+        period = 1 / FREF / (1 + frequency_step) if frequency_step_at is not None and k >= frequency_step_at else 1 / FREF
+        edges.append(time)
+        time += period
+    return np.array(edges)
+
+
+# filter between pump pulses
+
+def test_filter_integral_matches_ode():
+    loop = Loop(icp=1, kvco=1, n=1, r=1e4, c1=40e-12, c2=10e-12)
+    duration = 300e-9
+
+    def rates(t, x):
+        current = (x[0] - x[1]) / loop.r
+        return [-current / loop.c2, current / loop.c1, x[0]]
+
+    solved = solve_ivp(rates, (0, duration), [1.0, 0.2, 0.0], rtol=1e-10, atol=1e-15)
+    integral, v2, v1 = filter_voltage_integral(loop, 1.0, 0.2, duration)
+
+    assert integral == pytest.approx(solved.y[2, -1], rel=1e-6)
+    assert v2 == pytest.approx(solved.y[0, -1], rel=1e-6)
+    assert v1 == pytest.approx(solved.y[1, -1], rel=1e-6)
+
+
+def test_filter_at_rest_stays():
+    integral, v2, v1 = filter_voltage_integral(LOOP, 0.3, 0.3, 1e-6)
+
+    assert integral == pytest.approx(0.3e-6)
+    assert (v2, v1) == pytest.approx((0.3, 0.3))
+
+
+# the model's loop
+
+def test_model_in_lock_stays_in_phase():
+    ref = reference(20)
+    fb = model_fb_edges(LOOP, ref, ref[0])
+
+    assert fb == pytest.approx(ref[:fb.size], abs=1e-16)
+
+
+def test_model_first_cycle_after_phase_step():
+    ref = reference(20, phase_step_at=5)
+    fb = model_fb_edges(LOOP, ref, ref[0])
+    _, errors = phase_errors(ref, fb, FREF)
+
+    # ref 1 ns late: the pump takes 1 ns * icp out of vctrl at the reference edge, so the ring slows
+    charge = -LOOP.icp * 1e-9
+    integral, _, _ = filter_voltage_integral(LOOP, charge / LOOP.c2, 0.0, 1 / FREF - 1e-9)
+    expected = -1e-9 - LOOP.kvco * integral / (N * FREF)
+
+    assert errors[5] == pytest.approx(-1e-9, abs=1e-15)
+    assert errors[6] == pytest.approx(expected, rel=2e-3)
+    assert -1e-9 < errors[6] < -0.9e-9
+
+
+def test_model_phase_error_shrinks_after_either_step():
+    ref = reference(60, phase_step_at=5)
+    _, errors = phase_errors(ref, model_fb_edges(LOOP, ref, ref[0]), FREF)
+    assert abs(errors[25]) < 0.2 * abs(errors[5])
+
+    ref = reference(60, frequency_step_at=5)
+    _, errors = phase_errors(ref, model_fb_edges(LOOP, ref, ref[0]), FREF)
+    assert errors[10] > 0
+    assert abs(errors[59]) < 0.5 * np.max(np.abs(errors))
+
+
+def test_model_offset_shifts_lock():
+    ref = reference(400)
+    fb = model_fb_edges(LOOP, ref, ref[0], offset=50e-12)
+    _, errors = phase_errors(ref, fb, FREF)
+
+    assert errors[-1] == pytest.approx(50e-12, abs=2e-12)
+
+
+def test_model_needs_reference_frequency():
+    loop = Loop(icp=17e-6, kvco=300e6, n=N, r=20e3, c1=45e-12, c2=1.1e-12)
+    with pytest.raises(MeasurementError):
+        model_fb_edges(loop, reference(5), 5e-9)
+
+
+# phase errors and step error
+
+def test_phase_errors_pair_with_nearest_edge():
+    ref = np.array([0.0, 20e-9, 40e-9, 60e-9])
+    times, errors = phase_errors(ref, [20.1e-9, 39.8e-9], FREF)
+
+    assert times == pytest.approx([20e-9, 40e-9])
+    assert errors == pytest.approx([0.1e-9, -0.2e-9])
+
+
+def test_phase_errors_refuse_lost_edge():
+    with pytest.raises(MeasurementError):
+        phase_errors([0.0, 20e-9, 40e-9, 60e-9], [1e-6], FREF)
+
+
+def test_step_error_of_scaled_response():
+    times = np.arange(10.0)
+    transistor = np.array([5, 5, 5, -5, -3, -1, 1, 2, 2, 1], dtype=float)
+    model = transistor.copy()
+    model[3:] = 5 + 1.1 * (transistor[3:] - 5)
+
+    assert step_error_pct(times, model, transistor, 2.5) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_step_error_takes_largest_difference(worst_first):
+    times = np.arange(6.0)
+    transistor = np.array([0, -10, -6, -3, -1, 0], dtype=float)
+    differences = [3, 1] if worst_first else [1, 3]
+    model = transistor.copy()
+    model[1] += differences[0]
+    model[5] += differences[1]
+
+    assert step_error_pct(times, model, transistor, 0.5) == pytest.approx(30.0)
+
+
+def test_step_error_stops_at_the_next_step():
+    times = np.arange(8.0)
+    transistor = np.array([0, -10, -5, -2, 0, 10, 5, 2], dtype=float)
+    model = transistor.copy()
+    model[6] += 8
+
+    assert step_error_pct(times, model, transistor, 0.5, 4.5) == pytest.approx(0.0)
+    assert step_error_pct(times, model, transistor, 4.5) == pytest.approx(80.0)
+
+
+@pytest.mark.parametrize("times, model, transistor, step", [
+    ([0.0, 1.0, 2.0], [0, 1, 2], [0, 1, 2], -1.0),
+    ([0.0, 1.0, 2.0], [0, 1, 2], [0, 1], 0.5),
+    ([0.0, 1.0, 2.0], [0, 1, 2], [0, 0, 0], 0.5),
+])
+def test_step_error_refuses_bad_input(times, model, transistor, step):
+    with pytest.raises(MeasurementError):
+        step_error_pct(times, model, transistor, step)
+
+
+def test_counts_per_cycle():
+    clk = np.arange(0, 100) * 1.0
+    assert list(counts_per_cycle(clk, [0.5, 14.5, 28.5, 41.5])) == [14, 14, 13]
+
+
+# filter fit
+
+def test_filter_fit_recovers_parts():
+    frequencies = np.array([1e3, 1e5, 1e6, 1e7, 1e10])
+    z = impedance(Loop(icp=1, kvco=1, n=1, r=23e3, c1=47e-12, c2=1.3e-12), 2j * np.pi * frequencies)
+    r, c1, c2 = fit_filter(np.column_stack([frequencies, z.real, z.imag]))
+
+    assert (r, c1, c2) == pytest.approx((23e3, 47e-12, 1.3e-12), rel=1e-4)
+
+
+@pytest.mark.parametrize("points", [
+    [[1e3, 0, -3e6], [1e10, 0, -14]],
+    [[1e3, 0, 3e6], [1e6, 100, 1e3], [1e10, 0, 14]],
+    [[1e3, np.nan, -3e6], [1e6, 1e4, -3e3], [1e10, 0, -14]],
+])
+def test_filter_fit_refuses_bad_points(points):
+    with pytest.raises(MeasurementError):
+        fit_filter(points)
+
+
+# command line
+
+def write_run(path, ref, fb, n=N):
+    t = np.arange(0, ref[-1] + 10e-9, 10e-12)
+
+    def square(edges_at, rate, lead=0.0):
+        phase = np.interp(t, edges_at, np.arange(len(edges_at))) * rate + lead
+        return np.clip(0.9 + 1.35 * np.sin(2 * np.pi * phase), 0, 1.8)
+
+    # clock edges a third of a period off the fb edges, so that no edge of one lands on the other
+    clock = square(fb, n, 1 / 3)
+    data = np.column_stack([t, clock, square(ref, 1), square(fb, 1)])
+    np.savetxt(path, data, fmt="%.12e", header="time v(clk_out) v(ref_clk) v(fb)", comments="")
+    return path
+
+
+def compare_cli(path, icp):
+    return subprocess.run([sys.executable, "-m", "model.agreement", "compare", str(path), "--fref", "50e6",
+                           "--n", "14", "--vdd", "1.8", "--icp", str(icp), "--kvco", "300e6", "--r", "20e3",
+                           "--c1", "45e-12", "--c2", "1.1e-12", "--release", "1e-9", "--lock-cycles", "10",
+                           "--phase-step", "205e-9", "--frequency-step", "605e-9"],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_compare_cli_agrees_with_itself_and_not_with_twice_the_gain(tmp_path):
+    ref = reference(50, phase_step_at=10, frequency_step_at=30)
+    fb = model_fb_edges(LOOP, ref, ref[0])
+    path = write_run(tmp_path / "run.txt", ref, fb)
+
+    same = compare_cli(path, 17e-6)
+    assert same.returncode == 0, same.stderr
+    figures = dict(line.split(" = ") for line in same.stdout.splitlines())
+    assert int(figures["count_right"]) == 1
+    assert float(figures["phase_step_error_pct"]) < 1
+    assert float(figures["frequency_step_error_pct"]) < 1
+
+    doubled = compare_cli(path, 34e-6)
+    figures = dict(line.split(" = ") for line in doubled.stdout.splitlines())
+    assert float(figures["phase_step_error_pct"]) > 5
+    assert float(figures["frequency_step_error_pct"]) > 5
+
+
+def test_compare_cli_fails_on_missing_file(tmp_path):
+    result = compare_cli(tmp_path / "none.txt", 17e-6)
+    assert result.returncode == 1
+    assert "no such file" in result.stderr
+
+
+def test_filter_cli_refuses_garbled_point():
+    result = subprocess.run([sys.executable, "-m", "model.agreement", "filter", "--point", "1e3,0",
+                             "--point", "1e6,1,2", "--point", "1e10,0,-14"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 1

@@ -18,17 +18,18 @@ set modulus 14
 set target [expr {$fref * $modulus}]
 
 # block figures at this corner for the stand-ins
-set calibration [loop_calibration::run $dir $header $netlist $vdd $target $modulus]
+set calibration [loop_calibration::run $dir $header $netlist $vdd $target]
 print_figure vmid_v [dict get $calibration vmid]
 print_figure band [dict get $calibration band] %d
-print_figure band_error_pct [expr {100.0 * ([lindex [dict get $calibration centres] [dict get $calibration band]] / $target - 1)}]
+print_figure band_error_pct [dict get $calibration band_error_pct]
 print_figure restart_latency_ps [expr {[dict get $calibration latency] * 1e12}]
-print_figure calibration_steps_per_cycle [dict get $calibration steps_per_cycle]
+print_figure blocks_steps_per_cycle [dict get $calibration steps_per_cycle]
+print_figure blocks_wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
 
 # settling run: stand-in ring and divider, from pll_control's preset
 set settling [loop_runs::settling $dir $header $netlist $vdd $calibration $fref $modulus]
 foreach name {lock_error_ppm lock_flagged lock_time_us settled settle_time_us initial_phase_error_ps
-              settled_vctrl_v settled_c1top_v wall_s steps_per_cycle} {
+              settled_vctrl_v settled_c1top_v cycles wall_s steps_per_cycle} {
     if {[dict exists $settling $name]} {
         print_figure settling_$name [dict get $settling $name]
     }
@@ -36,15 +37,10 @@ foreach name {lock_error_ppm lock_flagged lock_time_us settled settle_time_us in
 # lock_error_ppm is the settling run's
 print_figure lock_error_ppm [dict get $settling lock_error_ppm]
 
-# loop model's parts at this corner
-set parts [loop_runs::model_parts $dir $header $netlist $vdd $calibration $settling $fref $modulus]
-foreach name {pump_gain_ua pump_offset_ps kvco_mhz_per_v r_kohm c1_pf c2_pf} {
-    print_figure model_$name [dict get $parts $name]
-}
-
 # transistor run: whole deck started in lock, then the two steps
-set transistor [loop_runs::transistor $dir $header $netlist $vdd $calibration $settling $parts $fref $modulus]
-foreach name {count_right correction_right wall_s steps_per_cycle} {
+set transistor [loop_runs::transistor $dir $header $netlist $vdd $calibration $settling $fref $modulus]
+foreach name {count_right correction_right first_phase_error_ps tenth_phase_error_ps model_kvco_mhz_per_v
+              model_pump_gain_ua wall_s steps_per_cycle} {
     print_figure transistor_$name [dict get $transistor $name]
 }
 # spur_dbc, phase_error_ps and power_mw are the transistor run's, over the lock cycles before the phase step

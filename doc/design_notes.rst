@@ -181,6 +181,47 @@ Double clocking through the input bridge
 Loop bench
 ----------
 
+The loop bench (benches/loop.tcl) runs at N = 14 in the specification's two-run form, because the whole
+transistor acquisition takes close to an hour a corner. Both runs take the block figures of the corner
+from the shared block measurements (measure_blocks of the model bench), so the stand-ins and the loop
+model are fitted to the same simulations.
+
+The settling run keeps the PFD, the charge pump, the loop filter, the bias and the pump's preset path on
+transistors and co-simulates pll_control in Icarus. The ring and the divider are the behavioural stand-ins
+of benches/behavioural/blocks.spice: the chosen band's measured frequency against vctrl drives a d_osc,
+the measured I_unit against vctrl is sent into the pump's mirror input, vmid is the measured value, and the
+divider counts N with the measured restart latency. The ring's clock stays a digital node, so the run takes
+no time steps on its edges, and the output buffer is left out. The run starts from reset with no initial
+conditions: pll_control holds preset, the pump's preset path brings vctrl and C1 to vmid, and the loop
+closes in the band whose centre at vmid lies nearest 700 MHz. After lock is flagged the run continues in
+steps of five reference cycles until the last 20 cycles read under 70 ppm, or to 300 cycles.
+
+The transistor run is the whole deck of spice/pll.spice started in lock. The filter is set by .ic (without
+uic) to the settling run's voltages over its last 20 cycles. In lock pll_control drives only levels, so
+sources hold band, N, run, bias_enable and preset through the logic's 1 kOhm drivers. The divider restarts
+on a rising reference edge and the PFD and pump are released on the next falling edge, as pll_control does
+it. Ten reference cycles in lock are followed by a 1 ns reference phase step and, 12 cycles later, a 0.5%
+reference frequency step followed for 14 cycles.
+
+The model's phase errors come from model/agreement.py, a cycle-by-cycle linear model of the loop with the
+pump gain and offset, the filter and the slope of the band curve from the parameter file. The step error is
+defined in that module.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Run
+   * - lock_error_ppm, settle and lock times
+     - settling run
+   * - spur_dbc, phase_error_ps, power_mw
+     - transistor run, over the eight lock cycles before the phase step
+   * - phase_step_error_pct, frequency_step_error_pct
+     - transistor run against the model
+
+``make loop`` runs the whole transistor acquisition (benches/loop/acquisition.tcl) outside CI, from
+pll_control's own reset and preset in the band nearest 700 MHz at vmid, for 300 reference cycles.
+
 Repeated time points in the loop's waveforms
    Event-driven parts of the co-simulated run write two rows with one time at the printed precision, and
    the measurement refused the file. It now keeps the later of the two rows and still refuses time that
@@ -189,17 +230,20 @@ Repeated time points in the loop's waveforms
 Loop run too slow
    The first whole transistor loop took close to an hour for 5 us at typical, and its ngspice process
    grew past 3 GB. It kept every node of every time point, and the divider held about 460 transistors.
-   The loop deck now saves only the probed vectors, uses KLU, runs 4 us, and the divider was redrawn
-   with 148 transistors. The run takes 34 to 41 minutes a corner in CI with the six benches side by side, so the bench's
-   time-out is 75 minutes.
+   The loop deck then saved only the probed vectors, used KLU and ran 4 us with a redrawn divider of 148
+   transistors, but still took 34 to 41 minutes a corner in CI. The bench now uses the two-run form above.
 
-Slow corner not settled at the end of the run
-   The loop bench calibrates the band and the preset control voltage with short runs of the oscillator
-   that read the ring from 20 ns after it starts. At the slow corner the ring runs about 3.5% faster in
-   that time than in steady state, so vctrl was preset at 0.71 V where the loop settles at 0.84 V, and
-   the frequency error was still 228 ppm after 4 us (first attempt at the row lock_corners). The next
-   attempt reads the calibration runs after the ring has settled, which costs about three minutes of
-   calibration a corner.
+Loop started from initial conditions
+   The earlier deck grounded the pump's preset pin and set vctrl and C1 by .ic with uic from an
+   interpolated oscillator sweep, and the slow corner read 228 ppm at the end of 4 us (first attempt at the
+   row lock_corners). Both runs now start from states that the logic leaves: the settling run from
+   pll_control's preset, the transistor run from the settling run's filter voltages in lock.
+
+Settling run too slow
+   With its time step limited to a fiftieth of a ring cycle the first settling run took about 10 ms a step
+   at 235 steps a reference cycle, close to nine minutes for 300 cycles. The ring is an event model in
+   this run, so the limit now counts reference cycles (50 a cycle), the ring's clock stays a digital node,
+   and the run stops once lock has settled. A 100-cycle trial then took 167 s at 161 steps a cycle.
 
 Loop model
 ----------

@@ -14,9 +14,9 @@ import argparse
 import sys
 
 import numpy as np
-from scipy.optimize import brentq, least_squares
+from scipy.optimize import brentq
 
-from model.loop import Loop, impedance
+from model.loop import Loop, ParameterError, band_curve, read_parameters
 from model.measure import MeasurementError, edges, read_table
 
 
@@ -107,34 +107,19 @@ def counts_per_cycle(clk_edges, fb_edges):
     return np.diff(np.searchsorted(clk_edges, fb_edges))
 
 
-def fit_filter(points):
-    """R, C1 and C2 of the series R-C1 branch beside C2 from its impedance at (frequency, real, imaginary)."""
-    points = np.asarray(points, dtype=float)
-    if points.ndim != 2 or points.shape[1] != 3 or points.shape[0] < 3:
-        raise MeasurementError("the filter fit needs at least three points of frequency, real and imaginary")
-    if not np.all(np.isfinite(points)) or np.any(points[:, 0] <= 0):
-        raise MeasurementError("the filter's points must be finite with positive frequencies")
-    s = 2j * np.pi * points[:, 0]
-    measured = points[:, 1] + 1j * points[:, 2]
+def chosen_band(parameters, target):
+    """The measured band whose centre at vmid lies nearest the target, as the band search ends."""
+    measured = parameters.get("measured_bands", list(range(len(parameters["band_frequency_hz"]))))
+    centres = {band: float(band_curve(parameters, band)(parameters["vmid_v"])) for band in measured}
+    band = min(measured, key=lambda candidate: (abs(centres[candidate] - target), candidate))
+    return band, centres[band]
 
-    # starting guesses: all the capacitance at the lowest frequency, C2 alone at the highest
-    lowest, highest = np.argmin(points[:, 0]), np.argmax(points[:, 0])
-    total = np.real(1 / (s[lowest] * measured[lowest]))
-    c2 = np.real(1 / (s[highest] * measured[highest]))
-    if not (total > c2 > 0):
-        raise MeasurementError("the points do not look like a loop filter")
-    guess = np.log([1e4, total - c2, c2])
 
-    def residual(parameters):
-        r, c1, c2 = np.exp(parameters)
-        model = impedance(Loop(icp=1, kvco=1, n=1, r=r, c1=c1, c2=c2), s)
-        ratio = model / measured - 1
-        return np.concatenate([ratio.real, ratio.imag])
-
-    fit = least_squares(residual, guess, xtol=1e-14, ftol=1e-14)
-    if np.max(np.abs(fit.fun)) > 0.02:
-        raise MeasurementError(f"the filter fit is {100 * np.max(np.abs(fit.fun)):.1f}% off at some point")
-    return tuple(float(value) for value in np.exp(fit.x))
+def model_loop(parameters, band, vctrl, n):
+    """The loop model at a band and control voltage, from the fitted parameter file."""
+    kvco = float(band_curve(parameters, band).derivative()(vctrl))
+    return Loop(icp=parameters["pump_gain_a"], kvco=kvco, n=n, r=parameters["r_ohm"], c1=parameters["c1_f"],
+                c2=parameters["c2_f"], fref=parameters["fref_hz"])
 
 
 def compare(args):
@@ -148,10 +133,11 @@ def compare(args):
     if fb_edges.size < args.lock_cycles + 2:
         raise MeasurementError(f"{fb_edges.size} fb edges after the release, {args.lock_cycles + 2} needed")
 
-    loop = Loop(icp=args.icp, kvco=args.kvco, n=args.n, r=args.r, c1=args.c1, c2=args.c2, fref=args.fref)
-    times, transistor = phase_errors(ref_edges, fb_edges, args.fref)
-    predicted = model_fb_edges(loop, ref_edges, fb_edges[0], args.offset)
-    model_times, model = phase_errors(ref_edges, predicted, args.fref)
+    parameters = read_parameters(args.parameters)
+    loop = model_loop(parameters, args.band, args.vctrl, args.n)
+    times, transistor = phase_errors(ref_edges, fb_edges, loop.fref)
+    predicted = model_fb_edges(loop, ref_edges, fb_edges[0], parameters["pump_offset_s"])
+    model_times, model = phase_errors(ref_edges, predicted, loop.fref)
     common = np.intersect1d(times, model_times)
     transistor = transistor[np.isin(times, common)]
     model = model[np.isin(model_times, common)]
@@ -166,7 +152,25 @@ def compare(args):
         "phase_step_error_pct": step_error_pct(common, model, transistor, args.phase_step, args.frequency_step),
         "frequency_step_error_pct": step_error_pct(common, model, transistor, args.frequency_step),
         "phase_step_peak_ps": float(np.max(np.abs(transistor[common >= args.phase_step]))) * 1e12,
+        "model_kvco_mhz_per_v": loop.kvco / 1e6,
+        "model_pump_gain_ua": loop.icp * 1e6,
     }
+
+
+def stand_ins(args):
+    parameters = read_parameters(args.parameters)
+    band, centre = chosen_band(parameters, args.target)
+    lines = {
+        "band": band,
+        "band_error_pct": 100 * (centre / args.target - 1),
+        "vmid_v": parameters["vmid_v"],
+        "divider_restart_s": parameters["divider_restart_s"],
+        "band_vctrl_v": parameters["band_vctrl_v"],
+        "band_frequency_hz": parameters["band_frequency_hz"][band],
+        "unit_current_vctrl_v": parameters["unit_current_vctrl_v"],
+        "unit_current_a": parameters["unit_current_a"],
+    }
+    return lines
 
 
 def main(argv=None):
@@ -175,24 +179,22 @@ def main(argv=None):
 
     run = commands.add_parser("compare", help="the model's step responses against a transistor run")
     run.add_argument("file", help="ngspice wrdata file with wr_singlescale and wr_vecnames")
-    for name, text in (("fref", "reference frequency in Hz"), ("vdd", "supply voltage in V"),
-                       ("icp", "pump gain: net charge per cycle over phase error, in A"),
-                       ("kvco", "ring gain in Hz/V"), ("r", "filter resistor in ohm"),
-                       ("c1", "filter capacitor C1 in F"), ("c2", "filter capacitor C2 in F"),
+    run.add_argument("--parameters", required=True, help="the loop model's parameter file at this corner")
+    run.add_argument("--band", type=int, required=True, help="the band the loop runs in")
+    run.add_argument("--n", type=int, required=True, help="divide ratio")
+    for name, text in (("vdd", "supply voltage in V"), ("vctrl", "control voltage in lock in V"),
                        ("release", "time in s the pfd and pump were released"),
                        ("phase-step", "time in s between the last reference edge before the phase step and the step"),
                        ("frequency-step", "the same for the frequency step")):
         run.add_argument(f"--{name}", type=float, required=True, help=text)
-    run.add_argument("--n", type=int, required=True, help="divide ratio")
-    run.add_argument("--offset", type=float, default=0.0, help="phase error in s at which the pump's charge is zero")
     run.add_argument("--lock-cycles", type=int, default=10, help="cycles in lock before the phase step")
     run.add_argument("--clock", default="v(clk_out)")
     run.add_argument("--ref", default="v(ref_clk)")
     run.add_argument("--fb", default="v(fb)")
 
-    fit = commands.add_parser("filter", help="R, C1 and C2 from the filter's impedance")
-    fit.add_argument("--point", action="append", required=True,
-                     help="frequency,real,imaginary of the impedance in Hz and ohm; three or more")
+    fit = commands.add_parser("stand-ins", help="the settling run's band and stand-in figures")
+    fit.add_argument("parameters", help="the loop model's parameter file at this corner")
+    fit.add_argument("--target", type=float, required=True, help="output frequency in Hz")
     args = parser.parse_args(argv)
 
     try:
@@ -201,19 +203,13 @@ def main(argv=None):
                 raise MeasurementError("the phase step must come before the frequency step")
             figures = compare(args)
         else:
-            try:
-                points = [[float(value) for value in point.split(",")] for point in args.point]
-            except ValueError:
-                raise MeasurementError("each point is frequency,real,imaginary") from None
-            if any(len(point) != 3 for point in points):
-                raise MeasurementError("each point is frequency,real,imaginary")
-            r, c1, c2 = fit_filter(points)
-            figures = {"r_ohm": r, "c1_f": c1, "c2_f": c2}
-    except (MeasurementError, ValueError, OSError) as error:
+            figures = stand_ins(args)
+    except (MeasurementError, ParameterError, ValueError, OSError) as error:
         print(f"model.agreement: {error}", file=sys.stderr)
         return 1
     for name, value in figures.items():
-        print(f"{name} = {value:.6g}")
+        values = value if isinstance(value, list) else [value]
+        print(f"{name} = {' '.join(f'{item:.8g}' for item in values)}")
     return 0
 
 

@@ -1,3 +1,4 @@
+import json
 import subprocess
 import sys
 from pathlib import Path
@@ -6,12 +7,13 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from model.agreement import (counts_per_cycle, filter_voltage_integral, fit_filter, model_fb_edges, phase_errors,
-                             step_error_pct)
-from model.loop import Loop, impedance
+from model.agreement import (chosen_band, counts_per_cycle, filter_voltage_integral, model_fb_edges, model_loop,
+                             phase_errors, step_error_pct)
+from model.loop import Loop, band_curve, read_parameters
 from model.measure import MeasurementError
 
 ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
 FREF = 50e6
 N = 14
 LOOP = Loop(icp=17e-6, kvco=300e6, n=N, r=20e3, c1=45e-12, c2=1.1e-12, fref=FREF)
@@ -163,24 +165,26 @@ def test_counts_per_cycle():
     assert list(counts_per_cycle(clk, [0.5, 14.5, 28.5, 41.5])) == [14, 14, 13]
 
 
-# filter fit
+# parameter file
 
-def test_filter_fit_recovers_parts():
-    frequencies = np.array([1e3, 1e5, 1e6, 1e7, 1e10])
-    z = impedance(Loop(icp=1, kvco=1, n=1, r=23e3, c1=47e-12, c2=1.3e-12), 2j * np.pi * frequencies)
-    r, c1, c2 = fit_filter(np.column_stack([frequencies, z.real, z.imag]))
+def test_chosen_band_is_nearest_centre():
+    parameters = read_parameters(CASES / "model_typical.json")
+    band, centre = chosen_band(parameters, 700e6)
+    centres = [float(band_curve(parameters, other)(parameters["vmid_v"])) for other in range(16)]
 
-    assert (r, c1, c2) == pytest.approx((23e3, 47e-12, 1.3e-12), rel=1e-4)
+    assert abs(centre - 700e6) == min(abs(other - 700e6) for other in centres)
+    assert chosen_band(parameters, centres[band + 1] - 1e3)[0] == band + 1
+    assert chosen_band(parameters, centres[band - 1] + 1e3)[0] == band - 1
 
 
-@pytest.mark.parametrize("points", [
-    [[1e3, 0, -3e6], [1e10, 0, -14]],
-    [[1e3, 0, 3e6], [1e6, 100, 1e3], [1e10, 0, 14]],
-    [[1e3, np.nan, -3e6], [1e6, 1e4, -3e3], [1e10, 0, -14]],
-])
-def test_filter_fit_refuses_bad_points(points):
-    with pytest.raises(MeasurementError):
-        fit_filter(points)
+def test_model_loop_takes_slope_of_band():
+    parameters = read_parameters(CASES / "model_typical.json")
+    loop = model_loop(parameters, 8, 0.848, N)
+    low, high = parameters["band_frequency_hz"][8][1], parameters["band_frequency_hz"][8][3]
+
+    assert loop.kvco == pytest.approx((high - low) / 0.4, rel=0.05)
+    assert loop.icp == parameters["pump_gain_a"]
+    assert loop.fref == parameters["fref_hz"]
 
 
 # command line
@@ -199,39 +203,69 @@ def write_run(path, ref, fb, n=N):
     return path
 
 
-def compare_cli(path, icp):
-    return subprocess.run([sys.executable, "-m", "model.agreement", "compare", str(path), "--fref", "50e6",
-                           "--n", "14", "--vdd", "1.8", "--icp", str(icp), "--kvco", "300e6", "--r", "20e3",
-                           "--c1", "45e-12", "--c2", "1.1e-12", "--release", "1e-9", "--lock-cycles", "10",
-                           "--phase-step", "205e-9", "--frequency-step", "605e-9"],
+def parameter_file(path, pump_gain):
+    parameters = json.loads((CASES / "model_typical.json").read_text())
+    parameters["pump_gain_a"] = pump_gain
+    parameters["pump_offset_s"] = 0.0
+    path.write_text(json.dumps(parameters))
+    return path
+
+
+def compare_cli(path, parameters, *extra):
+    return subprocess.run([sys.executable, "-m", "model.agreement", "compare", str(path), "--parameters",
+                           str(parameters), "--band", "8", "--n", "14", "--vdd", "1.8", "--vctrl", "0.848",
+                           "--release", "1e-9", "--lock-cycles", "10", "--phase-step", "205e-9",
+                           "--frequency-step", "605e-9", *extra],
                           cwd=ROOT, capture_output=True, text=True)
 
 
 def test_compare_cli_agrees_with_itself_and_not_with_twice_the_gain(tmp_path):
+    parameters = read_parameters(CASES / "model_typical.json")
+    loop = model_loop(parameters, 8, 0.848, N)
     ref = reference(50, phase_step_at=10, frequency_step_at=30)
-    fb = model_fb_edges(LOOP, ref, ref[0])
+    fb = model_fb_edges(loop, ref, ref[0])
     path = write_run(tmp_path / "run.txt", ref, fb)
 
-    same = compare_cli(path, 17e-6)
+    same = compare_cli(path, parameter_file(tmp_path / "same.json", loop.icp))
     assert same.returncode == 0, same.stderr
     figures = dict(line.split(" = ") for line in same.stdout.splitlines())
     assert int(figures["count_right"]) == 1
     assert float(figures["phase_step_error_pct"]) < 1
     assert float(figures["frequency_step_error_pct"]) < 1
 
-    doubled = compare_cli(path, 34e-6)
+    doubled = compare_cli(path, parameter_file(tmp_path / "doubled.json", 2 * loop.icp))
     figures = dict(line.split(" = ") for line in doubled.stdout.splitlines())
     assert float(figures["phase_step_error_pct"]) > 5
     assert float(figures["frequency_step_error_pct"]) > 5
 
 
 def test_compare_cli_fails_on_missing_file(tmp_path):
-    result = compare_cli(tmp_path / "none.txt", 17e-6)
+    result = compare_cli(tmp_path / "none.txt", CASES / "model_typical.json")
     assert result.returncode == 1
     assert "no such file" in result.stderr
 
 
-def test_filter_cli_refuses_garbled_point():
-    result = subprocess.run([sys.executable, "-m", "model.agreement", "filter", "--point", "1e3,0",
-                             "--point", "1e6,1,2", "--point", "1e10,0,-14"], cwd=ROOT, capture_output=True, text=True)
+def test_compare_cli_fails_on_parameter_file_without_pump(tmp_path):
+    parameters = json.loads((CASES / "model_typical.json").read_text())
+    del parameters["pump_gain_a"]
+    (tmp_path / "broken.json").write_text(json.dumps(parameters))
+    ref = reference(50, phase_step_at=10, frequency_step_at=30)
+    path = write_run(tmp_path / "run.txt", ref, ref)
+
+    result = compare_cli(path, tmp_path / "broken.json")
     assert result.returncode == 1
+    assert "pump_gain_a" in result.stderr
+
+
+def test_stand_ins_cli_prints_band_and_curves():
+    result = subprocess.run([sys.executable, "-m", "model.agreement", "stand-ins", str(CASES / "model_typical.json"),
+                             "--target", "700e6"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    band = int(lines["band"])
+    parameters = read_parameters(CASES / "model_typical.json")
+
+    assert band == chosen_band(parameters, 700e6)[0]
+    assert [float(value) for value in lines["band_frequency_hz"].split()] == pytest.approx(
+        parameters["band_frequency_hz"][band])
+    assert float(lines["divider_restart_s"]) == parameters["divider_restart_s"]

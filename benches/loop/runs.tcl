@@ -7,7 +7,8 @@ namespace eval loop_runs {
     # longest settling run, and the cycles after which it may stop once lock has settled
     variable settling_cycles 300
     variable lock_cycles 10
-    variable step_cycles 20
+    variable phase_cycles 12
+    variable frequency_cycles 14
     variable phase_step 1e-9
     variable frequency_step 0.005
     variable window_cycles 20
@@ -25,7 +26,9 @@ proc loop_runs::settling {dir header netlist vdd calibration fref modulus} {
     set target [expr {$fref * $modulus}]
     set period [expr {1.0 / $target}]
     set image [loop_decks::control_image $dir $modulus [dict get $calibration band]]
-    set latency [dict get $calibration latency]
+    # the stand-in counts from the first clock edge after the release, half a period later on average than
+    # the release from which the latency is measured
+    set latency [expr {[dict get $calibration latency] - $period / 2}]
     if {$period + $latency <= 0} {error "restart latency $latency s is shorter than a clock period"}
     set top [loop_decks::top_level [list \
         vco "vco_behavioural vmid_v=[dict get $calibration vmid]" \
@@ -48,7 +51,7 @@ proc loop_runs::settling {dir header netlist vdd calibration fref modulus} {
     set logic [loop_decks::logic $image]
     set half [expr {$vdd / 2.0}]
     # after lock is flagged the run goes on in steps of a few cycles until the last window reads under
-    # 100 ppm, or to its full length
+    # 70 ppm, or to its full length; the margin covers the measured window, which ends up to a cycle earlier
     set check [expr {5.0 / $fref}]
     set window [expr {($window_cycles + 2) / $fref}]
     set last_check [expr {$stop - $check}]
@@ -87,7 +90,7 @@ while going
   meas tran fb_first when v(fb)=$half rise=1 td=\$&window_start
   meas tran fb_last when v(fb)=$half rise=$window_edges td=\$&window_start
   let window_error = abs($window_cycles / (fb_last - fb_first) / $fref - 1)
-  let going = (window_error >= 100e-6) * (now < $last_check)
+  let going = (window_error >= 70e-6) * (now < $last_check)
 end
 delete all
 let run_end = time\[length(time) - 1\]
@@ -119,126 +122,14 @@ print time_points
     return $figures
 }
 
-# pump gain and offset with the transistor pfd and pump at the settled control voltage, the filter's
-# parts from its impedance, and the ring's gain from the fitted band curve
-proc loop_runs::model_parts {dir header netlist vdd calibration settling fref modulus} {
-    set vctrl [dict get $settling settled_vctrl_v]
-    set unit [pump_unit_current $calibration $vctrl]
-    set period [expr {1.0 / $fref}]
-    set offsets {-0.5e-9 0.5e-9}
-    set cycles 6
-    set stop [expr {($cycles + 2) * $period}]
-    set step [expr {$period / 2000.0}]
-    set lines {}
-    foreach offset $offsets index {0 1} {
-        lappend lines "alterparam offset=$offset" "reset" "tran $step $stop 0 $step" \
-            "meas tran charge$index integ i(vhold) from=[expr {2 * $period}] to=[expr {($cycles + 2) * $period}]" \
-            "print charge$index"
-    }
-    set deck [file join $dir pump_gain.cir]
-    set cells [loop_decks::standard_cells]
-    set control [join $lines \n]
-    set vmid [dict get $calibration vmid]
-    set width [expr {$period / 2 - 100e-12}]
-    write_file $deck [subst -nocommands {* pump gain at the settled control voltage
-.include $header
-.include $netlist
-.include $cells
-.param offset=0
-vvdd vdd 0 {vdd}
-vref_source ref_source 0 pulse(0 {vdd} 5e-9 100e-12 100e-12 $width $period)
-vfb_source fb_source 0 pulse(0 {vdd} {5e-9+offset} 100e-12 100e-12 $width $period)
-xref1 ref_source 0 0 vdd vdd ref_n sky130_fd_sc_hd__inv_2
-xref2 ref_n 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
-xfb1 fb_source 0 0 vdd vdd fb_n sky130_fd_sc_hd__inv_2
-xfb2 fb_n 0 0 vdd vdd fb sky130_fd_sc_hd__inv_2
-venable enable_source 0 {vdd}
-renable enable_source enable 1k
-vpreset preset_source 0 0
-rpreset preset_source preset 1k
-vmid_source vmid 0 $vmid
-iunit vdd pump_bias dc $unit
-xpfd vdd 0 ref fb enable up up_b down down_b in_window pfd
-xpump vdd 0 pump_bias up up_b down down_b enable preset vmid vctrl c1top charge_pump
-xfilter vctrl 0 c1top loop_filter
-vhold vctrl 0 $vctrl
-.control
-set num_threads=1
-option method=trap
-option klu
-save i(vhold)
-$control
-.endc
-.end
-}]
-    set log [run_ngspice $deck [file join $dir pump_gain.log]]
-    set values [printed_values $log {charge0 charge1}]
-    set charge_low [expr {[dict get $values charge0] / $cycles}]
-    set charge_high [expr {[dict get $values charge1] / $cycles}]
-    set gain [expr {($charge_high - $charge_low) / ([lindex $offsets 1] - [lindex $offsets 0])}]
-    if {$gain <= 0} {error "the pump's net charge does not rise with the phase error"}
-    set offset [expr {[lindex $offsets 0] - $charge_low / $gain}]
-
-    set filter [filter_parts $dir $header $netlist]
-    lassign [loop_calibration::curve_at $calibration $vctrl] frequency slope
-    return [dict merge $filter [dict create pump_gain_a $gain pump_offset_s $offset kvco_hz_per_v $slope \
-        pump_gain_ua [expr {$gain * 1e6}] pump_offset_ps [expr {$offset * 1e12}] \
-        kvco_mhz_per_v [expr {$slope / 1e6}]]]
-}
-
-# I_unit at vctrl from the measured table
-proc loop_runs::pump_unit_current {calibration vctrl} {
-    set controls [dict get $calibration unit_controls]
-    set currents [dict get $calibration unit_currents]
-    set index 0
-    while {$index < [llength $controls] - 2 && $vctrl > [lindex $controls $index+1]} {incr index}
-    set v_a [lindex $controls $index]
-    set v_b [lindex $controls $index+1]
-    set i_a [lindex $currents $index]
-    set i_b [lindex $currents $index+1]
-    return [expr {$i_a + ($i_b - $i_a) * ($vctrl - $v_a) / ($v_b - $v_a)}]
-}
-
-proc loop_runs::filter_parts {dir header netlist} {
-    set frequencies {1e3 1e5 1e6 1e7 1e10}
-    set lines {}
-    foreach frequency $frequencies index [lsearch -all $frequencies *] {
-        lappend lines "ac lin 1 $frequency $frequency" "let z${index}_re = real(v(vctrl))" \
-            "let z${index}_im = imag(v(vctrl))" "print z${index}_re z${index}_im"
-    }
-    set deck [file join $dir filter.cir]
-    set control [join $lines \n]
-    write_file $deck [subst -nocommands {* loop filter impedance
-.include $header
-.include $netlist
-iinject 0 vctrl dc 0 ac 1
-rleak vctrl 0 1e13
-xfilter vctrl 0 c1top loop_filter
-.control
-set num_threads=1
-$control
-.endc
-.end
-}]
-    set log [run_ngspice $deck [file join $dir filter.log]]
-    set arguments {}
-    foreach frequency $frequencies index [lsearch -all $frequencies *] {
-        set values [printed_values $log [list z${index}_re z${index}_im]]
-        lappend arguments --point $frequency,[dict get $values z${index}_re],[dict get $values z${index}_im]
-    }
-    set values [printed_values [loop_decks::measure -m model.agreement filter {*}$arguments] {r_ohm c1_f c2_f}]
-    return [dict create r_ohm [dict get $values r_ohm] c1_f [dict get $values c1_f] c2_f [dict get $values c2_f] \
-        r_kohm [expr {[dict get $values r_ohm] / 1e3}] c1_pf [expr {[dict get $values c1_f] * 1e12}] \
-        c2_pf [expr {[dict get $values c2_f] * 1e12}]]
-}
-
 # whole transistor deck started in lock at the settling run's filter voltages; in lock pll_control drives
 # only levels, so sources hold them through its 1 kOhm driver resistance, timed from the reference
-proc loop_runs::transistor {dir header netlist vdd calibration settling parts fref modulus} {
+proc loop_runs::transistor {dir header netlist vdd calibration settling fref modulus} {
     variable root
     variable steps_per_cycle
     variable lock_cycles
-    variable step_cycles
+    variable phase_cycles
+    variable frequency_cycles
     variable phase_step
     variable frequency_step
     variable window_cycles
@@ -250,8 +141,8 @@ proc loop_runs::transistor {dir header netlist vdd calibration settling parts fr
     set start 5e-9
     set restart_edge 1
     set phase_edge [expr {$restart_edge + 1 + $lock_cycles}]
-    set frequency_edge [expr {$phase_edge + $step_cycles}]
-    set last_edge [expr {$frequency_edge + $step_cycles}]
+    set frequency_edge [expr {$phase_edge + $phase_cycles}]
+    set last_edge [expr {$frequency_edge + $frequency_cycles}]
     set rising {}
     set periods {}
     set time $start
@@ -324,15 +215,13 @@ print time_points
                   --fb v(fb) --supply i(vvdd)]
     set figures [printed_values $text {spur_dbc phase_error_ps power_mw}]
 
-    set text [loop_decks::measure -m model.agreement compare $data --fref $fref --n $modulus --vdd $vdd \
-                  --icp [dict get $parts pump_gain_a] --offset [dict get $parts pump_offset_s] \
-                  --kvco [dict get $parts kvco_hz_per_v] --r [dict get $parts r_ohm] --c1 [dict get $parts c1_f] \
-                  --c2 [dict get $parts c2_f] --release $release --lock-cycles $lock_cycles \
+    set text [loop_decks::measure -m model.agreement compare $data --parameters [dict get $calibration parameters] \
+                  --band $band --n $modulus --vdd $vdd --vctrl $vctrl --release $release --lock-cycles $lock_cycles \
                   --phase-step [expr {[lindex $rising $phase_edge] - 0.5 * $period}] \
                   --frequency-step [expr {[lindex $rising $frequency_edge] - 0.5 * $period}] \
                   --clock v(clk_out) --ref v(ref_clk) --fb v(fb)]
     set figures [dict merge $figures [printed_values $text {count_right correction_right phase_step_error_pct
-                                                            frequency_step_error_pct}]]
+        frequency_step_error_pct first_phase_error_ps tenth_phase_error_ps model_kvco_mhz_per_v model_pump_gain_ua}]]
     dict set figures wall_s $wall_s
     dict set figures steps_per_cycle [expr {$points / ($stop * $target)}]
     return $figures

@@ -1,4 +1,4 @@
-# the loop bench's two runs and the block runs that fit the loop model
+# the loop bench's settling and transistor runs
 
 namespace eval loop_runs {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
@@ -79,7 +79,7 @@ save v(ref_clk) v(fb) v(xpll.vctrl) v(xpll.c1top) v(lock_pin) v(pfd_enable_pin) 
 stop when v(lock_pin) > $half
 tran $step $stop 0 $step
 let now = time\[length(time) - 1\]
-let going = now < $last_check
+let going = now lt $last_check
 while going
   let next = now + $check
   delete all
@@ -90,7 +90,7 @@ while going
   meas tran fb_first when v(fb)=$half rise=1 td=\$&window_start
   meas tran fb_last when v(fb)=$half rise=$window_edges td=\$&window_start
   let window_error = abs($window_cycles / (fb_last - fb_first) / $fref - 1)
-  let going = (window_error >= 70e-6) * (now < $last_check)
+  let going = (window_error ge 70e-6) * (now lt $last_check)
 end
 delete all
 let run_end = time\[length(time) - 1\]

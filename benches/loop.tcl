@@ -29,22 +29,23 @@ print_figure blocks_wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %
 # settling run: stand-in ring and divider, from pll_control's preset
 set settling [loop_runs::settling $dir $header $netlist $vdd $calibration $fref $modulus]
 foreach name {lock_error_ppm lock_flagged lock_time_us settled settle_time_us initial_phase_error_ps
-              settled_vctrl_v settled_c1top_v cycles wall_s steps_per_cycle} {
+              phase_error_signed_ps settled_vctrl_v settled_c1top_v cycles wall_s steps_per_cycle} {
     if {[dict exists $settling $name]} {
         print_figure settling_$name [dict get $settling $name]
     }
 }
-# lock_error_ppm is the settling run's
+# lock_error_ppm and phase_error_ps are the settling run's, whose pfd, pump and filter are transistors
 print_figure lock_error_ppm [dict get $settling lock_error_ppm]
+print_figure phase_error_ps [expr {abs([dict get $settling phase_error_signed_ps])}]
 
 # transistor run: whole deck started in lock, then the two steps
 set transistor [loop_runs::transistor $dir $header $netlist $vdd $calibration $settling $fref $modulus]
-foreach name {count_right correction_right first_phase_error_ps tenth_phase_error_ps model_kvco_mhz_per_v
-              model_pump_gain_ua wall_s steps_per_cycle} {
+foreach name {count_right correction_right first_phase_error_ps tenth_phase_error_ps phase_error_ps
+              model_kvco_mhz_per_v model_pump_gain_ua wall_s steps_per_cycle} {
     print_figure transistor_$name [dict get $transistor $name]
 }
-# spur_dbc, phase_error_ps and power_mw are the transistor run's, over the lock cycles before the phase step
-foreach name {spur_dbc phase_error_ps power_mw phase_step_error_pct frequency_step_error_pct} {
+# spur_dbc and power_mw are the transistor run's, over the lock cycles before the phase step
+foreach name {spur_dbc power_mw phase_step_error_pct frequency_step_error_pct} {
     print_figure $name [dict get $transistor $name]
 }
 

@@ -214,7 +214,9 @@ defined in that module.
      - Run
    * - lock_error_ppm, settle and lock times
      - settling run
-   * - spur_dbc, phase_error_ps, power_mw
+   * - phase_error_ps
+     - settling run, over its last 20 cycles
+   * - spur_dbc, power_mw
      - transistor run, over the eight lock cycles before the phase step
    * - phase_step_error_pct, frequency_step_error_pct
      - transistor run against the model
@@ -244,6 +246,19 @@ Settling run too slow
    at 235 steps a reference cycle, close to nine minutes for 300 cycles. The ring is an event model in
    this run, so the limit now counts reference cycles (50 a cycle), the ring's clock stays a digital node,
    and the run stops once lock has settled. A 100-cycle trial then took 167 s at 161 steps a cycle.
+
+Settling run stopped at the lock flag
+   The first typical settling run from the block measurements stopped when lock was flagged, at 2.04 us,
+   and read 679 ppm. The control script's "let going = now < limit" was taken as a redirection, so the
+   loop that waits for 70 ppm never ran. The script now compares with lt and ge.
+
+Transistor run not in lock after its start
+   In the first typical transistor run (by hand from the bench's typical block measurements, schematic)
+   vctrl fell 18 mV in the first reference cycle after the release, although fb came 2.0 ns after the
+   reference. The ring slowed, the phase error grew to 2.8 ns and was back to 2.0 ns only at the tenth
+   cycle, so the run reads no correction and its steps start from a loop that is still settling. The
+   model then misses the responses by 40% (phase step) and 90% (frequency step). The first cycle after
+   the divider restart and the pump release is not understood yet.
 
 Loop model
 ----------

@@ -112,7 +112,7 @@ print time_points
                   --cycles $window_cycles --ref v(ref_clk) --fb v(fb) --lock v(lock_pin) \
                   --vctrl v(xpll.vctrl) --c1top v(xpll.c1top) --enable-time [dict get $values first_enable]]
     set figures [printed_values $text {lock_error_ppm lock_flagged settled initial_phase_error_ps
-                                       settled_vctrl_v settled_c1top_v}]
+                                       phase_error_signed_ps settled_vctrl_v settled_c1top_v}]
     foreach name {lock_time_us settle_time_us} {
         if {[regexp -line "^$name = (\\S+)" $text -> value]} {dict set figures $name $value}
     }

@@ -51,10 +51,15 @@ set reference_cycles 300
 set step 25e-12
 set started [clock milliseconds]
 
-# the band the search ends with: nearest centre at vmid
-loop_calibration::setup
-set bias [loop_calibration::bias]
-set vmid [dict get $bias vmid]
+# the band the search ends with: nearest centre at vmid, from short runs of benches/tuning's oscillator deck
+set circuit [loop_decks::read_text [file join $here .. tuning circuit.cir]]
+set settle 20e-9
+set cycles 8
+set steps_per_cycle 50
+set margin 1.35
+set runs [dict create]
+set lowest_steps 1e9
+set vmid [log_value [run_deck acquisition_bias "op\nlet vmid_v = v(vmid)\nprint vmid_v"] vmid_v]
 set lines {}
 for {set band 0} {$band < 16} {incr band} {
     lappend lines [point c$band $band $vmid 1 [expr {65e6 * (4 + $band)}]]

@@ -257,8 +257,11 @@ Transistor run not in lock after its start
    vctrl fell 18 mV in the first reference cycle after the release, although fb came 2.0 ns after the
    reference. The ring slowed, the phase error grew to 2.8 ns and was back to 2.0 ns only at the tenth
    cycle, so the run reads no correction and its steps start from a loop that is still settling. The
-   model then misses the responses by 40% (phase step) and 90% (frequency step). The first cycle after
-   the divider restart and the pump release is not understood yet.
+   model then misses the responses by 40% (phase step) and 90% (frequency step). The settling run shows
+   the same start: in the first two cycles after the release vctrl falls by 4 mV while ref leads and by
+   a further 11 to 13 mV at the fb edge, although fb is 2 ns late, and only from the third cycle does an
+   early ref raise vctrl. The cause lies in the PFD or the pump's first cycles after their enable and is
+   not found yet; the transistor run needs a clean start before its steps can judge the model.
 
 Loop model
 ----------

@@ -1,0 +1,217 @@
+"""Agreement of the loop model with the transistor loop.
+
+The transistor run gives one phase error a reference cycle, e_k = t_fb,k - t_ref,k (s), from the rising
+edges of fb and of the reference, each fb edge paired with the nearest reference edge. The model predicts
+the same sequence from the same reference edges, starting from the first fb edge after the loop is
+released, with the filter at its lock voltages and the ring at N * fref.
+
+The response to a step is the change of the phase error from the last cycle before the step,
+r_k = e_k - e_(k0 - 1), over the cycles from the step up to the next step or the end of the run. The
+step error is the largest |r_k(model) - r_k(transistors)| as a percentage of the largest |r_k(transistors)|.
+"""
+
+import argparse
+import sys
+
+import numpy as np
+from scipy.optimize import brentq
+
+from model.loop import Loop, ParameterError, band_curve, read_parameters
+from model.measure import MeasurementError, edges, read_table
+
+
+def filter_voltage_integral(loop, v2, v1, duration):
+    """Integral of vctrl over duration, and the capacitor voltages at its end, with no pump current."""
+    total = loop.c1 + loop.c2
+    average = (loop.c1 * v1 + loop.c2 * v2) / total
+    difference = v2 - v1
+    tau = loop.r * loop.c1 * loop.c2 / total
+    decay = np.exp(-duration / tau)
+    share = loop.c1 / total
+    integral = average * duration + share * difference * tau * (1 - decay)
+    v2_end = average + share * difference * decay
+    v1_end = average - (loop.c2 / total) * difference * decay
+    return integral, v2_end, v1_end
+
+
+def model_fb_edges(loop, ref_edges, first_fb, offset=0.0):
+    """fb edges of the linear loop for the given reference edges; the pump's charge lands as one impulse
+    on vctrl at the later of each pair of edges."""
+    if loop.fref is None:
+        raise MeasurementError("the model needs the loop's reference frequency")
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    later = ref_edges[ref_edges > first_fb - 0.5 / loop.fref]
+    if later.size < 2:
+        raise MeasurementError("fewer than two reference edges after the first fb edge")
+
+    f0 = loop.n * loop.fref
+    span = loop.n / f0
+    v2 = v1 = 0.0
+    fb = [float(first_fb)]
+    for t_ref in later[:-1]:
+        t_fb = fb[-1]
+        charge_time = max(t_fb, t_ref)
+        lead, v2, v1 = filter_voltage_integral(loop, v2, v1, charge_time - t_fb)
+        lead_cycles = f0 * (charge_time - t_fb) + loop.kvco * lead
+        v2 += loop.icp * (t_fb - t_ref - offset) / loop.c2
+
+        def short_of_n(duration, v2=v2, v1=v1):
+            integral = filter_voltage_integral(loop, v2, v1, duration)[0]
+            return lead_cycles + f0 * duration + loop.kvco * integral - loop.n
+
+        duration = brentq(short_of_n, 0.0, 4 * span, xtol=1e-18, rtol=1e-14)
+        _, v2, v1 = filter_voltage_integral(loop, v2, v1, duration)
+        fb.append(charge_time + duration)
+    return np.array(fb)
+
+
+def phase_errors(ref_edges, fb_edges, fref):
+    """Phase error of each fb edge against its nearest reference edge, with that edge's time."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    if ref_edges.size < 2 or fb_edges.size < 1:
+        raise MeasurementError("phase errors need two reference edges and one fb edge")
+    index = np.clip(np.searchsorted(ref_edges, fb_edges), 1, ref_edges.size - 1)
+    nearer = np.where(np.abs(fb_edges - ref_edges[index - 1]) < np.abs(fb_edges - ref_edges[index]),
+                      index - 1, index)
+    errors = fb_edges - ref_edges[nearer]
+    if np.any(np.abs(errors) > 0.5 / fref):
+        raise MeasurementError("an fb edge lies more than half a reference period from every reference edge")
+    return ref_edges[nearer], errors
+
+
+def step_error_pct(times, model, transistor, step, end=np.inf):
+    """Largest difference of the two responses to a step at time step, in percent of the transistors' peak."""
+    times = np.asarray(times, dtype=float)
+    model = np.asarray(model, dtype=float)
+    transistor = np.asarray(transistor, dtype=float)
+    if not (times.size == model.size == transistor.size):
+        raise MeasurementError("the two sequences and their times must be of one length")
+    before = np.nonzero(times < step)[0]
+    during = np.nonzero((times >= step) & (times < end))[0]
+    if before.size == 0 or during.size < 2:
+        raise MeasurementError(f"no cycle before the step at {step:g} s or fewer than two after it")
+    k0 = before[-1]
+    response_model = model[during] - model[k0]
+    response_transistor = transistor[during] - transistor[k0]
+    peak = np.max(np.abs(response_transistor))
+    if not peak > 0:
+        raise MeasurementError("the transistors show no response to the step")
+    return float(100 * np.max(np.abs(response_model - response_transistor)) / peak)
+
+
+def counts_per_cycle(clk_edges, fb_edges):
+    """Clock edges in each interval between successive fb edges."""
+    clk_edges = np.asarray(clk_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    return np.diff(np.searchsorted(clk_edges, fb_edges))
+
+
+def chosen_band(parameters, target):
+    """The measured band whose centre at vmid lies nearest the target, as the band search ends."""
+    measured = parameters.get("measured_bands", list(range(len(parameters["band_frequency_hz"]))))
+    centres = {band: float(band_curve(parameters, band)(parameters["vmid_v"])) for band in measured}
+    band = min(measured, key=lambda candidate: (abs(centres[candidate] - target), candidate))
+    return band, centres[band]
+
+
+def model_loop(parameters, band, vctrl, n):
+    """The loop model at a band and control voltage, from the fitted parameter file."""
+    kvco = float(band_curve(parameters, band).derivative()(vctrl))
+    return Loop(icp=parameters["pump_gain_a"], kvco=kvco, n=n, r=parameters["r_ohm"], c1=parameters["c1_f"],
+                c2=parameters["c2_f"], fref=parameters["fref_hz"])
+
+
+def compare(args):
+    table = read_table(args.file, [args.clock, args.ref, args.fb])
+    t = table["time"]
+    level = args.vdd / 2
+    ref_edges = edges(t, table[args.ref], level)
+    fb_edges = edges(t, table[args.fb], level)
+    clk_edges = edges(t, table[args.clock], level)
+    fb_edges = fb_edges[fb_edges > args.release]
+    if fb_edges.size < args.lock_cycles + 2:
+        raise MeasurementError(f"{fb_edges.size} fb edges after the release, {args.lock_cycles + 2} needed")
+
+    parameters = read_parameters(args.parameters)
+    loop = model_loop(parameters, args.band, args.vctrl, args.n)
+    times, transistor = phase_errors(ref_edges, fb_edges, loop.fref)
+    predicted = model_fb_edges(loop, ref_edges, fb_edges[0], parameters["pump_offset_s"])
+    model_times, model = phase_errors(ref_edges, predicted, loop.fref)
+    common = np.intersect1d(times, model_times)
+    transistor = transistor[np.isin(times, common)]
+    model = model[np.isin(model_times, common)]
+
+    lock = transistor[:args.lock_cycles]
+    counts = counts_per_cycle(clk_edges, fb_edges[:args.lock_cycles + 1])
+    return {
+        "count_right": int(np.all(counts == args.n)),
+        "correction_right": int(abs(lock[-1]) < abs(lock[0])),
+        "first_phase_error_ps": lock[0] * 1e12,
+        "tenth_phase_error_ps": lock[-1] * 1e12,
+        "phase_step_error_pct": step_error_pct(common, model, transistor, args.phase_step, args.frequency_step),
+        "frequency_step_error_pct": step_error_pct(common, model, transistor, args.frequency_step),
+        "phase_step_peak_ps": float(np.max(np.abs(transistor[common >= args.phase_step]))) * 1e12,
+        "model_kvco_mhz_per_v": loop.kvco / 1e6,
+        "model_pump_gain_ua": loop.icp * 1e6,
+    }
+
+
+def stand_ins(args):
+    parameters = read_parameters(args.parameters)
+    band, centre = chosen_band(parameters, args.target)
+    lines = {
+        "band": band,
+        "band_error_pct": 100 * (centre / args.target - 1),
+        "vmid_v": parameters["vmid_v"],
+        "divider_restart_s": parameters["divider_restart_s"],
+        "band_vctrl_v": parameters["band_vctrl_v"],
+        "band_frequency_hz": parameters["band_frequency_hz"][band],
+        "unit_current_vctrl_v": parameters["unit_current_vctrl_v"],
+        "unit_current_a": parameters["unit_current_a"],
+    }
+    return lines
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m model.agreement")
+    commands = parser.add_subparsers(dest="command", required=True)
+
+    run = commands.add_parser("compare", help="the model's step responses against a transistor run")
+    run.add_argument("file", help="ngspice wrdata file with wr_singlescale and wr_vecnames")
+    run.add_argument("--parameters", required=True, help="the loop model's parameter file at this corner")
+    run.add_argument("--band", type=int, required=True, help="the band the loop runs in")
+    run.add_argument("--n", type=int, required=True, help="divide ratio")
+    for name, text in (("vdd", "supply voltage in V"), ("vctrl", "control voltage in lock in V"),
+                       ("release", "time in s the pfd and pump were released"),
+                       ("phase-step", "time in s between the last reference edge before the phase step and the step"),
+                       ("frequency-step", "the same for the frequency step")):
+        run.add_argument(f"--{name}", type=float, required=True, help=text)
+    run.add_argument("--lock-cycles", type=int, default=10, help="cycles in lock before the phase step")
+    run.add_argument("--clock", default="v(clk_out)")
+    run.add_argument("--ref", default="v(ref_clk)")
+    run.add_argument("--fb", default="v(fb)")
+
+    fit = commands.add_parser("stand-ins", help="the settling run's band and stand-in figures")
+    fit.add_argument("parameters", help="the loop model's parameter file at this corner")
+    fit.add_argument("--target", type=float, required=True, help="output frequency in Hz")
+    args = parser.parse_args(argv)
+
+    try:
+        if args.command == "compare":
+            if args.phase_step >= args.frequency_step:
+                raise MeasurementError("the phase step must come before the frequency step")
+            figures = compare(args)
+        else:
+            figures = stand_ins(args)
+    except (MeasurementError, ParameterError, ValueError, OSError) as error:
+        print(f"model.agreement: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        values = value if isinstance(value, list) else [value]
+        print(f"{name} = {' '.join(f'{item:.8g}' for item in values)}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,271 @@
+import json
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.integrate import solve_ivp
+
+from model.agreement import (chosen_band, counts_per_cycle, filter_voltage_integral, model_fb_edges, model_loop,
+                             phase_errors, step_error_pct)
+from model.loop import Loop, band_curve, read_parameters
+from model.measure import MeasurementError
+
+ROOT = Path(__file__).resolve().parents[1]
+CASES = Path(__file__).resolve().parent / "cases"
+FREF = 50e6
+N = 14
+LOOP = Loop(icp=17e-6, kvco=300e6, n=N, r=20e3, c1=45e-12, c2=1.1e-12, fref=FREF)
+
+
+def reference(cycles=60, phase_step_at=None, phase_step=1e-9, frequency_step_at=None, frequency_step=0.005):
+    edges, time = [], 5e-9
+    for k in range(cycles):
+        if k == phase_step_at:
+            time += phase_step
+        period = 1 / FREF / (1 + frequency_step) if frequency_step_at is not None and k >= frequency_step_at else 1 / FREF
+        edges.append(time)
+        time += period
+    return np.array(edges)
+
+
+# filter between pump pulses
+
+def test_filter_integral_matches_ode():
+    loop = Loop(icp=1, kvco=1, n=1, r=1e4, c1=40e-12, c2=10e-12)
+    duration = 300e-9
+
+    def rates(t, x):
+        current = (x[0] - x[1]) / loop.r
+        return [-current / loop.c2, current / loop.c1, x[0]]
+
+    solved = solve_ivp(rates, (0, duration), [1.0, 0.2, 0.0], rtol=1e-10, atol=1e-15)
+    integral, v2, v1 = filter_voltage_integral(loop, 1.0, 0.2, duration)
+
+    assert integral == pytest.approx(solved.y[2, -1], rel=1e-6)
+    assert v2 == pytest.approx(solved.y[0, -1], rel=1e-6)
+    assert v1 == pytest.approx(solved.y[1, -1], rel=1e-6)
+
+
+def test_filter_at_rest_stays():
+    integral, v2, v1 = filter_voltage_integral(LOOP, 0.3, 0.3, 1e-6)
+
+    assert integral == pytest.approx(0.3e-6)
+    assert (v2, v1) == pytest.approx((0.3, 0.3))
+
+
+# the model's loop
+
+def test_model_in_lock_stays_in_phase():
+    ref = reference(20)
+    fb = model_fb_edges(LOOP, ref, ref[0])
+
+    assert fb == pytest.approx(ref[:fb.size], abs=1e-16)
+
+
+def test_model_first_cycle_after_phase_step():
+    ref = reference(20, phase_step_at=5)
+    fb = model_fb_edges(LOOP, ref, ref[0])
+    _, errors = phase_errors(ref, fb, FREF)
+
+    # ref 1 ns late: the pump takes 1 ns * icp out of vctrl at the reference edge, so the ring slows
+    charge = -LOOP.icp * 1e-9
+    integral, _, _ = filter_voltage_integral(LOOP, charge / LOOP.c2, 0.0, 1 / FREF - 1e-9)
+    expected = -1e-9 - LOOP.kvco * integral / (N * FREF)
+
+    assert errors[5] == pytest.approx(-1e-9, abs=1e-15)
+    assert errors[6] == pytest.approx(expected, rel=2e-3)
+    assert -1e-9 < errors[6] < -0.9e-9
+
+
+def test_model_phase_error_shrinks_after_either_step():
+    ref = reference(60, phase_step_at=5)
+    _, errors = phase_errors(ref, model_fb_edges(LOOP, ref, ref[0]), FREF)
+    assert abs(errors[25]) < 0.2 * abs(errors[5])
+
+    ref = reference(60, frequency_step_at=5)
+    _, errors = phase_errors(ref, model_fb_edges(LOOP, ref, ref[0]), FREF)
+    assert errors[10] > 0
+    assert abs(errors[59]) < 0.5 * np.max(np.abs(errors))
+
+
+def test_model_offset_shifts_lock():
+    ref = reference(400)
+    fb = model_fb_edges(LOOP, ref, ref[0], offset=50e-12)
+    _, errors = phase_errors(ref, fb, FREF)
+
+    assert errors[-1] == pytest.approx(50e-12, abs=2e-12)
+
+
+def test_model_needs_reference_frequency():
+    loop = Loop(icp=17e-6, kvco=300e6, n=N, r=20e3, c1=45e-12, c2=1.1e-12)
+    with pytest.raises(MeasurementError):
+        model_fb_edges(loop, reference(5), 5e-9)
+
+
+# phase errors and step error
+
+def test_phase_errors_pair_with_nearest_edge():
+    ref = np.array([0.0, 20e-9, 40e-9, 60e-9])
+    times, errors = phase_errors(ref, [20.1e-9, 39.8e-9], FREF)
+
+    assert times == pytest.approx([20e-9, 40e-9])
+    assert errors == pytest.approx([0.1e-9, -0.2e-9])
+
+
+def test_phase_errors_refuse_lost_edge():
+    with pytest.raises(MeasurementError):
+        phase_errors([0.0, 20e-9, 40e-9, 60e-9], [1e-6], FREF)
+
+
+def test_step_error_of_scaled_response():
+    times = np.arange(10.0)
+    transistor = np.array([5, 5, 5, -5, -3, -1, 1, 2, 2, 1], dtype=float)
+    model = transistor.copy()
+    model[3:] = 5 + 1.1 * (transistor[3:] - 5)
+
+    assert step_error_pct(times, model, transistor, 2.5) == pytest.approx(10.0)
+
+
+@pytest.mark.parametrize("worst_first", [True, False])
+def test_step_error_takes_largest_difference(worst_first):
+    times = np.arange(6.0)
+    transistor = np.array([0, -10, -6, -3, -1, 0], dtype=float)
+    differences = [3, 1] if worst_first else [1, 3]
+    model = transistor.copy()
+    model[1] += differences[0]
+    model[5] += differences[1]
+
+    assert step_error_pct(times, model, transistor, 0.5) == pytest.approx(30.0)
+
+
+def test_step_error_stops_at_the_next_step():
+    times = np.arange(8.0)
+    transistor = np.array([0, -10, -5, -2, 0, 10, 5, 2], dtype=float)
+    model = transistor.copy()
+    model[6] += 8
+
+    assert step_error_pct(times, model, transistor, 0.5, 4.5) == pytest.approx(0.0)
+    assert step_error_pct(times, model, transistor, 4.5) == pytest.approx(80.0)
+
+
+@pytest.mark.parametrize("times, model, transistor, step", [
+    ([0.0, 1.0, 2.0], [0, 1, 2], [0, 1, 2], -1.0),
+    ([0.0, 1.0, 2.0], [0, 1, 2], [0, 1], 0.5),
+    ([0.0, 1.0, 2.0], [0, 1, 2], [0, 0, 0], 0.5),
+])
+def test_step_error_refuses_bad_input(times, model, transistor, step):
+    with pytest.raises(MeasurementError):
+        step_error_pct(times, model, transistor, step)
+
+
+def test_counts_per_cycle():
+    clk = np.arange(0, 100) * 1.0
+    assert list(counts_per_cycle(clk, [0.5, 14.5, 28.5, 41.5])) == [14, 14, 13]
+
+
+# parameter file
+
+def test_chosen_band_is_nearest_centre():
+    parameters = read_parameters(CASES / "model_typical.json")
+    band, centre = chosen_band(parameters, 700e6)
+    centres = [float(band_curve(parameters, other)(parameters["vmid_v"])) for other in range(16)]
+
+    assert abs(centre - 700e6) == min(abs(other - 700e6) for other in centres)
+    assert chosen_band(parameters, centres[band + 1] - 1e3)[0] == band + 1
+    assert chosen_band(parameters, centres[band - 1] + 1e3)[0] == band - 1
+
+
+def test_model_loop_takes_slope_of_band():
+    parameters = read_parameters(CASES / "model_typical.json")
+    loop = model_loop(parameters, 8, 0.848, N)
+    low, high = parameters["band_frequency_hz"][8][1], parameters["band_frequency_hz"][8][3]
+
+    assert loop.kvco == pytest.approx((high - low) / 0.4, rel=0.05)
+    assert loop.icp == parameters["pump_gain_a"]
+    assert loop.fref == parameters["fref_hz"]
+
+
+# command line
+
+def write_run(path, ref, fb, n=N):
+    t = np.arange(0, ref[-1] + 10e-9, 10e-12)
+
+    def square(edges_at, rate, lead=0.0):
+        phase = np.interp(t, edges_at, np.arange(len(edges_at))) * rate + lead
+        return np.clip(0.9 + 1.35 * np.sin(2 * np.pi * phase), 0, 1.8)
+
+    # clock edges a third of a period off the fb edges, so that no edge of one lands on the other
+    clock = square(fb, n, 1 / 3)
+    data = np.column_stack([t, clock, square(ref, 1), square(fb, 1)])
+    np.savetxt(path, data, fmt="%.12e", header="time v(clk_out) v(ref_clk) v(fb)", comments="")
+    return path
+
+
+def parameter_file(path, pump_gain):
+    parameters = json.loads((CASES / "model_typical.json").read_text())
+    parameters["pump_gain_a"] = pump_gain
+    parameters["pump_offset_s"] = 0.0
+    path.write_text(json.dumps(parameters))
+    return path
+
+
+def compare_cli(path, parameters, *extra):
+    return subprocess.run([sys.executable, "-m", "model.agreement", "compare", str(path), "--parameters",
+                           str(parameters), "--band", "8", "--n", "14", "--vdd", "1.8", "--vctrl", "0.848",
+                           "--release", "1e-9", "--lock-cycles", "10", "--phase-step", "205e-9",
+                           "--frequency-step", "605e-9", *extra],
+                          cwd=ROOT, capture_output=True, text=True)
+
+
+def test_compare_cli_agrees_with_itself_and_not_with_twice_the_gain(tmp_path):
+    parameters = read_parameters(CASES / "model_typical.json")
+    loop = model_loop(parameters, 8, 0.848, N)
+    ref = reference(50, phase_step_at=10, frequency_step_at=30)
+    fb = model_fb_edges(loop, ref, ref[0])
+    path = write_run(tmp_path / "run.txt", ref, fb)
+
+    same = compare_cli(path, parameter_file(tmp_path / "same.json", loop.icp))
+    assert same.returncode == 0, same.stderr
+    figures = dict(line.split(" = ") for line in same.stdout.splitlines())
+    assert int(figures["count_right"]) == 1
+    assert float(figures["phase_step_error_pct"]) < 1
+    assert float(figures["frequency_step_error_pct"]) < 1
+
+    doubled = compare_cli(path, parameter_file(tmp_path / "doubled.json", 2 * loop.icp))
+    figures = dict(line.split(" = ") for line in doubled.stdout.splitlines())
+    assert float(figures["phase_step_error_pct"]) > 5
+    assert float(figures["frequency_step_error_pct"]) > 5
+
+
+def test_compare_cli_fails_on_missing_file(tmp_path):
+    result = compare_cli(tmp_path / "none.txt", CASES / "model_typical.json")
+    assert result.returncode == 1
+    assert "no such file" in result.stderr
+
+
+def test_compare_cli_fails_on_parameter_file_without_pump(tmp_path):
+    parameters = json.loads((CASES / "model_typical.json").read_text())
+    del parameters["pump_gain_a"]
+    (tmp_path / "broken.json").write_text(json.dumps(parameters))
+    ref = reference(50, phase_step_at=10, frequency_step_at=30)
+    path = write_run(tmp_path / "run.txt", ref, ref)
+
+    result = compare_cli(path, tmp_path / "broken.json")
+    assert result.returncode == 1
+    assert "pump_gain_a" in result.stderr
+
+
+def test_stand_ins_cli_prints_band_and_curves():
+    result = subprocess.run([sys.executable, "-m", "model.agreement", "stand-ins", str(CASES / "model_typical.json"),
+                             "--target", "700e6"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    lines = dict(line.split(" = ") for line in result.stdout.splitlines())
+    band = int(lines["band"])
+    parameters = read_parameters(CASES / "model_typical.json")
+
+    assert band == chosen_band(parameters, 700e6)[0]
+    assert [float(value) for value in lines["band_frequency_hz"].split()] == pytest.approx(
+        parameters["band_frequency_hz"][band])
+    assert float(lines["divider_restart_s"]) == parameters["divider_restart_s"]

@@ -7,7 +7,9 @@ that covers it is named. A finding whose test is not built yet is marked pending
 project's pending list (signoff/pending) until it is.
 
 A second reading of the plan raised the cases S1 to S4. They were worked by reading and arithmetic,
-and each is kept here with what was run for it.
+and each is kept here with what was run for it. The first loop on transistors was then read by a reviewer
+who had no part in it, with single blocks simulated at single corners, and raised L1 to L9. Rows B1 and B2
+are faults that the block benches themselves found afterwards.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +45,11 @@ and each is kept here with what was run for it.
      - critical
      - m = 4 + band, prediction clamped, acquisition at an end band, writes held until the ring runs,
        threshold-referenced floor current.
-     - Pending: the band search and its logic-bench cases are not built yet.
+     - The logic bench (bench logic, pll_control in Icarus around the time-domain model): cold starts
+       at N = 7 and 14 with the band tables of the three corners and with the target at either end of
+       the band range, N steps 10 to 14, 7 to 14 and 14 to 7, writes held during search, acquisition and
+       standby, and a calibration that cannot succeed, which ends in failed. The row n_step from the
+       model bench at every corner.
    * - R4
      - With 10 fF of wire the schematic runs at 0.77 of bare, so an extracted ring at 0.45 of bare
        reaches only 0.58 of the schematic and 820 MHz becomes 480 MHz.
@@ -59,13 +65,16 @@ and each is kept here with what was run for it.
      - in_window from the PFD; lock after 32 cycles in the window with exact counts read on the
        falling reference edge; cleared by any mismatch or 8 cycles outside.
      - The logic's own tests (lock after 32 cycles and not 31, cleared after 8 and not 7, cleared by
-       one mismatch). Pending: the logic-bench cases around the model and the relock row.
+       one mismatch) and the logic-bench cases one_count_off, railed_2pct_off, wake_2p5pct_off and a
+       locked loop with 250 ps offset and 0.5 ns rms jitter held for 200 us. The relock row of the
+       model bench.
    * - R6
      - One off 1 um PMOS switch leaks about 13.5 nA at ff 125 C, so vctrl droops 33 mV in 100 us of
        standby and relock takes 3.3 to 3.5 us.
      - major
      - Net vctrl leakage in standby at most 2 nA at 125 C, switch nodes parked at vctrl.
-     - Pending: the pump bench's tri-stated leakage at 125 C and the relock row.
+     - The pump bench's tri-stated leakage at 125 C (row pump_leakage_125c, 0.2 nA at typical and slow
+       in the pump bench) and the model bench's relock row at 125 C.
    * - R7
      - The divider is slowest where the ring is fastest (ff, 125 C, 1.71 V); dropped pulses read as a
        slow ring and the search walks to band 15.
@@ -88,7 +97,8 @@ and each is kept here with what was run for it.
        takes about 3 us.
      - minor
      - Budgets use the linear model's settling times; the preset sets C1 as well as C2.
-     - Pending: the rows relock and n_step of the model bench.
+     - The rows relock and n_step of the model bench, which run the time-domain model with pll_control
+       in the loop from the fitted parameters of each corner.
    * - S1
      - A band calibrated at 1.89 V and one temperature extreme may not reach 700 MHz at the other
        extreme and 1.71 V, because supply and temperature together move the band centre by more than
@@ -105,7 +115,9 @@ and each is kept here with what was run for it.
        band 0 sits at 240 MHz.
      - major
      - After the binary search compare the chosen band with the one above and keep the nearer.
-     - Pending: the band search. The loop bench's own band choice already keeps the nearer band.
+     - The band search compares the chosen band and the one above and keeps the nearer. Logic-bench case
+       cold_start_nearer_upper_band_n7, and the logic fault (tests/faults/logic_lower_band.patch), which
+       keeps the lower band and is caught by logic_bench (11 cases fail on it).
    * - S3
      - Enable launched by a rising reference edge lets the PFD miss that edge, so the loop starts with
        an 18 ns error.
@@ -121,4 +133,95 @@ and each is kept here with what was run for it.
        so the sequencer ends in failed with a good band.
      - major
      - On an acquisition time-out after wake, preset the filter and search again before failing.
-     - Pending: the failed state and the logic-bench case with a long standby.
+     - Logic-bench cases long standby with vctrl held at either rail and band_lost_during_standby: the
+       sequencer presets, searches again and locks.
+   * - L1
+     - At ss, -40 C, 1.71 V the converter's pfet_01v8 tail and the ring's PMOS side had no headroom, so
+       band 9 spanned r = 1.04, adjacent bands left gaps (overlap -39%) and pushing read 1.54 %/%.
+     - critical
+     - The pair is native nfet_03v3_nvt on nfet tails, and its vmid-side current is subtracted from a
+       floor multiple through mirrors, so no device rides on vctrl. Every converter device keeps at least
+       0.12 V over its saturation voltage at 0.45 and 1.25 V at ss, -40 C, 1.71 V.
+     - The tuning rows at the slow corner with temp = -40 (tuning_low_slow_cold, tuning_high_slow_cold,
+       band_overlap_slow_cold, supply_pushing_slow_cold). The tuning bench there gave r = 1.29 to 1.43 and
+       50% least overlap. Single-point decks at the crossings gave r of 1.51 (ss, -40 C, 1.89 V) and
+       1.61 (ff, 125 C, 1.71 V) on band 8. The tuning bench at the crossings is part of make crossings.
+   * - L2
+     - The tail compressed the top of the window, so the measured Kvco was 0.69 to 0.88 of the
+       self-biased relation and fref/BW at slow was 51 in the upper half of the window.
+     - major
+     - The model is fitted from the measured band curves and pump charge per corner (model/fit.py), and
+       bandwidth and peaking are taken at the worst point that the search can leave the loop in. alpha
+       is now 0.8 and C1 34 pF, chosen with the model.
+     - bandwidth_n7, bandwidth_n14, peaking_n7 and peaking_n14 from the model bench at every corner.
+       Before the converter of L1 was merged, the model bench gave fref/BW of 12.8 to 15.6 at N = 7 and
+       17.3 to 45.4 at N = 14 (slow unmet), with peaking of 0.91 to 1.48 dB.
+   * - L3
+     - The loop deck grounded the pump's preset pin and set vctrl and C1 by .ic with uic, so the runs
+       never started from the state that the logic leaves.
+     - major
+     - The settling run of the loop bench starts from reset, pll_control drives preset and the pump's
+       preset path sets both capacitors to vmid. The transistor run starts from the settling run's
+       filter voltages by .ic without uic, as pll_control leaves them in lock.
+     - The loop bench's settling run at every corner (lock_error_ppm), and make loop for the whole
+       transistor acquisition from reset.
+   * - L4
+     - After a one-sided pulse the pump's buffer cannot hold the idle sources' drains, and charge is
+       released at the next switching.
+     - minor
+     - Not fixed. Three attempts are recorded in the design notes (the design as it stood, three times
+       the buffer tail outside preset, twice the output mirror ratio): 6.5, 6.6 and 5.4 fC against 2 fC.
+       The cause is not yet found.
+     - Project row pump_kick_charge of the pump bench (charge in the two cycles after a 5 ns one-sided
+       pulse, at most 2 fC), pending.
+   * - L5
+     - The whole transistor acquisition took 34 to 43 minutes a corner in CI, and the bench's time-out
+       had been raised to 75 minutes.
+     - critical
+     - The loop bench takes the two-run form and its time-out is the default 30 minutes. The whole
+       acquisition is make loop, outside CI.
+     - Each bench prints its wall time and steps per cycle. Partly open: the loop bench still spends 12
+       to 13 minutes in its block measurements and ran about 25 minutes at typical on the shared machine.
+   * - L6
+     - The tuning bench loaded pump_bias with a 2/1 nfet diode instead of the charge pump's mirror.
+     - major
+     - The tuning bench holds the real charge pump as in lock, with the loop filter, and reads I_unit at
+       the pump's own mirror input. The pump bench takes pump_bias from the real bias and vco.
+     - The tuning and model benches, which read g and I_unit with the real pump as load.
+   * - L7
+     - clock_buffer's W = 16, nf = 8 nfet fell in a model bin that the kit's stock library refuses.
+     - minor
+     - Every finger now lies in the bin of its device's width, with the drive into 0.5 pF kept within 1%.
+     - benches/crossings/stock_library.tcl simulated the buffer with the kit's stock library at tt, ss and
+       ff (84.2/83.6, 127.1/101.0 and 63.7/72.2 ps edges), run by hand.
+   * - L8
+     - The divider and clock buffer schematics were written by a Tcl schematic writer.
+     - minor
+     - Both are plain xschem schematics with their sizing reasons beside the devices, and the writer and
+       its rebuilt views are gone.
+     - Their netlists were compared with the earlier ones device for device (equal), and the divider
+       bench gave the same figures at typical.
+   * - L9
+     - The in_window width, which sets the lock detector's resolution, had no figure at the corners.
+     - minor
+     - None needed in the circuit.
+     - The pump bench prints window_width_ns at every corner (1.02 ns typical, 1.41 ns slow, 0.76 ns fast
+       in the model bench's block measurements).
+   * - B1
+     - Flicker noise of the bias mirrors that set every starving device's current moves all five stages
+       together: at typical and 700 MHz the jitter estimate was 72.7 ps rms, 72.3 ps of it from the unit
+       current's noise (130 pA/rtHz at 10 kHz on 45 uA), against 15 ps.
+     - major
+     - Open. About 15 dB less flicker noise is needed in the unit current, from about 30 times the gate
+       area in the bias mirrors or a low-pass on the starving gate lines well below 100 kHz.
+     - The jitter row of the model bench (benches/jitter/noise.tcl), pending.
+   * - B2
+     - When the pump is enabled its mirrors recover and release charge into the filter (about -20 fC in the
+       pump bench's first charge decks). In the loop bench's transistor run vctrl fell 18 mV in the first
+       cycle after the release although fb was 2 ns late, so the run did not show a correction within ten
+       cycles and the step comparisons missed.
+     - major
+     - Open. The pump's charge decks now hold enable high from the operating point, which measures the
+       pump in lock but leaves the fault in every wake and start.
+     - The loop bench's transistor run (phase error over the first ten cycles) and the rows
+       model_phase_step and model_frequency_step, pending.

@@ -9,10 +9,17 @@ namespace eval loop_calibration {
 source [file join $loop_calibration::here .. model measure.tcl]
 
 proc loop_calibration::run {dir header netlist vdd target} {
-    # measure_blocks leaves its own folder in the global dir
+    # the loop runs at one N, so only the bands around its target are measured, which halves the
+    # block measurements; measure_blocks leaves its own folder in the global dir
     set saved $::dir
-    set parameters [measure_blocks [file join $dir blocks] $header $netlist $vdd]
-    set ::dir $saved
+    set targets $::model_blocks::targets
+    set ::model_blocks::targets [list $target]
+    try {
+        set parameters [measure_blocks [file join $dir blocks] $header $netlist $vdd]
+    } finally {
+        set ::model_blocks::targets $targets
+        set ::dir $saved
+    }
     set text [loop_decks::measure -m model.agreement stand-ins $parameters --target $target]
     set figures [dict create parameters $parameters steps_per_cycle $::lowest_steps]
     foreach {name key} {band band band_error_pct band_error_pct vmid_v vmid divider_restart_s latency

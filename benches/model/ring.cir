@@ -30,7 +30,8 @@ cclock_load clk_out 0 0.5p
 
 * the charge pump's mirror input is the real load on pump_bias, read through a zero-volt source
 vpump pump_bias pump_input 0
-xpump vdd_load 0 pump_input 0 vdd_load 0 vdd_load enable 0 vmid vctrl pump_c1 charge_pump
+vhigh pump_high 0 {vsup}
+xpump vdd_load 0 pump_input 0 pump_high 0 pump_high enable 0 vmid vctrl pump_c1 charge_pump
 xfilter vctrl 0 pump_c1 loop_filter
 
 * wire load estimates between blocks

@@ -29,13 +29,14 @@ set runs [dict create]
 set lowest_steps 1e9
 set transients 0
 
-# every run settles for 40 ns after run rises, then counts three cycles. The bias lines take up the
-# ring's kickback with a time constant near 15 ns, and the first cycles run up to 9% fast; after
-# 40 ns the count reads about 1% high (typical, band 8).
+# the bias lines take up the ring's kickback with a time constant near 15 ns. A count from 30 ns reads
+# within 0.15% of one from 40 ns (slow, -40 C, bands 0, 8 and 15 at both window ends), so the grid
+# and the band hold settle for 30 ns; pushing keeps 40 ns.
 set cycles 3
+set short_settle 30e-9
 proc short_point {tag band vctrl supply f_guess} {
-    global settle transients
-    set settle 40e-9
+    global settle short_settle transients
+    set settle $short_settle
     incr transients
     return [point $tag $band $vctrl $supply $f_guess]
 }
@@ -84,26 +85,66 @@ set part [expr {[llength $argv] ? [lindex $argv 0] : "grid"}]
 if {$part ni {grid hold}} { error "unknown part $part" }
 
 if {$part eq "grid"} {
-    # every band at the window's ends and at vmid
+    # every band at the window's ends, and the end bands at vmid
     set controls [list [lindex $window 0] $vmid [lindex $window 1]]
     set lines {}
     for {set band 0} {$band < 16} {incr band} {
         foreach vctrl $controls index {0 1 2} {
+            if {$index == 1 && $band != 0 && $band != 15} { continue }
             lappend lines [short_point [format g%02d%d $band $index] $band $vctrl 1 [guess $band $vctrl]]
         }
     }
     set text [run_deck grid [join $lines \n]]
     set lows {}
     set highs {}
+    set measured [dict create]
+    for {set band 0} {$band < 16} {incr band} {
+        lappend lows [lindex [result $text [format g%02d0 $band]] 0]
+        lappend highs [lindex [result $text [format g%02d2 $band]] 0]
+    }
+    foreach band {0 15} {
+        dict set measured $band [lindex [result $text [format g%02d1 $band]] 0]
+    }
+
+    # centres at vmid only around each target, from the band the window ends point to, with walks
+    # outwards until the nearest band has a measured neighbour on both sides
+    set estimates [lmap low $lows high $highs {
+        expr {$low + ($high - $low) * ($vmid - [lindex $window 0]) / ([lindex $window 1] - [lindex $window 0])}
+    }]
+    set wanted {}
+    foreach target $targets {
+        set band [nearest_band $estimates $target]
+        lappend wanted [expr {max(0, $band - 1)}] $band [expr {min(15, $band + 1)}]
+    }
+    for {set pass 0} {$pass < 16} {incr pass} {
+        set missing [lmap band [lsort -unique -integer $wanted] {
+            if {[dict exists $measured $band]} continue
+            set band
+        }]
+        if {$missing eq {}} { break }
+        if {$pass == 15} { error "band centres around the targets did not close" }
+        set lines [lmap band $missing {
+            short_point [format c%02d $band] $band $vmid 1 [guess $band $vmid]
+        }]
+        set text [run_deck centres$pass [join $lines \n]]
+        foreach band $missing {
+            dict set measured $band [lindex [result $text [format c%02d $band]] 0]
+        }
+        set wanted {}
+        set listed [lsort -integer [dict keys $measured]]
+        foreach target $targets {
+            set band [lindex $listed [nearest_band [lmap known $listed {dict get $measured $known}] $target]]
+            lappend wanted [expr {max(0, $band - 1)}] $band [expr {min(15, $band + 1)}]
+        }
+    }
     set centres {}
     for {set band 0} {$band < 16} {incr band} {
-        set curve($band) {}
-        foreach index {0 1 2} {
-            lappend curve($band) [lindex [result $text [format g%02d%d $band $index]] 0]
+        if {[dict exists $measured $band]} {
+            set curve($band) [list [lindex $lows $band] [dict get $measured $band] [lindex $highs $band]]
+            lappend centres [dict get $measured $band]
+        } else {
+            lappend centres [lindex $estimates $band]
         }
-        lappend lows [lindex $curve($band) 0]
-        lappend centres [lindex $curve($band) 1]
-        lappend highs [lindex $curve($band) 2]
     }
     print_figure low_mhz [expr {[lindex $lows 0] / 1e6}]
     print_figure high_mhz [expr {[lindex $highs 15] / 1e6}]
@@ -115,8 +156,9 @@ if {$part eq "grid"} {
     # the bands in use at 700 and 350 MHz get four more points, 0.1 V inside each end of the window and
     # 0.1 V either side of vmid; they run in the supply deck
     set used {}
+    set listed [lsort -integer [dict keys $measured]]
     foreach target $targets {
-        lappend used [nearest_band $centres $target]
+        lappend used [lindex $listed [nearest_band [lmap known $listed {dict get $measured $known}] $target]]
     }
     set extra [list [expr {[lindex $window 0] + 0.1}] [expr {$vmid - 0.1}] [expr {$vmid + 0.1}] [expr {[lindex $window 1] - 0.1}]]
     set lines {}
@@ -171,14 +213,19 @@ if {$part eq "grid"} {
 
     # figures
     print_figure pushing_pct_per_pct [pushing_pct_per_pct $f_minus $f700 $f_plus $supply_step_pct]
+    # bands without a vmid run get their slope over the whole window only
     for {set band 0} {$band < 16} {incr band} {
         set tag [format b%02d $band]
-        lassign [segment_slopes $controls $curve($band)] k_low k_high
-        print_figure kvco_low_${tag}_mhz_per_v [expr {$k_low / 1e6}]
-        print_figure kvco_high_${tag}_mhz_per_v [expr {$k_high / 1e6}]
+        if {[info exists curve($band)]} {
+            lassign [segment_slopes $controls $curve($band)] k_low k_high
+            print_figure kvco_low_${tag}_mhz_per_v [expr {$k_low / 1e6}]
+            print_figure kvco_high_${tag}_mhz_per_v [expr {$k_high / 1e6}]
+            print_figure mid_${tag}_mhz [expr {[lindex $centres $band] / 1e6}]
+        }
+        set k_window [segment_slopes $window [list [lindex $lows $band] [lindex $highs $band]]]
+        print_figure kvco_window_${tag}_mhz_per_v [expr {$k_window / 1e6}]
         print_figure ratio_$tag [expr {[lindex $highs $band] / [lindex $lows $band]}]
         print_figure low_${tag}_mhz [expr {[lindex $lows $band] / 1e6}]
-        print_figure mid_${tag}_mhz [expr {[lindex $centres $band] / 1e6}]
         print_figure high_${tag}_mhz [expr {[lindex $highs $band] / 1e6}]
     }
     print_figure ratio_min [tcl::mathfunc::min {*}[lmap low $lows high $highs {expr {$high / $low}}]]

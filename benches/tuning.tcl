@@ -25,6 +25,10 @@ set targets {700e6 350e6}
 set hot {125 1.89}
 set cold {-40 1.71}
 
+# the band hold runs as its own bench (argument hold), so each stays inside its time-out
+set part [expr {[llength $argv] ? [lindex $argv 0] : "grid"}]
+if {$part ni {grid hold}} { error "unknown part $part" }
+
 set runs [dict create]
 set lowest_steps 1e9
 set transients 0
@@ -41,28 +45,33 @@ proc short_point {tag band vctrl supply f_guess} {
     return [point $tag $band $vctrl $supply $f_guess]
 }
 
-# bias: vmid, and the unit current with its slope against vctrl at the pump's mirror input
+# bias: vmid, and for the grid the unit current with its slope against vctrl at the pump's mirror input.
+# Every point of the sweep needs gmin stepping, so the hold, which needs only vmid, skips it.
 set sweep {}
 for {set k 0} {$k <= 16} {incr k} {
     lappend sweep [format %.2f [expr {0.45 + 0.05 * $k}]]
 }
 set lines [list "op" "let vmid_v = v(vmid)" "let v_low = vmid_v - 0.05" "let v_high = vmid_v + 0.05" "print vmid_v" \
-    "set vmid_value = \"\$&vmid_v\"" "set low_value = \"\$&v_low\"" "set high_value = \"\$&v_high\"" \
-    "dc vcontrol 0.45 1.25 0.05" \
-    "meas dc iu_mid find i(vpump) at=\$vmid_value" "meas dc iu_low find i(vpump) at=\$low_value" \
-    "meas dc iu_high find i(vpump) at=\$high_value"]
-set k 0
-foreach v $sweep {
-    lappend lines "meas dc iu_sweep$k find i(vpump) at=$v"
-    incr k
+    "set vmid_value = \"\$&vmid_v\"" "set low_value = \"\$&v_low\"" "set high_value = \"\$&v_high\""]
+if {$part eq "grid"} {
+    lappend lines "dc vcontrol 0.45 1.25 0.05" \
+        "meas dc iu_mid find i(vpump) at=\$vmid_value" "meas dc iu_low find i(vpump) at=\$low_value" \
+        "meas dc iu_high find i(vpump) at=\$high_value"
+    set k 0
+    foreach v $sweep {
+        lappend lines "meas dc iu_sweep$k find i(vpump) at=$v"
+        incr k
+    }
 }
 set text [run_deck bias [join $lines \n]]
 set vmid [printed_value $text vmid_v]
-set i_unit [printed_value $text iu_mid]
-set gain [expr {([printed_value $text iu_high] - [printed_value $text iu_low]) / 0.1}]
-set unit_currents {}
-for {set k 0} {$k < [llength $sweep]} {incr k} {
-    lappend unit_currents [printed_value $text iu_sweep$k]
+if {$part eq "grid"} {
+    set i_unit [printed_value $text iu_mid]
+    set gain [expr {([printed_value $text iu_high] - [printed_value $text iu_low]) / 0.1}]
+    set unit_currents {}
+    for {set k 0} {$k < [llength $sweep]} {incr k} {
+        lappend unit_currents [printed_value $text iu_sweep$k]
+    }
 }
 if {$vmid < [lindex $window 0] || $vmid > [lindex $window 1]} {
     error "vmid $vmid V lies outside the control window"
@@ -79,10 +88,6 @@ proc guess {band vctrl} {
     set f [expr {$f_end0 * pow((4.0 + $band) / 4.0, $exponent)}]
     return [expr {$f * min(1.4, max(0.7, 1.0 + 0.4 * ($vctrl - $vmid)))}]
 }
-
-# the band hold runs as its own bench (argument hold), so each stays inside its time-out
-set part [expr {[llength $argv] ? [lindex $argv 0] : "grid"}]
-if {$part ni {grid hold}} { error "unknown part $part" }
 
 if {$part eq "grid"} {
     # every band at the window's ends, and the end bands at vmid

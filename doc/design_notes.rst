@@ -84,6 +84,17 @@ Ring runs fast for tens of nanoseconds after it starts
    machine, so the tuning bench does not fit its time-out under load. A faster bias line would shorten
    this and the loop's own settling, and is not yet designed.
 
+Tuning bench too slow for its time-out
+   Three ways to shorten the settling were tried on single decks at the slow corner, -40 C. Stepping
+   vctrl inside one run does not work, because pump_bias follows vctrl over tens of nanoseconds and the
+   count still read 10% to 21% low 20 ns after the step (bands 8 and 15). Starting the ring with run
+   already high settles 2.8% below the normal start (band 8, 0.45 V) and was dropped. A count from 30 ns
+   reads 0.14%, 0.11% and 0.02% above the one from 40 ns (band 0 at 0.45 V, band 8 at 0.45 V, band 15 at
+   1.25 V), so the grid and the band hold now settle for 30 ns and pushing keeps 40 ns. The grid also
+   runs vmid only on bands 0 and 15 and on the bands around each target, which leaves 34 grid runs and
+   about six centre runs in place of 48. Bands without a vmid run print their slope over the whole
+   window only.
+
 Band drift over temperature
    The floor current is still Vgs/R on res_high_po, which falls by 19% from -40 to 125 C at typical
    (20 units, 55.5 to 44.8 uA). At the slow corner and 1.71 V band 9's centre at vmid moves from 712

@@ -30,10 +30,15 @@ loop: netlist
 # the committed plot is made from the last typical acquisition
 LOOP_RUN := build/loop/typical
 
+# the phase-noise plot is made from the last typical model run
+NOISE_RUN := build/signoff/pll.sim.model/spec/model/typical/jitter
+
 plots:
 	@test -s $(LOOP_RUN)/acquisition.txt || { echo "plots: run make loop CORNER=typical first"; exit 1; }
+	@test -s $(NOISE_RUN)/phase_noise.csv || { echo "plots: run make model CORNER=typical first"; exit 1; }
 	$(PYTHON) -m model.plot_lock $(LOOP_RUN)/acquisition.txt doc/plots/lock_typical.png --vctrl 'v(xpll.vctrl)' \
 		--n 14 --title 'acquisition at N = 14, typical corner, schematic (make loop)'
+	$(PYTHON) -m model.plot_phase_noise $(NOISE_RUN)/phase_noise.csv doc/plots/phase_noise_typical.png
 
 # the crossings of the specification's ranges that CI leaves out, run by hand before the corners close
 crossings: netlist

@@ -107,9 +107,12 @@ are faults that the block benches themselves found afterwards.
        1.71 V band 9 spans 714 to 816 MHz, so 700 MHz is out of reach. The band-centre drift from -40
        to 125 C at 1.89 V is about 16% (+-8.4%).
      - major
-     - Open. The floor current falls faster with temperature than the ring speeds up; the next step
-       is to trim that slope and then widen the band span with alpha rescaled.
-     - Pending: a row that calibrates at one extreme and holds lock at the other.
+     - Open. The floor current (Vgs/R on res_high_po) falls 19% from -40 to 125 C and the ring does not
+       speed up enough to cancel it. A core resistor with a lower temperature coefficient
+       (res_xhigh_po) is the next step.
+     - Row band_hold of the bench tuning_hold, which picks the band at one extreme of temperature and
+       supply in its own decks and reads the margin at the other: -20.2% at typical (band centre 799 MHz
+       cold, 661 MHz hot). Single-point runs at the slow process gave +1.8%. Pending.
    * - S2
      - The binary search ends on the band below the target, which cannot reach 350 MHz at N = 7 when
        band 0 sits at 240 MHz.

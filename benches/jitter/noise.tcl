@@ -61,7 +61,9 @@ proc jitter::run_decks {decks} {
     set script {}
     foreach deck $decks {
         set base [file rootname $deck]
-        append script "(cd '[file dirname $deck]' && ngspice -b '$deck' > '$base.log' 2>&1; echo \$? > '$base.rc') & "
+        # ngspice's notes on stderr land inside printed lines when both streams share a file, so they
+        # are kept apart and both are checked
+        append script "(cd '[file dirname $deck]' && ngspice -b '$deck' > '$base.log' 2> '$base.err'; echo \$? > '$base.rc') & "
     }
     append script wait
     exec sh -c $script
@@ -72,6 +74,7 @@ proc jitter::run_decks {decks} {
         set code [string trim [read $channel]]
         close $channel
         if {$code ne "0"} { error "ngspice exited with $code on $deck (see $base.log)" }
+        check_log $base.err
         lappend texts [check_log $base.log]
         dict set walls [file tail $base] [expr {([clock milliseconds] - $started) / 1000.0}]
     }

@@ -21,7 +21,9 @@ proc loop_calibration::run {dir header netlist vdd target} {
         set ::dir $saved
     }
     set text [loop_decks::measure -m model.agreement stand-ins $parameters --target $target]
-    set figures [dict create parameters $parameters steps_per_cycle $::lowest_steps]
+    set blocks [model_blocks::read_text [file join $dir blocks blocks.txt]]
+    set figures [dict create parameters $parameters \
+        steps_per_cycle [dict get [printed_values $blocks steps_per_cycle_min] steps_per_cycle_min]]
     foreach {name key} {band band band_error_pct band_error_pct vmid_v vmid divider_restart_s latency
                         band_vctrl_v controls band_frequency_hz frequencies unit_current_vctrl_v unit_controls
                         unit_current_a unit_currents} {

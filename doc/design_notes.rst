@@ -399,6 +399,12 @@ Transistor run not in lock after its start
    early ref raise vctrl. The cause lies in the PFD or the pump's first cycles after their enable and is
    not found yet; the transistor run needs a clean start before its steps can judge the model.
 
+Loop bench stopped after the block measurements
+   In the CI run the loop bench stopped at every corner with "can't read ::lowest_steps". The shared
+   block measurement was changed to put back the caller's globals, which removes lowest_steps where the
+   caller had none, after the loop bench had been tested against it. The bench now reads the fewest
+   steps per cycle from the block figures it writes.
+
 Loop model
 ----------
 
@@ -553,3 +559,7 @@ Bias flicker noise dominates the jitter
    for the row, which takes about 30 times the gate area in the bias mirrors, or a low-pass on the
    starving gate lines well below 100 kHz.
 
+Printed value broken by a note
+   In the CI run the noise estimate stopped with "no value for cap_10_1": ngspice wrote "Note: Starting
+   dynamic gmin stepping" to stderr in the middle of that printed line, because both streams went to one
+   file. The decks now write stderr to a file of its own, and both files are checked for errors.

@@ -33,6 +33,16 @@ Every figure below comes from ngspice simulations of the wire-loaded schematics 
 fitted to them; no block is drawn or extracted yet. Each table names its run. The rows of the
 specification that are not met, or not built yet, stand in signoff/pending, which CI prints.
 
+The last whole CI run (`.ci/run` on a clean clone, 8 cores) ended SIGNOFF FAIL. The tuning bench reached
+its 30-minute time-out at every corner, the loop bench stopped after its block measurements on a variable
+that the shared measurement no longer leaves, and the jitter estimate stopped on a printed line broken by
+ngspice's notes. The last two were fixed afterwards and have not run whole since. From that run, on the
+redesigned converter: the model bench gave fref/BW of 9.7, 9.5 and 9.6 at N = 7 and 11.9, 13.3 and 10.7 at
+N = 14 (typical, slow, fast), so the loop is now too wide for the new converter's gain, with peaking of 0.68
+to 0.88 dB, relock of 0.79 to 0.91 us and the N step in 2.9 to 5.7 us. The pump bench's eight mismatch
+samples gave offsets of 105 to 118 ps and pulse charges of 7.0 to 10.3 fC. The logic bench passed every
+case. The tables below come from runs by hand, mostly before the converter redesign, as each says.
+
 Closed loop at N = 14, 700 MHz, from the loop bench in the specification's two-run form (benches/loop.tcl).
 The settling run has behavioural ring and divider fitted to the block measurements of the corner, with the
 PFD, charge pump, filter, bias and preset path on transistors and pll_control co-simulated, and starts from

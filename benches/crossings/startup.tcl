@@ -32,7 +32,8 @@ proc run_deck {folder name text} {
     return [run_ngspice $path [file join $folder $name.log]]
 }
 
-# start-up: enable rises with the supply up, the stopped ring's bias lines and the pump's mirror as load
+# start-up: enable rises with the supply up, the stopped ring's bias lines and the charge pump as load;
+# the pump stays tri-stated and out of preset, as pll_control holds it while it waits for bias_ok
 set text [run_deck $folder startup [subst -nocommands {* bias start-up into the stopped ring
 .include $header
 .include $netlist
@@ -42,8 +43,10 @@ venable enable_source 0 pwl(0 0 $enable_at 0 $enable_done {vdd})
 renable enable_source enable 1k
 xbias vdd_bias 0 enable floor_bias bias_ok bias_startup
 xvco vdd_ring 0 vmid floor_bias 0 0 0 0 0 clk pump_bias vmid vco
-vpump pump_bias pump_diode 0
-xpump_diode pump_diode pump_diode 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vpump pump_bias pump_input 0
+vhigh pump_high 0 {vdd}
+xpump vdd_ring 0 pump_input 0 pump_high 0 pump_high 0 0 vmid vctrl c1top charge_pump
+xfilter vctrl 0 c1top loop_filter
 cwire_floor floor_bias 0 20f
 cwire_ok bias_ok 0 20f
 .control

@@ -126,7 +126,10 @@ Crossings from `make crossings` (schematic, by hand): the divider and the bias s
 buffer pass at ss -40 C 1.71 V and 1.89 V, ff 125 C 1.71 V, and ss and ff with their passives crossed.
 The divider counts to 1.75 GHz at ss, -40 C, 1.71 V against 2.25 to 2.5 GHz elsewhere. The tuning bench
 timed out at both slow-cold crossings before its speed-up, and the pump bench had not joined the
-configuration when the crossings ran.
+configuration when the crossings ran. The start-up runs at the crossings loaded pump_bias with an nfet
+diode in place of the charge pump; the start-up bench now loads it with the tri-stated pump and filter
+(typical, `signoff sim benches/crossings/crossings.toml startup`: bias_ok after 58.9 ns, I_unit 50.1 uA),
+and the crossings have not been rerun with it.
 
 ## Design
 

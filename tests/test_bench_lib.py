@@ -98,3 +98,33 @@ def test_run_ngspice_excuses_an_expected_miss(tmp_path):
     assert float(done.stdout.split()[1]) == pytest.approx(1.5e-9, abs=1e-11)
     done = tcl(f"run_ngspice {deck} {tmp_path / 'search.log'} {{first}}")
     assert done.returncode != 0
+
+
+def pulse_deck(path, delay_ns):
+    path.write_text(f"* pulse {delay_ns}\nv1 a 0 pulse(0 1 {delay_ns}n 1n 1n 5n 20n)\nr1 a 0 1k\n.tran 0.1n 30n\n"
+                    ".control\nrun\nmeas tran first when v(a)=0.5 rise=1\n.endc\n.end\n")
+    return path
+
+
+def test_run_ngspice_jobs_keeps_the_order_of_jobs(tmp_path):
+    jobs = " ".join(f"{{{pulse_deck(tmp_path / f'p{k}.cir', delay)} {tmp_path / f'p{k}.log'} {{}}}}"
+                    for k, delay in enumerate([7, 2, 4]))
+    done = tcl(f"foreach text [run_ngspice_jobs [list {jobs}] 2] {{ puts [printed_value $text first] }}")
+    assert done.returncode == 0, done.stderr
+    firsts = [float(value) for value in done.stdout.split()]
+    assert firsts == pytest.approx([7.5e-9, 2.5e-9, 4.5e-9], abs=2e-11)
+
+
+def test_run_ngspice_jobs_fails_when_one_job_fails(tmp_path):
+    broken = tmp_path / "broken.cir"
+    broken.write_text("* broken\nv1 a 0 1\nr1 a 0 nonsense_value\n.tran 1n 10n\n.control\nrun\n.endc\n.end\n")
+    jobs = f"{{{pulse_deck(tmp_path / 'good.cir', 3)} {tmp_path / 'good.log'} {{}}}} {{{broken} {tmp_path / 'broken.log'} {{}}}}"
+    done = tcl(f"run_ngspice_jobs [list {jobs}] 2")
+    assert done.returncode != 0
+    assert "broken" in done.stderr
+    assert (tmp_path / "good.log").exists()
+
+
+def test_run_ngspice_jobs_fails_on_a_missing_deck(tmp_path):
+    done = tcl(f"run_ngspice_jobs [list {{{tmp_path / 'none.cir'} {tmp_path / 'none.log'} {{}}}}] 1")
+    assert done.returncode != 0

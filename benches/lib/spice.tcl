@@ -61,6 +61,64 @@ proc run_ngspice {deck log {excused {}}} {
     return $text
 }
 
+# several decks at once, each a single-threaded ngspice in its own process, at most workers at a
+# time; returns the texts in the order of jobs, a job being {deck log excused}. Every job is waited
+# for before the first failure is raised.
+proc run_ngspice_jobs {jobs workers} {
+    if {$workers < 1} { error "workers must be at least 1" }
+    set ::spice_jobs_done [dict create]
+    set queue {}
+    for {set k 0} {$k < [llength $jobs]} {incr k} { lappend queue $k }
+    set running 0
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $workers && [llength $queue] > 0} {
+            set k [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            lassign [lindex $jobs $k] deck log
+            set deck [file normalize $deck]
+            set log [file normalize $log]
+            set channel [open [list | sh -c {cd "$1" && exec ngspice -b "$2" > "$3" 2>&1} sh \
+                [file dirname $deck] $deck $log] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list spice_job_ended $channel $k]
+            incr running
+        }
+        vwait ::spice_job_event
+        incr running -1
+    }
+    set texts {}
+    set first_failure {}
+    for {set k 0} {$k < [llength $jobs]} {incr k} {
+        lassign [lindex $jobs $k] deck log excused
+        set outcome [dict get $::spice_jobs_done $k]
+        if {$outcome ne {}} {
+            if {$first_failure eq {}} { set first_failure "ngspice failed on $deck: $outcome (see $log)" }
+            lappend texts {}
+            continue
+        }
+        set channel [open $log]
+        set text [read $channel]
+        close $channel
+        set failures [log_failures $text $excused]
+        if {[llength $failures] > 0 && $first_failure eq {}} {
+            set first_failure "ngspice reported '[lindex $failures 0]' in $log"
+        }
+        lappend texts $text
+    }
+    if {$first_failure ne {}} { error $first_failure }
+    return $texts
+}
+
+proc spice_job_ended {channel k} {
+    read $channel
+    if {![eof $channel]} { return }
+    fconfigure $channel -blocking 1
+    set outcome {}
+    if {[catch {close $channel} message]} { set outcome [expr {$message eq {} ? "exit status" : $message}] }
+    dict set ::spice_jobs_done $k $outcome
+    set ::spice_job_event $k
+}
+
 # values printed as 'name = number' by meas, print or echo; the first line for each name counts
 proc printed_values {text names} {
     set number {[-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:[eE][-+]?[0-9]+)?}

@@ -90,10 +90,14 @@ Tuning bench too slow for its time-out
    count still read 10% to 21% low 20 ns after the step (bands 8 and 15). Starting the ring with run
    already high settles 2.8% below the normal start (band 8, 0.45 V) and was dropped. A count from 30 ns
    reads 0.14%, 0.11% and 0.02% above the one from 40 ns (band 0 at 0.45 V, band 8 at 0.45 V, band 15 at
-   1.25 V), so the grid and the band hold now settle for 30 ns and pushing keeps 40 ns. The grid also
-   runs vmid only on bands 0 and 15 and on the bands around each target, which leaves 34 grid runs and
-   about six centre runs in place of 48. Bands without a vmid run print their slope over the whole
-   window only.
+   1.25 V, 29 floor units), so the grid and the band hold now settle for 30 ns and pushing keeps 40 ns.
+   With 30 floor units every frequency of the slow, -40 C run checked against the same run settled for
+   40 ns (both window ends, the end bands at vmid, the seven points of band 8) moved by 0.11% or less,
+   but band 8's Kvco spread reads 15.3% against 14.8%. The grid also runs vmid only on bands 0 and 15
+   and around each target, 39 runs in place of 48, and bands without a vmid run print their slope over
+   the whole window only. The band hold skips the unit current sweep, whose every point needs gmin
+   stepping. The tuning bench still takes about 20 minutes a corner and the band hold 14 minutes on the
+   shared machine, against the 8 minutes wanted.
 
 Band drift over temperature
    The floor current is still Vgs/R on res_high_po, which falls by 19% from -40 to 125 C at typical

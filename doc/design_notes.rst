@@ -96,8 +96,9 @@ Tuning bench too slow for its time-out
    but band 8's Kvco spread reads 15.3% against 14.8%. The grid also runs vmid only on bands 0 and 15
    and around each target, 39 runs in place of 48, and bands without a vmid run print their slope over
    the whole window only. The band hold skips the unit current sweep, whose every point needs gmin
-   stepping. The tuning bench still takes about 20 minutes a corner and the band hold 14 minutes on the
-   shared machine, against the 8 minutes wanted.
+   stepping. On the shared machine the tuning bench still took 25 minutes at the slow corner, -40 C
+   (53 transients, 56.6 steps a cycle at least), and the band hold 14 minutes at typical, against the
+   8 minutes wanted.
 
 Band drift over temperature
    The floor current is still Vgs/R on res_high_po, which falls by 19% from -40 to 125 C at typical

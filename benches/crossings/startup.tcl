@@ -1,5 +1,6 @@
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] lib spice.tcl]
+source [file join $here buffer.tcl]
 set started [clock milliseconds]
 
 set folder [file normalize [required_env SIGNOFF_DIR]]
@@ -19,7 +20,6 @@ set edge 40e-12
 set period [expr {round(1e13 / $frequency) * 1e-13}]
 set buffer_stop [expr {8 * $period}]
 set enable_done [expr {$enable_at + $edge}]
-set high_time [expr {$period / 2 - $edge}]
 set average_from [expr {4 * $period}]
 set average_to [expr {7 * $period}]
 set half [expr {0.5 * $vdd}]
@@ -68,30 +68,15 @@ print startup_ns bias_ua unit_ua
 set figures [printed_values $text {startup_ns floor_bias_v bias_ok_v bias_ua unit_ua}]
 
 # output buffer: the tap's edges through two kit inverters, into the tile clock load
-set step [expr {$period / $steps_per_cycle}]
+set buffer_body [buffer_deck_body {vdd} $period $edge $buffer_stop $low $high]
 set text [run_deck $folder buffer [subst -nocommands {* clock_buffer into 0.5 pF at 700 MHz
 .include $header
 .include $netlist
 .include $cells
-vsupply vdd 0 {vdd}
-vsource source 0 pulse(0 {vdd} 0 $edge $edge $high_time $period)
-xtap_in source 0 0 vdd vdd tap sky130_fd_sc_hd__inv_1
-xtap tap 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
-xbuffer vdd 0 clk clock_out clock_buffer
-ctile clock_out 0 0.5p
-.control
-set num_threads=1
-option method=trap
-tran $step $buffer_stop 0 $step
-meas tran rise_low when v(clock_out)=$low rise=4
-meas tran rise_high when v(clock_out)=$high rise=4
-meas tran fall_high when v(clock_out)=$high fall=4
-meas tran fall_low when v(clock_out)=$low fall=4
+$buffer_body
 meas tran buffer_supply avg i(vsupply) from=$average_from to=$average_to
-let rise_ps = (rise_high - rise_low) * 1e12
-let fall_ps = (fall_low - fall_high) * 1e12
 let buffer_mw = -buffer_supply * $vdd * 1e3
-print rise_ps fall_ps buffer_mw
+print buffer_mw
 .endc
 .end
 }]]

@@ -3,6 +3,7 @@
 # that signoff's continuous models accept
 set here [file dirname [file normalize [info script]]]
 source [file join [file dirname $here] lib spice.tcl]
+source [file join $here buffer.tcl]
 
 set corner [expr {[llength $argv] ? [lindex $argv 0] : "tt"}]
 set supply [dict get {tt 1.8 ss 1.71 ff 1.89} $corner]
@@ -17,35 +18,18 @@ set folder [file normalize build/crossings/stock_library]
 file mkdir $folder
 set period 1.4286e-9
 set edge 40e-12
-set high_time [expr {$period / 2 - $edge}]
-set step [expr {$period / 50}]
 set stop [expr {8 * $period}]
 set low [expr {0.2 * $supply}]
 set high [expr {0.8 * $supply}]
 
 set deck [file join $folder buffer_$corner.cir]
+set buffer_body [buffer_deck_body $supply $period $edge $stop $low $high]
 write_file $deck [subst -nocommands {* clock_buffer into 0.5 pF, stock library at $corner, 27 C
 .lib $library $corner
 .include $netlist
 .include $cells
 .temp 27
-vsupply vdd 0 $supply
-vsource source 0 pulse(0 $supply 0 $edge $edge $high_time $period)
-xtap_in source 0 0 vdd vdd tap sky130_fd_sc_hd__inv_1
-xtap tap 0 0 vdd vdd clk sky130_fd_sc_hd__inv_2
-xbuffer vdd 0 clk clock_out clock_buffer
-ctile clock_out 0 0.5p
-.control
-set num_threads=1
-option method=trap
-tran $step $stop 0 $step
-meas tran rise_low when v(clock_out)=$low rise=4
-meas tran rise_high when v(clock_out)=$high rise=4
-meas tran fall_high when v(clock_out)=$high fall=4
-meas tran fall_low when v(clock_out)=$low fall=4
-let rise_ps = (rise_high - rise_low) * 1e12
-let fall_ps = (fall_low - fall_high) * 1e12
-print rise_ps fall_ps
+$buffer_body
 .endc
 .end
 }]

@@ -42,7 +42,7 @@ puts "missed cases: [expr {[llength $failed_names] ? [join $failed_names] : {non
 # reset test in icarus, counting samples with an unknown output
 set image [file join $build_dir reset_test.vvp]
 file delete $image
-if {[catch {exec iverilog -g2012 -o $image -s reset_test [file join $root rtl pll_control.sv] \
+if {[catch {exec iverilog -g2012 -I [file join $root tests logic] -o $image -s reset_test [file join $root rtl pll_control.sv] \
         [file join $root tests logic reset_test.sv] 2>@1} message]} {
     puts "reset test: compile failed: $message"
     exit 1

@@ -2,28 +2,10 @@
 
 module band_prediction_test;
 
-    logic       ref_clk = 1'b0;
     logic       reset_b = 1'b0;
-    logic       reg_write = 1'b0;
     logic [1:0] reg_address = 2'd3;
-    logic [7:0] reg_write_data = 8'd0;
-    logic [7:0] reg_read_data;
-    logic       lock;
-    logic       error;
-    logic       fb = 1'b0;
-    logic       in_window = 1'b0;
-    logic       bias_ok = 1'b0;
-    logic [3:0] band;
-    logic [3:0] n;
-    logic       run;
-    logic       bias_enable;
-    logic       pfd_enable;
-    logic       pump_enable;
-    logic       preset;
-    logic       divider_reset_b;
+    `include "control_harness.svh"
 
-    int passed = 0;
-    int failed = 0;
 
     pll_control control (.*);
 
@@ -38,15 +20,6 @@ module band_prediction_test;
         return predicted;
     endfunction
 
-    task automatic check(input string name, input logic condition, input string detail);
-        if (condition) begin
-            passed++;
-            $display("PASS %s", name);
-        end else begin
-            failed++;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
 
     int   misses;
     int   clamped_low;

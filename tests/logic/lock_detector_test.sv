@@ -2,29 +2,11 @@
 
 module lock_detector_test;
 
-    logic       ref_clk = 1'b0;
     logic       reset_b = 1'b0;
-    logic       reg_write = 1'b0;
     logic [1:0] reg_address = 2'd0;
-    logic [7:0] reg_write_data = 8'd0;
-    logic [7:0] reg_read_data;
-    logic       lock;
-    logic       error;
-    logic       fb = 1'b0;
-    logic       in_window = 1'b0;
-    logic       bias_ok = 1'b0;
-    logic [3:0] band;
-    logic [3:0] n;
-    logic       run;
-    logic       bias_enable;
-    logic       pfd_enable;
-    logic       pump_enable;
-    logic       preset;
-    logic       divider_reset_b;
+    `include "control_harness.svh"
 
     logic free_running_fb = 1'b0;
-    int passed = 0;
-    int failed = 0;
     int cycle_count = 0;
     realtime enable_time;
     realtime lock_time;
@@ -37,15 +19,6 @@ module lock_detector_test;
     always @(posedge pfd_enable) enable_time = $realtime;
     always @(posedge lock) lock_time = $realtime;
 
-    task automatic check(input string name, input logic condition, input string detail);
-        if (condition) begin
-            passed++;
-            $display("PASS %s", name);
-        end else begin
-            failed++;
-            $display("FAIL %s: %s", name, detail);
-        end
-    endtask
 
     task automatic write_register(input logic [1:0] address, input logic [7:0] data);
         @(negedge ref_clk);

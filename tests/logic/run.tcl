@@ -26,7 +26,7 @@ foreach bench $benches {
     set image [file join $build_dir $bench.vvp]
     file delete $image
 
-    if {[catch {exec iverilog -g2012 -o $image -s $bench $rtl $source 2>@1} message]} {
+    if {[catch {exec iverilog -g2012 -I $test_dir -o $image -s $bench $rtl $source 2>@1} message]} {
         miss "$bench: compile failed: $message"
         continue
     }

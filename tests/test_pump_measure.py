@@ -65,15 +65,30 @@ def test_reading_fails_between_rails_or_garbled(level):
     assert tcl(f"pump_reading {level} 1.8").returncode != 0
 
 
-def test_kick_error_against_the_baseline():
-    # two cycles after the pulse, 3 fC and 1 fC above the same cycles without it
-    error = numbers(tcl("puts [pump_kick_error {-0.5e-15 0.2e-15} {2.5e-15 1.2e-15}]"))[0]
-    assert error == pytest.approx(4e-15, rel=1e-9)
-    error = numbers(tcl("puts [pump_kick_error {0.5e-15 0.2e-15} {-2.5e-15 0.2e-15}]"))[0]
-    assert error == pytest.approx(-3e-15, rel=1e-9)
+def test_excess_charge_against_the_baseline():
+    # two cycles after a pulse, 3 fC and 1 fC above the same cycles without it
+    excess = numbers(tcl("puts [pump_excess_charge {-0.5e-15 0.2e-15} {2.5e-15 1.2e-15}]"))[0]
+    assert excess == pytest.approx(4e-15, rel=1e-9)
+    excess = numbers(tcl("puts [pump_excess_charge {0.5e-15 0.2e-15} {-2.5e-15 0.2e-15}]"))[0]
+    assert excess == pytest.approx(-3e-15, rel=1e-9)
+
+
+def test_release_charge_of_a_slow_mirror():
+    # a released pump that loses 45 fC into vctrl and 0.5 fC into c1 against one already enabled
+    released, enabled = "{-42e-15 -0.3e-15}", "{3e-15 0.2e-15}"
+    excess = numbers(tcl(f"puts [pump_excess_charge {enabled} {released}]"))[0]
+    assert excess == pytest.approx(-45.5e-15, rel=1e-9)
+    swapped = numbers(tcl(f"puts [pump_excess_charge {released} {enabled}]"))[0]
+    assert swapped == pytest.approx(45.5e-15, rel=1e-9)
+
+
+@pytest.mark.parametrize("charges, expected", [("{-0.4e-15 1.3e-15}", 1.3e-15), ("{1.3e-15 -0.4e-15}", 1.3e-15),
+                                               ("{-2.1e-15 0.9e-15}", -2.1e-15), ("{0.9e-15 -2.1e-15}", -2.1e-15)])
+def test_release_worst_of_wake_and_start(charges, expected):
+    assert numbers(tcl(f"puts [pump_worst {charges}]")) == [pytest.approx(expected, rel=1e-12)]
 
 
 @pytest.mark.parametrize("baseline, after", [("{x 0}", "{1e-15 0}"), ("{}", "{}"), ("{0}", "{1e-15 2e-15}"),
-                                             ("{0 0}", "{1e-15 y}")])
-def test_kick_error_fails_on_missing_or_garbled(baseline, after):
-    assert tcl(f"pump_kick_error {baseline} {after}").returncode != 0
+                                             ("{0 0}", "{1e-15 y}"), ("{0 0}", "{1e-15 nan}")])
+def test_excess_charge_fails_on_missing_or_garbled(baseline, after):
+    assert tcl(f"pump_excess_charge {baseline} {after}").returncode != 0

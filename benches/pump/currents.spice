@@ -21,11 +21,17 @@ set num_threads=1
 alter vdown_src dc=@VDD@
 dc vforce 0.45 1.25 0.4
 let up_ua = i(vforce) * 1e6
-print up_ua[0] up_ua[1] up_ua[2]
+let up_low = up_ua[0]
+let up_mid = up_ua[1]
+let up_high = up_ua[2]
+print up_low up_mid up_high
 alter vup_src dc=@VDD@
 alter vdown_src dc=0
 dc vforce 0.45 1.25 0.4
 let down_ua = -i(vforce) * 1e6
-print down_ua[0] down_ua[1] down_ua[2]
+let down_low = down_ua[0]
+let down_mid = down_ua[1]
+let down_high = down_ua[2]
+print down_low down_mid down_high
 .endc
 .end

@@ -16,6 +16,10 @@ set num_threads=1
 dc vforce 0.45 1.25 0.4 vforce_c1 0.45 1.25 0.4
 let leakage_na = (i(vforce) + i(vforce_c1)) * 1e9
 let window_standby = v(in_window) / @VDD@
-print leakage_na[0] leakage_na[4] leakage_na[8] window_standby[4]
+let leakage_low = leakage_na[0]
+let leakage_mid = leakage_na[4]
+let leakage_high = leakage_na[8]
+let standby_window = window_standby[4]
+print leakage_low leakage_mid leakage_high standby_window
 .endc
 .end

@@ -55,14 +55,14 @@ proc pump_reading {level vdd} {
     error "in_window sits between the rails ($level V)"
 }
 
-# charge released into the filter after a one-sided pulse, against the same cycles of a run without one
-proc pump_kick_error {baseline after} {
+# charge that an event releases into the filter, against the same windows of a run without it
+proc pump_excess_charge {baseline after} {
     if {[llength $after] == 0 || [llength $after] != [llength $baseline]} {
-        error "need the same cycles with and without the pulse"
+        error "need the same windows with and without the event"
     }
-    set error 0.0
+    set excess 0.0
     foreach with $after without $baseline {
-        set error [expr {$error + [pump_number $with "charge"] - [pump_number $without "baseline charge"]}]
+        set excess [expr {$excess + [pump_number $with "charge"] - [pump_number $without "baseline charge"]}]
     }
-    return $error
+    return $excess
 }

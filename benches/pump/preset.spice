@@ -15,6 +15,8 @@ Xfilter vctrl 0 c1top loop_filter
 set num_threads=1
 option klu
 tran 1n 1u 0 2n
+let points_preset = length(time)
+print points_preset
 meas tran final find v(vctrl) at=1u
 meas tran reference find v(vmid) at=1u
 let deviation = max(abs(v(vctrl) - final), abs(v(c1top) - final))

@@ -61,15 +61,17 @@ proc transient {tag step stop maximum} {
 # up and down currents
 deck currents currents {}
 
-# zero-charge phase error at three control levels, each from one deck so the mismatch sample is shared
+# zero-charge phase error at three control levels, each from one deck so the mismatch sample is shared.
+# The first cycle after the operating point is measured, which read within 2 ps of the second. The step
+# is 20 ps because 50 ps steps moved the offset at slow by 50 to 100 ps against 10 ps steps.
 set phase_errors {-0.2e-9 0 0.2e-9}
 foreach level $window {
     set tag [string map {. p} $level]
     set runs {}
     foreach error $phase_errors index {0 1 2} {
-        lappend runs "alterparam offset=$error" "reset" {*}[transient c$index 5p 45n 50p] \
-            "meas tran q$index integ i(vmeter) from=22.5n to=42.5n" "print q$index" \
-            "meas tran level$index find v(in_window) at=44n" "print level$index"
+        lappend runs "alterparam offset=$error" "reset" {*}[transient c$index 2p 25n 20p] \
+            "meas tran q$index integ i(vmeter) from=2.5n to=22.5n" "print q$index" \
+            "meas tran level$index find v(in_window) at=24n" "print level$index"
     }
     deck charge charge_$tag [list @VSTART@ $level @RUNS@ [join $runs \n]]
 }
@@ -101,8 +103,8 @@ if {!$sampled} {
     # release as pll_control does it: enable rises on a falling reference edge, with preset falling on the
     # same edge at a start and already low at a wake, and the first rising edge comes 10 ns later. A wake
     # starts at 0.45 V, where the pump current is least. Each release is compared with the same windows
-    # of a run whose pump was already enabled. The time step is finer than in the charge decks because
-    # 50 ps steps moved a cycle's charge by up to 2.8 fC, and 20 ps steps came within 0.1 fC of 10 ps.
+    # of a run whose pump was already enabled. 50 ps steps moved the charge of these two cycles by 2.7 fC
+    # against 10 ps steps, and 20 ps steps came within 0.1 fC.
     foreach {case ic preset} [list wake ".ic v(vctrl)=0.45 v(c1top)=0.45" 0 start "" 1] {
         set runs {}
         foreach {run asleep} {released 1 enabled 0} {
@@ -193,7 +195,7 @@ set offsets {}
 foreach level $window {
     set tag [string map {. p} $level]
     lassign [values charge_$tag {q0 q1 q2 level0 level1 level2}] q0 q1 q2 level0 level1 level2
-    count_steps charge_$tag {c0 c1 c2} 45e-9
+    count_steps charge_$tag {c0 c1 c2} 25e-9
     if {[catch {pump_zero_charge $phase_errors [list $q0 $q1 $q2]} fit]} {
         fail "charge_$tag: $fit"
     }

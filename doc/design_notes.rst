@@ -184,6 +184,27 @@ Charge released after a long pulse
    barely follows the buffer's drive, so the buffer is not its main cause. The cause is not found yet, and
    the row stays open with these figures.
 
+Charge released when the pump is enabled
+   While enable was low the pump cut its mirrors, with ng pulled to vss and pg to vdd. After a release pg
+   had to come back down on the gates of 13 large pfets from a leg that carries half of I_unit, which took
+   about 40 ns, so in the first cycles the down source ran against a weak up source. With the release as
+   pll_control makes it, the pump bench's release decks read -50.5 fC at a wake from 0.45 V and -47.0 fC at
+   a start, over the two cycles after the release and against a pump that was already enabled (typical,
+   schematic, 10 ps steps, decks run by hand; B2 of the design review). The mirrors now stay biased while
+   enable is low, and enable only holds the switches on the buffer side, so the sources run into vbuf in
+   standby. The pump bench then reads 0.08 fC at typical, 0.12 fC at slow and 0.08 fC at fast
+   (enable_charge_fc, schematic). Leakage into the filter and the preset time did not change. The cost is
+   the source current in standby, which adds 46 to 75 uA to the supply at typical and 125 C across the
+   window (the leakage deck with the supply printed, by hand).
+
+Time step of the charge decks
+   With 50 ps steps a cycle's charge moved by 1.3 fC or more against 10 ps steps, as much as the release
+   and offset being measured. At slow and 0.85 V the offset read -77 ps before the mirror change and
+   -136 ps after it with 50 ps steps, but -29.0 and -29.3 ps with 10 ps steps. The charge and release
+   decks now use 20 ps steps, which came within 8 ps of offset and 0.1 fC of release charge, and the
+   charge decks measure the first cycle after the operating point, which read within 2 ps of the second
+   (slow, 0.85 V, by hand). The kick deck still uses 50 ps steps, so its figure carries the same error.
+
 Divider and output buffer
 -------------------------
 

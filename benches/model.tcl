@@ -47,6 +47,9 @@ set channel [open [file join $folder blocks blocks.txt]]
 set blocks [read $channel]
 close $channel
 print_figure steps_per_cycle [dict get [printed_values $blocks steps_per_cycle_min] steps_per_cycle_min] %.0f
+foreach {-> phase seconds} [regexp -all -inline -line {^(\w+)_wall_s = ([0-9.]+)$} $blocks] {
+    print_figure measure_${phase}_wall_s $seconds %.1f
+}
 print_figure measure_wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
 
 # relock and the N step come from the time-domain model around pll_control

@@ -9,7 +9,8 @@ namespace eval model_blocks {
     variable phase_errors {-0.3e-9 0.3e-9}
     variable window_probe 2e-9
     variable targets {350e6 700e6}
-    variable decks 0
+    variable workers 4
+    variable walls {}
 }
 
 source [file join $::model_blocks::root benches lib spice.tcl]
@@ -38,7 +39,7 @@ proc model_blocks::header_temperature {header} {
     return $temp
 }
 
-# a plain deck in dir from a circuit file and control lines
+# a plain deck in dir from a circuit file and control lines, returned as a job for run_ngspice_jobs
 proc model_blocks::deck {dir name title circuit control {cells 0}} {
     upvar 1 header header netlist netlist
     set lines [list "* $title" ".include $header" ".include $netlist"]
@@ -47,18 +48,27 @@ proc model_blocks::deck {dir name title circuit control {cells 0}} {
     lappend lines ".control" "set num_threads=1" $control ".endc" ".end"
     set path [file join $dir $name.cir]
     write_file $path [join $lines \n]\n
+    return [list $path [file join $dir $name.log] {{gmin stepping failed}}]
+}
 
-    # a gmin stepping that fails before source stepping succeeds is only a warning
-    set log [file join $dir $name.log]
-    set here [pwd]
-    cd $dir
-    set failed [catch {exec ngspice -b $path >& $log} message]
-    cd $here
-    if {$failed} { error "ngspice failed on $path: $message" }
-    set text [read_text $log]
-    set failures [log_failures $text {{gmin stepping failed}}]
-    if {[llength $failures] > 0} { error "$name: ngspice reported '[lindex $failures 0]' (see $log)" }
-    return $text
+# a deck of ring runs, as the tuning bench's run_deck writes it, returned as a job
+proc model_blocks::ring_deck {name control} {
+    global dir header netlist circuit
+    set deck [file join $dir $name.cir]
+    set lines [list "* model bench, $name" ".include $header" ".include $netlist" $circuit]
+    # only the probed vectors are kept, because a whole transient of every node grows to gigabytes
+    lappend lines ".control\nset num_threads=1\noption method=trap\nsave v(clk) v(fb) v(vmid) i(vvco) i(vpump)\n$control\n.endc\n.end"
+    write_file $deck [join $lines \n]\n
+    return [list $deck [file join $dir $name.log] {}]
+}
+
+# the jobs side by side; each phase's wall time is kept for the bench's figures
+proc model_blocks::run_jobs {phase jobs} {
+    variable walls
+    set started [clock milliseconds]
+    set texts [run_ngspice_jobs $jobs $::model_blocks::workers]
+    dict incr walls $phase [expr {[clock milliseconds] - $started}]
+    return $texts
 }
 
 proc model_blocks::guess {band vctrl} {
@@ -76,6 +86,45 @@ proc model_blocks::predicted_below {target} {
         if {[guess $band $vmid] <= $target} { set below $band }
     }
     return $below
+}
+
+# band centres at vmid, measured where a band was simulated and from the band law elsewhere
+proc model_blocks::centres {measured} {
+    variable vmid
+    set centres {}
+    for {set band 0} {$band < 16} {incr band} {
+        if {[dict exists $measured $band]} {
+            lappend centres [lindex [dict get $measured $band] 2]
+        } else {
+            lappend centres [guess $band $vmid]
+        }
+    }
+    return $centres
+}
+
+# the ring started from run, then the divider released at N = 14, in one band
+proc model_blocks::restart_deck {band f_guess vmid vdd} {
+    global steps_per_cycle margin
+    set period [expr {1.0 / $f_guess}]
+    set release [expr {5e-9 + 27.37 * $period}]
+    set stop [expr {$release + 18 * $period}]
+    set step [expr {$period / ($steps_per_cycle * $margin)}]
+    set threshold [expr {$vdd / 2.0}]
+    set control [list "alterparam vc=$vmid" [band_params $band] \
+        "alterparam running=0" "alterparam start=5n" "alterparam release=$release" \
+        "alterparam n3=1" "alterparam n2=1" "alterparam n1=1" "alterparam n0=0" "reset" \
+        "tran $step $stop 0 $step"]
+    for {set k 1} {$k <= 24} {incr k} {
+        lappend control "meas tran start_clk$k when v(clk)=$threshold rise=$k td=5n"
+    }
+    lappend control "meas tran release_at when v(reset_b)=$threshold rise=1" \
+        "meas tran restart_fb when v(fb)=$threshold rise=1 td=\$&release_at" \
+        "meas tran restart_c1 when v(clk)=$threshold rise=1 td=\$&release_at" \
+        "meas tran restart_c2 when v(clk)=$threshold rise=15 td=\$&release_at"
+    set names {release_at restart_fb restart_c1 restart_c2}
+    for {set k 1} {$k <= 24} {incr k} { lappend names start_clk$k }
+    lappend control "print [join $names]"
+    return [ring_deck model_restart_$band [join $control \n]]
 }
 
 proc measure_blocks {dir header netlist vdd} {
@@ -115,116 +164,27 @@ proc model_blocks::measure {dir header netlist vdd} {
     set margin 1.35
     set runs [dict create]
     set lowest_steps 1e9
+    set ::model_blocks::walls {}
     lassign $::model_blocks::window low high
     set figures [list "temp_c = [model_blocks::header_temperature $header]" "vdd_v = $vdd" \
         "fref_hz = $::model_blocks::fref" "window_v = $low $high"]
 
-    # vmid, and the unit current into the pump's mirror at the grid's control voltages
-    set text [run_deck model_bias "op\nlet vmid_v = v(vmid)\nprint vmid_v"]
+    # vmid first, since every other deck starts from it
+    lassign [model_blocks::run_jobs bias [list [model_blocks::ring_deck model_bias \
+        "op\nlet vmid_v = v(vmid)\nprint vmid_v"]]] text
     set vmid [log_value $text vmid_v]
     if {$vmid <= $low || $vmid >= $high} { error "vmid $vmid V lies outside the control window" }
     set ::model_blocks::vmid $vmid
     set controls [list $low [expr {$vmid - 0.2}] $vmid [expr {$vmid + 0.2}] $high]
-    set lines {}
-    foreach v $controls index {0 1 2 3 4} {
-        lappend lines "alter vcontrol dc=$v" "op" "let iu$index = i(vpump)" "print iu$index"
-    }
-    set text [run_deck model_unit [join $lines \n]]
-    set currents {}
-    foreach index {0 1 2 3 4} { lappend currents [log_value $text iu$index] }
-    lappend figures "vmid_v = $vmid" "band_vctrl_v = $controls" "unit_current_vctrl_v = $controls" \
-        "unit_current_a = $currents"
 
-    # both end bands at vmid scale the grid's steps and lengths
-    set text [run_deck model_ends [join [list \
-        [point e00 0 $vmid 1 300e6] \
-        [point e15 15 $vmid 1 1000e6]] \n]]
-    set ::model_blocks::f_end0 [lindex [result $text e00] 0]
-    set f_end15 [lindex [result $text e15] 0]
-    set ::model_blocks::exponent [expr {log($f_end15 / $::model_blocks::f_end0) / log(19.0 / 4.0)}]
+    # end bands, pump, unit current, standby and filter side by side, the longest first
+    set jobs {}
+    lappend jobs [model_blocks::ring_deck model_end_15 [point e15 15 $vmid 1 1000e6]]
+    lappend jobs [model_blocks::ring_deck model_end_0 [point e00 0 $vmid 1 300e6]]
 
-    # the bands on either side of each target at five control voltages; the band law from the end bands
-    # picks them, and a pair that does not straddle its target at vmid is moved by one band
-    set measured [dict create]
-    foreach target $::model_blocks::targets {
-        set below [model_blocks::predicted_below $target]
-        for {set attempt 0} {$attempt < 3} {incr attempt} {
-            set pair [list $below [expr {$below + 1}]]
-            set fresh {}
-            set lines {}
-            foreach band $pair {
-                if {[dict exists $measured $band]} { continue }
-                lappend fresh $band
-                foreach vctrl $controls index {0 1 2 3 4} {
-                    lappend lines [point [format g%02d%d $band $index] $band $vctrl 1 [model_blocks::guess $band $vctrl]]
-                }
-            }
-            if {[llength $fresh] > 0} {
-                set text [run_deck model_bands_[incr ::model_blocks::decks] [join $lines \n]]
-                foreach band $fresh {
-                    set curve {}
-                    foreach index {0 1 2 3 4} {
-                        lappend curve [lindex [result $text [format g%02d%d $band $index]] 0]
-                    }
-                    dict set measured $band $curve
-                }
-            }
-            set low_centre [lindex [dict get $measured $below] 2]
-            set high_centre [lindex [dict get $measured [expr {$below + 1}]] 2]
-            if {$low_centre > $target && $below > 0} {
-                incr below -1
-            } elseif {$high_centre < $target && $below < 14} {
-                incr below
-            } else {
-                break
-            }
-        }
-    }
-    set centres {}
-    for {set band 0} {$band < 16} {incr band} {
-        lappend centres [expr {[model_blocks::guess $band $vmid]}]
-    }
-    dict for {band curve} $measured {
-        lset centres $band [lindex $curve 2]
-    }
-    lappend figures "measured_bands = [lsort -integer [dict keys $measured]]"
-    dict for {band curve} $measured {
-        lappend figures "band_frequency_hz_$band = $curve"
-    }
-    lappend figures "band_end_vmid_hz = $::model_blocks::f_end0 $f_end15"
-
-    # ring start from run and the divider's restart at N = 14, in the band nearest 700 MHz
-    set band [nearest_band $centres 700e6]
-    set f_guess [lindex $centres $band]
-    set period [expr {1.0 / $f_guess}]
-    set release [expr {5e-9 + 27.37 * $period}]
-    set stop [expr {$release + 18 * $period}]
-    set step [expr {$period / $steps_per_cycle}]
-    set threshold [expr {$vdd / 2.0}]
-    set control [list "alterparam vc=$vmid" [band_params $band] \
-        "alterparam running=0" "alterparam start=5n" "alterparam release=$release" \
-        "alterparam n3=1" "alterparam n2=1" "alterparam n1=1" "alterparam n0=0" "reset" \
-        "tran $step $stop 0 $step"]
-    for {set k 1} {$k <= 24} {incr k} {
-        lappend control "meas tran start_clk$k when v(clk)=$threshold rise=$k td=5n"
-    }
-    lappend control "meas tran release_at when v(reset_b)=$threshold rise=1" \
-        "meas tran restart_fb when v(fb)=$threshold rise=1 td=\$&release_at" \
-        "meas tran restart_c1 when v(clk)=$threshold rise=1 td=\$&release_at" \
-        "meas tran restart_c2 when v(clk)=$threshold rise=15 td=\$&release_at"
-    set names {release_at restart_fb restart_c1 restart_c2}
-    for {set k 1} {$k <= 24} {incr k} { lappend names start_clk$k }
-    lappend control "print [join $names]"
-    set text [run_deck model_restart [join $control \n]]
-    set start_edges {}
-    for {set k 1} {$k <= 24} {incr k} { lappend start_edges [log_value $text start_clk$k] }
-    lappend figures "run_rise_s = 5.05e-9" "ring_start_edges_s = $start_edges" "restart_n = 14" "ring_band = $band" \
-        "restart_release_s = [log_value $text release_at]" "restart_fb_s = [log_value $text restart_fb]" \
-        "restart_clock_s = [log_value $text restart_c1] [log_value $text restart_c2]"
-
-    # pump charge per cycle against phase error with the real pfd, and the in_window delay lines
-    set half [expr {$vdd / 2.0}]
+    # pump charge per cycle against phase error with the real pfd, and the in_window delay lines;
     # gear, because trap rings on the meter's current and moves the charge of a cycle by about 1 fC
+    set half [expr {$vdd / 2.0}]
     set control [list "option method=gear"]
     set tags {}
     foreach error $::model_blocks::phase_errors {
@@ -235,32 +195,35 @@ proc model_blocks::measure {dir header netlist vdd} {
             "meas tran q$tag integ i(vmeter) from=22.5n to=42.5n" \
             "print q$tag"
     }
+    lappend jobs [model_blocks::deck $dir model_pump "pump charge against phase error" edges.cir [join $control \n] 1]
+    set control [list "option method=gear"]
     foreach {side error} [list down -$::model_blocks::window_probe up $::model_blocks::window_probe] {
-        lappend control "alterparam offset=$error" "reset" "tran 5p 32n 0 50p" \
+        lappend control "alterparam offset=$error" "alterparam vstart=$vmid" "reset" "tran 5p 32n 0 50p" \
             "meas tran ${side}_edge when v($side)=$half rise=2" \
             "meas tran ${side}_late when v(xpfd.${side}_late)=$half rise=1 td=\$&${side}_edge" \
             "let ${side}_delay = ${side}_late - ${side}_edge" \
             "print ${side}_delay"
     }
-    set text [model_blocks::deck $dir model_pump "pump charge against phase error" edges.cir [join $control \n] 1]
-    set charges {}
-    foreach tag $tags { lappend charges [log_value $text q$tag] }
-    lappend figures "pump_phase_error_s = $::model_blocks::phase_errors" "pump_charge_c = $charges" \
-        "window_delay_s = [log_value $text down_delay] [log_value $text up_delay]"
+    lappend jobs [model_blocks::deck $dir model_window "pfd in_window delay lines" edges.cir [join $control \n] 1]
 
-    # standby: net leakage into the filter nodes and the supply current, across the window
-    set text [model_blocks::deck $dir model_standby "analog core in standby" standby.cir [join [list \
-        "dc vforce $low $high [expr {($high - $low) / 4.0}] vforce_c1 $low $high [expr {($high - $low) / 4.0}]" \
-        "let leakage = i(vforce) + i(vforce_c1)" \
-        "let supply = -i(vsupply)" \
-        "print leakage\[0\] leakage\[12\] leakage\[24\] supply\[12\]"] \n] 1]
-    set leakages {}
-    foreach index {0 12 24} { lappend leakages [log_value $text "leakage\\\[$index\\\]"] }
-    lappend figures "leakage_vctrl_v = $low [expr {($low + $high) / 2.0}] $high" "leakage_a = $leakages" \
-        "standby_supply_a = [log_value $text {supply\[12\]}]"
+    set lines {}
+    foreach v $controls index {0 1 2 3 4} {
+        lappend lines "alter vcontrol dc=$v" "op" "let iu$index = i(vpump)" "print iu$index"
+    }
+    lappend jobs [model_blocks::ring_deck model_unit [join $lines \n]]
+
+    # standby: net leakage into the filter nodes at both ends and the middle of the window, and the
+    # supply current
+    set lines {}
+    foreach level [list $low [expr {($low + $high) / 2.0}] $high] index {0 1 2} {
+        lappend lines "alter vforce dc=$level" "alter vforce_c1 dc=$level" "op" \
+            "let leakage$index = i(vforce) + i(vforce_c1)" "let supply$index = -i(vsupply)" \
+            "print leakage$index supply$index"
+    }
+    lappend jobs [model_blocks::deck $dir model_standby "analog core in standby" standby.cir [join $lines \n] 1]
 
     # loop filter from its admittances at 1 MHz
-    set text [model_blocks::deck $dir model_filter "loop filter admittances" filter.cir [join {
+    lappend jobs [model_blocks::deck $dir model_filter "loop filter admittances" filter.cir [join {
         "alter vdrive_top ac=1"
         "ac lin 1 1meg 1meg"
         "let y_top_re = real(-i(vdrive_top))"
@@ -273,10 +236,105 @@ proc model_blocks::measure {dir header netlist vdd} {
         "let y_ctrl_im = imag(-i(vdrive_ctrl))"
         "print y_ctrl_re y_ctrl_im"
     } \n]]
+    lassign [model_blocks::run_jobs blocks $jobs] end15_text end0_text pump_text window_text unit_text \
+        standby_text filter_text
+
+    set currents {}
+    foreach index {0 1 2 3 4} { lappend currents [log_value $unit_text iu$index] }
+    lappend figures "vmid_v = $vmid" "band_vctrl_v = $controls" "unit_current_vctrl_v = $controls" \
+        "unit_current_a = $currents"
+
+    # both end bands at vmid scale the grid's steps and lengths
+    set ::model_blocks::f_end0 [lindex [result $end0_text e00] 0]
+    set f_end15 [lindex [result $end15_text e15] 0]
+    set ::model_blocks::exponent [expr {log($f_end15 / $::model_blocks::f_end0) / log(19.0 / 4.0)}]
+
+    # the bands on either side of each target at five control voltages, a deck a band, with the ring's
+    # restart beside them in the band that the band law puts nearest 700 MHz. A pair that does not
+    # straddle its target at vmid is moved by one band, and a restart band that the measured centres
+    # do not confirm is run again.
+    set measured [dict create]
+    set pairs [dict create]
+    foreach target $::model_blocks::targets {
+        dict set pairs $target [model_blocks::predicted_below $target]
+    }
+    set restart_band {}
+    for {set attempt 0} {$attempt < 3} {incr attempt} {
+        set jobs {}
+        set fresh {}
+        dict for {target below} $pairs {
+            foreach band [list $below [expr {$below + 1}]] {
+                if {[dict exists $measured $band] || $band in $fresh} { continue }
+                lappend fresh $band
+                set lines {}
+                foreach vctrl $controls index {0 1 2 3 4} {
+                    lappend lines [point [format g%02d%d $band $index] $band $vctrl 1 [model_blocks::guess $band $vctrl]]
+                }
+                lappend jobs [model_blocks::ring_deck model_band_$band [join $lines \n]]
+            }
+        }
+        set centres [model_blocks::centres $measured]
+        set nearest [nearest_band $centres 700e6]
+        set restart_job [expr {$nearest ne $restart_band}]
+        if {$restart_job} {
+            set restart_band $nearest
+            lappend jobs [model_blocks::restart_deck $restart_band [lindex $centres $restart_band] $vmid $vdd]
+        }
+        if {[llength $jobs] == 0} { break }
+        set texts [model_blocks::run_jobs bands $jobs]
+        foreach band $fresh text [lrange $texts 0 [llength $fresh]-1] {
+            set curve {}
+            foreach index {0 1 2 3 4} {
+                lappend curve [lindex [result $text [format g%02d%d $band $index]] 0]
+            }
+            dict set measured $band $curve
+        }
+        if {$restart_job} { set restart_text [lindex $texts end] }
+
+        set moved 0
+        dict for {target below} $pairs {
+            set low_centre [lindex [dict get $measured $below] 2]
+            set high_centre [lindex [dict get $measured [expr {$below + 1}]] 2]
+            if {$low_centre > $target && $below > 0} {
+                dict set pairs $target [expr {$below - 1}]
+                set moved 1
+            } elseif {$high_centre < $target && $below < 14} {
+                dict set pairs $target [expr {$below + 1}]
+                set moved 1
+            }
+        }
+        if {!$moved && [nearest_band [model_blocks::centres $measured] 700e6] == $restart_band} { break }
+    }
+    lappend figures "measured_bands = [lsort -integer [dict keys $measured]]"
+    dict for {band curve} $measured {
+        lappend figures "band_frequency_hz_$band = $curve"
+    }
+    lappend figures "band_end_vmid_hz = $::model_blocks::f_end0 $f_end15"
+
+    # ring start from run and the divider's restart at N = 14
+    set start_edges {}
+    for {set k 1} {$k <= 24} {incr k} { lappend start_edges [log_value $restart_text start_clk$k] }
+    lappend figures "run_rise_s = 5.05e-9" "ring_start_edges_s = $start_edges" "restart_n = 14" "ring_band = $restart_band" \
+        "restart_release_s = [log_value $restart_text release_at]" "restart_fb_s = [log_value $restart_text restart_fb]" \
+        "restart_clock_s = [log_value $restart_text restart_c1] [log_value $restart_text restart_c2]"
+
+    set charges {}
+    foreach tag $tags { lappend charges [log_value $pump_text q$tag] }
+    lappend figures "pump_phase_error_s = $::model_blocks::phase_errors" "pump_charge_c = $charges" \
+        "window_delay_s = [log_value $window_text down_delay] [log_value $window_text up_delay]"
+
+    set leakages {}
+    foreach index {0 1 2} { lappend leakages [log_value $standby_text leakage$index] }
+    lappend figures "leakage_vctrl_v = $low [expr {($low + $high) / 2.0}] $high" "leakage_a = $leakages" \
+        "standby_supply_a = [log_value $standby_text supply1]"
+
     lappend figures "filter_frequency_hz = 1e6" \
-        "filter_top_s = [log_value $text y_top_re] [log_value $text y_top_im]" \
-        "filter_control_s = [log_value $text y_ctrl_re] [log_value $text y_ctrl_im]"
+        "filter_top_s = [log_value $filter_text y_top_re] [log_value $filter_text y_top_im]" \
+        "filter_control_s = [log_value $filter_text y_ctrl_re] [log_value $filter_text y_ctrl_im]"
     lappend figures "steps_per_cycle_min = $lowest_steps"
+    dict for {phase milliseconds} $::model_blocks::walls {
+        lappend figures "${phase}_wall_s = [format %.1f [expr {$milliseconds / 1000.0}]]"
+    }
 
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : [file tail $dir]}]
     set blocks [file join $dir blocks.txt]

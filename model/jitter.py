@@ -192,10 +192,20 @@ def kick_spacing(nodes, kicks, least=1.2):
     return (rounds + 1 / kicks) / nodes
 
 
-def kick_schedule(ring, kicks, first, cycle):
+# the kicks may be shared among several runs that start together; a run's kicks are moved back by a
+# whole number of cycles, so every kick keeps its place in the cycle
+def kick_schedule(ring, kicks, first, cycle, decks=1):
+    if decks < 1 or decks > kicks:
+        raise InputError(f"{decks} kick runs for {kicks} kicks a node")
     spacing = kick_spacing(len(ring), kicks)
-    return [{"node": ring[index % len(ring)], "centre_s": first + index * spacing * cycle}
-            for index in range(len(ring) * kicks)]
+    share = math.ceil(kicks / decks) * len(ring)
+    schedule = []
+    for index in range(len(ring) * kicks):
+        deck, local = divmod(index, share)
+        offset = (deck * share * spacing) % 1
+        schedule.append({"node": ring[index % len(ring)], "deck": deck,
+                         "centre_s": first + (local * spacing + offset) * cycle})
+    return schedule
 
 
 # impulse sensitivity from the kicked run against the reference, in rad per coulomb of charge; the
@@ -393,8 +403,11 @@ def estimate(run, parameters, vdd, kvco_measured, bias_gain, unit_current, carri
     phases = len(json.loads((run / "points.json").read_text())["points"])
 
     reference = read_table(run / "reference.txt")
-    kicked = read_table(run / "kicked.txt")
-    measured = sensitivities(reference, kicked, plan["schedule"], charge, vdd, ring, plan["width_s"])
+    measured = []
+    for deck in sorted({kick["deck"] for kick in plan["schedule"]}):
+        kicked = read_table(run / f"kicked_{deck}.txt")
+        schedule = [kick for kick in plan["schedule"] if kick["deck"] == deck]
+        measured += sensitivities(reference, kicked, schedule, charge, vdd, ring, plan["width_s"])
 
     names = [f"cap_{j}_{i}" for j in range(phases) for i in range(len(ring))]
     capacitance = log_values(sorted(run.glob("ring_noise_*.log")), names)
@@ -518,6 +531,7 @@ def main(argv=None):
     plan.add_argument("--period", type=float, required=True, help="expected ring period, s")
     plan.add_argument("--first", type=float, required=True, help="time of the first kick, s")
     plan.add_argument("--kicks", type=int, default=20)
+    plan.add_argument("--decks", type=int, default=1, help="kicked runs that share the kicks")
     plan.add_argument("--charge", type=float, default=2e-15)
     plan.add_argument("--width", type=float, default=20e-12)
     plan.add_argument("nodes", nargs="+")
@@ -560,21 +574,24 @@ def main(argv=None):
 def _plan(args):
     folder = Path(args.run)
     ring = ring_nodes(read_table(folder / "trim_low.txt"), args.nodes, args.vdd)
-    schedule = kick_schedule(ring, args.kicks, args.first, args.period)
+    schedule = kick_schedule(ring, args.kicks, args.first, args.period, args.decks)
     found = {"ring": ring, "schedule": schedule, "charge_c": args.charge, "width_s": args.width}
     (folder / "plan.json").write_text(json.dumps(found, indent=1))
 
     spacing = kick_spacing(len(ring), args.kicks)
-    print(f"end_s {schedule[-1]['centre_s'] + (spacing + 0.2) * args.period:.9g}")
+    last = max(kick["centre_s"] for kick in schedule)
+    print(f"end_s {last + (spacing + 0.2) * args.period:.9g}")
     print("ring " + " ".join(ring))
     peak = 2 * args.charge / args.width
-    for node in ring:
-        corners = ["0 0"]
-        for kick in schedule:
-            if kick["node"] == node:
-                start = kick["centre_s"] - args.width / 2
-                corners += [f"{start:.6e} 0", f"{kick['centre_s']:.6e} {peak:.6e}", f"{start + args.width:.6e} 0"]
-        print(f"kick {node} " + " ".join(corners))
+    for deck in sorted({kick["deck"] for kick in schedule}):
+        for node in ring:
+            corners = ["0 0"]
+            for kick in schedule:
+                if kick["node"] == node and kick["deck"] == deck:
+                    start = kick["centre_s"] - args.width / 2
+                    corners += [f"{start:.6e} 0", f"{kick['centre_s']:.6e} {peak:.6e}",
+                                f"{start + args.width:.6e} 0"]
+            print(f"kick {deck} {node} " + " ".join(corners))
     return 0
 
 

@@ -182,6 +182,27 @@ def test_kick_schedule_steps_each_node_through_the_cycle():
         assert max(np.diff(phases)) == pytest.approx(1 / 20)
 
 
+def test_kicks_shared_by_three_runs_keep_their_phases():
+    whole = jitter.kick_schedule(["a", "b", "c", "d", "e"], 20, 3.0, 1.0)
+    shared = jitter.kick_schedule(["a", "b", "c", "d", "e"], 20, 3.0, 1.0, decks=3)
+    assert [k["deck"] for k in shared].count(0) == 35
+    assert [k["deck"] for k in shared].count(2) == 30
+    for one, other in zip(whole, shared):
+        assert one["node"] == other["node"]
+        assert (one["centre_s"] - other["centre_s"]) % 1 == pytest.approx(0, abs=1e-9) or \
+            (one["centre_s"] - other["centre_s"]) % 1 == pytest.approx(1, abs=1e-9)
+    for deck in range(3):
+        starts = sorted(k["centre_s"] for k in shared if k["deck"] == deck)
+        assert 3.0 <= starts[0] < 4.0
+        assert max(np.diff(starts)) == pytest.approx(1.21)
+    assert max(k["centre_s"] for k in shared) < 3.0 + 35 * 1.21
+
+
+def test_more_kick_runs_than_kicks_fail():
+    with pytest.raises(jitter.InputError):
+        jitter.kick_schedule(["a", "b", "c"], 2, 0.0, 1.0, decks=3)
+
+
 def test_periodic_interpolation_wraps():
     value = jitter.periodic_interpolation([0.1, 0.9], [1.0, 3.0], [0.0, 0.5])
     assert value == pytest.approx([2.0, 2.0])

@@ -8,6 +8,9 @@ namespace eval jitter {
     variable steps_per_cycle 200
     variable trim_step 0.02
     variable walls {}
+    variable workers 4
+    variable kick_decks 3
+    variable noise_decks 4
 }
 source [file join $jitter::root benches lib spice.tcl]
 
@@ -53,20 +56,30 @@ proc jitter::check_log {log} {
     return $text
 }
 
-# decks side by side, at most two; each must exit 0 and leave a clean log
+# decks side by side, at most workers at a time; each must exit 0 and leave a clean log. ngspice's notes
+# on stderr land inside printed lines when both streams share a file, so they are kept apart and both
+# are checked.
 proc jitter::run_decks {decks} {
     variable walls
-    if {[llength $decks] > 2} { error "jitter::run_decks runs at most two simulations at once" }
+    variable workers
     set started [clock milliseconds]
-    set script {}
-    foreach deck $decks {
-        set base [file rootname $deck]
-        # ngspice's notes on stderr land inside printed lines when both streams share a file, so they
-        # are kept apart and both are checked
-        append script "(cd '[file dirname $deck]' && ngspice -b '$deck' > '$base.log' 2> '$base.err'; echo \$? > '$base.rc') & "
+    set queue $decks
+    set running 0
+    set ::jitter::ended {}
+    while {[llength $queue] > 0 || $running > 0} {
+        while {$running < $workers && [llength $queue] > 0} {
+            set deck [lindex $queue 0]
+            set queue [lrange $queue 1 end]
+            set base [file rootname $deck]
+            set channel [open [list | sh -c {cd "$1" && ngspice -b "$2" > "$3.log" 2> "$3.err"; echo $? > "$3.rc"} \
+                sh [file dirname $deck] $deck $base] r]
+            fconfigure $channel -blocking 0
+            fileevent $channel readable [list jitter::deck_ended $channel $base $started]
+            incr running
+        }
+        vwait ::jitter::ended
+        incr running -1
     }
-    append script wait
-    exec sh -c $script
     set texts {}
     foreach deck $decks {
         set base [file rootname $deck]
@@ -76,9 +89,17 @@ proc jitter::run_decks {decks} {
         if {$code ne "0"} { error "ngspice exited with $code on $deck (see $base.log)" }
         check_log $base.err
         lappend texts [check_log $base.log]
-        dict set walls [file tail $base] [expr {([clock milliseconds] - $started) / 1000.0}]
     }
     return $texts
+}
+
+proc jitter::deck_ended {channel base started} {
+    read $channel
+    if {![eof $channel]} { return }
+    fconfigure $channel -blocking 1
+    catch {close $channel}
+    dict set ::jitter::walls [file tail $base] [expr {([clock milliseconds] - $started) / 1000.0}]
+    set ::jitter::ended $base
 }
 
 proc jitter::transient {cycle stop} {
@@ -139,23 +160,29 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     # ring nodes and kick times
     set cycle [expr {1.0 / 700e6}]
     set kicks {}
-    foreach line [split [jitter::python plan $dir --vdd $vdd --period $cycle \
+    foreach line [split [jitter::python plan $dir --vdd $vdd --period $cycle --decks $jitter::kick_decks \
             --first [expr {$settle + $cycle}] {*}$nodes] \n] {
         switch -- [lindex $line 0] {
             end_s { set stop [lindex $line 1] }
             ring { set ring [lrange $line 1 end] }
-            kick { lappend kicks [lindex $line 1] [lrange $line 2 end] }
+            kick { lappend kicks [lindex $line 1] [lindex $line 2] [lrange $line 3 end] }
             default { error "noise_jitter: unread line '$line' from the plan" }
         }
     }
 
-    # charge kicks, and a reference run with the same breakpoints that keeps every vco node
-    foreach tag {kicked reference} {
+    # charge kicks shared among runs that start together, and a reference run that keeps every vco
+    # node; every run carries every kick source, held at zero where the kick is another run's, so all
+    # of them step through the same breakpoints
+    set tags {}
+    for {set kick_deck 0} {$kick_deck < $jitter::kick_decks} {incr kick_deck} { lappend tags kicked_$kick_deck }
+    lappend tags reference
+    set kick_jobs {}
+    foreach tag $tags {
         set sources {}
         set index 0
-        foreach {node corners} $kicks {
+        foreach {kick_deck node corners} $kicks {
             set used $corners
-            if {$tag eq "reference"} {
+            if {$tag ne "kicked_$kick_deck"} {
                 set used [join [lmap {time value} $corners {string cat $time " 0"}]]
             }
             # a kick is a measurement stimulus, not part of the IP
@@ -170,9 +197,9 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
             "alterparam vc=$vctrl" [jitter::band_lines $band] "reset" \
             [jitter::transient $cycle $stop] "let points = length(time)" "print points" \
             "wrdata $tag.txt $saves"] \n]
-        set deck($tag) [jitter::write_deck $dir $tag $header $netlist [join $sources \n] $control]
+        lappend kick_jobs [jitter::write_deck $dir $tag $header $netlist [join $sources \n] $control]
     }
-    lassign [jitter::run_decks [list $deck(kicked) $deck(reference)]] kicked_text
+    set kick_texts [jitter::run_decks $kick_jobs]
 
     # bias nodes and the noise phase points, from the settled end of the reference run
     set quiet {}
@@ -189,7 +216,11 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     if {abs($frequency / 700e6 - 1) > 0.03} {
         error "noise_jitter: the ring runs at [format %.1f [expr {$frequency / 1e6}]] MHz after trimming, not 700 MHz"
     }
-    set steps [expr {[dict get [printed_values $kicked_text points] points] / ($stop * $frequency)}]
+    set steps {}
+    foreach text $kick_texts {
+        set deck_steps [expr {[dict get [printed_values $text points] points] / ($stop * $frequency)}]
+        if {$steps eq {} || $deck_steps < $steps} { set steps $deck_steps }
+    }
 
     # .noise at the phase points with the ring nodes forced; the bias nodes are held, so that their
     # noise, which is common to every stage, is counted once through vctrl and not in each node
@@ -206,12 +237,13 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
         lappend sources "vquiet_$index $node 0 dc $voltage"
         incr index
     }
-    # the phase points are split over two decks that run side by side
-    foreach half {0 1} {
+    # the phase points are dealt over several decks, which run beside the bias deck
+    set noise_jobs {}
+    for {set share 0} {$share < $jitter::noise_decks} {incr share} {
         set lines {}
         set run 0
         foreach voltages $points j [lsearch -all $points *] {
-            if {$j % 2 != $half} { continue }
+            if {$j % $jitter::noise_decks != $share} { continue }
             foreach voltage $voltages i [lsearch -all $voltages *] {
                 lappend lines "alter vforce_$i dc = $voltage"
             }
@@ -224,11 +256,11 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
                     "alter @vforce_$i\[acmag\] = 0"
             }
         }
-        lappend ring_decks [jitter::write_deck $dir ring_noise_$half $header $netlist [join $sources \n] [join $lines \n]]
+        lappend noise_jobs [jitter::write_deck $dir ring_noise_$share $header $netlist [join $sources \n] [join $lines \n]]
     }
-    jitter::run_decks $ring_decks
-    jitter::run_decks [list [jitter::write_deck $dir bias_noise $header $netlist [join $bias_sources \n] [join [list \
-        "noise v(sense_pump) vnoise_input dec 4 1k 100meg" "setplot noise1" "wrdata bias_noise.txt onoise_spectrum"] \n]]]
+    lappend noise_jobs [jitter::write_deck $dir bias_noise $header $netlist [join $bias_sources \n] [join [list \
+        "noise v(sense_pump) vnoise_input dec 4 1k 100meg" "setplot noise1" "wrdata bias_noise.txt onoise_spectrum"] \n]]
+    jitter::run_decks $noise_jobs
 
     # phase noise and jitter by source
     set csv [file join $dir phase_noise.csv]

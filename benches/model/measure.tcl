@@ -250,15 +250,15 @@ proc model_blocks::measure {dir header netlist vdd} {
     set ::model_blocks::exponent [expr {log($f_end15 / $::model_blocks::f_end0) / log(19.0 / 4.0)}]
 
     # the bands on either side of each target at five control voltages, a deck a band, with the ring's
-    # restart beside them in the band that the band law puts nearest 700 MHz. A pair that does not
-    # straddle its target at vmid is moved by one band, and a restart band that the measured centres
-    # do not confirm is run again.
+    # restart beside them in both bands that the band law puts around 700 MHz, since the law alone
+    # missed the nearest band by one at every corner. A pair that does not straddle its target at vmid
+    # is moved by one band, and a nearest band without a restart run gets one in the next round.
     set measured [dict create]
     set pairs [dict create]
     foreach target $::model_blocks::targets {
         dict set pairs $target [model_blocks::predicted_below $target]
     }
-    set restart_band {}
+    set restarts [dict create]
     for {set attempt 0} {$attempt < 3} {incr attempt} {
         set jobs {}
         set fresh {}
@@ -274,11 +274,19 @@ proc model_blocks::measure {dir header netlist vdd} {
             }
         }
         set centres [model_blocks::centres $measured]
-        set nearest [nearest_band $centres 700e6]
-        set restart_job [expr {$nearest ne $restart_band}]
-        if {$restart_job} {
-            set restart_band $nearest
-            lappend jobs [model_blocks::restart_deck $restart_band [lindex $centres $restart_band] $vmid $vdd]
+        set candidates [list [nearest_band $centres 700e6]]
+        if {$attempt == 0} {
+            set below 0
+            for {set band 0} {$band < 15} {incr band} {
+                if {[lindex $centres $band] <= 700e6} { set below $band }
+            }
+            set candidates [lsort -unique -integer [concat $candidates $below [expr {$below + 1}]]]
+        }
+        set started {}
+        foreach band $candidates {
+            if {[dict exists $restarts $band]} { continue }
+            lappend started $band
+            lappend jobs [model_blocks::restart_deck $band [lindex $centres $band] $vmid $vdd]
         }
         if {[llength $jobs] == 0} { break }
         set texts [model_blocks::run_jobs bands $jobs]
@@ -289,7 +297,9 @@ proc model_blocks::measure {dir header netlist vdd} {
             }
             dict set measured $band $curve
         }
-        if {$restart_job} { set restart_text [lindex $texts end] }
+        foreach band $started text [lrange $texts [llength $fresh] end] {
+            dict set restarts $band $text
+        }
 
         set moved 0
         dict for {target below} $pairs {
@@ -303,8 +313,13 @@ proc model_blocks::measure {dir header netlist vdd} {
                 set moved 1
             }
         }
-        if {!$moved && [nearest_band [model_blocks::centres $measured] 700e6] == $restart_band} { break }
+        set restart_band [nearest_band [model_blocks::centres $measured] 700e6]
+        if {!$moved && [dict exists $restarts $restart_band]} { break }
     }
+    if {![dict exists $restarts $restart_band]} {
+        error "no restart run in band $restart_band, the band nearest 700 MHz, after three rounds"
+    }
+    set restart_text [dict get $restarts $restart_band]
     lappend figures "measured_bands = [lsort -integer [dict keys $measured]]"
     dict for {band curve} $measured {
         lappend figures "band_frequency_hz_$band = $curve"

@@ -442,36 +442,63 @@ calibration. Each such band is evaluated where it reaches the target with its cu
 simulated band by the law f proportional to m to the power fitted from band 0 and band 15 at vmid.
 
 Sizing
-   alpha and C1 were chosen with `python3 -m model.loop figures PARAMETERS --pump-scale K --c1-scale C
-   --c2-scale C` on the parameter files of the model bench at typical and slow (schematic, alpha 0.6,
-   R 20 kOhm, C1 45 pF). alpha 0.8 (eight source legs over ten) with C1 34 pF, C2 0.85 pF and R 20 kOhm
-   (R * C1 = 0.68 us) gave the widest margin. No ratio from 0.6 to 1.0 with C1 from 25 to 45 pF held the
-   slow corner inside 12 to 40, because its points spread over a ratio of 3.6.
+   alpha, R, C1 and C2 were chosen with `python3 -m model.loop figures PARAMETERS --pump-scale K
+   --r-scale R --c1-scale C --c2-scale C2` on the parameter files of the last whole CI run of the model
+   bench (schematic, alpha 8/10, R 20 kOhm, C1 34.2 pF, C2 0.85 pF, at typical, slow, fast, and typical
+   and fast at 125 C), and relock and the N step were run on the scaled files with
+   benches/logic/model_runs.tcl. alpha 5/10 (five source legs over a mirror input of ten), R 20 kOhm,
+   C1 44.5 pF and C2 1.7 pF (R * C1 = 0.89 us) gave fref/BW from 15.1 to 25.7 at every point the loop
+   can sit in, peaking at most 1.07 dB, relock at most 1.09 us and the N step at most 6.75 us. C1 and C2
+   are MIM capacitors of 2 fF/um2 and take about 23,100 um2 together (C1 + C2 = 46.2 pF), against
+   17,300 um2 for the earlier 35 pF.
+
+   alpha 4/10 with R 24 kOhm and the earlier capacitors gave the same bandwidth without more area, and
+   the model bench at fast met every row with it (fref/BW 18.7 and 20.8, schematic). It was set aside
+   because the pump leaves a net charge of a few fC in the filter each cycle, which the loop cancels with
+   a phase offset of that charge over Icp. At alpha 4/10 the offset at fast and 125 C was -174 ps against
+   -87 ps at alpha 8/10, and the reference spur from that charge grows as its square over Icp * C2.
+   alpha 5/10 with C2 doubled keeps Icp * C2 at 1.25 times its earlier value. This is an estimate by
+   hand; the loop bench, which judges the spur, has not been run with the new sizing.
+
+   The planted pump fault (tests/faults/pump_half_legs.patch, two source legs in place of five) was
+   applied to a copy and run through the model bench at typical (schematic): fref/BW 43.3 at N = 7 and
+   53.3 at N = 14 against 40, so bandwidth_n14 catches it.
 
 Figures
-   model bench, schematic, with the sizing above:
+   model bench, schematic, with the sizing above (signoff sim of the bench model at each corner; relock
+   and the N step at fast from benches/logic/model_runs.tcl on that run's parameter file, because the
+   run reached its 30-minute time-out on a machine with a load average near 28 before it printed them):
 
    ============================  ==========  ==========  ==========
    Figure                        typical     slow        fast
    ============================  ==========  ==========  ==========
-   fref/BW at N = 7, worst       14.7        12.8        15.6
-   fref/BW at N = 14, worst      30.2        45.4        17.3
-   peaking at N = 7              1.28 dB     0.91 dB     1.07 dB
-   peaking at N = 14             1.25 dB     1.31 dB     1.48 dB
-   pump gain at vmid             33.0 uA     30.7 uA     36.4 uA
-   pump offset (fb against ref)  -12 ps      -35 ps      +28 ps
+   fref/BW at N = 7, worst       15.7        17.2        15.2
+   fref/BW at N = 14, worst      18.7        27.0        16.8
+   peaking at N = 7              0.82 dB     0.88 dB     0.96 dB
+   peaking at N = 14             0.89 dB     0.86 dB     1.01 dB
+   relock                        0.81 us     1.13 us     0.83 us
+   N step from 10 to 14          3.47 us     6.83 us     5.65 us
+   pump gain at vmid             21.6 uA     17.6 uA     25.0 uA
+   pump offset (fb against ref)  -42 ps      -40 ps      +36 ps
    R, C1, C2                     20.0 kOhm,  23.9 kOhm,  16.8 kOhm,
-                                 34.2 pF,    38.4 pF,    30.3 pF,
-                                 0.84 pF     0.95 pF     0.74 pF
+                                 45.0 pF,    50.5 pF,    39.8 pF,
+                                 1.67 pF     1.87 pF     1.47 pF
    in_window width               1.02 ns     1.41 ns     0.76 ns
    standby leakage into vctrl    0.006 nA    0.20 nA     0.007 nA
-   divider restart latency       1.07 ns     1.45 ns     0.98 ns
-   ring start                    20.2 ns     19.5 ns     13.2 ns
-   standby supply current        255 uA      223 uA      307 uA
+   divider restart latency       1.03 ns     1.55 ns     0.87 ns
+   ring start                    19.8 ns     20.5 ns     11.5 ns
+   standby supply current        365 uA      314 uA      438 uA
    ============================  ==========  ==========  ==========
 
-   With alpha 0.6 and C1 45 pF the model bench gave fref/BW of 44.3 and 42.5 at typical and 34.1 and
-   58.9 at slow (N = 7 and 14).
+   The jitter estimate at typical is 70.2 ps rms (model estimate from schematic simulations), against
+   15 ps in the specification, nearly all of it flicker noise of the bias mirrors carried through vctrl.
+
+   The run of the typical corner at 125 C, where only relock is judged, gave relock 0.95 us, the N step
+   6.33 us, and fref/BW 13.2 at N = 7 and 15.6 at N = 14 with peaking at most 1.03 dB. The loop is
+   widest there, because the bands run slower when hot and the search leaves them higher in the
+   window, so a floor current that holds the bands better over temperature would also centre the loop.
+   The runs at fast and 125 C and at slow and 125 C with this sizing were stopped to free the machine,
+   and slow itself runs at 125 C.
 
 Top of the window compressed
    The worst points sit where a band runs slow and the loop works near the top of the window, where the
@@ -496,11 +523,43 @@ Gmin warnings voided the model runs
    failed" before a successful source stepping stopped the bench. The model bench's own decks excuse that
    warning only.
 
+Loop too wide after the converter redesign
+   The redesigned converter raised the bias gain g to about 29.6 uA/V, and the pump current follows
+   I_unit, so with alpha 8/10 the last whole CI run gave fref/BW of 9.7, 9.5 and 9.6 at N = 7 and 11.9,
+   13.3 and 10.7 at N = 14 (typical, slow, fast; model bench, schematic), below the 12 that the
+   specification allows. The loop was sized again from the measured Kvco and pump charge, as above.
+
 Bench time
-   The model bench measures two bands on either side of each target at five control voltages, so 20 of its
-   24 tuning runs are spent there, at 50 steps a cycle or more (62 at typical, 51 at fast). It took 800 s
-   at typical (716 s of CPU), 869 s at slow (856 s) and 1002 s at fast (904 s) with four to six other
-   simulations running, longer than the 10 minutes aimed at.
+   The model bench ran its decks one after another and spent 956 s measuring at typical in the last
+   whole CI run, 1686 s with the jitter estimate. The decks now run in three groups through
+   run_ngspice_jobs with four workers: vmid alone, then the end bands, pump charge, in_window delays,
+   unit current, standby and filter, then one deck for each band beside the ring's restart. The
+   standby deck reads three operating points instead of a 25-point DC sweep of both filter nodes, of
+   which only the diagonal was used. In the runs above, on a machine with a load average of 20 to 28
+   from the other benches, the groups took 7, 190 and 711 s at typical, 5, 151 and 947 s at slow and
+   35, 336 and 1399 s at fast, the band decks alone several times their time on a quiet machine. Every
+   tuning run keeps 50 steps a cycle or more at the measured frequency (61 at typical, 63 at slow, 51 at
+   fast). In those runs the restart ran in the band that the band law puts nearest 700 MHz, which was
+   one band above the measured nearest at every corner, so a second restart round followed each time.
+   It now runs in both bands that the law puts around 700 MHz, beside the band decks.
+
+   The jitter estimate shares its kicks among three runs that start together, each settling for 40 ns
+   and then taking a third of the kicks a node, moved back by whole cycles so that every kick keeps its
+   phase, beside the reference run. Every run carries every kick source, held at zero where a kick
+   belongs to another run, so all four step through the same breakpoints. Each run is 103 ns long
+   against 214 ns for the single kicked run before. The .noise points are dealt over four decks, which
+   run beside the bias deck.
+
+Jitter estimate stopped by the time-out
+   At typical, with the groups and shared kicks above, the bench reached its 30-minute time-out in the
+   .noise decks, after 914 s of block measurement and relock runs and 15 minutes of trims and kicks on
+   a machine with a load average near 24, so the run printed no jitter. noise_jitter, run by hand on
+   that run's parameter file, gave 70.2 ps rms in 1227 s on the same machine. With both restarts in
+   the band round, the next run at typical (load average near 12) finished in 990 s: 419 s of block
+   measurement (6, 105 and 304 s for the three groups) and 552 s of jitter estimate (trims 68 s at
+   68 steps a cycle, kicks 354 s at 212 steps a cycle, .noise 118 s). It gave 70.2 ps rms (schematic,
+   model estimate), 69.9 ps of it from the bias through vctrl and 6.1 ps from the ring, and
+   doc/plots/phase_noise_typical.png is made from it. No run on a quiet machine was made.
 
 Noise estimate
 --------------

@@ -495,8 +495,9 @@ Figures
 
    The run of the typical corner at 125 C, where only relock is judged, gave relock 0.95 us, the N step
    6.33 us, and fref/BW 13.2 at N = 7 and 15.6 at N = 14 with peaking at most 1.03 dB. The loop is
-   widest there, because the bands run slower when hot and the search leaves them higher in the
-   window, so a floor current that holds the bands better over temperature would also centre the loop.
+   widest there, because the bands run slower when hot, so the search picks a faster band and the loop
+   sits lower in the window, where Kvco is higher (band 3 at 0.76 V, 242 MHz/V, against band 1 at
+   0.97 V, 188 MHz/V, at 27 C and N = 7).
    The runs at fast and 125 C and at slow and 125 C with this sizing were stopped to free the machine,
    and slow itself runs at 125 C.
 

@@ -23,6 +23,10 @@ print_figure vmid_v [dict get $calibration vmid]
 print_figure band [dict get $calibration band] %d
 print_figure band_error_pct [dict get $calibration band_error_pct]
 print_figure restart_latency_ps [expr {[dict get $calibration latency] * 1e12}]
+print_figure ring_scale [dict get $calibration scale] %.5f
+print_figure ring_drift_pct [dict get $calibration ring_drift_pct]
+print_figure ring_kvco_mhz_per_v [expr {[dict get $calibration ring_kvco] / 1e6}]
+print_figure ring_pole_ns [expr {[dict get $calibration ring_pole] * 1e9}]
 print_figure blocks_steps_per_cycle [dict get $calibration steps_per_cycle]
 print_figure blocks_wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
 
@@ -41,12 +45,14 @@ print_figure phase_error_ps [expr {abs([dict get $settling phase_error_signed_ps
 # transistor run: whole deck started in lock, then the two steps
 set transistor [loop_runs::transistor $dir $header $netlist $vdd $calibration $settling $fref $modulus]
 foreach name {count_right correction_right first_phase_error_ps tenth_phase_error_ps phase_error_ps
-              model_kvco_mhz_per_v model_pump_gain_ua wall_s steps_per_cycle} {
+              start_vctrl_mv start_c1top_mv start_ring_control_mv model_kvco_mhz_per_v model_pump_gain_ua wall_s steps_per_cycle} {
     print_figure transistor_$name [dict get $transistor $name]
 }
-# spur_dbc and power_mw are the transistor run's, over the lock cycles before the phase step
-foreach name {spur_dbc power_mw phase_step_error_pct frequency_step_error_pct} {
+# spur_dbc and power_mw are the transistor run's, over the last eight cycles of its phase-step deck
+foreach name {spur_dbc wake_spur_dbc power_mw phase_step_error_pct frequency_step_error_pct} {
     print_figure $name [dict get $transistor $name]
 }
 
+# the settling run counts its steps a reference cycle, the others a ring cycle
+print_figure steps_per_cycle [expr {min([dict get $calibration steps_per_cycle], [dict get $transistor steps_per_cycle])}]
 print_figure wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f

@@ -3,7 +3,11 @@
 The transistor run gives one phase error a reference cycle, e_k = t_fb,k - t_ref,k (s), from the rising
 edges of fb and of the reference, each fb edge paired with the nearest reference edge. The model predicts
 the same sequence from the same reference edges, starting from the first fb edge after the loop is
-released, with the filter at its lock voltages and the ring at N * fref.
+released, with the ring at N * fref at the lock voltages. The filter starts at its lock voltages, or, where
+the run's filter voltages are given, at their offsets from lock just before the first edge of that cycle,
+so that whatever the pump's enable leaves on the filter is a start state of both and not part of a
+response. The ring's frequency follows vctrl through one pole, whose time constant the loop bench
+measures on the ring with a step of its control.
 
 The response to a step is the change of the phase error from the last cycle before the step,
 r_k = e_k - e_(k0 - 1), over the cycles from the step up to the next step or the end of the run. The
@@ -18,6 +22,8 @@ from scipy.optimize import brentq
 
 from model.loop import Loop, ParameterError, band_curve, read_parameters
 from model.measure import MeasurementError, edges, read_table
+
+START_GUARD = 50e-12
 
 
 def filter_voltage_integral(loop, v2, v1, duration):
@@ -34,11 +40,37 @@ def filter_voltage_integral(loop, v2, v1, duration):
     return integral, v2_end, v1_end
 
 
-def model_fb_edges(loop, ref_edges, first_fb, offset=0.0):
-    """fb edges of the linear loop for the given reference edges; the pump's charge lands as one impulse
-    on vctrl at the later of each pair of edges."""
+def ring_control_integral(loop, v2, v1, u, duration, tau):
+    """Integral of the ring's control u over duration, with u following vctrl through one pole of time
+    constant tau, and the states (v2, v1, u) at its end; no pump current. With tau = 0, u is vctrl."""
+    integral, v2_end, v1_end = filter_voltage_integral(loop, v2, v1, duration)
+    if tau == 0:
+        return integral, v2_end, v1_end, v2_end
+    total = loop.c1 + loop.c2
+    average = (loop.c1 * v1 + loop.c2 * v2) / total
+    swing = loop.c1 / total * (v2 - v1)
+    tau_filter = loop.r * loop.c1 * loop.c2 / total
+    if abs(tau_filter - tau) < 1e-6 * tau_filter:
+        tau = tau_filter * (1 + 1e-6)
+
+    # vctrl is average + swing * exp(-t / tau_filter) between pump charges
+    forced = swing * tau_filter / (tau_filter - tau)
+    free = u - average - forced
+    integral = (average * duration + forced * tau_filter * (1 - np.exp(-duration / tau_filter))
+                + free * tau * (1 - np.exp(-duration / tau)))
+    u_end = average + forced * np.exp(-duration / tau_filter) + free * np.exp(-duration / tau)
+    return integral, v2_end, v1_end, u_end
+
+
+def model_fb_edges(loop, ref_edges, first_fb, offset=0.0, v2=0.0, v1=0.0, u=None, tau=0.0):
+    """fb edges of the linear loop for the given reference edges, from the filter voltages v2 (vctrl) and
+    v1 (C1) and the ring's control u about their lock values at the first fb edge (u = v2 unless given).
+    The ring follows vctrl through one pole of time constant tau, and the pump's charge lands as one
+    impulse on vctrl at the later of each pair of edges."""
     if loop.fref is None:
         raise MeasurementError("the model needs the loop's reference frequency")
+    if not tau >= 0:
+        raise MeasurementError(f"ring control pole {tau!r} s is not a time")
     ref_edges = np.asarray(ref_edges, dtype=float)
     later = ref_edges[ref_edges > first_fb - 0.5 / loop.fref]
     if later.size < 2:
@@ -46,21 +78,23 @@ def model_fb_edges(loop, ref_edges, first_fb, offset=0.0):
 
     f0 = loop.n * loop.fref
     span = loop.n / f0
-    v2 = v1 = 0.0
+    u = v2 if u is None else u
     fb = [float(first_fb)]
     for t_ref in later[:-1]:
         t_fb = fb[-1]
         charge_time = max(t_fb, t_ref)
-        lead, v2, v1 = filter_voltage_integral(loop, v2, v1, charge_time - t_fb)
+        lead, v2, v1, u = ring_control_integral(loop, v2, v1, u, charge_time - t_fb, tau)
         lead_cycles = f0 * (charge_time - t_fb) + loop.kvco * lead
         v2 += loop.icp * (t_fb - t_ref - offset) / loop.c2
+        if tau == 0:
+            u = v2
 
-        def short_of_n(duration, v2=v2, v1=v1):
-            integral = filter_voltage_integral(loop, v2, v1, duration)[0]
+        def short_of_n(duration, v2=v2, v1=v1, u=u):
+            integral = ring_control_integral(loop, v2, v1, u, duration, tau)[0]
             return lead_cycles + f0 * duration + loop.kvco * integral - loop.n
 
         duration = brentq(short_of_n, 0.0, 4 * span, xtol=1e-18, rtol=1e-14)
-        _, v2, v1 = filter_voltage_integral(loop, v2, v1, duration)
+        _, v2, v1, u = ring_control_integral(loop, v2, v1, u, duration, tau)
         fb.append(charge_time + duration)
     return np.array(fb)
 
@@ -115,15 +149,50 @@ def chosen_band(parameters, target):
     return band, centres[band]
 
 
-def model_loop(parameters, band, vctrl, n):
-    """The loop model at a band and control voltage, from the fitted parameter file."""
-    kvco = float(band_curve(parameters, band).derivative()(vctrl))
+def model_loop(parameters, band, vctrl, n, ring_scale=1.0):
+    """The loop model at a band and control voltage, from the fitted parameter file, with the band's curve
+    scaled by ring_scale."""
+    kvco = ring_scale * float(band_curve(parameters, band).derivative()(vctrl))
     return Loop(icp=parameters["pump_gain_a"], kvco=kvco, n=n, r=parameters["r_ohm"], c1=parameters["c1_f"],
                 c2=parameters["c2_f"], fref=parameters["fref_hz"])
 
 
+def followed(t, v, tau):
+    """v seen through one pole of time constant tau, exact for v linear between its samples."""
+    t = np.asarray(t, dtype=float)
+    v = np.asarray(v, dtype=float)
+    if tau == 0:
+        return v.copy()
+    step = np.diff(t)
+    slope = np.diff(v) / np.where(step > 0, step, 1.0)
+    decay = np.exp(-step / tau)
+    out = np.empty_like(v)
+    out[0] = v[0]
+    for k in range(step.size):
+        out[k + 1] = v[k + 1] - slope[k] * tau + (out[k] - v[k] + slope[k] * tau) * decay[k]
+    return out
+
+
+def start_state(table, args, ref_edges, first_fb, fref, tau=0.0):
+    """vctrl, C1 and the ring's control (vctrl through the pole tau) about their lock values just before
+    the first fb edge or its reference edge, whichever comes first, so that neither edge's pump current
+    is in them."""
+    t = table["time"]
+    paired = ref_edges[np.argmin(np.abs(ref_edges - first_fb))]
+    at = min(paired, first_fb) - START_GUARD
+    if not t[0] <= at <= t[-1]:
+        raise MeasurementError(f"no filter voltages at {at:g} s, before the first fb edge")
+    vctrl = table[args.vctrl_column]
+    return (float(np.interp(at, t, vctrl)) - args.vctrl,
+            float(np.interp(at, t, table[args.c1top_column])) - args.c1top,
+            float(np.interp(at, t, followed(t, vctrl, tau))) - args.vctrl)
+
+
 def compare(args):
-    table = read_table(args.file, [args.clock, args.ref, args.fb])
+    names = [args.clock, args.ref, args.fb]
+    if args.vctrl_column:
+        names += [args.vctrl_column, args.c1top_column]
+    table = read_table(args.file, names)
     t = table["time"]
     level = args.vdd / 2
     ref_edges = edges(t, table[args.ref], level)
@@ -134,27 +203,39 @@ def compare(args):
         raise MeasurementError(f"{fb_edges.size} fb edges after the release, {args.lock_cycles + 2} needed")
 
     parameters = read_parameters(args.parameters)
-    loop = model_loop(parameters, args.band, args.vctrl, args.n)
+    loop = model_loop(parameters, args.band, args.vctrl, args.n, args.ring_scale)
+    if not 0 <= args.start_cycle < args.lock_cycles:
+        raise MeasurementError(f"the model must start within the {args.lock_cycles} lock cycles")
+    first = fb_edges[args.start_cycle]
+    if args.vctrl_column:
+        v2, v1, u = start_state(table, args, ref_edges, first, loop.fref, args.ring_pole)
+    else:
+        v2 = v1 = u = 0.0
     times, transistor = phase_errors(ref_edges, fb_edges, loop.fref)
-    predicted = model_fb_edges(loop, ref_edges, fb_edges[0], parameters["pump_offset_s"])
+    predicted = model_fb_edges(loop, ref_edges, first, parameters["pump_offset_s"], v2, v1, u, args.ring_pole)
     model_times, model = phase_errors(ref_edges, predicted, loop.fref)
+    lock = transistor[:args.lock_cycles]
     common = np.intersect1d(times, model_times)
     transistor = transistor[np.isin(times, common)]
     model = model[np.isin(model_times, common)]
 
-    lock = transistor[:args.lock_cycles]
     counts = counts_per_cycle(clk_edges, fb_edges[:args.lock_cycles + 1])
-    return {
+    figures = {
         "count_right": int(np.all(counts == args.n)),
         "correction_right": int(abs(lock[-1]) < abs(lock[0])),
         "first_phase_error_ps": lock[0] * 1e12,
         "tenth_phase_error_ps": lock[-1] * 1e12,
-        "phase_step_error_pct": step_error_pct(common, model, transistor, args.phase_step, args.frequency_step),
-        "frequency_step_error_pct": step_error_pct(common, model, transistor, args.frequency_step),
-        "phase_step_peak_ps": float(np.max(np.abs(transistor[common >= args.phase_step]))) * 1e12,
-        "model_kvco_mhz_per_v": loop.kvco / 1e6,
-        "model_pump_gain_ua": loop.icp * 1e6,
+        "start_vctrl_mv": v2 * 1e3,
+        "start_c1top_mv": v1 * 1e3,
+        "start_ring_control_mv": u * 1e3,
     }
+    if args.phase_step is not None:
+        end = np.inf if args.frequency_step is None else args.frequency_step
+        figures["phase_step_error_pct"] = step_error_pct(common, model, transistor, args.phase_step, end)
+        figures["phase_step_peak_ps"] = float(np.max(np.abs(transistor[common >= args.phase_step]))) * 1e12
+    if args.frequency_step is not None:
+        figures["frequency_step_error_pct"] = step_error_pct(common, model, transistor, args.frequency_step)
+    return figures | {"model_kvco_mhz_per_v": loop.kvco / 1e6, "model_pump_gain_ua": loop.icp * 1e6}
 
 
 def stand_ins(args):
@@ -183,11 +264,20 @@ def main(argv=None):
     run.add_argument("--band", type=int, required=True, help="the band the loop runs in")
     run.add_argument("--n", type=int, required=True, help="divide ratio")
     for name, text in (("vdd", "supply voltage in V"), ("vctrl", "control voltage in lock in V"),
-                       ("release", "time in s the pfd and pump were released"),
-                       ("phase-step", "time in s between the last reference edge before the phase step and the step"),
-                       ("frequency-step", "the same for the frequency step")):
+                       ("release", "time in s the pfd and pump were released")):
         run.add_argument(f"--{name}", type=float, required=True, help=text)
-    run.add_argument("--lock-cycles", type=int, default=10, help="cycles in lock before the phase step")
+    run.add_argument("--phase-step", type=float,
+                     help="time in s between the last reference edge before the phase step and the step")
+    run.add_argument("--frequency-step", type=float, help="the same for the frequency step")
+    run.add_argument("--c1top", type=float, help="C1's voltage in lock in V, with --c1top-column")
+    run.add_argument("--vctrl-column", help="vctrl's vector, to start the model from the run's filter voltages")
+    run.add_argument("--c1top-column", help="C1's vector, with --vctrl-column")
+    run.add_argument("--ring-scale", type=float, default=1.0, help="factor on the band's curve")
+    run.add_argument("--ring-pole", type=float, default=0.0,
+                     help="time constant in s with which the ring's frequency follows vctrl")
+    run.add_argument("--start-cycle", type=int, default=0,
+                     help="lock cycle whose fb edge starts the model, counted from the first after the release")
+    run.add_argument("--lock-cycles", type=int, default=10, help="cycles in lock before the first step")
     run.add_argument("--clock", default="v(clk_out)")
     run.add_argument("--ref", default="v(ref_clk)")
     run.add_argument("--fb", default="v(fb)")
@@ -199,8 +289,16 @@ def main(argv=None):
 
     try:
         if args.command == "compare":
-            if args.phase_step >= args.frequency_step:
+            if args.phase_step is None and args.frequency_step is None:
+                raise MeasurementError("no step to compare")
+            if args.phase_step is not None and args.frequency_step is not None and args.phase_step >= args.frequency_step:
                 raise MeasurementError("the phase step must come before the frequency step")
+            if (args.vctrl_column is None) != (args.c1top_column is None) or (args.c1top_column and args.c1top is None):
+                raise MeasurementError("--vctrl-column, --c1top-column and --c1top go together")
+            if not args.ring_pole >= 0:
+                raise MeasurementError(f"ring pole {args.ring_pole!r} s is not a time")
+            if not args.ring_scale > 0:
+                raise MeasurementError(f"ring scale {args.ring_scale!r} is not positive")
             figures = compare(args)
         else:
             figures = stand_ins(args)

@@ -218,6 +218,61 @@ def settle_time(edge_times, ref_edges, f_target, cycles, t_enable, limit_ppm=100
     return float(stops[first] - t_enable)
 
 
+def step_phase(elapsed, tau):
+    """Cycles gained by a unit frequency step seen through one pole of time constant tau, after elapsed s."""
+    elapsed = np.maximum(elapsed, 0.0)
+    return elapsed - tau * (1 - np.exp(-elapsed / tau))
+
+
+def control_step(edge_times, t_step, t_start, longest=100e-9):
+    """Frequency step and the time constant with which the ring follows a step of its control at t_step,
+    fitted to the clock's edges from t_start as whole cycles: k = k0 + f (t - t_step) + df g(t - t_step)."""
+    from scipy.optimize import minimize_scalar
+
+    edge_times = np.asarray(edge_times, dtype=float)
+    selected = edge_times[edge_times >= t_start]
+    before = np.count_nonzero(selected < t_step)
+    after = selected.size - before
+    if before < MINIMUM_EDGES or after < 4 * MINIMUM_EDGES:
+        raise MeasurementError(f"{before} clock edges before the step and {after} after it, at least "
+                               f"{MINIMUM_EDGES} and {4 * MINIMUM_EDGES} needed")
+    count = np.arange(selected.size, dtype=float)
+    elapsed = selected - t_step
+
+    def fit(tau):
+        basis = np.column_stack([np.ones_like(elapsed), elapsed, step_phase(elapsed, tau)])
+        coefficients, residual = np.linalg.lstsq(basis, count, rcond=None)[:2]
+        return coefficients, float(np.sum((basis @ coefficients - count) ** 2))
+
+    span = elapsed[-1]
+    best = minimize_scalar(lambda tau: fit(tau)[1], bounds=(1e-3 * span, min(longest, span)), method="bounded",
+                           options={"xatol": 1e-12})
+    tau = float(best.x)
+    coefficients, _ = fit(tau)
+    if tau > 0.99 * min(longest, span):
+        raise MeasurementError(f"the ring has not followed the step within {span:g} s")
+    return float(coefficients[2]), tau
+
+
+def measure_ring_step(args):
+    table = read_table(args.file, [args.clock])
+    t = table["time"]
+    level = args.vdd / 2 if args.level is None else args.level
+    clk_edges = edges(t, table[args.clock], level)
+    if not args.early < args.steady < args.step_time:
+        raise MeasurementError("the early window, the steady window and the step must come in that order")
+    early = frequency(clk_edges, args.early, args.steady)
+    steady = frequency(clk_edges, args.steady, args.step_time)
+    change, tau = control_step(clk_edges, args.step_time, args.steady)
+    return {
+        "steady_frequency_hz": steady,
+        "drift_pct": 100 * (steady / early - 1),
+        "step_frequency_hz": change,
+        "kvco_hz_per_v": change / args.step_v,
+        "control_pole_s": tau,
+    }
+
+
 def measure_loop(args):
     names = [args.clock, args.ref, args.fb, args.supply] + ([args.lock] if args.lock else [])
     table = read_table(args.file, names)
@@ -319,12 +374,26 @@ def main(argv=None):
     settling.add_argument("--c1top", default="v(c1top)")
     settling.add_argument("--level", type=float, help="edge threshold in V, vdd/2 by default")
     settling.add_argument("--enable-time", type=float, required=True, help="time in s the loop was closed")
+    ring = commands.add_parser("ring-step", help="the ring's settled frequency and its response to a control step")
+    ring.add_argument("file", help="ngspice wrdata file with wr_singlescale and wr_vecnames")
+    ring.add_argument("--vdd", type=float, required=True, help="supply voltage in V")
+    ring.add_argument("--clock", default="v(clk)")
+    ring.add_argument("--level", type=float, help="edge threshold in V, vdd/2 by default")
+    ring.add_argument("--early", type=float, required=True, help="start in s of the window before the steady one")
+    ring.add_argument("--steady", type=float, required=True, help="start in s of the steady window")
+    ring.add_argument("--step-time", type=float, required=True, help="time in s of the control step")
+    ring.add_argument("--step-v", type=float, required=True, help="the control step in V")
     args = parser.parse_args(argv)
 
     try:
-        if not (args.fref > 0 and args.n > 0 and args.vdd > 0):
+        if args.command == "ring-step":
+            if not (args.vdd > 0 and args.step_v != 0):
+                raise MeasurementError("vdd must be positive and the step other than zero")
+            figures = measure_ring_step(args)
+        elif not (args.fref > 0 and args.n > 0 and args.vdd > 0):
             raise MeasurementError("fref, n and vdd must be positive")
-        figures = measure_loop(args) if args.command == "loop" else measure_settling(args)
+        else:
+            figures = measure_loop(args) if args.command == "loop" else measure_settling(args)
     except (MeasurementError, OSError) as error:
         print(f"model.measure: {error}", file=sys.stderr)
         return 1

@@ -7,8 +7,9 @@ import numpy as np
 import pytest
 from scipy.integrate import solve_ivp
 
-from model.agreement import (chosen_band, counts_per_cycle, filter_voltage_integral, model_fb_edges, model_loop,
-                             phase_errors, step_error_pct)
+from model.agreement import (START_GUARD, chosen_band, counts_per_cycle, filter_voltage_integral, followed,
+                             model_fb_edges, model_loop, phase_errors, ring_control_integral, start_state,
+                             step_error_pct)
 from model.loop import Loop, band_curve, read_parameters
 from model.measure import MeasurementError
 
@@ -98,6 +99,69 @@ def test_model_offset_shifts_lock():
     assert errors[-1] == pytest.approx(50e-12, abs=2e-12)
 
 
+@pytest.mark.parametrize("sign", [1, -1])
+def test_model_started_off_lock_runs_off_that_way(sign):
+    ref = reference(30)
+    fb = model_fb_edges(LOOP, ref, ref[0], v2=sign * 10e-3, v1=sign * 10e-3)
+    _, errors = phase_errors(ref, fb, FREF)
+
+    # 10 mV on both capacitors is 3 MHz more ring, 0.06 cycles gained in 20 ns, so fb comes 86 ps early
+    assert errors[1] == pytest.approx(-sign * N * LOOP.kvco * 10e-3 / (N * FREF) ** 2, rel=0.02)
+    assert sign * errors[5] < sign * errors[1] < 0
+
+
+def test_model_takes_charge_left_on_vctrl_alone():
+    ref = reference(30)
+    on_vctrl = phase_errors(ref, model_fb_edges(LOOP, ref, ref[0], v2=10e-3), FREF)[1]
+    on_both = phase_errors(ref, model_fb_edges(LOOP, ref, ref[0], v2=10e-3, v1=10e-3), FREF)[1]
+
+    # charge on the ripple capacitor alone shares out to C1 within R * C2, so it moves the ring far less
+    integral = filter_voltage_integral(LOOP, 10e-3, 0.0, 1 / FREF)[0]
+    assert on_vctrl[1] == pytest.approx(-LOOP.kvco * integral / (N * FREF), rel=0.02)
+    assert on_both[1] < on_vctrl[1] < 0
+
+
+def test_followed_step_known_answer():
+    t = np.concatenate([[0.0, 10e-9, 10.001e-9], np.linspace(11e-9, 60e-9, 50)])
+    v = np.where(t >= 10.001e-9, 1.0, 0.0)
+    out = followed(t, v, 10e-9)
+
+    assert out[t == 30e-9][0] == pytest.approx(1 - np.exp(-2.0), abs=1e-3)
+    assert np.all(followed(t, v, 0.0) == v)
+
+
+def test_ring_control_follows_vctrl_through_its_pole():
+    loop = Loop(icp=1, kvco=1, n=1, r=1e4, c1=40e-12, c2=10e-12)
+    duration, tau = 50e-9, 8e-9
+
+    def rates(t, x):
+        current = (x[0] - x[1]) / loop.r
+        return [-current / loop.c2, current / loop.c1, (x[0] - x[2]) / tau, x[2]]
+
+    solved = solve_ivp(rates, (0, duration), [1.0, 0.2, 0.0, 0.0], rtol=1e-10, atol=1e-15)
+    integral, v2, v1, u = ring_control_integral(loop, 1.0, 0.2, 0.0, duration, tau)
+
+    assert integral == pytest.approx(solved.y[3, -1], rel=1e-6)
+    assert u == pytest.approx(solved.y[2, -1], rel=1e-6)
+    assert (v2, v1) == pytest.approx((solved.y[0, -1], solved.y[1, -1]), rel=1e-6)
+
+
+@pytest.mark.parametrize("tau", [0.0, 8e-9])
+def test_model_with_ring_pole_keeps_lock(tau):
+    ref = reference(20)
+    assert model_fb_edges(LOOP, ref, ref[0], tau=tau) == pytest.approx(ref[:20], abs=1e-16)
+
+
+def test_ring_pole_delays_the_first_correction():
+    ref = reference(20, phase_step_at=5)
+    quick = phase_errors(ref, model_fb_edges(LOOP, ref, ref[0]), FREF)[1]
+    slow = phase_errors(ref, model_fb_edges(LOOP, ref, ref[0], tau=10e-9), FREF)[1]
+
+    assert quick[6] - quick[5] > slow[6] - slow[5] > 0
+    with pytest.raises(MeasurementError):
+        model_fb_edges(LOOP, ref, ref[0], tau=-1e-9)
+
+
 def test_model_needs_reference_frequency():
     loop = Loop(icp=17e-6, kvco=300e6, n=N, r=20e3, c1=45e-12, c2=1.1e-12)
     with pytest.raises(MeasurementError):
@@ -177,6 +241,11 @@ def test_chosen_band_is_nearest_centre():
     assert chosen_band(parameters, centres[band - 1] + 1e3)[0] == band - 1
 
 
+def test_model_loop_scales_slope_with_ring():
+    parameters = read_parameters(CASES / "model_typical.json")
+    assert model_loop(parameters, 8, 0.848, N, 0.98).kvco == pytest.approx(0.98 * model_loop(parameters, 8, 0.848, N).kvco)
+
+
 def test_model_loop_takes_slope_of_band():
     parameters = read_parameters(CASES / "model_typical.json")
     loop = model_loop(parameters, 8, 0.848, N)
@@ -237,6 +306,57 @@ def test_compare_cli_agrees_with_itself_and_not_with_twice_the_gain(tmp_path):
     figures = dict(line.split(" = ") for line in doubled.stdout.splitlines())
     assert float(figures["phase_step_error_pct"]) > 5
     assert float(figures["frequency_step_error_pct"]) > 5
+
+
+class Arguments:
+    vctrl_column = "v(xpll.vctrl)"
+    c1top_column = "v(xpll.c1top)"
+    vctrl = 0.85
+    c1top = 0.84
+
+
+@pytest.mark.parametrize("fb_late", [True, False])
+def test_start_state_is_read_before_the_earlier_edge(fb_late):
+    t = np.linspace(0, 100e-9, 10001)
+    table = {"time": t, "v(xpll.vctrl)": 0.85 + 1e-3 * t / 1e-9, "v(xpll.c1top)": np.full_like(t, 0.845)}
+    ref = np.array([20e-9, 40e-9, 60e-9])
+    first_fb = 41e-9 if fb_late else 39e-9
+    v2, v1, u = start_state(table, Arguments, ref, first_fb, FREF)
+
+    earlier = min(40e-9, first_fb) - START_GUARD
+    assert v2 == pytest.approx(1e-3 * earlier / 1e-9, rel=1e-6)
+    assert v1 == pytest.approx(5e-3)
+    assert u == v2
+
+
+def test_start_state_refuses_time_outside_run():
+    t = np.linspace(30e-9, 100e-9, 101)
+    table = {"time": t, "v(xpll.vctrl)": np.full_like(t, 0.85), "v(xpll.c1top)": np.full_like(t, 0.84)}
+    with pytest.raises(MeasurementError):
+        start_state(table, Arguments, np.array([0.0, 20e-9, 40e-9]), 20.5e-9, FREF)
+
+
+def test_compare_cli_judges_each_step_alone(tmp_path):
+    parameters = read_parameters(CASES / "model_typical.json")
+    loop = model_loop(parameters, 8, 0.848, N)
+    ref = reference(40, frequency_step_at=12)
+    fb = model_fb_edges(loop, ref, ref[0])
+    path = write_run(tmp_path / "run.txt", ref, fb)
+    common = ["compare", str(path), "--parameters", str(parameter_file(tmp_path / "same.json", loop.icp)),
+              "--band", "8", "--n", "14", "--vdd", "1.8", "--vctrl", "0.848", "--release", "1e-9"]
+
+    result = subprocess.run([sys.executable, "-m", "model.agreement", *common, "--frequency-step", "235e-9",
+                             "--start-cycle", "3"], cwd=ROOT, capture_output=True, text=True)
+    assert result.returncode == 0, result.stderr
+    figures = dict(line.split(" = ") for line in result.stdout.splitlines())
+    assert float(figures["frequency_step_error_pct"]) < 1
+    assert "phase_step_error_pct" not in figures
+
+    for extra in ([], ["--frequency-step", "235e-9", "--start-cycle", "10"],
+                  ["--frequency-step", "235e-9", "--vctrl-column", "v(fb)"]):
+        result = subprocess.run([sys.executable, "-m", "model.agreement", *common, *extra], cwd=ROOT,
+                                capture_output=True, text=True)
+        assert result.returncode == 1
 
 
 def test_compare_cli_fails_on_missing_file(tmp_path):

@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from PIL import Image
 
-from model.measure import (MeasurementError, edges, initial_phase_error_ps, frequency, last_cycles_window, lock_error_ppm,
+from model.measure import (MeasurementError, control_step, edges, step_phase, initial_phase_error_ps, frequency, last_cycles_window, lock_error_ppm,
                            lock_time, phase_error_ps, power_mw, read_table, settle_time, spur_dbc, time_average,
                            window_errors_ppm, worst_spur)
 from model.plot_lock import frequency_per_cycle
@@ -469,3 +469,49 @@ def test_cli_settling_missing_column(tmp_path):
     result = settling_cli(settling_run(tmp_path / "settling.txt", 0.0, 400e-9), "--c1top", "v(absent)")
     assert result.returncode == 1
     assert "no column" in result.stderr
+
+
+# ring's response to a control step
+
+def stepped_edges(f0, change, tau, t_step, stop=140e-9):
+    t = np.linspace(0, stop, 400001)
+    cycles = f0 * t + change * step_phase(t - t_step, tau)
+    return np.interp(np.arange(1, int(cycles[-1])), cycles, t)
+
+
+@pytest.mark.parametrize("change, tau", [(6e6, 10e-9), (-6e6, 10e-9), (6e6, 4e-9)])
+def test_control_step_known_answer(change, tau):
+    found_change, found_tau = control_step(stepped_edges(690e6, change, tau, 80e-9), 80e-9, 60e-9)
+
+    assert found_change == pytest.approx(change, rel=0.02)
+    assert found_tau == pytest.approx(tau, rel=0.05)
+
+
+def test_control_step_of_a_ring_that_does_not_follow():
+    with pytest.raises(MeasurementError):
+        control_step(stepped_edges(690e6, 6e6, 1e-6, 80e-9), 80e-9, 60e-9)
+
+
+def test_control_step_needs_edges_on_both_sides():
+    with pytest.raises(MeasurementError):
+        control_step(stepped_edges(690e6, 6e6, 10e-9, 80e-9, stop=85e-9), 80e-9, 60e-9)
+
+
+def test_ring_step_cli(tmp_path):
+    t = np.arange(0, 140e-9, 2e-12)
+    edge_times = stepped_edges(690e6, 6e6, 10e-9, 80e-9)
+    phase = np.interp(t, edge_times, np.arange(edge_times.size))
+    path = write_wrdata(tmp_path / "ring.txt", {"time": t, "v(clk)": np.clip(0.9 - 1.35 * np.cos(2 * np.pi * phase), 0, 1.8)})
+    arguments = ["ring-step", str(path), "--vdd", "1.8", "--early", "40e-9", "--steady", "60e-9", "--step-time", "80e-9"]
+
+    result = run_cli(*arguments, "--step-v", "0.02")
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["kvco_hz_per_v"] == pytest.approx(300e6, rel=0.03)
+    assert found["control_pole_s"] == pytest.approx(10e-9, rel=0.1)
+    assert abs(found["drift_pct"]) < 0.05
+
+    assert run_cli(*arguments, "--step-v", "0").returncode == 1
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(clk)\n0 0.1\n1e-9 x\n")
+    assert run_cli(*arguments[:1], str(garbled), *arguments[2:], "--step-v", "0.02").returncode == 1

@@ -79,40 +79,17 @@ lassign [loop_decks::steady_reference 5e-9 [expr {1.0 / $fref}] $reference_cycle
 set stop [expr {[lindex $rising end] + 0.5 / $fref}]
 set data [file join $dir acquisition.txt]
 set deck [file join $dir acquisition.cir]
-set cells [loop_decks::standard_cells]
-set top_file [file join $dir top.spice]
-set reference [loop_decks::reference $rising $periods]
-set instance [loop_decks::pll_instance]
-set logic [loop_decks::logic $image]
 set half [expr {$vdd / 2.0}]
-write_file $deck [subst -nocommands {* alauda-tile whole transistor acquisition at N = $modulus
-.include $header
-.include $netlist
-.include $cells
-.include $top_file
-
-vvdd vdd 0 {vdd}
-$reference
-vreset reset_source 0 pwl(0 0 50n 0 50.1n {vdd})
-rreset reset_source reset_b 50
-$instance
-
-$logic
-.control
-set num_threads=1
-option method=trap
-option klu
-save v(ref_clk) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.c1top) i(vvdd) v(lock_pin) v(pfd_enable_pin) v(preset_pin)
-tran $step $stop 0 $step
-set wr_singlescale
-set wr_vecnames
-wrdata $data v(ref_clk) v(fb) v(clk_out) v(xpll.vctrl) i(vvdd) v(lock_pin) v(pfd_enable_pin)
-meas tran first_enable when v(pfd_enable_pin)=$half rise=1
-let time_points = length(time)
-print time_points
-.endc
-.end
-}]
+set vectors {v(ref_clk) v(fb) v(clk_out) v(xpll.vctrl) i(vvdd) v(lock_pin) v(pfd_enable_pin)}
+loop_decks::write_deck $deck "alauda-tile whole transistor acquisition at N = $modulus" \
+    [list $header $netlist [loop_decks::standard_cells] [file join $dir top.spice]] \
+    [loop_decks::closed_loop [loop_decks::reference $rising $periods] $image] [join [list \
+        "save [join $vectors] v(xpll.c1top) v(preset_pin)" \
+        "tran $step $stop 0 $step" \
+        [loop_decks::write_data $data $vectors] \
+        "meas tran first_enable when v(pfd_enable_pin)=$half rise=1" \
+        "let time_points = length(time)" \
+        "print time_points"] \n]
 
 set run_started [clock milliseconds]
 set log [run_ngspice $deck [file join $dir acquisition.log]]

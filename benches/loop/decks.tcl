@@ -2,8 +2,11 @@
 
 namespace eval loop_decks {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
+    # pll_control's outputs in the order of its co-simulation vector; its error output is named status_error
+    # here, because ngspice lists node voltages at the start of a transient and a line that starts with
+    # "error" voids the run
     variable outputs {band3 band2 band1 band0 n3 n2 n1 n0 run bias_enable pfd_enable pump_enable preset
-        divider_reset_b lock error}
+        divider_reset_b lock status_error}
     # pll_control's clock-to-output delay, used where sources stand in for its levels
     variable logic_delay 300e-12
     variable edge 100e-12
@@ -117,6 +120,27 @@ proc loop_decks::steady_reference {start period cycles} {
         lappend periods $period
     }
     return [list $rising $periods]
+}
+
+# a deck of the loop: title, includes, circuit, then the control lines after the shared options
+proc loop_decks::write_deck {path title includes circuit control} {
+    set lines [list "* $title"]
+    foreach file $includes {
+        lappend lines ".include $file"
+    }
+    lappend lines $circuit ".control" "set num_threads=1" "option method=trap" "option klu" $control ".endc" ".end"
+    write_file $path [join $lines \n]\n
+}
+
+# the supply, the reference, the pll and pll_control in icarus, released from its own reset
+proc loop_decks::closed_loop {reference image} {
+    return [join [list "vvdd vdd 0 {vdd}" $reference \
+        "vreset reset_source 0 pwl(0 0 50n 0 50.1n {vdd})" "rreset reset_source reset_b 50" \
+        [pll_instance] "" [logic $image]] \n]
+}
+
+proc loop_decks::write_data {path vectors} {
+    return [join [list "set wr_singlescale" "set wr_vecnames" "wrdata $path [join $vectors]"] \n]
 }
 
 proc loop_decks::pll_instance {} {

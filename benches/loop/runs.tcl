@@ -6,8 +6,18 @@ namespace eval loop_runs {
     variable settling_steps 50
     # longest settling run, and the cycles after which it may stop once lock has settled
     variable settling_cycles 300
+    # pll_control's wake: the ring runs this many reference cycles before the divider restarts
+    variable ring_start_cycles 4
+    # the phase step follows the ten lock cycles; the frequency step runs in a deck of its own beside it,
+    # after fewer cycles, because the model carries the start on from the first fb edge
     variable lock_cycles 10
+    variable frequency_lock_cycles 6
+    # the pump's source mirror gate is released from vdd at the enable and settles over about two
+    # reference cycles, while the sink works at once, so the model starts from the filter voltages at
+    # the fb edge of this lock cycle
+    variable model_start_cycle 3
     variable phase_cycles 12
+    variable spur_cycles 8
     variable frequency_cycles 14
     variable phase_step 1e-9
     variable frequency_step 0.005
@@ -42,13 +52,6 @@ proc loop_runs::settling {dir header netlist vdd calibration fref modulus} {
     set step [expr {1.0 / ($fref * $settling_steps)}]
     set data [file join $dir settling.txt]
     set deck [file join $dir settling.cir]
-    set cells [loop_decks::standard_cells]
-    set blocks [file join $root benches behavioural blocks.spice]
-    set top_file [file join $dir settling_top.spice]
-    set models [loop_calibration::models $calibration $vdd]
-    set reference [loop_decks::reference $rising $periods]
-    set instance [loop_decks::pll_instance]
-    set logic [loop_decks::logic $image]
     set half [expr {$vdd / 2.0}]
     # after lock is flagged the run goes on in steps of a few cycles until the last window reads under
     # 70 ppm, or to its full length; the margin covers the measured window, which ends up to a cycle earlier
@@ -56,26 +59,7 @@ proc loop_runs::settling {dir header netlist vdd calibration fref modulus} {
     set window [expr {($window_cycles + 2) / $fref}]
     set last_check [expr {$stop - $check}]
     set window_edges [expr {$window_cycles + 1}]
-    write_file $deck [subst -nocommands {* alauda-tile settling run at N = $modulus, stand-in ring and divider
-.include $header
-.include $netlist
-.include $cells
-.include $blocks
-.include $top_file
-$models
-
-vvdd vdd 0 {vdd}
-$reference
-vreset reset_source 0 pwl(0 0 50n 0 50.1n {vdd})
-rreset reset_source reset_b 50
-$instance
-
-$logic
-.control
-set num_threads=1
-option method=trap
-option klu
-save v(ref_clk) v(fb) v(xpll.vctrl) v(xpll.c1top) v(lock_pin) v(pfd_enable_pin) v(preset_pin)
+    set control [subst -nocommands {save v(ref_clk) v(fb) v(xpll.vctrl) v(xpll.c1top) v(lock_pin) v(pfd_enable_pin) v(preset_pin)
 stop when v(lock_pin) > $half
 tran $step $stop 0 $step
 let now = time\[length(time) - 1\]
@@ -94,16 +78,13 @@ while going
 end
 delete all
 let run_end = time\[length(time) - 1\]
-print run_end
-set wr_singlescale
-set wr_vecnames
-wrdata $data v(ref_clk) v(fb) v(xpll.vctrl) v(xpll.c1top) v(lock_pin) v(preset_pin)
-meas tran first_enable when v(pfd_enable_pin)=$half rise=1
-let time_points = length(time)
-print time_points
-.endc
-.end
-}]
+print run_end}]
+    append control \n[loop_decks::write_data $data {v(ref_clk) v(fb) v(xpll.vctrl) v(xpll.c1top) v(lock_pin) v(preset_pin)}]
+    append control "\nmeas tran first_enable when v(pfd_enable_pin)=$half rise=1\nlet time_points = length(time)\nprint time_points"
+    loop_decks::write_deck $deck "alauda-tile settling run at N = $modulus, stand-in ring and divider" \
+        [list $header $netlist [loop_decks::standard_cells] [file join $root benches behavioural blocks.spice] [file join $dir settling_top.spice]] \
+        "[loop_calibration::models $calibration $vdd]\n\n[loop_decks::closed_loop [loop_decks::reference $rising $periods] $image]" \
+        $control
     set started [clock milliseconds]
     set log [run_ngspice $deck [file join $dir settling.log]]
     set wall_s [elapsed $started]
@@ -122,107 +103,116 @@ print time_points
     return $figures
 }
 
-# whole transistor deck started in lock at the settling run's filter voltages; in lock pll_control drives
-# only levels, so sources hold them through its 1 kOhm driver resistance, timed from the reference
-proc loop_runs::transistor {dir header netlist vdd calibration settling fref modulus} {
-    variable root
+# the whole transistor deck started in lock at the settling run's filter voltages, woken as pll_control
+# wakes it from standby: run rises on a reference edge, the divider restarts ring_start_cycles edges later
+# and the pfd and pump are released on the next falling edge. In lock pll_control drives only levels, so
+# sources hold them through its 1 kOhm driver resistance, timed from the reference.
+proc loop_runs::transistor_deck {dir name header netlist vdd calibration settling fref modulus lock_cycles step_kind step_cycles} {
     variable steps_per_cycle
-    variable lock_cycles
-    variable phase_cycles
-    variable frequency_cycles
+    variable ring_start_cycles
     variable phase_step
     variable frequency_step
-    variable window_cycles
-    set target [expr {$fref * $modulus}]
     set period [expr {1.0 / $fref}]
     set band [dict get $calibration band]
 
-    # reference: a restart edge, the lock cycles, then a phase step and a frequency step
     set start 5e-9
-    set restart_edge 1
-    set phase_edge [expr {$restart_edge + 1 + $lock_cycles}]
-    set frequency_edge [expr {$phase_edge + $phase_cycles}]
-    set last_edge [expr {$frequency_edge + $frequency_cycles}]
+    set restart_edge $ring_start_cycles
+    set step_edge [expr {$restart_edge + 1 + $lock_cycles}]
+    set last_edge [expr {$step_edge + $step_cycles}]
     set rising {}
     set periods {}
     set time $start
     for {set k 0} {$k <= $last_edge} {incr k} {
-        if {$k == $phase_edge} {set time [expr {$time + $phase_step}]}
-        set this_period [expr {$k >= $frequency_edge ? $period / (1 + $frequency_step) : $period}]
+        if {$step_kind eq "phase" && $k == $step_edge} {set time [expr {$time + $phase_step}]}
+        set this_period [expr {$step_kind eq "frequency" && $k >= $step_edge ? $period / (1 + $frequency_step) : $period}]
         lappend rising $time
         lappend periods $this_period
         set time [expr {$time + $this_period}]
     }
     set stop [expr {[lindex $rising end] + 0.25 * $period}]
 
-    # the divider restarts on a rising edge and the pfd and pump are released on the next falling edge
-    set restart [expr {[lindex $rising $restart_edge] + $loop_decks::logic_delay}]
-    set release [expr {[lindex $rising $restart_edge] + $period / 2 + $loop_decks::logic_delay}]
-    set levels [dict create run 1 bias_enable 1 preset 0 lock 1 error 0 divider_reset_b 1 pfd_enable 1 pump_enable 1]
+    set delay $loop_decks::logic_delay
+    set release [expr {[lindex $rising $restart_edge] + $period / 2 + $delay}]
+    set levels [dict create run 1 bias_enable 1 preset 0 lock 1 status_error 0 divider_reset_b 1 pfd_enable 1 pump_enable 1]
     foreach bit {3 2 1 0} {
         dict set levels band$bit [expr {($band >> $bit) & 1}]
         dict set levels n$bit [expr {($modulus >> $bit) & 1}]
     }
-    set times [dict create divider_reset_b $restart pfd_enable $release pump_enable $release]
+    set times [dict create run [expr {[lindex $rising 0] + $delay}] \
+        divider_reset_b [expr {[lindex $rising $restart_edge] + $delay}] pfd_enable $release pump_enable $release]
 
+    set step [expr {1.0 / ($fref * $modulus * $steps_per_cycle)}]
+    set data [file join $dir $name.txt]
+    set deck [file join $dir $name.cir]
+    set vectors {v(ref_clk) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.c1top) i(vvdd)}
+    set circuit [join [list "vvdd vdd 0 {vdd}" [loop_decks::reference $rising $periods] [loop_decks::pll_instance] "" \
+        [loop_decks::held_levels $levels $times] \
+        "* the filter as the settling run leaves it in lock; one ring node low so the ring starts the same way each run" \
+        ".ic v(xpll.vctrl)=[dict get $settling settled_vctrl_v] v(xpll.c1top)=[dict get $settling settled_c1top_v] v(xpll.xvco.n1)=0"] \n]
+    loop_decks::write_deck $deck "alauda-tile whole transistor loop at N = $modulus, woken in lock, $step_kind step" \
+        [list $header $netlist [loop_decks::standard_cells] [file join $dir transistor_top.spice]] $circuit \
+        [join [list "save [join $vectors]" "tran $step $stop 0 $step" [loop_decks::write_data $data $vectors] \
+            "let time_points = length(time)" "print time_points"] \n]
+    return [dict create deck $deck data $data log [file join $dir $name.log] release $release stop $stop \
+        step_time [expr {[lindex $rising $step_edge] - 0.5 * $period}] \
+        lock_end [expr {[lindex $rising $step_edge] - 0.25 * $period}]]
+}
+
+proc loop_runs::transistor {dir header netlist vdd calibration settling fref modulus} {
+    variable lock_cycles
+    variable frequency_lock_cycles
+    variable phase_cycles
+    variable frequency_cycles
+    variable model_start_cycle
+    variable spur_cycles
+    set target [expr {$fref * $modulus}]
     write_file [file join $dir transistor_top.spice] [loop_decks::top_level {}]
-    set step [expr {1.0 / ($target * $steps_per_cycle)}]
-    set data [file join $dir transistor.txt]
-    set deck [file join $dir transistor.cir]
-    set cells [loop_decks::standard_cells]
-    set top_file [file join $dir transistor_top.spice]
-    set reference [loop_decks::reference $rising $periods]
-    set instance [loop_decks::pll_instance]
-    set held [loop_decks::held_levels $levels $times]
-    set vctrl [dict get $settling settled_vctrl_v]
-    set c1top [dict get $settling settled_c1top_v]
-    write_file $deck [subst -nocommands {* alauda-tile whole transistor loop at N = $modulus, started in lock
-.include $header
-.include $netlist
-.include $cells
-.include $top_file
-
-vvdd vdd 0 {vdd}
-$reference
-$instance
-
-$held
-* the filter as the settling run leaves it in lock; one ring node low so the ring starts the same way each run
-.ic v(xpll.vctrl)=$vctrl v(xpll.c1top)=$c1top v(xpll.xvco.n1)=0
-
-.control
-set num_threads=1
-option method=trap
-option klu
-save v(ref_clk) v(fb) v(clk_out) v(xpll.vctrl) i(vvdd)
-tran $step $stop 0 $step
-set wr_singlescale
-set wr_vecnames
-wrdata $data v(ref_clk) v(fb) v(clk_out) v(xpll.vctrl) i(vvdd)
-let time_points = length(time)
-print time_points
-.endc
-.end
-}]
+    set decks [dict create \
+        phase [transistor_deck $dir transistor_phase $header $netlist $vdd $calibration $settling $fref $modulus $lock_cycles \
+                   phase $phase_cycles] \
+        frequency [transistor_deck $dir transistor_frequency $header $netlist $vdd $calibration $settling $fref $modulus \
+                       $frequency_lock_cycles frequency $frequency_cycles]]
+    set jobs {}
+    dict for {kind run} $decks {
+        lappend jobs [list [dict get $run deck] [dict get $run log] {}]
+    }
     set started [clock milliseconds]
-    set log [run_ngspice $deck [file join $dir transistor.log]]
+    set logs [run_ngspice_jobs $jobs 4]
     set wall_s [elapsed $started]
-    set points [dict get [printed_values $log time_points] time_points]
+    set steps 1e9
+    foreach log $logs kind [dict keys $decks] {
+        set points [dict get [printed_values $log time_points] time_points]
+        set steps [expr {min($steps, $points / ([dict get $decks $kind stop] * $target))}]
+    }
 
-    set lock_end [expr {[lindex $rising $phase_edge] - 0.25 * $period}]
-    set text [loop_decks::measure -m model.measure loop $data --fref $fref --n $modulus --vdd $vdd \
-                  --cycles [expr {$lock_cycles - 2}] --end $lock_end --clock v(clk_out) --ref v(ref_clk) \
-                  --fb v(fb) --supply i(vvdd)]
+    # spur, power and phase error in lock over the last cycles of the phase deck, from the fourth cycle after
+    # the step; the spur over the cycles after the wake is printed beside it, because the wake's phase error
+    # is still being corrected there
+    set phase [dict get $decks phase]
+    set arguments [list --fref $fref --n $modulus --vdd $vdd --cycles $spur_cycles --clock v(clk_out) \
+        --ref v(ref_clk) --fb v(fb) --supply i(vvdd)]
+    set text [loop_decks::measure -m model.measure loop [dict get $phase data] {*}$arguments --end [dict get $phase stop]]
     set figures [printed_values $text {spur_dbc phase_error_ps power_mw}]
+    set text [loop_decks::measure -m model.measure loop [dict get $phase data] {*}$arguments --end [dict get $phase lock_end]]
+    dict set figures wake_spur_dbc [printed_value $text spur_dbc]
 
-    set text [loop_decks::measure -m model.agreement compare $data --parameters [dict get $calibration parameters] \
-                  --band $band --n $modulus --vdd $vdd --vctrl $vctrl --release $release --lock-cycles $lock_cycles \
-                  --phase-step [expr {[lindex $rising $phase_edge] - 0.5 * $period}] \
-                  --frequency-step [expr {[lindex $rising $frequency_edge] - 0.5 * $period}] \
-                  --clock v(clk_out) --ref v(ref_clk) --fb v(fb)]
+    set common [list --parameters [dict get $calibration parameters] --band [dict get $calibration band] --n $modulus \
+        --vdd $vdd --ring-scale [dict get $calibration scale] --ring-pole [dict get $calibration ring_pole] --vctrl [dict get $settling settled_vctrl_v] \
+        --c1top [dict get $settling settled_c1top_v] --clock v(clk_out) --ref v(ref_clk) --fb v(fb) \
+        --vctrl-column v(xpll.vctrl) --c1top-column v(xpll.c1top) --start-cycle $model_start_cycle]
+    set text [loop_decks::measure -m model.agreement compare [dict get $phase data] {*}$common \
+                  --release [dict get $phase release] --lock-cycles $lock_cycles --phase-step [dict get $phase step_time]]
     set figures [dict merge $figures [printed_values $text {count_right correction_right phase_step_error_pct
-        frequency_step_error_pct first_phase_error_ps tenth_phase_error_ps model_kvco_mhz_per_v model_pump_gain_ua}]]
+        first_phase_error_ps tenth_phase_error_ps start_vctrl_mv start_c1top_mv start_ring_control_mv model_kvco_mhz_per_v
+        model_pump_gain_ua}]]
+    set frequency [dict get $decks frequency]
+    set text [loop_decks::measure -m model.agreement compare [dict get $frequency data] {*}$common \
+                  --release [dict get $frequency release] --lock-cycles $frequency_lock_cycles \
+                  --frequency-step [dict get $frequency step_time]]
+    set values [printed_values $text {count_right frequency_step_error_pct}]
+    dict set figures frequency_step_error_pct [dict get $values frequency_step_error_pct]
+    dict set figures count_right [expr {[dict get $figures count_right] && [dict get $values count_right]}]
     dict set figures wall_s $wall_s
-    dict set figures steps_per_cycle [expr {$points / ($stop * $target)}]
+    dict set figures steps_per_cycle $steps
     return $figures
 }

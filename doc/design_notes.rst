@@ -410,6 +410,55 @@ Loop bench stopped after the block measurements
    caller had none, after the loop bench had been tested against it. The bench now reads the fewest
    steps per cycle from the block figures it writes.
 
+Loop bench stopped on a node name
+   The first typical run after that fix stopped at the end of its settling run with "ngspice reported
+   'error_raw 0'". ngspice lists every node's voltage when a transient starts, and the shared log check
+   voids a run on any line that begins with "error", so pll_control's error output, driven onto the node
+   error_raw, stopped the bench. The deck now names that net status_error.
+
+Cause of the bad start
+   A settling deck at typical cut at 470 ns, with the pump's inner nodes saved, shows the cause of the
+   start noted above. While the pump is disabled its source mirror gate (pg) is held at vdd and its sink
+   mirror gate at ground. At the enable the sink's gate reaches its level within about 5 ns, but pg falls
+   only through the mirror leg's current and reaches 1.77 V at the first reference edge, 1.07 V at the
+   second and 0.64 V (its level in lock) at the third. For two cycles the pump therefore sinks during the
+   PFD's reset overlap and sources almost nothing, so vctrl falls by about 20 and 30 mV at the fb edges
+   although fb is 2.3 and 2.5 ns late. The fix belongs to the pump's enable path. The bench starts the
+   model from the filter voltages at the third fb edge after the release, where the pump works, so the
+   comparison judges the responses to the steps and not the pump's first two cycles.
+
+Stand-in ring ran fast
+   The band curves of the block measurements are read 20 ns after the ring starts, while the bias lines
+   still carry the start's kickback. The settled ring runs 1.2% below them at typical, so the settling run
+   left vctrl 27 mV lower than the transistor ring needs, and the transistor run began 8 MHz slow. The
+   bench now runs the ring of the chosen band for 80 ns at the curve's point nearest 700 MHz and scales the
+   stand-in's curve by the settled frequency over the curve's (0.988 at typical). Two windows, from 40 and
+   60 ns, agree within 0.1%.
+
+Model without the ring's control pole
+   The ring's frequency does not follow vctrl at once. A 20 mV step of vctrl on the settled ring moves the
+   frequency by half within about 5 ns and by 99% after 30 ns, which a single pole of 11 ns fits at
+   typical. The pole is comparable to R * C2 and to the reference period, so the pump's kick reaches the
+   ring late, the first cycle after a 1 ns phase step corrected by 83 ps on transistors against 193 ps in
+   the model, and the transistor loop overshot where the model did not. With the model started at the
+   wake's first fb edge and no pole, the typical run read 17% (phase step) and 102% (frequency step). The
+   same ring run now ends with the step, and model/agreement.py carries the ring's control through the
+   fitted pole. The frequency-domain model of model/loop.py has no such pole yet.
+
+Spur read during the wake
+   The spur was read over the eight cycles after the wake, while the wake's phase error of 1.4 to 1.7 ns
+   was still being corrected, and gave -27.1 dBc at typical. Eight-cycle windows later in the same runs
+   read -42 to -52 dBc. spur_dbc, phase_error_ps and power_mw of the transistor run now come from the last
+   eight cycles of the phase-step deck, from the fourth cycle after the step, and the wake's spur is
+   printed beside them as wake_spur_dbc.
+
+Transistor run split in two decks
+   The transistor run now wakes the loop as pll_control does after standby: run rises on a reference edge,
+   the divider restarts four edges later and the PFD and pump are released on the next falling edge. The
+   ring no longer starts one cycle before the restart, while it still ran fast. The phase step follows ten
+   lock cycles in one deck, and the frequency step follows six lock cycles in a second deck that runs
+   beside it, so the run takes 27 reference cycles of wall time instead of 41, for 27% more CPU time.
+
 Loop model
 ----------
 

@@ -9,7 +9,7 @@ namespace eval loop_runs {
     # pll_control's wake: the ring runs this many reference cycles before the divider restarts
     variable ring_start_cycles 4
     # the phase step follows the ten lock cycles; the frequency step runs in a deck of its own beside it,
-    # after fewer cycles, because the model carries the start on from the first fb edge
+    # after fewer cycles, because the model carries the wake's settling on into the step's response
     variable lock_cycles 10
     variable frequency_lock_cycles 6
     # the pump's source mirror gate is released from vdd at the enable and settles over about two

@@ -459,6 +459,15 @@ Transistor run split in two decks
    lock cycles in one deck, and the frequency step follows six lock cycles in a second deck that runs
    beside it, so the run takes 27 reference cycles of wall time instead of 41, for 27% more CPU time.
 
+Frequency step read against the wake's settling
+   The frequency step's deck reaches its step six cycles after the wake, while the wake's phase error is
+   still decaying by up to 380 ps a cycle, and the response was read against the transistors' largest
+   change after the step. That change held the wake's decay as well, about 880 ps against the 330 ps that
+   the step alone gives, so the typical run read 4.6%. The step error is now taken over the model's
+   response to the step alone (the model with the step less the model with the reference carried on at its
+   old period, from the same start), and the response is counted from the first reference edge that moves.
+   The typical run's waveforms then read 9.3% (phase step) and 9.8% (frequency step).
+
 Loop model
 ----------
 

@@ -9,9 +9,11 @@ so that whatever the pump's enable leaves on the filter is a start state of both
 response. The ring's frequency follows vctrl through one pole, whose time constant the loop bench
 measures on the ring with a step of its control.
 
-The response to a step is the change of the phase error from the last cycle before the step,
-r_k = e_k - e_(k0 - 1), over the cycles from the step up to the next step or the end of the run. The
-step error is the largest |r_k(model) - r_k(transistors)| as a percentage of the largest |r_k(transistors)|.
+The response to a step is the change of the phase error from the last cycle before the first moved
+reference edge, r_k = e_k - e_(k0 - 1), over the cycles from that edge up to the next step or the end of
+the run. The step error is the largest |r_k(model) - r_k(transistors)| as a percentage of the largest
+response of the model to the step alone (its phase errors with the step less those with the reference
+carried on at its earlier period), because a run started shortly before its step is still settling.
 """
 
 import argparse
@@ -24,6 +26,7 @@ from model.loop import Loop, ParameterError, band_curve, read_parameters
 from model.measure import MeasurementError, edges, read_table
 
 START_GUARD = 50e-12
+STEP_TOLERANCE = 10e-12
 
 
 def filter_voltage_integral(loop, v2, v1, duration):
@@ -114,8 +117,9 @@ def phase_errors(ref_edges, fb_edges, fref):
     return ref_edges[nearer], errors
 
 
-def step_error_pct(times, model, transistor, step, end=np.inf):
-    """Largest difference of the two responses to a step at time step, in percent of the transistors' peak."""
+def step_error_pct(times, model, transistor, step, end=np.inf, peak=None):
+    """Largest difference of the two responses to a step at time step, in percent of peak, by default the
+    transistors' largest response."""
     times = np.asarray(times, dtype=float)
     model = np.asarray(model, dtype=float)
     transistor = np.asarray(transistor, dtype=float)
@@ -128,10 +132,43 @@ def step_error_pct(times, model, transistor, step, end=np.inf):
     k0 = before[-1]
     response_model = model[during] - model[k0]
     response_transistor = transistor[during] - transistor[k0]
-    peak = np.max(np.abs(response_transistor))
+    peak = np.max(np.abs(response_transistor)) if peak is None else peak
     if not peak > 0:
-        raise MeasurementError("the transistors show no response to the step")
+        raise MeasurementError("no response to the step")
     return float(100 * np.max(np.abs(response_model - response_transistor)) / peak)
+
+
+def unstepped(ref_edges, after, tolerance=STEP_TOLERANCE):
+    """The time between the last unmoved reference edge and the first moved one after time after, and the
+    reference edges as they would have been without the step, at the period before it."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    periods = np.diff(ref_edges)
+    earlier = periods[ref_edges[1:] < after]
+    if earlier.size < 2:
+        raise MeasurementError(f"fewer than two reference periods before {after:g} s")
+    nominal = float(np.median(earlier))
+    moved = np.nonzero((ref_edges[1:] > after) & (np.abs(periods - nominal) > tolerance))[0]
+    if moved.size == 0:
+        raise MeasurementError(f"no reference edge moves after {after:g} s")
+    first = moved[0] + 1
+    steady = ref_edges.copy()
+    steady[first:] = ref_edges[first - 1] + nominal * np.arange(1, ref_edges.size - first + 1)
+    return 0.5 * (ref_edges[first - 1] + ref_edges[first]), steady
+
+
+def own_response_peak(loop, ref_edges, steady_edges, step, end, first_fb, offset, state, tau):
+    """The model's largest response to the step alone: its phase errors with the step less those without."""
+    errors = []
+    for edges_now in (ref_edges, steady_edges):
+        times, values = phase_errors(edges_now, model_fb_edges(loop, edges_now, first_fb, offset, *state, tau),
+                                     loop.fref)
+        errors.append((np.searchsorted(edges_now, times), values))
+    (index, with_step), (index_steady, without) = errors
+    common, at, at_steady = np.intersect1d(index, index_steady, return_indices=True)
+    window = (ref_edges[common] >= step) & (ref_edges[common] < end)
+    if np.count_nonzero(window) < 2:
+        raise MeasurementError("the model gives fewer than two cycles after the step")
+    return float(np.max(np.abs(with_step[at] - without[at_steady])[window]))
 
 
 def counts_per_cycle(clk_edges, fb_edges):
@@ -229,12 +266,18 @@ def compare(args):
         "start_c1top_mv": v1 * 1e3,
         "start_ring_control_mv": u * 1e3,
     }
-    if args.phase_step is not None:
-        end = np.inf if args.frequency_step is None else args.frequency_step
-        figures["phase_step_error_pct"] = step_error_pct(common, model, transistor, args.phase_step, end)
-        figures["phase_step_peak_ps"] = float(np.max(np.abs(transistor[common >= args.phase_step]))) * 1e12
-    if args.frequency_step is not None:
-        figures["frequency_step_error_pct"] = step_error_pct(common, model, transistor, args.frequency_step)
+    # each step's error is taken over the model's response to that step alone, because the transistors'
+    # response also holds whatever is left of the wake's settling
+    steps = [("phase", args.phase_step, np.inf if args.frequency_step is None else args.frequency_step),
+             ("frequency", args.frequency_step, np.inf)]
+    for kind, after, end in steps:
+        if after is None:
+            continue
+        step, steady = unstepped(ref_edges, after)
+        own = own_response_peak(loop, ref_edges, steady, step, end, first, parameters["pump_offset_s"],
+                                (v2, v1, u), args.ring_pole)
+        figures[f"{kind}_step_error_pct"] = step_error_pct(common, model, transistor, step, end, own)
+        figures[f"{kind}_step_peak_ps"] = own * 1e12
     return figures | {"model_kvco_mhz_per_v": loop.kvco / 1e6, "model_pump_gain_ua": loop.icp * 1e6}
 
 

@@ -8,8 +8,8 @@ import pytest
 from scipy.integrate import solve_ivp
 
 from model.agreement import (START_GUARD, chosen_band, counts_per_cycle, filter_voltage_integral, followed,
-                             model_fb_edges, model_loop, phase_errors, ring_control_integral, start_state,
-                             step_error_pct)
+                             model_fb_edges, model_loop, own_response_peak, phase_errors, ring_control_integral,
+                             start_state, step_error_pct, unstepped)
 from model.loop import Loop, band_curve, read_parameters
 from model.measure import MeasurementError
 
@@ -222,6 +222,49 @@ def test_step_error_stops_at_the_next_step():
 def test_step_error_refuses_bad_input(times, model, transistor, step):
     with pytest.raises(MeasurementError):
         step_error_pct(times, model, transistor, step)
+
+
+def test_step_error_over_a_given_peak():
+    times = np.arange(6.0)
+    transistor = np.array([0, -10, -6, -3, -1, 0], dtype=float)
+    model = transistor + np.array([0, 1, 0, 0, 0, 0])
+
+    assert step_error_pct(times, model, transistor, 0.5, peak=5.0) == pytest.approx(20.0)
+
+
+@pytest.mark.parametrize("kind", ["phase", "frequency"])
+def test_unstepped_finds_first_moved_edge(kind):
+    ref = reference(30, **{f"{kind}_step_at": 12})
+    step, steady = unstepped(ref, 100e-9)
+
+    # a phase step moves edge 12, a frequency step shortens the period after it
+    first = 12 if kind == "phase" else 13
+    assert ref[first - 1] < step < ref[first]
+    assert steady[:first] == pytest.approx(ref[:first], abs=1e-15)
+    assert np.diff(steady) == pytest.approx(np.full(29, 1 / FREF), abs=1e-15)
+
+
+def test_unstepped_refuses_a_steady_reference():
+    with pytest.raises(MeasurementError):
+        unstepped(reference(30), 100e-9)
+
+
+@pytest.mark.parametrize("size", [1e-9, -0.5e-9])
+def test_own_response_of_a_phase_step_is_the_step(size):
+    ref = reference(40, phase_step_at=12, phase_step=size)
+    step, steady = unstepped(ref, 100e-9)
+    peak = own_response_peak(LOOP, ref, steady, step, np.inf, ref[0], 0.0, (0.0, 0.0, 0.0), 0.0)
+
+    assert peak == pytest.approx(abs(size), rel=1e-6)
+
+
+def test_own_response_ignores_the_settling_before_the_step():
+    ref = reference(40, frequency_step_at=12)
+    step, steady = unstepped(ref, 100e-9)
+    quiet = own_response_peak(LOOP, ref, steady, step, np.inf, ref[0], 0.0, (0.0, 0.0, 0.0), 0.0)
+    settling = own_response_peak(LOOP, ref, steady, step, np.inf, ref[0] + 1e-9, 0.0, (0.0, 0.0, 0.0), 0.0)
+
+    assert settling == pytest.approx(quiet, rel=0.01)
 
 
 def test_counts_per_cycle():

@@ -417,15 +417,15 @@ Loop bench stopped on a node name
    error_raw, stopped the bench. The deck now names that net status_error.
 
 Cause of the bad start
-   A settling deck at typical cut at 470 ns, with the pump's inner nodes saved, shows the cause of the
-   start noted above. While the pump is disabled its source mirror gate (pg) is held at vdd and its sink
-   mirror gate at ground. At the enable the sink's gate reaches its level within about 5 ns, but pg falls
-   only through the mirror leg's current and reaches 1.77 V at the first reference edge, 1.07 V at the
-   second and 0.64 V (its level in lock) at the third. For two cycles the pump therefore sinks during the
-   PFD's reset overlap and sources almost nothing, so vctrl falls by about 20 and 30 mV at the fb edges
-   although fb is 2.3 and 2.5 ns late. The fix belongs to the pump's enable path. The bench starts the
-   model from the filter voltages at the third fb edge after the release, where the pump works, so the
-   comparison judges the responses to the steps and not the pump's first two cycles.
+   The typical settling deck, cut at 470 ns and run by hand with the pump's inner nodes saved (schematic),
+   shows the cause of the start noted above. While the pump is disabled its source mirror gate (pg) is held
+   at vdd and its sink mirror gate at ground. At the enable the sink's gate reaches its level within about
+   5 ns, but pg falls only through the mirror leg's current and reaches 1.77 V at the first reference edge,
+   1.07 V at the second and 0.64 V (its level in lock) at the third. For two cycles the pump therefore
+   sinks during the PFD's reset overlap and sources almost nothing, so vctrl falls by about 20 and 30 mV at
+   the fb edges although fb is 2.3 and 2.5 ns late. The fix belongs to the pump's enable path. The bench
+   starts the model from the filter voltages at the fourth fb edge after the release, where the pump works,
+   so the comparison judges the responses to the steps and not the pump's first two cycles.
 
 Stand-in ring ran fast
    The band curves of the block measurements are read 20 ns after the ring starts, while the bias lines
@@ -441,16 +441,17 @@ Model without the ring's control pole
    typical. The pole is comparable to R * C2 and to the reference period, so the pump's kick reaches the
    ring late, the first cycle after a 1 ns phase step corrected by 83 ps on transistors against 193 ps in
    the model, and the transistor loop overshot where the model did not. With the model started at the
-   wake's first fb edge and no pole, the typical run read 17% (phase step) and 102% (frequency step). The
-   same ring run now ends with the step, and model/agreement.py carries the ring's control through the
-   fitted pole. The frequency-domain model of model/loop.py has no such pole yet.
+   wake's first fb edge and no pole, a hand run of the bench's decks at typical (schematic) read 17% (phase
+   step) and 102% (frequency step), and 11% and 5% with the pole and the later start. The same ring run now
+   ends with the step, and model/agreement.py carries the ring's control through the fitted pole. The
+   frequency-domain model of model/loop.py has no such pole yet.
 
 Spur read during the wake
    The spur was read over the eight cycles after the wake, while the wake's phase error of 1.4 to 1.7 ns
-   was still being corrected, and gave -27.1 dBc at typical. Eight-cycle windows later in the same runs
-   read -42 to -52 dBc. spur_dbc, phase_error_ps and power_mw of the transistor run now come from the last
-   eight cycles of the phase-step deck, from the fourth cycle after the step, and the wake's spur is
-   printed beside them as wake_spur_dbc.
+   was still being corrected, and gave -27.1 dBc in the same hand run at typical. Eight-cycle windows later
+   in its two decks read -42 to -52 dBc. spur_dbc, phase_error_ps and power_mw of the transistor run now
+   come from the last eight cycles of the phase-step deck, from the fourth cycle after the step, and the
+   wake's spur is printed beside them as wake_spur_dbc.
 
 Transistor run split in two decks
    The transistor run now wakes the loop as pll_control does after standby: run rises on a reference edge,
@@ -463,10 +464,10 @@ Frequency step read against the wake's settling
    The frequency step's deck reaches its step six cycles after the wake, while the wake's phase error is
    still decaying by up to 380 ps a cycle, and the response was read against the transistors' largest
    change after the step. That change held the wake's decay as well, about 880 ps against the 330 ps that
-   the step alone gives, so the typical run read 4.6%. The step error is now taken over the model's
+   the step alone gives, so the typical bench run read 4.6%. The step error is now taken over the model's
    response to the step alone (the model with the step less the model with the reference carried on at its
    old period, from the same start), and the response is counted from the first reference edge that moves.
-   The typical run's waveforms then read 9.3% (phase step) and 9.8% (frequency step).
+   The same run's waveforms then read 9.3% (phase step) and 9.8% (frequency step).
 
 Loop model
 ----------

@@ -8,6 +8,7 @@ MINIMUM_ROWS = 10
 MINIMUM_EDGES = 3
 SPUR_HARMONICS = 3
 SMALLEST_PHASE = 1e-15
+SETTLED = 0.002
 
 
 class MeasurementError(ValueError):
@@ -245,12 +246,15 @@ def control_step(edge_times, t_step, t_start, longest=100e-9):
         return coefficients, float(np.sum((basis @ coefficients - count) ** 2))
 
     span = elapsed[-1]
-    best = minimize_scalar(lambda tau: fit(tau)[1], bounds=(1e-3 * span, min(longest, span)), method="bounded",
+    shortest, longest = 1e-3 * span, min(longest, span)
+    best = minimize_scalar(lambda tau: fit(tau)[1], bounds=(shortest, longest), method="bounded",
                            options={"xatol": 1e-12})
     tau = float(best.x)
     coefficients, _ = fit(tau)
-    if tau > 0.99 * min(longest, span):
+    if tau > 0.99 * longest:
         raise MeasurementError(f"the ring has not followed the step within {span:g} s")
+    if tau < 1.01 * shortest:
+        raise MeasurementError("the ring's response to the step is not resolved")
     return float(coefficients[2]), tau
 
 
@@ -263,7 +267,12 @@ def measure_ring_step(args):
         raise MeasurementError("the early window, the steady window and the step must come in that order")
     early = frequency(clk_edges, args.early, args.steady)
     steady = frequency(clk_edges, args.steady, args.step_time)
+    if abs(steady / early - 1) > SETTLED:
+        raise MeasurementError(f"the ring moved by {100 * (steady / early - 1):.2f}% between its two windows "
+                               f"before the step, more than {100 * SETTLED:g}%")
     change, tau = control_step(clk_edges, args.step_time, args.steady)
+    if not change / args.step_v > 0:
+        raise MeasurementError(f"the ring moved by {change:g} Hz against a control step of {args.step_v:g} V")
     return {
         "steady_frequency_hz": steady,
         "drift_pct": 100 * (steady / early - 1),

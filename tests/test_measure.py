@@ -492,9 +492,25 @@ def test_control_step_of_a_ring_that_does_not_follow():
         control_step(stepped_edges(690e6, 6e6, 1e-6, 80e-9), 80e-9, 60e-9)
 
 
+def test_control_step_of_a_ring_that_jumps_at_once():
+    with pytest.raises(MeasurementError):
+        control_step(stepped_edges(690e6, 6e6, 1e-14, 80e-9), 80e-9, 60e-9)
+
+
 def test_control_step_needs_edges_on_both_sides():
     with pytest.raises(MeasurementError):
         control_step(stepped_edges(690e6, 6e6, 10e-9, 80e-9, stop=85e-9), 80e-9, 60e-9)
+
+
+def test_ring_step_cli_refuses_a_drifting_ring(tmp_path):
+    t = np.arange(0, 140e-9, 2e-12)
+    cycles = 690e6 * t - 30e6 * 30e-9 * np.exp(-t / 30e-9) + 6e6 * step_phase(t - 80e-9, 10e-9)
+    path = write_wrdata(tmp_path / "ring.txt", {"time": t, "v(clk)": np.clip(0.9 - 1.35 * np.cos(2 * np.pi * cycles), 0, 1.8)})
+    result = run_cli("ring-step", str(path), "--vdd", "1.8", "--early", "40e-9", "--steady", "60e-9",
+                     "--step-time", "80e-9", "--step-v", "0.02")
+
+    assert result.returncode == 1
+    assert "between its two windows" in result.stderr
 
 
 def test_ring_step_cli(tmp_path):
@@ -512,6 +528,8 @@ def test_ring_step_cli(tmp_path):
     assert abs(found["drift_pct"]) < 0.05
 
     assert run_cli(*arguments, "--step-v", "0").returncode == 1
+    wrong_way = run_cli(*arguments, "--step-v", "-0.02")
+    assert wrong_way.returncode == 1 and "against a control step" in wrong_way.stderr
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("time v(clk)\n0 0.1\n1e-9 x\n")
     assert run_cli(*arguments[:1], str(garbled), *arguments[2:], "--step-v", "0.02").returncode == 1

@@ -4,12 +4,13 @@
 
 namespace eval loop_calibration {
     variable here [file dirname [file normalize [info script]]]
-    # the ring's run: two windows to show it has settled, then a step of its control followed for 60 ns
-    variable early 40e-9
-    variable steady 60e-9
-    variable step_time 80e-9
+    # the ring's run: two windows to show it has settled, then a step of its control; at the slow corner
+    # the ring drifts for about 200 ns after it starts and follows vctrl with a pole near 26 ns
+    variable early 130e-9
+    variable steady 160e-9
+    variable step_time 190e-9
     variable step_v 0.02
-    variable followed 60e-9
+    variable followed 90e-9
 }
 
 source [file join $loop_calibration::here .. model measure.tcl]

@@ -431,9 +431,8 @@ Stand-in ring ran fast
    The band curves of the block measurements are read 20 ns after the ring starts, while the bias lines
    still carry the start's kickback. The settled ring runs 1.2% below them at typical, so the settling run
    left vctrl 27 mV lower than the transistor ring needs, and the transistor run began 8 MHz slow. The
-   bench now runs the ring of the chosen band for 80 ns at the curve's point nearest 700 MHz and scales the
-   stand-in's curve by the settled frequency over the curve's (0.988 at typical). Two windows, from 40 and
-   60 ns, agree within 0.1%.
+   bench now runs the ring of the chosen band at the curve's point nearest 700 MHz until it has settled and
+   scales the stand-in's curve by the settled frequency over the curve's (0.988 at typical).
 
 Model without the ring's control pole
    The ring's frequency does not follow vctrl at once. A 20 mV step of vctrl on the settled ring moves the
@@ -468,6 +467,19 @@ Frequency step read against the wake's settling
    response to the step alone (the model with the step less the model with the reference carried on at its
    old period, from the same start), and the response is counted from the first reference edge that moves.
    The same run's waveforms then read 9.3% (phase step) and 9.8% (frequency step).
+
+Ring still drifting at the slow corner
+   The first slow bench run (ss, 1.71 V, 125 C) let the ring settle for 80 ns, read a negative Kvco with a
+   pole of 0.06 ns and used both. The ring still drifts down after 80 ns there (674, 667 and 664 MHz at 40,
+   60 and 80 ns, 657.7 MHz at 190 ns, 4.2% below the curve), and the drift hid the 20 mV step. A run by
+   hand that settles for 190 ns reads 220 MHz/V and a pole of 26 ns, longer than the reference period. The
+   same bench run's transistor run was not in lock. Its phase error grew from 0.8 to 1.9 ns over the ten
+   lock cycles and the model missed the steps by 68% and 91%, because the stand-in was scaled by 0.970
+   where the settled ring gives 0.958, the ring was still drifting when pll_control restarted the divider
+   80 ns after run, and the pump's enable took 15 mV off vctrl. The ring run now settles for 160 ns before
+   it reads the settled frequency, and the measurement refuses a ring that moves by more than 0.2% between
+   its two windows, a fitted pole at either end of its range and a step that moves the ring the wrong way.
+   The 80 ns that pll_control gives the ring before the restart are too short at this corner.
 
 Loop model
 ----------

@@ -481,6 +481,15 @@ Ring still drifting at the slow corner
    its two windows, a fitted pole at either end of its range and a step that moves the ring the wrong way.
    The 80 ns that pll_control gives the ring before the restart are too short at this corner.
 
+Loop bench over its time
+   With seven to eight other simulations on the shared 8-core machine the bench took 1589 s at typical and
+   1683 s at slow, and at fast it reached its 30-minute time-out in the transistor decks (block
+   measurements 1075 s with the 280 ns ring run, settling run 268 s). Each ngspice process had about 90% of
+   a core. The block measurements, run one deck after another, take about half of the time (726, 925 and
+   1075 s), the settling run 233 to 361 s at 170 to 179 steps a reference cycle, and the two transistor
+   decks side by side 390 to 621 s at 51 to 53 steps a ring cycle. The bench does not meet its 10-minute
+   aim.
+
 Loop model
 ----------
 

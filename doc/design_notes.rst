@@ -431,6 +431,86 @@ Loop bench stopped after the block measurements
    caller had none, after the loop bench had been tested against it. The bench now reads the fewest
    steps per cycle from the block figures it writes.
 
+Loop bench stopped on a node name
+   The first typical run after that fix stopped at the end of its settling run with "ngspice reported
+   'error_raw 0'". ngspice lists every node's voltage when a transient starts, and the shared log check
+   voids a run on any line that begins with "error", so pll_control's error output, driven onto the node
+   error_raw, stopped the bench. The deck now names that net status_error.
+
+Cause of the bad start
+   The typical settling deck, cut at 470 ns and run by hand with the pump's inner nodes saved (schematic),
+   shows the cause of the start noted above. While the pump is disabled its source mirror gate (pg) is held
+   at vdd and its sink mirror gate at ground. At the enable the sink's gate reaches its level within about
+   5 ns, but pg falls only through the mirror leg's current and reaches 1.77 V at the first reference edge,
+   1.07 V at the second and 0.64 V (its level in lock) at the third. For two cycles the pump therefore
+   sinks during the PFD's reset overlap and sources almost nothing, so vctrl falls by about 20 and 30 mV at
+   the fb edges although fb is 2.3 and 2.5 ns late. The fix belongs to the pump's enable path. The bench
+   starts the model from the filter voltages at the fourth fb edge after the release, where the pump works,
+   so the comparison judges the responses to the steps and not the pump's first two cycles.
+
+Stand-in ring ran fast
+   The band curves of the block measurements are read 20 ns after the ring starts, while the bias lines
+   still carry the start's kickback. The settled ring runs 1.2% below them at typical, so the settling run
+   left vctrl 27 mV lower than the transistor ring needs, and the transistor run began 8 MHz slow. The
+   bench now runs the ring of the chosen band at the curve's point nearest 700 MHz until it has settled and
+   scales the stand-in's curve by the settled frequency over the curve's (0.988 at typical).
+
+Model without the ring's control pole
+   The ring's frequency does not follow vctrl at once. A 20 mV step of vctrl on the settled ring moves the
+   frequency by half within about 5 ns and by 99% after 30 ns, which a single pole of 11 ns fits at
+   typical. The pole is comparable to R * C2 and to the reference period, so the pump's kick reaches the
+   ring late, the first cycle after a 1 ns phase step corrected by 83 ps on transistors against 193 ps in
+   the model, and the transistor loop overshot where the model did not. With the model started at the
+   wake's first fb edge and no pole, a hand run of the bench's decks at typical (schematic) read 17% (phase
+   step) and 102% (frequency step), and 11% and 5% with the pole and the later start. The same ring run now
+   ends with the step, and model/agreement.py carries the ring's control through the fitted pole. The
+   frequency-domain model of model/loop.py has no such pole yet.
+
+Spur read during the wake
+   The spur was read over the eight cycles after the wake, while the wake's phase error of 1.4 to 1.7 ns
+   was still being corrected, and gave -27.1 dBc in the same hand run at typical. Eight-cycle windows later
+   in its two decks read -42 to -52 dBc. spur_dbc, phase_error_ps and power_mw of the transistor run now
+   come from the last eight cycles of the phase-step deck, from the fourth cycle after the step, and the
+   wake's spur is printed beside them as wake_spur_dbc.
+
+Transistor run split in two decks
+   The transistor run now wakes the loop as pll_control does after standby: run rises on a reference edge,
+   the divider restarts four edges later and the PFD and pump are released on the next falling edge. The
+   ring no longer starts one cycle before the restart, while it still ran fast. The phase step follows ten
+   lock cycles in one deck, and the frequency step follows six lock cycles in a second deck that runs
+   beside it, so the run takes 27 reference cycles of wall time instead of 41, for 27% more CPU time.
+
+Frequency step read against the wake's settling
+   The frequency step's deck reaches its step six cycles after the wake, while the wake's phase error is
+   still decaying by up to 380 ps a cycle, and the response was read against the transistors' largest
+   change after the step. That change held the wake's decay as well, about 880 ps against the 330 ps that
+   the step alone gives, so the typical bench run read 4.6%. The step error is now taken over the model's
+   response to the step alone (the model with the step less the model with the reference carried on at its
+   old period, from the same start), and the response is counted from the first reference edge that moves.
+   The same run's waveforms then read 9.3% (phase step) and 9.8% (frequency step).
+
+Ring still drifting at the slow corner
+   The first slow bench run (ss, 1.71 V, 125 C) let the ring settle for 80 ns, read a negative Kvco with a
+   pole of 0.06 ns and used both. The ring still drifts down after 80 ns there (674, 667 and 664 MHz at 40,
+   60 and 80 ns, 657.7 MHz at 190 ns, 4.2% below the curve), and the drift hid the 20 mV step. A run by
+   hand that settles for 190 ns reads 220 MHz/V and a pole of 26 ns, longer than the reference period. The
+   same bench run's transistor run was not in lock. Its phase error grew from 0.8 to 1.9 ns over the ten
+   lock cycles and the model missed the steps by 68% and 91%, because the stand-in was scaled by 0.970
+   where the settled ring gives 0.958, the ring was still drifting when pll_control restarted the divider
+   80 ns after run, and the pump's enable took 15 mV off vctrl. The ring run now settles for 160 ns before
+   it reads the settled frequency, and the measurement refuses a ring that moves by more than 0.2% between
+   its two windows, a fitted pole at either end of its range and a step that moves the ring the wrong way.
+   The 80 ns that pll_control gives the ring before the restart are too short at this corner.
+
+Loop bench over its time
+   With seven to eight other simulations on the shared 8-core machine the bench took 1589 s at typical and
+   1683 s at slow, and at fast it reached its 30-minute time-out in the transistor decks (block
+   measurements 1075 s with the 280 ns ring run, settling run 268 s). Each ngspice process had about 90% of
+   a core. The block measurements, run one deck after another, take about half of the time (726, 925 and
+   1075 s), the settling run 233 to 361 s at 170 to 179 steps a reference cycle, and the two transistor
+   decks side by side 390 to 621 s at 51 to 53 steps a ring cycle. The bench does not meet its 10-minute
+   aim.
+
 Loop model
 ----------
 

@@ -17,6 +17,12 @@ if {![string is double -strict $vdd]} {
     fail "SIGNOFF_VDD is not a number: $vdd"
 }
 set sampled [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
+
+# the standby part runs alone as its own bench, so the 125 C row does not rerun every deck
+set part [expr {[llength $argv] ? [lindex $argv 0] : "all"}]
+if {$part ni {all standby}} {
+    fail "unknown part $part"
+}
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
 set stdcells [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]
 set benches [file dirname [file normalize [info script]]]
@@ -58,72 +64,77 @@ proc transient {tag step stop maximum} {
     return [list "tran $step $stop 0 $maximum" "let points_$tag = length(time)" "print points_$tag"]
 }
 
-# up and down currents
-deck currents currents {}
-
-# zero-charge phase error at three control levels, each from one deck so the mismatch sample is shared.
-# The first cycle after the operating point is measured, which read within 2 ps of the second. The step
-# is 20 ps because 50 ps steps moved the offset at slow by 50 to 100 ps against 10 ps steps.
-set phase_errors {-0.2e-9 0 0.2e-9}
-foreach level $window {
-    set tag [string map {. p} $level]
-    set runs {}
-    foreach error $phase_errors index {0 1 2} {
-        lappend runs "alterparam offset=$error" "reset" {*}[transient c$index 2p 25n 20p] \
-            "meas tran q$index integ i(vmeter) from=2.5n to=22.5n" "print q$index" \
-            "meas tran level$index find v(in_window) at=24n" "print level$index"
-    }
-    deck charge charge_$tag [list @VSTART@ $level @RUNS@ [join $runs \n]]
-}
-
-# a mismatch sample moves only the currents and the offset, so a sample run stops here
-if {!$sampled} {
-    # charge released after a 5 ns one-sided pulse, either way, against a run without the pulse
-    set runs {}
-    foreach {side kick} {none 0 up 5e-9 down -5e-9} {
-        lappend runs "alterparam kick=$kick" "reset" {*}[transient $side 5p 95n 50p]
-        foreach {name from to} {pulse 35n 55n next 55n 75n later 75n 95n} {
-            lappend runs "meas tran ${side}_$name integ i(vmeter) from=$from to=$to"
-        }
-        lappend runs "print ${side}_pulse ${side}_next ${side}_later"
-    }
-    deck charge kick [list @VSTART@ 0.85 @RUNS@ [join $runs \n]]
-
-    # in_window for phase errors beyond the window, and the delay lines that set its width
-    set runs {}
-    foreach {side lead} {up 1.5e-9 down -1.5e-9} {
-        lappend runs "alterparam offset=$lead" "reset" {*}[transient $side 5p 45n 50p] \
-            "meas tran ${side}_level find v(in_window) at=44n" \
-            "meas tran ${side}_edge when v($side)=@HALF@ rise=2" \
-            "meas tran ${side}_late when v(xpfd.${side}_late)=@HALF@ rise=1 td=\$&${side}_edge" \
-            "let ${side}_delay = ${side}_late - ${side}_edge" "print ${side}_level ${side}_delay"
-    }
-    deck charge window [list @VSTART@ 0.85 @RUNS@ [join $runs \n]]
-
-    # release as pll_control does it: enable rises on a falling reference edge, with preset falling on the
-    # same edge at a start and already low at a wake, and the first rising edge comes 10 ns later. A wake
-    # starts at 0.45 V, where the pump current is least. Each release is compared with the same windows
-    # of a run whose pump was already enabled. 50 ps steps moved the charge of these two cycles by 2.7 fC
-    # against 10 ps steps, and 20 ps steps came within 0.1 fC.
-    foreach {case ic preset} [list wake ".ic v(vctrl)=0.45 v(c1top)=0.45" 0 start "" 1] {
-        set runs {}
-        foreach {run asleep} {released 1 enabled 0} {
-            lappend runs "alterparam asleep=$asleep" "alterparam starting=$preset" "reset" \
-                {*}[transient ${case}_$run 2p 63n 20p] \
-                "meas tran ${case}_${run}_vctrl integ i(vmeter) from=14.5n to=62.5n" \
-                "meas tran ${case}_${run}_c1 integ i(vmeter_c1) from=14.5n to=62.5n" \
-                "print ${case}_${run}_vctrl ${case}_${run}_c1"
-        }
-        deck release release_$case [list @IC@ $ic @RUNS@ [join $runs \n]]
-    }
-
-    # standby leakage at the bench's temperature
+if {$part eq "standby"} {
     deck leakage leakage {}
+} else {
 
-    # preset from either end of the window
-    foreach level {0.45 1.25} {
+    # up and down currents
+    deck currents currents {}
+
+    # zero-charge phase error at three control levels, each from one deck so the mismatch sample is shared.
+    # The first cycle after the operating point is measured, which read within 2 ps of the second. The step
+    # is 20 ps because 50 ps steps moved the offset at slow by 50 to 100 ps against 10 ps steps.
+    set phase_errors {-0.2e-9 0 0.2e-9}
+    foreach level $window {
         set tag [string map {. p} $level]
-        deck preset preset_$tag [list @VSTART@ $level]
+        set runs {}
+        foreach error $phase_errors index {0 1 2} {
+            lappend runs "alterparam offset=$error" "reset" {*}[transient c$index 2p 25n 20p] \
+                "meas tran q$index integ i(vmeter) from=2.5n to=22.5n" "print q$index" \
+                "meas tran level$index find v(in_window) at=24n" "print level$index"
+        }
+        deck charge charge_$tag [list @VSTART@ $level @RUNS@ [join $runs \n]]
+    }
+
+    # a mismatch sample moves only the currents and the offset, so a sample run stops here
+    if {!$sampled} {
+        # charge released after a 5 ns one-sided pulse, either way, against a run without the pulse
+        set runs {}
+        foreach {side kick} {none 0 up 5e-9 down -5e-9} {
+            lappend runs "alterparam kick=$kick" "reset" {*}[transient $side 5p 95n 50p]
+            foreach {name from to} {pulse 35n 55n next 55n 75n later 75n 95n} {
+                lappend runs "meas tran ${side}_$name integ i(vmeter) from=$from to=$to"
+            }
+            lappend runs "print ${side}_pulse ${side}_next ${side}_later"
+        }
+        deck charge kick [list @VSTART@ 0.85 @RUNS@ [join $runs \n]]
+
+        # in_window for phase errors beyond the window, and the delay lines that set its width
+        set runs {}
+        foreach {side lead} {up 1.5e-9 down -1.5e-9} {
+            lappend runs "alterparam offset=$lead" "reset" {*}[transient $side 5p 45n 50p] \
+                "meas tran ${side}_level find v(in_window) at=44n" \
+                "meas tran ${side}_edge when v($side)=@HALF@ rise=2" \
+                "meas tran ${side}_late when v(xpfd.${side}_late)=@HALF@ rise=1 td=\$&${side}_edge" \
+                "let ${side}_delay = ${side}_late - ${side}_edge" "print ${side}_level ${side}_delay"
+        }
+        deck charge window [list @VSTART@ 0.85 @RUNS@ [join $runs \n]]
+
+        # release as pll_control does it: enable rises on a falling reference edge, with preset falling on the
+        # same edge at a start and already low at a wake, and the first rising edge comes 10 ns later. A wake
+        # starts at 0.45 V, where the pump current is least. Each release is compared with the same windows
+        # of a run whose pump was already enabled. 50 ps steps moved the charge of these two cycles by 2.7 fC
+        # against 10 ps steps, and 20 ps steps came within 0.1 fC.
+        foreach {case ic preset} [list wake ".ic v(vctrl)=0.45 v(c1top)=0.45" 0 start "" 1] {
+            set runs {}
+            foreach {run asleep} {released 1 enabled 0} {
+                lappend runs "alterparam asleep=$asleep" "alterparam starting=$preset" "reset" \
+                    {*}[transient ${case}_$run 2p 63n 20p] \
+                    "meas tran ${case}_${run}_vctrl integ i(vmeter) from=14.5n to=62.5n" \
+                    "meas tran ${case}_${run}_c1 integ i(vmeter_c1) from=14.5n to=62.5n" \
+                    "print ${case}_${run}_vctrl ${case}_${run}_c1"
+            }
+            deck release release_$case [list @IC@ $ic @RUNS@ [join $runs \n]]
+        }
+
+        # standby leakage at the bench's temperature
+        deck leakage leakage {}
+
+        # preset from either end of the window
+        foreach level {0.45 1.25} {
+            set tag [string map {. p} $level]
+            deck preset preset_$tag [list @VSTART@ $level]
+        }
     }
 }
 
@@ -173,6 +184,20 @@ proc count_steps {name tags stop} {
         set steps [expr {$points / ($stop / $period)}]
         if {$fewest eq {} || $steps < $fewest} { set fewest $steps }
     }
+}
+
+proc standby_figures {} {
+    set values [values leakage {leakage_low leakage_mid leakage_high standby_window}]
+    set worst [pump_worst [lrange $values 0 2]]
+    figure leakage_na [expr {abs($worst)}]
+    figure leakage_signed_na $worst
+    figure in_window_standby [expr {[lindex $values 3] > 0.5 ? 1 : 0}] %d
+}
+
+if {$part eq "standby"} {
+    standby_figures
+    figure wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
+    exit 0
 }
 
 lassign [values currents {up_low up_mid up_high down_low down_mid down_high}] \
@@ -247,11 +272,7 @@ if {!$sampled} {
     }
     figure enable_charge_fc [expr {abs([pump_worst $releases]) * 1e15}]
 
-    set values [values leakage {leakage_low leakage_mid leakage_high standby_window}]
-    set worst [pump_worst [lrange $values 0 2]]
-    figure leakage_na [expr {abs($worst)}]
-    figure leakage_signed_na $worst
-    figure in_window_standby [expr {[lindex $values 3] > 0.5 ? 1 : 0}] %d
+    standby_figures
 
     set settle 0.0
     set error 0.0

@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 220 170 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l2 sig_type=std_logic lab=floor_bias}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l3 sig_type=std_logic lab=floor_bias}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {floor_bias is this gate, referred to vdd; the vco mirrors it with the same W=2 L=1 unit, 30 units for the unit diode and 9 for each converter tail} 310 160 0 0 0.2 0.2 {}
+T {floor_bias is this gate, referred to vdd; the vco mirrors it with the same W=2 L=1 unit, 32 units for the unit diode and 14 for each converter tail} 310 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 200 0 0 {name=MPR
 L=1
 W=2
@@ -66,14 +66,14 @@ C {devices/lab_pin.sym} 1020 200 0 0 {name=l11 sig_type=std_logic lab=floor_bias
 C {devices/lab_pin.sym} 1060 200 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 1460 200 0 0 {name=R1
 W=0.35
-L=81
+L=24
 model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 1460 170 0 1 {name=l13 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 1460 230 0 1 {name=l14 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 1460 230 0 1 {name=l14 sig_type=std_logic lab=yb}
 C {devices/lab_pin.sym} 1440 200 0 0 {name=l15 sig_type=std_logic lab=vss}
-T {I = Vgs(M1) / R1, about 12 uA in each core branch at 27 C} 1550 160 0 0 0.2 0.2 {}
+T {I = (Vgs(M1) - Vgs(MB)) / R1, about 6 uA in each core branch at 27 C, rising by 37% from -40 to 125 C} 1550 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1880 200 0 0 {name=M1
 L=2
 W=2
@@ -92,7 +92,26 @@ C {devices/lab_pin.sym} 1900 170 0 1 {name=l16 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 1900 230 0 1 {name=l17 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 1860 200 0 0 {name=l18 sig_type=std_logic lab=y}
 C {devices/lab_pin.sym} 1900 200 0 1 {name=l19 sig_type=std_logic lab=vss}
-T {narrow M1 at about 0.85 V of Vgs: its higher threshold at the slow corner partly offsets the high R1 there} 1990 160 0 0 0.2 0.2 {}
+T {M1 near its zero temperature coefficient point, about 0.79 V of Vgs} 1990 160 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 500 0 0 {name=MB
+L=1
+W=10
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 470 0 1 {name=l80 sig_type=std_logic lab=yb}
+C {devices/lab_pin.sym} 2320 530 0 1 {name=l81 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2280 500 0 0 {name=l82 sig_type=std_logic lab=yb}
+C {devices/lab_pin.sym} 2320 500 0 1 {name=l83 sig_type=std_logic lab=vss}
+T {wide diode in weak inversion: its Vgs falls with temperature faster than that of M1, so the core current is near PTAT} 2410 460 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 200 0 0 {name=M3
 L=4
 W=0.84
@@ -194,7 +213,7 @@ C {sky130_fd_pr/pfet_01v8.sym} 200 1100 0 0 {name=MP3
 L=1
 W=2
 nf=1
-mult=2
+mult=4
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
 as="'int((nf+2)/2) * W/nf * 0.29'"
@@ -208,7 +227,7 @@ C {devices/lab_pin.sym} 220 1070 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 1130 0 1 {name=l43 sig_type=std_logic lab=det}
 C {devices/lab_pin.sym} 180 1100 0 0 {name=l44 sig_type=std_logic lab=floor_bias}
 C {devices/lab_pin.sym} 220 1100 0 1 {name=l45 sig_type=std_logic lab=vdd}
-T {copy of about 6 uA against the weak sink} 310 1060 0 0 0.2 0.2 {}
+T {copy of about 6 uA against the weak sink, 4 units so it still trips at ss, -40 C} 310 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 620 1100 0 0 {name=RW
 W=0.35
 L=60

@@ -110,6 +110,40 @@ Band drift over temperature
    res_xhigh_po core resistor (temperature coefficient -1.47e-3/K) gives 0.89 of the cold current when
    hot instead of 0.81, and is the next step. This is open and carried in the design review as S1.
 
+res_xhigh_po has no temperature coefficient in simulation
+   The kit writes the body of res_xhigh_po as a resistance that depends on its own voltage, and ngspice
+   drops the model's tc1 and tc2 on such a resistor. A 24 um res_xhigh_po at 1 V read 19.66 uA from -40
+   to 125 C within 0.1%, where res_high_po of the same size fell by 8.2% (typical, a scratch deck in
+   build/try). A core resistor of res_xhigh_po would have looked right in every bench and drifted on
+   silicon by the 24% that the simulation leaves out, so it was not used. The floor takes its
+   temperature coefficient from transistors and res_high_po only.
+
+Ring drift depends on the band
+   At a fixed I_unit the ring slows when hot, and more so in the low bands. From -40 to 125 C at 1.8 V
+   and typical, frequency over I_unit fell by 14.6% in band 2, 5.6% in band 8 and 1.9% in band 11
+   (single-point decks in build/try, 30 ns settle, I_unit read at the pump's input). The ring's own
+   pushing at a fixed current is negative and is also largest in the low bands and when hot (band 2
+   -1.6 %/% at 125 C, band 11 -0.15 %/% at -40 C). No single coefficient of I_unit cancels every
+   band. The floor is therefore set for the ratio of I_unit between the band hold's two extremes
+   (125 C and 1.89 V against -40 C and 1.71 V), which bands 2 and 8 want at about 1.37 and 1.14. The old
+   floor gave 0.89.
+
+Floor current blended for the band hold
+   I_unit at vmid is now half near-PTAT and half from vdd. The core is a Vgs difference over
+   res_high_po (M1 near its zero temperature coefficient point, the wide MB in weak inversion, R1 of
+   24 um), whose current rises by 37% from -40 to 125 C. Of its floor units 18 reach the unit diode at
+   vmid. RN, 38 um of res_high_po from vdd into the unit diode, gives the rest, nearly flat with
+   temperature and rising with the supply, which also offsets part of the ring's negative pushing. The
+   floor unit fell from 2.4 to 1.5 uA at 27 C, so the converter's tails went from 9 to 14 units and the
+   start-up detector's copy from 2 to 4 units, which keeps their currents as before. I_unit at vmid
+   reads 42.5 uA at -40 C and 1.71 V, 48.9 uA at 27 C and 1.8 V and 54.0 uA at 125 C and 1.89 V (ratio
+   1.27, operating-point sweep at typical). The band hold bench then read 15.2% at typical, 3.08% at
+   slow and 2.39% at fast, with the 700 MHz band's centre moving by +2.1%, +5.4% and -2.8% about its
+   mean from -40 to 125 C (signoff sim of tuning_hold, schematic). Slow is just outside the plan's
+   +-5% and fast holds least at 350 MHz, because the low bands still drift more than the high ones. A
+   higher coefficient for the four always-on starving units than for the band units would close that
+   gap, and is not designed.
+
 Charge pump and PFD
 -------------------
 

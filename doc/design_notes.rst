@@ -129,20 +129,21 @@ Ring drift depends on the band
    floor gave 0.89.
 
 Floor current blended for the band hold
-   I_unit at vmid is now half near-PTAT and half from vdd. The core is a Vgs difference over
-   res_high_po (M1 near its zero temperature coefficient point, the wide MB in weak inversion, R1 of
-   24 um), whose current rises by 37% from -40 to 125 C. Of its floor units 18 reach the unit diode at
-   vmid. RN, 38 um of res_high_po from vdd into the unit diode, gives the rest, nearly flat with
-   temperature and rising with the supply, which also offsets part of the ring's negative pushing. The
-   floor unit fell from 2.4 to 1.5 uA at 27 C, so the converter's tails went from 9 to 14 units and the
-   start-up detector's copy from 2 to 4 units, which keeps their currents as before. I_unit at vmid
-   reads 42.5 uA at -40 C and 1.71 V, 48.9 uA at 27 C and 1.8 V and 54.0 uA at 125 C and 1.89 V (ratio
-   1.27, operating-point sweep at typical). The band hold bench then read 15.2% at typical, 3.08% at
-   slow and 2.39% at fast, with the 700 MHz band's centre moving by +2.1%, +5.4% and -2.8% about its
-   mean from -40 to 125 C (signoff sim of tuning_hold, schematic). Slow is just outside the plan's
-   +-5% and fast holds least at 350 MHz, because the low bands still drift more than the high ones. A
-   higher coefficient for the four always-on starving units than for the band units would close that
-   gap, and is not designed.
+   I_unit at vmid is now half near-PTAT and half from vdd. The core is a Vgs difference over res_high_po
+   (M1 near its zero temperature coefficient point, the wide MB in weak inversion, R1 of 24 um), whose
+   current rises by 37% from -40 to 125 C. Of its floor units 18 reach the unit diode at vmid. RN, 38 um
+   of res_high_po from vdd into the unit diode, gives the rest, nearly flat with temperature and rising
+   with the supply, which also offsets part of the ring's negative pushing. The floor unit fell from 2.4
+   to 1.5 uA at 27 C, so the converter's tails went from 9 to 14 units and the start-up detector's copy
+   from 2 to 4 units, which keeps their currents as before. I_unit at vmid reads 42.5 uA at -40 C and
+   1.71 V, 48.9 uA at 27 C and 1.8 V and 54.0 uA at 125 C and 1.89 V (ratio 1.27, operating-point sweep
+   at typical). At vmid g fell by about 6% at every corner (27.7 uA/V and 48.3 uA of I_unit at typical,
+   against 29.6 and 50.2), and at slow, -40 C I_unit is 38.6 uA where it was 48.2 (the tuning bench's
+   bias deck, run alone). The band hold bench then read 15.2% at typical, 3.08% at slow and 2.39% at
+   fast, with the 700 MHz band's centre moving by +2.1%, +5.4% and -2.8% about its mean from -40 to 125 C
+   (signoff sim of tuning_hold, schematic). Slow is just outside the plan's +-5% and fast holds least at
+   350 MHz, because the low bands still drift more than the high ones. A higher coefficient for the four
+   always-on starving units than for the band units would close that gap, and is not designed.
 
 Charge pump and PFD
 -------------------

@@ -704,9 +704,10 @@ Noise estimate
 The jitter row is a model estimate, because ngspice has no periodic noise analysis and its devices are
 silent in transient. benches/jitter/noise.tcl simulates the sensitivities and the device noise of the
 cells at 700 MHz, and model/jitter.py combines them with Hajimiri's relations and shapes them through
-the loop of model/loop.py. The impulse sensitivity of each ring node comes from 20 charge kicks of 2 fC
-in one transient (trap, 200 steps a cycle, the tuning bench's loads), read against a reference run with
-the same breakpoints. The noise current into each node comes from .noise at 24 points of the cycle,
+the loop of model/loop.py. The impulse sensitivity of each ring node comes from 20 charge kicks of 2 fC,
+shared over three kicked transients of 103 ns that keep each kick's phase (trap, 200 steps a cycle, the
+tuning bench's loads), read against a reference run with the same breakpoints. The noise current into
+each node comes from .noise at 24 points of the cycle, split over four decks beside a bias deck,
 with the ring nodes held at their transient voltages and the bias nodes held still. The bias noise is
 the noise of the unit current at the pump's mirror input, taken to the ring through Kvco over the bias
 gain, so it also counts the mirror's own output device once. The pump noise is scaled from the same
@@ -723,8 +724,8 @@ Kick run too slow
    kicked and reference runs would have taken over 20 minutes each, and they were stopped. The kicks
    are now 1.21 cycles apart, 20 a node, which steps each node's kicks through the cycle by 1/20. The
    shift is read from the crossings of every ring node in the 0.21 cycle before the next kick, and the
-   two runs take about 4.5 minutes side by side. The .noise points are split over two decks that also
-   run side by side, so the whole bench stays under 8 minutes.
+   two runs took about 4.5 minutes side by side. The kicks now run in three shorter transients beside
+   the reference run, and the .noise points in four decks.
 
 Ring still settling at 40 ns
    In the first survey run the period grew from 1305 ps to 1430 ps between 30 and 44 ns after start and
@@ -757,8 +758,9 @@ Bias flicker noise dominates the jitter
    the same in .noise. The loop suppresses it only below its zero near 180 kHz, and the noise peaks at
    -73 dBc/Hz near 250 kHz. The ring's own noise meets its budget (6.7 ps, L(1 MHz) of -95.6 dBc/Hz,
    1/f3 corner at 1.6 MHz). This is open. The unit current needs about 15 dB less flicker noise
-   for the row, which takes about 30 times the gate area in the bias mirrors, or a low-pass on the
-   starving gate lines well below 100 kHz.
+   for the row, which takes about 30 times the gate area in the unit diodes and the starving units
+   together. A low-pass on the starving gate lines would put its pole inside the loop, because vctrl
+   reaches the ring through the same lines.
 
 Printed value broken by a note
    In the CI run the noise estimate stopped with "no value for cap_10_1": ngspice wrote "Note: Starting

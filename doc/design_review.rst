@@ -107,12 +107,16 @@ are faults that the block benches themselves found afterwards.
        1.71 V band 9 spans 714 to 816 MHz, so 700 MHz is out of reach. The band-centre drift from -40
        to 125 C at 1.89 V is about 16% (+-8.4%).
      - major
-     - Open. The floor current (Vgs/R on res_high_po) falls 19% from -40 to 125 C and the ring does not
-       speed up enough to cancel it. A core resistor with a lower temperature coefficient
-       (res_xhigh_po) is the next step.
+     - The unit current is a blend: 18 units of a Vgs-difference core (near-PTAT, MB in weak inversion
+       under R1) and a res_high_po from vdd into the unit diode (flat with temperature, rising with
+       supply). I_unit at (125 C, 1.89 V) over I_unit at (-40 C, 1.71 V) is 1.27, against 0.89 before.
+       The low bands still drift more than the high ones, because the ring's own drift at fixed current
+       depends on the band (14.6% in band 2, 1.9% in band 11 at typical). res_xhigh_po was ruled out,
+       because ngspice drops its temperature coefficient (design notes).
      - Row band_hold of the bench tuning_hold, which picks the band at one extreme of temperature and
-       supply in its own decks and reads the margin at the other: -20.2% at typical (band centre 799 MHz
-       cold, 661 MHz hot). Single-point runs at the slow process gave +1.8%. Pending.
+       supply in its own decks and reads the margin at the other (schematic, by hand): 15.2% at typical,
+       3.08% at slow and 2.39% at fast, against -20.2% before. The 700 MHz band centre moves +2.1%,
+       +5.4% and -2.8% from -40 to 125 C.
    * - S2
      - The binary search ends on the band below the target, which cannot reach 350 MHz at N = 7 when
        band 0 sits at 240 MHz.
@@ -154,11 +158,13 @@ are faults that the block benches themselves found afterwards.
        self-biased relation and fref/BW at slow was 51 in the upper half of the window.
      - major
      - The model is fitted from the measured band curves and pump charge per corner (model/fit.py), and
-       bandwidth and peaking are taken at the worst point that the search can leave the loop in. alpha
-       is now 0.8 and C1 34 pF, chosen with the model.
+       bandwidth and peaking are taken at the worst point that the search can leave the loop in. After
+       the converter of L1 the loop was re-sized with the model to alpha 5/10, R 20 kOhm, C1 44.5 pF and
+       C2 1.7 pF (about 23,100 um2 of mim capacitor).
      - bandwidth_n7, bandwidth_n14, peaking_n7 and peaking_n14 from the model bench at every corner.
-       Before the converter of L1 was merged, the model bench gave fref/BW of 12.8 to 15.6 at N = 7 and
-       17.3 to 45.4 at N = 14 (slow unmet), with peaking of 0.91 to 1.48 dB.
+       With the new sizing, before the S1 change (model bench, schematic, by hand): fref/BW 15.7, 17.2
+       and 15.2 at N = 7 and 18.7, 27.0 and 16.8 at N = 14 (typical, slow, fast), peaking at most
+       1.01 dB.
    * - L3
      - The loop deck grounded the pump's preset pin and set vctrl and C1 by .ic with uic, so the runs
        never started from the state that the logic leaves.
@@ -215,8 +221,11 @@ are faults that the block benches themselves found afterwards.
        together: at typical and 700 MHz the jitter estimate was 72.7 ps rms, 72.3 ps of it from the unit
        current's noise (130 pA/rtHz at 10 kHz on 45 uA), against 15 ps.
      - major
-     - Open. About 15 dB less flicker noise is needed in the unit current, from about 30 times the gate
-       area in the bias mirrors or a low-pass on the starving gate lines well below 100 kHz.
+     - Open. About 15 dB less flicker noise is needed in the unit current. The unit diodes MNU and MNC
+       give 63% of it after the S1 change (.noise of the unit current, typical, by hand). A low-pass on
+       the starving gate lines cannot serve, because vctrl reaches the ring through those lines and the
+       pole would sit inside the loop, so the cut needs about 30 times the gate area on the diodes and
+       the starving units together.
      - The jitter row of the model bench (benches/jitter/noise.tcl), pending.
    * - B2
      - When the pump is enabled its mirrors recover and release charge into the filter (about -20 fC in the
@@ -224,7 +233,9 @@ are faults that the block benches themselves found afterwards.
        cycle after the release although fb was 2 ns late, so the run did not show a correction within ten
        cycles and the step comparisons missed.
      - major
-     - Open. The pump's charge decks now hold enable high from the operating point, which measures the
-       pump in lock but leaves the fault in every wake and start.
-     - The loop bench's transistor run (phase error over the first ten cycles) and the rows
-       model_phase_step and model_frequency_step, pending.
+     - The pump's mirror gates stay tied to pump_bias while enable is low, and enable only moves the
+       output switches between vctrl and the buffer, so a release finds the sources already biased. The
+       sources' current in standby rises by 46 to 75 uA.
+     - Project row pump_enable_charge of the pump bench (a wake from 0.45 V and a start with preset, each
+       against the same run with the pump already enabled, over the two cycles after the release):
+       0.08, 0.12 and 0.08 fC at typical, slow and fast, against -50.5 fC before (schematic, by hand).

@@ -55,6 +55,19 @@ proc divider_check::plan {moduli {first_cycles 3} {cycles 2}} {
 
 # a deck with one divider, its clock from the ring's tap, and its loads; returns what the run measured
 proc divider_check::run {folder header netlist frequency_mhz plan tag {changes {}}} {
+    set check [prepare $folder $header $netlist $frequency_mhz $plan $tag $changes]
+
+    # ngspice writes its model warnings to the folder it runs in
+    set here [pwd]
+    cd $folder
+    set failed [catch {run_ngspice [dict get $check deck] [dict get $check log]} message options]
+    cd $here
+    if {$failed} {return -options $options $message}
+    return [read_run $check]
+}
+
+# the deck of one run, written but not run; timed adds ngspice's own account of its run time
+proc divider_check::prepare {folder header netlist frequency_mhz plan tag {changes {}} {timed 0}} {
     variable root
     variable steps_per_cycle
     variable edge
@@ -97,6 +110,7 @@ proc divider_check::run {folder header netlist frequency_mhz plan tag {changes {
         append sources "x$name ${name}_source 0 0 vdd vdd $name sky130_fd_sc_hd__buf_1\n"
     }
 
+    set timing [expr {$timed ? "rusage everything" : ""}]
     set data [file join $folder $tag.txt]
     set step [expr {$period / $steps_per_cycle}]
     set risen [expr {$release + $edge}]
@@ -126,31 +140,39 @@ set wr_vecnames
 option method=trap
 tran $step $stop 0 $step
 wrdata $data v(reset_b) v(clk) v(fb) i(vdivider)
+$timing
 .endc
 .end
 }]
     set deck_path [file join $folder $tag.cir]
     write_file $deck_path $deck
     file delete -force $data
+    return [dict create deck $deck_path log [file join $folder $tag.log] data $data release $release \
+                period $period sections $sections stop $stop expected $expected changes $changes header $header]
+}
 
-    # ngspice writes its model warnings to the folder it runs in
-    set here [pwd]
-    cd $folder
-    set failed [catch {run_ngspice $deck_path [file join $folder $tag.log]} message options]
-    cd $here
-    if {$failed} {return -options $options $message}
-
-    set vdd [header_vdd $header]
+# what a finished run measured
+proc divider_check::read_run {check} {
+    set vdd [header_vdd [dict get $check header]]
     set change_options {}
-    foreach change $changes {lappend change_options --change $change}
-    set text [measure sequence $data --vdd $vdd --clock v(clk) --fb v(fb) --after $release \
-                  --expect [join $expected ,] {*}$change_options]
-    return [dict create data $data release $release period $period vdd $vdd sections $sections stop $stop \
-                text $text]
+    foreach change [dict get $check changes] {lappend change_options --change $change}
+    set text [measure sequence [dict get $check data] --vdd $vdd --clock v(clk) --fb v(fb) \
+                  --after [dict get $check release] --expect [join [dict get $check expected] ,] {*}$change_options]
+    return [dict create data [dict get $check data] release [dict get $check release] period [dict get $check period] \
+                vdd $vdd sections [dict get $check sections] stop [dict get $check stop] text $text]
 }
 
 # 1 when every modulus counts right at this clock frequency
 proc divider_check::counts_right {folder header netlist frequency_mhz {moduli {7 8 9 10 11 12 13 14}}} {
     set result [run $folder $header $netlist $frequency_mhz [plan $moduli] count_[expr {round($frequency_mhz)}]]
     return [dict get [printed_values [dict get $result text] sequence_right] sequence_right]
+}
+
+# the counting check of every modulus as a deck to run beside others; counted reads its answer
+proc divider_check::count_deck {folder header netlist frequency_mhz {moduli {7 8 9 10 11 12 13 14}}} {
+    return [prepare $folder $header $netlist $frequency_mhz [plan $moduli] count_[expr {round($frequency_mhz)}] {} 1]
+}
+
+proc divider_check::counted {check} {
+    return [dict get [printed_values [dict get [read_run $check] text] sequence_right] sequence_right]
 }

@@ -32,53 +32,64 @@ if {$part ni {grid hold}} { error "unknown part $part" }
 set runs [dict create]
 set lowest_steps 1e9
 set transients 0
+set deck_seconds 0.0
+set workers 4
+set solver_options {}
 
-# the bias lines take up the ring's kickback with a time constant near 15 ns. A count from 30 ns reads
-# within 0.15% of one from 40 ns (slow, -40 C, bands 0, 8 and 15 at both window ends), so the grid
-# and the band hold settle for 30 ns; pushing keeps 40 ns.
+# settle before counting. Against a count from 70 ns, one from 30 ns reads up to 0.46% high at the
+# window's bottom at the slow corner at -40 C, where the ring's nmos gate line drifts for hundreds of
+# nanoseconds, and 0.34% high at its top at the fast corner; from 20 ns it reads up to 1% high. The
+# grid and the band hold keep 30 ns until the ring settles faster; pushing keeps 40 ns.
 set cycles 3
 set short_settle 30e-9
-proc short_point {tag band vctrl supply f_guess} {
+proc short_point {tag band vctrl supply f_guess {f_least {}}} {
     global settle short_settle transients
     set settle $short_settle
     incr transients
-    return [point $tag $band $vctrl $supply $f_guess]
+    return [point $tag $band $vctrl $supply $f_guess 0 $f_least]
 }
 
-# bias: vmid, and for the grid the unit current with its slope against vctrl at the pump's mirror input.
-# Every point of the sweep needs gmin stepping, so the hold, which needs only vmid, skips it.
-set sweep {}
-for {set k 0} {$k <= 16} {incr k} {
-    lappend sweep [format %.2f [expr {0.45 + 0.05 * $k}]]
-}
-set lines [list "op" "let vmid_v = v(vmid)" "let v_low = vmid_v - 0.05" "let v_high = vmid_v + 0.05" "print vmid_v" \
-    "set vmid_value = \"\$&vmid_v\"" "set low_value = \"\$&v_low\"" "set high_value = \"\$&v_high\""]
-if {$part eq "grid"} {
-    lappend lines "dc vcontrol 0.45 1.25 0.05" \
-        "meas dc iu_mid find i(vpump) at=\$vmid_value" "meas dc iu_low find i(vpump) at=\$low_value" \
-        "meas dc iu_high find i(vpump) at=\$high_value"
-    set k 0
-    foreach v $sweep {
-        lappend lines "meas dc iu_sweep$k find i(vpump) at=$v"
-        incr k
+# groups of runs {name items temperature count excused}, each spread over at most count decks, and
+# other decks as jobs, all run at once; returns one text for each group, then those of the others
+proc run_groups {groups {others {}}} {
+    global workers solver_options phases
+    set started [clock milliseconds]
+    set items {}
+    set owners {}
+    foreach group $groups {
+        lassign $group name points temperature count excused
+        foreach deck [spread $name $points $count] {
+            lappend items [list {*}$deck $excused $temperature]
+            lappend owners $name
+        }
     }
+    set texts [run_decks $items $workers $solver_options $others]
+    set joined [dict create]
+    foreach text [lrange $texts 0 [llength $items]-1] owner $owners {
+        dict append joined $owner $text \n
+    }
+    lappend phases [list [join [lmap group $groups {lindex $group 0}] +] [llength $texts] \
+        [expr {([clock milliseconds] - $started) / 1000.0}]]
+    return [concat [lmap group $groups {dict get $joined [lindex $group 0]}] [lrange $texts [llength $items] end]]
 }
-set text [run_deck bias [join $lines \n]]
+set phases {}
+
+# vmid from the operating point, and both end bands at vmid, which scale the later steps and lengths.
+# For the grid their step is set for the fastest corner and their length for the slowest, so they
+# also serve as the end bands' centres there.
+if {$part eq "grid"} {
+    set ends {{400e6 180e6} {1500e6 700e6}}
+} else {
+    set ends {{300e6 300e6} {1000e6 1000e6}}
+}
+set text [lindex [run_groups [list [list bias [list \
+    [list vmid [join {"op" "let vmid_v = v(vmid)" "print vmid_v" {set vmid_value = "$&vmid_v"}} \n] 0] \
+    [list e00 [short_point e00 0 {$vmid_value} 1 {*}[lindex $ends 0]]] \
+    [list e15 [short_point e15 15 {$vmid_value} 1 {*}[lindex $ends 1]]]] {} 1]]] 0]
 set vmid [printed_value $text vmid_v]
-if {$part eq "grid"} {
-    set i_unit [printed_value $text iu_mid]
-    set gain [expr {([printed_value $text iu_high] - [printed_value $text iu_low]) / 0.1}]
-    set unit_currents {}
-    for {set k 0} {$k < [llength $sweep]} {incr k} {
-        lappend unit_currents [printed_value $text iu_sweep$k]
-    }
-}
 if {$vmid < [lindex $window 0] || $vmid > [lindex $window 1]} {
     error "vmid $vmid V lies outside the control window"
 }
-
-# both end bands at vmid, from wide guesses, to scale the grid's steps and lengths
-set text [run_deck ends [join [list [short_point e00 0 $vmid 1 300e6] [short_point e15 15 $vmid 1 1000e6]] \n]]
 set f_end0 [lindex [result $text e00] 0]
 set f_end15 [lindex [result $text e15] 0]
 set exponent [expr {log($f_end15 / $f_end0) / log(19.0 / 4.0)}]
@@ -90,26 +101,65 @@ proc guess {band vctrl} {
 }
 
 if {$part eq "grid"} {
-    # every band at the window's ends, and the end bands at vmid
+    # every band at the window's ends, the highest frequency with the divider counting there, and
+    # the unit current with its slope against vctrl at the pump's mirror input
     set controls [list [lindex $window 0] $vmid [lindex $window 1]]
-    set lines {}
+    set items {}
     for {set band 0} {$band < 16} {incr band} {
-        foreach vctrl $controls index {0 1 2} {
-            if {$index == 1 && $band != 0 && $band != 15} { continue }
-            lappend lines [short_point [format g%02d%d $band $index] $band $vctrl 1 [guess $band $vctrl]]
+        foreach vctrl [list [lindex $window 0] [lindex $window 1]] index {0 2} {
+            set tag [format g%02d%d $band $index]
+            lappend items [list $tag [short_point $tag $band $vctrl 1 [guess $band $vctrl]]]
         }
     }
-    set text [run_deck grid [join $lines \n]]
+
+    set sweep {}
+    for {set k 0} {$k <= 16} {incr k} {
+        lappend sweep [format %.2f [expr {0.45 + 0.05 * $k}]]
+    }
+    set lines [list "dc vcontrol 0.45 1.25 0.05" \
+        "meas dc iu_mid find i(vpump) at=$vmid" "meas dc iu_low find i(vpump) at=[expr {$vmid - 0.05}]" \
+        "meas dc iu_high find i(vpump) at=[expr {$vmid + 0.05}]"]
+    foreach v $sweep k [lsearch -all $sweep *] {
+        lappend lines "meas dc iu_sweep$k find i(vpump) at=$v"
+    }
+    set sweep_item [list sweep [join $lines \n] 800]
+
+    set settle 40e-9
+    set cycles 8
+    set threshold [expr {$vdd / 2.0}]
+    set lines [list [point top 15 $vdd 1.0 [guess 15 $vdd] [expr {6 * $modulus}]] \
+        "meas tran top_c1 when v(clk)=$threshold rise=1 td=$settle" \
+        "meas tran top_c2 when v(clk)=$threshold rise=[expr {5 * $modulus + 1}] td=$settle" \
+        "print top_c1 top_c2"]
+    for {set k 1} {$k <= 5} {incr k} {
+        lappend lines "meas tran top_f$k when v(fb)=$threshold rise=$k td=$settle" "print top_f$k"
+    }
+    lappend items [list top [join $lines \n]]
+    incr transients
+    set cycles 3
+
+    # the sweep goes last in its deck, because straight after an op ngspice needed gmin stepping at
+    # every point of it (a minute a corner); after a transient it needs none
+    lappend items $sweep_item
+
+    set text [lindex [run_groups [list [list grid $items {} $workers {top_f1 top_f2 top_f3 top_f4 top_f5}]]] 0]
     set lows {}
     set highs {}
-    set measured [dict create]
     for {set band 0} {$band < 16} {incr band} {
         lappend lows [lindex [result $text [format g%02d0 $band]] 0]
         lappend highs [lindex [result $text [format g%02d2 $band]] 0]
     }
-    foreach band {0 15} {
-        dict set measured $band [lindex [result $text [format g%02d1 $band]] 0]
+    set measured [dict create 0 $f_end0 15 $f_end15]
+    set i_unit [printed_value $text iu_mid]
+    set gain [expr {([printed_value $text iu_high] - [printed_value $text iu_low]) / 0.1}]
+    set unit_currents [lmap k [lsearch -all $sweep *] {printed_value $text iu_sweep$k}]
+    set f_max [lindex [result $text top] 0]
+    set clock_period [expr {1.0 / [edge_frequency [printed_value $text top_c1] [printed_value $text top_c2] [expr {5 * $modulus}]]}]
+    set fb_edges {}
+    for {set k 1} {$k <= 5 && [has_printed_value $text top_f$k]} {incr k} {
+        lappend fb_edges [printed_value $text top_f$k]
     }
+    if {[llength $fb_edges] < 5} { set fb_edges {} }
 
     # centres at vmid only around each target, from the band the window ends point to, with walks
     # outwards until the nearest band has a measured neighbour on both sides
@@ -128,10 +178,11 @@ if {$part eq "grid"} {
         }]
         if {$missing eq {}} { break }
         if {$pass == 15} { error "band centres around the targets did not close" }
-        set lines [lmap band $missing {
-            short_point [format c%02d $band] $band $vmid 1 [guess $band $vmid]
+        set items [lmap band $missing {
+            set tag [format c%02d $band]
+            list $tag [short_point $tag $band $vmid 1 [guess $band $vmid]]
         }]
-        set text [run_deck centres$pass [join $lines \n]]
+        set text [lindex [run_groups [list [list centres$pass $items {} [expr {([llength $items] + 1) / 2}]]]] 0]
         foreach band $missing {
             dict set measured $band [lindex [result $text [format c%02d $band]] 0]
         }
@@ -159,54 +210,45 @@ if {$part eq "grid"} {
     print_figure vmid_v $vmid
 
     # the bands in use at 700 and 350 MHz get four more points, 0.1 V inside each end of the window and
-    # 0.1 V either side of vmid; they run in the supply deck
+    # 0.1 V either side of vmid
     set used {}
     set listed [lsort -integer [dict keys $measured]]
     foreach target $targets {
         lappend used [lindex $listed [nearest_band [lmap known $listed {dict get $measured $known}] $target]]
     }
     set extra [list [expr {[lindex $window 0] + 0.1}] [expr {$vmid - 0.1}] [expr {$vmid + 0.1}] [expr {[lindex $window 1] - 0.1}]]
-    set lines {}
+    set items {}
     foreach band [lsort -unique -integer $used] {
         foreach vctrl $extra index {0 1 2 3} {
-            lappend lines [short_point [format k%02d%d $band $index] $band $vctrl 1 [guess $band $vctrl]]
+            set tag [format k%02d%d $band $index]
+            lappend items [list $tag [short_point $tag $band $vctrl 1 [guess $band $vctrl]]]
         }
     }
-    set kvco_lines $lines
 
-    # supply pushing and ring power at 700 MHz, counted over eight cycles because the step is only 1%;
-    # then the highest frequency, with the divider counting there
+    # supply pushing and ring power at 700 MHz, counted over eight cycles because the step is only 1%
     set settle 40e-9
     set cycles 8
     set chosen [lindex $used 0]
     set v700 [control_for $controls $curve($chosen) [lindex $targets 0] $vmid]
     set step [expr {$supply_step_pct / 100.0}]
-    set lines [concat $kvco_lines [list \
-        [point p0 $chosen $v700 1.0 [lindex $targets 0]] \
-        [point pl $chosen $v700 [expr {1.0 - $step}] [lindex $targets 0]] \
-        [point ph $chosen $v700 [expr {1.0 + $step}] [lindex $targets 0]] \
-        [point top 15 $vdd 1.0 [guess 15 $vdd] [expr {6 * $modulus}]]]]
-    incr transients 4
-    set threshold [expr {$vdd / 2.0}]
-    lappend lines "meas tran top_c1 when v(clk)=$threshold rise=1 td=$settle"
-    lappend lines "meas tran top_c2 when v(clk)=$threshold rise=[expr {5 * $modulus + 1}] td=$settle"
-    lappend lines "print top_c1 top_c2"
-    for {set k 1} {$k <= 5} {incr k} {
-        lappend lines "meas tran top_f$k when v(fb)=$threshold rise=$k td=$settle"
-        lappend lines "print top_f$k"
+    foreach tag {p0 pl ph} supply [list 1.0 [expr {1.0 - $step}] [expr {1.0 + $step}]] {
+        lappend items [list $tag [point $tag $chosen $v700 $supply [lindex $targets 0]]]
     }
-    set text [run_deck supply [join $lines \n] {top_f1 top_f2 top_f3 top_f4 top_f5}]
+    incr transients 3
+    set cycles 3
+
+    # the divider at 30% above the ring's highest frequency, driven by a clean clock, beside them
+    set margin_clock_mhz [expr {1.3 * $f_max / 1e6}]
+    set margin_folder [file join $dir divider_margin]
+    file mkdir $margin_folder
+    set margin_check [divider_check::count_deck $margin_folder $header $netlist $margin_clock_mhz]
+    set text [lindex [run_groups [list [list supply $items {} [expr {$workers - 1}]]] \
+        [list [list [dict get $margin_check deck] [dict get $margin_check log]]]] 0]
+    set divider_margin_ok [divider_check::counted $margin_check]
+
     lassign [result $text p0] f700 power700
     set f_minus [lindex [result $text pl] 0]
     set f_plus [lindex [result $text ph] 0]
-    set f_max [lindex [result $text top] 0]
-    set clock_period [expr {1.0 / [edge_frequency [printed_value $text top_c1] [printed_value $text top_c2] [expr {5 * $modulus}]]}]
-    set fb_edges {}
-    for {set k 1} {$k <= 5 && [has_printed_value $text top_f$k]} {incr k} {
-        lappend fb_edges [printed_value $text top_f$k]
-    }
-    if {[llength $fb_edges] < 5} { set fb_edges {} }
-    set cycles 3
     foreach band [lsort -unique -integer $used] {
         lassign $controls v0 v3 v6
         lassign $curve($band) f0 f3 f6
@@ -252,44 +294,87 @@ if {$part eq "grid"} {
     print_figure ring_power_mw [expr {$power700 * 1e3}]
     print_figure ring_max_mhz [expr {$f_max / 1e6}]
     print_figure divider_counts_ok [counts_ok $fb_edges $clock_period $modulus] %d
-    # the divider at 30% above the ring's highest frequency, driven by a clean clock
-    set margin_clock_mhz [expr {1.3 * $f_max / 1e6}]
-    set margin_folder [file join $dir divider_margin]
-    file mkdir $margin_folder
     print_figure divider_margin_clock_mhz $margin_clock_mhz
-    print_figure divider_counts_with_margin [divider_check::counts_right $margin_folder $header $netlist $margin_clock_mhz] %d
+    print_figure divider_counts_with_margin $divider_margin_ok %d
 }
 
 # band hold: the band the search would pick for each target at one extreme of temperature and
-# supply, checked at the other. Each extreme runs in its own decks under its own .temp; the deck
-# at each temperature also holds the 700 MHz band at vmid and this corner's supply, for the drift.
-proc extreme_runs {name extreme points} {
-    global vdd vmid margin
-    lassign $extreme temperature supply_v
+# supply, checked at the other. Each extreme runs in its own decks under its own .temp; those at
+# each temperature also hold the 700 MHz band at vmid and this corner's supply, for the drift.
+proc extreme_group {side points count} {
+    global vdd vmid margin extremes
+    lassign [dict get $extremes $side] temperature supply_v
     set scale [expr {$supply_v / $vdd}]
     # the guesses come from this corner's temperature, so the step keeps a wider margin here
     set kept $margin
     set margin 1.35
-    set lines {}
+    set items {}
     foreach item $points {
         lassign $item tag band vctrl supply
         if {$supply eq {}} { set supply $scale }
         if {$vctrl eq "vmid"} { set vctrl [expr {$vmid * $supply}] }
-        lappend lines [short_point $tag $band $vctrl $supply [guess $band $vctrl]]
+        lappend items [list ${side}_$tag [short_point ${side}_$tag $band $vctrl $supply [guess $band $vctrl]]]
     }
     set margin $kept
-    set text [run_deck $name [join $lines \n] {} $temperature]
+    return [list $side $items $temperature $count]
+}
+
+# extreme groups run at once; a dict of side, then tag, to frequency
+proc extreme_runs {name groups} {
     set found [dict create]
-    foreach item $points {
-        dict set found [lindex $item 0] [lindex [result $text [lindex $item 0]] 0]
+    foreach group $groups text [run_groups [lmap group $groups {lset group 0 ${name}_[lindex $group 0]}]] {
+        lassign $group side items
+        foreach item $items {
+            set tag [lindex $item 0]
+            dict set found $side [string range $tag [string length $side]+1 end] [lindex [result $text $tag] 0]
+        }
     }
     return $found
 }
 
-# centres at vmid of the bands either side of each target's band at this corner, with walks
-# outwards until every target is bracketed
-proc hold_centres {name extreme} {
-    global centres targets chosen
+# the bands more for each target not yet bracketed by the measured centres. Beyond the measured
+# range they reach the band that the end bands' law predicts from the nearest centre, so one pass
+# serves where the extreme moves the target by several bands.
+proc walk {bands} {
+    global targets exponent
+    set more {}
+    foreach target $targets {
+        set listed [lsort -integer [dict keys $bands]]
+        set below {}
+        set above {}
+        foreach band $listed {
+            if {[dict get $bands $band] <= $target} { set below $band }
+            if {[dict get $bands $band] >= $target && $above eq {}} { set above $band }
+        }
+        if {$below eq {} && [lindex $listed 0] > 0} {
+            set first [lindex $listed 0]
+            set reach [expr {(4.0 + $first) * pow($target / [dict get $bands $first], 1.0 / $exponent) - 4.0}]
+            for {set band [expr {max(0, min($first - 1, int(floor($reach))))}]} {$band < $first} {incr band} {
+                lappend more $band
+            }
+        } elseif {$above eq {} && [lindex $listed end] < 15} {
+            set last [lindex $listed end]
+            set reach [expr {(4.0 + $last) * pow($target / [dict get $bands $last], 1.0 / $exponent) - 4.0}]
+            for {set band [expr {$last + 1}]} {$band <= min(15, max($last + 1, int(ceil($reach))))} {incr band} {
+                lappend more $band
+            }
+        } elseif {$below ne {} && $above ne {} && $above > $below + 1} {
+            lappend more [expr {$below + 1}]
+        }
+    }
+    return [lsort -unique -integer $more]
+}
+
+if {$part eq "hold"} {
+    set extremes [dict create hot $hot cold $cold]
+
+    # centres at vmid of the bands either side of each target's band at this corner, from the end
+    # bands only, at both extremes; walks outwards follow until every target is bracketed
+    set centres {}
+    for {set band 0} {$band < 16} {incr band} {
+        lappend centres [guess $band $vmid]
+    }
+    set chosen [nearest_band $centres [lindex $targets 0]]
     set wanted {}
     foreach target $targets {
         set band [nearest_band $centres $target]
@@ -297,80 +382,57 @@ proc hold_centres {name extreme} {
     }
     set points [lmap band [lsort -unique -integer $wanted] {list c$band $band vmid}]
     lappend points [list drift $chosen vmid 1.0]
-    set found [extreme_runs ${name}_centres $extreme $points]
-    set bands [dict create]
-    foreach band [lsort -unique -integer $wanted] {
-        dict set bands $band [dict get $found c$band]
+    set count [expr {$workers / 2}]
+    set found [extreme_runs centres [list [extreme_group hot $points $count] [extreme_group cold $points $count]]]
+    foreach side {hot cold} {
+        set bands($side) [dict create]
+        foreach band [lsort -unique -integer $wanted] {
+            dict set bands($side) $band [dict get $found $side c$band]
+        }
+        set drift($side) [dict get $found $side drift]
     }
     for {set pass 0} {$pass < 15} {incr pass} {
-        set more {}
-        foreach target $targets {
-            set listed [lsort -integer [dict keys $bands]]
-            set below {}
-            set above {}
-            foreach band $listed {
-                if {[dict get $bands $band] <= $target} { set below $band }
-                if {[dict get $bands $band] >= $target && $above eq {}} { set above $band }
-            }
-            if {$below eq {} && [lindex $listed 0] > 0} {
-                lappend more [expr {[lindex $listed 0] - 1}]
-            } elseif {$above eq {} && [lindex $listed end] < 15} {
-                lappend more [expr {[lindex $listed end] + 1}]
-            } elseif {$below ne {} && $above ne {} && $above > $below + 1} {
-                lappend more [expr {$below + 1}]
+        set groups {}
+        foreach side {hot cold} {
+            set more [walk $bands($side)]
+            if {$more ne {}} {
+                lappend groups [extreme_group $side [lmap band $more {list c$band $band vmid}] $count]
             }
         }
-        if {$more eq {}} { break }
-        set extra [extreme_runs ${name}_walk$pass $extreme [lmap band [lsort -unique $more] {list c$band $band vmid}]]
-        foreach band [lsort -unique $more] {
-            dict set bands $band [dict get $extra c$band]
+        if {$groups eq {}} { break }
+        set found [extreme_runs walk$pass $groups]
+        foreach side [dict keys $found] {
+            dict for {tag f} [dict get $found $side] {
+                dict set bands($side) [string range $tag 1 end] $f
+            }
         }
     }
-    return [list $bands [dict get $found drift]]
-}
 
-proc hold_windows {name extreme bands} {
-    global window
-    set points {}
-    foreach band $bands {
-        lappend points [list w${band}0 $band [lindex $window 0]] [list w${band}1 $band [lindex $window 1]]
-    }
-    set found [extreme_runs ${name}_windows $extreme $points]
-    set edges [dict create]
-    foreach band $bands {
-        dict set edges $band [list [dict get $found w${band}0] [dict get $found w${band}1]]
-    }
-    return $edges
-}
-
-if {$part eq "hold"} {
-    # band centres at this corner from the end bands only; the walk below measures the real ones
-    set centres {}
-    for {set band 0} {$band < 16} {incr band} {
-        lappend centres [guess $band $vmid]
-    }
-    set chosen [nearest_band $centres [lindex $targets 0]]
-    lassign [hold_centres hold_hot $hot] hot_centres centre_hot
-    lassign [hold_centres hold_cold $cold] cold_centres centre_cold
-    set picked_hot {}
-    set picked_cold {}
+    # each band the search may keep at one extreme, at both ends of the window at the other
+    set picked [dict create hot {} cold {}]
     foreach target $targets tag {700 350} {
-        set choice_hot($tag) [search_candidates $hot_centres $target]
-        set choice_cold($tag) [search_candidates $cold_centres $target]
-        lappend picked_hot {*}$choice_hot($tag)
-        lappend picked_cold {*}$choice_cold($tag)
+        foreach side {hot cold} {
+            set choice($side,$tag) [search_candidates $bands($side) $target]
+            dict lappend picked $side {*}$choice($side,$tag)
+        }
     }
-    set at_cold [hold_windows hold_cold $cold [lsort -unique -integer $picked_hot]]
-    set at_hot [hold_windows hold_hot $hot [lsort -unique -integer $picked_cold]]
+    set groups {}
+    foreach side {cold hot} other {hot cold} {
+        set points {}
+        foreach band [lsort -unique -integer [dict get $picked $other]] {
+            lappend points [list w${band}0 $band [lindex $window 0]] [list w${band}1 $band [lindex $window 1]]
+        }
+        lappend groups [extreme_group $side $points $count]
+    }
+    set found [extreme_runs windows $groups]
     foreach target $targets tag {700 350} {
         set least {}
-        foreach band $choice_hot($tag) {
-            set margin_pct [window_margin_pct {*}[dict get $at_cold $band] $target]
-            if {$least eq {} || $margin_pct < $least} { set least $margin_pct }
-        }
-        foreach band $choice_cold($tag) {
-            set margin_pct [window_margin_pct {*}[dict get $at_hot $band] $target]
-            if {$margin_pct < $least} { set least $margin_pct }
+        foreach side {hot cold} other {cold hot} {
+            foreach band $choice($side,$tag) {
+                set edges [list [dict get $found $other w${band}0] [dict get $found $other w${band}1]]
+                set margin_pct [window_margin_pct {*}$edges $target]
+                if {$least eq {} || $margin_pct < $least} { set least $margin_pct }
+            }
         }
         set hold($tag) $least
     }
@@ -378,13 +440,18 @@ if {$part eq "hold"} {
     print_figure band_hold_margin_700_pct $hold(700)
     print_figure band_hold_margin_350_pct $hold(350)
     print_figure band_hold_margin_pct [expr {min($hold(700), $hold(350))}]
-    puts "bands the search may keep for 700 MHz: $choice_hot(700) hot, $choice_cold(700) cold;\
-     for 350 MHz: $choice_hot(350) hot, $choice_cold(350) cold"
-    print_figure centre_cold_mhz [expr {$centre_cold / 1e6}]
-    print_figure centre_hot_mhz [expr {$centre_hot / 1e6}]
-    print_figure centre_drift_pct [centre_drift_pct $centre_cold $centre_hot]
+    puts "bands the search may keep for 700 MHz: $choice(hot,700) hot, $choice(cold,700) cold;\
+     for 350 MHz: $choice(hot,350) hot, $choice(cold,350) cold"
+    print_figure centre_cold_mhz [expr {$drift(cold) / 1e6}]
+    print_figure centre_hot_mhz [expr {$drift(hot) / 1e6}]
+    print_figure centre_drift_pct [centre_drift_pct $drift(cold) $drift(hot)]
 }
 
+foreach phase $phases {
+    lassign $phase name decks seconds
+    puts [format "phase %s: %d decks, %.1f s" $name $decks $seconds]
+}
+print_figure cpu_s $deck_seconds %.1f
 print_figure transients $transients %d
 print_figure steps_per_cycle_min $lowest_steps
 print_figure wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f

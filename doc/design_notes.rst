@@ -568,3 +568,72 @@ Printed value broken by a note
    In the CI run the noise estimate stopped with "no value for cap_10_1": ngspice wrote "Note: Starting
    dynamic gmin stepping" to stderr in the middle of that printed line, because both streams went to one
    file. The decks now write stderr to a file of its own, and both files are checked for errors.
+
+Bench run time
+--------------
+
+The tuning bench and the band-hold bench (benches/tuning.tcl, with its argument hold) run their
+transients in phases. Every phase writes up to four decks from the runs it needs and runs them side
+by side, one ngspice on one thread each. Runs go to the deck with the fewest time steps so far,
+longest first. The grid bench has four phases: the operating point with both end bands at vmid, then
+every band at both ends of the control window with the highest frequency and the unit-current sweep,
+then the band centres around the targets, then the Kvco points of the bands in use and supply pushing
+beside the divider margin check. The band-hold bench has three: the end bands at the corner, the band
+centres at both extremes of temperature and supply at once, and the windows of the bands each extreme
+keeps. Each bench prints the wall time of every phase, its total wall time (wall_s), the sum of its
+decks' own run times (cpu_s), its count of transients and its fewest time steps a cycle.
+
+Tuning bench past its time-out
+   In the last CI run the tuning bench reached its 30-minute time-out at every corner and the
+   band-hold bench took 11 to 14 minutes. Run again at typical beside the other designers' runs (load
+   near 20 on 8 cores), the tuning bench's decks took 51 s (bias), 87 s (end bands) and more than
+   27 minutes for the grid of 34 transients, which had 32 done when the time-out stopped it. The
+   band-hold bench finished in 27.5 minutes with 16.9 minutes of CPU, 31 transients in 12 decks one
+   after another, six of them walks of one band each. Every transient settles for 30 ns before it
+   counts, which is about 80% of its steps, and the device models take about 77% of each step's time
+   (ngspice's rusage, slow corner at -40 C). The decks now run four at once, and a walk reaches the
+   band that the end bands' law predicts in one pass.
+
+Unit-current sweep stepped gmin at every point
+   In the last CI run the bias deck ran an op and then the DC sweep of vcontrol. After the op, ngspice
+   fell back to gmin stepping at all 17 points of the sweep, and the deck took 51 s at typical, of
+   which the op took about 4 s. The same sweep with no op before it, or after a transient, needs gmin
+   stepping at its first point only and took 5 to 9 s (typical, by hand, on a loaded machine). The
+   sweep now runs last in one of the grid decks, and vmid comes from the bias deck.
+
+End bands measured twice
+   The grid deck ran bands 0 and 15 at vmid again after the end-band deck had run them with wider
+   steps. The end-band runs now take their step from the fastest corner (400 MHz and 1.5 GHz) and
+   their length from the slowest (180 MHz and 700 MHz), so they serve as the centres of bands 0 and 15.
+
+Thirty nanoseconds do not settle the ring
+   Each run counts three cycles from 30 ns after the ring is released. Long runs of bands 0, 8 and 15
+   at both ends of the window (90 ns, counts from 10 to 70 ns, run by hand on the schematic) read
+   against the count from 70 ns:
+
+   ===============================  ========  ========  ========
+   Case                             20 ns     30 ns     40 ns
+   ===============================  ========  ========  ========
+   slow, -40 C, band 0 at 0.45 V    +0.57%    +0.46%    +0.33%
+   slow, -40 C, band 8 at 0.45 V    +0.43%    +0.29%    +0.21%
+   slow, -40 C, band 15 at 0.45 V   +0.51%    +0.28%    +0.17%
+   slow, -40 C, band 0 at 1.25 V    +0.02%    +0.00%    +0.00%
+   slow, -40 C, band 8 at 1.25 V    +0.02%    -0.03%    -0.04%
+   slow, -40 C, band 15 at 1.25 V   +0.04%    -0.03%    -0.04%
+   fast, band 0 at 0.45 V           -0.01%    -0.01%    +0.00%
+   fast, band 0 at 1.25 V           +0.09%    +0.02%    +0.02%
+   fast, band 8 at 0.45 V           +0.42%    +0.05%    +0.01%
+   fast, band 8 at 1.25 V           +1.00%    +0.34%    +0.10%
+   fast, band 15 at 0.45 V          +0.58%    +0.11%    +0.01%
+   ===============================  ========  ========  ========
+
+   No shorter settle holds within 0.2%, and 30 ns itself misses it at the bottom of the window at
+   the slow corner at -40 C and at the top at the fast corner. At the slow corner at -40 C the
+   frequency of band 0 at 0.45 V falls by about 0.012% a nanosecond from 232.2 MHz to 227.0 MHz over
+   the first 190 ns. In that run the ring's nmos gate line (nga) starts 18 mV above nbias after the
+   ring is released and relaxes by only 3.7 mV in 190 ns, while the bias lines (pump_bias, vmid, pbias)
+   settle within 30 ns. The pass nfet between nbias and nga has its gate at vdd and passes 0.90 V, so
+   at 1.71 V and -40 C it is barely on and the line keeps the kick of the ring's start for far longer
+   than a run. The settle stays at 30 ns. The ring needs a gate-line switch that conducts at this
+   corner before any settle can be proven, and until then the window-bottom figures at the slow
+   corner at -40 C read high by more than 0.5%.

@@ -147,3 +147,41 @@ def test_search_fails_where_the_target_is_not_bracketed():
         tcl("search_candidates {7 600e6 9 780e6} 700e6")
     with pytest.raises(RuntimeError):
         tcl("search_candidates {} 700e6")
+
+
+OSCILLATOR = ROOT / "benches" / "tuning" / "oscillator.tcl"
+
+
+def spread(items, count):
+    """Decks that spread puts the runs in, as lists of tags."""
+    script = (f"source {{{OSCILLATOR}}}\nset runs [dict create]\n"
+              f"foreach deck [spread grid {{{items}}} {count}] {{\n"
+              "    puts [lindex $deck 0]:[join [split [lindex $deck 1] \\n] +]\n}")
+    decks = []
+    for line in tcl(script).splitlines():
+        name, control = line.split(":", 1)
+        decks.append((name, control.split("+")))
+    return decks
+
+
+def test_spread_balances_and_keeps_the_order_inside_a_deck():
+    decks = spread("{a a 900} {b b 100} {c c 500} {d d 450}", 2)
+    assert decks == [("grid_1", ["a", "b"]), ("grid_2", ["c", "d"])]
+
+
+def test_spread_never_makes_empty_decks():
+    assert spread("{a a 1} {b b 2}", 4) == [("grid_1", ["b"]), ("grid_2", ["a"])]
+    assert spread("{a a 1}", 0) == [("grid_1", ["a"])]
+
+
+def test_spread_reads_the_steps_of_a_known_run():
+    script = (f"source {{{OSCILLATOR}}}\n"
+              "set runs [dict create long {steps 2000} short {steps 10}]\n"
+              "foreach deck [spread grid {{short short} {long long} {other other 1500}} 2] {\n"
+              "    puts [join [split [lindex $deck 1] \\n] +]\n}")
+    assert tcl(script).splitlines() == ["long", "short+other"]
+
+
+def test_spread_fails_on_a_run_without_steps():
+    with pytest.raises(RuntimeError):
+        tcl(f"source {{{OSCILLATOR}}}\nset runs [dict create]\nspread grid {{{{a a}}}} 2")

@@ -34,7 +34,8 @@ set lowest_steps 1e9
 set transients 0
 set deck_seconds 0.0
 set workers 4
-set solver_options {}
+# KLU gave the same edges to seven digits and took 7% less time a step (typical, band 8 at 1.25 V)
+set solver_options {klu}
 
 # settle before counting. Against a count from 70 ns, one from 30 ns reads up to 0.46% high at the
 # window's bottom at the slow corner at -40 C, where the ring's nmos gate line drifts for hundreds of

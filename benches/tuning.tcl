@@ -334,8 +334,9 @@ proc extreme_runs {name groups} {
 }
 
 # the bands more for each target not yet bracketed by the measured centres. Beyond the measured
-# range they reach the band that the end bands' law predicts from the nearest centre, so one pass
-# serves where the extreme moves the target by several bands.
+# range they reach the band that the end bands' law predicts from the nearest centre, and in a gap
+# they are the two bands predicted around the target, so one pass serves where the extreme moves the
+# target by several bands.
 proc walk {bands} {
     global targets exponent
     set more {}
@@ -360,7 +361,14 @@ proc walk {bands} {
                 lappend more $band
             }
         } elseif {$below ne {} && $above ne {} && $above > $below + 1} {
-            lappend more [expr {$below + 1}]
+            set f_below [dict get $bands $below]
+            set f_above [dict get $bands $above]
+            set nearer [expr {$target / $f_below < $f_above / $target ? $below : $above}]
+            set reach [expr {(4.0 + $nearer) * pow($target / [dict get $bands $nearer], 1.0 / $exponent) - 4.0}]
+            set first [expr {max($below + 1, min($above - 1, int(floor($reach))))}]
+            for {set band $first} {$band <= min($above - 1, $first + 1)} {incr band} {
+                lappend more $band
+            }
         }
     }
     return [lsort -unique -integer $more]

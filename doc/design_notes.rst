@@ -601,10 +601,19 @@ Unit-current sweep stepped gmin at every point
    stepping at its first point only and took 5 to 9 s (typical, by hand, on a loaded machine). The
    sweep now runs last in one of the grid decks, and vmid comes from the bias deck.
 
+KLU
+   With KLU a run of band 8 at 1.25 V (typical, 1700 time points) gave the same edges to seven digits
+   and took 7% less time in its transient, because factoring and solving are only about 15% of a step
+   and the device models take the rest. The tuning decks use KLU. They hold no .noise analysis.
+
 End bands measured twice
    The grid deck ran bands 0 and 15 at vmid again after the end-band deck had run them with wider
    steps. The end-band runs now take their step from the fastest corner (400 MHz and 1.5 GHz) and
    their length from the slowest (180 MHz and 700 MHz), so they serve as the centres of bands 0 and 15.
+   Their finer step moves those two centres. At typical band 0 at vmid read 261.15 MHz at 66.5 ps,
+   261.56 MHz at 58 ps and 261.90 MHz at 43.5 ps, so a count at the usual 50 steps a cycle (with the
+   guess's margin, 57.5) reads about 0.3% low against a finer one. The other grid points moved by at
+   most 0.05% from the last run to this one.
 
 Thirty nanoseconds do not settle the ring
    Each run counts three cycles from 30 ns after the ring is released. Long runs of bands 0, 8 and 15

@@ -641,8 +641,9 @@ Thirty nanoseconds do not settle the ring
    frequency of band 0 at 0.45 V falls by about 0.012% a nanosecond from 232.2 MHz to 227.0 MHz over
    the first 190 ns. In that run the ring's nmos gate line (nga) starts 18 mV above nbias after the
    ring is released and relaxes by only 3.7 mV in 190 ns, while the bias lines (pump_bias, vmid, pbias)
-   settle within 30 ns. The pass nfet between nbias and nga has its gate at vdd and passes 0.90 V, so
-   at 1.71 V and -40 C it is barely on and the line keeps the kick of the ring's start for far longer
-   than a run. The settle stays at 30 ns. The ring needs a gate-line switch that conducts at this
-   corner before any settle can be proven, and until then the window-bottom figures at the slow
-   corner at -40 C read high by more than 0.5%.
+   settle within 30 ns. The pass nfet between nbias and nga has its gate at vdd and passes 0.90 V with
+   its body at ground, so at 1.71 V and -40 C it is probably barely on (its conductance was not
+   simulated), and the line keeps the kick of the ring's start for far longer than a run. The settle
+   stays at 30 ns. A settle can be proven only once the gate line settles in tens of nanoseconds at
+   this corner, and until then the window-bottom figures at the slow corner at -40 C read high by
+   more than 0.5%. Band 15 at 1.25 V at the fast corner was not run.

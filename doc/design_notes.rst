@@ -594,6 +594,17 @@ Tuning bench past its time-out
    (ngspice's rusage, slow corner at -40 C). The decks now run four at once, and a walk reaches the
    band that the end bands' law predicts in one pass.
 
+Four decks at once halve no CPU
+   Split into four decks, the benches still ran past a quiet machine's budget on this shared one (load
+   12 to 30 on 8 cores through every run). The tuning bench took 20.3 minutes at slow and -40 C (25.0
+   CPU minutes, 51 transients) and 23.0 minutes at fast (34.6 CPU minutes), both run with tclsh and
+   the corner's signoff header; `signoff sim` at slow stopped both variants at its 30-minute time-out
+   inside the grid phase, with the load near 30. The band-hold bench took 29.9 minutes at typical
+   under `signoff sim` (16.6 CPU minutes against 16.9 before, 31 transients) and 10.1 minutes at slow
+   with tclsh (12.8 CPU minutes, 26 transients, one walk). The transients and their steps are nearly
+   those of before, because the settle cannot be shortened (below), so the split cuts wall time only.
+   The fewest steps a cycle were 56.7 (slow, -40 C), 55.9 (fast) and 52.9 (typical, band hold).
+
 Unit-current sweep stepped gmin at every point
    In the last CI run the bias deck ran an op and then the DC sweep of vcontrol. After the op, ngspice
    fell back to gmin stepping at all 17 points of the sweep, and the deck took 51 s at typical, of

@@ -302,11 +302,14 @@ if {$part eq "grid"} {
 # band hold: the band the search would pick for each target at one extreme of temperature and
 # supply, checked at the other. Each extreme runs in its own decks under its own .temp; those at
 # each temperature also hold the 700 MHz band at vmid and this corner's supply, for the drift.
-proc extreme_group {side points count} {
+# The guesses come from this corner's temperature, so the step keeps a wider margin here. Where
+# centres at this extreme are known, each guess is scaled by the measured over the guessed centre of
+# the nearest measured band, because a band at the bottom of the window at 125 C ran too slow for the
+# length its unscaled guess gave (fast corner).
+proc extreme_group {side points count {known {}}} {
     global vdd vmid margin extremes
     lassign [dict get $extremes $side] temperature supply_v
     set scale [expr {$supply_v / $vdd}]
-    # the guesses come from this corner's temperature, so the step keeps a wider margin here
     set kept $margin
     set margin 1.35
     set items {}
@@ -314,7 +317,15 @@ proc extreme_group {side points count} {
         lassign $item tag band vctrl supply
         if {$supply eq {}} { set supply $scale }
         if {$vctrl eq "vmid"} { set vctrl [expr {$vmid * $supply}] }
-        lappend items [list ${side}_$tag [short_point ${side}_$tag $band $vctrl $supply [guess $band $vctrl]]]
+        set f [guess $band $vctrl]
+        if {[dict size $known] > 0} {
+            set nearest [lindex [lsort -integer [dict keys $known]] 0]
+            dict for {measured f_measured} $known {
+                if {abs($measured - $band) < abs($nearest - $band)} { set nearest $measured }
+            }
+            set f [expr {$f * [dict get $known $nearest] / [guess $nearest [expr {$vmid * $scale}]]}]
+        }
+        lappend items [list ${side}_$tag [short_point ${side}_$tag $band $vctrl $supply $f]]
     }
     set margin $kept
     return [list $side $items $temperature $count]
@@ -431,7 +442,7 @@ if {$part eq "hold"} {
         foreach band [lsort -unique -integer [dict get $picked $other]] {
             lappend points [list w${band}0 $band [lindex $window 0]] [list w${band}1 $band [lindex $window 1]]
         }
-        lappend groups [extreme_group $side $points $count]
+        lappend groups [extreme_group $side $points $count $bands($side)]
     }
     set found [extreme_runs windows $groups]
     foreach target $targets tag {700 350} {

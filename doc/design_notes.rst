@@ -658,3 +658,10 @@ Thirty nanoseconds do not settle the ring
    stays at 30 ns. A settle can be proven only once the gate line settles in tens of nanoseconds at
    this corner, and until then the window-bottom figures at the slow corner at -40 C read high by
    more than 0.5%. Band 15 at 1.25 V at the fast corner was not run.
+
+Band-hold window run too short at fast
+   The band-hold bench at fast (tclsh with the corner's header, schematic) stopped with "measure
+   hot_w00_tb out of interval": band 0 at 0.45 V at 125 C and 1.89 V ran slower than the guess, which
+   came from the end bands at -40 C, so the run ended before its fourth edge. The window runs now scale
+   each guess by the measured over the guessed centre of the nearest band measured at the same
+   extreme.

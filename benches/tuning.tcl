@@ -76,13 +76,9 @@ proc run_groups {groups {others {}}} {
 set phases {}
 
 # vmid from the operating point, and both end bands at vmid, which scale the later steps and lengths.
-# For the grid their step is set for the fastest corner and their length for the slowest, so they
-# also serve as the end bands' centres there.
-if {$part eq "grid"} {
-    set ends {{400e6 180e6} {1500e6 700e6}}
-} else {
-    set ends {{300e6 300e6} {1000e6 1000e6}}
-}
+# Their step is set for the fastest corner and their length for the slowest, so they also serve as
+# the end bands' centres in the grid.
+set ends {{400e6 180e6} {1500e6 700e6}}
 set text [lindex [run_groups [list [list bias [list \
     [list vmid [join {"op" "let vmid_v = v(vmid)" "print vmid_v" {set vmid_value = "$&vmid_v"}} \n] 0] \
     [list e00 [short_point e00 0 {$vmid_value} 1 {*}[lindex $ends 0]]] \

@@ -596,10 +596,10 @@ Tuning bench past its time-out
 
 Four decks at once halve no CPU
    Split into four decks, the benches still ran past a quiet machine's budget on this shared one (load
-   12 to 30 on 8 cores through every run). The tuning bench took 20.3 minutes at slow and -40 C (25.0
-   CPU minutes, 51 transients) and 23.0 minutes at fast (34.6 CPU minutes), both run with tclsh and
-   the corner's signoff header; `signoff sim` at slow stopped both variants at its 30-minute time-out
-   inside the grid phase, with the load near 30. The band-hold bench took 29.9 minutes at typical
+   5 to 30 on 8 cores through every run). The tuning bench took 13.2 minutes at typical (27.9 CPU
+   minutes), 20.3 minutes at slow and -40 C (25.0 CPU minutes) and 23.0 minutes at fast (34.6 CPU
+   minutes), 51 transients each, run with tclsh and the corner's signoff header; `signoff sim` at slow
+   stopped both variants at its 30-minute time-out inside the grid phase, with the load near 30. The band-hold bench took 29.9 minutes at typical
    under `signoff sim` (16.6 CPU minutes against 16.9 before, 31 transients) and 10.1 minutes at slow
    with tclsh (12.8 CPU minutes, 26 transients, one walk). The transients and their steps are nearly
    those of before, because the settle cannot be shortened (below), so the split cuts wall time only.
@@ -664,4 +664,6 @@ Band-hold window run too short at fast
    hot_w00_tb out of interval": band 0 at 0.45 V at 125 C and 1.89 V ran slower than the guess, which
    came from the end bands at -40 C, so the run ended before its fourth edge. The window runs now scale
    each guess by the measured over the guessed centre of the nearest band measured at the same
-   extreme.
+   extreme. That run also showed the band-hold end-band run of band 15 at 44.6 steps a cycle, because
+   it kept the old guess of 1 GHz against 1345 MHz. Both benches now give the end bands the grid's
+   wide guesses.

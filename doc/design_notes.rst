@@ -601,9 +601,11 @@ Four decks at once halve no CPU
    minutes), 51 transients each, run with tclsh and the corner's signoff header; `signoff sim` at slow
    stopped both variants at its 30-minute time-out inside the grid phase, with the load near 30. The band-hold bench took 29.9 minutes at typical
    under `signoff sim` (16.6 CPU minutes against 16.9 before, 31 transients) and 10.1 minutes at slow
-   with tclsh (12.8 CPU minutes, 26 transients, one walk). The transients and their steps are nearly
+   with tclsh (12.8 CPU minutes, 26 transients, one walk) and 5.5 minutes at fast with tclsh (13.4 CPU
+   minutes, 30 transients, load near 5). The transients and their steps are nearly
    those of before, because the settle cannot be shortened (below), so the split cuts wall time only.
-   The fewest steps a cycle were 56.7 (slow, -40 C), 55.9 (fast) and 52.9 (typical, band hold).
+   The fewest steps a cycle were 55.3 (typical), 56.7 (slow, -40 C), 55.9 (fast), and 52.9, 60.6 and 60.1
+   for the band hold at typical, slow and fast.
 
 Unit-current sweep stepped gmin at every point
    In the last CI run the bias deck ran an op and then the DC sweep of vcontrol. After the op, ngspice

@@ -51,8 +51,12 @@ test:
 CONFIGURATIONS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGURATIONS))
 
+# each bench runs up to four ngspice processes of its own, so signoff runs three benches at a time on
+# eight cores
+SIGNOFF_BENCHES ?= 3
+
 check: netlist test
-	status=0; for config in $(CONFIGURATIONS); do signoff run $$config || status=1; done; \
+	status=0; for config in $(CONFIGURATIONS); do signoff run -j $(SIGNOFF_BENCHES) $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 ring-layout:

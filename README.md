@@ -134,9 +134,13 @@ and the crossings have not been rerun with it.
 ## Design
 
 The oscillator is five current-starved stages with m = 4 + band unit devices in each starving array. The
-unit current I_unit sets the gates of every starving array and is mirrored into the charge pump. It is the
-floor current from bias_startup (Vgs/R on res_high_po) scaled to 30 floor units, less the vmid side of a
-native nfet_03v3_nvt pair that compares vctrl with vmid. The pair sits on nfet tails of 9 floor units each,
+unit current I_unit sets the gates of every starving array and is mirrored into the charge pump. It is 32
+units of the floor current from bias_startup, with a share fed from vdd through a res_high_po, less the
+vmid side of a native nfet_03v3_nvt pair that compares vctrl with vmid. The floor is a Vgs difference over
+a res_high_po (near PTAT), and the vdd-fed share is nearly flat with temperature, so the blend rises about
+27% from (-40 C, 1.71 V) to (125 C, 1.89 V) and cancels most of the ring's slowing when hot: a band chosen
+at one end of the ranges still holds its target at the other. The pair sits on nfet tails of 14 floor
+units each,
 with res_high_po degeneration between its sources, and its vmid-side current reaches the unit diode through
 a pfet_01v8_lvt mirror and an nfet mirror. No device of the converter rides on vctrl, so it follows the
 whole 0.45 to 1.25 V window at 1.71 V and -40 C, where a pfet pair could not.
@@ -149,12 +153,14 @@ worst point where the band search can leave the loop.
 
 | Quantity | Value | Source |
 |---|---|---|
-| alpha = Icp / I_unit | 0.8 | charge_pump mirror, 8 source legs over 10 |
-| R, C1, C2 | 20 kOhm, 34 pF, 0.85 pF | loop_filter, chosen with the model (`python3 -m model.loop figures`) |
-| I_unit and g = dI_unit/dvctrl at vmid, typical | 50.2 uA, 29.6 uA/V | single-point runs of the oscillator with the real pump as load |
+| alpha = Icp / I_unit | 0.5 | charge_pump mirror, 5 source legs over 10 |
+| R, C1, C2 | 20 kOhm, 44.5 pF, 1.7 pF | loop_filter, chosen with the model (`python3 -m model.loop figures`), about 23,100 um2 of mim capacitor |
+| I_unit and g = dI_unit/dvctrl at vmid, typical | 48.3 uA, 27.7 uA/V | the tuning bench's bias deck with the real pump as load |
 
 The charge pump and the loop filter have one port more than the plan's table: c1top, the node between R
-and C1, so that the preset reaches C1 directly.
+and C1, so that the preset reaches C1 directly. The pump's mirrors stay biased in standby and only its
+switches leave vctrl, so a wake or start releases no charge into the filter; this costs 46 to 75 uA of
+standby current.
 
 pll_control holds the registers and the sequencer (reset, bias_wait, search, acquire, locked, standby,
 failed). The band search holds the filter at vmid and counts fb against ref_clk over 64-cycle windows,

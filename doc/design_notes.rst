@@ -867,3 +867,11 @@ Band-hold window run too short at fast
    extreme. That run also showed the band-hold end-band run of band 15 at 44.6 steps a cycle, because
    it kept the old guess of 1 GHz against 1345 MHz. Both benches now give the end bands the grid's
    wide guesses.
+
+Eight benches of four decks each
+   With signoff's default of one bench a core, eight benches of four ngspice decks each would put 32
+   simulations on 8 cores, and a tuning bench of 35 CPU minutes would pass its 30-minute time-out. The
+   project's check runs signoff with three benches at a time (SIGNOFF_BENCHES in the Makefile). In the
+   last CI run this kept every bench under 18 minutes, but the three loop benches ran side by side
+   through their single-deck settling runs and two-deck transistor runs with the load near 4, so the
+   machine sat half idle for about 15 minutes.

@@ -114,8 +114,8 @@ are faults that the block benches themselves found afterwards.
        depends on the band (14.6% in band 2, 1.9% in band 11 at typical). res_xhigh_po was ruled out,
        because ngspice drops its temperature coefficient (design notes).
      - Row band_hold of the bench tuning_hold, which picks the band at one extreme of temperature and
-       supply in its own decks and reads the margin at the other (schematic, by hand): 15.2% at typical,
-       3.08% at slow and 2.39% at fast, against -20.2% before. The 700 MHz band centre moves +2.1%,
+       supply in its own decks and reads the margin at the other (schematic, last CI run): 15.2% at
+       typical, 3.07% at slow and 2.35% at fast, against -20.2% before. The 700 MHz band centre moves +2.1%,
        +5.4% and -2.8% from -40 to 125 C.
    * - S2
      - The binary search ends on the band below the target, which cannot reach 350 MHz at N = 7 when
@@ -180,7 +180,8 @@ are faults that the block benches themselves found afterwards.
      - minor
      - Not fixed. Three attempts are recorded in the design notes (the design as it stood, three times
        the buffer tail outside preset, twice the output mirror ratio): 6.5, 6.6 and 5.4 fC against 2 fC.
-       The cause is not yet found.
+       The cause is not yet found. With alpha cut from 8/10 to 5/10 for L2 the charge fell with the
+       pump current, to 2.5 to 4.0 fC in the last CI run.
      - Project row pump_kick_charge of the pump bench (charge in the two cycles after a 5 ns one-sided
        pulse, at most 2 fC), pending.
    * - L5
@@ -189,8 +190,12 @@ are faults that the block benches themselves found afterwards.
      - critical
      - The loop bench takes the two-run form and its time-out is the default 30 minutes. The whole
        acquisition is make loop, outside CI.
-     - Each bench prints its wall time and steps per cycle. Partly open: the loop bench still spends 12
-       to 13 minutes in its block measurements and ran about 25 minutes at typical on the shared machine.
+     - Each bench prints its wall time and steps per cycle, and runs its independent decks four at once.
+       In the last CI run the loop bench took 17 minutes a corner (block measurements 6 to 7 minutes,
+       transistor decks 6 to 8), the tuning bench 9 to 13.5 and the model bench 4 to 12, with signoff
+       running three benches at a time; the whole run took 78 minutes (18.5 of them for the planted faults) against the 40 aimed at.
+       Partly open: the tuning bench's 30 ns settle is about 80% of its steps and cannot be shortened
+       within 0.2%, and the model bench runs nine times.
    * - L6
      - The tuning bench loaded pump_bias with a 2/1 nfet diode instead of the charge pump's mirror.
      - major
@@ -238,4 +243,5 @@ are faults that the block benches themselves found afterwards.
        sources' current in standby rises by 46 to 75 uA.
      - Project row pump_enable_charge of the pump bench (a wake from 0.45 V and a start with preset, each
        against the same run with the pump already enabled, over the two cycles after the release):
-       0.08, 0.12 and 0.08 fC at typical, slow and fast, against -50.5 fC before (schematic, by hand).
+       0.04, 0.06 and 0.06 fC at typical, slow and fast in the last CI run, against -50.5 fC before
+       (schematic).

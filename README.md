@@ -30,106 +30,108 @@ code absorbs process spread, so the control voltage works near the middle of its
 ## Results
 
 Every figure below comes from ngspice simulations of the wire-loaded schematics or from the loop model
-fitted to them; no block is drawn or extracted yet. Each table names its run. The rows of the
-specification that are not met, or not built yet, stand in signoff/pending, which CI prints.
+fitted to them; no block is drawn or extracted yet. The rows of the specification that are not met, or not
+built yet, stand in signoff/pending, which CI prints.
 
-The last whole CI run (`.ci/run` on a clean clone, 8 cores) ended SIGNOFF FAIL. The tuning bench reached
-its 30-minute time-out at every corner, the loop bench stopped after its block measurements on a variable
-that the shared measurement no longer leaves, and the jitter estimate stopped on a printed line broken by
-ngspice's notes. The last two were fixed afterwards and have not run whole since. From that run, on the
-redesigned converter: the model bench gave fref/BW of 9.7, 9.5 and 9.6 at N = 7 and 11.9, 13.3 and 10.7 at
-N = 14 (typical, slow, fast), so the loop is now too wide for the new converter's gain, with peaking of 0.68
-to 0.88 dB, relock of 0.79 to 0.91 us and the N step in 2.9 to 5.7 us. The pump bench's eight mismatch
-samples gave offsets of 105 to 118 ps and pulse charges of 7.0 to 10.3 fC. The logic bench passed every
-case. The tables below come from runs by hand, mostly before the converter redesign, as each says.
+The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, signoff running three
+benches at a time) ended SIGNOFF OPEN for both configurations. It took 78 minutes against the 40 aimed at,
+59 for the benches and 18.5 for the planted faults, whose reruns of the model bench go one corner after
+another. The figures in the tables come from that run unless a table says otherwise.
 
-Closed loop at N = 14, 700 MHz, from the loop bench in the specification's two-run form (benches/loop.tcl).
-The settling run has behavioural ring and divider fitted to the block measurements of the corner, with the
-PFD, charge pump, filter, bias and preset path on transistors and pll_control co-simulated, and starts from
-pll_control's own preset. The transistor run is the whole deck started in lock. Figures from runs by hand
-with the bench's own block measurements, schematic:
+Oscillator from the tuning bench (benches/tuning.tcl), with the divider, the clock buffer and 0.5 pF and
+the charge pump held as in lock as load:
 
-| Figure | Run | typical | slow | Limit |
-|---|---|---|---|---|
-| frequency error, last 20 reference cycles | settling | 61.3 ppm | 64.3 ppm | 100 ppm |
-| static phase error (fb against ref) | settling | 38.6 ps | -76.5 ps | 250 ps |
-| lock flagged after the PFD release | settling | 1.68 us | 2.48 us | |
-| under 100 ppm after the release | settling | 3.09 us | 4.65 us | |
-| band, its centre at vmid against 700 MHz | settling | 7, -2.3% | 10, +2.8% | |
-| reference spur at 50 MHz offset | transistor | -33.2 dBc | not finished | -30 dBc (-35 stretch) |
-| supply power, buffer and 0.5 pF included | transistor | 4.02 mW | not finished | 9 mW at typical |
-| N ring cycles in each reference cycle | transistor | yes | not finished | |
-| phase error shrinks over the first ten cycles | transistor | no (1.98 then 1.99 ns) | not finished | |
-| phase-step response, model against transistors | transistor | 40.3% | not finished | 20% |
-| frequency-step response, model against transistors | transistor | 90.4% | not finished | 20% |
-| wall time: block measurements, settling run, transistor run | | 804, 195, 486 s | 741, 469 s, time-out | |
+| Figure | typical | slow | fast | slow, -40 C | Limit |
+|---|---|---|---|---|---|
+| band 0 at 0.45 V | 195.4 MHz | 189.5 MHz | 199.0 MHz | 185.3 MHz | 350 MHz |
+| band 15 at 1.25 V | 1221 MHz | 1029 MHz | 1455 MHz | 987.2 MHz | 700 MHz |
+| least overlap of adjacent bands | 56.1% | 52.8% | 62.2% | 57.0% | 10% |
+| supply pushing at 700 MHz | 0.20 %/% | 0.03 %/% | 0.51 %/% | 0.87 %/% | 1.5 %/% |
+| least band ratio r over the window | 1.35 | 1.23 | 1.46 | 1.35 | |
+| band for 700 MHz, its Kvco spread over the window | 8, 10.1% | 9, 19.9% | 6, 6.2% | 11, 19.1% | |
+| I_unit and g at vmid, with the real pump | 48.3 uA, 27.7 uA/V | 44.6 uA, 22.9 uA/V | 54.0 uA, 33.9 uA/V | 38.6 uA, 24.3 uA/V | |
+| ring power at 700 MHz | 2.08 mW | 1.92 mW | 2.38 mW | 1.69 mW | |
+| band-hold margin, calibrated at one extreme and checked at the other | 15.2% | 3.07% | 2.35% | | 0% |
+| wall time of the tuning bench, CPU time of its decks | 595 s, 2049 s | 531 s, 1850 s | 807 s, 2617 s | 544 s, 1817 s | |
 
-The transistor run does not settle within its first ten cycles, because the pump releases charge into the
-filter when it is enabled (design review B2), so the spur and both step comparisons are taken from a loop
-that is still moving. The block measurements then covered the bands for 350 MHz as well; the bench now
-measures only those around 700 MHz. The whole transistor acquisition (`make loop`) was started at typical
-and had simulated 2.9 of 6 us after an hour, so it has no figures. doc/plots/lock_typical.png is still the
-first cut's loop run, made before the converter redesign.
-
-Loop dynamics from the model bench (benches/model.tcl), fitted at each corner from block measurements on the
-schematic with the oscillator before its converter redesign, alpha 0.8 and C1 34 pF. The worst point is
-taken where the band search can leave the loop:
+Charge pump from the pump bench (benches/pump.tcl):
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| fref/BW at N = 7 | 14.7 | 12.8 | 15.6 | 12 to 40 |
-| fref/BW at N = 14 | 30.2 | 45.4 (unmet) | 17.3 | 12 to 40 |
-| peaking at N = 7 | 1.28 dB | 0.91 dB | 1.07 dB | 1.5 dB |
-| peaking at N = 14 | 1.25 dB | 1.31 dB | 1.48 dB | 1.5 dB |
-| relock after 100 us of standby (time-domain model with pll_control) | 1.07 us (at 27 C) | 1.19 us | 1.09 us (at -40 C) | 3 us at 125 C |
-| N step 10 to 14, band prediction included | 5.49 us | 6.43 us | 5.19 us | 10 us |
-| pump charge per phase error, offset | 33.0 uA, -12 ps | 30.7 uA, -35 ps | 36.4 uA, +28 ps | |
-| in_window width | 1.02 ns | 1.41 ns | 0.76 ns | |
-| net vctrl leakage in standby | 0.006 nA | 0.20 nA | 0.007 nA | 2 nA at 125 C |
-| standby supply current, reported | 255 uA | 223 uA | 307 uA | |
-| wall time | 800 s | 869 s | 1002 s | |
+| offset worst over the window, 8 mismatch samples | 40 to 160 ps | | | 250 ps |
+| pump current Icp and up/down mismatch, nominal sample | 24.1 uA, 6.2% | 22.8 uA, 5.3% | 26.3 uA, 6.9% | |
+| offset worst over the window, nominal sample | 76 ps | 88 ps | 45 ps | |
+| charge in the two cycles after a 5 ns one-sided pulse | 3.8 fC | 4.0 fC | 2.5 fC | 2 fC (project's own row) |
+| charge released at a wake or a start | 0.04 fC | 0.06 fC | 0.06 fC | 2 fC (project's own row) |
+| net vctrl leakage in standby at 125 C (bench pump_standby) | 0.20 nA | 0.20 nA | 0.20 nA | 2 nA |
+| in_window width | 1.02 ns | 1.40 ns | 0.76 ns | |
+| preset from either end of the window, residual | 248 ns, 0.9 mV | 341 ns, 1.5 mV | 144 ns, 0.3 mV | |
+| wall time | 195 s | 148 s | 167 s | |
 
-Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 72.7 ps rms against 15 ps, unmet. It is a model estimate
+Loop dynamics from the model bench (benches/model.tcl), fitted at each corner from block measurements
+made by the same run. Bandwidth and peaking are taken at the worst point where the band search can leave
+the loop; relock and the N step run the time-domain model with pll_control in the loop:
+
+| Figure | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| fref/BW at N = 7 | 16.4 | 16.0 | 15.2 | 12 to 40 |
+| fref/BW at N = 14 | 20.1 | 26.7 | 16.9 | 12 to 40 |
+| peaking at N = 7 | 0.85 dB | 1.02 dB | 0.96 dB | 1.5 dB |
+| peaking at N = 14 | 0.91 dB | 0.86 dB | 1.01 dB | 1.5 dB |
+| relock after 100 us of standby at 125 C | 0.79 us | 0.79 us | 0.79 us | 3 us |
+| N step 10 to 14, band prediction included | 6.63 us | 6.75 us | 4.91 us | 10 us |
+| standby supply current (reported) | 390 uA | 383 uA | 428 uA | |
+| wall time (block measurements) | 729 s (309 s) | 404 s (393 s) | 389 s (378 s) | |
+
+The relock figures are from the runs at 125 C of each corner (the slow corner is itself at 125 C); at the
+corners' own temperatures relock read 0.93 us (typical) and 1.01 us (fast).
+
+Closed loop at N = 14, 700 MHz, from the loop bench in the specification's two-run form (benches/loop.tcl).
+The settling run has a behavioural ring and divider fitted to the block measurements of the corner, with the
+PFD, charge pump, filter, bias and preset path on transistors and pll_control co-simulated, and starts from
+pll_control's own preset. The transistor run is the whole deck started in lock and woken as pll_control
+wakes it, then given a 1 ns reference phase step and, in a second deck beside it, a 0.5% reference
+frequency step:
+
+| Figure | Run | typical | slow | fast | Limit |
+|---|---|---|---|---|---|
+| frequency error, last 20 reference cycles | settling | 65.2 ppm | 60.9 ppm | 55.8 ppm | 100 ppm |
+| static phase error (fb against ref) | settling | 42.9 ps | 52.7 ps | 42.4 ps | 250 ps |
+| N ring cycles in each reference cycle, phase error shrinks | transistor | yes, yes | yes, yes | yes, yes | |
+| reference spur at 50 MHz offset, in lock after the phase step | transistor | -72.9 dBc | -53.1 dBc | -43.7 dBc | -30 dBc (-35 stretch) |
+| supply power, buffer and 0.5 pF included | transistor | 4.13 mW | 3.81 mW | 4.62 mW | 9 mW at typical |
+| phase-step response, model against transistors | transistor | 7.7% | 12.2% | 5.2% | 20% |
+| frequency-step response, model against transistors | transistor | 28.9% | 34.2% | 3.0% | 20% |
+| wall time (transistor decks), fewest steps a ring cycle | | 1017 s (407 s), 53 | 1019 s (345 s), 51 | 1008 s (453 s), 54 | |
+
+The frequency step is not yet met at typical and slow, where the ring follows vctrl through its slowest
+control pole (11 ns at typical and 29 ns at slow against 5 ns at fast); whether the model or the fit is at
+fault is not yet shown.
+
+Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 71.8 ps rms against 15 ps, unmet. It is a model estimate
 (benches/jitter/noise.tcl), not a noisy transient: the ring's impulse sensitivity from charge kicks and the
 noise of each node from .noise, combined by Hajimiri's relations, and the other sources shaped by the loop.
-By source: bias through vctrl 72.3 ps, ring 6.7 ps, filter resistor 1.1 ps, charge pump 0.93 ps (scaled,
-not simulated), reference, PFD and divider floor 1.6 ps (an assumed -210 dBc/Hz figure of merit), buffer
-0.03 ps (an allowance). The free-running ring gives L(1 MHz) of -95.6 dBc/Hz with its 1/f3 corner at
-1.6 MHz. The flicker noise of the bias mirrors that set every starving device's current dominates (design
-review B1). doc/plots/phase_noise_typical.png shows the spectra.
-
-Oscillator from the tuning bench (benches/tuning.tcl), schematic, after the converter redesign, with the
-divider, the clock buffer and 0.5 pF and the charge pump held as in lock as load. At the slow process,
--40 C and 1.71 V (the tuning rows' own case, `signoff sim` by hand, 25 minutes on a shared machine):
-band 0 at 0.45 V 230.7 MHz, band 15 at 1.25 V 1087 MHz, least overlap of adjacent bands 46.3%, pushing
-0.58 %/%, band 0 and 15 at vmid 272.9 and 975.2 MHz, r = 1.26 to 1.40 per band, Kvco spread across the
-window 15.3% for band 8 (700 MHz) and 9.3% for band 1 (350 MHz). Single-point runs gave r of 1.50 to 1.61
-for band 7 or 8 at typical, fast, and at the crossings ss -40 C 1.89 V and ff 125 C 1.71 V.
-
-The band-hold bench (`tuning_hold`) reads -20.2% at typical: the band centre at vmid moves from 799 MHz
-cold to 661 MHz hot, so a band chosen at one extreme of temperature and supply does not cover its target at
-the other. The floor current still lacks the temperature coefficient that would cancel the ring's drift
-(design review S1).
-
-Charge pump from the pump bench (benches/pump.tcl), typical, nominal sample: offset 69.5 ps worst across the
-window, pulse charge after a 5 ns one-sided pulse 8.8 fC (limit 2 fC of the project's own row, unmet),
-leakage 0.006 nA at 27 C and 0.20 nA at 125 C, in_window width 1.02 ns, preset 186 ns.
+Nearly all of it is the flicker noise of the unit current through vctrl (70 ps by source in the model
+bench by hand, ring 6.1 ps); the unit diodes give 63% of that current's noise (design review B1).
+doc/plots/phase_noise_typical.png shows the spectra.
 
 Logic from the logic bench (bench logic, pll_control in Icarus with cocotb around the time-domain model):
-every case passes, among them cold starts at N = 7 and 14 with the band tables of the three corners and with
-the target at either end of the band range, the N steps, held and refused writes, standby of 100 us at
-125 C and long standby with vctrl at either rail, a divider that drops pulses, false lock, loss of lock,
-reset in a search and a calibration that cannot succeed. The reset test in Icarus finds no unknown output.
-Yosys maps pll_control to 1091 cells (134 flip-flops) of sky130_fd_sc_hd.
+every case passes (logic.failures 0), among them cold starts at N = 7 and 14 with the band tables of the three corners and with the target at either end of the band range, the N steps, held and refused writes, standby of 100 us at 125 C and long standby with vctrl at either rail, a divider that drops pulses, false lock, loss of lock, reset in a search and a calibration that cannot succeed. The reset test in Icarus finds no unknown output (logic.unknown_outputs 0). Yosys maps pll_control to 1091 cells (134 flip-flops) of sky130_fd_sc_hd.
 
-Crossings from `make crossings` (schematic, by hand): the divider and the bias start-up with the clock
-buffer pass at ss -40 C 1.71 V and 1.89 V, ff 125 C 1.71 V, and ss and ff with their passives crossed.
-The divider counts to 1.75 GHz at ss, -40 C, 1.71 V against 2.25 to 2.5 GHz elsewhere. The tuning bench
-timed out at both slow-cold crossings before its speed-up, and the pump bench had not joined the
-configuration when the crossings ran. The start-up runs at the crossings loaded pump_bias with an nfet
-diode in place of the charge pump; the start-up bench now loads it with the tri-stated pump and filter
-(typical, `signoff sim benches/crossings/crossings.toml startup`: bias_ok after 58.9 ns, I_unit 50.1 uA),
-and the crossings have not been rerun with it.
+Planted faults, each a patch applied to a copy by signoff: the search keeping the lower band
+(tests/faults/logic_lower_band.patch) against logic_bench, the pump's sources with 2 legs in place of 5
+(tests/faults/pump_half_legs.patch) against bandwidth_n14, and a pump switch's pfet gate on its partner's
+net (tests/faults/pump_switch_gate.patch) against pump_leakage_125c. All three were caught in that run.
+
+Crossings from `make crossings` (schematic, by hand, before the S1 and pump changes): the divider and the
+bias start-up with the clock buffer passed at ss -40 C 1.71 V and 1.89 V, ff 125 C 1.71 V, and ss and ff
+with their passives crossed. The divider counts to 1.75 GHz at ss, -40 C, 1.71 V against 2.25 to 2.5 GHz
+elsewhere. After the S1 change the start-up bench gave bias_ok after 59.8 ns (typical), 77.7 ns (slow),
+44.8 ns (fast), 85.5 ns (slow at -40 C), 67.7 ns (ss with low passives) and 52.1 ns (ff with high
+passives). The tuning and pump benches have not run at the crossings.
+
+The whole transistor acquisition (`make loop`) has not been run since the first cut, and
+doc/plots/lock_typical.png is still that run's.
 
 ## Design
 
@@ -191,7 +193,7 @@ for each finding in doc/design_review.rst.
 | `make loop CORNER=typical` | the whole transistor acquisition from pll_control's own reset and preset, outside CI (about an hour) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI |
 | `make plots` | the lock and phase-noise plots from the last typical `make loop` and `make model` |
-| `make check` | everything from source, the tests, then `signoff run` on each configuration in signoff/, and the open items |
+| `make check` | everything from source, the tests, then `signoff run` on each configuration in signoff/ with three benches at a time (SIGNOFF_BENCHES), and the open items |
 
 `bash .ci/run` installs the packages first and then runs `make check`.
 

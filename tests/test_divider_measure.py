@@ -249,3 +249,28 @@ def test_crossing_missed_row_fails():
 def test_crossing_that_cannot_run_fails(bench, corner, case, words):
     _, verdict = crossing_verdict(bench, corner, case, failed=1)
     assert verdict.startswith("FAIL") and words in verdict
+
+
+def logged_verdict(tmp_path, logs):
+    for index, text in enumerate(logs):
+        run = tmp_path / "spec" / "tuning" / f"variant_{index}"
+        run.mkdir(parents=True)
+        (run / "command.log").write_text(text)
+    summary = "tuning slow temp=-40.0: low_mhz=185.3, high_mhz=987.2 and 90 more\n"
+    script = (f"source {{{ROOT / 'benches' / 'crossings' / 'results.tcl'}}}\n"
+              f"set result [read_result tuning slow {{{summary}}} 0]\n"
+              f"set result [with_logged_figures $result {{{tmp_path}}} tuning]\n"
+              f"puts [verdict tuning $result 1088]\n")
+    return subprocess.run(["tclsh"], input=script, capture_output=True, text=True, check=True).stdout.strip()
+
+
+def test_logged_figures_fill_a_shortened_result_line(tmp_path):
+    assert logged_verdict(tmp_path, ["low_mhz = 185.3\ndivider_counts_with_margin = 1\n"]) == "pass"
+
+
+def test_logged_figures_keep_a_failing_count(tmp_path):
+    assert logged_verdict(tmp_path, ["divider_counts_with_margin = 0\n"]).startswith("FAIL")
+
+
+def test_logged_figures_need_exactly_one_run(tmp_path):
+    assert logged_verdict(tmp_path, ["divider_counts_with_margin = 1\n", "divider_counts_with_margin = 1\n"]).startswith("FAIL")

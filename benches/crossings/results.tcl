@@ -15,7 +15,23 @@ proc run_bench {configuration bench corner changes folder} {
     set started [clock milliseconds]
     set failed [catch {exec {*}$command 2>@1} text]
     set minutes [expr {([clock milliseconds] - $started) / 60000.0}]
-    return [dict replace [read_result $bench $corner $text $failed] minutes $minutes]
+    set result [read_result $bench $corner $text $failed]
+    return [dict replace [with_logged_figures $result $folder $bench] minutes $minutes]
+}
+
+# signoff's result line names only the first figures, so those of the run's own log are added where
+# there is exactly one run of the bench in the folder
+proc with_logged_figures {result folder bench} {
+    set logs [glob -nocomplain -type f [file join $folder spec $bench * command.log]]
+    if {[llength $logs] != 1} {return $result}
+    set channel [open [lindex $logs 0]]
+    set text [read $channel]
+    close $channel
+    set figures [dict get $result figures]
+    foreach {- name value} [regexp -all -inline -line {^(\w+) = ([-+0-9.eE]+)$} $text] {
+        dict set figures $name $value
+    }
+    return [dict replace $result figures $figures]
 }
 
 # figures, the verdicts of the specification's rows, and any failure, from what signoff sim printed

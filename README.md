@@ -123,12 +123,23 @@ Planted faults, each a patch applied to a copy by signoff: the search keeping th
 (tests/faults/pump_half_legs.patch) against bandwidth_n14, and a pump switch's pfet gate on its partner's
 net (tests/faults/pump_switch_gate.patch) against pump_leakage_125c. All three were caught in that run.
 
-Crossings from `make crossings` (schematic, by hand, before the S1 and pump changes): the divider and the
+Crossings from `make crossings` (schematic, by hand). Before the S1 and pump changes the divider and the
 bias start-up with the clock buffer passed at ss -40 C 1.71 V and 1.89 V, ff 125 C 1.71 V, and ss and ff
-with their passives crossed. The divider counts to 1.75 GHz at ss, -40 C, 1.71 V against 2.25 to 2.5 GHz
+with their passives crossed; the divider counts to 1.75 GHz at ss, -40 C, 1.71 V against 2.25 to 2.5 GHz
 elsewhere. After the S1 change the start-up bench gave bias_ok after 59.8 ns (typical), 77.7 ns (slow),
 44.8 ns (fast), 85.5 ns (slow at -40 C), 67.7 ns (ss with low passives) and 52.1 ns (ff with high
-passives). The tuning and pump benches have not run at the crossings.
+passives). On the final circuit the tuning and pump benches ran at three crossings:
+
+| Crossing | Tuning: low, high, overlap, pushing | Divider at 1.3 times the ring's top | Pump: offset, pulse charge, enable charge | Result |
+|---|---|---|---|---|
+| ss, -40 C, 1.71 V | 185.3 MHz, 987.2 MHz, 57.0%, 0.87 %/% | counts | 351 ps, 1.5 fC, 0.07 fC | fails the 250 ps offset at 1.25 V (up 23.5 uA against down 25.5 uA) |
+| ss, -40 C, 1.89 V | 165.5 MHz, 1064 MHz, 61.3%, 0.08 %/% | counts | 92 ps, 1.8 fC, 0.07 fC | passes |
+| ff, 125 C, 1.71 V | 202.7 MHz, 1389 MHz, 50.5%, 0.70 %/% | counts | 71 ps, 5.6 fC, 0.03 fC | fails the 2 fC pulse charge, as at the corners |
+
+The crossings table printed by that run marked all three tuning runs as failed, because its reader took
+the figures from signoff's result line, which names only the first figures. Each run's own log reads
+divider_counts_with_margin = 1, and the reader now adds the log's figures. The runs with crossed
+passives were not finished when this was written.
 
 The whole transistor acquisition (`make loop`) has not been run since the first cut, and
 doc/plots/lock_typical.png is still that run's.

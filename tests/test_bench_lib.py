@@ -128,3 +128,20 @@ def test_run_ngspice_jobs_fails_when_one_job_fails(tmp_path):
 def test_run_ngspice_jobs_fails_on_a_missing_deck(tmp_path):
     done = tcl(f"run_ngspice_jobs [list {{{tmp_path / 'none.cir'} {tmp_path / 'none.log'} {{}}}}] 1")
     assert done.returncode != 0
+
+
+@pytest.mark.parametrize("cap", ["0", "two", "-1"])
+def test_run_ngspice_jobs_refuses_a_garbled_worker_cap(tmp_path, monkeypatch, cap):
+    monkeypatch.setenv("SPICE_WORKERS", cap)
+    done = tcl(f"run_ngspice_jobs [list {{{pulse_deck(tmp_path / 'p.cir', 3)} {tmp_path / 'p.log'} {{}}}}] 2")
+    assert done.returncode != 0
+    assert "SPICE_WORKERS" in done.stderr
+
+
+def test_run_ngspice_jobs_runs_under_a_worker_cap(tmp_path, monkeypatch):
+    monkeypatch.setenv("SPICE_WORKERS", "1")
+    jobs = " ".join(f"{{{pulse_deck(tmp_path / f'p{k}.cir', delay)} {tmp_path / f'p{k}.log'} {{}}}}"
+                    for k, delay in enumerate([6, 3]))
+    done = tcl(f"foreach text [run_ngspice_jobs [list {jobs}] 4] {{ puts [printed_value $text first] }}")
+    assert done.returncode == 0, done.stderr
+    assert [float(value) for value in done.stdout.split()] == pytest.approx([6.5e-9, 3.5e-9], abs=2e-11)

@@ -66,6 +66,13 @@ proc run_ngspice {deck log {excused {}}} {
 # for before the first failure is raised.
 proc run_ngspice_jobs {jobs workers} {
     if {$workers < 1} { error "workers must be at least 1" }
+    # SPICE_WORKERS caps the count for runs by hand beside other work; CI leaves it unset
+    if {[info exists ::env(SPICE_WORKERS)] && $::env(SPICE_WORKERS) ne ""} {
+        if {![string is integer -strict $::env(SPICE_WORKERS)] || $::env(SPICE_WORKERS) < 1} {
+            error "SPICE_WORKERS must be a whole number of at least 1, not '$::env(SPICE_WORKERS)'"
+        }
+        set workers [expr {min($workers, $::env(SPICE_WORKERS))}]
+    }
     set ::spice_jobs_done [dict create]
     set queue {}
     for {set k 0} {$k < [llength $jobs]} {incr k} { lappend queue $k }

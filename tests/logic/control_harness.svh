@@ -28,3 +28,14 @@
             $display("FAIL %s: %s", name, detail);
         end
     endtask
+
+    // a write takes one reference cycle; park leaves the address on status for reads that follow
+    task automatic write_register(input logic [1:0] address, input logic [7:0] data, input bit park = 1'b0);
+        @(negedge ref_clk);
+        reg_write = 1'b1;
+        reg_address = address;
+        reg_write_data = data;
+        @(negedge ref_clk);
+        reg_write = 1'b0;
+        if (park) reg_address = 2'd3;
+    endtask

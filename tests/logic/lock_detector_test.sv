@@ -20,16 +20,6 @@ module lock_detector_test;
     always @(posedge lock) lock_time = $realtime;
 
 
-    task automatic write_register(input logic [1:0] address, input logic [7:0] data);
-        @(negedge ref_clk);
-        reg_write = 1'b1;
-        reg_address = address;
-        reg_write_data = data;
-        @(negedge ref_clk);
-        reg_write = 1'b0;
-        reg_address = 2'd3;
-    endtask
-
     // one reference cycle of the loop model
     // the divider gives its fb edges 0.5 ns after the rising reference edge once it runs, and in_window
     // settles 1 ns after that edge as it does after the pfd reset
@@ -70,9 +60,9 @@ module lock_detector_test;
         #100 reset_b = 1'b1;
         bias_ok = 1'b1;
         repeat (3) @(posedge ref_clk);
-        write_register(2'd0, 8'd14);
-        write_register(2'd1, 8'h02);
-        write_register(2'd2, 8'd5);
+        write_register(2'd0, 8'd14, 1'b1);
+        write_register(2'd1, 8'h02, 1'b1);
+        write_register(2'd2, 8'd5, 1'b1);
 
         start_cycle = cycle_count;
         while (!pfd_enable && cycle_count - start_cycle < 100) reference_cycle(1'b0, 1);
@@ -171,7 +161,7 @@ module lock_detector_test;
         run_cycles(300, 1'b0, 1, seen_high, ignore);
         check("failed_holds", error && reg_read_data[2] && !seen_high && band == band_found,
               $sformatf("error %b status %b band %0d", error, reg_read_data, band));
-        write_register(2'd0, 8'd12);
+        write_register(2'd0, 8'd12, 1'b1);
         run_cycles(3, 1'b0, 1, ignore, ignore);
         check("write_leaves_failed", !error && reg_read_data[1] && !reg_read_data[2] && n == 4'd12,
               $sformatf("error %b status %b n %0d", error, reg_read_data, n));

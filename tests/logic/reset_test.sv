@@ -42,15 +42,6 @@ module reset_test;
     always @(posedge preset) preset_seen = 1'b1;
 
 
-    task automatic write_register(input logic [1:0] address, input logic [7:0] data);
-        @(negedge ref_clk);
-        reg_write = 1'b1;
-        reg_address = address;
-        reg_write_data = data;
-        @(negedge ref_clk);
-        reg_write = 1'b0;
-    endtask
-
     task automatic wait_lock(input int cycles);
         for (int cycle = 0; cycle < cycles && !lock; cycle++) @(posedge ref_clk);
     endtask

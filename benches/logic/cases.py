@@ -30,6 +30,10 @@ def corner(name):
     return load(CASES / f"model_{name}.json")
 
 
+def settled_at(n):
+    return lambda b: b.locked() and abs(b.frequency_error(n)) < 100e-6
+
+
 def band_check(bench, check, n):
     sample = bench.history[-1]
     expected = nearest_bands(bench.parameters, n * bench.parameters["fref_hz"])
@@ -144,8 +148,7 @@ async def case_write_during_standby(bench, check):
     standby_outputs(bench, check, band, 10)
     wake = bench.history[-1].time_us
     await bench.write(ADDRESS_MODE, 0)
-    cycles = await bench.until(lambda b: b.locked() and b.history[-1].n == 13
-                               and abs(b.frequency_error(13)) < 100e-6, ACQUIRE_LIMIT)
+    cycles = await bench.until(lambda b: b.history[-1].n == 13 and settled_at(13)(b), ACQUIRE_LIMIT)
     check(cycles is not None, "no lock at N = 13 after wake")
     band_check(bench, check, 13)
     return f"locked at N = 13, {bench.history[-1].time_us - wake:.2f} us after wake"
@@ -176,7 +179,7 @@ async def case_standby(bench, check, parameters, n, cycles, force=None, limit_us
     await bench.write(ADDRESS_MODE, 0)
     wake = bench.history[-1].time_us
     mark = len(bench.history)
-    cycles_taken = await bench.until(lambda b: b.locked() and abs(b.frequency_error(n)) < 100e-6, ACQUIRE_LIMIT)
+    cycles_taken = await bench.until(settled_at(n), ACQUIRE_LIMIT)
     if not check(cycles_taken is not None, "no lock within 100 ppm after wake"):
         return f"vctrl {droop:.3f} V at wake"
     after = bench.history[mark:]
@@ -210,7 +213,7 @@ async def case_band_lost_in_standby(bench, check):
     await bench.write(ADDRESS_MODE, 0)
     wake = bench.history[-1].time_us
     mark = len(bench.history)
-    cycles = await bench.until(lambda b: b.locked() and abs(b.frequency_error(14)) < 100e-6, 2 * ACQUIRE_LIMIT)
+    cycles = await bench.until(settled_at(14), 2 * ACQUIRE_LIMIT)
     check(cycles is not None, "no lock after wake")
     after = bench.history[mark:]
     check(any(s.status & SEARCHING for s in after if s.status >= 0), "no search after the time-out")
@@ -242,7 +245,7 @@ async def case_one_count_off(bench, check):
     check(cleared is not None, "lock held with one fb edge missing")
     await bench.cycles(2)
     check(any(s.status & LOCK_LOST for s in bench.history[mark:] if s.status >= 0), "lock_lost not set")
-    relocked = await bench.until(lambda b: b.locked() and abs(b.frequency_error(14)) < 100e-6, ACQUIRE_LIMIT)
+    relocked = await bench.until(settled_at(14), ACQUIRE_LIMIT)
     check(relocked is not None, "no relock")
     return f"lock cleared {cleared} cycles after the missing edge"
 
@@ -257,7 +260,7 @@ async def case_railed(bench, check):
     cleared = await bench.until(lambda b: not b.locked(), 128)
     check(cleared is not None, "lock held for 4 windows at 2% off")
     bench.model.forced_vctrl = None
-    relocked = await bench.until(lambda b: b.locked() and abs(b.frequency_error(14)) < 100e-6, ACQUIRE_LIMIT)
+    relocked = await bench.until(settled_at(14), ACQUIRE_LIMIT)
     check(relocked is not None, "no relock once released")
     return f"lock cleared {cleared} cycles after vctrl railed 2% low"
 
@@ -310,7 +313,7 @@ async def case_loss_of_lock(bench, check):
     await bench.cycles(50)
     bench.model.forced_vctrl = None
     mark = len(bench.history) - 60
-    relocked = await bench.until(lambda b: b.locked() and abs(b.frequency_error(14)) < 100e-6, ACQUIRE_LIMIT)
+    relocked = await bench.until(settled_at(14), ACQUIRE_LIMIT)
     check(relocked is not None, "no relock")
     check(any(s.status & SEARCHING for s in bench.history[mark:] if s.status >= 0), "no search after the loss")
     check(any(s.status & LOCK_LOST for s in bench.history[mark:] if s.status >= 0), "lock_lost never read")

@@ -37,12 +37,19 @@ set workers 4
 # KLU gave the same edges to seven digits and took 7% less time a step (typical, band 8 at 1.25 V)
 set solver_options {klu}
 
-# settle before counting. Against a count from 70 ns, one from 30 ns reads up to 0.46% high at the
-# window's bottom at the slow corner at -40 C, where the ring's nmos gate line drifts for hundreds of
-# nanoseconds, and 0.34% high at its top at the fast corner; from 20 ns it reads up to 1% high. The
-# grid and the band hold keep 30 ns until the ring settles faster; pushing keeps 40 ns.
+# settle before counting. The ring still slows down at the end of every run, so every count reads
+# high. Against a count from 70 ns (band 0 from 50 ns), long runs of band 0 at 0.45 V and bands 8
+# and 15 at 1.25 V read high by at most:
+#   settle    typical   slow     fast     slow, -40 C
+#   15 ns     3.86%     4.08%    1.63%    1.26%
+#   30 ns     1.79%     1.30%    0.22%    0.67%
+# The grid, the centres and the Kvco points count from 15 ns, because the band edges, the overlap and
+# the highest frequency stay far from their limits. The band hold keeps 30 ns, though its end bands,
+# which serve only as guesses, count from 15 ns. Pushing keeps 40 ns.
 set cycles 3
-set short_settle 30e-9
+set grid_settle 15e-9
+set hold_settle 30e-9
+set short_settle $grid_settle
 proc short_point {tag band vctrl supply f_guess {f_least {}}} {
     global settle short_settle transients
     set settle $short_settle
@@ -121,10 +128,11 @@ if {$part eq "grid"} {
     }
     set sweep_item [list sweep [join $lines \n] 800]
 
-    set settle 40e-9
+    # five fb edges after the settle need up to 5 N + 1 clock edges
+    set settle $grid_settle
     set cycles 8
     set threshold [expr {$vdd / 2.0}]
-    set lines [list [point top 15 $vdd 1.0 [guess 15 $vdd] [expr {6 * $modulus}]] \
+    set lines [list [point top 15 $vdd 1.0 [guess 15 $vdd] [expr {5 * $modulus + 6 - $cycles}]] \
         "meas tran top_c1 when v(clk)=$threshold rise=1 td=$settle" \
         "meas tran top_c2 when v(clk)=$threshold rise=[expr {5 * $modulus + 1}] td=$settle" \
         "print top_c1 top_c2"]
@@ -383,6 +391,7 @@ proc walk {bands} {
 
 if {$part eq "hold"} {
     set extremes [dict create hot $hot cold $cold]
+    set short_settle $hold_settle
 
     # centres at vmid of the bands either side of each target's band at this corner, from the end
     # bands only, at both extremes; walks outwards follow until every target is bracketed
@@ -396,16 +405,24 @@ if {$part eq "hold"} {
         set band [nearest_band $centres $target]
         lappend wanted [expr {max(0, $band - 1)}] $band [expr {min(15, $band + 1)}]
     }
-    set points [lmap band [lsort -unique -integer $wanted] {list c$band $band vmid}]
-    lappend points [list drift $chosen vmid 1.0]
+    # where the corner's own supply is the extreme's (slow cold, fast hot), the centre run of the
+    # chosen band is the drift run
     set count [expr {$workers / 2}]
-    set found [extreme_runs centres [list [extreme_group hot $points $count] [extreme_group cold $points $count]]]
+    set groups {}
+    foreach side {hot cold} {
+        set points [lmap band [lsort -unique -integer $wanted] {list c$band $band vmid}]
+        if {abs([lindex [dict get $extremes $side] 1] - $vdd) > 1e-6} {
+            lappend points [list drift $chosen vmid 1.0]
+        }
+        lappend groups [extreme_group $side $points $count]
+    }
+    set found [extreme_runs centres $groups]
     foreach side {hot cold} {
         set bands($side) [dict create]
         foreach band [lsort -unique -integer $wanted] {
             dict set bands($side) $band [dict get $found $side c$band]
         }
-        set drift($side) [dict get $found $side drift]
+        set drift($side) [dict get $found $side [expr {[dict exists $found $side drift] ? "drift" : "c$chosen"}]]
     }
     for {set pass 0} {$pass < 15} {incr pass} {
         set groups {}

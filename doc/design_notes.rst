@@ -875,3 +875,83 @@ Eight benches of four decks each
    last CI run this kept every bench under 18 minutes, but the three loop benches ran side by side
    through their single-deck settling runs and two-deck transistor runs with the load near 4, so the
    machine sat half idle for about 15 minutes.
+
+Counts from 15 ns
+   Long runs of 76 ns at every corner (schematic, by hand with each corner's signoff header, counts
+   of three cycles from 10 to 70 ns) read against the count from 70 ns, or from 50 ns for band 0,
+   whose three cycles from 70 ns do not fit:
+
+   ===============================  ========  ========  ========  ========  ========
+   Case                             10 ns     15 ns     20 ns     30 ns     40 ns
+   ===============================  ========  ========  ========  ========  ========
+   typical, band 0 at 0.45 V        +1.51%    +0.64%    +0.29%    +0.05%    +0.00%
+   typical, band 8 at 1.25 V        +4.87%    +3.86%    +2.89%    +1.79%    +0.98%
+   typical, band 15 at 1.25 V       +3.31%    +2.52%    +1.83%    +1.07%    +0.61%
+   slow, band 0 at 0.45 V           +5.75%    +4.08%    +2.86%    +1.29%    +0.43%
+   slow, band 8 at 1.25 V           +2.73%    +2.32%    +1.90%    +1.30%    +0.92%
+   slow, band 15 at 1.25 V          +1.91%    +1.55%    +1.27%    +0.83%    +0.55%
+   fast, band 0 at 0.45 V           +0.08%    -0.01%    -0.01%    +0.01%    +0.00%
+   fast, band 8 at 1.25 V           +3.13%    +1.63%    +0.86%    +0.22%    +0.06%
+   fast, band 15 at 1.25 V          +2.28%    +1.26%    +0.65%    +0.20%    +0.05%
+   slow, -40 C, band 0 at 0.45 V    +1.46%    +1.26%    +1.06%    +0.67%    +0.32%
+   slow, -40 C, band 8 at 1.25 V    +0.42%    +0.24%    +0.14%    +0.06%    +0.04%
+   slow, -40 C, band 15 at 1.25 V   +0.41%    +0.23%    +0.10%    +0.02%    -0.03%
+   ===============================  ========  ========  ========  ========  ========
+
+   The reference still falls at typical and slow (band 8 at typical by 0.5% from 50 to 70 ns), so these
+   are the least by which a count reads high against a settled ring, and the 30 ns used so far read up
+   to 1.8% high at typical, more than the earlier runs at slow and -40 C and at fast had shown. The
+   tuning bench now counts its grid, its band centres, its Kvco points and its highest frequency from
+   15 ns. Its rows stay far from their limits: the band edges read high by at most 4.1%, so the lowest
+   frequency (at most 199 MHz against 350 MHz) can only be overstated, and the highest (at least 987
+   MHz against 700 MHz) by at most 2.5%, and the least overlap moved by at most 2.3 points (typical)
+   against a margin of over 40. Pushing keeps its 40 ns and the band hold its 30 ns. At typical
+   (`signoff sim`, schematic) the band edges rose by 0.4 to 2.5% against the 30 ns run and the window
+   slopes of bands 0 to 7 by up to 7%. The slopes over 0.1 V at the ends of the window move most, and
+   at slow the Kvco spread of band 2 rose from 8.1% to 16.4%. In the 30 ns run the centres of bands 7
+   and 8 lay 4.6% below and 4.2% above 700 MHz, so the band in use there turned from 8 to 7, and
+   vctrl_700_v, the Kvco points at 700 MHz and pushing (0.011 against 0.197 %/% in band 8) are now band
+   7's.
+
+Band switch and control step inside one run
+   To share one settle among several points, runs at slow and -40 C changed the band or the control
+   voltage at 75 ns while the ring ran. Band 8 at vmid switched to band 9 read 626.8 MHz 40 ns later and
+   was still rising, against 642.7 MHz for band 9 started from the parked ring. Band 0 stepped from
+   0.45 V to 1.25 V read 206 MHz 40 ns after the step, against 278 MHz from the parked ring. The ring
+   follows a change of band or control far more slowly than it settles after its start (its bias
+   lines were not probed in these runs), so every point keeps a run of its own from the parked ring.
+
+Narrower step margin moved the band hold
+   The band-hold runs take their step from a guess with a margin of 1.35, and the bench printed 65.2 to
+   65.5 as its fewest steps a cycle. With margins of 1.25 for the centres and 1.2 for the windows it
+   printed 60.4 and 61.1 (typical and slow), but the band-hold margin at slow rose from 3.07% to 3.12%,
+   because a coarser step reads every frequency a little low. The margin stays 1.35, so the band hold
+   keeps its accuracy.
+
+Tuning time steps
+   Time steps are the measure here, because ngspice reports only its elapsed time, which grows with
+   the load of the machine. The table gives each bench's transient time points over all its decks,
+   the divider margin deck included, from the last CI run (four workers, three benches at a time) and
+   from `signoff sim` at each corner with two workers beside the other designers' runs (schematic):
+
+   =========================  ================  ================  ==============  ==============
+   Bench and corner           Steps before      Steps now         cpu_s before    cpu_s now
+   =========================  ================  ================  ==============  ==============
+   tuning, typical            102,806           71,995            2049            1017
+   tuning, slow               94,855            67,166            1850            929
+   tuning, fast               111,562           76,047            2617            1508
+   tuning, slow at -40 C      96,661            68,359            1817            1001
+   tuning_hold, typical       42,371            40,839            864             637
+   tuning_hold, slow          46,331            42,517            884             694
+   tuning_hold, fast          42,339            38,715            896             620
+   =========================  ================  ================  ==============  ==============
+
+   The tuning bench lost 30% of its steps to the 15 ns counts and to a highest-frequency run that
+   stops once the divider has given its five fb edges. The band hold keeps its counts and its step
+   and gains only from its end bands, which serve as guesses and count from 15 ns, and from the drift
+   run at slow (cold) and fast (hot), where the corner's own supply is the extreme's and the centre
+   run of the chosen band is the same run. The end bands now read higher, so at slow the drift figures
+   are those of band 9 rather than 10 (632.6 and 707.4 MHz). Together the two benches take about 24%
+   fewer steps (405,638 against 536,925), not half. A shorter settle would read the band edges more
+   than 4% high, a run that changes band or control voltage does not settle faster (above), and the
+   11,500 to 12,100 steps of the divider margin deck and the pushing runs at 40 ns are unchanged.

@@ -18,9 +18,10 @@ if {![string is double -strict $vdd]} {
 }
 set sampled [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
 
-# the standby part runs alone as its own bench, so the 125 C row does not rerun every deck
+# the standby and offset parts run alone as their own benches, so the 125 C and the cold offset rows
+# do not rerun every deck
 set part [expr {[llength $argv] ? [lindex $argv 0] : "all"}]
-if {$part ni {all standby}} {
+if {$part ni {all standby offset}} {
     fail "unknown part $part"
 }
 set pdk [expr {[info exists env(PDK_ROOT)] ? $env(PDK_ROOT) : "/opt/pdk"}]
@@ -87,7 +88,7 @@ if {$part eq "standby"} {
     }
 
     # a mismatch sample moves only the currents and the offset, so a sample run stops here
-    if {!$sampled} {
+    if {!$sampled && $part eq "all"} {
         # charge released after a 5 ns one-sided pulse, either way, against a run without the pulse
         set runs {}
         foreach {side kick} {none 0 up 5e-9 down -5e-9} {
@@ -234,7 +235,7 @@ foreach level $window {
 }
 figure offset_ps [expr {abs([pump_worst $offsets])}]
 
-if {!$sampled} {
+if {!$sampled && $part eq "all"} {
     set kick_names {}
     foreach side {none up down} {
         lappend kick_names ${side}_pulse ${side}_next ${side}_later

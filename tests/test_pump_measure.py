@@ -92,3 +92,14 @@ def test_release_worst_of_wake_and_start(charges, expected):
                                              ("{0 0}", "{1e-15 y}"), ("{0 0}", "{1e-15 nan}")])
 def test_excess_charge_fails_on_missing_or_garbled(baseline, after):
     assert tcl(f"pump_excess_charge {baseline} {after}").returncode != 0
+
+
+def test_bench_refuses_an_unknown_part(tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text("* empty\n")
+    environment = {"PATH": "/usr/bin:/bin", "SIGNOFF_HEADER": str(header), "SIGNOFF_NETLIST": str(header),
+                   "SIGNOFF_DIR": str(tmp_path), "SIGNOFF_VDD": "1.8"}
+    done = subprocess.run(["tclsh", str(ROOT / "benches" / "pump.tcl"), "offsets"], env=environment,
+                          capture_output=True, text=True, cwd=ROOT)
+    assert done.returncode != 0
+    assert "unknown part offsets" in done.stderr

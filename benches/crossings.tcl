@@ -1,4 +1,4 @@
-# usage: tclsh benches/crossings.tcl [-benches "tuning pump divider startup"] [-crossings "NAME ..."] [-output FOLDER]
+# usage: tclsh benches/crossings.tcl [-benches "tuning pump pump_offset divider startup"] [-crossings "NAME ..."] [-output FOLDER]
 
 source [file join [file dirname [file normalize [info script]]] crossings results.tcl]
 
@@ -18,6 +18,7 @@ set crossings {
 set benches {
     {tuning oscillator {low_mhz high_mhz overlap_pct pushing_pct_per_pct ring_max_mhz divider_counts_with_margin wall_s}}
     {pump {charge pump} {}}
+    {pump_offset {charge pump offset} {offset_ps mismatch_pct wall_s}}
     {divider divider {max_clock_mhz counts_right_700 n_change_ok restart_latency_ns power_mw wall_seconds}}
     {startup {bias start-up and output buffer} {startup_ns bias_ua unit_ua bias_ok_high rise_ps fall_ps buffer_mw wall_seconds}}
 }

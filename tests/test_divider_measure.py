@@ -274,3 +274,13 @@ def test_logged_figures_keep_a_failing_count(tmp_path):
 
 def test_logged_figures_need_exactly_one_run(tmp_path):
     assert logged_verdict(tmp_path, ["divider_counts_with_margin = 1\n", "divider_counts_with_margin = 1\n"]).startswith("FAIL")
+
+
+@pytest.mark.parametrize("case, passes", [
+    ("crossings_pump_offset.txt", True),
+    ("crossings_pump_offset_high.txt", False),
+    ("crossings_pump_offset_unprinted.txt", False),
+])
+def test_crossing_pump_offset_against_250_ps(case, passes):
+    _, verdict = crossing_verdict("pump_offset", "slow", case)
+    assert (verdict == "pass") == passes, verdict

@@ -93,6 +93,11 @@ proc verdict {bench result ring_max} {
         startup {
             if {[number $figures bias_ok_high] != 1} {lappend misses "bias_ok is not high at the end of the run"}
         }
+        pump_offset {
+            # the nominal pump against the limit of pump_offset_mismatch, which no row judges here
+            set offset [number $figures offset_ps]
+            if {$offset < 0 || $offset > 250} {lappend misses "offset_ps is not within 250 ps"}
+        }
         tuning {
             if {[number $figures divider_counts_with_margin] != 1} {
                 lappend misses "the divider does not count at 1.3 times the ring's highest frequency"

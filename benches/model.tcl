@@ -26,10 +26,28 @@ proc tool_figures {text names} {
     return $values
 }
 
+# Away from its corner's own temperature the bench runs only for the relock row, so it measures the
+# bands around 700 MHz alone and leaves out what the loop at N = 7 and the N step need.
+set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
+set temperature [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : ""}]
+set relock_only 0
+if {$corner ne "" && [string is double -strict $temperature]} {
+    set own [model_blocks::corner_temperature [file join $root signoff pll.limits.toml] $corner]
+    set relock_only [expr {$temperature != $own}]
+}
+
 # block measurements and the frequency-domain model
+if {$relock_only} {
+    puts "model: at $temperature C, away from the $corner corner's own $own C, this run serves the relock\
+        row alone: the bands around 350 MHz are not simulated, and ref_over_bw_n7, ref_over_bw_n14,\
+        peaking_n7_db, peaking_n14_db, n_step_us and jitter_ps are not printed"
+    set ::model_blocks::targets {700e6}
+}
 set parameters [measure_blocks [file join $folder blocks] $header $netlist $vdd]
-set text [exec $python -m model.loop figures $parameters 2>@1]
-puts $text
+if {!$relock_only} {
+    set text [exec $python -m model.loop figures $parameters 2>@1]
+    puts $text
+}
 set channel [open $parameters]
 set fitted [read $channel]
 close $channel
@@ -47,8 +65,8 @@ set channel [open [file join $folder blocks blocks.txt]]
 set blocks [read $channel]
 close $channel
 print_figure steps_per_cycle [dict get [printed_values $blocks steps_per_cycle_min] steps_per_cycle_min] %.0f
-foreach {-> phase seconds} [regexp -all -inline -line {^(\w+)_wall_s = ([0-9.]+)$} $blocks] {
-    print_figure measure_${phase}_wall_s $seconds %.1f
+foreach {-> name seconds} [regexp -all -inline -line {^(\w+_(?:wall|cpu)_s) = (-?[0-9.]+)$} $blocks] {
+    print_figure measure_$name $seconds %.1f
 }
 print_figure measure_wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
 
@@ -62,13 +80,11 @@ if {![file exists $runner]} {
     complain "relock_us and n_step_us: $values"
 } else {
     print_figure relock_us [dict get $values relock_us]
-    print_figure n_step_us [dict get $values n_step_us]
+    if {!$relock_only} { print_figure n_step_us [dict get $values n_step_us] }
 }
 
-# jitter is estimated at the typical corner only, and not again in its run at 125 C for the relock row
-set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
-set temperature [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : ""}]
-if {$corner eq "typical" && [string is double -strict $temperature] && $temperature == 27} {
+# jitter is estimated at the typical corner only
+if {$corner eq "typical" && !$relock_only} {
     set noise [file join $root benches jitter noise.tcl]
     if {![file exists $noise]} {
         complain "jitter_ps: benches/jitter/noise.tcl does not exist, so the jitter was not estimated"

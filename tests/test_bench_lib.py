@@ -145,3 +145,97 @@ def test_run_ngspice_jobs_runs_under_a_worker_cap(tmp_path, monkeypatch):
     done = tcl(f"foreach text [run_ngspice_jobs [list {jobs}] 4] {{ puts [printed_value $text first] }}")
     assert done.returncode == 0, done.stderr
     assert [float(value) for value in done.stdout.split()] == pytest.approx([6.5e-9, 3.5e-9], abs=2e-11)
+
+
+def stderr_deck(path, script):
+    script.write_text('echo "Error: planted on stderr" >&2\n')
+    path.write_text(f"* stderr\nv1 a 0 pulse(0 1 1n 1n 1n 5n 20n)\nr1 a 0 1k\n.tran 0.1n 30n\n.control\nrun\n"
+                    f"shell sh {script}\nmeas tran first when v(a)=0.5 rise=1\n.endc\n.end\n")
+    return path
+
+
+def test_run_ngspice_jobs_searches_a_separate_stderr_file(tmp_path):
+    deck = stderr_deck(tmp_path / "e.cir", tmp_path / "e.sh")
+    job = f"{{{deck} {tmp_path / 'e.log'} {{}} {tmp_path / 'e.err'}}}"
+    done = tcl(f"run_ngspice_jobs [list {job}] 1")
+    assert done.returncode != 0
+    assert "e.err" in done.stderr
+    assert "planted" in (tmp_path / "e.err").read_text()
+    assert "planted" not in (tmp_path / "e.log").read_text()
+
+
+def test_run_ngspice_jobs_keeps_stderr_out_of_the_text(tmp_path):
+    deck = tmp_path / "m.cir"
+    deck.write_text("* miss\nv1 a 0 pulse(0 1 1n 1n 1n 5n 10n)\nr1 a 0 1k\n.tran 0.1n 20n\n.control\nrun\n"
+                    "meas tran late when v(a)=0.5 rise=10\nmeas tran first when v(a)=0.5 rise=1\n.endc\n.end\n")
+    job = f"{{{deck} {tmp_path / 'm.log'} {{late}} {tmp_path / 'm.err'}}}"
+    done = tcl(f"set text [lindex [run_ngspice_jobs [list {job}] 1] 0]\n"
+               "puts [printed_value $text first]\nputs [string match {*out of interval*} $text]")
+    assert done.returncode == 0, done.stderr
+    first, leaked = done.stdout.split()
+    assert float(first) == pytest.approx(1.5e-9, abs=2e-11)
+    assert leaked == "0"
+    assert "out of interval" in (tmp_path / "m.err").read_text()
+
+
+GMIN = "Warning: Dynamic gmin stepping failed\\nNote: Starting source stepping\\n"
+
+
+def test_log_failures_pardons_a_failed_gmin_step_unless_strict():
+    done = tcl(f'puts [llength [log_failures "{GMIN}"]]\nputs [llength [log_failures "{GMIN}" {{}} 1]]')
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == ["0", "1"]
+
+
+@pytest.mark.parametrize("job", ["{a.cir}", "{a.cir a.log {} a.err 0 extra}", "{a.cir a.log {} a.err maybe}"])
+def test_run_ngspice_jobs_refuses_a_garbled_job(tmp_path, job):
+    done = tcl(f"run_ngspice_jobs [list {job}] 1")
+    assert done.returncode != 0
+    assert "job" in done.stderr or "strict" in done.stderr
+
+
+def test_child_seconds_reads_the_last_times_line():
+    done = tcl('puts [spice_child_seconds "0m0.010000s 0m0.020000s\\n1m2.500000s 0m0.250000s\\n"]\n'
+               'puts [spice_child_seconds "0m3.000000s 0m0.000000s\\n0m0.500000s 1m0.000000s"]')
+    assert done.returncode == 0, done.stderr
+    assert [float(value) for value in done.stdout.split()] == pytest.approx([62.75, 60.5])
+
+
+@pytest.mark.parametrize("text", ["", "0m1.0s", "garbled\\n", "1m2.5s 0m0.25s extra"])
+def test_child_seconds_marks_a_garbled_reading(text):
+    done = tcl(f'puts [spice_child_seconds "{text}"]')
+    assert done.stdout.strip() == "-1"
+
+
+def busy_deck(path):
+    path.write_text("* busy\nv1 a 0 pulse(0 1 1n 1n 1n 5n 10n)\nr1 a b 1k\nc1 b 0 1p\n.control\n"
+                    "tran 1p 0.4u 0 1p\nmeas tran first when v(a)=0.5 rise=1\n.endc\n.end\n")
+    return path
+
+
+def test_run_timed_jobs_adds_up_each_phase(tmp_path):
+    busy = f"{{{busy_deck(tmp_path / 'busy.cir')} {tmp_path / 'busy.log'} {{}}}}"
+    light = f"{{{pulse_deck(tmp_path / 'light.cir', 2)} {tmp_path / 'light.log'} {{}}}}"
+    done = tcl(f"run_timed_jobs times first [list {busy} {light}] 2\n"
+               f"run_timed_jobs times first [list {light}] 1\n"
+               f"run_timed_jobs times second [list {light}] 1\n"
+               "puts [dict get $times phases first]\nputs [dict get $times phases second]\n"
+               "puts [dict get $times decks busy]\nputs [lsort [dict keys [dict get $times decks]]]")
+    assert done.returncode == 0, done.stderr
+    first, second, busy_times, decks = done.stdout.strip().split("\n")
+    first_wall, first_cpu = map(float, first.split())
+    second_wall, second_cpu = map(float, second.split())
+    busy_wall, busy_cpu = map(float, busy_times.split())
+    assert 0 < second_wall < busy_wall < first_wall < 120
+    assert 0 <= second_cpu < 0.2 < busy_cpu <= first_cpu < 120
+    assert decks.split() == ["busy", "light"]
+
+
+def test_run_timed_jobs_keeps_the_time_of_a_failed_phase(tmp_path):
+    broken = tmp_path / "broken.cir"
+    broken.write_text("* broken\nv1 a 0 1\nr1 a 0 nonsense_value\n.tran 1n 10n\n.control\nrun\n.endc\n.end\n")
+    done = tcl(f"catch {{run_timed_jobs times only [list {{{broken} {tmp_path / 'broken.log'} {{}}}}] 1}} message\n"
+               "puts $message\nputs [llength [dict get $times phases only]]")
+    assert done.returncode == 0, done.stderr
+    assert "broken" in done.stdout
+    assert done.stdout.split()[-1] == "2"

@@ -7,7 +7,7 @@ namespace eval jitter {
     variable trim_settle 50e-9
     variable steps_per_cycle 200
     variable trim_step 0.02
-    variable walls {}
+    variable times {}
     variable workers 4
     variable kick_decks 3
     variable noise_decks 4
@@ -41,65 +41,18 @@ proc jitter::write_deck {dir name header netlist extra control} {
     return $deck
 }
 
-# ngspice exits 0 after many errors, so each log is searched as well
-proc jitter::check_log {log} {
-    set channel [open $log]
-    set text [read $channel]
-    close $channel
-    foreach pattern {{(?im)^\s*error\M[^\n]*} {(?im)^[^\n]*\mfailed\M[^\n]*} {(?im)^[^\n]*timestep too small[^\n]*}
-                     {(?im)^[^\n]*could not find[^\n]*} {(?im)^[^\n]*singular matrix[^\n]*}
-                     {(?im)^[^\n]*no such vector[^\n]*} {(?im)^[^\n]*aborted[^\n]*}} {
-        if {[regexp $pattern $text found]} {
-            error "ngspice reported '[string trim $found]' in $log"
-        }
-    }
-    return $text
-}
-
-# decks side by side, at most workers at a time; each must exit 0 and leave a clean log. ngspice's notes
-# on stderr land inside printed lines when both streams share a file, so they are kept apart and both
-# are checked.
-proc jitter::run_decks {decks} {
-    variable walls
+# decks side by side, at most workers at a time. ngspice's notes on stderr land inside printed lines
+# when both streams share a file, so they are kept apart, and both files are searched. The reading is
+# strict, so a failed gmin step fails the deck even where source stepping then converges, because the
+# noise is linearised about that operating point.
+proc jitter::run_decks {phase decks} {
     variable workers
-    set started [clock milliseconds]
-    set queue $decks
-    set running 0
-    set ::jitter::ended {}
-    while {[llength $queue] > 0 || $running > 0} {
-        while {$running < $workers && [llength $queue] > 0} {
-            set deck [lindex $queue 0]
-            set queue [lrange $queue 1 end]
-            set base [file rootname $deck]
-            set channel [open [list | sh -c {cd "$1" && ngspice -b "$2" > "$3.log" 2> "$3.err"; echo $? > "$3.rc"} \
-                sh [file dirname $deck] $deck $base] r]
-            fconfigure $channel -blocking 0
-            fileevent $channel readable [list jitter::deck_ended $channel $base $started]
-            incr running
-        }
-        vwait ::jitter::ended
-        incr running -1
-    }
-    set texts {}
+    set jobs {}
     foreach deck $decks {
         set base [file rootname $deck]
-        set channel [open $base.rc]
-        set code [string trim [read $channel]]
-        close $channel
-        if {$code ne "0"} { error "ngspice exited with $code on $deck (see $base.log)" }
-        check_log $base.err
-        lappend texts [check_log $base.log]
+        lappend jobs [list $deck $base.log {} $base.err 1]
     }
-    return $texts
-}
-
-proc jitter::deck_ended {channel base started} {
-    read $channel
-    if {![eof $channel]} { return }
-    fconfigure $channel -blocking 1
-    catch {close $channel}
-    dict set ::jitter::walls [file tail $base] [expr {([clock milliseconds] - $started) / 1000.0}]
-    set ::jitter::ended $base
+    return [run_timed_jobs ::jitter::times $phase $jobs $workers]
 }
 
 proc jitter::transient {cycle stop} {
@@ -110,7 +63,7 @@ proc jitter::transient {cycle stop} {
 
 proc noise_jitter {dir header netlist vdd parameters_file} {
     set started [clock milliseconds]
-    set jitter::walls {}
+    set jitter::times {}
     set dir [file normalize $dir]
     set parameters_file [file normalize $parameters_file]
     file mkdir $dir
@@ -142,7 +95,7 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
         set deck($tag) [jitter::write_deck $dir trim_$tag $header $netlist {} $control]
     }
     set trim {}
-    foreach text [jitter::run_decks [list $deck(low) $deck(high)]] tag {low high} {
+    foreach text [jitter::run_decks trim [list $deck(low) $deck(high)]] tag {low high} {
         set found [printed_values $text {ta tb iu points}]
         dict set trim $tag f [expr {7.0 / ([dict get $found tb] - [dict get $found ta])}]
         dict set trim $tag iu [dict get $found iu]
@@ -199,7 +152,7 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
             "wrdata $tag.txt $saves"] \n]
         lappend kick_jobs [jitter::write_deck $dir $tag $header $netlist [join $sources \n] $control]
     }
-    set kick_texts [jitter::run_decks $kick_jobs]
+    set kick_texts [jitter::run_decks kicks $kick_jobs]
 
     # bias nodes and the noise phase points, from the settled end of the reference run
     set quiet {}
@@ -260,7 +213,7 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     }
     lappend noise_jobs [jitter::write_deck $dir bias_noise $header $netlist [join $bias_sources \n] [join [list \
         "noise v(sense_pump) vnoise_input dec 4 1k 100meg" "setplot noise1" "wrdata bias_noise.txt onoise_spectrum"] \n]]
-    jitter::run_decks $noise_jobs
+    jitter::run_decks noise $noise_jobs
 
     # phase noise and jitter by source
     set csv [file join $dir phase_noise.csv]
@@ -279,8 +232,15 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     print_figure jitter_bias_gain_ua_per_v [expr {$gain * 1e6}]
     print_figure jitter_trim_steps_per_cycle [expr {min([dict get $trim low steps], [dict get $trim high steps])}]
     print_figure jitter_steps_per_cycle $steps
-    dict for {name seconds} $jitter::walls {
-        print_figure jitter_${name}_wall_s $seconds %.1f
+    dict for {name seconds} [dict get $jitter::times decks] {
+        lassign $seconds wall cpu
+        print_figure jitter_${name}_wall_s $wall %.1f
+        print_figure jitter_${name}_cpu_s $cpu %.1f
+    }
+    dict for {name seconds} [dict get $jitter::times phases] {
+        lassign $seconds wall cpu
+        print_figure jitter_${name}_phase_wall_s $wall %.1f
+        print_figure jitter_${name}_phase_cpu_s $cpu %.1f
     }
     print_figure jitter_wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
     return [dict get $figures jitter_ps]

@@ -9,8 +9,8 @@ namespace eval model_blocks {
     variable phase_errors {-0.3e-9 0.3e-9}
     variable window_probe 2e-9
     variable targets {350e6 700e6}
-    variable workers 4
-    variable walls {}
+    variable workers 6
+    variable times {}
 }
 
 source [file join $::model_blocks::root benches lib spice.tcl]
@@ -22,6 +22,18 @@ proc model_blocks::read_text {path} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# a corner's own temperature, from the corner table of the limits file
+proc model_blocks::corner_temperature {limits corner} {
+    set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+    set script {import sys, tomllib
+table = {entry["name"]: entry["temp"] for entry in tomllib.load(open(sys.argv[1], "rb"))["corner"]}
+print(table[sys.argv[2]])}
+    if {[catch {exec $python -c $script $limits $corner 2>@1} temperature] || ![string is double -strict $temperature]} {
+        error "no temperature for corner $corner in $limits: $temperature"
+    }
+    return $temperature
 }
 
 proc model_blocks::stdcells {} {
@@ -62,13 +74,9 @@ proc model_blocks::ring_deck {name control} {
     return [list $deck [file join $dir $name.log] {}]
 }
 
-# the jobs side by side; each phase's wall time is kept for the bench's figures
+# the jobs side by side; each phase's wall and CPU time is kept for the bench's figures
 proc model_blocks::run_jobs {phase jobs} {
-    variable walls
-    set started [clock milliseconds]
-    set texts [run_ngspice_jobs $jobs $::model_blocks::workers]
-    dict incr walls $phase [expr {[clock milliseconds] - $started}]
-    return $texts
+    return [run_timed_jobs ::model_blocks::times $phase $jobs $::model_blocks::workers]
 }
 
 proc model_blocks::guess {band vctrl} {
@@ -102,29 +110,32 @@ proc model_blocks::centres {measured} {
     return $centres
 }
 
-# the ring started from run, then the divider released at N = 14, in one band
-proc model_blocks::restart_deck {band f_guess vmid vdd} {
+# the ring started from run, then the divider released at N = 14, in one band; a run for spread, with
+# its cost in time steps. Its reset rebuilds the circuit from the deck, so it must come after any run
+# that only alters sources, and its names carry the band, since another restart may share the deck.
+proc model_blocks::restart_run {band f_guess vmid vdd} {
     global steps_per_cycle margin
     set period [expr {1.0 / $f_guess}]
     set release [expr {5e-9 + 27.37 * $period}]
     set stop [expr {$release + 18 * $period}]
     set step [expr {$period / ($steps_per_cycle * $margin)}]
     set threshold [expr {$vdd / 2.0}]
+    set tag [format r%02d $band]
     set control [list "alterparam vc=$vmid" [band_params $band] \
         "alterparam running=0" "alterparam start=5n" "alterparam release=$release" \
         "alterparam n3=1" "alterparam n2=1" "alterparam n1=1" "alterparam n0=0" "reset" \
         "tran $step $stop 0 $step"]
     for {set k 1} {$k <= 24} {incr k} {
-        lappend control "meas tran start_clk$k when v(clk)=$threshold rise=$k td=5n"
+        lappend control "meas tran ${tag}_start_clk$k when v(clk)=$threshold rise=$k td=5n"
     }
-    lappend control "meas tran release_at when v(reset_b)=$threshold rise=1" \
-        "meas tran restart_fb when v(fb)=$threshold rise=1 td=\$&release_at" \
-        "meas tran restart_c1 when v(clk)=$threshold rise=1 td=\$&release_at" \
-        "meas tran restart_c2 when v(clk)=$threshold rise=15 td=\$&release_at"
-    set names {release_at restart_fb restart_c1 restart_c2}
-    for {set k 1} {$k <= 24} {incr k} { lappend names start_clk$k }
+    lappend control "meas tran ${tag}_release_at when v(reset_b)=$threshold rise=1" \
+        "meas tran ${tag}_restart_fb when v(fb)=$threshold rise=1 td=\$&${tag}_release_at" \
+        "meas tran ${tag}_restart_c1 when v(clk)=$threshold rise=1 td=\$&${tag}_release_at" \
+        "meas tran ${tag}_restart_c2 when v(clk)=$threshold rise=15 td=\$&${tag}_release_at"
+    set names [lmap name {release_at restart_fb restart_c1 restart_c2} {string cat ${tag}_ $name}]
+    for {set k 1} {$k <= 24} {incr k} { lappend names ${tag}_start_clk$k }
     lappend control "print [join $names]"
-    return [ring_deck model_restart_$band [join $control \n]]
+    return [list $tag [join $control \n] [expr {$stop / $step}]]
 }
 
 proc measure_blocks {dir header netlist vdd} {
@@ -164,7 +175,7 @@ proc model_blocks::measure {dir header netlist vdd} {
     set margin 1.35
     set runs [dict create]
     set lowest_steps 1e9
-    set ::model_blocks::walls {}
+    set ::model_blocks::times {}
     lassign $::model_blocks::window low high
     set figures [list "temp_c = [model_blocks::header_temperature $header]" "vdd_v = $vdd" \
         "fref_hz = $::model_blocks::fref" "window_v = $low $high"]
@@ -258,19 +269,20 @@ proc model_blocks::measure {dir header netlist vdd} {
     foreach target $::model_blocks::targets {
         dict set pairs $target [model_blocks::predicted_below $target]
     }
+    # every run of a round is dealt over as many decks as there are workers, the longest first, so the
+    # decks end together; the restarts go last in their decks, because of their reset
     set restarts [dict create]
     for {set attempt 0} {$attempt < 3} {incr attempt} {
-        set jobs {}
+        set items {}
         set fresh {}
         dict for {target below} $pairs {
             foreach band [list $below [expr {$below + 1}]] {
                 if {[dict exists $measured $band] || $band in $fresh} { continue }
                 lappend fresh $band
-                set lines {}
                 foreach vctrl $controls index {0 1 2 3 4} {
-                    lappend lines [point [format g%02d%d $band $index] $band $vctrl 1 [model_blocks::guess $band $vctrl]]
+                    set tag [format g%02d%d $band $index]
+                    lappend items [list $tag [point $tag $band $vctrl 1 [model_blocks::guess $band $vctrl]]]
                 }
-                lappend jobs [model_blocks::ring_deck model_band_$band [join $lines \n]]
             }
         }
         set centres [model_blocks::centres $measured]
@@ -286,19 +298,30 @@ proc model_blocks::measure {dir header netlist vdd} {
         foreach band $candidates {
             if {[dict exists $restarts $band]} { continue }
             lappend started $band
-            lappend jobs [model_blocks::restart_deck $band [lindex $centres $band] $vmid $vdd]
+            lappend items [model_blocks::restart_run $band [lindex $centres $band] $vmid $vdd]
         }
-        if {[llength $jobs] == 0} { break }
-        set texts [model_blocks::run_jobs bands $jobs]
-        foreach band $fresh text [lrange $texts 0 [llength $fresh]-1] {
+        if {[llength $items] == 0} { break }
+        set jobs [lmap deck [spread model_bands_$attempt $items $::model_blocks::workers] {
+            model_blocks::ring_deck {*}$deck
+        }]
+        set text [join [model_blocks::run_jobs bands $jobs] \n]
+        foreach band $fresh {
             set curve {}
             foreach index {0 1 2 3 4} {
                 lappend curve [lindex [result $text [format g%02d%d $band $index]] 0]
             }
             dict set measured $band $curve
         }
-        foreach band $started text [lrange $texts [llength $fresh] end] {
-            dict set restarts $band $text
+        foreach band $started {
+            set tag [format r%02d $band]
+            set found [dict create]
+            foreach name {release_at restart_fb restart_c1 restart_c2} {
+                dict set found $name [log_value $text ${tag}_$name]
+            }
+            set edges {}
+            for {set k 1} {$k <= 24} {incr k} { lappend edges [log_value $text ${tag}_start_clk$k] }
+            dict set found edges $edges
+            dict set restarts $band $found
         }
 
         set moved 0
@@ -319,7 +342,7 @@ proc model_blocks::measure {dir header netlist vdd} {
     if {![dict exists $restarts $restart_band]} {
         error "no restart run in band $restart_band, the band nearest 700 MHz, after three rounds"
     }
-    set restart_text [dict get $restarts $restart_band]
+    set restart [dict get $restarts $restart_band]
     lappend figures "measured_bands = [lsort -integer [dict keys $measured]]"
     dict for {band curve} $measured {
         lappend figures "band_frequency_hz_$band = $curve"
@@ -327,11 +350,10 @@ proc model_blocks::measure {dir header netlist vdd} {
     lappend figures "band_end_vmid_hz = $::model_blocks::f_end0 $f_end15"
 
     # ring start from run and the divider's restart at N = 14
-    set start_edges {}
-    for {set k 1} {$k <= 24} {incr k} { lappend start_edges [log_value $restart_text start_clk$k] }
-    lappend figures "run_rise_s = 5.05e-9" "ring_start_edges_s = $start_edges" "restart_n = 14" "ring_band = $restart_band" \
-        "restart_release_s = [log_value $restart_text release_at]" "restart_fb_s = [log_value $restart_text restart_fb]" \
-        "restart_clock_s = [log_value $restart_text restart_c1] [log_value $restart_text restart_c2]"
+    lappend figures "run_rise_s = 5.05e-9" "ring_start_edges_s = [dict get $restart edges]" "restart_n = 14" \
+        "ring_band = $restart_band" "restart_release_s = [dict get $restart release_at]" \
+        "restart_fb_s = [dict get $restart restart_fb]" \
+        "restart_clock_s = [dict get $restart restart_c1] [dict get $restart restart_c2]"
 
     set charges {}
     foreach tag $tags { lappend charges [log_value $pump_text q$tag] }
@@ -347,8 +369,12 @@ proc model_blocks::measure {dir header netlist vdd} {
         "filter_top_s = [log_value $filter_text y_top_re] [log_value $filter_text y_top_im]" \
         "filter_control_s = [log_value $filter_text y_ctrl_re] [log_value $filter_text y_ctrl_im]"
     lappend figures "steps_per_cycle_min = $lowest_steps"
-    dict for {phase milliseconds} $::model_blocks::walls {
-        lappend figures "${phase}_wall_s = [format %.1f [expr {$milliseconds / 1000.0}]]"
+    dict for {phase seconds} [dict get $::model_blocks::times phases] {
+        lassign $seconds wall cpu
+        lappend figures "${phase}_wall_s = [format %.1f $wall]" "${phase}_cpu_s = [format %.1f $cpu]"
+    }
+    dict for {deck seconds} [dict get $::model_blocks::times decks] {
+        lappend figures "deck_${deck}_cpu_s = [format %.1f [lindex $seconds 1]]"
     }
 
     set corner [expr {[info exists ::env(SIGNOFF_CORNER)] ? $::env(SIGNOFF_CORNER) : [file tail $dir]}]

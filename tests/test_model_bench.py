@@ -1,0 +1,61 @@
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+MEASURE = ROOT / "benches" / "model" / "measure.tcl"
+LIMITS = ROOT / "signoff" / "pll.limits.toml"
+
+
+def tcl(script):
+    return subprocess.run(["tclsh", "/dev/stdin"], input=f"source {MEASURE}\n{script}\n", capture_output=True,
+                          text=True, cwd=ROOT)
+
+
+@pytest.mark.parametrize("corner, temperature", [("typical", 27), ("slow", 125), ("fast", -40)])
+def test_corner_temperature_reads_the_limits_file(corner, temperature):
+    done = tcl(f"puts [model_blocks::corner_temperature {LIMITS} {corner}]")
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout) == temperature
+
+
+def test_corner_temperature_of_a_made_up_table(tmp_path):
+    table = tmp_path / "limits.toml"
+    table.write_text('[[corner]]\nname = "cold"\ntemp = -40\n\n[[corner]]\nname = "hot"\ntemp = 150\n')
+    done = tcl(f"puts [model_blocks::corner_temperature {table} hot]\nputs [model_blocks::corner_temperature {table} cold]")
+    assert done.returncode == 0, done.stderr
+    assert [float(value) for value in done.stdout.split()] == [150, -40]
+
+
+@pytest.mark.parametrize("text, corner", [
+    ('[[corner]]\nname = "typical"\ntemp = 27\n', "nominal"),
+    ('[[corner]]\nname = "typical"\n', "typical"),
+    ('[[corner]]\nname = "typical"\ntemp = "warm"\n', "typical"),
+    ('[[corner]\nname = "typical"\ntemp = 27\n', "typical"),
+    ("", "typical"),
+])
+def test_corner_temperature_fails_on_missing_or_garbled(tmp_path, text, corner):
+    table = tmp_path / "limits.toml"
+    table.write_text(text)
+    done = tcl(f"model_blocks::corner_temperature {table} {corner}")
+    assert done.returncode != 0
+
+
+def test_corner_temperature_fails_on_a_missing_file(tmp_path):
+    done = tcl(f"model_blocks::corner_temperature {tmp_path / 'none.toml'} typical")
+    assert done.returncode != 0
+
+
+def test_restart_run_names_carry_the_band():
+    done = tcl("set steps_per_cycle 50\nset margin 1.35\n"
+               "lassign [model_blocks::restart_run 7 700e6 0.85 1.8] tag control cost\n"
+               "puts $tag\nputs [expr {round($cost)}]\nputs [regexp -all {meas tran r07_} $control]\n"
+               "puts [regexp -all -line {^print .*\\mrelease_at\\M} $control]")
+    assert done.returncode == 0, done.stderr
+    tag, cost, measures, bare = done.stdout.split()
+    assert tag == "r07"
+    # 5 ns and 45.37 periods at 67.5 steps a period
+    assert int(cost) == pytest.approx((5e-9 * 700e6 + 45.37) * 67.5, rel=1e-3)
+    assert measures == "28"
+    assert bare == "0"

@@ -875,3 +875,35 @@ Eight benches of four decks each
    last CI run this kept every bench under 18 minutes, but the three loop benches ran side by side
    through their single-deck settling runs and two-deck transistor runs with the load near 4, so the
    machine sat half idle for about 15 minutes.
+
+Model bench run time
+--------------------
+
+The model bench runs its decks in phases, each phase's decks side by side with one single-threaded
+ngspice each. measure_blocks has three: the operating point for vmid, then the end bands beside the
+pump, in_window, unit-current, standby and filter decks, then rounds of band curves and ring restarts.
+A round's runs are dealt over six decks by their time steps, longest first, so the decks end together.
+A restart run resets the circuit from the deck, so it goes last in its deck, and its printed names
+carry its band. The jitter estimate at typical follows with its trim, kick and noise phases (four
+workers). Every deck goes through run_timed_jobs in benches/lib/spice.tcl, which reads each deck's CPU
+time from the shell that starts it, and the bench prints the wall and CPU seconds of every phase and
+deck (measure_*_s and jitter_*_s), its total wall_s, and its fewest steps a cycle (steps_per_cycle for
+the band runs, jitter_steps_per_cycle for the kick runs).
+
+The relock row is judged at 125 C only. When the run's temperature is not its corner's own (from the
+corner table of the limits file), the bench serves that row alone. It measures the band pair around
+700 MHz and none around 350 MHz, prints relock_us and not the loop figures, n_step_us or jitter_ps, and
+says so in its output. The slow corner is itself at 125 C, so its run for the relock row has the same
+environment as the slow run and repeats it in full.
+
+These settles and counts were kept, because no shorter one holds:
+
+- The kick runs settle for 40 ns. In the reference run of the last CI run (typical, schematic) the ring
+  period was still 2.1 per mille short of its final value at 40 ns, 0.3 per mille at 58 ns, and within
+  0.05 per mille only after 75 ns.
+- The band runs read the ring from 20 ns, and the ring start at typical is 19 ns (see Loop bench for the
+  start's kick on the bias lines).
+- Three kicked runs beside the reference take 411 ns of transient in all. Two would take 385 ns (6%
+  less) in runs a quarter longer, and four would take 425 ns.
+- Each .noise and each capacitance point solves its own operating point, which takes about 1 s of the
+  2 s that a pair costs (ring_noise_0 cut to its first analyses, by hand, typical).

@@ -907,3 +907,25 @@ These settles and counts were kept, because no shorter one holds:
   less) in runs a quarter longer, and four would take 425 ns.
 - Each .noise and each capacitance point solves its own operating point, which takes about 1 s of the
   2 s that a pair costs (ring_noise_0 cut to its first analyses, by hand, typical).
+
+Restart runs waited for the band decks
+   In the last CI run the first band round at typical ran four band decks of five runs each, and then
+   the two restart decks, on four workers. The round lasted a band deck and a restart (245 s of the
+   bench's 729 s). The runs are now dealt over six decks by their time steps. In the run at typical on
+   the schematic (SPICE_WORKERS=2, beside other work) the six decks held 5716 to 5836 time points and
+   took 84 to 94 s of CPU each, and every figure of the bench matched the CI run's to the last digit
+   printed.
+
+Runs at 125 C measured what no row reads
+   The relock row's runs at 125 C measured both band pairs, and at typical the pairs moved twice, so
+   the run took three rounds and six band decks (503 s in the last CI run). Now such a run measures
+   only the pair around 700 MHz. At typical and 125 C on the schematic it measured bands 7, 8 and 9
+   and the restart in band 7, each to the same digits as before, and relock_us stayed 0.79 us. Its
+   decks took 666 s of CPU. The CI run's decks of bands 1, 2 and 3 for the 350 MHz pair held 17,823
+   time points, which would have added about 280 s at the same cost a point (15.5 ms).
+
+   In that run the move of the pair cost a third round for the restart of band 7 alone (42 s of CPU on
+   one worker). Running a moved pair's new band's restart in the same round was tried and taken out.
+   At slow it ran the restart of band 8 (3307 time points, about 45 s of CPU) that the fit did not use,
+   because band 9 stayed the nearest, and such a restart takes its step from the band law's guess and
+   not from the measured centre, so its figures could differ from a restart run a round later.

@@ -293,14 +293,6 @@ proc model_blocks::measure {dir header netlist vdd} {
                 if {[lindex $centres $band] <= 700e6} { set below $band }
             }
             set candidates [lsort -unique -integer [concat $candidates $below [expr {$below + 1}]]]
-        } elseif {[dict exists $pairs 700e6]} {
-            # a pair moved in the last round may hold the nearest band, so its new band's restart runs
-            # beside its curve and not in a round of its own
-            set below [dict get $pairs 700e6]
-            foreach band [list $below [expr {$below + 1}]] {
-                if {$band in $fresh} { lappend candidates $band }
-            }
-            set candidates [lsort -unique -integer $candidates]
         }
         set started {}
         foreach band $candidates {

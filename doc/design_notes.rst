@@ -917,15 +917,17 @@ Restart runs waited for the band decks
    printed.
 
 Runs at 125 C measured what no row reads
-   The relock row's runs at 125 C measured both band pairs, and at typical the pairs moved twice, so
-   the run took three rounds and six band decks (503 s in the last CI run). Now such a run measures
+   The relock row's runs at 125 C measured both band pairs, and at typical both pairs moved, so the
+   run took three rounds and six band decks (503 s in the last CI run). Now such a run measures
    only the pair around 700 MHz. At typical and 125 C on the schematic it measured bands 7, 8 and 9
    and the restart in band 7, each to the same digits as before, and relock_us stayed 0.79 us. Its
    decks took 666 s of CPU. The CI run's decks of bands 1, 2 and 3 for the 350 MHz pair held 17,823
-   time points, which would have added about 280 s at the same cost a point (15.5 ms).
+   time points, which would have added about 280 s at the same cost a point (15.5 ms). At fast and
+   125 C the run measured bands 6 and 7 alone, its decks held 28,802 time points against 40,536 in the
+   CI run, and relock_us stayed 0.79 us.
 
-   In that run the move of the pair cost a third round for the restart of band 7 alone (42 s of CPU on
-   one worker). Running a moved pair's new band's restart in the same round was tried and taken out.
+   At typical and 125 C the move of the pair still costs a third round for the restart of band 7 alone
+   (42 s of CPU on one worker). Running a moved pair's new band's restart in the same round was tried and taken out.
    At slow it ran the restart of band 8 (3307 time points, about 45 s of CPU) that the fit did not use,
    because band 9 stayed the nearest, and such a restart takes its step from the band law's guess and
    not from the measured centre, so its figures could differ from a restart run a round later.

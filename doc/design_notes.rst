@@ -921,8 +921,8 @@ Runs at 125 C measured what no row reads
    run took three rounds and six band decks (503 s in the last CI run). Now such a run measures
    only the pair around 700 MHz. At typical and 125 C on the schematic it measured bands 7, 8 and 9
    and the restart in band 7, each to the same digits as before, and relock_us stayed 0.79 us. Its
-   decks took 666 s of CPU. The CI run's decks of bands 1, 2 and 3 for the 350 MHz pair held 17,823
-   time points, which would have added about 280 s at the same cost a point (15.5 ms). At fast and
+   decks held 40,574 time points against 58,397 in the CI run, whose decks of bands 1, 2 and 3 for
+   the 350 MHz pair are the difference, and took 702 s of CPU (SPICE_WORKERS=2). At fast and
    125 C the run measured bands 6 and 7 alone, its decks held 28,802 time points against 40,536 in the
    CI run, and relock_us stayed 0.79 us.
 

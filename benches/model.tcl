@@ -26,8 +26,8 @@ proc tool_figures {text names} {
     return $values
 }
 
-# Away from its corner's own temperature the bench runs only for the relock row, so it measures the
-# bands around 700 MHz alone and leaves out what the loop at N = 7 and the N step need.
+# away from its corner's own temperature the bench serves the relock row alone, so it measures the
+# bands around 700 MHz only and leaves out what the loop at N = 7 and the N step need
 set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
 set temperature [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : ""}]
 set relock_only 0

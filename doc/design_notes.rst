@@ -995,3 +995,59 @@ Offset spread grew with the longer sources
    up to 1.7 fC from the nominal one, and by 0.3 fC or less with those devices at L = 1 um and twice
    the width. With that change the same pump bench reads 37 to 123 ps over the eight samples and
    54.0 ps nominal.
+
+Model bench run time
+--------------------
+
+The model bench runs its decks in phases, each phase's decks side by side with one single-threaded
+ngspice each. measure_blocks has three: the operating point for vmid, then the end bands beside the
+pump, in_window, unit-current, standby and filter decks, then rounds of band curves and ring restarts.
+A round's runs are dealt over six decks by their time steps, longest first, so the decks end together.
+A restart run resets the circuit from the deck, so it goes last in its deck, and its printed names
+carry its band. The jitter estimate at typical follows with its trim, kick and noise phases (four
+workers). Every deck goes through run_timed_jobs in benches/lib/spice.tcl, which reads each deck's CPU
+time from the shell that starts it, and the bench prints the wall and CPU seconds of every phase and
+deck (measure_*_s and jitter_*_s), its total wall_s, and its fewest steps a cycle (steps_per_cycle for
+the band runs, jitter_steps_per_cycle for the kick runs).
+
+The relock row is judged at 125 C only. When the run's temperature is not its corner's own (from the
+corner table of the limits file), the bench serves that row alone. It measures the band pair around
+700 MHz and none around 350 MHz, prints relock_us and not the loop figures, n_step_us or jitter_ps, and
+says so in its output. The slow corner is itself at 125 C, so its run for the relock row has the same
+environment as the slow run and repeats it in full.
+
+These settles and counts were kept, because no shorter one holds:
+
+- The kick runs settle for 40 ns. In the reference run of the last CI run (typical, schematic) the ring
+  period was still 2.1 per mille short of its final value at 40 ns, 0.3 per mille at 58 ns, and within
+  0.05 per mille only after 75 ns.
+- The band runs read the ring from 20 ns, and the ring start at typical is 19 ns (see Loop bench for the
+  start's kick on the bias lines).
+- Three kicked runs beside the reference take 411 ns of transient in all. Two would take 385 ns (6%
+  less) in runs a quarter longer, and four would take 425 ns.
+- Each .noise and each capacitance point solves its own operating point, which takes about 1 s of the
+  2 s that a pair costs (ring_noise_0 cut to its first analyses, by hand, typical).
+
+Restart runs waited for the band decks
+   In the last CI run the first band round at typical ran four band decks of five runs each, and then
+   the two restart decks, on four workers. The round lasted a band deck and a restart (245 s of the
+   bench's 729 s). The runs are now dealt over six decks by their time steps. In the run at typical on
+   the schematic (SPICE_WORKERS=2, beside other work) the six decks held 5716 to 5836 time points and
+   took 84 to 94 s of CPU each, and every figure of the bench matched the CI run's to the last digit
+   printed.
+
+Runs at 125 C measured what no row reads
+   The relock row's runs at 125 C measured both band pairs, and at typical both pairs moved, so the
+   run took three rounds and six band decks (503 s in the last CI run). Now such a run measures
+   only the pair around 700 MHz. At typical and 125 C on the schematic it measured bands 7, 8 and 9
+   and the restart in band 7, each to the same digits as before, and relock_us stayed 0.79 us. Its
+   decks held 40,574 time points against 58,397 in the CI run, whose decks of bands 1, 2 and 3 for
+   the 350 MHz pair are the difference, and took 702 s of CPU (SPICE_WORKERS=2). At fast and
+   125 C the run measured bands 6 and 7 alone, its decks held 28,802 time points against 40,536 in the
+   CI run, and relock_us stayed 0.79 us.
+
+   At typical and 125 C the move of the pair still costs a third round for the restart of band 7 alone
+   (42 s of CPU on one worker). Running a moved pair's new band's restart in the same round was tried and taken out.
+   At slow it ran the restart of band 8 (3307 time points, about 45 s of CPU) that the fit did not use,
+   because band 9 stayed the nearest, and such a restart takes its step from the band law's guess and
+   not from the measured centre, so its figures could differ from a restart run a round later.

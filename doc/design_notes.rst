@@ -393,12 +393,20 @@ conditions: pll_control holds preset, the pump's preset path brings vctrl and C1
 closes in the band whose centre at vmid lies nearest 700 MHz. After lock is flagged the run continues in
 steps of five reference cycles until the last 20 cycles read under 70 ppm, or to 300 cycles.
 
-The transistor run is the whole deck of spice/pll.spice started in lock. The filter is set by .ic (without
-uic) to the settling run's voltages over its last 20 cycles. In lock pll_control drives only levels, so
-sources hold band, N, run, bias_enable and preset through the logic's 1 kOhm drivers. The divider restarts
-on a rising reference edge and the PFD and pump are released on the next falling edge, as pll_control does
-it. Ten reference cycles in lock are followed by a 1 ns reference phase step and, 12 cycles later, a 0.5%
-reference frequency step followed for 14 cycles.
+Before either run, the ring of the chosen band (with its bias, divider, buffer and the pump's mirror input
+as loads) settles for 190 ns at the control where the block measurements' band curve gives 700 MHz, then
+steps to the control where the curve gives 742 MHz. The settled frequencies on both sides give the
+control at which the settled ring runs at 700 MHz (lock_vctrl_v), and the step's response gives the pole
+through which the ring follows vctrl. The stand-in's curve is scaled to give 700 MHz at lock_vctrl_v.
+
+The transistor run is the whole deck of spice/pll.spice started in lock. Both filter nodes are set by .ic
+(without uic) to lock_vctrl_v, so the run does not wait for the settling run and both run side by side. In
+lock pll_control drives only levels, so sources hold band, N, run, bias_enable and preset through the
+logic's 1 kOhm drivers. The ring starts on a rising reference edge, the divider restarts four edges later
+and the PFD and pump are released on the next falling edge, as pll_control wakes the loop from standby.
+In one deck ten reference cycles in lock are followed by a 1 ns reference phase step, which is followed
+for 12 cycles. In a second deck, run beside it, six cycles in lock are followed by a 0.5% reference
+frequency step, which is followed for 14 cycles.
 
 The model's phase errors come from model/agreement.py, a cycle-by-cycle linear model of the loop with the
 pump gain and offset, the filter and the slope of the band curve from the parameter file. The step error is
@@ -545,6 +553,64 @@ Loop bench over its time
    1075 s), the settling run 233 to 361 s at 170 to 179 steps a reference cycle, and the two transistor
    decks side by side 390 to 621 s at 51 to 53 steps a ring cycle. The bench does not meet its 10-minute
    aim.
+
+Frequency step missed at typical and slow
+   In the last CI run the frequency step read 28.9% at typical and 34.2% at slow against 3.0% at fast.
+   The transistor run did not start in lock. Its waveforms at typical (schematic) show the ring at
+   697.98 MHz with vctrl at 0.9601 V before the PFD's release, 0.29% slow, while the model takes the
+   settling run's vctrl of 0.9613 V as the control for 700 MHz. The stand-in had been scaled at the band
+   curve's point nearest 700 MHz, 0.848 V at typical and 0.806 V at slow, and the curve, read 20 ns after
+   the ring starts, does not keep its shape over the 0.07 to 0.11 V up to lock. A ring run by hand that
+   starts at 0.9613 V settled at 698.66 MHz. Comparing that run's waveforms with the lock voltages raised
+   by 6.5 mV read 2.6% at typical, and by 8 mV at slow 7.7%. The wake's phase error of 1.1 to 1.6 ns at
+   the first fb edge comes from the divider's restart latency (0.75 to 1.24 ns) and is the logic's own
+   wake, so it is kept, and the model carries the control pole already. The bench now finds the control
+   at which the settled ring runs at 700 MHz from ring runs around the lock point (see below) and starts
+   the transistor run there, and the model takes that control as its lock. The first bench run of this
+   kind (two ring runs and a straight line between them) read 7.4% at typical with the lock at 0.96458 V,
+   and the bench as it stands (three ring runs, below) read 9.1% at typical, 44.6% at slow and 5.0%
+   at fast.
+
+Ring still drifting at 300 ns at slow
+   The slow bench run above read 44.6% with the lock at 0.87068 V. The ring runs read the ring between
+   160 and 190 ns, where it still falls by 0.12% in 30 ns (684.3, 677.7, 674.3, 672.5 and 671.7 MHz
+   over successive 30 ns from 40 ns at 0.7516 V). In the transistor run the ring then runs below the ring
+   runs' frequency against vctrl (through the control pole) by 0.8 MHz at 145 to 185 ns, 2.2 MHz at 225
+   to 265 ns and a steady 2.5 MHz (0.36%) from 265 ns to the run's end. The same run's waveforms read
+   17.1%, 4.2% and 10.0% with the model's lock raised by 8, 12 and 14 mV. The cause of the drift inside
+   the ring was not simulated here. It may be the slow relaxation of the ring's nmos gate line noted
+   under the tuning bench at slow and -40 C, in which case the fix belongs to the ring's bias. Until then
+   the ring runs must read the ring from about 300 ns after its start, for about twice their CPU time.
+
+Ring stepped to a control settled elsewhere
+   A ring run by hand at typical (schematic) that settled at 0.9386 V and was then stepped by 24 mV to
+   0.9626 V read 699.7 MHz by the fit of its step, 0.6 MHz above what a ring started at 0.9613 V
+   (698.7 MHz) gives there at the same slope. Part of the ring's response to its control is slower than
+   the run. The settled frequency against vctrl is therefore taken from rings started at each control, as
+   the transistor run starts its ring, three of them side by side at the controls where the band curve
+   gives 1.00, 1.03 and 1.06 times 700 MHz. lock_vctrl_v is read from the parabola through the three,
+   because the band curve bends by up to 150 MHz/V^2 at slow, which a straight line over the 0.25 V
+   between the outer two would miss by about 7 mV. The step of 20 mV at the end of the first run gives
+   the ring's control pole.
+
+Analysis time missing from the ring run's log
+   The first typical run on this branch stopped after its ring run with "no analysis time in the
+   simulator's output". ngspice's rusage totaltime printed nothing, and the single-deck runner sends
+   the simulator's standard error, where rusage writes, outside the log. The decks now end with rusage
+   time and every deck runs through the job runner, whose log takes both streams.
+
+Bench time with the runs side by side
+   The transistor run no longer waits for the settling run, so the settling run and both transistor decks
+   run at once, and every deck now prints its analysis time. In the bench runs on this branch (two
+   workers, beside other designers' runs) the block measurements took 298 to 432 s, the three ring runs
+   224 to 292 s of wall time for 382 to 490 s of CPU time, and the three decks of the runs 593 to 716 s of
+   wall time, in which the two transistor decks took 706 to 931 s of CPU time together and the settling
+   run 223 to 270 s. The whole bench took 1306 s (typical), 1254 s (slow) and 1426 s (fast). With four workers the bench's longest path is the block
+   measurements, the first ring run (280 ns, 150 to 210 s of CPU time) and the phase-step deck (410 to
+   490 s), about 13 to 15 minutes on a quiet machine by these figures, still over the 10-minute aim. The block
+   measurements measure more than the loop needs (the band beside the chosen one with its restart run,
+   and the standby and window decks), and the phase-step deck follows the wake, ten lock cycles and 12
+   cycles after the step at 51 to 53 steps a ring cycle.
 
 Loop model
 ----------

@@ -219,6 +219,22 @@ def settle_time(edge_times, ref_edges, f_target, cycles, t_enable, limit_ppm=100
     return float(stops[first] - t_enable)
 
 
+def acquisition(t, lock, level, ref_edges, fb_edges, counted_edges, f_counted, cycles, t_enable):
+    """Initial phase error, time to the lock flag (lock may be None) and settling time from t_enable, with
+    the frequency counted on counted_edges against f_counted."""
+    figures = {"initial_phase_error_ps": initial_phase_error_ps(ref_edges, fb_edges, t_enable)}
+    if lock is not None:
+        flagged = lock_time(t, lock, level, t_enable)
+        figures["lock_flagged"] = int(flagged is not None)
+        if flagged is not None:
+            figures["lock_time_us"] = flagged * 1e6
+    settled = settle_time(counted_edges, ref_edges, f_counted, cycles, t_enable)
+    figures["settled"] = int(settled is not None)
+    if settled is not None:
+        figures["settle_time_us"] = settled * 1e6
+    return figures
+
+
 def step_phase(elapsed, tau):
     """Cycles gained by a unit frequency step seen through one pole of time constant tau, after elapsed s."""
     elapsed = np.maximum(elapsed, 0.0)
@@ -258,24 +274,39 @@ def control_step(edge_times, t_step, t_start, longest=100e-9):
     return float(coefficients[2]), tau
 
 
-def measure_ring_step(args):
+def settled_frequency(clk_edges, early, steady, end):
+    """The ring's frequency over the steady window up to end, refused if it moved by more than SETTLED from
+    the early window before it."""
+    if not early < steady < end:
+        raise MeasurementError("the early window, the steady window and its end must come in that order")
+    first = frequency(clk_edges, early, steady)
+    settled = frequency(clk_edges, steady, end)
+    if abs(settled / first - 1) > SETTLED:
+        raise MeasurementError(f"the ring moved by {100 * (settled / first - 1):.2f}% between its two windows, "
+                               f"more than {100 * SETTLED:g}%")
+    return settled, 100 * (settled / first - 1)
+
+
+def ring_edges(args):
     table = read_table(args.file, [args.clock])
-    t = table["time"]
     level = args.vdd / 2 if args.level is None else args.level
-    clk_edges = edges(t, table[args.clock], level)
-    if not args.early < args.steady < args.step_time:
-        raise MeasurementError("the early window, the steady window and the step must come in that order")
-    early = frequency(clk_edges, args.early, args.steady)
-    steady = frequency(clk_edges, args.steady, args.step_time)
-    if abs(steady / early - 1) > SETTLED:
-        raise MeasurementError(f"the ring moved by {100 * (steady / early - 1):.2f}% between its two windows "
-                               f"before the step, more than {100 * SETTLED:g}%")
+    return edges(table["time"], table[args.clock], level)
+
+
+def measure_ring_settled(args):
+    settled, drift = settled_frequency(ring_edges(args), args.early, args.steady, args.end)
+    return {"steady_frequency_hz": settled, "drift_pct": drift}
+
+
+def measure_ring_step(args):
+    clk_edges = ring_edges(args)
+    steady, drift = settled_frequency(clk_edges, args.early, args.steady, args.step_time)
     change, tau = control_step(clk_edges, args.step_time, args.steady)
     if not change / args.step_v > 0:
         raise MeasurementError(f"the ring moved by {change:g} Hz against a control step of {args.step_v:g} V")
     return {
         "steady_frequency_hz": steady,
-        "drift_pct": 100 * (steady / early - 1),
+        "drift_pct": drift,
         "step_frequency_hz": change,
         "kvco_hz_per_v": change / args.step_v,
         "control_pole_s": tau,
@@ -297,16 +328,9 @@ def measure_loop(args):
     harmonic, worst = worst_spur(clk_edges, args.fref, t_start, t_stop)
     figures = {}
     if args.enable_time is not None:
-        figures["initial_phase_error_ps"] = initial_phase_error_ps(ref_edges, fb_edges, args.enable_time)
-        if args.lock:
-            flagged = lock_time(t, table[args.lock], level, args.enable_time)
-            figures["lock_flagged"] = int(flagged is not None)
-            if flagged is not None:
-                figures["lock_time_us"] = flagged * 1e6
-        settled = settle_time(clk_edges, ref_edges, args.n * args.fref, args.cycles, args.enable_time)
-        figures["settled"] = int(settled is not None)
-        if settled is not None:
-            figures["settle_time_us"] = settled * 1e6
+        lock = table[args.lock] if args.lock else None
+        figures = acquisition(t, lock, level, ref_edges, fb_edges, clk_edges, args.n * args.fref, args.cycles,
+                              args.enable_time)
     return figures | {
         "lock_error_ppm": lock_error_ppm(clk_edges, args.n * args.fref, t_start, t_stop),
         "frequency_mhz": frequency(clk_edges, t_start, t_stop) / 1e6,
@@ -335,63 +359,50 @@ def measure_settling(args):
     figures = {
         "lock_error_ppm": abs(args.n * frequency(fb_edges, t_start, t_stop) / f_target - 1) * 1e6,
         "phase_error_signed_ps": phase_error_ps(ref_edges, fb_edges, t_start, t_stop),
-        "initial_phase_error_ps": initial_phase_error_ps(ref_edges, fb_edges, args.enable_time),
         "settled_vctrl_v": time_average(t, table[args.vctrl], t_start, t_stop),
         "settled_c1top_v": time_average(t, table[args.c1top], t_start, t_stop),
     }
-    flagged = lock_time(t, table[args.lock], level, args.enable_time)
-    figures["lock_flagged"] = int(flagged is not None)
-    if flagged is not None:
-        figures["lock_time_us"] = flagged * 1e6
 
     # the fb edges are whole counts of N clock cycles, so the error of a window reads in fb cycles
-    settled = settle_time(fb_edges, ref_edges, args.fref, args.cycles, args.enable_time)
-    figures["settled"] = int(settled is not None)
-    if settled is not None:
-        figures["settle_time_us"] = settled * 1e6
-    return figures
+    return figures | acquisition(t, table[args.lock], level, ref_edges, fb_edges, fb_edges, args.fref, args.cycles,
+                                 args.enable_time)
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.measure")
     commands = parser.add_subparsers(dest="command", required=True)
     loop = commands.add_parser("loop", help="lock figures over the last reference cycles of a loop run")
-    loop.add_argument("file", help="ngspice wrdata file with wr_singlescale and wr_vecnames")
-    loop.add_argument("--fref", type=float, required=True, help="reference frequency in Hz")
-    loop.add_argument("--n", type=int, required=True, help="divide ratio")
-    loop.add_argument("--vdd", type=float, required=True, help="supply voltage in V")
-    loop.add_argument("--cycles", type=int, default=20, help="reference cycles in the window")
+    settling = commands.add_parser("settling", help="lock figures of a run with the clock read through fb")
+    for command in (loop, settling):
+        command.add_argument("file", help="ngspice wrdata file with wr_singlescale and wr_vecnames")
+        command.add_argument("--fref", type=float, required=True, help="reference frequency in Hz")
+        command.add_argument("--n", type=int, required=True, help="divide ratio")
+        command.add_argument("--vdd", type=float, required=True, help="supply voltage in V")
+        command.add_argument("--cycles", type=int, default=20, help="reference cycles in the window")
+        command.add_argument("--ref", default="v(ref_clk)")
+        command.add_argument("--fb", default="v(fb)")
+        command.add_argument("--level", type=float, help="edge threshold in V, vdd/2 by default")
     loop.add_argument("--clock", default="v(clk_out)")
-    loop.add_argument("--ref", default="v(ref_clk)")
-    loop.add_argument("--fb", default="v(fb)")
     loop.add_argument("--supply", default="i(vvdd)", help="branch current of the supply source")
-    loop.add_argument("--level", type=float, help="edge threshold in V, vdd/2 by default")
     loop.add_argument("--lock", help="lock flag vector, for the time to lock")
     loop.add_argument("--enable-time", type=float, help="time in s the loop was closed, for the initial phase error")
     loop.add_argument("--end", type=float, help="latest end in s of the window, the run's end by default")
-
-    settling = commands.add_parser("settling", help="lock figures of a run with the clock read through fb")
-    settling.add_argument("file", help="ngspice wrdata file with wr_singlescale and wr_vecnames")
-    settling.add_argument("--fref", type=float, required=True, help="reference frequency in Hz")
-    settling.add_argument("--n", type=int, required=True, help="divide ratio")
-    settling.add_argument("--vdd", type=float, required=True, help="supply voltage in V")
-    settling.add_argument("--cycles", type=int, default=20, help="reference cycles in the window")
-    settling.add_argument("--ref", default="v(ref_clk)")
-    settling.add_argument("--fb", default="v(fb)")
     settling.add_argument("--lock", default="v(lock_pin)")
     settling.add_argument("--vctrl", default="v(vctrl)")
     settling.add_argument("--c1top", default="v(c1top)")
-    settling.add_argument("--level", type=float, help="edge threshold in V, vdd/2 by default")
     settling.add_argument("--enable-time", type=float, required=True, help="time in s the loop was closed")
     ring = commands.add_parser("ring-step", help="the ring's settled frequency and its response to a control step")
-    ring.add_argument("file", help="ngspice wrdata file with wr_singlescale and wr_vecnames")
-    ring.add_argument("--vdd", type=float, required=True, help="supply voltage in V")
-    ring.add_argument("--clock", default="v(clk)")
-    ring.add_argument("--level", type=float, help="edge threshold in V, vdd/2 by default")
-    ring.add_argument("--early", type=float, required=True, help="start in s of the window before the steady one")
-    ring.add_argument("--steady", type=float, required=True, help="start in s of the steady window")
+    settled = commands.add_parser("ring-settled", help="the ring's settled frequency")
+    for command in (ring, settled):
+        command.add_argument("file", help="ngspice wrdata file with wr_singlescale and wr_vecnames")
+        command.add_argument("--vdd", type=float, required=True, help="supply voltage in V")
+        command.add_argument("--clock", default="v(clk)")
+        command.add_argument("--level", type=float, help="edge threshold in V, vdd/2 by default")
+        command.add_argument("--early", type=float, required=True, help="start in s of the window before the steady one")
+        command.add_argument("--steady", type=float, required=True, help="start in s of the steady window")
     ring.add_argument("--step-time", type=float, required=True, help="time in s of the control step")
     ring.add_argument("--step-v", type=float, required=True, help="the control step in V")
+    settled.add_argument("--end", type=float, required=True, help="end in s of the steady window")
     args = parser.parse_args(argv)
 
     try:
@@ -399,6 +410,10 @@ def main(argv=None):
             if not (args.vdd > 0 and args.step_v != 0):
                 raise MeasurementError("vdd must be positive and the step other than zero")
             figures = measure_ring_step(args)
+        elif args.command == "ring-settled":
+            if not args.vdd > 0:
+                raise MeasurementError("vdd must be positive")
+            figures = measure_ring_settled(args)
         elif not (args.fref > 0 and args.n > 0 and args.vdd > 0):
             raise MeasurementError("fref, n and vdd must be positive")
         else:

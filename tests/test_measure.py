@@ -6,7 +6,7 @@ import numpy as np
 import pytest
 from PIL import Image
 
-from model.measure import (MeasurementError, control_step, edges, step_phase, initial_phase_error_ps, frequency, last_cycles_window, lock_error_ppm,
+from model.measure import (MeasurementError, acquisition, control_step, edges, step_phase, initial_phase_error_ps, frequency, last_cycles_window, lock_error_ppm,
                            lock_time, phase_error_ps, power_mw, read_table, settle_time, spur_dbc, time_average,
                            window_errors_ppm, worst_spur)
 from model.plot_lock import frequency_per_cycle
@@ -411,6 +411,33 @@ def test_settle_time_none_when_the_end_is_over():
     assert settle_time(clk_edges, np.arange(0, 29) / FREF, f_target, 5, 0.0) is None
 
 
+def test_acquisition_reads_alike_through_the_clock_or_fb():
+    f_target = 14 * FREF
+    clk_edges = chirped_edges(f_target, [500.0] * 10 + [20.0] * 40)
+    fb_edges = clk_edges[::14]
+    ref_edges = np.arange(0, 49) / FREF
+    t = np.linspace(0, 49 / FREF, 4901)
+    lock = np.where(t > 12 / FREF, VDD, 0.0)
+
+    by_clock = acquisition(t, lock, VDD / 2, ref_edges, fb_edges, clk_edges, f_target, 5, 0.0)
+    by_fb = acquisition(t, lock, VDD / 2, ref_edges, fb_edges, fb_edges, FREF, 5, 0.0)
+    for figures in (by_clock, by_fb):
+        assert figures["settled"] == 1
+        assert figures["settle_time_us"] == pytest.approx(15 / FREF * 1e6, abs=0.5 / FREF * 1e6)
+        assert figures["lock_time_us"] == pytest.approx(12 / FREF * 1e6, abs=0.01)
+        # the first fb edge after the enable comes 500 ppm early
+        assert figures["initial_phase_error_ps"] == pytest.approx(-10.0, abs=0.1)
+
+
+def test_acquisition_without_a_lock_flag_or_settling():
+    f_target = 14 * FREF
+    clk_edges = chirped_edges(f_target, [20.0] * 20 + [500.0] * 10)
+    figures = acquisition(np.linspace(0, 1e-6, 11), None, VDD / 2, np.arange(0, 29) / FREF, clk_edges[::14],
+                          clk_edges, f_target, 5, 0.0)
+    assert "lock_flagged" not in figures and "lock_time_us" not in figures
+    assert figures["settled"] == 0 and "settle_time_us" not in figures
+
+
 def test_lock_time_after_enable():
     t = np.linspace(0, 1e-6, 1001)
     lock = np.where((t > 0.1e-6) & (t < 0.2e-6) | (t > 0.7e-6), VDD, 0.0)
@@ -533,3 +560,30 @@ def test_ring_step_cli(tmp_path):
     garbled = tmp_path / "garbled.txt"
     garbled.write_text("time v(clk)\n0 0.1\n1e-9 x\n")
     assert run_cli(*arguments[:1], str(garbled), *arguments[2:], "--step-v", "0.02").returncode == 1
+
+
+def ring_file(path, f, stop=100e-9, drift=0.0):
+    t = np.arange(0, stop, 2e-12)
+    cycles = f * t - drift * f * 30e-9 * np.exp(-t / 30e-9)
+    return write_wrdata(path, {"time": t, "v(clk)": np.clip(0.9 - 1.35 * np.cos(2 * np.pi * cycles), 0, 1.8)})
+
+
+@pytest.mark.parametrize("f", [690e6, 705e6])
+def test_ring_settled_cli_known_frequency(tmp_path, f):
+    arguments = ["--vdd", "1.8", "--early", "40e-9", "--steady", "60e-9", "--end", "90e-9"]
+    result = run_cli("ring-settled", str(ring_file(tmp_path / "ring.txt", f)), *arguments)
+    assert result.returncode == 0, result.stderr
+    found = figures(result.stdout)
+    assert found["steady_frequency_hz"] == pytest.approx(f, rel=2e-4)
+    assert abs(found["drift_pct"]) < 0.02
+
+
+def test_ring_settled_cli_refuses_a_drifting_ring_and_a_bad_window(tmp_path):
+    path = ring_file(tmp_path / "ring.txt", 690e6, drift=0.05)
+    result = run_cli("ring-settled", str(path), "--vdd", "1.8", "--early", "40e-9", "--steady", "60e-9", "--end", "90e-9")
+    assert result.returncode == 1 and "between its two windows" in result.stderr
+    steady = ring_file(tmp_path / "steady.txt", 690e6)
+    late = run_cli("ring-settled", str(steady), "--vdd", "1.8", "--early", "60e-9", "--steady", "40e-9", "--end", "90e-9")
+    assert late.returncode == 1 and "in that order" in late.stderr
+    assert run_cli("ring-settled", str(tmp_path / "absent.txt"), "--vdd", "1.8", "--early", "40e-9", "--steady",
+                   "60e-9", "--end", "90e-9").returncode == 1

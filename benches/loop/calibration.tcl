@@ -4,13 +4,16 @@
 
 namespace eval loop_calibration {
     variable here [file dirname [file normalize [info script]]]
-    # the ring's run: two windows to show it has settled, then a step of its control; at the slow corner
-    # the ring drifts for about 200 ns after it starts and follows vctrl with a pole near 26 ns
+    # the ring's runs: two windows to show it has settled, then in the first run a step of its control; at
+    # the slow corner the ring drifts for about 200 ns after it starts and follows vctrl with a pole near 28 ns
     variable early 130e-9
     variable steady 160e-9
     variable step_time 190e-9
     variable step_v 0.02
     variable followed 90e-9
+    # the band curve is read 20 ns after the ring starts, when it runs up to 4% fast, so the settled ring
+    # meets the target between the curve's controls for the target and for these times the target
+    variable reaches {1.0 1.03 1.06}
 }
 
 source [file join $loop_calibration::here .. model measure.tcl]
@@ -38,54 +41,140 @@ proc loop_calibration::run {dir header netlist vdd target} {
         dict set figures $key [string trim $value]
     }
     set ring [ring_step $dir $header $netlist $vdd $figures $target]
-    foreach {name key} {scale scale drift_pct ring_drift_pct kvco_hz_per_v ring_kvco control_pole_s ring_pole} {
+    foreach {name key} {scale scale drift_pct ring_drift_pct kvco_hz_per_v ring_kvco control_pole_s ring_pole
+                        lock_vctrl lock_vctrl starts ring_starts settled ring_settled wall_s ring_wall_s cpu_s ring_cpu_s} {
         dict set figures $key [dict get $ring $name]
     }
     dict set figures steps_per_cycle [expr {min([dict get $figures steps_per_cycle], [dict get $ring steps_per_cycle])}]
     return $figures
 }
 
-# The band curve is read 20 ns after the ring starts, while the bias lines still carry the start's
-# kickback, so the stand-in is scaled by the ring's settled frequency at the curve's point nearest the
-# target. The same run then steps the control by step_v, which gives the pole through which the ring
-# follows vctrl, for the model.
+# the band's curve, linear between its points as the stand-in reads it, and carried on past its ends
+proc loop_calibration::curve_at {controls frequencies vctrl} {
+    set last [expr {[llength $controls] - 2}]
+    for {set k 0} {$k < $last && $vctrl > [lindex $controls $k+1]} {incr k} {}
+    set v0 [lindex $controls $k]
+    set f0 [lindex $frequencies $k]
+    set slope [expr {([lindex $frequencies $k+1] - $f0) / ([lindex $controls $k+1] - $v0)}]
+    return [expr {$f0 + $slope * ($vctrl - $v0)}]
+}
+
+proc loop_calibration::control_at {controls frequencies frequency} {
+    for {set k 1} {$k < [llength $frequencies]} {incr k} {
+        if {[lindex $frequencies $k] <= [lindex $frequencies $k-1]} {error "the band's curve does not rise with vctrl"}
+    }
+    set last [expr {[llength $controls] - 2}]
+    for {set k 0} {$k < $last && $frequency > [lindex $frequencies $k+1]} {incr k} {}
+    set v0 [lindex $controls $k]
+    set f0 [lindex $frequencies $k]
+    set slope [expr {([lindex $frequencies $k+1] - $f0) / ([lindex $controls $k+1] - $v0)}]
+    return [expr {$v0 + ($frequency - $f0) / $slope}]
+}
+
+# one run of the ring from its start at a fixed control, then stepped by step_v at step_time when a step
+# is given; returns the job and its data file
+proc loop_calibration::ring_deck {dir name header netlist band vctrl step stop {step_v 0}} {
+    variable step_time
+    set circuit [loop_decks::read_text [file join $::model_blocks::here ring.cir]]
+    set source "vcontrol vctrl 0 $vctrl"
+    if {$step_v != 0} {
+        set source "vcontrol vctrl 0 pwl(0 $vctrl $step_time $vctrl [expr {$step_time + 100e-12}] [expr {$vctrl + $step_v}])"
+    }
+    if {![regsub -line {^vcontrol vctrl 0 .*$} $circuit $source circuit]} {
+        error "no vcontrol source in the ring deck"
+    }
+    set sources [lsearch -all -inline -not -glob [split [source_lines $band $vctrl 1] \n] {alter vcontrol *}]
+    set data [file join $dir $name.txt]
+    set deck [file join $dir $name.cir]
+    loop_decks::write_deck $deck "ring of band $band started at $vctrl V" [list $header $netlist] $circuit \
+        [join [list {*}$sources "save v(clk)" "tran $step $stop 0 $step" [loop_decks::write_data $data v(clk)] \
+            "let time_points = length(time)" "print time_points" "rusage time"] \n]
+    return [list [list $deck [file join $dir $name.log] {}] $data]
+}
+
+# the control at which the parabola through three points of the ring's settled frequency gives target,
+# by Newton's method from the chord of the outer two
+proc loop_calibration::settled_control {controls frequencies target} {
+    lassign $controls v0 v1 v2
+    lassign $frequencies f0 f1 f2
+    set first [expr {($f1 - $f0) / ($v1 - $v0)}]
+    set second [expr {(($f2 - $f1) / ($v2 - $v1) - $first) / ($v2 - $v0)}]
+    set v [expr {$v0 + ($target - $f0) * ($v2 - $v0) / ($f2 - $f0)}]
+    for {set k 0} {$k < 20} {incr k} {
+        set f [expr {$f0 + $first * ($v - $v0) + $second * ($v - $v0) * ($v - $v1)}]
+        set slope [expr {$first + $second * (2 * $v - $v0 - $v1)}]
+        if {!($slope > 0)} {error "the ring's settled frequency does not rise with vctrl near $v V"}
+        set v [expr {$v - ($f - $target) / $slope}]
+    }
+    if {abs($f - $target) > 1e-6 * $target} {error "no control found for $target Hz"}
+    return $v
+}
+
+# Three runs of the ring side by side, each started at its control as the transistor run starts it, where
+# the band curve gives the target times each of reaches. The settled frequencies of the three place the
+# control at which the settled ring runs at the target (lock_vctrl), and a step of step_v at the end of
+# the first gives the pole through which the ring follows vctrl, for the model. The stand-in is scaled to
+# run at the target at lock_vctrl, because a scale taken at the curve's point nearest the target (0.11 V
+# away at typical) left the transistor ring 0.3% slow in lock. The ring is started at each control rather
+# than stepped there, because a ring stepped up by 24 mV at typical read 0.6 MHz faster than one started
+# there.
 proc loop_calibration::ring_step {dir header netlist vdd figures target} {
     variable early
     variable steady
     variable step_time
     variable step_v
     variable followed
+    variable reaches
     set controls [dict get $figures controls]
     set frequencies [dict get $figures frequencies]
-    set index 0
-    for {set k 1} {$k < [llength $frequencies]} {incr k} {
-        if {abs([lindex $frequencies $k] - $target) < abs([lindex $frequencies $index] - $target)} {
-            set index $k
-        }
+    set band [dict get $figures band]
+    set starts {}
+    foreach reach $reaches {
+        lappend starts [control_at $controls $frequencies [expr {$reach * $target}]]
     }
-    set vctrl [lindex $controls $index]
-    set curve [lindex $frequencies $index]
+    if {!(0 < [lindex $starts 0] && [lindex $starts end] < $vdd)} {
+        error "the band's curve meets the target outside the supply, at [join $starts {, }] V"
+    }
+    set step [expr {1.0 / ([lindex $reaches end] * $target * 50)}]
     set stop [expr {$step_time + $followed}]
-    set step [expr {1.0 / ($curve * 50)}]
-    set circuit [loop_decks::read_text [file join $::model_blocks::here ring.cir]]
-    set stepped [expr {$vctrl + $step_v}]
-    if {![regsub -line {^vcontrol vctrl 0 .*$} $circuit \
-            "vcontrol vctrl 0 pwl(0 $vctrl $step_time $vctrl [expr {$step_time + 100e-12}] $stepped)" circuit]} {
-        error "no vcontrol source in the ring deck"
+    set jobs {}
+    set files {}
+    foreach start $starts name {ring_step ring_middle ring_high} {
+        set length [expr {$name eq "ring_step" ? $stop : $step_time}]
+        lassign [ring_deck $dir $name $header $netlist $band $start $step $length \
+                     [expr {$name eq "ring_step" ? $step_v : 0}]] job data
+        lappend jobs $job
+        lappend files $data
     }
-    set sources [lsearch -all -inline -not -glob [split [source_lines [dict get $figures band] $vctrl 1] \n] {alter vcontrol *}]
-    set data [file join $dir ring_step.txt]
-    set deck [file join $dir ring_step.cir]
-    loop_decks::write_deck $deck "ring of band [dict get $figures band] settled at $vctrl V, then stepped" \
-        [list $header $netlist] $circuit [join [list {*}$sources "save v(clk)" "tran $step $stop 0 $step" \
-            [loop_decks::write_data $data v(clk)] "let time_points = length(time)" "print time_points"] \n]
-    set log [run_ngspice $deck [file join $dir ring_step.log]]
-    set text [loop_decks::measure -m model.measure ring-step $data --vdd $vdd --early $early --steady $steady \
-                  --step-time $step_time --step-v $step_v]
+
+    set started [clock milliseconds]
+    set logs [run_ngspice_jobs $jobs 4]
+    set wall_s [expr {([clock milliseconds] - $started) / 1000.0}]
+    set text [loop_decks::measure -m model.measure ring-step [lindex $files 0] --vdd $vdd --early $early \
+                  --steady $steady --step-time $step_time --step-v $step_v]
     set values [printed_values $text {steady_frequency_hz drift_pct kvco_hz_per_v control_pole_s}]
-    set steady_frequency [dict get $values steady_frequency_hz]
-    dict set values scale [expr {$steady_frequency / $curve}]
-    dict set values steps_per_cycle [expr {[printed_value $log time_points] / ($stop * $steady_frequency)}]
+    set settled [list [dict get $values steady_frequency_hz]]
+    foreach data [lrange $files 1 end] {
+        set text [loop_decks::measure -m model.measure ring-settled $data --vdd $vdd --early $early --steady $steady \
+                      --end $step_time]
+        lappend settled [printed_value $text steady_frequency_hz]
+    }
+    set lock [settled_control $starts $settled $target]
+    if {!(0 < $lock && $lock < $vdd)} {error "the settled ring meets the target at $lock V, outside the supply"}
+    dict set values lock_vctrl $lock
+    dict set values starts $starts
+    dict set values settled $settled
+    dict set values scale [expr {$target / [curve_at $controls $frequencies $lock]}]
+    set fastest [tcl::mathfunc::max {*}$settled]
+    set steps 1e9
+    set cpu_s 0.0
+    foreach log $logs length [list $stop $step_time $step_time] {
+        set steps [expr {min($steps, [printed_value $log time_points] / ($length * $fastest))}]
+        set cpu_s [expr {$cpu_s + [loop_decks::analysis_seconds $log]}]
+    }
+    dict set values steps_per_cycle $steps
+    dict set values wall_s $wall_s
+    dict set values cpu_s $cpu_s
     return $values
 }
 

@@ -24,11 +24,7 @@ namespace eval loop_runs {
     variable window_cycles 20
 }
 
-proc loop_runs::elapsed {started} {
-    return [expr {([clock milliseconds] - $started) / 1000.0}]
-}
-
-proc loop_runs::settling {dir header netlist vdd calibration fref modulus} {
+proc loop_runs::settling_deck {dir header netlist vdd calibration fref modulus} {
     variable root
     variable settling_steps
     variable settling_cycles
@@ -80,16 +76,18 @@ delete all
 let run_end = time\[length(time) - 1\]
 print run_end}]
     append control \n[loop_decks::write_data $data {v(ref_clk) v(fb) v(xpll.vctrl) v(xpll.c1top) v(lock_pin) v(preset_pin)}]
-    append control "\nmeas tran first_enable when v(pfd_enable_pin)=$half rise=1\nlet time_points = length(time)\nprint time_points"
+    append control "\nmeas tran first_enable when v(pfd_enable_pin)=$half rise=1\nlet time_points = length(time)\nprint time_points\nrusage time"
     loop_decks::write_deck $deck "alauda-tile settling run at N = $modulus, stand-in ring and divider" \
         [list $header $netlist [loop_decks::standard_cells] [file join $root benches behavioural blocks.spice] [file join $dir settling_top.spice]] \
         "[loop_calibration::models $calibration $vdd]\n\n[loop_decks::closed_loop [loop_decks::reference $rising $periods] $image]" \
         $control
-    set started [clock milliseconds]
-    set log [run_ngspice $deck [file join $dir settling.log]]
-    set wall_s [elapsed $started]
+    return [dict create deck $deck data $data log [file join $dir settling.log]]
+}
+
+proc loop_runs::settling_figures {run log vdd fref modulus} {
+    variable window_cycles
     set values [printed_values $log {first_enable time_points run_end}]
-    set text [loop_decks::measure -m model.measure settling $data --fref $fref --n $modulus --vdd $vdd \
+    set text [loop_decks::measure -m model.measure settling [dict get $run data] --fref $fref --n $modulus --vdd $vdd \
                   --cycles $window_cycles --ref v(ref_clk) --fb v(fb) --lock v(lock_pin) \
                   --vctrl v(xpll.vctrl) --c1top v(xpll.c1top) --enable-time [dict get $values first_enable]]
     set figures [printed_values $text {lock_error_ppm lock_flagged settled initial_phase_error_ps
@@ -97,23 +95,25 @@ print run_end}]
     foreach name {lock_time_us settle_time_us} {
         if {[regexp -line "^$name = (\\S+)" $text -> value]} {dict set figures $name $value}
     }
-    dict set figures wall_s $wall_s
+    dict set figures cpu_s [loop_decks::analysis_seconds $log]
     dict set figures steps_per_cycle [expr {[dict get $values time_points] / ([dict get $values run_end] * $fref)}]
     dict set figures cycles [expr {round([dict get $values run_end] * $fref)}]
     return $figures
 }
 
-# the whole transistor deck started in lock at the settling run's filter voltages, woken as pll_control
-# wakes it from standby: run rises on a reference edge, the divider restarts ring_start_cycles edges later
-# and the pfd and pump are released on the next falling edge. In lock pll_control drives only levels, so
-# sources hold them through its 1 kOhm driver resistance, timed from the reference.
-proc loop_runs::transistor_deck {dir name header netlist vdd calibration settling fref modulus lock_cycles step_kind step_cycles} {
+# the whole transistor deck started in lock, with both filter nodes at the control where the settled
+# ring runs at the target, woken as pll_control wakes it from standby: run rises on a reference edge, the
+# divider restarts ring_start_cycles edges later and the pfd and pump are released on the next falling
+# edge. In lock pll_control drives only levels, so sources hold them through its 1 kOhm driver
+# resistance, timed from the reference.
+proc loop_runs::transistor_deck {dir name header netlist vdd calibration fref modulus lock_cycles step_kind step_cycles} {
     variable steps_per_cycle
     variable ring_start_cycles
     variable phase_step
     variable frequency_step
     set period [expr {1.0 / $fref}]
     set band [dict get $calibration band]
+    set lock [format %.6f [dict get $calibration lock_vctrl]]
 
     set start 5e-9
     set restart_edge $ring_start_cycles
@@ -147,42 +147,59 @@ proc loop_runs::transistor_deck {dir name header netlist vdd calibration settlin
     set vectors {v(ref_clk) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.c1top) i(vvdd)}
     set circuit [join [list "vvdd vdd 0 {vdd}" [loop_decks::reference $rising $periods] [loop_decks::pll_instance] "" \
         [loop_decks::held_levels $levels $times] \
-        "* the filter as the settling run leaves it in lock; one ring node low so the ring starts the same way each run" \
-        ".ic v(xpll.vctrl)=[dict get $settling settled_vctrl_v] v(xpll.c1top)=[dict get $settling settled_c1top_v] v(xpll.xvco.n1)=0"] \n]
+        "* the filter in lock; one ring node low so the ring starts the same way each run" \
+        ".ic v(xpll.vctrl)=$lock v(xpll.c1top)=$lock v(xpll.xvco.n1)=0"] \n]
     loop_decks::write_deck $deck "alauda-tile whole transistor loop at N = $modulus, woken in lock, $step_kind step" \
         [list $header $netlist [loop_decks::standard_cells] [file join $dir transistor_top.spice]] $circuit \
         [join [list "save [join $vectors]" "tran $step $stop 0 $step" [loop_decks::write_data $data $vectors] \
-            "let time_points = length(time)" "print time_points"] \n]
+            "let time_points = length(time)" "print time_points" "rusage time"] \n]
     return [dict create deck $deck data $data log [file join $dir $name.log] release $release stop $stop \
         step_time [expr {[lindex $rising $step_edge] - 0.5 * $period}] \
         lock_end [expr {[lindex $rising $step_edge] - 0.25 * $period}]]
 }
 
-proc loop_runs::transistor {dir header netlist vdd calibration settling fref modulus} {
+# the settling run and both transistor decks side by side, the longest first
+proc loop_runs::run {dir header netlist vdd calibration fref modulus} {
     variable lock_cycles
     variable frequency_lock_cycles
     variable phase_cycles
     variable frequency_cycles
-    variable model_start_cycle
-    variable spur_cycles
-    set target [expr {$fref * $modulus}]
     write_file [file join $dir transistor_top.spice] [loop_decks::top_level {}]
     set decks [dict create \
-        phase [transistor_deck $dir transistor_phase $header $netlist $vdd $calibration $settling $fref $modulus $lock_cycles \
+        phase [transistor_deck $dir transistor_phase $header $netlist $vdd $calibration $fref $modulus $lock_cycles \
                    phase $phase_cycles] \
-        frequency [transistor_deck $dir transistor_frequency $header $netlist $vdd $calibration $settling $fref $modulus \
-                       $frequency_lock_cycles frequency $frequency_cycles]]
+        frequency [transistor_deck $dir transistor_frequency $header $netlist $vdd $calibration $fref $modulus \
+                       $frequency_lock_cycles frequency $frequency_cycles] \
+        settling [settling_deck $dir $header $netlist $vdd $calibration $fref $modulus]]
     set jobs {}
     dict for {kind run} $decks {
         lappend jobs [list [dict get $run deck] [dict get $run log] {}]
     }
     set started [clock milliseconds]
-    set logs [run_ngspice_jobs $jobs 4]
-    set wall_s [elapsed $started]
+    set texts [run_ngspice_jobs $jobs 4]
+    set wall_s [expr {([clock milliseconds] - $started) / 1000.0}]
+    set logs [dict create]
+    foreach kind [dict keys $decks] text $texts {
+        dict set logs $kind $text
+    }
+    set settling [settling_figures [dict get $decks settling] [dict get $logs settling] $vdd $fref $modulus]
+    set transistor [transistor_figures $decks $logs $vdd $calibration $fref $modulus]
+    return [dict create settling $settling transistor $transistor wall_s $wall_s]
+}
+
+proc loop_runs::transistor_figures {decks logs vdd calibration fref modulus} {
+    variable lock_cycles
+    variable frequency_lock_cycles
+    variable model_start_cycle
+    variable spur_cycles
+    set target [expr {$fref * $modulus}]
     set steps 1e9
-    foreach log $logs kind [dict keys $decks] {
-        set points [dict get [printed_values $log time_points] time_points]
+    set cpu_s 0.0
+    foreach kind {phase frequency} {
+        set log [dict get $logs $kind]
+        set points [printed_value $log time_points]
         set steps [expr {min($steps, $points / ([dict get $decks $kind stop] * $target))}]
+        set cpu_s [expr {$cpu_s + [loop_decks::analysis_seconds $log]}]
     }
 
     # spur, power and phase error in lock over the last cycles of the phase deck, from the fourth cycle after
@@ -196,9 +213,10 @@ proc loop_runs::transistor {dir header netlist vdd calibration settling fref mod
     set text [loop_decks::measure -m model.measure loop [dict get $phase data] {*}$arguments --end [dict get $phase lock_end]]
     dict set figures wake_spur_dbc [printed_value $text spur_dbc]
 
+    set lock [format %.6f [dict get $calibration lock_vctrl]]
     set common [list --parameters [dict get $calibration parameters] --band [dict get $calibration band] --n $modulus \
-        --vdd $vdd --ring-scale [dict get $calibration scale] --ring-pole [dict get $calibration ring_pole] --vctrl [dict get $settling settled_vctrl_v] \
-        --c1top [dict get $settling settled_c1top_v] --clock v(clk_out) --ref v(ref_clk) --fb v(fb) \
+        --vdd $vdd --ring-scale [dict get $calibration scale] --ring-pole [dict get $calibration ring_pole] --vctrl $lock \
+        --c1top $lock --clock v(clk_out) --ref v(ref_clk) --fb v(fb) \
         --vctrl-column v(xpll.vctrl) --c1top-column v(xpll.c1top) --start-cycle $model_start_cycle]
     set text [loop_decks::measure -m model.agreement compare [dict get $phase data] {*}$common \
                   --release [dict get $phase release] --lock-cycles $lock_cycles --phase-step [dict get $phase step_time]]
@@ -209,10 +227,11 @@ proc loop_runs::transistor {dir header netlist vdd calibration settling fref mod
     set text [loop_decks::measure -m model.agreement compare [dict get $frequency data] {*}$common \
                   --release [dict get $frequency release] --lock-cycles $frequency_lock_cycles \
                   --frequency-step [dict get $frequency step_time]]
-    set values [printed_values $text {count_right frequency_step_error_pct}]
+    set values [printed_values $text {count_right frequency_step_error_pct start_vctrl_mv}]
     dict set figures frequency_step_error_pct [dict get $values frequency_step_error_pct]
+    dict set figures frequency_start_vctrl_mv [dict get $values start_vctrl_mv]
     dict set figures count_right [expr {[dict get $figures count_right] && [dict get $values count_right]}]
-    dict set figures wall_s $wall_s
+    dict set figures cpu_s $cpu_s
     dict set figures steps_per_cycle $steps
     return $figures
 }

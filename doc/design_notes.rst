@@ -561,8 +561,8 @@ Frequency step missed at typical and slow
    settling run's vctrl of 0.9613 V as the control for 700 MHz. The stand-in had been scaled at the band
    curve's point nearest 700 MHz, 0.848 V at typical and 0.806 V at slow, and the curve, read 20 ns after
    the ring starts, does not keep its shape over the 0.07 to 0.11 V up to lock. A ring run by hand that
-   starts at 0.9613 V settled at 698.66 MHz. Comparing that run's waveforms with the lock voltages raised
-   by 6.5 mV read 2.6% at typical, and by 8 mV at slow 7.7%. The wake's phase error of 1.1 to 1.6 ns at
+   starts at 0.9613 V settled at 698.66 MHz. The CI run's waveforms, compared with the model's lock
+   voltages raised by 6.5 mV, read 2.6% at typical, and raised by 8 mV at slow 7.7%. The wake's phase error of 1.1 to 1.6 ns at
    the first fb edge comes from the divider's restart latency (0.75 to 1.24 ns) and is the logic's own
    wake, so it is kept, and the model carries the control pole already. The bench now finds the control
    at which the settled ring runs at 700 MHz from ring runs around the lock point (see below) and starts
@@ -595,9 +595,9 @@ Ring stepped to a control settled elsewhere
 
 Analysis time missing from the ring run's log
    The first typical run on this branch stopped after its ring run with "no analysis time in the
-   simulator's output". ngspice's rusage totaltime printed nothing, and the single-deck runner sends
-   the simulator's standard error, where rusage writes, outside the log. The decks now end with rusage
-   time and every deck runs through the job runner, whose log takes both streams.
+   simulator's output". ngspice's rusage totaltime printed nothing in these decks, while rusage time
+   prints the analysis time. The decks now end with rusage time, and the ring runs go through the job
+   runner, whose log takes both of the simulator's output streams.
 
 Bench time with the runs side by side
    The transistor run no longer waits for the settling run, so the settling run and both transistor decks
@@ -605,12 +605,13 @@ Bench time with the runs side by side
    workers, beside other designers' runs) the block measurements took 298 to 432 s, the three ring runs
    224 to 292 s of wall time for 382 to 490 s of CPU time, and the three decks of the runs 593 to 716 s of
    wall time, in which the two transistor decks took 706 to 931 s of CPU time together and the settling
-   run 223 to 270 s. The whole bench took 1306 s (typical), 1254 s (slow) and 1426 s (fast). With four workers the bench's longest path is the block
-   measurements, the first ring run (280 ns, 150 to 210 s of CPU time) and the phase-step deck (410 to
-   490 s), about 13 to 15 minutes on a quiet machine by these figures, still over the 10-minute aim. The block
-   measurements measure more than the loop needs (the band beside the chosen one with its restart run,
-   and the standby and window decks), and the phase-step deck follows the wake, ten lock cycles and 12
-   cycles after the step at 51 to 53 steps a ring cycle.
+   run 223 to 270 s. The whole bench took 1306 s (typical), 1254 s (slow) and 1426 s (fast). With four
+   workers the bench's longest path is the block measurements, the first ring run (280 ns, 150 to 210 s
+   of CPU time) and the phase-step deck (410 to 490 s), about 13 to 15 minutes on a quiet machine by
+   these figures, still over the 10-minute aim. The block measurements measure more than the loop needs
+   (the band beside the chosen one with its restart run, and the standby and window decks), and the
+   phase-step deck follows the wake, ten lock cycles and 12 cycles after the step at 51 to 53 steps a
+   ring cycle.
 
 Loop model
 ----------

@@ -581,6 +581,10 @@ Ring still drifting at 300 ns at slow
    the ring was not simulated here. It may be the slow relaxation of the ring's nmos gate line noted
    under the tuning bench at slow and -40 C, in which case the fix belongs to the ring's bias. Until then
    the ring runs must read the ring from about 300 ns after its start, for about twice their CPU time.
+   A slow run by hand of the bench with its ring runs read at 320 to 360 ns (outside signoff, with the
+   last CI run's slow header and netlist, schematic) put the lock at 0.88036 V and read 34.5% (phase step
+   3.4%) in 1305 s, so the drift is not the whole cause at slow. The bench keeps its 190 ns ring runs,
+   and the row stays unmet at slow.
 
 Ring stepped to a control settled elsewhere
    A ring run by hand at typical (schematic) that settled at 0.9386 V and was then stepped by 24 mV to

@@ -10,9 +10,11 @@ set crossings {
     {slow_cold_low slow {temp=-40 vdd=1.71} {ss, -40 C, 1.71 V, passives high}}
     {slow_cold_high slow {temp=-40 vdd=1.89} {ss, -40 C, 1.89 V, passives high}}
     {fast_hot_low fast {temp=125 vdd=1.71} {ff, 125 C, 1.71 V, passives low}}
-    {slow_passives_low slow_passives_low {} {ss, 125 C, 1.71 V, passives low}}
-    {fast_passives_high fast_passives_high {} {ff, -40 C, 1.89 V, passives high}}
+    {slow_passives_low slow_passives_low {temp=125} {ss, 125 C, 1.71 V, passives low}}
+    {fast_passives_high fast_passives_high {temp=-40} {ff, -40 C, 1.89 V, passives high}}
 }
+# the passives crossings name their temperature too, because without it a bench whose only row has an
+# at of its own runs there instead (pump_offset ran at -40 C in the 125 C crossing)
 
 # bench, block, figures for the table
 set benches {

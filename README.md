@@ -128,21 +128,29 @@ bias start-up with the clock buffer passed at ss -40 C 1.71 V and 1.89 V, ff 125
 with their passives crossed; the divider counts to 1.75 GHz at ss, -40 C, 1.71 V against 2.25 to 2.5 GHz
 elsewhere. After the S1 change the start-up bench gave bias_ok after 59.8 ns (typical), 77.7 ns (slow),
 44.8 ns (fast), 85.5 ns (slow at -40 C), 67.7 ns (ss with low passives) and 52.1 ns (ff with high
-passives). On the final circuit the tuning and pump benches ran at three crossings:
+passives). The tuning and pump benches then ran at three crossings, before the pump's buffer and sources
+were resized, and the pump's offset bench (pump_offset) ran at all five after it:
 
-| Crossing | Tuning: low, high, overlap, pushing | Divider at 1.3 times the ring's top | Pump: offset, pulse charge, enable charge | Result |
-|---|---|---|---|---|
-| ss, -40 C, 1.71 V | 185.3 MHz, 987.2 MHz, 57.0%, 0.87 %/% | counts | 351 ps, 1.5 fC, 0.07 fC | fails the 250 ps offset at 1.25 V (up 23.5 uA against down 25.5 uA) |
-| ss, -40 C, 1.89 V | 165.5 MHz, 1064 MHz, 61.3%, 0.08 %/% | counts | 92 ps, 1.8 fC, 0.07 fC | passes |
-| ff, 125 C, 1.71 V | 202.7 MHz, 1389 MHz, 50.5%, 0.70 %/% | counts | 71 ps, 5.6 fC, 0.03 fC | fails the 2 fC pulse charge, as at the corners |
+| Crossing | Tuning: low, high, overlap, pushing | Divider at 1.3 times the ring's top | Pump: offset, pulse charge, enable charge | Pump offset after the resize | Result |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.71 V | 185.3 MHz, 987.2 MHz, 57.0%, 0.87 %/% | counts | 351 ps, 1.5 fC, 0.07 fC | 78.7 ps | offset met after the resize (it failed 250 ps at 1.25 V before), kept as row pump_offset_slow_cold |
+| ss, -40 C, 1.89 V | 165.5 MHz, 1064 MHz, 61.3%, 0.08 %/% | counts | 92 ps, 1.8 fC, 0.07 fC | 71.1 ps | passes |
+| ff, 125 C, 1.71 V | 202.7 MHz, 1389 MHz, 50.5%, 0.70 %/% | counts | 71 ps, 5.6 fC, 0.03 fC | 49.9 ps | fails the 2 fC pulse charge, as at the corners |
+| ss, 125 C, 1.71 V, passives low | 255.7 MHz, 1157 MHz, 47.4%, 1.10 %/% | counts at 1566 MHz | 44.5 ps, 6.5 fC, 0.06 fC (after the resize) | ran at -40 C instead (below) | fails the 2 fC pulse charge, as at the corners |
+| ff, -40 C, 1.89 V, passives high | not finished | | | 42.2 ps | offset passes; the other benches were stopped unfinished |
 
-The crossings table printed by that run marked all three tuning runs as failed, because its reader took
-the figures from signoff's result line, which names only the first figures. Each run's own log reads
-divider_counts_with_margin = 1, and the reader now adds the log's figures. The runs with crossed
-passives were not finished when this was written.
+In the run with low passives the crossings table marked the tuning bench failed, because signoff also ran
+the bench's -40 C variant there (the slow-cold rows carry their own temperature), and the reader, which
+takes figures from a run's own log only where there is exactly one run, found two. The run at 125 C
+reads divider_counts_with_margin = 1 in its log. For the same reason the pump_offset run of that crossing
+ran at -40 C (62.8 ps at ss, -40 C, 1.71 V with low passives), not at 125 C. The passives crossings now
+name their temperature, and neither run has been repeated since.
 
-The whole transistor acquisition (`make loop`) has not been run since the first cut, and
-doc/plots/lock_typical.png is still that run's.
+The whole transistor acquisition (`make loop CORNER=typical`, schematic, from pll_control's own reset,
+preset and band search, on the circuit before the pump's resize) locked: lock was flagged 2.80 us after
+reset and the frequency stayed within 100 ppm from 4.25 us, with 13.1 ppm and 0.6 ps of static phase
+error over the last 0.4 us, a reference spur of -63.5 dBc and 4.15 mW. It ran 6 us at 91 steps a ring
+cycle in 127 minutes on a shared machine. doc/plots/lock_typical.png shows it.
 
 ## Design
 
@@ -201,7 +209,7 @@ for each finding in doc/design_review.rst.
 | `make vco CORNER=slow` | the tuning bench at one corner (tt, ss and ff name typical, slow and fast) |
 | `make model CORNER=typical` | the model bench: block measurements, the fitted loop, relock and N step with pll_control, and at typical the jitter estimate |
 | `make logic` | the logic bench around the time-domain model and the reset test (the OpenROAD flow is not built yet) |
-| `make loop CORNER=typical` | the whole transistor acquisition from pll_control's own reset and preset, outside CI (about an hour) |
+| `make loop CORNER=typical` | the whole transistor acquisition from pll_control's own reset and preset, outside CI (about two hours at typical) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI |
 | `make plots` | the lock and phase-noise plots from the last typical `make loop` and `make model` |
 | `make check` | everything from source, the tests, then `signoff run` on each configuration in signoff/ with three benches at a time (SIGNOFF_BENCHES), and the open items |

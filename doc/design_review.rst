@@ -8,8 +8,8 @@ project's pending list (signoff/pending) until it is.
 
 A second reading of the plan raised the cases S1 to S4. They were worked by reading and arithmetic,
 and each is kept here with what was run for it. The first loop on transistors was then read by a reviewer
-who had no part in it, with single blocks simulated at single corners, and raised L1 to L9. Rows B1 and B2
-are faults that the block benches themselves found afterwards.
+who had no part in it, with single blocks simulated at single corners, and raised L1 to L9. Rows B1 to B5
+are faults that the block benches and the crossings found afterwards.
 
 .. list-table::
    :header-rows: 1
@@ -245,3 +245,41 @@ are faults that the block benches themselves found afterwards.
        against the same run with the pump already enabled, over the two cycles after the release):
        0.04, 0.06 and 0.06 fC at typical, slow and fast in the last CI run, against -50.5 fC before
        (schematic).
+   * - B3
+     - At ss, -40 C, 1.71 V the pump's offset read 351 ps at a control voltage of 1.25 V against 250 ps.
+       The buffer's nfet input pair was pushed into triode by its pfet diode loads, so vbuf sat 40 mV
+       below vctrl and the idle down source's drain jumped about 60 mV into the filter every cycle. The
+       up current was 23.5 uA against 25.5 uA down, but that mismatch gave only about 1 fC of the 6.3 fC
+       a cycle.
+     - major
+     - The buffer's loads and mirrors are low-threshold pfets of 4/1 um and 1 um mirrors on both sides,
+       and the pump's sources and references are 4 um long at the same W/L, in two fingers that keep
+       their drain area. vbuf now sits 8.8 mV below vctrl there (DC sweep by hand).
+     - Project row pump_offset_slow_cold (the pump_offset bench at the slow corner with temp = -40), and
+       the pump_offset bench at the five crossings in make crossings: 78.7, 71.1, 49.9 and 42.2 ps at
+       ss -40 C 1.71 V, ss -40 C 1.89 V, ff 125 C 1.71 V and ff -40 C 1.89 V with high passives
+       (schematic, by hand).
+   * - B4
+     - The loop bench's transistor run did not start in lock. Its stand-in ring had been scaled at the
+       band curve's point nearest 700 MHz, 0.11 V below lock at typical, so the settling run's vctrl left
+       the transistor ring 0.29% slow and the model took the wrong lock. The frequency step missed by
+       28.9% at typical and 34.2% at slow.
+     - major
+     - Three ring runs of the chosen band, each started at the control voltage where the band curve
+       gives 1.00, 1.03 and 1.06 times 700 MHz, give the lock voltage by a parabola through their
+       settled frequencies. Both filter nodes start there by .ic without uic, the stand-in is scaled to
+       700 MHz there, and the model takes that voltage as its lock.
+     - Row model_frequency_step of the loop bench at every corner. Met at typical and fast; at slow it
+       stays pending (see B5).
+   * - B5
+     - The ring keeps slowing down long after it starts. Counts from 30 ns read up to 1.8% high against
+       counts from 70 ns, and the ring is still slowing at 70 ns. At slow the ring in the loop bench's
+       transistor run ends 0.36% below its reading at 160 to 190 ns from about 265 ns on, and the
+       frequency step misses by more than 20% there.
+     - major
+     - Open. The cause inside the ring is not simulated yet. The slow relaxation of the ring's nmos gate
+       line at slow and -40 C, which the tuning notes record, is the suspect. The tuning grid now counts
+       from 15 ns, where its figures read up to 4.1% high, because its rows lie 40% or more from their
+       limits; the band hold keeps 30 ns.
+     - Rows model_frequency_step (pending at slow) and the tuning rows; the settle error at every corner
+       is written beside the settle in the tuning bench.

@@ -240,6 +240,51 @@ Time step of the charge decks
    charge decks measure the first cycle after the operating point, which read within 2 ps of the second
    (slow, 0.85 V, by hand). The kick deck still uses 50 ps steps, so its figure carries the same error.
 
+Offset at the top of the window when slow and cold
+   At ss, -40 C and 1.71 V the pump bench read an offset of 351 ps at a control voltage of 1.25 V,
+   with 23.5 uA of up current against 25.5 uA of down current (`signoff sim` of the pump bench at slow
+   with temp = -40, schematic). The current mismatch explains only about 1 fC of the 6.3 fC that a
+   cycle with aligned edges took from the filter. The rest came from the buffer. Its nfet pair drove
+   pfet diode loads that need about 1.25 V of gate drive at that corner, so their drains sat at
+   0.46 V, the pair fell into triode, and vbuf rested 40 mV below vctrl. Every cycle the down source's
+   drain then moved 60 mV from its idle level to vctrl, and that charge came out of the filter. The
+   loads and their output mirrors are now low-threshold pfets of 4/1 um, and the nfet output mirror is
+   2/1 um, which leaves vbuf 9 mV below vctrl at 1.25 V. The pump's sources and their references are
+   4 um long at the same W/L, which cuts the current mismatch at 1.25 V from 7.9% to 5.1% (DC sweeps
+   by hand at the same corner). With the later change below, the new offset bench (the pump bench's
+   currents and charge decks alone) reads 78.7 ps at that corner, at 1.25 V, and the case is kept as
+   the row pump_offset_slow_cold.
+
+Down source still gains current towards the top
+   With L = 4 um the down source still carries 5.1% more current than the up source at 1.25 V, slow
+   and cold, and 3.2% more at typical. Its drain swings from 0.44 to 1.22 V while its reference sits at
+   0.72 V, and the nfet in moderate inversion keeps a drain conductance of about 5%/V at that length.
+   L = 8 um gained less than 1% more. A cascode has no room at 0.45 V, and a replica loop that steers
+   pg needs an amplifier whose input covers 0.45 to 1.25 V, so neither was built. The offset that
+   this leaves is well inside the row.
+
+Offset spread grew with the longer sources
+   The first version of the fix above, with 4 um sources of one finger and the old mirrors on the
+   buffer's pfet side, held the nominal offset at typical (74.7 ps against 76.1 ps) but widened the
+   spread over the eight mismatch samples from 40 to 160 ps to 45 to 209 ps, the worst at 0.45 V
+   (pump bench at typical with its samples, schematic). Two fingers on the sources and their
+   references, which keep the drain area that the 2 um devices had on pu and nd, brought the three
+   worst samples only from 209, 179 and 207 ps to 188, 163 and 188 ps. At 0.45 V vbuf is held by the
+   buffer's pfet side, whose 1/0.5 um nfet loads and 2/0.5 um pfet mirrors set most of its random
+   offset, and every cycle pu and nd share charge with the filter by as much as vbuf is off vctrl.
+   In three sample decks of one cycle at aligned edges (typical, 0.45 V, by hand) the charge moved by
+   up to 1.7 fC from the nominal one, and by 0.3 fC or less with those devices at L = 1 um and twice
+   the width. With that change the same pump bench reads 37 to 123 ps over the eight samples and
+   54.0 ps nominal.
+
+
+Planted fault after the resize
+   The first CI run after the pump's sources were resized ended SIGNOFF FAIL, because the patch of
+   the pump_half_legs fault still named the old 2 um sources and no longer applied. The patch now
+   changes the 4 um sources from five legs to two, as before, and every fault patch was checked to
+   apply to the tree with patch --dry-run. A fault's patch has to be rewritten whenever the cell it
+   damages is changed.
+
 Divider and output buffer
 -------------------------
 
@@ -1026,46 +1071,6 @@ Tuning time steps
    fewer steps (405,638 against 536,925), not half. A shorter settle would read the band edges more
    than 4% high, a run that changes band or control voltage does not settle faster (above), and the
    11,500 to 12,100 steps of the divider margin deck and the pushing runs at 40 ns are unchanged.
-
-Charge pump
------------
-
-Offset at the top of the window when slow and cold
-   At ss, -40 C and 1.71 V the pump bench read an offset of 351 ps at a control voltage of 1.25 V,
-   with 23.5 uA of up current against 25.5 uA of down current (`signoff sim` of the pump bench at slow
-   with temp = -40, schematic). The current mismatch explains only about 1 fC of the 6.3 fC that a
-   cycle with aligned edges took from the filter. The rest came from the buffer. Its nfet pair drove
-   pfet diode loads that need about 1.25 V of gate drive at that corner, so their drains sat at
-   0.46 V, the pair fell into triode, and vbuf rested 40 mV below vctrl. Every cycle the down source's
-   drain then moved 60 mV from its idle level to vctrl, and that charge came out of the filter. The
-   loads and their output mirrors are now low-threshold pfets of 4/1 um, and the nfet output mirror is
-   2/1 um, which leaves vbuf 9 mV below vctrl at 1.25 V. The pump's sources and their references are
-   4 um long at the same W/L, which cuts the current mismatch at 1.25 V from 7.9% to 5.1% (DC sweeps
-   by hand at the same corner). With the later change below, the new offset bench (the pump bench's
-   currents and charge decks alone) reads 78.7 ps at that corner, at 1.25 V, and the case is kept as
-   the row pump_offset_slow_cold.
-
-Down source still gains current towards the top
-   With L = 4 um the down source still carries 5.1% more current than the up source at 1.25 V, slow
-   and cold, and 3.2% more at typical. Its drain swings from 0.44 to 1.22 V while its reference sits at
-   0.72 V, and the nfet in moderate inversion keeps a drain conductance of about 5%/V at that length.
-   L = 8 um gained less than 1% more. A cascode has no room at 0.45 V, and a replica loop that steers
-   pg needs an amplifier whose input covers 0.45 to 1.25 V, so neither was built. The offset that
-   this leaves is well inside the row.
-
-Offset spread grew with the longer sources
-   The first version of the fix above, with 4 um sources of one finger and the old mirrors on the
-   buffer's pfet side, held the nominal offset at typical (74.7 ps against 76.1 ps) but widened the
-   spread over the eight mismatch samples from 40 to 160 ps to 45 to 209 ps, the worst at 0.45 V
-   (pump bench at typical with its samples, schematic). Two fingers on the sources and their
-   references, which keep the drain area that the 2 um devices had on pu and nd, brought the three
-   worst samples only from 209, 179 and 207 ps to 188, 163 and 188 ps. At 0.45 V vbuf is held by the
-   buffer's pfet side, whose 1/0.5 um nfet loads and 2/0.5 um pfet mirrors set most of its random
-   offset, and every cycle pu and nd share charge with the filter by as much as vbuf is off vctrl.
-   In three sample decks of one cycle at aligned edges (typical, 0.45 V, by hand) the charge moved by
-   up to 1.7 fC from the nominal one, and by 0.3 fC or less with those devices at L = 1 um and twice
-   the width. With that change the same pump bench reads 37 to 123 ps over the eight samples and
-   54.0 ps nominal.
 
 Model bench run time
 --------------------

@@ -1072,6 +1072,16 @@ Tuning time steps
    than 4% high, a run that changes band or control voltage does not settle faster (above), and the
    11,500 to 12,100 steps of the divider margin deck and the pushing runs at 40 ns are unchanged.
 
+CI after the cuts
+   The whole CI run after the tuning, model and loop benches were cut took 49 minutes on 8 cores with
+   three benches at a time (clean clone, empty HOME): 39 minutes of benches against 59 before and
+   9.5 minutes of planted faults against 18.5. The tuning bench took 277 to 435 s a corner, the band
+   hold 181 to 193 s, the model bench 335 s at slow and fast and 693 s at typical with the jitter
+   estimate, its runs at 125 C 190 to 279 s, and the loop bench 645 to 703 s. The pump_half_legs
+   fault's reruns of the model bench, alone on the machine, took 317 s at typical and 127 s at slow.
+   The 40 minutes aimed at are still missed; the jitter estimate's kicked decks and the loop bench's
+   block measurements and phase-step deck are now the longest single paths.
+
 Model bench run time
 --------------------
 

@@ -170,10 +170,12 @@ are faults that the block benches and the crossings found afterwards.
        never started from the state that the logic leaves.
      - major
      - The settling run of the loop bench starts from reset, pll_control drives preset and the pump's
-       preset path sets both capacitors to vmid. The transistor run starts from the settling run's
-       filter voltages by .ic without uic, as pll_control leaves them in lock.
+       preset path sets both capacitors to vmid. The transistor run starts with both filter nodes at the
+       lock voltage that three ring runs of the chosen band give, by .ic without uic, with band and N as
+       pll_control holds them in lock (B4).
      - The loop bench's settling run at every corner (lock_error_ppm), and make loop for the whole
-       transistor acquisition from reset.
+       transistor acquisition from reset, which locked at typical in 2.80 us and settled within 100 ppm
+       at 4.25 us (schematic, by hand, before the pump's resize).
    * - L4
      - After a one-sided pulse the pump's buffer cannot hold the idle sources' drains, and charge is
        released at the next switching.
@@ -190,12 +192,14 @@ are faults that the block benches and the crossings found afterwards.
      - critical
      - The loop bench takes the two-run form and its time-out is the default 30 minutes. The whole
        acquisition is make loop, outside CI.
-     - Each bench prints its wall time and steps per cycle, and runs its independent decks four at once.
-       In the last CI run the loop bench took 17 minutes a corner (block measurements 6 to 7 minutes,
-       transistor decks 6 to 8), the tuning bench 9 to 13.5 and the model bench 4 to 12, with signoff
-       running three benches at a time; the whole run took 78 minutes (18.5 of them for the planted faults) against the 40 aimed at.
-       Partly open: the tuning bench's 30 ns settle is about 80% of its steps and cannot be shortened
-       within 0.2%, and the model bench runs nine times.
+     - Each bench prints its wall time and steps per cycle, and runs its independent decks side by side
+       (four at once, six in the model bench's band rounds). The tuning grid counts from 15 ns with its
+       error written beside it, the model bench's runs at 125 C measure only what the relock row needs,
+       and the loop bench runs its settling and transistor decks at once. In the last CI run, with
+       signoff running three benches at a time, the loop bench took 11 to 12 minutes a corner, the
+       tuning bench 4.5 to 7, the model bench 3 to 11.5, and the benches together 39 minutes against 59
+       before; the whole run took 49 minutes (9.5 of them for the planted faults) against the 40
+       aimed at. Partly open (bench_time in the pending list).
    * - L6
      - The tuning bench loaded pump_bias with a 2/1 nfet diode instead of the charge pump's mirror.
      - major

@@ -34,86 +34,93 @@ fitted to them; no block is drawn or extracted yet. The rows of the specificatio
 built yet, stand in signoff/pending, which CI prints.
 
 The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, signoff running three
-benches at a time) ended SIGNOFF OPEN for both configurations. It took 78 minutes against the 40 aimed at,
-59 for the benches and 18.5 for the planted faults, whose reruns of the model bench go one corner after
+benches at a time) ended SIGNOFF OPEN for both configurations. It took 49 minutes against the 40 aimed at,
+39 for the benches and 9.5 for the planted faults, whose reruns of the model bench go one corner after
 another. The figures in the tables come from that run unless a table says otherwise.
 
 Oscillator from the tuning bench (benches/tuning.tcl), with the divider, the clock buffer and 0.5 pF and
-the charge pump held as in lock as load:
+the charge pump held as in lock as load. The grid counts three cycles from 15 ns after the ring starts, so
+its frequencies read up to 3.9% (typical), 4.1% (slow), 1.6% (fast) and 1.3% (slow, -40 C) high against
+counts from 70 ns; the band hold counts from 30 ns (up to 1.8% high):
 
 | Figure | typical | slow | fast | slow, -40 C | Limit |
 |---|---|---|---|---|---|
-| band 0 at 0.45 V | 195.4 MHz | 189.5 MHz | 199.0 MHz | 185.3 MHz | 350 MHz |
-| band 15 at 1.25 V | 1221 MHz | 1029 MHz | 1455 MHz | 987.2 MHz | 700 MHz |
-| least overlap of adjacent bands | 56.1% | 52.8% | 62.2% | 57.0% | 10% |
-| supply pushing at 700 MHz | 0.20 %/% | 0.03 %/% | 0.51 %/% | 0.87 %/% | 1.5 %/% |
-| least band ratio r over the window | 1.35 | 1.23 | 1.46 | 1.35 | |
-| band for 700 MHz, its Kvco spread over the window | 8, 10.1% | 9, 19.9% | 6, 6.2% | 11, 19.1% | |
-| I_unit and g at vmid, with the real pump | 48.3 uA, 27.7 uA/V | 44.6 uA, 22.9 uA/V | 54.0 uA, 33.9 uA/V | 38.6 uA, 24.3 uA/V | |
-| ring power at 700 MHz | 2.08 mW | 1.92 mW | 2.38 mW | 1.69 mW | |
+| band 0 at 0.45 V | 196.5 MHz | 194.8 MHz | 199.0 MHz | 186.4 MHz | 350 MHz |
+| band 15 at 1.25 V | 1239 MHz | 1036 MHz | 1471 MHz | 989.2 MHz | 700 MHz |
+| least overlap of adjacent bands | 58.4% | 52.0% | 62.3% | 56.3% | 10% |
+| supply pushing at 700 MHz | 0.01 %/% | 0.07 %/% | 0.51 %/% | 0.85 %/% | 1.5 %/% |
+| least band ratio r over the window | 1.34 | 1.21 | 1.46 | 1.35 | |
+| band for 700 MHz, its Kvco spread over the window | 7, 7.6% | 9, 21.2% | 6, 6.8% | 11, 18.7% | |
+| I_unit and g at vmid, with the real pump | 48.3 uA, 27.7 uA/V | 44.6 uA, 22.9 uA/V | 54.0 uA, 33.9 uA/V | 38.6 uA, 24.4 uA/V | |
+| ring power at 700 MHz | 2.08 mW | 1.90 mW | 2.38 mW | 1.68 mW | |
 | band-hold margin, calibrated at one extreme and checked at the other | 15.2% | 3.07% | 2.35% | | 0% |
-| wall time of the tuning bench, CPU time of its decks | 595 s, 2049 s | 531 s, 1850 s | 807 s, 2617 s | 544 s, 1817 s | |
+| wall time of the tuning bench, CPU time of its decks | 311 s, 1050 s | 298 s, 977 s | 435 s, 1414 s | 277 s, 878 s | |
+| wall time of the band-hold bench, CPU time | 181 s, 558 s | 193 s, 524 s | 182 s, 479 s | | |
 
-Charge pump from the pump bench (benches/pump.tcl):
+Charge pump from the pump bench (benches/pump.tcl), after the buffer and sources were resized for the
+slow, cold crossing (design review B3):
 
-| Figure | typical | slow | fast | Limit |
-|---|---|---|---|---|
-| offset worst over the window, 8 mismatch samples | 40 to 160 ps | | | 250 ps |
-| pump current Icp and up/down mismatch, nominal sample | 24.1 uA, 6.2% | 22.8 uA, 5.3% | 26.3 uA, 6.9% | |
-| offset worst over the window, nominal sample | 76 ps | 88 ps | 45 ps | |
-| charge in the two cycles after a 5 ns one-sided pulse | 3.8 fC | 4.0 fC | 2.5 fC | 2 fC (project's own row) |
-| charge released at a wake or a start | 0.04 fC | 0.06 fC | 0.06 fC | 2 fC (project's own row) |
-| net vctrl leakage in standby at 125 C (bench pump_standby) | 0.20 nA | 0.20 nA | 0.20 nA | 2 nA |
-| in_window width | 1.02 ns | 1.40 ns | 0.76 ns | |
-| preset from either end of the window, residual | 248 ns, 0.9 mV | 341 ns, 1.5 mV | 144 ns, 0.3 mV | |
-| wall time | 195 s | 148 s | 167 s | |
+| Figure | typical | slow | fast | slow, -40 C | Limit |
+|---|---|---|---|---|---|
+| offset worst over the window, 8 mismatch samples | 37 to 123 ps | | | | 250 ps |
+| offset worst over the window, nominal sample | 54.0 ps | 63.3 ps | 30.2 ps | 78.7 ps (bench pump_offset) | 250 ps (project's own row at -40 C) |
+| pump current Icp and up/down mismatch, nominal sample | 24.2 uA, 4.0% | 22.8 uA, 3.4% | 26.3 uA, 4.4% | 6.4% | |
+| charge in the two cycles after a 5 ns one-sided pulse | 3.3 fC | 3.7 fC | 2.1 fC | | 2 fC (project's own row) |
+| charge released at a wake or a start | 0.03 fC | 0.06 fC | 0.04 fC | | 2 fC (project's own row) |
+| net vctrl leakage in standby at 125 C (bench pump_standby) | 0.20 nA | 0.20 nA | 0.20 nA | | 2 nA |
+| in_window width | 1.02 ns | 1.40 ns | 0.76 ns | | |
+| preset from either end of the window, residual | 234 ns, 0.1 mV | 315 ns, 0.5 mV | 154 ns, 0.3 mV | | |
+| wall time | 141 s | 131 s | 151 s | 42 s | |
 
 Loop dynamics from the model bench (benches/model.tcl), fitted at each corner from block measurements
 made by the same run. Bandwidth and peaking are taken at the worst point where the band search can leave
-the loop; relock and the N step run the time-domain model with pll_control in the loop:
+the loop; relock and the N step run the time-domain model with pll_control in the loop. The pump's resize
+lowered the fitted pump gain at typical from 20.8 to 19.0 uA, so fref/BW rose by about a tenth:
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| fref/BW at N = 7 | 16.4 | 16.0 | 15.2 | 12 to 40 |
-| fref/BW at N = 14 | 20.1 | 26.7 | 16.9 | 12 to 40 |
-| peaking at N = 7 | 0.85 dB | 1.02 dB | 0.96 dB | 1.5 dB |
-| peaking at N = 14 | 0.91 dB | 0.86 dB | 1.01 dB | 1.5 dB |
-| relock after 100 us of standby at 125 C | 0.79 us | 0.79 us | 0.79 us | 3 us |
-| N step 10 to 14, band prediction included | 6.63 us | 6.75 us | 4.91 us | 10 us |
-| standby supply current (reported) | 390 uA | 383 uA | 428 uA | |
-| wall time (block measurements) | 729 s (309 s) | 404 s (393 s) | 389 s (378 s) | |
+| fref/BW at N = 7 | 18.1 | 16.5 | 16.3 | 12 to 40 |
+| fref/BW at N = 14 | 23.1 | 27.8 | 18.2 | 12 to 40 |
+| peaking at N = 7 | 0.88 dB | 0.95 dB | 0.99 dB | 1.5 dB |
+| peaking at N = 14 | 0.96 dB | 0.87 dB | 1.05 dB | 1.5 dB |
+| relock after 100 us of standby at 125 C | 0.85 us | 0.79 us | 0.79 us | 3 us |
+| N step 10 to 14, band prediction included | 6.69 us | 6.79 us | 4.93 us | 10 us |
+| standby supply current (reported) | 384 uA | 378 uA | 421 uA | |
+| wall time (block measurements) | 693 s (261 s) | 335 s (325 s) | 336 s (327 s) | |
 
-The relock figures are from the runs at 125 C of each corner (the slow corner is itself at 125 C); at the
-corners' own temperatures relock read 0.93 us (typical) and 1.01 us (fast).
+The relock figures are from the runs at 125 C of each corner (the slow corner is itself at 125 C), which
+measure only what the relock row needs; at the corners' own temperatures relock read 1.05 us (typical)
+and 1.07 us (fast).
 
 Closed loop at N = 14, 700 MHz, from the loop bench in the specification's two-run form (benches/loop.tcl).
 The settling run has a behavioural ring and divider fitted to the block measurements of the corner, with the
 PFD, charge pump, filter, bias and preset path on transistors and pll_control co-simulated, and starts from
-pll_control's own preset. The transistor run is the whole deck started in lock and woken as pll_control
-wakes it, then given a 1 ns reference phase step and, in a second deck beside it, a 0.5% reference
-frequency step:
+pll_control's own preset. The transistor run is the whole deck started at the lock voltage found by three
+ring runs of the chosen band (design review B4) and woken as pll_control wakes it, then given a 1 ns
+reference phase step and, in a second deck beside it, a 0.5% reference frequency step:
 
 | Figure | Run | typical | slow | fast | Limit |
 |---|---|---|---|---|---|
-| frequency error, last 20 reference cycles | settling | 65.2 ppm | 60.9 ppm | 55.8 ppm | 100 ppm |
-| static phase error (fb against ref) | settling | 42.9 ps | 52.7 ps | 42.4 ps | 250 ps |
+| frequency error, last 20 reference cycles | settling | 66.1 ppm | 67.6 ppm | 65.4 ppm | 100 ppm |
+| static phase error (fb against ref) | settling | 42.0 ps | 59.8 ps | 45.6 ps | 250 ps |
 | N ring cycles in each reference cycle, phase error shrinks | transistor | yes, yes | yes, yes | yes, yes | |
-| reference spur at 50 MHz offset, in lock after the phase step | transistor | -72.9 dBc | -53.1 dBc | -43.7 dBc | -30 dBc (-35 stretch) |
-| supply power, buffer and 0.5 pF included | transistor | 4.13 mW | 3.81 mW | 4.62 mW | 9 mW at typical |
-| phase-step response, model against transistors | transistor | 7.7% | 12.2% | 5.2% | 20% |
-| frequency-step response, model against transistors | transistor | 28.9% | 34.2% | 3.0% | 20% |
-| wall time (transistor decks), fewest steps a ring cycle | | 1017 s (407 s), 53 | 1019 s (345 s), 51 | 1008 s (453 s), 54 | |
+| phase error at the first and tenth compare after the wake | transistor | 1325, 178 ps | 1303, 539 ps | 1605, 41 ps | |
+| reference spur at 50 MHz offset, in lock after the phase step | transistor | -51.3 dBc | -52.1 dBc | -44.4 dBc | -30 dBc (-35 stretch) |
+| supply power, buffer and 0.5 pF included | transistor | 4.12 mW | 3.79 mW | 4.60 mW | 9 mW at typical |
+| phase-step response, model against transistors | transistor | 13.6% | 10.0% | 2.9% | 20% |
+| frequency-step response, model against transistors | transistor | 4.4% | 44.0% | 3.0% | 20% |
+| wall time (block measurements), fewest steps a ring cycle | | 694 s (361 s), 53 | 645 s (344 s), 51 | 703 s (316 s), 54 | |
 
-The frequency step is not yet met at typical and slow, where the ring follows vctrl through its slowest
-control pole (11 ns at typical and 29 ns at slow against 5 ns at fast); whether the model or the fit is at
-fault is not yet shown.
+The frequency step is not met at slow. There the ring keeps slowing for about 300 ns after it starts, so
+the lock voltage read from the ring runs lies off the transistor run's, and the rest of the miss is not
+explained yet (design review B5).
 
-Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 71.8 ps rms against 15 ps, unmet. It is a model estimate
+Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 76.3 ps rms against 15 ps, unmet. It is a model estimate
 (benches/jitter/noise.tcl), not a noisy transient: the ring's impulse sensitivity from charge kicks and the
 noise of each node from .noise, combined by Hajimiri's relations, and the other sources shaped by the loop.
-Nearly all of it is the flicker noise of the unit current through vctrl (70 ps by source in the model
-bench by hand, ring 6.1 ps); the unit diodes give 63% of that current's noise (design review B1).
-doc/plots/phase_noise_typical.png shows the spectra.
+Nearly all of it (76.0 ps) is the flicker noise of the unit current through vctrl, against 6.7 ps from the
+ring's own devices; the unit diodes give 63% of that current's noise (design review B1).
+doc/plots/phase_noise_typical.png shows the spectra of an earlier run (71.8 ps), before the pump's resize.
 
 Logic from the logic bench (bench logic, pll_control in Icarus with cocotb around the time-domain model):
 every case passes (logic.failures 0), among them cold starts at N = 7 and 14 with the band tables of the three corners and with the target at either end of the band range, the N steps, held and refused writes, standby of 100 us at 125 C and long standby with vctrl at either rail, a divider that drops pulses, false lock, loss of lock, reset in a search and a calibration that cannot succeed. The reset test in Icarus finds no unknown output (logic.unknown_outputs 0). Yosys maps pll_control to 1091 cells (134 flip-flops) of sky130_fd_sc_hd.
@@ -121,7 +128,7 @@ every case passes (logic.failures 0), among them cold starts at N = 7 and 14 wit
 Planted faults, each a patch applied to a copy by signoff: the search keeping the lower band
 (tests/faults/logic_lower_band.patch) against logic_bench, the pump's sources with 2 legs in place of 5
 (tests/faults/pump_half_legs.patch) against bandwidth_n14, and a pump switch's pfet gate on its partner's
-net (tests/faults/pump_switch_gate.patch) against pump_leakage_125c. All three were caught in that run.
+net (tests/faults/pump_switch_gate.patch) against pump_leakage_125c. All three were caught in that run: logic_bench read 11 failures, pump_leakage_125c 6.3 to 8.4 uA, and fref/BW at N = 14 48.3 to 91.6 against at most 40.
 
 Crossings from `make crossings` (schematic, by hand). Before the S1 and pump changes the divider and the
 bias start-up with the clock buffer passed at ss -40 C 1.71 V and 1.89 V, ff 125 C 1.71 V, and ss and ff

@@ -120,7 +120,7 @@ Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 76.3 ps rms against 15 ps, unmet. 
 noise of each node from .noise, combined by Hajimiri's relations, and the other sources shaped by the loop.
 Nearly all of it (76.0 ps) is the flicker noise of the unit current through vctrl, against 6.7 ps from the
 ring's own devices; the unit diodes give 63% of that current's noise (design review B1).
-doc/plots/phase_noise_typical.png shows the spectra of an earlier run (71.8 ps), before the pump's resize.
+doc/plots/phase_noise_typical.png shows the spectra of that run (made by model/plot_phase_noise.py from its phase_noise.csv).
 
 Logic from the logic bench (bench logic, pll_control in Icarus with cocotb around the time-domain model):
 every case passes (logic.failures 0), among them cold starts at N = 7 and 14 with the band tables of the three corners and with the target at either end of the band range, the N steps, held and refused writes, standby of 100 us at 125 C and long standby with vctrl at either rail, a divider that drops pulses, false lock, loss of lock, reset in a search and a calibration that cannot succeed. The reset test in Icarus finds no unknown output (logic.unknown_outputs 0). Yosys maps pll_control to 1091 cells (134 flip-flops) of sky130_fd_sc_hd.

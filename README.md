@@ -143,15 +143,15 @@ were resized, and the pump's offset bench (pump_offset) ran at all five after it
 | ss, -40 C, 1.71 V | 185.3 MHz, 987.2 MHz, 57.0%, 0.87 %/% | counts | 351 ps, 1.5 fC, 0.07 fC | 78.7 ps | offset met after the resize (it failed 250 ps at 1.25 V before), kept as row pump_offset_slow_cold |
 | ss, -40 C, 1.89 V | 165.5 MHz, 1064 MHz, 61.3%, 0.08 %/% | counts | 92 ps, 1.8 fC, 0.07 fC | 71.1 ps | passes |
 | ff, 125 C, 1.71 V | 202.7 MHz, 1389 MHz, 50.5%, 0.70 %/% | counts | 71 ps, 5.6 fC, 0.03 fC | 49.9 ps | fails the 2 fC pulse charge, as at the corners |
-| ss, 125 C, 1.71 V, passives low | 255.7 MHz, 1157 MHz, 47.4%, 1.10 %/% | counts at 1566 MHz | 44.5 ps, 6.5 fC, 0.06 fC (after the resize) | ran at -40 C instead (below) | fails the 2 fC pulse charge, as at the corners |
+| ss, 125 C, 1.71 V, passives low | 255.7 MHz, 1157 MHz, 47.4%, 1.10 %/% | counts at 1566 MHz | 44.5 ps, 6.5 fC, 0.06 fC (after the resize) | 44.5 ps | fails the 2 fC pulse charge, as at the corners |
 | ff, -40 C, 1.89 V, passives high | not finished | | | 42.2 ps | offset passes; the other benches were stopped unfinished |
 
 In the run with low passives the crossings table marked the tuning bench failed, because signoff also ran
 the bench's -40 C variant there (the slow-cold rows carry their own temperature), and the reader, which
 takes figures from a run's own log only where there is exactly one run, found two. The run at 125 C
-reads divider_counts_with_margin = 1 in its log. For the same reason the pump_offset run of that crossing
-ran at -40 C (62.8 ps at ss, -40 C, 1.71 V with low passives), not at 125 C. The passives crossings now
-name their temperature, and neither run has been repeated since.
+reads divider_counts_with_margin = 1 in its log. For the same reason the first pump_offset run of that crossing
+ran at -40 C (62.8 ps at ss, -40 C, 1.71 V with low passives). The passives crossings now name their
+temperature, and the pump_offset run at 125 C then read 44.5 ps; the tuning run there was not repeated.
 
 The whole transistor acquisition (`make loop CORNER=typical`, schematic, from pll_control's own reset,
 preset and band search, on the circuit before the pump's resize) locked: lock was flagged 2.80 us after

@@ -144,7 +144,7 @@ were resized, and the pump's offset bench (pump_offset) ran at all five after it
 | ss, -40 C, 1.89 V | 165.5 MHz, 1064 MHz, 61.3%, 0.08 %/% | counts | 92 ps, 1.8 fC, 0.07 fC | 71.1 ps | passes |
 | ff, 125 C, 1.71 V | 202.7 MHz, 1389 MHz, 50.5%, 0.70 %/% | counts | 71 ps, 5.6 fC, 0.03 fC | 49.9 ps | fails the 2 fC pulse charge, as at the corners |
 | ss, 125 C, 1.71 V, passives low | 255.7 MHz, 1157 MHz, 47.4%, 1.10 %/% | counts at 1566 MHz | 44.5 ps, 6.5 fC, 0.06 fC (after the resize) | 44.5 ps | fails the 2 fC pulse charge, as at the corners |
-| ff, -40 C, 1.89 V, passives high | not finished | | | 42.2 ps | offset passes; the other benches were stopped unfinished |
+| ff, -40 C, 1.89 V, passives high | 133.2 MHz, 1168 MHz, 67.7%, 0.75 %/% | counts at 1644 MHz | 42.2 ps, 0.86 fC, 0.05 fC (after the resize) | 42.2 ps | passes; the divider counts to 2.5 GHz and bias_ok rises after 52.1 ns |
 
 In the run with low passives the crossings table marked the tuning bench failed, because signoff also ran
 the bench's -40 C variant there (the slow-cold rows carry their own temperature), and the reader, which

@@ -31,18 +31,6 @@ def test_control_at_refuses_a_falling_curve():
     assert "does not rise" in done.stderr
 
 
-def test_analysis_seconds_read_from_the_log():
-    done = tcl('puts [loop_decks::analysis_seconds "No. of Data Rows : 5\nTotal analysis time (seconds) = 41.25\n"]')
-    assert done.returncode == 0, done.stderr
-    assert float(done.stdout) == pytest.approx(41.25)
-
-
-@pytest.mark.parametrize("log", ["", "Total analysis time (seconds) =\n"])
-def test_analysis_seconds_missing_fails(log):
-    done = tcl(f'loop_decks::analysis_seconds "{log}"')
-    assert done.returncode != 0
-
-
 def parabola(v):
     return 700e6 + 300e6 * (v - 0.95) - 400e6 * (v - 0.95) ** 2
 

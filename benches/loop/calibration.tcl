@@ -88,7 +88,7 @@ proc loop_calibration::ring_deck {dir name header netlist band vctrl step stop {
     set deck [file join $dir $name.cir]
     loop_decks::write_deck $deck "ring of band $band started at $vctrl V" [list $header $netlist] $circuit \
         [join [list {*}$sources "save v(clk)" "tran $step $stop 0 $step" [loop_decks::write_data $data v(clk)] \
-            "let time_points = length(time)" "print time_points" "rusage time"] \n]
+            "let time_points = length(time)" "print time_points"] \n]
     return [list [list $deck [file join $dir $name.log] {}] $data]
 }
 
@@ -168,9 +168,9 @@ proc loop_calibration::ring_step {dir header netlist vdd figures target} {
     set fastest [tcl::mathfunc::max {*}$settled]
     set steps 1e9
     set cpu_s 0.0
-    foreach log $logs length [list $stop $step_time $step_time] {
+    foreach log $logs length [list $stop $step_time $step_time] timing $::spice_jobs_timing {
         set steps [expr {min($steps, [printed_value $log time_points] / ($length * $fastest))}]
-        set cpu_s [expr {$cpu_s + [loop_decks::analysis_seconds $log]}]
+        set cpu_s [expr {$cpu_s + [lindex $timing 1]}]
     }
     dict set values steps_per_cycle $steps
     dict set values wall_s $wall_s

@@ -162,11 +162,3 @@ proc loop_decks::measure {args} {
     }
     return $output
 }
-
-# analysis time of a deck, from the line that rusage time prints at its end
-proc loop_decks::analysis_seconds {log} {
-    if {![regexp -line {^Total analysis time \(seconds\) = (\S+)} $log -> seconds]} {
-        error "no analysis time in the simulator's output"
-    }
-    return $seconds
-}

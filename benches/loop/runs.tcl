@@ -76,7 +76,7 @@ delete all
 let run_end = time\[length(time) - 1\]
 print run_end}]
     append control \n[loop_decks::write_data $data {v(ref_clk) v(fb) v(xpll.vctrl) v(xpll.c1top) v(lock_pin) v(preset_pin)}]
-    append control "\nmeas tran first_enable when v(pfd_enable_pin)=$half rise=1\nlet time_points = length(time)\nprint time_points\nrusage time"
+    append control "\nmeas tran first_enable when v(pfd_enable_pin)=$half rise=1\nlet time_points = length(time)\nprint time_points"
     loop_decks::write_deck $deck "alauda-tile settling run at N = $modulus, stand-in ring and divider" \
         [list $header $netlist [loop_decks::standard_cells] [file join $root benches behavioural blocks.spice] [file join $dir settling_top.spice]] \
         "[loop_calibration::models $calibration $vdd]\n\n[loop_decks::closed_loop [loop_decks::reference $rising $periods] $image]" \
@@ -84,7 +84,7 @@ print run_end}]
     return [dict create deck $deck data $data log [file join $dir settling.log]]
 }
 
-proc loop_runs::settling_figures {run log vdd fref modulus} {
+proc loop_runs::settling_figures {run log cpu_s vdd fref modulus} {
     variable window_cycles
     set values [printed_values $log {first_enable time_points run_end}]
     set text [loop_decks::measure -m model.measure settling [dict get $run data] --fref $fref --n $modulus --vdd $vdd \
@@ -95,7 +95,7 @@ proc loop_runs::settling_figures {run log vdd fref modulus} {
     foreach name {lock_time_us settle_time_us} {
         if {[regexp -line "^$name = (\\S+)" $text -> value]} {dict set figures $name $value}
     }
-    dict set figures cpu_s [loop_decks::analysis_seconds $log]
+    dict set figures cpu_s $cpu_s
     dict set figures steps_per_cycle [expr {[dict get $values time_points] / ([dict get $values run_end] * $fref)}]
     dict set figures cycles [expr {round([dict get $values run_end] * $fref)}]
     return $figures
@@ -152,7 +152,7 @@ proc loop_runs::transistor_deck {dir name header netlist vdd calibration fref mo
     loop_decks::write_deck $deck "alauda-tile whole transistor loop at N = $modulus, woken in lock, $step_kind step" \
         [list $header $netlist [loop_decks::standard_cells] [file join $dir transistor_top.spice]] $circuit \
         [join [list "save [join $vectors]" "tran $step $stop 0 $step" [loop_decks::write_data $data $vectors] \
-            "let time_points = length(time)" "print time_points" "rusage time"] \n]
+            "let time_points = length(time)" "print time_points"] \n]
     return [dict create deck $deck data $data log [file join $dir $name.log] release $release stop $stop \
         step_time [expr {[lindex $rising $step_edge] - 0.5 * $period}] \
         lock_end [expr {[lindex $rising $step_edge] - 0.25 * $period}]]
@@ -179,15 +179,18 @@ proc loop_runs::run {dir header netlist vdd calibration fref modulus} {
     set texts [run_ngspice_jobs $jobs 4]
     set wall_s [expr {([clock milliseconds] - $started) / 1000.0}]
     set logs [dict create]
-    foreach kind [dict keys $decks] text $texts {
+    set cpu [dict create]
+    foreach kind [dict keys $decks] text $texts timing $::spice_jobs_timing {
         dict set logs $kind $text
+        dict set cpu $kind [lindex $timing 1]
     }
-    set settling [settling_figures [dict get $decks settling] [dict get $logs settling] $vdd $fref $modulus]
-    set transistor [transistor_figures $decks $logs $vdd $calibration $fref $modulus]
+    set settling [settling_figures [dict get $decks settling] [dict get $logs settling] [dict get $cpu settling] \
+        $vdd $fref $modulus]
+    set transistor [transistor_figures $decks $logs $cpu $vdd $calibration $fref $modulus]
     return [dict create settling $settling transistor $transistor wall_s $wall_s]
 }
 
-proc loop_runs::transistor_figures {decks logs vdd calibration fref modulus} {
+proc loop_runs::transistor_figures {decks logs cpu vdd calibration fref modulus} {
     variable lock_cycles
     variable frequency_lock_cycles
     variable model_start_cycle
@@ -199,7 +202,7 @@ proc loop_runs::transistor_figures {decks logs vdd calibration fref modulus} {
         set log [dict get $logs $kind]
         set points [printed_value $log time_points]
         set steps [expr {min($steps, $points / ([dict get $decks $kind stop] * $target))}]
-        set cpu_s [expr {$cpu_s + [loop_decks::analysis_seconds $log]}]
+        set cpu_s [expr {$cpu_s + [dict get $cpu $kind]}]
     }
 
     # spur, power and phase error in lock over the last cycles of the phase deck, from the fourth cycle after

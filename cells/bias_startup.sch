@@ -27,7 +27,7 @@ C {devices/lab_pin.sym} 220 170 0 1 {name=l1 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 230 0 1 {name=l2 sig_type=std_logic lab=floor_bias}
 C {devices/lab_pin.sym} 180 200 0 0 {name=l3 sig_type=std_logic lab=floor_bias}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {floor_bias is this gate, referred to vdd; the vco mirrors it with the same W=2 L=1 unit, 32 units for the unit diode and 14 for each converter tail} 310 160 0 0 0.2 0.2 {}
+T {floor_bias is this gate, referred to vdd; the vco mirrors it through its floor filter with the same W=2 L=1 unit, 32 units for each unit current into the unit diode and 14 for each unit current of the converter tail} 310 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 200 0 0 {name=MPR
 L=1
 W=2

@@ -24,10 +24,10 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 170 0 1 {name=l1 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 220 230 0 1 {name=l2 sig_type=std_logic lab=floor_bias}
-C {devices/lab_pin.sym} 180 200 0 0 {name=l3 sig_type=std_logic lab=floor_bias}
+C {devices/lab_pin.sym} 220 230 0 1 {name=l2 sig_type=std_logic lab=core_bias}
+C {devices/lab_pin.sym} 180 200 0 0 {name=l3 sig_type=std_logic lab=core_bias}
 C {devices/lab_pin.sym} 220 200 0 1 {name=l4 sig_type=std_logic lab=vdd}
-T {floor_bias is this gate, referred to vdd; the vco mirrors it through its floor filter with the same W=2 L=1 unit, 32 units for each unit current into the unit diode and 14 for each unit current of the converter tail} 310 160 0 0 0.2 0.2 {}
+T {core_bias is this gate, referred to vdd; floor_bias is it filtered, and the vco mirrors it with the same W=2 L=1 unit, 32 units for each unit current into the unit diode and 14 for each unit current of the converter tail} 310 160 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet_01v8.sym} 620 200 0 0 {name=MPR
 L=1
 W=2
@@ -44,7 +44,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 640 170 0 1 {name=l5 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 640 230 0 1 {name=l6 sig_type=std_logic lab=y}
-C {devices/lab_pin.sym} 600 200 0 0 {name=l7 sig_type=std_logic lab=floor_bias}
+C {devices/lab_pin.sym} 600 200 0 0 {name=l7 sig_type=std_logic lab=core_bias}
 C {devices/lab_pin.sym} 640 200 0 1 {name=l8 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/pfet_01v8.sym} 1040 200 0 0 {name=MP2
 L=1
@@ -62,7 +62,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 170 0 1 {name=l9 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 1060 230 0 1 {name=l10 sig_type=std_logic lab=x}
-C {devices/lab_pin.sym} 1020 200 0 0 {name=l11 sig_type=std_logic lab=floor_bias}
+C {devices/lab_pin.sym} 1020 200 0 0 {name=l11 sig_type=std_logic lab=core_bias}
 C {devices/lab_pin.sym} 1060 200 0 1 {name=l12 sig_type=std_logic lab=vdd}
 C {sky130_fd_pr/res_high_po.sym} 1460 200 0 0 {name=R1
 W=0.35
@@ -126,7 +126,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-C {devices/lab_pin.sym} 2320 170 0 1 {name=l20 sig_type=std_logic lab=floor_bias}
+C {devices/lab_pin.sym} 2320 170 0 1 {name=l20 sig_type=std_logic lab=core_bias}
 C {devices/lab_pin.sym} 2320 230 0 1 {name=l21 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2280 200 0 0 {name=l22 sig_type=std_logic lab=x}
 C {devices/lab_pin.sym} 2320 200 0 1 {name=l23 sig_type=std_logic lab=vss}
@@ -187,7 +187,7 @@ model=pfet_01v8
 spiceprefix=X
 }
 C {devices/lab_pin.sym} 1060 770 0 1 {name=l34 sig_type=std_logic lab=vdd}
-C {devices/lab_pin.sym} 1060 830 0 1 {name=l35 sig_type=std_logic lab=floor_bias}
+C {devices/lab_pin.sym} 1060 830 0 1 {name=l35 sig_type=std_logic lab=core_bias}
 C {devices/lab_pin.sym} 1020 800 0 0 {name=l36 sig_type=std_logic lab=enable}
 C {devices/lab_pin.sym} 1060 800 0 1 {name=l37 sig_type=std_logic lab=vdd}
 T {enable low parks the core at zero current} 1150 760 0 0 0.2 0.2 {}
@@ -225,7 +225,7 @@ spiceprefix=X
 }
 C {devices/lab_pin.sym} 220 1070 0 1 {name=l42 sig_type=std_logic lab=vdd}
 C {devices/lab_pin.sym} 220 1130 0 1 {name=l43 sig_type=std_logic lab=det}
-C {devices/lab_pin.sym} 180 1100 0 0 {name=l44 sig_type=std_logic lab=floor_bias}
+C {devices/lab_pin.sym} 180 1100 0 0 {name=l44 sig_type=std_logic lab=core_bias}
 C {devices/lab_pin.sym} 220 1100 0 1 {name=l45 sig_type=std_logic lab=vdd}
 T {copy of about 6 uA against the weak sink, 4 units so it still trips at ss, -40 C} 310 1060 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_xhigh_po.sym} 620 1100 0 0 {name=RW
@@ -310,6 +310,108 @@ C {devices/lab_pin.sym} 2320 1070 0 1 {name=l61 sig_type=std_logic lab=bias_ok}
 C {devices/lab_pin.sym} 2320 1130 0 1 {name=l62 sig_type=std_logic lab=vss}
 C {devices/lab_pin.sym} 2280 1100 0 0 {name=l63 sig_type=std_logic lab=det_b}
 C {devices/lab_pin.sym} 2320 1100 0 1 {name=l64 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/res_xhigh_po.sym} 200 1700 0 0 {name=RF
+W=0.35
+L=350
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 200 1670 0 1 {name=l84 sig_type=std_logic lab=core_bias}
+C {devices/lab_pin.sym} 200 1730 0 1 {name=l85 sig_type=std_logic lab=floor_bias}
+C {devices/lab_pin.sym} 180 1700 0 0 {name=l86 sig_type=std_logic lab=vss}
+T {floor filter outside the loop, about 1.8 MOhm; no dc current flows, so the temperature coefficient that res_xhigh_po lacks in simulation does not matter} 290 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1700 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 620 1670 0 1 {name=l87 sig_type=std_logic lab=floor_bias}
+C {devices/lab_pin.sym} 620 1730 0 1 {name=l88 sig_type=std_logic lab=vdd}
+T {1.8 pF beside about 4 pF of mirror gates in the vco: corner near 15 kHz; to vdd, so the mirrors keep their gate-source voltage through a supply step} 710 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 1040 1700 0 0 {name=MFB
+L=0.15
+W=1
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 1060 1670 0 1 {name=l89 sig_type=std_logic lab=floor_bias}
+C {devices/lab_pin.sym} 1060 1730 0 1 {name=l90 sig_type=std_logic lab=core_bias}
+C {devices/lab_pin.sym} 1020 1700 0 0 {name=l91 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} 1060 1700 0 1 {name=l92 sig_type=std_logic lab=vss}
+T {shorts the filter while the core starts, which rings for about 1.5 us after enable; the filter would hold that error for tens of us} 1130 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/res_xhigh_po.sym} 1460 1700 0 0 {name=RD
+W=0.35
+L=350
+model=res_xhigh_po
+spiceprefix=X
+mult=1}
+C {devices/lab_pin.sym} 1460 1670 0 1 {name=l93 sig_type=std_logic lab=enable}
+C {devices/lab_pin.sym} 1460 1730 0 1 {name=l94 sig_type=std_logic lab=settle}
+C {devices/lab_pin.sym} 1440 1700 0 0 {name=l95 sig_type=std_logic lab=vss}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1700 0 0 {name=CD model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 1880 1670 0 1 {name=l96 sig_type=std_logic lab=settle}
+C {devices/lab_pin.sym} 1880 1730 0 1 {name=l97 sig_type=std_logic lab=vss}
+T {about 6 us with RD: the bypass opens near 3 us after enable rises} 1970 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 2300 1700 0 0 {name=MNRD
+L=0.15
+W=0.5
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 2320 1670 0 1 {name=l98 sig_type=std_logic lab=settle}
+C {devices/lab_pin.sym} 2320 1730 0 1 {name=l99 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 2280 1700 0 0 {name=l100 sig_type=std_logic lab=enable_b}
+C {devices/lab_pin.sym} 2320 1700 0 1 {name=l101 sig_type=std_logic lab=vss}
+T {clears the delay at once when enable falls} 2390 1660 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet_01v8.sym} 200 2000 0 0 {name=MPTK
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 220 1970 0 1 {name=l102 sig_type=std_logic lab=vdd}
+C {devices/lab_pin.sym} 220 2030 0 1 {name=l103 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} 180 2000 0 0 {name=l104 sig_type=std_logic lab=settle}
+C {devices/lab_pin.sym} 220 2000 0 1 {name=l105 sig_type=std_logic lab=vdd}
+T {long and narrow, so the slow input draws little current through the pair} 290 1960 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet_01v8.sym} 620 2000 0 0 {name=MNTK
+L=1
+W=0.42
+nf=1
+mult=1
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+C {devices/lab_pin.sym} 640 1970 0 1 {name=l106 sig_type=std_logic lab=track}
+C {devices/lab_pin.sym} 640 2030 0 1 {name=l107 sig_type=std_logic lab=vss}
+C {devices/lab_pin.sym} 600 2000 0 0 {name=l108 sig_type=std_logic lab=settle}
+C {devices/lab_pin.sym} 640 2000 0 1 {name=l109 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/pfet_01v8.sym} 200 1400 0 0 {name=MS1
 L=0.15
 W=2

@@ -147,53 +147,45 @@ Floor current blended for the band hold
 
 Bias noise four times its budget
    Every device whose noise reaches nbias or pbias moves all five stages together, as noise relative
-   to I_unit. With the ring parked at the 700 MHz lock point at typical (band 7, vctrl 0.96 V), .noise
-   of the sum Kn * v(n lines) + Kp * v(p lines), shaped by the loop at fref/BW 23.1, gave 57.5 ps rms
-   from the bias alone against 12 ps in the budget (Kn 3.00 GHz/V and Kp -0.49 GHz/V, measured by 5 mV
-   steps of each line in the running ring, 704 MHz, read from 50 ns; the loop of model/loop.py with the
-   pump current set for that bandwidth, which reads the design review's 63 ps as 59.5 ps). The unit
-   diode gave 41% of the power, the floor from bias_startup 27% and the converter's tails and nsub
-   mirror 25%, and 67% of it was flicker noise. Thermal noise alone left 34 ps, so area alone could
-   not reach the budget.
+   to I_unit. With the ring parked at the 700 MHz lock point at typical (band 7, vctrl 0.92 V),
+   .noise of Kn * v(nbias) + Kp * v(pbias), shaped by the loop at fref/BW 23.1, gave 48.9 ps rms from
+   the bias alone against 12 ps in the budget. Kn is 2.97 GHz/V and Kp -0.03 GHz/V, measured by 5 mV
+   steps of each line in the running ring (712 MHz at 0.96 V, read from 50 ns, 0.003% from the read
+   from 40 ns). The loop is that of model/loop.py with the pump current set for the bandwidth, and it
+   reads the design review's 63 ps as 59.5 ps. The unit diode gave 42% of the power, the floor from
+   bias_startup 28% and the converter's tails and nsub mirror 24%, and 68% of it was flicker noise.
+   Thermal noise alone left 27 ps, so area alone could not reach the budget.
 
    The bias now runs at five unit currents. The unit diode is 17 parallel strings of three starving
    units in series (MNU, MNU2, MNU3). At the unit's gate voltage a string carries 0.30 I_unit, so the
    diode takes 5 I_unit while every starving unit still mirrors I_unit, and its 51 units of gate area
-   cut its noise against I_unit about 45 times in power. A single longer device was no use: a
-   W = 6, L = 1 diode passes 0.70 of the current of a 3/0.5 unit at the same voltage, and a 12/2 diode
-   0.52, with a spread over corners that the band edges cannot take. Every current into nbias is five
-   times as large at the same density (160 floor units, RN, the pair, RS, the tails and the nsub mirror
-   five in parallel), the tails are 16/2 and the nsub mirror 8/2 for area, and MNC and MPU are four
-   units. RS is 19.5 um in place of 21, which makes up the 6% of slope that the stacked diode loses,
-   and the vmid divider is five in parallel, because the five-fold MB gate on the old divider made
-   vmid a 50 ns pole of the control path at ss, -40 C, 1.71 V. The floor is filtered inside
-   bias_startup by 350 um of res_xhigh_po and 1.8 pF of cap_mim_m3_1 beside the mirror gates, a corner
-   near 15 kHz. The core rings for about 1.5 us after enable, and the filter would hold that error for
-   tens of microseconds, so MFB shorts the filter while enable is low and for about 4 us after it
-   rises (RD and CD). After the bypass opens floor_bias sits 0.1 mV from the core (a transient of
-   bias_startup and the vco from power-up, typical).
+   and five times the current cut its noise against I_unit about 45 times in power. A single longer
+   device does not match the unit: a 6/1 diode passes 0.70 of the current of a 3/0.5 unit at the same
+   voltage and a 12/2 diode 0.52. Every current into nbias is five times as large at the same density
+   (160 floor units, RN, the pair, RS, the tails and the nsub mirror five in parallel), the tails are
+   16/2 and the nsub mirror 8/2 for area, and MNC and MPU are four units. RS is 19.5 um in place of 21,
+   which makes up the 6% of slope that the stacked diode loses. The vmid divider is five in parallel,
+   because the five-fold MB gate on the old divider made vmid a 50 ns pole of the control path at ss,
+   -40 C, 1.71 V. The floor is filtered inside bias_startup by 350 um of res_xhigh_po and 1.8 pF of
+   cap_mim_m3_1 beside the mirror gates, a corner near 15 kHz. The core rings for about 1.5 us after
+   enable and the filter would hold that error for tens of microseconds, so MFB shorts the filter while
+   enable is low and for about 4 us after it rises (RD and CD). After the bypass opens floor_bias sits
+   0.1 mV from the core (a transient of bias_startup and the vco from power-up, typical).
 
-   The same deck now gives 14.9 ps (15.4 ps with the design review's line sensitivities), 70% of it
-   thermal. 41% of the power is the thermal noise of the gate lines' band switches (MNXa and MNX0 to
-   MNX3, which pass nbias with little overdrive), so without them the bias term is 11.5 ps. Of the rest
-   the unit diode gives 14%, the tails 15%, the nsub mirror 14%, the floor mirror MPF 5% and
-   bias_startup 1.4%. The DC current of the bias rose by 0.83 mA, 1.5 mW at 1.8 V.
-
-   Three designs were simulated against the 12 ps (the same deck, with the design review's
-   sensitivities). Five unit currents with a plain diode of five units and the floor filtered gave
-   25.0 ps, the diode still 47% of it. The stacked diode of three by three units, with the nsub mirror
-   8/2 and MNC four units, gave 15.7 ps. With 16/2 tails and the vmid divider five in parallel it gives
-   15.4 ps. A four by four stack gave 0.3 ps less, but its ratio to a single unit spreads 3.6% from
-   ss, 125 C, 1.71 V to ff, -40 C, 1.89 V against 2.9% for three by three, and the three by three
-   stack already reads 1.110, 1.127 and 1.160 of a single unit at -40, 27 and 125 C (typical), which
-   the band hold must absorb. Filtering ntail as well gave 15.1 ps, but its slope at 1 MHz was 5% under
-   the DC slope, a doublet inside the loop, so it was dropped. 12/3 tails (15.3 ps) left 0.14 V of
-   saturation margin at ss, 125 C, and an nsub mirror of length 3 (15.3 ps) added 0.85 ns to the
-   control path at ss, -40 C, 1.71 V. What limits the bias term is thermal noise, which falls only with
-   current: the unit diode's gm/I is set by the starving unit it must match, and the tails and every
-   device of the nsub path (MPD, MPM, MNS, MNX) carry about a third of I_unit each at their own gm/I.
-   Six unit currents in place of five would take 1.8 of the 2 mW allowed for about 9% off the bias
-   term.
+   The same deck now gives 9.7 ps (10.3 ps on the design review's loop), 53% of it thermal: the unit
+   diode 24% of the power, the tails 26%, the nsub mirror 26%, the floor mirrors 13%, MPD and MPM 7% and
+   bias_startup 2.5%. The phase delay from vctrl to the line sum at 1 MHz fell from 4.8 to 3.0 ns at
+   typical, from 4.3 to 2.8 ns with ss devices at -40 C and 1.71 V and from 5.3 to 3.3 ns with ss
+   devices at 125 C and 1.71 V (typical passives), because the unit diode drives the gate lines with
+   five times the transconductance. The DC current of the bias rose by 0.83 mA, 1.5 mW at 1.8 V.
+   Before the band switches moved into the starving groups' drains, the same design gave 15.4 ps, 41%
+   of it the thermal noise of the gate-line switches. A plain diode of five units gave 25 ps there, and
+   a four by four stack 0.3 ps less than three by three but with a ratio to one unit that spreads more
+   over corners (3.6% against 2.9%; three by three reads 1.110, 1.127 and 1.160 of a unit at -40, 27
+   and 125 C). Filtering ntail as well cut 0.3 ps but left the slope at 1 MHz 5% under the DC slope, a
+   doublet inside the loop, and 12/3 tails left 0.14 V of saturation margin at ss, 125 C, so neither
+   was kept. What is left is mostly thermal noise of the tails and the nsub path, each carrying about a
+   third of I_unit, which falls only with current.
 
 Charge pump and PFD
 -------------------

@@ -355,7 +355,7 @@ C {devices/lab_pin.sym} 1440 1700 0 0 {name=l95 sig_type=std_logic lab=vss}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1880 1700 0 0 {name=CD model=cap_mim_m3_1 W=40 L=40 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1880 1670 0 1 {name=l96 sig_type=std_logic lab=settle}
 C {devices/lab_pin.sym} 1880 1730 0 1 {name=l97 sig_type=std_logic lab=vss}
-T {about 6 us with RD: the bypass opens near 3 us after enable rises} 1970 1660 0 0 0.2 0.2 {}
+T {about 6 us with RD: the bypass opens about 4 us after enable rises (typical)} 1970 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 2300 1700 0 0 {name=MNRD
 L=0.15
 W=0.5

@@ -187,6 +187,15 @@ Bias noise four times its budget
    was kept. What is left is mostly thermal noise of the tails and the nsub path, each carrying about a
    third of I_unit, which falls only with current.
 
+   The tuning bench meets every row on this design (signoff sim of tuning, schematic): at typical low
+   171.5 MHz, high 1243 MHz, overlap 48.9%, pushing 0.46 %/%; at slow 166.4, 1001 MHz, 39.3%,
+   0.95 %/% and control_tau 3.87 ns; at slow and -40 C 146.4, 946 MHz, 53.1%, 1.32 %/% and 3.35 ns;
+   at fast 174.4, 1552 MHz, 56.7%, 0.21 %/% and 2.34 ns. Band 0 at vmid reads 240.3 MHz at fast and
+   band 15 956.8 MHz at slow. Band 15 spans only r = 1.196 at typical and 1.109 at slow against the
+   1.2 of the plan. The unit current's own ratio across the window is the same with and without the
+   new bias (1.582 against 1.583 at typical, operating points), so the shortfall comes with the band
+   switches in the drains and is open.
+
 Charge pump and PFD
 -------------------
 

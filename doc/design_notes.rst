@@ -193,8 +193,8 @@ Bias noise four times its budget
    at fast 174.4, 1552 MHz, 56.7%, 0.21 %/% and 2.34 ns. Band 0 at vmid reads 240.3 MHz at fast and
    band 15 956.8 MHz at slow. Band 15 spans only r = 1.196 at typical and 1.109 at slow against the
    1.2 of the plan. The unit current's own ratio across the window is the same with and without the
-   new bias (1.582 against 1.583 at typical, operating points), so the shortfall comes with the band
-   switches in the drains and is open.
+   new bias (1.582 against 1.583 at typical, operating points), so the shortfall does not come from
+   the bias, and it is open.
 
 Charge pump and PFD
 -------------------

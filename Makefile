@@ -38,7 +38,8 @@ plots:
 	@test -s $(NOISE_RUN)/phase_noise.csv || { echo "plots: run make model CORNER=typical first"; exit 1; }
 	$(PYTHON) -m model.plot_lock $(LOOP_RUN)/acquisition.txt doc/plots/lock_typical.png --vctrl 'v(xpll.vctrl)' \
 		--n 14 --title 'acquisition at N = 14, typical corner, schematic (make loop)'
-	$(PYTHON) -m model.plot_phase_noise $(NOISE_RUN)/phase_noise.csv doc/plots/phase_noise_typical.png
+	$(PYTHON) -m model.plot_phase_noise $(NOISE_RUN)/phase_noise.csv doc/plots/phase_noise_typical.png \
+		--run "model bench at typical (make model) at commit $$(git rev-parse --short HEAD)"
 
 # the crossings of the specification's ranges that CI leaves out, run by hand before the corners close
 crossings: netlist

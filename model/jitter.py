@@ -15,18 +15,10 @@ LOW_HZ = 10e3
 HIGH_HZ = 25e6
 TARGET_HZ = 700e6
 
-# in-band floor of reference, PFD and divider, as the normalised PLL figure of merit
-# (L_out = FOM + 10 log fref + 20 log N); an assumed value, not a simulation
-FLOOR_FOM_DBC = -210.0
+SOURCES = ("ring", "bias", "pump", "resistor", "pfd", "divider", "reference", "buffer")
 
-# edge jitter that the clock buffer adds, an allowance and not a simulation; kT/C of its 0.5 pF load
-# over a 100 ps edge is below 0.01 ps
-BUFFER_EDGE_JITTER_S = 0.1e-12
-
-# time that both pump sources conduct in lock, the PFD's reset pulse at typical from the pump bench
-PUMP_ON_TIME_S = 0.5e-9
-
-SOURCES = ("ring", "bias", "pump", "resistor", "floor", "buffer")
+# sources whose edges are timed at the reference, and the one outside the loop
+REFERENCE_SIDE = ("pfd", "divider", "reference")
 
 PARAMETER_KEYS = ("corner", "temp_c", "vdd_v", "fref_hz", "vmid_v", "window_v", "band_vctrl_v",
                   "band_frequency_hz", "pump_gain_a", "pump_offset_s", "r_ohm", "c1_f", "c2_f", "window_s",
@@ -330,29 +322,116 @@ def gated(density, white, on_fraction):
     return on_fraction ** 2 * np.asarray(density) + (on_fraction - on_fraction ** 2) * white
 
 
-# output phase noise, single-sided rad^2/Hz at the ring's frequency, by source
-def shaped_sources(frequency, loop, carrier, ring_free, unit_noise, unit_white, unit_current, bias_gain,
-                   kvco_measured, temperature_k, on_fraction):
+# gate-line sensitivities from three settled runs at one control voltage: unstepped, a current into
+# the n line and a current into the p line. Each run is (frequency, n line voltage, p line voltage).
+# A step of either line may move the other, so the two steps are solved together.
+def line_sensitivities(base, n_step, p_step, least=1e-4):
+    runs = [tuple(_number(value, "line run") for value in run) for run in (base, n_step, p_step)]
+    for run in runs:
+        if len(run) != 3:
+            raise InputError("a line run is a frequency and two line voltages")
+        if run[0] <= 0:
+            raise InputError("a line run has no positive frequency")
+    (f0, n0, p0), (f1, n1, p1), (f2, n2, p2) = runs
+    steps = np.array([[n1 - n0, p1 - p0], [n2 - n0, p2 - p0]])
+    changes = np.array([f1 - f0, f2 - f0])
+    if abs(steps[0, 0]) < least or abs(steps[1, 1]) < least:
+        raise InputError(f"a line moved less than {least * 1e3:g} mV under its own step")
+    if abs(np.linalg.det(steps)) < 0.1 * abs(steps[0, 0] * steps[1, 1]):
+        raise InputError("the two line steps are not independent")
+    kn, kp = np.linalg.solve(steps, changes)
+    return float(kn), float(kp)
+
+
+# frequency from two edge times a number of cycles apart, and the change between an earlier and a
+# later window as the settle error
+def settled_frequency(early, late, cycles):
+    early_f = cycles / (_number(early[1], "edge") - _number(early[0], "edge"))
+    late_f = cycles / (_number(late[1], "edge") - _number(late[0], "edge"))
+    if early_f <= 0 or late_f <= 0:
+        raise InputError("edge times out of order")
+    return late_f, late_f / early_f - 1
+
+
+# timing noise of an edge from the noise current into one node during its transition. The charge
+# gathered over the transition time tau = vdd / slew moves the crossing by q / (C * slew). Its white
+# part is new at every edge, so it folds into the band as tau * S_w / (f_edge * I^2); its slow excess
+# over the white level is common to the whole window, tau^2 * S(f) / I^2. s^2/Hz.
+def edge_timing_noise(density, white, capacitance, slew, vdd, edge_rate):
+    for name, value in (("capacitance", capacitance), ("slew", slew), ("vdd", vdd), ("edge rate", edge_rate)):
+        if not _number(value, name) > 0:
+            raise InputError(f"{name} must be positive")
+    density = np.asarray(density, dtype=float)
+    tau = vdd / slew
+    drive = capacitance * slew
+    return (tau ** 2 * np.clip(density - white, 0, None) + tau * white / edge_rate) / drive ** 2
+
+
+# every node of a path that crosses half the supply between its input edge and its output edge, with
+# its slew and the voltage of every saved node at that moment
+def crossing_states(table, nodes, input_node, output_node, vdd, after=0.0, rising=True, voltages=None):
+    time = table["time"]
+    threshold = vdd / 2
+    out_times, out_rising = crossings(time, vector(table, output_node), threshold)
+    out_times = out_times[(out_rising == rising) & (out_times > after)]
+    if not len(out_times):
+        raise InputError(f"no {'rising' if rising else 'falling'} edge of {output_node} after {after:.3g} s")
+    end = float(out_times[0])
+    in_times, _ = crossings(time, vector(table, input_node), threshold)
+    in_times = in_times[in_times < end]
+    if not len(in_times):
+        raise InputError(f"no edge of {input_node} before the edge of {output_node}")
+    start = float(in_times[-1])
+
+    states = []
+    for node in nodes:
+        wave = vector(table, node)
+        times, _ = crossings(time, wave, threshold)
+        for moment in times[(times > start) & (times <= end * (1 + 1e-12))]:
+            k = int(np.searchsorted(time, moment))
+            slew = abs(wave[k] - wave[k - 1]) / (time[k] - time[k - 1])
+            held = {other: float(np.interp(moment, time, vector(table, other))) for other in voltages or nodes}
+            states.append({"node": node, "time_s": float(moment), "slew_v_per_s": float(slew), "voltages": held})
+    if not any(state["node"] == output_node for state in states):
+        raise InputError(f"{output_node} is not among the nodes of its own path")
+    return {"start_s": start, "end_s": end, "states": states}
+
+
+# output phase noise, single-sided rad^2/Hz at the ring's frequency, by source. frequency_noise is the
+# ring's frequency noise from the bias (Hz^2/Hz), pump_noise the pump's output current noise with both
+# sources on (A^2/Hz), timing the edge timing noise of each edge source (s^2/Hz).
+def shaped_sources(frequency, loop, carrier, ring_free, frequency_noise, pump_noise, pump_white, on_fraction,
+                   temperature_k, timing):
     frequency = np.asarray(frequency, dtype=float)
     s = 2j * np.pi * frequency
     gain = open_loop_gain(loop, frequency)
     high_pass = np.abs(1 / (1 + gain)) ** 2
     low_pass = np.abs(closed_loop_gain(loop, frequency)) ** 2
 
-    to_phase = (kvco_measured / frequency) ** 2
     c1, c2, r = loop.c1, loop.c2, loop.r
     divider = np.abs((1 / (s * c2)) / (r + 1 / (s * c1) + 1 / (s * c2))) ** 2
-    alpha = loop.icp / unit_current
-    fref = loop.fref
+    reference_phase = (2 * np.pi * loop.fref) ** 2
 
-    return {
+    shaped = {
         "ring": ring_free * high_pass,
-        "bias": unit_noise / bias_gain ** 2 * to_phase * high_pass,
-        "pump": 2 * alpha ** 2 * gated(unit_noise, unit_white, on_fraction) * (2 * np.pi / loop.icp) ** 2 * low_pass,
+        "bias": np.asarray(frequency_noise) / frequency ** 2 * high_pass,
+        "pump": gated(pump_noise, pump_white, on_fraction) * (2 * np.pi / loop.icp) ** 2 * low_pass,
         "resistor": 4 * BOLTZMANN * temperature_k * r * divider * (loop.kvco / frequency) ** 2 * high_pass,
-        "floor": 2 * 10 ** ((FLOOR_FOM_DBC + 10 * math.log10(fref)) / 10) * low_pass,
-        "buffer": np.full_like(frequency, 2 * (2 * np.pi * carrier) ** 2 * BUFFER_EDGE_JITTER_S ** 2 / carrier),
     }
+    for name in REFERENCE_SIDE:
+        shaped[name] = reference_phase * np.asarray(timing[name]) * low_pass
+    shaped["buffer"] = (2 * np.pi * carrier) ** 2 * np.asarray(timing["buffer"]) * np.ones_like(frequency)
+    return shaped
+
+
+# each device's share of a noise run's output, from ngspice's contributions by device: a vector that
+# has parts of its own (1overf, id, ...) is a device's total, and its parts are left out
+def device_contributions(table):
+    names = [name for name in table if name.startswith("onoise.")]
+    if not names:
+        raise InputError("the noise run holds no contributions by device")
+    totals = [name for name in names if name.rsplit(".", 1)[0] not in table]
+    return {name[len("onoise."):]: table[name] ** 2 for name in totals}
 
 
 def read_spectrum(path):
@@ -381,21 +460,48 @@ def read_spectrum(path):
     return data[:, 0], data[:, 1] ** 2
 
 
+def log_values_from_text(text, names, where="the output"):
+    found = {}
+    for name in names:
+        match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", text)
+        if not match:
+            raise InputError(f"no value for {name} in {where}")
+        found[name] = float(match[1])
+    return found
+
+
 def log_values(paths, names):
     paths = [paths] if isinstance(paths, (str, Path)) else list(paths)
     if not paths:
         raise InputError("no simulator log to read")
     text = "\n".join(Path(path).read_text() for path in paths)
-    found = {}
-    for name in names:
-        match = re.search(rf"(?m)^\s*{re.escape(name)}\s*=\s*({NUMBER})\s*$", text)
-        if not match:
-            raise InputError(f"no value for {name} in {', '.join(map(str, paths))}")
-        found[name] = float(match[1])
-    return found
+    return log_values_from_text(text, names, ", ".join(map(str, paths)))
 
 
-def estimate(run, parameters, vdd, kvco_measured, bias_gain, unit_current, carrier):
+def edge_timing(run, vdd, rates, frequency):
+    timing = {name: np.zeros_like(frequency) for name in rates}
+    paths = sorted(run.glob("edges_*.json"))
+    if not paths:
+        raise InputError(f"no edge states in {run}")
+    for path in paths:
+        table = path.stem[len("edges_"):]
+        states = json.loads(path.read_text())["states"]
+        capacitance = log_values(sorted(run.glob(f"edge_noise_{table}*.log")),
+                                 [f"cap_edge_{table}_{k}" for k in range(len(states))])
+        for k, state in enumerate(states):
+            if state["source"] not in rates:
+                raise InputError(f"{path} names an unknown source {state['source']}")
+            noise_frequency, density = read_spectrum(run / f"edge_noise_{table}_{k}.txt")
+            timing[state["source"]] += edge_timing_noise(
+                log_interpolate(noise_frequency, density, frequency), density[-1],
+                abs(capacitance[f"cap_edge_{table}_{k}"]), state["slew_v_per_s"], vdd, rates[state["source"]])
+    for name, values in timing.items():
+        if not np.any(values > 0):
+            raise InputError(f"no edge of the {name} path was found")
+    return timing
+
+
+def estimate(run, parameters, vdd, carrier, on_time):
     run = Path(run)
     plan = json.loads((run / "plan.json").read_text())
     ring = plan["ring"]
@@ -437,19 +543,38 @@ def estimate(run, parameters, vdd, kvco_measured, bias_gain, unit_current, carri
         nodes.append({"node": node, "q_max_c": q_max, "isf_rms": float(np.sqrt(np.mean(isf ** 2))),
                       "isf_dc": float(np.mean(isf)), "samples": [(float(p), float(v)) for p, v in zip(phase, isf)]})
 
-    bias_frequency, bias_density = read_spectrum(run / "bias_noise.txt")
-    unit_noise = log_interpolate(bias_frequency, bias_density, frequency)
+    # the bias deck's output is the ring's frequency in volts, Kn * v(n line) + Kp * v(p line)
+    bias = read_table(run / "bias_noise.txt")
+    bias_frequency = bias["frequency"]
+    frequency_noise = log_interpolate(bias_frequency, vector(bias, "onoise_spectrum") ** 2, frequency)
+    devices = {name: log_interpolate(bias_frequency, np.clip(value, 1e-300, None), frequency)
+               for name, value in device_contributions(bias).items()}
+    flicker = sum(log_interpolate(bias_frequency, np.clip(bias[f"onoise.{name}.1overf"] ** 2, 1e-300, None), frequency)
+                  for name in devices if f"onoise.{name}.1overf" in bias)
+
+    pump_frequency, pump_density = read_spectrum(run / "pump_noise.txt")
+    pump_noise = log_interpolate(pump_frequency, pump_density, frequency)
 
     band, _, kvco_table = operating_point(parameters)
     n = round(carrier / float(parameters["fref_hz"]))
     loop = loop_at(parameters, kvco_table, n)
+    rates = {name: float(parameters["fref_hz"]) for name in REFERENCE_SIDE}
+    rates["buffer"] = carrier
+    timing = edge_timing(run, vdd, rates, frequency)
     temperature = float(parameters["temp_c"]) + 273.15
-    on_fraction = PUMP_ON_TIME_S * float(parameters["fref_hz"])
-    shaped = shaped_sources(frequency, loop, carrier, ring_free, unit_noise, bias_density[-1], unit_current, bias_gain,
-                            kvco_measured, temperature, on_fraction)
+    on_fraction = on_time * float(parameters["fref_hz"])
+    if not 0 < on_fraction < 1:
+        raise InputError(f"the pump's on time {on_time:.3g} s is not a fraction of a reference cycle")
+    shaped = shaped_sources(frequency, loop, carrier, ring_free, frequency_noise, pump_noise, pump_density[-1],
+                            on_fraction, temperature, timing)
+
+    high_pass = np.abs(1 / (1 + open_loop_gain(loop, frequency))) ** 2
+    bias_devices = {name: value / frequency ** 2 * high_pass for name, value in devices.items()}
+    bias_flicker = flicker / frequency ** 2 * high_pass
 
     return {"frequency": frequency, "shaped": shaped, "ring_free": ring_free, "nodes": nodes, "n": n,
-            "band": band, "corner_hz": flicker_corner(own, white_total, flicker_total), "loop": loop}
+            "band": band, "corner_hz": flicker_corner(own, white_total, flicker_total), "loop": loop,
+            "bias_devices": bias_devices, "bias_flicker": bias_flicker}
 
 
 def figures(result, carrier):
@@ -458,6 +583,33 @@ def figures(result, carrier):
     total = jitter_s(frequency, sum(shaped[name] for name in SOURCES), carrier)
     free = result["ring_free"]
     return total, by_source, float(single_sideband(np.interp(1e6, frequency, free)))
+
+
+# each source's share of the integrated phase noise, largest first; the shares add up to 100%
+def share_table(by_source):
+    if not by_source:
+        raise InputError("no source to share out")
+    power = {name: _number(value, name) ** 2 for name, value in by_source.items()}
+    total = sum(power.values())
+    if not total > 0:
+        raise InputError("every source is zero")
+    rows = sorted(power, key=lambda name: (-power[name], name))
+    return [(name, math.sqrt(power[name]), 100 * power[name] / total) for name in rows]
+
+
+# the devices that give the most of the bias term, as percentages of its integrated phase noise
+def device_shares(frequency, devices, carrier, count=6):
+    jitter = {name: jitter_s(frequency, spectrum, carrier) for name, spectrum in devices.items()}
+    total = sum(value ** 2 for value in jitter.values())
+    if not total > 0:
+        raise InputError("the bias devices give no noise")
+    ranked = sorted(jitter, key=lambda name: (-jitter[name], name))[:count]
+    return [(device_name(name), 100 * jitter[name] ** 2 / total) for name in ranked]
+
+
+def device_name(name):
+    parts = name.split(".")
+    return ".".join(part for part in parts[1:] if "__" not in part)
 
 
 def write_isf(path, nodes):
@@ -482,7 +634,9 @@ def write_csv(path, frequency, shaped, ring_free, carrier):
 
 # command line
 
-def netlist_nodes(netlist, cell):
+# internal nodes of a cell; with gates_only, those that drive a transistor's gate, which leaves out the
+# nodes inside a series stack
+def netlist_nodes(netlist, cell, gates_only=False):
     text = Path(netlist).read_text().replace("\n+", " ")
     match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)\n(.*?)^\.ends", text)
     if not match:
@@ -495,7 +649,10 @@ def netlist_nodes(netlist, cell):
         if not words or words[0][0] in "*.":
             continue
         kind = words[0][0].lower()
-        if kind == "x":
+        transistor = kind == "m" or (kind == "x" and len(words) == 6 and "fet" in words[-1].lower())
+        if gates_only:
+            terminals = words[2:3] if transistor else []
+        elif kind == "x":
             terminals = words[1:-1]
         elif kind in "rcl":
             terminals = words[1:3]
@@ -524,6 +681,7 @@ def main(argv=None):
     nodes.add_argument("netlist")
     nodes.add_argument("--cell", default="vco")
     nodes.add_argument("--instance", default="xvco")
+    nodes.add_argument("--gates", action="store_true", help="only the nodes that drive a gate")
 
     plan = commands.add_parser("plan", help="ring nodes from a short run and the kick times")
     plan.add_argument("run")
@@ -542,14 +700,35 @@ def main(argv=None):
     points.add_argument("--phases", type=int, default=24)
     points.add_argument("nodes", nargs="+")
 
+    value = commands.add_parser("value", help="one figure of the parameter file")
+    value.add_argument("parameters")
+    value.add_argument("key")
+
+    settle = commands.add_parser("settle", help="frequency and settle error from two seven-cycle windows")
+    settle.add_argument("--early", type=float, nargs=2, required=True)
+    settle.add_argument("--late", type=float, nargs=2, required=True)
+    settle.add_argument("--cycles", type=int, default=7)
+
+    lines = commands.add_parser("lines", help="gate-line sensitivities from three settled runs")
+    for name in ("base", "n-step", "p-step"):
+        lines.add_argument(f"--{name}", type=float, nargs=3, required=True, metavar=("HZ", "VN", "VP"))
+
+    edges = commands.add_parser("edges", help="node states at each crossing of the edge paths in a run")
+    edges.add_argument("run")
+    edges.add_argument("--vdd", type=float, required=True)
+    edges.add_argument("--table", required=True, help="waveform file in the run folder")
+    edges.add_argument("--name", required=True, help="name of the edge noise deck")
+    edges.add_argument("--after", type=float, required=True, help="time after which the output edge is read, s")
+    edges.add_argument("--path", nargs=4, action="append", required=True, metavar=("SOURCE", "INPUT", "OUTPUT", "NODES"),
+                       help="a source, its input and output nodes, and its own nodes joined by commas")
+    edges.add_argument("nodes", nargs="+")
+
     run = commands.add_parser("estimate", help="phase noise and jitter from the runs in a folder")
     run.add_argument("run")
     run.add_argument("parameters")
     run.add_argument("--vdd", type=float, required=True)
-    run.add_argument("--kvco", type=float, required=True, help="measured Kvco at the point, Hz/V")
-    run.add_argument("--gain", type=float, required=True, help="measured dI_unit/dvctrl, A/V")
-    run.add_argument("--unit-current", type=float, required=True, help="measured I_unit, A")
     run.add_argument("--frequency", type=float, required=True, help="measured ring frequency, Hz")
+    run.add_argument("--on-time", type=float, required=True, help="time both pump sources conduct in lock, s")
     run.add_argument("--csv", required=True)
     args = parser.parse_args(argv)
 
@@ -558,11 +737,24 @@ def main(argv=None):
             band, vctrl, kvco = operating_point(read_parameters(args.parameters), args.frequency)
             print(f"band = {band}\nvctrl_v = {vctrl:.6g}\nkvco_hz_per_v = {kvco:.6g}")
         elif args.command == "nodes":
-            print(" ".join(f"{args.instance}.{node}" for node in netlist_nodes(args.netlist, args.cell)))
+            print(" ".join(f"{args.instance}.{node}" for node in netlist_nodes(args.netlist, args.cell, args.gates)))
         elif args.command == "plan":
             return _plan(args)
         elif args.command == "points":
             return _points(args)
+        elif args.command == "value":
+            parameters = read_parameters(args.parameters)
+            if args.key not in parameters:
+                raise InputError(f"no {args.key} in {args.parameters}")
+            print(f"{args.key} = {_number(parameters[args.key], args.key):.6g}")
+        elif args.command == "settle":
+            frequency, error = settled_frequency(args.early, args.late, args.cycles)
+            print(f"{frequency:.9g} {error:.6g}")
+        elif args.command == "lines":
+            kn, kp = line_sensitivities(args.base, args.n_step, args.p_step)
+            print(f"kn_hz_per_v = {kn:.6g}\nkp_hz_per_v = {kp:.6g}")
+        elif args.command == "edges":
+            return _edges(args)
         else:
             return _estimate(args)
     except (InputError, OSError, KeyError, json.JSONDecodeError, ValueError) as error:
@@ -608,12 +800,35 @@ def _points(args):
     return 0
 
 
+def _edges(args):
+    folder = Path(args.run)
+    table = read_table(folder / args.table)
+    states, seen = [], set()
+    for source, input_node, output_node, own in args.path:
+        if source not in SOURCES:
+            raise InputError(f"{source} is not a noise source")
+        own = own.split(",")
+        if any(node not in args.nodes for node in own):
+            raise InputError(f"the {source} path names a node that is not forced")
+        found = crossing_states(table, own, input_node, output_node, args.vdd, args.after, voltages=args.nodes)
+        for state in found["states"]:
+            key = (state["node"], round(state["time_s"] * 1e15))
+            if key not in seen:
+                seen.add(key)
+                states.append(dict(state, source=source))
+    (folder / f"edges_{args.name}.json").write_text(json.dumps({"nodes": args.nodes, "states": states}, indent=1))
+    for k, state in enumerate(states):
+        values = " ".join(f"{state['voltages'][node]:.6g}" for node in args.nodes)
+        print(f"state {k} {state['source']} {args.nodes.index(state['node'])} {values}")
+    return 0
+
+
 def _estimate(args):
     parameters = read_parameters(args.parameters)
-    for name in ("kvco", "gain", "unit_current", "frequency"):
+    for name in ("frequency", "on_time", "vdd"):
         if not getattr(args, name) > 0:
             raise InputError(f"--{name.replace('_', '-')} must be positive")
-    result = estimate(args.run, parameters, args.vdd, args.kvco, args.gain, args.unit_current, args.frequency)
+    result = estimate(args.run, parameters, args.vdd, args.frequency, args.on_time)
     total, by_source, ring_1mhz = figures(result, args.frequency)
     write_csv(args.csv, result["frequency"], result["shaped"], result["ring_free"], args.frequency)
     write_isf(Path(args.run) / "isf.csv", result["nodes"])
@@ -621,6 +836,18 @@ def _estimate(args):
     print(f"jitter_ps = {total * 1e12:.4g}")
     for name in SOURCES:
         print(f"jitter_{name}_ps = {by_source[name] * 1e12:.4g}")
+    print("jitter by source, 10 kHz to 25 MHz (model estimate)")
+    print(f"  {'source':<10} {'ps rms':>8} {'share %':>8}")
+    for name, value, share in share_table(by_source):
+        print(f"  {name:<10} {value * 1e12:>8.3g} {share:>8.3g}")
+    print(f"  {'total':<10} {total * 1e12:>8.3g} {100:>8.3g}")
+    frequency = result["frequency"]
+    bias = jitter_s(frequency, result["shaped"]["bias"], args.frequency)
+    flicker = jitter_s(frequency, result["bias_flicker"], args.frequency)
+    print(f"jitter_bias_flicker_pct = {100 * flicker ** 2 / bias ** 2:.3g}")
+    print("bias term by device (share of its power)")
+    for name, share in device_shares(frequency, result["bias_devices"], args.frequency):
+        print(f"  {name:<24} {share:>6.3g} %")
     print(f"ring_free_dbc_hz_1mhz = {ring_1mhz:.4g}")
     print(f"ring_flicker_corner_mhz = {result['corner_hz'] / 1e6:.4g}")
     for node in result["nodes"]:

@@ -13,12 +13,14 @@ import numpy as np  # noqa: E402
 from model.jitter import SOURCES, jitter_s  # noqa: E402
 
 LABELS = {
-    "ring": "ring (ISF and .noise)",
-    "bias": "bias through vctrl",
-    "pump": "charge pump",
+    "ring": "ring devices (ISF and .noise)",
+    "bias": "bias through both gate lines",
+    "pump": "charge pump, both sources on",
     "resistor": "filter resistor",
-    "floor": "reference, PFD and divider floor (assumed)",
-    "buffer": "clock buffer (allowance)",
+    "pfd": "PFD edges",
+    "divider": "divider edges",
+    "reference": "reference drivers",
+    "buffer": "clock buffer edges",
 }
 
 
@@ -68,15 +70,17 @@ def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m model.plot_phase_noise")
     parser.add_argument("csv", help="phase noise by source from the jitter estimate")
     parser.add_argument("output")
-    parser.add_argument("--title", default="phase noise at 700 MHz, typical corner, 10 kHz to 25 MHz\n"
-                        "model estimate from schematic simulations (.noise and the ISF)")
+    parser.add_argument("--run", help="the run that made the figures, for the title")
+    parser.add_argument("--title", default="phase noise at 700 MHz by source, typical corner\n"
+                        "model estimate on the schematic (.noise, gate-line steps and the ISF)")
     args = parser.parse_args(argv)
     try:
         columns = read_columns(args.csv)
     except (OSError, ValueError, KeyError) as error:
         print(f"model.plot_phase_noise: {error}", file=sys.stderr)
         return 1
-    plot(columns, args.output, args.title)
+    title = args.title if not args.run else f"{args.title}\n{args.run}"
+    plot(columns, args.output, title)
     return 0
 
 

@@ -11,8 +11,14 @@ namespace eval jitter {
     variable workers 4
     variable kick_decks 3
     variable noise_decks 4
+    # the gate-line nodes that follow each side's diode, and the current step into each as a share of
+    # the unit current
+    variable lines {n xvco.nbias p xvco.pbias}
+    variable line_step 0.03
+    variable edge_sweep "dec 2 1k 100meg"
 }
 source [file join $jitter::root benches lib spice.tcl]
+source [file join $jitter::root benches model measure.tcl]
 
 proc jitter::python {args} {
     variable root
@@ -30,27 +36,58 @@ proc jitter::band_lines {band} {
     return [join $lines \n]
 }
 
-proc jitter::write_deck {dir name header netlist extra control} {
+proc jitter::circuit {{name tuning/circuit.cir}} {
     variable root
-    set channel [open [file join $root benches tuning circuit.cir]]
-    set circuit [read $channel]
+    set channel [open [file join $root benches $name]]
+    set text [read $channel]
     close $channel
+    return $text
+}
+
+proc jitter::write_deck {dir name header netlist extra control {circuit {}}} {
+    if {$circuit eq {}} { set circuit [jitter::circuit] }
     set deck [file join $dir $name.cir]
     write_file $deck [join [list "* jitter estimate, $name" ".include $header" ".include $netlist" $circuit $extra \
         ".control" "set num_threads=1" $control ".endc" ".end"] \n]\n
     return $deck
 }
 
+# a settled reading of the running ring: frequency over seven cycles from settle, the same over seven
+# cycles a window earlier for the settle error, and the means of the unit current and both gate lines
+proc jitter::settled_reading {settle guess threshold} {
+    variable lines
+    set early [expr {$settle - 8.0 / $guess}]
+    set control {}
+    foreach {name td} [list early $early late $settle] {
+        lappend control "meas tran ${name}_a when v(clk)=$threshold rise=1 td=$td" \
+            "meas tran ${name}_b when v(clk)=$threshold rise=8 td=$td"
+    }
+    lappend control "meas tran iu avg i(vpump) from=\$&late_a to=\$&late_b" \
+        "meas tran vn avg v([dict get $lines n]) from=\$&late_a to=\$&late_b" \
+        "meas tran vp avg v([dict get $lines p]) from=\$&late_a to=\$&late_b" \
+        "let points = length(time)" "print early_a early_b late_a late_b iu vn vp points"
+    return $control
+}
+
+proc jitter::reading {text} {
+    set found [printed_values $text {early_a early_b late_a late_b iu vn vp points}]
+    lassign [jitter::python settle --early [dict get $found early_a] [dict get $found early_b] \
+        --late [dict get $found late_a] [dict get $found late_b]] f error
+    dict set found f $f
+    dict set found settle_error $error
+    return $found
+}
+
 # decks side by side, at most workers at a time. ngspice's notes on stderr land inside printed lines
 # when both streams share a file, so they are kept apart, and both files are searched. The reading is
 # strict, so a failed gmin step fails the deck even where source stepping then converges, because the
-# noise is linearised about that operating point.
-proc jitter::run_decks {phase decks} {
+# noise is linearised about that operating point; a transient named in lenient is read as usual.
+proc jitter::run_decks {phase decks {lenient {}}} {
     variable workers
     set jobs {}
     foreach deck $decks {
         set base [file rootname $deck]
-        lappend jobs [list $deck $base.log {} $base.err 1]
+        lappend jobs [list $deck $base.log {} $base.err [expr {$deck ni $lenient}]]
     }
     return [run_timed_jobs ::jitter::times $phase $jobs $workers]
 }
@@ -72,6 +109,8 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     }
     set settle $jitter::settle
     set threshold [expr {$vdd / 2.0}]
+    set sense_settle $jitter::trim_settle
+    set guess 700e6
 
     # operating point at 700 MHz from the parameter file, then trimmed on the cells; the first run
     # also keeps every node of the vco, to tell ring nodes from bias nodes
@@ -79,36 +118,50 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     set band [dict get $point band]
     set v0 [dict get $point vctrl_v]
     set v1 [expr {$v0 + $jitter::trim_step}]
+    set vmid [dict get [printed_values [jitter::python value $parameters_file vmid_v] vmid_v] vmid_v]
     set nodes [jitter::python nodes $netlist]
     set saves "v(clk)"
     foreach node $nodes { append saves " v($node)" }
-    set guess 700e6
+    set trim_stop [expr {$sense_settle + 9.0 / $guess}]
+    set trim_step_time [expr {1.0 / ($guess * 1.35 * 50)}]
     foreach tag {low high} vctrl [list $v0 $v1] {
-        set step [expr {1.0 / ($guess * 1.35 * 50)}]
-        set stop [expr {$jitter::trim_settle + 9.0 / $guess}]
-        set control [join [list "option method=trap" "set wr_singlescale" "set wr_vecnames" "save $saves i(vpump)" \
-            "alterparam vc=$vctrl" [jitter::band_lines $band] "reset" "tran $step $stop 0 $step" \
-            "meas tran ta when v(clk)=$threshold rise=1 td=$jitter::trim_settle" \
-            "meas tran tb when v(clk)=$threshold rise=8 td=$jitter::trim_settle" \
-            "meas tran iu avg i(vpump) from=\$&ta to=\$&tb" "let points = length(time)" "print ta tb iu points" \
-            "wrdata trim_$tag.txt $saves"] \n]
-        set deck($tag) [jitter::write_deck $dir trim_$tag $header $netlist {} $control]
+        set control [list "option method=trap" "set wr_singlescale" "set wr_vecnames" "save $saves i(vpump)" \
+            "alterparam vc=$vctrl" [jitter::band_lines $band] "reset" \
+            "tran $trim_step_time $trim_stop 0 $trim_step_time" {*}[jitter::settled_reading $sense_settle $guess $threshold] \
+            "wrdata trim_$tag.txt $saves"]
+        set deck($tag) [jitter::write_deck $dir trim_$tag $header $netlist {} [join $control \n]]
     }
+
+    # the pfd's edges in lock, with the reference and feedback through the kit inverters that the pump
+    # bench gives them, beside the trims
+    set cell_nodes [concat [jitter::python nodes $netlist --cell pfd --instance xpfd] \
+        {ref_n ref fb_n fb up up_b down down_b in_window}]
+    set cell_saves [join [lmap node [concat ref_src $cell_nodes] {string cat v( $node )}]]
+    set control [list "option method=gear" "set wr_singlescale" "set wr_vecnames" "save $cell_saves" \
+        "alterparam offset=0" "alterparam vstart=$vmid" "reset" "tran 5p 28n 0 10p" \
+        "meas tran up_rise when v(up)=$threshold rise=2" "meas tran up_fall when v(up)=$threshold fall=2" \
+        "let on_time = up_fall - up_rise" "print on_time" "wrdata cell_edges.txt $cell_saves"]
+    set cell_circuit "[jitter::circuit model/edges.cir]\n.include [model_blocks::stdcells]"
+    set deck(cells) [jitter::write_deck $dir cell_edges $header $netlist {} [join $control \n] $cell_circuit]
+
     set trim {}
-    foreach text [jitter::run_decks trim [list $deck(low) $deck(high)]] tag {low high} {
-        set found [printed_values $text {ta tb iu points}]
-        dict set trim $tag f [expr {7.0 / ([dict get $found tb] - [dict get $found ta])}]
-        dict set trim $tag iu [dict get $found iu]
-        dict set trim $tag steps [expr {[dict get $found points] / ($stop * [dict get $trim $tag f])}]
+    foreach text [jitter::run_decks trim [list $deck(low) $deck(high) $deck(cells)] [list $deck(cells)]] tag {low high cells} {
+        if {$tag eq "cells"} {
+            set on_time [printed_value $text on_time]
+            continue
+        }
+        set found [jitter::reading $text]
+        dict set found steps [expr {[dict get $found points] / ($trim_stop * [dict get $found f])}]
+        dict set trim $tag $found
     }
     set f0 [dict get $trim low f]
     set f1 [dict get $trim high f]
     if {$f1 <= $f0} { error "noise_jitter: band $band does not rise with vctrl near $v0 V" }
     set kvco [expr {($f1 - $f0) / $jitter::trim_step}]
     set vctrl [expr {$v0 + (700e6 - $f0) / $kvco}]
-    set gain [expr {([dict get $trim high iu] - [dict get $trim low iu]) / $jitter::trim_step}]
-    set unit_current [expr {[dict get $trim low iu] + $gain * ($vctrl - $v0)}]
-    if {$gain <= 0 || $unit_current <= 0} { error "noise_jitter: no positive unit current or bias gain at $vctrl V" }
+    set unit_current [expr {[dict get $trim low iu] + ([dict get $trim high iu] - [dict get $trim low iu]) * \
+        ($vctrl - $v0) / $jitter::trim_step}]
+    if {$unit_current <= 0} { error "noise_jitter: no positive unit current at $vctrl V" }
 
     # ring nodes and kick times
     set cycle [expr {1.0 / 700e6}]
@@ -123,9 +176,11 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
         }
     }
 
-    # charge kicks shared among runs that start together, and a reference run that keeps every vco
-    # node; every run carries every kick source, held at zero where the kick is another run's, so all
-    # of them step through the same breakpoints
+    # charge kicks shared among runs that start together, and a reference run that keeps every vco,
+    # divider and buffer node; every run carries every kick source, held at zero where the kick is
+    # another run's, so all of them step through the same breakpoints
+    set edge_nodes [concat clk [jitter::python nodes $netlist --cell divider --instance xdivider] fb \
+        [jitter::python nodes $netlist --cell clock_buffer --instance xbuffer] clk_out]
     set tags {}
     for {set kick_deck 0} {$kick_deck < $jitter::kick_decks} {incr kick_deck} { lappend tags kicked_$kick_deck }
     lappend tags reference
@@ -144,7 +199,7 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
         }
         set saves "v(clk) [join [lmap node $ring {string cat v( $node )}]]"
         if {$tag eq "reference"} {
-            set saves "v(clk) [join [lmap node $nodes {string cat v( $node )}]]"
+            set saves [join [lmap node [lsort -unique [concat $nodes $edge_nodes]] {string cat v( $node )}]]
         }
         set control [join [list "option method=trap" "set wr_singlescale" "set wr_vecnames" "save $saves" \
             "alterparam vc=$vctrl" [jitter::band_lines $band] "reset" \
@@ -152,7 +207,41 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
             "wrdata $tag.txt $saves"] \n]
         lappend kick_jobs [jitter::write_deck $dir $tag $header $netlist [join $sources \n] $control]
     }
+
+    # the gate lines' own sensitivities at the lock point: the settled ring unstepped, then with a
+    # current step into each line's diode node
+    set line_step [expr {$jitter::line_step * $unit_current}]
+    foreach tag {base n p} {
+        set sources {}
+        if {$tag ne "base"} {
+            # a step is a measurement stimulus, not part of the IP
+            lappend sources "iline_step 0 [dict get $jitter::lines $tag] dc $line_step"
+        }
+        set control [list "option method=trap" "save v(clk) i(vpump) v([dict get $jitter::lines n]) v([dict get $jitter::lines p])" \
+            "alterparam vc=$vctrl" [jitter::band_lines $band] "reset" \
+            "tran $trim_step_time $trim_stop 0 $trim_step_time" {*}[jitter::settled_reading $sense_settle $guess $threshold]]
+        lappend kick_jobs [jitter::write_deck $dir line_$tag $header $netlist [join $sources \n] [join $control \n]]
+    }
     set kick_texts [jitter::run_decks kicks $kick_jobs]
+    set line_texts [lrange $kick_texts end-2 end]
+    set kick_texts [lrange $kick_texts 0 end-3]
+
+    set line_runs {}
+    foreach tag {base n p} text $line_texts {
+        set found [jitter::reading $text]
+        dict set found steps [expr {[dict get $found points] / ($trim_stop * [dict get $found f])}]
+        dict set line_runs $tag $found
+    }
+    set sensitivity [printed_values [jitter::python lines \
+        --base {*}[lmap name {f vn vp} {dict get $line_runs base $name}] \
+        --n-step {*}[lmap name {f vn vp} {dict get $line_runs n $name}] \
+        --p-step {*}[lmap name {f vn vp} {dict get $line_runs p $name}]] {kn_hz_per_v kp_hz_per_v}]
+    set kn [dict get $sensitivity kn_hz_per_v]
+    set kp [dict get $sensitivity kp_hz_per_v]
+    set base_f [dict get $line_runs base f]
+    if {abs($base_f / 700e6 - 1) > 0.01} {
+        error "noise_jitter: the unstepped ring runs at [format %.2f [expr {$base_f / 1e6}]] MHz, not 700 MHz"
+    }
 
     # bias nodes and the noise phase points, from the settled end of the reference run
     set quiet {}
@@ -175,25 +264,50 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
         if {$steps eq {} || $deck_steps < $steps} { set steps $deck_steps }
     }
 
+    # node states at every crossing on the edge paths: the pfd and the reference's drivers from the
+    # pfd run, the divider and the buffer from the reference run's settled end
+    # a path counts the nodes that drive a gate and its outputs; a node inside a series stack crosses
+    # too, but its crossing times no edge
+    set pfd_nodes [join [concat [jitter::python nodes $netlist --cell pfd --instance xpfd --gates] \
+        up up_b down down_b in_window] ,]
+    set divider_nodes [join [concat [jitter::python nodes $netlist --cell divider --instance xdivider --gates] fb] ,]
+    set buffer_nodes [join [concat [jitter::python nodes $netlist --cell clock_buffer --instance xbuffer --gates] \
+        clk_out] ,]
+    set edge_sets {}
+    foreach {name table after node_list paths circuit} [list \
+            cells cell_edges.txt 20e-9 $cell_nodes [list {reference ref_src ref ref_n,ref} [list pfd ref up $pfd_nodes] \
+                [list pfd fb down $pfd_nodes]] $cell_circuit \
+            ring reference.txt $settle $edge_nodes [list [list divider clk fb $divider_nodes] \
+                [list buffer clk clk_out $buffer_nodes]] {}] {
+        set arguments [list edges $dir --vdd $vdd --table $table --name $name --after $after]
+        foreach path $paths { lappend arguments --path {*}$path }
+        set states {}
+        foreach line [split [jitter::python {*}$arguments {*}$node_list] \n] {
+            if {[lindex $line 0] ne "state"} { error "noise_jitter: unread line '$line' from the edge states" }
+            lappend states [lrange $line 1 end]
+        }
+        lappend edge_sets $name $node_list $states $circuit
+    }
+
     # .noise at the phase points with the ring nodes forced; the bias nodes are held, so that their
-    # noise, which is common to every stage, is counted once through vctrl and not in each node
+    # noise, which is common to every stage, is counted once through the gate lines and not in each node
     set sources {"vnoise_input noise_input 0 dc 0 ac 1" "rnoise_input noise_input 0 1k"}
     set index 0
     foreach node $ring voltage [lindex $points 0] {
         lappend sources "vforce_$index $node 0 dc $voltage ac 0" "hsense_$index sense_$index 0 vforce_$index 1"
         incr index
     }
-    set bias_sources $sources
-    lappend bias_sources "hpump sense_pump 0 vpump 1"
+    set forced_ring $sources
     set index 0
     foreach {node voltage} $quiet {
         lappend sources "vquiet_$index $node 0 dc $voltage"
         incr index
     }
-    # the phase points are dealt over several decks, which run beside the bias deck
+    # the phase points are dealt over several decks, which run beside the other noise decks
+    set at_lock [list "alterparam vc=$vctrl" [jitter::band_lines $band] "reset"]
     set noise_jobs {}
     for {set share 0} {$share < $jitter::noise_decks} {incr share} {
-        set lines {}
+        set lines $at_lock
         set run 0
         foreach voltages $points j [lsearch -all $points *] {
             if {$j % $jitter::noise_decks != $share} { continue }
@@ -211,16 +325,63 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
         }
         lappend noise_jobs [jitter::write_deck $dir ring_noise_$share $header $netlist [join $sources \n] [join $lines \n]]
     }
-    lappend noise_jobs [jitter::write_deck $dir bias_noise $header $netlist [join $bias_sources \n] [join [list \
-        "noise v(sense_pump) vnoise_input dec 4 1k 100meg" "setplot noise1" "wrdata bias_noise.txt onoise_spectrum"] \n]]
+
+    # the ring's frequency noise from the bias: one run whose output is the noiseless sum of both gate
+    # lines through their own sensitivities, so every device's share is correlated across the lines
+    set bias_sources $forced_ring
+    lappend bias_sources "bline_sum line_sum 0 v=($kn)*v([dict get $jitter::lines n])+($kp)*v([dict get $jitter::lines p])"
+    lappend noise_jobs [jitter::write_deck $dir bias_noise $header $netlist [join $bias_sources \n] [join [list {*}$at_lock \
+        "noise v(line_sum) vnoise_input dec 4 1k 100meg 1" "setplot noise1" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata bias_noise.txt all"] \n]]
+
+    # the pump's output current with both sources on, as in the reset overlap of every locked cycle
+    set pump_sources $forced_ring
+    lappend pump_sources "vpump_meter pump_out vctrl 0" "hpump_sense pump_sense 0 vpump_meter 1"
+    set pump_circuit [jitter::circuit]
+    set held "xpump vdd_load 0 pump_input 0 pump_high 0 pump_high enable 0 vmid vctrl c1top charge_pump"
+    set conducting "xpump vdd_load 0 pump_input pump_high 0 pump_high 0 enable 0 vmid pump_out c1top charge_pump"
+    if {[string first $held $pump_circuit] < 0} { error "noise_jitter: no held charge pump in the tuning circuit" }
+    set pump_circuit [string map [list $held $conducting] $pump_circuit]
+    lappend noise_jobs [jitter::write_deck $dir pump_noise $header $netlist [join $pump_sources \n] [join [list {*}$at_lock \
+        "noise v(pump_sense) vnoise_input dec 4 1k 100meg" "setplot noise1" "wrdata pump_noise.txt onoise_spectrum"] \n] \
+        $pump_circuit]
+
+    # the noise current into each node of an edge path at its own crossing, every node of the cells
+    # forced to its voltage at that moment, and the node's capacitance
+    foreach {name node_list states circuit} $edge_sets {
+        # the filter nodes float in the pfd run's circuit, so they are held at vmid
+        set sources [list "vnoise_input noise_input 0 dc 0 ac 1" "rnoise_input noise_input 0 1k" \
+            "vhold_vctrl vctrl 0 dc $vmid" "vhold_c1top c1top 0 dc $vmid"]
+        if {$name eq "ring"} { set sources $forced_ring }
+        foreach node $node_list i [lsearch -all $node_list *] {
+            lappend sources "vedge_$i $node 0 dc 0 ac 0" "hedge_$i edge_sense_$i 0 vedge_$i 1"
+        }
+        set lines {}
+        if {$name eq "ring"} { set lines $at_lock }
+        set run 0
+        foreach state $states {
+            lassign $state k source i
+            foreach voltage [lrange $state 3 end] j [lsearch -all $node_list *] {
+                lappend lines "alter vedge_$j dc = $voltage"
+            }
+            incr run
+            lappend lines "noise v(edge_sense_$i) vnoise_input $jitter::edge_sweep" "setplot noise[expr {2 * $run - 1}]" \
+                "wrdata edge_noise_${name}_$k.txt onoise_spectrum" \
+                "alter @vedge_$i\[acmag\] = 1" "ac lin 1 1g 1g" \
+                "let cap_edge_${name}_$k = abs(imag(i(vedge_$i))) / (2 * pi * 1e9)" "print cap_edge_${name}_$k" \
+                "alter @vedge_$i\[acmag\] = 0"
+        }
+        lappend noise_jobs [jitter::write_deck $dir edge_noise_$name $header $netlist [join $sources \n] \
+            [join $lines \n] $circuit]
+    }
     jitter::run_decks noise $noise_jobs
 
     # phase noise and jitter by source
     set csv [file join $dir phase_noise.csv]
-    set output [jitter::python estimate $dir $parameters_file --vdd $vdd --kvco $kvco --gain $gain \
-        --unit-current $unit_current --frequency $frequency --csv $csv]
+    set output [jitter::python estimate $dir $parameters_file --vdd $vdd --frequency $frequency \
+        --on-time $on_time --csv $csv]
     set figures [printed_values $output {jitter_ps jitter_ring_ps jitter_bias_ps jitter_pump_ps jitter_resistor_ps
-        jitter_floor_ps jitter_buffer_ps ring_free_dbc_hz_1mhz ring_flicker_corner_mhz}]
+        jitter_pfd_ps jitter_divider_ps jitter_reference_ps jitter_buffer_ps ring_free_dbc_hz_1mhz ring_flicker_corner_mhz}]
     foreach line [split $output \n] {
         if {[string trim $line] ne ""} { puts $line }
     }
@@ -229,9 +390,36 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     print_figure jitter_f_mhz [expr {$frequency / 1e6}]
     print_figure jitter_kvco_mhz_per_v [expr {$kvco / 1e6}]
     print_figure jitter_unit_current_ua [expr {$unit_current * 1e6}]
-    print_figure jitter_bias_gain_ua_per_v [expr {$gain * 1e6}]
+    print_figure jitter_kn_mhz_per_v [expr {$kn / 1e6}]
+    print_figure jitter_kp_mhz_per_v [expr {$kp / 1e6}]
+    # the lines' share of Kvco, from how each line moved between the two trims
+    foreach side {n p} gain [list $kn $kp] {
+        set slope [expr {([dict get $trim high v$side] - [dict get $trim low v$side]) / $jitter::trim_step}]
+        print_figure jitter_${side}_line_kvco_pct [expr {100 * $gain * $slope / $kvco}] %.3g
+    }
+    print_figure jitter_line_step_ua [expr {$line_step * 1e6}] %.3g
+    foreach tag {n p} {
+        foreach side {n p} {
+            print_figure jitter_step_${tag}_d${side}_mv \
+                [expr {1e3 * ([dict get $line_runs $tag v$side] - [dict get $line_runs base v$side])}] %.4g
+        }
+        print_figure jitter_step_${tag}_df_mhz [expr {([dict get $line_runs $tag f] - $base_f) / 1e6}] %.4g
+    }
+    print_figure jitter_settle_ns [expr {$sense_settle * 1e9}] %.3g
+    foreach tag {low high} {
+        print_figure jitter_trim_${tag}_settle_error_ppm [expr {1e6 * [dict get $trim $tag settle_error]}] %.3g
+    }
+    foreach tag {base n p} {
+        print_figure jitter_line_${tag}_settle_error_ppm [expr {1e6 * [dict get $line_runs $tag settle_error]}] %.3g
+    }
+    print_figure jitter_pump_on_ns [expr {$on_time * 1e9}] %.3g
     print_figure jitter_trim_steps_per_cycle [expr {min([dict get $trim low steps], [dict get $trim high steps])}]
+    print_figure jitter_line_steps_per_cycle [expr {min([dict get $line_runs base steps], [dict get $line_runs n steps], \
+        [dict get $line_runs p steps])}]
     print_figure jitter_steps_per_cycle $steps
+    foreach {name node_list states circuit} $edge_sets {
+        print_figure jitter_edge_states_$name [llength $states] %d
+    }
     dict for {name seconds} [dict get $jitter::times decks] {
         lassign $seconds wall cpu
         print_figure jitter_${name}_wall_s $wall %.1f

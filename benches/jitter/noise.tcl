@@ -14,7 +14,7 @@ namespace eval jitter {
     # the gate-line nodes that follow each side's diode, and the current step into each as a share of
     # the unit current
     variable lines {n xvco.nbias p xvco.pbias}
-    variable line_step 0.03
+    variable line_step 0.05
     variable edge_sweep "dec 2 1k 100meg"
 }
 source [file join $jitter::root benches lib spice.tcl]

@@ -532,3 +532,33 @@ def test_plot_names_its_run(tmp_path):
     output = tmp_path / "phase_noise.png"
     assert plot_phase_noise.main([str(path), str(output), "--run", "model bench at typical"]) == 0
     assert output.stat().st_size > 1000
+
+
+def _edge_run(tmp_path, source="pfd"):
+    state = {"node": "xpfd.up", "time_s": 25e-9, "slew_v_per_s": 1.8e10, "voltages": {"xpfd.up": 0.9}, "source": source}
+    (tmp_path / "edges_cells.json").write_text(json.dumps({"nodes": ["xpfd.up"], "states": [state]}))
+    (tmp_path / "edge_noise_cells.log").write_text("cap_edge_cells_0 = 2e-14\n")
+    (tmp_path / "edge_noise_cells_0.txt").write_text("1e3 4e-12\n1e6 4e-12\n1e8 4e-12\n")
+
+
+def test_edge_timing_from_a_run(tmp_path):
+    _edge_run(tmp_path)
+    frequency = np.array([1e4, 1e6])
+    timing = jitter.edge_timing(tmp_path, 1.8, {"pfd": 50e6}, frequency)
+    expected = 1.8 * 1.6e-23 / ((2e-14) ** 2 * (1.8e10) ** 3 * 50e6)
+    assert timing["pfd"] == pytest.approx(np.full(2, expected), rel=1e-9)
+
+
+def test_edge_timing_fails_without_its_runs(tmp_path):
+    frequency = np.array([1e4, 1e6])
+    with pytest.raises(jitter.InputError):
+        jitter.edge_timing(tmp_path, 1.8, {"pfd": 50e6}, frequency)
+    _edge_run(tmp_path, source="floor")
+    with pytest.raises(jitter.InputError):
+        jitter.edge_timing(tmp_path, 1.8, {"pfd": 50e6}, frequency)
+    _edge_run(tmp_path)
+    with pytest.raises(jitter.InputError):
+        jitter.edge_timing(tmp_path, 1.8, {"pfd": 50e6, "divider": 50e6}, frequency)
+    (tmp_path / "edge_noise_cells.log").write_text("cap_edge_cells_1 = 2e-14\n")
+    with pytest.raises(jitter.InputError):
+        jitter.edge_timing(tmp_path, 1.8, {"pfd": 50e6}, frequency)

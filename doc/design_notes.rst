@@ -875,7 +875,7 @@ The pump's .noise holds up and down high, with the pump's output read through a 
 vctrl, and the noise is scaled by the time that both sources conduct in lock, measured as the up pulse
 of the edges deck. The filter resistor's noise is 4kTR at the fitted R.
 
-The estimate at typical (the model bench run by signoff sim at commit 907e5e1, SPICE_WORKERS=2, on
+The estimate at typical (the model bench run by signoff sim at commit e8c34a1, SPICE_WORKERS=2, on
 the schematic) is 63.8 ps rms against the row's 15 ps:
 
 =================  ==========  ============
@@ -1215,14 +1215,14 @@ These settles and counts were kept, because no shorter one holds:
 
 Jitter estimate run time
    The gate-line runs, the PFD's edges run and the edge .noise decks add about 180 s of CPU to the
-   estimate. In the typical run above (SPICE_WORKERS=2, beside other work at a load average near 15) the
-   bench took 1328 s: 682 s of block measurement, 16 s of model runs and 630 s of jitter estimate, whose
-   decks took 969 s of CPU (trims and the PFD's edges 92 s, kicked, reference and line runs 627 s, .noise
-   250 s). Dealt over four workers in the bench's order, the same decks take 37, 167 and 68 s for the
-   three phases of the estimate and about 215 s for the block measurements, so with the 35 s of model
-   runs and Python that load cost, the bench at typical comes to about 540 s against the 600 s that a
+   estimate. In the typical run above (SPICE_WORKERS=2, beside other work at a load average near 11) the
+   bench took 1182 s: 598 s of block measurement, 14 s of model runs and 571 s of jitter estimate, whose
+   decks took 908 s of CPU (trims and the PFD's edges 82 s, kicked, reference and line runs 568 s, .noise
+   258 s). Dealt over four workers in the bench's order, the same decks take 34, 152 and 70 s for the
+   three phases of the estimate and about 217 s for the block measurements, so with the 50 s of model
+   runs and Python that load cost, the bench at typical comes to about 520 s against the 600 s that a
    third of its time-out allows. That figure is computed from the decks' CPU times and was not run with
-   four workers. The longest single path is still a kicked run (127 to 143 s of CPU here).
+   four workers. The longest single path is still a kicked run (105 to 126 s of CPU here).
 
 Restart runs waited for the band decks
    In the last CI run the first band round at typical ran four band decks of five runs each, and then

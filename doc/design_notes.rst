@@ -823,21 +823,22 @@ cells at 700 MHz, and model/jitter.py shapes each source through the loop of mod
 Kvco at the corner with the fitted pump gain and filter, N = 14) and integrates it from 10 kHz to
 25 MHz. Every source reaches the output through its own simulated transfer:
 
-================  =================================================  ==================================
-Source            Simulation                                         Transfer to the output phase
-================  =================================================  ==================================
-ring devices      impulse sensitivity from charge kicks, .noise      Hajimiri's relations, loop
-                  into each ring node at 24 points of the cycle      high-pass
-bias              one .noise of Kn v(nbias) + Kp v(pbias)            frequency noise over f squared,
-                                                                     loop high-pass
-charge pump       .noise of the pump's output current with both      gated by the measured overlap,
-                  sources on                                         2 pi / Icp, closed loop
-filter resistor   4kTR                                               through C2 against C1, Kvco / f,
-                                                                     loop high-pass
-PFD, divider,     edge timing from .noise into each node at its      reference phase, closed loop
-reference drivers own crossing
-clock buffer      edge timing as above, at 700 MHz                  none (outside the loop)
-================  =================================================  ==================================
+==================  ================================================  ===============================
+Source              Simulation                                        Transfer to the output phase
+==================  ================================================  ===============================
+ring devices        impulse sensitivity from charge kicks, .noise     Hajimiri's relations, loop
+                    into each ring node at 24 points of the cycle     high-pass
+bias                one .noise of Kn v(nbias) + Kp v(pbias)           frequency noise over f squared,
+                                                                      loop high-pass
+charge pump         .noise of the pump's output current with both     gated by the measured overlap,
+                    sources on                                        2 pi / Icp, closed loop
+filter resistor     4kTR                                              through C2 against C1,
+                                                                      Kvco / f, loop high-pass
+PFD and divider     edge timing from .noise into each node at its     reference phase, closed loop
+                    own crossing
+reference drivers   the same                                          reference phase, closed loop
+clock buffer        edge timing as above, at 700 MHz                  none (outside the loop)
+==================  ================================================  ===============================
 
 The ring's impulse sensitivity comes from 20 charge kicks of 2 fC a node, shared over three kicked
 transients of 103 ns that keep each kick's phase (trap, 200 steps a cycle, the tuning bench's loads),
@@ -894,8 +895,8 @@ reference drivers  0.02        below 0.01
 
 Kn is 3.07 GHz/V and Kp -0.48 GHz/V at band 7 and 0.961 V. Through each line's slope between the trims
 they give 87.2% and 14.4% of the measured Kvco of 294 MHz/V, 101.6% together. Of the bias term's
-power, 69% is flicker noise. The n unit diode XMNU gives 43%, the floor in bias_startup (XM1 and XMPR)
-16%, and the converter's tail and mirror devices (XMNTR, XMNX, XMNS and others) most of the rest. This
+power, 69% is flicker noise. The n unit diode XMNU gives 43%, the floor devices of bias_startup (XM1
+and XMPR) 16%, and the converter's tail and mirror devices (XMNTR, XMNX, XMNS and others) most of the rest. This
 is the calibrating loop's circuit, and the bias redesign for noise is not in it. The ISF's mean is the
 least certain figure of the ring's term. From 20 kicks a node it moved by up to 0.5 between two runs
 whose trims differed by 0.3%, and the ring's share moved from 6.4 to 6.7 ps.
@@ -905,10 +906,10 @@ phase noise by source that the bench writes (phase_noise.csv in its run folder).
 Bias taken at the pump's mirror input
    The estimate took the bias noise as the noise of the unit current at the charge pump's mirror input,
    carried to the ring through Kvco over the bias gain, and gave 76.3 ps in the last CI run. That current
-   counts the p-side diode's feed device XMNC at full weight (34% of its noise) although it gives 0.95% of
-   the frequency's (design review T2), and it misses how the n and p lines share a device's noise. The bias now reaches the
-   ring through both lines' own measured sensitivities in one correlated .noise, which gives 63.4 ps for
-   the same circuit.
+   counts the p-side diode's feed device XMNC at full weight (34% of its noise) although it gives 0.95%
+   of the frequency's (design review T2), and it misses how the n and p lines share a device's noise.
+   The bias now reaches the ring through both lines' own measured sensitivities in one correlated
+   .noise, which gives 63.4 ps for the same circuit.
 
 Noise decks at the circuit's default control voltage
    The ring and bias .noise decks never set the control voltage or the band, so their operating points
@@ -919,17 +920,17 @@ Noise decks at the circuit's default control voltage
 
 Reference, PFD, divider and buffer assumed
    The floor of reference, PFD and divider was an assumed figure of merit of -210 dBc/Hz and the buffer
-   an allowance of 0.1 ps an edge. Both are now simulated edge by edge, as above. In the first run the
-   divider's window counted the source nodes inside its series stacks, whose crossings time nothing and
-   whose 1.3 to 2 fF gave 1.2 to 2.8 ps an edge, and the divider read 1.19 ps. With only the nodes that
-   drive a gate it reads 0.16 ps.
+   an allowance of 0.1 ps an edge. Both are now simulated edge by edge, as above. In the first run
+   (noise_jitter by hand on the parameter file of a typical model run) the divider's window counted the
+   source nodes inside its series stacks, whose crossings time nothing and whose 1.3 to 2 fF gave 1.2 to
+   2.8 ps an edge, and the divider read 1.19 ps. With only the nodes that drive a gate it reads 0.16 ps.
 
 Ring not settled at 50 ns
    The line and trim runs read the frequency over seven cycles from 50 ns and again over seven cycles
    from about 39 ns. In the run above the two windows differed by -0.09% to -0.12%, so the ring had not
-   settled to 0.1% at 50 ns, which the gate-line switches explain (design review T1). The three line runs
-   start alike and drift alike, and the n run drifted 0.024% more than the unstepped run, about 0.7% of
-   its 23 MHz step. The bench prints the wait and the settle error of every run (jitter_settle_ns and
+   settled to 0.1% at 50 ns, the slow settling of design review T1. The three line runs start alike and
+   drift alike, and the n run drifted 0.024% more than the unstepped run, about 0.7% of its 23 MHz
+   step. The bench prints the wait and the settle error of every run (jitter_settle_ns and
    jitter_*_settle_error_ppm).
 
 Kick run too slow

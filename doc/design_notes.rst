@@ -196,6 +196,13 @@ Bias noise four times its budget
    new bias (1.582 against 1.583 at typical, operating points), so the shortfall does not come from
    the bias, and it is open.
 
+   The band hold misses at typical: -8.42% at 700 MHz (+10.5% at 350 MHz), with the 700 MHz band's
+   centre 6.1% higher hot than cold (signoff sim of tuning_hold, schematic). The same bench on the band
+   switches in the drains with the bias as it was gives -5.85% and 4.99%, so most of the miss comes
+   with the switches, and the stacked diode adds about 1.1% of drift, because its ratio to a single unit
+   rises with temperature. A floor with less of the near-PTAT half, or a two by two stack (11.0 ps in
+   place of 9.7 ps, 3.2% of ratio drift against 4.5%), would take some of it back. Neither is run yet.
+
 Charge pump and PFD
 -------------------
 

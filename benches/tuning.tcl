@@ -1,4 +1,5 @@
 set here [file dirname [file normalize [info script]]]
+set root [file dirname $here]
 source [file join $here lib spice.tcl]
 source [file join $here tuning figures.tcl]
 source [file join $here tuning oscillator.tcl]
@@ -37,18 +38,18 @@ set workers 4
 # KLU gave the same edges to seven digits and took 7% less time a step (typical, band 8 at 1.25 V)
 set solver_options {klu}
 
-# settle before counting. The ring still slows down at the end of every run, so every count reads
-# high. Against a count from 70 ns (band 0 from 50 ns), long runs of band 0 at 0.45 V and bands 8
-# and 15 at 1.25 V read high by at most:
+# settle before counting. Against a count from 70 ns, runs of band 0 at 0.45 V and bands 8 and 15 at
+# 1.25 V counted over three cycles read off by at most (magnitude, schematic):
 #   settle    typical   slow     fast     slow, -40 C
-#   15 ns     3.86%     4.08%    1.63%    1.26%
-#   30 ns     1.79%     1.30%    0.22%    0.67%
-# The grid, the centres and the Kvco points count from 15 ns, because the band edges, the overlap and
-# the highest frequency stay far from their limits. The band hold keeps 30 ns, though its end bands,
-# which serve only as guesses, count from 15 ns. Pushing keeps 40 ns.
+#   15 ns     0.14%     0.22%    0.11%    0.08%
+#   20 ns     0.08%     0.12%    0.06%    0.07%
+#   30 ns     0.04%     0.07%    0.02%    0.02%
+#   50 ns     0.004%    0.012%   0.003%   0.003%
+# The grid, the centres and the Kvco points count from 15 ns and the band hold from 20 ns. Pushing
+# and the control step count from 50 ns, and the control step's run prints its own settle errors.
 set cycles 3
 set grid_settle 15e-9
-set hold_settle 30e-9
+set hold_settle 20e-9
 set short_settle $grid_settle
 proc short_point {tag band vctrl supply f_guess {f_least {}}} {
     global settle short_settle transients
@@ -81,6 +82,58 @@ proc run_groups {groups {others {}}} {
     return [concat [lmap group $groups {dict get $joined [lindex $group 0]}] [lrange $texts [llength $items] end]]
 }
 set phases {}
+
+# the ring started at the band and control for the target, then vctrl stepped by control_step_v once
+# it has settled: the settle error reads the count from settle_wait after run rises against the count
+# just before the step, and the step gives the time constant with which the ring follows vctrl
+set run_rise 0.35e-9
+set settle_wait 50e-9
+set settled_from 100e-9
+set control_step_time 150e-9
+set control_step_v 0.02
+set control_followed 45e-9
+proc control_deck {band vctrl f_target} {
+    global dir header netlist circuit vdd run_rise control_step_time control_step_v control_followed
+    set step [expr {1.0 / ($f_target * 1.15 * 50)}]
+    set stop [expr {$control_step_time + $control_followed}]
+    set source "vcontrol vctrl 0 pwl(0 $vctrl $control_step_time $vctrl [expr {$control_step_time + 100e-12}]\
+        [expr {$vctrl + $control_step_v}])"
+    set stepped $circuit
+    if {![regsub -line {^vcontrol vctrl 0 .*$} $stepped $source stepped]} {
+        error "no vcontrol source in the oscillator circuit"
+    }
+    set data [file join $dir control.txt]
+    set sources [lsearch -all -inline -not -glob [split [source_lines $band $vctrl 1] \n] {alter vcontrol *}]
+    set control [join [list {*}$sources "save v(clk)" "tran $step $stop 0 $step" \
+        "set wr_singlescale" "set wr_vecnames" "wrdata $data v(clk)" \
+        "let control_points = length(time)" "print control_points" "rusage everything"] \n]
+    set lines [list "* vco tuning bench, control step" ".include $header" ".include $netlist" $stepped \
+        ".control\nset num_threads=1\noption method=trap\noption klu\n$control\n.endc\n.end"]
+    set deck [file join $dir control.cir]
+    write_file $deck [join $lines \n]\n
+    return [list $deck [file join $dir control.log] $data $stop]
+}
+
+proc control_figures {text data stop} {
+    global vdd run_rise settle_wait settled_from control_step_time control_step_v lowest_steps grid_settle hold_settle
+    if {![info exists ::env(PYTHONPATH)] || $::env(PYTHONPATH) eq ""} {
+        set ::env(PYTHONPATH) $::root
+    } elseif {$::root ni [split $::env(PYTHONPATH) :]} {
+        set ::env(PYTHONPATH) $::root:$::env(PYTHONPATH)
+    }
+    if {[catch {exec python3 -m model.ring_control $data --vdd $vdd --start $run_rise --wait $settle_wait \
+                    --settled-from $settled_from --step-time $control_step_time --step-v $control_step_v \
+                    --short-wait $grid_settle --short-wait $hold_settle 2>@1} output]} {
+        error "control step measurement failed: $output"
+    }
+    set short [lmap wait [list $grid_settle $hold_settle] {format settle_error_%.0fns_pct [expr {$wait * 1e9}]}]
+    set values [printed_values $output [list settled_mhz settle_error_pct control_tau_ns control_gain_mhz_per_v {*}$short]]
+    dict set values grid_settle_error_pct [dict get $values [lindex $short 0]]
+    dict set values hold_settle_error_pct [dict get $values [lindex $short 1]]
+    set steps [expr {[printed_value $text control_points] / ($stop * [dict get $values settled_mhz] * 1e6)}]
+    if {$steps < $lowest_steps} { set lowest_steps $steps }
+    return $values
+}
 
 # vmid from the operating point, and both end bands at vmid, which scale the later steps and lengths.
 # Their step is set for the fastest corner and their length for the slowest, so they also serve as
@@ -231,7 +284,7 @@ if {$part eq "grid"} {
     }
 
     # supply pushing and ring power at 700 MHz, counted over eight cycles because the step is only 1%
-    set settle 40e-9
+    set settle $settle_wait
     set cycles 8
     set chosen [lindex $used 0]
     set v700 [control_for $controls $curve($chosen) [lindex $targets 0] $vmid]
@@ -242,13 +295,17 @@ if {$part eq "grid"} {
     incr transients 3
     set cycles 3
 
-    # the divider at 30% above the ring's highest frequency, driven by a clean clock, beside them
+    # the divider at 30% above the ring's highest frequency, driven by a clean clock, and the control
+    # step at 700 MHz, beside them
     set margin_clock_mhz [expr {1.3 * $f_max / 1e6}]
     set margin_folder [file join $dir divider_margin]
     file mkdir $margin_folder
     set margin_check [divider_check::count_deck $margin_folder $header $netlist $margin_clock_mhz]
-    set text [lindex [run_groups [list [list supply $items {} [expr {$workers - 1}]]] \
-        [list [list [dict get $margin_check deck] [dict get $margin_check log]]]] 0]
+    set control_job [control_deck $chosen $v700 [lindex $targets 0]]
+    set texts [run_groups [list [list supply $items {} [expr {max(1, $workers - 2)}]]] \
+        [list [list [dict get $margin_check deck] [dict get $margin_check log]] [lrange $control_job 0 1]]]
+    set text [lindex $texts 0]
+    set control_text [lindex $texts 2]
     set divider_margin_ok [divider_check::counted $margin_check]
 
     lassign [result $text p0] f700 power700
@@ -265,6 +322,17 @@ if {$part eq "grid"} {
 
     # figures
     print_figure pushing_pct_per_pct [pushing_pct_per_pct $f_minus $f700 $f_plus $supply_step_pct]
+    set control [control_figures $control_text [lindex $control_job 2] [lindex $control_job 3]]
+    print_figure control_tau_ns [dict get $control control_tau_ns]
+    print_figure control_gain_mhz_per_v [dict get $control control_gain_mhz_per_v]
+    print_figure settle_error_pct [expr {abs([dict get $control settle_error_pct])}]
+    print_figure settle_error_signed_pct [dict get $control settle_error_pct]
+    print_figure settle_wait_ns [expr {$settle_wait * 1e9}]
+    print_figure settled_read_ns [expr {$settled_from * 1e9}]
+    print_figure grid_settle_ns [expr {$grid_settle * 1e9}]
+    print_figure grid_settle_error_pct [dict get $control grid_settle_error_pct]
+    print_figure hold_settle_ns [expr {$hold_settle * 1e9}]
+    print_figure hold_settle_error_pct [dict get $control hold_settle_error_pct]
     # bands without a vmid run get their slope over the whole window only
     for {set band 0} {$band < 16} {incr band} {
         set tag [format b%02d $band]

@@ -145,6 +145,41 @@ Floor current blended for the band hold
    350 MHz, because the low bands still drift more than the high ones. A higher coefficient for the four
    always-on starving units than for the band units would close that gap, and is not designed.
 
+Gate lines behind band switches at threshold
+   Each band's starving gates hung on their own line behind an nfet pass device (0.5/0.15 um, gate at
+   vdd or the band bit). Passing nbias (about 0.9 V) with the body at vss, that device sat at or below
+   threshold at 1.71 V, 2.1 MOhm at ss, -40 C. The ring's kickback through the starving devices'
+   gate-drain capacitance moves the lines when the ring starts, and they came back through megohms, so
+   the ring drifted for about 300 ns after a start at slow and counts from 15 ns read up to 4.1% high.
+   The lines also put a pole inside the loop: the ring followed a 20 mV step of vctrl with 10.2 ns at
+   typical (band 7 at 0.85 V, a scratch deck of the schematic). A transmission gate cannot mend this at
+   1.71 V, because both an nfet_01v8_lvt and a pfet passing 0.9 V stay near threshold there with body
+   effect. Switches in the starving units' sources were tried next and dropped. An off unit with its gate
+   at nbias conducts into its floating source on every edge, and with 4 um switches band 7 ran 44% fast
+   at typical, while a switch in an on unit's source degenerates it against its diode.
+
+   The band switches now sit in series with each band group's drains (nfet from the stage's nmos
+   starving node, pfet from its pmos node, gates at the band bit and its inverse), and both gate lines
+   connect straight to nbias and pbias. Each switch has its full gate drive at every corner and
+   crossing, its drop takes only saturation margin, and a band change moves neither line. The switch
+   width sets how much capacitance the stage node shares with the output on every edge, and that sets
+   the band ends: with 3 um (nfet) and 8 um (pfet) per unit band 7 ran 39% faster than with 1 and 4 um
+   and band 15 spanned only 7% over the window, and with 0.5 and 2 um it ran 14% slower. With 1 and 4 um
+   band 15 at 1.25 V reads 1238 MHz at typical, against 1239 MHz before. Counts from 15 ns now read at
+   most 0.22% high against counts from 70 ns, where they read up to 4.1% high before (the table in the
+   tuning bench).
+
+   The tuning bench now steps vctrl by 20 mV in a ring settled at the 700 MHz band and fits one pole to
+   its cycles (model/ring_control.py). It read 4.76 ns at typical, 6.68 ns at slow, 3.82 ns at fast and
+   5.19 ns at slow, -40 C, and the count 50 ns after run rises sat within 0.02% of the settled count at
+   every corner (signoff sim of tuning by hand, schematic; the typical run had the step at 200 ns, the
+   others at 150 ns). The time constant misses its 5 ns at slow because pbias, the pmos unit diode
+   with all 95 pmos starving units on its line, has a pole near 16 ns there (13 ns at typical), against
+   5.3 ns for nbias, and the pmos line carries about a seventh of the ring's gain. That pole belongs to
+   the bias distribution and is left open. Pushing at 700 MHz, now counted from 50 ns, rose to 0.48 %/%
+   at typical, 0.95 %/% at slow and 1.32 %/% at slow, -40 C (0.17 %/% at fast), against 0.01 to 0.85 %/%
+   before, and band 15 spans only 1.11 over the window at slow. The cause of either was not simulated.
+
 Charge pump and PFD
 -------------------
 

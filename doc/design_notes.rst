@@ -165,20 +165,34 @@ Gate lines behind band switches at threshold
    width sets how much capacitance the stage node shares with the output on every edge, and that sets
    the band ends: with 3 um (nfet) and 8 um (pfet) per unit band 7 ran 39% faster than with 1 and 4 um
    and band 15 spanned only 7% over the window, and with 0.5 and 2 um it ran 14% slower. With 1 and 4 um
-   band 15 at 1.25 V reads 1238 MHz at typical, against 1239 MHz before. Counts from 15 ns now read at
+   band 15 at 1.25 V reads 1241 MHz at typical in the tuning bench, against 1239 MHz before. Counts from 15 ns now read at
    most 0.22% high against counts from 70 ns, where they read up to 4.1% high before (the table in the
-   tuning bench).
+   tuning bench). A band change from 7 to 8 in a running ring, where all four bits switch, moves nbias
+   and pbias by 4 to 6 mV, and the frequency overshoots its new value by at most 0.24% and comes within
+   0.1% of it 6.9 ns after the change at typical and 7.8 ns after it at slow, -40 C (scratch decks of
+   the schematic at vmid).
 
    The tuning bench now steps vctrl by 20 mV in a ring settled at the 700 MHz band and fits one pole to
    its cycles (model/ring_control.py). It read 4.76 ns at typical, 6.68 ns at slow, 3.82 ns at fast and
    5.19 ns at slow, -40 C, and the count 50 ns after run rises sat within 0.02% of the settled count at
    every corner (signoff sim of tuning by hand, schematic; the typical run had the step at 200 ns, the
-   others at 150 ns). The time constant misses its 5 ns at slow because pbias, the pmos unit diode
-   with all 95 pmos starving units on its line, has a pole near 16 ns there (13 ns at typical), against
-   5.3 ns for nbias, and the pmos line carries about a seventh of the ring's gain. That pole belongs to
+   others at 150 ns). Scratch decks of the same step read 6.05 ns at ff, 125 C, 1.71 V (band 7,
+   788 MHz) and 4.77 ns at ss, -40 C, 1.89 V (band 10, 742 MHz). The time constant misses its 5 ns when
+   hot because pbias, the pmos unit diode with all 95 pmos starving units on its line, has a pole near
+   16 ns at slow (13 ns at typical) against 5.3 ns for nbias (scratch decks of band 7 with 3 and 8 um
+   switches), and the pmos line carries about a seventh of the ring's gain. That pole belongs to
    the bias distribution and is left open. Pushing at 700 MHz, now counted from 50 ns, rose to 0.48 %/%
    at typical, 0.95 %/% at slow and 1.32 %/% at slow, -40 C (0.17 %/% at fast), against 0.01 to 0.85 %/%
    before, and band 15 spans only 1.11 over the window at slow. The cause of either was not simulated.
+
+   The band hold no longer holds. At typical the 700 MHz band's centre at vmid reads 696.9 MHz at -40 C
+   and 770.1 MHz at 125 C (a drift of 5.0% about the mean, against 2.1% before), the search keeps band 7
+   at 125 C and 1.89 V and band 9 at -40 C and 1.71 V, and the margin reads -5.85% against 15.2% before
+   (signoff sim of tuning_hold, schematic). The floor's blend of near-PTAT current and RN was set to
+   cancel the drift of the ring behind the old pass devices, so it must be set again for this ring.
+   The frequency also depends strongly on the switches' size (band 7 moved by 39% and -14% with 3 and
+   8 um and with 0.5 and 2 um a unit), and the switches' conductance follows the supply through their
+   gate drive, which may explain part of the higher pushing. Slow and fast were not run.
 
 Charge pump and PFD
 -------------------

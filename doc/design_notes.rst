@@ -177,10 +177,10 @@ Gate lines behind band switches at threshold
    5.19 ns at slow, -40 C, and the count 50 ns after run rises sat within 0.02% of the settled count at
    every corner (signoff sim of tuning by hand, schematic; the typical run had the step at 200 ns, the
    others at 150 ns). Scratch decks of the same step read 6.05 ns at ff, 125 C, 1.71 V (band 7,
-   788 MHz) and 4.77 ns at ss, -40 C, 1.89 V (band 10, 742 MHz). The time constant misses its 5 ns at slow
-   and at ff, 125 C mainly because pbias, the pmos unit diode with all 95 pmos starving units on its line, has a pole near
-   16 ns at slow (13 ns at typical) against 5.3 ns for nbias (scratch decks of band 7 with 3 and 8 um
-   switches), and the pmos line carries about a seventh of the ring's gain. That pole belongs to
+   788 MHz) and 4.77 ns at ss, -40 C, 1.89 V (band 10, 742 MHz). The time constant misses its 5 ns
+   at slow and at ff, 125 C mainly because pbias, the pmos unit diode with all 95 pmos starving units
+   on its line, has a pole near 16 ns at slow (13 ns at typical) against 5.3 ns for nbias (scratch
+   decks of band 7 with 3 and 8 um switches), and the pmos line carries about a seventh of the ring's gain. That pole belongs to
    the bias distribution and is left open. Pushing at 700 MHz, now counted from 50 ns, rose to 0.48 %/%
    at typical, 0.95 %/% at slow and 1.32 %/% at slow, -40 C (0.17 %/% at fast), against 0.01 to 0.85 %/%
    before, and band 15 spans only 1.11 over the window at slow. The cause of either was not simulated.

@@ -226,7 +226,10 @@ Bias noise four times its budget
    bias_startup 2.5%. The phase delay from vctrl to the line sum at 1 MHz fell from 4.8 to 3.0 ns at
    typical, from 4.3 to 2.8 ns with ss devices at -40 C and 1.71 V and from 5.3 to 3.3 ns with ss
    devices at 125 C and 1.71 V (typical passives), because the unit diode drives the gate lines with
-   five times the transconductance. The DC current of the bias rose by 0.83 mA, 1.5 mW at 1.8 V.
+   five times the transconductance. The DC current of the bias rose by 0.83 mA, 1.5 mW at 1.8 V. The
+   project's estimate reads 13.54 ps at typical, 11.26 ps of it from the bias and 7.35 ps from the
+   ring (signoff sim of model, model estimate from schematic simulations), and the standby current,
+   with the bias still on in standby, 1224 uA.
    Before the band switches moved into the starving groups' drains, the same design gave 15.4 ps, 41%
    of it the thermal noise of the gate-line switches. A plain diode of five units gave 25 ps there, and
    a four by four stack 0.3 ps less than three by three but with a ratio to one unit that spreads more

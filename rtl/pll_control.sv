@@ -5,6 +5,7 @@ module pll_control #(
     parameter logic [3:0] RESET_BAND = 4'd8,
     parameter int BIAS_SETTLE_CYCLES = 4,
     parameter int RING_START_CYCLES = 4,
+    parameter int WAKE_CYCLES = 25,
     parameter int LOCK_CYCLES = 32,
     parameter int UNLOCK_CYCLES = 8,
     parameter int COUNT_SETTLE_CYCLES = 16,
@@ -283,8 +284,6 @@ module pll_control #(
                 // counting band search with the filter preset to vmid
                 SEARCH: begin
                     if (standby) begin
-                        run <= 1'b0;
-                        divider_reset_b <= 1'b0;
                         hold_filter <= 1'b1;
                         search_after_wake <= 1'b1;
                         state <= STANDBY;
@@ -412,16 +411,15 @@ module pll_control #(
 
                 ACQUIRE: begin
                     if (standby) begin
-                        run <= 1'b0;
-                        divider_reset_b <= 1'b0;
                         loop_closed <= 1'b0;
                         hold_filter <= 1'b1;
                         search_after_wake <= 1'b0;
                         state <= STANDBY;
                     end else if (!loop_closed) begin
-                        // wake: ring start, then the divider restarts on this rising edge and the pfd and
-                        // pump follow on the falling edge
-                        if (step_count == 5'(RING_START_CYCLES - 1)) begin
+                        // wake: run restarts the ring and its bias, then the divider restarts on this rising
+                        // edge and the pfd and pump follow on the falling edge. The wait is long because the
+                        // floor line, kicked as the gated bias restarts, takes some 500 ns to settle to 0.2%
+                        if (step_count == 5'(WAKE_CYCLES - 1)) begin
                             step_count <= '0;
                             divider_reset_b <= 1'b1;
                             loop_closed <= 1'b1;
@@ -456,8 +454,6 @@ module pll_control #(
 
                 LOCKED, FAILED: begin
                     if (standby) begin
-                        run <= 1'b0;
-                        divider_reset_b <= 1'b0;
                         loop_closed <= 1'b0;
                         hold_filter <= 1'b1;
                         search_after_wake <= state == FAILED;
@@ -506,8 +502,14 @@ module pll_control #(
                     end
                 end
 
+                // run also gates the ring's bias, so the ring and divider stop one cycle after entry, once the
+                // falling edge has tri-stated the pump and ended any preset
                 STANDBY: begin
                     step_count <= '0;
+                    if (!pfd_enable && !pump_enable && !preset) begin
+                        run <= 1'b0;
+                        divider_reset_b <= 1'b0;
+                    end
                     if (!standby) begin
                         run <= 1'b1;
                         if (search_after_wake || pending) begin

@@ -41,6 +41,17 @@ module reset_test;
 
     always @(posedge preset) preset_seen = 1'b1;
 
+    // edge times at standby entry and wake; run also gates the ring's bias
+    realtime run_fell = 0.0;
+    realtime run_rose = 0.0;
+    realtime pump_fell = 0.0;
+    realtime pump_rose = 0.0;
+
+    always @(negedge run) run_fell = $realtime;
+    always @(posedge run) run_rose = $realtime;
+    always @(negedge pump_enable) pump_fell = $realtime;
+    always @(posedge pump_enable) pump_rose = $realtime;
+
 
     task automatic wait_lock(input int cycles);
         for (int cycle = 0; cycle < cycles && !lock; cycle++) @(posedge ref_clk);
@@ -141,11 +152,15 @@ module reset_test;
         check("standby_outputs", !run && !divider_reset_b && !pfd_enable && !pump_enable && !preset && bias_enable
               && !lock && n == 4'd14 && band == 4'd3 && status_read == 8'd0,
               $sformatf("outputs %b status %b", outputs, status_read));
+        check("standby_pump_before_ring", pump_fell > 0.0 && pump_fell < run_fell,
+              $sformatf("pump_enable fell at %0.1f ns, run at %0.1f ns", pump_fell, run_fell));
         preset_seen = 1'b0;
         write_register(2'd1, 8'h02);
-        repeat (60) @(posedge ref_clk);
+        repeat (90) @(posedge ref_clk);
         check("wake_without_preset", !preset_seen && run && pfd_enable && lock,
               $sformatf("preset seen %b outputs %b", preset_seen, outputs));
+        check("wake_ring_before_pump", run_rose > run_fell && pump_rose - run_rose >= 500.0,
+              $sformatf("run rose at %0.1f ns, pump_enable at %0.1f ns", run_rose, pump_rose));
 
         // standby during a search, then a fresh search on wake
         write_register(2'd1, 8'h00);

@@ -7,7 +7,13 @@ Vfb_src fb_src 0 pwl(0 0
 + {45n+offset+kick} 0 {45n+offset+kick+100p} {vdd} {45n+offset+kick+10n} {vdd} {45n+offset+kick+10.1n} 0
 + {65n+offset} 0 {65n+offset+100p} {vdd} {65n+offset+10n} {vdd} {65n+offset+10.1n} 0
 + {85n+offset} 0 {85n+offset+100p} {vdd} {85n+offset+10n} {vdd} {85n+offset+10.1n} 0
-+ {105n+offset} 0 {105n+offset+100p} {vdd} {105n+offset+10n} {vdd} {105n+offset+10.1n} 0)
++ {105n+offset} 0 {105n+offset+100p} {vdd} {105n+offset+10n} {vdd} {105n+offset+10.1n} 0
++ {125n+offset} 0 {125n+offset+100p} {vdd} {125n+offset+10n} {vdd} {125n+offset+10.1n} 0
++ {145n+offset} 0 {145n+offset+100p} {vdd} {145n+offset+10n} {vdd} {145n+offset+10.1n} 0
++ {165n+offset} 0 {165n+offset+100p} {vdd} {165n+offset+10n} {vdd} {165n+offset+10.1n} 0
++ {185n+offset} 0 {185n+offset+100p} {vdd} {185n+offset+10n} {vdd} {185n+offset+10.1n} 0
++ {205n+offset} 0 {205n+offset+100p} {vdd} {205n+offset+10n} {vdd} {205n+offset+10.1n} 0
++ {225n+offset} 0 {225n+offset+100p} {vdd} {225n+offset+10n} {vdd} {225n+offset+10.1n} 0)
 Xref1 ref_src 0 0 vdd vdd ref_n sky130_fd_sc_hd__inv_2
 Xref2 ref_n 0 0 vdd vdd ref sky130_fd_sc_hd__inv_2
 Xfb1 fb_src 0 0 vdd vdd fb_n sky130_fd_sc_hd__inv_2
@@ -19,8 +25,10 @@ Xpre2 preset_n 0 0 vdd vdd preset sky130_fd_sc_hd__inv_2
 
 Vdd vdd 0 {vdd}
 
-* bias and a stopped ring give pump_bias and vmid, and the ring's pair loads vctrl
+* bias and ring give pump_bias and vmid, and the ring's pair loads vctrl; each deck drives run, because
+* the ring's bias falls to its standby keep-alive while run is low
 Xbias vdd 0 vdd floor_bias bias_ok bias_startup
-Xvco vdd 0 vctrl floor_bias 0 0 0 0 0 clk pump_bias vmid vco
+Xvco vdd 0 vctrl floor_bias 0 0 0 0 run clk pump_bias vmid vco
+.ic v(xvco.n1)=0
 Cwire_floor floor_bias 0 20f
 Cwire_pump pump_bias 0 20f

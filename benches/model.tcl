@@ -64,6 +64,10 @@ print_figure standby_ua $standby
 set channel [open [file join $folder blocks blocks.txt]]
 set blocks [read $channel]
 close $channel
+foreach block $::model_blocks::standby_blocks {
+    set name standby_supply_${block}_a
+    print_figure standby_ua_$block [expr {[dict get [printed_values $blocks $name] $name] * 1e6}]
+}
 print_figure steps_per_cycle [dict get [printed_values $blocks steps_per_cycle_min] steps_per_cycle_min] %.0f
 foreach {-> name seconds} [regexp -all -inline -line {^(\w+_(?:wall|cpu)_s) = (-?[0-9.]+)$} $blocks] {
     print_figure measure_$name $seconds %.1f

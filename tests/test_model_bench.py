@@ -59,3 +59,35 @@ def test_restart_run_names_carry_the_band():
     assert int(cost) == pytest.approx((5e-9 * 700e6 + 45.37) * 67.5, rel=1e-3)
     assert measures == "28"
     assert bare == "0"
+
+
+STANDBY_LOG = """standby_startup = 2.3e-05
+standby_vco = 2.4e-05
+standby_pump = 1.4e-05
+standby_pfd = 1.0e-09
+standby_divider = 1.0e-08
+standby_buffer = 2.0e-09
+"""
+
+
+def breakdown(log, total):
+    return tcl("set text {" + log + "}\n"
+               f"dict for {{block current}} [model_blocks::standby_breakdown $text {total}] {{ puts \"$block $current\" }}")
+
+
+def test_standby_breakdown_reads_every_block():
+    done = breakdown(STANDBY_LOG, 6.1013e-05)
+    assert done.returncode == 0, done.stderr
+    currents = {line.split()[0]: float(line.split()[1]) for line in done.stdout.splitlines()}
+    assert currents == {"startup": 2.3e-05, "vco": 2.4e-05, "pump": 1.4e-05, "pfd": 1.0e-09, "divider": 1.0e-08,
+                        "buffer": 2.0e-09}
+
+
+@pytest.mark.parametrize("log, total", [
+    (STANDBY_LOG, 2 * 6.1013e-05),
+    (STANDBY_LOG.replace("standby_pump = 1.4e-05\n", ""), 6.1013e-05),
+    (STANDBY_LOG.replace("1.4e-05", "garbled"), 6.1013e-05),
+    ("", 0.0),
+])
+def test_standby_breakdown_fails_on_a_wrong_sum_or_a_missing_block(log, total):
+    assert breakdown(log, total).returncode != 0

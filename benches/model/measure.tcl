@@ -11,6 +11,7 @@ namespace eval model_blocks {
     variable targets {350e6 700e6}
     variable workers 6
     variable times {}
+    variable standby_blocks {startup vco pump pfd divider buffer}
 }
 
 source [file join $::model_blocks::root benches lib spice.tcl]
@@ -77,6 +78,23 @@ proc model_blocks::ring_deck {name control} {
 # the jobs side by side; each phase's wall and CPU time is kept for the bench's figures
 proc model_blocks::run_jobs {phase jobs} {
     return [run_timed_jobs ::model_blocks::times $phase $jobs $::model_blocks::workers]
+}
+
+# standby supply current of each block at the middle of the window, read from the standby deck's log;
+# the blocks must add up to the total that the deck printed
+proc model_blocks::standby_breakdown {text total} {
+    set currents [dict create]
+    set sum 0.0
+    foreach block $::model_blocks::standby_blocks {
+        set current [log_value $text standby_$block]
+        if {![string is double -strict $current]} { error "standby_$block is not a number: $current" }
+        dict set currents $block $current
+        set sum [expr {$sum + $current}]
+    }
+    if {abs($sum - $total) > 1e-3 * abs($total) + 1e-9} {
+        error "standby blocks add up to $sum A, not the printed total $total A"
+    }
+    return $currents
 }
 
 proc model_blocks::guess {band vctrl} {
@@ -224,13 +242,17 @@ proc model_blocks::measure {dir header netlist vdd} {
     lappend jobs [model_blocks::ring_deck model_unit [join $lines \n]]
 
     # standby: net leakage into the filter nodes at both ends and the middle of the window, and the
-    # supply current
+    # supply current of each block
     set lines {}
+    set blocks $::model_blocks::standby_blocks
     foreach level [list $low [expr {($low + $high) / 2.0}] $high] index {0 1 2} {
         lappend lines "alter vforce dc=$level" "alter vforce_c1 dc=$level" "op" \
-            "let leakage$index = i(vforce) + i(vforce_c1)" "let supply$index = -i(vsupply)" \
+            "let leakage$index = i(vforce) + i(vforce_c1)" \
+            "let supply$index = -([join [lmap block $blocks {string cat i(vsupply_ $block )}] { + }])" \
             "print leakage$index supply$index"
     }
+    lappend lines {*}[lmap block $blocks {string cat "let standby_$block = -i(vsupply_$block)"}] \
+        "print [join [lmap block $blocks {string cat standby_ $block}]]"
     lappend jobs [model_blocks::deck $dir model_standby "analog core in standby" standby.cir [join $lines \n] 1]
 
     # loop filter from its admittances at 1 MHz
@@ -364,6 +386,9 @@ proc model_blocks::measure {dir header netlist vdd} {
     foreach index {0 1 2} { lappend leakages [log_value $standby_text leakage$index] }
     lappend figures "leakage_vctrl_v = $low [expr {($low + $high) / 2.0}] $high" "leakage_a = $leakages" \
         "standby_supply_a = [log_value $standby_text supply1]"
+    dict for {block current} [model_blocks::standby_breakdown $standby_text [log_value $standby_text supply1]] {
+        lappend figures "standby_supply_${block}_a = $current"
+    }
 
     lappend figures "filter_frequency_hz = 1e6" \
         "filter_top_s = [log_value $filter_text y_top_re] [log_value $filter_text y_top_im]" \

@@ -250,9 +250,11 @@ proc model_blocks::measure {dir header netlist vdd} {
             "let leakage$index = i(vforce) + i(vforce_c1)" \
             "let supply$index = -([join [lmap block $blocks {string cat i(vsupply_ $block )}] { + }])" \
             "print leakage$index supply$index"
+        if {$index == 1} {
+            lappend lines {*}[lmap block $blocks {string cat "let standby_$block = -i(vsupply_$block)"}] \
+                "print [join [lmap block $blocks {string cat standby_ $block}]]"
+        }
     }
-    lappend lines {*}[lmap block $blocks {string cat "let standby_$block = -i(vsupply_$block)"}] \
-        "print [join [lmap block $blocks {string cat standby_ $block}]]"
     lappend jobs [model_blocks::deck $dir model_standby "analog core in standby" standby.cir [join $lines \n] 1]
 
     # loop filter from its admittances at 1 MHz

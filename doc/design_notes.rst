@@ -145,6 +145,46 @@ Floor current blended for the band hold
    350 MHz, because the low bands still drift more than the high ones. A higher coefficient for the four
    always-on starving units than for the band units would close that gap, and is not designed.
 
+Standby kept 17% of the locked current
+   In standby the ring and divider stopped, but the ring's bias, the converter and the pump ran on, and
+   the analog core drew 383.5 uA at typical (operating point of the model bench's standby deck, design
+   review T4). run now gates the bias in vco: a pfet in series with RN at vdd, and pfet cascode switches
+   under the floor units (MPF) and the converter's tails (MPTR), all driven by run_b. The floor line itself
+   is left alone, so bias_startup stays enabled and any filter later put on that line keeps its charge. A
+   keep-alive of about 6 uA (MPK behind MSK, on while run is low) still feeds the unit diode, so pump_bias
+   biases the pump's buffer and the switch nodes stay parked at vctrl. With run high I_unit moves by -0.1
+   to -0.5% across the corners (operating points by hand, schematic). The model bench's standby deck
+   (`signoff sim signoff/pll.toml model --corner typical`, schematic) now reads:
+
+   =============  ==========  ==========
+   Block          27 C        125 C
+   =============  ==========  ==========
+   bias_startup   23.41 uA    26.65 uA
+   vco            22.38 uA    31.11 uA
+   charge_pump    13.18 uA    20.78 uA
+   pfd            0.002 uA    0.24 uA
+   divider        0.006 uA    0.59 uA
+   clock_buffer   0.002 uA    0.28 uA
+   total          58.98 uA    79.66 uA
+   =============  ==========  ==========
+
+   The same run gave relock in 1.75 us after 100 us of standby at 125 C (2.21 us at 27 C), against 3 us.
+
+Floor line kicked at a wake
+   When MPF and MPTR stop, their drains rise to vdd and their channels take up charge from the floor line.
+   At a wake that charge returns and kicked floor_bias by -50 mV, and bias_startup's core, with its 4 pF
+   compensation, brought the floor back over about a microsecond: the ring ran 1.5% slow 60 to 100 ns after
+   run and still 0.4% slow at 1 us (typical, the ring near 250 MHz at 0.85 V, against the same ring with its
+   bias kept on, ring started by hand, schematic). The keep-alive now has the gate area of MPF and MPTR
+   (W = 38, L = 2.4 um against their 92 um2), so the charge it gives up as it stops nearly cancels theirs.
+   The kick fell to -35 mV. 400 to 500 ns after run the ring was then within 0.16% of its frequency at
+   1 to 1.5 us, where the ring with its bias kept on was within 0.11%. At slow (ss, 125 C) it was within
+   0.30%, and at fast (ff, -40 C) within 0.08%. pll_control therefore waits 25 reference cycles (500 ns)
+   after run before it restarts the divider and releases the pump, and the pump's mirrors and buffer have
+   long settled by then. The time model takes the ring's start only to 1%
+   (ring_start_s), so the residual drift at the release is not in the relock figure. The keep-alive must
+   be resized with MPF and MPTR.
+
 Charge pump and PFD
 -------------------
 
@@ -419,6 +459,15 @@ Band search ran away on a divider that drops pulses
    The search now keeps the count of the highest band it found too slow and takes a higher trial that
    counts fewer edges as too fast, and its final pair keeps the lower band unless the upper counts more
    edges. The same case now ends on band 10, the nearest.
+
+Standby stopped the ring before the pump
+   Standby dropped run and divider_reset_b on the rising edge where it opened the loop, and the PFD and pump
+   were disabled only on the next falling edge (design review T9). Once run gates the ring's bias as well,
+   the pump would have run on a collapsing bias for those 10 ns. Standby now opens the loop first, and the
+   ring, the divider and the bias stop on the next rising edge, once the pump is tri-stated and any preset
+   has ended. The Icarus reset test checks that order (standby_pump_before_ring) and the wake's wait
+   (wake_ring_before_pump). The copy of pll_control before this change fails the first, and a copy that
+   waits 20 cycles fails the second.
 
 Loop bench
 ----------

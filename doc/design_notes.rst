@@ -496,8 +496,9 @@ through which the ring follows vctrl. The stand-in's curve is scaled to give 700
 The transistor run is the whole deck of spice/pll.spice started in lock. Both filter nodes are set by .ic
 (without uic) to lock_vctrl_v, so the run does not wait for the settling run and both run side by side. In
 lock pll_control drives only levels, so sources hold band, N, run, bias_enable and preset through the
-logic's 1 kOhm drivers. The ring starts on a rising reference edge, the divider restarts four edges later
-and the PFD and pump are released on the next falling edge, as pll_control wakes the loop from standby.
+logic's 1 kOhm drivers. The ring and its bias start on a rising reference edge, the divider restarts 25
+edges later and the PFD and pump are released on the next falling edge, as pll_control wakes the loop from
+standby. The loop bench has not been run with the 25-edge wake, which adds 420 ns to both decks.
 In one deck ten reference cycles in lock are followed by a 1 ns reference phase step, which is followed
 for 12 cycles. In a second deck, run beside it, six cycles in lock are followed by a 0.5% reference
 frequency step, which is followed for 14 cycles.

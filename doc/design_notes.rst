@@ -154,21 +154,31 @@ Standby kept 17% of the locked current
    keep-alive of about 6 uA (MPK behind MSK, on while run is low) still feeds the unit diode, so pump_bias
    biases the pump's buffer and the switch nodes stay parked at vctrl. With run high I_unit moves by -0.1
    to -0.5% across the corners (operating points by hand, schematic). The model bench's standby deck
-   (`signoff sim signoff/pll.toml model --corner typical`, schematic) now reads:
+   (`signoff sim signoff/pll.toml model --corner typical`, then `--corner slow,fast`, schematic) now reads
+   the supply current of each block at vctrl = 0.85 V, and the same runs gave relock after 100 us of
+   standby at 125 C:
 
-   =============  ==========  ==========
-   Block          27 C        125 C
-   =============  ==========  ==========
-   bias_startup   23.41 uA    26.65 uA
-   vco            22.38 uA    31.11 uA
-   charge_pump    13.18 uA    20.78 uA
-   pfd            0.002 uA    0.24 uA
-   divider        0.006 uA    0.59 uA
-   clock_buffer   0.002 uA    0.28 uA
-   total          58.98 uA    79.66 uA
-   =============  ==========  ==========
+   ==============  ==========  ==========  ==========  ==========  ==========
+   Block           typical     typical,    slow        fast        fast,
+                   27 C        125 C       125 C       -40 C       125 C
+   ==============  ==========  ==========  ==========  ==========  ==========
+   bias_startup    23.41 uA    26.65 uA    23.21 uA    24.54 uA    32.78 uA
+   vco             22.38 uA    31.11 uA    25.84 uA    20.30 uA    52.77 uA
+   charge_pump     13.18 uA    20.78 uA    17.61 uA    10.36 uA    27.89 uA
+   pfd             0.002 uA    0.24 uA     0.04 uA     0.0005 uA   1.73 uA
+   divider         0.006 uA    0.59 uA     0.12 uA     12.03 uA    3.57 uA
+   clock_buffer    0.002 uA    0.28 uA     0.03 uA     0.0005 uA   2.70 uA
+   total           58.98 uA    79.66 uA    66.86 uA    67.23 uA    121.4 uA
+   relock                      1.75 us     2.69 us                 1.57 us
+   ==============  ==========  ==========  ==========  ==========  ==========
 
-   The same run gave relock in 1.75 us after 100 us of standby at 125 C (2.21 us at 27 C), against 3 us.
+   Of the relock time, 420 ns is the longer wake below (1.33 us at typical and 125 C with the 4-cycle
+   wake, from benches/logic/model_runs.tcl on the same parameter file). At slow the loop sits in band 12,
+   where the same runs read fref/BW 67.5 and 1.51 dB of peaking at N = 14 at the band's worst drift.
+   The pump bench reads 0.13 fC of charge released at a wake and 0.04 fC at a start (enable_charge_fc,
+   `signoff sim signoff/pll.toml pump --corner typical`), and the net vctrl leakage in standby at 125 C
+   stays at 0.20 nA at every corner (pump_standby), so the buffer's keep-alive current still parks the
+   switch nodes. In the pump decks that need the bias on, run is now high and the ring runs.
 
 Floor line kicked at a wake
    When MPF and MPTR stop, their drains rise to vdd and their channels take up charge from the floor line.

@@ -39,8 +39,6 @@ foreach path [list $header $netlist $stdcells] {
 cd $env(SIGNOFF_DIR)
 
 set period 20e-9
-# reference cycles from run to the pump's release at a wake, pll_control's WAKE_CYCLES
-set wake_cycles 25
 set window {0.45 0.85 1.25}
 set jobs {}
 set names {}
@@ -115,23 +113,18 @@ if {$part eq "standby"} {
 
         # release as pll_control does it: enable rises on a falling reference edge, with preset falling on the
         # same edge at a start and already low at a wake, and the first rising edge comes 10 ns later. A wake
-        # raises run on a rising edge, and with it the ring's bias from its standby keep-alive, and releases
-        # the pump wake_cycles reference cycles later. A wake starts at 0.45 V, where the pump current is
-        # least. Each release is compared with the same windows of a run whose pump was already enabled, with
-        # run high throughout. 50 ps steps moved the charge of these two cycles by 2.7 fC against 10 ps
-        # steps, and 20 ps steps came within 0.1 fC.
-        foreach {case ic preset release} [list wake ".ic v(vctrl)=0.45 v(c1top)=0.45" 0 \
-            [expr {15.5e-9 + $wake_cycles * $period}] start "" 1 15.5e-9] {
-            set stop [expr {$release + 47.5e-9}]
+        # starts at 0.45 V, where the pump current is least. Each release is compared with the same windows
+        # of a run whose pump was already enabled. 50 ps steps moved the charge of these two cycles by 2.7 fC
+        # against 10 ps steps, and 20 ps steps came within 0.1 fC.
+        foreach {case ic preset} [list wake ".ic v(vctrl)=0.45 v(c1top)=0.45" 0 start "" 1] {
             set runs {}
             foreach {run asleep} {released 1 enabled 0} {
-                lappend runs "alterparam asleep=$asleep" "alterparam starting=$preset" "alterparam release=$release" \
-                    "reset" {*}[transient ${case}_$run 2p $stop 20p] \
-                    "meas tran ${case}_${run}_vctrl integ i(vmeter) from=[expr {$release - 1e-9}] to=[expr {$release + 47e-9}]" \
-                    "meas tran ${case}_${run}_c1 integ i(vmeter_c1) from=[expr {$release - 1e-9}] to=[expr {$release + 47e-9}]" \
+                lappend runs "alterparam asleep=$asleep" "alterparam starting=$preset" "reset" \
+                    {*}[transient ${case}_$run 2p 63n 20p] \
+                    "meas tran ${case}_${run}_vctrl integ i(vmeter) from=14.5n to=62.5n" \
+                    "meas tran ${case}_${run}_c1 integ i(vmeter_c1) from=14.5n to=62.5n" \
                     "print ${case}_${run}_vctrl ${case}_${run}_c1"
             }
-            dict set release_stops $case $stop
             deck release release_$case [list @IC@ $ic @RUNS@ [join $runs \n]]
         }
 
@@ -273,7 +266,7 @@ if {!$sampled && $part eq "all"} {
         set name release_$case
         lassign [values $name [list ${case}_released_vctrl ${case}_released_c1 ${case}_enabled_vctrl \
             ${case}_enabled_c1]] released_vctrl released_c1 enabled_vctrl enabled_c1
-        count_steps $name [list ${case}_released ${case}_enabled] [dict get $release_stops $case]
+        count_steps $name [list ${case}_released ${case}_enabled] 63e-9
         set charge [pump_excess_charge [list $enabled_vctrl $enabled_c1] [list $released_vctrl $released_c1]]
         figure enable_${case}_fc [expr {$charge * 1e15}]
         lappend releases $charge

@@ -145,55 +145,29 @@ Floor current blended for the band hold
    350 MHz, because the low bands still drift more than the high ones. A higher coefficient for the four
    always-on starving units than for the band units would close that gap, and is not designed.
 
-Standby kept 17% of the locked current
-   In standby the ring and divider stopped, but the ring's bias, the converter and the pump ran on, and
-   the analog core drew 383.5 uA at typical (operating point of the model bench's standby deck, design
-   review T4). run now gates the bias in vco: a pfet in series with RN at vdd, and pfet cascode switches
-   under the floor units (MPF) and the converter's tails (MPTR), all driven by run_b. The floor line itself
-   is left alone, so bias_startup stays enabled and any filter later put on that line keeps its charge. A
-   keep-alive of about 6 uA (MPK behind MSK, on while run is low) still feeds the unit diode, so pump_bias
-   biases the pump's buffer and the switch nodes stay parked at vctrl. With run high I_unit moves by -0.1
-   to -0.5% across the corners (operating points by hand, schematic). The model bench's standby deck
-   (`signoff sim signoff/pll.toml model --corner typical`, then `--corner slow,fast`, schematic) now reads
-   the supply current of each block at vctrl = 0.85 V, and the same runs gave relock after 100 us of
-   standby at 125 C:
+Standby gating withdrawn
+   In standby the analog core draws 383.5 uA at typical, most of it in the ring's bias, the converter and
+   the pump (design review T4). A gated version was built and measured, then withdrawn. run gated the bias
+   in vco: a pfet in series with RN at vdd, pfet cascode switches under the floor units (MPF) and the
+   converter's tails (MPTR), and a keep-alive of about 6 uA into the unit diode while run was low, so
+   pump_bias still biased the pump's buffer and the switch nodes stayed parked. bias_startup stayed enabled,
+   so the floor line kept its level. The model bench's standby deck read 58.98 uA at typical and 27 C,
+   79.66 uA at typical and 125 C, 66.86 uA at slow, 67.23 uA at fast and 121.4 uA at fast and 125 C, with
+   the pump's wake charge at 0.13 fC and the standby leakage at 0.20 nA (signoff sim of the model, pump and
+   pump_standby benches, schematic).
 
-   ==============  ==========  ==========  ==========  ==========  ==========
-   Block           typical     typical,    slow        fast        fast,
-                   27 C        125 C       125 C       -40 C       125 C
-   ==============  ==========  ==========  ==========  ==========  ==========
-   bias_startup    23.41 uA    26.65 uA    23.21 uA    24.54 uA    32.78 uA
-   vco             22.38 uA    31.11 uA    25.84 uA    20.30 uA    52.77 uA
-   charge_pump     13.18 uA    20.78 uA    17.61 uA    10.36 uA    27.89 uA
-   pfd             0.002 uA    0.24 uA     0.04 uA     0.0005 uA   1.73 uA
-   divider         0.006 uA    0.59 uA     0.12 uA     12.03 uA    3.57 uA
-   clock_buffer    0.002 uA    0.28 uA     0.03 uA     0.0005 uA   2.70 uA
-   total           58.98 uA    79.66 uA    66.86 uA    67.23 uA    121.4 uA
-   relock                      1.75 us     2.69 us                 1.57 us
-   ==============  ==========  ==========  ==========  ==========  ==========
-
-   Of the relock time, 420 ns is the longer wake below (1.33 us at typical and 125 C with the 4-cycle
-   wake, from benches/logic/model_runs.tcl on the same parameter file). At slow the loop sits in band 12,
-   where the same runs read fref/BW 67.5 and 1.51 dB of peaking at N = 14 at the band's worst drift.
-   The pump bench reads 0.13 fC of charge released at a wake and 0.04 fC at a start (enable_charge_fc,
-   `signoff sim signoff/pll.toml pump --corner typical`), and the net vctrl leakage in standby at 125 C
-   stays at 0.20 nA at every corner (pump_standby), so the buffer's keep-alive current still parks the
-   switch nodes. In the pump decks that need the bias on, run is now high and the ring runs.
-
-Floor line kicked at a wake
-   When MPF and MPTR stop, their drains rise to vdd and their channels take up charge from the floor line.
-   At a wake that charge returns and kicked floor_bias by -50 mV, and bias_startup's core, with its 4 pF
-   compensation, brought the floor back over about a microsecond: the ring ran 1.5% slow 60 to 100 ns after
-   run and still 0.4% slow at 1 us (typical, the ring near 250 MHz at 0.85 V, against the same ring with its
-   bias kept on, ring started by hand, schematic). The keep-alive now has the gate area of MPF and MPTR
-   (W = 38, L = 2.4 um against their 92 um2), so the charge it gives up as it stops nearly cancels theirs.
-   The kick fell to -35 mV. 400 to 500 ns after run the ring was then within 0.16% of its frequency at
-   1 to 1.5 us, where the ring with its bias kept on was within 0.11%. At slow (ss, 125 C) it was within
-   0.30%, and at fast (ff, -40 C) within 0.08%. pll_control therefore waits 25 reference cycles (500 ns)
-   after run before it restarts the divider and releases the pump, and the pump's mirrors and buffer have
-   long settled by then. The time model takes the ring's start only to 1%
-   (ring_start_s), so the residual drift at the release is not in the relock figure. The keep-alive must
-   be resized with MPF and MPTR.
+   Two faults followed. First, MPF and MPTR give up their channel charge to the floor line as they start,
+   which kicked floor_bias by -50 mV at a wake. bias_startup's core, with its 4 pF compensation, then took
+   about a microsecond to bring the floor back, and the ring ran 1.5% slow 60 to 100 ns after run and 0.4%
+   slow at 1 us (typical, ring started by hand against the same ring with its bias kept on, schematic). A
+   keep-alive with the gate area of MPF and MPTR (W = 38, L = 2.4 um) cut the kick to -35 mV, and a wake
+   that waited 25 cycles before the pump's release kept relock at 1.75 us (typical, 125 C) and 2.69 us
+   (slow). Second, the tuning bench and the model bench start every ring run by raising run from the
+   parked state and count from 15 or 20 ns, so they read the ring during the bias's restart. At slow band
+   15 read 805.5 MHz at vmid against 943.2 MHz without the gating, the model took band 12 for 700 MHz, and
+   fref/BW at N = 14 read 67.5 with 1.51 dB of peaking against 27.8 and 0.87 dB (signoff sim of the model
+   bench at slow, both revisions). Gating the floor's users needs either a floor line that does not feel
+   their start, or ring runs that start with the bias already running, before it can return.
 
 Charge pump and PFD
 -------------------
@@ -472,12 +446,12 @@ Band search ran away on a divider that drops pulses
 
 Standby stopped the ring before the pump
    Standby dropped run and divider_reset_b on the rising edge where it opened the loop, and the PFD and pump
-   were disabled only on the next falling edge (design review T9). Once run gates the ring's bias as well,
-   the pump would have run on a collapsing bias for those 10 ns. Standby now opens the loop first, and the
-   ring, the divider and the bias stop on the next rising edge, once the pump is tri-stated and any preset
-   has ended. The Icarus reset test checks that order (standby_pump_before_ring) and the wake's wait
-   (wake_ring_before_pump). The copy of pll_control before this change fails the first, and a copy that
-   waits 20 cycles fails the second.
+   were disabled only on the next falling edge (design review T9), so a PFD state left by the divider's
+   stop could pump into the held filter for 10 ns. Standby now opens the loop first, and the ring and the
+   divider stop on the next rising edge, once the pump is tri-stated and any preset has ended. The Icarus
+   reset test checks that order (standby_pump_before_ring) and the wake's order (wake_ring_before_pump).
+   The copy of pll_control before this change fails the first, and a copy that releases the pump two
+   cycles after run fails the second.
 
 Loop bench
 ----------
@@ -506,9 +480,8 @@ through which the ring follows vctrl. The stand-in's curve is scaled to give 700
 The transistor run is the whole deck of spice/pll.spice started in lock. Both filter nodes are set by .ic
 (without uic) to lock_vctrl_v, so the run does not wait for the settling run and both run side by side. In
 lock pll_control drives only levels, so sources hold band, N, run, bias_enable and preset through the
-logic's 1 kOhm drivers. The ring and its bias start on a rising reference edge, the divider restarts 25
-edges later and the PFD and pump are released on the next falling edge, as pll_control wakes the loop from
-standby. The loop bench has not been run with the 25-edge wake, which adds 420 ns to both decks.
+logic's 1 kOhm drivers. The ring starts on a rising reference edge, the divider restarts four edges later
+and the PFD and pump are released on the next falling edge, as pll_control wakes the loop from standby.
 In one deck ten reference cycles in lock are followed by a 1 ns reference phase step, which is followed
 for 12 cycles. In a second deck, run beside it, six cycles in lock are followed by a 0.5% reference
 frequency step, which is followed for 14 cycles.

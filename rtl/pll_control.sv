@@ -5,7 +5,7 @@ module pll_control #(
     parameter logic [3:0] RESET_BAND = 4'd8,
     parameter int BIAS_SETTLE_CYCLES = 4,
     parameter int RING_START_CYCLES = 4,
-    parameter int WAKE_CYCLES = 25,
+    parameter int WAKE_CYCLES = 4,
     parameter int LOCK_CYCLES = 32,
     parameter int UNLOCK_CYCLES = 8,
     parameter int COUNT_SETTLE_CYCLES = 16,
@@ -416,9 +416,8 @@ module pll_control #(
                         search_after_wake <= 1'b0;
                         state <= STANDBY;
                     end else if (!loop_closed) begin
-                        // wake: run restarts the ring and its bias, then the divider restarts on this rising
-                        // edge and the pfd and pump follow on the falling edge. The wait is long because the
-                        // floor line, kicked as the gated bias restarts, takes some 500 ns to settle to 0.2%
+                        // wake: ring start, then the divider restarts on this rising edge and the pfd and
+                        // pump follow on the falling edge
                         if (step_count == 5'(WAKE_CYCLES - 1)) begin
                             step_count <= '0;
                             divider_reset_b <= 1'b1;
@@ -502,8 +501,8 @@ module pll_control #(
                     end
                 end
 
-                // run also gates the ring's bias, so the ring and divider stop one cycle after entry, once the
-                // falling edge has tri-stated the pump and ended any preset
+                // the ring and divider stop one cycle after entry, once the falling edge has tri-stated the
+                // pump and ended any preset
                 STANDBY: begin
                     step_count <= '0;
                     if (!pfd_enable && !pump_enable && !preset) begin

@@ -6,9 +6,8 @@ namespace eval loop_runs {
     variable settling_steps 50
     # longest settling run, and the cycles after which it may stop once lock has settled
     variable settling_cycles 300
-    # pll_control's wake (WAKE_CYCLES): the ring and its bias run this many reference cycles before the
-    # divider restarts
-    variable ring_start_cycles 25
+    # pll_control's wake: the ring runs this many reference cycles before the divider restarts
+    variable ring_start_cycles 4
     # the phase step follows the ten lock cycles; the frequency step runs in a deck of its own beside it,
     # after fewer cycles, because the model carries the wake's settling on into the step's response
     variable lock_cycles 10

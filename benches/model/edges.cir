@@ -12,9 +12,9 @@ venable_src enable_src 0 {vdd}
 xen1 enable_src 0 0 vdd vdd enable_n sky130_fd_sc_hd__inv_2
 xen2 enable_n 0 0 vdd vdd enable sky130_fd_sc_hd__inv_2
 
-* bias and a running ring give pump_bias and vmid, as in lock, and the ring's pair loads vctrl
+* bias and a stopped ring give pump_bias and vmid, and the ring's pair loads vctrl
 xbias vdd 0 vdd floor_bias bias_ok bias_startup
-xvco vdd 0 vctrl floor_bias 0 0 0 0 vdd clk pump_bias vmid vco
+xvco vdd 0 vctrl floor_bias 0 0 0 0 0 clk pump_bias vmid vco
 cwire_floor floor_bias 0 20f
 cwire_pump pump_bias 0 20f
 
@@ -23,4 +23,4 @@ xpfd vdd 0 ref fb enable up up_b down down_b in_window pfd
 xpump vdd 0 pump_bias up up_b down down_b enable 0 vmid pump_out c1top charge_pump
 vmeter pump_out vctrl 0
 xfilter vctrl 0 c1top loop_filter
-.ic v(vctrl)={vstart} v(c1top)={vstart} v(xvco.n1)=0
+.ic v(vctrl)={vstart} v(c1top)={vstart}

@@ -12,9 +12,6 @@ namespace eval model_blocks {
     variable workers 6
     variable times {}
     variable standby_blocks {startup vco pump pfd divider buffer}
-    # clock edges read after run rises; run restarts the ring's bias as well, and the floor line it kicks
-    # leaves the ring more than 1% off for some tens of ns
-    variable start_edges 64
 }
 
 source [file join $::model_blocks::root benches lib spice.tcl]
@@ -137,8 +134,7 @@ proc model_blocks::centres {measured} {
 proc model_blocks::restart_run {band f_guess vmid vdd} {
     global steps_per_cycle margin
     set period [expr {1.0 / $f_guess}]
-    set edges $::model_blocks::start_edges
-    set release [expr {5e-9 + ($edges + 3.37) * $period}]
+    set release [expr {5e-9 + 27.37 * $period}]
     set stop [expr {$release + 18 * $period}]
     set step [expr {$period / ($steps_per_cycle * $margin)}]
     set threshold [expr {$vdd / 2.0}]
@@ -147,7 +143,7 @@ proc model_blocks::restart_run {band f_guess vmid vdd} {
         "alterparam running=0" "alterparam start=5n" "alterparam release=$release" \
         "alterparam n3=1" "alterparam n2=1" "alterparam n1=1" "alterparam n0=0" "reset" \
         "tran $step $stop 0 $step"]
-    for {set k 1} {$k <= $edges} {incr k} {
+    for {set k 1} {$k <= 24} {incr k} {
         lappend control "meas tran ${tag}_start_clk$k when v(clk)=$threshold rise=$k td=5n"
     }
     lappend control "meas tran ${tag}_release_at when v(reset_b)=$threshold rise=1" \
@@ -155,7 +151,7 @@ proc model_blocks::restart_run {band f_guess vmid vdd} {
         "meas tran ${tag}_restart_c1 when v(clk)=$threshold rise=1 td=\$&${tag}_release_at" \
         "meas tran ${tag}_restart_c2 when v(clk)=$threshold rise=15 td=\$&${tag}_release_at"
     set names [lmap name {release_at restart_fb restart_c1 restart_c2} {string cat ${tag}_ $name}]
-    for {set k 1} {$k <= $edges} {incr k} { lappend names ${tag}_start_clk$k }
+    for {set k 1} {$k <= 24} {incr k} { lappend names ${tag}_start_clk$k }
     lappend control "print [join $names]"
     return [list $tag [join $control \n] [expr {$stop / $step}]]
 }
@@ -347,7 +343,7 @@ proc model_blocks::measure {dir header netlist vdd} {
                 dict set found $name [log_value $text ${tag}_$name]
             }
             set edges {}
-            for {set k 1} {$k <= $::model_blocks::start_edges} {incr k} { lappend edges [log_value $text ${tag}_start_clk$k] }
+            for {set k 1} {$k <= 24} {incr k} { lappend edges [log_value $text ${tag}_start_clk$k] }
             dict set found edges $edges
             dict set restarts $band $found
         }

@@ -4,7 +4,6 @@
 .include @STDCELLS@
 .param offset=0 kick=0
 .include @DRIVERS@
-Vrun run 0 {vdd}
 Venable enable_src 0 {vdd}
 Vpreset preset_src 0 0
 Xpfd vdd 0 ref fb enable up up_b down down_b in_window pfd

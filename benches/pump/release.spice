@@ -2,9 +2,8 @@
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
-.param offset=0 kick=0 release=15.5n asleep=1 starting=0 waking=5.5n
+.param offset=0 kick=0 release=15.5n asleep=1 starting=0
 .include @DRIVERS@
-Vrun run 0 pwl(0 {vdd*(1-asleep*(1-starting))} {waking} {vdd*(1-asleep*(1-starting))} {waking+100p} {vdd})
 Venable enable_src 0 pwl(0 {vdd*(1-asleep)} {release} {vdd*(1-asleep)} {release+100p} {vdd})
 Vpreset preset_src 0 pwl(0 {vdd*starting} {release} {vdd*starting} {release+100p} 0)
 Xpfd vdd 0 ref fb enable up up_b down down_b in_window pfd

@@ -41,7 +41,7 @@ module reset_test;
 
     always @(posedge preset) preset_seen = 1'b1;
 
-    // edge times at standby entry and wake; run also gates the ring's bias
+    // edge times at standby entry and wake
     realtime run_fell = 0.0;
     realtime run_rose = 0.0;
     realtime pump_fell = 0.0;
@@ -156,10 +156,10 @@ module reset_test;
               $sformatf("pump_enable fell at %0.1f ns, run at %0.1f ns", pump_fell, run_fell));
         preset_seen = 1'b0;
         write_register(2'd1, 8'h02);
-        repeat (90) @(posedge ref_clk);
+        repeat (60) @(posedge ref_clk);
         check("wake_without_preset", !preset_seen && run && pfd_enable && lock,
               $sformatf("preset seen %b outputs %b", preset_seen, outputs));
-        check("wake_ring_before_pump", run_rose > run_fell && pump_rose - run_rose >= 500.0,
+        check("wake_ring_before_pump", run_rose > run_fell && pump_rose - run_rose >= 80.0,
               $sformatf("run rose at %0.1f ns, pump_enable at %0.1f ns", run_rose, pump_rose));
 
         // standby during a search, then a fresh search on wake

@@ -111,6 +111,16 @@ def worst_leakage(leakages):
     return float(leakages[np.argmax(np.abs(leakages))])
 
 
+def control_tau(taus):
+    # the loop is judged with the slowest control path measured, since a longer pole only adds peaking
+    taus = np.asarray(taus, dtype=float)
+    if taus.size == 0:
+        raise FitError("no control time constant")
+    if not np.all(taus > 0):
+        raise FitError(f"control time constants must be positive, got {taus.tolist()}")
+    return float(np.max(taus))
+
+
 def band_curves(blocks, controls):
     # bands not simulated follow f proportional to m ** exponent from the nearest simulated band, with the
     # exponent from band 0 and band 15 at vmid
@@ -161,6 +171,7 @@ def fit(blocks):
         "divider_restart_s": restart_latency(_one(blocks, "restart_release_s"), _one(blocks, "restart_fb_s"),
                                              _field(blocks, "restart_clock_s", 2), _one(blocks, "restart_n")),
         "ring_start_s": ring_start(_one(blocks, "run_rise_s"), _field(blocks, "ring_start_edges_s")),
+        "control_tau_s": control_tau(_field(blocks, "control_tau_s")),
         "standby_ua": _one(blocks, "standby_supply_a") * 1e6,
         "unit_current_vctrl_v": _field(blocks, "unit_current_vctrl_v"),
         "unit_current_a": _field(blocks, "unit_current_a"),

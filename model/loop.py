@@ -20,7 +20,7 @@ SEARCH_RESOLUTION = 2 / 64
 BAND_DRIFTS = (-0.05, -0.025, 0.0, 0.025, 0.05)
 
 SCALAR_KEYS = ("temp_c", "vdd_v", "fref_hz", "vmid_v", "pump_gain_a", "pump_offset_s", "r_ohm", "c1_f", "c2_f",
-               "window_s", "standby_leakage_a", "divider_restart_s", "ring_start_s", "standby_ua")
+               "window_s", "standby_leakage_a", "divider_restart_s", "ring_start_s", "standby_ua", "control_tau_s")
 LIST_KEYS = ("window_v", "band_vctrl_v", "unit_current_vctrl_v", "unit_current_a")
 
 
@@ -43,11 +43,14 @@ class Loop:
     c1: float
     c2: float
     fref: float | None = None
+    control_tau: float = 0.0
 
     def __post_init__(self):
         _require_positive(icp=self.icp, kvco=self.kvco, n=self.n, r=self.r, c1=self.c1)
         if not (math.isfinite(self.c2) and self.c2 >= 0):
             raise ValueError(f"c2 must be zero or positive, got {self.c2!r}")
+        if not (math.isfinite(self.control_tau) and self.control_tau >= 0):
+            raise ValueError(f"control_tau must be zero or positive, got {self.control_tau!r}")
         if self.fref is not None:
             _require_positive(fref=self.fref)
 
@@ -59,6 +62,9 @@ def impedance(loop, s):
 def open_loop_gain(loop, f):
     s = 2j * np.pi * np.asarray(f, dtype=float)
     gain = loop.icp / (2 * np.pi) * impedance(loop, s) * 2 * np.pi * loop.kvco / (s * loop.n)
+
+    # vctrl reaches the ring's frequency through the converter and the gate lines, one measured pole
+    gain = gain / (1 + s * loop.control_tau)
 
     # half a reference period of sampling delay
     if loop.fref is not None:
@@ -75,7 +81,7 @@ def crossover(loop):
     def excess(log_f):
         return np.log(np.abs(open_loop_gain(loop, np.exp(log_f))))
 
-    # |G| falls monotonically for a type-II third-order loop
+    # |G| falls monotonically for a type-II loop with real poles
     low, high = np.log(1e-3), np.log(1e12)
     if excess(low) < 0 or excess(high) > 0:
         raise ValueError("loop gain does not cross unity between 1 mHz and 1 THz")
@@ -180,8 +186,9 @@ def check_parameters(parameters):
     for key in ("fref_hz", "pump_gain_a", "r_ohm", "c1_f", "window_s", "ring_start_s"):
         if parameters[key] <= 0:
             raise ParameterError(f"{key} must be positive")
-    if parameters["c2_f"] < 0:
-        raise ParameterError("c2_f must not be negative")
+    for key in ("c2_f", "control_tau_s"):
+        if parameters[key] < 0:
+            raise ParameterError(f"{key} must not be negative")
 
     low, high = parameters["window_v"] if len(parameters["window_v"]) == 2 else (None, None)
     if low is None or not low < parameters["vmid_v"] < high:
@@ -280,19 +287,22 @@ def operating_points(parameters, n, drifts=BAND_DRIFTS):
             gain = (parameters["pump_gain_a"] * unit_current(parameters, vctrl)
                     / unit_current(parameters, parameters["vmid_v"]))
             loop = Loop(icp=gain, kvco=kvco, n=n, r=parameters["r_ohm"], c1=parameters["c1_f"],
-                        c2=parameters["c2_f"], fref=parameters["fref_hz"])
+                        c2=parameters["c2_f"], fref=parameters["fref_hz"], control_tau=parameters["control_tau_s"])
             points.append(OperatingPoint(n, band, drift, vctrl, loop))
     if not points:
         raise ParameterError(f"no band the search can leave reaches {target / 1e6:g} MHz inside the window")
     return points
 
 
-def resized(parameters, pump_scale=1.0, r_scale=1.0, c1_scale=1.0, c2_scale=1.0):
+def resized(parameters, pump_scale=1.0, r_scale=1.0, c1_scale=1.0, c2_scale=1.0, tau_scale=1.0):
     # a mirror ratio or filter scaled from the measured one, so the corner's spread of each part is kept
     _require_positive(pump_scale=pump_scale, r_scale=r_scale, c1_scale=c1_scale, c2_scale=c2_scale)
+    if not (math.isfinite(tau_scale) and tau_scale >= 0):
+        raise ValueError(f"tau_scale must be zero or positive, got {tau_scale!r}")
     return check_parameters(dict(parameters, pump_gain_a=parameters["pump_gain_a"] * pump_scale,
                                  r_ohm=parameters["r_ohm"] * r_scale, c1_f=parameters["c1_f"] * c1_scale,
-                                 c2_f=parameters["c2_f"] * c2_scale))
+                                 c2_f=parameters["c2_f"] * c2_scale,
+                                 control_tau_s=parameters["control_tau_s"] * tau_scale))
 
 
 def bandwidth_shortfall(ratio, limits=BANDWIDTH_LIMITS):
@@ -348,6 +358,7 @@ def main(argv=None):
     figures.add_argument("--r-scale", type=float, default=1.0, help="filter resistor over the measured one")
     figures.add_argument("--c1-scale", type=float, default=1.0, help="C1 over the measured one")
     figures.add_argument("--c2-scale", type=float, default=1.0, help="C2 over the measured one")
+    figures.add_argument("--tau-scale", type=float, default=1.0, help="ring control time constant over the measured one")
     args = parser.parse_args(argv)
 
     try:
@@ -355,7 +366,7 @@ def main(argv=None):
             sizing = size_loop(args.g, args.fref, args.fc, args.zeta, args.resistor)
         else:
             sizing = loop_figures(resized(read_parameters(args.parameters), args.pump_scale, args.r_scale,
-                                           args.c1_scale, args.c2_scale))
+                                           args.c1_scale, args.c2_scale, args.tau_scale))
     except ValueError as error:
         print(f"model.loop: {error}", file=sys.stderr)
         return 1

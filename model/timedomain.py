@@ -9,7 +9,7 @@ from model.loop import Loop
 
 NUMBER_KEYS = (
     "temp_c", "vdd_v", "fref_hz", "vmid_v", "pump_gain_a", "pump_offset_s", "r_ohm", "c1_f", "c2_f",
-    "window_s", "standby_leakage_a", "divider_restart_s", "ring_start_s", "standby_ua",
+    "window_s", "standby_leakage_a", "divider_restart_s", "ring_start_s", "standby_ua", "control_tau_s",
 )
 LIST_KEYS = ("window_v", "band_vctrl_v", "unit_current_vctrl_v", "unit_current_a")
 BANDS = 16
@@ -57,6 +57,8 @@ def check_parameters(raw):
     for key in ("fref_hz", "pump_gain_a", "r_ohm", "c1_f", "c2_f", "window_s", "vdd_v"):
         if parameters[key] <= 0:
             raise ValueError(f"{key} must be positive")
+    if parameters["control_tau_s"] < 0:
+        raise ValueError("control_tau_s must not be negative")
     return parameters
 
 
@@ -164,17 +166,31 @@ class AnalogLoop:
     pending_drops: int = field(init=False, default=0)
     forced_vctrl: float | None = field(init=False, default=None)
     controls: Controls = field(init=False, default_factory=Controls)
+    ring_control: float = field(init=False, default=0.0)
 
     def __post_init__(self):
         self.period = 1 / self.parameters["fref_hz"]
         self.loop = loop_at(self.parameters, 8, 10, self.parameters["vmid_v"])
         self.filter = Filter.of(self.loop, self.parameters["vmid_v"])
+        self.ring_control = self.filter.vctrl
         self.random = random.Random(self.seed)
 
     def frequency(self, band=None, vctrl=None):
         band = self.controls.band if band is None else band
-        vctrl = self.filter.vctrl if vctrl is None else vctrl
+        vctrl = self.ring_control if vctrl is None else vctrl
         return ring_frequency(self.parameters, band, vctrl)
+
+    # the ring's frequency follows vctrl through the measured pole of its control path, with vctrl taken
+    # as a ramp from start to its present value over dt
+    def _follow(self, dt, start=None):
+        tau = self.parameters["control_tau_s"]
+        end = self.filter.vctrl
+        if tau == 0:
+            self.ring_control = end
+        elif dt > 0:
+            start = end if start is None else start
+            decay = math.exp(-dt / tau)
+            self.ring_control = end + (self.ring_control - start) * decay - (end - start) * tau / dt * (1 - decay)
 
     def divided_rate(self, frequency):
         # a divider that drops pulses above its limit sees every other ring edge
@@ -256,13 +272,15 @@ class AnalogLoop:
         for when, kind in events + [(end, "end")]:
             if controls.preset:
                 self.filter.preset(parameters["vmid_v"])
-            else:
+            start_vctrl = self.filter.vctrl
+            if not controls.preset:
                 current = 0.0
                 if pumping:
                     current = gain * self.pfd_state
                 elif leaking:
                     current = parameters["standby_leakage_a"]
                 self.filter.advance(when - now, current)
+            self._follow(when - now, start_vctrl)
             now = when
 
             if kind == "end" or not controls.pfd_enable:
@@ -282,6 +300,7 @@ class AnalogLoop:
         if self.forced_vctrl is not None:
             self.filter.preset(self.forced_vctrl)
         self.filter.clamp(0.0, parameters["vdd_v"])
+        self._follow(0.0)
         self.time = end
 
         in_window = phase_error is not None and abs(phase_error) < parameters["window_s"] and self.pfd_state == 0

@@ -7,7 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.fit import FitError, filter_parts, fit, pump_line, read_blocks, restart_latency, ring_start, worst_leakage
+from model.fit import (FitError, control_tau, filter_parts, fit, pump_line, read_blocks, restart_latency, ring_start,
+                       worst_leakage)
 from model.loop import read_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -29,7 +30,7 @@ def blocks_text():
               "leakage_vctrl_v = 0.45 0.85 1.25", "leakage_a = 2e-10 -6e-10 4e-10", "standby_supply_a = 5.2e-05",
               "filter_frequency_hz = 1e6", "filter_top_s = 5e-05 2.827433e-04", "filter_control_s = 5e-05 6.911504e-06",
               "restart_n = 14", "restart_release_s = 6.05e-08", "restart_fb_s = 8.2e-08",
-              "restart_clock_s = 6.1e-08 8.1e-08", "run_rise_s = 5.05e-09",
+              "restart_clock_s = 6.1e-08 8.1e-08", "run_rise_s = 5.05e-09", "control_tau_s = 6.4e-09 3.1e-09",
               "ring_start_edges_s = " + " ".join(f"{5.05e-9 + 3e-9 + 1.5e-9 * k + (0.4e-9 if k < 3 else 0):.6e}" for k in range(20))]
     return "\n".join(lines) + "\n"
 
@@ -84,6 +85,17 @@ def test_worst_leakage_in_either_order(values, expected):
     assert worst_leakage(values) == expected
 
 
+@pytest.mark.parametrize("taus", [[6.4e-9, 3.1e-9], [3.1e-9, 6.4e-9]])
+def test_control_tau_is_the_slower_band_in_either_order(taus):
+    assert control_tau(taus) == 6.4e-9
+
+
+@pytest.mark.parametrize("taus", [[], [6.4e-9, 0.0], [-3.1e-9]])
+def test_control_tau_refuses_nothing_or_no_time(taus):
+    with pytest.raises(FitError):
+        control_tau(taus)
+
+
 def test_fit_writes_every_key(tmp_path):
     path = tmp_path / "blocks.txt"
     path.write_text(blocks_text())
@@ -99,6 +111,7 @@ def test_fit_writes_every_key(tmp_path):
     assert parameters["standby_ua"] == pytest.approx(52.0)
     assert parameters["divider_restart_s"] == pytest.approx(21.5e-9 - 20e-9, rel=1e-6)
     assert parameters["ring_start_s"] == pytest.approx(3e-9 + 4.5e-9, rel=1e-6)
+    assert parameters["control_tau_s"] == 6.4e-9
     assert len(parameters["band_frequency_hz"]) == 16
     assert parameters["measured_bands"] == [1, 2, 7, 8]
     assert parameters["band_frequency_hz"][15][2] == pytest.approx(65e6 * 19, rel=1e-6)
@@ -114,7 +127,9 @@ def test_fit_writes_every_key(tmp_path):
                                     lambda text: text.replace("band_frequency_hz_8 = ", "band_frequency_hz_8 = 1 "),
                                     lambda text: text.replace("measured_bands = 1 2 7 8", "measured_bands = 1 2 7 9"),
                                     lambda text: text.replace("vmid_v = 0.85", "vmid_v ="),
-                                    lambda text: text.replace("leakage_a = 2e-10", "leakage_a = nan")])
+                                    lambda text: text.replace("leakage_a = 2e-10", "leakage_a = nan"),
+                                    lambda text: text.replace("control_tau_s = 6.4e-09 3.1e-09\n", ""),
+                                    lambda text: text.replace("control_tau_s = 6.4e-09", "control_tau_s = -6.4e-09")])
 def test_fit_fails_on_missing_or_garbled(tmp_path, change):
     path = tmp_path / "blocks.txt"
     path.write_text(change(blocks_text()))

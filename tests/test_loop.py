@@ -58,6 +58,44 @@ def test_sampling_delay_is_half_a_reference_period():
     assert peaking_db(delayed) > peaking_db(plain)
 
 
+def independent_peaking_db(icp, kvco, n, r, c1, c2, fref, tau):
+    f = np.logspace(4, 9, 2000001)
+    s = 2j * np.pi * f
+    impedance = (1 + s * r * c1) / (s * (c1 + c2 + s * r * c1 * c2))
+    gain = icp * kvco * impedance / (n * s * (1 + s * tau)) * np.exp(-s / (2 * fref))
+    return 20 * np.log10(np.max(np.abs(gain / (1 + gain))))
+
+
+@pytest.mark.parametrize("tau", [10e-9, 37e-9])
+def test_control_pole_moves_peaking_by_the_computed_amount(tau):
+    parts = dict(icp=20e-6, kvco=200e6, n=14, r=20e3, c1=45e-12, c2=1.7e-12, fref=50e6)
+    plain = Loop(**parts)
+    slowed = Loop(**parts, control_tau=tau)
+    expected = (independent_peaking_db(**parts, tau=tau) - independent_peaking_db(**parts, tau=0.0))
+
+    assert expected > 0.05
+    assert peaking_db(slowed) - peaking_db(plain) == pytest.approx(expected, abs=2e-4)
+
+
+def test_control_pole_twice_as_long_is_told_apart():
+    parts = dict(icp=20e-6, kvco=200e6, n=14, r=20e3, c1=45e-12, c2=1.7e-12, fref=50e6)
+    measured = Loop(**parts, control_tau=20e-9)
+    doubled = Loop(**parts, control_tau=40e-9)
+    halved = Loop(**parts, control_tau=10e-9)
+
+    assert peaking_db(doubled) - peaking_db(measured) > 0.2
+    assert peaking_db(measured) - peaking_db(halved) > 0.05
+    assert phase_margin(measured) - phase_margin(doubled) > 5
+
+
+def test_control_pole_is_one_real_pole_in_the_open_loop():
+    parts = dict(icp=20e-6, kvco=200e6, n=14, r=20e3, c1=45e-12, c2=1.7e-12, fref=50e6)
+    f = np.array([1e5, 1.6e6, 2e7])
+    ratio = open_loop_gain(Loop(**parts, control_tau=30e-9), f) / open_loop_gain(Loop(**parts), f)
+
+    np.testing.assert_allclose(ratio, 1 / (1 + 2j * np.pi * f * 30e-9), rtol=1e-12)
+
+
 def test_ripple_capacitor_lowers_phase_margin():
     plain = textbook_loop()
     shunted = Loop(icp=27e-6, kvco=260e6, n=14, r=20e3, c1=45e-12, c2=45e-12 / 40)
@@ -104,7 +142,8 @@ def test_garbled_gain_raises(g):
         size_loop(g, 50e6)
 
 
-@pytest.mark.parametrize("field, value", [("c1", -45e-12), ("c2", float("nan")), ("n", 0), ("icp", float("nan"))])
+@pytest.mark.parametrize("field, value", [("c1", -45e-12), ("c2", float("nan")), ("n", 0), ("icp", float("nan")),
+                                          ("control_tau", -1e-9), ("control_tau", float("inf"))])
 def test_garbled_loop_raises(field, value):
     parts = dict(icp=27e-6, kvco=260e6, n=14, r=20e3, c1=45e-12, c2=1.1e-12)
     parts[field] = value
@@ -195,6 +234,27 @@ def test_operating_point_follows_a_drifted_band():
     assert slow.loop.icp > parameters["pump_gain_a"]
 
 
+def test_no_control_pole_gives_the_figures_without_it():
+    # the example's figures as the model gave them before it carried the ring's control pole
+    figures = loop_figures(dict(example_parameters(), control_tau_s=0.0))
+
+    assert figures["ref_over_bw_n7"] == pytest.approx(27.62302852447757, rel=1e-12)
+    assert figures["ref_over_bw_n14"] == pytest.approx(27.07264083529011, rel=1e-12)
+    assert figures["peaking_n7_db"] == pytest.approx(0.9543832034889339, rel=1e-12)
+    assert figures["peaking_n14_db"] == pytest.approx(0.9427338752896374, rel=1e-12)
+
+
+def test_measured_control_pole_enters_every_operating_point():
+    parameters = example_parameters()
+    slowed = loop_figures(dict(parameters, control_tau_s=2 * parameters["control_tau_s"]))
+    figures = loop_figures(parameters)
+
+    assert all(point.loop.control_tau == parameters["control_tau_s"] for point in operating_points(parameters, 14))
+    for n in (7, 14):
+        assert slowed[f"peaking_n{n}_db"] > figures[f"peaking_n{n}_db"] + 0.02
+        assert figures[f"peaking_n{n}_db"] > loop_figures(dict(parameters, control_tau_s=0.0))[f"peaking_n{n}_db"]
+
+
 def test_example_figures_are_within_limits():
     figures = loop_figures(example_parameters())
     for n in (7, 14):
@@ -205,7 +265,8 @@ def test_example_figures_are_within_limits():
 @pytest.mark.parametrize("change", [lambda p: p.pop("pump_gain_a"), lambda p: p.update(r_ohm="20k"),
                                     lambda p: p.update(band_frequency_hz=p["band_frequency_hz"][:15]),
                                     lambda p: p.update(unit_current_a=p["unit_current_a"][:4]),
-                                    lambda p: p.update(window_v=[1.0, 1.25])])
+                                    lambda p: p.update(window_v=[1.0, 1.25]),
+                                    lambda p: p.pop("control_tau_s"), lambda p: p.update(control_tau_s=-1e-9)])
 def test_reader_fails_on_missing_or_garbled(tmp_path, change):
     parameters = json.loads((ROOT / "tests" / "cases" / "model_typical.json").read_text())
     change(parameters)

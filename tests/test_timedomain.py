@@ -25,6 +25,7 @@ def start(parameters, band, n, vctrl=None):
     model.step(Controls(run=True, band=band, n=n))
     if vctrl is not None:
         model.filter.preset(vctrl)
+        model.ring_control = vctrl
     return model
 
 
@@ -111,6 +112,44 @@ def test_frequency_error_decays_with_the_right_sign(parameters, offset):
     assert abs(model.frequency() / target - 1) < 1e-4
 
 
+def held(band, n):
+    return Controls(run=True, divider_reset_b=True, band=band, n=n, pump_enable=True, preset=False)
+
+
+@pytest.mark.parametrize("tau", [9.8e-9, 19.6e-9])
+def test_ring_follows_a_control_step_through_its_pole(parameters, tau):
+    parameters["control_tau_s"] = tau
+    model = start(parameters, 7, 14, 0.848)
+    model.force_vctrl(0.868)
+    followed = []
+    for _ in range(3):
+        model.step(held(7, 14))
+        followed.append(model.ring_control)
+    cycles = [1, 2, 3]
+    assert followed == pytest.approx([0.868 - 0.02 * math.exp(-k * model.period / tau) for k in cycles], abs=1e-9)
+    assert model.frequency() == pytest.approx(ring_frequency(parameters, 7, followed[-1]), rel=1e-12)
+
+
+def test_ring_follows_a_ramp_of_its_control_exactly(parameters):
+    parameters["control_tau_s"] = 10e-9
+    model = start(parameters, 7, 14, 0.848)
+    model.filter.preset(0.868)
+    model._follow(20e-9, 0.848)
+
+    # u' = (v - u) / tau for v rising 20 mV in 20 ns from u = v
+    slope = 0.02 / 20e-9
+    expected = 0.868 - slope * 10e-9 * (1 - math.exp(-2))
+    assert model.ring_control == pytest.approx(expected, abs=1e-12)
+
+
+def test_no_control_pole_puts_the_ring_at_vctrl(parameters):
+    parameters["control_tau_s"] = 0.0
+    model = start(parameters, 7, 14, 0.848)
+    model.force_vctrl(0.868)
+    model.step(held(7, 14))
+    assert model.ring_control == 0.868
+
+
 def test_standby_leaks_at_the_given_current(parameters):
     model = start(parameters, 7, 14, 0.848)
     for _ in range(5000):
@@ -144,10 +183,11 @@ def test_divider_dropping_pulses_halves_the_fb_rate(parameters):
     assert edges == pytest.approx(64 * 1096e6 / 2 / 7 / 50e6, abs=1)
 
 
-def test_missing_key_fails():
+@pytest.mark.parametrize("key", ["pump_gain_a", "control_tau_s"])
+def test_missing_key_fails(key):
     raw = json.loads(TYPICAL.read_text())
-    del raw["pump_gain_a"]
-    with pytest.raises(ValueError, match="pump_gain_a"):
+    del raw[key]
+    with pytest.raises(ValueError, match=key):
         check_parameters(raw)
 
 
@@ -157,6 +197,13 @@ def test_non_number_fails(key, value):
     raw = json.loads(TYPICAL.read_text())
     raw[key] = value
     with pytest.raises(ValueError, match=key):
+        check_parameters(raw)
+
+
+def test_negative_control_pole_fails():
+    raw = json.loads(TYPICAL.read_text())
+    raw["control_tau_s"] = -1e-9
+    with pytest.raises(ValueError, match="control_tau_s"):
         check_parameters(raw)
 
 

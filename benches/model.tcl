@@ -64,6 +64,30 @@ print_figure standby_ua $standby
 set channel [open [file join $folder blocks blocks.txt]]
 set blocks [read $channel]
 close $channel
+
+# the ring's control time constant in the band for 700 MHz and, where measured, for 350 MHz; the model
+# carries the longer
+if {![regexp {"control_tau_s": ([-+0-9.eE]+)} $fitted -> tau]} {
+    error "no control_tau_s in $parameters"
+}
+print_figure control_tau_ns [expr {$tau * 1e9}]
+set steps [dict create]
+foreach name {control_band control_vctrl_v control_settled_hz control_drift_pct control_kvco_hz_per_v control_tau_s} {
+    if {![regexp -line "^$name = (.+)\$" $blocks -> values]} { error "no $name in the block measurements" }
+    dict set steps $name $values
+}
+foreach target $::model_blocks::targets \
+        band [dict get $steps control_band] vctrl [dict get $steps control_vctrl_v] \
+        settled [dict get $steps control_settled_hz] drift [dict get $steps control_drift_pct] \
+        kvco [dict get $steps control_kvco_hz_per_v] step_tau [dict get $steps control_tau_s] {
+    set n [expr {round($target / $::model_blocks::fref)}]
+    print_figure control_band_n$n $band %.0f
+    print_figure control_vctrl_n${n}_v $vctrl %.5f
+    print_figure control_settled_n${n}_mhz [expr {$settled / 1e6}] %.3f
+    print_figure control_drift_n${n}_pct $drift
+    print_figure control_kvco_n${n}_mhz_per_v [expr {$kvco / 1e6}]
+    print_figure control_tau_n${n}_ns [expr {$step_tau * 1e9}]
+}
 print_figure steps_per_cycle [dict get [printed_values $blocks steps_per_cycle_min] steps_per_cycle_min] %.0f
 foreach {-> name seconds} [regexp -all -inline -line {^(\w+_(?:wall|cpu)_s) = (-?[0-9.]+)$} $blocks] {
     print_figure measure_$name $seconds %.1f

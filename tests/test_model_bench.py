@@ -59,3 +59,35 @@ def test_restart_run_names_carry_the_band():
     assert int(cost) == pytest.approx((5e-9 * 700e6 + 45.37) * 67.5, rel=1e-3)
     assert measures == "28"
     assert bare == "0"
+
+
+CURVE = "set ::vdd 1.8\nset controls {0.45 0.65 0.85 1.05 1.25}\nset frequencies {500e6 550e6 600e6 640e6 670e6}\n"
+
+
+@pytest.mark.parametrize("target, control", [(620e6, 0.95), (525e6, 0.55), (480e6, 0.37), (685e6, 1.35)])
+def test_control_at_reads_the_band_curve(target, control):
+    done = tcl(CURVE + f"puts [model_blocks::control_at $controls $frequencies {target}]")
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout) == pytest.approx(control, abs=1e-9)
+
+
+@pytest.mark.parametrize("frequencies, target", [("{500e6 550e6 540e6 640e6 670e6}", 620e6),
+                                                 ("{500e6 550e6 600e6 640e6 670e6}", 2e9)])
+def test_control_at_refuses_a_falling_curve_or_a_target_beyond_the_supply(frequencies, target):
+    done = tcl(CURVE + f"model_blocks::control_at $controls {frequencies} {target}")
+    assert done.returncode != 0
+
+
+def test_control_step_deck_steps_vctrl_after_the_settled_windows(tmp_path):
+    done = tcl(f"set dir {tmp_path}\nset header h.spice\nset netlist n.spice\nset vdd 1.8\n"
+               "set circuit [model_blocks::read_text benches/model/ring.cir]\n"
+               "lassign [model_blocks::control_step_deck step 9 0.9 700e6] job data stop\nputs $stop\n"
+               "lassign [model_blocks::control_step_deck held 9 0.95 700e6 0] job data stop\nputs $stop")
+    assert done.returncode == 0, done.stderr
+    stepped, held = map(float, done.stdout.split())
+    assert stepped == pytest.approx(280e-9)
+    assert held == pytest.approx(190e-9)
+    text = (tmp_path / "step.cir").read_text()
+    assert "vcontrol vctrl 0 pwl(0 0.9 1.9e-07 0.9 1.901e-07 0.92)" in text
+    assert "alter vcontrol" not in text
+    assert "vcontrol vctrl 0 0.95\n" in (tmp_path / "held.cir").read_text()

@@ -4,13 +4,6 @@
 
 namespace eval loop_calibration {
     variable here [file dirname [file normalize [info script]]]
-    # the ring's runs: two windows to show it has settled, then in the first run a step of its control; at
-    # the slow corner the ring drifts for about 200 ns after it starts and follows vctrl with a pole near 28 ns
-    variable early 130e-9
-    variable steady 160e-9
-    variable step_time 190e-9
-    variable step_v 0.02
-    variable followed 90e-9
     # the band curve is read 20 ns after the ring starts, when it runs up to 4% fast, so the settled ring
     # meets the target between the curve's controls for the target and for these times the target
     variable reaches {1.0 1.03 1.06}
@@ -21,13 +14,16 @@ source [file join $loop_calibration::here .. model measure.tcl]
 proc loop_calibration::run {dir header netlist vdd target} {
     # the loop runs at one N, so only the bands around its target are measured, which halves the
     # block measurements; measure_blocks leaves its own folder in the global dir
+    variable reaches
     set saved $::dir
     set targets $::model_blocks::targets
     set ::model_blocks::targets [list $target]
+    set ::model_blocks::settled_reaches [lrange $reaches 1 end]
     try {
         set parameters [measure_blocks [file join $dir blocks] $header $netlist $vdd]
     } finally {
         set ::model_blocks::targets $targets
+        set ::model_blocks::settled_reaches {}
         set ::dir $saved
     }
     set text [loop_decks::measure -m model.agreement stand-ins $parameters --target $target]
@@ -40,12 +36,11 @@ proc loop_calibration::run {dir header netlist vdd target} {
         if {![regexp -line "^$name = (.+)\$" $text -> value]} {error "no $name from the block figures"}
         dict set figures $key [string trim $value]
     }
-    set ring [ring_step $dir $header $netlist $vdd $figures $target]
+    set ring [ring_step [file join $dir blocks] $vdd $figures $target]
     foreach {name key} {scale scale drift_pct ring_drift_pct kvco_hz_per_v ring_kvco control_pole_s ring_pole
                         lock_vctrl lock_vctrl starts ring_starts settled ring_settled wall_s ring_wall_s cpu_s ring_cpu_s} {
         dict set figures $key [dict get $ring $name]
     }
-    dict set figures steps_per_cycle [expr {min([dict get $figures steps_per_cycle], [dict get $ring steps_per_cycle])}]
     return $figures
 }
 
@@ -71,27 +66,6 @@ proc loop_calibration::control_at {controls frequencies frequency} {
     return [expr {$v0 + ($frequency - $f0) / $slope}]
 }
 
-# one run of the ring from its start at a fixed control, then stepped by step_v at step_time when a step
-# is given; returns the job and its data file
-proc loop_calibration::ring_deck {dir name header netlist band vctrl step stop {step_v 0}} {
-    variable step_time
-    set circuit [loop_decks::read_text [file join $::model_blocks::here ring.cir]]
-    set source "vcontrol vctrl 0 $vctrl"
-    if {$step_v != 0} {
-        set source "vcontrol vctrl 0 pwl(0 $vctrl $step_time $vctrl [expr {$step_time + 100e-12}] [expr {$vctrl + $step_v}])"
-    }
-    if {![regsub -line {^vcontrol vctrl 0 .*$} $circuit $source circuit]} {
-        error "no vcontrol source in the ring deck"
-    }
-    set sources [lsearch -all -inline -not -glob [split [source_lines $band $vctrl 1] \n] {alter vcontrol *}]
-    set data [file join $dir $name.txt]
-    set deck [file join $dir $name.cir]
-    loop_decks::write_deck $deck "ring of band $band started at $vctrl V" [list $header $netlist] $circuit \
-        [join [list {*}$sources "save v(clk)" "tran $step $stop 0 $step" [loop_decks::write_data $data v(clk)] \
-            "let time_points = length(time)" "print time_points"] \n]
-    return [list [list $deck [file join $dir $name.log] {}] $data]
-}
-
 # the control at which the parabola through three points of the ring's settled frequency gives target,
 # by Newton's method from the chord of the outer two
 proc loop_calibration::settled_control {controls frequencies target} {
@@ -111,45 +85,42 @@ proc loop_calibration::settled_control {controls frequencies target} {
 }
 
 # Three runs of the ring side by side, each started at its control as the transistor run starts it, where
-# the band curve gives the target times each of reaches. The settled frequencies of the three place the
-# control at which the settled ring runs at the target (lock_vctrl), and a step of step_v at the end of
-# the first gives the pole through which the ring follows vctrl, for the model. The stand-in is scaled to
-# run at the target at lock_vctrl, because a scale taken at the curve's point nearest the target (0.11 V
-# away at typical) left the transistor ring 0.3% slow in lock. The ring is started at each control rather
-# than stepped there, because a ring stepped up by 24 mV at typical read 0.6 MHz faster than one started
-# there.
-proc loop_calibration::ring_step {dir header netlist vdd figures target} {
-    variable early
-    variable steady
-    variable step_time
-    variable step_v
-    variable followed
+# the band curve gives the target times each of reaches. They run with the block measurements, whose
+# control step is the first of them. The settled frequencies of the three place the control at which the
+# settled ring runs at the target (lock_vctrl), and the step of step_v at the end of the first gives the
+# pole through which the ring follows vctrl, for the model. The stand-in is scaled to run at the target at
+# lock_vctrl, because a scale taken at the curve's point nearest the target (0.11 V away at typical) left
+# the transistor ring 0.3% slow in lock. The ring is started at each control rather than stepped there,
+# because a ring stepped up by 24 mV at typical read 0.6 MHz faster than one started there.
+proc loop_calibration::ring_step {blocks vdd figures target} {
     variable reaches
+    set early $::model_blocks::step_early
+    set steady $::model_blocks::step_steady
+    set step_time $::model_blocks::step_time
+    set step_v $::model_blocks::step_v
     set controls [dict get $figures controls]
     set frequencies [dict get $figures frequencies]
     set band [dict get $figures band]
-    set starts {}
-    foreach reach $reaches {
-        lappend starts [control_at $controls $frequencies [expr {$reach * $target}]]
+    set text [model_blocks::read_text [file join $blocks blocks.txt]]
+    if {[lindex [printed_value $text control_band] 0] != $band} {
+        error "the block measurements stepped the ring of band [printed_value $text control_band], the loop chose band $band"
     }
-    if {!(0 < [lindex $starts 0] && [lindex $starts end] < $vdd)} {
-        error "the band's curve meets the target outside the supply, at [join $starts {, }] V"
+    set runs $::model_blocks::control_runs
+    set starts [list [printed_value $text control_vctrl_v]]
+    set files [list [file join $blocks [dict get $runs step]]]
+    foreach reach [lrange $reaches 1 end] run [dict get $runs settled] {
+        lassign $run measured_reach start data
+        if {$measured_reach != $reach} {error "the block measurements ran the ring at $measured_reach of the target, not $reach"}
+        lappend starts $start
+        lappend files [file join $blocks $data]
     }
-    set step [expr {1.0 / ([lindex $reaches end] * $target * 50)}]
-    set stop [expr {$step_time + $followed}]
-    set jobs {}
-    set files {}
-    foreach start $starts name {ring_step ring_middle ring_high} {
-        set length [expr {$name eq "ring_step" ? $stop : $step_time}]
-        lassign [ring_deck $dir $name $header $netlist $band $start $step $length \
-                     [expr {$name eq "ring_step" ? $step_v : 0}]] job data
-        lappend jobs $job
-        lappend files $data
+    foreach start $starts reach $reaches {
+        set expected [control_at $controls $frequencies [expr {$reach * $target}]]
+        if {abs($start - $expected) > 1e-5} {
+            error "the ring run for [expr {$reach * $target / 1e6}] MHz started at $start V, the band curve gives $expected V"
+        }
     }
 
-    set started [clock milliseconds]
-    set logs [run_ngspice_jobs $jobs 4]
-    set wall_s [expr {([clock milliseconds] - $started) / 1000.0}]
     set text [loop_decks::measure -m model.measure ring-step [lindex $files 0] --vdd $vdd --early $early \
                   --steady $steady --step-time $step_time --step-v $step_v]
     set values [printed_values $text {steady_frequency_hz drift_pct kvco_hz_per_v control_pole_s}]
@@ -165,14 +136,7 @@ proc loop_calibration::ring_step {dir header netlist vdd figures target} {
     dict set values starts $starts
     dict set values settled $settled
     dict set values scale [expr {$target / [curve_at $controls $frequencies $lock]}]
-    set fastest [tcl::mathfunc::max {*}$settled]
-    set steps 1e9
-    set cpu_s 0.0
-    foreach log $logs length [list $stop $step_time $step_time] timing $::spice_jobs_timing {
-        set steps [expr {min($steps, [printed_value $log time_points] / ($length * $fastest))}]
-        set cpu_s [expr {$cpu_s + [lindex $timing 1]}]
-    }
-    dict set values steps_per_cycle $steps
+    lassign [dict get $::model_blocks::times phases control] wall_s cpu_s
     dict set values wall_s $wall_s
     dict set values cpu_s $cpu_s
     return $values

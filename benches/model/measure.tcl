@@ -11,6 +11,16 @@ namespace eval model_blocks {
     variable targets {350e6 700e6}
     variable workers 6
     variable times {}
+    # the ring's control step: two windows to show the ring has settled, then a step of vctrl that it
+    # follows for the rest of the run
+    variable step_early 130e-9
+    variable step_steady 160e-9
+    variable step_time 190e-9
+    variable step_followed 90e-9
+    variable step_v 0.02
+    # unstepped runs of the 700 MHz band at these multiples of the target, for a caller that reads the
+    # settled ring around its lock point
+    variable settled_reaches {}
 }
 
 source [file join $::model_blocks::root benches lib spice.tcl]
@@ -136,6 +146,74 @@ proc model_blocks::restart_run {band f_guess vmid vdd} {
     for {set k 1} {$k <= 24} {incr k} { lappend names ${tag}_start_clk$k }
     lappend control "print [join $names]"
     return [list $tag [join $control \n] [expr {$stop / $step}]]
+}
+
+# the control at which a measured band curve reaches target, linear between its points and carried on
+# past its ends
+proc model_blocks::control_at {controls frequencies target} {
+    for {set k 1} {$k < [llength $frequencies]} {incr k} {
+        if {[lindex $frequencies $k] <= [lindex $frequencies $k-1]} {error "the band's curve does not rise with vctrl"}
+    }
+    set last [expr {[llength $controls] - 2}]
+    for {set k 0} {$k < $last && $target > [lindex $frequencies $k+1]} {incr k} {}
+    set v0 [lindex $controls $k]
+    set f0 [lindex $frequencies $k]
+    set slope [expr {([lindex $frequencies $k+1] - $f0) / ([lindex $controls $k+1] - $v0)}]
+    set vctrl [expr {$v0 + ($target - $f0) / $slope}]
+    if {!(0 < $vctrl && $vctrl < $::vdd)} {
+        error "the band's curve meets [expr {$target / 1e6}] MHz at $vctrl V, outside the supply"
+    }
+    return $vctrl
+}
+
+# the ring of one band started at vctrl and settled, then stepped by step_v unless the run is unstepped;
+# returns the job, its data file and its length
+proc model_blocks::control_step_deck {name band vctrl target {stepped 1}} {
+    global dir header netlist circuit
+    variable step_time
+    variable step_followed
+    variable step_v
+    if {$stepped} {
+        set source [format "vcontrol vctrl 0 pwl(0 %s %.6g %s %.6g %.6g)" $vctrl $step_time $vctrl \
+                        [expr {$step_time + 100e-12}] [expr {$vctrl + $step_v}]]
+        set stop [expr {$step_time + $step_followed}]
+    } else {
+        set source "vcontrol vctrl 0 $vctrl"
+        set stop $step_time
+    }
+    if {![regsub -line {^vcontrol vctrl 0 .*$} $circuit $source run_circuit]} {
+        error "no vcontrol source in the ring deck"
+    }
+    set sources [lsearch -all -inline -not -glob [split [source_lines $band $vctrl 1] \n] {alter vcontrol *}]
+    set step [expr {1.0 / (1.1 * $target * 50)}]
+    set data [file join $dir $name.txt]
+    set deck [file join $dir $name.cir]
+    set lines [list "* model bench, $name, band $band from $vctrl V" ".include $header" ".include $netlist" $run_circuit]
+    lappend lines ".control\nset num_threads=1\noption method=trap\nsave v(clk)\n[join $sources \n]" \
+        "tran $step $stop 0 $step" "set wr_singlescale" "set wr_vecnames" "wrdata $data v(clk)" \
+        "let time_points = length(time)\nprint time_points\n.endc\n.end"
+    write_file $deck [join $lines \n]\n
+    return [list [list $deck [file join $dir $name.log] {}] $data $stop]
+}
+
+# time constant and gain of the ring's response to the step, from its clock edges
+proc model_blocks::control_step {data vdd} {
+    variable step_early
+    variable step_steady
+    variable step_time
+    variable step_v
+    set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
+    set here [pwd]
+    cd $::model_blocks::root
+    try {
+        set text [exec $python -m model.measure ring-step $data --vdd $vdd --early $step_early --steady $step_steady \
+                      --step-time $step_time --step-v $step_v 2>@1]
+    } trap CHILDSTATUS {message} {
+        error "control step of $data: $message"
+    } finally {
+        cd $here
+    }
+    return [printed_values $text {steady_frequency_hz drift_pct kvco_hz_per_v control_pole_s}]
 }
 
 proc measure_blocks {dir header netlist vdd} {
@@ -343,6 +421,59 @@ proc model_blocks::measure {dir header netlist vdd} {
         error "no restart run in band $restart_band, the band nearest 700 MHz, after three rounds"
     }
     set restart [dict get $restarts $restart_band]
+
+    # the ring's control step in the measured band nearest each target, at the control where its curve
+    # reaches the target, beside any unstepped runs of the first target's band
+    set centres [model_blocks::centres $measured]
+    set jobs {}
+    set steps {}
+    foreach target $::model_blocks::targets {
+        set band [lindex [lsort -real -index 1 [lmap band [lsort -integer [dict keys $measured]] {
+            list $band [expr {abs([lindex $centres $band] - $target)}]
+        }]] 0 0]
+        set vctrl [format %.6f [model_blocks::control_at $controls [dict get $measured $band] $target]]
+        lassign [model_blocks::control_step_deck [format model_control_%03.0f [expr {$target / 1e6}]] \
+                     $band $vctrl $target] job data stop
+        lappend jobs $job
+        lappend steps [list $band $vctrl $data $stop]
+    }
+    lassign [lindex $steps 0] settled_band
+    set target [lindex $::model_blocks::targets 0]
+    set settled_runs {}
+    foreach reach $::model_blocks::settled_reaches {
+        set vctrl [format %.6f [model_blocks::control_at $controls [dict get $measured $settled_band] \
+                                    [expr {$reach * $target}]]]
+        lassign [model_blocks::control_step_deck [format model_settled_%04.0f [expr {1000 * $reach}]] \
+                     $settled_band $vctrl [expr {$reach * $target}] 0] job data stop
+        lappend jobs $job
+        lappend settled_runs [list $reach $vctrl $data $stop]
+    }
+    set texts [model_blocks::run_jobs control $jobs]
+    set step_figures {}
+    foreach item $steps text [lrange $texts 0 [llength $steps]-1] {
+        lassign $item band vctrl data stop
+        set found [model_blocks::control_step $data $vdd]
+        set settled [dict get $found steady_frequency_hz]
+        set points [printed_value $text time_points]
+        set lowest_steps [expr {min($lowest_steps, $points / ($stop * $settled))}]
+        foreach {name value} [list band $band vctrl_v $vctrl settled_hz $settled data [file tail $data] \
+                                  drift_pct [dict get $found drift_pct] kvco_hz_per_v [dict get $found kvco_hz_per_v] \
+                                  tau_s [dict get $found control_pole_s]] {
+            dict lappend step_figures $name $value
+        }
+    }
+    foreach name {band vctrl_v settled_hz drift_pct kvco_hz_per_v tau_s} {
+        lappend figures "control_$name = [dict get $step_figures $name]"
+    }
+    lappend figures "control_step_v = $::model_blocks::step_v"
+    set ::model_blocks::control_runs [dict create step [lindex [dict get $step_figures data] 0] settled {}]
+    foreach item $settled_runs text [lrange $texts [llength $steps] end] {
+        lassign $item reach vctrl data stop
+        set points [printed_value $text time_points]
+        set lowest_steps [expr {min($lowest_steps, $points / ($stop * $reach * $target))}]
+        dict lappend ::model_blocks::control_runs settled [list $reach $vctrl [file tail $data]]
+    }
+
     lappend figures "measured_bands = [lsort -integer [dict keys $measured]]"
     dict for {band curve} $measured {
         lappend figures "band_frequency_hz_$band = $curve"

@@ -438,11 +438,12 @@ conditions: pll_control holds preset, the pump's preset path brings vctrl and C1
 closes in the band whose centre at vmid lies nearest 700 MHz. After lock is flagged the run continues in
 steps of five reference cycles until the last 20 cycles read under 70 ppm, or to 300 cycles.
 
-Before either run, the ring of the chosen band (with its bias, divider, buffer and the pump's mirror input
-as loads) settles for 190 ns at the control where the block measurements' band curve gives 700 MHz, then
-steps to the control where the curve gives 742 MHz. The settled frequencies on both sides give the
-control at which the settled ring runs at 700 MHz (lock_vctrl_v), and the step's response gives the pole
-through which the ring follows vctrl. The stand-in's curve is scaled to give 700 MHz at lock_vctrl_v.
+Before either run, three rings of the chosen band (with its bias, divider, buffer and the pump's mirror
+input as loads) start at the controls where the block measurements' band curve gives 1.00, 1.03 and 1.06
+times 700 MHz, and the first is stepped by 20 mV after 190 ns. They run beside each other in the control
+phase of the block measurements, whose control step is the first of them. The settled frequencies give
+the control at which the settled ring runs at 700 MHz (lock_vctrl_v), and the step's response gives the
+pole through which the ring follows vctrl. The stand-in's curve is scaled to give 700 MHz at lock_vctrl_v.
 
 The transistor run is the whole deck of spice/pll.spice started in lock. Both filter nodes are set by .ic
 (without uic) to lock_vctrl_v, so the run does not wait for the settling run and both run side by side. In
@@ -552,7 +553,7 @@ Model without the ring's control pole
    wake's first fb edge and no pole, a hand run of the bench's decks at typical (schematic) read 17% (phase
    step) and 102% (frequency step), and 11% and 5% with the pole and the later start. The same ring run now
    ends with the step, and model/agreement.py carries the ring's control through the fitted pole. The
-   frequency-domain model of model/loop.py has no such pole yet.
+   frequency-domain model of model/loop.py now carries it too (see Loop model).
 
 Spur read during the wake
    The spur was read over the eight cycles after the wake, while the wake's phase error of 1.4 to 1.7 ns
@@ -685,6 +686,10 @@ model/loop.py and the time-domain model read. The loop bench calls the same proc
      - admittances of the loop filter at 1 MHz at the corner
    * - sampling delay
      - half a reference period
+   * - control pole
+     - one pole between vctrl and the ring's frequency, fitted to the clock edges of the ring of the band
+       nearest 700 MHz (and of the band nearest 350 MHz), settled for 190 ns at the control where the band
+       curve reaches its target and then stepped by 20 mV; the longer of the two is used
 
 Bandwidth and peaking are judged at the worst point where the loop can sit after calibration. The band
 search keeps the nearer of the bands on either side of the target, or either one where their counts lie
@@ -752,6 +757,17 @@ Figures
    0.97 V, 188 MHz/V, at 27 C and N = 7).
    The runs at fast and 125 C and at slow and 125 C with this sizing were stopped to free the machine,
    and slow itself runs at 125 C.
+
+Bandwidth and peaking judged without the control pole
+   vctrl reaches the ring through the converter, the unit diodes and the gate lines, and the ring follows a
+   step of vctrl with a time constant of 10.7 ns at typical (band 7 at 0.939 V, schematic, model bench
+   run by hand on this design with signoff sim), against 7.5 ns in band 2 for 350 MHz. The frequency-domain
+   model left that pole out, so at the corners where it is long it judged the loop flatter than it is.
+   The open-loop gain now carries it as one real pole, fitted from the ring's clock edges by the control
+   step of the block measurements, and the time-domain model lets its ring follow vctrl through it. In
+   that typical run the worst points read fref/BW 16.7 (N = 7) and 20.4 (N = 14) with peaking of 1.07 dB at
+   both, against 18.1, 23.1, 0.88 dB and 0.96 dB from the same parameter file without the pole. The
+   N step read 6.73 us and relock 0.79 us (at 125 C, where the pole read 9.3 ns).
 
 Top of the window compressed
    The worst points sit where a band runs slow and the loop works near the top of the window, where the
@@ -1086,8 +1102,11 @@ Model bench run time
 --------------------
 
 The model bench runs its decks in phases, each phase's decks side by side with one single-threaded
-ngspice each. measure_blocks has three: the operating point for vmid, then the end bands beside the
-pump, in_window, unit-current, standby and filter decks, then rounds of band curves and ring restarts.
+ngspice each. measure_blocks has four: the operating point for vmid, then the end bands beside the
+pump, in_window, unit-current, standby and filter decks, then rounds of band curves and ring restarts,
+then the control steps of the rings nearest 700 and 350 MHz (with the loop bench's two unstepped rings
+beside them). The control steps run 280 ns each and took 143 s and 81 s of CPU at typical (167 s of wall
+time on two workers).
 A round's runs are dealt over six decks by their time steps, longest first, so the decks end together.
 A restart run resets the circuit from the deck, so it goes last in its deck, and its printed names
 carry its band. The jitter estimate at typical follows with its trim, kick and noise phases (four

@@ -112,7 +112,7 @@ def worst_leakage(leakages):
 
 
 def control_tau(taus):
-    # the loop is judged with the slowest control path measured, since a longer pole only adds peaking
+    # the time-domain model takes the slowest control path measured, since a longer pole only adds peaking
     taus = np.asarray(taus, dtype=float)
     if taus.size == 0:
         raise FitError("no control time constant")
@@ -172,6 +172,8 @@ def fit(blocks):
                                              _field(blocks, "restart_clock_s", 2), _one(blocks, "restart_n")),
         "ring_start_s": ring_start(_one(blocks, "run_rise_s"), _field(blocks, "ring_start_edges_s")),
         "control_tau_s": control_tau(_field(blocks, "control_tau_s")),
+        "control_target_hz": _field(blocks, "control_target_hz", len(_field(blocks, "control_tau_s"))),
+        "control_taus_s": _field(blocks, "control_tau_s"),
         "standby_ua": _one(blocks, "standby_supply_a") * 1e6,
         "unit_current_vctrl_v": _field(blocks, "unit_current_vctrl_v"),
         "unit_current_a": _field(blocks, "unit_current_a"),

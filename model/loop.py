@@ -21,7 +21,8 @@ BAND_DRIFTS = (-0.05, -0.025, 0.0, 0.025, 0.05)
 
 SCALAR_KEYS = ("temp_c", "vdd_v", "fref_hz", "vmid_v", "pump_gain_a", "pump_offset_s", "r_ohm", "c1_f", "c2_f",
                "window_s", "standby_leakage_a", "divider_restart_s", "ring_start_s", "standby_ua", "control_tau_s")
-LIST_KEYS = ("window_v", "band_vctrl_v", "unit_current_vctrl_v", "unit_current_a")
+LIST_KEYS = ("window_v", "band_vctrl_v", "unit_current_vctrl_v", "unit_current_a", "control_target_hz",
+             "control_taus_s")
 
 
 class ParameterError(ValueError):
@@ -207,6 +208,11 @@ def check_parameters(parameters):
     if not isinstance(measured, list) or not measured or not all(
             isinstance(band, int) and not isinstance(band, bool) and 0 <= band < BANDS for band in measured):
         raise ParameterError("measured_bands must list bands 0 to 15")
+    targets, taus = parameters["control_target_hz"], parameters["control_taus_s"]
+    if not targets or len(targets) != len(taus) or min(targets) <= 0 or min(taus) < 0:
+        raise ParameterError("control_target_hz and control_taus_s must be two equal lists, positive and not negative")
+    if max(taus) > parameters["control_tau_s"]:
+        raise ParameterError("control_tau_s must be the longest of control_taus_s")
     unit_controls = parameters["unit_current_vctrl_v"]
     if len(unit_controls) < 2 or len(unit_controls) != len(parameters["unit_current_a"]):
         raise ParameterError("unit_current_vctrl_v and unit_current_a must be two equal lists")
@@ -270,9 +276,16 @@ class OperatingPoint:
     loop: Loop
 
 
+def control_tau(parameters, target):
+    # the control step measured nearest the target, since the pole differs from band to band
+    targets = np.asarray(parameters["control_target_hz"], dtype=float)
+    return float(parameters["control_taus_s"][int(np.argmin(np.abs(np.log(targets / target))))])
+
+
 def operating_points(parameters, n, drifts=BAND_DRIFTS):
     # the pump's gain follows I_unit, so it is scaled from vmid to the operating point
     target = n * parameters["fref_hz"]
+    tau = control_tau(parameters, target)
     measured = parameters.get("measured_bands", list(range(BANDS)))
     points = []
     for band in search_bands(parameters, target):
@@ -287,7 +300,7 @@ def operating_points(parameters, n, drifts=BAND_DRIFTS):
             gain = (parameters["pump_gain_a"] * unit_current(parameters, vctrl)
                     / unit_current(parameters, parameters["vmid_v"]))
             loop = Loop(icp=gain, kvco=kvco, n=n, r=parameters["r_ohm"], c1=parameters["c1_f"],
-                        c2=parameters["c2_f"], fref=parameters["fref_hz"], control_tau=parameters["control_tau_s"])
+                        c2=parameters["c2_f"], fref=parameters["fref_hz"], control_tau=tau)
             points.append(OperatingPoint(n, band, drift, vctrl, loop))
     if not points:
         raise ParameterError(f"no band the search can leave reaches {target / 1e6:g} MHz inside the window")
@@ -302,7 +315,8 @@ def resized(parameters, pump_scale=1.0, r_scale=1.0, c1_scale=1.0, c2_scale=1.0,
     return check_parameters(dict(parameters, pump_gain_a=parameters["pump_gain_a"] * pump_scale,
                                  r_ohm=parameters["r_ohm"] * r_scale, c1_f=parameters["c1_f"] * c1_scale,
                                  c2_f=parameters["c2_f"] * c2_scale,
-                                 control_tau_s=parameters["control_tau_s"] * tau_scale))
+                                 control_tau_s=parameters["control_tau_s"] * tau_scale,
+                                 control_taus_s=[tau * tau_scale for tau in parameters["control_taus_s"]]))
 
 
 def bandwidth_shortfall(ratio, limits=BANDWIDTH_LIMITS):

@@ -30,7 +30,8 @@ def blocks_text():
               "leakage_vctrl_v = 0.45 0.85 1.25", "leakage_a = 2e-10 -6e-10 4e-10", "standby_supply_a = 5.2e-05",
               "filter_frequency_hz = 1e6", "filter_top_s = 5e-05 2.827433e-04", "filter_control_s = 5e-05 6.911504e-06",
               "restart_n = 14", "restart_release_s = 6.05e-08", "restart_fb_s = 8.2e-08",
-              "restart_clock_s = 6.1e-08 8.1e-08", "run_rise_s = 5.05e-09", "control_tau_s = 6.4e-09 3.1e-09",
+              "restart_clock_s = 6.1e-08 8.1e-08", "run_rise_s = 5.05e-09", "control_target_hz = 7e8 3.5e8",
+              "control_tau_s = 6.4e-09 3.1e-09",
               "ring_start_edges_s = " + " ".join(f"{5.05e-9 + 3e-9 + 1.5e-9 * k + (0.4e-9 if k < 3 else 0):.6e}" for k in range(20))]
     return "\n".join(lines) + "\n"
 
@@ -112,6 +113,8 @@ def test_fit_writes_every_key(tmp_path):
     assert parameters["divider_restart_s"] == pytest.approx(21.5e-9 - 20e-9, rel=1e-6)
     assert parameters["ring_start_s"] == pytest.approx(3e-9 + 4.5e-9, rel=1e-6)
     assert parameters["control_tau_s"] == 6.4e-9
+    assert parameters["control_target_hz"] == [700e6, 350e6]
+    assert parameters["control_taus_s"] == [6.4e-9, 3.1e-9]
     assert len(parameters["band_frequency_hz"]) == 16
     assert parameters["measured_bands"] == [1, 2, 7, 8]
     assert parameters["band_frequency_hz"][15][2] == pytest.approx(65e6 * 19, rel=1e-6)
@@ -129,7 +132,8 @@ def test_fit_writes_every_key(tmp_path):
                                     lambda text: text.replace("vmid_v = 0.85", "vmid_v ="),
                                     lambda text: text.replace("leakage_a = 2e-10", "leakage_a = nan"),
                                     lambda text: text.replace("control_tau_s = 6.4e-09 3.1e-09\n", ""),
-                                    lambda text: text.replace("control_tau_s = 6.4e-09", "control_tau_s = -6.4e-09")])
+                                    lambda text: text.replace("control_tau_s = 6.4e-09", "control_tau_s = -6.4e-09"),
+                                    lambda text: text.replace("control_target_hz = 7e8 3.5e8", "control_target_hz = 7e8")])
 def test_fit_fails_on_missing_or_garbled(tmp_path, change):
     path = tmp_path / "blocks.txt"
     path.write_text(change(blocks_text()))

@@ -236,7 +236,7 @@ def test_operating_point_follows_a_drifted_band():
 
 def test_no_control_pole_gives_the_figures_without_it():
     # the example's figures as the model gave them before it carried the ring's control pole
-    figures = loop_figures(dict(example_parameters(), control_tau_s=0.0))
+    figures = loop_figures(dict(example_parameters(), control_tau_s=0.0, control_taus_s=[0.0]))
 
     assert figures["ref_over_bw_n7"] == pytest.approx(27.62302852447757, rel=1e-12)
     assert figures["ref_over_bw_n14"] == pytest.approx(27.07264083529011, rel=1e-12)
@@ -246,13 +246,25 @@ def test_no_control_pole_gives_the_figures_without_it():
 
 def test_measured_control_pole_enters_every_operating_point():
     parameters = example_parameters()
-    slowed = loop_figures(dict(parameters, control_tau_s=2 * parameters["control_tau_s"]))
+    tau = parameters["control_tau_s"]
+    slowed = loop_figures(dict(parameters, control_tau_s=2 * tau, control_taus_s=[2 * tau]))
     figures = loop_figures(parameters)
+    plain = loop_figures(dict(parameters, control_tau_s=0.0, control_taus_s=[0.0]))
 
-    assert all(point.loop.control_tau == parameters["control_tau_s"] for point in operating_points(parameters, 14))
+    assert all(point.loop.control_tau == tau for point in operating_points(parameters, 14))
     for n in (7, 14):
         assert slowed[f"peaking_n{n}_db"] > figures[f"peaking_n{n}_db"] + 0.02
-        assert figures[f"peaking_n{n}_db"] > loop_figures(dict(parameters, control_tau_s=0.0))[f"peaking_n{n}_db"]
+        assert figures[f"peaking_n{n}_db"] > plain[f"peaking_n{n}_db"]
+
+
+@pytest.mark.parametrize("targets, taus", [([350e6, 700e6], [5e-9, 20e-9]), ([700e6, 350e6], [20e-9, 5e-9])])
+def test_each_divide_ratio_takes_the_control_pole_measured_nearest_its_target(targets, taus):
+    parameters = dict(example_parameters(), control_target_hz=targets, control_taus_s=taus, control_tau_s=20e-9)
+
+    assert {point.loop.control_tau for point in operating_points(parameters, 7)} == {5e-9}
+    assert {point.loop.control_tau for point in operating_points(parameters, 14)} == {20e-9}
+    assert {point.loop.control_tau for point in operating_points(parameters, 9)} == {5e-9}
+    assert {point.loop.control_tau for point in operating_points(parameters, 11)} == {20e-9}
 
 
 def test_example_figures_are_within_limits():
@@ -266,7 +278,10 @@ def test_example_figures_are_within_limits():
                                     lambda p: p.update(band_frequency_hz=p["band_frequency_hz"][:15]),
                                     lambda p: p.update(unit_current_a=p["unit_current_a"][:4]),
                                     lambda p: p.update(window_v=[1.0, 1.25]),
-                                    lambda p: p.pop("control_tau_s"), lambda p: p.update(control_tau_s=-1e-9)])
+                                    lambda p: p.pop("control_tau_s"), lambda p: p.update(control_tau_s=-1e-9),
+                                    lambda p: p.pop("control_taus_s"),
+                                    lambda p: p.update(control_target_hz=[350e6, 700e6]),
+                                    lambda p: p.update(control_taus_s=[2 * p["control_tau_s"]])])
 def test_reader_fails_on_missing_or_garbled(tmp_path, change):
     parameters = json.loads((ROOT / "tests" / "cases" / "model_typical.json").read_text())
     change(parameters)

@@ -462,6 +462,7 @@ proc model_blocks::measure {dir header netlist vdd} {
             dict lappend step_figures $name $value
         }
     }
+    lappend figures "control_target_hz = $::model_blocks::targets"
     foreach name {band vctrl_v settled_hz drift_pct kvco_hz_per_v tau_s} {
         lappend figures "control_$name = [dict get $step_figures $name]"
     }

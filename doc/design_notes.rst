@@ -663,6 +663,16 @@ Bench time with the runs side by side
    phase-step deck follows the wake, ten lock cycles and 12 cycles after the step at 51 to 53 steps a
    ring cycle.
 
+Frequency step at slow after the band-switch redesign
+   The three attempts above left the frequency step at 34.2 to 44.6% at slow. The band switches that
+   passed nbias to the nmos starving gates sat at or below threshold at 1.71 V, so the ring followed vctrl
+   with a pole of 26.4 ns in band 9 at slow (model bench by hand, schematic) and kept drifting for about
+   300 ns after a start. With the switches moved into the starving groups' drains, the loop bench at slow
+   (signoff sim of the bench loop, schematic) read the ring's pole at 6.4 ns and its drift between the
+   two windows before the step at -0.003%, put the lock at 0.83608 V with the settling run's vctrl 0.27 mV
+   from it, and read 16.5% for the frequency step and 3.2% for the phase step. The row is met at slow in
+   that run. The bench took 836 s, of which 408 s were the block measurements with the ring runs.
+
 Loop model
 ----------
 

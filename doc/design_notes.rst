@@ -673,6 +673,16 @@ Frequency step at slow after the band-switch redesign
    from it, and read 16.5% for the frequency step and 3.2% for the phase step. The row is met at slow in
    that run. The bench took 836 s, of which 408 s were the block measurements with the ring runs.
 
+   The typical run on the same design read 13.8% (frequency step) and 4.0% (phase step), against 4.4% and
+   9.1% before the redesign, with the ring's pole at 4.5 ns, the lock at 0.92800 V and the settling run's
+   vctrl 0.16 mV from it (1206 s). Cycle by cycle, the model's phase error falls by 117, 110 and 102 ps
+   in the three cycles between its start and the step against 93, 84 and 82 ps on transistors, so the
+   difference is already there before the step. The model takes Kvco from the band curve's slope at the
+   lock (257.4 MHz/V at typical, 164.9 MHz/V at slow), while the step of the settled ring reads 242.1 and
+   160.2 MHz/V. The same waveforms compared with the model at the ring's measured Kvco read 10.5% at
+   typical and 14.3% at slow (model/agreement.py by hand, not a bench change). The rest of the faster
+   correction in the model is not explained yet.
+
 Loop model
 ----------
 

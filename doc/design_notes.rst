@@ -709,7 +709,8 @@ model/loop.py and the time-domain model read. The loop bench calls the same proc
    * - control pole
      - one pole between vctrl and the ring's frequency, fitted to the clock edges of the ring of the band
        nearest 700 MHz (and of the band nearest 350 MHz), settled for 190 ns at the control where the band
-       curve reaches its target and then stepped by 20 mV; the longer of the two is used
+       curve reaches its target and then stepped by 20 mV; each divide ratio takes the pole measured
+       nearest its target, and the time-domain model the longer
 
 Bandwidth and peaking are judged at the worst point where the loop can sit after calibration. The band
 search keeps the nearer of the bands on either side of the target, or either one where their counts lie
@@ -785,9 +786,59 @@ Bandwidth and peaking judged without the control pole
    model left that pole out, so at the corners where it is long it judged the loop flatter than it is.
    The open-loop gain now carries it as one real pole, fitted from the ring's clock edges by the control
    step of the block measurements, and the time-domain model lets its ring follow vctrl through it. In
-   that typical run the worst points read fref/BW 16.7 (N = 7) and 20.4 (N = 14) with peaking of 1.07 dB at
+   that typical run, with the longer pole at both divide ratios, the worst points read fref/BW 16.7 (N = 7) and 20.4 (N = 14) with peaking of 1.07 dB at
    both, against 18.1, 23.1, 0.88 dB and 0.96 dB from the same parameter file without the pole. The
    N step read 6.73 us and relock 0.79 us (at 125 C, where the pole read 9.3 ns).
+
+Figures with the control pole
+   model bench, schematic, after the band-switch redesign, each divide ratio with the pole measured in
+   the band nearest its target (signoff sim of the bench model at each corner; slow, -40 C by hand with
+   measure_blocks and the slow header at -40 C, where the bench serves the relock row alone):
+
+   ============================  ==========  ==========  ==========  ============
+   Figure                        typical     slow        fast        slow, -40 C
+   ============================  ==========  ==========  ==========  ============
+   control pole, N = 7 band      5.83 ns     7.70 ns     4.79 ns     5.55 ns
+   control pole, N = 14 band     4.49 ns     6.37 ns     3.44 ns     5.41 ns
+   fref/BW at N = 7, worst       16.3        19.1        16.4        25.1
+   fref/BW at N = 14, worst      24.0        39.8        20.8        35.8
+   peaking at N = 7              0.95 dB     0.98 dB     1.11 dB     0.94 dB
+   peaking at N = 14             1.04 dB     1.13 dB     1.20 dB     1.12 dB
+   relock (at 125 C)             0.79 us     1.63 us     1.35 us
+   N step from 10 to 14          6.57 us     4.09 us     5.51 us
+   ============================  ==========  ==========  ==========  ============
+
+   Before the redesign the slow corner read a pole of 26.4 ns (N = 14 band) and 18.0 ns (N = 7 band),
+   and with them peaking of 2.56 dB at N = 7 and 1.55 dB at N = 14 against 0.95 and 0.87 dB without the
+   pole (model bench at slow, by hand, schematic). At slow the loop at N = 14 now sits at the narrow end of
+   the window (39.8 against 40), because the redesigned ring's Kvco in band 9 is 160 MHz/V there.
+
+Wider loop for the bias noise
+   The bias noise falls about as BW^-0.6, so a wider loop at N = 14 helps the jitter row. The filter was
+   scaled on the parameter files of the runs above with `python3 -m model.loop figures PARAMETERS
+   --r-scale R --c1-scale C1 --c2-scale C2`, the pole kept in, and relock and the N step were run on the
+   scaled files with benches/logic/model_runs.tcl. fref/BW at N = 14 cannot be brought near 17 at typical
+   by R, C1 and C2 alone, because N = 7 runs 1.5 times wider than N = 14 at typical and would fall below
+   12 first. With R 1.15 times (23.0 kOhm at typical), C1 0.8 times (36.0 pF) and
+   C2 0.6 times (1.0 pF), the worst points read:
+
+   ============================  ==========  ==========  ==========  ============
+   Figure                        typical     slow        fast        slow, -40 C
+   ============================  ==========  ==========  ==========  ============
+   fref/BW at N = 7, worst       13.6        15.9        14.0        20.1
+   fref/BW at N = 14, worst      19.4        35.0        18.1        31.4
+   peaking at N = 7              0.82 dB     0.77 dB     1.01 dB     0.85 dB
+   peaking at N = 14             0.95 dB     1.04 dB     1.10 dB     1.03 dB
+   relock (at 125 C)             0.79 us     1.45 us     1.21 us
+   N step from 10 to 14          6.31 us     3.81 us     5.33 us
+   ============================  ==========  ==========  ==========  ============
+
+   The loop at N = 14 at typical is then 1.24 times wider, which would lower the bias term of the jitter by
+   about 12%. C1 and C2 would take about 18,500 um2 against 23,100 um2 today. C2 at 0.6 times raises the
+   ripple of the pump's net charge by 4.4 dB (estimate, the spur read -51.4 dBc at typical in the loop
+   bench above). R 1.2 times with the same capacitors gives 18.3 at N = 14 at typical but leaves 13.0 and
+   13.2 at N = 7 at typical and fast. cells/loop_filter.sch is not changed, because the model bench has not
+   been run on the scaled filter at the three corners.
 
 Top of the window compressed
    The worst points sit where a band runs slow and the loop works near the top of the window, where the

@@ -255,6 +255,30 @@ Bias noise four times its budget
    rises with temperature. A floor with less of the near-PTAT half, or a two by two stack (11.0 ps in
    place of 9.7 ps, 3.2% of ratio drift against 4.5%), would take some of it back. Neither is run yet.
 
+Standby gating withdrawn
+   In standby the analog core draws 383.5 uA at typical, most of it in the ring's bias, the converter and
+   the pump (design review T4). A gated version was built and measured, then withdrawn. run gated the bias
+   in vco: a pfet in series with RN at vdd, pfet cascode switches under the floor units (MPF) and the
+   converter's tails (MPTR), and a keep-alive of about 6 uA into the unit diode while run was low, so
+   pump_bias still biased the pump's buffer and the switch nodes stayed parked. bias_startup stayed enabled,
+   so the floor line kept its level. The model bench's standby deck read 58.98 uA at typical and 27 C,
+   79.66 uA at typical and 125 C, 66.86 uA at slow, 67.23 uA at fast and 121.4 uA at fast and 125 C, with
+   the pump's wake charge at 0.13 fC and the standby leakage at 0.20 nA (signoff sim of the model, pump and
+   pump_standby benches, schematic).
+
+   Two faults followed. First, MPF and MPTR give up their channel charge to the floor line as they start,
+   which kicked floor_bias by -50 mV at a wake. bias_startup's core, with its 4 pF compensation, then took
+   about a microsecond to bring the floor back, and the ring ran 1.5% slow 60 to 100 ns after run and 0.4%
+   slow at 1 us (typical, ring started by hand against the same ring with its bias kept on, schematic). A
+   keep-alive with the gate area of MPF and MPTR (W = 38, L = 2.4 um) cut the kick to -35 mV, and a wake
+   that waited 25 cycles before the pump's release kept relock at 1.75 us (typical, 125 C) and 2.69 us
+   (slow). Second, the tuning bench and the model bench start every ring run by raising run from the
+   parked state and count from 15 or 20 ns, so they read the ring during the bias's restart. At slow band
+   15 read 805.5 MHz at vmid against 943.2 MHz without the gating, the model took band 12 for 700 MHz, and
+   fref/BW at N = 14 read 67.5 with 1.51 dB of peaking against 27.8 and 0.87 dB (signoff sim of the model
+   bench at slow, both revisions). Gating the floor's users needs either a floor line that does not feel
+   their start, or ring runs that start with the bias already running, before it can return.
+
 Charge pump and PFD
 -------------------
 
@@ -530,6 +554,15 @@ Band search ran away on a divider that drops pulses
    counts fewer edges as too fast, and its final pair keeps the lower band unless the upper counts more
    edges. The same case now ends on band 10, the nearest.
 
+Standby stopped the ring before the pump
+   Standby dropped run and divider_reset_b on the rising edge where it opened the loop, and the PFD and pump
+   were disabled only on the next falling edge (design review T9), so a PFD state left by the divider's
+   stop could pump into the held filter for 10 ns. Standby now opens the loop first, and the ring and the
+   divider stop on the next rising edge, once the pump is tri-stated and any preset has ended. The Icarus
+   reset test checks that order (standby_pump_before_ring) and the wake's order (wake_ring_before_pump).
+   The copy of pll_control before this change fails the first, and a copy that releases the pump two
+   cycles after run fails the second.
+
 Loop bench
 ----------
 
@@ -548,11 +581,12 @@ conditions: pll_control holds preset, the pump's preset path brings vctrl and C1
 closes in the band whose centre at vmid lies nearest 700 MHz. After lock is flagged the run continues in
 steps of five reference cycles until the last 20 cycles read under 70 ppm, or to 300 cycles.
 
-Before either run, the ring of the chosen band (with its bias, divider, buffer and the pump's mirror input
-as loads) settles for 190 ns at the control where the block measurements' band curve gives 700 MHz, then
-steps to the control where the curve gives 742 MHz. The settled frequencies on both sides give the
-control at which the settled ring runs at 700 MHz (lock_vctrl_v), and the step's response gives the pole
-through which the ring follows vctrl. The stand-in's curve is scaled to give 700 MHz at lock_vctrl_v.
+Before either run, three rings of the chosen band (with its bias, divider, buffer and the pump's mirror
+input as loads) start at the controls where the block measurements' band curve gives 1.00, 1.03 and 1.06
+times 700 MHz, and the first is stepped by 20 mV after 190 ns. They run beside each other in the control
+phase of the block measurements, whose control step is the first of them. The settled frequencies give
+the control at which the settled ring runs at 700 MHz (lock_vctrl_v), and the step's response gives the
+pole through which the ring follows vctrl. The stand-in's curve is scaled to give 700 MHz at lock_vctrl_v.
 
 The transistor run is the whole deck of spice/pll.spice started in lock. Both filter nodes are set by .ic
 (without uic) to lock_vctrl_v, so the run does not wait for the settling run and both run side by side. In
@@ -662,7 +696,7 @@ Model without the ring's control pole
    wake's first fb edge and no pole, a hand run of the bench's decks at typical (schematic) read 17% (phase
    step) and 102% (frequency step), and 11% and 5% with the pole and the later start. The same ring run now
    ends with the step, and model/agreement.py carries the ring's control through the fitted pole. The
-   frequency-domain model of model/loop.py has no such pole yet.
+   frequency-domain model of model/loop.py now carries it too (see Loop model).
 
 Spur read during the wake
    The spur was read over the eight cycles after the wake, while the wake's phase error of 1.4 to 1.7 ns
@@ -772,6 +806,26 @@ Bench time with the runs side by side
    phase-step deck follows the wake, ten lock cycles and 12 cycles after the step at 51 to 53 steps a
    ring cycle.
 
+Frequency step at slow after the band-switch redesign
+   The three attempts above left the frequency step at 34.2 to 44.6% at slow. The band switches that
+   passed nbias to the nmos starving gates sat at or below threshold at 1.71 V, so the ring followed vctrl
+   with a pole of 26.4 ns in band 9 at slow (model bench by hand, schematic) and kept drifting for about
+   300 ns after a start. With the switches moved into the starving groups' drains, the loop bench at slow
+   (signoff sim of the bench loop, schematic) read the ring's pole at 6.4 ns and its drift between the
+   two windows before the step at -0.003%, put the lock at 0.83608 V with the settling run's vctrl 0.27 mV
+   from it, and read 16.5% for the frequency step and 3.2% for the phase step. The row is met at slow in
+   that run. The bench took 836 s, of which 408 s were the block measurements with the ring runs.
+
+   The typical run on the same design read 13.8% (frequency step) and 4.0% (phase step), against 4.4% and
+   9.1% before the redesign, with the ring's pole at 4.5 ns, the lock at 0.92800 V and the settling run's
+   vctrl 0.16 mV from it (1206 s). Cycle by cycle, the model's phase error falls by 117, 110 and 102 ps
+   in the three cycles between its start and the step against 93, 84 and 82 ps on transistors, so the
+   difference is already there before the step. The model takes Kvco from the band curve's slope at the
+   lock (257.4 MHz/V at typical, 164.9 MHz/V at slow), while the step of the settled ring reads 242.1 and
+   160.2 MHz/V. The same waveforms compared with the model at the ring's measured Kvco read 10.5% at
+   typical and 14.3% at slow (model/agreement.py by hand, not a bench change). The rest of the faster
+   correction in the model is not explained yet.
+
 Loop model
 ----------
 
@@ -795,6 +849,11 @@ model/loop.py and the time-domain model read. The loop bench calls the same proc
      - admittances of the loop filter at 1 MHz at the corner
    * - sampling delay
      - half a reference period
+   * - control pole
+     - one pole between vctrl and the ring's frequency, fitted to the clock edges of the ring of the band
+       nearest 700 MHz (and of the band nearest 350 MHz), settled for 190 ns at the control where the band
+       curve reaches its target and then stepped by 20 mV; each divide ratio takes the pole measured
+       nearest its target, and the time-domain model the longer
 
 Bandwidth and peaking are judged at the worst point where the loop can sit after calibration. The band
 search keeps the nearer of the bands on either side of the target, or either one where their counts lie
@@ -862,6 +921,67 @@ Figures
    0.97 V, 188 MHz/V, at 27 C and N = 7).
    The runs at fast and 125 C and at slow and 125 C with this sizing were stopped to free the machine,
    and slow itself runs at 125 C.
+
+Bandwidth and peaking judged without the control pole
+   vctrl reaches the ring through the converter, the unit diodes and the gate lines, and the ring follows a
+   step of vctrl with a time constant of 10.7 ns at typical (band 7 at 0.939 V, schematic, model bench
+   run by hand on this design with signoff sim), against 7.5 ns in band 2 for 350 MHz. The frequency-domain
+   model left that pole out, so at the corners where it is long it judged the loop flatter than it is.
+   The open-loop gain now carries it as one real pole, fitted from the ring's clock edges by the control
+   step of the block measurements, and the time-domain model lets its ring follow vctrl through it. In
+   that typical run, with the longer pole at both divide ratios, the worst points read fref/BW 16.7 (N = 7) and 20.4 (N = 14) with peaking of 1.07 dB at
+   both, against 18.1, 23.1, 0.88 dB and 0.96 dB from the same parameter file without the pole. The
+   N step read 6.73 us and relock 0.79 us (at 125 C, where the pole read 9.3 ns).
+
+Figures with the control pole
+   model bench, schematic, after the band-switch redesign, each divide ratio with the pole measured in
+   the band nearest its target (signoff sim of the bench model at each corner; slow, -40 C by hand with
+   measure_blocks and the slow header at -40 C, where the bench serves the relock row alone):
+
+   ============================  ==========  ==========  ==========  ============
+   Figure                        typical     slow        fast        slow, -40 C
+   ============================  ==========  ==========  ==========  ============
+   control pole, N = 7 band      5.83 ns     7.70 ns     4.79 ns     5.55 ns
+   control pole, N = 14 band     4.49 ns     6.37 ns     3.44 ns     5.41 ns
+   fref/BW at N = 7, worst       16.3        19.1        16.4        25.1
+   fref/BW at N = 14, worst      24.0        39.8        20.8        35.8
+   peaking at N = 7              0.95 dB     0.98 dB     1.11 dB     0.94 dB
+   peaking at N = 14             1.04 dB     1.13 dB     1.20 dB     1.12 dB
+   relock (at 125 C)             0.79 us     1.63 us     1.35 us
+   N step from 10 to 14          6.57 us     4.09 us     5.51 us
+   ============================  ==========  ==========  ==========  ============
+
+   Before the redesign the slow corner read a pole of 26.4 ns (N = 14 band) and 18.0 ns (N = 7 band),
+   and with them peaking of 2.56 dB at N = 7 and 1.55 dB at N = 14 against 0.95 and 0.87 dB without the
+   pole (model bench at slow, by hand, schematic). At slow the loop at N = 14 now sits at the narrow end of
+   the window (39.8 against 40), because the redesigned ring's Kvco in band 9 is 160 MHz/V there.
+
+Wider loop for the bias noise
+   The bias noise falls about as BW^-0.6, so a wider loop at N = 14 helps the jitter row. The filter was
+   scaled on the parameter files of the runs above with `python3 -m model.loop figures PARAMETERS
+   --r-scale R --c1-scale C1 --c2-scale C2`, the pole kept in, and relock and the N step were run on the
+   scaled files with benches/logic/model_runs.tcl. fref/BW at N = 14 cannot be brought near 17 at typical
+   by R, C1 and C2 alone, because N = 7 runs 1.5 times wider than N = 14 at typical and would fall below
+   12 first. With R 1.15 times (23.0 kOhm at typical), C1 0.8 times (36.0 pF) and
+   C2 0.6 times (1.0 pF), the worst points read:
+
+   ============================  ==========  ==========  ==========  ============
+   Figure                        typical     slow        fast        slow, -40 C
+   ============================  ==========  ==========  ==========  ============
+   fref/BW at N = 7, worst       13.6        15.9        14.0        20.1
+   fref/BW at N = 14, worst      19.4        35.0        18.1        31.4
+   peaking at N = 7              0.82 dB     0.77 dB     1.01 dB     0.85 dB
+   peaking at N = 14             0.95 dB     1.04 dB     1.10 dB     1.03 dB
+   relock (at 125 C)             0.79 us     1.45 us     1.21 us
+   N step from 10 to 14          6.31 us     3.81 us     5.33 us
+   ============================  ==========  ==========  ==========  ============
+
+   The loop at N = 14 at typical is then 1.24 times wider, which would lower the bias term of the jitter by
+   about 12%. C1 and C2 would take about 18,500 um2 against 23,100 um2 today. C2 at 0.6 times raises the
+   ripple of the pump's net charge by 4.4 dB (estimate, the spur read -51.4 dBc at typical in the loop
+   bench above). R 1.2 times with the same capacitors gives 18.3 at N = 14 at typical but leaves 13.0 and
+   13.2 at N = 7 at typical and fast. cells/loop_filter.sch is not changed, because the model bench has not
+   been run on the scaled filter at the three corners.
 
 Top of the window compressed
    The worst points sit where a band runs slow and the loop works near the top of the window, where the
@@ -1295,8 +1415,11 @@ Model bench run time
 --------------------
 
 The model bench runs its decks in phases, each phase's decks side by side with one single-threaded
-ngspice each. measure_blocks has three: the operating point for vmid, then the end bands beside the
-pump, in_window, unit-current, standby and filter decks, then rounds of band curves and ring restarts.
+ngspice each. measure_blocks has four: the operating point for vmid, then the end bands beside the
+pump, in_window, unit-current, standby and filter decks, then rounds of band curves and ring restarts,
+then the control steps of the rings nearest 700 and 350 MHz (with the loop bench's two unstepped rings
+beside them). The control steps run 280 ns each and took 143 s and 81 s of CPU at typical (167 s of wall
+time on two workers).
 A round's runs are dealt over six decks by their time steps, longest first, so the decks end together.
 A restart run resets the circuit from the deck, so it goes last in its deck, and its printed names
 carry its band. The jitter estimate at typical follows with its trim, kick and noise phases (four

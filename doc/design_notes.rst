@@ -983,6 +983,14 @@ Wider loop for the bias noise
    13.2 at N = 7 at typical and fast. cells/loop_filter.sch is not changed, because the model bench has not
    been run on the scaled filter at the three corners.
 
+   With the five-fold bias in place the model bench at slow read fref/BW 39.55 at N = 14 with 1.10 dB of
+   peaking (signoff sim of the bench model at slow, schematic, on the design before the resistor change),
+   1% inside the window. R alone was therefore raised 1.1 times, to 22 kOhm, with C1 and C2 kept. On that
+   run's parameter file the worst points then read 17.3 and 35.3 with 1.20 and 0.97 dB at slow, and on the
+   fast file above 14.7 and 18.5 with 1.00 and 1.06 dB (`python3 -m model.loop figures --r-scale 1.1`).
+   Larger R raises the peaking at N = 7 at slow quickly (1.42 dB at 1.15 times, 1.67 dB at 1.2 times), so
+   1.1 was kept. The README gives the figures of the CI run on the new filter.
+
 Top of the window compressed
    The worst points sit where a band runs slow and the loop works near the top of the window, where the
    bands' Kvco falls to about a third of its value at vmid (band 1 at typical, 1.2 V: 58 MHz/V against

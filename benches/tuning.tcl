@@ -349,6 +349,20 @@ if {$part eq "grid"} {
         print_figure high_${tag}_mhz [expr {[lindex $highs $band] / 1e6}]
     }
     print_figure ratio_min [tcl::mathfunc::min {*}[lmap low $lows high $highs {expr {$high / $low}}]]
+
+    # every simulated point of every band, for the tuning-curve plot (model/plot_tuning.py)
+    set rows [list band,vctrl_v,frequency_hz]
+    for {set band 0} {$band < 16} {incr band} {
+        set points [dict create [lindex $window 0] [lindex $lows $band] [lindex $window 1] [lindex $highs $band]]
+        if {[dict exists $measured $band]} { dict set points $vmid [dict get $measured $band] }
+        if {[info exists fine_controls($band)]} {
+            foreach vctrl $fine_controls($band) f $fine_curve($band) { dict set points $vctrl $f }
+        }
+        foreach vctrl [lsort -real [dict keys $points]] {
+            lappend rows [format %d,%.4f,%.6e $band $vctrl [dict get $points $vctrl]]
+        }
+    }
+    write_file [file join $dir tuning_curves.csv] [join $rows \n]\n
     foreach target $targets tag {700 350} band $used {
         set slopes [segment_slopes $fine_controls($band) $fine_curve($band)]
         set k_mid [expr {([lindex $slopes 2] + [lindex $slopes 3]) / 2.0}]

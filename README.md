@@ -162,33 +162,41 @@ cycle in 127 minutes on a shared machine. doc/plots/lock_typical.png shows it.
 ## Design
 
 The oscillator is five current-starved stages with m = 4 + band unit devices in each starving array. The
-unit current I_unit sets the gates of every starving array and is mirrored into the charge pump. It is 32
-units of the floor current from bias_startup, with a share fed from vdd through a res_high_po, less the
-vmid side of a native nfet_03v3_nvt pair that compares vctrl with vmid. The floor is a Vgs difference over
-a res_high_po (near PTAT), and the vdd-fed share is nearly flat with temperature, so the blend rises about
-27% from (-40 C, 1.71 V) to (125 C, 1.89 V) and cancels most of the ring's slowing when hot: a band chosen
-at one end of the ranges still holds its target at the other. The pair sits on nfet tails of 14 floor
-units each,
-with res_high_po degeneration between its sources, and its vmid-side current reaches the unit diode through
-a pfet_01v8_lvt mirror and an nfet mirror. No device of the converter rides on vctrl, so it follows the
-whole 0.45 to 1.25 V window at 1.71 V and -40 C, where a pfet pair could not.
+band bits switch groups of 1, 2, 4 and 8 units in and out by an nfet and a pfet in series with each group's
+drains, gated rail to rail, so both starving gate lines connect straight to the unit diodes (nbias and
+pbias) with no pass device, and the ring follows vctrl within a few nanoseconds at every corner.
+
+The unit current I_unit sets the gates of every starving array and is mirrored into the charge pump. The
+bias runs at five unit currents: the n unit diode is 17 parallel strings of three starving units in
+series, so it carries 5 I_unit while every starving unit still mirrors I_unit, and each current that feeds
+it is five-fold, which cuts the noise of the n gate line against I_unit about 45 times in power. Each
+unit current is 32 units of the floor current from bias_startup, with a share fed from vdd through a
+res_high_po, less the vmid side of a native nfet_03v3_nvt pair that compares vctrl with vmid. The floor is
+a Vgs difference over a res_high_po (near PTAT), low-pass filtered near 15 kHz inside bias_startup, and
+the vdd-fed share is nearly flat with temperature, so the blend cancels most of the ring's drift: a band
+chosen at one end of the ranges still holds its target at the other. The pair sits on nfet tails with
+res_high_po degeneration between its sources, and its vmid-side current reaches the unit diode through a
+pfet_01v8_lvt mirror and an nfet mirror. No device of the converter rides on vctrl, so it follows the
+whole 0.45 to 1.25 V window at 1.71 V and -40 C.
 
 Icp = alpha * I_unit and Kvco follows m * I_unit, so Icp * Kvco / N stays near alpha * g * fref for every N
 and band. The measured Kvco falls away from that relation near the ends of the window, so the loop model
 is fitted at every corner from the block benches (the band curves, the pump's charge against phase error
-with the real PFD, and the filter read back from the netlist), and bandwidth and peaking are judged at the
-worst point where the band search can leave the loop.
+with the real PFD, the filter read back from the netlist, and the ring's control pole from a vctrl step in
+a settled ring), and bandwidth and peaking are judged at the worst point where the band search can leave
+the loop.
 
 | Quantity | Value | Source |
 |---|---|---|
 | alpha = Icp / I_unit | 0.5 | charge_pump mirror, 5 source legs over 10 |
-| R, C1, C2 | 20 kOhm, 44.5 pF, 1.7 pF | loop_filter, chosen with the model (`python3 -m model.loop figures`), about 23,100 um2 of mim capacitor |
+| R, C1, C2 | 22 kOhm, 44.5 pF, 1.7 pF | loop_filter, chosen with the model (`python3 -m model.loop figures PARAMETERS`, on the parameter file a model bench run leaves in its blocks folder), about 23,100 um2 of mim capacitor |
 | I_unit and g = dI_unit/dvctrl at vmid, typical | 48.3 uA, 27.7 uA/V | the tuning bench's bias deck with the real pump as load |
 
 The charge pump and the loop filter have one port more than the plan's table: c1top, the node between R
 and C1, so that the preset reaches C1 directly. The pump's mirrors stay biased in standby and only its
-switches leave vctrl, so a wake or start releases no charge into the filter; this costs 46 to 75 uA of
-standby current.
+switches leave vctrl, so a wake or start releases no charge into the filter. Standby opens the loop first
+and stops the ring, the divider and the pump's release path on the next rising reference edge. The bias
+stays on in standby, so the five-fold bias draws most of the standby current (design review T4, open).
 
 pll_control holds the registers and the sequencer (reset, bias_wait, search, acquire, locked, standby,
 failed). The band search holds the filter at vmid and counts fb against ref_clk over 64-cycle windows,

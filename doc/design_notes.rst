@@ -255,6 +255,34 @@ Bias noise four times its budget
    rises with temperature. A floor with less of the near-PTAT half, or a two by two stack (11.0 ps in
    place of 9.7 ps, 3.2% of ratio drift against 4.5%), would take some of it back. Neither is run yet.
 
+Band hold against the blend on the five-fold bias
+   The ring behind the band switches runs fast when hot, and the near-PTAT floor on the five-fold
+   bias adds to it. I_unit at vmid reads 42.4 uA at -40 C and 1.71 V, 48.8 uA at 27 C and 1.8 V and
+   55.9 uA at 125 C and 1.89 V (ratio 1.317), rising 1.0 %/% with the supply at 27 C (operating points
+   of the tuning bench's bias deck in build/try, typical). Three blends were run at typical with
+   signoff sim of tuning_hold (schematic).
+
+   ==========================  ==========  ===========  ===========  ==========  ===============
+   MPF units, RN length         I_unit      hot / cold   700 MHz      350 MHz     centre drift
+   ==========================  ==========  ===========  ===========  ==========  ===============
+   160, 38 um (kept)            48.8 uA     1.317        -8.42%       10.5%       6.1%
+   90, 22 um                    43.8 uA     1.229        -6.61%       18.55%      2.83%
+   50, 17.5 um                  41.3 uA     1.177        0.55%        10.23%      0.31%
+   40, 14 um                    47.8 uA     1.174        -1.80%       1.58%       -1.01%
+   ==========================  ==========  ===========  ===========  ==========  ===============
+
+   I_unit is at 27 C and 1.8 V, hot / cold is its ratio between 125 C at 1.89 V and -40 C at 1.71 V,
+   and the centre drift is half the change of the 700 MHz band's centre at vmid from -40 to 125 C
+   about its mean. The 50 and 17.5 um blend met the row at typical only, and read -18.56% at slow
+   (700 MHz, bands 9 hot against 12 and 13 cold, centre drift 4.79%, signoff sim of tuning_hold
+   --corner slow). Fast was not run. A larger RN share cannot bring the ratio much under 1.17,
+   because RN's current follows vdd less nbias, and with most of I_unit from RN the unit current rises
+   2.2 %/% with the supply, against 1.0 %/% for the kept blend. That also doubles the supply's share
+   of the ring's pushing, and with I_unit 15% low band 15 at slow would be expected near 830 MHz at
+   vmid against 956.8 MHz before (not run). No blend was kept, so MPF stays at 160 units and RN at
+   38 um, and the band hold stays open at -8.42% (typical). The two by two unit-diode stack was not
+   tried.
+
 Standby gating withdrawn
    In standby the analog core draws 383.5 uA at typical, most of it in the ring's bias, the converter and
    the pump (design review T4). A gated version was built and measured, then withdrawn. run gated the bias

@@ -277,9 +277,11 @@ Band hold against the blend on the five-fold bias
    (700 MHz, bands 9 hot against 12 and 13 cold, centre drift 4.79%, signoff sim of tuning_hold
    --corner slow). Fast was not run. A larger RN share cannot bring the ratio much under 1.17,
    because RN's current follows vdd less nbias, and with most of I_unit from RN the unit current rises
-   2.2 %/% with the supply, against 1.0 %/% for the kept blend. That also doubles the supply's share
-   of the ring's pushing, and with I_unit 15% low band 15 at slow would be expected near 830 MHz at
-   vmid against 956.8 MHz before (not run). No blend was kept, so MPF stays at 160 units and RN at
+   2.2 %/% with the supply, against 1.0 %/% for the kept blend. On the 50 and 17.5 um blend the tuning
+   bench read pushing of 1.10 %/% at typical and 1.47 %/% at typical and -40 C against the limit of
+   1.5, with band 0 at 187.7 MHz and band 15 at 1080 MHz at vmid (signoff sim of tuning --corner
+   typical, schematic). With I_unit 15% low, band 15 at slow would be expected near 830 MHz at vmid
+   against 956.8 MHz before (slow not run). No blend was kept, so MPF stays at 160 units and RN at
    38 um, and the band hold stays open at -8.42% (typical). The two by two unit-diode stack was not
    tried.
 

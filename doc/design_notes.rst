@@ -282,7 +282,8 @@ Band hold against the blend on the five-fold bias
    1.5, with band 0 at 187.7 MHz and band 15 at 1080 MHz at vmid (signoff sim of tuning --corner
    typical, schematic). With I_unit 15% low, band 15 at slow would be expected near 830 MHz at vmid
    against 956.8 MHz before (slow not run). No blend was kept, so MPF stays at 160 units and RN at
-   38 um, and the band hold stays open at -8.42% (typical). The two by two unit-diode stack was not
+   38 um, and the band hold stays open at -8.42% at typical and -23.49% at slow (700 MHz, 350 MHz at
+   -2.05%, centre drift 8.17%, signoff sim of tuning_hold --corner slow, schematic). The two by two unit-diode stack was not
    tried.
 
 Standby gating withdrawn

@@ -33,7 +33,13 @@ LOOP_RUN := build/loop/typical
 # the phase-noise plot is made from the last typical model run
 NOISE_RUN := build/signoff/pll.sim.model/spec/model/typical/jitter
 
+# the tuning curves are plotted from the tuning bench's runs of the last make check
+TUNING_RUN := build/signoff/pll/spec/tuning
+
 plots:
+	@for corner in typical slow fast; do test -s $(TUNING_RUN)/$$corner/tuning_curves.csv || \
+		{ echo "plots: no tuning curves at $$corner; run make check first"; exit 1; }; done
+	$(PYTHON) -m model.plot_tuning doc/plots/tuning_curves.png $(foreach corner,typical slow fast,$(corner)=$(TUNING_RUN)/$(corner)/tuning_curves.csv)
 	@test -s $(LOOP_RUN)/acquisition.txt || { echo "plots: run make loop CORNER=typical first"; exit 1; }
 	@test -s $(NOISE_RUN)/phase_noise.csv || { echo "plots: run make model CORNER=typical first"; exit 1; }
 	$(PYTHON) -m model.plot_lock $(LOOP_RUN)/acquisition.txt doc/plots/lock_typical.png --vctrl 'v(xpll.vctrl)' \

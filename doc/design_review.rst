@@ -9,7 +9,8 @@ project's pending list (signoff/pending) until it is.
 A second reading of the plan raised the cases S1 to S4. They were worked by reading and arithmetic,
 and each is kept here with what was run for it. The first loop on transistors was then read by a reviewer
 who had no part in it, with single blocks simulated at single corners, and raised L1 to L9. Rows B1 to B5
-are faults that the block benches and the crossings found afterwards.
+are faults that the block benches and the crossings found afterwards. The calibrating loop was read the
+same way and raised T1 to T4, which give B5 and B1 their cause and size.
 
 .. list-table::
    :header-rows: 1
@@ -287,3 +288,54 @@ are faults that the block benches and the crossings found afterwards.
        limits; the band hold keeps 30 ns.
      - Rows model_frequency_step (pending at slow) and the tuning rows; the settle error at every corner
        is written beside the settle in the tuning bench.
+   * - T1
+     - The nmos band switches that passed nbias (about 0.9 V) to the starving gate lines were nfets of
+       0.5/0.15 um with their gates at vdd. With body effect they sat at or below threshold at 1.71 V
+       (2.1 MOhm at ss, -40 C), so the ring followed a vctrl step with 9.8 ns at typical and 37 ns at
+       slow and drifted for about 300 ns after a start (B5). With that transfer in the loop model, ss at
+       -40 C read fref/BW 42.5 and 2.9 dB of peaking at N = 14.
+     - critical
+     - The band switches moved into each starving group's drains, an nfet and a pfet a group gated rail
+       to rail, so both gate lines connect straight to nbias and pbias with no pass device. The unit
+       diode drives the n lines with five times the transconductance (T2). The loop model carries the
+       measured control pole, and the tuning bench reads pushing from a settled ring.
+     - Rows control_tau and control_tau_slow_cold (at most 5 ns, the tuning bench's vctrl step in a
+       settled 700 MHz ring) and settle_error and settle_error_slow_cold (at most 0.1% 50 ns after a
+       start) at the three corners and at the slow corner with temp = -40; model_frequency_step at
+       slow; the model bench's control_tau_ns, passed to bandwidth and peaking. CONTROL_FIGURES
+   * - T2
+     - With the ring at the 700 MHz lock point at typical, .noise of the frequency through both gate
+       lines' sensitivities gave 63 ps rms from the bias alone against a 12 ps budget: the n unit diode
+       42% of the power, the floor 29%, the converter 25%, two thirds flicker. The project's estimate
+       took the unit current at the pump's mirror input and read 76.3 ps.
+     - critical
+     - The bias runs at five unit currents. The unit diode is 17 strings of three starving units in
+       series, so it carries 5 I_unit while every starving unit still mirrors I_unit, and every current
+       into nbias is five-fold, with tails and the nsub mirror longer for area. The floor is low-pass
+       filtered inside bias_startup near 15 kHz, bypassed for about 4 us after enable. The bias draws
+       about 0.84 mA more. The jitter estimate now takes the bias through both gate lines' own measured
+       sensitivities in one correlated .noise, and the PFD, divider, reference drivers, pump and buffer
+       through .noise of their own cells.
+     - Row jitter of the model bench at typical, with its table by source in the README and
+       doc/plots/phase_noise_typical.png from the same run. JITTER_FIGURES
+   * - T3
+     - With vctrl held, a 5% supply step moves the ring by -4.7% at ss, -40 C, because vmid is a divider
+       from vdd. In the time-domain model the phase error stays outside the PFD's window for 35 to 74
+       cycles at N = 14, lock is cleared, and pll_control searches again from band 8 while the tile runs.
+     - major
+     - Open. A lost lock must re-acquire in the band it has, and a row of the project's own must hold
+       lock through a 5% supply step at N = 14.
+     - Not built yet: the logic-bench supply-step cases, the model bench's supply-step rows and the
+       third transistor deck. Listed in signoff/pending.
+   * - T4
+     - Standby drew 383.5 uA at typical (.op): the oscillator's bias 270 uA, the charge pump 90 uA and
+       bias_startup 23 uA, although bias_ok returns within 86 ns and relock takes about 1 us.
+     - minor
+     - Open. A gate of the vco's bias on run reached 59 uA at typical and kept relock within 2.69 us
+       with 0.13 fC released at a wake, and was withdrawn: the floor line was kicked by about -50 mV
+       at every wake, and the tuning and model benches, which start the ring from the parked state,
+       then read a ring whose bias was still starting (band 15 at slow fell from 943 to 806 MHz and
+       fref/BW at N = 14 rose to 67.5). Standby now opens the loop before it stops the ring, with an
+       Icarus check of that order. The five-fold bias of T2 runs on in standby. STANDBY_FIGURES
+     - The model bench's standby_ua with its breakdown by block (standby_ua_startup, _vco, _pump, _pfd,
+       _divider, _buffer) at every corner, and the relock row. Listed in signoff/pending.

@@ -221,13 +221,18 @@ for each finding in doc/design_review.rst.
 | Command | What it runs |
 |---|---|
 | `make test` | the unit tests of the model, measurements and benches, and the logic's Icarus tests |
-| `make vco CORNER=slow` | the tuning bench at one corner (tt, ss and ff name typical, slow and fast) |
+| `make vco CORNER=slow` | the tuning bench at one corner (tt, ss and ff name typical, slow and fast), and at slow also at -40 C for the slow-cold rows |
 | `make model CORNER=typical` | the model bench: block measurements, the fitted loop, relock and N step with pll_control, and at typical the jitter estimate |
 | `make logic` | the logic bench around the time-domain model and the reset test (the OpenROAD flow is not built yet) |
 | `make loop CORNER=typical` | the whole transistor acquisition from pll_control's own reset and preset, outside CI (about two hours at typical) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI |
-| `make plots` | the lock and phase-noise plots from the last typical `make loop` and `make model` |
+| `make plots` | the tuning curves from the last `make check` at three corners, and the lock and phase-noise plots from the last typical `make loop` and `make model` |
 | `make check` | everything from source, the tests, then `signoff run` on each configuration in signoff/ with three benches at a time (SIGNOFF_BENCHES), and the open items |
+
+`make check` passes `-j $(SIGNOFF_BENCHES)` (3) to `signoff run`, so three benches run at a time, and each
+bench runs up to four ngspice processes of one thread (the model bench's block measurements six). Set
+SPICE_WORKERS to a smaller number to cap every bench's ngspice processes when running by hand beside
+other work.
 
 `bash .ci/run` installs the packages first and then runs `make check`.
 

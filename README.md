@@ -221,7 +221,7 @@ for each finding in doc/design_review.rst.
 | Command | What it runs |
 |---|---|
 | `make test` | the unit tests of the model, measurements and benches, and the logic's Icarus tests |
-| `make vco CORNER=slow` | the tuning bench at one corner (tt, ss and ff name typical, slow and fast), and at slow also at -40 C for the slow-cold rows |
+| `make vco CORNER=slow` | the tuning bench at one corner (tt, ss and ff name typical, slow and fast), and at the temperatures that the tuning rows of pll.toml name for that corner (for example -40 C at slow) |
 | `make model CORNER=typical` | the model bench: block measurements, the fitted loop, relock and N step with pll_control, and at typical the jitter estimate |
 | `make logic` | the logic bench around the time-domain model and the reset test (the OpenROAD flow is not built yet) |
 | `make loop CORNER=typical` | the whole transistor acquisition from pll_control's own reset and preset, outside CI (about two hours at typical) |

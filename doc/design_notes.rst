@@ -1289,6 +1289,15 @@ Four decks at once halve no CPU
    The fewest steps a cycle were 55.3 (typical), 56.7 (slow, -40 C), 55.9 (fast), and 52.9, 60.6 and 60.1
    for the band hold at typical, slow and fast.
 
+Tuning bench past its time-out at a fast crossing
+   make crossings on the band switches in the drains and the five-fold bias (commit 2d3b6e0, schematic)
+   ran each crossing with one ngspice worker while four others and the CI benches shared the machine.
+   The tuning bench took 20.4 to 23.5 minutes at four crossings and did not finish in 30 minutes at ff,
+   -40 C, 1.89 V with high passives, where the ring is fastest and a cycle takes the most steps; it had
+   read 117.5 MHz, 1349 MHz and 63.3% of overlap by then. The same bench took 425 to 670 s a corner with
+   four workers in the CI run begun on 6407109. Not mended: the crossing needs a rerun with four workers
+   on a quiet machine, and the bench's control step and grid together sit near a third of the time-out.
+
 Unit-current sweep stepped gmin at every point
    In the last CI run the bias deck ran an op and then the DC sweep of vcontrol. After the op, ngspice
    fell back to gmin stepping at all 17 points of the sweep, and the deck took 51 s at typical, of

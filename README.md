@@ -33,125 +33,137 @@ Every figure below comes from ngspice simulations of the wire-loaded schematics 
 fitted to them; no block is drawn or extracted yet. The rows of the specification that are not met, or not
 built yet, stand in signoff/pending, which CI prints.
 
-The last whole CI run (`.ci/run` on a clean clone with an empty HOME, 8 cores, signoff running three
-benches at a time) ended SIGNOFF OPEN for both configurations. It took 49 minutes against the 40 aimed at,
-39 for the benches and 9.5 for the planted faults, whose reruns of the model bench go one corner after
-another. The figures in the tables come from that run unless a table says otherwise.
+The figures come from the CI run begun on 6407109 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+signoff running three benches at a time) where that run had finished a bench when this was written. A table
+or cell that names another run comes from `signoff sim` or `make crossings` by hand on the same circuit.
+The last whole CI run that ended, on ccad029 before the band switches and the bias changed, took 49
+minutes and ended SIGNOFF OPEN for both configurations.
 
 Oscillator from the tuning bench (benches/tuning.tcl), with the divider, the clock buffer and 0.5 pF and
-the charge pump held as in lock as load. The grid counts three cycles from 15 ns after the ring starts, so
-its frequencies read up to 3.9% (typical), 4.1% (slow), 1.6% (fast) and 1.3% (slow, -40 C) high against
-counts from 70 ns; the band hold counts from 30 ns (up to 1.8% high):
+the charge pump held as in lock as load. The grid counts three cycles from 15 ns after the
+ring starts, where its settle error reads -0.00395% at typical against a count from the settled ring; pushing is read as a central
+difference over +-1% of supply in a ring settled at 700 MHz. The control time constant is fitted to the
+ring's frequency after a 20 mV step of vctrl in a ring settled at the band for 700 MHz, and the settle
+error compares the frequency 50 ns after a start with the settled one. doc/plots/tuning_curves.png shows
+every band at the three corners from the same runs (model/plot_tuning.py, `make plots`).
 
-| Figure | typical | slow | fast | slow, -40 C | Limit |
+| Figure | typical | slow | fast | slow, -40 C (make crossings) | Limit |
 |---|---|---|---|---|---|
-| band 0 at 0.45 V | 196.5 MHz | 194.8 MHz | 199.0 MHz | 186.4 MHz | 350 MHz |
-| band 15 at 1.25 V | 1239 MHz | 1036 MHz | 1471 MHz | 989.2 MHz | 700 MHz |
-| least overlap of adjacent bands | 58.4% | 52.0% | 62.3% | 56.3% | 10% |
-| supply pushing at 700 MHz | 0.01 %/% | 0.07 %/% | 0.51 %/% | 0.85 %/% | 1.5 %/% |
-| least band ratio r over the window | 1.34 | 1.21 | 1.46 | 1.35 | |
-| band for 700 MHz, its Kvco spread over the window | 7, 7.6% | 9, 21.2% | 6, 6.8% | 11, 18.7% | |
-| I_unit and g at vmid, with the real pump | 48.3 uA, 27.7 uA/V | 44.6 uA, 22.9 uA/V | 54.0 uA, 33.9 uA/V | 38.6 uA, 24.4 uA/V | |
-| ring power at 700 MHz | 2.08 mW | 1.90 mW | 2.38 mW | 1.68 mW | |
-| band-hold margin, calibrated at one extreme and checked at the other | 15.2% | 3.07% | 2.35% | | 0% |
-| wall time of the tuning bench, CPU time of its decks | 311 s, 1050 s | 298 s, 977 s | 435 s, 1414 s | 277 s, 878 s | |
-| wall time of the band-hold bench, CPU time | 181 s, 558 s | 193 s, 524 s | 182 s, 479 s | | |
+| band 0 at 0.45 V | 171.5 MHz | 166.4 MHz | 174.4 MHz | 146.4 MHz | 350 MHz |
+| band 15 at 1.25 V | 1243 MHz | 1001 MHz | 1552 MHz | 946 MHz | 700 MHz |
+| least overlap of adjacent bands | 48.9% | 39.3% | 56.8% | 53.1% | 10% |
+| supply pushing at 700 MHz | 0.47 %/% | 0.95 %/% | 0.21 %/% | 1.32 %/% | 1.5 %/% |
+| control time constant, vctrl to frequency | 3.12 ns | 3.87 ns | 2.39 ns | 3.35 ns | 5 ns (project's own) |
+| settle error 50 ns after a start | 0.0064% | 0.0008% | 0.0052% | 0.0004% | 0.1% (project's own) |
+| band 0 and band 15 at vmid | 221, 1155 MHz | 203, 957 MHz | 240, 1419 MHz | 184, 845 MHz | |
+| least band ratio r over the window | 1.196 | 1.109 | 1.263 | 1.279 | |
+| band for 700 MHz, its Kvco spread over the window | 7, 15.2% | 9, 25.7% | 6, 11.3% | 11, 26.4% | |
+| I_unit and g at vmid, with the real pump | 48.8 uA, 27.9 uA/V | 46.3 uA, 23.7 uA/V | 53.6 uA, 33.5 uA/V | 38.7 uA, 24.7 uA/V | |
+| ring power at 700 MHz | 3.58 mW | 3.32 mW | 4.03 mW | 2.80 mW | |
+| band-hold margin, calibrated at one extreme and checked at the other (tuning_hold by hand with signoff sim) | -8.42% | -23.49% | -2.75% | | 0% (project's own), unmet |
+| wall time and steps a cycle of the tuning bench | 484 s, 55 | 425 s, 52 | 670 s, 56 | 1313 s, 58 | |
 
-Charge pump from the pump bench (benches/pump.tcl), after the buffer and sources were resized for the
-slow, cold crossing (design review B3):
+Charge pump from the pump bench (benches/pump.tcl). The pump bench at the three corners had not run in the
+CI run begun on 6407109 when this was written, so this table keeps the CI run of ccad029, on the bias
+before the change (pump_bias still carries one I_unit, so the pump is unchanged but for its bias). The
+offset at slow and -40 C is that of make crossings on the new bias, and the kick charge at typical read
+3.31 fC by hand on the run-gated bias that was withdrawn:
 
 | Figure | typical | slow | fast | slow, -40 C | Limit |
 |---|---|---|---|---|---|
 | offset worst over the window, 8 mismatch samples | 37 to 123 ps | | | | 250 ps |
-| offset worst over the window, nominal sample | 54.0 ps | 63.3 ps | 30.2 ps | 78.7 ps (bench pump_offset) | 250 ps (project's own row at -40 C) |
+| offset worst over the window, nominal sample | 54.0 ps | 63.3 ps | 30.2 ps | 79.3 ps (bench pump_offset) | 250 ps (project's own row at -40 C) |
 | pump current Icp and up/down mismatch, nominal sample | 24.2 uA, 4.0% | 22.8 uA, 3.4% | 26.3 uA, 4.4% | 6.4% | |
-| charge in the two cycles after a 5 ns one-sided pulse | 3.3 fC | 3.7 fC | 2.1 fC | | 2 fC (project's own row) |
+| charge in the two cycles after a 5 ns one-sided pulse | 3.3 fC | 3.7 fC | 2.1 fC | | 2 fC (project's own row), unmet |
 | charge released at a wake or a start | 0.03 fC | 0.06 fC | 0.04 fC | | 2 fC (project's own row) |
 | net vctrl leakage in standby at 125 C (bench pump_standby) | 0.20 nA | 0.20 nA | 0.20 nA | | 2 nA |
 | in_window width | 1.02 ns | 1.40 ns | 0.76 ns | | |
-| preset from either end of the window, residual | 234 ns, 0.1 mV | 315 ns, 0.5 mV | 154 ns, 0.3 mV | | |
-| wall time | 141 s | 131 s | 151 s | 42 s | |
 
-Loop dynamics from the model bench (benches/model.tcl), fitted at each corner from block measurements
-made by the same run. Bandwidth and peaking are taken at the worst point where the band search can leave
-the loop; relock and the N step run the time-domain model with pll_control in the loop. The pump's resize
-lowered the fitted pump gain at typical from 20.8 to 19.0 uA, so fref/BW rose by about a tenth:
+Loop dynamics from the model bench (benches/model.tcl), fitted at each corner from block measurements made
+by the same run, with the ring's control pole measured by a vctrl step in the band nearest each target.
+Bandwidth and peaking are taken at the worst point where the band search can leave the loop; relock and
+the N step run the time-domain model with pll_control in the loop:
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| fref/BW at N = 7 | 18.1 | 16.5 | 16.3 | 12 to 40 |
-| fref/BW at N = 14 | 23.1 | 27.8 | 18.2 | 12 to 40 |
-| peaking at N = 7 | 0.88 dB | 0.95 dB | 0.99 dB | 1.5 dB |
-| peaking at N = 14 | 0.96 dB | 0.87 dB | 1.05 dB | 1.5 dB |
-| relock after 100 us of standby at 125 C | 0.85 us | 0.79 us | 0.79 us | 3 us |
-| N step 10 to 14, band prediction included | 6.69 us | 6.79 us | 4.93 us | 10 us |
-| standby supply current (reported) | 384 uA | 378 uA | 421 uA | |
-| wall time (block measurements) | 693 s (261 s) | 335 s (325 s) | 336 s (327 s) | |
+| fref/BW at N = 7 | 17.5 | 17.3 | 14.7 | 12 to 40 |
+| fref/BW at N = 14 | 26.0 | 35.4 | 17.9 | 12 to 40 |
+| peaking at N = 7 | 0.86 dB | 1.19 dB | 0.95 dB | 1.5 dB |
+| peaking at N = 14 | 1.00 dB | 0.97 dB | 1.03 dB | 1.5 dB |
+| control pole, longer of the two bands | 3.13 ns | 4.00 ns | 2.40 ns | |
+| relock after 100 us of standby at 125 C | 0.79 us | 1.03 us | 1.45 us | 3 us |
+| N step 10 to 14, band prediction included | 6.65 us | 6.79 us | 5.23 us | 10 us |
+| standby supply current (reported) | 1224 uA | 1204 uA | 1314 uA | |
+| of it vco, charge pump, bias_startup | 1110, 91, 23 uA | 1083, 97, 23 uA | 1184, 93, 25 uA | |
+| wall time (block measurements) | 871 s (481 s) | 497 s (483 s) | 606 s (583 s) | |
 
-The relock figures are from the runs at 125 C of each corner (the slow corner is itself at 125 C), which
-measure only what the relock row needs; at the corners' own temperatures relock read 1.05 us (typical)
-and 1.07 us (fast).
+The divider, the PFD and the clock buffer draw the rest of the standby current. The bias stays on in
+standby, so the five-fold bias draws most of it (design review T4, open).
 
 Closed loop at N = 14, 700 MHz, from the loop bench in the specification's two-run form (benches/loop.tcl).
 The settling run has a behavioural ring and divider fitted to the block measurements of the corner, with the
 PFD, charge pump, filter, bias and preset path on transistors and pll_control co-simulated, and starts from
 pll_control's own preset. The transistor run is the whole deck started at the lock voltage found by three
-ring runs of the chosen band (design review B4) and woken as pll_control wakes it, then given a 1 ns
-reference phase step and, in a second deck beside it, a 0.5% reference frequency step:
+ring runs of the chosen band and woken as pll_control wakes it, then given a 1 ns reference phase step and,
+in a second deck beside it, a 0.5% reference frequency step. The fast corner's loop bench was still
+running in the CI run begun on 6407109 when this was written:
 
-| Figure | Run | typical | slow | fast | Limit |
-|---|---|---|---|---|---|
-| frequency error, last 20 reference cycles | settling | 66.1 ppm | 67.6 ppm | 65.4 ppm | 100 ppm |
-| static phase error (fb against ref) | settling | 42.0 ps | 59.8 ps | 45.6 ps | 250 ps |
-| N ring cycles in each reference cycle, phase error shrinks | transistor | yes, yes | yes, yes | yes, yes | |
-| phase error at the first and tenth compare after the wake | transistor | 1325, 178 ps | 1303, 539 ps | 1605, 41 ps | |
-| reference spur at 50 MHz offset, in lock after the phase step | transistor | -51.3 dBc | -52.1 dBc | -44.4 dBc | -30 dBc (-35 stretch) |
-| supply power, buffer and 0.5 pF included | transistor | 4.12 mW | 3.79 mW | 4.60 mW | 9 mW at typical |
-| phase-step response, model against transistors | transistor | 13.6% | 10.0% | 2.9% | 20% |
-| frequency-step response, model against transistors | transistor | 4.4% | 44.0% | 3.0% | 20% |
-| wall time (block measurements), fewest steps a ring cycle | | 694 s (361 s), 53 | 645 s (344 s), 51 | 703 s (316 s), 54 | |
+| Figure | Run | typical | slow | Limit |
+|---|---|---|---|---|
+| frequency error, last 20 reference cycles | settling | 61.9 ppm | 63.4 ppm | 100 ppm |
+| static phase error (fb against ref) | settling | 47.0 ps | 78.0 ps | 250 ps |
+| phase error at the first and tenth compare after the wake | transistor | 1003, 212 ps | 1167, 524 ps | |
+| reference spur at 50 MHz offset, in lock after the phase step | transistor | -52.5 dBc | -60.0 dBc | -30 dBc (-35 stretch) |
+| supply power, buffer and 0.5 pF included | transistor | 5.60 mW | 5.19 mW | 9 mW at typical |
+| phase-step response, model against transistors | transistor | 15.5% | 3.4% | 20% |
+| frequency-step response, model against transistors | transistor | 7.2% | 25.5%, unmet | 20% |
+| ring's control pole and drift before the step | ring runs | 2.77 ns, -0.002% | 3.63 ns, 0.001% | |
+| wall time (block measurements), fewest steps a ring cycle | | 840 s (358 s), 53 | 767 s (374 s), 51 | |
 
-The frequency step is not met at slow. There the ring keeps slowing for about 300 ns after it starts, so
-the lock voltage read from the ring runs lies off the transistor run's, and the rest of the miss is not
-explained yet (design review B5).
+Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 13.9 ps rms against 15 ps (11 ps stretch). It is a model
+estimate (benches/jitter/noise.tcl and model/jitter.py), not a noisy transient. The ring's own devices
+reach it through the impulse sensitivity from charge kicks and .noise of each node (Hajimiri's relations).
+The bias reaches it through both gate lines' own sensitivities, Kn = 3035 MHz/V and Kp = -15.6 MHz/V,
+read from small current steps into nbias and pbias in a ring settled at the lock point, in one correlated
+.noise. The pump, the filter resistor, the PFD, the divider, the reference drivers and the buffer come from
+.noise of their own cells. Every source is shaped by the loop fitted at the corner:
 
-Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 76.3 ps rms against 15 ps, unmet. It is a model estimate
-(benches/jitter/noise.tcl), not a noisy transient: the ring's impulse sensitivity from charge kicks and the
-noise of each node from .noise, combined by Hajimiri's relations, and the other sources shaped by the loop.
-Nearly all of it (76.0 ps) is the flicker noise of the unit current through vctrl, against 6.7 ps from the
-ring's own devices; the unit diodes give 63% of that current's noise (design review B1).
-doc/plots/phase_noise_typical.png shows the spectra of that run (made by model/plot_phase_noise.py from its phase_noise.csv).
+| Source | Jitter |
+|---|---|
+| bias distribution (nbias and pbias lines) | 11.53 ps |
+| ring devices | 7.54 ps |
+| filter resistor | 1.32 ps |
+| charge pump | 1.10 ps |
+| divider | 0.154 ps |
+| PFD | 0.069 ps |
+| clock buffer | 0.064 ps |
+| reference drivers | 0.014 ps |
+| total | 13.88 ps |
+
+doc/plots/phase_noise_typical.png shows the spectra by source from that run (model/plot_phase_noise.py
+from its phase_noise.csv). The jitter part of the model bench took 379 s of wall time.
 
 Logic from the logic bench (bench logic, pll_control in Icarus with cocotb around the time-domain model):
-every case passes (logic.failures 0), among them cold starts at N = 7 and 14 with the band tables of the three corners and with the target at either end of the band range, the N steps, held and refused writes, standby of 100 us at 125 C and long standby with vctrl at either rail, a divider that drops pulses, false lock, loss of lock, reset in a search and a calibration that cannot succeed. The reset test in Icarus finds no unknown output (logic.unknown_outputs 0). Yosys maps pll_control to 1091 cells (134 flip-flops) of sky130_fd_sc_hd.
+every case passes (logic.failures 0), among them cold starts at N = 7 and 14 with the band tables of the three corners and with the target at either end of the band range, the N steps, held and refused writes, standby of 100 us at 125 C and long standby with vctrl at either rail, a divider that drops pulses, false lock, loss of lock, reset in a search and a calibration that cannot succeed. The reset test in Icarus finds no unknown output (logic.unknown_outputs 0). It also checks that standby tri-states the pump before it stops the ring (standby_pump_before_ring) and that a wake restarts the ring before it releases the pump (wake_ring_before_pump).
 
 Planted faults, each a patch applied to a copy by signoff: the search keeping the lower band
 (tests/faults/logic_lower_band.patch) against logic_bench, the pump's sources with 2 legs in place of 5
 (tests/faults/pump_half_legs.patch) against bandwidth_n14, and a pump switch's pfet gate on its partner's
-net (tests/faults/pump_switch_gate.patch) against pump_leakage_125c. All three were caught in that run: logic_bench read 11 failures, pump_leakage_125c 6.3 to 8.4 uA, and fref/BW at N = 14 48.3 to 91.6 against at most 40.
+net (tests/faults/pump_switch_gate.patch) against pump_leakage_125c. All three were caught in the CI run of ccad029, on the circuit before the bias change: logic_bench read 11 failures, pump_leakage_125c 6.3 to 8.4 uA, and fref/BW at N = 14 48.3 to 91.6 against at most 40. The CI run begun on 6407109 had not reached the faults when this was written.
 
-Crossings from `make crossings` (schematic, by hand). Before the S1 and pump changes the divider and the
-bias start-up with the clock buffer passed at ss -40 C 1.71 V and 1.89 V, ff 125 C 1.71 V, and ss and ff
-with their passives crossed; the divider counts to 1.75 GHz at ss, -40 C, 1.71 V against 2.25 to 2.5 GHz
-elsewhere. After the S1 change the start-up bench gave bias_ok after 59.8 ns (typical), 77.7 ns (slow),
-44.8 ns (fast), 85.5 ns (slow at -40 C), 67.7 ns (ss with low passives) and 52.1 ns (ff with high
-passives). The tuning and pump benches then ran at three crossings, before the pump's buffer and sources
-were resized, and the pump's offset bench (pump_offset) ran at all five after it:
+Crossings from `make crossings` (schematic, by hand), run once on the design with the band switches in the
+starving groups' drains and the five-fold bias (commit 2d3b6e0, before the filter resistor change, which
+none of these benches sees), for the tuning, start-up and pump offset benches, each crossing with one
+ngspice worker while other simulations shared the machine. The divider and the pump's charge benches were
+not rerun, because neither block changed; their earlier results stand in signoff/pending.
 
-| Crossing | Tuning: low, high, overlap, pushing | Divider at 1.3 times the ring's top | Pump: offset, pulse charge, enable charge | Pump offset after the resize | Result |
-|---|---|---|---|---|---|
-| ss, -40 C, 1.71 V | 185.3 MHz, 987.2 MHz, 57.0%, 0.87 %/% | counts | 351 ps, 1.5 fC, 0.07 fC | 78.7 ps | offset met after the resize (it failed 250 ps at 1.25 V before), kept as row pump_offset_slow_cold |
-| ss, -40 C, 1.89 V | 165.5 MHz, 1064 MHz, 61.3%, 0.08 %/% | counts | 92 ps, 1.8 fC, 0.07 fC | 71.1 ps | passes |
-| ff, 125 C, 1.71 V | 202.7 MHz, 1389 MHz, 50.5%, 0.70 %/% | counts | 71 ps, 5.6 fC, 0.03 fC | 49.9 ps | fails the 2 fC pulse charge, as at the corners |
-| ss, 125 C, 1.71 V, passives low | 255.7 MHz, 1157 MHz, 47.4%, 1.10 %/% | counts at 1566 MHz | 44.5 ps, 6.5 fC, 0.06 fC (after the resize) | 44.5 ps | fails the 2 fC pulse charge, as at the corners |
-| ff, -40 C, 1.89 V, passives high | 133.2 MHz, 1168 MHz, 67.7%, 0.75 %/% | counts at 1644 MHz | 42.2 ps, 0.86 fC, 0.05 fC (after the resize) | 42.2 ps | passes; the divider counts to 2.5 GHz and bias_ok rises after 52.1 ns |
-
-In the run with low passives the crossings table marked the tuning bench failed, because signoff also ran
-the bench's -40 C variant there (the slow-cold rows carry their own temperature), and the reader, which
-takes figures from a run's own log only where there is exactly one run, found two. The run at 125 C
-reads divider_counts_with_margin = 1 in its log. For the same reason the first pump_offset run of that crossing
-ran at -40 C (62.8 ps at ss, -40 C, 1.71 V with low passives). The passives crossings now name their
-temperature, and the pump_offset run at 125 C then read 44.5 ps; the tuning run there was not repeated.
+| Crossing | Tuning: low, high, overlap, pushing | Control time constant, settle error | Band 0 and 15 at vmid | Pump offset | bias_ok after enable | Result |
+|---|---|---|---|---|---|---|
+| ss, -40 C, 1.71 V, passives high | 146.4 MHz, 946 MHz, 53.1%, 1.32 %/% | 3.35 ns, 0.0004% | 184, 845 MHz | 79.3 ps | 220 ns | passes every row; band 15 at vmid lies under the 900 MHz that the plan asks of the wire-loaded schematic |
+| ss, -40 C, 1.89 V, passives high | 142.4 MHz, 1097 MHz, 54.7%, 0.90 %/% | 3.00 ns, 0.0036% | 192, 999 MHz | 71.5 ps | 162 ns | passes |
+| ff, 125 C, 1.71 V, passives low | 190.7 MHz, 1386 MHz, 41.8%, 0.24 %/% | 3.39 ns, 0.0022% | 237, 1329 MHz | 48.3 ps | 86 ns | passes |
+| ss, 125 C, 1.71 V, passives low | 241.8 MHz, 1061 MHz, 25.4%, 1.33 %/% | 3.37 ns, 0.0010% | 281, 1031 MHz | 43.3 ps | 71 ns | passes |
+| ff, -40 C, 1.89 V, passives high | 117.5 MHz, 1349 MHz, 63.3% before the time-out | not reached | | 42.7 ps | 132 ns | the tuning bench did not finish in its 30 minutes with one worker on a loaded machine (the others took 20 to 23 minutes); pump offset and start-up pass |
 
 The whole transistor acquisition (`make loop CORNER=typical`, schematic, from pll_control's own reset,
 preset and band search, on the circuit before the pump's resize) locked: lock was flagged 2.80 us after
@@ -190,7 +202,7 @@ the loop.
 |---|---|---|
 | alpha = Icp / I_unit | 0.5 | charge_pump mirror, 5 source legs over 10 |
 | R, C1, C2 | 22 kOhm, 44.5 pF, 1.7 pF | loop_filter, chosen with the model (`python3 -m model.loop figures PARAMETERS`, on the parameter file a model bench run leaves in its blocks folder), about 23,100 um2 of mim capacitor |
-| I_unit and g = dI_unit/dvctrl at vmid, typical | 48.3 uA, 27.7 uA/V | the tuning bench's bias deck with the real pump as load |
+| I_unit and g = dI_unit/dvctrl at vmid, typical | 48.8 uA, 27.9 uA/V | the tuning bench's bias deck with the real pump as load |
 
 The charge pump and the loop filter have one port more than the plan's table: c1top, the node between R
 and C1, so that the preset reaches C1 directly. The pump's mirrors stay biased in standby and only its

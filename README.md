@@ -63,19 +63,16 @@ every band at the three corners from the same runs (model/plot_tuning.py, `make 
 | band-hold margin, calibrated at one extreme and checked at the other (tuning_hold by hand with signoff sim) | -8.42% | -23.49% | -2.75% | | 0% (project's own), unmet |
 | wall time and steps a cycle of the tuning bench | 484 s, 55 | 425 s, 52 | 670 s, 56 | 1313 s, 58 | |
 
-Charge pump from the pump bench (benches/pump.tcl). The pump bench at the three corners had not run in the
-CI run begun on 6407109 when this was written, so this table keeps the CI run of ccad029, on the bias
-before the change (pump_bias still carries one I_unit, so the pump is unchanged but for its bias). The
-offset at slow and -40 C is that of make crossings on the new bias, and the kick charge at typical read
-3.31 fC by hand on the run-gated bias that was withdrawn:
+Charge pump from the pump bench (benches/pump.tcl) in the CI run begun on 6407109, nominal sample; the
+offset over the eight mismatch samples is judged by the row pump_offset_mismatch, and the offset at slow
+and -40 C comes from the bench pump_offset:
 
 | Figure | typical | slow | fast | slow, -40 C | Limit |
 |---|---|---|---|---|---|
-| offset worst over the window, 8 mismatch samples | 37 to 123 ps | | | | 250 ps |
-| offset worst over the window, nominal sample | 54.0 ps | 63.3 ps | 30.2 ps | 79.3 ps (bench pump_offset) | 250 ps (project's own row at -40 C) |
-| pump current Icp and up/down mismatch, nominal sample | 24.2 uA, 4.0% | 22.8 uA, 3.4% | 26.3 uA, 4.4% | 6.4% | |
-| charge in the two cycles after a 5 ns one-sided pulse | 3.3 fC | 3.7 fC | 2.1 fC | | 2 fC (project's own row), unmet |
-| charge released at a wake or a start | 0.03 fC | 0.06 fC | 0.04 fC | | 2 fC (project's own row) |
+| offset worst over the window, nominal sample | 53.5 ps | 60.9 ps | 31.1 ps | 79.3 ps | 250 ps (project's own row at -40 C) |
+| pump current Icp and up/down mismatch | 24.4 uA, 3.9% | 23.7 uA, 3.4% | 26.1 uA, 4.4% | | |
+| charge in the two cycles after a 5 ns one-sided pulse | 3.26 fC | 3.25 fC | 1.99 fC | | 2 fC (project's own row), unmet |
+| charge released at a wake or a start | 0.033 fC | 0.054 fC | 0.037 fC | | 2 fC (project's own row) |
 | net vctrl leakage in standby at 125 C (bench pump_standby) | 0.20 nA | 0.20 nA | 0.20 nA | | 2 nA |
 | in_window width | 1.02 ns | 1.40 ns | 0.76 ns | | |
 
@@ -105,8 +102,8 @@ The settling run has a behavioural ring and divider fitted to the block measurem
 PFD, charge pump, filter, bias and preset path on transistors and pll_control co-simulated, and starts from
 pll_control's own preset. The transistor run is the whole deck started at the lock voltage found by three
 ring runs of the chosen band and woken as pll_control wakes it, then given a 1 ns reference phase step and,
-in a second deck beside it, a 0.5% reference frequency step. The fast corner's loop bench was still
-running in the CI run begun on 6407109 when this was written:
+in a second deck beside it, a 0.5% reference frequency step. At fast the same run read the frequency
+step at 4.4%:
 
 | Figure | Run | typical | slow | Limit |
 |---|---|---|---|---|
@@ -149,7 +146,7 @@ every case passes (logic.failures 0), among them cold starts at N = 7 and 14 wit
 Planted faults, each a patch applied to a copy by signoff: the search keeping the lower band
 (tests/faults/logic_lower_band.patch) against logic_bench, the pump's sources with 2 legs in place of 5
 (tests/faults/pump_half_legs.patch) against bandwidth_n14, and a pump switch's pfet gate on its partner's
-net (tests/faults/pump_switch_gate.patch) against pump_leakage_125c. All three were caught in the CI run of ccad029, on the circuit before the bias change: logic_bench read 11 failures, pump_leakage_125c 6.3 to 8.4 uA, and fref/BW at N = 14 48.3 to 91.6 against at most 40. The CI run begun on 6407109 had not reached the faults when this was written.
+net (tests/faults/pump_switch_gate.patch) against pump_leakage_125c. All three were caught in the CI run of ccad029, on the circuit before the bias change: logic_bench read 11 failures, pump_leakage_125c 6.3 to 8.4 uA, and fref/BW at N = 14 48.3 to 91.6 against at most 40. The CI run begun on 6407109 had finished every bench but not yet the faults when this was written.
 
 Crossings from `make crossings` (schematic, by hand), run once on the design with the band switches in the
 starving groups' drains and the five-fold bias (commit 2d3b6e0, before the filter resistor change, which

@@ -46,10 +46,12 @@ set solver_options {klu}
 #   30 ns     0.04%     0.07%    0.02%    0.02%
 #   50 ns     0.004%    0.012%   0.003%   0.003%
 # The grid, the centres and the Kvco points count from 15 ns and the band hold from 20 ns. Pushing
-# and the control step count from 50 ns, and the control step's run prints its own settle errors.
+# counts eight cycles from 30 ns in runs at 1% above and below the supply, whose settle errors are
+# alike and drop out of their difference. The control step's run prints its own settle errors.
 set cycles 3
 set grid_settle 15e-9
 set hold_settle 20e-9
+set push_settle 30e-9
 set short_settle $grid_settle
 proc short_point {tag band vctrl supply f_guess {f_least {}}} {
     global settle short_settle transients
@@ -85,15 +87,16 @@ set phases {}
 
 # the ring started at the band and control for the target, then vctrl stepped by control_step_v once
 # it has settled: the settle error reads the count from settle_wait after run rises against the count
-# just before the step, and the step gives the time constant with which the ring follows vctrl
+# just before the step, and the step gives the time constant with which the ring follows vctrl. The
+# settled window also gives the frequency and ring power at the nominal supply for pushing.
 set run_rise 0.35e-9
 set settle_wait 50e-9
-set settled_from 100e-9
-set control_step_time 150e-9
+set settled_from 70e-9
+set control_step_time 120e-9
 set control_step_v 0.02
 set control_followed 45e-9
 proc control_deck {band vctrl f_target} {
-    global dir header netlist circuit vdd run_rise control_step_time control_step_v control_followed
+    global dir header netlist circuit vdd run_rise control_step_time control_step_v control_followed settled_from
     set step [expr {1.0 / ($f_target * 1.15 * 50)}]
     set stop [expr {$control_step_time + $control_followed}]
     set source "vcontrol vctrl 0 pwl(0 $vctrl $control_step_time $vctrl [expr {$control_step_time + 100e-12}]\
@@ -104,9 +107,10 @@ proc control_deck {band vctrl f_target} {
     }
     set data [file join $dir control.txt]
     set sources [lsearch -all -inline -not -glob [split [source_lines $band $vctrl 1] \n] {alter vcontrol *}]
-    set control [join [list {*}$sources "save v(clk)" "tran $step $stop 0 $step" \
+    set control [join [list {*}$sources "save v(clk) i(vvco)" "tran $step $stop 0 $step" \
         "set wr_singlescale" "set wr_vecnames" "wrdata $data v(clk)" \
-        "let control_points = length(time)" "print control_points" "rusage everything"] \n]
+        "meas tran control_ivco avg i(vvco) from=$settled_from to=$control_step_time" \
+        "let control_points = length(time)" "print control_points control_ivco" "rusage everything"] \n]
     set lines [list "* vco tuning bench, control step" ".include $header" ".include $netlist" $stepped \
         ".control\nset num_threads=1\noption method=trap\noption klu\n$control\n.endc\n.end"]
     set deck [file join $dir control.cir]
@@ -128,6 +132,7 @@ proc control_figures {text data stop} {
     }
     set short [lmap wait [list $grid_settle $hold_settle] {format settle_error_%.0fns_pct [expr {$wait * 1e9}]}]
     set values [printed_values $output [list settled_mhz settle_error_pct control_tau_ns control_gain_mhz_per_v {*}$short]]
+    dict set values power_w [expr {-[printed_value $text control_ivco] * $vdd}]
     dict set values grid_settle_error_pct [dict get $values [lindex $short 0]]
     dict set values hold_settle_error_pct [dict get $values [lindex $short 1]]
     set steps [expr {[printed_value $text control_points] / ($stop * [dict get $values settled_mhz] * 1e6)}]
@@ -137,12 +142,12 @@ proc control_figures {text data stop} {
 
 # vmid from the operating point, and both end bands at vmid, which scale the later steps and lengths.
 # Their step is set for the fastest corner and their length for the slowest, so they also serve as
-# the end bands' centres in the grid.
+# the end bands' centres in the grid. Each end band runs in its own deck after its own operating point.
 set ends {{400e6 180e6} {1500e6 700e6}}
+set operating_point [join {"op" "let vmid_v = v(vmid)" "print vmid_v" {set vmid_value = "$&vmid_v"}} \n]
 set text [lindex [run_groups [list [list bias [list \
-    [list vmid [join {"op" "let vmid_v = v(vmid)" "print vmid_v" {set vmid_value = "$&vmid_v"}} \n] 0] \
-    [list e00 [short_point e00 0 {$vmid_value} 1 {*}[lindex $ends 0]]] \
-    [list e15 [short_point e15 15 {$vmid_value} 1 {*}[lindex $ends 1]]]] {} 1]]] 0]
+    [list e00 "$operating_point\n[short_point e00 0 {$vmid_value} 1 {*}[lindex $ends 0]]"] \
+    [list e15 "$operating_point\n[short_point e15 15 {$vmid_value} 1 {*}[lindex $ends 1]]"]] {} 2]]] 0]
 set vmid [printed_value $text vmid_v]
 if {$vmid < [lindex $window 0] || $vmid > [lindex $window 1]} {
     error "vmid $vmid V lies outside the control window"
@@ -196,6 +201,24 @@ if {$part eq "grid"} {
     incr transients
     set cycles 3
 
+    # centres at vmid of the bands that the end bands' law puts around each target, so that the walk
+    # below seldom needs a phase of its own
+    set predicted {}
+    for {set band 0} {$band < 16} {incr band} {
+        lappend predicted [guess $band $vmid]
+    }
+    set early_centres {}
+    foreach target $targets {
+        set band [nearest_band $predicted $target]
+        foreach neighbour [list [expr {$band - 1}] $band [expr {$band + 1}]] {
+            if {$neighbour > 0 && $neighbour < 15 && $neighbour ni $early_centres} {
+                lappend early_centres $neighbour
+                set tag [format c%02d $neighbour]
+                lappend items [list $tag [short_point $tag $neighbour $vmid 1 [guess $neighbour $vmid]]]
+            }
+        }
+    }
+
     # the sweep goes last in its deck, because straight after an op ngspice needed gmin stepping at
     # every point of it (a minute a corner); after a transient it needs none
     lappend items $sweep_item
@@ -208,6 +231,9 @@ if {$part eq "grid"} {
         lappend highs [lindex [result $text [format g%02d2 $band]] 0]
     }
     set measured [dict create 0 $f_end0 15 $f_end15]
+    foreach band $early_centres {
+        dict set measured $band [lindex [result $text [format c%02d $band]] 0]
+    }
     set i_unit [printed_value $text iu_mid]
     set gain [expr {([printed_value $text iu_high] - [printed_value $text iu_low]) / 0.1}]
     set unit_currents [lmap k [lsearch -all $sweep *] {printed_value $text iu_sweep$k}]
@@ -283,16 +309,17 @@ if {$part eq "grid"} {
         }
     }
 
-    # supply pushing and ring power at 700 MHz, counted over eight cycles because the step is only 1%
-    set settle $settle_wait
+    # supply pushing at 700 MHz, counted over eight cycles because the step is only 1%; the nominal
+    # supply's frequency and the ring power come from the control step's settled window
+    set settle $push_settle
     set cycles 8
     set chosen [lindex $used 0]
     set v700 [control_for $controls $curve($chosen) [lindex $targets 0] $vmid]
     set step [expr {$supply_step_pct / 100.0}]
-    foreach tag {p0 pl ph} supply [list 1.0 [expr {1.0 - $step}] [expr {1.0 + $step}]] {
+    foreach tag {pl ph} supply [list [expr {1.0 - $step}] [expr {1.0 + $step}]] {
         lappend items [list $tag [point $tag $chosen $v700 $supply [lindex $targets 0]]]
     }
-    incr transients 3
+    incr transients 2
     set cycles 3
 
     # the divider at 30% above the ring's highest frequency, driven by a clean clock, and the control
@@ -308,7 +335,9 @@ if {$part eq "grid"} {
     set control_text [lindex $texts 2]
     set divider_margin_ok [divider_check::counted $margin_check]
 
-    lassign [result $text p0] f700 power700
+    set control [control_figures $control_text [lindex $control_job 2] [lindex $control_job 3]]
+    set f700 [expr {[dict get $control settled_mhz] * 1e6}]
+    set power700 [dict get $control power_w]
     set f_minus [lindex [result $text pl] 0]
     set f_plus [lindex [result $text ph] 0]
     foreach band [lsort -unique -integer $used] {
@@ -322,7 +351,7 @@ if {$part eq "grid"} {
 
     # figures
     print_figure pushing_pct_per_pct [pushing_pct_per_pct $f_minus $f700 $f_plus $supply_step_pct]
-    set control [control_figures $control_text [lindex $control_job 2] [lindex $control_job 3]]
+    print_figure push_settle_ns [expr {$push_settle * 1e9}]
     print_figure control_tau_ns [dict get $control control_tau_ns]
     print_figure control_gain_mhz_per_v [dict get $control control_gain_mhz_per_v]
     print_figure settle_error_pct [expr {abs([dict get $control settle_error_pct])}]

@@ -25,10 +25,8 @@ print_figure band_error_pct [dict get $calibration band_error_pct]
 print_figure restart_latency_ps [expr {[dict get $calibration latency] * 1e12}]
 print_figure lock_vctrl_v [dict get $calibration lock_vctrl] %.5f
 print_figure ring_scale [dict get $calibration scale] %.5f
-foreach control [dict get $calibration ring_starts] settled [dict get $calibration ring_settled] k {0 1 2} {
-    print_figure ring_start${k}_v $control %.5f
-    print_figure ring_settled${k}_mhz [expr {$settled / 1e6}] %.3f
-}
+print_figure ring_start_v [dict get $calibration ring_start] %.5f
+print_figure ring_settled_mhz [expr {[dict get $calibration ring_settled] / 1e6}] %.3f
 print_figure ring_drift_pct [dict get $calibration ring_drift_pct]
 print_figure ring_kvco_mhz_per_v [expr {[dict get $calibration ring_kvco] / 1e6}]
 print_figure ring_pole_ns [expr {[dict get $calibration ring_pole] * 1e9}]

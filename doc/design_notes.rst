@@ -599,8 +599,13 @@ Loop bench
 
 The loop bench (benches/loop.tcl) runs at N = 14 in the specification's two-run form, because the whole
 transistor acquisition takes close to an hour a corner. Both runs take the block figures of the corner
-from the shared block measurements (measure_blocks of the model bench), so the stand-ins and the loop
-model are fitted to the same simulations.
+from the model bench's block measurement decks, cut to the one band that the loop runs in
+(benches/loop/calibration.tcl), so the stand-ins and the loop model are fitted to the same simulations.
+The end bands, the pump, in_window, unit-current, standby and filter decks are the model bench's. Of the
+bands, only the centres at vmid of the band that the end bands' law puts nearest 700 MHz and of its
+neighbours are run, with that band's other four curve points and its restart beside them. A band beyond
+them is added only where the measured centres do not bracket 700 MHz, and the curve and the restart of
+another band only where the measured centres make it the nearest.
 
 The settling run keeps the PFD, the charge pump, the loop filter, the bias and the pump's preset path on
 transistors and co-simulates pll_control in Icarus. The ring and the divider are the behavioural stand-ins
@@ -612,12 +617,13 @@ conditions: pll_control holds preset, the pump's preset path brings vctrl and C1
 closes in the band whose centre at vmid lies nearest 700 MHz. After lock is flagged the run continues in
 steps of five reference cycles until the last 20 cycles read under 70 ppm, or to 300 cycles.
 
-Before either run, three rings of the chosen band (with its bias, divider, buffer and the pump's mirror
-input as loads) start at the controls where the block measurements' band curve gives 1.00, 1.03 and 1.06
-times 700 MHz, and the first is stepped by 20 mV after 190 ns. They run beside each other in the control
-phase of the block measurements, whose control step is the first of them. The settled frequencies give
-the control at which the settled ring runs at 700 MHz (lock_vctrl_v), and the step's response gives the
-pole through which the ring follows vctrl. The stand-in's curve is scaled to give 700 MHz at lock_vctrl_v.
+Before either run, the ring of the chosen band (with its bias, divider, buffer and the pump's mirror
+input as loads) starts at the control where the band curve gives 700 MHz, is read over 40 to 70 ns and
+70 to 100 ns, and is stepped by 20 mV at 100 ns and followed for 60 ns. Its settled frequency, moved
+along the gain of the step, gives the control at which the settled ring runs at 700 MHz (lock_vctrl_v),
+and the step's response gives the pole through which the ring follows vctrl. The ring settles within a
+few hundredths of a percent of 700 MHz, so the band's curvature adds microvolts at most to
+lock_vctrl_v. The stand-in's curve is scaled to give 700 MHz at lock_vctrl_v.
 
 The transistor run is the whole deck of spice/pll.spice started in lock. Both filter nodes are set by .ic
 (without uic) to lock_vctrl_v, so the run does not wait for the settling run and both run side by side. In

@@ -174,7 +174,7 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
      - major
      - The settling run of the loop bench starts from reset, pll_control drives preset and the pump's
        preset path sets both capacitors to vmid. The transistor run starts with both filter nodes at the
-       lock voltage that three ring runs of the chosen band give, by .ic without uic, with band and N as
+       lock voltage that a ring run of the chosen band gives, by .ic without uic, with band and N as
        pll_control holds them in lock (B4).
      - The loop bench's settling run at every corner (lock_error_ppm), and make loop for the whole
        transistor acquisition from reset, which locked at typical in 2.80 us and settled within 100 ppm
@@ -272,10 +272,10 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
        the transistor ring 0.29% slow and the model took the wrong lock. The frequency step missed by
        28.9% at typical and 34.2% at slow.
      - major
-     - Three ring runs of the chosen band, each started at the control voltage where the band curve
-       gives 1.00, 1.03 and 1.06 times 700 MHz, give the lock voltage by a parabola through their
-       settled frequencies. Both filter nodes start there by .ic without uic, the stand-in is scaled to
-       700 MHz there, and the model takes that voltage as its lock.
+     - A ring run of the chosen band, started at the control voltage where the band curve gives
+       700 MHz, gives the lock voltage from its settled frequency and the gain of its 20 mV control
+       step. Both filter nodes start there by .ic without uic, the stand-in is scaled to 700 MHz there,
+       and the model takes that voltage as its lock.
      - Row model_frequency_step of the loop bench at every corner. Met at typical; at slow it read 16.5%
        after T1 and 25.54% on the five-fold bias of T2, pending (see B5).
    * - B5

@@ -31,21 +31,54 @@ def test_control_at_refuses_a_falling_curve():
     assert "does not rise" in done.stderr
 
 
-def parabola(v):
-    return 700e6 + 300e6 * (v - 0.95) - 400e6 * (v - 0.95) ** 2
-
-
-@pytest.mark.parametrize("target, expected", [(700e6, 0.95), (690e6, 0.918029), (720e6, 1.023960)])
-def test_settled_control_solves_the_parabola(target, expected):
-    points = [0.9, 1.0, 1.1]
-    done = tcl(f"puts [loop_calibration::settled_control {{{' '.join(map(str, points))}}} "
-               f"{{{' '.join(repr(parabola(v)) for v in points)}}} {target}]")
+@pytest.mark.parametrize("settled, expected", [(700e6, 0.95), (700.5e6, 0.948), (699e6, 0.954)])
+def test_lock_control_moves_towards_the_target(settled, expected):
+    done = tcl(f"puts [loop_calibration::lock_control 0.95 {settled} 250e6 700e6]")
     assert done.returncode == 0, done.stderr
-    found = float(done.stdout)
-    assert found == pytest.approx(expected, abs=1e-6)
-    assert parabola(found) == pytest.approx(target, rel=1e-9)
+    assert float(done.stdout) == pytest.approx(expected, abs=1e-9)
 
 
-def test_settled_control_refuses_a_falling_ring():
-    done = tcl("loop_calibration::settled_control {0.9 1.0 1.1} {700e6 690e6 680e6} 695e6")
+@pytest.mark.parametrize("kvco", ["0", "-250e6", "nan_text"])
+def test_lock_control_refuses_a_ring_that_does_not_rise(kvco):
+    done = tcl(f"loop_calibration::lock_control 0.95 700.5e6 {kvco} 700e6")
+    assert done.returncode != 0
+
+
+@pytest.mark.parametrize("settled", ["710e6", "690e6"])
+def test_lock_control_refuses_a_ring_far_from_the_target(settled):
+    done = tcl(f"loop_calibration::lock_control 0.95 {settled} 250e6 700e6")
+    assert done.returncode != 0
+    assert "more than 1%" in done.stderr
+
+
+CENTRES = {5: 560e6, 6: 630e6, 7: 684e6, 8: 750e6, 9: 812e6}
+
+
+def nearest(centres, target):
+    pairs = " ".join(f"{band} {frequency!r}" for band, frequency in centres.items())
+    done = tcl(f"puts [loop_calibration::nearest_measured [dict create {pairs}] {target}]")
+    assert done.returncode == 0, done.stderr
+    words = done.stdout.replace("{}", "").split()
+    return int(words[0]), [int(word) for word in words[1:]]
+
+
+@pytest.mark.parametrize("bands, target, expected", [
+    ((6, 7, 8), 700e6, (7, [])),
+    ((6, 7, 8), 730e6, (8, [])),
+    ((5, 6, 7), 700e6, (7, [8])),
+    ((8, 9), 700e6, (8, [7])),
+    ((9, 8), 700e6, (8, [7])),
+    ((7, 6, 5), 740e6, (7, [8])),
+])
+def test_nearest_measured_asks_for_the_band_beyond(bands, target, expected):
+    assert nearest({band: CENTRES[band] for band in bands}, target) == expected
+
+
+def test_nearest_measured_stops_at_the_end_bands():
+    assert nearest({14: 1100e6, 15: 1150e6}, 1300e6) == (15, [])
+    assert nearest({0: 220e6, 1: 260e6}, 150e6) == (0, [])
+
+
+def test_nearest_measured_fails_without_centres():
+    done = tcl("loop_calibration::nearest_measured {} 700e6")
     assert done.returncode != 0

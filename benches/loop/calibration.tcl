@@ -234,77 +234,60 @@ proc loop_calibration::measure {dir header netlist vdd target} {
     set ::model_blocks::exponent [expr {log($f_end15 / $::model_blocks::f_end0) / log(19.0 / 4.0)}]
 
     # centres at vmid of the band that the end bands' law puts nearest the target and of its two
-    # neighbours, with the rest of that band's curve and its restart from run at N = 14 beside them.
-    # Where the measured centres move the nearest band, the next round adds the band beyond it, and
-    # the curve and the restart of the new nearest band.
+    # neighbours, with a band beyond them wherever the measured centres do not bracket the target. The
+    # law has missed the nearest band by one at every corner, so the curve and the restart wait for the
+    # measured centres.
     set predicted [lmap band {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {model_blocks::guess $band $vmid}]
     set band [nearest_band $predicted $target]
     set wanted [lsort -unique -integer [list [expr {max(0, $band - 1)}] $band [expr {min(15, $band + 1)}]]]
     set centres [dict create]
-    set curves [dict create]
-    set restarts [dict create]
-    for {set attempt 0} {$attempt < 4} {incr attempt} {
-        set items {}
-        set fresh {}
-        foreach candidate $wanted {
-            if {[dict exists $centres $candidate]} { continue }
+    for {set attempt 0} {$attempt < 4 && $wanted ne {}} {incr attempt} {
+        set items [lmap candidate $wanted {
             set tag [format g%02d2 $candidate]
-            lappend items [list $tag [point $tag $candidate $vmid 1 [model_blocks::guess $candidate $vmid]]]
-        }
-        if {![dict exists $curves $band]} {
-            lappend fresh $band
-            foreach index {0 1 3 4} {
-                set vctrl [lindex $controls $index]
-                set tag [format g%02d%d $band $index]
-                lappend items [list $tag [point $tag $band $vctrl 1 [model_blocks::guess $band $vctrl]]]
-            }
-        }
-        set restarted {}
-        if {![dict exists $restarts $band]} {
-            set restarted $band
-            set f_guess [expr {[dict exists $centres $band] ? [dict get $centres $band] : [lindex $predicted $band]}]
-            lappend items [model_blocks::restart_run $band $f_guess $vmid $vdd]
-        }
-        if {[llength $items] == 0} { break }
-        set jobs [lmap deck [spread model_bands_$attempt $items $workers] {
-            model_blocks::ring_deck {*}$deck
+            list $tag [point $tag $candidate $vmid 1 [model_blocks::guess $candidate $vmid]]
         }]
-        set text [join [model_blocks::run_jobs bands $jobs] \n]
+        set jobs [lmap deck [spread model_centres_$attempt $items $workers] {model_blocks::ring_deck {*}$deck}]
+        set text [join [model_blocks::run_jobs centres $jobs] \n]
         foreach candidate $wanted {
-            if {![dict exists $centres $candidate]} {
-                dict set centres $candidate [lindex [result $text [format g%02d2 $candidate]] 0]
-            }
+            dict set centres $candidate [lindex [result $text [format g%02d2 $candidate]] 0]
         }
-        foreach measured $fresh {
-            set curve {}
-            foreach index {0 1 2 3 4} {
-                if {$index == 2} {
-                    lappend curve [dict get $centres $measured]
-                } else {
-                    lappend curve [lindex [result $text [format g%02d%d $measured $index]] 0]
-                }
-            }
-            dict set curves $measured $curve
-        }
-        if {$restarted ne {}} {
-            set tag [format r%02d $restarted]
-            set found [dict create]
-            foreach name {release_at restart_fb restart_c1 restart_c2} {
-                dict set found $name [log_value $text ${tag}_$name]
-            }
-            set edges {}
-            for {set k 1} {$k <= 24} {incr k} { lappend edges [log_value $text ${tag}_start_clk$k] }
-            dict set found edges $edges
-            dict set restarts $restarted $found
-        }
-        lassign [nearest_measured $centres $target] band missing
-        set wanted $missing
-        if {$missing eq {} && [dict exists $curves $band] && [dict exists $restarts $band]} { break }
+        lassign [nearest_measured $centres $target] band wanted
     }
-    if {$wanted ne {} || ![dict exists $curves $band] || ![dict exists $restarts $band]} {
-        error "the band nearest [expr {$target / 1e6}] MHz was not measured whole after four rounds"
+    if {$wanted ne {}} {
+        error "the band centres did not bracket [expr {$target / 1e6}] MHz after four rounds"
     }
-    set restart [dict get $restarts $band]
+
+    # the rest of the nearest band's curve, and its ring started from run with the divider released at
+    # N = 14, which goes last in its deck because of its reset. The restart takes its step and its
+    # release from the law's guess, as the model bench's does: the release falls 27.37 guessed periods
+    # after run, and the measured latency moves with the clock's phase there (811 ps at typical from the
+    # guess, 1664 ps from the measured centre).
+    set items {}
+    foreach index {0 1 3 4} {
+        set vctrl [lindex $controls $index]
+        set tag [format g%02d%d $band $index]
+        lappend items [list $tag [point $tag $band $vctrl 1 [model_blocks::guess $band $vctrl]]]
+    }
+    lappend items [model_blocks::restart_run $band [lindex $predicted $band] $vmid $vdd]
+    set jobs [lmap deck [spread model_bands $items $workers] {model_blocks::ring_deck {*}$deck}]
+    set text [join [model_blocks::run_jobs bands $jobs] \n]
+    set curve {}
+    foreach index {0 1 2 3 4} {
+        if {$index == 2} {
+            lappend curve [dict get $centres $band]
+        } else {
+            lappend curve [lindex [result $text [format g%02d%d $band $index]] 0]
+        }
+    }
+    set curves [dict create $band $curve]
+    set tag [format r%02d $band]
+    set restart [dict create]
+    foreach name {release_at restart_fb restart_c1 restart_c2} {
+        dict set restart $name [log_value $text ${tag}_$name]
+    }
+    set edges {}
+    for {set k 1} {$k <= 24} {incr k} { lappend edges [log_value $text ${tag}_start_clk$k] }
+    dict set restart edges $edges
 
     # the ring at the control where its band's curve reaches the target
     set vctrl [format %.6f [control_at $controls [dict get $curves $band] $target]]

@@ -202,7 +202,8 @@ if {$part eq "grid"} {
     set cycles 3
 
     # centres at vmid of the bands that the end bands' law puts around each target, so that the walk
-    # below seldom needs a phase of its own
+    # below seldom needs a phase of its own. The law reads the middle bands 3 to 8% low, so two bands
+    # below its nearest are taken.
     set predicted {}
     for {set band 0} {$band < 16} {incr band} {
         lappend predicted [guess $band $vmid]
@@ -210,7 +211,7 @@ if {$part eq "grid"} {
     set early_centres {}
     foreach target $targets {
         set band [nearest_band $predicted $target]
-        foreach neighbour [list [expr {$band - 1}] $band [expr {$band + 1}]] {
+        foreach neighbour [list [expr {$band - 2}] [expr {$band - 1}] $band [expr {$band + 1}]] {
             if {$neighbour > 0 && $neighbour < 15 && $neighbour ni $early_centres} {
                 lappend early_centres $neighbour
                 set tag [format c%02d $neighbour]

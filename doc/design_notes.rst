@@ -602,10 +602,10 @@ transistor acquisition takes close to an hour a corner. Both runs take the block
 from the model bench's block measurement decks, cut to the one band that the loop runs in
 (benches/loop/calibration.tcl), so the stand-ins and the loop model are fitted to the same simulations.
 The end bands, the pump, in_window, unit-current, standby and filter decks are the model bench's. Of the
-bands, the centres at vmid of the band that the end bands' law puts nearest 700 MHz and of its two
-neighbours are run first, with a band beyond them wherever the measured centres do not bracket 700 MHz.
-Only the nearest measured band then gets its other four curve points and its restart at N = 14, because
-the law has missed the nearest band by one at every corner.
+bands, the centres at vmid of the band that the end bands' law puts nearest 700 MHz and of the two below
+it are run first, with a band beyond them wherever the measured centres do not bracket 700 MHz. The law
+read the bands around 700 MHz 3 to 8% low at every corner, so the nearest band lay at or one below the
+law's. Only the nearest measured band then gets its other four curve points and its restart at N = 14.
 
 The settling run keeps the PFD, the charge pump, the loop filter, the bias and the pump's preset path on
 transistors and co-simulates pll_control in Icarus. The ring and the divider are the behavioural stand-ins

@@ -233,13 +233,13 @@ proc loop_calibration::measure {dir header netlist vdd target} {
     set f_end15 [lindex [result $end15_text e15] 0]
     set ::model_blocks::exponent [expr {log($f_end15 / $::model_blocks::f_end0) / log(19.0 / 4.0)}]
 
-    # centres at vmid of the band that the end bands' law puts nearest the target and of its two
-    # neighbours, with a band beyond them wherever the measured centres do not bracket the target. The
-    # law has missed the nearest band by one at every corner, so the curve and the restart wait for the
-    # measured centres.
+    # centres at vmid of the band that the end bands' law puts nearest the target and of the two below
+    # it, with a band beyond them wherever the measured centres do not bracket the target. The law read
+    # the bands around 700 MHz 3 to 8% low at every corner (CI run begun on 6407109), so the nearest
+    # band lay at or one below its nearest, and the curve and the restart wait for the measured centres.
     set predicted [lmap band {0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15} {model_blocks::guess $band $vmid}]
     set band [nearest_band $predicted $target]
-    set wanted [lsort -unique -integer [list [expr {max(0, $band - 1)}] $band [expr {min(15, $band + 1)}]]]
+    set wanted [lsort -unique -integer [list [expr {max(0, $band - 2)}] [expr {max(0, $band - 1)}] $band]]
     set centres [dict create]
     for {set attempt 0} {$attempt < 4 && $wanted ne {}} {incr attempt} {
         set items [lmap candidate $wanted {

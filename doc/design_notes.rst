@@ -1465,15 +1465,85 @@ CI after the cuts
    The 40 minutes aimed at are still missed; the jitter estimate's kicked decks and the loop bench's
    block measurements and phase-step deck are now the longest single paths.
 
+Loop and tuning benches cut to what they read
+   The loop bench measured both bands around 700 MHz and three ring restarts for a fit that runs in one
+   band, and three ring runs of 190 to 280 ns for a lock voltage that one ring gives. Its block
+   measurements now run the centres at vmid first, then the nearest band's curve and restart, then one
+   ring run of 160 ns (Loop bench, above). The ring moved by at most 0.003% between windows of 20 to
+   30 ns anywhere from 30 ns on in the CI run begun on 6407109 (its own ring runs at the three corners,
+   against the count over 160 to 190 ns), so the settled windows moved forward. The pole fitted to the
+   same data read 2.77 ns at typical with 90 ns after the step and 2.61 to 2.70 ns with 45 to 60 ns, and a
+   ring pole 2.5% longer or shorter moves the model agreement by 0.02 points. The tuning bench runs its
+   end bands in two decks, measures the centres at vmid beside the grid from the end bands' law (one
+   more phase only where that misses), and takes the nominal supply's frequency and the ring power from
+   the control step's settled window, so pushing needs two runs, which count from 30 ns. The control step
+   reads its settled window over 70 to 120 ns and steps at 120 ns, with the fit's 50 ns before the step
+   and 45 ns after it as before.
+
+   The transistor run's figures move with its start voltage by more than their printed digits. At
+   typical the deck of the first run below and the CI run's deck differed only in the .ic of vctrl and
+   C1 (0.912242 against 0.912266 V), and the tenth phase error read 207.5 against 211.6 ps, the spur
+   -54.3 against -52.46 dBc, the spur after the wake -56.4 against -60.0 dBc, and the model agreement
+   15.9 and 7.98% against 15.49 and 7.19% with the same ring pole. At slow the .ic differed by 8 uV and
+   the spur read -59.48 against -60.03 dBc. The lock voltage from one ring and the gain of its step
+   differs from the parabola through three rings by these few microvolts.
+
+   The divider's restart latency depends on the clock's phase at the release, which the restart run puts
+   27.37 guessed periods after run. The first typical run below released it from the measured centre and
+   read 1664 ps against 811 ps from the law's guess in the CI run, and the settling run's initial phase
+   error rose from 1470 to 2318 ps while its lock figures stayed within 0.4 ppm and 0.01 ps. The bench
+   now releases it from the law's guess, as the CI run did.
+
+   Before is the CI run begun on 6407109 (four workers, three benches at a time). After is `signoff sim
+   signoff/pll.toml BENCH --corner NAME` with SPICE_WORKERS=2 (schematic), one bench at a time beside
+   other designers' runs (load average 8 to 12). The typical loop run had the first cut of the band
+   rounds (the law's nearest band measured whole, then band 7 in a second round) and the restart from
+   the measured centre, and the tuning run at typical measured the centres from one band below to one
+   band above the law's nearest, so it needed one more centre (band 6) in a phase of its own. With two workers the runs
+   phase of the loop bench runs the settling deck after the two transistor decks, so its wall time is
+   not comparable with four workers. CPU seconds grow with the load, and the time points do not.
+
+   ===========================================  ============  ============  ============  ============
+   Figure                                       typical       typical       slow          slow
+                                                before        after         before        after
+   ===========================================  ============  ============  ============  ============
+   loop: lock_error_ppm                         61.94         62.34         63.43         63.90
+   loop: phase_error_ps                         47.03         47.04         77.96         78.03
+   loop: spur_dbc                               -52.46        -54.30        -60.03        -59.48
+   loop: power_mw                               5.601         5.601         5.193         5.193
+   loop: phase_step_error_pct                   15.49         15.90         3.402         3.368
+   loop: frequency_step_error_pct               7.206         7.970         25.54         25.46
+   loop: lock_vctrl_v                           0.91227       0.91224       0.76262       0.76262
+   loop: ring_pole_ns                           2.770         2.835         3.628         3.850
+   loop: block measurements, CPU s              930           711           1014          466
+   loop: ring runs, time points                 26,646        6,323
+   loop: wall_s (block measurements)            840 (358)     1393 (511)    767 (374)     1218 (350)
+   tuning: low_mhz, high_mhz                    171.5, 1243   171.5, 1243
+   tuning: overlap_pct                          48.88         48.88
+   tuning: pushing_pct_per_pct                  0.4676        0.4679
+   tuning: control_tau_ns                       3.123         3.059
+   tuning: settle_error_pct                     0.0064        0.0089
+   tuning: transient time points                80,990        76,088
+   tuning: cpu_s, wall_s                        1607, 484     1554, 803
+   ===========================================  ============  ============  ============  ============
+
+   FAST_LINE
+
+   Neither bench reaches the time aimed at. In the loop bench the two transistor decks (52 reference
+   cycles at 50 steps a ring cycle, 705 to 876 s of CPU in the CI run) set the runs phase, and they wait
+   for the lock voltage, which needs the ring run, which needs the band's curve. The tuning bench's grid
+   of 32 band ends, each its own run from the parked ring with a 15 ns settle, is about half its time
+   points and is unchanged, because a shorter settle reads the band ends high (the table in the bench)
+   and a run that changes band or control settles more slowly than a start (above).
+
 Model bench run time
 --------------------
 
 The model bench runs its decks in phases, each phase's decks side by side with one single-threaded
 ngspice each. measure_blocks has four: the operating point for vmid, then the end bands beside the
 pump, in_window, unit-current, standby and filter decks, then rounds of band curves and ring restarts,
-then the control steps of the rings nearest 700 and 350 MHz (with the loop bench's two unstepped rings
-beside them). The control steps run 280 ns each and took 143 s and 81 s of CPU at typical (167 s of wall
-time on two workers).
+then the control steps of the rings nearest 700 and 350 MHz. The control steps run 280 ns each and
+took 143 s and 81 s of CPU at typical (167 s of wall time on two workers).
 A round's runs are dealt over six decks by their time steps, longest first, so the decks end together.
 A restart run resets the circuit from the deck, so it goes last in its deck, and its printed names
 carry its band. The jitter estimate at typical follows with its trim, kick and noise phases (four

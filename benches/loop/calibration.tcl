@@ -157,10 +157,12 @@ proc loop_calibration::measure {dir header netlist vdd target} {
     set ::model_blocks::vmid $vmid
     set controls [list $low [expr {$vmid - 0.2}] $vmid [expr {$vmid + 0.2}] $high]
 
-    # end bands, pump, unit current, standby and filter side by side, the longest first
+    # end bands, pump, unit current, standby and filter side by side, the longest first. The end bands'
+    # steps are set for the fastest corner and their lengths for the slowest, because band 15 at vmid
+    # ran at 1418 MHz at fast, where a step set for 1000 MHz gave 48 steps a cycle.
     set jobs {}
-    lappend jobs [model_blocks::ring_deck model_end_15 [point e15 15 $vmid 1 1000e6]]
-    lappend jobs [model_blocks::ring_deck model_end_0 [point e00 0 $vmid 1 300e6]]
+    lappend jobs [model_blocks::ring_deck model_end_15 [point e15 15 $vmid 1 1300e6 0 900e6]]
+    lappend jobs [model_blocks::ring_deck model_end_0 [point e00 0 $vmid 1 300e6 0 200e6]]
 
     # pump charge per cycle against phase error with the real pfd, and the in_window delay lines;
     # gear, because trap rings on the meter's current and moves the charge of a cycle by about 1 fC

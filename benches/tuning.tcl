@@ -46,12 +46,12 @@ set solver_options {klu}
 #   30 ns     0.04%     0.07%    0.02%    0.02%
 #   50 ns     0.004%    0.012%   0.003%   0.003%
 # The grid, the centres and the Kvco points count from 15 ns and the band hold from 20 ns. Pushing
-# counts eight cycles from 30 ns in runs at 1% above and below the supply, whose settle errors are
-# alike and drop out of their difference. The control step's run prints its own settle errors.
+# counts eight cycles from 50 ns, because from 30 ns it read 0.186 against 0.212 %/% at fast, and the
+# control step's run prints its own settle errors.
 set cycles 3
 set grid_settle 15e-9
 set hold_settle 20e-9
-set push_settle 30e-9
+set push_settle 50e-9
 set short_settle $grid_settle
 proc short_point {tag band vctrl supply f_guess {f_least {}}} {
     global settle short_settle transients
@@ -91,8 +91,8 @@ set phases {}
 # settled window also gives the frequency and ring power at the nominal supply for pushing.
 set run_rise 0.35e-9
 set settle_wait 50e-9
-set settled_from 70e-9
-set control_step_time 120e-9
+set settled_from 100e-9
+set control_step_time 150e-9
 set control_step_v 0.02
 set control_followed 45e-9
 proc control_deck {band vctrl f_target} {

@@ -1476,17 +1476,20 @@ Loop and tuning benches cut to what they read
    ring pole 2.5% longer or shorter moves the model agreement by 0.02 points. The tuning bench runs its
    end bands in two decks, measures the centres at vmid beside the grid from the end bands' law (one
    more phase only where that misses), and takes the nominal supply's frequency and the ring power from
-   the control step's settled window, so pushing needs two runs, which count from 30 ns. The control step
-   reads its settled window over 70 to 120 ns and steps at 120 ns, with the fit's 50 ns before the step
-   and 45 ns after it as before.
+   the control step's settled window, so pushing needs two runs. The runs below also counted pushing
+   from 30 ns and read the control step's settled window over 70 to 120 ns with the step at 120 ns. At
+   fast that moved pushing from 0.212 to 0.186 %/% and the control time constant from 2.39 to 2.72 ns
+   (the same fit over the same 50 ns before and 45 ns after the step, so the ring itself still moves
+   there), so both are back at 50 ns and 100 to 150 ns, and the tuning bench as it stands was not run.
 
    The transistor run's figures move with its start voltage by more than their printed digits. At
    typical the deck of the first run below and the CI run's deck differed only in the .ic of vctrl and
    C1 (0.912242 against 0.912266 V), and the tenth phase error read 207.5 against 211.6 ps, the spur
    -54.3 against -52.46 dBc, the spur after the wake -56.4 against -60.0 dBc, and the model agreement
    15.9 and 7.98% against 15.49 and 7.19% with the same ring pole. At slow the .ic differed by 8 uV and
-   the spur read -59.48 against -60.03 dBc. The lock voltage from one ring and the gain of its step
-   differs from the parabola through three rings by these few microvolts.
+   the spur read -59.48 against -60.03 dBc, and at fast, where the lock moved by 50 uV and the pole by
+   5%, the phase-step agreement read 4.48 against 5.17%. The lock voltage from one ring and the gain of
+   its step differs from the parabola through three rings by these few tens of microvolts.
 
    The divider's restart latency depends on the clock's phase at the release, which the restart run puts
    27.37 guessed periods after run. The first typical run below released it from the measured centre and
@@ -1499,35 +1502,44 @@ Loop and tuning benches cut to what they read
    other designers' runs (load average 8 to 12). The typical loop run had the first cut of the band
    rounds (the law's nearest band measured whole, then band 7 in a second round) and the restart from
    the measured centre, and the tuning run at typical measured the centres from one band below to one
-   band above the law's nearest, so it needed one more centre (band 6) in a phase of its own. With two workers the runs
-   phase of the loop bench runs the settling deck after the two transistor decks, so its wall time is
-   not comparable with four workers. CPU seconds grow with the load, and the time points do not.
+   band above the law's nearest, so it needed one more centre (band 6) in a phase of its own. The slow
+   and fast loop runs had the bench as it stands but for the end bands' step (below). With two workers
+   the runs phase of the loop bench runs the settling deck after the two transistor decks, so its wall
+   time is not comparable with four workers. CPU seconds grow with the load, and the time points do
+   not.
 
-   ===========================================  ============  ============  ============  ============
-   Figure                                       typical       typical       slow          slow
-                                                before        after         before        after
-   ===========================================  ============  ============  ============  ============
-   loop: lock_error_ppm                         61.94         62.34         63.43         63.90
-   loop: phase_error_ps                         47.03         47.04         77.96         78.03
-   loop: spur_dbc                               -52.46        -54.30        -60.03        -59.48
-   loop: power_mw                               5.601         5.601         5.193         5.193
-   loop: phase_step_error_pct                   15.49         15.90         3.402         3.368
-   loop: frequency_step_error_pct               7.206         7.970         25.54         25.46
-   loop: lock_vctrl_v                           0.91227       0.91224       0.76262       0.76262
-   loop: ring_pole_ns                           2.770         2.835         3.628         3.850
-   loop: block measurements, CPU s              930           711           1014          466
-   loop: ring runs, time points                 26,646        6,323
-   loop: wall_s (block measurements)            840 (358)     1393 (511)    767 (374)     1218 (350)
-   tuning: low_mhz, high_mhz                    171.5, 1243   171.5, 1243
-   tuning: overlap_pct                          48.88         48.88
-   tuning: pushing_pct_per_pct                  0.4676        0.4679
-   tuning: control_tau_ns                       3.123         3.059
-   tuning: settle_error_pct                     0.0064        0.0089
-   tuning: transient time points                80,990        76,088
-   tuning: cpu_s, wall_s                        1607, 484     1554, 803
-   ===========================================  ============  ============  ============  ============
+   ===========================================  ============  ============  ============  ============  ============  ============
+   Figure                                       typical       typical       slow          slow          fast          fast
+                                                before        after         before        after         before        after
+   ===========================================  ============  ============  ============  ============  ============  ============
+   loop: lock_error_ppm                         61.94         62.34         63.43         63.90         56.48         56.51
+   loop: phase_error_ps                         47.03         47.04         77.96         78.03         35.87         35.93
+   loop: spur_dbc                               -52.46        -54.30        -60.03        -59.48        -48.32        -48.44
+   loop: power_mw                               5.601         5.601         5.193         5.193         6.244         6.244
+   loop: phase_step_error_pct                   15.49         15.90         3.402         3.368         5.166         4.476
+   loop: frequency_step_error_pct               7.206         7.970         25.54         25.46         4.414         4.490
+   loop: lock_vctrl_v                           0.91227       0.91224       0.76262       0.76262       0.87612       0.87617
+   loop: ring_pole_ns                           2.770         2.835         3.628         3.850         2.395         2.281
+   loop: block measurements, CPU s              930           711           1014          466           1424          623
+   loop: wall_s (block measurements)            840 (358)     1393 (511)    767 (374)     1218 (350)    1020 (516)    972 (462)
+   tuning: low_mhz, high_mhz                    171.5, 1243   171.5, 1243                               174.4, 1552   174.4, 1552
+   tuning: overlap_pct                          48.88         48.88                                     56.80         56.80
+   tuning: pushing_pct_per_pct                  0.4676        0.4679                                    0.2122        0.1856
+   tuning: control_tau_ns                       3.123         3.059                                     2.394         2.721
+   tuning: settle_error_pct                     0.0064        0.0089                                    0.0052        0.0071
+   tuning: transient time points                80,990        76,088                                    88,621        83,302
+   tuning: cpu_s, wall_s                        1607, 484     1554, 803                                 2083, 670     2242, 1162
+   ===========================================  ============  ============  ============  ============  ============  ============
 
-   FAST_LINE
+   The ring runs took 6,323 time points at typical against 26,646 for the three before. The loop
+   bench's fewest steps a cycle at fast stayed 48.45, on band 15 at vmid (1418 MHz) stepped for
+   1000 MHz as in the CI run. Its end bands are now stepped for 1300 MHz, which gives about 62 steps a
+   cycle there (computed from the step, not run). The tuning bench was not run at slow.
+
+   Dealt over four workers from the decks' CPU times above, the loop bench would take about 670, 585 and
+   660 s at typical, slow and fast at this load (computed, not run with four workers), against 840, 767
+   and 1020 s. With pushing and the control step back at their old timing, the tuning bench saves about
+   2% of its time points (the centres' phase and the nominal pushing run) and one phase of wall time.
 
    Neither bench reaches the time aimed at. In the loop bench the two transistor decks (52 reference
    cycles at 50 steps a ring cycle, 705 to 876 s of CPU in the CI run) set the runs phase, and they wait

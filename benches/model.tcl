@@ -92,6 +92,15 @@ foreach target $::model_blocks::targets \
     print_figure control_kvco_n${n}_mhz_per_v [expr {$kvco / 1e6}]
     print_figure control_tau_n${n}_ns [expr {$step_tau * 1e9}]
 }
+print_figure control_settle_ns [expr {$::model_blocks::step_steady * 1e9}] %.0f
+print_figure control_step_ns [expr {$::model_blocks::step_time * 1e9}] %.0f
+foreach name {band_settle_s band_early_s band_settle_error_pct} {
+    if {![regexp -line "^$name = (\\S+)\$" $blocks -> value]} { error "no $name in the block measurements" }
+    dict set steps $name $value
+}
+print_figure band_settle_ns [expr {[dict get $steps band_settle_s] * 1e9}] %.0f
+print_figure band_early_ns [expr {[dict get $steps band_early_s] * 1e9}] %.0f
+print_figure band_settle_error_pct [dict get $steps band_settle_error_pct]
 print_figure steps_per_cycle [dict get [printed_values $blocks steps_per_cycle_min] steps_per_cycle_min] %.0f
 foreach {-> name seconds} [regexp -all -inline -line {^(\w+_(?:wall|cpu)_s) = (-?[0-9.]+)$} $blocks] {
     print_figure measure_$name $seconds %.1f

@@ -117,9 +117,59 @@ def test_control_step_deck_steps_vctrl_after_the_settled_windows(tmp_path):
                "lassign [model_blocks::control_step_deck held 9 0.95 700e6 0] job data stop\nputs $stop")
     assert done.returncode == 0, done.stderr
     stepped, held = map(float, done.stdout.split())
-    assert stepped == pytest.approx(280e-9)
-    assert held == pytest.approx(190e-9)
+    assert stepped == pytest.approx(160e-9)
+    assert held == pytest.approx(100e-9)
     text = (tmp_path / "step.cir").read_text()
-    assert "vcontrol vctrl 0 pwl(0 0.9 1.9e-07 0.9 1.901e-07 0.92)" in text
+    assert "vcontrol vctrl 0 pwl(0 0.9 1e-07 0.9 1.001e-07 0.92)" in text
     assert "alter vcontrol" not in text
     assert "vcontrol vctrl 0 0.95\n" in (tmp_path / "held.cir").read_text()
+
+
+@pytest.mark.parametrize("limit, count", [(None, 6), ("2", 2), ("1", 1), ("9", 6)])
+def test_worker_count_follows_spice_workers(monkeypatch, limit, count):
+    monkeypatch.delenv("SPICE_WORKERS", raising=False)
+    if limit is not None:
+        monkeypatch.setenv("SPICE_WORKERS", limit)
+    done = tcl("puts [model_blocks::worker_count]")
+    assert done.returncode == 0, done.stderr
+    assert int(done.stdout) == count
+
+
+SETTLE_LOG = "g070_ea = 10.0e-9\ng070_eb = 13.0e-9\ng070_ta = 15.0e-9\ng070_tb = 17.997e-9\n"
+
+
+def settle_error(log):
+    return tcl("set cycles 3\nsource benches/tuning/figures.tcl\nset text {" + log + "}\n"
+               "puts [model_blocks::settle_error $text g070]")
+
+
+def test_settle_error_compares_the_settled_count_with_the_early_one():
+    done = settle_error(SETTLE_LOG)
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout) == pytest.approx(100 * (3.0 / 2.997 - 1), rel=1e-6)
+
+
+def test_settle_error_has_the_sign_of_the_drift():
+    swapped = "g070_ea = 15.0e-9\ng070_eb = 17.997e-9\ng070_ta = 10.0e-9\ng070_tb = 13.0e-9\n"
+    done = settle_error(swapped)
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout) == pytest.approx(100 * (2.997 / 3.0 - 1), rel=1e-6)
+
+
+@pytest.mark.parametrize("log", [SETTLE_LOG.replace("g070_eb = 13.0e-9\n", ""),
+                                 SETTLE_LOG.replace("13.0e-9", "late"),
+                                 SETTLE_LOG.replace("g070_eb = 13.0e-9", "g070_eb = 9.0e-9")])
+def test_settle_error_fails_on_a_missing_garbled_or_reversed_count(log):
+    assert settle_error(log).returncode != 0
+
+
+def test_band_point_counts_early_and_late(tmp_path):
+    done = tcl("set vdd 1.8\nset settle 15e-9\nset cycles 3\nset steps_per_cycle 50\nset margin 1.35\n"
+               "set runs [dict create]\nsource benches/tuning/oscillator.tcl\n"
+               "puts [model_blocks::band_point g070 7 0.85 700e6]")
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert "meas tran g070_ta when v(clk)=0.9 rise=1 td=15e-9" in lines
+    assert "meas tran g070_ea when v(clk)=0.9 rise=1 td=10e-9" in lines
+    assert "meas tran g070_eb when v(clk)=0.9 rise=4 td=10e-9" in lines
+    assert "print g070_ea g070_eb" in lines

@@ -14,10 +14,15 @@ namespace eval model_blocks {
     variable standby_blocks {startup vco pump pfd divider buffer}
     # the ring's control step: two windows to show the ring has settled, then a step of vctrl that it
     # follows for the rest of the run
-    variable step_early 130e-9
-    variable step_steady 160e-9
-    variable step_time 190e-9
-    variable step_followed 90e-9
+    variable step_early 40e-9
+    variable step_steady 70e-9
+    variable step_time 100e-9
+    variable step_followed 60e-9
+    # each band run counts three cycles from 15 ns after the ring starts, and the same count from 10 ns
+    # gives its settle error
+    variable band_settle 15e-9
+    variable band_early 10e-9
+    variable band_cycles 3
     variable step_v 0.02
     # unstepped runs of the 700 MHz band at these multiples of the target, for a caller that reads the
     # settled ring around its lock point
@@ -90,6 +95,15 @@ proc model_blocks::run_jobs {phase jobs} {
     return [run_timed_jobs ::model_blocks::times $phase $jobs $::model_blocks::workers]
 }
 
+# the workers that run_ngspice_jobs will use, so that runs are dealt over no more decks than run at once
+proc model_blocks::worker_count {} {
+    set count $::model_blocks::workers
+    if {[info exists ::env(SPICE_WORKERS)] && [string is integer -strict $::env(SPICE_WORKERS)] && $::env(SPICE_WORKERS) >= 1} {
+        set count [expr {min($count, $::env(SPICE_WORKERS))}]
+    }
+    return $count
+}
+
 # standby supply current of each block at the middle of the window, read from the standby deck's log;
 # the blocks must add up to the total that the deck printed
 proc model_blocks::standby_breakdown {text total} {
@@ -113,6 +127,26 @@ proc model_blocks::guess {band vctrl} {
     variable vmid
     set f [expr {$f_end0 * pow((4.0 + $band) / 4.0, $exponent)}]
     return [expr {$f * min(1.4, max(0.7, 1.0 + 0.35 * ($vctrl - $vmid)))}]
+}
+
+# a band run with a second count from band_early, whose frequency against the count from the settle
+# gives the run's settle error
+proc model_blocks::band_point {tag band vctrl f_guess} {
+    global vdd cycles
+    set threshold [expr {$vdd / 2.0}]
+    set early $::model_blocks::band_early
+    return [join [list [point $tag $band $vctrl 1 $f_guess] \
+        "meas tran ${tag}_ea when v(clk)=$threshold rise=1 td=$early" \
+        "meas tran ${tag}_eb when v(clk)=$threshold rise=[expr {$cycles + 1}] td=$early" \
+        "print ${tag}_ea ${tag}_eb"] \n]
+}
+
+# the settle error of a band run in percent, the count from the settle against the earlier count
+proc model_blocks::settle_error {text tag} {
+    global cycles
+    set early [edge_frequency [printed_value $text ${tag}_ea] [printed_value $text ${tag}_eb] $cycles]
+    set late [edge_frequency [printed_value $text ${tag}_ta] [printed_value $text ${tag}_tb] $cycles]
+    return [expr {100.0 * ($late / $early - 1.0)}]
 }
 
 proc model_blocks::predicted_below {target} {
@@ -265,8 +299,8 @@ proc model_blocks::measure {dir header netlist vdd} {
     set ::netlist $netlist
     set ::vdd $vdd
     set circuit [model_blocks::read_text [file join $::model_blocks::here ring.cir]]
-    set settle 20e-9
-    set cycles 5
+    set settle $::model_blocks::band_settle
+    set cycles $::model_blocks::band_cycles
     set steps_per_cycle 50
     set margin 1.35
     set runs [dict create]
@@ -284,10 +318,12 @@ proc model_blocks::measure {dir header netlist vdd} {
     set ::model_blocks::vmid $vmid
     set controls [list $low [expr {$vmid - 0.2}] $vmid [expr {$vmid + 0.2}] $high]
 
-    # end bands, pump, unit current, standby and filter side by side, the longest first
+    # end bands, pump, unit current, standby and filter side by side, the longest first; the end bands'
+    # steps are set for the fastest corner and their lengths for the slowest, since band 15 at vmid runs
+    # at 1418 MHz at fast and 845 MHz at the slow and cold crossing
     set jobs {}
-    lappend jobs [model_blocks::ring_deck model_end_15 [point e15 15 $vmid 1 1000e6]]
-    lappend jobs [model_blocks::ring_deck model_end_0 [point e00 0 $vmid 1 300e6]]
+    lappend jobs [model_blocks::ring_deck model_end_15 [point e15 15 $vmid 1 1300e6 0 900e6]]
+    lappend jobs [model_blocks::ring_deck model_end_0 [point e00 0 $vmid 1 300e6 0 200e6]]
 
     # pump charge per cycle against phase error with the real pfd, and the in_window delay lines;
     # gear, because trap rings on the meter's current and moves the charge of a cycle by about 1 fC
@@ -362,18 +398,16 @@ proc model_blocks::measure {dir header netlist vdd} {
     set f_end15 [lindex [result $end15_text e15] 0]
     set ::model_blocks::exponent [expr {log($f_end15 / $::model_blocks::f_end0) / log(19.0 / 4.0)}]
 
-    # the bands on either side of each target at five control voltages, a deck a band, with the ring's
-    # restart beside them in both bands that the band law puts around 700 MHz, since the law alone
-    # missed the nearest band by one at every corner. A pair that does not straddle its target at vmid
-    # is moved by one band, and a nearest band without a restart run gets one in the next round.
+    # the bands on either side of each target at five control voltages; a pair that does not straddle
+    # its target at vmid is moved by one band
     set measured [dict create]
+    set settle_worst 0.0
     set pairs [dict create]
     foreach target $::model_blocks::targets {
         dict set pairs $target [model_blocks::predicted_below $target]
     }
     # every run of a round is dealt over as many decks as there are workers, the longest first, so the
-    # decks end together; the restarts go last in their decks, because of their reset
-    set restarts [dict create]
+    # decks end together
     for {set attempt 0} {$attempt < 3} {incr attempt} {
         set items {}
         set fresh {}
@@ -383,47 +417,24 @@ proc model_blocks::measure {dir header netlist vdd} {
                 lappend fresh $band
                 foreach vctrl $controls index {0 1 2 3 4} {
                     set tag [format g%02d%d $band $index]
-                    lappend items [list $tag [point $tag $band $vctrl 1 [model_blocks::guess $band $vctrl]]]
+                    lappend items [list $tag [model_blocks::band_point $tag $band $vctrl [model_blocks::guess $band $vctrl]]]
                 }
             }
         }
-        set centres [model_blocks::centres $measured]
-        set candidates [list [nearest_band $centres 700e6]]
-        if {$attempt == 0} {
-            set below 0
-            for {set band 0} {$band < 15} {incr band} {
-                if {[lindex $centres $band] <= 700e6} { set below $band }
-            }
-            set candidates [lsort -unique -integer [concat $candidates $below [expr {$below + 1}]]]
-        }
-        set started {}
-        foreach band $candidates {
-            if {[dict exists $restarts $band]} { continue }
-            lappend started $band
-            lappend items [model_blocks::restart_run $band [lindex $centres $band] $vmid $vdd]
-        }
         if {[llength $items] == 0} { break }
-        set jobs [lmap deck [spread model_bands_$attempt $items $::model_blocks::workers] {
+        set jobs [lmap deck [spread model_bands_$attempt $items [model_blocks::worker_count]] {
             model_blocks::ring_deck {*}$deck
         }]
         set text [join [model_blocks::run_jobs bands $jobs] \n]
         foreach band $fresh {
             set curve {}
             foreach index {0 1 2 3 4} {
-                lappend curve [lindex [result $text [format g%02d%d $band $index]] 0]
+                set tag [format g%02d%d $band $index]
+                lappend curve [lindex [result $text $tag] 0]
+                set error [model_blocks::settle_error $text $tag]
+                if {abs($error) > abs($settle_worst)} { set settle_worst $error }
             }
             dict set measured $band $curve
-        }
-        foreach band $started {
-            set tag [format r%02d $band]
-            set found [dict create]
-            foreach name {release_at restart_fb restart_c1 restart_c2} {
-                dict set found $name [log_value $text ${tag}_$name]
-            }
-            set edges {}
-            for {set k 1} {$k <= 24} {incr k} { lappend edges [log_value $text ${tag}_start_clk$k] }
-            dict set found edges $edges
-            dict set restarts $band $found
         }
 
         set moved 0
@@ -438,17 +449,14 @@ proc model_blocks::measure {dir header netlist vdd} {
                 set moved 1
             }
         }
-        set restart_band [nearest_band [model_blocks::centres $measured] 700e6]
-        if {!$moved && [dict exists $restarts $restart_band]} { break }
+        if {!$moved} { break }
     }
-    if {![dict exists $restarts $restart_band]} {
-        error "no restart run in band $restart_band, the band nearest 700 MHz, after three rounds"
-    }
-    set restart [dict get $restarts $restart_band]
 
     # the ring's control step in the measured band nearest each target, at the control where its curve
-    # reaches the target, beside any unstepped runs of the first target's band
+    # reaches the target, beside any unstepped runs of the first target's band and the ring's restart in
+    # the band nearest 700 MHz
     set centres [model_blocks::centres $measured]
+    set restart_band [nearest_band $centres 700e6]
     set jobs {}
     set steps {}
     foreach target $::model_blocks::targets {
@@ -472,7 +480,18 @@ proc model_blocks::measure {dir header netlist vdd} {
         lappend jobs $job
         lappend settled_runs [list $reach $vctrl $data $stop]
     }
+    lassign [model_blocks::restart_run $restart_band [lindex $centres $restart_band] $vmid $vdd] tag control
+    lappend jobs [model_blocks::ring_deck model_restart $control]
     set texts [model_blocks::run_jobs control $jobs]
+    set restart_text [lindex $texts end]
+    set restart [dict create]
+    foreach name {release_at restart_fb restart_c1 restart_c2} {
+        dict set restart $name [log_value $restart_text ${tag}_$name]
+    }
+    set edges {}
+    for {set k 1} {$k <= 24} {incr k} { lappend edges [log_value $restart_text ${tag}_start_clk$k] }
+    dict set restart edges $edges
+    set texts [lrange $texts 0 end-1]
     set step_figures {}
     foreach item $steps text [lrange $texts 0 [llength $steps]-1] {
         lassign $item band vctrl data stop
@@ -503,7 +522,9 @@ proc model_blocks::measure {dir header netlist vdd} {
     dict for {band curve} $measured {
         lappend figures "band_frequency_hz_$band = $curve"
     }
-    lappend figures "band_end_vmid_hz = $::model_blocks::f_end0 $f_end15"
+    lappend figures "band_end_vmid_hz = $::model_blocks::f_end0 $f_end15" \
+        "band_settle_s = $::model_blocks::band_settle" "band_early_s = $::model_blocks::band_early" \
+        "band_settle_error_pct = $settle_worst"
 
     # ring start from run and the divider's restart at N = 14
     lappend figures "run_rise_s = 5.05e-9" "ring_start_edges_s = [dict get $restart edges]" "restart_n = 14" \

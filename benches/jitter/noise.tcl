@@ -3,8 +3,8 @@
 namespace eval jitter {
     variable here [file dirname [file normalize [info script]]]
     variable root [file dirname [file dirname $here]]
-    variable settle 40e-9
-    variable trim_settle 50e-9
+    variable settle 20e-9
+    variable trim_settle 30e-9
     variable steps_per_cycle 200
     variable trim_step 0.02
     variable times {}

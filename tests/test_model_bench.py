@@ -117,10 +117,10 @@ def test_control_step_deck_steps_vctrl_after_the_settled_windows(tmp_path):
                "lassign [model_blocks::control_step_deck held 9 0.95 700e6 0] job data stop\nputs $stop")
     assert done.returncode == 0, done.stderr
     stepped, held = map(float, done.stdout.split())
-    assert stepped == pytest.approx(160e-9)
-    assert held == pytest.approx(100e-9)
+    assert stepped == pytest.approx(170e-9)
+    assert held == pytest.approx(110e-9)
     text = (tmp_path / "step.cir").read_text()
-    assert "vcontrol vctrl 0 pwl(0 0.9 1e-07 0.9 1.001e-07 0.92)" in text
+    assert "vcontrol vctrl 0 pwl(0 0.9 1.1e-07 0.9 1.101e-07 0.92)" in text
     assert "alter vcontrol" not in text
     assert "vcontrol vctrl 0 0.95\n" in (tmp_path / "held.cir").read_text()
 

@@ -13,10 +13,12 @@ namespace eval model_blocks {
     variable times {}
     variable standby_blocks {startup vco pump pfd divider buffer}
     # the ring's control step: two windows to show the ring has settled, then a step of vctrl that it
-    # follows for the rest of the run
-    variable step_early 40e-9
-    variable step_steady 70e-9
-    variable step_time 100e-9
+    # follows for the rest of the run. The divider at N = 7 loads the ring differently through each fb
+    # cycle, and a step half an fb cycle later read a pole 17% longer at 350 MHz, so the step stays on a
+    # whole number of fb cycles at both targets (20 ns at 350 MHz).
+    variable step_early 50e-9
+    variable step_steady 80e-9
+    variable step_time 110e-9
     variable step_followed 60e-9
     # each band run counts three cycles from 15 ns after the ring starts, and the same count from 10 ns
     # gives its settle error
@@ -480,7 +482,9 @@ proc model_blocks::measure {dir header netlist vdd} {
         lappend jobs $job
         lappend settled_runs [list $reach $vctrl $data $stop]
     }
-    lassign [model_blocks::restart_run $restart_band [lindex $centres $restart_band] $vmid $vdd] tag control
+    # the restart takes its step and release from the band law's guess, since the latency it reads hangs
+    # on where the release falls in the clock's cycle
+    lassign [model_blocks::restart_run $restart_band [model_blocks::guess $restart_band $vmid] $vmid $vdd] tag control
     lappend jobs [model_blocks::ring_deck model_restart $control]
     set texts [model_blocks::run_jobs control $jobs]
     set restart_text [lindex $texts end]

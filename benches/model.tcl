@@ -91,9 +91,10 @@ foreach target $::model_blocks::targets \
     print_figure control_drift_n${n}_pct $drift
     print_figure control_kvco_n${n}_mhz_per_v [expr {$kvco / 1e6}]
     print_figure control_tau_n${n}_ns [expr {$step_tau * 1e9}]
+    lassign [model_blocks::step_times $target] early steady step_time
+    print_figure control_settle_n${n}_ns [expr {$steady * 1e9}] %.0f
+    print_figure control_step_n${n}_ns [expr {$step_time * 1e9}] %.0f
 }
-print_figure control_settle_ns [expr {$::model_blocks::step_steady * 1e9}] %.0f
-print_figure control_step_ns [expr {$::model_blocks::step_time * 1e9}] %.0f
 foreach name {band_settle_s band_early_s band_settle_error_pct} {
     if {![regexp -line "^$name = (\\S+)\$" $blocks -> value]} { error "no $name in the block measurements" }
     dict set steps $name $value

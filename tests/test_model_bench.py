@@ -173,3 +173,20 @@ def test_band_point_counts_early_and_late(tmp_path):
     assert "meas tran g070_ea when v(clk)=0.9 rise=1 td=10e-9" in lines
     assert "meas tran g070_eb when v(clk)=0.9 rise=4 td=10e-9" in lines
     assert "print g070_ea g070_eb" in lines
+
+
+@pytest.mark.parametrize("target, times", [(350e6, [130e-9, 160e-9, 190e-9, 90e-9]), (499e6, [130e-9, 160e-9, 190e-9, 90e-9]),
+                                           (700e6, [50e-9, 80e-9, 110e-9, 60e-9])])
+def test_step_times_keep_the_longer_run_below_500_mhz(target, times):
+    done = tcl(f"puts [model_blocks::step_times {target}]")
+    assert done.returncode == 0, done.stderr
+    assert [float(value) for value in done.stdout.split()] == pytest.approx(times)
+
+
+def test_control_step_deck_of_a_low_band_runs_longer(tmp_path):
+    done = tcl(f"set dir {tmp_path}\nset header h.spice\nset netlist n.spice\nset vdd 1.8\n"
+               "set circuit [model_blocks::read_text benches/model/ring.cir]\n"
+               "lassign [model_blocks::control_step_deck low 2 0.87 350e6] job data stop\nputs $stop")
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout) == pytest.approx(280e-9)
+    assert "vcontrol vctrl 0 pwl(0 0.87 1.9e-07 0.87 1.901e-07 0.89)" in (tmp_path / "low.cir").read_text()

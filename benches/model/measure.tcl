@@ -14,12 +14,17 @@ namespace eval model_blocks {
     variable standby_blocks {startup vco pump pfd divider buffer}
     # the ring's control step: two windows to show the ring has settled, then a step of vctrl that it
     # follows for the rest of the run. The divider at N = 7 loads the ring differently through each fb
-    # cycle, and a step half an fb cycle later read a pole 17% longer at 350 MHz, so the step keeps the
-    # place in the fb cycle that the 190 ns step of the longer run had (10 ns into a 20 ns cycle).
+    # cycle, and a step half an fb cycle away read a pole 17% longer at 350 MHz, so the step comes a
+    # whole number of fb cycles before the 190 ns of the longer run below.
     variable step_early 50e-9
     variable step_steady 80e-9
     variable step_time 110e-9
     variable step_followed 60e-9
+    # a ring in a low band wanders by a few hundred ppm for about 100 ns after it starts (band 1 at
+    # fast), and a step at 110 ns read a pole 18% longer there, so a step below slow_below keeps these
+    # times of early, steady, step and follow
+    variable slow_below 500e6
+    variable slow_step {130e-9 160e-9 190e-9 90e-9}
     # each band run counts three cycles from 15 ns after the ring starts, and the same count from 10 ns
     # gives its settle error
     variable band_settle 15e-9
@@ -220,13 +225,20 @@ proc model_blocks::control_at {controls frequencies target} {
     return $vctrl
 }
 
+# the early and steady windows' starts, the step's time and how long the ring follows it, at a target
+proc model_blocks::step_times {target} {
+    variable slow_below
+    if {$target < $slow_below} { return $::model_blocks::slow_step }
+    return [list $::model_blocks::step_early $::model_blocks::step_steady $::model_blocks::step_time \
+                $::model_blocks::step_followed]
+}
+
 # the ring of one band started at vctrl and settled, then stepped by step_v unless the run is unstepped;
 # returns the job, its data file and its length
 proc model_blocks::control_step_deck {name band vctrl target {stepped 1}} {
     global dir header netlist circuit
-    variable step_time
-    variable step_followed
     variable step_v
+    lassign [step_times $target] early steady step_time step_followed
     if {$stepped} {
         set source [format "vcontrol vctrl 0 pwl(0 %s %.6g %s %.6g %.6g)" $vctrl $step_time $vctrl \
                         [expr {$step_time + 100e-12}] [expr {$vctrl + $step_v}]]
@@ -251,11 +263,9 @@ proc model_blocks::control_step_deck {name band vctrl target {stepped 1}} {
 }
 
 # time constant and gain of the ring's response to the step, from its clock edges
-proc model_blocks::control_step {data vdd} {
-    variable step_early
-    variable step_steady
-    variable step_time
+proc model_blocks::control_step {data vdd target} {
     variable step_v
+    lassign [step_times $target] step_early step_steady step_time
     set python [expr {[info exists ::env(PYTHON)] ? $::env(PYTHON) : "python3"}]
     set here [pwd]
     cd $::model_blocks::root
@@ -469,7 +479,7 @@ proc model_blocks::measure {dir header netlist vdd} {
         lassign [model_blocks::control_step_deck [format model_control_%03.0f [expr {$target / 1e6}]] \
                      $band $vctrl $target] job data stop
         lappend jobs $job
-        lappend steps [list $band $vctrl $data $stop]
+        lappend steps [list $band $vctrl $data $stop $target]
     }
     lassign [lindex $steps 0] settled_band
     set target [lindex $::model_blocks::targets 0]
@@ -498,8 +508,8 @@ proc model_blocks::measure {dir header netlist vdd} {
     set texts [lrange $texts 0 end-1]
     set step_figures {}
     foreach item $steps text [lrange $texts 0 [llength $steps]-1] {
-        lassign $item band vctrl data stop
-        set found [model_blocks::control_step $data $vdd]
+        lassign $item band vctrl data stop step_target
+        set found [model_blocks::control_step $data $vdd $step_target]
         set settled [dict get $found steady_frequency_hz]
         set points [printed_value $text time_points]
         set lowest_steps [expr {min($lowest_steps, $points / ($stop * $settled))}]

@@ -1464,13 +1464,12 @@ Model bench run time
 
 The model bench runs its decks in phases, each phase's decks side by side with one single-threaded
 ngspice each. measure_blocks has four: the operating point for vmid, then the end bands beside the
-pump, in_window, unit-current, standby and filter decks, then rounds of band curves and ring restarts,
-then the control steps of the rings nearest 700 and 350 MHz (with the loop bench's two unstepped rings
-beside them). The control steps run 280 ns each and took 143 s and 81 s of CPU at typical (167 s of wall
-time on two workers).
-A round's runs are dealt over six decks by their time steps, longest first, so the decks end together.
-A restart run resets the circuit from the deck, so it goes last in its deck, and its printed names
-carry its band. The jitter estimate at typical follows with its trim, kick and noise phases (four
+pump, in_window, unit-current, standby and filter decks, then rounds of band curves, then the control
+steps of the rings nearest 700 and 350 MHz beside the ring's restart in the band nearest 700 MHz (and
+beside the loop bench's two unstepped rings). A control step runs 170 ns. A round's runs are dealt
+over as many decks as run at once (six, or fewer where SPICE_WORKERS caps them) by their time steps,
+longest first, so the decks end together. The restart run resets the circuit from its deck, and its
+printed names carry its band. The jitter estimate at typical follows with its trim, kick and noise phases (four
 workers): the two trims beside the PFD's edges run, then the kicked and reference runs with the three
 gate-line runs, then the ring, bias, pump and edge .noise decks. Every deck goes through run_timed_jobs in benches/lib/spice.tcl, which reads each deck's CPU
 time from the shell that starts it, and the bench prints the wall and CPU seconds of every phase and
@@ -1483,13 +1482,17 @@ corner table of the limits file), the bench serves that row alone. It measures t
 says so in its output. The slow corner is itself at 125 C, so its run for the relock row has the same
 environment as the slow run and repeats it in full.
 
-These settles and counts were kept, because no shorter one holds:
+Every reading of a running ring waits for it to settle, and the bench prints the wait and the settle
+error:
 
-- The kick runs settle for 40 ns. In the reference run of the last CI run (typical, schematic) the ring
-  period was still 2.1 per mille short of its final value at 40 ns, 0.3 per mille at 58 ns, and within
-  0.05 per mille only after 75 ns.
-- The band runs read the ring from 20 ns, and the ring start at typical is 19 ns (see Loop bench for the
-  start's kick on the bias lines).
+- A band run counts three cycles from 15 ns after the ring starts. A second count of three cycles from
+  10 ns gives the run's settle error, and the bench prints the worst of its band runs
+  (band_settle_ns, band_early_ns, band_settle_error_pct).
+- A control step reads the ring over 50 to 80 ns and 80 to 110 ns (control_drift_n7_pct and
+  control_drift_n14_pct compare the two), steps vctrl at 110 ns and fits the pole to the 60 ns after it
+  (control_settle_ns, control_step_ns).
+- The kick runs settle for 20 ns, and the trims and the gate-line runs for 30 ns (jitter_settle_ns and
+  the jitter_*_settle_error_ppm figures).
 - Three kicked runs beside the reference take 411 ns of transient in all. Two would take 385 ns (6%
   less) in runs a quarter longer, and four would take 425 ns.
 - Each .noise and each capacitance point solves its own operating point, which takes about 1 s of the

@@ -21,8 +21,8 @@ namespace eval model_blocks {
     variable step_time 110e-9
     variable step_followed 60e-9
     # a ring in a low band wanders by a few hundred ppm for about 100 ns after it starts (band 1 at
-    # fast), and a step at 110 ns read a pole 18% longer there, so a step below slow_below keeps these
-    # times of early, steady, step and follow
+    # fast), so a step below slow_below keeps these times of early, steady, step and follow; beside the
+    # 700 MHz run at twice the frequency it costs no wall time
     variable slow_below 500e6
     variable slow_step {130e-9 160e-9 190e-9 90e-9}
     # each band run counts three cycles from 15 ns after the ring starts, and the same count from 10 ns

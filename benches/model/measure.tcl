@@ -14,8 +14,7 @@ namespace eval model_blocks {
     variable standby_blocks {startup vco pump pfd divider buffer}
     # the ring's control step: two windows to show the ring has settled, then a step of vctrl that it
     # follows for the rest of the run. The divider at N = 7 loads the ring differently through each fb
-    # cycle, and a step half an fb cycle away read a pole 17% longer at 350 MHz, so the step comes a
-    # whole number of fb cycles before the 190 ns of the longer run below.
+    # cycle, so the step comes a whole number of fb cycles before the 190 ns of the longer run below.
     variable step_early 50e-9
     variable step_steady 80e-9
     variable step_time 110e-9

@@ -1466,10 +1466,10 @@ The model bench runs its decks in phases, each phase's decks side by side with o
 ngspice each. measure_blocks has four: the operating point for vmid, then the end bands beside the
 pump, in_window, unit-current, standby and filter decks, then rounds of band curves, then the control
 steps of the rings nearest 700 and 350 MHz beside the ring's restart in the band nearest 700 MHz (and
-beside the loop bench's two unstepped rings). A control step runs 170 ns. A round's runs are dealt
-over as many decks as run at once (six, or fewer where SPICE_WORKERS caps them) by their time steps,
-longest first, so the decks end together. The restart run resets the circuit from its deck, and its
-printed names carry its band. The jitter estimate at typical follows with its trim, kick and noise phases (four
+beside the loop bench's two unstepped rings). The 700 MHz control step runs 170 ns and the 350 MHz
+one 280 ns. A round's runs are dealt over as many decks as run at once (six, or fewer where
+SPICE_WORKERS caps them) by their time steps, longest first, so the decks end together. The restart
+run resets the circuit from its deck, and its printed names carry its band. The jitter estimate at typical follows with its trim, kick and noise phases (four
 workers): the two trims beside the PFD's edges run, then the kicked and reference runs with the three
 gate-line runs, then the ring, bias, pump and edge .noise decks. Every deck goes through run_timed_jobs in benches/lib/spice.tcl, which reads each deck's CPU
 time from the shell that starts it, and the bench prints the wall and CPU seconds of every phase and
@@ -1488,9 +1488,11 @@ error:
 - A band run counts three cycles from 15 ns after the ring starts. A second count of three cycles from
   10 ns gives the run's settle error, and the bench prints the worst of its band runs
   (band_settle_ns, band_early_ns, band_settle_error_pct).
-- A control step reads the ring over 50 to 80 ns and 80 to 110 ns (control_drift_n7_pct and
-  control_drift_n14_pct compare the two), steps vctrl at 110 ns and fits the pole to the 60 ns after it
-  (control_settle_ns, control_step_ns).
+- A control step at 700 MHz reads the ring over 50 to 80 ns and 80 to 110 ns (control_drift_n14_pct
+  compares the two), steps vctrl at 110 ns and fits the pole to the 60 ns after it. Below 500 MHz the
+  windows start at 130 and 160 ns, the step comes at 190 ns and the fit takes 90 ns, because a ring in
+  a low band wanders by a few hundred ppm for about 100 ns after it starts (band 1 at fast). The bench
+  prints both times (control_settle_n7_ns, control_step_n7_ns and the same for n14).
 - The kick runs settle for 20 ns, and the trims and the gate-line runs for 30 ns (jitter_settle_ns and
   the jitter_*_settle_error_ppm figures).
 - Three kicked runs beside the reference take 411 ns of transient in all. Two would take 385 ns (6%
@@ -1532,3 +1534,79 @@ Runs at 125 C measured what no row reads
    At slow it ran the restart of band 8 (3307 time points, about 45 s of CPU) that the fit did not use,
    because band 9 stayed the nearest, and such a restart takes its step from the band law's guess and
    not from the measured centre, so its figures could differ from a restart run a round later.
+
+Block measurements longer than the rows read
+   In the CI run begun on 6407109 the model bench spent 481 to 583 s of wall time and 1086 to 1451 s of
+   CPU on block measurements at typical, slow and fast, and the typical run 1019 s more of CPU on the
+   jitter estimate. By hand with SPICE_WORKERS=2 on the shared machine the same bench at typical did not
+   finish within its 30 minutes (the block measurements took 1015 s). Five things cost more than the
+   rows need: every band run counted five cycles from 20 ns, the first band round ran the ring's restart
+   in both bands around 700 MHz while the fit reads one, the 700 MHz control step ran 280 ns, a round's
+   runs were dealt over six decks whatever the workers (three waves on two workers), and the jitter
+   estimate's kick runs settled for 40 ns and its trims for 50 ns.
+
+   The waveforms of that CI run show the room. The 700 MHz ring read within 70 ppm of its settled
+   frequency from 30 ns after a start at all six corners and temperatures, the restart's periods
+   settled within about 100 ppm 10 ns after run rises, and the jitter estimate's reference run at
+   typical stayed within 40 ppm of its settled period from 10 ns. Refitted to the first 60 ns after its
+   step, the 700 MHz pole moved by at most 2.6% from the fit to 90 ns.
+
+   Band runs now count three cycles from 15 ns, with a second count from 10 ns for their settle error.
+   The end bands take their step from 1300 and 300 MHz and their length from 900 and 200 MHz, so band
+   15 at fast gets 62 steps a cycle where it had 48, under the 50 that frequency needs. One restart run,
+   in the band nearest 700 MHz, runs beside the control steps, where that band is known. The 700 MHz
+   step comes at 110 ns and is followed for 60 ns. A round is dealt over as many decks as run at once.
+   The kick runs settle for 20 ns and the trims and gate-line runs for 30 ns.
+
+   Three moves were taken back. A restart timed from the measured band centre, in place of the band
+   law's guess, read the divider's restart latency as 1.66 ns at typical against 0.81 ns, and relock_us
+   rose from 0.79 to 1.21 us, because the latency hangs on where the release falls in the clock's
+   cycle. The restart takes the guess again. The guess itself moves with the end bands' counts, so at
+   fast and 125 C the release came 39 ps earlier than before, the latency read 0.36 ns against 1.73 ns
+   and relock_us 0.79 us against 1.45 us. That relock_us moves by half with the release's phase is a
+   weakness of the measurement, and it is left open. The 350 MHz step keeps its 280 ns run, because band
+   1 at fast wanders by a few hundred ppm for about 100 ns after a start, and beside the 700 MHz run at
+   twice the frequency it costs no wall time. The 700 MHz step comes at 110 ns, a whole number of fb
+   cycles before 190 ns.
+
+   The pole read at 350 MHz does not repeat. At typical the 280 ns run read 3.13 ns in the CI run and
+   3.72 ns by hand, from controls 23 uV apart (0.866712 and 0.866689 V, the band curve having moved by
+   up to 280 ppm with the shorter counts). The same run read 3.75 ns against 4.01 ns at slow and 2.69 ns
+   against 2.38 ns at fast. The 700 MHz pole repeats within 5% (2.77 and 2.79 ns at typical). The model carries the longer of the two
+   poles, so the 350 MHz reading sets control_tau_ns, and ref_over_bw_n7 and peaking_n7_db move with it
+   by up to 0.6% and 0.02 dB. The cause of the scatter is not found.
+
+   Runs by hand (`signoff sim signoff/pll.toml model --corner NAME`, SPICE_WORKERS=2, schematic, on the
+   shared machine at a load average near 9). Each command also runs the corner at 125 C, beside it, for
+   the relock row, so four ngspice ran at once. Before is the CI run begun on 6407109, whose figures the
+   run by hand at typical repeated to the last digit printed; its wall times had up to six workers.
+
+   ====================================  ==========  ==========  ==========  ==========  ==========  ==========
+   Figure                                typical     typical     slow        slow        fast        fast
+                                         before      after       before      after       before      after
+   ====================================  ==========  ==========  ==========  ==========  ==========  ==========
+   fref/BW at N = 7                      17.47       17.37       17.34       17.37       14.69       14.65
+   fref/BW at N = 14                     26.01       26.01       35.43       35.39       17.90       17.92
+   peaking at N = 7                      0.861 dB    0.874 dB    1.188 dB    1.169 dB    0.947 dB    0.952 dB
+   peaking at N = 14                     0.996 dB    0.996 dB    0.973 dB    0.974 dB    1.032 dB    1.032 dB
+   control pole at 350 MHz               3.13 ns     3.72 ns     4.01 ns     3.75 ns     2.38 ns     2.69 ns
+   control pole at 700 MHz               2.77 ns     2.79 ns     3.63 ns     3.80 ns     2.40 ns     2.43 ns
+   relock after standby, at 125 C        0.79 us     0.79 us     1.03 us     1.05 us     1.45 us     0.79 us
+   N step 10 to 14                       6.65 us     6.65 us     6.79 us     6.79 us     5.23 us     5.23 us
+   standby supply current                1224 uA     1224 uA     1204 uA     1204 uA     1314 uA     1314 uA
+   jitter at 700 MHz                     13.88 ps    13.73 ps
+   fewest steps a cycle                  56          56          55          55          48          59
+   worst band settle error                           0.019%                  -0.022%                 0.037%
+   largest move of a band point                      280 ppm                 151 ppm                 257 ppm
+   ring time steps, block measurements   52,683      37,901      59,567      42,953      60,142      43,375
+   CPU, block measurements               1086 s      706 s       1107 s      909 s       1451 s      1313 s
+   CPU, jitter estimate                  1019 s      735 s
+   wall time by hand                     1800 s+     1013 s                  756 s                   896 s
+   ====================================  ==========  ==========  ==========  ==========  ==========  ==========
+
+   By hand before the change, the run at typical stopped at its 30 minute time-out in the jitter
+   estimate, and slow and fast were not run. CPU seconds depend on the machine's load, so the ring's
+   time steps (each transient's length over its step) are the firmer measure: about 28% fewer. The kick
+   runs, with their breakpoints at every kick, fell by less than their length. The aim of about 200 s at
+   typical and 120 s elsewhere is not met. The 700 MHz control step and one band deck are now the
+   longest paths of the block measurements, and the kicked runs of the jitter estimate.

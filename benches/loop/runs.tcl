@@ -3,6 +3,9 @@
 namespace eval loop_runs {
     variable root [file dirname [file dirname [file dirname [file normalize [info script]]]]]
     variable steps_per_cycle 50
+    # the transistor run takes the ring runs' time step, a fiftieth of a cycle at 1.1 times the target,
+    # because the simulated ring runs about 0.08% slower at 50 steps a cycle of the target than at 55
+    variable step_margin 1.1
     variable settling_steps 50
     # longest settling run, and the cycles after which it may stop once lock has settled
     variable settling_cycles 300
@@ -108,6 +111,7 @@ proc loop_runs::settling_figures {run log cpu_s vdd fref modulus} {
 # resistance, timed from the reference.
 proc loop_runs::transistor_deck {dir name header netlist vdd calibration fref modulus lock_cycles step_kind step_cycles} {
     variable steps_per_cycle
+    variable step_margin
     variable ring_start_cycles
     variable phase_step
     variable frequency_step
@@ -141,7 +145,7 @@ proc loop_runs::transistor_deck {dir name header netlist vdd calibration fref mo
     set times [dict create run [expr {[lindex $rising 0] + $delay}] \
         divider_reset_b [expr {[lindex $rising $restart_edge] + $delay}] pfd_enable $release pump_enable $release]
 
-    set step [expr {1.0 / ($fref * $modulus * $steps_per_cycle)}]
+    set step [expr {1.0 / ($step_margin * $fref * $modulus * $steps_per_cycle)}]
     set data [file join $dir $name.txt]
     set deck [file join $dir $name.cir]
     set vectors {v(ref_clk) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.c1top) i(vvdd)}
@@ -158,13 +162,28 @@ proc loop_runs::transistor_deck {dir name header netlist vdd calibration fref mo
         lock_end [expr {[lindex $rising $step_edge] - 0.25 * $period}]]
 }
 
+# the analog top level with the wire load estimates of the block benches, so that the ring of the
+# transistor run is loaded as in the ring runs that place its lock
+proc loop_runs::wired_top {} {
+    set loads [join {
+        "* wire load estimates between blocks"
+        "cwire_floor floor_bias vss 20f"
+        "cwire_pump pump_bias vss 20f"
+        "cwire_clock clk vss 20f"
+        "cwire_fb fb vss 20f"
+        ".ends pll_analog"} \n]
+    set top [loop_decks::top_level {}]
+    if {![regsub -line {^\.ends pll_analog$} $top $loads top]} {error "no end of pll_analog in spice/pll.spice"}
+    return $top
+}
+
 # the settling run and both transistor decks side by side, the longest first
 proc loop_runs::run {dir header netlist vdd calibration fref modulus} {
     variable lock_cycles
     variable frequency_lock_cycles
     variable phase_cycles
     variable frequency_cycles
-    write_file [file join $dir transistor_top.spice] [loop_decks::top_level {}]
+    write_file [file join $dir transistor_top.spice] [wired_top]
     set decks [dict create \
         phase [transistor_deck $dir transistor_phase $header $netlist $vdd $calibration $fref $modulus $lock_cycles \
                    phase $phase_cycles] \

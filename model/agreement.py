@@ -22,7 +22,7 @@ import sys
 import numpy as np
 from scipy.optimize import brentq
 
-from model.loop import Loop, ParameterError, band_curve, read_parameters
+from model.loop import Loop, ParameterError, band_curve, read_parameters, unit_current
 from model.measure import MeasurementError, edges, read_table
 
 START_GUARD = 50e-12
@@ -188,10 +188,11 @@ def chosen_band(parameters, target):
 
 def model_loop(parameters, band, vctrl, n, ring_scale=1.0):
     """The loop model at a band and control voltage, from the fitted parameter file, with the band's curve
-    scaled by ring_scale."""
+    scaled by ring_scale and the pump gain scaled from vmid to vctrl by I_unit, as in the loop model."""
     kvco = ring_scale * float(band_curve(parameters, band).derivative()(vctrl))
-    return Loop(icp=parameters["pump_gain_a"], kvco=kvco, n=n, r=parameters["r_ohm"], c1=parameters["c1_f"],
-                c2=parameters["c2_f"], fref=parameters["fref_hz"])
+    icp = parameters["pump_gain_a"] * unit_current(parameters, vctrl) / unit_current(parameters, parameters["vmid_v"])
+    return Loop(icp=icp, kvco=kvco, n=n, r=parameters["r_ohm"], c1=parameters["c1_f"], c2=parameters["c2_f"],
+                fref=parameters["fref_hz"])
 
 
 def followed(t, v, tau):

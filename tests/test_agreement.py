@@ -295,8 +295,15 @@ def test_model_loop_takes_slope_of_band():
     low, high = parameters["band_frequency_hz"][8][1], parameters["band_frequency_hz"][8][3]
 
     assert loop.kvco == pytest.approx((high - low) / 0.4, rel=0.05)
-    assert loop.icp == parameters["pump_gain_a"]
+    assert loop.icp == pytest.approx(parameters["pump_gain_a"], rel=1e-12)
     assert loop.fref == parameters["fref_hz"]
+
+
+@pytest.mark.parametrize("vctrl, ratio", [(0.648, 4.836 / 5.29), (1.048, 5.744 / 5.29), (0.748, 5.063 / 5.29)])
+def test_model_loop_scales_pump_gain_by_unit_current(vctrl, ratio):
+    parameters = read_parameters(CASES / "model_typical.json")
+    loop = model_loop(parameters, 8, vctrl, N)
+    assert loop.icp == pytest.approx(2.5e-5 * ratio, rel=1e-4)
 
 
 # command line

@@ -619,7 +619,8 @@ phase of the block measurements, whose control step is the first of them. The se
 the control at which the settled ring runs at 700 MHz (lock_vctrl_v), and the step's response gives the
 pole through which the ring follows vctrl. The stand-in's curve is scaled to give 700 MHz at lock_vctrl_v.
 
-The transistor run is the whole deck of spice/pll.spice started in lock. Both filter nodes are set by .ic
+The transistor run is the whole deck of spice/pll.spice with the wire load estimates of the block benches,
+started in lock, and takes the ring runs' time step. Both filter nodes are set by .ic
 (without uic) to lock_vctrl_v, so the run does not wait for the settling run and both run side by side. In
 lock pll_control drives only levels, so sources hold band, N, run, bias_enable and preset through the
 logic's 1 kOhm drivers. The ring starts on a rising reference edge, the divider restarts four edges later
@@ -629,8 +630,8 @@ for 12 cycles. In a second deck, run beside it, six cycles in lock are followed 
 frequency step, which is followed for 14 cycles.
 
 The model's phase errors come from model/agreement.py, a cycle-by-cycle linear model of the loop with the
-pump gain and offset, the filter and the slope of the band curve from the parameter file. The step error is
-defined in that module.
+pump gain and offset, the filter and the slope of the band curve from the parameter file. The pump gain is
+scaled from vmid to lock_vctrl_v by I_unit, as in the loop model. The step error is defined in that module.
 
 .. list-table::
    :header-rows: 1
@@ -856,6 +857,50 @@ Frequency step at slow after the band-switch redesign
    160.2 MHz/V. The same waveforms compared with the model at the ring's measured Kvco read 10.5% at
    typical and 14.3% at slow (model/agreement.py by hand, not a bench change). The rest of the faster
    correction in the model is not explained yet.
+
+Transistor ring slower than the ring runs
+   In the CI run begun on 6407109 the frequency step read 25.54% at slow. Cycle by cycle on that run's
+   waveforms, the model's phase error fell by 116 to 123 ps a cycle between its start and the step against
+   83 to 92 ps on transistors, and after the step the difference grew to 280 ps against the model's own
+   response of 709 ps. The transistor ring ran 0.7 to 0.9 MHz below the ring runs' frequency at its control
+   (seen through the control pole) in every cycle of both decks. Before the release it ran at 699.15 MHz at
+   lock_vctrl_v, where the ring run started 0.29 mV lower read 699.95 MHz. The model's lock therefore lay
+   about 5 mV below the control at which the transistor ring ran at 700 MHz, and the model corrected the
+   wake's phase error and the step faster than the transistors.
+
+   Copies of the ring run at slow (schematic, by hand with the simulator settings that signoff uses) showed
+   two differences between the decks. The ring runs step by a fiftieth of a cycle at 1.1 times the target
+   (26.0 ps) and the transistor run stepped by a fiftieth of a cycle at the target (28.6 ps). At the longer
+   step the same ring read 699.43 MHz against 699.97 MHz. The ring runs, like every block bench, carry the
+   wire load estimates between blocks (20 fF on floor_bias, pump_bias, clk and fb), while the transistor
+   run's top level had none. The transistor deck with both changed read 700.38 MHz at lock_vctrl_v, and
+   699.98 MHz with the logic's static levels driven without their 1 kOhm driver resistance. The ring
+   therefore runs 0.05% faster when its band, run and other static pins are driven through the logic's
+   drivers than from the ideal sources of the ring runs, which put the lock about 2 mV high at slow. The
+   transistor run now takes the ring runs' time step and the wire load estimates, for about 8% more CPU
+   time in its two decks. The comparison model also took the pump gain at vmid, while the loop model scales
+   it to the operating point by I_unit. It now scales it too (20.72 to 20.26 uA at slow), which alone moves
+   the CI run's slow figure from 25.54 to 23.52%.
+
+   The slow bench run on the changed decks (signoff sim of the bench loop, schematic, 1552 s beside other
+   runs) read 5.63% for the frequency step and 5.23% for the phase step with a model that took the gain of
+   the ring's 20 mV step as Kvco (162.4 MHz/V). The same waveforms read 2.77% and 8.69% with the slope of
+   the band curve (171.1 MHz/V), which the bench keeps, because a fit of the transistor ring's frequency
+   against its control over the phase-step deck gives 165 MHz/V at slow and 251 to 257 MHz/V at typical (CI
+   waveforms), where the band curve gives 258.0 and the step 242.4 MHz/V. The bench runs at typical and
+   fast on the changed decks, with the slope of the band curve, read 12.33% and 11.52% for the frequency
+   step and 8.99% and 2.59% for the phase step (1417 s and 1344 s), so the row is met at the three corners.
+   Their rings ran 0.5 MHz above 700 MHz at lock_vctrl_v before the release, the same driver effect, and at
+   typical the same waveforms read 4.9% with the model's lock 1.9 mV lower. Driving the ring runs' static
+   pins through the logic's 1 kOhm would remove that rest and is not done yet.
+
+   The pump delivers about 7% less charge per cycle in the transistor loop than the pump gain gives (16.8
+   fC at 0.85 ns of phase error at slow, read from the filter voltages). The pump bench reads its charge in
+   the second reference cycle after its start. Copies of its deck read 7.42 and 19.40 fC there at 0.3 and
+   0.9 ns (vmid), and 6.41 and 18.26 fC in the fourth cycle, with the ring stopped or running alike and
+   within 1% at the 20 mV lower control of the loop. The pump gain of the block measurements is therefore
+   high by a few percent. It was left as it stands, because it feeds the model bench's rows at every
+   corner.
 
 Loop model
 ----------

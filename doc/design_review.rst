@@ -276,8 +276,9 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
        gives 1.00, 1.03 and 1.06 times 700 MHz, give the lock voltage by a parabola through their
        settled frequencies. Both filter nodes start there by .ic without uic, the stand-in is scaled to
        700 MHz there, and the model takes that voltage as its lock.
-     - Row model_frequency_step of the loop bench at every corner. Met at typical; at slow it read 16.5%
-       after T1 and 25.54% on the five-fold bias of T2, pending (see B5).
+     - Row model_frequency_step of the loop bench at every corner. At slow it read 16.5% after T1 and
+       25.54% on the five-fold bias of T2. With the transistor run at the ring runs' time step and wire
+       loads, runs by hand read 12.33%, 2.77% and 11.52% at typical, slow and fast.
    * - B5
      - The ring keeps slowing down long after it starts. Counts from 30 ns read up to 1.8% high against
        counts from 70 ns, and the ring is still slowing at 70 ns. At slow the ring in the loop bench's
@@ -308,7 +309,7 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
        of at most 0.0064%, and make crossings 3.35 ns at ss, -40 C, 1.71 V (schematic). The loop bench
        by hand on the band switches in the drains, before the five-fold bias, read the frequency step
        at 16.5% at slow against 44.0% before; on the five-fold bias the CI run read 25.54% at slow,
-       which stands in signoff/pending.
+       and after the transistor run took the ring runs' time step and wire loads 2.77% by hand.
    * - T2
      - With the ring at the 700 MHz lock point at typical, .noise of the frequency through both gate
        lines' sensitivities gave 63 ps rms from the bias alone against a 12 ps budget: the n unit diode

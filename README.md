@@ -117,6 +117,23 @@ step at 4.4%:
 | ring's control pole and drift before the step | ring runs | 2.77 ns, -0.002% | 3.63 ns, 0.001% | |
 | wall time (block measurements), fewest steps a ring cycle | | 840 s (358 s), 53 | 767 s (374 s), 51 | |
 
+The transistor run has since taken the ring runs' time step and the wire load estimates of the block
+benches, because its ring ran 0.12% below the ring runs that place its lock (design notes, transistor ring
+slower than the ring runs). The loop bench on that deck by hand (`signoff sim signoff/pll.toml loop
+--corner C`, two workers beside other runs, schematic) read:
+
+| Figure | typical | slow | fast | Limit |
+|---|---|---|---|---|
+| phase-step response, model against transistors | 8.99% | 8.69% (a) | 2.59% | 20% |
+| frequency-step response, model against transistors | 12.33% | 2.77% (a) | 11.52% | 20% |
+| reference spur, in lock after the phase step | -46.3 dBc | -57.7 dBc | -42.4 dBc | -30 dBc |
+| supply power | 5.65 mW | 5.24 mW | 6.30 mW | 9 mW at typical |
+| wall time | 1417 s | 1552 s | 1344 s | |
+
+(a) The slow run's model took the gain of the ring's vctrl step as Kvco and printed 5.23% and 5.63%. The
+figures above are model/agreement.py by hand on that run's waveforms with the slope of the band curve, as
+the bench now does.
+
 Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 13.9 ps rms against 15 ps (11 ps stretch). It is a model
 estimate (benches/jitter/noise.tcl and model/jitter.py), not a noisy transient. The ring's own devices
 reach it through the impulse sensitivity from charge kicks and .noise of each node (Hajimiri's relations).

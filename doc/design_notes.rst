@@ -286,6 +286,95 @@ Band hold against the blend on the five-fold bias
    -2.05%, centre drift 8.17%, signoff sim of tuning_hold --corner slow, schematic). The two by two unit-diode stack was not
    tried.
 
+Ring drift at a fixed current changed with process
+   The hold needs the 700 MHz band's centre at vmid to read the same at 125 C and 1.89 V as at -40 C
+   and 1.71 V, so the floor's ratio of I_unit between those extremes must be the inverse of the
+   ring's own ratio of frequency at a fixed I_unit. Scratch decks of the tuning bench's circuit
+   (build/try, schematic, 20 ns settle, three cycles, the 700 MHz band at vmid) read that ring ratio,
+   frequency ratio over I_unit ratio, as 0.917 at typical (band 7), 1.002 at slow (band 9) and
+   0.795 at fast (band 6). No floor made of the core, RN and the converter moves its own ratio by
+   20% between slow and fast (1.303 at slow, 1.317 at typical and 1.336 at fast), so no blend could
+   hold all three corners. The spread is in both temperature (0.980 at slow, 0.859 at fast, at 1.8 V)
+   and supply (1.023 and 0.937 at 27 C). At slow the ring at a fixed current runs faster with the
+   supply, so it was not limited by its starving devices alone.
+
+   The band switches were not the cause. pfet_01v8_lvt pmos switches (L = 0.35 um) read 0.942,
+   1.013 and 0.822, nfet_01v8_lvt nmos switches 0.916, 1.000 and 0.795, and the switch widths moved
+   slow and fast together (nmos 0.5 um: 0.959 and 0.796, pmos 2 um: 0.961 and 0.770, nmos 2 um:
+   1.049 and 0.798, pmos 8 um: 1.053 and 0.874, at slow and fast). The ring's pmos was. pfet_01v8 of
+   48/0.15 um, with its threshold near 1 V at ss and -40 C, left each stage slow there: with
+   pfet_01v8_lvt of 24/0.35 um band 9 at slow and -40 C, 1.71 V read 802 MHz against 597 MHz, and
+   the ring ratio read 0.691 at slow and 0.617 at fast, of 12/0.35 um 0.752 and 0.681. That ring
+   slows when hot at every corner, by nearly the same amount, so its floor must rise more over
+   temperature than before.
+
+   The design tried has a ring pmos of pfet_01v8_lvt, 16/0.35 um, and no RN. In its place RL, 130 um
+   of res_high_po (five in parallel), takes about 7 uA of each unit current out of the unit diode to
+   vss. nbias falls when hot, so RL takes less hot than cold, which raises the floor's ratio above the
+   core's own, and MPF has 250 floor units to keep I_unit. The operating points of the bias read these ratios of I_unit
+   between the extremes (typical, slow, fast) and I_unit at 27 C and 1.8 V, typical:
+
+   ================================  ========  =====================
+   floor                              I_unit    hot / cold
+   ================================  ========  =====================
+   MPF 160, RN 38 um (before)         48.8 uA   1.317, 1.303, 1.337
+   MPF 250, no RN                     53.7 uA   1.429, 1.399, 1.471
+   MPF 280, RL 80 um                  52.5 uA   1.523, 1.491, 1.567
+   MPF 250, RL 130 um (tried)         47.8 uA   1.492, 1.459, 1.537
+   ================================  ========  =====================
+
+   With 230 floor units and no RN, the 16/0.35 um pmos read a ring ratio of 0.657, 0.701 and 0.634
+   and the 20/0.35 um one 0.633, 0.684 and 0.619 (scratch decks as above). The first try, 16/0.35 um
+   with 280 units and RL of 80 um, read a margin of 6.98% at slow (350 MHz 11.14%, centre drift
+   -2.57%) and -0.54% at typical, where 350 MHz fell at the top of band 0 when hot (700 MHz 3.78%,
+   centre drift -2.26%; signoff sim of tuning_hold on a scratch netlist of the same circuit). The
+   floor tried is 2% lower in ratio and 9% lower in I_unit, and met the row at every corner (signoff
+   sim of tuning_hold, schematic):
+
+   ==========  ========  ========  ======================  ==============
+   corner      700 MHz   350 MHz   centre, cold and hot    centre drift
+   ==========  ========  ========  ======================  ==============
+   typical     9.97%     17.87%    811.3, 773.4 MHz        -2.39%
+   slow        9.44%     14.45%    842.9, 792.4 MHz        -3.09%
+   fast        8.11%     16.34%    835.4, 852.3 MHz        1.00%
+   ==========  ========  ========  ======================  ==============
+
+   The centres are those of the band that the bench's guess takes for 700 MHz, at vmid and the
+   corner's own supply, so the drift leaves the supply out and the margins take both. That band now
+   runs near 800 MHz at vmid.
+
+   The tuning bench met every row on it but pushing at fast (signoff sim of tuning, schematic).
+   Each cell gives the corner at its own temperature, then the same corner at -40 C, which the
+   command runs with it (fast is at -40 C already):
+
+   ==================================  ================  ================  ================  ================
+   figure                              typical           slow              fast              limit
+   ==================================  ================  ================  ================  ================
+   band 0 at 0.45 V                    203.9; 179.9 MHz  248.6; 215.8 MHz  149.0 MHz         350 MHz
+   band 15 at 1.25 V                   1360; 1469 MHz    1022; 1222 MHz    1721 MHz          700 MHz
+   least overlap                       52.01; 61.53%     30.64; 52.34%     69.16%            10%
+   pushing at 700 MHz                  0.758; 0.801 %/%  0.426; 0.238 %/%  2.132 %/%         1.5 %/%
+   control time constant               3.48; 2.86 ns     4.21; 2.71 ns     2.85 ns           5 ns
+   settle error 50 ns after a start    0.0022; 0.0085%   0.00005; 0.0007%  0.0003%           0.1%
+   band 0 and band 15 at vmid          276.2, 1303 MHz   297.5, 999.1 MHz  238.1, 1606 MHz
+   ==================================  ================  ================  ================  ================
+
+   The faster pmos costs span at the top of the bands at slow, where the ring's pmos now limits the
+   stage: band 15 spans r = 1.052 over the window and band 14 1.057, against 1.109 before, falling
+   from 1.417 at band 0, so band 6, which the search takes for 700 MHz, spans 1.157 with a Kvco spread
+   of 26.4% (I_unit 51.5 uA and g 24.3 uA/V at vmid). At fast band 5 takes 700 MHz, the least r is
+   1.186 and the Kvco spread 17.4%. The grid's guesses follow the old ring, so its fewest steps a
+   cycle fell to 47.9 at slow (51.2 at fast) against the 50 wanted.
+
+   Pushing at 700 MHz read 2.13 %/% at fast against the limit of 1.5 and 0.21 %/% on the design
+   before, so the change was not kept: the ring's pmos is pfet_01v8 of 48/0.15 um again, with MPF
+   at 160 units and RN at 38 um, and the band hold stays open. The cause of the pushing at fast,
+   ff at -40 C and 1.89 V, was not simulated. The floor no longer rises with the supply, so the rise
+   comes from the ring, whose low-threshold pmos at ff and -40 C may leave each stage limited by
+   its inverters rather than its starving devices at band 5. A wider pmos, which would also widen
+   the top bands at slow, and a floor with part of RN back are the next steps, and the two by two
+   unit-diode stack is still not tried.
+
 Standby gating withdrawn
    In standby the analog core draws 383.5 uA at typical, most of it in the ring's bias, the converter and
    the pump (design review T4). A gated version was built and measured, then withdrawn. run gated the bias

@@ -373,7 +373,7 @@ Ring drift at a fixed current changed with process
    comes from the ring, whose low-threshold pmos at ff and -40 C may leave each stage limited by
    its inverters rather than its starving devices at band 5. A wider pmos, which would also widen
    the top bands at slow, and a floor with part of RN back are the next steps, and the two by two
-   unit-diode stack is still not tried.
+   unit-diode stack is still not tried. The jitter estimate (model bench) was not read on the design tried.
 
 Standby gating withdrawn
    In standby the analog core draws 383.5 uA at typical, most of it in the ring's bias, the converter and

@@ -113,16 +113,12 @@ def test_control_at_refuses_a_falling_curve_or_a_target_beyond_the_supply(freque
 def test_control_step_deck_steps_vctrl_after_the_settled_windows(tmp_path):
     done = tcl(f"set dir {tmp_path}\nset header h.spice\nset netlist n.spice\nset vdd 1.8\n"
                "set circuit [model_blocks::read_text benches/model/ring.cir]\n"
-               "lassign [model_blocks::control_step_deck step 9 0.9 700e6] job data stop\nputs $stop\n"
-               "lassign [model_blocks::control_step_deck held 9 0.95 700e6 0] job data stop\nputs $stop")
+               "lassign [model_blocks::control_step_deck step 9 0.9 700e6] job data stop\nputs $stop")
     assert done.returncode == 0, done.stderr
-    stepped, held = map(float, done.stdout.split())
-    assert stepped == pytest.approx(170e-9)
-    assert held == pytest.approx(110e-9)
+    assert float(done.stdout) == pytest.approx(170e-9)
     text = (tmp_path / "step.cir").read_text()
     assert "vcontrol vctrl 0 pwl(0 0.9 1.1e-07 0.9 1.101e-07 0.92)" in text
     assert "alter vcontrol" not in text
-    assert "vcontrol vctrl 0 0.95\n" in (tmp_path / "held.cir").read_text()
 
 
 @pytest.mark.parametrize("limit, count", [(None, 6), ("2", 2), ("1", 1), ("9", 6)])

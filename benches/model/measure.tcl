@@ -30,9 +30,6 @@ namespace eval model_blocks {
     variable band_early 10e-9
     variable band_cycles 3
     variable step_v 0.02
-    # unstepped runs of the 700 MHz band at these multiples of the target, for a caller that reads the
-    # settled ring around its lock point
-    variable settled_reaches {}
 }
 
 source [file join $::model_blocks::root benches lib spice.tcl]
@@ -232,20 +229,15 @@ proc model_blocks::step_times {target} {
                 $::model_blocks::step_followed]
 }
 
-# the ring of one band started at vctrl and settled, then stepped by step_v unless the run is unstepped;
-# returns the job, its data file and its length
-proc model_blocks::control_step_deck {name band vctrl target {stepped 1}} {
+# the ring of one band started at vctrl and settled, then stepped by step_v; returns the job, its data
+# file and its length
+proc model_blocks::control_step_deck {name band vctrl target} {
     global dir header netlist circuit
     variable step_v
     lassign [step_times $target] early steady step_time step_followed
-    if {$stepped} {
-        set source [format "vcontrol vctrl 0 pwl(0 %s %.6g %s %.6g %.6g)" $vctrl $step_time $vctrl \
-                        [expr {$step_time + 100e-12}] [expr {$vctrl + $step_v}]]
-        set stop [expr {$step_time + $step_followed}]
-    } else {
-        set source "vcontrol vctrl 0 $vctrl"
-        set stop $step_time
-    }
+    set source [format "vcontrol vctrl 0 pwl(0 %s %.6g %s %.6g %.6g)" $vctrl $step_time $vctrl \
+                    [expr {$step_time + 100e-12}] [expr {$vctrl + $step_v}]]
+    set stop [expr {$step_time + $step_followed}]
     if {![regsub -line {^vcontrol vctrl 0 .*$} $circuit $source run_circuit]} {
         error "no vcontrol source in the ring deck"
     }
@@ -464,8 +456,7 @@ proc model_blocks::measure {dir header netlist vdd} {
     }
 
     # the ring's control step in the measured band nearest each target, at the control where its curve
-    # reaches the target, beside any unstepped runs of the first target's band and the ring's restart in
-    # the band nearest 700 MHz
+    # reaches the target, beside the ring's restart in the band nearest 700 MHz
     set centres [model_blocks::centres $measured]
     set restart_band [nearest_band $centres 700e6]
     set jobs {}
@@ -479,17 +470,6 @@ proc model_blocks::measure {dir header netlist vdd} {
                      $band $vctrl $target] job data stop
         lappend jobs $job
         lappend steps [list $band $vctrl $data $stop $target]
-    }
-    lassign [lindex $steps 0] settled_band
-    set target [lindex $::model_blocks::targets 0]
-    set settled_runs {}
-    foreach reach $::model_blocks::settled_reaches {
-        set vctrl [format %.6f [model_blocks::control_at $controls [dict get $measured $settled_band] \
-                                    [expr {$reach * $target}]]]
-        lassign [model_blocks::control_step_deck [format model_settled_%04.0f [expr {1000 * $reach}]] \
-                     $settled_band $vctrl [expr {$reach * $target}] 0] job data stop
-        lappend jobs $job
-        lappend settled_runs [list $reach $vctrl $data $stop]
     }
     # the restart takes its step and release from the band law's guess, since the latency it reads hangs
     # on where the release falls in the clock's cycle
@@ -523,13 +503,6 @@ proc model_blocks::measure {dir header netlist vdd} {
         lappend figures "control_$name = [dict get $step_figures $name]"
     }
     lappend figures "control_step_v = $::model_blocks::step_v"
-    set ::model_blocks::control_runs [dict create step [lindex [dict get $step_figures data] 0] settled {}]
-    foreach item $settled_runs text [lrange $texts [llength $steps] end] {
-        lassign $item reach vctrl data stop
-        set points [printed_value $text time_points]
-        set lowest_steps [expr {min($lowest_steps, $points / ($stop * $reach * $target))}]
-        dict lappend ::model_blocks::control_runs settled [list $reach $vctrl [file tail $data]]
-    }
 
     lappend figures "measured_bands = [lsort -integer [dict keys $measured]]"
     dict for {band curve} $measured {

@@ -8,7 +8,7 @@ project's pending list (signoff/pending) until it is.
 
 A second reading of the plan raised the cases S1 to S4. They were worked by reading and arithmetic,
 and each is kept here with what was run for it. The first loop on transistors was then read by a reviewer
-who had no part in it, with single blocks simulated at single corners, and raised L1 to L9. Rows B1 to B5
+who had no part in it, with single blocks simulated at single corners, and raised L1 to L9. Rows B1 to B6
 are faults that the block benches and the crossings found afterwards. The calibrating loop was read the
 same way and raised T1 to T4, which give B5 and B1 their cause and size.
 
@@ -93,7 +93,8 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
      - The loop bench prints steps_per_cycle and wall_s. The whole transistor acquisition took 78 to 97
        steps a cycle and 34 to 41 minutes for 4 us on one thread, so CI runs the two-run form: 645 to
        703 s a corner with 51 to 54 steps a ring cycle in the CI run of ccad029, whose whole .ci/run took
-       49 minutes. Keeping the run inside that needed a divider of its own transistors (148 in
+       49 minutes, and 650 to 833 s with 55 to 60 steps in the CI run of 929b665, whose whole .ci/run
+       took 63 minutes on the five-fold bias (bench_time in signoff/pending). Keeping the run inside that needed a divider of its own transistors (148 in
        place of about 460) and only the probed vectors saved.
    * - R9
      - At zeta = 1.5 the slow closed-loop pole sits near 1/(R * C1), so settling from a few percent
@@ -278,7 +279,7 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
        and the model takes that voltage as its lock.
      - Row model_frequency_step of the loop bench at every corner. At slow it read 16.5% after T1 and
        25.54% on the five-fold bias of T2. With the transistor run at the ring runs' time step and wire
-       loads, runs by hand read 12.33%, 2.77% and 11.52% at typical, slow and fast.
+       loads, the CI run of 929b665 read 11.8%, 3.2% and 12.5% at typical, slow and fast (schematic).
    * - B5
      - The ring keeps slowing down long after it starts. Counts from 30 ns read up to 1.8% high against
        counts from 70 ns, and the ring is still slowing at 70 ns. At slow the ring in the loop bench's
@@ -290,6 +291,19 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
        from 15 ns, where its figures read up to 4.1% high, because its rows lie 40% or more from their
        limits; the band hold keeps 30 ns.
      - Rows model_frequency_step, settle_error and settle_error_slow_cold, and the tuning rows.
+   * - B6
+     - The band hold was lost with T1 and T2. A band chosen at one extreme of temperature and supply
+       misses its target at the other by 8.42%, 23.49% and 2.75% at typical, slow and fast, against
+       margins of 15.2, 3.07 and 2.35% before. The ring's drift at a fixed current changes with process
+       (frequency ratio over unit-current ratio between 125 C at 1.89 V and -40 C at 1.71 V of 0.917,
+       1.002 and 0.795), because the pfet_01v8 ring pmos leaves each stage slow at ss when cold, so no
+       blend of the floor holds all three corners.
+     - major
+     - Open. Four blends of the floor are recorded in the design notes. A pfet_01v8_lvt ring pmos with
+       a floor that falls less when hot met the row at 9.97, 9.44 and 8.11% and every tuning row but
+       pushing at fast (2.13 %/% against 1.5), so it was not kept.
+     - Row band_hold of the bench tuning_hold at the three corners: -8.42, -23.49 and -2.75% in the CI
+       run of 929b665 (schematic). Listed in signoff/pending.
    * - T1
      - The nmos band switches that passed nbias (about 0.9 V) to the starving gate lines were nfets of
        0.5/0.15 um with their gates at vdd. With body effect they sat at or below threshold at 1.71 V
@@ -309,7 +323,8 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
        of at most 0.0064%, and make crossings 3.35 ns at ss, -40 C, 1.71 V (schematic). The loop bench
        by hand on the band switches in the drains, before the five-fold bias, read the frequency step
        at 16.5% at slow against 44.0% before; on the five-fold bias the CI run read 25.54% at slow,
-       and after the transistor run took the ring runs' time step and wire loads 2.77% by hand.
+       and after the transistor run took the ring runs' time step and wire loads the CI run of 929b665
+       read 3.2% (B4). That run read the same time constants and 3.28 ns at slow and -40 C.
    * - T2
      - With the ring at the 700 MHz lock point at typical, .noise of the frequency through both gate
        lines' sensitivities gave 63 ps rms from the bias alone against a 12 ps budget: the n unit diode
@@ -326,7 +341,8 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
      - Row jitter of the model bench at typical, with its table by source in the README and
        doc/plots/phase_noise_typical.png from the same run. The model bench by hand at typical on the
        five-fold bias read 13.54 ps (bias 11.26 ps, ring 7.35 ps; model estimate on the schematic),
-       against 63.75 ps from the rebuilt estimate on the bias before.
+       against 63.75 ps from the rebuilt estimate on the bias before, and the CI run of 929b665
+       13.73 ps (bias 11.48 ps, ring 7.33 ps).
    * - T3
      - With vctrl held, a 5% supply step moves the ring by -4.7% at ss, -40 C, because vmid is a divider
        from vdd. In the time-domain model the phase error stays outside the PFD's window for 35 to 74

@@ -33,39 +33,38 @@ Every figure below comes from ngspice simulations of the wire-loaded schematics 
 fitted to them; no block is drawn or extracted yet. The rows of the specification that are not met, or not
 built yet, stand in signoff/pending, which CI prints.
 
-The figures come from the CI run begun on 6407109 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
-signoff running three benches at a time) where that run had finished a bench when this was written. A table
-or cell that names another run comes from `signoff sim` or `make crossings` by hand on the same circuit.
-The last whole CI run that ended, on ccad029 before the band switches and the bias changed, took 49
-minutes and ended SIGNOFF OPEN for both configurations.
+The figures come from the CI run of 929b665 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+signoff running three benches at a time, no other simulation beside it), which ended SIGNOFF OPEN for both
+configurations after 63 minutes (3805 s): 46 minutes for the benches of signoff/pll.toml and 16 for the planted
+faults. A table or cell that names another run comes from `signoff sim` or `make crossings` by hand.
 
 Oscillator from the tuning bench (benches/tuning.tcl), with the divider, the clock buffer and 0.5 pF and
-the charge pump held as in lock as load. The grid counts three cycles from 15 ns after the
-ring starts, where its settle error reads -0.00395% at typical against a count from the settled ring; pushing is read as a central
-difference over +-1% of supply in a ring settled at 700 MHz. The control time constant is fitted to the
-ring's frequency after a 20 mV step of vctrl in a ring settled at the band for 700 MHz, and the settle
-error compares the frequency 50 ns after a start with the settled one. doc/plots/tuning_curves.png shows
-every band at the three corners from the same runs (model/plot_tuning.py, `make plots`).
+the charge pump held as in lock as load. The grid counts three cycles from 15 ns after the ring starts.
+Pushing is read as a central difference over +-1% of supply in a ring settled at 700 MHz. The control time
+constant is fitted to the ring's frequency after a 20 mV step of vctrl in a ring settled at the band for
+700 MHz, and the settle error compares the frequency 50 ns after a start with the settled one.
+doc/plots/tuning_curves.png shows every band at the three corners from the same runs (model/plot_tuning.py,
+`make plots`).
 
-| Figure | typical | slow | fast | slow, -40 C (make crossings) | Limit |
+| Figure | typical | slow | fast | slow, -40 C | Limit |
 |---|---|---|---|---|---|
 | band 0 at 0.45 V | 171.5 MHz | 166.4 MHz | 174.4 MHz | 146.4 MHz | 350 MHz |
 | band 15 at 1.25 V | 1243 MHz | 1001 MHz | 1552 MHz | 946 MHz | 700 MHz |
 | least overlap of adjacent bands | 48.9% | 39.3% | 56.8% | 53.1% | 10% |
 | supply pushing at 700 MHz | 0.47 %/% | 0.95 %/% | 0.21 %/% | 1.32 %/% | 1.5 %/% |
-| control time constant, vctrl to frequency | 3.12 ns | 3.87 ns | 2.39 ns | 3.35 ns | 5 ns (project's own) |
-| settle error 50 ns after a start | 0.0064% | 0.0008% | 0.0052% | 0.0004% | 0.1% (project's own) |
+| control time constant, vctrl to frequency | 3.12 ns | 3.87 ns | 2.39 ns | 3.28 ns | 5 ns (project's own) |
+| settle error 50 ns after a start | 0.0064% | 0.0008% | 0.0052% | 0.0019% | 0.1% (project's own) |
 | band 0 and band 15 at vmid | 221, 1155 MHz | 203, 957 MHz | 240, 1419 MHz | 184, 845 MHz | |
 | least band ratio r over the window | 1.196 | 1.109 | 1.263 | 1.279 | |
 | band for 700 MHz, its Kvco spread over the window | 7, 15.2% | 9, 25.7% | 6, 11.3% | 11, 26.4% | |
 | I_unit and g at vmid, with the real pump | 48.8 uA, 27.9 uA/V | 46.3 uA, 23.7 uA/V | 53.6 uA, 33.5 uA/V | 38.7 uA, 24.7 uA/V | |
 | ring power at 700 MHz | 3.58 mW | 3.32 mW | 4.03 mW | 2.80 mW | |
-| band-hold margin, calibrated at one extreme and checked at the other (tuning_hold by hand with signoff sim) | -8.42% | -23.49% | -2.75% | | 0% (project's own), unmet |
-| wall time and steps a cycle of the tuning bench | 484 s, 55 | 425 s, 52 | 670 s, 56 | 1313 s, 58 | |
+| band-hold margin, calibrated at one extreme and checked at the other (bench tuning_hold) | -8.42% | -23.49% | -2.75% | | 0% (project's own), unmet |
+| wall time of the tuning bench, of tuning_hold | 458 s, 199 s | 428 s, 207 s | 612 s, 226 s | 348 s | |
 
-Charge pump from the pump bench (benches/pump.tcl) in the CI run begun on 6407109, nominal sample; the
-offset over the eight mismatch samples is judged by the row pump_offset_mismatch, and the offset at slow
-and -40 C comes from the bench pump_offset:
+Charge pump from the pump bench (benches/pump.tcl), nominal sample. The offset over the eight mismatch
+samples (26 to 189 ps) is judged by the row pump_offset_mismatch, and the offset at slow and -40 C comes
+from the bench pump_offset:
 
 | Figure | typical | slow | fast | slow, -40 C | Limit |
 |---|---|---|---|---|---|
@@ -74,7 +73,6 @@ and -40 C comes from the bench pump_offset:
 | charge in the two cycles after a 5 ns one-sided pulse | 3.26 fC | 3.25 fC | 1.99 fC | | 2 fC (project's own row), unmet |
 | charge released at a wake or a start | 0.033 fC | 0.054 fC | 0.037 fC | | 2 fC (project's own row) |
 | net vctrl leakage in standby at 125 C (bench pump_standby) | 0.20 nA | 0.20 nA | 0.20 nA | | 2 nA |
-| in_window width | 1.02 ns | 1.40 ns | 0.76 ns | | |
 
 Loop dynamics from the model bench (benches/model.tcl), fitted at each corner from block measurements made
 by the same run, with the ring's control pole measured by a vctrl step in the band nearest each target.
@@ -83,79 +81,67 @@ the N step run the time-domain model with pll_control in the loop:
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| fref/BW at N = 7 | 17.5 | 17.3 | 14.7 | 12 to 40 |
+| fref/BW at N = 7 | 17.4 | 17.4 | 14.7 | 12 to 40 |
 | fref/BW at N = 14 | 26.0 | 35.4 | 17.9 | 12 to 40 |
-| peaking at N = 7 | 0.86 dB | 1.19 dB | 0.95 dB | 1.5 dB |
+| peaking at N = 7 | 0.87 dB | 1.17 dB | 0.95 dB | 1.5 dB |
 | peaking at N = 14 | 1.00 dB | 0.97 dB | 1.03 dB | 1.5 dB |
-| control pole, longer of the two bands | 3.13 ns | 4.00 ns | 2.40 ns | |
-| relock after 100 us of standby at 125 C | 0.79 us | 1.03 us | 1.45 us | 3 us |
+| control pole, longer of the two bands | 3.72 ns | 3.80 ns | 2.69 ns | |
+| relock after 100 us of standby at 125 C | 0.79 us | 1.05 us | 0.79 us | 3 us |
 | N step 10 to 14, band prediction included | 6.65 us | 6.79 us | 5.23 us | 10 us |
 | standby supply current (reported) | 1224 uA | 1204 uA | 1314 uA | |
-| of it vco, charge pump, bias_startup | 1110, 91, 23 uA | 1083, 97, 23 uA | 1184, 93, 25 uA | |
-| wall time (block measurements) | 871 s (481 s) | 497 s (483 s) | 606 s (583 s) | |
+| of it vco | 1110 uA | 1083 uA | 1184 uA | |
+| standby supply current at 125 C | 1399 uA | 1204 uA | 1725 uA | |
+| wall time (block measurements), at 125 C | 770 s (384 s), 272 s | 391 s (377 s), 323 s | 527 s (514 s), 281 s | |
 
-The divider, the PFD and the clock buffer draw the rest of the standby current. The bias stays on in
-standby, so the five-fold bias draws most of it (design review T4, open).
+The bias stays on in standby, so the five-fold bias draws most of the standby current (design review T4,
+open). The control pole at 350 MHz does not repeat from run to run within about 20% (3.13 ns in the CI run
+begun on 6407109 against 3.72 ns here at typical), and relock at fast moves between 0.79 and 1.45 us with
+where the divider's restart falls in the ring's cycle (design notes, block measurements longer than the
+rows read).
 
 Closed loop at N = 14, 700 MHz, from the loop bench in the specification's two-run form (benches/loop.tcl).
-The settling run has a behavioural ring and divider fitted to the block measurements of the corner, with the
-PFD, charge pump, filter, bias and preset path on transistors and pll_control co-simulated, and starts from
-pll_control's own preset. The transistor run is the whole deck started at the lock voltage found by three
-ring runs of the chosen band and woken as pll_control wakes it, then given a 1 ns reference phase step and,
-in a second deck beside it, a 0.5% reference frequency step. At fast the same run read the frequency
-step at 4.4%:
+The settling run has a behavioural ring and divider fitted to the corner's own block measurements (the
+band the loop runs in and its neighbours), with the PFD, charge pump, filter, bias and preset path on
+transistors and pll_control co-simulated, and starts from pll_control's own preset. The transistor run is
+the whole deck at the ring runs' time step with the block benches' wire loads, started at the lock voltage
+that one settled ring run of the chosen band gives with the gain of its control step, and woken as
+pll_control wakes it; it is given a 1 ns reference phase step and, in a second deck beside it, a 0.5%
+reference frequency step:
 
-| Figure | Run | typical | slow | Limit |
-|---|---|---|---|---|
-| frequency error, last 20 reference cycles | settling | 61.9 ppm | 63.4 ppm | 100 ppm |
-| static phase error (fb against ref) | settling | 47.0 ps | 78.0 ps | 250 ps |
-| phase error at the first and tenth compare after the wake | transistor | 1003, 212 ps | 1167, 524 ps | |
-| reference spur at 50 MHz offset, in lock after the phase step | transistor | -52.5 dBc | -60.0 dBc | -30 dBc (-35 stretch) |
-| supply power, buffer and 0.5 pF included | transistor | 5.60 mW | 5.19 mW | 9 mW at typical |
-| phase-step response, model against transistors | transistor | 15.5% | 3.4% | 20% |
-| frequency-step response, model against transistors | transistor | 7.2% | 25.5%, unmet | 20% |
-| ring's control pole and drift before the step | ring runs | 2.77 ns, -0.002% | 3.63 ns, 0.001% | |
-| wall time (block measurements), fewest steps a ring cycle | | 840 s (358 s), 53 | 767 s (374 s), 51 | |
+| Figure | Run | typical | slow | fast | Limit |
+|---|---|---|---|---|---|
+| frequency error, last 20 reference cycles | settling | 61.6 ppm | 63.3 ppm | 55.8 ppm | 100 ppm |
+| static phase error (fb against ref) | settling | 47.2 ps | 78.1 ps | 36.0 ps | 250 ps |
+| phase error at the first and tenth compare after the wake | transistor | 926, -12 ps | 1123, 270 ps | 801, -70 ps | |
+| reference spur at 50 MHz offset, in lock after the phase step | transistor | -46.1 dBc | -57.7 dBc | -42.9 dBc | -30 dBc (-35 stretch) |
+| supply power, buffer and 0.5 pF included | transistor | 5.65 mW | 5.24 mW | 6.30 mW | 9 mW at typical |
+| phase-step response, model against transistors | transistor | 9.0% | 8.8% | 2.7% | 20% |
+| frequency-step response, model against transistors | transistor | 11.8% | 3.2% | 12.5% | 20% |
+| ring's control pole and drift before the step | ring run | 2.77 ns, -0.0001% | 3.81 ns, 0.0003% | 2.17 ns, -0.007% | |
+| wall time (block measurements), fewest steps a ring cycle | | 735 s (277 s), 56 | 650 s (252 s), 55 | 833 s (322 s), 60 | |
 
-The transistor run has since taken the ring runs' time step and the wire load estimates of the block
-benches, because its ring ran 0.12% below the ring runs that place its lock (design notes, transistor ring
-slower than the ring runs). The loop bench on that deck by hand (`signoff sim signoff/pll.toml loop
---corner C`, two workers beside other runs, schematic) read:
-
-| Figure | typical | slow | fast | Limit |
-|---|---|---|---|---|
-| phase-step response, model against transistors | 8.99% | 8.69% (a) | 2.59% | 20% |
-| frequency-step response, model against transistors | 12.33% | 2.77% (a) | 11.52% | 20% |
-| reference spur, in lock after the phase step | -46.3 dBc | -57.7 dBc | -42.4 dBc | -30 dBc |
-| supply power | 5.65 mW | 5.24 mW | 6.30 mW | 9 mW at typical |
-| wall time | 1417 s | 1552 s | 1344 s | |
-
-(a) The slow run's model took the gain of the ring's vctrl step as Kvco and printed 5.23% and 5.63%. The
-figures above are model/agreement.py by hand on that run's waveforms with the slope of the band curve, as
-the bench now does.
-
-Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 13.9 ps rms against 15 ps (11 ps stretch). It is a model
-estimate (benches/jitter/noise.tcl and model/jitter.py), not a noisy transient. The ring's own devices
-reach it through the impulse sensitivity from charge kicks and .noise of each node (Hajimiri's relations).
-The bias reaches it through both gate lines' own sensitivities, Kn = 3035 MHz/V and Kp = -15.6 MHz/V,
-read from small current steps into nbias and pbias in a ring settled at the lock point, in one correlated
-.noise. The pump, the filter resistor, the PFD, the divider, the reference drivers and the buffer come from
-.noise of their own cells. Every source is shaped by the loop fitted at the corner:
+Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 13.7 ps rms against 15 ps (11 ps stretch, missed). It is a
+model estimate (benches/jitter/noise.tcl and model/jitter.py), not a noisy transient. The ring's own
+devices reach it through the impulse sensitivity from charge kicks and .noise of each node (Hajimiri's
+relations). The bias reaches it through both gate lines' own sensitivities, read from small current steps
+into nbias and pbias in a ring settled at the lock point, in one correlated .noise. The pump, the filter
+resistor, the PFD, the divider, the reference drivers and the buffer come from .noise of their own cells.
+Every source is shaped by the loop fitted at the corner:
 
 | Source | Jitter |
 |---|---|
-| bias distribution (nbias and pbias lines) | 11.53 ps |
-| ring devices | 7.54 ps |
+| bias distribution (nbias and pbias lines) | 11.48 ps |
+| ring devices | 7.33 ps |
 | filter resistor | 1.32 ps |
 | charge pump | 1.10 ps |
-| divider | 0.154 ps |
+| divider | 0.153 ps |
 | PFD | 0.069 ps |
 | clock buffer | 0.064 ps |
 | reference drivers | 0.014 ps |
-| total | 13.88 ps |
+| total | 13.73 ps |
 
-doc/plots/phase_noise_typical.png shows the spectra by source from that run (model/plot_phase_noise.py
-from its phase_noise.csv). The jitter part of the model bench took 379 s of wall time.
+doc/plots/phase_noise_typical.png shows the spectra by source from the same run (model/plot_phase_noise.py
+from its phase_noise.csv). The jitter part of the model bench took 374 s of wall time.
 
 Logic from the logic bench (bench logic, pll_control in Icarus with cocotb around the time-domain model):
 every case passes (logic.failures 0), among them cold starts at N = 7 and 14 with the band tables of the three corners and with the target at either end of the band range, the N steps, held and refused writes, standby of 100 us at 125 C and long standby with vctrl at either rail, a divider that drops pulses, false lock, loss of lock, reset in a search and a calibration that cannot succeed. The reset test in Icarus finds no unknown output (logic.unknown_outputs 0). It also checks that standby tri-states the pump before it stops the ring (standby_pump_before_ring) and that a wake restarts the ring before it releases the pump (wake_ring_before_pump).
@@ -163,7 +149,9 @@ every case passes (logic.failures 0), among them cold starts at N = 7 and 14 wit
 Planted faults, each a patch applied to a copy by signoff: the search keeping the lower band
 (tests/faults/logic_lower_band.patch) against logic_bench, the pump's sources with 2 legs in place of 5
 (tests/faults/pump_half_legs.patch) against bandwidth_n14, and a pump switch's pfet gate on its partner's
-net (tests/faults/pump_switch_gate.patch) against pump_leakage_125c. All three were caught in the CI run of ccad029, on the circuit before the bias change: logic_bench read 11 failures, pump_leakage_125c 6.3 to 8.4 uA, and fref/BW at N = 14 48.3 to 91.6 against at most 40. The CI run begun on 6407109 had finished every bench but not yet the faults when this was written.
+net (tests/faults/pump_switch_gate.patch) against pump_leakage_125c. All three were caught in the same run:
+logic_bench read 12 failures, pump_leakage_125c 6.6 to 8.6 uA against 2 nA, and fref/BW at N = 14 50.1 to
+78.4 against at most 40.
 
 Crossings from `make crossings` (schematic, by hand), run once on the design with the band switches in the
 starving groups' drains and the five-fold bias (commit 2d3b6e0, before the filter resistor change, which

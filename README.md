@@ -36,7 +36,10 @@ built yet, stand in signoff/pending, which CI prints.
 The figures come from the CI run of 929b665 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
 signoff running three benches at a time, no other simulation beside it), which ended SIGNOFF OPEN for both
 configurations after 63 minutes (3805 s): 46 minutes for the benches of signoff/pll.toml and 16 for the planted
-faults. A table or cell that names another run comes from `signoff sim` or `make crossings` by hand.
+faults. A second clean-clone run of b7fcb8a, which changed only documents and took out bench code that
+ran nothing, printed every figure of the specification's table to the same digit and took 58 minutes
+(3450 s: 38 for the benches and 18 for the faults). A table or cell that names another run comes from
+`signoff sim` or `make crossings` by hand.
 
 Oscillator from the tuning bench (benches/tuning.tcl), with the divider, the clock buffer and 0.5 pF and
 the charge pump held as in lock as load. The grid counts three cycles from 15 ns after the ring starts.

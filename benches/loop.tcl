@@ -28,6 +28,7 @@ print_figure ring_scale [dict get $calibration scale] %.5f
 print_figure ring_start_v [dict get $calibration ring_start] %.5f
 print_figure ring_settled_mhz [expr {[dict get $calibration ring_settled] / 1e6}] %.3f
 print_figure ring_drift_pct [dict get $calibration ring_drift_pct]
+print_figure ring_settle_ns [expr {$loop_calibration::ring_steady * 1e9}] %.0f
 print_figure ring_kvco_mhz_per_v [expr {[dict get $calibration ring_kvco] / 1e6}]
 print_figure ring_pole_ns [expr {[dict get $calibration ring_pole] * 1e9}]
 print_figure ring_wall_s [dict get $calibration ring_wall_s] %.1f

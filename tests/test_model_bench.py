@@ -110,15 +110,41 @@ def test_control_at_refuses_a_falling_curve_or_a_target_beyond_the_supply(freque
     assert done.returncode != 0
 
 
-def test_control_step_deck_steps_vctrl_after_the_settled_windows(tmp_path):
+@pytest.mark.parametrize("band, vctrl, target, stop, source", [
+    (9, 0.9, 700e6, 170e-9, "vcontrol vctrl 0 pwl(0 0.9 1.1e-07 0.9 1.101e-07 0.92)"),
+    (2, 0.87, 350e6, 280e-9, "vcontrol vctrl 0 pwl(0 0.87 1.9e-07 0.87 1.901e-07 0.89)")])
+def test_control_step_deck_steps_vctrl_after_the_settled_windows(tmp_path, band, vctrl, target, stop, source):
     done = tcl(f"set dir {tmp_path}\nset header h.spice\nset netlist n.spice\nset vdd 1.8\n"
                "set circuit [model_blocks::read_text benches/model/ring.cir]\n"
-               "lassign [model_blocks::control_step_deck step 9 0.9 700e6] job data stop\nputs $stop")
+               f"lassign [model_blocks::control_step_deck step {band} {vctrl} {target}] job data stop\nputs $stop")
     assert done.returncode == 0, done.stderr
-    assert float(done.stdout) == pytest.approx(170e-9)
+    assert float(done.stdout) == pytest.approx(stop)
     text = (tmp_path / "step.cir").read_text()
-    assert "vcontrol vctrl 0 pwl(0 0.9 1.1e-07 0.9 1.101e-07 0.92)" in text
+    assert source in text
     assert "alter vcontrol" not in text
+
+
+RESTART_LOG = ("r07_release_at = 4.5e-08\nr07_restart_fb = 0.91\nr07_restart_c1 = 0.85\nr07_restart_c2 = 0.86\n"
+               + "".join(f"r07_start_clk{k} = {40e-9 + k * 1.4e-9:.6e}\n" for k in range(1, 25)))
+
+
+def test_restart_figures_reads_release_nodes_and_edges():
+    done = tcl("set text {" + RESTART_LOG + "}\nset found [model_blocks::restart_figures $text r07]\n"
+               "puts [dict get $found release_at]\nputs [dict get $found restart_c1]\n"
+               "puts [llength [dict get $found edges]]\nputs [lindex [dict get $found edges] end]")
+    assert done.returncode == 0, done.stderr
+    release, c1, count, last = done.stdout.split()
+    assert float(release) == pytest.approx(45e-9)
+    assert float(c1) == pytest.approx(0.85)
+    assert int(count) == 24
+    assert float(last) == pytest.approx(40e-9 + 24 * 1.4e-9)
+
+
+@pytest.mark.parametrize("log", [RESTART_LOG.replace("r07_start_clk24", "r07_start_clk_24"),
+                                 RESTART_LOG.replace("r07_restart_c2 = 0.86", "r07_restart_c2 = high"), ""])
+def test_restart_figures_refuses_a_missing_or_garbled_line(log):
+    done = tcl("set text {" + log + "}\nmodel_blocks::restart_figures $text r07")
+    assert done.returncode != 0
 
 
 @pytest.mark.parametrize("limit, count", [(None, 6), ("2", 2), ("1", 1), ("9", 6)])
@@ -179,10 +205,3 @@ def test_step_times_keep_the_longer_run_below_500_mhz(target, times):
     assert [float(value) for value in done.stdout.split()] == pytest.approx(times)
 
 
-def test_control_step_deck_of_a_low_band_runs_longer(tmp_path):
-    done = tcl(f"set dir {tmp_path}\nset header h.spice\nset netlist n.spice\nset vdd 1.8\n"
-               "set circuit [model_blocks::read_text benches/model/ring.cir]\n"
-               "lassign [model_blocks::control_step_deck low 2 0.87 350e6] job data stop\nputs $stop")
-    assert done.returncode == 0, done.stderr
-    assert float(done.stdout) == pytest.approx(280e-9)
-    assert "vcontrol vctrl 0 pwl(0 0.87 1.9e-07 0.87 1.901e-07 0.89)" in (tmp_path / "low.cir").read_text()

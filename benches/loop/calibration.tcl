@@ -282,14 +282,7 @@ proc loop_calibration::measure {dir header netlist vdd target} {
         }
     }
     set curves [dict create $band $curve]
-    set tag [format r%02d $band]
-    set restart [dict create]
-    foreach name {release_at restart_fb restart_c1 restart_c2} {
-        dict set restart $name [log_value $text ${tag}_$name]
-    }
-    set edges {}
-    for {set k 1} {$k <= 24} {incr k} { lappend edges [log_value $text ${tag}_start_clk$k] }
-    dict set restart edges $edges
+    set restart [model_blocks::restart_figures $text [format r%02d $band]]
 
     # the ring at the control where its band's curve reaches the target
     set vctrl [format %.6f [control_at $controls [dict get $curves $band] $target]]

@@ -229,6 +229,18 @@ proc model_blocks::step_times {target} {
                 $::model_blocks::step_followed]
 }
 
+# release time, filter nodes and the first 24 clock edges of a restart run, from its log
+proc model_blocks::restart_figures {text tag} {
+    set restart [dict create]
+    foreach name {release_at restart_fb restart_c1 restart_c2} {
+        dict set restart $name [log_value $text ${tag}_$name]
+    }
+    set edges {}
+    for {set k 1} {$k <= 24} {incr k} { lappend edges [log_value $text ${tag}_start_clk$k] }
+    dict set restart edges $edges
+    return $restart
+}
+
 # the ring of one band started at vctrl and settled, then stepped by step_v; returns the job, its data
 # file and its length
 proc model_blocks::control_step_deck {name band vctrl target} {
@@ -477,13 +489,7 @@ proc model_blocks::measure {dir header netlist vdd} {
     lappend jobs [model_blocks::ring_deck model_restart $control]
     set texts [model_blocks::run_jobs control $jobs]
     set restart_text [lindex $texts end]
-    set restart [dict create]
-    foreach name {release_at restart_fb restart_c1 restart_c2} {
-        dict set restart $name [log_value $restart_text ${tag}_$name]
-    }
-    set edges {}
-    for {set k 1} {$k <= 24} {incr k} { lappend edges [log_value $restart_text ${tag}_start_clk$k] }
-    dict set restart edges $edges
+    set restart [model_blocks::restart_figures $restart_text $tag]
     set texts [lrange $texts 0 end-1]
     set step_figures {}
     foreach item $steps text [lrange $texts 0 [llength $steps]-1] {

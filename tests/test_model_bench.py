@@ -197,6 +197,18 @@ def test_band_point_counts_early_and_late(tmp_path):
     assert "print g070_ea g070_eb" in lines
 
 
+def test_band_point_runs_one_spare_cycle_after_the_count():
+    done = tcl("set vdd 1.8\nset settle 15e-9\nset cycles 3\nset steps_per_cycle 50\nset margin 1.35\n"
+               "set runs [dict create]\nsource benches/tuning/oscillator.tcl\n"
+               "puts [model_blocks::band_point g070 7 0.85 700e6]")
+    assert done.returncode == 0, done.stderr
+    tran = [line.split() for line in done.stdout.splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1
+    step, stop = float(tran[0][1]), float(tran[0][2])
+    assert step == pytest.approx(1 / (700e6 * 1.35 * 50), rel=1e-9)
+    assert stop == pytest.approx(15e-9 + 4 * 1.35 / 700e6, rel=1e-9)
+
+
 @pytest.mark.parametrize("target, times", [(350e6, [130e-9, 160e-9, 190e-9, 90e-9]), (499e6, [130e-9, 160e-9, 190e-9, 90e-9]),
                                            (700e6, [50e-9, 80e-9, 110e-9, 60e-9])])
 def test_step_times_keep_the_longer_run_below_500_mhz(target, times):

@@ -185,3 +185,29 @@ def test_spread_reads_the_steps_of_a_known_run():
 def test_spread_fails_on_a_run_without_steps():
     with pytest.raises(RuntimeError):
         tcl(f"source {{{OSCILLATOR}}}\nset runs [dict create]\nspread grid {{{{a a}}}} 2")
+
+
+def run_length(arguments):
+    """Step and stop of one oscillator run, from the tran line of point."""
+    script = (f"source {{{OSCILLATOR}}}\nset vdd 1.8\nset settle 15e-9\nset cycles 3\nset steps_per_cycle 50\n"
+              f"set margin 1.15\nset runs [dict create]\nputs [point g000 0 0.45 1 {arguments}]")
+    tran = [line.split() for line in tcl(script).splitlines() if line.startswith("tran ")]
+    assert len(tran) == 1
+    return float(tran[0][1]), float(tran[0][2])
+
+
+@pytest.mark.parametrize("arguments, stop", [
+    ("500e6", 15e-9 + 5 * 1.15 / 500e6),
+    ("500e6 0 {} 1.0", 15e-9 + 4 * 1.15 / 500e6),
+    ("500e6 0 250e6 1.0", 15e-9 + 4 * 1.15 / 250e6),
+    ("500e6 2 {} 1.0", 15e-9 + 6 * 1.15 / 500e6),
+])
+def test_point_runs_the_counted_extra_and_spare_cycles(arguments, stop):
+    step, found = run_length(arguments)
+    assert step == pytest.approx(1 / (500e6 * 1.15 * 50), rel=1e-9)
+    assert found == pytest.approx(stop, rel=1e-9)
+
+
+def test_point_fails_on_a_garbled_spare():
+    with pytest.raises(RuntimeError):
+        run_length("500e6 0 {} many")

@@ -124,8 +124,9 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     foreach node $nodes { append saves " v($node)" }
     set trim_stop [expr {$sense_settle + 9.0 / $guess}]
     set trim_step_time [expr {1.0 / ($guess * 1.35 * 50)}]
+    # the transients take KLU, and the .noise decks keep the default solver, because KLU breaks .noise
     foreach tag {low high} vctrl [list $v0 $v1] {
-        set control [list "option method=trap" "set wr_singlescale" "set wr_vecnames" "save $saves i(vpump)" \
+        set control [list "option method=trap" "option klu" "set wr_singlescale" "set wr_vecnames" "save $saves i(vpump)" \
             "alterparam vc=$vctrl" [jitter::band_lines $band] "reset" \
             "tran $trim_step_time $trim_stop 0 $trim_step_time" {*}[jitter::settled_reading $sense_settle $guess $threshold] \
             "wrdata trim_$tag.txt $saves"]
@@ -201,7 +202,7 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
         if {$tag eq "reference"} {
             set saves [join [lmap node [lsort -unique [concat $nodes $edge_nodes]] {string cat v( $node )}]]
         }
-        set control [join [list "option method=trap" "set wr_singlescale" "set wr_vecnames" "save $saves" \
+        set control [join [list "option method=trap" "option klu" "set wr_singlescale" "set wr_vecnames" "save $saves" \
             "alterparam vc=$vctrl" [jitter::band_lines $band] "reset" \
             [jitter::transient $cycle $stop] "let points = length(time)" "print points" \
             "wrdata $tag.txt $saves"] \n]
@@ -217,7 +218,7 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
             # a step is a measurement stimulus, not part of the IP
             lappend sources "iline_step 0 [dict get $jitter::lines $tag] dc $line_step"
         }
-        set control [list "option method=trap" "save v(clk) i(vpump) v([dict get $jitter::lines n]) v([dict get $jitter::lines p])" \
+        set control [list "option method=trap" "option klu" "save v(clk) i(vpump) v([dict get $jitter::lines n]) v([dict get $jitter::lines p])" \
             "alterparam vc=$vctrl" [jitter::band_lines $band] "reset" \
             "tran $trim_step_time $trim_stop 0 $trim_step_time" {*}[jitter::settled_reading $sense_settle $guess $threshold]]
         lappend kick_jobs [jitter::write_deck $dir line_$tag $header $netlist [join $sources \n] [join $control \n]]

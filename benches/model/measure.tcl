@@ -29,6 +29,9 @@ namespace eval model_blocks {
     variable band_settle 15e-9
     variable band_early 10e-9
     variable band_cycles 3
+    # one spare cycle after a band run's count: every count of the CI run of b7fcb8a would still have
+    # ended at least 0.74 ring cycles before the stop
+    variable band_spare 1.0
     variable step_v 0.02
 }
 
@@ -87,8 +90,9 @@ proc model_blocks::ring_deck {name control} {
     global dir header netlist circuit
     set deck [file join $dir $name.cir]
     set lines [list "* model bench, $name" ".include $header" ".include $netlist" $circuit]
-    # only the probed vectors are kept, because a whole transient of every node grows to gigabytes
-    lappend lines ".control\nset num_threads=1\noption method=trap\nsave v(clk) v(fb) v(vmid) i(vvco) i(vpump)\n$control\n.endc\n.end"
+    # only the probed vectors are kept, because a whole transient of every node grows to gigabytes.
+    # KLU gives the same edges as the default solver in less time a step (tuning bench).
+    lappend lines ".control\nset num_threads=1\noption method=trap\noption klu\nsave v(clk) v(fb) v(vmid) i(vvco) i(vpump)\n$control\n.endc\n.end"
     write_file $deck [join $lines \n]\n
     return [list $deck [file join $dir $name.log] {}]
 }
@@ -138,7 +142,7 @@ proc model_blocks::band_point {tag band vctrl f_guess} {
     global vdd cycles
     set threshold [expr {$vdd / 2.0}]
     set early $::model_blocks::band_early
-    return [join [list [point $tag $band $vctrl 1 $f_guess] \
+    return [join [list [point $tag $band $vctrl 1 $f_guess 0 {} $::model_blocks::band_spare] \
         "meas tran ${tag}_ea when v(clk)=$threshold rise=1 td=$early" \
         "meas tran ${tag}_eb when v(clk)=$threshold rise=[expr {$cycles + 1}] td=$early" \
         "print ${tag}_ea ${tag}_eb"] \n]
@@ -258,7 +262,7 @@ proc model_blocks::control_step_deck {name band vctrl target} {
     set data [file join $dir $name.txt]
     set deck [file join $dir $name.cir]
     set lines [list "* model bench, $name, band $band from $vctrl V" ".include $header" ".include $netlist" $run_circuit]
-    lappend lines ".control\nset num_threads=1\noption method=trap\nsave v(clk)\n[join $sources \n]" \
+    lappend lines ".control\nset num_threads=1\noption method=trap\noption klu\nsave v(clk)\n[join $sources \n]" \
         "tran $step $stop 0 $step" "set wr_singlescale" "set wr_vecnames" "wrdata $data v(clk)" \
         "let time_points = length(time)\nprint time_points\n.endc\n.end"
     write_file $deck [join $lines \n]\n
@@ -337,8 +341,9 @@ proc model_blocks::measure {dir header netlist vdd} {
     # steps are set for the fastest corner and their lengths for the slowest, since band 15 at vmid runs
     # at 1418 MHz at fast and 845 MHz at the slow and cold crossing
     set jobs {}
-    lappend jobs [model_blocks::ring_deck model_end_15 [point e15 15 $vmid 1 1300e6 0 900e6]]
-    lappend jobs [model_blocks::ring_deck model_end_0 [point e00 0 $vmid 1 300e6 0 200e6]]
+    set spare $::model_blocks::band_spare
+    lappend jobs [model_blocks::ring_deck model_end_15 [point e15 15 $vmid 1 1300e6 0 900e6 $spare]]
+    lappend jobs [model_blocks::ring_deck model_end_0 [point e00 0 $vmid 1 300e6 0 200e6 $spare]]
 
     # pump charge per cycle against phase error with the real pfd, and the in_window delay lines;
     # gear, because trap rings on the meter's current and moves the charge of a cycle by about 1 fC

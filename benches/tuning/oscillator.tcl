@@ -27,12 +27,13 @@ proc source_lines {band vctrl supply} {
 }
 
 # one transient at a band, control voltage and supply scale; the guess sets its step and length, or
-# its step alone where a lower bound on the frequency, f_least, sets the length
-proc point {tag band vctrl supply f_guess {extra_cycles 0} {f_least {}}} {
+# its step alone where a lower bound on the frequency, f_least, sets the length. The run goes on for
+# spare guessed cycles after the counted ones.
+proc point {tag band vctrl supply f_guess {extra_cycles 0} {f_least {}} {spare 2.0}} {
     global settle cycles steps_per_cycle margin vdd runs
     set step [expr {1.0 / ($f_guess * $margin * $steps_per_cycle)}]
     if {$f_least eq {}} { set f_least $f_guess }
-    set stop [expr {$settle + ($cycles + $extra_cycles + 2.0) * $margin / $f_least}]
+    set stop [expr {$settle + ($cycles + $extra_cycles + $spare) * $margin / $f_least}]
     set threshold [expr {$vdd * $supply / 2.0}]
     dict set runs $tag [dict create supply $supply stop $stop cycles $cycles steps [expr {$stop / $step}]]
     return [join [list \

@@ -53,11 +53,12 @@ set grid_settle 15e-9
 set hold_settle 20e-9
 set push_settle 50e-9
 set short_settle $grid_settle
+set short_spare 2.0
 proc short_point {tag band vctrl supply f_guess {f_least {}}} {
-    global settle short_settle transients
+    global settle short_settle short_spare transients
     set settle $short_settle
     incr transients
-    return [point $tag $band $vctrl $supply $f_guess 0 $f_least]
+    return [point $tag $band $vctrl $supply $f_guess 0 $f_least $short_spare]
 }
 
 # groups of runs {name items temperature count excused}, each spread over at most count decks, and
@@ -504,6 +505,9 @@ proc walk {bands} {
 if {$part eq "hold"} {
     set extremes [dict create hot $hot cold $cold]
     set short_settle $hold_settle
+    # one spare cycle after the count: at the extremes' margin every count of the CI run of b7fcb8a would
+    # still have ended at least 0.97 ring cycles before the stop
+    set short_spare 1.0
 
     # centres at vmid of the bands either side of each target's band at this corner, from the end
     # bands only, at both extremes; walks outwards follow until every target is bracketed

@@ -12,6 +12,9 @@ namespace eval loop_calibration {
     variable ring_step_time 100e-9
     variable ring_followed 60e-9
     variable ring_step_v 0.02
+    # one spare cycle after a band run's count: at a margin of 1.35 every count of the CI run of b7fcb8a
+    # would still have ended at least 2.09 ring cycles before the stop
+    variable spare_cycles 1.0
     variable globals {dir header netlist vdd circuit settle cycles steps_per_cycle margin runs lowest_steps}
 }
 
@@ -161,8 +164,9 @@ proc loop_calibration::measure {dir header netlist vdd target} {
     # steps are set for the fastest corner and their lengths for the slowest, because band 15 at vmid
     # ran at 1418 MHz at fast, where a step set for 1000 MHz gave 48 steps a cycle.
     set jobs {}
-    lappend jobs [model_blocks::ring_deck model_end_15 [point e15 15 $vmid 1 1300e6 0 900e6]]
-    lappend jobs [model_blocks::ring_deck model_end_0 [point e00 0 $vmid 1 300e6 0 200e6]]
+    set spare $loop_calibration::spare_cycles
+    lappend jobs [model_blocks::ring_deck model_end_15 [point e15 15 $vmid 1 1300e6 0 900e6 $spare]]
+    lappend jobs [model_blocks::ring_deck model_end_0 [point e00 0 $vmid 1 300e6 0 200e6 $spare]]
 
     # pump charge per cycle against phase error with the real pfd, and the in_window delay lines;
     # gear, because trap rings on the meter's current and moves the charge of a cycle by about 1 fC
@@ -246,7 +250,7 @@ proc loop_calibration::measure {dir header netlist vdd target} {
     for {set attempt 0} {$attempt < 4 && $wanted ne {}} {incr attempt} {
         set items [lmap candidate $wanted {
             set tag [format g%02d2 $candidate]
-            list $tag [point $tag $candidate $vmid 1 [model_blocks::guess $candidate $vmid]]
+            list $tag [point $tag $candidate $vmid 1 [model_blocks::guess $candidate $vmid] 0 {} $spare]
         }]
         set jobs [lmap deck [spread model_centres_$attempt $items $workers] {model_blocks::ring_deck {*}$deck}]
         set text [join [model_blocks::run_jobs centres $jobs] \n]
@@ -268,7 +272,7 @@ proc loop_calibration::measure {dir header netlist vdd target} {
     foreach index {0 1 3 4} {
         set vctrl [lindex $controls $index]
         set tag [format g%02d%d $band $index]
-        lappend items [list $tag [point $tag $band $vctrl 1 [model_blocks::guess $band $vctrl]]]
+        lappend items [list $tag [point $tag $band $vctrl 1 [model_blocks::guess $band $vctrl] 0 {} $spare]]
     }
     lappend items [model_blocks::restart_run $band [lindex $predicted $band] $vmid $vdd]
     set jobs [lmap deck [spread model_bands $items $workers] {model_blocks::ring_deck {*}$deck}]

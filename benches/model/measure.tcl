@@ -91,7 +91,7 @@ proc model_blocks::ring_deck {name control} {
     set deck [file join $dir $name.cir]
     set lines [list "* model bench, $name" ".include $header" ".include $netlist" $circuit]
     # only the probed vectors are kept, because a whole transient of every node grows to gigabytes.
-    # KLU gives the same edges as the default solver in less time a step (tuning bench).
+    # KLU gives the same edges as the default solver in less time a step (design notes, KLU).
     lappend lines ".control\nset num_threads=1\noption method=trap\noption klu\nsave v(clk) v(fb) v(vmid) i(vvco) i(vpump)\n$control\n.endc\n.end"
     write_file $deck [join $lines \n]\n
     return [list $deck [file join $dir $name.log] {}]

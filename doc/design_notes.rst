@@ -1682,6 +1682,50 @@ Loop and tuning benches cut to what they read
    points and is unchanged, because a shorter settle reads the band ends high (the table in the bench)
    and a run that changes band or control settles more slowly than a start (above).
 
+   The loop bench's band runs and the band hold's runs at the extremes stopped two spare cycles after
+   their counts, each the margin of 1.35 over the guess. In the CI run of b7fcb8a every such count
+   ended at least 3.36 (loop) and 2.20 (band hold) ring cycles before its stop, so both now keep one
+   spare cycle, which leaves at least 2.09 and 0.97 ring cycles in that run. The tuning bench's own
+   runs keep two, because at a margin of 1.15 its latest count ended 1.17 ring cycles before the stop
+   (band 2 at 0.45 V, fast). The loop bench's band runs take KLU with the model bench's ring decks
+   (block measurements longer than the rows read, below). Its own ring run at the target keeps the
+   default solver: with KLU that run's settled frequency moved by 7 ppm and its gain by 0.2%, the lock
+   voltage by 20 uV, and the transistor run's phase-step and frequency-step agreement by 0.1 and 0.2
+   points, so it was taken out.
+
+   Before is a worktree of 9fa07cf and after the benches as they stand, each run by `signoff sim
+   signoff/pll.toml BENCH --corner typical` with SPICE_WORKERS=3 (schematic), one after the other on
+   the shared machine. The loop's settling and transistor decks did not change, and their CPU seconds
+   (203 and 609 s before, 220 and 676 s after) show how far the load moved between runs. The loop's
+   transistor figures repeated to the digits printed. The settling run's stand-in ring follows the
+   band curve, whose points moved by a few ppm with KLU, and its lock error read 62.16 against
+   61.55 ppm and its phase error 47.21 against 47.20 ps, inside the 61.55 to 62.34 ppm of the runs
+   in the table above.
+
+   =========================================  ============  ============  ============  ============
+   Figure                                     loop          loop          tuning_hold   tuning_hold
+                                              before        after         before        after
+   =========================================  ============  ============  ============  ============
+   lock_error_ppm                             61.55         62.16
+   phase_error_ps                             47.2          47.21
+   spur_dbc                                   -46.05        -46.05
+   wake_spur_dbc                              -52.06        -52.06
+   power_mw                                   5.652         5.652
+   phase_step_error_pct                       8.993         8.993
+   frequency_step_error_pct                   11.84         11.84
+   lock_vctrl_v                               0.91224       0.91224
+   restart latency                            831.8 ps      831.8 ps
+   band-hold margin at 700 MHz                                            -8.424%       -8.424%
+   band-hold margin at 350 MHz                                            10.52%        10.52%
+   centre drift, cold to hot                                              6.083%        6.083%
+   fewest steps a cycle                       56.48         56.48         61.27         61.31
+   ring time points, block measurements       21,348        20,424
+   transient time points                                                  34,014        31,660
+   CPU, block measurements                    436 s         320 s
+   cpu_s                                                                  423 s         369 s
+   wall time                                  549 s         526 s         219 s         198 s
+   =========================================  ============  ============  ============  ============
+
 Model bench run time
 --------------------
 
@@ -1832,3 +1876,66 @@ Block measurements longer than the rows read
    runs, with their breakpoints at every kick, fell by less than their length. The aim of about 200 s at
    typical and 120 s elsewhere is not met. The 700 MHz control step and one band deck are now the
    longest paths of the block measurements, and the kicked runs of the jitter estimate.
+
+   Every band run stopped two spare cycles (each the margin of 1.35 over the guess) after its count
+   should end. In the CI run of b7fcb8a every count of the model bench ended at least 1.92 ring cycles
+   before its stop, so the band runs now keep one spare cycle, which leaves at least 0.74 ring cycles
+   in that run. The ring decks, the control steps and the jitter estimate's transients also take KLU,
+   while the .noise decks keep the default solver. The 700 MHz control-step deck of the typical run
+   below (7083 time points), run twice side by side, took 84.6 s of CPU with the default solver and
+   78.1 s with KLU, and its 118 rising edges agreed within 0.65 ps.
+
+   A step margin of 1.15 for the band runs, which would still have given 51.2 steps a cycle in the CI
+   run, was tried at typical and taken out. The coarser step read the band curves about 0.1% low, so
+   the control for 700 MHz moved from 0.91255 to 0.91472 V and the settled ring there read 700.65 MHz,
+   and the restart's release, timed from the end bands' law, moved its latency from 832 to 809 ps.
+
+   Before is a worktree of 9fa07cf and after the bench as it stands, each run by `signoff sim
+   signoff/pll.toml model --corner typical` with SPICE_WORKERS=3 (schematic), one after the other on
+   the shared machine. Each command also runs the corner at 125 C beside it. The before run met a
+   heavier load, so its CPU seconds are high: its .noise decks, which did not change, took 199 s
+   against 143 s. The time points are the firmer measure.
+
+   ====================================  ==========  ==========  ==========  ==========
+   Figure                                typical     typical     125 C       125 C
+                                         before      after       before      after
+   ====================================  ==========  ==========  ==========  ==========
+   fref/BW at N = 7                      17.365      17.414
+   fref/BW at N = 14                     26.006      26.004
+   peaking at N = 7                      0.8736 dB   0.8665 dB
+   peaking at N = 14                     0.9957 dB   0.9957 dB
+   control pole at 350 MHz               3.722 ns    3.386 ns
+   control pole at 700 MHz               2.786 ns    2.796 ns    3.42 ns     3.42 ns
+   control for 700 MHz                   0.91255 V   0.91255 V   0.79786 V   0.79786 V
+   relock after standby                  0.79 us     0.79 us     0.79 us     0.79 us
+   N step 10 to 14                       6.65 us     6.65 us
+   standby supply current                1224 uA     1224 uA
+   jitter at 700 MHz                     13.73 ps    13.73 ps
+   worst band settle error               0.0190%     0.0190%     0.0108%     0.0108%
+   fewest steps a cycle                  56          56          56          56
+   ring time points, block measurements  36,597      34,462      26,774      25,127
+   CPU, block measurements               762 s       663 s       542 s       416 s
+   CPU, jitter estimate                  805 s       678 s
+   wall time                             706 s       605 s       303 s       267 s
+   ====================================  ==========  ==========  ==========  ==========
+
+   Every band point and both controls repeated to the digits printed. With KLU the control steps'
+   settled frequencies moved by 26 ppm (350 MHz) and 10 ppm (700 MHz), and the 350 MHz pole, whose fit
+   does not repeat (above), moved by 9%, and with it fref/BW at N = 7 and the peaking there, by less
+   than the 0.6% and 0.02 dB noted above. At slow (same command, 289 s) the bench as it stands read
+   fref/BW of 17.36 and 35.37 at N = 7 and 14 against 17.37 and 35.39 in the CI run of b7fcb8a, the
+   350 MHz pole 3.93 against 3.80 ns, relock 1.05 us and the N step 6.79 us as there, and its block
+   measurements took 38,571 time points against 41,188. From the CI run's decks the changes
+   save about 500 s of CPU over the model bench's six runs, about 3% of the benches' CPU.
+
+Pump fault reran the model bench at every corner
+   The planted pump_half_legs fault named bandwidth_n14, a row at all three corners, and a fault reruns
+   its row at each of them, so in the CI run of b7fcb8a it ran the model bench at typical with the
+   jitter estimate (531 s), at slow (183 s) and at fast (388 s) one after another, 1102 of the 1105 s
+   that the planted faults took. The faulted pump read fref/BW at N = 14 of 78.39, 75.31 and 50.07
+   there, against 26.01, 35.39 and 17.92 clean and a bound of 40. The fault now names
+   bandwidth_n14_slow, a row of the project's own on the same figure and bounds at the slow corner
+   alone, where the fault's margin is nearly that at typical and the run has no jitter estimate.
+   `signoff sim signoff/pll.toml model --corner slow` (SPICE_WORKERS=3, schematic) on a copy of 9fa07cf
+   with the new row and the patch applied read 75.31 and missed the row (peaking at N = 14 missed too,
+   at 1.549 dB), and on the benches as they stand, without the patch, read 35.37 and met it.

@@ -367,13 +367,70 @@ Ring drift at a fixed current changed with process
    cycle fell to 47.9 at slow (51.2 at fast) against the 50 wanted.
 
    Pushing at 700 MHz read 2.13 %/% at fast against the limit of 1.5 and 0.21 %/% on the design
-   before, so the change was not kept: the ring's pmos is pfet_01v8 of 48/0.15 um again, with MPF
-   at 160 units and RN at 38 um, and the band hold stays open. The cause of the pushing at fast,
-   ff at -40 C and 1.89 V, was not simulated. The floor no longer rises with the supply, so the rise
-   comes from the ring, whose low-threshold pmos at ff and -40 C may leave each stage limited by
-   its inverters rather than its starving devices at band 5. A wider pmos, which would also widen
-   the top bands at slow, and a floor with part of RN back are the next steps, and the two by two
-   unit-diode stack is still not tried. The jitter estimate (model bench) was not read on the design tried.
+   before, so the change was held back until the pushing was understood.
+
+   Scratch decks of the tuning bench's circuit (build/try, schematic, band 5 at vctrl = 0.85 V, the
+   supply at 0.99, 1 and 1.01 of 1.89 V, eight cycles counted from 50 ns) read 718.1, 703.5 and
+   688.3 MHz at fast, so the frequency falls with the supply by 2.11 %/%. I_unit fell by 0.63 %/%,
+   because vmid is 0.47 * vdd and the converter compares the held vctrl with it. The rest, 1.48 %/%,
+   is the ring at a fixed current: with the low-threshold pmos every stage is limited by its
+   starving devices, and a starved stage's delay grows with the swing it must cover. The same decks
+   read +0.16 %/% at slow and -40 C and -0.42 %/% at typical, so the ring's own share runs from
+   +0.47 to -1.48 %/% over process. Only a share of I_unit that rises with the supply centres it.
+
+   RN, from vdd to nbias, was put back beside a shorter RL, and MPF was set to keep I_unit. Its
+   current grows by about 1.9% for 1% of supply. Operating points of the bias (scratch decks,
+   schematic) gave I_unit at 27 C and 1.8 V, typical, its ratio between 125 C at 1.89 V and
+   -40 C at 1.71 V at vmid, and its change with the supply at vctrl held:
+
+   ============================  ========  =====================  =====================
+   floor                          I_unit    hot / cold             I_unit %/% (fast,
+                                            (typ, slow, fast)      slow -40 C, typ)
+   ============================  ========  =====================  =====================
+   MPF 250, RL 130 um, no RN      47.8 uA   1.492, 1.459, 1.537    -0.63, -0.21, -0.35
+   MPF 192, RN 30, RL 45 um       46.5 uA   1.456, 1.442, 1.475    +0.68, +0.83, +0.66
+   MPF 205, RN 38, RL 40 um       43.2 uA   1.514, 1.497, 1.539    +0.46, +0.62, +0.46
+   MPF 225, RN 38, RL 30 um       42.9 uA   1.586, 1.568, 1.611    +0.46, +0.62, +0.47
+   MPF 230, RN 38, RL 40 um       49.5 uA   1.502, 1.484, 1.528    +0.45, +0.63, +0.47
+   MPF 240, RN 36, RL 36 um       51.1 uA   1.512, 1.495, 1.538    +0.50, +0.67, +0.50
+   ============================  ========  =====================  =====================
+
+   RN of 30 um took too much of the floor's ratio. The design kept has 225 floor units, RN of 38 um
+   and RL of 40 um (five of each in parallel). Its scratch decks read pushing of -0.98 %/% at fast,
+   +0.64 %/% at slow and -40 C and +0.08 %/% at typical, and the 700 MHz band's centre at vmid
+   between the extremes in the ratio 0.962, 1.010 and 0.961 (0.957, 1.001 and 0.965 without RN).
+   The bench read every tuning row and the band hold as met (signoff sim of tuning and tuning_hold,
+   schematic; fast was run before the grid's guess was changed, below):
+
+   ==================================  ================  ================  ================  ========
+   figure                              typical           slow              fast              limit
+   ==================================  ================  ================  ================  ========
+   band 0 at 0.45 V                    214.3; 200.5 MHz  237.0; 219.1 MHz  181.9 MHz         350 MHz
+   band 15 at 1.25 V                   1358; 1473 MHz    1014; 1214 MHz    1743 MHz          700 MHz
+   least overlap                       44.19; 52.87%     27.29; 47.16%     58.23%            10%
+   pushing at 700 MHz                  0.193; 0.154 %/%  0.669; 0.757 %/%  1.035 %/%         1.5 %/%
+   control time constant               3.31; 2.49 ns     4.23; 2.49 ns     3.10 ns           5 ns
+   settle error 50 ns after a start    0.0030; 0.0115%   0.0004; 0.0039%   0.0099%           0.1%
+   band for 700 MHz, Kvco spread       5, 17.1%          6, 24.0%          4, 10.8%
+   I_unit and g at vmid                48.2 uA, 26.3     48.7 uA, 22.0     50.4 uA, 31.9
+   ring power at 700 MHz               3.50 mW           3.22 mW           3.98 mW
+   fewest steps a cycle                51.9              51.2; 53.9        50.7
+   wall time                           397 s             366; 405 s        669 s
+   band hold, 700 and 350 MHz          9.15, 16.40%      7.48, 13.31%      6.27, 14.78%      0%
+   centre cold, hot and drift          741.6, 691.4 MHz  780.9, 734.7 MHz  776.7, 758.0 MHz
+                                       -3.50%            -3.05%            -1.22%
+   ==================================  ================  ================  ================  ========
+
+   Each cell of the tuning rows gives the corner at its own temperature, then at -40 C. g is in
+   uA/V. The fewest steps and the wall time of the typical run at -40 C were not kept. The band
+   hold took 133, 104 and 132 s.
+
+   At slow the end bands' law of the grid's guesses read the middle bands up to 21% low at the
+   bottom of the window (bands 5 to 12 at 0.45 V), so the fewest steps a cycle read 47.5. The guess
+   now carries a bump of 8% at the middle band and none at the ends, and the same circuit read 51.2.
+   The narrow span of band 15 at slow (r = 1.052 over the window) and the Kvco spread of 24.0%,
+   near the 25% that the architecture allows, remain, and the two by two unit-diode stack was not
+   tried.
 
 Standby gating withdrawn
    In standby the analog core draws 383.5 uA at typical, most of it in the ring's bias, the converter and

@@ -157,12 +157,9 @@ set f_end0 [lindex [result $text e00] 0]
 set f_end15 [lindex [result $text e15] 0]
 set exponent [expr {log($f_end15 / $f_end0) / log(19.0 / 4.0)}]
 
-# The end bands' law reads the middle bands up to 8% low, most at slow where the top bands compress,
-# so their steps a cycle fell under 50 there; a bump of 8% at band 7.5, none at either end, makes up.
 proc guess {band vctrl} {
     global f_end0 exponent vmid
-    set middle [expr {$band / 15.0}]
-    set f [expr {$f_end0 * pow((4.0 + $band) / 4.0, $exponent) * (1.0 + 0.32 * $middle * (1.0 - $middle))}]
+    set f [expr {$f_end0 * pow((4.0 + $band) / 4.0, $exponent)}]
     return [expr {$f * min(1.4, max(0.7, 1.0 + 0.4 * ($vctrl - $vmid)))}]
 }
 
@@ -206,8 +203,8 @@ if {$part eq "grid"} {
     set cycles 3
 
     # centres at vmid of the bands that the end bands' law puts around each target, so that the walk
-    # below seldom needs a phase of its own. Two bands below its nearest are taken, because the law
-    # can still read a middle band a few percent low.
+    # below seldom needs a phase of its own. The law reads the middle bands 3 to 8% low, so two bands
+    # below its nearest are taken.
     set predicted {}
     for {set band 0} {$band < 16} {incr band} {
         lappend predicted [guess $band $vmid]

@@ -367,7 +367,7 @@ Ring drift at a fixed current changed with process
    cycle fell to 47.9 at slow (51.2 at fast) against the 50 wanted.
 
    Pushing at 700 MHz read 2.13 %/% at fast against the limit of 1.5 and 0.21 %/% on the design
-   before, so the change was held back until the pushing was understood.
+   before.
 
    Scratch decks of the tuning bench's circuit (build/try, schematic, band 5 at vctrl = 0.85 V, the
    supply at 0.99, 1 and 1.01 of 1.89 V, eight cycles counted from 50 ns) read 718.1, 703.5 and
@@ -395,12 +395,12 @@ Ring drift at a fixed current changed with process
    MPF 240, RN 36, RL 36 um       51.1 uA   1.512, 1.495, 1.538    +0.50, +0.67, +0.50
    ============================  ========  =====================  =====================
 
-   RN of 30 um took too much of the floor's ratio. The design kept has 225 floor units, RN of 38 um
+   RN of 30 um took too much of the floor's ratio. The design tried has 225 floor units, RN of 38 um
    and RL of 40 um (five of each in parallel). Its scratch decks read pushing of -0.98 %/% at fast,
    +0.64 %/% at slow and -40 C and +0.08 %/% at typical, and the 700 MHz band's centre at vmid
    between the extremes in the ratio 0.962, 1.010 and 0.961 (0.957, 1.001 and 0.965 without RN).
-   The bench read every tuning row and the band hold as met (signoff sim of tuning and tuning_hold,
-   schematic; fast was run before the grid's guess was changed, below):
+   The tuning bench read every tuning row and the band hold as met (signoff sim of tuning and
+   tuning_hold, schematic; fast was run before the grid's guess was changed, below):
 
    ==================================  ================  ================  ================  ========
    figure                              typical           slow              fast              limit
@@ -426,10 +426,53 @@ Ring drift at a fixed current changed with process
    hold took 133, 104 and 132 s.
 
    At slow the end bands' law of the grid's guesses read the middle bands up to 21% low at the
-   bottom of the window (bands 5 to 12 at 0.45 V), so the fewest steps a cycle read 47.5. The guess
-   now carries a bump of 8% at the middle band and none at the ends, and the same circuit read 51.2.
+   bottom of the window (bands 5 to 12 at 0.45 V), so the fewest steps a cycle read 47.5. With a
+   bump of 8% on the guess at the middle band and none at the ends, the same circuit read 51.2. The
+   bump went out with the circuit, because the ring in use does not need it.
    The narrow span of band 15 at slow (r = 1.052 over the window) and the Kvco spread of 24.0%,
-   near the 25% that the architecture allows, remain, and the two by two unit-diode stack was not
+   near the 25% that the architecture allows, remain.
+
+   The model bench then missed two rows that the design before meets (signoff sim of model,
+   schematic, against the CI run of 929b665):
+
+   ==========================  ===================  ===================  ===================
+   figure                      typical              slow                 fast
+   ==========================  ===================  ===================  ===================
+   fref/BW at N = 7, N = 14    16.6, 28.1           17.5, 45.8 (40 max)  13.2, 16.4
+   (before)                    17.4, 26.0           17.4, 35.4           14.7, 17.9
+   peaking, worst              1.04 dB              1.18 dB              1.01 dB
+   relock at 125 C, N step     1.31, 7.09 us        1.29, 7.79 us        1.03, 6.69 us
+   jitter at 700 MHz           15.43 ps (15 max)
+   (before)                    13.73 ps
+   ==========================  ===================  ===================  ===================
+
+   At slow, N = 14 takes band 6, whose Kvco falls from 146 to 103 MHz/V as vctrl rises over the
+   lock points of the drift cases, because the low-threshold pmos limits the top of each band
+   there. At typical 700 MHz now falls in band 5 with a Kvco of 266 MHz/V (294 MHz/V in band 7
+   before), the loop is narrower, and the bias term read 13.22 ps (11.48 before) with the ring's
+   7.78 ps (7.33). Scratch runs of the bench's own bias .noise deck with changed cells, estimated
+   by model.jitter with the line sensitivities of that run, put the floor aside as the cause: the
+   floor before (160 units, RN alone) on the low-threshold ring read 15.75 ps. Area on the
+   converter reaches the limit only where it slows the control path or the start-up:
+
+   ======================================================  ========
+   bias change (scratch estimate, typical)                  jitter
+   ======================================================  ========
+   none                                                     15.43 ps
+   tail MNTR, MTA, MTB at 32/4 um                           15.05 ps
+   MNS, MNX at 16/4 um (four times the nsub capacitance)    14.78 ps
+   both                                                     14.38 ps
+   tail gates behind 1 MOhm and 10 pF                       15.03 ps
+   that filter with the 32/4 um tail                        14.78 ps
+   ======================================================  ========
+
+   The filter settles in about 10 us, far longer than the four reference cycles that pll_control
+   waits after bias_ok, so none of these was built. The circuit stays as before the low-threshold
+   pmos (pfet_01v8 of 48/0.15 um, MPF 160, RN 38 um), and the band hold stays open. The next
+   attempt must bring the 700 MHz band and its Kvco back up at slow and typical with the
+   low-threshold ring (smaller starving units or a lower I_unit, which re-centres the bands) and
+   lower the bias noise with more current at lower gm/I in the unit diodes and the converter. The
+   two by two unit-diode stack was not tried, and the loop bench was not run on either design
    tried.
 
 Standby gating withdrawn

@@ -5,12 +5,21 @@ from pathlib import Path
 
 import cocotb
 from cocotb.triggers import FallingEdge, Timer
+from cocotb.utils import get_sim_time
 
-from benches.logic.coupling import (ACQUIRE_LIMIT, ADDRESS_DIVIDE, ADDRESS_MODE, STANDBY, AnalogSide, load, lock_at,
-                                    nearest_bands, scaled, vmid_frequency, voltage_for)
-from benches.logic.measure import settled_since
+from benches.logic.coupling import (ACQUIRE_LIMIT, ADDRESS_DIVIDE, ADDRESS_MODE, PERIOD_NS, SAMPLE_DELAY_PS, STANDBY,
+                                    AnalogSide, load, lock_at, nearest_bands, scaled, vmid_frequency, voltage_for)
+from benches.logic.measure import longest_run, overshoot_pct, relock_time, settled_since
+from benches.logic.supply_steps import load_steps
 
 CASES = Path(os.environ.get("LOGIC_CASES", Path(__file__).resolve().parents[2] / "tests" / "cases"))
+SUPPLY_STEPS = Path(os.environ.get("SUPPLY_STEPS", CASES / "supply_steps.json"))
+LOCK_WINDOW_CYCLES = 32
+ACQUIRE_WINDOWS = 8
+COUNT_WINDOW_CYCLES = 80
+RING_START_CYCLES = 4
+LOCK_BACK_US = 5.0
+OVERSHOOT_LIMIT_PCT = 5.0
 SEARCHING = 0x02
 CALIBRATION_FAILED = 0x04
 LOCK_LOST = 0x08
@@ -53,6 +62,30 @@ async def case_cold_start(bench, check, table, n, scale=1.0, expect_band=None):
     check(sample.error == 0, "error set")
     check(not any(s.status & CALIBRATION_FAILED for s in bench.history if s.status >= 0), "failed seen")
     return f"band {bench.history[-1].band}, lock at {bench.history[-1].time_us - bench.origin_us:.2f} us after reset"
+
+
+def beyond_band(parameters, band, n, offset):
+    """Scale the table so that n * fref sits offset (a fraction) away from the band's vmid frequency."""
+    return n * parameters["fref_hz"] / (vmid_frequency(parameters, band) * (1 + offset))
+
+
+def status_seen(samples, bit):
+    return any(s.status & bit for s in samples if s.status >= 0)
+
+
+async def until_status(bench, bit, limit):
+    return await bench.until(lambda b: b.history[-1].status >= 0 and b.history[-1].status & bit, limit)
+
+
+async def searching_edge(bench, limit=400):
+    """Wait, just after each falling edge, until searching first reads high; True once it does."""
+    dut = bench.dut
+    for _ in range(limit):
+        await FallingEdge(dut.ref_clk)
+        await Timer(SAMPLE_DELAY_PS * 2, "ps")
+        if int(dut.reg_read_data.value) & SEARCHING:
+            return True
+    return False
 
 
 def scale_to_band(parameters, band, n, position=0.0):
@@ -304,21 +337,26 @@ async def case_offset_jitter(bench, check):
 
 
 async def case_loss_of_lock(bench, check):
+    # a lost lock re-acquires in the band it has, from the filter as it stands
     await bench.restart(corner("typical"))
     if not await lock_at(bench, check, 14):
         return "no lock"
+    band = bench.history[-1].band
     bench.model.force_vctrl(0.0)
     lost = await bench.until(lambda b: not b.locked(), 200)
     check(lost is not None, "lock held with vctrl at ground")
     await bench.cycles(50)
     bench.model.forced_vctrl = None
     mark = len(bench.history) - 60
+    released = bench.history[-1].time_us
     relocked = await bench.until(settled_at(14), ACQUIRE_LIMIT)
     check(relocked is not None, "no relock")
-    check(any(s.status & SEARCHING for s in bench.history[mark:] if s.status >= 0), "no search after the loss")
-    check(any(s.status & LOCK_LOST for s in bench.history[mark:] if s.status >= 0), "lock_lost never read")
-    band_check(bench, check, 14)
-    return f"lock lost after {lost} cycles, relocked at band {bench.history[-1].band}"
+    after = bench.history[mark:]
+    check(not status_seen(after, SEARCHING), "searched after the loss")
+    check(all(s.band == band for s in after), "band changed after the loss")
+    check(status_seen(after, LOCK_LOST), "lock_lost never read")
+    return (f"lock lost after {lost} cycles, band {band} to {bench.history[-1].band}, "
+            f"relocked {bench.history[-1].time_us - released:.2f} us after release")
 
 
 async def case_reset_in_search(bench, check):
@@ -360,6 +398,244 @@ async def case_cannot_calibrate(bench, check):
     return f"failed {first.time_us - bench.origin_us:.1f} us after reset with band {sample.band}"
 
 
+async def case_write_at_ring_start(bench, check, step):
+    # a driver that polls searching and then writes lands in the first cycles of the ring start
+    await bench.restart(corner("typical"))
+    if not check(await searching_edge(bench), "searching never read high"):
+        return "no search"
+    for _ in range(step):
+        await FallingEdge(bench.dut.ref_clk)
+        await Timer(SAMPLE_DELAY_PS * 2, "ps")
+    mark = len(bench.history)
+    await bench.write_now(ADDRESS_DIVIDE, 14)
+    cycles = await bench.until(settled_at(14), ACQUIRE_LIMIT)
+    after = bench.history[mark:]
+    check(not status_seen(after, CALIBRATION_FAILED) and not any(s.error for s in after), "failed or error on the way")
+    if not check(cycles is not None and bench.history[-1].n == 14, "no lock at N = 14"):
+        return f"band {bench.history[-1].band}, {'failed' if bench.history[-1].error else 'no lock'}"
+    band_check(bench, check, 14)
+    locked_us = bench.history[-1].time_us - bench.write_us
+    return f"write taken at ring start cycle {step}, band {bench.history[-1].band}, locked {locked_us:.2f} us after it"
+
+
+async def case_standby_in_search_then_write(bench, check, window):
+    # standby entered in the given counting window of the search at N = 10, then a write of 14 in standby
+    await bench.restart(corner("typical"))
+    if not check(await searching_edge(bench), "searching never read high"):
+        return "no search"
+    await bench.cycles(RING_START_CYCLES + (window - 1) * COUNT_WINDOW_CYCLES + COUNT_WINDOW_CYCLES // 2)
+    trial = bench.history[-1].band
+    await bench.write(ADDRESS_MODE, STANDBY)
+    await bench.cycles(20)
+    await bench.write(ADDRESS_DIVIDE, 14)
+    await bench.cycles(20)
+    await bench.write(ADDRESS_MODE, 0)
+    wake = bench.write_us
+    mark = len(bench.history)
+    cycles = await bench.until(lambda b: b.history[-1].n == 14 and settled_at(14)(b), ACQUIRE_LIMIT)
+    after = bench.history[mark:]
+    check(not status_seen(after, CALIBRATION_FAILED), "failed after wake")
+    if not check(cycles is not None, "no lock at N = 14 after wake"):
+        return f"trial band {trial} at standby, band {bench.history[-1].band} at the end"
+    final = bench.history[-1].band
+    band_check(bench, check, 14)
+    bands = sorted({s.band for s in after if s.pfd_enable and s.n == 14})
+    check(bands == [final], f"loop closed at N = 14 in bands {bands}, locked in {final}")
+    return f"trial band {trial} at standby, band {final}, locked {bench.history[-1].time_us - wake:.2f} us after wake"
+
+
+def held_windows(samples):
+    """Most cycles in a row that the search ran the ring with the divider held."""
+    return longest_run(samples, lambda s: s.status >= 0 and s.status & SEARCHING and s.run and not s.divider_reset_b)
+
+
+async def second_write_run(bench, parameters, first, second, cycles):
+    """Lock at 10 and write first; then, unless cycles is None, take second on the rising edge that many cycles
+    after the first write's."""
+    await bench.restart(parameters)
+    if not await lock_at(bench, lambda condition, text: condition, 10):
+        return None
+    await bench.cycles(50)
+    await bench.write(ADDRESS_DIVIDE, first)
+    written = bench.write_us
+    mark = len(bench.output_changes)
+    if cycles is None:
+        return written, mark
+    edge_ps = round(written * 1e6) + cycles * PERIOD_NS * 1000
+    await Timer(edge_ps - PERIOD_NS * 500 + SAMPLE_DELAY_PS * 2 - round(get_sim_time("ps")), "ps")
+    await bench.write_now(ADDRESS_DIVIDE, second)
+    return written, bench.write_us
+
+
+async def case_second_write_around_close(bench, check, table, first, second, shifts):
+    parameters = corner(table)
+
+    # a run with the first write alone finds the edge where CLOSE holds the divider
+    dry = await second_write_run(bench, parameters, first, second, None)
+    if not check(dry is not None, "no lock at N = 10"):
+        return "no lock at N = 10"
+    written, mark = dry
+    await bench.until(lambda b: b.locked() and b.history[-1].n == first, ACQUIRE_LIMIT)
+    close_edge = next((when for when, name in bench.output_changes[mark:] if name == "divider_reset_b"), None)
+    if not check(close_edge is not None, "divider never held after the first write"):
+        return "no CLOSE seen"
+    close_cycles = round((close_edge * 1e6 - written) / (PERIOD_NS * 1e-3))
+
+    results = []
+    for shift in shifts:
+        run = await second_write_run(bench, parameters, first, second, close_cycles + shift)
+        if not check(run is not None, f"shift {shift}: no lock at N = 10"):
+            continue
+        second_us = run[1]
+        mark = len(bench.history)
+        cycles = await bench.until(lambda b: b.history[-1].n == second and settled_at(second)(b), ACQUIRE_LIMIT)
+        after = bench.history[mark:]
+        if not check(cycles is not None, f"shift {shift:+d}: no lock at N = {second}"):
+            results.append(f"{shift:+d}: no lock")
+            continue
+        settle_us = bench.history[-1].time_us - second_us
+        held = held_windows(after)
+        check(held <= RING_START_CYCLES + 1, f"shift {shift:+d}: the search ran {held} cycles with the divider held")
+        check(not status_seen(after, CALIBRATION_FAILED), f"shift {shift:+d}: failed")
+        check(settle_us < 10.0, f"shift {shift:+d}: settled {settle_us:.2f} us after the second write")
+        expected = nearest_bands(parameters, second * parameters["fref_hz"])
+        check(bench.history[-1].band in expected,
+              f"shift {shift:+d}: band {bench.history[-1].band}, nearest {expected}")
+        results.append(f"{shift:+d}: band {bench.history[-1].band} in {settle_us:.2f} us")
+    return f"CLOSE {close_cycles} cycles after the first write; " + ", ".join(results)
+
+
+def parked(bench, check, ceiling):
+    sample = bench.history[-1]
+    check(sample.error == 1 and sample.status >= 0 and sample.status & CALIBRATION_FAILED, "not in failed")
+    check(not sample.pfd_enable and not sample.pump_enable and sample.preset, "failed left the loop closed or the filter unpreset")
+    check(sample.band <= ceiling, f"kept band {sample.band} above {ceiling}")
+    vmid = vmid_frequency(bench.parameters, sample.band)
+    check(sample.run and abs(sample.frequency / vmid - 1) < 1e-3,
+          f"clock at {sample.frequency / 1e6:.1f} MHz, kept band's vmid {vmid / 1e6:.1f} MHz")
+    return f"failed in band {sample.band} at {sample.frequency / 1e6:.1f} MHz"
+
+
+async def fb_stopped(bench, check, after):
+    mark = len(bench.history)
+    bench.stop_fb()
+    failed = await until_status(bench, CALIBRATION_FAILED, 2 * ACQUIRE_LIMIT)
+    check(failed is not None, "never reached failed with fb stopped")
+    await bench.cycles(300)
+    ceiling = max(s.band for s in bench.history[mark - 1:mark + after + 1])
+    samples = bench.history[mark + after:]
+    highest = max(s.band for s in samples)
+    check(highest <= ceiling, f"band climbed to {highest} from {ceiling}")
+    check(not any(s.lock for s in bench.history[mark + 2:]), "lock flagged with fb stopped")
+    bench.restart_fb()
+    return parked(bench, check, ceiling) + f", highest band {highest}"
+
+
+async def case_fb_stopped_in_lock(bench, check):
+    await bench.restart(corner("typical"))
+    if not await lock_at(bench, check, 14):
+        return "no lock"
+    return await fb_stopped(bench, check, 0)
+
+
+async def case_fb_stopped_in_search(bench, check):
+    # the window open when fb stops still counts some edges, so the band may rise once within it
+    await bench.restart(corner("typical"))
+    await bench.reset()
+    await bench.until(lambda b: b.history[-1].bias_enable, 50)
+    await bench.write(ADDRESS_DIVIDE, 14)
+    await bench.until(lambda b: b.history[-1].status >= 0 and b.history[-1].status & SEARCHING, 200)
+    await bench.cycles(COUNT_WINDOW_CYCLES + 40)
+    band = bench.history[-1].band
+    detail = await fb_stopped(bench, check, COUNT_WINDOW_CYCLES + 2)
+    return f"fb stopped in band {band}, " + detail
+
+
+async def case_fb_stopped_in_acquisition(bench, check):
+    await bench.restart(corner("typical"))
+    await bench.reset()
+    await bench.until(lambda b: b.history[-1].bias_enable, 50)
+    await bench.write(ADDRESS_DIVIDE, 14)
+    await bench.until(lambda b: b.history[-1].pfd_enable, ACQUIRE_LIMIT)
+    await bench.cycles(5)
+    check(not bench.locked(), "locked too early for the case")
+    return await fb_stopped(bench, check, 0)
+
+
+async def case_rewrite_same_n(bench, check):
+    await bench.restart(corner("typical"))
+    if not await lock_at(bench, check, 14):
+        return "no lock"
+    before = bench.history[-1]
+    mark = len(bench.history)
+    await bench.write(ADDRESS_DIVIDE, 14)
+    await bench.cycles(500)
+    after = bench.history[mark:]
+    dropped = sum(1 for s in after if not s.lock)
+    check(not dropped, f"lock low for {dropped} cycles")
+    check(all(s.band == before.band and s.n == 14 for s in after), "band or n changed")
+    check(all(s.pfd_enable and s.pump_enable and not s.preset for s in after), "loop opened or filter preset")
+    check(not status_seen(after, SEARCHING) and not any(s.error for s in after), "searched or error set")
+    return f"band {before.band} to {after[-1].band}, lock low for {dropped} of {len(after)} cycles"
+
+
+async def case_no_lock_in_failed(bench, check):
+    # fb stops during the cold acquisition until failed, then comes back, so a loop left closed in failed
+    # would lock in the band that was right
+    await bench.restart(corner("typical"))
+    await bench.reset()
+    await bench.until(lambda b: b.history[-1].bias_enable, 50)
+    await bench.write(ADDRESS_DIVIDE, 14)
+    await bench.until(lambda b: b.history[-1].pfd_enable, ACQUIRE_LIMIT)
+    bench.stop_fb()
+    failed = await until_status(bench, CALIBRATION_FAILED, 2 * ACQUIRE_LIMIT)
+    bench.restart_fb()
+    if not check(failed is not None, "never reached failed with fb stopped"):
+        return "no failed"
+    mark = len(bench.history)
+    await bench.cycles(600)
+    after = bench.history[mark:]
+    flagged = [s for s in after if s.lock and (s.error or (s.status >= 0 and s.status & CALIBRATION_FAILED))]
+    check(not flagged, f"lock flagged in failed for {len(flagged)} cycles")
+    return f"{len(flagged)} of {len(after)} cycles with lock flagged in failed"
+
+
+async def case_supply_step(bench, check, table):
+    try:
+        step_pct = load_steps(SUPPLY_STEPS)[table]
+    except (OSError, ValueError) as reason:
+        check(False, f"no supply-step figure: {reason}")
+        return "not run"
+    parameters = corner(table)
+    target = 14 * parameters["fref_hz"]
+    await bench.restart(parameters)
+    if not await lock_at(bench, check, 14):
+        return "no lock"
+    await bench.cycles(100)
+    band = bench.history[-1].band
+    results = []
+    for name, table_now in (("down", scaled(parameters, 1 + step_pct / 100)), ("up", parameters)):
+        mark = len(bench.history)
+        start = bench.history[-1].time_us
+        bench.set_ring(table_now)
+        await bench.cycles(round(LOCK_BACK_US * 1e3 / PERIOD_NS) + 2 * LOCK_WINDOW_CYCLES)
+        after = bench.history[mark:]
+        check(all(s.band == band for s in after), f"step {name}: band left {band}")
+        check(not status_seen(after, SEARCHING), f"step {name}: search started")
+        overshoot = overshoot_pct(after, target)
+        check(overshoot <= OVERSHOOT_LIMIT_PCT, f"step {name}: ring {overshoot:.2f}% above target")
+        try:
+            relock = relock_time(after, start)
+        except ValueError:
+            check(False, f"step {name}: no lock at the end")
+            results.append(f"{name}: overshoot {overshoot:+.2f}%, no lock")
+            continue
+        check(relock <= LOCK_BACK_US, f"step {name}: lock back {relock:.2f} us after the step")
+        lost = any(not s.lock for s in after)
+        results.append(f"{name}: overshoot {overshoot:+.2f}%, lock {'back ' + format(relock, '.2f') + ' us' if lost else 'held'}")
+    return f"ring step {step_pct:+.2f}% in band {band}; " + ", ".join(results)
+
+
 def cases():
     typical = corner("typical")
     s2_scale = scale_to_band(typical, 2, 7, 0.7)
@@ -374,6 +650,10 @@ def cases():
          lambda b, c: case_cold_start(b, c, "typical", 7, scale_to_band(typical, 15, 7), 15)),
         ("cold_start_nearer_upper_band_n7",
          lambda b, c: case_cold_start(b, c, "typical", 7, s2_scale, 3)),
+        ("cold_start_target_below_band_0_n14",
+         lambda b, c: case_cold_start(b, c, "typical", 14, beyond_band(typical, 0, 14, -0.06), 0)),
+        ("cold_start_target_above_band_15_n7",
+         lambda b, c: case_cold_start(b, c, "typical", 7, beyond_band(typical, 15, 7, 0.06), 15)),
         ("n_step_10_to_14", lambda b, c: case_n_step(b, c, 10, 14)),
         ("n_step_7_to_14", lambda b, c: case_n_step(b, c, 7, 14)),
         ("n_step_14_to_7", lambda b, c: case_n_step(b, c, 14, 7)),
@@ -395,6 +675,23 @@ def cases():
         ("reset_during_search", case_reset_in_search),
         ("calibration_cannot_succeed", case_cannot_calibrate),
     ]
+    table += [(f"write_at_ring_start_cycle_{step}", lambda b, c, step=step: case_write_at_ring_start(b, c, step))
+              for step in range(RING_START_CYCLES)]
+    table += [
+        ("standby_in_search_window_1_then_write", lambda b, c: case_standby_in_search_then_write(b, c, 1)),
+        ("standby_in_search_window_2_then_write", lambda b, c: case_standby_in_search_then_write(b, c, 2)),
+        ("second_write_around_close_fast_8_7",
+         lambda b, c: case_second_write_around_close(b, c, "fast", 8, 7, (-2, -1, 0, 1, 2))),
+        ("second_write_around_close_typical_8_14",
+         lambda b, c: case_second_write_around_close(b, c, "typical", 8, 14, (-1, 0, 1))),
+        ("fb_stopped_in_lock", case_fb_stopped_in_lock),
+        ("fb_stopped_in_search", case_fb_stopped_in_search),
+        ("fb_stopped_in_acquisition", case_fb_stopped_in_acquisition),
+        ("rewrite_same_n_in_lock", case_rewrite_same_n),
+        ("no_lock_in_failed", case_no_lock_in_failed),
+    ]
+    table += [(f"supply_step_{name}_n14", lambda b, c, name=name: case_supply_step(b, c, name))
+              for name in ("typical", "slow", "fast")]
     return table
 
 

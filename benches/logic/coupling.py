@@ -6,7 +6,7 @@ from cocotb.clock import Clock
 from cocotb.triggers import FallingEdge, RisingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from model.timedomain import AnalogLoop, Controls, read_parameters, ring_frequency
+from model.timedomain import AnalogLoop, Controls, Cycle, read_parameters, ring_frequency
 
 PERIOD_NS = 20
 SAMPLE_DELAY_PS = 100
@@ -15,6 +15,7 @@ BIAS_START_CYCLES = 10
 ACQUIRE_LIMIT = 3000
 ADDRESS_DIVIDE, ADDRESS_MODE, ADDRESS_BAND, ADDRESS_STATUS = range(4)
 STANDBY, MANUAL_BAND, OPEN_LOOP = 1, 2, 4
+LOOP_OUTPUTS = ("run", "divider_reset_b", "band", "n", "pfd_enable", "pump_enable", "preset")
 
 
 class UnknownOutput(Exception):
@@ -65,6 +66,7 @@ class Sample:
     fb_edges: int
     in_window: bool
     phase_error: float | None
+    peak_frequency: float = 0.0
 
 
 def level(signal, name):
@@ -74,20 +76,107 @@ def level(signal, name):
     return int(value)
 
 
+class EdgeTimedLoop(AnalogLoop):
+    """The time model stepped in half cycles, each output taken from the instant it changed.
+
+    A half cycle runs from one sample instant (a clock edge and SAMPLE_DELAY_PS) to the next, so the rising
+    reference edge and the fb edges near it fall inside the half that starts at the falling edge.
+    """
+
+    def take_controls(self, controls, changed):
+        old = self.controls
+        if controls.run and not old.run:
+            self.ring_ready = changed["run"] + self.parameters["ring_start_s"]
+        if not controls.run:
+            self.ring_ready = None
+        if not controls.divider_reset_b or not controls.run:
+            self.divider_count = None
+        elif self.divider_count is None:
+            frequency = self.divided_rate(self.frequency(controls.band))
+            released = changed["divider_reset_b"]
+            ready = released if self.ring_ready is None else max(released, self.ring_ready)
+            self.divider_count = (max(self.time - ready, 0.0) - self.parameters["divider_restart_s"]) * frequency
+            self.modulus = controls.n
+        if not controls.pfd_enable:
+            self.pfd_state = 0
+        self.controls = controls
+
+    def half_step(self, controls, changed, end, reference=None):
+        """Advance to end under the given controls; the half with the reference edge starts a cycle."""
+        parameters = self.parameters
+        self.take_controls(controls, changed)
+        start = self.time
+        if reference is not None:
+            self.cycle_error = None
+
+        fb_edges = []
+        for edge in self._fb_edges(start, end):
+            if self.pending_drops > 0:
+                self.pending_drops -= 1
+                continue
+            if self.jitter_s > 0:
+                edge += self.random.gauss(0.0, self.jitter_s)
+            fb_edges.append(edge)
+
+        events = sorted(([(reference, "ref")] if reference is not None else []) + [(edge, "fb") for edge in fb_edges])
+        pumping = controls.pump_enable and controls.pfd_enable
+        leaking = not controls.pump_enable and not controls.preset
+        gain = self.loop.icp
+        now = start
+
+        for when, kind in events + [(end, "end")]:
+            if controls.preset:
+                self.filter.preset(parameters["vmid_v"])
+            start_vctrl = self.filter.vctrl
+            if not controls.preset:
+                current = 0.0
+                if pumping:
+                    current = gain * self.pfd_state
+                elif leaking:
+                    current = parameters["standby_leakage_a"]
+                self.filter.advance(when - now, current)
+            self._follow(when - now, start_vctrl)
+            now = when
+
+            if kind == "end" or not controls.pfd_enable:
+                continue
+            step = 1 if kind == "ref" else -1
+            if self.pfd_state == -step:
+                self.cycle_error = when - self.pfd_since if kind == "fb" else self.pfd_since - when
+                self.pfd_state = 0
+                if pumping:
+                    self.filter.inject(-gain * parameters["pump_offset_s"])
+            elif self.pfd_state == 0:
+                self.pfd_state = step
+                self.pfd_since = when
+
+        if self.forced_vctrl is not None:
+            self.filter.preset(self.forced_vctrl)
+        self.filter.clamp(0.0, parameters["vdd_v"])
+        self._follow(0.0)
+        self.time = end
+
+        error = getattr(self, "cycle_error", None)
+        in_window = error is not None and abs(error) < parameters["window_s"] and self.pfd_state == 0
+        return Cycle(fb_edges, in_window, error)
+
+
 class AnalogSide:
-    """Runs the time model around pll_control, one reference cycle from each falling edge of ref_clk."""
+    """Runs the time model around pll_control in half cycles, sampling the outputs just after each clock edge."""
 
     def __init__(self, dut, parameters, **options):
         self.dut = dut
         self.parameters = parameters
         self.options = options
-        self.model = AnalogLoop(parameters, **options)
+        self.model = EdgeTimedLoop(parameters, **options)
         self.history = []
         self.cycle = 0
         self.bias_cycles = 0
         self.task = None
         self.origin_us = 0.0
         self.write_us = 0.0
+        self.changed = {name: 0.0 for name in LOOP_OUTPUTS}
+        self.output_changes = []
 
     def frequency_error(self, n=None):
         n = self.history[-1].n if n is None else n
@@ -102,9 +191,19 @@ class AnalogSide:
         dut.fb.value = 0
         dut.in_window.value = 0
         dut.bias_ok.value = 0
+        for name in LOOP_OUTPUTS:
+            cocotb.start_soon(self._watch(name))
         cocotb.start_soon(Clock(dut.ref_clk, PERIOD_NS, unit="ns").start(start_high=False))
         await Timer(5 * PERIOD_NS, "ns")
         self.task = cocotb.start_soon(self._run())
+
+    async def _watch(self, name):
+        signal = getattr(self.dut, name)
+        while True:
+            await signal.value_change
+            now = get_sim_time("ps") * 1e-12
+            self.changed[name] = now
+            self.output_changes.append((now, name))
 
     async def reset(self, cycles=5):
         await FallingEdge(self.dut.ref_clk)
@@ -120,15 +219,18 @@ class AnalogSide:
         self.options = options
         self.dut.reset_b.value = 0
         await FallingEdge(self.dut.ref_clk)
-        self.model = AnalogLoop(self.parameters, **options)
+        self.model = EdgeTimedLoop(self.parameters, **options)
         self.model.time = get_sim_time("ps") * 1e-12
         self.bias_cycles = 0
         self.history = []
+        self.output_changes = []
         self.origin_us = get_sim_time("ps") * 1e-6
         await self.reset()
 
     def controls(self):
         dut = self.dut
+        if dut.reset_b.value == 0:
+            return Controls()
         return Controls(run=bool(level(dut.run, "run")), divider_reset_b=bool(level(dut.divider_reset_b, "divider_reset_b")),
                         band=level(dut.band, "band"), n=level(dut.n, "n"),
                         pfd_enable=bool(level(dut.pfd_enable, "pfd_enable")),
@@ -137,45 +239,61 @@ class AnalogSide:
 
     async def _run(self):
         dut = self.dut
+        half = PERIOD_NS * 1e-9 / 2
+        delay = SAMPLE_DELAY_PS * 1e-12
         while True:
             await FallingEdge(dut.ref_clk)
-            start = get_sim_time("ps") * 1e-12
+            falling = get_sim_time("ps") * 1e-12
             await Timer(SAMPLE_DELAY_PS, "ps")
             self.cycle += 1
+            controls = self.controls()
             if dut.reset_b.value == 0:
-                controls = Controls()
                 dut.bias_ok.value = 0
                 self.bias_cycles = 0
             else:
-                controls = self.controls()
                 self.bias_cycles = self.bias_cycles + 1 if level(dut.bias_enable, "bias_enable") else 0
                 dut.bias_ok.value = int(self.bias_cycles >= BIAS_START_CYCLES)
 
             frequency = self.model.frequency(controls.band) if controls.run else 0.0
-            self.model.time = start
-            result = self.model.step(controls)
-            cocotb.start_soon(self._drive(result, start))
+            self.model.time = falling + delay
+            first = self.model.half_step(controls, self.changed, falling + half + delay, reference=falling + half)
+            cocotb.start_soon(self._drive(first.fb_edges, falling + delay))
 
+            sample = None
             if dut.reset_b.value == 1:
-                self.history.append(Sample(
-                    self.cycle, start * 1e6, level(dut.lock, "lock"), level(dut.error, "error"), controls.band,
+                sample = Sample(
+                    self.cycle, falling * 1e6, level(dut.lock, "lock"), level(dut.error, "error"), controls.band,
                     controls.n, level(dut.reg_read_data, "reg_read_data") if dut.reg_address.value == ADDRESS_STATUS
                     else -1, int(controls.run), int(controls.preset), int(controls.pfd_enable),
                     int(controls.pump_enable), int(controls.divider_reset_b), level(dut.bias_enable, "bias_enable"),
-                    frequency, len(result.fb_edges), result.in_window, result.phase_error))
+                    frequency, len(first.fb_edges), False, None, frequency)
+                self.history.append(sample)
 
-    async def _drive(self, result, start):
+            await RisingEdge(dut.ref_clk)
+            rising = get_sim_time("ps") * 1e-12
+            await Timer(SAMPLE_DELAY_PS, "ps")
+            controls = self.controls()
+            self.model.time = rising + delay
+            second = self.model.half_step(controls, self.changed, rising + half + delay)
+            cocotb.start_soon(self._drive(second.fb_edges, rising + delay, (falling + 0.75 * PERIOD_NS * 1e-9,
+                                                                             second.in_window)))
+            if sample is not None:
+                sample.fb_edges += len(second.fb_edges)
+                sample.in_window = second.in_window
+                sample.phase_error = second.phase_error
+                if controls.run:
+                    sample.peak_frequency = max(sample.peak_frequency, self.model.frequency(controls.band))
+
+    async def _drive(self, fb_edges, now, window=None):
         dut = self.dut
-        now = start + SAMPLE_DELAY_PS * 1e-12
-        window_time = start + 0.75 * PERIOD_NS * 1e-9
-        events = [(edge, "fb") for edge in result.fb_edges] + [(window_time, "window")]
-        for when, kind in sorted(events):
+        events = [(edge, "fb", None) for edge in fb_edges] + ([(window[0], "window", window[1])] if window else [])
+        for when, kind, value in sorted(events):
             delay = round((when - now) * 1e12)
             if delay > 0:
                 await Timer(delay, "ps")
                 now += delay * 1e-12
             if kind == "window":
-                dut.in_window.value = int(result.in_window)
+                dut.in_window.value = int(value)
             else:
                 dut.fb.value = 1
                 await Timer(FB_HIGH_PS, "ps")
@@ -194,6 +312,30 @@ class AnalogSide:
         await Timer(SAMPLE_DELAY_PS * 2, "ps")
         dut.reg_write.value = 0
         dut.reg_address.value = ADDRESS_STATUS
+
+    async def write_now(self, address, data):
+        """A write asserted at once and held over exactly one rising edge; call it just after a falling edge."""
+        dut = self.dut
+        dut.reg_write.value = 1
+        dut.reg_address.value = address
+        dut.reg_write_data.value = data
+        await RisingEdge(dut.ref_clk)
+        self.write_us = get_sim_time("ps") * 1e-6
+        await FallingEdge(dut.ref_clk)
+        await Timer(SAMPLE_DELAY_PS * 2, "ps")
+        dut.reg_write.value = 0
+        dut.reg_address.value = ADDRESS_STATUS
+
+    def stop_fb(self):
+        self.model.pending_drops = 1 << 40
+
+    def restart_fb(self):
+        self.model.pending_drops = 0
+
+    def set_ring(self, parameters):
+        """Swap the ring's table in the running model, as a supply or process change with vctrl held."""
+        self.parameters = parameters
+        self.model.parameters = parameters
 
     async def cycles(self, count):
         for _ in range(count):

@@ -32,3 +32,28 @@ def settling_time(samples, n, fref_hz, start_us, need_lock):
             raise ValueError("lock not flagged at the end of the run")
         settled = max(settled, locked)
     return max(settled, start_us) - start_us
+
+
+def overshoot_pct(samples, target_hz):
+    """Highest ring frequency over the samples, in percent above the target (negative when always below)."""
+    peaks = [max(sample.frequency, sample.peak_frequency) for sample in samples if sample.run]
+    if not peaks or target_hz <= 0:
+        raise ValueError("no running samples or no target to judge an overshoot")
+    return (max(peaks) / target_hz - 1) * 100
+
+
+def relock_time(samples, start_us):
+    """Time from start_us until lock rose for good, zero where lock never dropped after start_us."""
+    since = lock_since(samples)
+    if since is None:
+        raise ValueError("lock not flagged at the end of the run")
+    return max(since - start_us, 0.0)
+
+
+def longest_run(samples, condition):
+    """Most samples in a row for which condition holds."""
+    longest = current = 0
+    for sample in samples:
+        current = current + 1 if condition(sample) else 0
+        longest = max(longest, current)
+    return longest

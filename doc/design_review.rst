@@ -94,8 +94,9 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
        steps a cycle and 34 to 41 minutes for 4 us on one thread, so CI runs the two-run form: 645 to
        703 s a corner with 51 to 54 steps a ring cycle in the CI run of ccad029, whose whole .ci/run took
        49 minutes, and 650 to 833 s with 55 to 60 steps in the CI run of 929b665, whose whole .ci/run
-       took 63 minutes on the five-fold bias (bench_time in signoff/pending). Keeping the run inside that needed a divider of its own transistors (148 in
-       place of about 460) and only the probed vectors saved.
+       took 63 minutes on the five-fold bias, and 390 to 525 s in the CI run of 73f72e0, whose whole
+       .ci/run took 35 minutes (design review T5). Keeping the run inside that needed a divider of its
+       own transistors (148 in place of about 460) and only the probed vectors saved.
    * - R9
      - At zeta = 1.5 the slow closed-loop pole sits near 1/(R * C1), so settling from a few percent
        takes about 3 us.
@@ -279,7 +280,8 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
        and the model takes that voltage as its lock.
      - Row model_frequency_step of the loop bench at every corner. At slow it read 16.5% after T1 and
        25.54% on the five-fold bias of T2. With the transistor run at the ring runs' time step and wire
-       loads, the CI run of 929b665 read 11.8%, 3.2% and 12.5% at typical, slow and fast (schematic).
+       loads, the CI run of 929b665 read 11.8%, 3.2% and 12.5% at typical, slow and fast, and that of
+       73f72e0 11.8%, 3.2% and 14.0% (schematic).
    * - B5
      - The ring keeps slowing down long after it starts. Counts from 30 ns read up to 1.8% high against
        counts from 70 ns, and the ring is still slowing at 70 ns. At slow the ring in the loop bench's
@@ -301,7 +303,13 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
      - major
      - Open. Four blends of the floor are recorded in the design notes. A pfet_01v8_lvt ring pmos with
        a floor that falls less when hot met the row at 9.97, 9.44 and 8.11% and every tuning row but
-       pushing at fast (2.13 %/% against 1.5), so it was not kept.
+       pushing at fast (2.13 %/% against 1.5), so it was not kept. Its pushing came from vmid, which
+       follows vdd while vctrl is held, and from the starved low-threshold ring, whose delay grows with
+       the swing. With RN from vdd put back beside RL, so that I_unit rises with the supply, the row read
+       9.15, 7.48 and 6.27% and every tuning row was met, but the model bench read 15.43 ps of jitter
+       at typical and fref/BW of 45.8 at N = 14 at slow, where the low-threshold pmos squeezes the top
+       of each band, so that circuit was not kept either (signoff sim of tuning, tuning_hold and model,
+       schematic; design notes, ring drift at a fixed current changed with process).
      - Row band_hold of the bench tuning_hold at the three corners: -8.42, -23.49 and -2.75% in the CI
        run of 929b665 (schematic). Listed in signoff/pending.
    * - T1
@@ -365,3 +373,15 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
        hand read 1204 uA at slow.
      - The model bench's standby_ua with its breakdown by block (standby_ua_startup, _vco, _pump, _pfd,
        _divider, _buffer) at every corner, and the relock row. Listed in signoff/pending.
+   * - T5
+     - CI took 49 minutes against the specification's 30, 39 of them for the benches and 9.5 for the
+       planted faults, because the pump fault's row (bandwidth_n14) reran the whole model bench at three
+       corners. On the five-fold bias of T2 it grew to 63 minutes (1105 s of faults).
+     - minor
+     - The pump fault names bandwidth_n14_slow, a row of the project's own on the same figure at the
+       slow corner alone, which has no jitter estimate, so it reruns one model run. The model, loop and
+       band-hold runs stop one spare cycle after their counts, and the model bench's transients take KLU
+       (design notes, block measurements longer than the rows read). `.ci/run` prints its own wall time.
+     - The CI run of 73f72e0 took 2077 s on a quiet 8-core machine: 1852 s for the benches and 159 s
+       for the faults, with every bench under 531 s, a third of its time-out being 600 s. The 30 minutes
+       that the specification aims at are not reached (bench_time in signoff/pending).

@@ -321,6 +321,12 @@ module pll_control #(
 
                                 if (!window_done) begin
                                     window_cycle <= window_cycle + 1'b1;
+                                end else if (count_sum == 8'd0) begin
+                                    // a window with no fb edge is a dead divider, not a slow ring, so the
+                                    // search stops in failed rather than climbing to band 15
+                                    window_cycle <= '0;
+                                    window_count <= '0;
+                                    state <= FAILED;
                                 end else begin
                                     window_cycle <= '0;
                                     window_count <= '0;
@@ -443,6 +449,7 @@ module pll_control #(
                                 window_count <= '0;
                                 state <= SEARCH;
                             end else begin
+                                loop_closed <= 1'b0;
                                 state <= FAILED;
                             end
                         end else begin
@@ -560,7 +567,7 @@ module pll_control #(
             lock <= 1'b0;
             good_cycles <= '0;
             outside_cycles <= '0;
-        end else if (!pfd_enable || !enable_delay[1] || frequency_change) begin
+        end else if (!close_loop || !pfd_enable || !enable_delay[1] || frequency_change) begin
             lock <= 1'b0;
             good_cycles <= '0;
             outside_cycles <= '0;

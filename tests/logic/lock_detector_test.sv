@@ -155,12 +155,13 @@ module lock_detector_test;
         while (!pfd_enable && cycle_count - start_cycle < 1000) reference_cycle(1'b0, 1);
         band_found = band;
         while (!error && cycle_count - start_cycle < 2000) reference_cycle(1'b0, 1);
-        check("failed_after_timeout", error && reg_read_data[2] && !reg_read_data[1] && !lock && band == band_found
-              && pfd_enable, $sformatf("error %b status %b band %0d", error, reg_read_data, band));
+        check("failed_after_timeout", error && reg_read_data[2] && !reg_read_data[1] && !lock && band == band_found,
+              $sformatf("error %b status %b band %0d", error, reg_read_data, band));
         failed_cycle = cycle_count - start_cycle;
         run_cycles(300, 1'b0, 1, seen_high, ignore);
-        check("failed_holds", error && reg_read_data[2] && !seen_high && band == band_found,
-              $sformatf("error %b status %b band %0d", error, reg_read_data, band));
+        check("failed_holds", error && reg_read_data[2] && !seen_high && band == band_found && !pfd_enable
+              && !pump_enable && preset, $sformatf("error %b status %b band %0d pfd %b pump %b preset %b", error,
+              reg_read_data, band, pfd_enable, pump_enable, preset));
         write_register(2'd0, 8'd12, 1'b1);
         run_cycles(3, 1'b0, 1, ignore, ignore);
         check("write_leaves_failed", !error && reg_read_data[1] && !reg_read_data[2] && n == 4'd12,

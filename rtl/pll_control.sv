@@ -146,10 +146,12 @@ module pll_control #(
     // register writes
     logic write_divide;
     logic write_mode;
+    logic read_status;
     logic divide_in_range;
 
     assign write_divide = reg_write && reg_address == ADDRESS_DIVIDE;
     assign write_mode = reg_write && reg_address == ADDRESS_MODE;
+    assign read_status = !reg_write && reg_address == ADDRESS_STATUS;
     assign divide_in_range = reg_write_data >= 8'd7 && reg_write_data <= 8'd14;
 
     // sequencer
@@ -233,6 +235,9 @@ module pll_control #(
         end else begin
             frequency_change <= 1'b0;
             if (close_loop) hold_filter <= 1'b0;
+
+            // lock_lost has been on the read port for a whole cycle when the status address is seen here
+            if (read_status) lock_lost <= 1'b0;
 
             // registers
             if (write_divide) begin
@@ -468,7 +473,6 @@ module pll_control #(
                         pending <= 1'b0;
                         divide <= pending_divide;
                         frequency_change <= 1'b1;
-                        lock_lost <= 1'b0;
                         window_cycle <= '0;
                         window_count <= '0;
                         if (manual_band) begin
@@ -491,19 +495,12 @@ module pll_control #(
                         if (open_loop) begin
                             state <= ACQUIRE;
                         end else if (!lock) begin
+                            // a lost lock re-acquires in its band from the filter as it stands, so a supply step
+                            // never sends the running tile through a search from band 8
                             lock_lost <= 1'b1;
-                            if (manual_band) begin
-                                state <= ACQUIRE;
-                            end else begin
-                                loop_closed <= 1'b0;
-                                window_cycle <= '0;
-                                window_count <= '0;
-                                band_code <= 4'b1000;
-                                search_bit <= 2'd3;
-                                slow_count <= '0;
-                                search_step <= BINARY;
-                                state <= SEARCH;
-                            end
+                            acquire_cycles <= '0;
+                            retry_search <= !manual_band;
+                            state <= ACQUIRE;
                         end
                     end
                 end

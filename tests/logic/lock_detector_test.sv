@@ -99,9 +99,12 @@ module lock_detector_test;
         run_cycles(10, 1'b1, 1, ignore, seen_low);
         check("outside_count_restarts", !seen_low, "lock cleared by 14 outside cycles not in a row");
 
+        // lock_lost clears once read, so the address stays off status until the check
+        reg_address = 2'd0;
         run_cycles(8, 1'b0, 1, ignore, ignore);
         run_cycles(6, 1'b1, 1, seen_high, ignore);
         check("lock_cleared_after_8_outside", !lock, "lock held after 8 outside cycles");
+        reg_address = 2'd3;
         #1 check("status_lock_lost", reg_read_data[3] && !reg_read_data[0],
                  $sformatf("status %b", reg_read_data));
 

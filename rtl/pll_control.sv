@@ -239,31 +239,6 @@ module pll_control #(
             // lock_lost has been on the read port for a whole cycle when the status address is seen here
             if (read_status) lock_lost <= 1'b0;
 
-            // registers
-            if (write_divide) begin
-                if (!divide_in_range) begin
-                    divide_error <= 1'b1;
-                end else begin
-                    divide_error <= 1'b0;
-                    if (ring_running || state == STANDBY) begin
-                        pending_divide <= reg_write_data[3:0];
-                        pending <= 1'b1;
-                    end else begin
-                        divide <= reg_write_data[3:0];
-                        pending_divide <= reg_write_data[3:0];
-                    end
-                end
-            end
-
-            if (write_mode) begin
-                standby <= reg_write_data[0];
-                manual_band <= reg_write_data[1];
-                open_loop <= reg_write_data[2];
-            end
-
-            if (reg_write && reg_address == ADDRESS_BAND && manual_band)
-                band_code <= reg_write_data[3:0];
-
             case (state)
                 RESET: begin
                     bias_enable <= 1'b1;
@@ -529,6 +504,32 @@ module pll_control #(
 
                 default: state <= RESET;
             endcase
+
+            // registers
+            // a write in the same cycle as a sequencer step wins, so it is placed after the sequencer
+            if (write_divide) begin
+                if (!divide_in_range) begin
+                    divide_error <= 1'b1;
+                end else begin
+                    divide_error <= 1'b0;
+                    if (ring_running || state == STANDBY) begin
+                        pending_divide <= reg_write_data[3:0];
+                        pending <= reg_write_data[3:0] != divide;
+                    end else begin
+                        divide <= reg_write_data[3:0];
+                        pending_divide <= reg_write_data[3:0];
+                    end
+                end
+            end
+
+            if (write_mode) begin
+                standby <= reg_write_data[0];
+                manual_band <= reg_write_data[1];
+                open_loop <= reg_write_data[2];
+            end
+
+            if (reg_write && reg_address == ADDRESS_BAND && manual_band)
+                band_code <= reg_write_data[3:0];
         end
     end
 

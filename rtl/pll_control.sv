@@ -171,6 +171,7 @@ module pll_control #(
     logic         lock_lost;
     logic         search_after_wake;
     logic         retry_search;
+    logic         band_found;
     logic [4:0]   step_count;
     logic [6:0]   window_cycle;
     logic [7:0]   window_count;
@@ -223,6 +224,7 @@ module pll_control #(
             lock_lost <= 1'b0;
             search_after_wake <= 1'b0;
             retry_search <= 1'b0;
+            band_found <= 1'b0;
             step_count <= '0;
             window_cycle <= '0;
             window_count <= '0;
@@ -282,11 +284,15 @@ module pll_control #(
                                     end
                                     if (manual_band) begin
                                         search_step <= CLOSE;
-                                    end else if (pending) begin
+                                    end else if (pending && band_found) begin
                                         band_code <= predict_band(band_code, divide, pending_divide);
+                                        band_found <= 1'b0;
+                                        retry_search <= 1'b1;
                                         search_step <= CHECK;
                                     end else begin
+                                        // a held write with no band found at the running N takes a full search
                                         band_code <= 4'b1000;
+                                        band_found <= 1'b0;
                                         search_bit <= 2'd3;
                                         slow_count <= '0;
                                         search_step <= BINARY;
@@ -306,6 +312,7 @@ module pll_control #(
                                     // search stops in failed rather than climbing to band 15
                                     window_cycle <= '0;
                                     window_count <= '0;
+                                    band_found <= 1'b0;
                                     state <= FAILED;
                                 end else begin
                                     window_cycle <= '0;
@@ -322,6 +329,7 @@ module pll_control #(
                                                 pair_band <= band_code;
                                                 lower_count <= count_sum;
                                                 if (band_code == 4'd15) begin
+                                                    band_found <= 1'b1;
                                                     search_step <= CLOSE;
                                                 end else begin
                                                     band_code <= band_code + 1'b1;
@@ -347,6 +355,7 @@ module pll_control #(
                                                 band_code <= band_code - 1'b1;
                                                 search_step <= PAIR_LOWER;
                                             end else begin
+                                                band_found <= 1'b1;
                                                 search_step <= CLOSE;
                                             end
                                         end
@@ -367,6 +376,7 @@ module pll_control #(
                                                 else
                                                     band_code <= pair_band;
                                             end
+                                            band_found <= 1'b1;
                                             search_step <= CLOSE;
                                         end
                                     endcase
@@ -380,6 +390,7 @@ module pll_control #(
                                     pending <= 1'b0;
                                     divide <= pending_divide;
                                     band_code <= predict_band(band_code, divide, pending_divide);
+                                    band_found <= 1'b0;
                                     retry_search <= 1'b1;
                                     search_step <= CHECK;
                                 end else if (divider_reset_b) begin
@@ -414,6 +425,7 @@ module pll_control #(
                         end
                     end else if (lock && !frequency_change) begin
                         retry_search <= 1'b0;
+                        band_found <= 1'b1;
                         state <= LOCKED;
                     end else if (close_loop && !manual_band) begin
                         if (acquire_cycles == 9'(ACQUIRE_TIMEOUT_CYCLES - 1)) begin
@@ -422,6 +434,7 @@ module pll_control #(
                                 retry_search <= 1'b0;
                                 loop_closed <= 1'b0;
                                 search_step <= BINARY;
+                                band_found <= 1'b0;
                                 band_code <= 4'b1000;
                                 search_bit <= 2'd3;
                                 slow_count <= '0;
@@ -430,6 +443,7 @@ module pll_control #(
                                 state <= SEARCH;
                             end else begin
                                 loop_closed <= 1'b0;
+                                band_found <= 1'b0;
                                 state <= FAILED;
                             end
                         end else begin
@@ -452,7 +466,7 @@ module pll_control #(
                         window_count <= '0;
                         if (manual_band) begin
                             state <= ACQUIRE;
-                        end else if (state == FAILED) begin
+                        end else if (!band_found) begin
                             loop_closed <= 1'b0;
                             band_code <= 4'b1000;
                             search_bit <= 2'd3;
@@ -462,6 +476,7 @@ module pll_control #(
                         end else begin
                             loop_closed <= 1'b0;
                             band_code <= predict_band(band_code, divide, pending_divide);
+                            band_found <= 1'b0;
                             retry_search <= 1'b1;
                             search_step <= CHECK;
                             state <= SEARCH;
@@ -492,7 +507,7 @@ module pll_control #(
                         run <= 1'b1;
                         if (search_after_wake || pending) begin
                             search_after_wake <= 1'b0;
-                            retry_search <= pending;
+                            retry_search <= 1'b0;
                             search_step <= RING_START;
                             state <= SEARCH;
                         end else begin
@@ -528,8 +543,10 @@ module pll_control #(
                 open_loop <= reg_write_data[2];
             end
 
-            if (reg_write && reg_address == ADDRESS_BAND && manual_band)
+            if (reg_write && reg_address == ADDRESS_BAND && manual_band) begin
                 band_code <= reg_write_data[3:0];
+                band_found <= 1'b0;
+            end
         end
     end
 

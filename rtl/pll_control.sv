@@ -172,6 +172,9 @@ module pll_control #(
     logic         search_after_wake;
     logic         retry_search;
     logic         band_found;
+    logic         start_check;
+    logic         apply_divide;
+    logic [3:0]   divide_next;
     logic [4:0]   step_count;
     logic [6:0]   window_cycle;
     logic [7:0]   window_count;
@@ -199,9 +202,11 @@ module pll_control #(
     // drops pulses, so such a trial is taken as too fast and the search does not run to band 15
     assign too_slow = count_sum < TARGET_COUNT && count_sum >= slow_count;
 
-    // a valid divide write is taken at once before the ring runs and while locked or failed, and is held
-    // during search, acquisition and standby
+    // a valid divide write is taken at once before the ring runs, and once it runs it is held until the
+    // sequencer is locked, failed or at a ring start
     assign take_divide = pending && (state == LOCKED || state == FAILED);
+    assign apply_divide = state == SEARCH && !standby && search_step == RING_START && pending && !divider_reset_b;
+    assign divide_next = apply_divide ? pending_divide : divide;
 
     always_ff @(posedge ref_clk or negedge reset_sync_b) begin
         if (!reset_sync_b) begin
@@ -225,6 +230,7 @@ module pll_control #(
             search_after_wake <= 1'b0;
             retry_search <= 1'b0;
             band_found <= 1'b0;
+            start_check <= 1'b0;
             step_count <= '0;
             window_cycle <= '0;
             window_count <= '0;
@@ -254,6 +260,7 @@ module pll_control #(
                     end else if (step_count == 5'(BIAS_SETTLE_CYCLES - 1)) begin
                         step_count <= '0;
                         run <= 1'b1;
+                        start_check <= 1'b0;
                         search_step <= RING_START;
                         search_bit <= 2'd3;
                         slow_count <= '0;
@@ -272,25 +279,31 @@ module pll_control #(
                     end else begin
                         hold_filter <= 1'b0;
                         case (search_step)
+                            // a held write is applied once the divider is held, and the wait starts again,
+                            // so n never changes while the divider loads its modulus
                             RING_START: begin
-                                if (step_count == 5'(RING_START_CYCLES - 1)) begin
+                                divider_reset_b <= 1'b0;
+                                if (apply_divide) begin
+                                    pending <= 1'b0;
+                                    divide <= pending_divide;
+                                    step_count <= '0;
+                                    band_found <= 1'b0;
+                                    start_check <= band_found && !manual_band;
+                                    if (band_found && !manual_band)
+                                        band_code <= predict_band(band_code, divide, pending_divide);
+                                end else if (divider_reset_b) begin
+                                    step_count <= '0;
+                                end else if (step_count == 5'(RING_START_CYCLES - 1)) begin
                                     step_count <= '0;
                                     divider_reset_b <= !manual_band;
                                     window_cycle <= '0;
                                     window_count <= '0;
-                                    if (pending) begin
-                                        pending <= 1'b0;
-                                        divide <= pending_divide;
-                                    end
                                     if (manual_band) begin
                                         search_step <= CLOSE;
-                                    end else if (pending && band_found) begin
-                                        band_code <= predict_band(band_code, divide, pending_divide);
-                                        band_found <= 1'b0;
+                                    end else if (start_check) begin
                                         retry_search <= 1'b1;
                                         search_step <= CHECK;
                                     end else begin
-                                        // a held write with no band found at the running N takes a full search
                                         band_code <= 4'b1000;
                                         band_found <= 1'b0;
                                         search_bit <= 2'd3;
@@ -383,16 +396,14 @@ module pll_control #(
                                 end
                             end
 
-                            // a write held during the search is checked from the band just found, and otherwise
-                            // the divider restarts for the loop, which closes on the next cycle
+                            // a write held during the search goes back to the ring start, to be checked from
+                            // the band just found, and otherwise the divider restarts for the loop, which closes
+                            // on the next cycle
                             default: begin
-                                if (pending && !manual_band) begin
-                                    pending <= 1'b0;
-                                    divide <= pending_divide;
-                                    band_code <= predict_band(band_code, divide, pending_divide);
-                                    band_found <= 1'b0;
-                                    retry_search <= 1'b1;
-                                    search_step <= CHECK;
+                                if (pending) begin
+                                    step_count <= '0;
+                                    start_check <= band_found && !manual_band;
+                                    search_step <= RING_START;
                                 end else if (divider_reset_b) begin
                                     divider_reset_b <= 1'b0;
                                 end else begin
@@ -459,28 +470,12 @@ module pll_control #(
                         search_after_wake <= state == FAILED;
                         state <= STANDBY;
                     end else if (take_divide) begin
-                        pending <= 1'b0;
-                        divide <= pending_divide;
+                        loop_closed <= 1'b0;
                         frequency_change <= 1'b1;
-                        window_cycle <= '0;
-                        window_count <= '0;
-                        if (manual_band) begin
-                            state <= ACQUIRE;
-                        end else if (!band_found) begin
-                            loop_closed <= 1'b0;
-                            band_code <= 4'b1000;
-                            search_bit <= 2'd3;
-                            slow_count <= '0;
-                            search_step <= BINARY;
-                            state <= SEARCH;
-                        end else begin
-                            loop_closed <= 1'b0;
-                            band_code <= predict_band(band_code, divide, pending_divide);
-                            band_found <= 1'b0;
-                            retry_search <= 1'b1;
-                            search_step <= CHECK;
-                            state <= SEARCH;
-                        end
+                        step_count <= '0;
+                        start_check <= band_found && !manual_band;
+                        search_step <= RING_START;
+                        state <= SEARCH;
                     end else if (state == LOCKED) begin
                         if (open_loop) begin
                             state <= ACQUIRE;
@@ -508,6 +503,7 @@ module pll_control #(
                         if (search_after_wake || pending) begin
                             search_after_wake <= 1'b0;
                             retry_search <= 1'b0;
+                            start_check <= 1'b0;
                             search_step <= RING_START;
                             state <= SEARCH;
                         end else begin
@@ -529,7 +525,7 @@ module pll_control #(
                     divide_error <= 1'b0;
                     if (ring_running || state == STANDBY) begin
                         pending_divide <= reg_write_data[3:0];
-                        pending <= reg_write_data[3:0] != divide;
+                        pending <= reg_write_data[3:0] != divide_next;
                     end else begin
                         divide <= reg_write_data[3:0];
                         pending_divide <= reg_write_data[3:0];

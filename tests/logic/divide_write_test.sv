@@ -98,7 +98,8 @@ module divide_write_test;
     // check windows begun
     int checks = 0;
 
-    always @(posedge ref_clk) if (control.searching && control.search_step == CHECK && control.window_cycle == 0) checks++;
+    always @(posedge ref_clk)
+        if (control.searching && control.search_step == CHECK && control.window_cycle == 0) checks++;
 
     logic preset_seen;
     logic pfd_dropped;

@@ -106,8 +106,9 @@ module reset_test;
         write_register(2'd0, 8'd6);
         repeat (2) @(posedge ref_clk);
         #1 check("divide_6_refused", n == 4'd10 && error && lock, $sformatf("n %0d error %b", n, error));
+        // the new n follows one cycle after the divider is held
         write_register(2'd0, 8'd7);
-        repeat (2) @(posedge ref_clk);
+        repeat (3) @(posedge ref_clk);
         #1 check("divide_7_starts_check", n == 4'd7 && !error && !lock && preset,
                  $sformatf("n %0d error %b lock %b preset %b", n, error, lock, preset));
         write_register(2'd0, 8'd15);

@@ -11,7 +11,7 @@ if {[info exists env(LOGIC_BUILD_DIR)]} {
 }
 file mkdir $build_dir
 
-set benches {reset_test lock_detector_test band_prediction_test divider_fault_test relock_test divide_write_test}
+set benches {reset_test lock_detector_test band_prediction_test divider_fault_test relock_test divide_write_test standby_order_test}
 set passed 0
 set failed 0
 

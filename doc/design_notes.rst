@@ -781,7 +781,60 @@ Standby stopped the ring before the pump
    divider stop on the next rising edge, once the pump is tri-stated and any preset has ended. The Icarus
    reset test checks that order (standby_pump_before_ring) and the wake's order (wake_ring_before_pump).
    The copy of pll_control before this change fails the first, and a copy that releases the pump two
-   cycles after run fails the second.
+   cycles after run fails the second. The Icarus test standby_order_test checks the same order at entry
+   from lock, acquisition, the wake itself, the search and failed, and at each wake it checks that the
+   divider restarts on a rising edge after run and that the PFD and pump follow on the next falling edge.
+   The copy before this change fails five of its entry checks, and a copy that restarts the divider two
+   cycles before the loop closes fails every wake check.
+
+Dead divider read as a slow ring
+   With fb stopped, every window of the search counted no edge, which passed as too slow, so the search
+   climbed to band 15. Failed then kept the loop closed, and the pump drove vctrl to the rail (design
+   review T8). A window with no fb edge now ends the search in failed with the band as it stands, and
+   failed opens the loop and presets the filter, so the ring parks at that band's vmid. Lock is cleared
+   on the edge where the loop opens, so it can no longer rise in failed. The Icarus test
+   divider_fault_test stops fb in the search, in lock and in acquisition. The design before this change
+   failed all seven of its checks that follow the stop.
+
+Lost lock searched from band 8
+   A lost lock (8 cycles outside the window or a count mismatch) sent the sequencer straight into a full
+   search with the filter preset, so a supply step in a running tile would have moved the clock through
+   band 8 for microseconds (design review T3). The loop now stays closed in the band it has, from the
+   filter as it stands, and the acquisition time-out leads to a preset and a search, and only a failed
+   search ends in failed. lock_lost stays set through the relock until status is read. The register port
+   has no read strobe, so a read is a rising edge with the status address on the port and no write, which
+   leaves the flag on the port for at least one whole cycle. The Icarus test relock_test loses lock by
+   the window and by a missing fb edge, and then holds the window low until failed. The design before
+   this change failed six of its checks. The logic bench case loss_of_lock holds vctrl at ground for 50
+   cycles, which the loop in its band does not recover within the time-out, so that case still searches.
+
+Rewrite of the N in use opened the loop
+   A write of the N in use was taken like any other, so the loop opened, the filter was preset and a
+   check ran (design review T10). Such a write now changes nothing, and it cancels a held write of
+   another N, because the register always holds the N that will be used. In the Icarus test
+   divide_write_test the design before this change opened the loop on such a write and ran a second check
+   after a held write of the N in use.
+
+Prediction from a band never found
+   A divide write taken in the first cycles of the cold search was predicted from the reset band 8 at the
+   ring start, and that path did not set retry_search, so a failed acquisition ended in failed (design
+   review T6). A standby entered during the search did the same from a trial band. The sequencer now
+   keeps a flag for a band found at the running N, set when a search or a check reaches its close or when
+   lock is flagged. A held write without such a band is applied before a full search, and every check of
+   a prediction sets retry_search. In divide_write_test the design before this change predicted band 13
+   for writes of 14 taken at the first three ring start cycles and band 7 after the standby.
+
+Windows counted a divider held in reset
+   A second write taken on the first cycle of the close, where the divider is held for its restart, sent
+   the sequencer to the check on the next cycle with the divider still held, so both windows read no edge
+   (design review T7). n also changed on a rising edge with the divider running, which in lock is where
+   the divider loads its modulus. Every held write now goes back to the ring start, where the divider is
+   held first, n changes one cycle later, and the divider is released RING_START_CYCLES after that, at
+   the start of the next window. The path from a write in lock to the first window is five cycles longer,
+   and n_step_10_to_14 of the logic bench settled 6.50 us after the write against 6.38 us before
+   (tclsh benches/logic/run.tcl, time-domain model). In divide_write_test the design before this change
+   counted 80 window cycles with the divider held for a write on the first close cycle, and changed n 18
+   times with the divider running.
 
 Loop bench
 ----------

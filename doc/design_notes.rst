@@ -806,7 +806,8 @@ Lost lock searched from band 8
    leaves the flag on the port for at least one whole cycle. The Icarus test relock_test loses lock by
    the window and by a missing fb edge, and then holds the window low until failed. The design before
    this change failed six of its checks. The logic bench case loss_of_lock holds vctrl at ground for 50
-   cycles, which the loop in its band does not recover within the time-out, so that case still searches.
+   cycles, and it still sees a search after the loss, so the loop did not recover in its band within the
+   time-out there.
 
 Rewrite of the N in use opened the loop
    A write of the N in use was taken like any other, so the loop opened, the filter was preset and a

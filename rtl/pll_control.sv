@@ -146,10 +146,12 @@ module pll_control #(
     // register writes
     logic write_divide;
     logic write_mode;
+    logic read_status;
     logic divide_in_range;
 
     assign write_divide = reg_write && reg_address == ADDRESS_DIVIDE;
     assign write_mode = reg_write && reg_address == ADDRESS_MODE;
+    assign read_status = !reg_write && reg_address == ADDRESS_STATUS;
     assign divide_in_range = reg_write_data >= 8'd7 && reg_write_data <= 8'd14;
 
     // sequencer
@@ -169,6 +171,10 @@ module pll_control #(
     logic         lock_lost;
     logic         search_after_wake;
     logic         retry_search;
+    logic         band_found;
+    logic         start_check;
+    logic         apply_divide;
+    logic [3:0]   divide_next;
     logic [4:0]   step_count;
     logic [6:0]   window_cycle;
     logic [7:0]   window_count;
@@ -196,9 +202,11 @@ module pll_control #(
     // drops pulses, so such a trial is taken as too fast and the search does not run to band 15
     assign too_slow = count_sum < TARGET_COUNT && count_sum >= slow_count;
 
-    // a valid divide write is taken at once before the ring runs and while locked or failed, and is held
-    // during search, acquisition and standby
+    // a valid divide write is taken at once before the ring runs, and once it runs it is held until the
+    // sequencer is locked, failed or at a ring start
     assign take_divide = pending && (state == LOCKED || state == FAILED);
+    assign apply_divide = state == SEARCH && !standby && search_step == RING_START && pending && !divider_reset_b;
+    assign divide_next = apply_divide ? pending_divide : divide;
 
     always_ff @(posedge ref_clk or negedge reset_sync_b) begin
         if (!reset_sync_b) begin
@@ -221,6 +229,8 @@ module pll_control #(
             lock_lost <= 1'b0;
             search_after_wake <= 1'b0;
             retry_search <= 1'b0;
+            band_found <= 1'b0;
+            start_check <= 1'b0;
             step_count <= '0;
             window_cycle <= '0;
             window_count <= '0;
@@ -234,30 +244,8 @@ module pll_control #(
             frequency_change <= 1'b0;
             if (close_loop) hold_filter <= 1'b0;
 
-            // registers
-            if (write_divide) begin
-                if (!divide_in_range) begin
-                    divide_error <= 1'b1;
-                end else begin
-                    divide_error <= 1'b0;
-                    if (ring_running || state == STANDBY) begin
-                        pending_divide <= reg_write_data[3:0];
-                        pending <= 1'b1;
-                    end else begin
-                        divide <= reg_write_data[3:0];
-                        pending_divide <= reg_write_data[3:0];
-                    end
-                end
-            end
-
-            if (write_mode) begin
-                standby <= reg_write_data[0];
-                manual_band <= reg_write_data[1];
-                open_loop <= reg_write_data[2];
-            end
-
-            if (reg_write && reg_address == ADDRESS_BAND && manual_band)
-                band_code <= reg_write_data[3:0];
+            // lock_lost has been on the read port for a whole cycle when the status address is seen here
+            if (read_status) lock_lost <= 1'b0;
 
             case (state)
                 RESET: begin
@@ -272,6 +260,7 @@ module pll_control #(
                     end else if (step_count == 5'(BIAS_SETTLE_CYCLES - 1)) begin
                         step_count <= '0;
                         run <= 1'b1;
+                        start_check <= 1'b0;
                         search_step <= RING_START;
                         search_bit <= 2'd3;
                         slow_count <= '0;
@@ -290,23 +279,33 @@ module pll_control #(
                     end else begin
                         hold_filter <= 1'b0;
                         case (search_step)
+                            // a held write is applied once the divider is held, and the wait starts again,
+                            // so n never changes while the divider loads its modulus
                             RING_START: begin
-                                if (step_count == 5'(RING_START_CYCLES - 1)) begin
+                                divider_reset_b <= 1'b0;
+                                if (apply_divide) begin
+                                    pending <= 1'b0;
+                                    divide <= pending_divide;
+                                    step_count <= '0;
+                                    band_found <= 1'b0;
+                                    start_check <= band_found && !manual_band;
+                                    if (band_found && !manual_band)
+                                        band_code <= predict_band(band_code, divide, pending_divide);
+                                end else if (divider_reset_b) begin
+                                    step_count <= '0;
+                                end else if (step_count == 5'(RING_START_CYCLES - 1)) begin
                                     step_count <= '0;
                                     divider_reset_b <= !manual_band;
                                     window_cycle <= '0;
                                     window_count <= '0;
-                                    if (pending) begin
-                                        pending <= 1'b0;
-                                        divide <= pending_divide;
-                                    end
                                     if (manual_band) begin
                                         search_step <= CLOSE;
-                                    end else if (pending) begin
-                                        band_code <= predict_band(band_code, divide, pending_divide);
+                                    end else if (start_check) begin
+                                        retry_search <= 1'b1;
                                         search_step <= CHECK;
                                     end else begin
                                         band_code <= 4'b1000;
+                                        band_found <= 1'b0;
                                         search_bit <= 2'd3;
                                         slow_count <= '0;
                                         search_step <= BINARY;
@@ -321,6 +320,13 @@ module pll_control #(
 
                                 if (!window_done) begin
                                     window_cycle <= window_cycle + 1'b1;
+                                end else if (count_sum == 8'd0) begin
+                                    // a window with no fb edge is a dead divider, not a slow ring, so the
+                                    // search stops in failed rather than climbing to band 15
+                                    window_cycle <= '0;
+                                    window_count <= '0;
+                                    band_found <= 1'b0;
+                                    state <= FAILED;
                                 end else begin
                                     window_cycle <= '0;
                                     window_count <= '0;
@@ -336,6 +342,7 @@ module pll_control #(
                                                 pair_band <= band_code;
                                                 lower_count <= count_sum;
                                                 if (band_code == 4'd15) begin
+                                                    band_found <= 1'b1;
                                                     search_step <= CLOSE;
                                                 end else begin
                                                     band_code <= band_code + 1'b1;
@@ -361,6 +368,7 @@ module pll_control #(
                                                 band_code <= band_code - 1'b1;
                                                 search_step <= PAIR_LOWER;
                                             end else begin
+                                                band_found <= 1'b1;
                                                 search_step <= CLOSE;
                                             end
                                         end
@@ -381,21 +389,21 @@ module pll_control #(
                                                 else
                                                     band_code <= pair_band;
                                             end
+                                            band_found <= 1'b1;
                                             search_step <= CLOSE;
                                         end
                                     endcase
                                 end
                             end
 
-                            // a write held during the search is checked from the band just found, and otherwise
-                            // the divider restarts for the loop, which closes on the next cycle
+                            // a write held during the search goes back to the ring start, to be checked from
+                            // the band just found, and otherwise the divider restarts for the loop, which closes
+                            // on the next cycle
                             default: begin
-                                if (pending && !manual_band) begin
-                                    pending <= 1'b0;
-                                    divide <= pending_divide;
-                                    band_code <= predict_band(band_code, divide, pending_divide);
-                                    retry_search <= 1'b1;
-                                    search_step <= CHECK;
+                                if (pending) begin
+                                    step_count <= '0;
+                                    start_check <= band_found && !manual_band;
+                                    search_step <= RING_START;
                                 end else if (divider_reset_b) begin
                                     divider_reset_b <= 1'b0;
                                 end else begin
@@ -428,6 +436,7 @@ module pll_control #(
                         end
                     end else if (lock && !frequency_change) begin
                         retry_search <= 1'b0;
+                        band_found <= 1'b1;
                         state <= LOCKED;
                     end else if (close_loop && !manual_band) begin
                         if (acquire_cycles == 9'(ACQUIRE_TIMEOUT_CYCLES - 1)) begin
@@ -436,6 +445,7 @@ module pll_control #(
                                 retry_search <= 1'b0;
                                 loop_closed <= 1'b0;
                                 search_step <= BINARY;
+                                band_found <= 1'b0;
                                 band_code <= 4'b1000;
                                 search_bit <= 2'd3;
                                 slow_count <= '0;
@@ -443,6 +453,8 @@ module pll_control #(
                                 window_count <= '0;
                                 state <= SEARCH;
                             end else begin
+                                loop_closed <= 1'b0;
+                                band_found <= 1'b0;
                                 state <= FAILED;
                             end
                         end else begin
@@ -458,45 +470,22 @@ module pll_control #(
                         search_after_wake <= state == FAILED;
                         state <= STANDBY;
                     end else if (take_divide) begin
-                        pending <= 1'b0;
-                        divide <= pending_divide;
+                        loop_closed <= 1'b0;
                         frequency_change <= 1'b1;
-                        lock_lost <= 1'b0;
-                        window_cycle <= '0;
-                        window_count <= '0;
-                        if (manual_band) begin
-                            state <= ACQUIRE;
-                        end else if (state == FAILED) begin
-                            loop_closed <= 1'b0;
-                            band_code <= 4'b1000;
-                            search_bit <= 2'd3;
-                            slow_count <= '0;
-                            search_step <= BINARY;
-                            state <= SEARCH;
-                        end else begin
-                            loop_closed <= 1'b0;
-                            band_code <= predict_band(band_code, divide, pending_divide);
-                            retry_search <= 1'b1;
-                            search_step <= CHECK;
-                            state <= SEARCH;
-                        end
+                        step_count <= '0;
+                        start_check <= band_found && !manual_band;
+                        search_step <= RING_START;
+                        state <= SEARCH;
                     end else if (state == LOCKED) begin
                         if (open_loop) begin
                             state <= ACQUIRE;
                         end else if (!lock) begin
+                            // a lost lock re-acquires in its band from the filter as it stands, so a supply step
+                            // never sends the running tile through a search from band 8
                             lock_lost <= 1'b1;
-                            if (manual_band) begin
-                                state <= ACQUIRE;
-                            end else begin
-                                loop_closed <= 1'b0;
-                                window_cycle <= '0;
-                                window_count <= '0;
-                                band_code <= 4'b1000;
-                                search_bit <= 2'd3;
-                                slow_count <= '0;
-                                search_step <= BINARY;
-                                state <= SEARCH;
-                            end
+                            acquire_cycles <= '0;
+                            retry_search <= !manual_band;
+                            state <= ACQUIRE;
                         end
                     end
                 end
@@ -513,7 +502,8 @@ module pll_control #(
                         run <= 1'b1;
                         if (search_after_wake || pending) begin
                             search_after_wake <= 1'b0;
-                            retry_search <= pending;
+                            retry_search <= 1'b0;
+                            start_check <= 1'b0;
                             search_step <= RING_START;
                             state <= SEARCH;
                         end else begin
@@ -525,6 +515,34 @@ module pll_control #(
 
                 default: state <= RESET;
             endcase
+
+            // registers
+            // a write in the same cycle as a sequencer step wins, so it is placed after the sequencer
+            if (write_divide) begin
+                if (!divide_in_range) begin
+                    divide_error <= 1'b1;
+                end else begin
+                    divide_error <= 1'b0;
+                    if (ring_running || state == STANDBY) begin
+                        pending_divide <= reg_write_data[3:0];
+                        pending <= reg_write_data[3:0] != divide_next;
+                    end else begin
+                        divide <= reg_write_data[3:0];
+                        pending_divide <= reg_write_data[3:0];
+                    end
+                end
+            end
+
+            if (write_mode) begin
+                standby <= reg_write_data[0];
+                manual_band <= reg_write_data[1];
+                open_loop <= reg_write_data[2];
+            end
+
+            if (reg_write && reg_address == ADDRESS_BAND && manual_band) begin
+                band_code <= reg_write_data[3:0];
+                band_found <= 1'b0;
+            end
         end
     end
 
@@ -560,7 +578,7 @@ module pll_control #(
             lock <= 1'b0;
             good_cycles <= '0;
             outside_cycles <= '0;
-        end else if (!pfd_enable || !enable_delay[1] || frequency_change) begin
+        end else if (!close_loop || !pfd_enable || !enable_delay[1] || frequency_change) begin
             lock <= 1'b0;
             good_cycles <= '0;
             outside_cycles <= '0;

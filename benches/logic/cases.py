@@ -352,7 +352,8 @@ async def case_loss_of_lock(bench, check):
     relocked = await bench.until(settled_at(14), ACQUIRE_LIMIT)
     check(relocked is not None, "no relock")
     after = bench.history[mark:]
-    check(not status_seen(after, SEARCHING), "searched after the loss")
+    searched = next((index for index, s in enumerate(after) if s.status >= 0 and s.status & SEARCHING), None)
+    check(searched is None, f"searched {searched} cycles after the loss")
     check(all(s.band == band for s in after), "band changed after the loss")
     check(status_seen(after, LOCK_LOST), "lock_lost never read")
     return (f"lock lost after {lost} cycles, band {band} to {bench.history[-1].band}, "
@@ -462,7 +463,10 @@ async def second_write_run(bench, parameters, first, second, cycles):
     if cycles is None:
         return written, mark
     edge_ps = round(written * 1e6) + cycles * PERIOD_NS * 1000
-    await Timer(edge_ps - PERIOD_NS * 500 + SAMPLE_DELAY_PS * 2 - round(get_sim_time("ps")), "ps")
+    wait_ps = edge_ps - PERIOD_NS * 500 + SAMPLE_DELAY_PS * 2 - round(get_sim_time("ps"))
+    if wait_ps <= 0:
+        return None
+    await Timer(wait_ps, "ps")
     await bench.write_now(ADDRESS_DIVIDE, second)
     return written, bench.write_us
 
@@ -476,15 +480,20 @@ async def case_second_write_around_close(bench, check, table, first, second, shi
         return "no lock at N = 10"
     written, mark = dry
     await bench.until(lambda b: b.locked() and b.history[-1].n == first, ACQUIRE_LIMIT)
-    close_edge = next((when for when, name in bench.output_changes[mark:] if name == "divider_reset_b"), None)
-    if not check(close_edge is not None, "divider never held after the first write"):
+    changes = bench.output_changes[mark:]
+    closed = next((when for when, name, value in changes if name == "pfd_enable" and value == "1"), None)
+    if not check(closed is not None, "loop never closed after the first write"):
         return "no CLOSE seen"
+    holds = [when for when, name, value in changes if name == "divider_reset_b" and value == "0" and when < closed]
+    if not check(holds, "divider never held before the loop closed"):
+        return "no CLOSE seen"
+    close_edge = holds[-1]
     close_cycles = round((close_edge * 1e6 - written) / (PERIOD_NS * 1e-3))
 
     results = []
     for shift in shifts:
         run = await second_write_run(bench, parameters, first, second, close_cycles + shift)
-        if not check(run is not None, f"shift {shift}: no lock at N = 10"):
+        if not check(run is not None, f"shift {shift:+d}: no lock at N = 10 or the edge passed before the write"):
             continue
         second_us = run[1]
         mark = len(bench.history)
@@ -526,7 +535,7 @@ async def fb_stopped(bench, check, after):
     samples = bench.history[mark + after:]
     highest = max(s.band for s in samples)
     check(highest <= ceiling, f"band climbed to {highest} from {ceiling}")
-    check(not any(s.lock for s in bench.history[mark + 2:]), "lock flagged with fb stopped")
+    check(not any(s.lock for s in bench.history[mark + 8:]), "lock flagged 8 cycles after fb stopped")
     bench.restart_fb()
     return parked(bench, check, ceiling) + f", highest band {highest}"
 

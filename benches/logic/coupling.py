@@ -203,7 +203,7 @@ class AnalogSide:
             await signal.value_change
             now = get_sim_time("ps") * 1e-12
             self.changed[name] = now
-            self.output_changes.append((now, name))
+            self.output_changes.append((now, name, str(signal.value)))
 
     async def reset(self, cycles=5):
         await FallingEdge(self.dut.ref_clk)

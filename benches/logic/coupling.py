@@ -17,6 +17,10 @@ ADDRESS_DIVIDE, ADDRESS_MODE, ADDRESS_BAND, ADDRESS_STATUS = range(4)
 STANDBY, MANUAL_BAND, OPEN_LOOP = 1, 2, 4
 LOOP_OUTPUTS = ("run", "divider_reset_b", "band", "n", "pfd_enable", "pump_enable", "preset")
 
+# the ring's rate is held over each piece of a half cycle; the relock run of the model bench at typical read
+# 1.31 us with 4 or 16 pieces, 1.45 us with one and 0.87 us with one piece a whole cycle
+PIECES = 4
+
 
 class UnknownOutput(Exception):
     pass
@@ -83,6 +87,8 @@ class EdgeTimedLoop(AnalogLoop):
     reference edge and the fb edges near it fall inside the half that starts at the falling edge.
     """
 
+    cycle_error = None
+
     def take_controls(self, controls, changed):
         old = self.controls
         if controls.run and not old.run:
@@ -103,12 +109,23 @@ class EdgeTimedLoop(AnalogLoop):
 
     def half_step(self, controls, changed, end, reference=None):
         """Advance to end under the given controls; the half with the reference edge starts a cycle."""
-        parameters = self.parameters
         self.take_controls(controls, changed)
-        start = self.time
         if reference is not None:
             self.cycle_error = None
+        start = self.time
+        fb_edges = []
+        for piece in range(1, PIECES + 1):
+            stop = start + (end - start) * piece / PIECES
+            fb_edges += self._piece(controls, stop, reference if reference is not None and reference < stop
+                                    and reference >= self.time else None)
 
+        error = self.cycle_error
+        in_window = error is not None and abs(error) < self.parameters["window_s"] and self.pfd_state == 0
+        return Cycle(fb_edges, in_window, error)
+
+    def _piece(self, controls, end, reference):
+        parameters = self.parameters
+        start = self.time
         fb_edges = []
         for edge in self._fb_edges(start, end):
             if self.pending_drops > 0:
@@ -155,10 +172,7 @@ class EdgeTimedLoop(AnalogLoop):
         self.filter.clamp(0.0, parameters["vdd_v"])
         self._follow(0.0)
         self.time = end
-
-        error = getattr(self, "cycle_error", None)
-        in_window = error is not None and abs(error) < parameters["window_s"] and self.pfd_state == 0
-        return Cycle(fb_edges, in_window, error)
+        return fb_edges
 
 
 class AnalogSide:

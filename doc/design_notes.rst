@@ -2093,3 +2093,64 @@ Pump fault reran the model bench at every corner
    `signoff sim signoff/pll.toml model --corner slow` (SPICE_WORKERS=3, schematic) on a copy of 9fa07cf
    with the new row and the patch applied read 75.31 and missed the row (peaking at N = 14 missed too,
    at 1.549 dB), and on the benches as they stand, without the patch, read 35.37 and met it.
+
+Logic bench
+-----------
+
+The logic bench (tclsh benches/logic/run.tcl) runs pll_control in Icarus under cocotb and closes its
+loops around the time-domain model. The model is stepped in half cycles, each from just after a clock
+edge to just after the next, and every output of pll_control that drives the analog side is taken from
+the instant it changed. The cases below were added for the design review of the calibrating loop.
+
+=======================================  =======  =======================================================
+Case                                     Finding  Checks
+=======================================  =======  =======================================================
+write_at_ring_start_cycle_0 to _3        T6       write of 14 taken at each ring start cycle of a cold
+                                                  start at N = 10: lock in the nearest band, never failed
+standby_in_search_window_1_then_write,   T6       standby in a counting window, write of 14, wake: lock
+standby_in_search_window_2_then_write             in the nearest band, loop closed only in that band
+second_write_around_close_fast_8_7,      T7       second write two cycles either side of the edge where
+second_write_around_close_typical_8_14            the close holds the divider: no window on a held
+                                                  divider, nearest band, settled within 10 us
+fb_stopped_in_lock, _in_search,          T8       fb stops: failed, loop open, filter preset, band not
+_in_acquisition                                   climbing, clock at the kept band's vmid
+rewrite_same_n_in_lock                   T10      write of the N in use: lock, band and loop unchanged
+no_lock_in_failed                        T10      fb stops in acquisition until failed, then returns:
+                                                  lock never flagged with failed or error set
+loss_of_lock                             T3       vctrl at ground for 50 cycles after the loss: no
+                                                  search, band kept, lock back
+supply_step_typical_n14, _slow_n14,      T3       ring stepped by supply_drop_step_pct and back in lock:
+_fast_n14                                         band kept, no search, lock back within 5 us, ring at
+                                                  most 5% above its target
+cold_start_target_below_band_0_n14,      T9       target 6% beyond the end band's vmid
+cold_start_target_above_band_15_n7
+=======================================  =======  =======================================================
+
+The supply-step cases read tests/cases/supply_steps.json, which is generated from the tuning runs at the
+three corners (`signoff sim signoff/pll.toml tuning --corner X`, then
+`python3 -m benches.logic.supply_steps`). The ring's whole table is scaled by the figure, so the step is
+taken at every vctrl and band alike. Where the file is missing, those three cases fail.
+
+Edge order was not seen
+   The coupling sampled every output once a cycle, 100 ps after the falling edge, and took a divider
+   restart to have happened on the rising edge before. A copy of pll_control with divider_reset_b on the
+   falling edge passed every case (design review T9). With each output taken from its own edge, the
+   planted bug tests/faults/logic_divider_falling_edge.patch fails standby_100us_125c, whose first
+   comparison after wake reads 11.71 ns against 1.74 ns on the design.
+
+End bands never read a count off 64
+   The end-band cases put the target exactly at band 0's or band 15's vmid, so the window counted 64 and
+   the branch for an end band read on the wrong side never ran. The cases with the target 6% beyond the
+   end band stay beside them. The planted bug tests/faults/logic_band_15_fails.patch (band 15 read too
+   slow ends in failed) passes cold_start_target_at_band_15_n7 and fails
+   cold_start_target_above_band_15_n7. tests/test_logic_bench_faults.py runs the bench on a copy with
+   each patch applied, and checks that the case fails there and passes on a copy without it.
+
+Ring rate held over a whole cycle
+   The model holds the ring's rate over each step, and the filter's ripple after a pump pulse decays in
+   about one reference cycle (R * C1 * C2 / (C1 + C2) is 21.5 ns), so the step length moved the loop's
+   settling. The relock run of benches/logic/model_runs.tcl on tests/cases/model_typical.json read
+   0.87 us with one step a cycle, 1.45 us with one step a half cycle, and 1.31 us with four or sixteen
+   steps a half cycle (n_step 6.35, 6.61 and 6.53 us). The coupling takes four steps a half cycle. The
+   model bench's relock_us and n_step_us come from the same coupling, so they move by about as much at
+   each corner.

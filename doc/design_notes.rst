@@ -2102,29 +2102,29 @@ loops around the time-domain model. The model is stepped in half cycles, each fr
 edge to just after the next, and every output of pll_control that drives the analog side is taken from
 the instant it changed. The cases below were added for the design review of the calibrating loop.
 
-=======================================  =======  =======================================================
-Case                                     Finding  Checks
-=======================================  =======  =======================================================
-write_at_ring_start_cycle_0 to _3        T6       write of 14 taken at each ring start cycle of a cold
-                                                  start at N = 10: lock in the nearest band, never failed
-standby_in_search_window_1_then_write,   T6       standby in a counting window, write of 14, wake: lock
-standby_in_search_window_2_then_write             in the nearest band, loop closed only in that band
-second_write_around_close_fast_8_7,      T7       second write two cycles either side of the edge where
-second_write_around_close_typical_8_14            the close holds the divider: no window on a held
-                                                  divider, nearest band, settled within 10 us
-fb_stopped_in_lock, _in_search,          T8       fb stops: failed, loop open, filter preset, band not
-_in_acquisition                                   climbing, clock at the kept band's vmid
-rewrite_same_n_in_lock                   T10      write of the N in use: lock, band and loop unchanged
-no_lock_in_failed                        T10      fb stops in acquisition until failed, then returns:
-                                                  lock never flagged with failed or error set
-loss_of_lock                             T3       vctrl at ground for 50 cycles after the loss: no
-                                                  search, band kept, lock back
-supply_step_typical_n14, _slow_n14,      T3       ring stepped by supply_drop_step_pct and back in lock:
-_fast_n14                                         band kept, no search, lock back within 5 us, ring at
-                                                  most 5% above its target
-cold_start_target_below_band_0_n14,      T9       target 6% beyond the end band's vmid
-cold_start_target_above_band_15_n7
-=======================================  =======  =======================================================
+=====================================  =======  =========================================================
+Case                                   Finding  Checks
+=====================================  =======  =========================================================
+write_at_ring_start_cycle_*            T6       write of 14 taken at each ring start cycle of a cold start
+                                                at N = 10: lock in the nearest band, never failed
+standby_in_search_window_*_then_write  T6       standby in a counting window, write of 14, wake: lock in
+                                                the nearest band, loop closed only in that band
+second_write_around_close_*            T7       second write up to two cycles either side of the edge
+                                                where the close holds the divider: no window on a held
+                                                divider, nearest band, settled within 10 us
+fb_stopped_in_*                        T8       fb stops in lock, search or acquisition: failed, loop
+                                                open, filter preset, band not climbing, clock at the
+                                                kept band's vmid
+rewrite_same_n_in_lock                 T10      write of the N in use: lock, band and loop unchanged
+no_lock_in_failed                      T10      fb stops in acquisition until failed, then returns: lock
+                                                never flagged with failed or error set
+loss_of_lock                           T3       vctrl at ground for 50 cycles after the loss: no search,
+                                                band kept, lock back
+supply_step_*_n14                      T3       ring stepped by supply_drop_step_pct and back in lock:
+                                                band kept, no search, lock back within 5 us, ring at
+                                                most 5% above its target
+cold_start_target_*_band_*             T9       target 6% below band 0 or above band 15 at vmid
+=====================================  =======  =========================================================
 
 The supply-step cases read tests/cases/supply_steps.json, which is generated from the tuning runs at the
 three corners (`signoff sim signoff/pll.toml tuning --corner X`, then
@@ -2151,6 +2151,8 @@ Ring rate held over a whole cycle
    about one reference cycle (R * C1 * C2 / (C1 + C2) is 21.5 ns), so the step length moved the loop's
    settling. The relock run of benches/logic/model_runs.tcl on tests/cases/model_typical.json read
    0.87 us with one step a cycle, 1.45 us with one step a half cycle, and 1.31 us with four or sixteen
-   steps a half cycle (n_step 6.35, 6.61 and 6.53 us). The coupling takes four steps a half cycle. The
-   model bench's relock_us and n_step_us come from the same coupling, so they move by about as much at
-   each corner.
+   steps a half cycle (n_step 6.35, 6.61 and 6.53 us, pll_control of 73f72e0). The coupling takes four
+   steps a half cycle. The model bench's relock_us and n_step_us come from the same coupling, so they
+   move by about as much at each corner. With four steps a half cycle, loss_of_lock on the mended
+   pll_control relocks 4.02 us after vctrl is released, within the acquisition time-out and without a
+   search.

@@ -807,7 +807,10 @@ Lost lock searched from band 8
    the window and by a missing fb edge, and then holds the window low until failed. The design before
    this change failed six of its checks. The logic bench case loss_of_lock holds vctrl at ground for 50
    cycles, and it still sees a search after the loss, so the loop did not recover in its band within the
-   time-out there.
+   time-out there. The open_loop bit left the same gap. Locked with open_loop set, the sequencer went to
+   the acquisition with its time-out count and retry_search as lock had left them, so an acquisition that
+   failed after the loop closed again ended in failed without a search. Leaving lock by open_loop now
+   starts the time-out count afresh and sets retry_search, as a lost lock does.
 
 Rewrite of the N in use opened the loop
    A write of the N in use was taken like any other, so the loop opened, the filter was preset and a

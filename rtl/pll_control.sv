@@ -478,6 +478,8 @@ module pll_control #(
                         state <= SEARCH;
                     end else if (state == LOCKED) begin
                         if (open_loop) begin
+                            acquire_cycles <= '0;
+                            retry_search <= !manual_band;
                             state <= ACQUIRE;
                         end else if (!lock) begin
                             // a lost lock re-acquires in its band from the filter as it stands, so a supply step

@@ -111,6 +111,22 @@ module relock_test;
               $sformatf("error %b search seen %b", error, search_seen));
         watching = 1'b0;
 
+        // an open loop excursion, after which the window never comes back
+        restart_from_reset();
+        wait_cycles_until_lock(2000);
+        repeat (40) @(posedge ref_clk);
+        write_register(2'd1, 8'h04);
+        repeat (20) @(posedge ref_clk);
+        check("open_loop_clears_lock", !lock && !pfd_enable, $sformatf("lock %b pfd %b", lock, pfd_enable));
+        start_watch();
+        window_good = 1'b0;
+        write_register(2'd1, 8'h00);
+        lost_cycle = cycle_count;
+        while (!error && cycle_count - lost_cycle < 2000) @(posedge ref_clk);
+        watching = 1'b0;
+        check("open_loop_search_before_failed", error && search_seen, $sformatf("error %b search seen %b", error,
+                                                                               search_seen));
+
         $display("DONE %0d passed, %0d failed", passed, failed);
         $finish;
     end

@@ -792,7 +792,7 @@ Dead divider read as a slow ring
    climbed to band 15. Failed then kept the loop closed, and the pump drove vctrl to the rail (design
    review T8). A window with no fb edge now ends the search in failed with the band as it stands, and
    failed opens the loop and presets the filter, so the ring parks at that band's vmid. Lock is cleared
-   on the edge where the loop opens, so it can no longer rise in failed. The Icarus test
+   on the falling edge where the PFD is disabled, so it can no longer rise in failed. The Icarus test
    divider_fault_test stops fb in the search, in lock and in acquisition. The design before this change
    failed all seven of its checks that follow the stop.
 

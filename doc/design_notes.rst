@@ -2121,6 +2121,8 @@ fb_stopped_in_*                        T8       fb stops in lock, search or acqu
 rewrite_same_n_in_lock                 T10      write of the N in use: lock, band and loop unchanged
 no_lock_in_failed                      T10      fb stops in acquisition until failed, then returns: lock
                                                 never flagged with failed or error set
+n_changes_with_divider_held            T10      writes in lock, automatic and in manual band mode: n
+                                                changes only while the divider is held or the ring stops
 loss_of_lock                           T3       vctrl at ground for 50 cycles after the loss: no search,
                                                 band kept, lock back
 supply_step_*_n14                      T3       ring stepped by supply_drop_step_pct and back in lock:

@@ -7,8 +7,9 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from benches.logic.coupling import (ACQUIRE_LIMIT, ADDRESS_DIVIDE, ADDRESS_MODE, PERIOD_NS, SAMPLE_DELAY_PS, STANDBY,
-                                    AnalogSide, load, lock_at, nearest_bands, scaled, vmid_frequency, voltage_for)
+from benches.logic.coupling import (ACQUIRE_LIMIT, ADDRESS_DIVIDE, ADDRESS_MODE, MANUAL_BAND, PERIOD_NS,
+                                    SAMPLE_DELAY_PS, STANDBY, AnalogSide, load, lock_at, nearest_bands, scaled,
+                                    vmid_frequency, voltage_for)
 from benches.logic.measure import longest_run, overshoot_pct, relock_time, settled_since
 from benches.logic.supply_steps import load_steps
 
@@ -645,6 +646,37 @@ async def case_supply_step(bench, check, table):
     return f"ring step {step_pct:+.2f}% in band {band}; " + ", ".join(results)
 
 
+def divider_held_at(changes, when):
+    """True where the divider was held or the ring stopped just before the given instant."""
+    levels = {"divider_reset_b": "0", "run": "0"}
+    for time, name, value in changes:
+        if time >= when:
+            break
+        if name in levels:
+            levels[name] = value
+    return levels["divider_reset_b"] != "1" or levels["run"] != "1"
+
+
+async def case_n_changes_with_divider_held(bench, check):
+    # n reaches the divider as its modulus, so it changes only while the divider is held
+    await bench.restart(corner("typical"))
+    if not await lock_at(bench, check, 10):
+        return "no lock at N = 10"
+    await bench.write(ADDRESS_DIVIDE, 14)
+    check(await bench.until(lambda b: b.locked() and b.history[-1].n == 14, ACQUIRE_LIMIT) is not None,
+          "no lock at N = 14")
+    await bench.write(ADDRESS_MODE, MANUAL_BAND)
+    await bench.cycles(10)
+    await bench.write(ADDRESS_DIVIDE, 13)
+    await bench.cycles(400)
+    check(bench.history[-1].n == 13, f"n {bench.history[-1].n} after a write of 13 in manual band mode")
+    changes = bench.output_changes
+    moves = [time for time, name, _ in changes if name == "n"]
+    running = [time for time in moves if not divider_held_at(changes, time)]
+    check(not running, f"n changed {len(running)} of {len(moves)} times with the divider running")
+    return f"n changed {len(moves)} times, {len(running)} with the divider running"
+
+
 def cases():
     typical = corner("typical")
     s2_scale = scale_to_band(typical, 2, 7, 0.7)
@@ -698,6 +730,7 @@ def cases():
         ("fb_stopped_in_acquisition", case_fb_stopped_in_acquisition),
         ("rewrite_same_n_in_lock", case_rewrite_same_n),
         ("no_lock_in_failed", case_no_lock_in_failed),
+        ("n_changes_with_divider_held", case_n_changes_with_divider_held),
     ]
     table += [(f"supply_step_{name}_n14", lambda b, c, name=name: case_supply_step(b, c, name))
               for name in ("typical", "slow", "fast")]

@@ -16,7 +16,6 @@ from benches.logic.supply_steps import load_steps
 CASES = Path(os.environ.get("LOGIC_CASES", Path(__file__).resolve().parents[2] / "tests" / "cases"))
 SUPPLY_STEPS = Path(os.environ.get("SUPPLY_STEPS", CASES / "supply_steps.json"))
 LOCK_WINDOW_CYCLES = 32
-ACQUIRE_WINDOWS = 8
 COUNT_WINDOW_CYCLES = 80
 RING_START_CYCLES = 4
 LOCK_BACK_US = 5.0

@@ -22,6 +22,7 @@ set steps_per_cycle 50
 set margin 1.15
 set modulus 7
 set supply_step_pct 1.0
+set supply_drop_pct 5.0
 set targets {700e6 350e6}
 set hot {125 1.89}
 set cold {-40 1.71}
@@ -321,7 +322,11 @@ if {$part eq "grid"} {
     foreach tag {pl ph} supply [list [expr {1.0 - $step}] [expr {1.0 + $step}]] {
         lappend items [list $tag [point $tag $chosen $v700 $supply [lindex $targets 0]]]
     }
-    incr transients 2
+
+    # the same ring after a 5% drop of the supply, which a running tile must ride through in lock
+    set drop [expr {1.0 - $supply_drop_pct / 100.0}]
+    lappend items [list pd [point pd $chosen $v700 $drop [lindex $targets 0]]]
+    incr transients 3
     set cycles 3
 
     # the divider at 30% above the ring's highest frequency, driven by a clean clock, and the control
@@ -342,6 +347,7 @@ if {$part eq "grid"} {
     set power700 [dict get $control power_w]
     set f_minus [lindex [result $text pl] 0]
     set f_plus [lindex [result $text ph] 0]
+    set f_drop [lindex [result $text pd] 0]
     foreach band [lsort -unique -integer $used] {
         lassign $controls v0 v3 v6
         lassign $curve($band) f0 f3 f6
@@ -354,6 +360,8 @@ if {$part eq "grid"} {
     # figures
     print_figure pushing_pct_per_pct [pushing_pct_per_pct $f_minus $f700 $f_plus $supply_step_pct]
     print_figure push_settle_ns [expr {$push_settle * 1e9}]
+    print_figure supply_drop_pct $supply_drop_pct
+    print_figure supply_drop_step_pct [supply_step_pct $f700 $f_drop]
     print_figure control_tau_ns [dict get $control control_tau_ns]
     print_figure control_gain_mhz_per_v [dict get $control control_gain_mhz_per_v]
     print_figure settle_error_pct [expr {abs([dict get $control settle_error_pct])}]

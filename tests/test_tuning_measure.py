@@ -83,6 +83,15 @@ def test_pushing_known_answer_and_magnitude():
         tcl("pushing_pct_per_pct 99e6 0 101e6 1.0")
 
 
+def test_supply_step_known_answer_and_sign():
+    assert float(tcl("puts [supply_step_pct 700e6 690e6]")) == pytest.approx(-1.428571, rel=1e-5)
+    assert float(tcl("puts [supply_step_pct 690e6 700e6]")) == pytest.approx(1.449275, rel=1e-5)
+    with pytest.raises(RuntimeError):
+        tcl("supply_step_pct 700e6 0")
+    with pytest.raises(RuntimeError):
+        tcl("supply_step_pct -1 700e6")
+
+
 def test_divider_count_check():
     period = 1e-9
     good = " ".join(str(5e-9 + 7e-9 * k) for k in range(5))

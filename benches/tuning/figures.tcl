@@ -35,6 +35,14 @@ proc pushing_pct_per_pct {f_low f_nominal f_high step_pct} {
     return [expr {abs($f_high - $f_low) / $f_nominal * 100.0 / (2.0 * $step_pct)}]
 }
 
+# signed change of frequency, in percent, where the supply steps with vctrl held
+proc supply_step_pct {f_before f_after} {
+    if {$f_before <= 0 || $f_after <= 0} {
+        error "a supply step needs two positive frequencies"
+    }
+    return [expr {($f_after / $f_before - 1.0) * 100.0}]
+}
+
 # 1 when every interval between successive fb edges is the modulus times the clock period
 proc counts_ok {fb_edges clock_period modulus} {
     if {[llength $fb_edges] < 2 || $clock_period <= 0} { return 0 }

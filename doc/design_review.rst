@@ -356,10 +356,16 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
        from vdd. In the time-domain model the phase error stays outside the PFD's window for 35 to 74
        cycles at N = 14, lock is cleared, and pll_control searches again from band 8 while the tile runs.
      - major
-     - Open. A lost lock must re-acquire in the band it has, and a row of the project's own must hold
-       lock through a 5% supply step at N = 14.
-     - Not built yet: the logic-bench supply-step cases, the model bench's supply-step rows and the
-       third transistor deck. Listed in signoff/pending.
+     - A lost lock re-acquires in the band it has, from the filter as it stands, and searches only
+       after the acquisition time-out. status keeps lock_lost until it is read. The tuning bench prints
+       the ring's step for a 5% drop of the supply with vctrl held (supply_drop_step_pct): -2.96%,
+       -5.29% and +0.002% at typical, slow and fast (signoff sim of tuning at f9acc84, schematic).
+     - The Icarus check relock_test, the logic bench's loss_of_lock, and its supply-step cases at the
+       three corners under the row logic_supply_step, fed those steps through tests/cases/supply_steps.json
+       (python3 -m benches.logic.supply_steps). Typical and fast pass. At slow the loop keeps band 10 and
+       relocks within 2.54 us, but on the step back up the ring runs 5.58% above its target against 5%,
+       so the row is open in signoff/pending. The model bench's supply-step rows and the third
+       transistor deck are not built yet.
    * - T4
      - Standby drew 383.5 uA at typical (.op): the oscillator's bias 270 uA, the charge pump 90 uA and
        bias_startup 23 uA, although bias_ok returns within 86 ns and relock takes about 1 us.
@@ -385,3 +391,51 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
      - The CI run of 73f72e0 took 2077 s on a quiet 8-core machine: 1852 s for the benches and 159 s
        for the faults, with every bench under 531 s, a third of its time-out being 600 s. The 30 minutes
        that the specification aims at are not reached (bench_time in signoff/pending).
+   * - T6
+     - A divide write of 14 taken in the first three cycles of RING_START at a cold start was predicted
+       from the reset band 8, never calibrated, stepped to band 12 and timed out into failed with the
+       clock at 812.9 MHz against 700 MHz.
+     - critical
+     - A held write uses the predicted band only from a band found at the running N, and otherwise
+       after a full search. Every path that uses a prediction sets retry_search.
+     - Icarus checks cold_write_at_step_0 to _3_searches and write_in_standby_from_search_searches; the
+       logic bench's write_at_ring_start_cycle_0 to _3 and standby_in_search_window_1 and _2_then_write.
+   * - T7
+     - A second write taken on the first CLOSE cycle made the check and pair windows count a divider
+       held in reset, so the loop settled 19.7 us after the write against 8.2 us.
+     - major
+     - Every held write goes through the ring start, so n changes only with the divider held and every
+       counting window runs with the divider released.
+     - Icarus checks second_write_at_close_-2 to _2 and n_changes_with_divider_held; the logic bench's
+       second_write_around_close_fast_8_7 and _typical_8_14.
+   * - T8
+     - With fb stopped in lock the search climbed to band 15 and failed kept the loop closed, so the
+       ring ran at 1239.5 MHz with vctrl at the rail.
+     - major
+     - A window with no fb edge is a divider fault and ends the search in failed. failed opens the loop
+       and presets the filter, so the clock parks at the kept band's vmid, and lock is never flagged
+       there.
+     - The Icarus check divider_fault_test (fb stopped in search, lock and acquisition) and
+       lock_detector_test's failed_holds; the logic bench's fb_stopped_in_lock, _in_search and
+       _in_acquisition.
+   * - T9
+     - The logic bench sampled every output once a cycle and put the end-band targets exactly at band
+       15's and band 0's vmid, so a copy with divider_reset_b on the falling edge and a copy in which band
+       15 read too slow went to failed both passed every case.
+     - major
+     - The time model is stepped in half cycles with each output taken from the instant it changed, and
+       new end-band cases put the target 6% beyond band 0 and band 15. Standby tri-states the pump and
+       holds the PFD in reset at least one edge before run and divider_reset_b fall.
+     - tests/test_logic_bench_faults.py applies tests/faults/logic_divider_falling_edge.patch and
+       tests/faults/logic_band_15_fails.patch to copies and sees the bench miss standby_100us_125c and
+       cold_start_target_above_band_15_n7, which pass on a clean copy; the Icarus check
+       standby_order_test covers the output order at standby entry from every state and at wake.
+   * - T10
+     - A write of the N in use preset the filter and dropped lock for 4.94 us, lock could rise in
+       failed, and n changed on the edge where the divider loaded its modulus.
+     - minor
+     - A write equal to the N in use changes nothing and cancels a held write, lock is never flagged in
+       failed, and n changes only with the divider held.
+     - Icarus checks equal_write_changes_nothing, held_write_of_n_in_use and
+       n_changes_with_divider_held; the logic bench's rewrite_same_n_in_lock, no_lock_in_failed and
+       n_changes_with_divider_held.

@@ -39,6 +39,14 @@ if {$declared eq "" || $failures eq "" || [llength $listed] != $declared || $fai
 }
 puts "missed cases: [expr {[llength $failed_names] ? [join $failed_names] : {none}}]"
 
+# the supply-step cases answer a row of their own
+set supply_failures [llength [lsearch -all -glob $failed_names supply_step_*]]
+set supply_cases [llength [lsearch -all -glob $listed supply_step_*]]
+if {$supply_cases == 0 && ![info exists env(LOGIC_ONLY)]} {
+    puts "logic bench: no supply-step case ran"
+    exit 1
+}
+
 # reset test in icarus, counting samples with an unknown output
 set image [file join $build_dir reset_test.vvp]
 file delete $image
@@ -59,6 +67,7 @@ foreach line [split $reset_log "\n"] {
     if {[string match "FAIL *" $line] || [string match "unknown output*" $line]} {puts "reset test: $line"}
 }
 
-puts "failures = $failures"
+puts "failures = [expr {$failures - $supply_failures}]"
+puts "supply_step_failures = $supply_failures"
 puts "unknown_outputs = $unknown"
 puts "wall_time_s = [format %.1f [expr {([clock milliseconds] - $started) / 1000.0}]]"

@@ -147,8 +147,22 @@ Every source is shaped by the loop fitted at the corner:
 doc/plots/phase_noise_typical.png shows the spectra by source from the same run (model/plot_phase_noise.py
 from its phase_noise.csv). The jitter part of the model bench took 247 s of wall time.
 
-Logic from the logic bench (bench logic, pll_control in Icarus with cocotb around the time-domain model):
-every case passes (logic.failures 0), among them cold starts at N = 7 and 14 with the band tables of the three corners and with the target at either end of the band range, the N steps, held and refused writes, standby of 100 us at 125 C and long standby with vctrl at either rail, a divider that drops pulses, false lock, loss of lock, reset in a search and a calibration that cannot succeed. The reset test in Icarus finds no unknown output (logic.unknown_outputs 0). It also checks that standby tri-states the pump before it stops the ring (standby_pump_before_ring) and that a wake restarts the ring before it releases the pump (wake_ring_before_pump).
+Logic from the logic bench (bench logic, pll_control in Icarus with cocotb around the time-domain model,
+stepped in half cycles with each output taken at the instant it changes): all 44 cases of the row
+logic_bench pass (logic.failures 0), among them cold starts at N = 7 and 14 with the band tables of the
+three corners and with the target at either end of the band range and 6% beyond it, the N steps, held
+and refused writes, writes in the first cycles of the search and around the loop's close, a rewrite of
+the N in use, standby of 100 us at 125 C and long standby with vctrl at either rail, a divider that drops
+pulses or stops, false lock, loss of lock (re-acquired in its band), reset in a search and a calibration
+that cannot succeed. Of the three supply-step cases (row logic_supply_step: a 5% drop of the supply and
+its return in lock at N = 14, with each corner's ring step from the tuning bench) typical and fast pass,
+and slow misses: the loop keeps band 10 and relocks within 2.54 us, but on the return the ring runs 5.58%
+above its target against 5% (design review T3, open). The reset test in Icarus finds no unknown output
+(logic.unknown_outputs 0), and the Icarus checks in tests/logic cover the output order at standby entry
+and wake, the dead divider, the lost lock and the divide writes. Two planted copies of pll_control, the
+divider restarted on the falling edge and band 15 read too slow ending in failed, each make the bench
+miss a case (tests/test_logic_bench_faults.py). These figures are from `tclsh benches/logic/run.tcl` by
+hand on the merged logic.
 
 Planted faults, each a patch applied to a copy by signoff: the search keeping the lower band
 (tests/faults/logic_lower_band.patch) against logic_bench, the pump's sources with 2 legs in place of 5

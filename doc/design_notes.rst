@@ -806,8 +806,9 @@ Lost lock searched from band 8
    leaves the flag on the port for at least one whole cycle. The Icarus test relock_test loses lock by
    the window and by a missing fb edge, and then holds the window low until failed. The design before
    this change failed six of its checks. The logic bench case loss_of_lock holds vctrl at ground for 50
-   cycles, and it still sees a search after the loss, so the loop did not recover in its band within the
-   time-out there. The open_loop bit left the same gap. Locked with open_loop set, the sequencer went to
+   cycles. With the model stepped once a cycle it still saw a search, because the loop did not recover
+   within the time-out. With the model stepped four times a half cycle it relocks in its band 4.02 us
+   after vctrl is released, without a search (logic bench below). The open_loop bit left the same gap. Locked with open_loop set, the sequencer went to
    the acquisition with its time-out count and retry_search as lock had left them, so an acquisition that
    failed after the loop closed again ended in failed without a search. Leaving lock by open_loop now
    starts the time-out count afresh and sets retry_search, as a lost lock does.

@@ -33,13 +33,14 @@ Every figure below comes from ngspice simulations of the wire-loaded schematics 
 fitted to them; no block is drawn or extracted yet. The rows of the specification that are not met, or not
 built yet, stand in signoff/pending, which CI prints.
 
-The figures come from the CI run of 73f72e0 (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+The figures come from the CI run of 97cbf6a (`.ci/run` on a clean clone with an empty HOME, 8 cores,
 signoff running three benches at a time, no other simulation beside it), which ended SIGNOFF OPEN for both
-configurations after 35 minutes (2077 s, printed by `.ci/run`): 1852 s for the benches of signoff/pll.toml
-and 159 s for the planted faults. The circuit is that of the CI runs of 929b665 (63 minutes) and b7fcb8a
-(58 minutes); the benches since stop their band runs one spare cycle after the count, the model bench's
-transients take KLU, and the pump fault names a bandwidth row at slow alone, so it reruns one model run in
-place of three. A table or cell that names another run comes from `signoff sim` or `make crossings` by
+configurations after 31 minutes (1883 s, printed by `.ci/run`): 1673 s for the benches of signoff/pll.toml
+and 112 s for the planted faults. The CI run of 73f72e0, before the logic's mends, took 2077 s and printed
+the same analog figures; relock and the N step moved with the logic and its coupling to the time model.
+The circuit is that of the CI runs of 929b665 (63 minutes) and b7fcb8a (58 minutes); the benches since
+stop their band runs one spare cycle after the count, the model bench's transients take KLU, and the pump
+fault names a bandwidth row at slow alone, so it reruns one model run in place of three. A table or cell that names another run comes from `signoff sim` or `make crossings` by
 hand.
 
 Oscillator from the tuning bench (benches/tuning.tcl), with the divider, the clock buffer and 0.5 pF and
@@ -64,7 +65,7 @@ doc/plots/tuning_curves.png shows every band at the three corners from the same 
 | I_unit and g at vmid, with the real pump | 48.8 uA, 27.9 uA/V | 46.3 uA, 23.7 uA/V | 53.6 uA, 33.5 uA/V | 38.7 uA, 24.7 uA/V | |
 | ring power at 700 MHz | 3.58 mW | 3.32 mW | 4.03 mW | 2.80 mW | |
 | band-hold margin, calibrated at one extreme and checked at the other (bench tuning_hold) | -8.42% | -23.49% | -2.75% | | 0% (project's own), unmet |
-| wall time of the tuning bench, of tuning_hold | 304 s, 147 s | 268 s, 144 s | 399 s, 151 s | 265 s | |
+| wall time of the tuning bench, of tuning_hold | 326 s, 106 s | 299 s, 107 s | 417 s, 121 s | 198 s | |
 
 Charge pump from the pump bench (benches/pump.tcl), nominal sample. The offset over the eight mismatch
 samples (26 to 189 ps) is judged by the row pump_offset_mismatch, and the offset at slow and -40 C comes
@@ -90,18 +91,21 @@ the N step run the time-domain model with pll_control in the loop:
 | peaking at N = 7 | 0.87 dB | 1.18 dB | 0.95 dB | 1.5 dB |
 | peaking at N = 14 | 1.00 dB | 0.97 dB | 1.03 dB | 1.5 dB |
 | control pole, longer of the two bands | 3.39 ns | 3.93 ns | 2.79 ns | |
-| relock after 100 us of standby at 125 C | 0.79 us | 1.05 us | 0.79 us | 3 us |
-| N step 10 to 14, band prediction included | 6.65 us | 6.79 us | 5.23 us | 10 us |
+| relock after 100 us of standby at 125 C | 0.79 us | 1.61 us | 1.01 us | 3 us |
+| N step 10 to 14, band prediction included | 6.91 us | 7.25 us | 5.59 us | 10 us |
 | standby supply current (reported) | 1224 uA | 1204 uA | 1314 uA | |
 | of it vco | 1110 uA | 1083 uA | 1184 uA | |
 | standby supply current at 125 C | 1399 uA | 1204 uA | 1725 uA | |
-| wall time (block measurements), at 125 C | 531 s (273 s), 180 s | 276 s (267 s), 186 s | 341 s (332 s), 147 s | |
+| wall time (block measurements), at 125 C | 491 s (230 s), 171 s | 243 s (228 s), 162 s | 318 s (302 s), 134 s | |
 
 The bias stays on in standby, so the five-fold bias draws most of the standby current (design review T4,
 open). The control pole at 350 MHz does not repeat from run to run within about 20% (3.13 ns in the CI run
 begun on 6407109, 3.72 ns in that of 929b665 and 3.39 ns here at typical), and relock at fast moves between
-0.79 and 1.45 us with where the divider's restart falls in the ring's cycle (0.99 us in this run at -40 C,
-where the relock row does not apply; design notes, block measurements longer than the rows read).
+0.79 and 1.45 us with where the divider's restart falls in the ring's cycle (design notes, block
+measurements longer than the rows read). Relock and the N step read 0.79, 1.05 and 0.79 us and 6.65, 6.79
+and 5.23 us in the run of 73f72e0. The logic now holds the divider for every write and the time model is
+stepped in half cycles (design notes, ring rate held over a whole cycle), which moved them to the figures
+above.
 
 Closed loop at N = 14, 700 MHz, from the loop bench in the specification's two-run form (benches/loop.tcl).
 The settling run has a behavioural ring and divider fitted to the corner's own block measurements (the
@@ -122,7 +126,7 @@ reference frequency step:
 | phase-step response, model against transistors | transistor | 9.0% | 8.8% | 3.3% | 20% |
 | frequency-step response, model against transistors | transistor | 11.8% | 3.2% | 14.0% | 20% |
 | ring's control pole and drift before the step | ring run | 2.77 ns, -0.0001% | 3.81 ns, 0.0003% | 2.33 ns, 0.006% | |
-| wall time (block measurements), fewest steps a ring cycle | | 425 s (146 s), 56 | 390 s (135 s), 55 | 525 s (166 s), 60 | |
+| wall time (block measurements), fewest steps a ring cycle | | 382 s (136 s), 56 | 355 s (127 s), 55 | 456 s (150 s), 60 | |
 
 Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 13.7 ps rms against 15 ps (11 ps stretch, missed). It is a
 model estimate (benches/jitter/noise.tcl and model/jitter.py), not a noisy transient. The ring's own
@@ -145,7 +149,7 @@ Every source is shaped by the loop fitted at the corner:
 | total | 13.73 ps |
 
 doc/plots/phase_noise_typical.png shows the spectra by source from the same run (model/plot_phase_noise.py
-from its phase_noise.csv). The jitter part of the model bench took 247 s of wall time.
+from its phase_noise.csv). The jitter part of the model bench took 247 s of wall time (246.5 s in the run of 97cbf6a).
 
 Logic from the logic bench (bench logic, pll_control in Icarus with cocotb around the time-domain model,
 stepped in half cycles with each output taken at the instant it changes): all 44 cases of the row
@@ -161,15 +165,14 @@ above its target against 5% (design review T3, open). The reset test in Icarus f
 (logic.unknown_outputs 0), and the Icarus checks in tests/logic cover the output order at standby entry
 and wake, the dead divider, the lost lock and the divide writes. Two planted copies of pll_control, the
 divider restarted on the falling edge and band 15 read too slow ending in failed, each make the bench
-miss a case (tests/test_logic_bench_faults.py). These figures are from `tclsh benches/logic/run.tcl` by
-hand on the merged logic.
+miss a case (tests/test_logic_bench_faults.py). The bench took 43 s in the CI run.
 
 Planted faults, each a patch applied to a copy by signoff: the search keeping the lower band
 (tests/faults/logic_lower_band.patch) against logic_bench, the pump's sources with 2 legs in place of 5
 (tests/faults/pump_half_legs.patch) against bandwidth_n14_slow (the bandwidth row at N = 14, at the slow
 corner alone so that the fault reruns one model run), and a pump switch's pfet gate on its partner's net
 (tests/faults/pump_switch_gate.patch) against pump_leakage_125c. All three were caught in the same run:
-logic_bench read 12 failures, pump_leakage_125c 6.6 to 8.6 uA against 2 nA, and fref/BW at N = 14 at slow
+logic_bench read 21 failures, pump_leakage_125c 6.6 to 8.6 uA against 2 nA, and fref/BW at N = 14 at slow
 75.3 against at most 40.
 
 Crossings from `make crossings` (schematic, by hand), run once on the design with the band switches in the

@@ -8,14 +8,17 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 corner_name = $(or $(filter typical slow fast,$(1)),$(if $(filter tt,$(1)),typical),$(if $(filter ss,$(1)),slow),$(if $(filter ff,$(1)),fast),$(error unknown corner $(1)))
 
-.PHONY: all netlist crossings vco loop plots test check ring-layout model logic datasheet clean
+.PHONY: all pdk netlist crossings vco loop plots test check ring-layout model logic datasheet clean
 
 all: netlist
 
-netlist: $(NETLISTS)
+pdk:
+	@test -f $(XSCHEMRC) || { echo "PDK_ROOT=$(PDK_ROOT) holds no sky130A kit (no $(XSCHEMRC)); set PDK_ROOT"; exit 1; }
+
+netlist: pdk $(NETLISTS)
 
 # xschem exits 1 with no netlist where HOME has no .xschem folder
-build/cells/%.spice: cells/%.sch
+build/cells/%.spice: cells/%.sch | pdk
 	@mkdir -p build/cells $(HOME)/.xschem
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $< > build/cells/$*.log 2>&1
 	@test -s $@ || { cat build/cells/$*.log; echo "no netlist for $*"; exit 1; }
@@ -23,7 +26,7 @@ build/cells/%.spice: cells/%.sch
 vco: netlist
 	signoff sim signoff/pll.toml tuning --corner $(call corner_name,$(CORNER))
 
-# whole transistor acquisition, outside CI; about an hour a corner
+# whole transistor acquisition, outside CI; about two hours at typical
 loop: netlist
 	tclsh benches/loop/acquisition.tcl $(call corner_name,$(CORNER))
 

@@ -475,6 +475,17 @@ Ring drift at a fixed current changed with process
    two by two unit-diode stack was not tried, and the loop bench was not run on either design
    tried.
 
+Ring step on a supply step, with vmid from vdd
+   vmid is a divider from vdd (0.47 of it), and the converter compares the held vctrl with it, so a step
+   of the supply moves I_unit as well as the ring's own swing. The tuning bench reads the ring at the 700
+   MHz lock point with vctrl held after a 5% drop of the supply (supply_drop_step_pct): -2.96% at typical,
+   -5.29% at slow, +0.002% at fast, and -4.37% and -7.01% at typical and slow at -40 C (signoff sim of
+   tuning at f9acc84, schematic). The loop takes up the drop in its band, but when the supply returns the
+   filter still holds the raised vctrl, so at slow the logic bench's supply-step case reads the ring 5.58%
+   above its target against 5% (row logic_supply_step). vmid follows vdd today because the pump's window
+   and preset are referred to it. A vmid from the bias, independent of the supply, would cut the I_unit
+   share of the step. It has not been drawn or simulated, and the row stays open.
+
 Standby gating withdrawn
    In standby the analog core draws 383.5 uA at typical, most of it in the ring's bias, the converter and
    the pump (design review T4). A gated version was built and measured, then withdrawn. run gated the bias

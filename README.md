@@ -285,7 +285,7 @@ other work.
 | cocotb | couples pll_control in Icarus to the time-domain model in the logic bench and the model bench |
 | Tcl 8.6 | the benches and scripts |
 
-The kit is sky130A under PDK_ROOT. No package named in the specification had to be replaced.
+The kit is sky130A under PDK_ROOT (/opt/pdk unless set); `make netlist` and every target built on it stop with one line when PDK_ROOT holds no sky130A. No package named in the specification had to be replaced.
 
 ## Layout of the repository
 

@@ -482,8 +482,8 @@ Ring step on a supply step, with vmid from vdd
    -5.29% at slow, +0.002% at fast, and -4.37% and -7.01% at typical and slow at -40 C (signoff sim of
    tuning at f9acc84, schematic). The loop takes up the drop in its band, but when the supply returns the
    filter still holds the raised vctrl, so at slow the logic bench's supply-step case reads the ring 5.58%
-   above its target against 5% (row logic_supply_step). vmid follows vdd today because the pump's window
-   and preset are referred to it. A vmid from the bias, independent of the supply, would cut the I_unit
+   above its target against 5% (row logic_supply_step). The preset puts both filter capacitors at vmid,
+   so with vmid from vdd each acquisition starts at its band's centre at any supply. A vmid from the bias, independent of the supply, would cut the I_unit
    share of the step. It has not been drawn or simulated, and the row stays open.
 
 Standby gating withdrawn

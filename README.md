@@ -36,7 +36,8 @@ built yet, stand in signoff/pending, which CI prints.
 The figures come from the CI run of 97cbf6a (`.ci/run` on a clean clone with an empty HOME, 8 cores,
 signoff running three benches at a time, no other simulation beside it), which ended SIGNOFF OPEN for both
 configurations after 31 minutes (1883 s, printed by `.ci/run`): 1673 s for the benches of signoff/pll.toml
-and 112 s for the planted faults. The CI run of 73f72e0, before the logic's mends, took 2077 s and printed
+and 112 s for the planted faults. A last run on 789d262, which changed only documents and the Makefile's
+check of PDK_ROOT, printed the same figures in 1754 s. The CI run of 73f72e0, before the logic's mends, took 2077 s and printed
 the same analog figures; relock and the N step moved with the logic and its coupling to the time model.
 The circuit is that of the CI runs of 929b665 (63 minutes) and b7fcb8a (58 minutes); the benches since
 stop their band runs one spare cycle after the count, the model bench's transients take KLU, and the pump

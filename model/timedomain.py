@@ -247,14 +247,18 @@ class AnalogLoop:
 
     def step(self, controls):
         """Advance one reference cycle under the given controls and return its fb edges and in_window."""
-        parameters = self.parameters
         self._apply_controls(controls)
-        start, end = self.time, self.time + self.period
-        reference = start + self.period / 2
+        fb_edges, phase_error = self.advance(controls, self.time + self.period, self.time + self.period / 2)
+        in_window = (phase_error is not None and abs(phase_error) < self.parameters["window_s"]
+                     and self.pfd_state == 0)
+        return Cycle(fb_edges, in_window, phase_error)
 
-        ideal_edges = self._fb_edges(start, end)
+    def advance(self, controls, end, reference=None):
+        """Run the filter, ring and PFD from now to end, with a reference edge where given; returns the fb
+        edges and the last phase error of fb against ref that the PFD resolved, or None."""
+        parameters = self.parameters
         fb_edges = []
-        for edge in ideal_edges:
+        for edge in self._fb_edges(self.time, end):
             if self.pending_drops > 0:
                 self.pending_drops -= 1
                 continue
@@ -262,12 +266,12 @@ class AnalogLoop:
                 edge += self.random.gauss(0.0, self.jitter_s)
             fb_edges.append(edge)
 
-        events = sorted([(reference, "ref")] + [(edge, "fb") for edge in fb_edges])
+        events = sorted(([(reference, "ref")] if reference is not None else []) + [(edge, "fb") for edge in fb_edges])
         pumping = controls.pump_enable and controls.pfd_enable
         leaking = not controls.pump_enable and not controls.preset
         gain = self.loop.icp
         phase_error = None
-        now = start
+        now = self.time
 
         for when, kind in events + [(end, "end")]:
             if controls.preset:
@@ -288,8 +292,7 @@ class AnalogLoop:
             step = 1 if kind == "ref" else -1
             if self.pfd_state == -step:
                 # the pfd resets: its net pulse is the phase error of fb against ref
-                error = when - self.pfd_since if kind == "fb" else self.pfd_since - when
-                phase_error = error
+                phase_error = when - self.pfd_since if kind == "fb" else self.pfd_since - when
                 self.pfd_state = 0
                 if pumping:
                     self.filter.inject(-gain * parameters["pump_offset_s"])
@@ -302,6 +305,4 @@ class AnalogLoop:
         self.filter.clamp(0.0, parameters["vdd_v"])
         self._follow(0.0)
         self.time = end
-
-        in_window = phase_error is not None and abs(phase_error) < parameters["window_s"] and self.pfd_state == 0
-        return Cycle(fb_edges, in_window, phase_error)
+        return fb_edges, phase_error

@@ -124,54 +124,9 @@ class EdgeTimedLoop(AnalogLoop):
         return Cycle(fb_edges, in_window, error)
 
     def _piece(self, controls, end, reference):
-        parameters = self.parameters
-        start = self.time
-        fb_edges = []
-        for edge in self._fb_edges(start, end):
-            if self.pending_drops > 0:
-                self.pending_drops -= 1
-                continue
-            if self.jitter_s > 0:
-                edge += self.random.gauss(0.0, self.jitter_s)
-            fb_edges.append(edge)
-
-        events = sorted(([(reference, "ref")] if reference is not None else []) + [(edge, "fb") for edge in fb_edges])
-        pumping = controls.pump_enable and controls.pfd_enable
-        leaking = not controls.pump_enable and not controls.preset
-        gain = self.loop.icp
-        now = start
-
-        for when, kind in events + [(end, "end")]:
-            if controls.preset:
-                self.filter.preset(parameters["vmid_v"])
-            start_vctrl = self.filter.vctrl
-            if not controls.preset:
-                current = 0.0
-                if pumping:
-                    current = gain * self.pfd_state
-                elif leaking:
-                    current = parameters["standby_leakage_a"]
-                self.filter.advance(when - now, current)
-            self._follow(when - now, start_vctrl)
-            now = when
-
-            if kind == "end" or not controls.pfd_enable:
-                continue
-            step = 1 if kind == "ref" else -1
-            if self.pfd_state == -step:
-                self.cycle_error = when - self.pfd_since if kind == "fb" else self.pfd_since - when
-                self.pfd_state = 0
-                if pumping:
-                    self.filter.inject(-gain * parameters["pump_offset_s"])
-            elif self.pfd_state == 0:
-                self.pfd_state = step
-                self.pfd_since = when
-
-        if self.forced_vctrl is not None:
-            self.filter.preset(self.forced_vctrl)
-        self.filter.clamp(0.0, parameters["vdd_v"])
-        self._follow(0.0)
-        self.time = end
+        fb_edges, error = self.advance(controls, end, reference)
+        if error is not None:
+            self.cycle_error = error
         return fb_edges
 
 

@@ -560,12 +560,17 @@ async def case_fb_stopped_in_search(bench, check):
     return f"fb stopped in band {band}, " + detail
 
 
-async def case_fb_stopped_in_acquisition(bench, check):
+async def cold_acquisition_at_14(bench):
+    """Cold start at the typical table with 14 written once the bias is enabled, until the loop closes."""
     await bench.restart(corner("typical"))
     await bench.reset()
     await bench.until(lambda b: b.history[-1].bias_enable, 50)
     await bench.write(ADDRESS_DIVIDE, 14)
     await bench.until(lambda b: b.history[-1].pfd_enable, ACQUIRE_LIMIT)
+
+
+async def case_fb_stopped_in_acquisition(bench, check):
+    await cold_acquisition_at_14(bench)
     await bench.cycles(5)
     check(not bench.locked(), "locked too early for the case")
     return await fb_stopped(bench, check, 0)
@@ -591,11 +596,7 @@ async def case_rewrite_same_n(bench, check):
 async def case_no_lock_in_failed(bench, check):
     # fb stops during the cold acquisition until failed, then comes back, so a loop left closed in failed
     # would lock in the band that was right
-    await bench.restart(corner("typical"))
-    await bench.reset()
-    await bench.until(lambda b: b.history[-1].bias_enable, 50)
-    await bench.write(ADDRESS_DIVIDE, 14)
-    await bench.until(lambda b: b.history[-1].pfd_enable, ACQUIRE_LIMIT)
+    await cold_acquisition_at_14(bench)
     bench.stop_fb()
     failed = await until_status(bench, CALIBRATION_FAILED, 2 * ACQUIRE_LIMIT)
     bench.restart_fb()

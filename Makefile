@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 corner_name = $(or $(filter typical slow fast,$(1)),$(if $(filter tt,$(1)),typical),$(if $(filter ss,$(1)),slow),$(if $(filter ff,$(1)),fast),$(error unknown corner $(1)))
 
-.PHONY: all pdk netlist crossings vco loop plots test check ring-layout model logic datasheet clean
+.PHONY: all pdk netlist crossings vco loop plots test check ring-layout model logic supply-steps datasheet clean
 
 all: netlist
 
@@ -49,6 +49,17 @@ plots:
 		--n 14 --title 'acquisition at N = 14, typical corner, schematic (make loop)'
 	$(PYTHON) -m model.plot_phase_noise $(NOISE_RUN)/phase_noise.csv doc/plots/phase_noise_typical.png \
 		--run "model bench at typical (make model) at commit $$(git rev-parse --short HEAD)"
+
+# the ring steps of a 5% supply drop for the logic bench's supply-step cases, from the tuning bench at
+# three corners (about 20 minutes); regenerates tests/cases/supply_steps.json
+SUPPLY_RUNS := build/supply_runs
+supply-steps: netlist
+	@for corner in typical slow fast; do \
+		signoff sim signoff/pll.toml tuning --corner $$corner || exit 1; \
+		mkdir -p $(SUPPLY_RUNS)/$$corner; \
+		cp build/signoff/pll.sim.tuning/spec/tuning/$$corner/command.log $(SUPPLY_RUNS)/$$corner/ || exit 1; \
+	done
+	$(PYTHON) -m benches.logic.supply_steps --runs $(SUPPLY_RUNS)
 
 # the crossings of the specification's ranges that CI leaves out, run by hand before the corners close
 crossings: netlist

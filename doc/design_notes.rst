@@ -2143,9 +2143,9 @@ supply_step_*_n14                      T3       ring stepped by supply_drop_step
 cold_start_target_*_band_*             T9       target 6% below band 0 or above band 15 at vmid
 =====================================  =======  =========================================================
 
-The supply-step cases read tests/cases/supply_steps.json, which is generated from the tuning runs at the
-three corners (`signoff sim signoff/pll.toml tuning --corner X`, then
-`python3 -m benches.logic.supply_steps`). The ring's whole table is scaled by the figure, so the step is
+The supply-step cases read tests/cases/supply_steps.json, which `make supply-steps` generates from the
+tuning bench's runs at the three corners (python3 -m benches.logic.supply_steps on the logs it keeps in
+build/supply_runs, because signoff sim empties its folder at every run). The ring's whole table is scaled by the figure, so the step is
 taken at every vctrl and band alike. Where the file is missing, those three cases fail.
 
 Edge order was not seen

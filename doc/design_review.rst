@@ -362,7 +362,7 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
        -5.29% and +0.002% at typical, slow and fast (signoff sim of tuning at f9acc84, schematic).
      - The Icarus check relock_test, the logic bench's loss_of_lock, and its supply-step cases at the
        three corners under the row logic_supply_step, fed those steps through tests/cases/supply_steps.json
-       (python3 -m benches.logic.supply_steps). Typical and fast pass. At slow the loop keeps band 10 and
+       (make supply-steps). Typical and fast pass. At slow the loop keeps band 10 and
        relocks within 2.54 us, but on the step back up the ring runs 5.58% above its target against 5%,
        so the row is open in signoff/pending. The model bench's supply-step rows and the third
        transistor deck are not built yet.

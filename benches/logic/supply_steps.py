@@ -10,7 +10,8 @@ from pathlib import Path
 CORNERS = ("typical", "slow", "fast")
 FIGURES = ("supply_drop_pct", "supply_drop_step_pct")
 DROP_PCT = 5.0
-RUN_FOLDER = Path("build/signoff/pll.sim.tuning/spec/tuning")
+# signoff sim empties its folder at every run, so make supply-steps keeps each corner's log here
+RUN_FOLDER = Path("build/supply_runs")
 COMMAND = "python3 -m benches.logic.supply_steps"
 
 

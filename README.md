@@ -262,6 +262,7 @@ for each finding in doc/design_review.rst.
 | `make model CORNER=typical` | the model bench: block measurements, the fitted loop, relock and N step with pll_control, and at typical the jitter estimate |
 | `make logic` | the logic bench around the time-domain model and the reset test (the OpenROAD flow is not built yet) |
 | `make loop CORNER=typical` | the whole transistor acquisition from pll_control's own reset and preset, outside CI (about two hours at typical) |
+| `make supply-steps` | the tuning bench at three corners, then tests/cases/supply_steps.json, the ring steps of a 5% supply drop that the logic bench's supply-step cases read (about 20 minutes) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI |
 | `make plots` | the tuning curves from the last `make check` at three corners, and the lock and phase-noise plots from the last typical `make loop` and `make model` |
 | `make check` | everything from source, the tests, then `signoff run` on each configuration in signoff/ with three benches at a time (SIGNOFF_BENCHES), and the open items |

@@ -7,10 +7,10 @@ import cocotb
 from cocotb.triggers import FallingEdge, Timer
 from cocotb.utils import get_sim_time
 
-from benches.logic.coupling import (ACQUIRE_LIMIT, ADDRESS_DIVIDE, ADDRESS_MODE, MANUAL_BAND, PERIOD_NS,
-                                    SAMPLE_DELAY_PS, STANDBY, AnalogSide, load, lock_at, nearest_bands, scaled,
-                                    vmid_frequency, voltage_for)
-from benches.logic.measure import longest_run, overshoot_pct, relock_time, settled_since
+from benches.logic.coupling import (ACQUIRE_LIMIT, ADDRESS_DIVIDE, ADDRESS_MODE, CALIBRATION_FAILED, LOCK_LOST,
+                                    MANUAL_BAND, PERIOD_NS, SAMPLE_DELAY_PS, SEARCHING, STANDBY, AnalogSide, load,
+                                    lock_at, nearest_bands, scaled, vmid_frequency, voltage_for)
+from benches.logic.measure import longest_run, overshoot_pct, relock_time, settled_since, status_seen
 from benches.logic.supply_steps import load_steps
 
 CASES = Path(os.environ.get("LOGIC_CASES", Path(__file__).resolve().parents[2] / "tests" / "cases"))
@@ -20,9 +20,6 @@ COUNT_WINDOW_CYCLES = 80
 RING_START_CYCLES = 4
 LOCK_BACK_US = 5.0
 OVERSHOOT_LIMIT_PCT = 5.0
-SEARCHING = 0x02
-CALIBRATION_FAILED = 0x04
-LOCK_LOST = 0x08
 
 
 class Check:
@@ -67,10 +64,6 @@ async def case_cold_start(bench, check, table, n, scale=1.0, expect_band=None):
 def beyond_band(parameters, band, n, offset):
     """Scale the table so that n * fref sits offset (a fraction) away from the band's vmid frequency."""
     return n * parameters["fref_hz"] / (vmid_frequency(parameters, band) * (1 + offset))
-
-
-def status_seen(samples, bit):
-    return any(s.status & bit for s in samples if s.status >= 0)
 
 
 async def until_status(bench, bit, limit):

@@ -15,6 +15,7 @@ BIAS_START_CYCLES = 10
 ACQUIRE_LIMIT = 3000
 ADDRESS_DIVIDE, ADDRESS_MODE, ADDRESS_BAND, ADDRESS_STATUS = range(4)
 STANDBY, MANUAL_BAND, OPEN_LOOP = 1, 2, 4
+SEARCHING, CALIBRATION_FAILED, LOCK_LOST = 0x02, 0x04, 0x08
 LOOP_OUTPUTS = ("run", "divider_reset_b", "band", "n", "pfd_enable", "pump_enable", "preset")
 
 # the ring's rate is held over each piece of a half cycle; the relock run of the model bench at typical read

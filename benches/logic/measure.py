@@ -42,6 +42,35 @@ def overshoot_pct(samples, target_hz):
     return (max(peaks) / target_hz - 1) * 100
 
 
+def step_relock_time(samples, n, fref_hz, start_us):
+    """Time from start_us until lock is flagged and the frequency is within 100 ppm for good; zero where lock
+    never dropped and the frequency never left 100 ppm."""
+    if not samples:
+        raise ValueError("no samples after the step")
+    if all(sample.lock for sample in samples) and settled_since(samples, n, fref_hz) == samples[0].time_us:
+        return 0.0
+    return settling_time(samples, n, fref_hz, start_us, need_lock=True)
+
+
+def longest_relock(steps, n, fref_hz):
+    """The longest step_relock_time over steps, each a pair of its start in us and the samples after it."""
+    if not steps:
+        raise ValueError("no steps to judge a relock")
+    return max(step_relock_time(samples, n, fref_hz, start_us) for start_us, samples in steps)
+
+
+def highest_overshoot(steps, target_hz):
+    """The highest overshoot_pct over steps, each a pair of its start in us and the samples after it."""
+    if not steps:
+        raise ValueError("no steps to judge an overshoot")
+    return max(overshoot_pct(samples, target_hz) for _, samples in steps)
+
+
+def status_seen(samples, bit):
+    """True where a status read of any sample has bit set."""
+    return any(sample.status & bit for sample in samples if sample.status >= 0)
+
+
 def relock_time(samples, start_us):
     """Time from start_us until lock rose for good, zero where lock never dropped after start_us."""
     since = lock_since(samples)

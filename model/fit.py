@@ -121,6 +121,15 @@ def control_tau(taus):
     return float(np.max(taus))
 
 
+def supply_step(running, settled):
+    # the loop sees the running ring's step first and the settled one once the floor filter has followed
+    # the supply, so the model steps by whichever moves the ring more
+    for value in (running, settled):
+        if not math.isfinite(value):
+            raise FitError(f"supply step {value!r} is not finite")
+    return float(running if abs(running) >= abs(settled) else settled)
+
+
 def band_curves(blocks, controls):
     # bands not simulated follow f proportional to m ** exponent from the nearest simulated band, with the
     # exponent from band 0 and band 15 at vmid
@@ -178,6 +187,11 @@ def fit(blocks):
         "unit_current_vctrl_v": _field(blocks, "unit_current_vctrl_v"),
         "unit_current_a": _field(blocks, "unit_current_a"),
     }
+    drops = [name for name in ("supply_drop_running_pct", "supply_drop_settled_pct") if name in blocks]
+    if drops:
+        parameters["supply_drop_pct"] = _one(blocks, "supply_drop_pct")
+        parameters["supply_step_pct"] = supply_step(_one(blocks, "supply_drop_running_pct"),
+                                                    _one(blocks, "supply_drop_settled_pct"))
     try:
         check_parameters(parameters)
     except ParameterError as error:

@@ -191,6 +191,12 @@ def check_parameters(parameters):
         if parameters[key] < 0:
             raise ParameterError(f"{key} must not be negative")
 
+    for key in ("supply_drop_pct", "supply_step_pct"):
+        if key in parameters and not (_number(parameters[key]) and -100 < parameters[key] < 100):
+            raise ParameterError(f"{key} must be a percentage between -100 and 100")
+    if ("supply_drop_pct" in parameters) != ("supply_step_pct" in parameters):
+        raise ParameterError("supply_drop_pct and supply_step_pct go together")
+
     low, high = parameters["window_v"] if len(parameters["window_v"]) == 2 else (None, None)
     if low is None or not low < parameters["vmid_v"] < high:
         raise ParameterError("window_v must be [low, high] around vmid_v")

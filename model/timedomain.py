@@ -12,6 +12,7 @@ NUMBER_KEYS = (
     "window_s", "standby_leakage_a", "divider_restart_s", "ring_start_s", "standby_ua", "control_tau_s",
 )
 LIST_KEYS = ("window_v", "band_vctrl_v", "unit_current_vctrl_v", "unit_current_a")
+SUPPLY_KEYS = ("supply_drop_pct", "supply_step_pct")
 BANDS = 16
 
 
@@ -39,6 +40,13 @@ def check_parameters(raw):
         parameters[key] = _number(key, raw[key])
     for key in LIST_KEYS:
         parameters[key] = _numbers(key, raw[key])
+
+    # the ring's step for a drop of the supply, where the block measurements took one
+    supply = [key for key in SUPPLY_KEYS if key in raw]
+    if supply and len(supply) != len(SUPPLY_KEYS):
+        raise ValueError(f"{' and '.join(SUPPLY_KEYS)} go together")
+    for key in supply:
+        parameters[key] = _number(key, raw[key])
 
     table = raw["band_frequency_hz"]
     if not isinstance(table, list) or len(table) != BANDS:

@@ -8,7 +8,7 @@ import numpy as np
 import pytest
 
 from model.fit import (FitError, control_tau, filter_parts, fit, pump_line, read_blocks, restart_latency, ring_start,
-                       worst_leakage)
+                       supply_step, worst_leakage)
 from model.loop import read_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -146,3 +146,47 @@ def test_cli_fails_without_file(tmp_path):
                           cwd=ROOT, capture_output=True, text=True)
     assert done.returncode != 0
     assert not (tmp_path / "out.json").exists()
+
+
+SUPPLY_DROP = "supply_drop_pct = 5.0\nsupply_drop_running_pct = -2.1\nsupply_drop_settled_pct = -5.29\n"
+
+
+@pytest.mark.parametrize("running, settled, expected", [(-2.1, -5.29, -5.29), (-5.29, -2.1, -5.29),
+                                                        (1.7, -0.9, 1.7), (-0.9, 1.7, 1.7)])
+def test_supply_step_takes_the_larger_magnitude_with_its_sign(running, settled, expected):
+    assert supply_step(running, settled) == expected
+
+
+@pytest.mark.parametrize("running, settled", [(float("nan"), -2.0), (-2.0, float("inf"))])
+def test_supply_step_refuses_a_step_that_is_not_finite(running, settled):
+    with pytest.raises(FitError):
+        supply_step(running, settled)
+
+
+def test_fit_carries_the_supply_step(tmp_path):
+    path = tmp_path / "blocks.txt"
+    path.write_text(blocks_text() + SUPPLY_DROP)
+    parameters = fit(read_blocks(path))
+    assert parameters["supply_drop_pct"] == 5.0
+    assert parameters["supply_step_pct"] == -5.29
+    written = tmp_path / "model.json"
+    written.write_text(json.dumps(parameters))
+    assert read_parameters(written)["supply_step_pct"] == -5.29
+
+
+def test_fit_leaves_out_a_supply_step_not_measured(tmp_path):
+    path = tmp_path / "blocks.txt"
+    path.write_text(blocks_text())
+    assert "supply_step_pct" not in fit(read_blocks(path))
+
+
+@pytest.mark.parametrize("drop", [SUPPLY_DROP.replace("supply_drop_settled_pct = -5.29\n", ""),
+                                  SUPPLY_DROP.replace("supply_drop_pct = 5.0\n", ""),
+                                  SUPPLY_DROP.replace("-2.1", "low"),
+                                  SUPPLY_DROP.replace("-5.29", "-5.29 -2.0"),
+                                  SUPPLY_DROP.replace("-5.29", "-150")])
+def test_fit_fails_on_a_missing_or_garbled_supply_step(tmp_path, drop):
+    path = tmp_path / "blocks.txt"
+    path.write_text(blocks_text() + drop)
+    with pytest.raises(FitError):
+        fit(read_blocks(path))

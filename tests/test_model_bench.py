@@ -217,3 +217,79 @@ def test_step_times_keep_the_longer_run_below_500_mhz(target, times):
     assert [float(value) for value in done.stdout.split()] == pytest.approx(times)
 
 
+
+
+def stepped(circuit="[model_blocks::read_text benches/model/ring.cir]"):
+    return tcl(f"puts [model_blocks::stepped_supply {circuit} 65e-9 2e-9 0.95]")
+
+
+def test_stepped_supply_steps_every_source_on_the_supply_and_holds_vctrl():
+    done = stepped()
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+    assert "vvco vdd_vco 0 pwl(0 {vsup} 6.5e-08 {vsup} 6.7e-08 {vsup*0.95})" in lines
+    assert "vband2 band2 0 pwl(0 {b2*vsup} 6.5e-08 {b2*vsup} 6.7e-08 {b2*vsup*0.95})" in lines
+    assert ("vrun run 0 pwl(0 {running*vsup} {start} {running*vsup} {start+100p} {vsup} 6.5e-08 {vsup} "
+            "6.7e-08 {vsup*0.95})") in lines
+    assert "vcontrol vctrl 0 {vc}" in lines
+    sources = [line for line in lines if line.startswith("v") and "vsup" in line]
+    assert len(sources) == 15
+    assert all(line.endswith("*0.95})") for line in sources)
+
+
+@pytest.mark.parametrize("change", [("vhigh pump_high 0 {vsup}", "vhigh pump_high 0 1.8"),
+                                    ("vcontrol vctrl 0 {vc}", "vcontrol vctrl 0 {vc*vsup}")])
+def test_stepped_supply_refuses_a_source_left_off_or_vctrl_on_the_supply(change):
+    text = (ROOT / "benches" / "model" / "ring.cir").read_text().replace(*change)
+    done = stepped("{" + text + "}")
+    assert done.returncode != 0
+
+
+def test_supply_drop_deck_counts_before_the_drop_and_after_the_wait(tmp_path):
+    done = tcl(f"set dir {tmp_path}\nset header h.spice\nset netlist n.spice\nset vdd 1.8\nset margin 1.35\n"
+               "set circuit [model_blocks::read_text benches/model/ring.cir]\n"
+               "source benches/tuning/oscillator.tcl\n"
+               "lassign [model_blocks::supply_drop_deck 9 0.9 700e6] job stop\nputs $stop")
+    assert done.returncode == 0, done.stderr
+    # 65 ns, the 2 ns ramp and 50 ns of wait, then seven cycles and a spare one at 1.35 times the period
+    assert float(done.stdout) == pytest.approx(117e-9 + 8 * 1.35 / 700e6)
+    lines = (tmp_path / "model_supply_drop.cir").read_text().splitlines()
+    assert "meas tran sd_before_b when v(clk)=0.9 rise=8 td=50e-9" in lines
+    assert "meas tran sd_after_a when v(clk)=0.855 rise=1 td=1.17e-7" in lines
+    assert "vvco vdd_vco 0 pwl(0 {vsup} 6.5e-08 {vsup} 6.7e-08 {vsup*0.95})" in lines
+    assert "alterparam vc=0.9" in lines
+    assert ["alterparam b0=1", "alterparam b3=1", "reset"] == [lines[index] for index in (
+        lines.index("alterparam b0=1"), lines.index("alterparam b3=1"), lines.index("alterparam b3=1") + 1)]
+
+
+def drop_log(before_hz=700e6, after_hz=680e6, before_b=None, after_a=117.2e-9, points="5000"):
+    before_b = 50.5e-9 + 7 / before_hz if before_b is None else before_b
+    return (f"sd_before_a = 50.5e-9\nsd_before_b = {before_b:.9e}\n"
+            f"sd_after_a = {after_a:.9e}\nsd_after_b = {117.2e-9 + 7 / after_hz:.9e}\nsd_points = {points}\n")
+
+
+def drop_figures(log):
+    return tcl("source benches/tuning/figures.tcl\nset text {" + log + "}\n"
+               "puts [model_blocks::supply_drop_figures $text 130e-9]")
+
+
+def test_supply_drop_figures_known_answer():
+    # seven cycles of 700 MHz from 50 ns, then seven of 680 MHz from 117 ns
+    done = drop_figures(drop_log())
+    assert done.returncode == 0, done.stderr
+    before, step, steps = (float(value) for value in done.stdout.split())
+    assert before == pytest.approx(700e6, rel=1e-6)
+    assert step == pytest.approx(100 * (680 / 700 - 1), abs=1e-4)
+    assert steps == pytest.approx(5000 / (130e-9 * 700e6), rel=1e-6)
+
+
+def test_supply_drop_figures_keep_the_sign_of_a_faster_ring():
+    done = drop_figures(drop_log(after_hz=720e6))
+    assert done.returncode == 0, done.stderr
+    assert float(done.stdout.split()[1]) == pytest.approx(100 * (720 / 700 - 1), abs=1e-4)
+
+
+@pytest.mark.parametrize("log", [drop_log().replace("sd_after_b", "sd_after_c"), drop_log(points="many"),
+                                 drop_log(before_b=66e-9), drop_log(after_a=140e-9), ""])
+def test_supply_drop_figures_fail_on_missing_garbled_or_late_counts(log):
+    assert drop_figures(log).returncode != 0

@@ -212,3 +212,21 @@ def test_short_band_table_fails():
     raw["band_frequency_hz"][3] = raw["band_frequency_hz"][3][:4]
     with pytest.raises(ValueError, match="band"):
         check_parameters(raw)
+
+
+def test_supply_step_is_kept_where_measured():
+    raw = json.loads(TYPICAL.read_text())
+    assert "supply_step_pct" not in check_parameters(raw)
+    raw.update(supply_drop_pct=5.0, supply_step_pct=-2.96)
+    parameters = check_parameters(raw)
+    assert (parameters["supply_drop_pct"], parameters["supply_step_pct"]) == (5.0, -2.96)
+
+
+@pytest.mark.parametrize("values", [{"supply_step_pct": -2.96}, {"supply_drop_pct": 5.0},
+                                    {"supply_drop_pct": 5.0, "supply_step_pct": "-2.96"},
+                                    {"supply_drop_pct": 5.0, "supply_step_pct": float("nan")}])
+def test_supply_step_alone_or_garbled_fails(values):
+    raw = json.loads(TYPICAL.read_text())
+    raw.update(values)
+    with pytest.raises(ValueError, match="supply"):
+        check_parameters(raw)

@@ -33,6 +33,16 @@ namespace eval model_blocks {
     # ended at least 0.74 ring cycles before the stop
     variable band_spare 1.0
     variable step_v 0.02
+    # a 5% drop of the supply in 2 ns with vctrl held, in a ring running at the lock point for 700 MHz.
+    # Each count spans one fb cycle at N = 7, the first from 50 ns and the second 50 ns after the ramp,
+    # once the control path has settled; bias_startup's floor filter still holds its node then.
+    variable supply_drop 1
+    variable supply_drop_pct 5.0
+    variable supply_count_from 50e-9
+    variable supply_step_at 65e-9
+    variable supply_ramp 2e-9
+    variable supply_wait 50e-9
+    variable supply_cycles 7
 }
 
 source [file join $::model_blocks::root benches lib spice.tcl]
@@ -85,11 +95,13 @@ proc model_blocks::deck {dir name title circuit control {cells 0}} {
     return [list $path [file join $dir $name.log] {{gmin stepping failed}}]
 }
 
-# a deck of ring runs, as the tuning bench's run_deck writes it, returned as a job
-proc model_blocks::ring_deck {name control} {
+# a deck of ring runs, as the tuning bench's run_deck writes it, returned as a job; text, where given,
+# stands for the ring deck's circuit
+proc model_blocks::ring_deck {name control {text {}}} {
     global dir header netlist circuit
+    if {$text eq {}} { set text $circuit }
     set deck [file join $dir $name.cir]
-    set lines [list "* model bench, $name" ".include $header" ".include $netlist" $circuit]
+    set lines [list "* model bench, $name" ".include $header" ".include $netlist" $text]
     # only the probed vectors are kept, because a whole transient of every node grows to gigabytes.
     # KLU gives the same edges as the default solver in less time a step (design notes, KLU).
     lappend lines ".control\nset num_threads=1\noption method=trap\noption klu\nsave v(clk) v(fb) v(vmid) i(vvco) i(vpump)\n$control\n.endc\n.end"
@@ -285,6 +297,61 @@ proc model_blocks::control_step {data vdd target} {
         cd $here
     }
     return [printed_values $text {steady_frequency_hz drift_pct kvco_hz_per_v control_pole_s}]
+}
+
+# the ring deck's circuit with every source that follows the supply stepped to scale times its level
+# from at over ramp; vcontrol keeps vctrl against ground
+proc model_blocks::stepped_supply {circuit at ramp scale} {
+    set end [expr {$at + $ramp}]
+    set lines {}
+    set stepped {}
+    foreach line [split $circuit \n] {
+        if {[regexp {^(v\w+) (\S+ \S+) \{([^{}]*\mvsup)\}$} $line -> name nodes level]} {
+            set line [format "%s %s pwl(0 {%s} %.6g {%s} %.6g {%s*%s})" $name $nodes $level $at $level $end $level $scale]
+            lappend stepped $name
+        } elseif {[regexp {^(v\w+) (\S+ \S+ pwl\(.*) \{vsup\}\)$} $line -> name head]} {
+            set line [format "%s %s {vsup} %.6g {vsup} %.6g {vsup*%s})" $name $head $at $end $scale]
+            lappend stepped $name
+        }
+        lappend lines $line
+    }
+    foreach name {vvco vbias vload venable vhigh vrun vreset} {
+        if {$name ni $stepped} { error "the ring deck has no source $name on the supply to step" }
+    }
+    if {"vcontrol" in $stepped} { error "vcontrol follows the supply in the ring deck" }
+    return [join $lines \n]
+}
+
+# the ring of one band held at vctrl through a drop of the supply, returned as a job with its length
+proc model_blocks::supply_drop_deck {band vctrl target} {
+    global circuit vdd margin
+    variable supply_cycles
+    set scale [expr {1.0 - $::model_blocks::supply_drop_pct / 100.0}]
+    set at $::model_blocks::supply_step_at
+    set after [expr {$at + $::model_blocks::supply_ramp + $::model_blocks::supply_wait}]
+    set stop [expr {$after + ($supply_cycles + $::model_blocks::band_spare) * $margin / $target}]
+    set step [expr {1.0 / (1.1 * $target * 50)}]
+    set control [list "alterparam vc=$vctrl" [band_params $band] "reset" "tran $step $stop 0 $step"]
+    foreach {tag from level} [list before $::model_blocks::supply_count_from 1.0 after $after $scale] {
+        set threshold [expr {$vdd * $level / 2.0}]
+        lappend control "meas tran sd_${tag}_a when v(clk)=$threshold rise=1 td=$from" \
+            "meas tran sd_${tag}_b when v(clk)=$threshold rise=[expr {$supply_cycles + 1}] td=$from"
+    }
+    lappend control "let sd_points = length(time)" "print sd_before_a sd_before_b sd_after_a sd_after_b sd_points"
+    set text [stepped_supply $circuit $at $::model_blocks::supply_ramp $scale]
+    return [list [ring_deck model_supply_drop [join $control \n] $text] $stop]
+}
+
+# the frequency before the drop, the ring's step in percent and the deck's steps per cycle, from its log
+proc model_blocks::supply_drop_figures {text stop} {
+    variable supply_cycles
+    set before [edge_frequency [printed_value $text sd_before_a] [printed_value $text sd_before_b] $supply_cycles]
+    if {[printed_value $text sd_before_b] >= $::model_blocks::supply_step_at} {
+        error "the count before the supply's drop ends after the drop begins"
+    }
+    set after [edge_frequency [printed_value $text sd_after_a] [printed_value $text sd_after_b] $supply_cycles]
+    set steps [expr {[printed_value $text sd_points] / ($stop * $before)}]
+    return [list $before [supply_step_pct $before $after] $steps]
 }
 
 proc measure_blocks {dir header netlist vdd} {
@@ -491,10 +558,38 @@ proc model_blocks::measure {dir header netlist vdd} {
     # the restart takes its step and release from the band law's guess, since the latency it reads hangs
     # on where the release falls in the clock's cycle
     lassign [model_blocks::restart_run $restart_band [model_blocks::guess $restart_band $vmid] $vmid $vdd] tag control
+
+    # the supply's drop in the band and at the control of the 700 MHz control step, and a ring of the same
+    # started at the lower supply, which goes before the restart in its deck because that run's reset
+    # undoes the altered sources
+    set supply_drop $::model_blocks::supply_drop
+    if {$supply_drop} {
+        set index [lsearch -exact -real $::model_blocks::targets 700e6]
+        if {$index < 0} { error "no 700 MHz target for the supply's drop" }
+        lassign [lindex $steps $index] drop_band drop_vctrl
+        set drop_scale [expr {1.0 - $::model_blocks::supply_drop_pct / 100.0}]
+        set saved [list $settle $cycles]
+        set settle $::model_blocks::supply_count_from
+        set cycles $::model_blocks::supply_cycles
+        set control "[point sd_settled $drop_band $drop_vctrl $drop_scale 700e6 0 {} $::model_blocks::band_spare]\n$control"
+        lassign $saved settle cycles
+    }
     lappend jobs [model_blocks::ring_deck model_restart $control]
+    if {$supply_drop} {
+        lassign [model_blocks::supply_drop_deck $drop_band $drop_vctrl 700e6] job drop_stop
+        lappend jobs $job
+    }
     set texts [model_blocks::run_jobs control $jobs]
+    if {$supply_drop} {
+        lassign [model_blocks::supply_drop_figures [lindex $texts end] $drop_stop] drop_before running_pct drop_steps
+        set texts [lrange $texts 0 end-1]
+    }
     set restart_text [lindex $texts end]
     set restart [model_blocks::restart_figures $restart_text $tag]
+    if {$supply_drop} {
+        set settled_pct [supply_step_pct $drop_before [lindex [result $restart_text sd_settled] 0]]
+        set lowest_steps [expr {min($lowest_steps, $drop_steps)}]
+    }
     set texts [lrange $texts 0 end-1]
     set step_figures {}
     foreach item $steps text [lrange $texts 0 [llength $steps]-1] {
@@ -514,6 +609,13 @@ proc model_blocks::measure {dir header netlist vdd} {
         lappend figures "control_$name = [dict get $step_figures $name]"
     }
     lappend figures "control_step_v = $::model_blocks::step_v"
+    if {$supply_drop} {
+        lappend figures "supply_drop_pct = $::model_blocks::supply_drop_pct" \
+            "supply_drop_band = $drop_band" "supply_drop_vctrl_v = $drop_vctrl" \
+            "supply_drop_wait_s = $::model_blocks::supply_wait" "supply_drop_before_hz = $drop_before" \
+            "supply_drop_running_pct = $running_pct" "supply_drop_settled_pct = $settled_pct" \
+            "supply_drop_steps_per_cycle = $drop_steps"
+    }
 
     lappend figures "measured_bands = [lsort -integer [dict keys $measured]]"
     dict for {band curve} $measured {

@@ -40,8 +40,10 @@ if {$corner ne "" && [string is double -strict $temperature]} {
 if {$relock_only} {
     puts "model: at $temperature C, away from the $corner corner's own $own C, this run serves the relock\
         row alone: the bands around 350 MHz are not simulated, and ref_over_bw_n7, ref_over_bw_n14,\
-        peaking_n7_db, peaking_n14_db, n_step_us and jitter_ps are not printed"
+        peaking_n7_db, peaking_n14_db, n_step_us and jitter_ps are not printed, and the supply's drop is\
+        neither simulated nor run in the model, so the supply_drop and supply_step figures are not printed"
     set ::model_blocks::targets {700e6}
+    set ::model_blocks::supply_drop 0
 }
 set parameters [measure_blocks [file join $folder blocks] $header $netlist $vdd]
 if {!$relock_only} {
@@ -103,22 +105,58 @@ print_figure band_settle_ns [expr {[dict get $steps band_settle_s] * 1e9}] %.0f
 print_figure band_early_ns [expr {[dict get $steps band_early_s] * 1e9}] %.0f
 print_figure band_settle_error_pct [dict get $steps band_settle_error_pct]
 print_figure steps_per_cycle [dict get [printed_values $blocks steps_per_cycle_min] steps_per_cycle_min] %.0f
+
+# the ring's step for a 5% drop of the supply with vctrl held, in a running ring and in one started at
+# the lower supply, and the step that the model takes from them
+if {!$relock_only} {
+    set drop [dict create]
+    foreach name {supply_drop_pct supply_drop_band supply_drop_vctrl_v supply_drop_wait_s supply_drop_running_pct
+                  supply_drop_settled_pct supply_drop_steps_per_cycle} {
+        if {![regexp -line "^$name = (\\S+)\$" $blocks -> value]} { error "no $name in the block measurements" }
+        dict set drop $name $value
+    }
+    if {![regexp {"supply_step_pct": ([-+0-9.eE]+)} $fitted -> model_step]} {
+        error "no supply_step_pct in $parameters"
+    }
+    print_figure supply_drop_pct [dict get $drop supply_drop_pct] %.1f
+    print_figure supply_drop_band [dict get $drop supply_drop_band] %.0f
+    print_figure supply_drop_vctrl_v [dict get $drop supply_drop_vctrl_v] %.5f
+    print_figure supply_drop_wait_ns [expr {[dict get $drop supply_drop_wait_s] * 1e9}] %.0f
+    print_figure supply_drop_running_pct [dict get $drop supply_drop_running_pct]
+    print_figure supply_drop_settled_pct [dict get $drop supply_drop_settled_pct]
+    print_figure supply_drop_steps_per_cycle [dict get $drop supply_drop_steps_per_cycle] %.0f
+    print_figure supply_step_pct $model_step
+}
 foreach {-> name seconds} [regexp -all -inline -line {^(\w+_(?:wall|cpu)_s) = (-?[0-9.]+)$} $blocks] {
     print_figure measure_$name $seconds %.1f
 }
 print_figure measure_wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
 
-# relock and the N step come from the time-domain model around pll_control
+# relock, the N step and the supply step come from the time-domain model around pll_control
 set runner [file join $root benches logic model_runs.tcl]
 if {![file exists $runner]} {
-    complain "relock_us and n_step_us: benches/logic/model_runs.tcl does not exist, so they were not run"
+    complain "relock_us, n_step_us and the supply step: benches/logic/model_runs.tcl does not exist, so they were not run"
 } elseif {[catch {exec tclsh $runner $parameters [file join $folder runs] 2>@1} text]} {
-    complain "relock_us and n_step_us: the runner failed: $text"
-} elseif {[catch {tool_figures $text {relock_us n_step_us}} values]} {
-    complain "relock_us and n_step_us: $values"
+    complain "relock_us, n_step_us and the supply step: the runner failed: $text"
 } else {
-    print_figure relock_us [dict get $values relock_us]
-    if {!$relock_only} { print_figure n_step_us [dict get $values n_step_us] }
+    foreach line [split $text \n] {
+        if {[regexp {^supply step } $line]} { puts "model: $line" }
+    }
+    if {[catch {tool_figures $text {relock_us n_step_us}} values]} {
+        complain "relock_us and n_step_us: $values"
+    } else {
+        print_figure relock_us [dict get $values relock_us]
+        if {!$relock_only} { print_figure n_step_us [dict get $values n_step_us] }
+    }
+    if {!$relock_only} {
+        foreach name {supply_step_relock_us supply_step_overshoot_pct} {
+            if {[catch {tool_figures $text [list $name]} values]} {
+                complain "$name: $values"
+            } else {
+                print_figure $name [dict get $values $name]
+            }
+        }
+    }
 }
 
 # jitter is estimated at the typical corner only

@@ -1,9 +1,11 @@
 import os
 
 import cocotb
+from cocotb.utils import get_sim_time
 
-from benches.logic.coupling import ADDRESS_DIVIDE, ADDRESS_MODE, STANDBY, AnalogSide, load, lock_at
-from benches.logic.measure import settling_time
+from benches.logic.coupling import (ADDRESS_DIVIDE, ADDRESS_MODE, SEARCHING, STANDBY, AnalogSide, load, lock_at,
+                                    scaled)
+from benches.logic.measure import highest_overshoot, longest_relock, settling_time, status_seen
 
 STANDBY_CYCLES = 5000
 RUN_AFTER_CYCLES = 1000
@@ -12,6 +14,39 @@ RUN_AFTER_CYCLES = 1000
 def require(condition, text):
     if not condition:
         raise ValueError(text)
+
+
+async def supply_step(bench, parameters):
+    """A drop of the supply in lock at N = 14 and its return, each held for RUN_AFTER_CYCLES."""
+    if "supply_step_pct" not in parameters:
+        print("supply step not run: the parameters hold no supply_step_pct", flush=True)
+        return
+    drop, step = parameters["supply_drop_pct"], parameters["supply_step_pct"]
+    require(drop > 0, f"a supply drop of {drop}% is no drop")
+    fref = parameters["fref_hz"]
+    await bench.restart(parameters)
+    require(await lock_at(bench, lambda condition, text: condition, 14), "no lock at N = 14 before the supply step")
+    await bench.cycles(200)
+    band = bench.history[-1].band
+
+    # the ring's table scaled by the measured step and then put back, with vctrl held by the filter
+    steps = []
+    for table in (scaled(parameters, 1 + step / 100), parameters):
+        mark = len(bench.history)
+        bench.set_ring(table)
+        start = get_sim_time("ps") * 1e-6
+        await bench.cycles(RUN_AFTER_CYCLES)
+        steps.append((start, bench.history[mark:]))
+
+    after = [sample for _, samples in steps for sample in samples]
+    left = sorted({sample.band for sample in after} - {band})
+    searched = status_seen(after, SEARCHING)
+    print(f"supply step of {step:+.3f}% for a {drop:g}% drop: band {band} before, {after[-1].band} after, "
+          f"{'bands ' + ' '.join(map(str, left)) + ' visited' if left else 'no other band'}, "
+          f"{'a search started' if searched else 'no search'}", flush=True)
+    print(f"supply_step_overshoot_pct = {highest_overshoot(steps, 14 * fref):.3f}", flush=True)
+    require(not left and not searched, "the supply step left the band")
+    print(f"supply_step_relock_us = {longest_relock(steps, 14, fref):.3f}", flush=True)
 
 
 @cocotb.test()
@@ -52,6 +87,13 @@ async def model_runs(dut):
         n_step = settling_time(bench.history[mark:], 14, fref, step, need_lock=False)
         print(f"n_step band = {band} to {bench.history[-1].band}", flush=True)
         print(f"n_step_us = {n_step:.3f}", flush=True)
-        print("model runs done", flush=True)
     except ValueError as reason:
         print(f"model runs failed: {reason}", flush=True)
+        return
+
+    # a supply step that fails leaves its figures unprinted, and relock and the N step still stand
+    try:
+        await supply_step(bench, parameters)
+    except ValueError as reason:
+        print(f"supply step failed: {reason}", flush=True)
+    print("model runs done", flush=True)

@@ -24,12 +24,16 @@ if {[catch {run_cocotb $root [file normalize $output] benches.logic.model_cases 
     exit 1
 }
 
+# the supply step's figures are left out where it failed or did not run, and its line says why
 set figures {}
 foreach line [split $log "\n"] {
-    if {[regexp {^(relock|n_step) band = } $line] || [regexp {^model runs failed} $line]} {puts $line}
-    if {[regexp {^(relock_us|n_step_us) = ([-+0-9.eE]+)$} $line -> name value]} {dict set figures $name $value}
+    if {[regexp {^((relock|n_step) band = |model runs failed|supply step )} $line]} {puts $line}
+    if {[regexp {^(relock_us|n_step_us|supply_step_relock_us|supply_step_overshoot_pct) = ([-+0-9.eE]+)$} $line \
+            -> name value]} {
+        dict set figures $name $value
+    }
 }
-if {![regexp -line {^model runs done$} $log] || [dict size $figures] != 2} {
+if {![regexp -line {^model runs done$} $log] || ![dict exists $figures relock_us] || ![dict exists $figures n_step_us]} {
     puts stderr "model runs: the runs did not finish (log in [file join $output model_runs.log])"
     exit 1
 }

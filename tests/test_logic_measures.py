@@ -78,6 +78,13 @@ def test_step_relock_time_is_zero_only_where_nothing_moved():
     assert step_relock_time(below, 14, 50e6, 0.0) == pytest.approx(0.02)
 
 
+def test_step_relock_time_counts_a_lock_held_from_before_the_step():
+    # the first sample comes 0.01 us before the step, and lock holds while the frequency settles at 0.05 us
+    run = samples([TARGET, OFF, OFF, TARGET, TARGET], start_us=-0.01)
+    assert step_relock_time(run, 14, 50e6, 0.0) == pytest.approx(0.05)
+    assert step_relock_time(samples([TARGET] * 3, start_us=-0.01), 14, 50e6, 0.0) == 0.0
+
+
 @pytest.mark.parametrize("run", [samples([TARGET] * 4, locks=[1, 1, 1, 0]), samples([TARGET] * 3 + [OFF]), []])
 def test_step_relock_time_fails_without_lock_or_settled_frequency(run):
     with pytest.raises(ValueError):

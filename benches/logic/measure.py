@@ -47,9 +47,15 @@ def step_relock_time(samples, n, fref_hz, start_us):
     never dropped and the frequency never left 100 ppm."""
     if not samples:
         raise ValueError("no samples after the step")
-    if all(sample.lock for sample in samples) and settled_since(samples, n, fref_hz) == samples[0].time_us:
+    settled = settled_since(samples, n, fref_hz)
+    locked = lock_since(samples)
+    if settled is None:
+        raise ValueError(f"frequency not within 100 ppm of N = {n} at the end of the run")
+    if locked is None:
+        raise ValueError("lock not flagged at the end of the run")
+    if settled == locked == samples[0].time_us:
         return 0.0
-    return settling_time(samples, n, fref_hz, start_us, need_lock=True)
+    return max(settled, locked, start_us) - start_us
 
 
 def longest_relock(steps, n, fref_hz):

@@ -5,7 +5,8 @@ from cocotb.utils import get_sim_time
 
 from benches.logic.coupling import (ADDRESS_DIVIDE, ADDRESS_MODE, SEARCHING, STANDBY, AnalogSide, load, lock_at,
                                     scaled)
-from benches.logic.measure import highest_overshoot, longest_relock, settling_time, status_seen
+from benches.logic.measure import (highest_overshoot, longest_relock, overshoot_pct, settling_time, status_seen,
+                                   step_relock_time)
 
 STANDBY_CYCLES = 5000
 RUN_AFTER_CYCLES = 1000
@@ -29,21 +30,30 @@ async def supply_step(bench, parameters):
     await bench.cycles(200)
     band = bench.history[-1].band
 
-    # the ring's table scaled by the measured step and then put back, with vctrl held by the filter
-    steps = []
+    # the ring's table scaled by the measured step and then put back, with vctrl held by the filter. The
+    # table changes on a rising edge, so the cycle's sample, taken at the falling edge before, gets its peak
+    # from the new table and opens that step's samples.
+    marks = []
     for table in (scaled(parameters, 1 + step / 100), parameters):
-        mark = len(bench.history)
+        marks.append((len(bench.history) - 1, get_sim_time("ps") * 1e-6))
         bench.set_ring(table)
-        start = get_sim_time("ps") * 1e-6
         await bench.cycles(RUN_AFTER_CYCLES)
-        steps.append((start, bench.history[mark:]))
+    ends = [mark for mark, _ in marks[1:]] + [len(bench.history)]
+    steps = [(start, bench.history[mark:end]) for (mark, start), end in zip(marks, ends)]
 
     after = [sample for _, samples in steps for sample in samples]
     left = sorted({sample.band for sample in after} - {band})
     searched = status_seen(after, SEARCHING)
+    each = []
+    for name, (start, samples) in zip(("drop", "return"), steps):
+        try:
+            relock = f"settled {step_relock_time(samples, 14, fref, start):.2f} us after it"
+        except ValueError:
+            relock = "not settled"
+        each.append(f"{name} {relock}, peak {overshoot_pct(samples, 14 * fref):+.3f}%")
     print(f"supply step of {step:+.3f}% for a {drop:g}% drop: band {band} before, {after[-1].band} after, "
           f"{'bands ' + ' '.join(map(str, left)) + ' visited' if left else 'no other band'}, "
-          f"{'a search started' if searched else 'no search'}", flush=True)
+          f"{'a search started' if searched else 'no search'}; {'; '.join(each)}", flush=True)
     print(f"supply_step_overshoot_pct = {highest_overshoot(steps, 14 * fref):.3f}", flush=True)
     require(not left and not searched, "the supply step left the band")
     print(f"supply_step_relock_us = {longest_relock(steps, 14, fref):.3f}", flush=True)

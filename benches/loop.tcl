@@ -37,7 +37,7 @@ print_figure blocks_steps_per_cycle [dict get $calibration steps_per_cycle]
 print_figure blocks_wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
 
 # settling run (stand-in ring and divider, from pll_control's preset) beside the transistor run (whole deck
-# woken in lock, then the two steps)
+# woken in lock, then the two reference steps and, in a deck of its own, the supply step)
 set runs [loop_runs::run $dir $header $netlist $vdd $calibration $fref $modulus]
 set settling [dict get $runs settling]
 foreach name {lock_error_ppm lock_flagged lock_time_us settled settle_time_us initial_phase_error_ps
@@ -55,6 +55,10 @@ set transistor [dict get $runs transistor]
 foreach name {count_right correction_right first_phase_error_ps tenth_phase_error_ps phase_error_ps
               start_vctrl_mv start_c1top_mv start_ring_control_mv frequency_start_vctrl_mv model_kvco_mhz_per_v
               model_pump_gain_ua cpu_s steps_per_cycle} {
+    print_figure transistor_$name [dict get $transistor $name]
+}
+# the supply deck's count, ring step, phase errors and correction after a 5% drop of vdd
+foreach name [list {*}$loop_runs::supply_figures supply_cpu_s] {
     print_figure transistor_$name [dict get $transistor $name]
 }
 # spur_dbc and power_mw are the transistor run's, over the last eight cycles of its phase-step deck

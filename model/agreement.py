@@ -27,6 +27,9 @@ from model.measure import MeasurementError, edges, read_table
 
 START_GUARD = 50e-12
 STEP_TOLERANCE = 10e-12
+SUPPLY_SETTLE = 3e-9
+COMPARE_GUARD = 1e-9
+SMALLEST_DROP = 0.01
 
 
 def filter_voltage_integral(loop, v2, v1, duration):
@@ -282,6 +285,95 @@ def compare(args):
     return figures | {"model_kvco_mhz_per_v": loop.kvco / 1e6, "model_pump_gain_ua": loop.icp * 1e6}
 
 
+def mean_frequency(clk_edges, start, stop):
+    """Whole clock cycles between the first and the last edge inside the window, over their time. A window
+    of a few nanoseconds holds only two or three edges, so one cycle is enough."""
+    clk_edges = np.asarray(clk_edges, dtype=float)
+    inside = clk_edges[(clk_edges >= start) & (clk_edges <= stop)]
+    if inside.size < 2:
+        raise MeasurementError(f"{inside.size} clock edges in the window {start:g} s to {stop:g} s, at least 2 needed")
+    return (inside.size - 1) / (inside[-1] - inside[0])
+
+
+def ring_change_pct(clk_edges, step, edge, period):
+    """The ring's frequency change in percent across a supply step that starts at step, half a reference
+    period before a compare: from the window that ends at the step to an equal window that starts edge plus
+    SUPPLY_SETTLE after it and ends COMPARE_GUARD before the compare."""
+    after = step + edge + SUPPLY_SETTLE
+    length = step + period / 2 - COMPARE_GUARD - after
+    if not length > 0:
+        raise MeasurementError(f"a supply edge of {edge:g} s leaves no window before the next compare")
+    before = mean_frequency(clk_edges, step - length, step)
+    return 100 * (mean_frequency(clk_edges, after, after + length) / before - 1)
+
+
+def supply_step_figures(t, ref_edges, fb_edges, clk_edges, vctrl, step, edge, release, cycles=10):
+    """Count, ring step, phase errors and correction of a transistor run whose supply drops at step.
+
+    The phase error of a compare is its nearest fb edge less its reference edge, so fb lagging reads
+    positive, and a slower ring must be met by a rising vctrl. vctrl moves from the step to just before the
+    tenth compare after it, read START_GUARD before the earlier of that compare's two edges."""
+    ref_edges = np.asarray(ref_edges, dtype=float)
+    fb_edges = np.asarray(fb_edges, dtype=float)
+    period = float(np.median(np.diff(ref_edges)))
+    compares = ref_edges[ref_edges > step][:cycles]
+    if compares.size < cycles:
+        raise MeasurementError(f"{compares.size} compares after the supply step, {cycles} needed")
+    if fb_edges.size == 0:
+        raise MeasurementError("no fb edges")
+    window = np.searchsorted(fb_edges, compares + period / 2) - np.searchsorted(fb_edges, compares - period / 2)
+    nearest = fb_edges[np.argmin(np.abs(fb_edges[None, :] - compares[:, None]), axis=1)]
+    errors = nearest - compares
+
+    # the sign is read only where the ring's step is larger than the largest change that the same two
+    # windows read in a lock cycle before the step, with the supply steady and the pump working
+    step_pct = ring_change_pct(clk_edges, step, edge, period)
+    first_compare = ref_edges[ref_edges > release][0]
+    shifts = np.arange(1, int((step - first_compare) / period) + 1)
+    if shifts.size == 0:
+        raise MeasurementError("no lock cycle between the release and the supply step")
+    resolution = max(abs(ring_change_pct(clk_edges, step - k * period, edge, period)) for k in shifts)
+    resolved = abs(step_pct) > resolution
+
+    last = min(compares[-1], nearest[-1]) - START_GUARD
+    if not (t[0] <= step and last <= t[-1]):
+        raise MeasurementError("vctrl does not span the step and the tenth compare after it")
+    move = float(np.interp(last, t, vctrl) - np.interp(step, t, vctrl))
+    return {
+        "supply_count_right": int(np.all(window == 1)),
+        "supply_correction_right": int(move * step_pct < 0) if resolved else -1,
+        "supply_sign_resolved": int(resolved),
+        "supply_ring_step_pct": step_pct,
+        "supply_ring_resolution_pct": resolution,
+        "supply_first_phase_error_ps": errors[0] * 1e12,
+        "supply_tenth_phase_error_ps": errors[-1] * 1e12,
+        "supply_vctrl_move_mv": move * 1e3,
+    }
+
+
+def supply(args):
+    table = read_table(args.file, [args.clock, args.ref, args.fb, args.vctrl_column, args.supply_column])
+    t = table["time"]
+    rail = table[args.supply_column]
+    if not t[0] < args.step_time < t[-1]:
+        raise MeasurementError(f"the supply step at {args.step_time:g} s lies outside the run")
+    before = rail[t <= args.step_time]
+    after = rail[t >= args.step_time + args.step_edge]
+    if before.size == 0 or after.size == 0:
+        raise MeasurementError("no supply readings on both sides of the step")
+    drop = 100 * (np.mean(after) / np.mean(before) - 1)
+    if not abs(drop) >= 100 * SMALLEST_DROP:
+        raise MeasurementError(f"the supply moves by {drop:.3f}% at {args.step_time:g} s, no step")
+
+    # the tile's signals switch about half the supply they run on, the reference about half its own
+    ref_edges = edges(t, table[args.ref], args.vdd / 2)
+    fb_edges = edges(t, table[args.fb] - rail / 2, 0.0)
+    clk_edges = edges(t, table[args.clock] - rail / 2, 0.0)
+    figures = supply_step_figures(t, ref_edges, fb_edges, clk_edges, table[args.vctrl_column], args.step_time,
+                                  args.step_edge, args.release, args.cycles)
+    return figures | {"supply_drop_pct": drop}
+
+
 def stand_ins(args):
     parameters = read_parameters(args.parameters)
     band, centre = chosen_band(parameters, args.target)
@@ -326,6 +418,20 @@ def main(argv=None):
     run.add_argument("--ref", default="v(ref_clk)")
     run.add_argument("--fb", default="v(fb)")
 
+    stepped = commands.add_parser("supply", help="count, ring step and correction after a step of the supply")
+    stepped.add_argument("file", help="ngspice wrdata file with wr_singlescale and wr_vecnames")
+    for name, text in (("vdd", "supply voltage before the step in V"),
+                       ("release", "time in s the pfd and pump were released"),
+                       ("step-time", "time in s the supply starts to move"),
+                       ("step-edge", "time in s the supply takes to move")):
+        stepped.add_argument(f"--{name}", type=float, required=True, help=text)
+    stepped.add_argument("--cycles", type=int, default=10, help="compares after the step")
+    stepped.add_argument("--vctrl-column", default="v(xpll.vctrl)")
+    stepped.add_argument("--supply-column", default="v(vdd)")
+    stepped.add_argument("--clock", default="v(clk_out)")
+    stepped.add_argument("--ref", default="v(ref_clk)")
+    stepped.add_argument("--fb", default="v(fb)")
+
     fit = commands.add_parser("stand-ins", help="the settling run's band and stand-in figures")
     fit.add_argument("parameters", help="the loop model's parameter file at this corner")
     fit.add_argument("--target", type=float, required=True, help="output frequency in Hz")
@@ -344,6 +450,10 @@ def main(argv=None):
             if not args.ring_scale > 0:
                 raise MeasurementError(f"ring scale {args.ring_scale!r} is not positive")
             figures = compare(args)
+        elif args.command == "supply":
+            if not (args.vdd > 0 and args.cycles > 0 and args.step_edge >= 0):
+                raise MeasurementError("vdd and cycles must be positive and the edge not negative")
+            figures = supply(args)
         else:
             figures = stand_ins(args)
     except (MeasurementError, ParameterError, ValueError, OSError) as error:

@@ -82,3 +82,51 @@ def test_nearest_measured_stops_at_the_end_bands():
 def test_nearest_measured_fails_without_centres():
     done = tcl("loop_calibration::nearest_measured {} 700e6")
     assert done.returncode != 0
+
+
+# the transistor decks
+
+def transistor_deck(directory, kind, cycles):
+    script = (f"source {BENCHES / 'loop' / 'runs.tcl'}\n"
+              "proc loop_decks::standard_cells {} { return cells.spice }\n"
+              f"set run [loop_runs::transistor_deck {directory} transistor_{kind} header.spice netlist.spice 1.8 "
+              f"[dict create band 7 lock_vctrl 0.912] 50e6 14 4 {kind} {cycles}]\n"
+              "puts [dict get $run step_time]\nputs [dict get $run stop]")
+    done = tcl(script)
+    assert done.returncode == 0, done.stderr
+    step, stop = (float(word) for word in done.stdout.split())
+    return step, stop, (directory / f"transistor_{kind}.cir").read_text().splitlines()
+
+
+def test_supply_deck_steps_the_tile_supply_alone(tmp_path):
+    step, stop, lines = transistor_deck(tmp_path, "supply", 9)
+
+    # four lock compares after the release, the drop half a cycle before the fifth, ten compares after it
+    assert step == pytest.approx(175e-9, abs=1e-15)
+    assert stop == pytest.approx(370e-9, abs=1e-15)
+    supply = [line.split() for line in lines if line.startswith("vvdd ")]
+    assert len(supply) == 1
+    points = supply[0][3:]
+    assert (points[0], points[1], points[3], points[5]) == ("pwl(0", "{vdd}", "{vdd}", "{0.95*vdd})")
+    assert (float(points[2]), float(points[4])) == pytest.approx((step, step + 2e-9), abs=1e-15)
+    assert "vref_supply ref_supply 0 {vdd}" in lines
+    assert not [line for line in lines if line.startswith("vhold_")]
+    held = [line for line in lines if line.startswith("bhold_")]
+    assert len(held) == 16
+    assert all(line.endswith("_shape)") and "v=v(vdd)*v(" in line for line in held)
+
+
+def test_phase_deck_keeps_a_steady_supply(tmp_path):
+    _, _, lines = transistor_deck(tmp_path, "phase", 12)
+
+    assert "vvdd vdd 0 {vdd}" in lines
+    assert not [line for line in lines if line.startswith("bhold_") or line.startswith("vshape_")]
+    assert len([line for line in lines if line.startswith("vhold_")]) == 16
+
+
+def test_transistor_deck_refuses_an_unknown_step(tmp_path):
+    done = tcl(f"source {BENCHES / 'loop' / 'runs.tcl'}\n"
+               f"loop_runs::transistor_deck {tmp_path} t header netlist 1.8 [dict create band 7 lock_vctrl 0.9] "
+               "50e6 14 4 ramp 9")
+    assert done.returncode != 0
+    assert "no step of kind ramp" in done.stderr

@@ -72,21 +72,28 @@ aoutput [$digital] [$raw] output_bridge
 $drivers}]
 }
 
-# static logic levels from sources through the same 1 kOhm; times is a dict of output to release time
-proc loop_decks::held_levels {levels times} {
+# static logic levels from sources through the same 1 kOhm; times is a dict of output to release time. With
+# a supply node the sources stand for logic on that supply: each level is a unit shape times the node's
+# voltage, so a step of the supply reaches the pins as it would from pll_control.
+proc loop_decks::held_levels {levels times {supply {}}} {
     variable outputs
     variable edge
     set text ""
     foreach output $outputs {
         if {![dict exists $levels $output]} {error "no level for $output"}
         set level [dict get $levels $output]
-        set high [expr {$level ? "{vdd}" : 0}]
+        set full [expr {$supply eq {} ? "{vdd}" : 1}]
+        set high [expr {$level ? $full : 0}]
+        set source [expr {$supply eq {} ? "vhold_$output ${output}_raw" : "vshape_$output ${output}_shape"}]
         if {[dict exists $times $output]} {
-            set low [expr {$level ? 0 : "{vdd}"}]
+            set low [expr {$level ? 0 : $full}]
             set at [dict get $times $output]
-            append text "vhold_$output ${output}_raw 0 pwl(0 $low $at $low [expr {$at + $edge}] $high)\n"
+            append text "$source 0 pwl(0 $low $at $low [expr {$at + $edge}] $high)\n"
         } else {
-            append text "vhold_$output ${output}_raw 0 $high\n"
+            append text "$source 0 $high\n"
+        }
+        if {$supply ne {}} {
+            append text "bhold_$output ${output}_raw 0 v=v($supply)*v(${output}_shape)\n"
         }
         append text "rdrive_$output ${output}_raw ${output}_pin 1k\n"
     }

@@ -24,6 +24,15 @@ namespace eval loop_runs {
     variable frequency_cycles 14
     variable phase_step 1e-9
     variable frequency_step 0.005
+    # the supply deck drops vdd by 5% at the middle of the reference cycle after its fourth lock compare,
+    # once the pump's source mirror has settled, and runs to the tenth compare after the drop
+    variable supply_lock_cycles 4
+    variable supply_cycles 9
+    variable supply_step 0.05
+    variable supply_edge 2e-9
+    variable supply_figures {supply_count_right supply_correction_right supply_sign_resolved supply_ring_step_pct
+        supply_ring_resolution_pct supply_first_phase_error_ps supply_tenth_phase_error_ps
+        supply_vctrl_move_mv supply_drop_pct}
     variable window_cycles 20
 }
 
@@ -115,6 +124,9 @@ proc loop_runs::transistor_deck {dir name header netlist vdd calibration fref mo
     variable ring_start_cycles
     variable phase_step
     variable frequency_step
+    variable supply_step
+    variable supply_edge
+    if {$step_kind ni {phase frequency supply}} {error "no step of kind $step_kind"}
     set period [expr {1.0 / $fref}]
     set band [dict get $calibration band]
     set lock [format %.6f [dict get $calibration lock_vctrl]]
@@ -148,9 +160,20 @@ proc loop_runs::transistor_deck {dir name header netlist vdd calibration fref mo
     set step [expr {1.0 / ($step_margin * $fref * $modulus * $steps_per_cycle)}]
     set data [file join $dir $name.txt]
     set deck [file join $dir $name.cir]
+    set step_time [expr {[lindex $rising $step_edge] - 0.5 * $period}]
     set vectors {v(ref_clk) v(fb) v(clk_out) v(xpll.vctrl) v(xpll.c1top) i(vvdd)}
-    set circuit [join [list "vvdd vdd 0 {vdd}" [loop_decks::reference $rising $periods] [loop_decks::pll_instance] "" \
-        [loop_decks::held_levels $levels $times] \
+    set supply "vvdd vdd 0 {vdd}"
+    set logic_supply {}
+    if {$step_kind eq "supply"} {
+        # the tile's supply drops between two compares; the reference comes from outside the tile and keeps
+        # its own, while the sources that hold pll_control's levels follow vdd as the logic would
+        set low [format %.6g [expr {1 - $supply_step}]]
+        set supply "vvdd vdd 0 pwl(0 {vdd} $step_time {vdd} [expr {$step_time + $supply_edge}] {$low*vdd})"
+        set logic_supply vdd
+        lappend vectors v(vdd)
+    }
+    set circuit [join [list $supply [loop_decks::reference $rising $periods] [loop_decks::pll_instance] "" \
+        [loop_decks::held_levels $levels $times $logic_supply] \
         "* the filter in lock; one ring node low so the ring starts the same way each run" \
         ".ic v(xpll.vctrl)=$lock v(xpll.c1top)=$lock v(xpll.xvco.n1)=0"] \n]
     loop_decks::write_deck $deck "alauda-tile whole transistor loop at N = $modulus, woken in lock, $step_kind step" \
@@ -158,7 +181,7 @@ proc loop_runs::transistor_deck {dir name header netlist vdd calibration fref mo
         [join [list "save [join $vectors]" "tran $step $stop 0 $step" [loop_decks::write_data $data $vectors] \
             "let time_points = length(time)" "print time_points"] \n]
     return [dict create deck $deck data $data log [file join $dir $name.log] release $release stop $stop \
-        step_time [expr {[lindex $rising $step_edge] - 0.5 * $period}] \
+        step_time $step_time \
         lock_end [expr {[lindex $rising $step_edge] - 0.25 * $period}]]
 }
 
@@ -177,25 +200,29 @@ proc loop_runs::wired_top {} {
     return $top
 }
 
-# the settling run and both transistor decks side by side, the longest first
+# the settling run and the three transistor decks side by side, the longest first
 proc loop_runs::run {dir header netlist vdd calibration fref modulus} {
     variable lock_cycles
     variable frequency_lock_cycles
     variable phase_cycles
     variable frequency_cycles
+    variable supply_lock_cycles
+    variable supply_cycles
     write_file [file join $dir transistor_top.spice] [wired_top]
     set decks [dict create \
         phase [transistor_deck $dir transistor_phase $header $netlist $vdd $calibration $fref $modulus $lock_cycles \
                    phase $phase_cycles] \
         frequency [transistor_deck $dir transistor_frequency $header $netlist $vdd $calibration $fref $modulus \
                        $frequency_lock_cycles frequency $frequency_cycles] \
-        settling [settling_deck $dir $header $netlist $vdd $calibration $fref $modulus]]
+        settling [settling_deck $dir $header $netlist $vdd $calibration $fref $modulus] \
+        supply [transistor_deck $dir transistor_supply $header $netlist $vdd $calibration $fref $modulus \
+                    $supply_lock_cycles supply $supply_cycles]]
     set jobs {}
     dict for {kind run} $decks {
         lappend jobs [list [dict get $run deck] [dict get $run log] {}]
     }
     set started [clock milliseconds]
-    set texts [run_ngspice_jobs $jobs 4]
+    set texts [run_ngspice_jobs $jobs [llength $jobs]]
     set wall_s [expr {([clock milliseconds] - $started) / 1000.0}]
     set logs [dict create]
     set cpu [dict create]
@@ -217,7 +244,7 @@ proc loop_runs::transistor_figures {decks logs cpu vdd calibration fref modulus}
     set target [expr {$fref * $modulus}]
     set steps 1e9
     set cpu_s 0.0
-    foreach kind {phase frequency} {
+    foreach kind {phase frequency supply} {
         set log [dict get $logs $kind]
         set points [printed_value $log time_points]
         set steps [expr {min($steps, $points / ([dict get $decks $kind stop] * $target))}]
@@ -253,6 +280,14 @@ proc loop_runs::transistor_figures {decks logs cpu vdd calibration fref modulus}
     dict set figures frequency_step_error_pct [dict get $values frequency_step_error_pct]
     dict set figures frequency_start_vctrl_mv [dict get $values start_vctrl_mv]
     dict set figures count_right [expr {[dict get $figures count_right] && [dict get $values count_right]}]
+
+    set supply [dict get $decks supply]
+    set text [loop_decks::measure -m model.agreement supply [dict get $supply data] --vdd $vdd \
+                  --release [dict get $supply release] --step-time [dict get $supply step_time] \
+                  --step-edge $loop_runs::supply_edge --clock v(clk_out) --ref v(ref_clk) --fb v(fb) \
+                  --vctrl-column v(xpll.vctrl) --supply-column v(vdd)]
+    set figures [dict merge $figures [printed_values $text $loop_runs::supply_figures]]
+    dict set figures supply_cpu_s [dict get $cpu supply]
     dict set figures cpu_s $cpu_s
     dict set figures steps_per_cycle $steps
     return $figures

@@ -321,6 +321,8 @@ def supply_step_figures(t, ref_edges, fb_edges, clk_edges, vctrl, step, edge, re
         raise MeasurementError(f"{compares.size} compares after the supply step, {cycles} needed")
     if fb_edges.size == 0:
         raise MeasurementError("no fb edges")
+    if t[-1] < compares[-1] + period / 2:
+        raise MeasurementError(f"the run ends at {t[-1]:g} s, before the count window of its last compare closes")
     window = np.searchsorted(fb_edges, compares + period / 2) - np.searchsorted(fb_edges, compares - period / 2)
     nearest = fb_edges[np.argmin(np.abs(fb_edges[None, :] - compares[:, None]), axis=1)]
     errors = nearest - compares

@@ -17,7 +17,7 @@ EDGE = 2e-9
 REFERENCE = 5e-9 + PERIOD * np.arange(20)
 RELEASE = float(REFERENCE[3] + PERIOD / 2)
 STEP = float(REFERENCE[8] + PERIOD / 2)
-END = float(REFERENCE[18] + PERIOD / 4)
+END = float(REFERENCE[18] + PERIOD / 2 + 1e-9)
 
 
 def ramp(t, at, edge=EDGE):
@@ -152,6 +152,13 @@ def test_count_fails_once_fb_slips_a_reference_cycle(ring_step):
 def test_refuses_too_few_compares_after_the_step():
     with pytest.raises(MeasurementError):
         Run(-0.02, end=REFERENCE[15]).figures()
+
+
+def test_refuses_a_run_that_ends_inside_the_last_count_window():
+    # fb lags 4 ns at the tenth compare of a ring 2% slow, so a run that stops 5 ns after it still holds
+    # that edge, and must be refused all the same
+    with pytest.raises(MeasurementError):
+        Run(-0.02, end=REFERENCE[18] + PERIOD / 4).figures()
 
 
 def test_refuses_a_step_without_lock_cycles_before_it():

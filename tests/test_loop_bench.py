@@ -102,8 +102,9 @@ def test_supply_deck_steps_the_tile_supply_alone(tmp_path):
     step, stop, lines = transistor_deck(tmp_path, "supply", 9)
 
     # four lock compares after the release, the drop half a cycle before the fifth, ten compares after it
+    # and the last one's count window
     assert step == pytest.approx(175e-9, abs=1e-15)
-    assert stop == pytest.approx(370e-9, abs=1e-15)
+    assert stop == pytest.approx(376e-9, abs=1e-15)
     supply = [line.split() for line in lines if line.startswith("vvdd ")]
     assert len(supply) == 1
     points = supply[0][3:]

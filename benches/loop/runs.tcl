@@ -145,7 +145,10 @@ proc loop_runs::transistor_deck {dir name header netlist vdd calibration fref mo
         lappend periods $this_period
         set time [expr {$time + $this_period}]
     }
-    set stop [expr {[lindex $rising end] + 0.25 * $period}]
+    # the supply deck runs until its last compare's count window has closed, half a period after the edge
+    # and 1 ns more for the reference buffer's delay, because fb may lag by several nanoseconds there
+    set tail [expr {$step_kind eq "supply" ? 0.5 * $period + 1e-9 : 0.25 * $period}]
+    set stop [expr {[lindex $rising end] + $tail}]
 
     set delay $loop_decks::logic_delay
     set release [expr {[lindex $rising $restart_edge] + $period / 2 + $delay}]

@@ -311,8 +311,9 @@ def supply_step_figures(t, ref_edges, fb_edges, clk_edges, vctrl, step, edge, re
     """Count, ring step, phase errors and correction of a transistor run whose supply drops at step.
 
     The phase error of a compare is its nearest fb edge less its reference edge, so fb lagging reads
-    positive, and a slower ring must be met by a rising vctrl. vctrl moves from the step to just before the
-    tenth compare after it, read START_GUARD before the earlier of that compare's two edges."""
+    positive, and a slower ring must be met by a rising vctrl. vctrl's movement runs from the first compare
+    after the step to the tenth, each read START_GUARD before the earlier of that compare's two edges, so
+    that both readings come where the pump's last pulse has had a whole cycle to share out into C1."""
     ref_edges = np.asarray(ref_edges, dtype=float)
     fb_edges = np.asarray(fb_edges, dtype=float)
     period = float(np.median(np.diff(ref_edges)))
@@ -337,10 +338,10 @@ def supply_step_figures(t, ref_edges, fb_edges, clk_edges, vctrl, step, edge, re
     resolution = max(abs(ring_change_pct(clk_edges, step - k * period, edge, period)) for k in shifts)
     resolved = abs(step_pct) > resolution
 
-    last = min(compares[-1], nearest[-1]) - START_GUARD
-    if not (t[0] <= step and last <= t[-1]):
-        raise MeasurementError("vctrl does not span the step and the tenth compare after it")
-    move = float(np.interp(last, t, vctrl) - np.interp(step, t, vctrl))
+    first, last = np.minimum(compares[[0, -1]], nearest[[0, -1]]) - START_GUARD
+    if not (t[0] <= first and last <= t[-1]):
+        raise MeasurementError("vctrl does not span the compares after the step")
+    move = float(np.interp(last, t, vctrl) - np.interp(first, t, vctrl))
     return {
         "supply_count_right": int(np.all(window == 1)),
         "supply_correction_right": int(move * step_pct < 0) if resolved else -1,

@@ -28,7 +28,7 @@ class Run:
     """A loop whose ring moves by ring_step across the supply step, with wander steps of the ring at the
     middle of earlier cycles, and vctrl moving by vctrl_move from the step to the end."""
 
-    def __init__(self, ring_step, wander=(), vctrl_move=0.03, drop=0.05, end=END, resolution=1e-12):
+    def __init__(self, ring_step, wander=(), vctrl_move=0.03, drop=0.05, end=END, resolution=1e-12, kick=0.0):
         self.t = np.arange(0.0, end, resolution)
         relative = ring_step * ramp(self.t, STEP)
         for at, change in wander:
@@ -40,6 +40,10 @@ class Run:
         counts = np.arange(np.ceil(self.cycles[0] / N), self.cycles[-1] / N) * N
         self.fb = np.interp(counts, self.cycles, self.t)
         self.vctrl = 0.9 + vctrl_move * np.clip((self.t - STEP) / (end - STEP), 0.0, 1.0)
+
+        # each compare's pump pulse lifts vctrl by kick, which shares out into C1 before the next compare
+        since = (self.t - REFERENCE[0]) % PERIOD
+        self.vctrl += kick * np.exp(-since / (PERIOD / 8)) * (self.t > RELEASE)
         self.rail = 1.8 * (1 - drop * ramp(self.t, STEP))
         self.ref = REFERENCE[REFERENCE < end]
 
@@ -110,10 +114,16 @@ def test_correction_opposes_the_drift(ring_step, vctrl_move, right):
     run = Run(ring_step, vctrl_move=vctrl_move)
     figures = run.figures()
 
-    compare = REFERENCE[18]
-    last = min(compare, run.fb[np.argmin(np.abs(run.fb - compare))]) - START_GUARD
+    first, last = (min(compare, run.fb[np.argmin(np.abs(run.fb - compare))]) - START_GUARD
+                   for compare in (REFERENCE[9], REFERENCE[18]))
     assert figures["supply_correction_right"] == right
-    assert figures["supply_vctrl_move_mv"] == pytest.approx(1e3 * vctrl_move * (last - STEP) / (END - STEP), rel=1e-6)
+    assert figures["supply_vctrl_move_mv"] == pytest.approx(1e3 * vctrl_move * (last - first) / (END - STEP), rel=1e-6)
+
+
+def test_vctrl_is_read_at_one_phase_of_the_cycle():
+    # a 10 mV pulse at each compare that has shared out by the next must not read as a movement
+    figures = Run(-0.02, vctrl_move=0.0, kick=0.01).figures()
+    assert figures["supply_vctrl_move_mv"] == pytest.approx(0.0, abs=1e-3)
 
 
 def test_unresolved_step_reads_neither_right_nor_wrong():

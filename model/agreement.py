@@ -331,8 +331,8 @@ def supply_step_figures(t, ref_edges, fb_edges, clk_edges, vctrl, step, edge, re
     # the sign is read only where the ring's step is larger than the largest change that the same two
     # windows read in a lock cycle before the step, with the supply steady and the pump working
     step_pct = ring_change_pct(clk_edges, step, edge, period)
-    first_compare = ref_edges[ref_edges > release][0]
-    shifts = np.arange(1, int((step - first_compare) / period) + 1)
+    released = ref_edges[(ref_edges > release) & (ref_edges < step)]
+    shifts = np.arange(1, int((step - released[0]) / period) + 1) if released.size else np.arange(0)
     if shifts.size == 0:
         raise MeasurementError("no lock cycle between the release and the supply step")
     resolution = max(abs(ring_change_pct(clk_edges, step - k * period, edge, period)) for k in shifts)

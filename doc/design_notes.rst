@@ -483,8 +483,53 @@ Ring step on a supply step, with vmid from vdd
    tuning at f9acc84, schematic). The loop takes up the drop in its band, but when the supply returns the
    filter still holds the raised vctrl, so at slow the logic bench's supply-step case reads the ring 5.58%
    above its target against 5% (row logic_supply_step). The preset puts both filter capacitors at vmid,
-   so with vmid from vdd each acquisition starts at its band's centre at any supply. A vmid from the bias, independent of the supply, would cut the I_unit
-   share of the step. It has not been drawn or simulated, and the row stays open.
+   so with vmid from vdd each acquisition starts at its band's centre at any supply.
+
+vmid stays a divider from vdd
+   Scratch decks of the tuning bench's circuit (build/try, schematic, counted as the bench counts
+   pushing) split the ring's step for a 5% drop at the 700 MHz lock point with vctrl held. A falling vmid
+   widens the converter's input at a held vctrl and raises I_tune, so it takes back part of the step,
+   while RN's current falls with the supply and adds to it. The ring's own pmos side gives most of the
+   rest at slow.
+
+   ========================  ============  ============  ============  ============
+   5% drop                   typical       slow          fast          slow, -40 C
+   ========================  ============  ============  ============  ============
+   as drawn                  -2.95%        -5.27%        +0.00%        -6.98%
+   vmid held                 -4.40%        -6.15%        -2.18%        -8.29%
+   RN's top held             -0.68%        -3.91%        +3.32%        -4.89%
+   both held                 -2.11%        -4.73%        +1.20%        -6.13%
+   ========================  ============  ============  ============  ============
+
+   A reference independent of the supply would make the step larger at every corner, so vmid stays a
+   divider from vdd. A return under 5% at slow needs a drop no larger than 4.76%. Three changes were
+   tried on scratch copies and none is kept. A vmid divider at 0.55 of vdd read -5.12% at slow. RN of
+   110 um with 207 floor units read -4.69%. RN of 76 um with 196 floor units read -4.59% with pushing
+   under 1.1 %/% at every corner, but the model bench reads a running ring about 0.3% further than a ring
+   started at the lower supply, so the return would still sit near 5%, and the band hold at slow fell
+   from -23.49% to -24.45% (signoff sim of tuning_hold on the scratch netlist). Inside the specified
+   range, a step from 1.80 to 1.71 V read -3.91% at ss, 125 C and -5.88% at ss, -40 C, a return of
+   6.25% at the cold one. The rows stay open until the ring's pmos side is made final.
+
+Supply step in the model bench
+   The model bench measures the ring's step itself, in the band and at the vctrl of its 700 MHz control
+   step. Every source on the supply drops by 5% in 2 ns while vctrl is held, and seven cycles are counted
+   50 ns after the ramp, while bias_startup's floor filter still holds its node. A ring started at the
+   lower supply runs beside it in the restart deck. The model takes the larger of the two:
+
+   ===========================  ============  ============  ============
+   figure                       typical       slow          fast
+   ===========================  ============  ============  ============
+   running ring                 -3.42%        -5.48%        -0.63%
+   started at the lower supply  -2.88%        -5.19%        +0.12%
+   relock, drop and return      3.89, 3.91 us 5.49, 5.79 us 1.85, 1.85 us
+   highest above the target     +0.62, +3.54% +0.78, +5.79% +0.11, +0.64%
+   ===========================  ============  ============  ============
+
+   The loop keeps its band and starts no search at every corner (signoff sim of model, model on the
+   schematic's block measurements). At slow lock is flagged again about 3.2 us after the drop, but the
+   frequency reaches 100 ppm only after 5.49 us, and the return lands 5.79% above the target, so both
+   supply-step rows miss there.
 
 Standby gating withdrawn
    In standby the analog core draws 383.5 uA at typical, most of it in the ring's bias, the converter and
@@ -891,7 +936,14 @@ logic's 1 kOhm drivers. The ring starts on a rising reference edge, the divider 
 and the PFD and pump are released on the next falling edge, as pll_control wakes the loop from standby.
 In one deck ten reference cycles in lock are followed by a 1 ns reference phase step, which is followed
 for 12 cycles. In a second deck, run beside it, six cycles in lock are followed by a 0.5% reference
-frequency step, which is followed for 14 cycles.
+frequency step, which is followed for 14 cycles. A third deck drops the supply by 5% in 2 ns in the
+middle of the reference cycle after the fourth compare in lock, and runs until the count window of the
+tenth compare after the drop has closed. The reference keeps its own supply, and the sources that hold
+pll_control's levels follow vdd, because that logic sits on the tile's supply. The deck prints the count
+over the ten compares, the ring's step read over 4 ns on either side of the drop, the phase error at the
+first and tenth compare after it, and whether vctrl, read just before those two compares, moves against
+the phase drift. The sign is judged only where the step is larger than the change that the same two
+windows read over a cycle before the drop.
 
 The model's phase errors come from model/agreement.py, a cycle-by-cycle linear model of the loop with the
 pump gain and offset, the filter and the slope of the band curve from the parameter file. The pump gain is
@@ -910,9 +962,23 @@ scaled from vmid to lock_vctrl_v by I_unit, as in the loop model. The step error
      - transistor run, over the eight lock cycles before the phase step
    * - phase_step_error_pct, frequency_step_error_pct
      - transistor run against the model
+   * - transistor_supply_count_right, _correction_right, _ring_step_pct
+     - transistor run, supply deck
 
 ``make loop`` runs the whole transistor acquisition (benches/loop/acquisition.tcl) outside CI, from
 pll_control's own reset and preset in the band nearest 700 MHz at vmid, for 300 reference cycles.
+
+Supply step on transistors
+   In the loop bench's supply deck (signoff sim of loop at 94a7de7, schematic) the ring fell 3.81% at
+   typical, 5.74% at slow and 1.16% at fast just after the edge, the count and the sign of the correction
+   came out right at every corner, and fb lagged the tenth compare by 3.81, 7.94 and 0.49 ns. At typical
+   and slow the phase error stays outside the PFD's window for nine and ten compares, so pll_control
+   would clear lock there, and the model bench's time model takes the re-acquisition on from that point.
+   At fast the loop is still taking up the wake's lag when the supply drops, so vctrl rises 0.53 mV a cycle
+   before the drop and 0.62 mV after it, and the right sign there is weak evidence. The first reading of
+   vctrl, at the instant of the drop, fell in the middle of a cycle with the last pump pulse still on C2
+   and read the wrong sign at fast. vctrl is now read just before a compare, where the model's start
+   state is read too.
 
 Repeated time points in the loop's waveforms
    Event-driven parts of the co-simulated run write two rows with one time at the printed precision, and

@@ -364,8 +364,14 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
        three corners under the row logic_supply_step, fed those steps through tests/cases/supply_steps.json
        (make supply-steps). Typical and fast pass. At slow the loop keeps band 10 and
        relocks within 2.54 us, but on the step back up the ring runs 5.58% above its target against 5%,
-       so the row is open in signoff/pending. The model bench's supply-step rows and the third
-       transistor deck are not built yet.
+       so the row is open in signoff/pending. The model bench's rows supply_step_relock and
+       supply_step_overshoot run the step in the time model around pll_control with the ring's step that
+       the same run measures: typical (3.91 us, 3.54%) and fast (1.85 us, 0.64%) meet both, and slow
+       misses both (5.79 us, 5.79%), with the band kept and no search at every corner (signoff sim of
+       model, model on the schematic). The loop bench's third transistor deck drops the supply by 5% in
+       lock and reads the count and the sign of the correction right at all three corners (signoff sim
+       of loop at 94a7de7, schematic). Scratch decks show that vmid from vdd takes back 0.9 to 2.2% of
+       the step, so it stays (design notes, vmid stays a divider from vdd).
    * - T4
      - Standby drew 383.5 uA at typical (.op): the oscillator's bias 270 uA, the charge pump 90 uA and
        bias_startup 23 uA, although bias_ok returns within 86 ns and relock takes about 1 us.

@@ -94,6 +94,9 @@ the N step run the time-domain model with pll_control in the loop:
 | control pole, longer of the two bands | 3.39 ns | 3.93 ns | 2.79 ns | |
 | relock after 100 us of standby at 125 C | 0.79 us | 1.61 us | 1.01 us | 3 us |
 | N step 10 to 14, band prediction included | 6.91 us | 7.25 us | 5.59 us | 10 us |
+| ring's step for a 5% supply drop with vctrl held, running and started low | -3.42%, -2.88% | -5.48%, -5.19% | -0.63%, +0.12% | |
+| 5% supply drop and return in lock at N = 14: lock and 100 ppm back, worse step | 3.91 us | 5.79 us | 1.85 us | 5 us (project's own), unmet at slow |
+| the same: highest ring frequency above the target | 3.54% | 5.79% | 0.64% | 5% (project's own), unmet at slow |
 | standby supply current (reported) | 1224 uA | 1204 uA | 1314 uA | |
 | of it vco | 1110 uA | 1083 uA | 1184 uA | |
 | standby supply current at 125 C | 1399 uA | 1204 uA | 1725 uA | |
@@ -108,14 +111,23 @@ and 5.23 us in the run of 73f72e0. The logic now holds the divider for every wri
 stepped in half cycles (design notes, ring rate held over a whole cycle), which moved them to the figures
 above.
 
+The supply-step rows come from the model bench run by hand at each corner (signoff sim of model, model on
+the schematic's block measurements), with the other figures of the table unchanged in those runs. The
+bench drops every source on the supply by 5% in 2 ns in a ring running at the 700 MHz lock point and
+counts 50 ns after the ramp, beside a ring started at the lower supply, and the time model steps the ring
+by the larger of the two. The loop keeps its band and starts no search at every corner. At slow the
+return lands 5.79% above the target and the frequency reaches 100 ppm 5.79 us after it, so both rows
+are open (design review T3). vmid stays a divider from vdd, because it takes back 0.9 to 2.2% of the step
+(design notes, vmid stays a divider from vdd), and most of the slow step is the ring's own pmos side.
+
 Closed loop at N = 14, 700 MHz, from the loop bench in the specification's two-run form (benches/loop.tcl).
 The settling run has a behavioural ring and divider fitted to the corner's own block measurements (the
 band the loop runs in and its neighbours), with the PFD, charge pump, filter, bias and preset path on
 transistors and pll_control co-simulated, and starts from pll_control's own preset. The transistor run is
 the whole deck at the ring runs' time step with the block benches' wire loads, started at the lock voltage
 that one settled ring run of the chosen band gives with the gain of its control step, and woken as
-pll_control wakes it; it is given a 1 ns reference phase step and, in a second deck beside it, a 0.5%
-reference frequency step:
+pll_control wakes it; it is given a 1 ns reference phase step and, in decks beside it, a 0.5%
+reference frequency step and a 5% drop of the supply in 2 ns (the reference on its own supply):
 
 | Figure | Run | typical | slow | fast | Limit |
 |---|---|---|---|---|---|
@@ -126,8 +138,17 @@ reference frequency step:
 | supply power, buffer and 0.5 pF included | transistor | 5.65 mW | 5.24 mW | 6.30 mW | 9 mW at typical |
 | phase-step response, model against transistors | transistor | 9.0% | 8.8% | 3.3% | 20% |
 | frequency-step response, model against transistors | transistor | 11.8% | 3.2% | 14.0% | 20% |
+| supply drop: count and sign of the correction over ten compares | transistor | right, right | right, right | right, right | |
+| supply drop: ring's step, phase error at the first and tenth compare | transistor | -3.81%, 910, 3806 ps | -5.74%, 1418, 7942 ps | -1.16%, 490, 489 ps | |
 | ring's control pole and drift before the step | ring run | 2.77 ns, -0.0001% | 3.81 ns, 0.0003% | 2.33 ns, 0.006% | |
 | wall time (block measurements), fewest steps a ring cycle | | 382 s (136 s), 56 | 355 s (127 s), 55 | 456 s (150 s), 60 | |
+
+The supply-drop rows come from the loop bench run by hand at each corner (signoff sim of loop at 94a7de7,
+schematic, three ngspice workers), in which every other figure of the table read as above. At typical and
+slow the phase error stays outside the PFD's window for nine and ten compares after the drop, so
+pll_control would clear lock and re-acquire in its band, which the model bench's supply-step rows follow.
+At fast the loop is still taking up the wake's lag when the supply drops, so the right sign there is weak
+evidence (design notes, supply step on transistors).
 
 Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 13.7 ps rms against 15 ps (11 ps stretch, missed). It is a
 model estimate (benches/jitter/noise.tcl and model/jitter.py), not a noisy transient. The ring's own
@@ -259,7 +280,7 @@ for each finding in doc/design_review.rst.
 |---|---|
 | `make test` | the unit tests of the model, measurements and benches, and the logic's Icarus tests |
 | `make vco CORNER=slow` | the tuning bench at one corner (tt, ss and ff name typical, slow and fast), and at the temperatures that the tuning rows of pll.toml name for that corner (for example -40 C at slow) |
-| `make model CORNER=typical` | the model bench: block measurements, the fitted loop, relock and N step with pll_control, and at typical the jitter estimate |
+| `make model CORNER=typical` | the model bench: block measurements, the fitted loop, relock, the N step and the supply step with pll_control, and at typical the jitter estimate |
 | `make logic` | the logic bench around the time-domain model and the reset test (the OpenROAD flow is not built yet) |
 | `make loop CORNER=typical` | the whole transistor acquisition from pll_control's own reset and preset, outside CI (about two hours at typical) |
 | `make supply-steps` | the tuning bench at three corners, then tests/cases/supply_steps.json, the ring steps of a 5% supply drop that the logic bench's supply-step cases read (about 20 minutes) |

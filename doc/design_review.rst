@@ -396,8 +396,9 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
        (design notes, block measurements longer than the rows read). `.ci/run` prints its own wall time.
      - The CI run of 73f72e0 took 2077 s on a quiet 8-core machine: 1852 s for the benches and 159 s
        for the faults, with every bench under 531 s, a third of its time-out being 600 s. That of 97cbf6a
-       took 1883 s (1673 s and 112 s). The 30 minutes that the specification aims at are not reached
-       (bench_time in signoff/pending).
+       took 1883 s (1673 s and 112 s), and that of 20aaccf, with the supply-step decks added, 1509 s
+       (1324 s and 109 s), within the 30 minutes that the specification aims at on 8 cores. A machine of
+       2 cores has not been sized for (bench_time in signoff/pending).
    * - T6
      - A divide write of 14 taken in the first three cycles of RING_START at a cold start was predicted
        from the reset band 8, never calibrated, stepped to band 12 and timed out into failed with the

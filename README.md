@@ -33,12 +33,11 @@ Every figure below comes from ngspice simulations of the wire-loaded schematics 
 fitted to them; no block is drawn or extracted yet. The rows of the specification that are not met, or not
 built yet, stand in signoff/pending, which CI prints.
 
-The figures come from the CI run of 97cbf6a (`.ci/run` on a clean clone with an empty HOME, 8 cores,
+The figures come from the CI run of 20aaccf (`.ci/run` on a clean clone with an empty HOME, 8 cores,
 signoff running three benches at a time, no other simulation beside it), which ended SIGNOFF OPEN for both
-configurations after 31 minutes (1883 s, printed by `.ci/run`): 1673 s for the benches of signoff/pll.toml
-and 112 s for the planted faults. A last run on 789d262, which changed only documents and the Makefile's
-check of PDK_ROOT, printed the same figures in 1754 s. The CI run of 73f72e0, before the logic's mends, took 2077 s and printed
-the same analog figures; relock and the N step moved with the logic and its coupling to the time model.
+configurations after 25 minutes (1509 s, printed by `.ci/run`): 1324 s for the benches of signoff/pll.toml
+and 109 s for the planted faults. Every figure that the CI run of 97cbf6a (1883 s, with other work on the
+machine) printed reads the same, and the supply-step figures of the model and loop benches are new.
 The circuit is that of the CI runs of 929b665 (63 minutes) and b7fcb8a (58 minutes); the benches since
 stop their band runs one spare cycle after the count, the model bench's transients take KLU, and the pump
 fault names a bandwidth row at slow alone, so it reruns one model run in place of three. A table or cell that names another run comes from `signoff sim` or `make crossings` by
@@ -66,7 +65,7 @@ doc/plots/tuning_curves.png shows every band at the three corners from the same 
 | I_unit and g at vmid, with the real pump | 48.8 uA, 27.9 uA/V | 46.3 uA, 23.7 uA/V | 53.6 uA, 33.5 uA/V | 38.7 uA, 24.7 uA/V | |
 | ring power at 700 MHz | 3.58 mW | 3.32 mW | 4.03 mW | 2.80 mW | |
 | band-hold margin, calibrated at one extreme and checked at the other (bench tuning_hold) | -8.42% | -23.49% | -2.75% | | 0% (project's own), unmet |
-| wall time of the tuning bench, of tuning_hold | 326 s, 106 s | 299 s, 107 s | 417 s, 121 s | 198 s | |
+| wall time of the tuning bench, of tuning_hold | 155 s, 99 s | 143 s, 98 s | 199 s, 109 s | 195 s | |
 
 Charge pump from the pump bench (benches/pump.tcl), nominal sample. The offset over the eight mismatch
 samples (26 to 189 ps) is judged by the row pump_offset_mismatch, and the offset at slow and -40 C comes
@@ -100,7 +99,7 @@ the N step run the time-domain model with pll_control in the loop:
 | standby supply current (reported) | 1224 uA | 1204 uA | 1314 uA | |
 | of it vco | 1110 uA | 1083 uA | 1184 uA | |
 | standby supply current at 125 C | 1399 uA | 1204 uA | 1725 uA | |
-| wall time (block measurements), at 125 C | 491 s (230 s), 171 s | 243 s (228 s), 162 s | 318 s (302 s), 134 s | |
+| wall time (block measurements), at 125 C | 391 s (167 s), 140 s | 176 s (162 s), 152 s | 226 s (215 s), 106 s | |
 
 The bias stays on in standby, so the five-fold bias draws most of the standby current (design review T4,
 open). The control pole at 350 MHz does not repeat from run to run within about 20% (3.13 ns in the CI run
@@ -111,9 +110,7 @@ and 5.23 us in the run of 73f72e0. The logic now holds the divider for every wri
 stepped in half cycles (design notes, ring rate held over a whole cycle), which moved them to the figures
 above.
 
-The supply-step rows come from the model bench run by hand at each corner (signoff sim of model, model on
-the schematic's block measurements), with the other figures of the table unchanged in those runs. The
-bench drops every source on the supply by 5% in 2 ns in a ring running at the 700 MHz lock point and
+The model bench drops every source on the supply by 5% in 2 ns in a ring running at the 700 MHz lock point and
 counts 50 ns after the ramp, beside a ring started at the lower supply, and the time model steps the ring
 by the larger of the two. The loop keeps its band and starts no search at every corner. At slow the
 return lands 5.79% above the target and the frequency reaches 100 ppm 5.79 us after it, so both rows
@@ -141,10 +138,10 @@ reference frequency step and a 5% drop of the supply in 2 ns (the reference on i
 | supply drop: count and sign of the correction over ten compares | transistor | right, right | right, right | right, right | |
 | supply drop: ring's step, phase error at the first and tenth compare | transistor | -3.81%, 910, 3806 ps | -5.74%, 1418, 7942 ps | -1.16%, 490, 489 ps | |
 | ring's control pole and drift before the step | ring run | 2.77 ns, -0.0001% | 3.81 ns, 0.0003% | 2.33 ns, 0.006% | |
-| wall time (block measurements), fewest steps a ring cycle | | 382 s (136 s), 56 | 355 s (127 s), 55 | 456 s (150 s), 60 | |
+| wall time (block measurements), fewest steps a ring cycle | | 389 s (107 s), 56 | 373 s (102 s), 55 | 485 s (164 s), 60 | |
 
-The supply-drop rows come from the loop bench run by hand at each corner (signoff sim of loop at 94a7de7,
-schematic, three ngspice workers), in which every other figure of the table read as above. At typical and
+In the supply deck the reference keeps its own supply and the sources that hold pll_control's levels
+follow vdd. The same figures came from the loop bench by hand at 94a7de7. At typical and
 slow the phase error stays outside the PFD's window for nine and ten compares after the drop, so
 pll_control would clear lock and re-acquire in its band, which the model bench's supply-step rows follow.
 At fast the loop is still taking up the wake's lag when the supply drops, so the right sign there is weak
@@ -171,7 +168,7 @@ Every source is shaped by the loop fitted at the corner:
 | total | 13.73 ps |
 
 doc/plots/phase_noise_typical.png shows the spectra by source from the same run (model/plot_phase_noise.py
-from its phase_noise.csv). The jitter part of the model bench took 247 s of wall time (246.5 s in the run of 97cbf6a).
+from its phase_noise.csv). The jitter part of the model bench took 210 s of wall time (247 s in the run of 97cbf6a).
 
 Logic from the logic bench (bench logic, pll_control in Icarus with cocotb around the time-domain model,
 stepped in half cycles with each output taken at the instant it changes): all 44 cases of the row
@@ -187,7 +184,7 @@ above its target against 5% (design review T3, open). The reset test in Icarus f
 (logic.unknown_outputs 0), and the Icarus checks in tests/logic cover the output order at standby entry
 and wake, the dead divider, the lost lock and the divide writes. Two planted copies of pll_control, the
 divider restarted on the falling edge and band 15 read too slow ending in failed, each make the bench
-miss a case (tests/test_logic_bench_faults.py). The bench took 43 s in the CI run.
+miss a case (tests/test_logic_bench_faults.py). The bench took 50 s in the CI run.
 
 Planted faults, each a patch applied to a copy by signoff: the search keeping the lower band
 (tests/faults/logic_lower_band.patch) against logic_bench, the pump's sources with 2 legs in place of 5

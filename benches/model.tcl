@@ -111,7 +111,7 @@ print_figure steps_per_cycle [dict get [printed_values $blocks steps_per_cycle_m
 if {!$relock_only} {
     set drop [dict create]
     foreach name {supply_drop_pct supply_drop_band supply_drop_vctrl_v supply_drop_wait_s supply_drop_running_pct
-                  supply_drop_settled_pct supply_drop_steps_per_cycle} {
+                  supply_drop_settle_error_pct supply_drop_settled_pct supply_drop_steps_per_cycle} {
         if {![regexp -line "^$name = (\\S+)\$" $blocks -> value]} { error "no $name in the block measurements" }
         dict set drop $name $value
     }
@@ -123,6 +123,7 @@ if {!$relock_only} {
     print_figure supply_drop_vctrl_v [dict get $drop supply_drop_vctrl_v] %.5f
     print_figure supply_drop_wait_ns [expr {[dict get $drop supply_drop_wait_s] * 1e9}] %.0f
     print_figure supply_drop_running_pct [dict get $drop supply_drop_running_pct]
+    print_figure supply_drop_settle_error_pct [dict get $drop supply_drop_settle_error_pct]
     print_figure supply_drop_settled_pct [dict get $drop supply_drop_settled_pct]
     print_figure supply_drop_steps_per_cycle [dict get $drop supply_drop_steps_per_cycle] %.0f
     print_figure supply_step_pct $model_step

@@ -515,7 +515,10 @@ Supply step in the model bench
    The model bench measures the ring's step itself, in the band and at the vctrl of its 700 MHz control
    step. Every source on the supply drops by 5% in 2 ns while vctrl is held, and seven cycles are counted
    50 ns after the ramp, while bias_startup's floor filter still holds its node. A ring started at the
-   lower supply runs beside it in the restart deck. The model takes the larger of the two:
+   lower supply runs beside it in the restart deck. A third count another 50 ns on gives the settle error
+   of the second (supply_drop_settle_error_pct), which read below 1e-4% at slow, the print resolution of
+   the edge times (signoff sim of model --corner slow at the commit that added it, schematic). The model
+   takes the larger of the two steps:
 
    ===========================  ============  ============  ============
    figure                       typical       slow          fast
@@ -530,6 +533,15 @@ Supply step in the model bench
    schematic's block measurements). At slow lock is flagged again about 3.2 us after the drop, but the
    frequency reaches 100 ppm only after 5.49 us, and the return lands 5.79% above the target, so both
    supply-step rows miss there.
+
+   The first supply-step run at fast left supply_step_relock_us unprinted, so its row failed. A lock
+   held through the drop was not counted as flagged, because the settling time looked only for lock
+   rising after the step. A lock held from before the step now counts from the step's first sample.
+
+   The first slow run of the loop bench's supply deck read the count wrong. The deck stopped a quarter
+   period after its tenth compare while fb lagged by about 8 ns there, so the last fb edge fell outside
+   the run. The deck now runs until the last count window has closed, and the measurement refuses a run
+   that ends earlier.
 
 Standby gating withdrawn
    In standby the analog core draws 383.5 uA at typical, most of it in the ring's bias, the converter and

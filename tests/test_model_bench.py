@@ -251,21 +251,26 @@ def test_supply_drop_deck_counts_before_the_drop_and_after_the_wait(tmp_path):
                "source benches/tuning/oscillator.tcl\n"
                "lassign [model_blocks::supply_drop_deck 9 0.9 700e6] job stop\nputs $stop")
     assert done.returncode == 0, done.stderr
-    # 65 ns, the 2 ns ramp and 50 ns of wait, then seven cycles and a spare one at 1.35 times the period
-    assert float(done.stdout) == pytest.approx(117e-9 + 8 * 1.35 / 700e6)
+    # 65 ns, the 2 ns ramp and 50 ns of wait, 50 ns more for the later count, then seven cycles and a spare
+    # one at 1.35 times the period
+    assert float(done.stdout) == pytest.approx(167e-9 + 8 * 1.35 / 700e6)
     lines = (tmp_path / "model_supply_drop.cir").read_text().splitlines()
     assert "meas tran sd_before_b when v(clk)=0.9 rise=8 td=50e-9" in lines
     assert "meas tran sd_after_a when v(clk)=0.855 rise=1 td=1.17e-7" in lines
+    assert "meas tran sd_late_a when v(clk)=0.855 rise=1 td=1.67e-7" in lines
     assert "vvco vdd_vco 0 pwl(0 {vsup} 6.5e-08 {vsup} 6.7e-08 {vsup*0.95})" in lines
     assert "alterparam vc=0.9" in lines
     assert ["alterparam b0=1", "alterparam b3=1", "reset"] == [lines[index] for index in (
         lines.index("alterparam b0=1"), lines.index("alterparam b3=1"), lines.index("alterparam b3=1") + 1)]
 
 
-def drop_log(before_hz=700e6, after_hz=680e6, before_b=None, after_a=117.2e-9, points="5000"):
+def drop_log(before_hz=700e6, after_hz=680e6, late_hz=None, before_b=None, after_a=117.2e-9, late_a=167.2e-9,
+             points="5000"):
     before_b = 50.5e-9 + 7 / before_hz if before_b is None else before_b
+    late_hz = after_hz if late_hz is None else late_hz
     return (f"sd_before_a = 50.5e-9\nsd_before_b = {before_b:.9e}\n"
-            f"sd_after_a = {after_a:.9e}\nsd_after_b = {117.2e-9 + 7 / after_hz:.9e}\nsd_points = {points}\n")
+            f"sd_after_a = {after_a:.9e}\nsd_after_b = {117.2e-9 + 7 / after_hz:.9e}\n"
+            f"sd_late_a = {late_a:.9e}\nsd_late_b = {late_a + 7 / late_hz:.9e}\nsd_points = {points}\n")
 
 
 def drop_figures(log):
@@ -277,10 +282,20 @@ def test_supply_drop_figures_known_answer():
     # seven cycles of 700 MHz from 50 ns, then seven of 680 MHz from 117 ns
     done = drop_figures(drop_log())
     assert done.returncode == 0, done.stderr
-    before, step, steps = (float(value) for value in done.stdout.split())
+    before, step, steps, settle = (float(value) for value in done.stdout.split())
     assert before == pytest.approx(700e6, rel=1e-6)
     assert step == pytest.approx(100 * (680 / 700 - 1), abs=1e-4)
     assert steps == pytest.approx(5000 / (130e-9 * 700e6), rel=1e-6)
+    assert settle == pytest.approx(0, abs=1e-4)
+
+
+@pytest.mark.parametrize("late_hz", [681e6, 679e6])
+def test_supply_drop_settle_error_is_the_later_count_against_the_earlier(late_hz):
+    done = drop_figures(drop_log(late_hz=late_hz))
+    assert done.returncode == 0, done.stderr
+    before, step, _, settle = (float(value) for value in done.stdout.split())
+    assert step == pytest.approx(100 * (680 / 700 - 1), abs=1e-4)
+    assert settle == pytest.approx(100 * (late_hz / 680e6 - 1), abs=1e-4)
 
 
 def test_supply_drop_figures_keep_the_sign_of_a_faster_ring():
@@ -290,6 +305,7 @@ def test_supply_drop_figures_keep_the_sign_of_a_faster_ring():
 
 
 @pytest.mark.parametrize("log", [drop_log().replace("sd_after_b", "sd_after_c"), drop_log(points="many"),
-                                 drop_log(before_b=66e-9), drop_log(after_a=140e-9), ""])
+                                 drop_log(before_b=66e-9), drop_log(after_a=140e-9),
+                                 drop_log().replace("sd_late_a", "sd_late_x"), drop_log(late_a=120e-9), ""])
 def test_supply_drop_figures_fail_on_missing_garbled_or_late_counts(log):
     assert drop_figures(log).returncode != 0

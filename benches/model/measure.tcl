@@ -35,7 +35,8 @@ namespace eval model_blocks {
     variable step_v 0.02
     # a 5% drop of the supply in 2 ns with vctrl held, in a ring running at the lock point for 700 MHz.
     # Each count spans one fb cycle at N = 7, the first from 50 ns and the second 50 ns after the ramp,
-    # once the control path has settled; bias_startup's floor filter still holds its node then.
+    # once the control path has settled; bias_startup's floor filter still holds its node then. A third
+    # count, another 50 ns on, gives the settle error of the second.
     variable supply_drop 1
     variable supply_drop_pct 5.0
     variable supply_count_from 50e-9
@@ -329,20 +330,23 @@ proc model_blocks::supply_drop_deck {band vctrl target} {
     set scale [expr {1.0 - $::model_blocks::supply_drop_pct / 100.0}]
     set at $::model_blocks::supply_step_at
     set after [expr {$at + $::model_blocks::supply_ramp + $::model_blocks::supply_wait}]
-    set stop [expr {$after + ($supply_cycles + $::model_blocks::band_spare) * $margin / $target}]
+    set late [expr {$after + $::model_blocks::supply_wait}]
+    set stop [expr {$late + ($supply_cycles + $::model_blocks::band_spare) * $margin / $target}]
     set step [expr {1.0 / (1.1 * $target * 50)}]
     set control [list "alterparam vc=$vctrl" [band_params $band] "reset" "tran $step $stop 0 $step"]
-    foreach {tag from level} [list before $::model_blocks::supply_count_from 1.0 after $after $scale] {
+    foreach {tag from level} [list before $::model_blocks::supply_count_from 1.0 after $after $scale late $late $scale] {
         set threshold [expr {$vdd * $level / 2.0}]
         lappend control "meas tran sd_${tag}_a when v(clk)=$threshold rise=1 td=$from" \
             "meas tran sd_${tag}_b when v(clk)=$threshold rise=[expr {$supply_cycles + 1}] td=$from"
     }
-    lappend control "let sd_points = length(time)" "print sd_before_a sd_before_b sd_after_a sd_after_b sd_points"
+    lappend control "let sd_points = length(time)" \
+        "print sd_before_a sd_before_b sd_after_a sd_after_b sd_late_a sd_late_b sd_points"
     set text [stepped_supply $circuit $at $::model_blocks::supply_ramp $scale]
     return [list [ring_deck model_supply_drop [join $control \n] $text] $stop]
 }
 
-# the frequency before the drop, the ring's step in percent and the deck's steps per cycle, from its log
+# the frequency before the drop, the ring's step in percent, the deck's steps per cycle and the step's
+# settle error (the later count against the earlier, in percent), from its log
 proc model_blocks::supply_drop_figures {text stop} {
     variable supply_cycles
     set before [edge_frequency [printed_value $text sd_before_a] [printed_value $text sd_before_b] $supply_cycles]
@@ -350,8 +354,12 @@ proc model_blocks::supply_drop_figures {text stop} {
         error "the count before the supply's drop ends after the drop begins"
     }
     set after [edge_frequency [printed_value $text sd_after_a] [printed_value $text sd_after_b] $supply_cycles]
+    set late [edge_frequency [printed_value $text sd_late_a] [printed_value $text sd_late_b] $supply_cycles]
+    if {[printed_value $text sd_late_a] < [printed_value $text sd_after_b]} {
+        error "the later count after the supply's drop begins before the first ends"
+    }
     set steps [expr {[printed_value $text sd_points] / ($stop * $before)}]
-    return [list $before [supply_step_pct $before $after] $steps]
+    return [list $before [supply_step_pct $before $after] $steps [supply_step_pct $after $late]]
 }
 
 proc measure_blocks {dir header netlist vdd} {
@@ -581,7 +589,8 @@ proc model_blocks::measure {dir header netlist vdd} {
     }
     set texts [model_blocks::run_jobs control $jobs]
     if {$supply_drop} {
-        lassign [model_blocks::supply_drop_figures [lindex $texts end] $drop_stop] drop_before running_pct drop_steps
+        lassign [model_blocks::supply_drop_figures [lindex $texts end] $drop_stop] \
+            drop_before running_pct drop_steps drop_settle_error
         set texts [lrange $texts 0 end-1]
     }
     set restart_text [lindex $texts end]
@@ -613,7 +622,8 @@ proc model_blocks::measure {dir header netlist vdd} {
         lappend figures "supply_drop_pct = $::model_blocks::supply_drop_pct" \
             "supply_drop_band = $drop_band" "supply_drop_vctrl_v = $drop_vctrl" \
             "supply_drop_wait_s = $::model_blocks::supply_wait" "supply_drop_before_hz = $drop_before" \
-            "supply_drop_running_pct = $running_pct" "supply_drop_settled_pct = $settled_pct" \
+            "supply_drop_running_pct = $running_pct" "supply_drop_settle_error_pct = $drop_settle_error" \
+            "supply_drop_settled_pct = $settled_pct" \
             "supply_drop_steps_per_cycle = $drop_steps"
     }
 

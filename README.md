@@ -111,7 +111,8 @@ stepped in half cycles (design notes, ring rate held over a whole cycle), which 
 above.
 
 The model bench drops every source on the supply by 5% in 2 ns in a ring running at the 700 MHz lock point and
-counts 50 ns after the ramp, beside a ring started at the lower supply, and the time model steps the ring
+counts 50 ns after the ramp (a second count 50 ns later gives the settle error, below 1e-4% at slow),
+beside a ring started at the lower supply, and the time model steps the ring
 by the larger of the two. The loop keeps its band and starts no search at every corner. At slow the
 return lands 5.79% above the target and the frequency reaches 100 ppm 5.79 us after it, so both rows
 are open (design review T3). vmid stays a divider from vdd, because it takes back 0.9 to 2.2% of the step

@@ -502,14 +502,12 @@ vmid stays a divider from vdd
    ========================  ============  ============  ============  ============
 
    A reference independent of the supply would make the step larger at every corner, so vmid stays a
-   divider from vdd. A return under 5% at slow needs a drop no larger than 4.76%. Three changes were
-   tried on scratch copies and none is kept. A vmid divider at 0.55 of vdd read -5.12% at slow. RN of
-   110 um with 207 floor units read -4.69%. RN of 76 um with 196 floor units read -4.59% with pushing
-   under 1.1 %/% at every corner, but the model bench reads a running ring about 0.3% further than a ring
-   started at the lower supply, so the return would still sit near 5%, and the band hold at slow fell
-   from -23.49% to -24.45% (signoff sim of tuning_hold on the scratch netlist). Inside the specified
-   range, a step from 1.80 to 1.71 V read -3.91% at ss, 125 C and -5.88% at ss, -40 C, a return of
-   6.25% at the cold one. The rows stay open until the ring's pmos side is made final.
+   divider from vdd. A return under 5% at slow needs a drop of at most 4.76%. On scratch copies a vmid
+   divider at 0.55 of vdd read -5.12% at slow, RN of 110 um with 207 floor units -4.69%, and RN of 76 um
+   with 196 floor units -4.59%, with the band hold at slow falling from -23.49% to -24.45% (signoff sim
+   of tuning_hold on the scratch netlist). None was kept, because a running ring steps about 0.3% further
+   than these rings started at the lower supply. Inside the specified range, 1.80 to 1.71 V read -3.91%
+   at ss, 125 C and -5.88% at ss, -40 C, a return of 6.25%.
 
 Supply step in the model bench
    The model bench measures the ring's step itself, in the band and at the vctrl of its 700 MHz control
@@ -517,7 +515,7 @@ Supply step in the model bench
    50 ns after the ramp, while bias_startup's floor filter still holds its node. A ring started at the
    lower supply runs beside it in the restart deck. A third count another 50 ns on gives the settle error
    of the second (supply_drop_settle_error_pct), which read below 1e-4% at slow, the print resolution of
-   the edge times (signoff sim of model --corner slow at the commit that added it, schematic). The model
+   the edge times (signoff sim of model --corner slow at 42489c6, schematic). The model
    takes the larger of the two steps:
 
    ===========================  ============  ============  ============

@@ -263,26 +263,54 @@ def periodic_interpolation(phases, values, at):
     return np.interp(np.mod(at, 1.0), x, y)
 
 
+# along the last axis, so a stack of spectra on one grid shares the weights
 def log_interpolate(frequency, density, at):
     frequency, density, at = (np.asarray(v, dtype=float) for v in (frequency, density, at))
     if frequency[0] > at.min() * (1 + 1e-9) or frequency[-1] < at.max() * (1 - 1e-9):
         raise InputError("a noise spectrum does not cover the frequencies asked for")
-    return np.exp(np.interp(np.log(at), np.log(frequency), np.log(density)))
+    if len(frequency) < 2 or np.any(np.diff(frequency) <= 0):
+        raise InputError("a noise spectrum's frequencies do not rise")
+    position = np.interp(np.log(at), np.log(frequency), np.arange(len(frequency)))
+    low = np.minimum(np.floor(position).astype(int), len(frequency) - 2)
+    weight = position - low
+    logs = np.log(density)
+    return np.exp(logs[..., low] * (1 - weight) + logs[..., low + 1] * weight)
 
 
-# Hajimiri's relations with a cyclostationary source. Noise near each harmonic of the ring, taken as the
+# Hajimiri's relations with cyclostationary sources. Noise near each harmonic of the ring, taken as the
 # white level, reaches the phase through the rms of h * sqrt(S); noise at the offset itself, flicker
-# included, through the mean of h * sqrt(S(f)), which is the ISF's dc term. density holds S(f) a phase
-# point a row, white the level at the harmonics.
-def ring_phase_noise(frequency, sensitivity, density, white):
+# included, through the mean of h * sqrt(S(f)), the ISF's dc term. That mean is taken for each device on
+# its own and the devices add in power, because a PMOS that conducts where h > 0 and an NMOS that
+# conducts where h < 0 are independent and must not cancel. Each device's dc term at its white level is
+# already in the rms term and comes off. density is devices x phase points x frequencies, white is
+# devices x phase points.
+def device_phase_noise(frequency, sensitivity, density, white):
     sensitivity = np.asarray(sensitivity, dtype=float)
-    white = np.asarray(white, dtype=float)
-    density = np.asarray(density, dtype=float).reshape(len(sensitivity), -1)
-    white_term = float(np.mean(sensitivity ** 2 * white))
-    dc_white = float(np.mean(sensitivity * np.sqrt(white)) ** 2)
-    dc_term = np.mean(sensitivity[:, None] * np.sqrt(density), axis=0) ** 2
     frequency = np.asarray(frequency, dtype=float)
-    return (white_term - dc_white + dc_term) / (2 * (2 * np.pi * frequency) ** 2), white_term, dc_term - dc_white
+    density = np.asarray(density, dtype=float)
+    white = np.asarray(white, dtype=float)
+    if sensitivity.ndim != 1 or not len(sensitivity) or not np.all(np.isfinite(sensitivity)):
+        raise InputError("the sensitivity must be a finite value a phase point")
+    if density.shape != (len(white), len(sensitivity), len(frequency)) or white.shape != density.shape[:2]:
+        raise InputError(f"noise densities of shape {density.shape} and white levels of shape {white.shape} do not "
+                         f"match {len(sensitivity)} phase points and {len(frequency)} frequencies")
+    if not len(white):
+        raise InputError("no device to take noise from")
+    for name, values in (("noise density", density), ("white level", white)):
+        if not np.all(np.isfinite(values)) or np.any(values < 0):
+            raise InputError(f"a {name} is negative or not finite")
+
+    white_term = np.mean(sensitivity ** 2 * white, axis=1)
+    dc_white = np.mean(sensitivity * np.sqrt(white), axis=1) ** 2
+    dc_term = np.mean(sensitivity[None, :, None] * np.sqrt(density), axis=1) ** 2
+    flicker_term = dc_term - dc_white[:, None]
+    spectrum = (white_term[:, None] + flicker_term) / (2 * (2 * np.pi * frequency) ** 2)
+    return spectrum, white_term, flicker_term
+
+
+def ring_phase_noise(frequency, sensitivity, density, white):
+    spectrum, white_term, flicker_term = device_phase_noise(frequency, sensitivity, density, white)
+    return spectrum.sum(axis=0), float(white_term.sum()), flicker_term.sum(axis=0)
 
 
 # offset below which the upconverted flicker noise exceeds the white noise: the 1/f^3 corner
@@ -424,14 +452,55 @@ def shaped_sources(frequency, loop, carrier, ring_free, frequency_noise, pump_no
     return shaped
 
 
-# each device's share of a noise run's output, from ngspice's contributions by device: a vector that
-# has parts of its own (1overf, id, ...) is a device's total, and its parts are left out
-def device_contributions(table):
-    names = [name for name in table if name.startswith("onoise.")]
-    if not names:
+# ngspice names a contribution onoise.<device>.<part> for BSIM4 and onoise_<device>_<part> for resistors.
+# A vector that has parts of its own (1overf, id, thermal, ...) is a device's total.
+def device_totals(names):
+    names = [name for name in names if name.startswith(("onoise.", "onoise_")) and name != "onoise_spectrum"]
+    found = set(names)
+
+    def part(name):
+        return any(name.rsplit(mark, 1)[0] in found for mark in "._" if mark in name[len("onoise_"):])
+
+    return [name for name in names if not part(name)]
+
+
+def device_part(table, total, part):
+    for mark in "._":
+        if f"{total}{mark}{part}" in table:
+            return table[f"{total}{mark}{part}"]
+    return None
+
+
+# each device's share of a noise run's output (V^2/Hz), from ngspice's contributions by device. The
+# devices must add up to the run's output in power, so a device left out or read twice fails.
+def device_contributions(table, tolerance=1e-3):
+    totals = device_totals(table)
+    if not totals:
         raise InputError("the noise run holds no contributions by device")
-    totals = [name for name in names if name.rsplit(".", 1)[0] not in table]
-    return {name[len("onoise."):]: table[name] ** 2 for name in totals}
+    if "onoise_spectrum" not in table:
+        raise InputError("the noise run holds no onoise_spectrum to check its devices against")
+    if any(np.any(np.asarray(table[name]) < 0) for name in [*totals, "onoise_spectrum"]):
+        raise InputError("the noise run holds a negative density")
+    found = {name[len("onoise."):]: np.asarray(table[name], dtype=float) ** 2 for name in totals}
+    output = np.asarray(table["onoise_spectrum"], dtype=float) ** 2
+    if np.any(np.abs(sum(found.values()) - output) > tolerance * output):
+        raise InputError("the contributions by device do not add up to the run's output")
+    return found
+
+
+# one ring noise run: its frequencies, and the density (V^2/Hz) of each listed device vector in order
+def read_contributions(path, vectors):
+    table = read_table(path)
+    expected = ["frequency", "onoise_spectrum", *vectors]
+    if list(table) != expected:
+        missing = [name for name in expected if name not in table]
+        raise InputError(f"{path} does not hold the listed devices"
+                         + (f"; it lacks {', '.join(missing[:3])}" if missing else ""))
+    found = device_contributions(table)
+    frequency = table["frequency"]
+    if np.any(frequency <= 0) or np.any(np.diff(frequency) <= 0):
+        raise InputError(f"{path} holds frequencies that do not rise")
+    return frequency, np.array([found[name[len("onoise."):]] for name in vectors])
 
 
 def read_spectrum(path):
@@ -518,30 +587,36 @@ def estimate(run, parameters, vdd, carrier, on_time):
     names = [f"cap_{j}_{i}" for j in range(phases) for i in range(len(ring))]
     capacitance = log_values(sorted(run.glob("ring_noise_*.log")), names)
 
+    vectors = read_devices(run)
     grid = np.arange(phases) / phases
     frequency = np.logspace(np.log10(LOW_HZ), np.log10(HIGH_HZ), 1201)
-    ring_free = np.zeros_like(frequency)
+    ring_devices = np.zeros((len(vectors), len(frequency)))
     nodes = []
     white_total, flicker_total = 0.0, 0.0
     for i, node in enumerate(ring):
         samples = [m for m in measured if m["node"] == node]
         phase = np.array([m["phase"] for m in samples])
         sensitivity = periodic_interpolation(phase, [m["rad_per_c"] for m in samples], grid)
-        spectra = [read_spectrum(run / f"ring_noise_{j}_{i}.txt") for j in range(phases)]
+        spectra = [read_contributions(run / f"ring_noise_{j}_{i}.txt", vectors) for j in range(phases)]
         own = spectra[0][0]
         if any(len(f) != len(own) or np.any(f != own) for f, _ in spectra):
             raise InputError(f"the noise spectra of {node} are not at the same frequencies")
-        white = np.array([density[-1] for _, density in spectra])
-        spectrum, _, _ = ring_phase_noise(
-            frequency, sensitivity, [log_interpolate(f, density, frequency) for f, density in spectra], white)
-        ring_free += 2 * spectrum
-        _, white_term, flicker_term = ring_phase_noise(own, sensitivity, [density for _, density in spectra], white)
+
+        # devices x phase points x frequencies
+        density = np.stack([contributions for _, contributions in spectra], axis=1)
+        white = density[:, :, -1]
+        fine = log_interpolate(own, np.clip(density, 1e-300, None), frequency)
+        spectrum, _, _ = device_phase_noise(frequency, sensitivity, fine, white)
+        ring_devices += 2 * spectrum
+        _, white_term, flicker_term = ring_phase_noise(own, sensitivity, density, white)
         white_total = white_total + white_term
         flicker_total = flicker_total + flicker_term
+
         q_max = float(np.mean([abs(capacitance[f"cap_{j}_{i}"]) for j in range(phases)])) * vdd
         isf = np.array([m["rad_per_c"] for m in samples]) * q_max
         nodes.append({"node": node, "q_max_c": q_max, "isf_rms": float(np.sqrt(np.mean(isf ** 2))),
                       "isf_dc": float(np.mean(isf)), "samples": [(float(p), float(v)) for p, v in zip(phase, isf)]})
+    ring_free = ring_devices.sum(axis=0)
 
     # the bias deck's output is the ring's frequency in volts, Kn * v(n line) + Kp * v(p line)
     bias = read_table(run / "bias_noise.txt")
@@ -549,8 +624,8 @@ def estimate(run, parameters, vdd, carrier, on_time):
     frequency_noise = log_interpolate(bias_frequency, vector(bias, "onoise_spectrum") ** 2, frequency)
     devices = {name: log_interpolate(bias_frequency, np.clip(value, 1e-300, None), frequency)
                for name, value in device_contributions(bias).items()}
-    flicker = sum(log_interpolate(bias_frequency, np.clip(bias[f"onoise.{name}.1overf"] ** 2, 1e-300, None), frequency)
-                  for name in devices if f"onoise.{name}.1overf" in bias)
+    flicker = sum(log_interpolate(bias_frequency, np.clip(part ** 2, 1e-300, None), frequency)
+                  for part in (device_part(bias, f"onoise.{name}", "1overf") for name in devices) if part is not None)
 
     pump_frequency, pump_density = read_spectrum(run / "pump_noise.txt")
     pump_noise = log_interpolate(pump_frequency, pump_density, frequency)
@@ -571,10 +646,11 @@ def estimate(run, parameters, vdd, carrier, on_time):
     high_pass = np.abs(1 / (1 + open_loop_gain(loop, frequency))) ** 2
     bias_devices = {name: value / frequency ** 2 * high_pass for name, value in devices.items()}
     bias_flicker = flicker / frequency ** 2 * high_pass
+    ring_by_device = {vector[len("onoise."):]: spectrum * high_pass for vector, spectrum in zip(vectors, ring_devices)}
 
     return {"frequency": frequency, "shaped": shaped, "ring_free": ring_free, "nodes": nodes, "n": n,
             "band": band, "corner_hz": flicker_corner(own, white_total, flicker_total), "loop": loop,
-            "bias_devices": bias_devices, "bias_flicker": bias_flicker}
+            "bias_devices": bias_devices, "bias_flicker": bias_flicker, "ring_devices": ring_by_device}
 
 
 def figures(result, carrier):
@@ -607,9 +683,34 @@ def device_shares(frequency, devices, carrier, count=6):
     return [(device_name(name), 100 * jitter[name] ** 2 / total) for name in ranked]
 
 
+# a device inside a subcircuit is named kind.path.name, and a kit device adds its model's own instance
 def device_name(name):
     parts = name.split(".")
+    if len(parts) == 1:
+        return name
     return ".".join(part for part in parts[1:] if "__" not in part)
+
+
+# the device vectors of a noise run, as the ring noise decks are to write them
+def write_devices(run, names_table):
+    table = read_table(names_table)
+    vectors = device_totals(table)
+    device_contributions(table)
+    (Path(run) / "devices.json").write_text(json.dumps({"vectors": vectors}, indent=1))
+    return vectors
+
+
+def read_devices(run):
+    path = Path(run) / "devices.json"
+    try:
+        vectors = json.loads(path.read_text())["vectors"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise InputError(f"cannot read the device list {path}: {error}") from None
+    if not isinstance(vectors, list) or not vectors or not all(isinstance(v, str) for v in vectors):
+        raise InputError(f"{path} lists no devices")
+    if device_totals(vectors) != vectors:
+        raise InputError(f"{path} lists a part of a device, or a vector that is not a device")
+    return vectors
 
 
 def write_isf(path, nodes):
@@ -700,6 +801,10 @@ def main(argv=None):
     points.add_argument("--phases", type=int, default=24)
     points.add_argument("nodes", nargs="+")
 
+    devices = commands.add_parser("devices", help="the device vectors of a noise run, written to devices.json")
+    devices.add_argument("run")
+    devices.add_argument("table", help="a noise run's table of every vector, in the run folder")
+
     value = commands.add_parser("value", help="one figure of the parameter file")
     value.add_argument("parameters")
     value.add_argument("key")
@@ -742,6 +847,10 @@ def main(argv=None):
             return _plan(args)
         elif args.command == "points":
             return _points(args)
+        elif args.command == "devices":
+            vectors = write_devices(args.run, Path(args.run) / args.table)
+            print(f"device_count = {len(vectors)}")
+            print("devices " + " ".join(vectors))
         elif args.command == "value":
             parameters = read_parameters(args.parameters)
             if args.key not in parameters:
@@ -847,6 +956,9 @@ def _estimate(args):
     print(f"jitter_bias_flicker_pct = {100 * flicker ** 2 / bias ** 2:.3g}")
     print("bias term by device (share of its power)")
     for name, share in device_shares(frequency, result["bias_devices"], args.frequency):
+        print(f"  {name:<24} {share:>6.3g} %")
+    print("ring term by device (share of its power)")
+    for name, share in device_shares(frequency, result["ring_devices"], args.frequency):
         print(f"  {name:<24} {share:>6.3g} %")
     print(f"ring_free_dbc_hz_1mhz = {ring_1mhz:.4g}")
     print(f"ring_flicker_corner_mhz = {result['corner_hz'] / 1e6:.4g}")

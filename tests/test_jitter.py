@@ -19,7 +19,7 @@ def test_white_noise_matches_closed_form():
     gamma = 0.8 * np.sin(2 * np.pi * phase) + 0.3 * np.cos(4 * np.pi * phase)
     q_max = 150e-15
     white = np.full(64, 4e-22)
-    spectrum, _, flicker_term = jitter.ring_phase_noise([1e6], gamma / q_max, white, white)
+    spectrum, _, flicker_term = jitter.ring_phase_noise([1e6], gamma / q_max, white[None, :, None], white[None, :])
     gamma_rms2 = 0.8 ** 2 / 2 + 0.3 ** 2 / 2
     expected = gamma_rms2 * 4e-22 / (2 * q_max ** 2 * (2 * np.pi * 1e6) ** 2)
     assert flicker_term == pytest.approx([0], abs=1e-12 * expected)
@@ -30,11 +30,11 @@ def test_cyclostationary_white_noise_weights_the_sensitivity():
     phase = np.arange(8) / 8
     sensitivity = np.where(phase < 0.5, 2e12, 0.0)
     noise = np.where(phase < 0.5, 0.0, 1e-21)
-    spectrum, white_term, _ = jitter.ring_phase_noise([1e6], sensitivity, noise, noise)
+    spectrum, white_term, _ = jitter.ring_phase_noise([1e6], sensitivity, noise[None, :, None], noise[None, :])
     assert white_term == 0
     assert spectrum[0] == 0
 
-    spectrum, white_term, _ = jitter.ring_phase_noise([1e6], sensitivity, noise[::-1], noise[::-1])
+    spectrum, white_term, _ = jitter.ring_phase_noise([1e6], sensitivity, noise[None, ::-1, None], noise[None, ::-1])
     assert white_term == pytest.approx(0.5 * 4e24 * 1e-21)
 
 
@@ -44,7 +44,7 @@ def test_flicker_corner_follows_gamma_dc():
     white, flicker = 1e-22, 1e-17
     frequency = np.logspace(2, 8, 601)
     density = np.tile(white + flicker / frequency, (32, 1))
-    spectrum, white_term, flicker_term = jitter.ring_phase_noise(frequency, gamma, density, np.full(32, white))
+    spectrum, white_term, flicker_term = jitter.ring_phase_noise(frequency, gamma, density[None], np.full((1, 32), white))
     expected = flicker / white * 0.2 ** 2 / (0.2 ** 2 + 0.5)
     assert flicker_term * frequency / white_term == pytest.approx(np.full(601, expected), rel=1e-9)
     assert jitter.flicker_corner(frequency, white_term, flicker_term) == pytest.approx(expected, rel=1e-3)

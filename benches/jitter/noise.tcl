@@ -223,9 +223,28 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
             "tran $trim_step_time $trim_stop 0 $trim_step_time" {*}[jitter::settled_reading $sense_settle $guess $threshold]]
         lappend kick_jobs [jitter::write_deck $dir line_$tag $header $netlist [join $sources \n] [join $control \n]]
     }
+    # every noise vector of the circuit, from which the ring noise decks take each device's total
+    set control [list "alterparam vc=$vctrl" [jitter::band_lines $band] "reset" \
+        "noise v(clk) vnoise_input dec 1 1meg 10meg 1" "setplot noise1" "set wr_singlescale" "set wr_vecnames" \
+        "wrdata noise_names.txt all"]
+    lappend kick_jobs [jitter::write_deck $dir noise_names $header $netlist \
+        [join {"vnoise_input noise_input 0 dc 0 ac 1" "rnoise_input noise_input 0 1k"} \n] [join $control \n]]
+
     set kick_texts [jitter::run_decks kicks $kick_jobs]
-    set line_texts [lrange $kick_texts end-2 end]
-    set kick_texts [lrange $kick_texts 0 end-3]
+    set line_texts [lrange $kick_texts end-3 end-1]
+    set kick_texts [lrange $kick_texts 0 end-4]
+
+    set vectors {}
+    foreach line [split [jitter::python devices $dir noise_names.txt] \n] {
+        switch -- [lindex $line 0] {
+            device_count { set device_count [lindex $line 2] }
+            devices { set vectors [lrange $line 1 end] }
+            default { error "noise_jitter: unread line '$line' from the device list" }
+        }
+    }
+    if {![llength $vectors] || [llength $vectors] != $device_count} {
+        error "noise_jitter: the device list of the noise runs is empty or incomplete"
+    }
 
     set line_runs {}
     foreach tag {base n p} text $line_texts {
@@ -291,7 +310,8 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     }
 
     # .noise at the phase points with the ring nodes forced; the bias nodes are held, so that their
-    # noise, which is common to every stage, is counted once through the gate lines and not in each node
+    # noise, which is common to every stage, is counted once through the gate lines and not in each node.
+    # Each run keeps every device's total, because the ring's flicker upconversion is taken device by device.
     set sources {"vnoise_input noise_input 0 dc 0 ac 1" "rnoise_input noise_input 0 1k"}
     set index 0
     foreach node $ring voltage [lindex $points 0] {
@@ -308,7 +328,7 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     set at_lock [list "alterparam vc=$vctrl" [jitter::band_lines $band] "reset"]
     set noise_jobs {}
     for {set share 0} {$share < $jitter::noise_decks} {incr share} {
-        set lines $at_lock
+        set lines [concat $at_lock {"set wr_singlescale" "set wr_vecnames"}]
         set run 0
         foreach voltages $points j [lsearch -all $points *] {
             if {$j % $jitter::noise_decks != $share} { continue }
@@ -317,8 +337,8 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
             }
             foreach i [lsearch -all $ring *] {
                 incr run
-                lappend lines "noise v(sense_$i) vnoise_input dec 4 1k 100meg" "setplot noise[expr {2 * $run - 1}]" \
-                    "wrdata ring_noise_${j}_$i.txt onoise_spectrum" \
+                lappend lines "noise v(sense_$i) vnoise_input dec 4 1k 100meg 1" "setplot noise[expr {2 * $run - 1}]" \
+                    "wrdata ring_noise_${j}_$i.txt onoise_spectrum $vectors" \
                     "alter @vforce_$i\[acmag\] = 1" "ac lin 1 1g 1g" \
                     "let cap_${j}_$i = abs(imag(i(vforce_$i))) / (2 * pi * 1e9)" "print cap_${j}_$i" \
                     "alter @vforce_$i\[acmag\] = 0"
@@ -418,6 +438,7 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     print_figure jitter_line_steps_per_cycle [expr {min([dict get $line_runs base steps], [dict get $line_runs n steps], \
         [dict get $line_runs p steps])}]
     print_figure jitter_steps_per_cycle $steps
+    print_figure jitter_noise_devices $device_count %d
     foreach {name node_list states circuit} $edge_sets {
         print_figure jitter_edge_states_$name [llength $states] %d
     }

@@ -8,7 +8,7 @@ NETLISTS := $(CELLS:%=build/cells/%.spice)
 
 corner_name = $(or $(filter typical slow fast,$(1)),$(if $(filter tt,$(1)),typical),$(if $(filter ss,$(1)),slow),$(if $(filter ff,$(1)),fast),$(error unknown corner $(1)))
 
-.PHONY: all pdk netlist crossings vco loop plots test check ring-layout model logic supply-steps datasheet clean
+.PHONY: all pdk netlist split crossings vco loop plots test check ring-layout model logic supply-steps datasheet clean
 
 all: netlist
 
@@ -23,11 +23,11 @@ build/cells/%.spice: cells/%.sch | pdk
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set top_is_subckt 1; set undo_type memory' -o build/cells $< > build/cells/$*.log 2>&1
 	@test -s $@ || { cat build/cells/$*.log; echo "no netlist for $*"; exit 1; }
 
-vco: netlist
+vco: netlist split
 	signoff sim signoff/pll.toml tuning --corner $(call corner_name,$(CORNER))
 
 # whole transistor acquisition, outside CI; about two hours at typical
-loop: netlist
+loop: netlist split
 	tclsh benches/loop/acquisition.tcl $(call corner_name,$(CORNER))
 
 # the committed plot is made from the last typical acquisition
@@ -53,7 +53,7 @@ plots:
 # the ring steps of a 5% supply drop for the logic bench's supply-step cases, from the tuning bench at
 # three corners (about 20 minutes); regenerates tests/cases/supply_steps.json
 SUPPLY_RUNS := build/supply_runs
-supply-steps: netlist
+supply-steps: netlist split
 	@for corner in typical slow fast; do \
 		signoff sim signoff/pll.toml tuning --corner $$corner || exit 1; \
 		mkdir -p $(SUPPLY_RUNS)/$$corner; \
@@ -62,7 +62,7 @@ supply-steps: netlist
 	$(PYTHON) -m benches.logic.supply_steps --runs $(SUPPLY_RUNS)
 
 # the crossings of the specification's ranges that CI leaves out, run by hand before the corners close
-crossings: netlist
+crossings: netlist split
 	tclsh benches/crossings.tcl $(if $(BENCHES),-benches "$(BENCHES)") $(if $(CROSSINGS),-crossings "$(CROSSINGS)")
 
 test:
@@ -72,18 +72,30 @@ test:
 CONFIGURATIONS := $(wildcard signoff/*.toml)
 CONFIGURATIONS := $(filter-out %.limits.toml,$(CONFIGURATIONS))
 
-# each bench runs up to four ngspice processes of its own, so signoff runs three benches at a time on
-# eight cores
-SIGNOFF_BENCHES ?= 3
+# benches at a time and ngspice processes a bench, from the cores that nproc counts (it honours taskset);
+# each may be set on the command line or in the environment
+CORES ?= $(shell nproc)
+ifeq ($(origin SIGNOFF_BENCHES),undefined)
+SIGNOFF_BENCHES := $(shell tclsh benches/lib/cores.tcl benches '$(CORES)')
+endif
+ifeq ($(origin SPICE_WORKERS),undefined)
+SPICE_WORKERS := $(shell tclsh benches/lib/cores.tcl workers '$(CORES)')
+endif
+export SPICE_WORKERS
 
-check: netlist test
+# an empty SPICE_WORKERS would leave every bench at its own count, so an unread split stops here
+split:
+	@tclsh benches/lib/cores.tcl check '$(SIGNOFF_BENCHES)' '$(SPICE_WORKERS)'
+	@echo "benches at a time: $(SIGNOFF_BENCHES), ngspice processes a bench: $(SPICE_WORKERS)"
+
+check: split netlist test
 	status=0; for config in $(CONFIGURATIONS); do signoff run -j $(SIGNOFF_BENCHES) $$config || status=1; done; \
 	echo "open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 ring-layout:
 	@echo "ring-layout: the ring is not drawn yet (listed in signoff/pending)"; exit 1
 
-model: netlist
+model: netlist split
 	signoff sim signoff/pll.toml model --corner $(call corner_name,$(CORNER))
 
 # the bench runs the reset test too

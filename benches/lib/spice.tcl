@@ -70,7 +70,7 @@ proc run_ngspice {deck log {excused {}}} {
 proc run_ngspice_jobs {jobs workers} {
     set ::spice_jobs_timing {}
     if {$workers < 1} { error "workers must be at least 1" }
-    # SPICE_WORKERS caps the count for runs by hand beside other work; CI leaves it unset
+    # SPICE_WORKERS caps the count; make sets it from the cores there are, and a run by hand may lower it
     if {[info exists ::env(SPICE_WORKERS)] && $::env(SPICE_WORKERS) ne ""} {
         if {![string is integer -strict $::env(SPICE_WORKERS)] || $::env(SPICE_WORKERS) < 1} {
             error "SPICE_WORKERS must be a whole number of at least 1, not '$::env(SPICE_WORKERS)'"

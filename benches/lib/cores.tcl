@@ -1,0 +1,44 @@
+# a bench runs at most four ngspice at once in most of its phases, so more workers than that leave cores
+# idle; the rest of the cores go to more benches at a time
+namespace eval cores {
+    variable most_workers 4
+}
+
+proc cores::whole_count {name value} {
+    # decimal digits only, because Tcl reads a leading zero as octal and allows spaces around a number
+    if {![regexp {^[1-9][0-9]*$} $value]} {
+        error "$name must be a whole number of at least 1, not '$value'"
+    }
+    return $value
+}
+
+# benches at a time and ngspice processes a bench, so that their product is near the cores
+proc cores::split {cores} {
+    variable most_workers
+    set cores [whole_count cores $cores]
+    set workers [expr {min($most_workers, $cores)}]
+    set benches [expr {max(1, ($cores + $workers / 2) / $workers)}]
+    return [list $benches $workers]
+}
+
+if {[info exists argv0] && [file normalize $argv0] eq [file normalize [info script]]} {
+    set usage "usage: tclsh cores.tcl benches|workers CORES, or check BENCHES WORKERS"
+    try {
+        switch -- [lindex $argv 0] {
+            benches - workers {
+                if {[llength $argv] != 2} { error $usage }
+                lassign [cores::split [lindex $argv 1]] benches workers
+                puts [set [lindex $argv 0]]
+            }
+            check {
+                if {[llength $argv] != 3} { error $usage }
+                cores::whole_count SIGNOFF_BENCHES [lindex $argv 1]
+                cores::whole_count SPICE_WORKERS [lindex $argv 2]
+            }
+            default { error $usage }
+        }
+    } on error message {
+        puts stderr $message
+        exit 1
+    }
+}

@@ -146,7 +146,7 @@ proc loop_calibration::measure {dir header netlist vdd target} {
     set margin 1.35
     set runs [dict create]
     set lowest_steps 1e9
-    set workers $::model_blocks::workers
+    set workers [model_blocks::worker_count]
     set ::model_blocks::times {}
     lassign $::model_blocks::window low high
     set figures [list "temp_c = [model_blocks::header_temperature $header]" "vdd_v = $vdd" \

@@ -217,9 +217,9 @@ proc loop_runs::run {dir header netlist vdd calibration fref modulus} {
                    phase $phase_cycles] \
         frequency [transistor_deck $dir transistor_frequency $header $netlist $vdd $calibration $fref $modulus \
                        $frequency_lock_cycles frequency $frequency_cycles] \
-        settling [settling_deck $dir $header $netlist $vdd $calibration $fref $modulus] \
         supply [transistor_deck $dir transistor_supply $header $netlist $vdd $calibration $fref $modulus \
-                    $supply_lock_cycles supply $supply_cycles]]
+                    $supply_lock_cycles supply $supply_cycles] \
+        settling [settling_deck $dir $header $netlist $vdd $calibration $fref $modulus]]
     set jobs {}
     dict for {kind run} $decks {
         lappend jobs [list [dict get $run deck] [dict get $run log] {}]

@@ -1,6 +1,6 @@
-# a bench runs at most four ngspice at once in most of its phases, so more workers than that leave cores
-# idle; the rest of the cores go to more benches at a time
 namespace eval cores {
+    # most phases of a bench deal their runs over four decks or fewer, so cores past four a bench would sit
+    # idle and go to more benches at a time instead
     variable most_workers 4
 }
 

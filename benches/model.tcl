@@ -26,19 +26,19 @@ proc tool_figures {text names} {
     return $values
 }
 
-# away from its corner's own temperature the bench serves the relock row alone, so it measures the
-# bands around 700 MHz only and leaves out what the loop at N = 7 and the N step need
+# a run that serves the relock row alone measures the bands around 700 MHz only and leaves out what the
+# loop at N = 7 and the N step need
 set corner [expr {[info exists env(SIGNOFF_CORNER)] ? $env(SIGNOFF_CORNER) : ""}]
 set temperature [expr {[info exists env(SIGNOFF_TEMP)] ? $env(SIGNOFF_TEMP) : ""}]
 set relock_only 0
 if {$corner ne "" && [string is double -strict $temperature]} {
     set own [model_blocks::corner_temperature [file join $root signoff pll.limits.toml] $corner]
-    set relock_only [expr {$temperature != $own}]
+    set relock_only [model_blocks::relock_only $folder $temperature $own]
 }
 
 # block measurements and the frequency-domain model
 if {$relock_only} {
-    puts "model: at $temperature C, away from the $corner corner's own $own C, this run serves the relock\
+    puts "model: at $temperature C (the $corner corner's own is $own C), this run serves the relock\
         row alone: the bands around 350 MHz are not simulated, and ref_over_bw_n7, ref_over_bw_n14,\
         peaking_n7_db, peaking_n14_db, n_step_us and jitter_ps are not printed, and the supply's drop is\
         neither simulated nor run in the model, so the supply_drop and supply_step figures are not printed"

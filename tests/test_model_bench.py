@@ -309,3 +309,24 @@ def test_supply_drop_figures_keep_the_sign_of_a_faster_ring():
                                  drop_log().replace("sd_late_a", "sd_late_x"), drop_log(late_a=120e-9), ""])
 def test_supply_drop_figures_fail_on_missing_garbled_or_late_counts(log):
     assert drop_figures(log).returncode != 0
+
+
+@pytest.mark.parametrize("folder, temperature, own, expected", [
+    ("build/signoff/pll/spec/model/slow", 125, 125, 0),
+    ("build/signoff/pll/spec/model/slow_temp_125", 125, 125, 1),
+    ("build/signoff/pll/spec/model/typical_temp_125", 125, 27, 1),
+    ("build/signoff/pll/spec/model/typical", 27, 27, 0),
+    ("build/signoff/pll/spec/model/fast", -40, -40, 0),
+    ("build/signoff/pll/spec/model/fast_temp_-40", -40, -40, 1),
+    ("build/signoff/pll/spec/model/typical_sample_3", 27, 27, 0),
+    ("runs/model", 125, 27, 1),
+])
+def test_relock_only_runs(folder, temperature, own, expected):
+    done = tcl(f"puts [model_blocks::relock_only {folder} {temperature} {own}]")
+    assert done.returncode == 0, done.stderr
+    assert int(done.stdout) == expected
+
+
+@pytest.mark.parametrize("temperature, own", [("", 27), ("hot", 27), (125, ""), (125, "27C")])
+def test_relock_only_fails_on_a_garbled_temperature(temperature, own):
+    assert tcl(f"model_blocks::relock_only build/signoff/pll/spec/model/slow {{{temperature}}} {{{own}}}").returncode != 0

@@ -69,6 +69,16 @@ print(table[sys.argv[2]])}
     return $temperature
 }
 
+# a run serves the relock row alone away from its corner's own temperature, and in the run of its own that
+# signoff gives the relock row's temperature, in a folder named for it, even where that is the corner's own
+# (slow at 125 C), because the rows without a temperature read the corner's own run
+proc model_blocks::relock_only {folder temperature own} {
+    foreach value [list $temperature $own] {
+        if {![string is double -strict $value]} { error "temperature '$value' is not a number" }
+    }
+    return [expr {$temperature != $own || [regexp {_temp_[-+0-9.]+$} [file tail $folder]]}]
+}
+
 proc model_blocks::stdcells {} {
     set pdk [expr {[info exists ::env(PDK_ROOT)] ? $::env(PDK_ROOT) : "/opt/pdk"}]
     set path [file join $pdk sky130A libs.ref sky130_fd_sc_hd spice sky130_fd_sc_hd.spice]

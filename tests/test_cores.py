@@ -20,7 +20,7 @@ def split(count):
 
 
 @pytest.mark.parametrize("count, expected", [("1", (1, 1)), ("2", (1, 2)), ("3", (1, 3)), ("4", (1, 4)),
-                                             ("8", (2, 4)), ("12", (3, 4)), ("16", (4, 4))])
+                                             ("6", (2, 4)), ("8", (3, 4)), ("12", (4, 4)), ("16", (5, 4))])
 def test_split_known_answers(count, expected):
     assert split(count) == expected
 
@@ -72,12 +72,12 @@ def test_makefile_takes_the_split_from_the_cores():
     assert done.returncode == 0, done.stderr
     assert "benches at a time: 1, ngspice processes a bench: 2" in done.stdout
     done = make_split("CORES=8")
-    assert "benches at a time: 2, ngspice processes a bench: 4" in done.stdout
+    assert "benches at a time: 3, ngspice processes a bench: 4" in done.stdout
 
 
 def test_makefile_keeps_a_count_given_to_it():
     done = make_split("CORES=8", "SPICE_WORKERS=3")
-    assert "benches at a time: 2, ngspice processes a bench: 3" in done.stdout
+    assert "benches at a time: 3, ngspice processes a bench: 3" in done.stdout
 
 
 @pytest.mark.parametrize("variable", ["CORES=garbled", "CORES=", "SIGNOFF_BENCHES=x", "SPICE_WORKERS=0"])

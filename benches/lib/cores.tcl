@@ -12,12 +12,14 @@ proc cores::whole_count {name value} {
     return $value
 }
 
-# benches at a time and ngspice processes a bench, so that their product is near the cores
+# benches at a time and ngspice processes a bench
 proc cores::split {cores} {
     variable most_workers
     set cores [whole_count cores $cores]
     set workers [expr {min($most_workers, $cores)}]
-    set benches [expr {max(1, ($cores + $workers / 2) / $workers)}]
+    # a bench leaves its workers idle between phases, so a quarter more fills the gaps; on two cores one
+    # bench runs alone, which keeps each bench within half its time-out
+    set benches [expr {max(1, (5 * $cores + 2 * $workers) / (4 * $workers))}]
     return [list $benches $workers]
 }
 

@@ -164,7 +164,23 @@ proc guess {band vctrl} {
     return [expr {$f * min(1.4, max(0.7, 1.0 + 0.4 * ($vctrl - $vmid)))}]
 }
 
+# the ring with its ring nodes' wire loads removed, for the ratio w that scales the range target
+# before layout. The loads go back after the run, so later runs in the deck keep them.
+set bare_capacitance 1e-20
+proc bare_point {tag band vctrl f_loaded} {
+    global wire_loads bare_capacitance
+    set removed [lmap load $wire_loads {format "alter c.xvco.%s = %s" [lindex $load 0] $bare_capacitance}]
+    set restored [lmap load $wire_loads {format "alter c.xvco.%s = %s" {*}$load}]
+    # step for a ring up to 2.5 times as fast, length for the loaded one
+    set run [short_point $tag $band $vctrl 1 [expr {2.5 * $f_loaded}] $f_loaded]
+    return [join [list {*}$removed $run {*}$restored] \n]
+}
+
 if {$part eq "grid"} {
+    set channel [open $netlist]
+    set wire_loads [ring_wire_loads [read $channel]]
+    close $channel
+
     # every band at the window's ends, the highest frequency with the divider counting there, and
     # the unit current with its slope against vctrl at the pump's mirror input
     set controls [list [lindex $window 0] $vmid [lindex $window 1]]
@@ -336,10 +352,15 @@ if {$part eq "grid"} {
     file mkdir $margin_folder
     set margin_check [divider_check::count_deck $margin_folder $header $netlist $margin_clock_mhz]
     set control_job [control_deck $chosen $v700 [lindex $targets 0]]
-    set texts [run_groups [list [list supply $items {} [expr {max(1, $workers - 2)}]]] \
+
+    # the 700 MHz band and band 15 at vmid without the ring's wire loads
+    set bare_items [list [list w700 [bare_point w700 $chosen $vmid [dict get $measured $chosen]]] \
+        [list w15 [bare_point w15 15 $vmid $f_end15]]]
+    set texts [run_groups [list [list supply $items {} [expr {max(1, $workers - 2)}]] [list bare $bare_items {} 1]] \
         [list [list [dict get $margin_check deck] [dict get $margin_check log]] [lrange $control_job 0 1]]]
     set text [lindex $texts 0]
-    set control_text [lindex $texts 2]
+    set bare_text [lindex $texts 1]
+    set control_text [lindex $texts 3]
     set divider_margin_ok [divider_check::counted $margin_check]
 
     set control [control_figures $control_text [lindex $control_job 2] [lindex $control_job 3]]
@@ -358,6 +379,11 @@ if {$part eq "grid"} {
     }
 
     # figures
+    set w_700 [wire_load_ratio [dict get $measured $chosen] [lindex [result $bare_text w700] 0]]
+    set w_band15 [wire_load_ratio $f_end15 [lindex [result $bare_text w15] 0]]
+    print_figure w_700 $w_700
+    print_figure w_band15 $w_band15
+    print_figure band15_vmid_target_ratio [range_target_ratio $f_end15 $w_band15]
     print_figure pushing_pct_per_pct [pushing_pct_per_pct $f_minus $f700 $f_plus $supply_step_pct]
     print_figure push_settle_ns [expr {$push_settle * 1e9}]
     print_figure supply_drop_pct $supply_drop_pct

@@ -220,3 +220,60 @@ def test_point_runs_the_counted_extra_and_spare_cycles(arguments, stop):
 def test_point_fails_on_a_garbled_spare():
     with pytest.raises(RuntimeError):
         run_length("500e6 0 {} many")
+
+
+def wire_loads(text):
+    return tcl(f"puts [ring_wire_loads {{{text}}}]")
+
+
+def test_ring_wire_loads_known_answer():
+    text = (CASES / "ring_wire_loads.spice").read_text()
+    assert wire_loads(text) == "{cr1 25f} {cr2 25f} {cr3 30f} {cr4 25f} {cr5 25f}"
+
+
+def test_ring_wire_loads_ignore_the_other_subcircuits():
+    text = (CASES / "ring_wire_loads.spice").read_text()
+    without = text.replace("CR3 n3 vss 30f m=1\n", "")
+    with pytest.raises(RuntimeError, match="n3"):
+        wire_loads(without)
+
+
+@pytest.mark.parametrize("change", [
+    lambda text: text.replace(".subckt vco", ".subckt ring"),
+    lambda text: text.replace("CR4 n4 vss 25f m=1\n", "CR4 n4 vss 25f m=1\nCR6 n4 vss 25f m=1\n"),
+    lambda text: "",
+])
+def test_ring_wire_loads_fail_on_a_missing_or_doubled_load(change):
+    text = change((CASES / "ring_wire_loads.spice").read_text())
+    with pytest.raises(RuntimeError):
+        wire_loads(text)
+
+
+def test_wire_load_ratio_known_answer():
+    # band 11 at vmid, ss, -40 C, 1.71 V, schematic: 683.27 MHz loaded, 945.24 MHz bare
+    assert float(tcl("puts [wire_load_ratio 683.27e6 945.24e6]")) == pytest.approx(0.72285, rel=1e-4)
+    assert float(tcl("puts [wire_load_ratio 500e6 1000e6]")) == pytest.approx(0.5)
+
+
+def test_wire_load_ratio_refuses_swapped_and_garbled_frequencies():
+    with pytest.raises(RuntimeError):
+        tcl("wire_load_ratio 945.24e6 683.27e6")
+    with pytest.raises(RuntimeError):
+        tcl("wire_load_ratio 683.27e6 {}")
+    with pytest.raises(RuntimeError):
+        tcl("wire_load_ratio 683.27e6 9.4.5e8")
+    with pytest.raises(RuntimeError):
+        tcl("wire_load_ratio 0 945.24e6")
+
+
+def test_range_target_ratio_known_answer():
+    # 1095 MHz is the target at w = 0.73
+    assert float(tcl("puts [range_target_ratio 1095e6 0.73]")) == pytest.approx(1.0)
+    assert float(tcl("puts [range_target_ratio 1143e6 0.643]")) == pytest.approx(1.18507, rel=1e-4)
+    assert float(tcl("puts [range_target_ratio 900e6 0.6 750e6]")) == pytest.approx(2.0)
+
+
+def test_range_target_ratio_refuses_a_ratio_out_of_range_or_garbled():
+    for arguments in ("1095e6 0", "1095e6 1.37", "-1095e6 0.73", "1095e6 nan", "{} 0.73"):
+        with pytest.raises(RuntimeError):
+            tcl(f"range_target_ratio {arguments}")

@@ -155,3 +155,53 @@ proc search_candidates {centres target {resolution 64}} {
     }
     return [list $nearer]
 }
+
+# ratio of the wire-loaded ring's frequency to the bare ring's at the same point
+proc wire_load_ratio {f_loaded f_bare} {
+    if {![string is double -strict $f_loaded] || ![string is double -strict $f_bare]} {
+        error "wire-load ratio needs two frequencies"
+    }
+    if {$f_loaded <= 0 || $f_bare <= 0} { error "frequencies must be positive" }
+    if {$f_bare <= $f_loaded} { error "the bare ring is not faster than the wire-loaded one" }
+    return [expr {double($f_loaded) / $f_bare}]
+}
+
+# band 15 at vmid against its pre-layout target of reach times w; met at 1 or more
+proc range_target_ratio {f_band15 ratio {reach 1500e6}} {
+    if {![string is double -strict $f_band15] || ![string is double -strict $ratio]} {
+        error "target ratio needs a frequency and a wire-load ratio"
+    }
+    if {$f_band15 <= 0 || $ratio <= 0 || $ratio > 1} { error "target ratio out of range" }
+    return [expr {double($f_band15) / ($reach * $ratio)}]
+}
+
+# name and value of each ring node's wire-load capacitor in the vco subcircuit, in node order
+proc ring_wire_loads {netlist {nodes {n1 n2 n3 n4 n5}}} {
+    set body {}
+    set inside 0
+    foreach line [split $netlist \n] {
+        if {[regexp -nocase {^\s*\.subckt\s+vco\s} $line]} {
+            set inside 1
+        } elseif {$inside && [regexp -nocase {^\s*\.ends} $line]} {
+            set inside 2
+            break
+        } elseif {$inside} {
+            lappend body $line
+        }
+    }
+    if {$inside != 2} { error "no vco subcircuit in the netlist" }
+    set found [dict create]
+    foreach line $body {
+        if {[regexp -nocase {^\s*(c\w*)\s+(\S+)\s+(\S+)\s+(\S+)} $line -> name plus minus value]} {
+            set plus [string tolower $plus]
+            if {$plus in $nodes && [string tolower $minus] eq "vss"} {
+                if {[dict exists $found $plus]} { error "two wire loads on ring node $plus" }
+                dict set found $plus [list [string tolower $name] $value]
+            }
+        }
+    }
+    return [lmap node $nodes {
+        if {![dict exists $found $node]} { error "no wire load on ring node $node" }
+        dict get $found $node
+    }]
+}

@@ -119,7 +119,8 @@ if {$part eq "standby"} {
         foreach {case ic preset} [list wake ".ic v(vctrl)=0.45 v(c1top)=0.45" 0 start "" 1] {
             set runs {}
             foreach {run asleep} {released 1 enabled 0} {
-                lappend runs "alterparam asleep=$asleep" "alterparam starting=$preset" "reset" \
+                lappend runs "alterparam asleep=$asleep" "alterparam starting=$preset" \
+                    "alterparam waking=[expr {$asleep && !$preset}]" "reset" \
                     {*}[transient ${case}_$run 2p 63n 20p] \
                     "meas tran ${case}_${run}_vctrl integ i(vmeter) from=14.5n to=62.5n" \
                     "meas tran ${case}_${run}_c1 integ i(vmeter_c1) from=14.5n to=62.5n" \

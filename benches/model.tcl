@@ -105,7 +105,6 @@ print_figure band_settle_ns [expr {[dict get $steps band_settle_s] * 1e9}] %.0f
 print_figure band_early_ns [expr {[dict get $steps band_early_s] * 1e9}] %.0f
 print_figure band_settle_error_pct [dict get $steps band_settle_error_pct]
 print_figure steps_per_cycle [dict get [printed_values $blocks steps_per_cycle_min] steps_per_cycle_min] %.0f
-print_figure restart_floor_step_mv [dict get [printed_values $blocks restart_floor_step_mv] restart_floor_step_mv]
 
 # the ring's step for a 5% drop of the supply with vctrl held, in a running ring and in one started at
 # the lower supply, and the step that the model takes from them

@@ -113,18 +113,16 @@ if {$part eq "standby"} {
 
         # release as pll_control does it: enable rises on a falling reference edge, with preset falling on the
         # same edge at a start and already low at a wake, and the first rising edge comes 10 ns later. A wake
-        # raises run on the rising edge a cycle before, from the gated state, and the divider restarts on the
-        # next. A wake starts at 0.45 V, where the pump current is least. Each release is compared with the same windows
+        # starts at 0.45 V, where the pump current is least. Each release is compared with the same windows
         # of a run whose pump was already enabled. 50 ps steps moved the charge of these two cycles by 2.7 fC
         # against 10 ps steps, and 20 ps steps came within 0.1 fC.
         foreach {case ic preset} [list wake ".ic v(vctrl)=0.45 v(c1top)=0.45" 0 start "" 1] {
             set runs {}
             foreach {run asleep} {released 1 enabled 0} {
-                lappend runs "alterparam asleep=$asleep" "alterparam starting=$preset" \
-                    "alterparam waking=[expr {$asleep && !$preset}]" "reset" \
-                    {*}[transient ${case}_$run 2p 83n 20p] \
-                    "meas tran ${case}_${run}_vctrl integ i(vmeter) from=34.5n to=82.5n" \
-                    "meas tran ${case}_${run}_c1 integ i(vmeter_c1) from=34.5n to=82.5n" \
+                lappend runs "alterparam asleep=$asleep" "alterparam starting=$preset" "reset" \
+                    {*}[transient ${case}_$run 2p 63n 20p] \
+                    "meas tran ${case}_${run}_vctrl integ i(vmeter) from=14.5n to=62.5n" \
+                    "meas tran ${case}_${run}_c1 integ i(vmeter_c1) from=14.5n to=62.5n" \
                     "print ${case}_${run}_vctrl ${case}_${run}_c1"
             }
             deck release release_$case [list @IC@ $ic @RUNS@ [join $runs \n]]

@@ -46,14 +46,12 @@ set solver_options {klu}
 #   20 ns     0.08%     0.12%    0.06%    0.07%
 #   30 ns     0.04%     0.07%    0.02%    0.02%
 #   50 ns     0.004%    0.012%   0.003%   0.003%
-# The ring's bias is gated in standby and restarts with the ring, which put a band 7 run at 1.25 V 0.30%
-# high at 15 ns, 0.05% at 20 ns and within 0.01% from 30 ns at typical (8 cycles, schematic), so the
-# grid, the centres, the Kvco points and the band hold count from 30 ns. Pushing
+# The grid, the centres and the Kvco points count from 15 ns and the band hold from 20 ns. Pushing
 # counts eight cycles from 50 ns, because from 30 ns it read 0.186 against 0.212 %/% at fast, and the
 # control step's run prints its own settle errors.
 set cycles 3
-set grid_settle 30e-9
-set hold_settle 30e-9
+set grid_settle 15e-9
+set hold_settle 20e-9
 set push_settle 50e-9
 set short_settle $grid_settle
 set short_spare 2.0

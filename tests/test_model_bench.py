@@ -57,20 +57,8 @@ def test_restart_run_names_carry_the_band():
     assert tag == "r07"
     # 5 ns and 45.37 periods at 67.5 steps a period
     assert int(cost) == pytest.approx((5e-9 * 700e6 + 45.37) * 67.5, rel=1e-3)
-    assert measures == "30"
+    assert measures == "28"
     assert bare == "0"
-
-
-@pytest.mark.parametrize("before, after, step", [(0.684, 0.6845, 0.5), (0.6845, 0.684, -0.5), (0.72, 0.7188, -1.2)])
-def test_floor_step_is_the_later_level_less_the_earlier_in_mv(before, after, step):
-    done = tcl(f"puts [model_blocks::floor_step {before} {after}]")
-    assert done.returncode == 0, done.stderr
-    assert float(done.stdout) == pytest.approx(step, abs=1e-9)
-
-
-@pytest.mark.parametrize("before, after", [("{}", 0.684), (0.684, "garbled"), (0.0, 0.684), (0.684, -0.1)])
-def test_floor_step_fails_on_a_missing_or_garbled_level(before, after):
-    assert tcl(f"model_blocks::floor_step {before} {after}").returncode != 0
 
 
 STANDBY_LOG = """standby_startup = 2.3e-05
@@ -137,18 +125,15 @@ def test_control_step_deck_steps_vctrl_after_the_settled_windows(tmp_path, band,
 
 
 RESTART_LOG = ("r07_release_at = 4.5e-08\nr07_restart_fb = 0.91\nr07_restart_c1 = 0.85\nr07_restart_c2 = 0.86\n"
-               + "r07_floor_before = 0.684\nr07_floor_after = 0.6846\n"
                + "".join(f"r07_start_clk{k} = {40e-9 + k * 1.4e-9:.6e}\n" for k in range(1, 25)))
 
 
 def test_restart_figures_reads_release_nodes_and_edges():
     done = tcl("set text {" + RESTART_LOG + "}\nset found [model_blocks::restart_figures $text r07]\n"
                "puts [dict get $found release_at]\nputs [dict get $found restart_c1]\n"
-               "puts [llength [dict get $found edges]]\nputs [lindex [dict get $found edges] end]\n"
-               "puts [dict get $found floor_after]")
+               "puts [llength [dict get $found edges]]\nputs [lindex [dict get $found edges] end]")
     assert done.returncode == 0, done.stderr
-    release, c1, count, last, floor = done.stdout.split()
-    assert float(floor) == pytest.approx(0.6846)
+    release, c1, count, last = done.stdout.split()
     assert float(release) == pytest.approx(45e-9)
     assert float(c1) == pytest.approx(0.85)
     assert int(count) == 24
@@ -156,7 +141,6 @@ def test_restart_figures_reads_release_nodes_and_edges():
 
 
 @pytest.mark.parametrize("log", [RESTART_LOG.replace("r07_start_clk24", "r07_start_clk_24"),
-                                 RESTART_LOG.replace("r07_floor_before = 0.684\n", ""),
                                  RESTART_LOG.replace("r07_restart_c2 = 0.86", "r07_restart_c2 = high"), ""])
 def test_restart_figures_refuses_a_missing_or_garbled_line(log):
     done = tcl("set text {" + log + "}\nmodel_blocks::restart_figures $text r07")
@@ -202,14 +186,14 @@ def test_settle_error_fails_on_a_missing_garbled_or_reversed_count(log):
 
 
 def test_band_point_counts_early_and_late(tmp_path):
-    done = tcl("set vdd 1.8\nset settle 30e-9\nset cycles 3\nset steps_per_cycle 50\nset margin 1.35\n"
+    done = tcl("set vdd 1.8\nset settle 15e-9\nset cycles 3\nset steps_per_cycle 50\nset margin 1.35\n"
                "set runs [dict create]\nsource benches/tuning/oscillator.tcl\n"
                "puts [model_blocks::band_point g070 7 0.85 700e6]")
     assert done.returncode == 0, done.stderr
     lines = done.stdout.splitlines()
-    assert "meas tran g070_ta when v(clk)=0.9 rise=1 td=30e-9" in lines
-    assert "meas tran g070_ea when v(clk)=0.9 rise=1 td=25e-9" in lines
-    assert "meas tran g070_eb when v(clk)=0.9 rise=4 td=25e-9" in lines
+    assert "meas tran g070_ta when v(clk)=0.9 rise=1 td=15e-9" in lines
+    assert "meas tran g070_ea when v(clk)=0.9 rise=1 td=10e-9" in lines
+    assert "meas tran g070_eb when v(clk)=0.9 rise=4 td=10e-9" in lines
     assert "print g070_ea g070_eb" in lines
 
 

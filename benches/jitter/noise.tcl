@@ -325,8 +325,7 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
         incr index
     }
     # the phase points are dealt over several decks, which run beside the other noise decks
-    # run is held high, because run low gates the ring's bias as in standby and the point is the lock's
-    set at_lock [list "alterparam vc=$vctrl" [jitter::band_lines $band] "reset" "alter @vrun\[pwl\] = \[ 0 $vdd 1n $vdd \]"]
+    set at_lock [list "alterparam vc=$vctrl" [jitter::band_lines $band] "reset"]
     set noise_jobs {}
     for {set share 0} {$share < $jitter::noise_decks} {incr share} {
         set lines [concat $at_lock {"set wr_singlescale" "set wr_vecnames"}]

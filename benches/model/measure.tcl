@@ -24,11 +24,10 @@ namespace eval model_blocks {
     # 700 MHz run at twice the frequency it costs no wall time
     variable slow_below 500e6
     variable slow_step {130e-9 160e-9 190e-9 90e-9}
-    # each band run counts three cycles from 30 ns after the ring starts, and the same count from 25 ns
-    # gives its settle error. The ring's bias is gated in standby and restarts with the ring, which at
-    # typical put a band 7 run at 1.25 V 0.3% high at 15 ns and within 0.01% from 30 ns (schematic).
-    variable band_settle 30e-9
-    variable band_early 25e-9
+    # each band run counts three cycles from 15 ns after the ring starts, and the same count from 10 ns
+    # gives its settle error
+    variable band_settle 15e-9
+    variable band_early 10e-9
     variable band_cycles 3
     # one spare cycle after a band run's count: every count of the CI run of b7fcb8a would still have
     # ended at least 0.74 ring cycles before the stop
@@ -116,7 +115,7 @@ proc model_blocks::ring_deck {name control {text {}}} {
     set lines [list "* model bench, $name" ".include $header" ".include $netlist" $text]
     # only the probed vectors are kept, because a whole transient of every node grows to gigabytes.
     # KLU gives the same edges as the default solver in less time a step (design notes, KLU).
-    lappend lines ".control\nset num_threads=1\noption method=trap\noption klu\nsave v(clk) v(fb) v(vmid) v(floor_bias) i(vvco) i(vpump)\n$control\n.endc\n.end"
+    lappend lines ".control\nset num_threads=1\noption method=trap\noption klu\nsave v(clk) v(fb) v(vmid) i(vvco) i(vpump)\n$control\n.endc\n.end"
     write_file $deck [join $lines \n]\n
     return [list $deck [file join $dir $name.log] {}]
 }
@@ -221,15 +220,11 @@ proc model_blocks::restart_run {band f_guess vmid vdd} {
     for {set k 1} {$k <= 24} {incr k} {
         lappend control "meas tran ${tag}_start_clk$k when v(clk)=$threshold rise=$k td=5n"
     }
-    # the floor line just before run rises and a cycle before the run ends, for the step that the wake
-    # leaves on it
-    lappend control "meas tran ${tag}_floor_before find v(floor_bias) at=4.9n" \
-        "meas tran ${tag}_floor_after find v(floor_bias) at=[expr {$stop - $period}]"
     lappend control "meas tran ${tag}_release_at when v(reset_b)=$threshold rise=1" \
         "meas tran ${tag}_restart_fb when v(fb)=$threshold rise=1 td=\$&${tag}_release_at" \
         "meas tran ${tag}_restart_c1 when v(clk)=$threshold rise=1 td=\$&${tag}_release_at" \
         "meas tran ${tag}_restart_c2 when v(clk)=$threshold rise=15 td=\$&${tag}_release_at"
-    set names [lmap name {release_at restart_fb restart_c1 restart_c2 floor_before floor_after} {string cat ${tag}_ $name}]
+    set names [lmap name {release_at restart_fb restart_c1 restart_c2} {string cat ${tag}_ $name}]
     for {set k 1} {$k <= 24} {incr k} { lappend names ${tag}_start_clk$k }
     lappend control "print [join $names]"
     return [list $tag [join $control \n] [expr {$stop / $step}]]
@@ -261,18 +256,10 @@ proc model_blocks::step_times {target} {
                 $::model_blocks::step_followed]
 }
 
-# the step in mV that a wake leaves on the floor line, from its level before run rises and after
-proc model_blocks::floor_step {before after} {
-    foreach value [list $before $after] {
-        if {![string is double -strict $value] || $value <= 0} { error "floor level $value is not a positive number" }
-    }
-    return [expr {1e3 * ($after - $before)}]
-}
-
-# release time, filter nodes, the floor line and the first 24 clock edges of a restart run, from its log
+# release time, filter nodes and the first 24 clock edges of a restart run, from its log
 proc model_blocks::restart_figures {text tag} {
     set restart [dict create]
-    foreach name {release_at restart_fb restart_c1 restart_c2 floor_before floor_after} {
+    foreach name {release_at restart_fb restart_c1 restart_c2} {
         dict set restart $name [log_value $text ${tag}_$name]
     }
     set edges {}
@@ -662,8 +649,7 @@ proc model_blocks::measure {dir header netlist vdd} {
     lappend figures "run_rise_s = 5.05e-9" "ring_start_edges_s = [dict get $restart edges]" "restart_n = 14" \
         "ring_band = $restart_band" "restart_release_s = [dict get $restart release_at]" \
         "restart_fb_s = [dict get $restart restart_fb]" \
-        "restart_clock_s = [dict get $restart restart_c1] [dict get $restart restart_c2]" \
-        "restart_floor_step_mv = [model_blocks::floor_step [dict get $restart floor_before] [dict get $restart floor_after]]"
+        "restart_clock_s = [dict get $restart restart_c1] [dict get $restart restart_c2]"
 
     set charges {}
     foreach tag $tags { lappend charges [log_value $pump_text q$tag] }

@@ -19,11 +19,8 @@ Xpre2 preset_n 0 0 vdd vdd preset sky130_fd_sc_hd__inv_2
 
 Vdd vdd 0 {vdd}
 
-* bias and ring give pump_bias and vmid, and the ring's pair loads vctrl. run low gates the ring's bias
-* as in standby, so a deck that needs the pump's running current lets the ring run in band 0; a wake
-* raises run from the gated state at wake_at
-Vrun run 0 pwl(0 {vdd*running*(1-waking)} {wake_at} {vdd*running*(1-waking)} {wake_at+50p} {vdd*running})
+* bias and a stopped ring give pump_bias and vmid, and the ring's pair loads vctrl
 Xbias vdd 0 vdd floor_bias bias_ok bias_startup
-Xvco vdd 0 vctrl floor_bias 0 0 0 0 run clk pump_bias vmid vco
+Xvco vdd 0 vctrl floor_bias 0 0 0 0 0 clk pump_bias vmid vco
 Cwire_floor floor_bias 0 20f
 Cwire_pump pump_bias 0 20f

@@ -96,7 +96,7 @@ def loop_at(parameters, kvco, n):
 
 # waveforms
 
-def read_table(path):
+def read_table(path, least=2):
     path = Path(path)
     try:
         lines = path.read_text().split("\n")
@@ -116,7 +116,7 @@ def read_table(path):
             rows.append([float(word) for word in words])
         except ValueError:
             raise InputError(f"{path}:{number} is not numeric") from None
-    if len(rows) < 2:
+    if len(rows) < least:
         raise InputError(f"{path} has no data")
     data = np.array(rows)
     if np.any(~np.isfinite(data)):
@@ -175,7 +175,64 @@ def phase_points(table, nodes, ring, vdd, phases):
             quiet[node] = float(np.mean(wave))
     times = start + np.arange(phases) / phases * cycle
     points = [[float(np.interp(t, time, vector(table, node))) for node in ring] for t in times]
-    return {"period_s": cycle, "quiet": quiet, "points": points}
+    return {"period_s": cycle, "quiet": quiet, "points": points, "times_s": [float(t) for t in times]}
+
+
+# every saved node of a run at the given times, keyed by the node's own name
+def node_states(table, times):
+    names = [name for name in table if name != "time"]
+    if not names:
+        raise InputError("the run saved no node")
+    states = []
+    for moment in times:
+        if not table["time"][0] <= moment <= table["time"][-1]:
+            raise InputError(f"{moment:.6g} s lies outside the run")
+        states.append({bare_name(name): float(np.interp(moment, table["time"], table[name])) for name in names})
+    return states
+
+
+# one operating point as wrdata writes it: the plot's scale, then one row of node voltages
+def read_operating_point(path):
+    table = read_table(path, least=1)
+    found = {bare_name(name): float(values[-1]) for name, values in table.items() if name.startswith("v(")}
+    if not found or any(len(values) != 1 for values in table.values()):
+        raise InputError(f"{path} does not hold one operating point")
+    return found
+
+
+def bare_name(name):
+    match = re.fullmatch(r"v\((.+)\)", name)
+    return (match[1] if match else name).lower()
+
+
+# the operating point of each phase point against the running ring at that moment: nodes forced to the
+# run's value, nodes held at their mean over the cycle, and the free nodes that the operating point
+# solves, by instance. Each node keeps its largest difference and the phase point where it fell.
+def point_errors(states, solved, forced, held):
+    if not states or len(states) != len(solved):
+        raise InputError(f"{len(solved)} operating points for {len(states)} phase points")
+    groups = {"forced": {}, "held": {}}
+    for j, (state, found) in enumerate(zip(states, solved)):
+        missing = [node for node in state if node not in found]
+        if missing:
+            raise InputError(f"the operating point of phase point {j} lacks {', '.join(missing[:3])}")
+        for node, value in state.items():
+            if node in forced:
+                group = "forced"
+            elif node in held:
+                group = "held"
+            else:
+                group = "free_" + (node.split(".")[0] if "." in node else "top")
+            errors = groups.setdefault(group, {})
+            error = found[node] - value
+            if node not in errors or abs(error) > abs(errors[node][0]):
+                errors[node] = (error, j)
+    return groups
+
+
+def worst_errors(errors, count=None):
+    ranked = sorted(errors.items(), key=lambda item: (-abs(item[1][0]), item[0]))
+    return ranked[:count] if count else ranked
 
 
 # kicks a fixed spacing apart, chosen so that each node's kicks step through the cycle by 1/kicks
@@ -738,14 +795,28 @@ def write_csv(path, frequency, shaped, ring_free, carrier):
 # internal nodes of a cell; with gates_only, those that drive a transistor's gate, which leaves out the
 # nodes inside a series stack
 def netlist_nodes(netlist, cell, gates_only=False):
-    text = Path(netlist).read_text().replace("\n+", " ")
+    nodes = cell_nodes(Path(netlist).read_text(), cell, gates_only)
+    if nodes is None:
+        raise InputError(f"no subcircuit {cell} in {netlist}")
+    if not nodes:
+        raise InputError(f"{cell} has no internal node")
+    return nodes
+
+
+def cell_nodes(text, cell, gates_only=False):
+    text = text.replace("\n+", " ")
     match = re.search(rf"(?ims)^\.subckt\s+{re.escape(cell)}\s+([^\n]*)\n(.*?)^\.ends", text)
     if not match:
-        raise InputError(f"no subcircuit {cell} in {netlist}")
+        return None
     ports = set(word.lower() for word in match[1].split() if "=" not in word)
+    return [node for node in element_nodes(match[2], gates_only) if node not in ports]
+
+
+def element_nodes(text, gates_only=False):
     nodes = []
-    for line in match[2].split("\n"):
+    for line in text.replace("\n+", " ").split("\n"):
         line = re.sub(r"\w+\s*=\s*('[^']*'|\{[^}]*\}|\S+)", " ", line)
+        line = re.sub(r"\(.*\)|\{[^}]*\}", " ", line)
         words = line.split()
         if not words or words[0][0] in "*.":
             continue
@@ -755,7 +826,7 @@ def netlist_nodes(netlist, cell, gates_only=False):
             terminals = words[2:3] if transistor else []
         elif kind == "x":
             terminals = words[1:-1]
-        elif kind in "rcl":
+        elif kind in "rclvibefgh":
             terminals = words[1:3]
         elif kind == "m":
             terminals = words[1:5]
@@ -763,10 +834,28 @@ def netlist_nodes(netlist, cell, gates_only=False):
             continue
         for node in terminals:
             node = node.lower()
-            if node not in ports and node != "0" and node not in nodes:
+            if node not in ("0", "gnd") and node not in nodes:
                 nodes.append(node)
+    return nodes
+
+
+# every node of a bench circuit: its own nets, then each instance's internal nodes as ngspice names them
+def circuit_nodes(netlist, circuit):
+    library = Path(netlist).read_text()
+    text = Path(circuit).read_text()
+    if re.search(r"(?im)^\.subckt", text):
+        raise InputError(f"{circuit} defines a subcircuit; a bench circuit holds instances only")
+    nodes = element_nodes(text)
+    for line in text.replace("\n+", " ").split("\n"):
+        words = re.sub(r"\w+\s*=\s*\S+", " ", line).split()
+        if len(words) < 2 or words[0][0].lower() != "x":
+            continue
+        inner = cell_nodes(library, words[-1])
+        if inner is None:
+            raise InputError(f"no subcircuit {words[-1]} in {netlist} for {words[0]}")
+        nodes += [f"{words[0].lower()}.{node}" for node in inner]
     if not nodes:
-        raise InputError(f"{cell} has no internal node")
+        raise InputError(f"{circuit} has no node")
     return nodes
 
 
@@ -784,6 +873,10 @@ def main(argv=None):
     nodes.add_argument("--instance", default="xvco")
     nodes.add_argument("--gates", action="store_true", help="only the nodes that drive a gate")
 
+    circuit = commands.add_parser("circuit", help="every node of a bench circuit, instances' inner nodes included")
+    circuit.add_argument("netlist")
+    circuit.add_argument("circuit")
+
     plan = commands.add_parser("plan", help="ring nodes from a short run and the kick times")
     plan.add_argument("run")
     plan.add_argument("--vdd", type=float, required=True)
@@ -800,6 +893,18 @@ def main(argv=None):
     points.add_argument("--vdd", type=float, required=True)
     points.add_argument("--phases", type=int, default=24)
     points.add_argument("nodes", nargs="+")
+
+    state = commands.add_parser("state", help="node voltages of one moment of a run, or of an operating point")
+    state.add_argument("run")
+    source = state.add_mutually_exclusive_group(required=True)
+    source.add_argument("--op", help="an operating point's table in the run folder")
+    source.add_argument("--table", help="a waveform table in the run folder, read at --time")
+    state.add_argument("--time", type=float)
+    state.add_argument("--under", help="only the nodes of this instance")
+
+    check = commands.add_parser("op-check", help="each phase point's operating point against the running ring")
+    check.add_argument("run")
+    check.add_argument("--count", type=int, default=6, help="free nodes listed")
 
     devices = commands.add_parser("devices", help="the device vectors of a noise run, written to devices.json")
     devices.add_argument("run")
@@ -843,8 +948,14 @@ def main(argv=None):
             print(f"band = {band}\nvctrl_v = {vctrl:.6g}\nkvco_hz_per_v = {kvco:.6g}")
         elif args.command == "nodes":
             print(" ".join(f"{args.instance}.{node}" for node in netlist_nodes(args.netlist, args.cell, args.gates)))
+        elif args.command == "circuit":
+            print(" ".join(circuit_nodes(args.netlist, args.circuit)))
         elif args.command == "plan":
             return _plan(args)
+        elif args.command == "op-check":
+            return _op_check(args)
+        elif args.command == "state":
+            return _state(args)
         elif args.command == "points":
             return _points(args)
         elif args.command == "devices":
@@ -899,13 +1010,57 @@ def _plan(args):
 def _points(args):
     folder = Path(args.run)
     plan = json.loads((folder / "plan.json").read_text())
-    found = phase_points(read_table(folder / "reference.txt"), args.nodes, plan["ring"], args.vdd, args.phases)
+    table = read_table(folder / "reference.txt")
+    found = phase_points(table, args.nodes, plan["ring"], args.vdd, args.phases)
+    found["ring"] = plan["ring"]
+    found["states"] = node_states(table, found["times_s"])
     (folder / "points.json").write_text(json.dumps(found, indent=1))
     print(f"period_s {found['period_s']:.9g}")
     for node, value in found["quiet"].items():
         print(f"quiet {node} {value:.6g}")
     for j, voltages in enumerate(found["points"]):
         print(f"point {j} " + " ".join(f"{v:.6g}" for v in voltages))
+    for j, state in enumerate(found["states"]):
+        print(f"state {j} " + " ".join(f"{node} {value:.6g}" for node, value in state.items()))
+    return 0
+
+
+def _state(args):
+    folder = Path(args.run)
+    if args.op:
+        if args.time is not None:
+            raise InputError("an operating point has no time")
+        found = read_operating_point(folder / args.op)
+    else:
+        if args.time is None:
+            raise InputError("a waveform table is read at --time")
+        found = node_states(read_table(folder / args.table), [args.time])[0]
+    if args.under:
+        found = {node: value for node, value in found.items() if node.startswith(args.under.lower() + ".")}
+    if not found:
+        raise InputError(f"no node{' of ' + args.under if args.under else ''} in the state")
+    print(" ".join(f"{node} {value:.6g}" for node, value in found.items()))
+    return 0
+
+
+def _op_check(args):
+    folder = Path(args.run)
+    try:
+        found = json.loads((folder / "points.json").read_text())
+        states, ring, quiet = found["states"], found["ring"], found["quiet"]
+    except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
+        raise InputError(f"cannot read the phase points of {folder}: {error}") from None
+    solved = [read_operating_point(folder / f"ring_op_{j}.txt") for j in range(len(states))]
+    groups = point_errors(states, solved, set(ring), set(quiet))
+    for group in ("forced", "held"):
+        if not groups[group]:
+            raise InputError(f"no {group} node to compare")
+    for group, errors in groups.items():
+        print(f"op_{group}_max_mv = {1e3 * abs(worst_errors(errors, 1)[0][1][0]):.4g}")
+    print("operating point less the running ring, largest by group (mV, phase point)")
+    for group, errors in groups.items():
+        for node, (error, j) in worst_errors(errors, args.count if group == "free_xvco" else 1):
+            print(f"  {group:<14} {node:<24} {1e3 * error:>+9.4g} {j:>4d}")
     return 0
 
 

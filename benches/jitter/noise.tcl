@@ -10,7 +10,6 @@ namespace eval jitter {
     variable times {}
     variable workers 4
     variable kick_decks 3
-    variable noise_decks 4
     # the gate-line nodes that follow each side's diode, and the current step into each as a share of
     # the unit current
     variable lines {n xvco.nbias p xvco.pbias}
@@ -42,6 +41,38 @@ proc jitter::circuit {{name tuning/circuit.cir}} {
     set text [read $channel]
     close $channel
     return $text
+}
+
+# the circuit as it stands while the ring runs: run high and the divider released. The stock sources
+# hold both low at the operating point, which parks the ring and resets the divider, so a noise run
+# linearised there would see the stop switch conduct and the first stage cut from its starving devices.
+proc jitter::running_circuit {} {
+    set text [jitter::circuit]
+    foreach {start running} {"vrun run 0 pwl(0 0 0.3n 0 0.35n {vsup})" "vrun run 0 {vsup}"
+                             "vreset reset_source 0 pwl(0 0 2n 0 2.1n {vsup})" "vreset reset_source 0 {vsup}"} {
+        if {[string first $start $text] < 0} { error "noise_jitter: no '$start' in the tuning circuit" }
+        set text [string map [list $start $running] $text]
+    }
+    return $text
+}
+
+# every node of a saved state as a nodeset, but for the nodes the deck forces itself, so that the
+# operating point starts from the running ring. From the solver's own start one phase point of the
+# running circuit converged by source stepping alone.
+proc jitter::nodesets {state forced} {
+    set lines {}
+    set row {}
+    foreach {node value} $state {
+        if {$node in $forced} { continue }
+        lappend row "v($node)=$value"
+        if {[llength $row] == 6} {
+            lappend lines "+ [join $row]"
+            set row {}
+        }
+    }
+    if {[llength $row]} { lappend lines "+ [join $row]" }
+    if {![llength $lines]} { error "noise_jitter: no free node to set" }
+    return ".nodeset\n[join $lines \n]"
 }
 
 proc jitter::write_deck {dir name header netlist extra control {circuit {}}} {
@@ -137,18 +168,20 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     # bench gives them, beside the trims
     set cell_nodes [concat [jitter::python nodes $netlist --cell pfd --instance xpfd] \
         {ref_n ref fb_n fb up up_b down down_b in_window}]
-    set cell_saves [join [lmap node [concat ref_src $cell_nodes] {string cat v( $node )}]]
+    set pump_nodes [jitter::python nodes $netlist --cell charge_pump --instance xpump]
+    set cell_saves [join [lmap node [concat ref_src $cell_nodes $pump_nodes] {string cat v( $node )}]]
     set control [list "option method=gear" "set wr_singlescale" "set wr_vecnames" "save $cell_saves" \
         "alterparam offset=0" "alterparam vstart=$vmid" "reset" "tran 5p 28n 0 10p" \
         "meas tran up_rise when v(up)=$threshold rise=2" "meas tran up_fall when v(up)=$threshold fall=2" \
-        "let on_time = up_fall - up_rise" "print on_time" "wrdata cell_edges.txt $cell_saves"]
+        "let on_time = up_fall - up_rise" "print on_time up_rise up_fall" "wrdata cell_edges.txt $cell_saves"]
     set cell_circuit "[jitter::circuit model/edges.cir]\n.include [model_blocks::stdcells]"
     set deck(cells) [jitter::write_deck $dir cell_edges $header $netlist {} [join $control \n] $cell_circuit]
 
     set trim {}
     foreach text [jitter::run_decks trim [list $deck(low) $deck(high) $deck(cells)] [list $deck(cells)]] tag {low high cells} {
         if {$tag eq "cells"} {
-            set on_time [printed_value $text on_time]
+            set cell_run [printed_values $text {on_time up_rise up_fall}]
+            set on_time [dict get $cell_run on_time]
             continue
         }
         set found [jitter::reading $text]
@@ -182,6 +215,7 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     # another run's, so all of them step through the same breakpoints
     set edge_nodes [concat clk [jitter::python nodes $netlist --cell divider --instance xdivider] fb \
         [jitter::python nodes $netlist --cell clock_buffer --instance xbuffer] clk_out]
+    set circuit_nodes [jitter::python circuit $netlist [file join $jitter::root benches tuning circuit.cir]]
     set tags {}
     for {set kick_deck 0} {$kick_deck < $jitter::kick_decks} {incr kick_deck} { lappend tags kicked_$kick_deck }
     lappend tags reference
@@ -200,7 +234,7 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
         }
         set saves "v(clk) [join [lmap node $ring {string cat v( $node )}]]"
         if {$tag eq "reference"} {
-            set saves [join [lmap node [lsort -unique [concat $nodes $edge_nodes]] {string cat v( $node )}]]
+            set saves [join [lmap node [lsort -unique [concat $nodes $edge_nodes $circuit_nodes]] {string cat v( $node )}]]
         }
         set control [join [list "option method=trap" "option klu" "set wr_singlescale" "set wr_vecnames" "save $saves" \
             "alterparam vc=$vctrl" [jitter::band_lines $band] "reset" \
@@ -266,14 +300,17 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     # bias nodes and the noise phase points, from the settled end of the reference run
     set quiet {}
     set points {}
+    set point_states {}
     foreach line [split [jitter::python points $dir --vdd $vdd {*}$nodes] \n] {
         switch -- [lindex $line 0] {
             period_s { set cycle [lindex $line 1] }
             quiet { lappend quiet [lindex $line 1] [lindex $line 2] }
             point { lappend points [lrange $line 2 end] }
+            state { lappend point_states [lrange $line 2 end] }
             default { error "noise_jitter: unread line '$line' from the phase points" }
         }
     }
+    if {[llength $point_states] != [llength $points]} { error "noise_jitter: [llength $point_states] node states for [llength $points] phase points" }
     set frequency [expr {1.0 / $cycle}]
     if {abs($frequency / 700e6 - 1) > 0.03} {
         error "noise_jitter: the ring runs at [format %.1f [expr {$frequency / 1e6}]] MHz after trimming, not 700 MHz"
@@ -312,57 +349,70 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     # .noise at the phase points with the ring nodes forced; the bias nodes are held, so that their
     # noise, which is common to every stage, is counted once through the gate lines and not in each node.
     # Each run keeps every device's total, because the ring's flicker upconversion is taken device by device.
-    set sources {"vnoise_input noise_input 0 dc 0 ac 1" "rnoise_input noise_input 0 1k"}
-    set index 0
-    foreach node $ring voltage [lindex $points 0] {
-        lappend sources "vforce_$index $node 0 dc $voltage ac 0" "hsense_$index sense_$index 0 vforce_$index 1"
-        incr index
-    }
-    set forced_ring $sources
+    # A phase point is a deck of its own, because its nodesets come from the running ring at that moment.
+    set running [jitter::running_circuit]
+    set at_lock [list "alterparam vc=$vctrl" [jitter::band_lines $band] "reset"]
+    set held {}
     set index 0
     foreach {node voltage} $quiet {
-        lappend sources "vquiet_$index $node 0 dc $voltage"
+        lappend held "vquiet_$index $node 0 dc $voltage"
         incr index
     }
-    # the phase points are dealt over several decks, which run beside the other noise decks
-    set at_lock [list "alterparam vc=$vctrl" [jitter::band_lines $band] "reset"]
+    set quiet_nodes [dict keys $quiet]
+    set state_saves [join [lmap {node value} [lindex $point_states 0] {string cat v( $node )}]]
     set noise_jobs {}
-    for {set share 0} {$share < $jitter::noise_decks} {incr share} {
-        set lines [concat $at_lock {"set wr_singlescale" "set wr_vecnames"}]
-        set run 0
-        foreach voltages $points j [lsearch -all $points *] {
-            if {$j % $jitter::noise_decks != $share} { continue }
-            foreach voltage $voltages i [lsearch -all $voltages *] {
-                lappend lines "alter vforce_$i dc = $voltage"
-            }
-            foreach i [lsearch -all $ring *] {
-                incr run
-                lappend lines "noise v(sense_$i) vnoise_input dec 4 1k 100meg 1" "setplot noise[expr {2 * $run - 1}]" \
-                    "wrdata ring_noise_${j}_$i.txt onoise_spectrum $vectors" \
-                    "alter @vforce_$i\[acmag\] = 1" "ac lin 1 1g 1g" \
-                    "let cap_${j}_$i = abs(imag(i(vforce_$i))) / (2 * pi * 1e9)" "print cap_${j}_$i" \
-                    "alter @vforce_$i\[acmag\] = 0"
-            }
+    foreach voltages $points state $point_states j [lsearch -all $points *] {
+        set sources {"vnoise_input noise_input 0 dc 0 ac 1" "rnoise_input noise_input 0 1k"}
+        foreach node $ring voltage $voltages i [lsearch -all $ring *] {
+            lappend sources "vforce_$i $node 0 dc $voltage ac 0" "hsense_$i sense_$i 0 vforce_$i 1"
         }
-        lappend noise_jobs [jitter::write_deck $dir ring_noise_$share $header $netlist [join $sources \n] [join $lines \n]]
+        lappend sources {*}$held [jitter::nodesets $state [concat $ring $quiet_nodes]]
+        set lines [concat $at_lock {"set wr_singlescale" "set wr_vecnames"} [list "op" "wrdata ring_op_$j.txt $state_saves"]]
+        set run 0
+        foreach i [lsearch -all $ring *] {
+            incr run
+            lappend lines "noise v(sense_$i) vnoise_input dec 4 1k 100meg 1" "setplot noise[expr {2 * $run - 1}]" \
+                "wrdata ring_noise_${j}_$i.txt onoise_spectrum $vectors" \
+                "alter @vforce_$i\[acmag\] = 1" "ac lin 1 1g 1g" \
+                "let cap_${j}_$i = abs(imag(i(vforce_$i))) / (2 * pi * 1e9)" "print cap_${j}_$i" \
+                "alter @vforce_$i\[acmag\] = 0"
+        }
+        lappend noise_jobs [jitter::write_deck $dir ring_noise_$j $header $netlist [join $sources \n] [join $lines \n] $running]
     }
+    jitter::run_decks ring_noise $noise_jobs
+    set op_check [jitter::python op-check $dir]
+
+    # the decks below force the ring at the first phase point and start from its solved operating point
+    # there, because from the running ring's own state the pump's run failed a gmin step
+    set forced_ring {"vnoise_input noise_input 0 dc 0 ac 1" "rnoise_input noise_input 0 1k"}
+    foreach node $ring voltage [lindex $points 0] i [lsearch -all $ring *] {
+        lappend forced_ring "vforce_$i $node 0 dc $voltage ac 0" "hsense_$i sense_$i 0 vforce_$i 1"
+    }
+    set first_state [jitter::python state $dir --op ring_op_0.txt]
+    set noise_jobs {}
 
     # the ring's frequency noise from the bias: one run whose output is the noiseless sum of both gate
     # lines through their own sensitivities, so every device's share is correlated across the lines
     set bias_sources $forced_ring
-    lappend bias_sources "bline_sum line_sum 0 v=($kn)*v([dict get $jitter::lines n])+($kp)*v([dict get $jitter::lines p])"
+    lappend bias_sources "bline_sum line_sum 0 v=($kn)*v([dict get $jitter::lines n])+($kp)*v([dict get $jitter::lines p])" \
+        [jitter::nodesets $first_state $ring]
     lappend noise_jobs [jitter::write_deck $dir bias_noise $header $netlist [join $bias_sources \n] [join [list {*}$at_lock \
         "noise v(line_sum) vnoise_input dec 4 1k 100meg 1" "setplot noise1" "set wr_singlescale" "set wr_vecnames" \
-        "wrdata bias_noise.txt all"] \n]]
+        "wrdata bias_noise.txt all"] \n] $running]
 
-    # the pump's output current with both sources on, as in the reset overlap of every locked cycle
+    # the pump's output current with both sources on, as in the reset overlap of every locked cycle; the
+    # pump's own nodes start from the middle of that overlap in the pfd run, because the ring run holds
+    # both sources off
+    set overlap [expr {([dict get $cell_run up_rise] + [dict get $cell_run up_fall]) / 2}]
+    set pump_state [jitter::python state $dir --table cell_edges.txt --time $overlap --under xpump]
+    if {[llength $pump_state] != 2 * [llength $pump_nodes]} { error "noise_jitter: the pfd run lacks nodes of the pump" }
     set pump_sources $forced_ring
-    lappend pump_sources "vpump_meter pump_out vctrl 0" "hpump_sense pump_sense 0 vpump_meter 1"
-    set pump_circuit [jitter::circuit]
-    set held "xpump vdd_load 0 pump_input 0 pump_high 0 pump_high enable 0 vmid vctrl c1top charge_pump"
+    lappend pump_sources "vpump_meter pump_out vctrl 0" "hpump_sense pump_sense 0 vpump_meter 1" \
+        [jitter::nodesets $first_state [concat $ring $pump_nodes]] [jitter::nodesets $pump_state {}]
+    set held_pump "xpump vdd_load 0 pump_input 0 pump_high 0 pump_high enable 0 vmid vctrl c1top charge_pump"
     set conducting "xpump vdd_load 0 pump_input pump_high 0 pump_high 0 enable 0 vmid pump_out c1top charge_pump"
-    if {[string first $held $pump_circuit] < 0} { error "noise_jitter: no held charge pump in the tuning circuit" }
-    set pump_circuit [string map [list $held $conducting] $pump_circuit]
+    if {[string first $held_pump $running] < 0} { error "noise_jitter: no held charge pump in the tuning circuit" }
+    set pump_circuit [string map [list $held_pump $conducting] $running]
     lappend noise_jobs [jitter::write_deck $dir pump_noise $header $netlist [join $pump_sources \n] [join [list {*}$at_lock \
         "noise v(pump_sense) vnoise_input dec 4 1k 100meg" "setplot noise1" "wrdata pump_noise.txt onoise_spectrum"] \n] \
         $pump_circuit]
@@ -378,7 +428,11 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
             lappend sources "vedge_$i $node 0 dc 0 ac 0" "hedge_$i edge_sense_$i 0 vedge_$i 1"
         }
         set lines {}
-        if {$name eq "ring"} { set lines $at_lock }
+        if {$name eq "ring"} {
+            lappend sources [jitter::nodesets $first_state [concat $ring $node_list]]
+            set lines $at_lock
+            set circuit $running
+        }
         set run 0
         foreach state $states {
             lassign $state k source i
@@ -439,6 +493,13 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
         [dict get $line_runs p steps])}]
     print_figure jitter_steps_per_cycle $steps
     print_figure jitter_noise_devices $device_count %d
+    foreach line [split $op_check \n] {
+        if {[regexp {^op_(\w+) = (\S+)$} $line -> name value]} {
+            puts "jitter_op_$name = $value"
+        } else {
+            puts $line
+        }
+    }
     foreach {name node_list states circuit} $edge_sets {
         print_figure jitter_edge_states_$name [llength $states] %d
     }

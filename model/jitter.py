@@ -905,6 +905,7 @@ def main(argv=None):
     check = commands.add_parser("op-check", help="each phase point's operating point against the running ring")
     check.add_argument("run")
     check.add_argument("--count", type=int, default=6, help="free nodes listed")
+    check.add_argument("--forced", nargs="*", default=[], help="nodes forced beside the ring")
 
     devices = commands.add_parser("devices", help="the device vectors of a noise run, written to devices.json")
     devices.add_argument("run")
@@ -1051,7 +1052,7 @@ def _op_check(args):
     except (OSError, json.JSONDecodeError, KeyError, TypeError) as error:
         raise InputError(f"cannot read the phase points of {folder}: {error}") from None
     solved = [read_operating_point(folder / f"ring_op_{j}.txt") for j in range(len(states))]
-    groups = point_errors(states, solved, set(ring), set(quiet))
+    groups = point_errors(states, solved, set(ring) | {node.lower() for node in args.forced}, set(quiet))
     for group in ("forced", "held"):
         if not groups[group]:
             raise InputError(f"no {group} node to compare")

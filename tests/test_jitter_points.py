@@ -228,3 +228,22 @@ def test_state_command_fails_on_a_bad_request(tmp_path, capsys, arguments):
     (tmp_path / "cell_edges.txt").write_text(" time v(up)\n 0 0\n 1e-9 1.8\n")
     assert jitter.main(["state", str(tmp_path), *arguments]) == 1
     assert "model.jitter" in capsys.readouterr().err
+
+
+def test_op_check_counts_the_frozen_clock_path_as_forced(tmp_path, capsys):
+    op_run(tmp_path, [1.68, 1.75])
+    assert jitter.main(["op-check", str(tmp_path), "--forced", "xvco.sp1"]) == 0
+    found = jitter.log_values_from_text(capsys.readouterr().out, ["op_forced_max_mv", "op_held_max_mv"])
+    assert found == {"op_forced_max_mv": pytest.approx(50), "op_held_max_mv": pytest.approx(10)}
+
+
+def test_frozen_sources_hold_each_node_at_the_run_value():
+    done = tcl("puts [join [jitter::frozen_sources {clk 0.1 xdivider.a 1.7 fb 0.0} {fb clk}] \\n]")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.splitlines() == ["vfrozen_0 fb 0 dc 0.0", "vfrozen_1 clk 0 dc 0.1"]
+
+
+def test_frozen_sources_need_every_node_saved():
+    done = tcl("jitter::frozen_sources {clk 0.1} {clk fb}")
+    assert done.returncode != 0
+    assert "fb" in done.stderr

@@ -75,6 +75,15 @@ proc jitter::nodesets {state forced} {
     return ".nodeset\n[join $lines \n]"
 }
 
+proc jitter::frozen_sources {state nodes} {
+    set sources {}
+    foreach node $nodes {
+        if {![dict exists $state $node]} { error "noise_jitter: the reference run did not save $node" }
+        lappend sources "vfrozen_[llength $sources] $node 0 dc [dict get $state $node]"
+    }
+    return $sources
+}
+
 proc jitter::write_deck {dir name header netlist extra control {circuit {}}} {
     if {$circuit eq {}} { set circuit [jitter::circuit] }
     set deck [file join $dir $name.cir]
@@ -350,6 +359,9 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     # noise, which is common to every stage, is counted once through the gate lines and not in each node.
     # Each run keeps every device's total, because the ring's flicker upconversion is taken device by device.
     # A phase point is a deck of its own, because its nodesets come from the running ring at that moment.
+    # The clock path is frozen at the run's values as well: solved at dc, clk follows n5 without the
+    # output stage's delay and the divider's dynamic nodes flip, and at ss the operating point then
+    # failed its gmin steps.
     set running [jitter::running_circuit]
     set at_lock [list "alterparam vc=$vctrl" [jitter::band_lines $band] "reset"]
     set held {}
@@ -359,6 +371,7 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
         incr index
     }
     set quiet_nodes [dict keys $quiet]
+    set frozen [lsort -unique $edge_nodes]
     set state_saves [join [lmap {node value} [lindex $point_states 0] {string cat v( $node )}]]
     set noise_jobs {}
     foreach voltages $points state $point_states j [lsearch -all $points *] {
@@ -366,7 +379,8 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
         foreach node $ring voltage $voltages i [lsearch -all $ring *] {
             lappend sources "vforce_$i $node 0 dc $voltage ac 0" "hsense_$i sense_$i 0 vforce_$i 1"
         }
-        lappend sources {*}$held [jitter::nodesets $state [concat $ring $quiet_nodes]]
+        lappend sources {*}$held {*}[jitter::frozen_sources $state $frozen] \
+            [jitter::nodesets $state [concat $ring $quiet_nodes $frozen]]
         set lines [concat $at_lock {"set wr_singlescale" "set wr_vecnames"} [list "op" "wrdata ring_op_$j.txt $state_saves"]]
         set run 0
         foreach i [lsearch -all $ring *] {
@@ -380,7 +394,7 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
         lappend noise_jobs [jitter::write_deck $dir ring_noise_$j $header $netlist [join $sources \n] [join $lines \n] $running]
     }
     jitter::run_decks ring_noise $noise_jobs
-    set op_check [jitter::python op-check $dir]
+    set op_check [jitter::python op-check $dir --forced {*}$frozen]
 
     # the decks below force the ring at the first phase point and start from its solved operating point
     # there, because from the running ring's own state the pump's run failed a gmin step
@@ -388,14 +402,15 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     foreach node $ring voltage [lindex $points 0] i [lsearch -all $ring *] {
         lappend forced_ring "vforce_$i $node 0 dc $voltage ac 0" "hsense_$i sense_$i 0 vforce_$i 1"
     }
+    set frozen_first [jitter::frozen_sources [lindex $point_states 0] $frozen]
     set first_state [jitter::python state $dir --op ring_op_0.txt]
     set noise_jobs {}
 
     # the ring's frequency noise from the bias: one run whose output is the noiseless sum of both gate
     # lines through their own sensitivities, so every device's share is correlated across the lines
-    set bias_sources $forced_ring
+    set bias_sources [concat $forced_ring $frozen_first]
     lappend bias_sources "bline_sum line_sum 0 v=($kn)*v([dict get $jitter::lines n])+($kp)*v([dict get $jitter::lines p])" \
-        [jitter::nodesets $first_state $ring]
+        [jitter::nodesets $first_state [concat $ring $frozen]]
     lappend noise_jobs [jitter::write_deck $dir bias_noise $header $netlist [join $bias_sources \n] [join [list {*}$at_lock \
         "noise v(line_sum) vnoise_input dec 4 1k 100meg 1" "setplot noise1" "set wr_singlescale" "set wr_vecnames" \
         "wrdata bias_noise.txt all"] \n] $running]
@@ -406,9 +421,9 @@ proc noise_jitter {dir header netlist vdd parameters_file} {
     set overlap [expr {([dict get $cell_run up_rise] + [dict get $cell_run up_fall]) / 2}]
     set pump_state [jitter::python state $dir --table cell_edges.txt --time $overlap --under xpump]
     if {[llength $pump_state] != 2 * [llength $pump_nodes]} { error "noise_jitter: the pfd run lacks nodes of the pump" }
-    set pump_sources $forced_ring
+    set pump_sources [concat $forced_ring $frozen_first]
     lappend pump_sources "vpump_meter pump_out vctrl 0" "hpump_sense pump_sense 0 vpump_meter 1" \
-        [jitter::nodesets $first_state [concat $ring $pump_nodes]] [jitter::nodesets $pump_state {}]
+        [jitter::nodesets $first_state [concat $ring $frozen $pump_nodes]] [jitter::nodesets $pump_state {}]
     set held_pump "xpump vdd_load 0 pump_input 0 pump_high 0 pump_high enable 0 vmid vctrl c1top charge_pump"
     set conducting "xpump vdd_load 0 pump_input pump_high 0 pump_high 0 enable 0 vmid pump_out c1top charge_pump"
     if {[string first $held_pump $running] < 0} { error "noise_jitter: no held charge pump in the tuning circuit" }

@@ -33,4 +33,4 @@ N 200 530 200 500 {lab=vctrl}
 C {devices/lab_pin.sym} 200 500 0 1 {name=l744 sig_type=std_logic lab=vctrl}
 N 200 590 200 620 {lab=vss}
 C {devices/lab_pin.sym} 200 620 0 1 {name=l745 sig_type=std_logic lab=vss}
-T {1.0 pF ripple capacitor, C1/45, because with 1.7 pF its pole peaked the N = 7 loop at slow to 1.5 dB once alpha rose to 5/9} 260 610 0 0 0.2 0.2 {}
+T {1.0 pF ripple capacitor, C1/45, because with 1.7 pF its pole peaked the N = 7 loop at slow by 1.8 dB once alpha rose to 5/8} 260 610 0 0 0.2 0.2 {}

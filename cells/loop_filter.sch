@@ -28,9 +28,9 @@ C {devices/lab_pin.sym} 200 320 0 1 {name=l742 sig_type=std_logic lab=c1top}
 N 200 410 200 440 {lab=vss}
 C {devices/lab_pin.sym} 200 440 0 1 {name=l743 sig_type=std_logic lab=vss}
 T {44.5 pF at 2 fF/um2, R * C1 = 0.98 us keeps peaking near 1 dB with the N step under 7 us} 260 430 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 200 560 0 0 {name=C2 model=cap_mim_m3_1 W=22.2 L=22.2 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 560 0 0 {name=C2 model=cap_mim_m3_1 W=28.7 L=28.7 MF=1 spiceprefix=X}
 N 200 530 200 500 {lab=vctrl}
 C {devices/lab_pin.sym} 200 500 0 1 {name=l744 sig_type=std_logic lab=vctrl}
 N 200 590 200 620 {lab=vss}
 C {devices/lab_pin.sym} 200 620 0 1 {name=l745 sig_type=std_logic lab=vss}
-T {1.0 pF ripple capacitor, C1/45, because with 1.7 pF its pole peaked the N = 7 loop at slow by 1.8 dB once alpha rose to 5/8} 260 610 0 0 0.2 0.2 {}
+T {1.7 pF ripple capacitor, C1/26, so the pump kick charge makes little ripple at the lower pump current} 260 610 0 0 0.2 0.2 {}

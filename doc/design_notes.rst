@@ -565,6 +565,80 @@ Standby gating withdrawn
    bench at slow, both revisions). Gating the floor's users needs either a floor line that does not feel
    their start, or ring runs that start with the bias already running, before it can return.
 
+The ring made final: a low-threshold ring pmos of 12/0.35 um
+   The sixth attempt above (ring pmos 16/0.35 um) met the band hold, but the range target before
+   layout, which the tuning bench now reads through the measured ratio w of the wire-loaded ring to the
+   bare one, asks band 15 at vmid for at least 1500 * w MHz, that is a bare band 15 of 1500 MHz. A
+   scratch deck of that ring read 1419 MHz bare at slow and 125 C (ratio 0.946). Band switches three
+   times wider lifted it to 1552 MHz in the scratch deck, but their junctions on the stage node narrowed
+   the top bands to a span of 1.038 at typical, and the least overlap fell to 7.0% (signoff sim of
+   tuning --corner typical at 7dbcc73, schematic). A ring pmos of 12/0.35 um with the first switches
+   loads the stage node less and met every tuning row, the band hold and the three new rows (signoff sim
+   of tuning and tuning_hold at e57cf2e, schematic). Each cell gives the corner at its own temperature,
+   then at -40 C where it was run:
+
+   ====================================  ==================  ==================  ==========  ==========
+   figure                                typical             slow                fast        limit
+   ====================================  ==================  ==================  ==========  ==========
+   band 0 at 0.45 V                      261.1; 241.6 MHz    284.8; 253.2 MHz    222.8 MHz   300 MHz
+   band 15 at 1.25 V                     1400; 1515 MHz      1042; 1233 MHz      1821 MHz    700 MHz
+   least overlap                         40.65; 50.01%       24.06; 45.52%       55.71%      10%
+   pushing at 700 MHz                    0.081; 0.026 %/%    0.696; 0.786 %/%    0.924 %/%   1.5 %/%
+   band 15 at vmid, w of band 15         1354 MHz, 0.646     1022 MHz, 0.666     1729, 0.625
+   band 15 at vmid over 1500 * w         1.396; 1.545        1.023; 1.265        1.844       1
+   band for 700 MHz, Kvco, spread        4, 248.7, 17.2%     5, 125.8, 23.8%     3, 384.5,   25%
+                                                             (-40 C: 23.0%)      10.8%
+   I_unit and g at vmid                  48.2 uA, 26.3 uA/V  48.7 uA, 22.0 uA/V  50.4, 31.9
+   band hold, 700 and 350 MHz            11.69, 8.80%        4.33, 5.58%         8.81, 17.1% 0%
+   ====================================  ==================  ==================  ==========  ==========
+
+   Kvco is in MHz/V at vmid. The margin left at slow is thin: the range target reads 1.023 there and the
+   Kvco spread 23.8%. 700 MHz now falls in band 4 at typical with a Kvco of 248.7 MHz/V (band 7 and
+   294 MHz/V before). No ring in the scratch decks put 700 MHz in band 6 or 7 at typical while keeping
+   bare band 15 at 1500 MHz at slow and 125 C. The bench's guesses of each band's frequency leave 47.8
+   steps a cycle at typical and 47.1 at slow, under the 50 that the grid aims at.
+
+PMOS starving units still leave saturation at the cold crossing
+   At ss, -40 C, 1.71 V the lowest point of a switched pmos group's drain node through the rising edge
+   sets how much of its saturated current a unit carries there (design review Q2). Scratch decks of the
+   vco and its bias (build/try, schematic) compare a lone unit at that point with the same unit at a
+   drain of 0.2 V:
+
+   ================================  ===========================  ======================
+   design                            band in use at vmid          band 15 at 1.25 V
+   ================================  ===========================  ======================
+   before (pfet_01v8 ring pmos)      1.478 V, 86.1% (band 11)     1.527 V, 78.2%
+   sixth attempt                     1.442 V, 88.1% (band 6)      1.572 V, 68.3%
+   kept ring                         1.468 V, 87.0% (band 5)      1.597 V, 59.9%
+   ================================  ===========================  ======================
+
+   Eleven changes of the starving side were tried on the sixth attempt's ring at the same crossing, and
+   none kept the units saturated. Units of pfet_01v8 16/0.5 um read 85.9% and 63.5%, with 8 um switches
+   84.5% and 61.3%, 16/1 um 77.5% and 48.0%, 24/1 um 70.7% and 43.2%, pfet_01v8_lvt units of 8/0.5 um
+   65.9% and 55.4% and of 8/1 um 81.8% and 53.0%. Only a larger ring pmos raised the figure (24/0.35 um
+   89.9% and 79.3%, 32/0.35 um 90.8% and 85.0%), and it fails the range target (0.79 at slow and 125 C
+   with 24/0.35 um). Larger, longer or low-threshold units add gate-drain and junction capacitance to
+   the stage's supply node, which then dips less through the edge but lower on average, so the current
+   at the lowest point is set by what the ring pmos draws more than by the unit's knee. The Kvco spread
+   of the band in use, which this fault moves, is held by its own rows at 23.8% at slow and 23.0% at
+   slow and -40 C against 25%.
+
+Standby gating, second attempt withdrawn
+   The five-fold bias was gated on run by transmission gates in the drains of MPF and MPTR and a pfet
+   at RN's supply end. Drain switches alone still kicked floor_bias by -46 mV at a wake, because MPF and
+   MPTR give up channel charge as their drains fall, so 116 dummy floor units switched at their source
+   formed their channel at the same wake and balanced it (floor step +0.45 mV at typical), and small
+   keep-alives held the unit diode, the tail diode and MPD in standby. The model bench read standby at
+   60.9 uA at typical (71.4 uA at 125 C), 55.3 uA at slow and 84.7 uA at fast, with relock at 125 C of
+   1.55, 1.99 and 1.59 us (signoff sim of model at 8adb952 and 38ca1af, schematic). It was withdrawn
+   for four faults that the same runs showed. Fast at 125 C drew 125.5 uA against 100. The pump's wake
+   charge read 4.05 to 50 fC against 2 fC at typical (pump bench), because the pump and PFD are released
+   while the bias restarts. At fast the tuning bench read band 0 at 0.45 V 16% above the ungated ring
+   (259.3 against 222.8 MHz) and I_unit as zero, because it reads I_unit with run low, and a ring started
+   at the lower supply ran 13.43% above the running one, so the supply step's overshoot read 13.43%
+   (signoff sim of tuning and model --corner fast at 38ca1af, schematic). The dummy units also draw
+   about 130 uA while the ring runs. Standby stays at about 1.2 mA, open in signoff/pending.
+
 Charge pump and PFD
 -------------------
 
@@ -1468,6 +1542,32 @@ Jitter estimate stopped by the time-out
    model estimate), 69.9 ps of it from the bias through vctrl and 6.1 ps from the ring, and
    doc/plots/phase_noise_typical.png is made from it. No run on a quiet machine was made.
 
+Loop kept at alpha 5/10 on the low-threshold ring
+   The loop was re-derived from the measured Kvco and pump charge of the low-threshold ring and kept as
+   it was. Per unit current, the ring's Kvco at slow falls from 32.8 MHz/V in band 0 (N = 7) to 13.5 MHz/V
+   in band 5 (N = 14), because the 12/0.35 um ring pmos limits the top of each band at ss and 125 C, so
+   the two loops at slow differ by a factor of 3.2 in bandwidth, against 2.0 on the ring before. With
+   fast's N = 7 the widest loop, the spread of fref/BW from fast at N = 7 to slow at N = 14 is 3.8,
+   more than the 40/12 that the rows allow. Three sizings were run (signoff sim of model at each corner,
+   model on the schematic's block measurements):
+
+   ===================================  ==============  ==============  ==============  ==============
+   sizing                               slow, N = 7     slow, N = 14    fast, N = 7     fast, N = 14
+   ===================================  ==============  ==============  ==============  ==============
+   alpha 5/10, C2 1.7 pF (as drawn)     17.3, 1.22 dB   48.2, 1.16 dB
+   alpha 5/8, C2 1.0 pF                 12.9, 0.76 dB   40.2, 0.92 dB   10.5, 0.72 dB   13.9, 0.81 dB
+   alpha 5/9, C2 1.0 pF                 14.7, 0.58 dB   46.5, 1.01 dB   11.5, 0.74 dB   15.3, 0.85 dB
+   ===================================  ==============  ==============  ==============  ==============
+
+   Each cell gives fref/BW and peaking at the worst point of the window. At alpha 5/9 typical read 14.1
+   and 26.5 with 0.88 dB at most, and jitter of 13.51 ps. The loop model's scaled figures on the measured
+   parameters of both corners (model.loop figures with --pump-scale, --r-scale, --c1-scale and
+   --c2-scale, 40 combinations of 0.8 to 1.4 times alpha, 1 to 1.3 times R, 0.7 to 1.6 times C1 and 0.4
+   to 1.67 times C2) found none that keeps fast at N = 7 at or above 12 and slow at N = 14 at or under 40.
+   A smaller C2 cuts the N = 7 peaking at slow but narrows N = 14 there, so at alpha 5/10 the 1.7 pF
+   stays. alpha 5/10 and C2 1.7 pF keep N = 7 at fast near 13 with the one row open, bandwidth at
+   N = 14 at slow. The ring's own Kvco per unit at the top bands at slow is what must change.
+
 Noise estimate
 --------------
 
@@ -1635,6 +1735,30 @@ Printed value broken by a note
    In the CI run the noise estimate stopped with "no value for cap_10_1": ngspice wrote "Note: Starting
    dynamic gmin stepping" to stderr in the middle of that printed line, because both streams went to one
    file. The decks now write stderr to a file of its own, and both files are checked for errors.
+
+Flicker upconversion taken device by device
+   The ISF's dc term was the square of one mean over all phase points of h * sqrt(S), with S already
+   summed over devices, so a device's flicker at the pmos-driven phases cancelled another's at the
+   nmos-driven ones (design review Q4). Each ring noise run now keeps every device's contribution, the dc
+   term is taken over the cycle device by device, and the devices add in power. On the same run the old
+   merge read a ring term of 7.33 ps, the review's split into positive and negative lobes 7.96 ps, and
+   the device-by-device sum 7.39 ps, because the largest devices conduct through both lobes and their
+   noise partly cancels within each device (model bench at typical at f0f7f75, model estimate on the
+   schematic).
+
+Noise runs linearised the ring stopped
+   The device table of that run put the stop switch at 22% of the ring term. Every noise run took its
+   operating point with run and the divider's reset at their first value, 0 V, so the stop switch
+   conducted 400 uA from n1 and the first stage was cut off from its starving devices. The noise runs
+   now hold both high, each phase point starts from the running ring's own state by a nodeset from the
+   reference transient, and the ring and clock path are held at the transient's values. Solved at DC,
+   clk followed n5 without the output stage's delay and the divider flipped, so 12 of 24 phase points at
+   ss, 1.71 V and 125 C failed gmin stepping until the clock path was held too. Every operating point
+   now converges by plain Newton at typical and at that slow point. The free stack nodes of the stages
+   stay up to 0.11 V from the transient (printed as jitter_op_free_xvco_max_mv), because holding them
+   would send the starving devices' noise into the source. At typical the jitter read 13.57 ps (ring
+   7.03 ps, flicker corner 1.78 MHz, bias 11.48 ps) against 13.76 ps (model bench at typical at aa4fb31,
+   model estimate on the schematic of the ring before).
 
 Bench run time
 --------------
@@ -2184,6 +2308,16 @@ Pump fault reran the model bench at every corner
    `signoff sim signoff/pll.toml model --corner slow` (SPICE_WORKERS=3, schematic) on a copy of 9fa07cf
    with the new row and the patch applied read 75.31 and missed the row (peaking at N = 14 missed too,
    at 1.549 dB), and on the benches as they stand, without the patch, read 35.37 and met it.
+
+CI sized to the machine
+   make check takes the cores from nproc, which honours taskset, and sets SIGNOFF_BENCHES (benches at a
+   time) and SPICE_WORKERS (ngspice processes a bench, at most four) so that their product is about a
+   quarter more than the cores: three benches of four on eight cores, as before, and one of two on two.
+   A split of two of four on eight would leave the cores idle between a bench's phases. The slow
+   corner's run at 125 C, which repeated the slow run's block measurements (402 s of CPU) although 125 C
+   is the slow corner's own temperature, now serves the relock row alone, and the loop bench's
+   calibration rounds follow SPICE_WORKERS. On a shared machine, single benches pinned to two cores took
+   at most 651 s (loop at fast), 36% of their time-out (signoff sim by hand, schematic).
 
 Logic bench
 -----------

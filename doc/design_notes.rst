@@ -639,6 +639,19 @@ Standby gating, second attempt withdrawn
    (signoff sim of tuning and model --corner fast at 38ca1af, schematic). The dummy units also draw
    about 130 uA while the ring runs. Standby stays at about 1.2 mA, open in signoff/pending.
 
+   The wake charge has its cause. pump_bias is a copy of pbias, so the pump's mirror and buffer are gated
+   with the ring's bias and restart with run, settling about 200 ns later at typical. Released 90 ns
+   after run, as pll_control's four wake cycles give, the unbiased buffer let the source drains drift
+   to the rail, and the pump put 275 fC into the filter (scratch deck, typical, schematic). With 16 wake
+   cycles, 330 ns from run to the release, the pump bench read 0.074, 0.087 and 0.21 fC at typical,
+   slow and fast and relock at 125 C read 2.23 and 1.83 us at slow and fast (signoff sim of pump and
+   model at 6296f69, a revision of the gate that was not merged, schematic). The fast and 125 C standby
+   current is leakage of the minimum-length pfet switches (11.5 uA in the one at RN, 6.7 uA at MPF)
+   and the converter's mirror, 77 uA of the vco's share. High-threshold or 0.35 um switches gave about
+   98.5 uA in operating points only. The floor step at a wake read -10.6 mV at slow and -15.6 mV at
+   fast and 125 C against +0.45 mV at typical. These and the fast restart are what the next gate must
+   answer.
+
 Charge pump and PFD
 -------------------
 

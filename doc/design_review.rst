@@ -10,7 +10,8 @@ A second reading of the plan raised the cases S1 to S4. They were worked by read
 and each is kept here with what was run for it. The first loop on transistors was then read by a reviewer
 who had no part in it, with single blocks simulated at single corners, and raised L1 to L9. Rows B1 to B6
 are faults that the block benches and the crossings found afterwards. The calibrating loop was read the
-same way and raised T1 to T4, which give B5 and B1 their cause and size.
+same way and raised T1 to T4, which give B5 and B1 their cause and size. The quiet bias was read the same
+way and raised Q1 to Q6.
 
 .. list-table::
    :header-rows: 1
@@ -301,7 +302,7 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
        1.002 and 0.795), because the pfet_01v8 ring pmos leaves each stage slow at ss when cold, so no
        blend of the floor holds all three corners.
      - major
-     - Open. Four blends of the floor are recorded in the design notes. A pfet_01v8_lvt ring pmos with
+     - Four blends of the floor are recorded in the design notes. A pfet_01v8_lvt ring pmos with
        a floor that falls less when hot met the row at 9.97, 9.44 and 8.11% and every tuning row but
        pushing at fast (2.13 %/% against 1.5), so it was not kept. Its pushing came from vmid, which
        follows vdd while vctrl is held, and from the starved low-threshold ring, whose delay grows with
@@ -310,8 +311,13 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
        at typical and fref/BW of 45.8 at N = 14 at slow, where the low-threshold pmos squeezes the top
        of each band, so that circuit was not kept either (signoff sim of tuning, tuning_hold and model,
        schematic; design notes, ring drift at a fixed current changed with process).
-     - Row band_hold of the bench tuning_hold at the three corners: -8.42, -23.49 and -2.75% in the CI
-       run of 929b665 (schematic). Listed in signoff/pending.
+       A pfet_01v8_lvt ring pmos of 12/0.35 um with 225 floor units, RN of 38 um and RL of 40 um is now
+       kept. It meets the row and the range target before layout, and the loop was kept at alpha 5/10,
+       because fref/BW at N = 14 at slow reads 48.2 against 40 on it and no sizing of alpha and the filter
+       holds both ends of the bandwidth window (design notes, the ring made final, and loop kept at alpha
+       5/10 on the low-threshold ring; bandwidth_n14 open in signoff/pending).
+     - Row band_hold of the bench tuning_hold at the three corners: 8.80, 4.33 and 8.81% in the CI run of
+       3bd860f (schematic), against -8.42, -23.49 and -2.75% in the CI run of 929b665.
    * - T1
      - The nmos band switches that passed nbias (about 0.9 V) to the starving gate lines were nfets of
        0.5/0.15 um with their gates at vdd. With body effect they sat at or below threshold at 1.71 V
@@ -447,3 +453,61 @@ same way and raised T1 to T4, which give B5 and B1 their cause and size.
      - Icarus checks equal_write_changes_nothing, held_write_of_n_in_use and
        n_changes_with_divider_held; the logic bench's rewrite_same_n_in_lock, no_lock_in_failed and
        n_changes_with_divider_held.
+   * - Q1
+     - At ss, -40 C, 1.71 V the 25 fF on each ring node made the wire-loaded ring 0.73 of the bare one,
+       so band 15 at vmid (845 MHz) left 700 MHz unreached for an extracted ring under 0.55 of bare.
+     - critical
+     - The tuning bench reruns the band for 700 MHz and band 15 at vmid with the five ring wire loads
+       altered to nothing and prints w, the ratio of the loaded to the bare ring, and band 15 at vmid over
+       1500 * w. A pfet_01v8_lvt ring pmos of 12/0.35 um loads the stage node less than the 48/0.15 um
+       pfet_01v8 before. In the CI run of 3bd860f
+       (schematic) w of band 15 reads 0.646, 0.666 and 0.625 at typical, slow and fast and 0.617 at slow
+       and -40 C, band 15 at vmid over 1500 * w reads 1.40, 1.02, 1.84 and 1.27, and band 0 at 0.45 V
+       reads 261.1, 284.8, 222.8 and 253.2 MHz. The wire loads stay until the ring is drawn.
+     - The rows range_target and range_target_slow_cold (band 15 at vmid over 1500 * w, at least 1) and
+       range_low_target and range_low_target_slow_cold (band 0 at 0.45 V, at most 300 MHz), at every
+       corner and at slow with temp = -40.
+   * - Q2
+     - At ss, -40 C, 1.71 V a switched pmos starving group's drain fell no lower than 1.478 V, so a unit
+       carried 86% of its saturated current at that point in the band in use and 75% in band 15, and the
+       Kvco spread of the band in use read 26.4%.
+     - major
+     - Open in part. The Kvco spread of the band in use has its rows, and on the low-threshold ring it
+       reads 23.76% at slow and 23.03% at slow and -40 C (17.18% at typical, 10.80% at fast, CI run of 3bd860f, schematic). The units still leave saturation: 87.0% in band 5 and 59.9% in band 15 at 1.25 V
+       (scratch decks, schematic), and eleven changes of the units, their length, their threshold and
+       their switches did not keep them saturated (design notes, pmos starving units still leave
+       saturation at the cold crossing). Listed in signoff/pending.
+     - The rows kvco_spread and kvco_spread_slow_cold (at most 25%, every corner and slow at -40 C).
+   * - Q3
+     - A die that heats while locked loses its band, and pll_control searches from band 8 while the
+       tile runs, 15% above the target for 1.6 us (computed from the logic and the slow band table).
+     - major
+     - Open. The band now holds from cold to hot at every corner (band_hold, 8.80, 4.33 and 8.81% in the CI run of 3bd860f), which removes the
+       case for the ring as built. The walk of a lost band by one step is not built yet.
+     - band_hold at three corners; the logic bench's heating cases are not built yet.
+   * - Q4
+     - The ISF's dc term merged the pmos-driven and nmos-driven phases into one mean, so opposite lobes
+       of independent devices cancelled.
+     - minor
+     - The dc term is taken device by device and the devices add in power. The same device table showed
+       the noise runs solving the ring with run low and the stop switch on, so the noise runs now hold run
+       and the divider's reset high and start each phase point from the running ring's state (design
+       notes, noise runs linearised the ring stopped). In the CI run of 3bd860f the jitter reads 14.38 ps at typical
+       (ring 7.67 ps, bias 12.05 ps, model estimate on the schematic of the low-threshold ring).
+     - The jitter row at typical with its table by source and by device; tests/test_jitter_devices.py
+       (opposite lobes, known answers, garbled input) and tests/test_jitter_points.py.
+   * - Q5
+     - Standby drew 1224 uA at typical, because the five-fold bias stays on.
+     - major
+     - Open. A second gate, with drain switches, dummy floor units that balance the floor line's charge
+       at a wake and keep-alives, read 55 to 85 uA at the three corners and was withdrawn: 125.5 uA at
+       fast and 125 C, a pump wake charge of 4 to 50 fC, and at fast the low end of every band 16% high
+       after a restart (design notes, standby gating, second attempt withdrawn).
+     - The model bench's standby_ua with its breakdown by block; the rows that hold it at 100 uA come with
+       the gate. Listed in signoff/pending.
+   * - Q6
+     - .ci/run stopped on a stock system Python, which refuses pip installs.
+     - minor
+     - Open. .ci/run now takes its split of benches and ngspice processes from nproc (design notes, CI
+       sized to the machine); the virtual environment is not built yet.
+     - A clean-clone .ci/run with the system's own PATH is not run yet.

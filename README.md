@@ -33,6 +33,16 @@ Every figure below comes from ngspice simulations of the wire-loaded schematics 
 fitted to them; no block is drawn or extracted yet. The rows of the specification that are not met, or not
 built yet, stand in signoff/pending, which CI prints.
 
+The oscillator was made final on a pfet_01v8_lvt ring pmos of 12/0.35 um. The CI run of 3bd860f (clean
+clone, empty HOME, 8 cores, three benches of four ngspice at a time, 1090 s) read on it the band hold at
+8.80, 4.33 and 8.81% at typical, slow and fast, w of band 15 at 0.646, 0.666 and 0.625 with band 15 at
+vmid over 1500 * w at 1.40, 1.02 and 1.84 (1.27 at slow and -40 C), the Kvco spread of the band in use at
+17.2, 23.8 and 10.8% (23.0% at slow and -40 C), fref/BW at N = 7 and 14 of 14.9 and 25.5, 17.3 and 48.2,
+13.9 and 17.9, and jitter of 14.38 ps at typical (schematic, model estimate for the loop figures). That
+run ended SIGNOFF FAIL for pll only because signoff/pending still listed rows it met and not the N = 14
+bandwidth at slow and the pump fault that guards it; signoff/pending was corrected after it and no CI run
+was made on the correction. The tables below come from the runs they name and predate the final ring.
+
 The figures come from the CI run of 20aaccf (`.ci/run` on a clean clone with an empty HOME, 8 cores,
 signoff running three benches at a time, no other simulation beside it), which ended SIGNOFF OPEN for both
 configurations after 25 minutes (1509 s, printed by `.ci/run`): 1324 s for the benches of signoff/pll.toml

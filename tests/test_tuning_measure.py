@@ -255,15 +255,15 @@ def test_wire_load_ratio_known_answer():
     assert float(tcl("puts [wire_load_ratio 500e6 1000e6]")) == pytest.approx(0.5)
 
 
-def test_wire_load_ratio_refuses_swapped_and_garbled_frequencies():
+@pytest.mark.parametrize("frequencies", [
+    "945.24e6 683.27e6",
+    "683.27e6 {}",
+    "683.27e6 9.4.5e8",
+    "0 945.24e6",
+])
+def test_wire_load_ratio_refuses_swapped_and_garbled_frequencies(frequencies):
     with pytest.raises(RuntimeError):
-        tcl("wire_load_ratio 945.24e6 683.27e6")
-    with pytest.raises(RuntimeError):
-        tcl("wire_load_ratio 683.27e6 {}")
-    with pytest.raises(RuntimeError):
-        tcl("wire_load_ratio 683.27e6 9.4.5e8")
-    with pytest.raises(RuntimeError):
-        tcl("wire_load_ratio 0 945.24e6")
+        tcl(f"wire_load_ratio {frequencies}")
 
 
 def test_range_target_ratio_known_answer():

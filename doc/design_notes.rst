@@ -623,6 +623,16 @@ PMOS starving units still leave saturation at the cold crossing
    of the band in use, which this fault moves, is held by its own rows at 23.8% at slow and 23.0% at
    slow and -40 C against 25%.
 
+Range lost with low passives at ss and 125 C
+   At ss, 125 C, 1.71 V with low passives band 0 reads 408.6 MHz at 0.45 V against 350 MHz, and the
+   least overlap of adjacent bands 6.7% against 10% (make crossings on 9fa7a61, schematic). The floor,
+   the vdd-fed share and the converter all set I_unit through res_high_po, so I_unit at vmid reads
+   70.6 uA there against 48.7 uA at the slow corner with high passives. The low bands follow I_unit
+   while the top bands are held by the ring's own devices, so band 0 at vmid rose to 453 MHz and band 15
+   to only 1063 MHz. The same crossing read 241.8 MHz before the ring was made final (commit 2d3b6e0).
+   No change was tried. The bands are to be re-centred on the extracted ring, and this crossing is one
+   of the cases that the re-centring must meet.
+
 Standby gating, second attempt withdrawn
    The five-fold bias was gated on run by transmission gates in the drains of MPF and MPTR and a pfet
    at RN's supply end. Drain switches alone still kicked floor_bias by -46 mV at a wake, because MPF and

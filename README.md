@@ -205,19 +205,27 @@ corner alone so that the fault reruns one model run), and a pump switch's pfet g
 logic_bench read 21 failures, pump_leakage_125c 6.6 to 8.6 uA against 2 nA, and fref/BW at N = 14 at slow
 75.3 against at most 40.
 
-Crossings from `make crossings` (schematic, by hand), run once on the design with the band switches in the
-starving groups' drains and the five-fold bias (commit 2d3b6e0, before the filter resistor change, which
-none of these benches sees), for the tuning, start-up and pump offset benches, each crossing with one
-ngspice worker while other simulations shared the machine. The divider and the pump's charge benches were
-not rerun, because neither block changed; their earlier results stand in signoff/pending.
+Crossings from `make crossings` (schematic, by hand, on 9fa7a61, the oscillator made final), one run a
+bench and crossing with two ngspice workers while other simulations shared the machine. Every tuning run
+took 2.6 to 3.9 minutes at 46 to 51 steps a ring cycle. The divider counts at the ring's highest frequency
+with margin at every crossing (1750 to 2500 MHz against a ring of at most 1715 MHz), and bias_ok rises 71
+to 234 ns after enable.
 
-| Crossing | Tuning: low, high, overlap, pushing | Control time constant, settle error | Band 0 and 15 at vmid | Pump offset | bias_ok after enable | Result |
-|---|---|---|---|---|---|---|
-| ss, -40 C, 1.71 V, passives high | 146.4 MHz, 946 MHz, 53.1%, 1.32 %/% | 3.35 ns, 0.0004% | 184, 845 MHz | 79.3 ps | 220 ns | passes every row; band 15 at vmid lies under the 900 MHz that the plan asks of the wire-loaded schematic |
-| ss, -40 C, 1.89 V, passives high | 142.4 MHz, 1097 MHz, 54.7%, 0.90 %/% | 3.00 ns, 0.0036% | 192, 999 MHz | 71.5 ps | 162 ns | passes |
-| ff, 125 C, 1.71 V, passives low | 190.7 MHz, 1386 MHz, 41.8%, 0.24 %/% | 3.39 ns, 0.0022% | 237, 1329 MHz | 48.3 ps | 86 ns | passes |
-| ss, 125 C, 1.71 V, passives low | 241.8 MHz, 1061 MHz, 25.4%, 1.33 %/% | 3.37 ns, 0.0010% | 281, 1031 MHz | 43.3 ps | 71 ns | passes |
-| ff, -40 C, 1.89 V, passives high | 117.5 MHz, 1349 MHz, 63.3% before the time-out | not reached | | 42.7 ps | 132 ns | the tuning bench did not finish in its 30 minutes with one worker on a loaded machine (the others took 20 to 23 minutes); pump offset and start-up pass |
+| Crossing | Tuning: low, high, overlap, pushing | Control time constant, settle error | Band 0 and 15 at vmid, band 15 over 1500 * w | Pump offset, kick charge | Result |
+|---|---|---|---|---|---|
+| ss, -40 C, 1.71 V, passives high | 253.2 MHz, 1233 MHz, 45.5%, 0.79 %/% | 2.99 ns, 0.0052% | 319, 1171 MHz, 1.27 | 84.0 ps, 1.07 fC | passes |
+| ss, -40 C, 1.89 V, passives high | 228.6 MHz, 1389 MHz, 48.1%, 0.29 %/% | 2.87 ns, 0.0105% | 313, 1329 MHz, 1.44 | 79.2 ps, 2.63 fC | the pump's kick charge misses 2 fC, as at the corners |
+| ff, 125 C, 1.71 V, passives low | 314.2 MHz, 1340 MHz, 26.4%, 0.001 %/% | 3.56 ns, 0.0008% | 375, 1312 MHz, 1.29 | 43.8 ps, 4.06 fC | band 0 at 0.45 V misses the 300 MHz range target before layout, and the kick charge misses 2 fC |
+| ss, 125 C, 1.71 V, passives low | 408.6 MHz, 1077 MHz, 6.7%, 1.13 %/% | 3.67 ns, 0.0005% | 453, 1063 MHz, 1.04 | 39.2 ps, 5.72 fC | fails the range: band 0 at 0.45 V reads 408.6 MHz against 350 and the least overlap 6.7% against 10%; the kick charge misses 2 fC |
+| ff, -40 C, 1.89 V, passives high | 132.1 MHz, 1670 MHz, 61.5%, 1.09 %/% | 3.18 ns, 0.0011% | 206, 1572 MHz, 1.79 | 46.4 ps, 1.03 fC | passes |
+
+With low passives at ss and 125 C, I_unit at vmid reads 70.6 uA against 48.7 uA with high passives at
+the slow corner, because the floor, the vdd-fed share and the converter all set their currents through
+res_high_po. The ring's low bands follow I_unit while its top bands are held by the ring's own devices,
+so band 0 rises by 43% and band 15 by 3%, and the sixteen bands at vmid span only 453 to 1063 MHz there.
+Before the ring was made final, the same crossing read 241.8 MHz (commit 2d3b6e0), so the faster ring
+pmos and the larger floor took the low end past 350 MHz. This case stays listed in signoff/pending
+until the bands are re-centred on the extracted ring.
 
 The whole transistor acquisition (`make loop CORNER=typical`, schematic, from pll_control's own reset,
 preset and band search, on the circuit before the pump's resize) locked: lock was flagged 2.80 us after

@@ -8,10 +8,10 @@ project's pending list (signoff/pending) until it is.
 
 A second reading of the plan raised the cases S1 to S4. They were worked by reading and arithmetic,
 and each is kept here with what was run for it. The first loop on transistors was then read by a reviewer
-who had no part in it, with single blocks simulated at single corners, and raised L1 to L9. Rows B1 to B6
-are faults that the block benches and the crossings found afterwards. The calibrating loop was read the
-same way and raised T1 to T4, which give B5 and B1 their cause and size. The quiet bias was read the same
-way and raised Q1 to Q6.
+who had no part in it, with single blocks simulated at single corners, and raised L1 to L9. Rows B1 to B7
+are faults that the block benches and the crossings found afterwards, B7 on the ring made final. The
+calibrating loop was read the same way and raised T1 to T4, which give B5 and B1 their cause and size. The
+quiet bias was read the same way and raised Q1 to Q6.
 
 .. list-table::
    :header-rows: 1
@@ -318,6 +318,18 @@ way and raised Q1 to Q6.
        5/10 on the low-threshold ring; bandwidth_n14 open in signoff/pending).
      - Row band_hold of the bench tuning_hold at the three corners: 8.80, 4.33 and 8.81% in the CI run of
        3bd860f (schematic), against -8.42, -23.49 and -2.75% in the CI run of 929b665.
+   * - B7
+     - With low passives at ss, 125 C, 1.71 V the ring made final reads band 0 at 0.45 V at 408.6 MHz
+       against 350 MHz, and the least overlap of adjacent bands at 6.7% against 10%. I_unit at vmid reads
+       70.6 uA against 48.7 uA with high passives, because every share of it is set through res_high_po,
+       while the top bands are held by the ring's own devices (band 15 at vmid 1063 MHz). At ff, 125 C,
+       1.71 V with low passives band 0 at 0.45 V reads 314.2 MHz against the 300 MHz range target before
+       layout.
+     - critical
+     - Pending: the bands are to be re-centred on the extracted ring, with this crossing among the cases
+       the re-centring must cover. No change was tried on the schematic.
+     - make crossings on 9fa7a61 (schematic): the tuning bench at the five crossings. Listed in
+       signoff/pending (crossings).
    * - T1
      - The nmos band switches that passed nbias (about 0.9 V) to the starving gate lines were nfets of
        0.5/0.15 um with their gates at vdd. With body effect they sat at or below threshold at 1.71 V

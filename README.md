@@ -33,60 +33,55 @@ Every figure below comes from ngspice simulations of the wire-loaded schematics 
 fitted to them; no block is drawn or extracted yet. The rows of the specification that are not met, or not
 built yet, stand in signoff/pending, which CI prints.
 
-The oscillator was made final on a pfet_01v8_lvt ring pmos of 12/0.35 um. The CI run of 3bd860f (clean
-clone, empty HOME, 8 cores, three benches of four ngspice at a time, 1090 s) read on it the band hold at
-8.80, 4.33 and 8.81% at typical, slow and fast, w of band 15 at 0.646, 0.666 and 0.625 with band 15 at
-vmid over 1500 * w at 1.40, 1.02 and 1.84 (1.27 at slow and -40 C), the Kvco spread of the band in use at
-17.2, 23.8 and 10.8% (23.0% at slow and -40 C), fref/BW at N = 7 and 14 of 14.9 and 25.5, 17.3 and 48.2,
-13.9 and 17.9, and jitter of 14.38 ps at typical (schematic, model estimate for the loop figures). That
-run ended SIGNOFF FAIL for pll only because signoff/pending still listed rows it met and not the N = 14
-bandwidth at slow and the pump fault that guards it; signoff/pending was corrected after it and no CI run
-was made on the correction. The tables below come from the runs they name and predate the final ring.
-
-The figures come from the CI run of 20aaccf (`.ci/run` on a clean clone with an empty HOME, 8 cores,
-signoff running three benches at a time, no other simulation beside it), which ended SIGNOFF OPEN for both
-configurations after 25 minutes (1509 s, printed by `.ci/run`): 1324 s for the benches of signoff/pll.toml
-and 109 s for the planted faults. Every figure that the CI run of 97cbf6a (1883 s, with other work on the
-machine) printed reads the same, and the supply-step figures of the model and loop benches are new.
-The circuit is that of the CI runs of 929b665 (63 minutes) and b7fcb8a (58 minutes); the benches since
-stop their band runs one spare cycle after the count, the model bench's transients take KLU, and the pump
-fault names a bandwidth row at slow alone, so it reruns one model run in place of three. A table or cell that names another run comes from `signoff sim` or `make crossings` by
-hand.
+The tables come from the CI run of 9fa7a61 on two cores (`taskset -c 0,1 .ci/run` on a clean clone with
+an empty HOME, so make check ran one bench of two ngspice at a time), which ended SIGNOFF OPEN for both
+configurations after 57 minutes (3421 s, printed by `.ci/run`): 3160 s for the benches of signoff/pll.toml
+and 182 s for the planted faults. Its longest bench run, the model bench at typical with the jitter
+estimate, took 362 s of its 30-minute time-out, and the loop bench at fast 302 s. The CI run of 3bd860f,
+the same circuit on eight cores with three benches of four ngspice at a time, took 1090 s and read the
+same tuning, pump, model and loop figures. A table or cell that names another run comes from
+`signoff sim` or `make crossings` by hand.
 
 Oscillator from the tuning bench (benches/tuning.tcl), with the divider, the clock buffer and 0.5 pF and
 the charge pump held as in lock as load. The grid counts three cycles from 15 ns after the ring starts.
 Pushing is read as a central difference over +-1% of supply in a ring settled at 700 MHz. The control time
 constant is fitted to the ring's frequency after a 20 mV step of vctrl in a ring settled at the band for
-700 MHz, and the settle error compares the frequency 50 ns after a start with the settled one.
-doc/plots/tuning_curves.png shows every band at the three corners from the same runs (model/plot_tuning.py,
-`make plots`).
+700 MHz, and the settle error compares the frequency 50 ns after a start with the settled one. w is the
+ratio of the wire-loaded ring's frequency to the bare ring's (the same netlist with the ring nodes' wire
+loads removed), and the range target before layout asks band 15 at vmid for at least 1500 * w MHz.
+doc/plots/tuning_curves.png shows every band at three corners from the same runs (model/plot_tuning.py,
+as `make plots` calls it, on the run's tuning_curves.csv).
 
 | Figure | typical | slow | fast | slow, -40 C | Limit |
 |---|---|---|---|---|---|
-| band 0 at 0.45 V | 171.5 MHz | 166.4 MHz | 174.4 MHz | 146.4 MHz | 350 MHz |
-| band 15 at 1.25 V | 1243 MHz | 1001 MHz | 1552 MHz | 946 MHz | 700 MHz |
-| least overlap of adjacent bands | 48.9% | 39.3% | 56.8% | 53.1% | 10% |
-| supply pushing at 700 MHz | 0.47 %/% | 0.95 %/% | 0.21 %/% | 1.32 %/% | 1.5 %/% |
-| control time constant, vctrl to frequency | 3.12 ns | 3.87 ns | 2.39 ns | 3.28 ns | 5 ns (project's own) |
-| settle error 50 ns after a start | 0.0064% | 0.0008% | 0.0052% | 0.0019% | 0.1% (project's own) |
-| band 0 and band 15 at vmid | 221, 1155 MHz | 203, 957 MHz | 240, 1419 MHz | 184, 845 MHz | |
-| least band ratio r over the window | 1.196 | 1.109 | 1.263 | 1.279 | |
-| band for 700 MHz, its Kvco spread over the window | 7, 15.2% | 9, 25.7% | 6, 11.3% | 11, 26.4% | |
-| I_unit and g at vmid, with the real pump | 48.8 uA, 27.9 uA/V | 46.3 uA, 23.7 uA/V | 53.6 uA, 33.5 uA/V | 38.7 uA, 24.7 uA/V | |
-| ring power at 700 MHz | 3.58 mW | 3.32 mW | 4.03 mW | 2.80 mW | |
-| band-hold margin, calibrated at one extreme and checked at the other (bench tuning_hold) | -8.42% | -23.49% | -2.75% | | 0% (project's own), unmet |
-| wall time of the tuning bench, of tuning_hold | 155 s, 99 s | 143 s, 98 s | 199 s, 109 s | 195 s | |
+| band 0 at 0.45 V | 261.1 MHz | 284.8 MHz | 222.8 MHz | 253.2 MHz | 350 MHz (300 MHz before layout, project's own) |
+| band 15 at 1.25 V | 1400 MHz | 1042 MHz | 1821 MHz | 1233 MHz | 700 MHz |
+| least overlap of adjacent bands | 40.65% | 24.06% | 55.71% | 45.52% | 10% |
+| supply pushing at 700 MHz | 0.081 %/% | 0.696 %/% | 0.924 %/% | 0.786 %/% | 1.5 %/% |
+| control time constant, vctrl to frequency | 3.12 ns | 4.00 ns | 2.85 ns | 2.99 ns | 5 ns (project's own) |
+| settle error 50 ns after a start | 0.0019% | 0.0001% | 0.0009% | 0.0052% | 0.1% (project's own) |
+| band 0 and band 15 at vmid | 336, 1354 MHz | 335, 1022 MHz | 319, 1729 MHz | 319, 1171 MHz | |
+| w of the band for 700 MHz, of band 15 | 0.551, 0.646 | 0.608, 0.666 | 0.494, 0.625 | 0.535, 0.617 | |
+| band 15 at vmid over 1500 * w | 1.397 | 1.023 | 1.844 | 1.266 | 1 (project's own) |
+| least band ratio r over the window | 1.087 | 1.044 | 1.140 | 1.123 | |
+| band for 700 MHz, its Kvco at vmid and spread | 4, 248.7 MHz/V, 17.18% | 5, 125.8 MHz/V, 23.76% | 3, 384.5 MHz/V, 10.80% | 5, 231.5 MHz/V, 23.03% | 25% (project's own) |
+| I_unit and g at vmid, with the real pump | 48.2 uA, 26.3 uA/V | 48.7 uA, 22.0 uA/V | 50.4 uA, 31.9 uA/V | 35.4 uA, 23.6 uA/V | |
+| ring power at 700 MHz | 3.33 mW | 3.07 mW | 3.77 mW | 2.46 mW | |
+| ring's step for a 5% supply drop, vctrl held | -0.29% | -3.98% | +3.95% | -4.35% | |
+| band-hold margin, calibrated at one extreme and checked at the other (bench tuning_hold) | 8.80% | 4.33% | 8.81% | | 0% (project's own) |
+| wall time of tuning, of tuning_hold, fewest steps a ring cycle | 163 s, 67 s, 47.8 | 153 s, 67 s, 47.1 | 223 s, 57 s, 49.6 | 179 s, 51.1 | |
 
 Charge pump from the pump bench (benches/pump.tcl), nominal sample. The offset over the eight mismatch
-samples (26 to 189 ps) is judged by the row pump_offset_mismatch, and the offset at slow and -40 C comes
-from the bench pump_offset:
+samples at typical (17.7 to 115.9 ps) is judged by the row pump_offset_mismatch, and the offset at slow
+and -40 C comes from the bench pump_offset:
 
 | Figure | typical | slow | fast | slow, -40 C | Limit |
 |---|---|---|---|---|---|
-| offset worst over the window, nominal sample | 53.5 ps | 60.9 ps | 31.1 ps | 79.3 ps | 250 ps (project's own row at -40 C) |
-| pump current Icp and up/down mismatch | 24.4 uA, 3.9% | 23.7 uA, 3.4% | 26.1 uA, 4.4% | | |
-| charge in the two cycles after a 5 ns one-sided pulse | 3.26 fC | 3.25 fC | 1.99 fC | | 2 fC (project's own row), unmet |
+| offset worst over the window, nominal sample | 53.3 ps | 56.6 ps | 32.6 ps | 84.0 ps | 250 ps (project's own row at -40 C) |
+| pump current Icp and up/down mismatch | 24.1 uA, 3.9% | 24.9 uA, 3.3% | 24.5 uA, 4.5% | 18.0 uA, 6.6% | |
+| charge in the two cycles after a 5 ns one-sided pulse | 3.20 fC | 3.09 fC | 2.04 fC | | 2 fC (project's own row), unmet |
 | charge released at a wake or a start | 0.033 fC | 0.054 fC | 0.037 fC | | 2 fC (project's own row) |
+| preset of both filter capacitors to vmid | 239 ns | 312 ns | 165 ns | | |
 | net vctrl leakage in standby at 125 C (bench pump_standby) | 0.20 nA | 0.20 nA | 0.20 nA | | 2 nA |
 
 Loop dynamics from the model bench (benches/model.tcl), fitted at each corner from block measurements made
@@ -96,37 +91,27 @@ the N step run the time-domain model with pll_control in the loop:
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| fref/BW at N = 7 | 17.4 | 17.4 | 14.6 | 12 to 40 |
-| fref/BW at N = 14 | 26.0 | 35.4 | 18.0 | 12 to 40 |
-| peaking at N = 7 | 0.87 dB | 1.18 dB | 0.95 dB | 1.5 dB |
-| peaking at N = 14 | 1.00 dB | 0.97 dB | 1.03 dB | 1.5 dB |
-| control pole, longer of the two bands | 3.39 ns | 3.93 ns | 2.79 ns | |
-| relock after 100 us of standby at 125 C | 0.79 us | 1.61 us | 1.01 us | 3 us |
-| N step 10 to 14, band prediction included | 6.91 us | 7.25 us | 5.59 us | 10 us |
-| ring's step for a 5% supply drop with vctrl held, running and started low | -3.42%, -2.88% | -5.48%, -5.19% | -0.63%, +0.12% | |
-| 5% supply drop and return in lock at N = 14: lock and 100 ppm back, worse step | 3.91 us | 5.79 us | 1.85 us | 5 us (project's own), unmet at slow |
-| the same: highest ring frequency above the target | 3.54% | 5.79% | 0.64% | 5% (project's own), unmet at slow |
-| standby supply current (reported) | 1224 uA | 1204 uA | 1314 uA | |
-| of it vco | 1110 uA | 1083 uA | 1184 uA | |
-| standby supply current at 125 C | 1399 uA | 1204 uA | 1725 uA | |
-| wall time (block measurements), at 125 C | 391 s (167 s), 140 s | 176 s (162 s), 152 s | 226 s (215 s), 106 s | |
+| fref/BW at N = 7 | 14.9 | 17.3 | 13.9 | 12 to 40 |
+| fref/BW at N = 14 | 25.5 | 48.2 | 17.9 | 12 to 40, unmet at slow |
+| peaking at N = 7 | 1.02 dB | 1.22 dB | 0.96 dB | 1.5 dB |
+| peaking at N = 14 | 0.99 dB | 1.16 dB | 1.04 dB | 1.5 dB |
+| control pole, longer of the two bands | 3.75 ns | 4.36 ns | 3.62 ns | |
+| relock after 100 us of standby at 125 C | 1.47 us | 1.77 us | 1.09 us | 3 us |
+| N step 10 to 14, band prediction included | 7.53 us | 6.99 us | 6.47 us | 10 us |
+| ring's step for a 5% supply drop, the larger of running and started low | -1.04% | -4.21% | +4.04% | |
+| 5% supply drop and return in lock at N = 14: lock and 100 ppm back, worse step | 2.85 us | 5.55 us | 3.03 us | 5 us (project's own), unmet at slow |
+| the same: highest ring frequency above the target | 1.06% | 4.39% | 4.04% | 5% (project's own) |
+| standby supply current (reported) | 1326 uA | 1327 uA | 1401 uA | |
+| of it vco and charge pump | 1213, 90 uA | 1202, 101 uA | 1276, 88 uA | |
+| standby supply current at 125 C | 1544 uA | 1327 uA | 1908 uA | |
+| wall time (block measurements), at 125 C | 362 s (168 s), 97 s | 152 s (144 s), 88 s | 195 s (188 s), 85 s | |
 
-The bias stays on in standby, so the five-fold bias draws most of the standby current (design review T4,
-open). The control pole at 350 MHz does not repeat from run to run within about 20% (3.13 ns in the CI run
-begun on 6407109, 3.72 ns in that of 929b665 and 3.39 ns here at typical), and relock at fast moves between
-0.79 and 1.45 us with where the divider's restart falls in the ring's cycle (design notes, block
-measurements longer than the rows read). Relock and the N step read 0.79, 1.05 and 0.79 us and 6.65, 6.79
-and 5.23 us in the run of 73f72e0. The logic now holds the divider for every write and the time model is
-stepped in half cycles (design notes, ring rate held over a whole cycle), which moved them to the figures
-above.
-
-The model bench drops every source on the supply by 5% in 2 ns in a ring running at the 700 MHz lock point and
-counts 50 ns after the ramp (a second count 50 ns later gives the settle error, below 1e-4% at slow),
-beside a ring started at the lower supply, and the time model steps the ring
-by the larger of the two. The loop keeps its band and starts no search at every corner. At slow the
-return lands 5.79% above the target and the frequency reaches 100 ppm 5.79 us after it, so both rows
-are open (design review T3). vmid stays a divider from vdd, because it takes back 0.9 to 2.2% of the step
-(design notes, vmid stays a divider from vdd), and most of the slow step is the ring's own pmos side.
+The low-threshold ring's Kvco per unit at slow falls from 132 MHz/V in band 0 to 55 MHz/V in band 15,
+and the band for 700 MHz there (band 5) has the loop at fref/48.2. alpha cannot rise to close it, because
+fast's N = 7 loop (fref/13.9) is near the lower bound; three sizings of alpha and the filter are recorded
+(design notes, loop kept at alpha 5/10 on the low-threshold ring). The bias stays on in standby, so the
+five-fold bias draws most of the standby current (design review Q5, open). At slow the supply step's
+return reaches 100 ppm 5.55 us after the step, with the overshoot row met at every corner.
 
 Closed loop at N = 14, 700 MHz, from the loop bench in the specification's two-run form (benches/loop.tcl).
 The settling run has a behavioural ring and divider fitted to the corner's own block measurements (the
@@ -139,47 +124,48 @@ reference frequency step and a 5% drop of the supply in 2 ns (the reference on i
 
 | Figure | Run | typical | slow | fast | Limit |
 |---|---|---|---|---|---|
-| frequency error, last 20 reference cycles | settling | 62.2 ppm | 63.3 ppm | 56.7 ppm | 100 ppm |
-| static phase error (fb against ref) | settling | 47.2 ps | 78.1 ps | 34.8 ps | 250 ps |
-| phase error at the first and tenth compare after the wake | transistor | 926, -12 ps | 1123, 270 ps | 802, -68 ps | |
-| reference spur at 50 MHz offset, in lock after the phase step | transistor | -46.1 dBc | -57.7 dBc | -43.3 dBc | -30 dBc (-35 stretch) |
-| supply power, buffer and 0.5 pF included | transistor | 5.65 mW | 5.24 mW | 6.30 mW | 9 mW at typical |
-| phase-step response, model against transistors | transistor | 9.0% | 8.8% | 3.3% | 20% |
-| frequency-step response, model against transistors | transistor | 11.8% | 3.2% | 14.0% | 20% |
+| frequency error, last 20 reference cycles | settling | 55.3 ppm | 59.8 ppm | 61.1 ppm | 100 ppm |
+| static phase error (fb against ref) | settling | 57.6 ps | 51.2 ps | 39.1 ps | 250 ps |
+| lock flagged, frequency settled after the preset | settling | 2.62, 4.17 us | 1.20, 3.29 us | 1.96, 2.97 us | |
+| phase error at the first and tenth compare after the wake | transistor | 1020, 163 ps | 1106, 419 ps | 810, -78 ps | |
+| reference spur at 50 MHz offset, in lock after the phase step | transistor | -49.1 dBc | -61.1 dBc | -43.4 dBc | -30 dBc (-35 stretch) |
+| supply power, buffer and 0.5 pF included | transistor | 5.41 mW | 4.99 mW | 6.03 mW | 9 mW at typical |
+| phase-step response, model against transistors | transistor | 3.8% | 11.0% | 5.2% | 20% |
+| frequency-step response, model against transistors | transistor | 1.7% | 5.3% | 13.6% | 20% |
 | supply drop: count and sign of the correction over ten compares | transistor | right, right | right, right | right, right | |
-| supply drop: ring's step, phase error at the first and tenth compare | transistor | -3.81%, 910, 3806 ps | -5.74%, 1418, 7942 ps | -1.16%, 490, 489 ps | |
-| ring's control pole and drift before the step | ring run | 2.77 ns, -0.0001% | 3.81 ns, 0.0003% | 2.33 ns, 0.006% | |
-| wall time (block measurements), fewest steps a ring cycle | | 389 s (107 s), 56 | 373 s (102 s), 55 | 485 s (164 s), 60 | |
+| supply drop: ring's step, phase error at the first and tenth compare | transistor | -1.44%, 853, 1304 ps | -4.43%, 1348, 6825 ps | +2.22%, 189, -2584 ps | |
+| ring's control pole and drift before the step | ring run | 3.04 ns, 0.0007% | 3.87 ns, 0.0001% | 2.82 ns, -0.0046% | |
+| wall time (block measurements), fewest steps a ring cycle | | 305 s (87 s), 57 | 230 s (70 s), 55 | 302 s (109 s), 51 | |
 
 In the supply deck the reference keeps its own supply and the sources that hold pll_control's levels
-follow vdd. The same figures came from the loop bench by hand at 94a7de7. At typical and
-slow the phase error stays outside the PFD's window for nine and ten compares after the drop, so
+follow vdd. At typical and slow the phase error stays outside the PFD's window after the drop, so
 pll_control would clear lock and re-acquire in its band, which the model bench's supply-step rows follow.
-At fast the loop is still taking up the wake's lag when the supply drops, so the right sign there is weak
-evidence (design notes, supply step on transistors).
 
-Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 13.7 ps rms against 15 ps (11 ps stretch, missed). It is a
+Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 14.38 ps rms against 15 ps (11 ps stretch, missed). It is a
 model estimate (benches/jitter/noise.tcl and model/jitter.py), not a noisy transient. The ring's own
 devices reach it through the impulse sensitivity from charge kicks and .noise of each node (Hajimiri's
-relations). The bias reaches it through both gate lines' own sensitivities, read from small current steps
-into nbias and pbias in a ring settled at the lock point, in one correlated .noise. The pump, the filter
-resistor, the PFD, the divider, the reference drivers and the buffer come from .noise of their own cells.
-Every source is shaped by the loop fitted at the corner:
+relations), with the flicker term's upconversion taken device by device. The noise runs hold run and the
+divider's reset high, each phase point its own deck started from the reference transient's node
+voltages, so the running ring is linearised, not a stopped one. The bias reaches it through both gate
+lines' own sensitivities, read from small current steps into nbias and pbias in a ring settled at the lock
+point, in one correlated .noise. The pump, the filter resistor, the PFD, the divider, the reference
+drivers and the buffer come from .noise of their own cells. Every source is shaped by the loop fitted at
+the corner:
 
 | Source | Jitter |
 |---|---|
-| bias distribution (nbias and pbias lines) | 11.48 ps |
-| ring devices | 7.33 ps |
-| filter resistor | 1.32 ps |
-| charge pump | 1.10 ps |
-| divider | 0.153 ps |
-| PFD | 0.069 ps |
-| clock buffer | 0.064 ps |
-| reference drivers | 0.014 ps |
-| total | 13.73 ps |
+| bias distribution (nbias and pbias lines) | 12.05 ps |
+| ring devices | 7.67 ps |
+| filter resistor | 1.27 ps |
+| charge pump | 1.03 ps |
+| divider | 0.162 ps |
+| PFD | 0.073 ps |
+| clock buffer | 0.067 ps |
+| reference drivers | 0.015 ps |
+| total | 14.38 ps |
 
-doc/plots/phase_noise_typical.png shows the spectra by source from the same run (model/plot_phase_noise.py
-from its phase_noise.csv). The jitter part of the model bench took 210 s of wall time (247 s in the run of 97cbf6a).
+Flicker noise is 46.7% of the bias lines' share. doc/plots/phase_noise_typical.png shows the spectra by
+source from the same run (model/plot_phase_noise.py from its phase_noise.csv). The jitter part of the model bench took 185 s of wall time.
 
 Logic from the logic bench (bench logic, pll_control in Icarus with cocotb around the time-domain model,
 stepped in half cycles with each output taken at the instant it changes): all 44 cases of the row
@@ -188,22 +174,23 @@ three corners and with the target at either end of the band range and 6% beyond 
 and refused writes, writes in the first cycles of the search and around the loop's close, a rewrite of
 the N in use, standby of 100 us at 125 C and long standby with vctrl at either rail, a divider that drops
 pulses or stops, false lock, loss of lock (re-acquired in its band), reset in a search and a calibration
-that cannot succeed. Of the three supply-step cases (row logic_supply_step: a 5% drop of the supply and
-its return in lock at N = 14, with each corner's ring step from the tuning bench) typical and fast pass,
-and slow misses: the loop keeps band 10 and relocks within 2.54 us, but on the return the ring runs 5.58%
-above its target against 5% (design review T3, open). The reset test in Icarus finds no unknown output
-(logic.unknown_outputs 0), and the Icarus checks in tests/logic cover the output order at standby entry
-and wake, the dead divider, the lost lock and the divide writes. Two planted copies of pll_control, the
-divider restarted on the falling edge and band 15 read too slow ending in failed, each make the bench
-miss a case (tests/test_logic_bench_faults.py). The bench took 50 s in the CI run.
+that cannot succeed. The three supply-step cases (row logic_supply_step: a 5% drop of the supply and its
+return in lock at N = 14, with each corner's ring step from the tuning bench through
+tests/cases/supply_steps.json) pass: the largest overshoot is 4.15% at slow and lock returns within
+2.34 us. The reset test in Icarus finds no unknown output (logic.unknown_outputs 0), and the Icarus checks
+in tests/logic cover the output order at standby entry and wake, the dead divider, the lost lock and the
+divide writes. Two planted copies of pll_control, the divider restarted on the falling edge and band 15
+read too slow ending in failed, each make the bench miss a case (tests/test_logic_bench_faults.py). The
+bench took 26 s in the CI run.
 
 Planted faults, each a patch applied to a copy by signoff: the search keeping the lower band
 (tests/faults/logic_lower_band.patch) against logic_bench, the pump's sources with 2 legs in place of 5
 (tests/faults/pump_half_legs.patch) against bandwidth_n14_slow (the bandwidth row at N = 14, at the slow
 corner alone so that the fault reruns one model run), and a pump switch's pfet gate on its partner's net
-(tests/faults/pump_switch_gate.patch) against pump_leakage_125c. All three were caught in the same run:
-logic_bench read 21 failures, pump_leakage_125c 6.6 to 8.6 uA against 2 nA, and fref/BW at N = 14 at slow
-75.3 against at most 40.
+(tests/faults/pump_switch_gate.patch) against pump_leakage_125c. Two were caught in the same run:
+logic_bench read 21 failures and pump_leakage_125c 6.9 to 9.2 uA against 2 nA. The pump fault cannot be
+judged while bandwidth_n14_slow fails on the design itself (48.2 against 40), so it stands in
+signoff/pending.
 
 Crossings from `make crossings` (schematic, by hand, on 9fa7a61, the oscillator made final), one run a
 bench and crossing with two ngspice workers while other simulations shared the machine. Every tuning run
@@ -244,11 +231,15 @@ The unit current I_unit sets the gates of every starving array and is mirrored i
 bias runs at five unit currents: the n unit diode is 17 parallel strings of three starving units in
 series, so it carries 5 I_unit while every starving unit still mirrors I_unit, and each current that feeds
 it is five-fold, which cuts the noise of the n gate line against I_unit about 45 times in power. Each
-unit current is 32 units of the floor current from bias_startup, with a share fed from vdd through a
-res_high_po, less the vmid side of a native nfet_03v3_nvt pair that compares vctrl with vmid. The floor is
-a Vgs difference over a res_high_po (near PTAT), low-pass filtered near 15 kHz inside bias_startup, and
-the vdd-fed share is nearly flat with temperature, so the blend cancels most of the ring's drift: a band
-chosen at one end of the ranges still holds its target at the other. The pair sits on nfet tails with
+unit current is 45 units of the floor current from bias_startup (225 floor units for the five-fold
+diode), with a share fed from vdd through RN (res_high_po, 38 um), less a share that RL (40 um) takes
+from the n gate line to vss and less the vmid side of a native nfet_03v3_nvt pair that compares vctrl with
+vmid. The floor is a Vgs difference over a res_high_po (near PTAT), low-pass filtered near 15 kHz inside
+bias_startup. The vdd-fed share is nearly flat with temperature, and the n gate line falls when hot, so
+RL takes less hot than cold. The blend raises I_unit from cold to hot by what the ring loses, so a band
+chosen at one end of the ranges still holds its target at the other. The ring's inverters have a
+pfet_01v8_lvt of 12/0.35 um, which loads the stage node less than the standard-threshold pfet before it
+and leaves band 15 the room at the top that the extraction will take. The pair sits on nfet tails with
 res_high_po degeneration between its sources, and its vmid-side current reaches the unit diode through a
 pfet_01v8_lvt mirror and an nfet mirror. No device of the converter rides on vctrl, so it follows the
 whole 0.45 to 1.25 V window at 1.71 V and -40 C.
@@ -264,13 +255,13 @@ the loop.
 |---|---|---|
 | alpha = Icp / I_unit | 0.5 | charge_pump mirror, 5 source legs over 10 |
 | R, C1, C2 | 22 kOhm, 44.5 pF, 1.7 pF | loop_filter, chosen with the model (`python3 -m model.loop figures PARAMETERS`, on the parameter file a model bench run leaves in its blocks folder), about 23,100 um2 of mim capacitor |
-| I_unit and g = dI_unit/dvctrl at vmid, typical | 48.8 uA, 27.9 uA/V | the tuning bench's bias deck with the real pump as load |
+| I_unit and g = dI_unit/dvctrl at vmid, typical | 48.2 uA, 26.3 uA/V | the tuning bench's bias deck with the real pump as load |
 
 The charge pump and the loop filter have one port more than the plan's table: c1top, the node between R
 and C1, so that the preset reaches C1 directly. The pump's mirrors stay biased in standby and only its
 switches leave vctrl, so a wake or start releases no charge into the filter. Standby opens the loop first
 and stops the ring, the divider and the pump's release path on the next rising reference edge. The bias
-stays on in standby, so the five-fold bias draws most of the standby current (design review T4, open).
+stays on in standby, so the five-fold bias draws most of the standby current (design review T4 and Q5, open).
 
 pll_control holds the registers and the sequencer (reset, bias_wait, search, acquire, locked, standby,
 failed). The band search holds the filter at vmid and counts fb against ref_clk over 64-cycle windows,
@@ -302,12 +293,13 @@ for each finding in doc/design_review.rst.
 | `make supply-steps` | the tuning bench at three corners, then tests/cases/supply_steps.json, the ring steps of a 5% supply drop that the logic bench's supply-step cases read (about 20 minutes) |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges, outside CI |
 | `make plots` | the tuning curves from the last `make check` at three corners, and the lock and phase-noise plots from the last typical `make loop` and `make model` |
-| `make check` | everything from source, the tests, then `signoff run` on each configuration in signoff/ with three benches at a time (SIGNOFF_BENCHES), and the open items |
+| `make check` | everything from source, the tests, then `signoff run` on each configuration in signoff/ with SIGNOFF_BENCHES benches at a time, and the open items |
 
-`make check` passes `-j $(SIGNOFF_BENCHES)` (3) to `signoff run`, so three benches run at a time, and each
-bench runs up to four ngspice processes of one thread (the model bench's block measurements six). Set
-SPICE_WORKERS to a smaller number to cap every bench's ngspice processes when running by hand beside
-other work.
+`make check` takes its split from the cores that nproc counts (CORES, which honours taskset): each bench
+runs SPICE_WORKERS ngspice processes of one thread, min(4, CORES), and `signoff run -j` gets
+SIGNOFF_BENCHES, max(1, (5 * CORES + 2 * SPICE_WORKERS) / (4 * SPICE_WORKERS)), which is three benches of
+four on eight cores and one bench of two on two (`make split` prints it). Either may be set on the command
+line or in the environment, for example a smaller SPICE_WORKERS to run by hand beside other work.
 
 `bash .ci/run` installs the packages first and then runs `make check`.
 

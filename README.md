@@ -214,11 +214,15 @@ Before the ring was made final, the same crossing read 241.8 MHz (commit 2d3b6e0
 pmos and the larger floor took the low end past 350 MHz. This case stays listed in signoff/pending
 until the bands are re-centred on the extracted ring.
 
-The whole transistor acquisition (`make loop CORNER=typical`, schematic, from pll_control's own reset,
-preset and band search, on the circuit before the pump's resize) locked: lock was flagged 2.80 us after
-reset and the frequency stayed within 100 ppm from 4.25 us, with 13.1 ppm and 0.6 ps of static phase
-error over the last 0.4 us, a reference spur of -63.5 dBc and 4.15 mW. It ran 6 us at 91 steps a ring
-cycle in 127 minutes on a shared machine. doc/plots/lock_typical.png shows it.
+The whole transistor acquisition (`make loop CORNER=typical` at 9fa7a61, schematic, from pll_control's
+own reset and preset, with the band that short ring runs at vmid give the search, band 4) locked: lock
+was flagged 1.24 us after reset and the frequency stayed within 100 ppm from 4.09 us, with 16.5 ppm and
+21.4 ps of static phase error over the last 0.4 us, a reference spur of -63.3 dBc and 5.37 mW. When the
+loop closed, 0.50 us after reset, the ring ran at about 1040 MHz with vctrl near vmid, against 733 MHz for
+band 4 at vmid in a settled ring (tuning bench), so the bias had not settled by then; vctrl fell to
+0.36 V before the loop brought it back to 0.72 V. The cause was not run down further. The run took 6 us
+at 90 steps a ring cycle in 35 minutes with two ngspice workers beside other simulations.
+doc/plots/lock_typical.png shows it.
 
 ## Design
 

@@ -221,7 +221,7 @@ was flagged 1.24 us after reset and the frequency stayed within 100 ppm from 4.0
 loop closed, 0.50 us after reset, the ring ran at about 1040 MHz with vctrl near vmid, against 733 MHz for
 band 4 at vmid in a settled ring (tuning bench), so the bias had not settled by then; vctrl fell to
 0.36 V before the loop brought it back to 0.72 V. The cause was not run down further. The run took 6 us
-at 90 steps a ring cycle in 35 minutes with two ngspice workers beside other simulations.
+at 90 steps a ring cycle in 35 minutes on two cores beside other simulations.
 doc/plots/lock_typical.png shows it.
 
 ## Design

@@ -116,13 +116,22 @@ if {$part eq "standby"} {
         # starts at 0.45 V, where the pump current is least. Each release is compared with the same windows
         # of a run whose pump was already enabled. 50 ps steps moved the charge of these two cycles by 2.7 fC
         # against 10 ps steps, and 20 ps steps came within 0.1 fC.
-        foreach {case ic preset} [list wake ".ic v(vctrl)=0.45 v(c1top)=0.45" 0 start "" 1] {
+        # A wake also restarts the ring's gated bias, and pump_bias with it: the running ring is put to
+        # standby at 1 ns, run rises again at 301 ns and the release follows 330 ns later, as pll_control's
+        # 16 wake cycles leave it (the reference and fb edges are delayed by t0 to match); the enabled run
+        # keeps the bias running with the same timing.
+        foreach {case ic preset t0} [list wake ".ic v(vctrl)=0.45 v(c1top)=0.45" 0 615.5e-9 start "" 1 0] {
             set runs {}
+            set from [expr {14.5e-9 + $t0}]
+            set to [expr {62.5e-9 + $t0}]
             foreach {run asleep} {released 1 enabled 0} {
-                lappend runs "alterparam asleep=$asleep" "alterparam starting=$preset" "reset" \
-                    {*}[transient ${case}_$run 2p 63n 20p] \
-                    "meas tran ${case}_${run}_vctrl integ i(vmeter) from=14.5n to=62.5n" \
-                    "meas tran ${case}_${run}_c1 integ i(vmeter_c1) from=14.5n to=62.5n" \
+                set waking [expr {$case eq "wake" && $asleep}]
+                lappend runs "alterparam asleep=$asleep" "alterparam starting=$preset" "alterparam t0=$t0" \
+                    "alterparam release=[expr {15.5e-9 + $t0}]" "alterparam waking=$waking" \
+                    "alterparam wake_at=[expr {$case eq "wake" ? 301e-9 : 2e-9}]" "reset" \
+                    {*}[transient ${case}_$run 2p [expr {63e-9 + $t0}] 20p] \
+                    "meas tran ${case}_${run}_vctrl integ i(vmeter) from=$from to=$to" \
+                    "meas tran ${case}_${run}_c1 integ i(vmeter_c1) from=$from to=$to" \
                     "print ${case}_${run}_vctrl ${case}_${run}_c1"
             }
             deck release release_$case [list @IC@ $ic @RUNS@ [join $runs \n]]

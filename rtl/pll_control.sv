@@ -5,7 +5,9 @@ module pll_control #(
     parameter logic [3:0] RESET_BAND = 4'd8,
     parameter int BIAS_SETTLE_CYCLES = 4,
     parameter int RING_START_CYCLES = 4,
-    parameter int WAKE_CYCLES = 4,
+    // 16 cycles from run to the divider, so the pump and pfd are released 330 ns after run, once the ring's
+    // gated bias and pump_bias with it have restarted (the pump bench's wake charge)
+    parameter int WAKE_CYCLES = 16,
     parameter int LOCK_CYCLES = 32,
     parameter int UNLOCK_CYCLES = 8,
     parameter int COUNT_SETTLE_CYCLES = 16,

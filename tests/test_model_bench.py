@@ -55,8 +55,8 @@ def test_restart_run_names_carry_the_band():
     assert done.returncode == 0, done.stderr
     tag, cost, measures, bare = done.stdout.split()
     assert tag == "r07"
-    # 5 ns and 45.37 periods at 67.5 steps a period
-    assert int(cost) == pytest.approx((5e-9 * 700e6 + 45.37) * 67.5, rel=1e-3)
+    # 301 ns (a standby entry at 1 ns and the wake at 301 ns) and 45.37 periods at 67.5 steps a period
+    assert int(cost) == pytest.approx((301e-9 * 700e6 + 45.37) * 67.5, rel=1e-3)
     assert measures == "28"
     assert bare == "0"
 

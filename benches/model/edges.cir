@@ -12,9 +12,10 @@ venable_src enable_src 0 {vdd}
 xen1 enable_src 0 0 vdd vdd enable_n sky130_fd_sc_hd__inv_2
 xen2 enable_n 0 0 vdd vdd enable sky130_fd_sc_hd__inv_2
 
-* bias and a stopped ring give pump_bias and vmid, and the ring's pair loads vctrl
+* bias and the ring give pump_bias and vmid, and the ring's pair loads vctrl; run stays high, because run low
+* gates the bias as in standby, and the ring idles in band 0
 xbias vdd 0 vdd floor_bias bias_ok bias_startup
-xvco vdd 0 vctrl floor_bias 0 0 0 0 0 clk pump_bias vmid vco
+xvco vdd 0 vctrl floor_bias 0 0 0 0 vdd clk pump_bias vmid vco
 cwire_floor floor_bias 0 20f
 cwire_pump pump_bias 0 20f
 

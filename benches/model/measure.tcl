@@ -29,6 +29,10 @@ namespace eval model_blocks {
     variable band_settle 15e-9
     variable band_early 10e-9
     variable band_cycles 3
+    # the restart run puts a running ring to standby at 1 ns and wakes it at restart_wake: run low gates the
+    # ring's bias, and 0.3 us of standby lets nbias fall to its keep-alive level as after 100 us (0.047 V
+    # at typical, scratch deck), while the floor mirrors' gate charge is held as a standby entry leaves it
+    variable restart_wake 301e-9
     # one spare cycle after a band run's count: every count of the CI run of b7fcb8a would still have
     # ended at least 0.74 ring cycles before the stop
     variable band_spare 1.0
@@ -208,17 +212,19 @@ proc model_blocks::centres {measured} {
 proc model_blocks::restart_run {band f_guess vmid vdd} {
     global steps_per_cycle margin
     set period [expr {1.0 / $f_guess}]
-    set release [expr {5e-9 + 27.37 * $period}]
+    set wake $::model_blocks::restart_wake
+    set release [expr {$wake + 27.37 * $period}]
     set stop [expr {$release + 18 * $period}]
     set step [expr {$period / ($steps_per_cycle * $margin)}]
     set threshold [expr {$vdd / 2.0}]
     set tag [format r%02d $band]
     set control [list "alterparam vc=$vmid" [band_params $band] \
-        "alterparam running=0" "alterparam start=5n" "alterparam release=$release" \
+        "alterparam running=0" "alterparam asleep=1" "alterparam sleep_at=1n" "alterparam start=$wake" \
+        "alterparam release=$release" \
         "alterparam n3=1" "alterparam n2=1" "alterparam n1=1" "alterparam n0=0" "reset" \
         "tran $step $stop 0 $step"]
     for {set k 1} {$k <= 24} {incr k} {
-        lappend control "meas tran ${tag}_start_clk$k when v(clk)=$threshold rise=$k td=5n"
+        lappend control "meas tran ${tag}_start_clk$k when v(clk)=$threshold rise=$k td=$wake"
     }
     lappend control "meas tran ${tag}_release_at when v(reset_b)=$threshold rise=1" \
         "meas tran ${tag}_restart_fb when v(fb)=$threshold rise=1 td=\$&${tag}_release_at" \
@@ -646,7 +652,7 @@ proc model_blocks::measure {dir header netlist vdd} {
         "band_settle_error_pct = $settle_worst"
 
     # ring start from run and the divider's restart at N = 14
-    lappend figures "run_rise_s = 5.05e-9" "ring_start_edges_s = [dict get $restart edges]" "restart_n = 14" \
+    lappend figures "run_rise_s = [expr {$::model_blocks::restart_wake + 0.05e-9}]" "ring_start_edges_s = [dict get $restart edges]" "restart_n = 14" \
         "ring_band = $restart_band" "restart_release_s = [dict get $restart release_at]" \
         "restart_fb_s = [dict get $restart restart_fb]" \
         "restart_clock_s = [dict get $restart restart_c1] [dict get $restart restart_c2]"

@@ -1,4 +1,4 @@
-.param supply=1 vc=0.85 b3=0 b2=0 b1=0 b0=0 n3=0 n2=1 n1=1 n0=1 release=2n running=1 start=1n
+.param supply=1 vc=0.85 b3=0 b2=0 b1=0 b0=0 n3=0 n2=1 n1=1 n0=1 release=2n running=1 start=1n asleep=0 sleep_at=0.4n
 .param vsup={vdd*supply}
 
 * supplies, split so the ring's own power can be read
@@ -8,7 +8,10 @@ vload vdd_load 0 {vsup}
 
 * static controls
 venable enable 0 {vsup}
-vrun run 0 pwl(0 {running*vsup} {start} {running*vsup} {start+100p} {vsup})
+* asleep: run is high at the operating point and falls at sleep_at, so a ring started at start wakes from
+* the gated state that a standby entry leaves (the floor mirrors' gate charge held), not from an operating
+* point solved with run low
+vrun run 0 pwl(0 {max(running,asleep)*vsup} {sleep_at} {max(running,asleep)*vsup} {sleep_at+100p} {running*vsup} {start} {running*vsup} {start+100p} {vsup})
 vcontrol vctrl 0 {vc}
 vband3 band3 0 {b3*vsup}
 vband2 band2 0 {b2*vsup}

@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
-.param offset=0 kick=0
+.param offset=0 kick=0 running=0 waking=0 sleep_at=1n wake_at=2n t0=0
 .include @DRIVERS@
 Venable enable_src 0 0
 Vpreset preset_src 0 0

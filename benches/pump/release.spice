@@ -2,7 +2,7 @@
 .include @HEADER@
 .include @NETLIST@
 .include @STDCELLS@
-.param offset=0 kick=0 release=15.5n asleep=1 starting=0
+.param offset=0 kick=0 release=15.5n asleep=1 starting=0 running=1 waking=0 sleep_at=1n wake_at=2n t0=0
 .include @DRIVERS@
 Venable enable_src 0 pwl(0 {vdd*(1-asleep)} {release} {vdd*(1-asleep)} {release+100p} {vdd})
 Vpreset preset_src 0 pwl(0 {vdd*starting} {release} {vdd*starting} {release+100p} 0)

@@ -8,7 +8,8 @@ vload vdd_load 0 {vsup}
 
 * static controls
 venable enable 0 {vsup}
-* run rises after the operating point, so the ring starts from the parked state the stop switch leaves
+* run as the circuit stands: low at the operating point, parking the ring and gating its bias. Every ring
+* run of oscillator.tcl alters it to stay high, with a 0.2 ns low pulse that parks the ring alone
 vrun run 0 pwl(0 0 0.3n 0 0.35n {vsup})
 vcontrol vctrl 0 {vc}
 vband3 band3 0 {b3*vsup}

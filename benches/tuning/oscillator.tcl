@@ -21,7 +21,10 @@ proc source_lines {band vctrl supply} {
     foreach bit {0 1 2 3} {
         lappend lines "alter vband$bit dc = [expr {(($band >> $bit) & 1) * $level}]"
     }
-    lappend lines "alter @vrun\[pwl\] = \[ 0 0 0.3n 0 0.35n $level \]"
+    # run is high at the operating point, so the bias runs as in a running tile, and a 0.2 ns low pulse
+    # parks the ring by its stop switch, which the bias's standby gate ignores (it acts on run low for
+    # more than about 1 ns); the ring restarts at 0.35 ns as before
+    lappend lines "alter @vrun\[pwl\] = \[ 0 $level 0.05n $level 0.1n 0 0.3n 0 0.35n $level \]"
     lappend lines "alter @vreset\[pwl\] = \[ 0 0 2n 0 2.1n $level \]"
     return [join $lines \n]
 }

@@ -48,12 +48,14 @@ module standby_order_test;
                         run_fell, divider_fell));
     endtask
 
-    // run, then the divider on a later rising edge, then the pfd and pump on the falling edge after it
+    // run, then the divider on a later rising edge, then the pfd and pump on the falling edge after it,
+    // at least 330 ns after run, once the ring's gated bias (and pump_bias with it) has restarted
     task automatic check_wake(input string name);
         write_register(2'd1, 8'h00, 1'b1);
         for (int cycle = 0; cycle < 100 && !pfd_enable; cycle++) @(posedge ref_clk);
         #1 check(name, pfd_enable && pump_enable && on_rising_edge(run_rose) && on_rising_edge(divider_rose)
-                 && divider_rose > run_rose && pfd_rose - divider_rose == 10.0 && pump_rose == pfd_rose,
+                 && divider_rose > run_rose && pfd_rose - divider_rose == 10.0 && pump_rose == pfd_rose
+                 && pfd_rose - run_rose >= 330.0,
                  $sformatf("run rose at %0.1f ns, divider at %0.1f ns, pfd at %0.1f ns, pump at %0.1f ns",
                            run_rose, divider_rose, pfd_rose, pump_rose));
     endtask

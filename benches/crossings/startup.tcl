@@ -33,7 +33,8 @@ proc run_deck {folder name text} {
 }
 
 # start-up: enable rises with the supply up, the stopped ring's bias lines and the charge pump as load;
-# the pump stays tri-stated and out of preset, as pll_control holds it while it waits for bias_ok
+# the pump stays tri-stated and out of preset, as pll_control holds it while it waits for bias_ok; run is
+# high, because run low gates the ring's bias as in standby and unit_ua would read the keep-alive alone
 set text [run_deck $folder startup [subst -nocommands {* bias start-up into the stopped ring
 .include $header
 .include $netlist
@@ -42,7 +43,7 @@ vring vdd_ring 0 {vdd}
 venable enable_source 0 pwl(0 0 $enable_at 0 $enable_done {vdd})
 renable enable_source enable 1k
 xbias vdd_bias 0 enable floor_bias bias_ok bias_startup
-xvco vdd_ring 0 vmid floor_bias 0 0 0 0 0 clk pump_bias vmid vco
+xvco vdd_ring 0 vmid floor_bias 0 0 0 0 vdd_ring clk pump_bias vmid vco
 vpump pump_bias pump_input 0
 vhigh pump_high 0 {vdd}
 xpump vdd_ring 0 pump_input 0 pump_high 0 pump_high 0 0 vmid vctrl c1top charge_pump

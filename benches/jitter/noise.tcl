@@ -40,6 +40,14 @@ proc jitter::circuit {{name tuning/circuit.cir}} {
     set channel [open [file join $root benches $name]]
     set text [read $channel]
     close $channel
+    # the tuning circuit holds run low at the operating point, which gates the ring's bias as in standby;
+    # its ring runs, as the tuning bench's own, keep run high with a 0.2 ns low pulse that parks the ring
+    # alone (benches/tuning/oscillator.tcl)
+    set parked "vrun run 0 pwl(0 0 0.3n 0 0.35n {vsup})"
+    if {$name eq "tuning/circuit.cir"} {
+        if {[string first $parked $text] < 0} { error "noise_jitter: no '$parked' in the tuning circuit" }
+        set text [string map [list $parked "vrun run 0 pwl(0 {vsup} 0.05n {vsup} 0.1n 0 0.3n 0 0.35n {vsup})"] $text]
+    }
     return $text
 }
 
@@ -48,7 +56,7 @@ proc jitter::circuit {{name tuning/circuit.cir}} {
 # linearised there would see the stop switch conduct and the first stage cut from its starving devices.
 proc jitter::running_circuit {} {
     set text [jitter::circuit]
-    foreach {start running} {"vrun run 0 pwl(0 0 0.3n 0 0.35n {vsup})" "vrun run 0 {vsup}"
+    foreach {start running} {"vrun run 0 pwl(0 {vsup} 0.05n {vsup} 0.1n 0 0.3n 0 0.35n {vsup})" "vrun run 0 {vsup}"
                              "vreset reset_source 0 pwl(0 0 2n 0 2.1n {vsup})" "vreset reset_source 0 {vsup}"} {
         if {[string first $start $text] < 0} { error "noise_jitter: no '$start' in the tuning circuit" }
         set text [string map [list $start $running] $text]

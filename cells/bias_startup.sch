@@ -319,11 +319,7 @@ mult=1}
 C {devices/lab_pin.sym} 200 1670 0 1 {name=l84 sig_type=std_logic lab=core_bias}
 C {devices/lab_pin.sym} 200 1730 0 1 {name=l85 sig_type=std_logic lab=floor_bias}
 C {devices/lab_pin.sym} 180 1700 0 0 {name=l86 sig_type=std_logic lab=vss}
-T {floor filter outside the loop, about 1.8 MOhm; no dc current flows, so the temperature coefficient that res_xhigh_po lacks in simulation does not matter} 290 1660 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 620 1700 0 0 {name=CF model=cap_mim_m3_1 W=30 L=30 MF=1 spiceprefix=X}
-C {devices/lab_pin.sym} 620 1670 0 1 {name=l87 sig_type=std_logic lab=floor_bias}
-C {devices/lab_pin.sym} 620 1730 0 1 {name=l88 sig_type=std_logic lab=vdd}
-T {1.8 pF beside about 4 pF of mirror gates in the vco: corner near 15 kHz; to vdd, so the mirrors keep their gate-source voltage through a supply step} 710 1660 0 0 0.2 0.2 {}
+T {floor filter outside the loop, about 1.8 MOhm; no dc current flows, so the temperature coefficient that res_xhigh_po lacks in simulation does not matter. Its 1.8 pF (CF) sits in the vco on floor_g, beside the mirror gates, behind the standby switch, so the switch's thermal noise does not reach the gates} 290 1660 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 1040 1700 0 0 {name=MFB
 L=0.15
 W=1

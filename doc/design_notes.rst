@@ -652,6 +652,60 @@ Standby gating, second attempt withdrawn
    fast and 125 C against +0.45 mV at typical. These and the fast restart are what the next gate must
    answer.
 
+Standby gating, third attempt: the floor mirrors' gates held
+   The floor line cannot take a kick: a step of 1 mV on floor_bias moves I_unit by 0.90% at typical and
+   0.68% at fast and 125 C (operating points of the vco with floor_bias forced, schematic), so the
+   -10.6 and -15.6 mV steps of the second attempt put the ring 8 to 11% off, which is the 13.43% that
+   the supply-step run read at fast. Any gate that stops MPF and MPTR changes their channel charge, and
+   dummy units balance it at one corner only. The third attempt keeps the charge instead: MPF and MPTR
+   take their gates from a node of their own, floor_g, joined to floor_bias by an nfet switch (MISN,
+   0.84/0.15 um, with half-size dummies MISD and MISE on either side). At a standby entry MISN opens
+   about 1 ns after run falls and the drain gates (MSF/MSFN 120/80 um, MST/MSTN 60/40 um, high-threshold
+   pfets) open about 1 ns later, so floor_g keeps the charge it had while running; at a wake the drains
+   close with run, floor_g comes back to its running voltage by itself, and MISN rejoins it to the
+   floor about 0.2 us later (an RC of about 1 MOhm and 0.29 pF). A run low pulse shorter than about
+   1 ns stops the ring and leaves the bias running. The floor filter's 1.8 pF moved from bias_startup
+   to floor_g (commit eb3d272), because with it on floor_bias MISN's thermal noise reached the gates
+   through the capacitive divider and took 6.83% of the bias term's power (jitter 14.85 ps at typical
+   against 14.38 ps on main, model bench at 8ef7a61). A high-threshold pfet that never turns on (MLB,
+   1/1 um) balances the leakage of the nfet junctions on floor_g: at most 1.05 pA at every corner and
+   at 125 C, about 0.2 mV a ms on 5 pF of gates (operating points, scratch decks).
+
+   The current at fast and 125 C of the second attempt was mostly not the switches: the tap inverter
+   drew 50 uA, because with the gate lines at their keep-alive level the stopped ring left n5 at 0.74 V
+   (an nfet footer on the tap inverter, MNTF 8/0.15 um, gated by run, now stops it), MPM, MNS and MNX
+   14 uA and MPD 7.8 uA through the MPD keep-alive (replaced by a pull-up of pd, MPDU), the RN switch
+   6.3 uA (now high-threshold), the nbias keep-alive 5.75 uA and MB 4.3 uA (standby deck of the model
+   bench on 8adb952, per device, scratch). The vmid divider stays on (about 20 uA), because vmid sets the
+   pair's reference and would take about 0.4 us to settle.
+
+   Wake from a 0.3 us standby entered from a running ring, band 4 at vmid, against the same ring before
+   the entry (scratch decks, schematic): the floor line before the rejoin -0.006, -0.011 and -0.003 mV
+   at typical, slow and fast at 125 C, after it -0.013, -0.023 and -0.013 mV; the ring +0.016, +0.018
+   and +0.009% from 30 ns to the rejoin and +0.011, +0.008 and +0.007% after it; 15 to 25 ns after run
+   +0.05, +0.38 and +0.04%, and 10 to 20 ns +1.6, +2.9 and +0.7% while the bias restarts.
+
+   Every ring run of the tuning, model and jitter benches now starts on the running bias (run high at
+   the operating point and a 0.2 ns low pulse that parks the ring, which the gate ignores), and I_unit is
+   read with run high; the model bench's restart run and the pump bench's wake go through a standby
+   entry first (0.3 us), so the wake starts from the state the logic leaves. pll_control's WAKE_CYCLES
+   is 16, so the pump and pfd are released 330 ns after run (Icarus check added to
+   standby_order_test).
+
+   Figures (signoff sim, schematic): standby 53.79 uA at typical (57.89 uA at 125 C), 48.5 uA at slow
+   and 73.74 uA at fast (80.87 uA at 125 C, of it startup 32.78, vco 37.71, pump 2.37, pfd 1.73,
+   divider 3.57 and buffer 2.70 uA); relock after 100 us at 125 C 1.87, 1.03 and 1.95 us; jitter 14.19
+   ps at typical (model at eb3d272, slow and fast at 8ef7a61). Tuning at fast reads band 0 at 0.45 V at
+   221.8 MHz and I_unit 50.21 uA at vmid, and the supply step's overshoot 4.00% (the second attempt
+   13.43%). The pump's wake charge is 0.045 and 0.035 fC at typical and slow, the standby leakage at
+   125 C 0.20 nA. The drain gates cost I_unit 0.5% at typical and 2.1% at ss, -40 C, 1.71 V, where the
+   high-threshold pfet and the nfet of each gate both have little drive (the tuning rows at slow and
+   -40 C are met). Not done: the loop bench still wakes its transistor deck from an operating point with
+   run low, which now leaves floor_g as leakage sets it rather than as an entry leaves it, and counts 4
+   wake cycles against pll_control's 16; floor_g's hold over a standby of more than a few ms at 125 C
+   (about 0.2 mV a ms) is not covered by any row; the first enable relies on the floor filter's bypass
+   to absorb floor_g's charge from power-up, 0.2 us after run first rises.
+
 Charge pump and PFD
 -------------------
 

@@ -229,8 +229,8 @@ def test_stepped_supply_steps_every_source_on_the_supply_and_holds_vctrl():
     lines = done.stdout.splitlines()
     assert "vvco vdd_vco 0 pwl(0 {vsup} 6.5e-08 {vsup} 6.7e-08 {vsup*0.95})" in lines
     assert "vband2 band2 0 pwl(0 {b2*vsup} 6.5e-08 {b2*vsup} 6.7e-08 {b2*vsup*0.95})" in lines
-    assert ("vrun run 0 pwl(0 {running*vsup} {start} {running*vsup} {start+100p} {vsup} 6.5e-08 {vsup} "
-            "6.7e-08 {vsup*0.95})") in lines
+    assert ("vrun run 0 pwl(0 {max(running,asleep)*vsup} {sleep_at} {max(running,asleep)*vsup} {sleep_at+100p} "
+            "{running*vsup} {start} {running*vsup} {start+100p} {vsup} 6.5e-08 {vsup} 6.7e-08 {vsup*0.95})") in lines
     assert "vcontrol vctrl 0 {vc}" in lines
     sources = [line for line in lines if line.startswith("v") and "vsup" in line]
     assert len(sources) == 15

@@ -694,8 +694,10 @@ Standby gating, third attempt: the floor mirrors' gates held
 
    Figures (signoff sim, schematic): standby 53.79 uA at typical (57.89 uA at 125 C), 48.5 uA at slow
    and 73.74 uA at fast (80.87 uA at 125 C, of it startup 32.78, vco 37.71, pump 2.37, pfd 1.73,
-   divider 3.57 and buffer 2.70 uA); relock after 100 us at 125 C 1.87, 1.03 and 1.95 us; jitter 14.19
-   ps at typical (model at eb3d272, slow and fast at 8ef7a61). Tuning at fast reads band 0 at 0.45 V at
+   divider 3.57 and buffer 2.70 uA); relock after 100 us at 125 C 1.87, 2.49 and 2.15 us; jitter 14.19
+   ps at typical (model at eb3d272). Before the floor capacitor moved (8ef7a61) relock read 1.91, 1.03
+   and 1.95 us, so at slow it moves by 1.5 us with where the restart falls, and its margin is 0.51 us
+   (main 1.47, 1.77 and 1.09 us; 12 more wake cycles add 0.24 us). Tuning at fast reads band 0 at 0.45 V at
    221.8 MHz and I_unit 50.21 uA at vmid, and the supply step's overshoot 4.00% (the second attempt
    13.43%). The pump's wake charge is 0.045 and 0.035 fC at typical and slow, the standby leakage at
    125 C 0.20 nA. The drain gates cost I_unit 0.5% at typical and 2.1% at ss, -40 C, 1.71 V, where the

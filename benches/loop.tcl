@@ -37,7 +37,7 @@ print_figure blocks_steps_per_cycle [dict get $calibration steps_per_cycle]
 print_figure blocks_wall_s [expr {([clock milliseconds] - $started) / 1000.0}] %.1f
 
 # settling run (stand-in ring and divider, from pll_control's preset) beside the transistor run (whole deck
-# woken in lock, then the two reference steps and, in a deck of its own, the supply step)
+# put to standby in lock and woken, then the two reference steps and, in a deck of its own, the supply step)
 set runs [loop_runs::run $dir $header $netlist $vdd $calibration $fref $modulus]
 set settling [dict get $runs settling]
 foreach name {lock_error_ppm lock_flagged lock_time_us settled settle_time_us initial_phase_error_ps

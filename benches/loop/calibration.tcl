@@ -314,7 +314,7 @@ proc loop_calibration::measure {dir header netlist vdd target} {
         "band_end_vmid_hz = $::model_blocks::f_end0 $f_end15"
 
     # ring start from run and the divider's restart at N = 14
-    lappend figures "run_rise_s = 5.05e-9" "ring_start_edges_s = [dict get $restart edges]" "restart_n = 14" \
+    lappend figures "run_rise_s = [expr {$::model_blocks::restart_wake + 0.05e-9}]" "ring_start_edges_s = [dict get $restart edges]" "restart_n = 14" \
         "ring_band = $band" "restart_release_s = [dict get $restart release_at]" \
         "restart_fb_s = [dict get $restart restart_fb]" \
         "restart_clock_s = [dict get $restart restart_c1] [dict get $restart restart_c2]"

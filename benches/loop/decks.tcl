@@ -72,9 +72,11 @@ aoutput [$digital] [$raw] output_bridge
 $drivers}]
 }
 
-# static logic levels from sources through the same 1 kOhm; times is a dict of output to release time. With
-# a supply node the sources stand for logic on that supply: each level is a unit shape times the node's
-# voltage, so a step of the supply reaches the pins as it would from pll_control.
+# logic levels from sources through the same 1 kOhm. levels holds each output's last level, and times a
+# list of edges for the outputs that switch, each edge toggling the output, so the level before the first
+# edge follows from their count. With a supply node the sources stand for logic on that supply: each level
+# is a unit shape times the node's voltage, so a step of the supply reaches the pins as it would from
+# pll_control.
 proc loop_decks::held_levels {levels times {supply {}}} {
     variable outputs
     variable edge
@@ -83,14 +85,22 @@ proc loop_decks::held_levels {levels times {supply {}}} {
         if {![dict exists $levels $output]} {error "no level for $output"}
         set level [dict get $levels $output]
         set full [expr {$supply eq {} ? "{vdd}" : 1}]
-        set high [expr {$level ? $full : 0}]
         set source [expr {$supply eq {} ? "vhold_$output ${output}_raw" : "vshape_$output ${output}_shape"}]
-        if {[dict exists $times $output]} {
-            set low [expr {$level ? 0 : $full}]
-            set at [dict get $times $output]
-            append text "$source 0 pwl(0 $low $at $low [expr {$at + $edge}] $high)\n"
+        set edges [expr {[dict exists $times $output] ? [dict get $times $output] : {}}]
+        set now [expr {$level ^ ([llength $edges] % 2)}]
+        set points [list 0 [expr {$now ? $full : 0}]]
+        set last 0
+        foreach at $edges {
+            if {!($at > $last)} {error "the edges of $output are not in order after 0"}
+            lappend points [format %.10g $at] [expr {$now ? $full : 0}]
+            set now [expr {!$now}]
+            lappend points [format %.10g [expr {$at + $edge}]] [expr {$now ? $full : 0}]
+            set last [expr {$at + $edge}]
+        }
+        if {[llength $edges] > 0} {
+            append text "$source 0 pwl([join $points])\n"
         } else {
-            append text "$source 0 $high\n"
+            append text "$source 0 [lindex $points 1]\n"
         }
         if {$supply ne {}} {
             append text "bhold_$output ${output}_raw 0 v=v($supply)*v(${output}_shape)\n"

@@ -9,8 +9,10 @@ namespace eval loop_runs {
     variable settling_steps 50
     # longest settling run, and the cycles after which it may stop once lock has settled
     variable settling_cycles 300
-    # pll_control's wake: the ring runs this many reference cycles before the divider restarts
-    variable ring_start_cycles 4
+    # the standby before the wake, 0.3 us as in the model bench's restart run, long enough for nbias to fall
+    # to its keep-alive level; pll_control's WAKE_CYCLES, read from the logic, then pass before the divider
+    # restarts
+    variable standby_cycles 15
     # the phase step follows the ten lock cycles; the frequency step runs in a deck of its own beside it,
     # after fewer cycles, because the model carries the wake's settling on into the step's response
     variable lock_cycles 10
@@ -114,14 +116,16 @@ proc loop_runs::settling_figures {run log cpu_s vdd fref modulus} {
 }
 
 # the whole transistor deck started in lock, with both filter nodes at the control where the settled
-# ring runs at the target, woken as pll_control wakes it from standby: run rises on a reference edge, the
-# divider restarts ring_start_cycles edges later and the pfd and pump are released on the next falling
-# edge. In lock pll_control drives only levels, so sources hold them through its 1 kOhm driver
-# resistance, timed from the reference.
+# ring runs at the target, put to standby and woken as pll_control does it. The deck begins on the falling
+# edge where the entry drops the pump's enable, with the ring and its bias running; run and the divider fall
+# on the next rising edge, and MISN then holds the floor mirrors' gates as they ran. After standby_cycles run
+# rises on a reference edge, the divider restarts WAKE_CYCLES edges later and the pfd and pump are released
+# on the next falling edge. In lock pll_control drives only levels, so sources hold them through its 1 kOhm
+# driver resistance, timed from the reference.
 proc loop_runs::transistor_deck {dir name header netlist vdd calibration fref modulus lock_cycles step_kind step_cycles} {
     variable steps_per_cycle
     variable step_margin
-    variable ring_start_cycles
+    variable standby_cycles
     variable phase_step
     variable frequency_step
     variable supply_step
@@ -131,8 +135,9 @@ proc loop_runs::transistor_deck {dir name header netlist vdd calibration fref mo
     set band [dict get $calibration band]
     set lock [format %.6f [dict get $calibration lock_vctrl]]
 
-    set start 5e-9
-    set restart_edge $ring_start_cycles
+    set start [expr {$period / 2}]
+    set wake_edge $standby_cycles
+    set restart_edge [expr {$wake_edge + [wake_cycles]}]
     set step_edge [expr {$restart_edge + 1 + $lock_cycles}]
     set last_edge [expr {$step_edge + $step_cycles}]
     set rising {}
@@ -150,15 +155,22 @@ proc loop_runs::transistor_deck {dir name header netlist vdd calibration fref mo
     set tail [expr {$step_kind eq "supply" ? 0.5 * $period + 1e-9 : 0.25 * $period}]
     set stop [expr {[lindex $rising end] + $tail}]
 
+    # standby entry, then the wake; lock falls with the pump's enable and stays low through the deck, since
+    # pll_control counts 32 good compares before it sets lock again
     set delay $loop_decks::logic_delay
+    set entry [expr {[lindex $rising 0] + $delay}]
+    set wake [expr {[lindex $rising $wake_edge] + $delay}]
+    set restart [expr {[lindex $rising $restart_edge] + $delay}]
     set release [expr {[lindex $rising $restart_edge] + $period / 2 + $delay}]
-    set levels [dict create run 1 bias_enable 1 preset 0 lock 1 status_error 0 divider_reset_b 1 pfd_enable 1 pump_enable 1]
+    set levels [dict create run 1 bias_enable 1 preset 0 lock 0 status_error 0 divider_reset_b 1 pfd_enable 1 pump_enable 1]
     foreach bit {3 2 1 0} {
         dict set levels band$bit [expr {($band >> $bit) & 1}]
         dict set levels n$bit [expr {($modulus >> $bit) & 1}]
     }
-    set times [dict create run [expr {[lindex $rising 0] + $delay}] \
-        divider_reset_b [expr {[lindex $rising $restart_edge] + $delay}] pfd_enable $release pump_enable $release]
+    # the pfd's enable falls with the pump's at the entry; it is held low from the start, since the pfd is
+    # idle between compares in lock and its flip-flops would otherwise take an arbitrary operating point
+    set times [dict create lock $delay pump_enable [list $delay $release] pfd_enable $release \
+        run [list $entry $wake] divider_reset_b [list $entry $restart]]
 
     set step [expr {1.0 / ($step_margin * $fref * $modulus * $steps_per_cycle)}]
     set data [file join $dir $name.txt]
@@ -179,13 +191,23 @@ proc loop_runs::transistor_deck {dir name header netlist vdd calibration fref mo
         [loop_decks::held_levels $levels $times $logic_supply] \
         "* the filter in lock; one ring node low so the ring starts the same way each run" \
         ".ic v(xpll.vctrl)=$lock v(xpll.c1top)=$lock v(xpll.xvco.n1)=0"] \n]
-    loop_decks::write_deck $deck "alauda-tile whole transistor loop at N = $modulus, woken in lock, $step_kind step" \
+    loop_decks::write_deck $deck "alauda-tile whole transistor loop at N = $modulus, woken from standby in lock, $step_kind step" \
         [list $header $netlist [loop_decks::standard_cells] [file join $dir transistor_top.spice]] $circuit \
         [join [list "save [join $vectors]" "tran $step $stop 0 $step" [loop_decks::write_data $data $vectors] \
             "let time_points = length(time)" "print time_points"] \n]
     return [dict create deck $deck data $data log [file join $dir $name.log] release $release stop $stop \
         step_time $step_time \
         lock_end [expr {[lindex $rising $step_edge] - 0.25 * $period}]]
+}
+
+# pll_control's WAKE_CYCLES, the reference cycles from run to the divider's restart at a wake
+proc loop_runs::wake_cycles {} {
+    variable root
+    set text [loop_decks::read_text [file join $root rtl pll_control.sv]]
+    if {![regexp {parameter\s+int\s+WAKE_CYCLES\s*=\s*(\d+)\s*,} $text -> cycles] || $cycles < 1} {
+        error "no WAKE_CYCLES in rtl/pll_control.sv"
+    }
+    return $cycles
 }
 
 # the analog top level with the wire load estimates of the block benches, so that the ring of the

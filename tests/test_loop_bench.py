@@ -101,10 +101,10 @@ def transistor_deck(directory, kind, cycles):
 def test_supply_deck_steps_the_tile_supply_alone(tmp_path):
     step, stop, lines = transistor_deck(tmp_path, "supply", 9)
 
-    # four lock compares after the release, the drop half a cycle before the fifth, ten compares after it
-    # and the last one's count window
-    assert step == pytest.approx(175e-9, abs=1e-15)
-    assert stop == pytest.approx(376e-9, abs=1e-15)
+    # entry at 10 ns, 15 cycles of standby, 16 wake cycles, four lock compares after the release, the drop
+    # half a cycle before the fifth, ten compares after it and the last one's count window
+    assert step == pytest.approx(720e-9, abs=1e-15)
+    assert stop == pytest.approx(921e-9, abs=1e-15)
     supply = [line.split() for line in lines if line.startswith("vvdd ")]
     assert len(supply) == 1
     points = supply[0][3:]
@@ -131,3 +131,78 @@ def test_transistor_deck_refuses_an_unknown_step(tmp_path):
                "50e6 14 4 ramp 9")
     assert done.returncode != 0
     assert "no step of kind ramp" in done.stderr
+
+
+def source_points(lines, output):
+    found = [line for line in lines if line.startswith(f"vhold_{output} ")]
+    assert len(found) == 1
+    words = found[0].split(" ", 3)[3]
+    if not words.startswith("pwl("):
+        return [(0.0, words)]
+    values = words[4:-1].split()
+    return [(float(values[k]), values[k + 1]) for k in range(0, len(values), 2)]
+
+
+def edges(points):
+    return [(round(time * 1e9, 3), level) for (time, level), (_, before) in zip(points[1:], points) if level != before]
+
+
+def test_transistor_deck_enters_standby_and_wakes_as_the_logic_does(tmp_path):
+    _, _, lines = transistor_deck(tmp_path, "phase", 12)
+    points = {output: source_points(lines, output) for output in
+              ("run", "divider_reset_b", "pump_enable", "pfd_enable", "lock", "preset")}
+
+    # the pump's enable and lock fall on the falling edge at the start, run and the divider on the next
+    # rising edge; run rises after 15 cycles, the divider 16 cycles later, the pfd and pump half a cycle after
+    assert points["run"][0][1] == "{vdd}" and points["divider_reset_b"][0][1] == "{vdd}"
+    assert points["pump_enable"][0][1] == "{vdd}" and points["pfd_enable"][0][1] == "0"
+    assert edges(points["pump_enable"]) == [(0.4, "0"), (640.4, "{vdd}")]
+    assert edges(points["lock"]) == [(0.4, "0")]
+    assert edges(points["run"]) == [(10.4, "0"), (310.4, "{vdd}")]
+    assert edges(points["divider_reset_b"]) == [(10.4, "0"), (630.4, "{vdd}")]
+    assert edges(points["pfd_enable"]) == [(640.4, "{vdd}")]
+    assert points["preset"] == [(0.0, "0")]
+
+    # no initial condition stands in for the standby state, only the filter in lock and the ring's start
+    ic = [line for line in lines if line.startswith(".ic")]
+    assert ic == [".ic v(xpll.vctrl)=0.912000 v(xpll.c1top)=0.912000 v(xpll.xvco.n1)=0"]
+    assert not [line for line in lines if "uic" in line.split()]
+
+
+def test_wake_cycles_are_read_from_the_logic():
+    done = tcl(f"source {BENCHES / 'loop' / 'runs.tcl'}\nputs [loop_runs::wake_cycles]")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == ["16"]
+
+
+@pytest.mark.parametrize("text", ["    parameter int WAKE_CYCLES = ,\n", "    parameter int RING_START_CYCLES = 4,\n", ""])
+def test_wake_cycles_fail_without_the_parameter(tmp_path, text):
+    (tmp_path / "rtl").mkdir()
+    (tmp_path / "rtl" / "pll_control.sv").write_text(text)
+    done = tcl(f"source {BENCHES / 'loop' / 'runs.tcl'}\nset loop_runs::root {tmp_path}\nputs [loop_runs::wake_cycles]")
+    assert done.returncode != 0
+    assert "no WAKE_CYCLES" in done.stderr
+
+
+LEVELS = ("dict create band3 0 band2 1 band1 1 band0 1 n3 1 n2 1 n1 1 n0 0 run 1 bias_enable 1 pfd_enable 1 "
+          "pump_enable 1 preset 0 divider_reset_b 1 lock 0 status_error 0")
+
+
+def test_held_levels_toggle_at_each_edge():
+    done = tcl(f"puts [loop_decks::held_levels [{LEVELS}] [dict create run {{1e-8 3e-7}} lock 2e-9 pfd_enable 5e-7]]")
+    assert done.returncode == 0, done.stderr
+    lines = done.stdout.splitlines()
+
+    # two edges end where they began, one ends opposite; an output without edges is held
+    assert "vhold_run run_raw 0 pwl(0 {vdd} 1e-08 {vdd} 1.01e-08 0 3e-07 0 3.001e-07 {vdd})" in lines
+    assert "vhold_lock lock_raw 0 pwl(0 {vdd} 2e-09 {vdd} 2.1e-09 0)" in lines
+    assert "vhold_pfd_enable pfd_enable_raw 0 pwl(0 0 5e-07 0 5.001e-07 {vdd})" in lines
+    assert "vhold_band3 band3_raw 0 0" in lines
+    assert "vhold_n3 n3_raw 0 {vdd}" in lines
+
+
+@pytest.mark.parametrize("times", ["{3e-7 1e-8}", "{1e-8 1.005e-8}", "{0 1e-8}", "{-1e-9}"])
+def test_held_levels_refuse_edges_out_of_order(times):
+    done = tcl(f"puts [loop_decks::held_levels [{LEVELS}] [dict create run {times}]]")
+    assert done.returncode != 0
+    assert "not in order" in done.stderr

@@ -702,11 +702,52 @@ Standby gating, third attempt: the floor mirrors' gates held
    13.43%). The pump's wake charge is 0.045 and 0.035 fC at typical and slow, the standby leakage at
    125 C 0.20 nA. The drain gates cost I_unit 0.5% at typical and 2.1% at ss, -40 C, 1.71 V, where the
    high-threshold pfet and the nfet of each gate both have little drive (the tuning rows at slow and
-   -40 C are met). Not done: the loop bench still wakes its transistor deck from an operating point with
-   run low, which now leaves floor_g as leakage sets it rather than as an entry leaves it, and counts 4
-   wake cycles against pll_control's 16; floor_g's hold over a standby of more than a few ms at 125 C
-   (about 0.2 mV a ms) is not covered by any row; the first enable relies on the floor filter's bypass
-   to absorb floor_g's charge from power-up, 0.2 us after run first rises.
+   -40 C are met). The first enable relies on the floor filter's bypass to absorb floor_g's charge from
+   power-up, 0.2 us after run first rises.
+
+   The loop bench's transistor decks now go through standby as pll_control takes the tile there (commit
+   d22e635). Each deck begins on the falling edge where the entry drops the pump's enable, with the
+   filter in lock and the ring and its bias running. Run and the divider fall on the next rising edge,
+   so MISN holds floor_g as the running bias left it. Run rises again 0.3 us later, the divider restarts
+   after pll_control's WAKE_CYCLES (read from the logic) and the pfd and pump are released 330 ns after
+   run. The loop bench at d22e635 and tuning_hold at c320c37 read as follows (signoff sim, schematic),
+   beside the CI figures of main.
+
+   ==============================  ==============  ==============  ==============  =====================
+   Figure                          typical         slow            fast            main
+   ==============================  ==============  ==============  ==============  =====================
+   lock error                      64.41 ppm       63.01 ppm       60.77 ppm       55.3, 59.8, 61.1
+   static phase error              62.21 ps        54.82 ps        39.68 ps        57.6, 51.2, 39.1
+   reference spur                  -48.65 dBc      -73.88 dBc      -42.25 dBc      -49.1, -61.1, -43.4
+   spur after the wake             -61.54 dBc      -56.77 dBc      -44.56 dBc      -61.8, -79.8, -46.7
+   power                           5.406 mW        4.989 mW        6.032 mW        5.41, 4.99, 6.03
+   phase-step error                5.299%          8.821%          7.981%          3.8, 11.0, 5.2
+   frequency-step error            5.129%          3.355%          11.77%          1.7, 5.3, 13.6
+   first, tenth compare            1038, 191 ps    1995, 860 ps    1605, -74 ps
+   wall time, steps a cycle        566 s, 56.5     545 s, 55.4     639 s, 51.6
+   band hold margin                8.657%          3.606%          8.714%          8.80, 4.33, 8.81
+   ==============================  ==============  ==============  ==============  =====================
+
+   Every row of the loop bench and band_hold is met. The spur after the wake at slow is a reported
+   figure. It is taken over the cycles after the wake, while the loop still takes up a phase error of
+   1995 ps at the first compare and 860 ps at the tenth, and that error moves with where the divider's
+   release falls in a ring cycle.
+
+   Relock at slow and 125 C reads 2.49 us again (model bench at slow at 36aa02b, model on the
+   schematic's block measurements), with the divider's restart latency fitted at 1.99 ns as at eb3d272,
+   against 0.62 ns and 1.03 us at 8ef7a61. The time model was rerun with that run's parameters and the
+   restart latency alone changed (model runner, scratch).
+
+   ===================  ======  ======  ======  ======  ======  ======  ======
+   restart latency      0.85    0.9     1.2     1.6     2.0     2.05    ns
+   relock               1.03    1.57    1.97    2.27    2.49    2.51    us
+   ===================  ======  ======  ======  ======  ======  ======  ======
+
+   Relock moves with the restart's phase. The latency can vary over at most one ring period (1.43 ns at
+   700 MHz) with that phase, and 0.62 ns was fitted at 8ef7a61, so it stays below about 2.05 ns and
+   relock at slow under about 2.51 us, a margin of at least 0.49 us to the 3 us row. No row covers floor_g's passive hold over a
+   standby longer than a few ms, where it drifts by about 0.2 mV a ms at 125 C, and the crossings were
+   not rerun on this gate.
 
 Charge pump and PFD
 -------------------

@@ -394,15 +394,14 @@ quiet bias was read the same way and raised Q1 to Q6.
      - Standby drew 383.5 uA at typical (.op): the oscillator's bias 270 uA, the charge pump 90 uA and
        bias_startup 23 uA, although bias_ok returns within 86 ns and relock takes about 1 us.
      - minor
-     - Open. A gate of the vco's bias on run reached 59 uA at typical and kept relock within 2.69 us
-       with 0.13 fC released at a wake, and was withdrawn: the floor line was kicked by about -50 mV
-       at every wake, and the tuning and model benches, which start the ring from the parked state,
-       then read a ring whose bias was still starting (band 15 at slow fell from 943 to 806 MHz and
-       fref/BW at N = 14 rose to 67.5). Standby now opens the loop before it stops the ring, with an
-       Icarus check of that order. The five-fold bias of T2 runs on in standby, so the model bench by
-       hand read 1204 uA at slow.
+     - Closed by the gate of Q5. A first gate of the vco's bias on run reached 59 uA at typical and
+       kept relock within 2.69 us with 0.13 fC released at a wake, and was withdrawn: the floor line
+       was kicked by about -50 mV at every wake, and the tuning and model benches, which started the
+       ring from the parked state, then read a ring whose bias was still starting (band 15 at slow fell
+       from 943 to 806 MHz and fref/BW at N = 14 rose to 67.5). Standby opens the loop before it stops
+       the ring, with an Icarus check of that order.
      - The model bench's standby_ua with its breakdown by block (standby_ua_startup, _vco, _pump, _pfd,
-       _divider, _buffer) at every corner, and the relock row. Listed in signoff/pending.
+       _divider, _buffer) at every corner, and the relock row. The gate that answers it is Q5's.
    * - T5
      - CI took 49 minutes against the specification's 30, 39 of them for the benches and 9.5 for the
        planted faults, because the pump fault's row (bandwidth_n14) reran the whole model bench at three
@@ -511,12 +510,17 @@ quiet bias was read the same way and raised Q1 to Q6.
    * - Q5
      - Standby drew 1224 uA at typical, because the five-fold bias stays on.
      - major
-     - Open. A second gate, with drain switches, dummy floor units that balance the floor line's charge
-       at a wake and keep-alives, read 55 to 85 uA at the three corners and was withdrawn: 125.5 uA at
-       fast and 125 C, a pump wake charge of 4 to 50 fC, and at fast the low end of every band 16% high
-       after a restart (design notes, standby gating, second attempt withdrawn).
-     - The model bench's standby_ua with its breakdown by block; the rows that hold it at 100 uA come with
-       the gate. Listed in signoff/pending.
+     - Run low gates the vco's five-fold bias by transmission gates in the drains of MPF and MPTR and a
+       high-threshold pfet at RN's supply end. MPF and MPTR take their gates from floor_g, which an nfet
+       switch parts from floor_bias before the drains open and joins again about 0.2 us after a wake, so
+       their gate charge is held and the floor line steps by about -0.02 mV at a wake (scratch decks,
+       schematic). The floor filter's capacitor sits on floor_g. pll_control waits 16 wake cycles, so the
+       pump restarts biased. Two earlier gates were withdrawn (design notes, standby gating, second and
+       third attempts).
+     - Rows standby_gated and standby_gated_125c of the model bench: 53.8, 48.5 and 73.7 uA at typical,
+       slow and fast, 57.9, 48.5 and 80.9 uA at 125 C; relock at 125 C 1.87, 2.49 and 2.15 us; the pump's
+       wake charge 0.045, 0.042 and 0.040 fC; the loop bench's transistor runs wake from a standby entry
+       (CI run of 44118f5, schematic).
    * - Q6
      - .ci/run stopped on a stock system Python, which refuses pip installs.
      - minor

@@ -33,14 +33,15 @@ Every figure below comes from ngspice simulations of the wire-loaded schematics 
 fitted to them; no block is drawn or extracted yet. The rows of the specification that are not met, or not
 built yet, stand in signoff/pending, which CI prints.
 
-The tables come from the CI run of 9fa7a61 on two cores (`taskset -c 0,1 .ci/run` on a clean clone with
-an empty HOME, so make check ran one bench of two ngspice at a time), which ended SIGNOFF OPEN for both
-configurations after 57 minutes (3421 s, printed by `.ci/run`): 3160 s for the benches of signoff/pll.toml
-and 182 s for the planted faults. Its longest bench run, the model bench at typical with the jitter
-estimate, took 362 s of its 30-minute time-out, and the loop bench at fast 302 s. The CI run of 3bd860f,
-the same circuit on eight cores with three benches of four ngspice at a time, took 1090 s and read the
-same tuning, pump, model and loop figures. A table or cell that names another run comes from
-`signoff sim` or `make crossings` by hand.
+The tables come from the CI run of 44118f5 (`.ci/run` on a clean clone with an empty HOME, 8 cores, three
+benches of four ngspice at a time), which ended SIGNOFF OPEN for both configurations after 1883 s, printed
+by `.ci/run`: 1670 s for the benches of signoff/pll.toml and 123 s for the planted faults. A CI run on two cores
+(`taskset -c 0,1`) of the same commit shared the machine's first two cores with it and was stopped after
+75 minutes, in the loop bench at fast, so that the eight-core run could be repeated alone; on two cores
+the loop bench had taken 486 s at typical and 470 s at slow. The CI run of 9fa7a61, before the standby
+gate, ended SIGNOFF OPEN on two cores in 3421 s (57 minutes), with its longest bench run at 362 s, a fifth
+of the 30-minute time-out. CLEAN_RUN
+A table or cell that names another run comes from `signoff sim` or `make crossings` by hand.
 
 Oscillator from the tuning bench (benches/tuning.tcl), with the divider, the clock buffer and 0.5 pF and
 the charge pump held as in lock as load. The grid counts three cycles from 15 ns after the ring starts.
@@ -49,39 +50,39 @@ constant is fitted to the ring's frequency after a 20 mV step of vctrl in a ring
 700 MHz, and the settle error compares the frequency 50 ns after a start with the settled one. w is the
 ratio of the wire-loaded ring's frequency to the bare ring's (the same netlist with the ring nodes' wire
 loads removed), and the range target before layout asks band 15 at vmid for at least 1500 * w MHz.
-doc/plots/tuning_curves.png shows every band at three corners from the same runs (model/plot_tuning.py,
-as `make plots` calls it, on the run's tuning_curves.csv).
+doc/plots/tuning_curves.png shows every band at three corners (model/plot_tuning.py, `make plots`) from
+the runs of an earlier ring and has not been redrawn.
 
 | Figure | typical | slow | fast | slow, -40 C | Limit |
 |---|---|---|---|---|---|
-| band 0 at 0.45 V | 261.1 MHz | 284.8 MHz | 222.8 MHz | 253.2 MHz | 350 MHz (300 MHz before layout, project's own) |
-| band 15 at 1.25 V | 1400 MHz | 1042 MHz | 1821 MHz | 1233 MHz | 700 MHz |
-| least overlap of adjacent bands | 40.65% | 24.06% | 55.71% | 45.52% | 10% |
-| supply pushing at 700 MHz | 0.081 %/% | 0.696 %/% | 0.924 %/% | 0.786 %/% | 1.5 %/% |
-| control time constant, vctrl to frequency | 3.12 ns | 4.00 ns | 2.85 ns | 2.99 ns | 5 ns (project's own) |
-| settle error 50 ns after a start | 0.0019% | 0.0001% | 0.0009% | 0.0052% | 0.1% (project's own) |
-| band 0 and band 15 at vmid | 336, 1354 MHz | 335, 1022 MHz | 319, 1729 MHz | 319, 1171 MHz | |
-| w of the band for 700 MHz, of band 15 | 0.551, 0.646 | 0.608, 0.666 | 0.494, 0.625 | 0.535, 0.617 | |
-| band 15 at vmid over 1500 * w | 1.397 | 1.023 | 1.844 | 1.266 | 1 (project's own) |
-| least band ratio r over the window | 1.087 | 1.044 | 1.140 | 1.123 | |
-| band for 700 MHz, its Kvco at vmid and spread | 4, 248.7 MHz/V, 17.18% | 5, 125.8 MHz/V, 23.76% | 3, 384.5 MHz/V, 10.80% | 5, 231.5 MHz/V, 23.03% | 25% (project's own) |
-| I_unit and g at vmid, with the real pump | 48.2 uA, 26.3 uA/V | 48.7 uA, 22.0 uA/V | 50.4 uA, 31.9 uA/V | 35.4 uA, 23.6 uA/V | |
-| ring power at 700 MHz | 3.33 mW | 3.07 mW | 3.77 mW | 2.46 mW | |
-| ring's step for a 5% supply drop, vctrl held | -0.29% | -3.98% | +3.95% | -4.35% | |
-| band-hold margin, calibrated at one extreme and checked at the other (bench tuning_hold) | 8.80% | 4.33% | 8.81% | | 0% (project's own) |
-| wall time of tuning, of tuning_hold, fewest steps a ring cycle | 163 s, 67 s, 47.8 | 153 s, 67 s, 47.1 | 223 s, 57 s, 49.6 | 179 s, 51.1 | |
+| band 0 at 0.45 V | 260.1 MHz | 283.6 MHz | 221.8 MHz | 247.6 MHz | 350 MHz (300 MHz before layout, project's own) |
+| band 15 at 1.25 V | 1400 MHz | 1042 MHz | 1820 MHz | 1230 MHz | 700 MHz |
+| least overlap of adjacent bands | 40.80% | 24.24% | 55.90% | 46.96% | 10% |
+| supply pushing at 700 MHz | 0.069 %/% | 0.715 %/% | 0.919 %/% | 0.813 %/% | 1.5 %/% |
+| control time constant, vctrl to frequency | 3.35 ns | 4.37 ns | 3.07 ns | 3.02 ns | 5 ns (project's own) |
+| settle error 50 ns after a start | 0.0001% | 0.0001% | 0.0092% | 0.0001% | 0.1% (project's own) |
+| band 0 and band 15 at vmid | 335, 1353 MHz | 333, 1022 MHz | 318, 1728 MHz | 314, 1166 MHz | |
+| w of the band for 700 MHz, of band 15 | 0.551, 0.646 | 0.608, 0.666 | 0.494, 0.625 | 0.532, 0.615 | |
+| band 15 at vmid over 1500 * w | 1.397 | 1.023 | 1.844 | 1.264 | 1 (project's own) |
+| least band ratio r over the window | 1.088 | 1.045 | 1.141 | 1.127 | |
+| band for 700 MHz, its Kvco at vmid and spread | 4, 248.6 MHz/V, 17.51% | 5, 126.7 MHz/V, 23.76% | 3, 385.3 MHz/V, 12.13% | 5, 234.8 MHz/V, 23.01% | 25% (project's own) |
+| I_unit and g at vmid, with the real pump | 48.1 uA, 26.2 uA/V | 48.5 uA, 22.0 uA/V | 50.2 uA, 31.9 uA/V | 34.8 uA, 23.7 uA/V | |
+| ring power at 700 MHz | 3.33 mW | 3.07 mW | 3.77 mW | 2.44 mW | |
+| ring's step for a 5% supply drop, vctrl held | -0.59% | -4.04% | +3.86% | -4.45% | |
+| band-hold margin, calibrated at one extreme and checked at the other (bench tuning_hold) | 8.66% | 3.61% | 8.71% | | 0% (project's own) |
+| wall time of tuning, of tuning_hold, fewest steps a ring cycle | 231 s, 93 s, 48.3 | 219 s, 99 s, 47.5 | 280 s, 83 s, 49.5 | 224 s, 51.5 | |
 
 Charge pump from the pump bench (benches/pump.tcl), nominal sample. The offset over the eight mismatch
-samples at typical (17.7 to 115.9 ps) is judged by the row pump_offset_mismatch, and the offset at slow
+samples at typical (32.3 to 106.1 ps) is judged by the row pump_offset_mismatch, and the offset at slow
 and -40 C comes from the bench pump_offset:
 
 | Figure | typical | slow | fast | slow, -40 C | Limit |
 |---|---|---|---|---|---|
-| offset worst over the window, nominal sample | 53.3 ps | 56.6 ps | 32.6 ps | 84.0 ps | 250 ps (project's own row at -40 C) |
-| pump current Icp and up/down mismatch | 24.1 uA, 3.9% | 24.9 uA, 3.3% | 24.5 uA, 4.5% | 18.0 uA, 6.6% | |
-| charge in the two cycles after a 5 ns one-sided pulse | 3.20 fC | 3.09 fC | 2.04 fC | | 2 fC (project's own row), unmet |
-| charge released at a wake or a start | 0.033 fC | 0.054 fC | 0.037 fC | | 2 fC (project's own row) |
-| preset of both filter capacitors to vmid | 239 ns | 312 ns | 165 ns | | |
+| offset worst over the window, nominal sample | 61.5 ps | 64.3 ps | 29.4 ps | 80.3 ps | 250 ps (project's own row at -40 C) |
+| pump current Icp and up/down mismatch | 24.1 uA, 3.9% | 24.8 uA, 3.3% | 24.5 uA, 4.5% | 17.7 uA, 6.6% | |
+| charge in the two cycles after a 5 ns one-sided pulse | 3.17 fC | 3.12 fC | 2.05 fC | | 2 fC (project's own row), unmet |
+| charge released at a wake or a start | 0.045 fC | 0.042 fC | 0.040 fC | | 2 fC (project's own row) |
+| preset of both filter capacitors to vmid | 240 ns | 313 ns | 166 ns | | |
 | net vctrl leakage in standby at 125 C (bench pump_standby) | 0.20 nA | 0.20 nA | 0.20 nA | | 2 nA |
 
 Loop dynamics from the model bench (benches/model.tcl), fitted at each corner from block measurements made
@@ -91,27 +92,33 @@ the N step run the time-domain model with pll_control in the loop:
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| fref/BW at N = 7 | 14.9 | 17.3 | 13.9 | 12 to 40 |
-| fref/BW at N = 14 | 25.5 | 48.2 | 17.9 | 12 to 40, unmet at slow |
-| peaking at N = 7 | 1.02 dB | 1.22 dB | 0.96 dB | 1.5 dB |
-| peaking at N = 14 | 0.99 dB | 1.16 dB | 1.04 dB | 1.5 dB |
-| control pole, longer of the two bands | 3.75 ns | 4.36 ns | 3.62 ns | |
-| relock after 100 us of standby at 125 C | 1.47 us | 1.77 us | 1.09 us | 3 us |
-| N step 10 to 14, band prediction included | 7.53 us | 6.99 us | 6.47 us | 10 us |
-| ring's step for a 5% supply drop, the larger of running and started low | -1.04% | -4.21% | +4.04% | |
-| 5% supply drop and return in lock at N = 14: lock and 100 ppm back, worse step | 2.85 us | 5.55 us | 3.03 us | 5 us (project's own), unmet at slow |
-| the same: highest ring frequency above the target | 1.06% | 4.39% | 4.04% | 5% (project's own) |
-| standby supply current (reported) | 1326 uA | 1327 uA | 1401 uA | |
-| of it vco and charge pump | 1213, 90 uA | 1202, 101 uA | 1276, 88 uA | |
-| standby supply current at 125 C | 1544 uA | 1327 uA | 1908 uA | |
-| wall time (block measurements), at 125 C | 362 s (168 s), 97 s | 152 s (144 s), 88 s | 195 s (188 s), 85 s | |
+| fref/BW at N = 7 | 14.4 | 17.3 | 14.0 | 12 to 40 |
+| fref/BW at N = 14 | 24.5 | 48.3 | 17.9 | 12 to 40, unmet at slow |
+| peaking at N = 7 | 1.11 dB | 1.23 dB | 0.96 dB | 1.5 dB |
+| peaking at N = 14 | 0.97 dB | 1.17 dB | 1.05 dB | 1.5 dB |
+| control pole, longer of the two bands | 4.29 ns | 4.72 ns | 3.63 ns | |
+| relock after 100 us of standby at 125 C | 1.87 us | 2.49 us | 2.15 us | 3 us |
+| N step 10 to 14, band prediction included | 7.49 us | 7.11 us | 6.53 us | 10 us |
+| ring's step for a 5% supply drop, the larger of running and started low | -1.77% | -4.33% | +3.99% | |
+| 5% supply drop and return in lock at N = 14: lock and 100 ppm back, worse step | 3.29 us | 5.59 us | 3.03 us | 5 us (project's own), unmet at slow |
+| the same: highest ring frequency above the target | 1.80% | 4.53% | 3.99% | 5% (project's own) |
+| standby supply current | 53.8 uA | 48.5 uA | 73.7 uA | 100 uA (project's own; reported in the specification) |
+| of it vco and bias_startup | 30.4, 23.4 uA | 25.0, 23.2 uA | 37.2, 24.5 uA | |
+| standby supply current at 125 C | 57.9 uA | 48.5 uA | 80.9 uA | 100 uA (project's own) |
+| wall time (block measurements), at 125 C | 395 s (202 s), 135 s | 207 s (196 s), 138 s | 224 s (210 s), 102 s | |
 
-The low-threshold ring's Kvco per unit at slow falls from 132 MHz/V in band 0 to 55 MHz/V in band 15,
-and the band for 700 MHz there (band 5) has the loop at fref/48.2. alpha cannot rise to close it, because
-fast's N = 7 loop (fref/13.9) is near the lower bound; three sizings of alpha and the filter are recorded
-(design notes, loop kept at alpha 5/10 on the low-threshold ring). The bias stays on in standby, so the
-five-fold bias draws most of the standby current (design review Q5, open). At slow the supply step's
-return reaches 100 ppm 5.55 us after the step, with the overshoot row met at every corner.
+The low-threshold ring's Kvco per unit at slow falls from band 0 to band 5 by a factor of 2.4 (tuning
+bench), and the band for 700 MHz there (band 5) has the loop at fref/48.3. alpha cannot rise to close it,
+because fast's N = 7 loop (fref/14.0) is near the lower bound; three sizings of alpha and the filter are
+recorded (design notes, loop kept at alpha 5/10 on the low-threshold ring).
+
+In standby run gates the vco's five-fold bias. bias_startup draws 23 to 33 uA of what remains and the vco
+25 to 38 uA, most of it the vmid divider, which stays on (design notes, standby gating, third attempt).
+Relock at 125 C moves with where the divider's restart falls in a ring cycle. At slow it read 1.03 us with
+a fitted restart latency of 0.62 ns (model bench at 8ef7a61, before the floor filter's capacitor moved)
+and 2.49 us with 1.99 ns here, and the time model run with the latency alone changed gives at most about
+2.51 us over one ring period. At slow the supply step's return reaches 100 ppm 5.59 us after the step,
+with the overshoot row met at every corner.
 
 Closed loop at N = 14, 700 MHz, from the loop bench in the specification's two-run form (benches/loop.tcl).
 The settling run has a behavioural ring and divider fitted to the corner's own block measurements (the
@@ -119,29 +126,31 @@ band the loop runs in and its neighbours), with the PFD, charge pump, filter, bi
 transistors and pll_control co-simulated, and starts from pll_control's own preset. The transistor run is
 the whole deck at the ring runs' time step with the block benches' wire loads, started at the lock voltage
 that one settled ring run of the chosen band gives with the gain of its control step, and woken as
-pll_control wakes it; it is given a 1 ns reference phase step and, in decks beside it, a 0.5%
+pll_control wakes it after a standby entry from the running ring (0.3 us of standby, 16 wake cycles from
+run to the release of the PFD and pump); it is given a 1 ns reference phase step and, in decks beside it, a 0.5%
 reference frequency step and a 5% drop of the supply in 2 ns (the reference on its own supply):
 
 | Figure | Run | typical | slow | fast | Limit |
 |---|---|---|---|---|---|
-| frequency error, last 20 reference cycles | settling | 55.3 ppm | 59.8 ppm | 61.1 ppm | 100 ppm |
-| static phase error (fb against ref) | settling | 57.6 ps | 51.2 ps | 39.1 ps | 250 ps |
-| lock flagged, frequency settled after the preset | settling | 2.62, 4.17 us | 1.20, 3.29 us | 1.96, 2.97 us | |
-| phase error at the first and tenth compare after the wake | transistor | 1020, 163 ps | 1106, 419 ps | 810, -78 ps | |
-| reference spur at 50 MHz offset, in lock after the phase step | transistor | -49.1 dBc | -61.1 dBc | -43.4 dBc | -30 dBc (-35 stretch) |
+| frequency error, last 20 reference cycles | settling | 64.4 ppm | 63.0 ppm | 60.8 ppm | 100 ppm |
+| static phase error (fb against ref) | settling | 62.2 ps | 54.8 ps | 39.7 ps | 250 ps |
+| lock flagged, frequency settled after the preset | settling | 2.58, 4.11 us | 1.26, 3.33 us | 1.98, 2.97 us | |
+| phase error at the first and tenth compare after the wake | transistor | 1038, 191 ps | 1995, 860 ps | 1605, -74 ps | |
+| reference spur at 50 MHz offset, in lock after the phase step | transistor | -48.7 dBc | -73.9 dBc | -42.3 dBc | -30 dBc (-35 stretch) |
 | supply power, buffer and 0.5 pF included | transistor | 5.41 mW | 4.99 mW | 6.03 mW | 9 mW at typical |
-| phase-step response, model against transistors | transistor | 3.8% | 11.0% | 5.2% | 20% |
-| frequency-step response, model against transistors | transistor | 1.7% | 5.3% | 13.6% | 20% |
+| phase-step response, model against transistors | transistor | 5.3% | 8.8% | 8.0% | 20% |
+| frequency-step response, model against transistors | transistor | 5.1% | 3.4% | 11.8% | 20% |
 | supply drop: count and sign of the correction over ten compares | transistor | right, right | right, right | right, right | |
-| supply drop: ring's step, phase error at the first and tenth compare | transistor | -1.44%, 853, 1304 ps | -4.43%, 1348, 6825 ps | +2.22%, 189, -2584 ps | |
-| ring's control pole and drift before the step | ring run | 3.04 ns, 0.0007% | 3.87 ns, 0.0001% | 2.82 ns, -0.0046% | |
-| wall time (block measurements), fewest steps a ring cycle | | 305 s (87 s), 57 | 230 s (70 s), 55 | 302 s (109 s), 51 | |
+| supply drop: ring's step, phase error at the first and tenth compare | transistor | -2.56%, 1057, 2290 ps | -4.58%, 2151, 7311 ps | +1.96%, 603, -2508 ps | |
+| ring's control pole and drift before the step | ring run | 3.28 ns, 0.0004% | 4.16 ns, 0.0011% | 2.95 ns, -0.0032% | |
+| wall time (block measurements), fewest steps a ring cycle | | 433 s (108 s), 56.5 | 429 s (102 s), 55.4 | 565 s (160 s), 51.6 | |
 
 In the supply deck the reference keeps its own supply and the sources that hold pll_control's levels
-follow vdd. At typical and slow the phase error stays outside the PFD's window after the drop, so
-pll_control would clear lock and re-acquire in its band, which the model bench's supply-step rows follow.
+follow vdd. At every corner the phase error is still outside the PFD's window at the tenth compare after
+the drop, so pll_control would clear lock and re-acquire in its band, which the model bench's supply-step
+rows follow.
 
-Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 14.38 ps rms against 15 ps (11 ps stretch, missed). It is a
+Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 14.19 ps rms against 15 ps (11 ps stretch, missed). It is a
 model estimate (benches/jitter/noise.tcl and model/jitter.py), not a noisy transient. The ring's own
 devices reach it through the impulse sensitivity from charge kicks and .noise of each node (Hajimiri's
 relations), with the flicker term's upconversion taken device by device. The noise runs hold run and the
@@ -154,18 +163,19 @@ the corner:
 
 | Source | Jitter |
 |---|---|
-| bias distribution (nbias and pbias lines) | 12.05 ps |
-| ring devices | 7.67 ps |
-| filter resistor | 1.27 ps |
-| charge pump | 1.03 ps |
-| divider | 0.162 ps |
-| PFD | 0.073 ps |
-| clock buffer | 0.067 ps |
-| reference drivers | 0.015 ps |
-| total | 14.38 ps |
+| bias distribution (nbias and pbias lines) | 11.89 ps |
+| ring devices | 7.57 ps |
+| filter resistor | 1.25 ps |
+| charge pump | 1.01 ps |
+| divider | 0.164 ps |
+| PFD | 0.074 ps |
+| clock buffer | 0.064 ps |
+| reference drivers | 0.016 ps |
+| total | 14.19 ps |
 
-Flicker noise is 46.7% of the bias lines' share. doc/plots/phase_noise_typical.png shows the spectra by
-source from the same run (model/plot_phase_noise.py from its phase_noise.csv). The jitter part of the model bench took 185 s of wall time.
+Flicker noise is 46% of the bias lines' share. doc/plots/phase_noise_typical.png shows the spectra by
+source from an earlier model run (model/plot_phase_noise.py from its phase_noise.csv) and has not been
+redrawn. The jitter part of the model bench took 184 s of wall time.
 
 Logic from the logic bench (bench logic, pll_control in Icarus with cocotb around the time-domain model,
 stepped in half cycles with each output taken at the instant it changes): all 44 cases of the row
@@ -181,14 +191,14 @@ tests/cases/supply_steps.json) pass: the largest overshoot is 4.15% at slow and 
 in tests/logic cover the output order at standby entry and wake, the dead divider, the lost lock and the
 divide writes. Two planted copies of pll_control, the divider restarted on the falling edge and band 15
 read too slow ending in failed, each make the bench miss a case (tests/test_logic_bench_faults.py). The
-bench took 26 s in the CI run.
+bench took 32 s in the CI run.
 
 Planted faults, each a patch applied to a copy by signoff: the search keeping the lower band
 (tests/faults/logic_lower_band.patch) against logic_bench, the pump's sources with 2 legs in place of 5
 (tests/faults/pump_half_legs.patch) against bandwidth_n14_slow (the bandwidth row at N = 14, at the slow
 corner alone so that the fault reruns one model run), and a pump switch's pfet gate on its partner's net
 (tests/faults/pump_switch_gate.patch) against pump_leakage_125c. Two were caught in the same run:
-logic_bench read 21 failures and pump_leakage_125c 6.9 to 9.2 uA against 2 nA. The pump fault cannot be
+logic_bench read 21 failures and pump_leakage_125c 4.1 to 49.7 nA against 2 nA. The pump fault cannot be
 judged while bandwidth_n14_slow fails on the design itself (48.2 against 40), so it stands in
 signoff/pending.
 
@@ -262,18 +272,23 @@ the loop.
 | I_unit and g = dI_unit/dvctrl at vmid, typical | 48.2 uA, 26.3 uA/V | the tuning bench's bias deck with the real pump as load |
 
 The charge pump and the loop filter have one port more than the plan's table: c1top, the node between R
-and C1, so that the preset reaches C1 directly. The pump's mirrors stay biased in standby and only its
-switches leave vctrl, so a wake or start releases no charge into the filter. Standby opens the loop first
-and stops the ring, the divider and the pump's release path on the next rising reference edge. The bias
-stays on in standby, so the five-fold bias draws most of the standby current (design review T4 and Q5, open).
+and C1, so that the preset reaches C1 directly. Standby opens the loop first and stops the ring, the divider and
+the pump's release path on the next rising reference edge. Run low then gates the vco's five-fold bias:
+transmission gates open in the drains of the floor mirrors (MPF) and the converter's tails (MPTR), and a
+high-threshold pfet cuts RN at vdd, while bias_startup and the vmid divider stay on. MPF and MPTR take
+their gates from a node of their own, floor_g, which an nfet switch parts from floor_bias about 1 ns
+after run falls and joins again about 0.2 us after run rises, so the mirrors' gate charge is held through
+standby and the floor line takes no kick at a wake. The floor filter's 1.8 pF sits on floor_g. The pump's
+bias is mirrored from the ring's and restarts with it, so pll_control waits 16 reference cycles (330 ns)
+from run to the release of the PFD and pump.
 
 pll_control holds the registers and the sequencer (reset, bias_wait, search, acquire, locked, standby,
 failed). The band search holds the filter at vmid and counts fb against ref_clk over 64-cycle windows,
 binary from the top bit, then keeps the nearer of the chosen band and the one above. A write of N predicts
 the new band, checks it with one window and steps once either way. Lock needs 32 cycles in a row in the
 PFD's window with exact counts, and 8 cycles outside or one count mismatch clears it. Standby stops the
-ring and divider, tri-states the pump and holds the filter, the band and N. Wake restarts the divider on a
-rising ref_clk edge and releases the PFD and pump on the following falling edge.
+ring and divider, tri-states the pump and holds the filter, the band and N. Wake raises run, restarts the divider
+on the rising ref_clk edge 16 cycles later and releases the PFD and pump on the following falling edge.
 
 | Register | Address | Fields |
 |---|---|---|

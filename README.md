@@ -33,14 +33,16 @@ Every figure below comes from ngspice simulations of the wire-loaded schematics 
 fitted to them; no block is drawn or extracted yet. The rows of the specification that are not met, or not
 built yet, stand in signoff/pending, which CI prints.
 
-The tables come from the CI run of 44118f5 (`.ci/run` on a clean clone with an empty HOME, 8 cores, three
-benches of four ngspice at a time), which ended SIGNOFF OPEN for both configurations after 1883 s, printed
-by `.ci/run`: 1670 s for the benches of signoff/pll.toml and 123 s for the planted faults. A CI run on two cores
-(`taskset -c 0,1`) of the same commit shared the machine's first two cores with it and was stopped after
-75 minutes, in the loop bench at fast, so that the eight-core run could be repeated alone; on two cores
+The tables come from the CI run of 70beb57 (`.ci/run` on a clean clone with an empty HOME, 8 cores and no
+other work on the machine, three benches of four ngspice at a time), which ended SIGNOFF OPEN for both
+configurations after 1392 s (23 minutes), printed by `.ci/run`: 1205 s for the benches of signoff/pll.toml
+and 111 s for the planted faults. Its longest bench run, the loop bench at fast, took 385 s of its
+30-minute time-out. The CI run of 44118f5, the same circuit, read the same figures in 1883 s while a CI
+run on two cores (`taskset -c 0,1`) shared two of the machine's cores; that two-core run was stopped after
+75 minutes, in the loop bench at fast, so that the eight-core run could be repeated alone, and on two cores
 the loop bench had taken 486 s at typical and 470 s at slow. The CI run of 9fa7a61, before the standby
 gate, ended SIGNOFF OPEN on two cores in 3421 s (57 minutes), with its longest bench run at 362 s, a fifth
-of the 30-minute time-out. CLEAN_RUN
+of the time-out; no two-core run of the gated design ran alone.
 A table or cell that names another run comes from `signoff sim` or `make crossings` by hand.
 
 Oscillator from the tuning bench (benches/tuning.tcl), with the divider, the clock buffer and 0.5 pF and
@@ -70,7 +72,7 @@ the runs of an earlier ring and has not been redrawn.
 | ring power at 700 MHz | 3.33 mW | 3.07 mW | 3.77 mW | 2.44 mW | |
 | ring's step for a 5% supply drop, vctrl held | -0.59% | -4.04% | +3.86% | -4.45% | |
 | band-hold margin, calibrated at one extreme and checked at the other (bench tuning_hold) | 8.66% | 3.61% | 8.71% | | 0% (project's own) |
-| wall time of tuning, of tuning_hold, fewest steps a ring cycle | 231 s, 93 s, 48.3 | 219 s, 99 s, 47.5 | 280 s, 83 s, 49.5 | 224 s, 51.5 | |
+| wall time of tuning, of tuning_hold, fewest steps a ring cycle | 175 s, 55 s, 48.3 | 168 s, 53 s, 47.5 | 220 s, 48 s, 49.5 | 135 s, 51.5 | |
 
 Charge pump from the pump bench (benches/pump.tcl), nominal sample. The offset over the eight mismatch
 samples at typical (32.3 to 106.1 ps) is judged by the row pump_offset_mismatch, and the offset at slow
@@ -105,7 +107,7 @@ the N step run the time-domain model with pll_control in the loop:
 | standby supply current | 53.8 uA | 48.5 uA | 73.7 uA | 100 uA (project's own; reported in the specification) |
 | of it vco and bias_startup | 30.4, 23.4 uA | 25.0, 23.2 uA | 37.2, 24.5 uA | |
 | standby supply current at 125 C | 57.9 uA | 48.5 uA | 80.9 uA | 100 uA (project's own) |
-| wall time (block measurements), at 125 C | 395 s (202 s), 135 s | 207 s (196 s), 138 s | 224 s (210 s), 102 s | |
+| wall time (block measurements), at 125 C | 277 s (132 s), 98 s | 133 s (126 s), 97 s | 153 s (145 s), 90 s | |
 
 The low-threshold ring's Kvco per unit at slow falls from band 0 to band 5 by a factor of 2.4 (tuning
 bench), and the band for 700 MHz there (band 5) has the loop at fref/48.3. alpha cannot rise to close it,
@@ -143,7 +145,7 @@ reference frequency step and a 5% drop of the supply in 2 ns (the reference on i
 | supply drop: count and sign of the correction over ten compares | transistor | right, right | right, right | right, right | |
 | supply drop: ring's step, phase error at the first and tenth compare | transistor | -2.56%, 1057, 2290 ps | -4.58%, 2151, 7311 ps | +1.96%, 603, -2508 ps | |
 | ring's control pole and drift before the step | ring run | 3.28 ns, 0.0004% | 4.16 ns, 0.0011% | 2.95 ns, -0.0032% | |
-| wall time (block measurements), fewest steps a ring cycle | | 433 s (108 s), 56.5 | 429 s (102 s), 55.4 | 565 s (160 s), 51.6 | |
+| wall time (block measurements), fewest steps a ring cycle | | 338 s (100 s), 56.5 | 320 s (96 s), 55.4 | 385 s (124 s), 51.6 | |
 
 In the supply deck the reference keeps its own supply and the sources that hold pll_control's levels
 follow vdd. At every corner the phase error is still outside the PFD's window at the tenth compare after
@@ -175,7 +177,7 @@ the corner:
 
 Flicker noise is 46% of the bias lines' share. doc/plots/phase_noise_typical.png shows the spectra by
 source from an earlier model run (model/plot_phase_noise.py from its phase_noise.csv) and has not been
-redrawn. The jitter part of the model bench took 184 s of wall time.
+redrawn. The jitter part of the model bench took 138 s of wall time.
 
 Logic from the logic bench (bench logic, pll_control in Icarus with cocotb around the time-domain model,
 stepped in half cycles with each output taken at the instant it changes): all 44 cases of the row
@@ -191,7 +193,7 @@ tests/cases/supply_steps.json) pass: the largest overshoot is 4.15% at slow and 
 in tests/logic cover the output order at standby entry and wake, the dead divider, the lost lock and the
 divide writes. Two planted copies of pll_control, the divider restarted on the falling edge and band 15
 read too slow ending in failed, each make the bench miss a case (tests/test_logic_bench_faults.py). The
-bench took 32 s in the CI run.
+bench took 26 s in the CI run.
 
 Planted faults, each a patch applied to a copy by signoff: the search keeping the lower band
 (tests/faults/logic_lower_band.patch) against logic_bench, the pump's sources with 2 legs in place of 5

@@ -663,101 +663,20 @@ Standby gating, second attempt withdrawn
    answer.
 
 Standby gating, third attempt: the floor mirrors' gates held
-   The floor line cannot take a kick: a step of 1 mV on floor_bias moves I_unit by 0.90% at typical and
-   0.68% at fast and 125 C (operating points of the vco with floor_bias forced, schematic), so the
-   -10.6 and -15.6 mV steps of the second attempt put the ring 8 to 11% off, which is the 13.43% that
-   the supply-step run read at fast. Any gate that stops MPF and MPTR changes their channel charge, and
-   dummy units balance it at one corner only. The third attempt keeps the charge instead: MPF and MPTR
-   take their gates from a node of their own, floor_g, joined to floor_bias by an nfet switch (MISN,
-   0.84/0.15 um, with half-size dummies MISD and MISE on either side). At a standby entry MISN opens
-   about 1 ns after run falls and the drain gates (MSF/MSFN 120/80 um, MST/MSTN 60/40 um, high-threshold
-   pfets) open about 1 ns later, so floor_g keeps the charge it had while running; at a wake the drains
-   close with run, floor_g comes back to its running voltage by itself, and MISN rejoins it to the
-   floor about 0.2 us later (an RC of about 1 MOhm and 0.29 pF). A run low pulse shorter than about
-   1 ns stops the ring and leaves the bias running. The floor filter's 1.8 pF moved from bias_startup
-   to floor_g (commit eb3d272), because with it on floor_bias MISN's thermal noise reached the gates
-   through the capacitive divider and took 6.83% of the bias term's power (jitter 14.85 ps at typical
-   against 14.38 ps on main, model bench at 8ef7a61). A high-threshold pfet that never turns on (MLB,
-   1/1 um) balances the leakage of the nfet junctions on floor_g: at most 1.05 pA at every corner and
-   at 125 C, about 0.2 mV a ms on 5 pF of gates (operating points, scratch decks).
-
-   The current at fast and 125 C of the second attempt was mostly not the switches: the tap inverter
-   drew 50 uA, because with the gate lines at their keep-alive level the stopped ring left n5 at 0.74 V
-   (an nfet footer on the tap inverter, MNTF 8/0.15 um, gated by run, now stops it), MPM, MNS and MNX
-   14 uA and MPD 7.8 uA through the MPD keep-alive (replaced by a pull-up of pd, MPDU), the RN switch
-   6.3 uA (now high-threshold), the nbias keep-alive 5.75 uA and MB 4.3 uA (standby deck of the model
-   bench on 8adb952, per device, scratch). The vmid divider stays on (about 20 uA), because vmid sets the
-   pair's reference and would take about 0.4 us to settle.
-
-   Wake from a 0.3 us standby entered from a running ring, band 4 at vmid, against the same ring before
-   the entry (scratch decks, schematic): the floor line before the rejoin -0.006, -0.011 and -0.003 mV
-   at typical, slow and fast at 125 C, after it -0.013, -0.023 and -0.013 mV; the ring +0.016, +0.018
-   and +0.009% from 30 ns to the rejoin and +0.011, +0.008 and +0.007% after it; 15 to 25 ns after run
-   +0.05, +0.38 and +0.04%, and 10 to 20 ns +1.6, +2.9 and +0.7% while the bias restarts.
-
-   Every ring run of the tuning, model and jitter benches now starts on the running bias (run high at
-   the operating point and a 0.2 ns low pulse that parks the ring, which the gate ignores), and I_unit is
-   read with run high; the model bench's restart run and the pump bench's wake go through a standby
-   entry first (0.3 us), so the wake starts from the state the logic leaves. pll_control's WAKE_CYCLES
-   is 16, so the pump and pfd are released 330 ns after run (Icarus check added to
-   standby_order_test).
-
-   Figures (signoff sim, schematic): standby 53.79 uA at typical (57.89 uA at 125 C), 48.5 uA at slow
-   and 73.74 uA at fast (80.87 uA at 125 C, of it startup 32.78, vco 37.71, pump 2.37, pfd 1.73,
-   divider 3.57 and buffer 2.70 uA); relock after 100 us at 125 C 1.87, 2.49 and 2.15 us; jitter 14.19
-   ps at typical (model at eb3d272). Before the floor capacitor moved (8ef7a61) relock read 1.91, 1.03
-   and 1.95 us, so at slow it moves by 1.5 us with where the restart falls, and its margin is 0.51 us
-   (main 1.47, 1.77 and 1.09 us; 12 more wake cycles add 0.24 us). Tuning at fast reads band 0 at 0.45 V at
-   221.8 MHz and I_unit 50.21 uA at vmid, and the supply step's overshoot 4.00% (the second attempt
-   13.43%). The pump's wake charge is 0.045 and 0.035 fC at typical and slow, the standby leakage at
-   125 C 0.20 nA. The drain gates cost I_unit 0.5% at typical and 2.1% at ss, -40 C, 1.71 V, where the
-   high-threshold pfet and the nfet of each gate both have little drive (the tuning rows at slow and
-   -40 C are met). The first enable relies on the floor filter's bypass to absorb floor_g's charge from
-   power-up, 0.2 us after run first rises.
-
-   The loop bench's transistor decks now go through standby as pll_control takes the tile there (commit
-   d22e635). Each deck begins on the falling edge where the entry drops the pump's enable, with the
-   filter in lock and the ring and its bias running. Run and the divider fall on the next rising edge,
-   so MISN holds floor_g as the running bias left it. Run rises again 0.3 us later, the divider restarts
-   after pll_control's WAKE_CYCLES (read from the logic) and the pfd and pump are released 330 ns after
-   run. The loop bench at d22e635 and tuning_hold at c320c37 read as follows (signoff sim, schematic),
-   beside the CI figures of main.
-
-   ==============================  ==============  ==============  ==============  =====================
-   Figure                          typical         slow            fast            main
-   ==============================  ==============  ==============  ==============  =====================
-   lock error                      64.41 ppm       63.01 ppm       60.77 ppm       55.3, 59.8, 61.1
-   static phase error              62.21 ps        54.82 ps        39.68 ps        57.6, 51.2, 39.1
-   reference spur                  -48.65 dBc      -73.88 dBc      -42.25 dBc      -49.1, -61.1, -43.4
-   spur after the wake             -61.54 dBc      -56.77 dBc      -44.56 dBc      -61.8, -79.8, -46.7
-   power                           5.406 mW        4.989 mW        6.032 mW        5.41, 4.99, 6.03
-   phase-step error                5.299%          8.821%          7.981%          3.8, 11.0, 5.2
-   frequency-step error            5.129%          3.355%          11.77%          1.7, 5.3, 13.6
-   first, tenth compare            1038, 191 ps    1995, 860 ps    1605, -74 ps
-   wall time, steps a cycle        566 s, 56.5     545 s, 55.4     639 s, 51.6
-   band hold margin                8.657%          3.606%          8.714%          8.80, 4.33, 8.81
-   ==============================  ==============  ==============  ==============  =====================
-
-   Every row of the loop bench and band_hold is met. The spur after the wake at slow is a reported
-   figure. It is taken over the cycles after the wake, while the loop still takes up a phase error of
-   1995 ps at the first compare and 860 ps at the tenth, and that error moves with where the divider's
-   release falls in a ring cycle.
-
-   Relock at slow and 125 C reads 2.49 us again (model bench at slow at 36aa02b, model on the
-   schematic's block measurements), with the divider's restart latency fitted at 1.99 ns as at eb3d272,
-   against 0.62 ns and 1.03 us at 8ef7a61. The time model was rerun with that run's parameters and the
-   restart latency alone changed (model runner, scratch).
-
-   ===================  ======  ======  ======  ======  ======  ======  ======
-   restart latency      0.85    0.9     1.2     1.6     2.0     2.05    ns
-   relock               1.03    1.57    1.97    2.27    2.49    2.51    us
-   ===================  ======  ======  ======  ======  ======  ======  ======
-
-   Relock moves with the restart's phase. The latency can vary over at most one ring period (1.43 ns at
-   700 MHz) with that phase, and 0.62 ns was fitted at 8ef7a61, so it stays below about 2.05 ns and
-   relock at slow under about 2.51 us, a margin of at least 0.49 us to the 3 us row. No row covers floor_g's passive hold over a
-   standby longer than a few ms, where it drifts by about 0.2 mV a ms at 125 C, and the crossings were
-   not rerun on this gate.
+   A step of 1 mV on floor_bias moves I_unit by 0.90% at typical, so the second attempt's -10.6 and
+   -15.6 mV steps at a wake put the ring 8 to 11% off, and dummy units balance the mirrors' channel
+   charge at one corner only. MPF and MPTR now take their gates from floor_g, which an nfet switch
+   (MISN) parts from floor_bias about 1 ns after run falls, before the drain gates open, and joins again
+   about 0.2 us after run rises, so the charge is held and the floor steps by about -0.02 mV at a wake
+   (scratch decks, schematic). The floor filter's 1.8 pF moved onto floor_g, because on floor_bias
+   MISN's thermal noise raised jitter to 14.85 ps (model bench at 8ef7a61). The fast, 125 C current of the second attempt came
+   from the tap inverter (50 uA, now footed by MNTF) and the keep-alives, not the switches. WAKE_CYCLES
+   is 16, so the pump restarts biased, and the ring runs and the loop bench's transistor decks wake from
+   a standby entry. The CI run of 70beb57 reads standby 53.8, 48.5 and 73.7 uA (57.9 and 80.9 uA at
+   125 C), relock at 125 C 1.87, 2.49 and 2.15 us and jitter 14.19 ps (schematic). Relock at slow moves
+   with the divider's restart phase, 1.03 us at a fitted latency of 0.62 ns (model bench at 8ef7a61) and
+   at most about 2.51 us over one ring period (time model, latency alone changed). No row covers floor_g's
+   passive hold over a standby of more than a few ms (about 0.2 mV a ms at 125 C).
 
 Charge pump and PFD
 -------------------

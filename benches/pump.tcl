@@ -30,6 +30,8 @@ set benches [file dirname [file normalize [info script]]]
 set templates [file join $benches pump]
 source [file join $benches lib spice.tcl]
 source [file join $templates measure.tcl]
+source [file join $benches loop decks.tcl]
+source [file join $benches loop runs.tcl]
 set started [clock milliseconds]
 foreach path [list $header $netlist $stdcells] {
     if {![file readable $path]} {
@@ -117,10 +119,11 @@ if {$part eq "standby"} {
         # of a run whose pump was already enabled. 50 ps steps moved the charge of these two cycles by 2.7 fC
         # against 10 ps steps, and 20 ps steps came within 0.1 fC.
         # A wake also restarts the ring's gated bias, and pump_bias with it: the running ring is put to
-        # standby at 1 ns, run rises again at 301 ns and the release follows 330 ns later, as pll_control's
-        # 16 wake cycles leave it (the reference and fb edges are delayed by t0 to match); the enabled run
-        # keeps the bias running with the same timing.
-        foreach {case ic preset t0} [list wake ".ic v(vctrl)=0.45 v(c1top)=0.45" 0 615.5e-9 start "" 1 0] {
+        # standby at 1 ns, run rises again at 301 ns and the release follows on the falling edge after
+        # pll_control's WAKE_CYCLES, read from the logic (the reference and fb edges are delayed by t0 to
+        # match); the enabled run keeps the bias running with the same timing.
+        set wake_t0 [expr {301e-9 + [loop_runs::wake_cycles] * 20e-9 + 10e-9 - 15.5e-9}]
+        foreach {case ic preset t0} [list wake ".ic v(vctrl)=0.45 v(c1top)=0.45" 0 $wake_t0 start "" 1 0] {
             set runs {}
             set from [expr {14.5e-9 + $t0}]
             set to [expr {62.5e-9 + $t0}]

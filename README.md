@@ -299,6 +299,9 @@ on the rising ref_clk edge 16 cycles later and releases the PFD and pump on the 
 | band | 2 | band[3:0], written in manual_band mode, read back always |
 | status | 3 | lock, searching, calibration_failed, lock_lost (read only) |
 
+The registers take writes from the third rising edge of ref_clk after reset_b rises. An earlier write is
+lost, and divide then holds its reset value of 10.
+
 Design failures met on the way are kept in doc/design_notes.rst, and the design review with the test or run
 for each finding in doc/design_review.rst.
 

@@ -41,9 +41,11 @@ if {$relock_only} {
     puts "model: at $temperature C (the $corner corner's own is $own C), this run serves the relock\
         row alone: the bands around 350 MHz are not simulated, and ref_over_bw_n7, ref_over_bw_n14,\
         peaking_n7_db, peaking_n14_db, n_step_us and jitter_ps are not printed, and the supply's drop is\
-        neither simulated nor run in the model, so the supply_drop and supply_step figures are not printed"
+        neither simulated nor run in the model, so the supply_drop and supply_step figures are not printed,\
+        and the pump's gain at lock is not checked at a fifth of the step, so pump_gain_error_pct is not printed"
     set ::model_blocks::targets {700e6}
     set ::model_blocks::supply_drop 0
+    set ::model_blocks::pump_check 0
 }
 set parameters [measure_blocks [file join $folder blocks] $header $netlist $vdd]
 if {!$relock_only} {
@@ -58,6 +60,21 @@ foreach key {pump_gain_a pump_offset_s r_ohm c1_f c2_f window_s standby_leakage_
         error "no $key in $parameters"
     }
     print_figure fitted_$key $value
+}
+
+# the pump's gain that the model uses, read within 25 ps of zero charge, against the same runs at a fifth
+# of the step
+if {!$relock_only} {
+    set pump [dict create]
+    foreach key {pump_gain_a pump_check_gain_a pump_offset_s pump_check_offset_s pump_gain_error_pct} {
+        if {![regexp "\"$key\": (\[-+0-9.eE\]+)" $fitted -> value]} { error "no $key in $parameters" }
+        dict set pump $key $value
+    }
+    print_figure pump_gain_ua [expr {[dict get $pump pump_gain_a] * 1e6}]
+    print_figure pump_check_gain_ua [expr {[dict get $pump pump_check_gain_a] * 1e6}]
+    print_figure pump_offset_ps [expr {[dict get $pump pump_offset_s] * 1e12}]
+    print_figure pump_check_offset_ps [expr {[dict get $pump pump_check_offset_s] * 1e12}]
+    print_figure pump_gain_error_pct [dict get $pump pump_gain_error_pct]
 }
 if {![regexp {"standby_ua": ([-+0-9.eE]+)} $fitted -> standby]} {
     error "no standby_ua in $parameters"

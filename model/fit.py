@@ -69,6 +69,21 @@ def pump_line(phase_errors, charges):
     return float(slope), float(-intercept / slope)
 
 
+def pump_lock_line(phase_errors, charges):
+    # the line through runs around lock must reach zero charge among them, or it is not the gain at lock
+    gain, offset = pump_line(phase_errors, charges)
+    if not min(phase_errors) <= offset <= max(phase_errors):
+        raise FitError(f"pump charge crosses zero at {offset * 1e12:.1f} ps, outside the phase errors "
+                       f"{min(phase_errors) * 1e12:.1f} to {max(phase_errors) * 1e12:.1f} ps read around lock")
+    return gain, offset
+
+
+def gain_error_pct(gain, check):
+    if not (math.isfinite(gain) and math.isfinite(check) and gain > 0 and check > 0):
+        raise FitError(f"pump gains must be positive, got {gain!r} and {check!r}")
+    return 100 * abs(gain / check - 1)
+
+
 def filter_parts(frequency, top, control):
     omega = 2 * math.pi * frequency
     conductance_top, susceptance_top = top
@@ -152,7 +167,7 @@ def band_curves(blocks, controls):
 def fit(blocks):
     controls = _field(blocks, "band_vctrl_v")
     measured, bands = band_curves(blocks, controls)
-    gain, offset = pump_line(_field(blocks, "pump_phase_error_s"), _field(blocks, "pump_charge_c"))
+    gain, offset = pump_lock_line(_field(blocks, "pump_phase_error_s"), _field(blocks, "pump_charge_c"))
     r, c1, c2 = filter_parts(_one(blocks, "filter_frequency_hz"), _field(blocks, "filter_top_s", 2),
                              _field(blocks, "filter_control_s", 2))
     window_delays = _field(blocks, "window_delay_s", 2)
@@ -187,6 +202,12 @@ def fit(blocks):
         "unit_current_vctrl_v": _field(blocks, "unit_current_vctrl_v"),
         "unit_current_a": _field(blocks, "unit_current_a"),
     }
+    if "pump_check_charge_c" in blocks:
+        errors = _field(blocks, "pump_check_phase_error_s")
+        check_gain, check_offset = pump_lock_line(errors, _field(blocks, "pump_check_charge_c", len(errors)))
+        parameters["pump_check_gain_a"] = check_gain
+        parameters["pump_check_offset_s"] = check_offset
+        parameters["pump_gain_error_pct"] = gain_error_pct(gain, check_gain)
     drops = [name for name in ("supply_drop_running_pct", "supply_drop_settled_pct") if name in blocks]
     if drops:
         parameters["supply_drop_pct"] = _one(blocks, "supply_drop_pct")

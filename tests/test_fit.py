@@ -7,8 +7,8 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from model.fit import (FitError, control_tau, filter_parts, fit, pump_line, read_blocks, restart_latency, ring_start,
-                       supply_step, worst_leakage)
+from model.fit import (FitError, control_tau, filter_parts, fit, gain_error_pct, pump_line, pump_lock_line, read_blocks,
+                       restart_latency, ring_start, supply_step, worst_leakage)
 from model.loop import read_parameters
 
 ROOT = Path(__file__).resolve().parents[1]
@@ -25,7 +25,8 @@ def blocks_text():
     for band in (1, 2, 7, 8):
         centre = 65e6 * (4 + band)
         lines.append(f"band_frequency_hz_{band} = " + " ".join(f"{centre * (1 + 0.3 * (v - 0.85)):.6e}" for v in controls))
-    lines += ["pump_phase_error_s = -3e-10 3e-10", "pump_charge_c = -8.58e-15 7.92e-15",
+    lines += ["pump_line_phase_error_s = -3e-10 3e-10", "pump_line_charge_c = -6.2e-15 7.2e-15",
+              "pump_phase_error_s = -1.3e-11 1.2e-11 3.7e-11", "pump_charge_c = -6.875e-16 0 6.875e-16",
               "window_delay_s = 1.1e-09 1.02e-09",
               "leakage_vctrl_v = 0.45 0.85 1.25", "leakage_a = 2e-10 -6e-10 4e-10", "standby_supply_a = 5.2e-05",
               "filter_frequency_hz = 1e6", "filter_top_s = 5e-05 2.827433e-04", "filter_control_s = 5e-05 6.911504e-06",
@@ -53,6 +54,66 @@ def test_pump_line_refuses_swapped_edges():
 def test_pump_line_refuses_too_little(errors, charges):
     with pytest.raises(FitError):
         pump_line(errors, charges)
+
+
+def test_pump_lock_line_reads_the_slope_around_the_zero():
+    # 24 uA near lock beside a secant that droops further out, zero charge at +9 ps
+    errors = [-16e-12, 9e-12, 34e-12]
+    gain, offset = pump_lock_line(errors, [24e-6 * (e - 9e-12) for e in errors])
+    assert gain == pytest.approx(24e-6, rel=1e-9)
+    assert offset == pytest.approx(9e-12, rel=1e-6)
+
+
+@pytest.mark.parametrize("shift", [-30e-12, 30e-12])
+def test_pump_lock_line_refuses_a_zero_outside_its_runs(shift):
+    errors = [-25e-12, 0, 25e-12]
+    with pytest.raises(FitError):
+        pump_lock_line(errors, [24e-6 * (e - shift) for e in errors])
+
+
+def test_pump_lock_line_refuses_swapped_edges():
+    with pytest.raises(FitError):
+        pump_lock_line([-25e-12, 0, 25e-12], [6e-16, 0, -6e-16])
+
+
+@pytest.mark.parametrize("gain, check, expected", [(20.07e-6, 24.05e-6, 16.55), (24.05e-6, 20.07e-6, 19.83),
+                                                   (23.4e-6, 23.1e-6, 1.30)])
+def test_gain_error_is_a_magnitude_against_the_check(gain, check, expected):
+    assert gain_error_pct(gain, check) == pytest.approx(expected, abs=0.01)
+
+
+@pytest.mark.parametrize("gain, check", [(0, 24e-6), (24e-6, -24e-6), (float("nan"), 24e-6)])
+def test_gain_error_refuses_a_gain_that_is_not_positive(gain, check):
+    with pytest.raises(FitError):
+        gain_error_pct(gain, check)
+
+
+def check_lines(charges="-5.85e-16 1.7e-17 5.71e-16"):
+    return ("pump_check_step_s = 9.8e-13\npump_check_phase_error_s = -1.3e-11 1.2e-11 3.7e-11\n"
+            f"pump_check_charge_c = {charges}\n")
+
+
+def test_fit_compares_the_gain_with_its_check(tmp_path):
+    path = tmp_path / "blocks.txt"
+    path.write_text(blocks_text() + check_lines())
+    parameters = fit(read_blocks(path))
+    assert parameters["pump_check_gain_a"] == pytest.approx(1.156e-15 / 50e-12, rel=1e-6)
+    assert parameters["pump_gain_error_pct"] == pytest.approx(100 * (27.5 / 23.12 - 1), abs=0.01)
+
+
+def test_fit_leaves_out_a_check_not_run(tmp_path):
+    path = tmp_path / "blocks.txt"
+    path.write_text(blocks_text())
+    assert "pump_gain_error_pct" not in fit(read_blocks(path))
+
+
+@pytest.mark.parametrize("charges", ["-5.85e-16 1.7e-17", "-5.85e-16 x 5.71e-16", "5.85e-16 1.7e-17 -5.71e-16",
+                                     "-5.85e-16 -5.0e-16 -4.0e-16"])
+def test_fit_fails_on_a_short_garbled_or_reversed_check(tmp_path, charges):
+    path = tmp_path / "blocks.txt"
+    path.write_text(blocks_text() + check_lines(charges))
+    with pytest.raises(FitError):
+        fit(read_blocks(path))
 
 
 def test_filter_parts_known_answer():

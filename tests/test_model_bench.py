@@ -330,3 +330,67 @@ def test_relock_only_runs(folder, temperature, own, expected):
 @pytest.mark.parametrize("temperature, own", [("", 27), ("hot", 27), (125, ""), (125, "27C")])
 def test_relock_only_fails_on_a_garbled_temperature(temperature, own):
     assert tcl(f"model_blocks::relock_only build/signoff/pll/spec/model/slow {{{temperature}}} {{{own}}}").returncode != 0
+
+
+def test_lock_errors_centre_on_the_zero_of_the_line():
+    # the line crosses zero at +9 ps; a swapped reading would put it at -9 ps
+    done = tcl("puts [model_blocks::lock_errors {-3e-10 3e-10} {-6.6e-15 6.2e-15}]")
+    assert done.returncode == 0, done.stderr
+    zero = -3e-10 + 6.6e-15 * 6e-10 / 12.8e-15
+    assert [float(value) for value in done.stdout.split()] == pytest.approx([zero - 25e-12, zero, zero + 25e-12],
+                                                                           abs=1e-15)
+
+
+@pytest.mark.parametrize("errors, charges", [("{-3e-10 3e-10}", "{6.6e-15 -6.2e-15}"),
+                                             ("{-3e-10 3e-10}", "{1e-15 7e-15}"),
+                                             ("{-3e-10}", "{1e-15}"),
+                                             ("{-3e-10 3e-10}", "{1e-15}")])
+def test_lock_errors_refuse_a_falling_line_a_zero_outside_or_too_few(errors, charges):
+    assert tcl(f"model_blocks::lock_errors {errors} {charges}").returncode != 0
+
+
+def test_pump_deck_reads_each_run_at_its_step(tmp_path):
+    done = tcl(f"set header h.spice\nset netlist n.spice\n"
+               f"lassign [model_blocks::pump_deck {tmp_path} lock 0.85 {{-1.6e-11 9e-12}} 9.8e-13] deck\nputs $deck")
+    assert done.returncode == 0, done.stderr
+    text = (tmp_path / "lock.cir").read_text()
+    assert text.count("tran 9.8e-13 43e-9 0 9.8e-13") == 2
+    assert "alterparam offset=-1.6e-11" in text and "alterparam offset=9e-12" in text
+    assert "print q2" in text and "print q3" not in text
+    # a reset puts the options back, so gear must follow each one
+    lines = text.splitlines()
+    assert [lines[k + 1] for k, line in enumerate(lines) if line == "reset"] == ["option method=gear"] * 2
+
+
+PUMP_LOG = "q1 = -5.85e-16\nq2 = 1.7e-17\nq3 = 5.71e-16\n"
+
+
+def test_lock_pump_figures_keep_the_runs_in_order():
+    done = tcl("set texts [list {" + PUMP_LOG + "} {q1 = -5.8e-16} {q1 = 5.7e-16}]\n"
+               "puts [join [model_blocks::lock_pump_figures {-1.6e-11 9e-12 3.4e-11} $texts] \\n]")
+    assert done.returncode == 0, done.stderr
+    lines = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert lines["pump_charge_c"] == "-5.85e-16 1.7e-17 5.71e-16"
+    assert lines["pump_check_phase_error_s"] == "-1.6e-11 3.4e-11"
+    assert lines["pump_check_charge_c"] == "-5.8e-16 5.7e-16"
+    assert float(lines["pump_check_step_s"]) == pytest.approx(2.45e-12 / 5)
+
+
+def test_lock_pump_decks_check_the_outer_runs_at_a_fifth_of_the_step(tmp_path):
+    done = tcl("set header h.spice\nset netlist n.spice\n"
+               f"puts [llength [model_blocks::lock_pump_decks {tmp_path} 0.85 {{-1.6e-11 9e-12 3.4e-11}} 1]]")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == ["3"]
+    assert (tmp_path / "model_pump.cir").read_text().count("tran 2.45e-12 43e-9 0 2.45e-12") == 3
+    for index, error in ((1, "-1.6e-11"), (2, "3.4e-11")):
+        text = (tmp_path / f"model_pump_check_{index}.cir").read_text()
+        assert f"alterparam offset={error}" in text
+        assert text.count("tran 4.9e-13 43e-9 0 4.9e-13") == 1
+
+
+@pytest.mark.parametrize("texts", ["[list {q1 = -5.85e-16\nq2 = 1.7e-17}]",
+                                   "[list {" + PUMP_LOG.replace("1.7e-17", "abc") + "}]",
+                                   "[list {" + PUMP_LOG + "} {q1 = -5.8e-16}]",
+                                   "[list {" + PUMP_LOG + "} {q1 = -5.8e-16} {q2 = 5.7e-16}]"])
+def test_lock_pump_figures_fail_on_a_missing_or_garbled_charge(texts):
+    assert tcl(f"model_blocks::lock_pump_figures {{-1.6e-11 9e-12 3.4e-11}} {texts}").returncode != 0

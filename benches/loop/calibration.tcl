@@ -168,20 +168,10 @@ proc loop_calibration::measure {dir header netlist vdd target} {
     lappend jobs [model_blocks::ring_deck model_end_15 [point e15 15 $vmid 1 1300e6 0 900e6 $spare]]
     lappend jobs [model_blocks::ring_deck model_end_0 [point e00 0 $vmid 1 300e6 0 200e6 $spare]]
 
-    # pump charge per cycle against phase error with the real pfd, and the in_window delay lines;
-    # gear, because trap rings on the meter's current and moves the charge of a cycle by about 1 fC
+    # the pump's line over +-0.3 ns, and the in_window delay lines
     set half [expr {$vdd / 2.0}]
-    set control [list "option method=gear"]
-    set tags {}
-    foreach error $::model_blocks::phase_errors {
-        set tag [expr {[llength $tags] + 1}]
-        lappend tags $tag
-        lappend control "alterparam offset=$error" "alterparam vstart=$vmid" "reset" \
-            "tran 5p 45n 0 50p" \
-            "meas tran q$tag integ i(vmeter) from=22.5n to=42.5n" \
-            "print q$tag"
-    }
-    lappend jobs [model_blocks::deck $dir model_pump "pump charge against phase error" edges.cir [join $control \n] 1]
+    lappend jobs [model_blocks::pump_deck $dir model_pump_line $vmid $::model_blocks::phase_errors \
+                      $::model_blocks::pump_step]
     set control [list "option method=gear"]
     foreach {side error} [list down -$::model_blocks::window_probe up $::model_blocks::window_probe] {
         lappend control "alterparam offset=$error" "alterparam vstart=$vmid" "reset" "tran 5p 32n 0 50p" \
@@ -238,6 +228,8 @@ proc loop_calibration::measure {dir header netlist vdd target} {
     set ::model_blocks::f_end0 [lindex [result $end0_text e00] 0]
     set f_end15 [lindex [result $end15_text e15] 0]
     set ::model_blocks::exponent [expr {log($f_end15 / $::model_blocks::f_end0) / log(19.0 / 4.0)}]
+    set line_charges [model_blocks::pump_charges $pump_text [llength $::model_blocks::phase_errors]]
+    set lock_errors [model_blocks::lock_errors $::model_blocks::phase_errors $line_charges]
 
     # centres at vmid of the band that the end bands' law puts nearest the target and of the two below
     # it, with a band beyond them wherever the measured centres do not bracket the target. The law read
@@ -276,7 +268,12 @@ proc loop_calibration::measure {dir header netlist vdd target} {
     }
     lappend items [model_blocks::restart_run $band [lindex $predicted $band] $vmid $vdd]
     set jobs [lmap deck [spread model_bands $items $workers] {model_blocks::ring_deck {*}$deck}]
-    set text [join [model_blocks::run_jobs bands $jobs] \n]
+
+    # the pump's gain at lock beside them; the model bench checks it at a fifth of the step
+    set pump_jobs [model_blocks::lock_pump_decks $dir $vmid $lock_errors 0]
+    set texts [model_blocks::run_jobs bands [concat $pump_jobs $jobs]]
+    set pump_texts [lrange $texts 0 [llength $pump_jobs]-1]
+    set text [join [lrange $texts [llength $pump_jobs] end] \n]
     set curve {}
     foreach index {0 1 2 3 4} {
         if {$index == 2} {
@@ -319,9 +316,8 @@ proc loop_calibration::measure {dir header netlist vdd target} {
         "restart_fb_s = [dict get $restart restart_fb]" \
         "restart_clock_s = [dict get $restart restart_c1] [dict get $restart restart_c2]"
 
-    set charges {}
-    foreach tag $tags { lappend charges [log_value $pump_text q$tag] }
-    lappend figures "pump_phase_error_s = $::model_blocks::phase_errors" "pump_charge_c = $charges" \
+    lappend figures "pump_line_phase_error_s = $::model_blocks::phase_errors" "pump_line_charge_c = $line_charges" \
+        {*}[model_blocks::lock_pump_figures $lock_errors $pump_texts] \
         "window_delay_s = [log_value $window_text down_delay] [log_value $window_text up_delay]"
 
     set leakages {}

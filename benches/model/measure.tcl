@@ -6,7 +6,17 @@ namespace eval model_blocks {
     variable root [file dirname [file dirname $here]]
     variable window {0.45 1.25}
     variable fref 50e6
+    # the pump's charge per cycle against phase error: a line over +-0.3 ns finds the phase error where the
+    # charge crosses zero, and three runs within 25 ps of it give the gain that the loop sees in lock. The
+    # step is no whole fraction of the edges' times, because runs at 2 and 10 ps stopped at an edge with
+    # "timestep too small" (fast). The check reads the outer two runs again at a fifth of the step; the
+    # middle one moves only the zero.
     variable phase_errors {-0.3e-9 0.3e-9}
+    variable lock_offsets {-25e-12 0 25e-12}
+    variable pump_step 2.45e-12
+    variable pump_stop 43e-9
+    variable check_divisor 5
+    variable pump_check 1
     variable window_probe 2e-9
     variable targets {350e6 700e6}
     variable workers 6
@@ -108,6 +118,87 @@ proc model_blocks::deck {dir name title circuit control {cells 0}} {
     set path [file join $dir $name.cir]
     write_file $path [join $lines \n]\n
     return [list $path [file join $dir $name.log] {{gmin stepping failed}}]
+}
+
+# pump runs with the real pfd, one a phase error, each taking the charge into the filter over the second
+# reference cycle. Gear is set after each reset, which puts the deck's options back: trap rings on the
+# meter's current and read the charge at lock 4% high at 4.9 ps (fast).
+proc model_blocks::pump_deck {dir name vmid errors step} {
+    upvar 1 header header netlist netlist
+    set control {}
+    set index 0
+    foreach error $errors {
+        incr index
+        lappend control "alterparam offset=$error" "alterparam vstart=$vmid" "reset" "option method=gear" \
+            "tran $step $::model_blocks::pump_stop 0 $step" \
+            "meas tran q$index integ i(vmeter) from=22.5n to=42.5n" \
+            "print q$index"
+    }
+    return [deck $dir $name "pump charge against phase error" edges.cir [join $control \n] 1]
+}
+
+proc model_blocks::pump_charges {text count} {
+    set charges {}
+    for {set index 1} {$index <= $count} {incr index} {
+        set charge [log_value $text q$index]
+        if {![string is double -strict $charge]} { error "pump charge q$index is not a number: $charge" }
+        lappend charges $charge
+    }
+    return $charges
+}
+
+# the phase error where the line through the first and last charges crosses zero, and the phase errors
+# around it at which the gain at lock is read
+proc model_blocks::lock_errors {errors charges} {
+    if {[llength $errors] < 2 || [llength $errors] != [llength $charges]} {
+        error "pump line needs two or more phase errors with one charge each"
+    }
+    lassign [list [lindex $errors 0] [lindex $errors end]] early late
+    lassign [list [lindex $charges 0] [lindex $charges end]] first last
+    if {!($late > $early) || !($last > $first)} {
+        error "pump charge does not rise with a later fb edge ($charges C at $errors s)"
+    }
+    set zero [expr {$early - $first * ($late - $early) / ($last - $first)}]
+    if {$zero <= $early || $zero >= $late} {
+        error "pump charge crosses zero at $zero s, outside the phase errors $errors s"
+    }
+    return [lmap offset $::model_blocks::lock_offsets { format %.4e [expr {$zero + $offset}] }]
+}
+
+# the runs at lock, at the pump's step in one deck, and for the check at a fifth of it one deck each
+proc model_blocks::lock_pump_decks {dir vmid errors check} {
+    upvar 1 header header netlist netlist
+    set jobs [list [pump_deck $dir model_pump $vmid $errors $::model_blocks::pump_step]]
+    if {$check} {
+        set step [format %.4g [expr {$::model_blocks::pump_step / $::model_blocks::check_divisor}]]
+        set index 0
+        foreach error [check_errors $errors] {
+            lappend jobs [pump_deck $dir model_pump_check_[incr index] $vmid [list $error] $step]
+        }
+    }
+    return $jobs
+}
+
+proc model_blocks::check_errors {errors} {
+    return [list [lindex $errors 0] [lindex $errors end]]
+}
+
+# the charges at lock as block measurements, with the check's where its decks ran
+proc model_blocks::lock_pump_figures {errors texts} {
+    set count [llength $errors]
+    set figures [list "pump_step_s = $::model_blocks::pump_step" "pump_phase_error_s = $errors" \
+        "pump_charge_c = [pump_charges [lindex $texts 0] $count]"]
+    if {[llength $texts] > 1} {
+        set check_errors [check_errors $errors]
+        if {[llength $texts] != [llength $check_errors] + 1} {
+            error "[llength $texts] pump logs for $count runs at lock and [llength $check_errors] checks"
+        }
+        set checks [lmap text [lrange $texts 1 end] { pump_charges $text 1 }]
+        set step [format %.4g [expr {$::model_blocks::pump_step / $::model_blocks::check_divisor}]]
+        lappend figures "pump_check_step_s = $step" "pump_check_phase_error_s = $check_errors" \
+            "pump_check_charge_c = $checks"
+    }
+    return $figures
 }
 
 # a deck of ring runs, as the tuning bench's run_deck writes it, returned as a job; text, where given,
@@ -436,20 +527,10 @@ proc model_blocks::measure {dir header netlist vdd} {
     lappend jobs [model_blocks::ring_deck model_end_15 [point e15 15 $vmid 1 1300e6 0 900e6 $spare]]
     lappend jobs [model_blocks::ring_deck model_end_0 [point e00 0 $vmid 1 300e6 0 200e6 $spare]]
 
-    # pump charge per cycle against phase error with the real pfd, and the in_window delay lines;
-    # gear, because trap rings on the meter's current and moves the charge of a cycle by about 1 fC
+    # the pump's line over +-0.3 ns, and the in_window delay lines
     set half [expr {$vdd / 2.0}]
-    set control [list "option method=gear"]
-    set tags {}
-    foreach error $::model_blocks::phase_errors {
-        set tag [expr {[llength $tags] + 1}]
-        lappend tags $tag
-        lappend control "alterparam offset=$error" "alterparam vstart=$vmid" "reset" \
-            "tran 5p 45n 0 50p" \
-            "meas tran q$tag integ i(vmeter) from=22.5n to=42.5n" \
-            "print q$tag"
-    }
-    lappend jobs [model_blocks::deck $dir model_pump "pump charge against phase error" edges.cir [join $control \n] 1]
+    lappend jobs [model_blocks::pump_deck $dir model_pump_line $vmid $::model_blocks::phase_errors \
+                      $::model_blocks::pump_step]
     set control [list "option method=gear"]
     foreach {side error} [list down -$::model_blocks::window_probe up $::model_blocks::window_probe] {
         lappend control "alterparam offset=$error" "alterparam vstart=$vmid" "reset" "tran 5p 32n 0 50p" \
@@ -503,6 +584,8 @@ proc model_blocks::measure {dir header netlist vdd} {
     foreach index {0 1 2 3 4} { lappend currents [log_value $unit_text iu$index] }
     lappend figures "vmid_v = $vmid" "band_vctrl_v = $controls" "unit_current_vctrl_v = $controls" \
         "unit_current_a = $currents"
+    set line_charges [model_blocks::pump_charges $pump_text [llength $::model_blocks::phase_errors]]
+    set lock_errors [model_blocks::lock_errors $::model_blocks::phase_errors $line_charges]
 
     # both end bands at vmid scale the grid's steps and lengths
     set ::model_blocks::f_end0 [lindex [result $end0_text e00] 0]
@@ -536,7 +619,18 @@ proc model_blocks::measure {dir header netlist vdd} {
         set jobs [lmap deck [spread model_bands_$attempt $items [model_blocks::worker_count]] {
             model_blocks::ring_deck {*}$deck
         }]
-        set text [join [model_blocks::run_jobs bands $jobs] \n]
+
+        # the pump at lock goes first in the first round, its check decks being the longest
+        set pump_jobs {}
+        if {$attempt == 0} {
+            set pump_jobs [model_blocks::lock_pump_decks $dir $vmid $lock_errors $::model_blocks::pump_check]
+        }
+        set texts [model_blocks::run_jobs bands [concat $pump_jobs $jobs]]
+        if {$attempt == 0} {
+            set pump_texts [lrange $texts 0 [llength $pump_jobs]-1]
+            set texts [lrange $texts [llength $pump_jobs] end]
+        }
+        set text [join $texts \n]
         foreach band $fresh {
             set curve {}
             foreach index {0 1 2 3 4} {
@@ -657,9 +751,8 @@ proc model_blocks::measure {dir header netlist vdd} {
         "restart_fb_s = [dict get $restart restart_fb]" \
         "restart_clock_s = [dict get $restart restart_c1] [dict get $restart restart_c2]"
 
-    set charges {}
-    foreach tag $tags { lappend charges [log_value $pump_text q$tag] }
-    lappend figures "pump_phase_error_s = $::model_blocks::phase_errors" "pump_charge_c = $charges" \
+    lappend figures "pump_line_phase_error_s = $::model_blocks::phase_errors" "pump_line_charge_c = $line_charges" \
+        {*}[model_blocks::lock_pump_figures $lock_errors $pump_texts] \
         "window_delay_s = [log_value $window_text down_delay] [log_value $window_text up_delay]"
 
     set leakages {}

@@ -11,7 +11,7 @@ C {devices/iopin.sym} -200 80 0 0 {name=p25 lab=c1top}
 T {loop filter} 120 100 0 0 0.3 0.3 {}
 C {sky130_fd_pr/res_high_po.sym} 200 200 0 0 {name=R
 W=1
-L=66.4
+L=63.0
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -21,7 +21,7 @@ N 200 230 200 260 {lab=c1top}
 C {devices/lab_pin.sym} 200 260 0 1 {name=l740 sig_type=std_logic lab=c1top}
 N 180 200 140 200 {lab=vss}
 C {devices/lab_pin.sym} 140 200 0 0 {name=l741 sig_type=std_logic lab=vss}
-T {22 kOhm at 325 Ohm per um at W = 1; 10% above 20 kOhm keeps fref/BW at N = 14 clear of 40 at slow with the ring's control pole in the loop} 260 250 0 0 0.2 0.2 {}
+T {20.9 kOhm at 325 Ohm per um at W = 1, sized on the pump's gain at lock so that fref/BW at N = 7 stays above 12 at fast} 260 250 0 0 0.2 0.2 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 200 380 0 0 {name=C1 model=cap_mim_m3_1 W=29.85 L=29.85 MF=25 spiceprefix=X}
 N 200 350 200 320 {lab=c1top}
 C {devices/lab_pin.sym} 200 320 0 1 {name=l742 sig_type=std_logic lab=c1top}

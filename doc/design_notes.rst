@@ -735,7 +735,9 @@ Charge measured too soon after enable
 
 Trap ringing on the charge meter
    The meter's current rang with trap integration at the 50 ps step, and a cycle's charge moved by about
-   1 fC between windows of one run. The charge decks of the pump and model benches use gear.
+   1 fC between windows of one run. The charge decks of the pump and model benches set gear, but before
+   the reset of each run, which puts a deck's options back, so they ran with trap. The model bench's pump
+   decks now set it after the reset (pump gain read off lock); the pump bench's decks do not yet.
 
 Offset mixed two mismatch samples
    The offset was the charge of one deck divided by the current of another, which need not draw the same
@@ -1372,8 +1374,9 @@ model/loop.py and the time-domain model read. The loop bench calls the same proc
      - slope of the band's tuning curve at the operating point, from runs of the ring with its bias, the
        divider, the buffer and the charge pump's mirror input as load
    * - pump gain
-     - slope of the net charge per cycle against the phase error, with the real PFD, pump and filter at vmid,
-       scaled to the operating point by I_unit
+     - slope of the net charge per cycle against the phase error within 25 ps of zero charge, with the real
+       PFD, pump and filter at vmid, scaled to the operating point by I_unit; the zero is first found from a
+       line over -0.3 and +0.3 ns, and the outer two runs are read again at a fifth of the step
    * - R, C1, C2
      - admittances of the loop filter at 1 MHz at the corner
    * - sampling delay
@@ -1604,8 +1607,23 @@ Loop kept at alpha 5/10 on the low-threshold ring
    --c2-scale, 40 combinations of 0.8 to 1.4 times alpha, 1 to 1.3 times R, 0.7 to 1.6 times C1 and 0.4
    to 1.67 times C2) found none that keeps fast at N = 7 at or above 12 and slow at N = 14 at or under 40.
    A smaller C2 cuts the N = 7 peaking at slow but narrows N = 14 there, so at alpha 5/10 the 1.7 pF
-   stays. alpha 5/10 and C2 1.7 pF keep N = 7 at fast near 13 with the one row open, bandwidth at
-   N = 14 at slow. The ring's own Kvco per unit at the top bands at slow is what must change.
+   stays. The ring's own Kvco per unit at the top bands at slow is what must change. These figures took
+   the pump's gain from a secant that read it 6 to 8% low (pump gain read off lock). On the gain at lock
+   the loop keeps alpha 5/10, C1 44.5 pF and C2 1.7 pF with R 20.9 kOhm, and reads fref/BW 12.6 at N = 7
+   at fast and 49.6 at N = 14 at slow, the one row open (signoff sim of the bench model at each corner,
+   schematic).
+
+Pump gain read off lock
+   The model took the pump's gain as the secant of the charge per cycle over -0.3 and +0.3 ns of phase
+   error, from runs at a 50 ps step that used trap, because their gear setting came before each reset. At
+   fast that read 20.07 uA against 23.37 uA for the slope within 25 ps of zero charge at 0.49 ps, so with
+   R at 22 kOhm the loop at N = 7 sat at fref/12.01 while the model read 14.0. At 50 ps the charges near
+   lock did not even rise monotonically, and steps of 2 and 10 ps, which divide the edges' times, stopped
+   ngspice with "timestep too small" at an edge or at the end. The gain now comes from three runs within 25 ps of the zero of a first line, at
+   2.45 ps with gear set after each reset, and the model bench reads the outer two again at 0.49 ps (row
+   pump_gain_at_lock, at most 3%). At 4.9 ps the same runs read 3.4% high with trap and 3.0% low with gear
+   at fast. R was then lowered from 22 to 20.9 kOhm. Runs: the block measurements at fast on the 22 kOhm
+   filter by hand, then signoff sim of the bench model at each corner on 20.9 kOhm (README), schematic.
 
 Noise estimate
 --------------

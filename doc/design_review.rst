@@ -8,7 +8,7 @@ project's pending list (signoff/pending) until it is.
 
 A second reading of the plan raised the cases S1 to S4. They were worked by reading and arithmetic,
 and each is kept here with what was run for it. The first loop on transistors was then read by a reviewer
-who had no part in it, with single blocks simulated at single corners, and raised L1 to L9. Rows B1 to B7
+who had no part in it, with single blocks simulated at single corners, and raised L1 to L9. Rows B1 to B8
 are faults that the block benches and the crossings found afterwards, B7 on the ring made final. The
 calibrating loop was read the same way and raised T1 to T4, which give B5 and B1 their cause and size. The
 quiet bias was read the same way and raised Q1 to Q6.
@@ -330,6 +330,12 @@ quiet bias was read the same way and raised Q1 to Q6.
        the re-centring must cover. No change was tried on the schematic.
      - make crossings on 9fa7a61 (schematic): the tuning bench at the five crossings. Listed in
        signoff/pending (crossings).
+   * - B8
+     - The model's pump gain, a coarse +-0.3 ns secant, read 14% under the slope at lock at fast, where N = 7
+       sat at fref/12.0.
+     - minor
+     - Gain read at lock, and R lowered to 20.9 kOhm.
+     - Row pump_gain_at_lock and bandwidth_n7 at fast.
    * - T1
      - The nmos band switches that passed nbias (about 0.9 V) to the starving gate lines were nfets of
        0.5/0.15 um with their gates at vdd. With body effect they sat at or below threshold at 1.71 V

@@ -262,15 +262,15 @@ whole 0.45 to 1.25 V window at 1.71 V and -40 C.
 
 Icp = alpha * I_unit and Kvco follows m * I_unit, so Icp * Kvco / N stays near alpha * g * fref for every N
 and band. The measured Kvco falls away from that relation near the ends of the window, so the loop model
-is fitted at every corner from the block benches (the band curves, the pump's charge against phase error
-with the real PFD, the filter read back from the netlist, and the ring's control pole from a vctrl step in
+is fitted at every corner from the block benches (the band curves, the slope of the pump's charge against
+phase error within 25 ps of zero charge with the real PFD, the filter read back from the netlist, and the ring's control pole from a vctrl step in
 a settled ring), and bandwidth and peaking are judged at the worst point where the band search can leave
 the loop.
 
 | Quantity | Value | Source |
 |---|---|---|
 | alpha = Icp / I_unit | 0.5 | charge_pump mirror, 5 source legs over 10 |
-| R, C1, C2 | 22 kOhm, 44.5 pF, 1.7 pF | loop_filter, chosen with the model (`python3 -m model.loop figures PARAMETERS`, on the parameter file a model bench run leaves in its blocks folder), about 23,100 um2 of mim capacitor |
+| R, C1, C2 | 20.9 kOhm, 44.5 pF, 1.7 pF | loop_filter, chosen with the model (`python3 -m model.loop figures PARAMETERS`, on the parameter file a model bench run leaves in its blocks folder), about 23,100 um2 of mim capacitor |
 | I_unit and g = dI_unit/dvctrl at vmid, typical | 48.2 uA, 26.3 uA/V | the tuning bench's bias deck with the real pump as load |
 
 The charge pump and the loop filter have one port more than the plan's table: c1top, the node between R

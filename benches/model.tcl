@@ -41,8 +41,8 @@ if {$relock_only} {
     puts "model: at $temperature C (the $corner corner's own is $own C), this run serves the relock\
         row alone: the bands around 350 MHz are not simulated, and ref_over_bw_n7, ref_over_bw_n14,\
         peaking_n7_db, peaking_n14_db, n_step_us and jitter_ps are not printed, and the supply's drop is\
-        neither simulated nor run in the model, so the supply_drop and supply_step figures are not printed,\
-        and the pump's gain at lock is not checked at a fifth of the step, so pump_gain_error_pct is not printed"
+        neither simulated nor run in the model, so the supply_drop and supply_step figures are not printed.\
+        The pump's gain at lock is not checked at a fifth of the step, and pump_gain_error_pct is not printed."
     set ::model_blocks::targets {700e6}
     set ::model_blocks::supply_drop 0
     set ::model_blocks::pump_check 0

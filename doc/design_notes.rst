@@ -1375,8 +1375,8 @@ model/loop.py and the time-domain model read. The loop bench calls the same proc
        divider, the buffer and the charge pump's mirror input as load
    * - pump gain
      - slope of the net charge per cycle against the phase error within 25 ps of zero charge, with the real
-       PFD, pump and filter at vmid, scaled to the operating point by I_unit; the zero is first found from a
-       line over -0.3 and +0.3 ns, and the outer two runs are read again at a fifth of the step
+       PFD, pump and filter at vmid, scaled to the operating point by I_unit. The zero is first found from a
+       line over -0.3 and +0.3 ns, and the model bench reads the outer two runs again at a fifth of the step.
    * - R, C1, C2
      - admittances of the loop filter at 1 MHz at the corner
    * - sampling delay
@@ -1608,10 +1608,10 @@ Loop kept at alpha 5/10 on the low-threshold ring
    to 1.67 times C2) found none that keeps fast at N = 7 at or above 12 and slow at N = 14 at or under 40.
    A smaller C2 cuts the N = 7 peaking at slow but narrows N = 14 there, so at alpha 5/10 the 1.7 pF
    stays. The ring's own Kvco per unit at the top bands at slow is what must change. These figures took
-   the pump's gain from a secant that read it 6 to 8% low (pump gain read off lock). On the gain at lock
-   the loop keeps alpha 5/10, C1 44.5 pF and C2 1.7 pF with R 20.9 kOhm, and reads fref/BW 12.6 at N = 7
-   at fast and 49.6 at N = 14 at slow, the one row open (signoff sim of the bench model at each corner,
-   schematic).
+   the pump's gain from a secant that read it 3 to 4% low at typical and slow and 14% low at fast (pump
+   gain read off lock). On the gain at lock the loop keeps alpha 5/10, C1 44.5 pF and C2 1.7 pF with R
+   20.9 kOhm, and reads fref/BW 12.6 at N = 7 at fast and 49.6 at N = 14 at slow, the one row open
+   (signoff sim of the bench model at each corner at 04894e2, schematic).
 
 Pump gain read off lock
    The model took the pump's gain as the secant of the charge per cycle over -0.3 and +0.3 ns of phase
@@ -1619,11 +1619,12 @@ Pump gain read off lock
    fast that read 20.07 uA against 23.37 uA for the slope within 25 ps of zero charge at 0.49 ps, so with
    R at 22 kOhm the loop at N = 7 sat at fref/12.01 while the model read 14.0. At 50 ps the charges near
    lock did not even rise monotonically, and steps of 2 and 10 ps, which divide the edges' times, stopped
-   ngspice with "timestep too small" at an edge or at the end. The gain now comes from three runs within 25 ps of the zero of a first line, at
-   2.45 ps with gear set after each reset, and the model bench reads the outer two again at 0.49 ps (row
-   pump_gain_at_lock, at most 3%). At 4.9 ps the same runs read 3.4% high with trap and 3.0% low with gear
-   at fast. R was then lowered from 22 to 20.9 kOhm. Runs: the block measurements at fast on the 22 kOhm
-   filter by hand, then signoff sim of the bench model at each corner on 20.9 kOhm (README), schematic.
+   ngspice with "timestep too small" at an edge or at the end. The gain now comes from three runs within
+   25 ps of the zero of a first line, at 2.45 ps with gear set after each reset, and the model bench reads
+   the outer two again at 0.49 ps (row pump_gain_at_lock, at most 3%). At 4.9 ps the same runs read 3.4%
+   high with trap and 3.0% low with gear at fast. R was then lowered from 22 to 20.9 kOhm. The runs were
+   the block measurements at fast on the 22 kOhm filter by hand and signoff sim of the bench model at each
+   corner on 20.9 kOhm at 04894e2, both on the schematic.
 
 Noise estimate
 --------------

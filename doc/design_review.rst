@@ -331,11 +331,10 @@ quiet bias was read the same way and raised Q1 to Q6.
      - make crossings on 9fa7a61 (schematic): the tuning bench at the five crossings. Listed in
        signoff/pending (crossings).
    * - B8
-     - The model's pump gain, a coarse +-0.3 ns secant, read 14% under the slope at lock at fast, where N = 7
-       sat at fref/12.0.
+     - The model's pump gain, a coarse +-0.3 ns secant, read 14% low at fast, where N = 7 sat at fref/12.0.
      - minor
-     - Gain read at lock, and R lowered to 20.9 kOhm.
-     - Row pump_gain_at_lock and bandwidth_n7 at fast.
+     - Gain read at lock, R 20.9 kOhm.
+     - pump_gain_at_lock 0.12%, bandwidth_n7 12.6 at fast (model bench at 04894e2, schematic).
    * - T1
      - The nmos band switches that passed nbias (about 0.9 V) to the starving gate lines were nfets of
        0.5/0.15 um with their gates at vdd. With body effect they sat at or below threshold at 1.71 V

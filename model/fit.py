@@ -10,6 +10,7 @@ from model.loop import BANDS, ParameterError, check_parameters
 
 SOURCE = "fitted by model/fit.py from the block measurements of benches/model/measure.tcl (schematic)"
 STEADY_TOLERANCE = 0.01
+CHECK_DIVISOR = 5
 
 
 class FitError(ValueError):
@@ -76,6 +77,18 @@ def pump_lock_line(phase_errors, charges):
         raise FitError(f"pump charge crosses zero at {offset * 1e12:.1f} ps, outside the phase errors "
                        f"{min(phase_errors) * 1e12:.1f} to {max(phase_errors) * 1e12:.1f} ps read around lock")
     return gain, offset
+
+
+def pump_check(blocks):
+    # the outer runs at lock again, at a fifth of their step
+    errors = _field(blocks, "pump_phase_error_s")
+    check_errors = _field(blocks, "pump_check_phase_error_s", 2)
+    if check_errors != [errors[0], errors[-1]]:
+        raise FitError("the pump's check must rerun the outer phase errors of the runs at lock")
+    step, check_step = _one(blocks, "pump_step_s"), _one(blocks, "pump_check_step_s")
+    if not (step > 0 and math.isclose(check_step * CHECK_DIVISOR, step, rel_tol=1e-3)):
+        raise FitError(f"the pump's check ran at {check_step:g} s, not a fifth of the {step:g} s step")
+    return pump_lock_line(check_errors, _field(blocks, "pump_check_charge_c", 2))
 
 
 def gain_error_pct(gain, check):
@@ -202,9 +215,8 @@ def fit(blocks):
         "unit_current_vctrl_v": _field(blocks, "unit_current_vctrl_v"),
         "unit_current_a": _field(blocks, "unit_current_a"),
     }
-    if "pump_check_charge_c" in blocks:
-        errors = _field(blocks, "pump_check_phase_error_s")
-        check_gain, check_offset = pump_lock_line(errors, _field(blocks, "pump_check_charge_c", len(errors)))
+    if any(name.startswith("pump_check_") for name in blocks):
+        check_gain, check_offset = pump_check(blocks)
         parameters["pump_check_gain_a"] = check_gain
         parameters["pump_check_offset_s"] = check_offset
         parameters["pump_gain_error_pct"] = gain_error_pct(gain, check_gain)

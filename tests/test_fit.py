@@ -57,7 +57,7 @@ def test_pump_line_refuses_too_little(errors, charges):
 
 
 def test_pump_lock_line_reads_the_slope_around_the_zero():
-    # 24 uA near lock beside a secant that droops further out, zero charge at +9 ps
+    # 24 uA with zero charge at +9 ps; swapped edges or a factor of 2 would miss both
     errors = [-16e-12, 9e-12, 34e-12]
     gain, offset = pump_lock_line(errors, [24e-6 * (e - 9e-12) for e in errors])
     assert gain == pytest.approx(24e-6, rel=1e-9)
@@ -76,8 +76,9 @@ def test_pump_lock_line_refuses_swapped_edges():
         pump_lock_line([-25e-12, 0, 25e-12], [6e-16, 0, -6e-16])
 
 
-@pytest.mark.parametrize("gain, check, expected", [(20.07e-6, 24.05e-6, 16.55), (24.05e-6, 20.07e-6, 19.83),
-                                                   (23.4e-6, 23.1e-6, 1.30)])
+# the secant at 50 ps against the slope at lock at fast, in both orders
+@pytest.mark.parametrize("gain, check, expected", [(20.07e-6, 23.37e-6, 14.12), (23.37e-6, 20.07e-6, 16.44),
+                                                   (23.28e-6, 23.26e-6, 0.086)])
 def test_gain_error_is_a_magnitude_against_the_check(gain, check, expected):
     assert gain_error_pct(gain, check) == pytest.approx(expected, abs=0.01)
 
@@ -88,9 +89,14 @@ def test_gain_error_refuses_a_gain_that_is_not_positive(gain, check):
         gain_error_pct(gain, check)
 
 
-def check_lines(charges="-5.85e-16 1.7e-17 5.71e-16"):
-    return ("pump_check_step_s = 9.8e-13\npump_check_phase_error_s = -1.3e-11 1.2e-11 3.7e-11\n"
-            f"pump_check_charge_c = {charges}\n")
+# the check as the bench writes it: the outer two runs at lock at a fifth of their step
+CHECK = {"pump_step_s": "2.45e-12", "pump_check_step_s": "4.9e-13",
+         "pump_check_phase_error_s": "-1.3e-11 3.7e-11", "pump_check_charge_c": "-5.85e-16 5.71e-16"}
+
+
+def check_lines(**changes):
+    fields = CHECK | changes
+    return "".join(f"{name} = {value}\n" for name, value in fields.items() if value is not None)
 
 
 def test_fit_compares_the_gain_with_its_check(tmp_path):
@@ -107,11 +113,21 @@ def test_fit_leaves_out_a_check_not_run(tmp_path):
     assert "pump_gain_error_pct" not in fit(read_blocks(path))
 
 
-@pytest.mark.parametrize("charges", ["-5.85e-16 1.7e-17", "-5.85e-16 x 5.71e-16", "5.85e-16 1.7e-17 -5.71e-16",
-                                     "-5.85e-16 -5.0e-16 -4.0e-16"])
-def test_fit_fails_on_a_short_garbled_or_reversed_check(tmp_path, charges):
+@pytest.mark.parametrize("changes", [
+    {"pump_check_charge_c": "-5.85e-16"},
+    {"pump_check_charge_c": "-5.85e-16 x"},
+    {"pump_check_charge_c": "5.85e-16 -5.71e-16"},
+    {"pump_check_charge_c": "-5.85e-16 -4.0e-16"},
+    {"pump_check_charge_c": None},
+    {"pump_check_phase_error_s": None},
+    {"pump_check_phase_error_s": "-1.3e-11 1.2e-11"},
+    {"pump_check_step_s": "2.45e-12"},
+    {"pump_check_step_s": None},
+    {"pump_step_s": None},
+])
+def test_fit_fails_on_a_short_garbled_reversed_or_unchecked_check(tmp_path, changes):
     path = tmp_path / "blocks.txt"
-    path.write_text(blocks_text() + check_lines(charges))
+    path.write_text(blocks_text() + check_lines(**changes))
     with pytest.raises(FitError):
         fit(read_blocks(path))
 

@@ -394,3 +394,30 @@ def test_lock_pump_decks_check_the_outer_runs_at_a_fifth_of_the_step(tmp_path):
                                    "[list {" + PUMP_LOG + "} {q1 = -5.8e-16} {q2 = 5.7e-16}]"])
 def test_lock_pump_figures_fail_on_a_missing_or_garbled_charge(texts):
     assert tcl(f"model_blocks::lock_pump_figures {{-1.6e-11 9e-12 3.4e-11}} {texts}").returncode != 0
+
+
+def test_lock_errors_refuse_phase_errors_in_reverse_order():
+    assert tcl("model_blocks::lock_errors {3e-10 -3e-10} {6.2e-15 -6.6e-15}").returncode != 0
+
+
+def test_lock_pump_decks_without_the_check_write_the_runs_at_lock_alone(tmp_path):
+    done = tcl("set header h.spice\nset netlist n.spice\n"
+               f"puts [llength [model_blocks::lock_pump_decks {tmp_path} 0.85 {{-1.6e-11 9e-12 3.4e-11}} 0]]")
+    assert done.returncode == 0, done.stderr
+    assert done.stdout.split() == ["1"]
+    assert not list(tmp_path.glob("model_pump_check_*"))
+
+
+def test_lock_pump_figures_without_the_check():
+    done = tcl("puts [join [model_blocks::lock_pump_figures {-1.6e-11 9e-12 3.4e-11} [list {" + PUMP_LOG + "}]] \\n]")
+    assert done.returncode == 0, done.stderr
+    lines = dict(line.split(" = ") for line in done.stdout.splitlines())
+    assert set(lines) == {"pump_step_s", "pump_phase_error_s", "pump_charge_c"}
+    assert float(lines["pump_step_s"]) == pytest.approx(2.45e-12)
+    assert lines["pump_phase_error_s"] == "-1.6e-11 9e-12 3.4e-11"
+
+
+@pytest.mark.parametrize("script", ["model_blocks::lock_pump_figures {-1.6e-11 9e-12 3.4e-11} {}",
+                                    "set header h.spice\nset netlist n.spice\nmodel_blocks::pump_deck /tmp none 0.85 {} 2e-12"])
+def test_pump_decks_fail_with_no_runs_or_no_logs(script):
+    assert tcl(script).returncode != 0

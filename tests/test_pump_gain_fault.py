@@ -12,11 +12,13 @@ from tests.test_fit import blocks_text
 ROOT = Path(__file__).resolve().parent.parent
 PATCH = ROOT / "tests" / "faults" / "pump_gain_secant.patch"
 
-# the pump's charges of the model bench at fast (signoff sim of the bench model, schematic), typed in
+# the pump's charges of the model bench at fast (signoff sim of the bench model at 04894e2, schematic),
+# typed in
 FAST = """pump_line_phase_error_s = -3e-10 3e-10
 pump_line_charge_c = -6.552156e-15 6.323926e-15
 pump_phase_error_s = -1.9682e-11 5.3175e-12 3.0318e-11
 pump_charge_c = -6.605256e-16 -5.305114e-17 5.036491e-16
+pump_step_s = 2.45e-12
 pump_check_step_s = 4.9e-13
 pump_check_phase_error_s = -1.9682e-11 3.0318e-11
 pump_check_charge_c = -6.564941e-16 5.062909e-16

@@ -6,11 +6,8 @@ namespace eval model_blocks {
     variable root [file dirname [file dirname $here]]
     variable window {0.45 1.25}
     variable fref 50e6
-    # the pump's charge per cycle against phase error: a line over +-0.3 ns finds the phase error where the
-    # charge crosses zero, and three runs within 25 ps of it give the gain that the loop sees in lock. The
-    # step is no whole fraction of the edges' times, because runs at 2 and 10 ps stopped at an edge with
-    # "timestep too small" (fast). The check reads the outer two runs again at a fifth of the step; the
-    # middle one moves only the zero.
+    # pump gain at lock. The step must not divide the edges' times, because runs at 2 and 10 ps stopped
+    # at an edge with "timestep too small" (fast).
     variable phase_errors {-0.3e-9 0.3e-9}
     variable lock_offsets {-25e-12 0 25e-12}
     variable pump_step 2.45e-12
@@ -121,10 +118,11 @@ proc model_blocks::deck {dir name title circuit control {cells 0}} {
 }
 
 # pump runs with the real pfd, one a phase error, each taking the charge into the filter over the second
-# reference cycle. Gear is set after each reset, which puts the deck's options back: trap rings on the
-# meter's current and read the charge at lock 4% high at 4.9 ps (fast).
+# reference cycle. Gear is set after each reset, which puts the deck's options back. With trap the meter's
+# current rang and read the gain at lock 3.4% high at 4.9 ps (fast).
 proc model_blocks::pump_deck {dir name vmid errors step} {
     upvar 1 header header netlist netlist
+    if {[llength $errors] == 0} { error "pump deck $name has no phase errors" }
     set control {}
     set index 0
     foreach error $errors {
@@ -147,8 +145,7 @@ proc model_blocks::pump_charges {text count} {
     return $charges
 }
 
-# the phase error where the line through the first and last charges crosses zero, and the phase errors
-# around it at which the gain at lock is read
+# three runs around the zero of a line over +-0.3 ns give the gain at lock
 proc model_blocks::lock_errors {errors charges} {
     if {[llength $errors] < 2 || [llength $errors] != [llength $charges]} {
         error "pump line needs two or more phase errors with one charge each"
@@ -165,26 +162,31 @@ proc model_blocks::lock_errors {errors charges} {
     return [lmap offset $::model_blocks::lock_offsets { format %.4e [expr {$zero + $offset}] }]
 }
 
-# the runs at lock, at the pump's step in one deck, and for the check at a fifth of it one deck each
+# the runs at lock in one deck, and the check's in one deck each
 proc model_blocks::lock_pump_decks {dir vmid errors check} {
     upvar 1 header header netlist netlist
     set jobs [list [pump_deck $dir model_pump $vmid $errors $::model_blocks::pump_step]]
     if {$check} {
-        set step [format %.4g [expr {$::model_blocks::pump_step / $::model_blocks::check_divisor}]]
         set index 0
         foreach error [check_errors $errors] {
-            lappend jobs [pump_deck $dir model_pump_check_[incr index] $vmid [list $error] $step]
+            lappend jobs [pump_deck $dir model_pump_check_[incr index] $vmid [list $error] [check_step]]
         }
     }
     return $jobs
 }
 
+# the check reruns the outer two runs at lock at a fifth of the step; the middle one moves only the zero
 proc model_blocks::check_errors {errors} {
     return [list [lindex $errors 0] [lindex $errors end]]
 }
 
+proc model_blocks::check_step {} {
+    return [format %.4g [expr {$::model_blocks::pump_step / $::model_blocks::check_divisor}]]
+}
+
 # the charges at lock as block measurements, with the check's where its decks ran
 proc model_blocks::lock_pump_figures {errors texts} {
+    if {[llength $texts] == 0} { error "no pump log at lock" }
     set count [llength $errors]
     set figures [list "pump_step_s = $::model_blocks::pump_step" "pump_phase_error_s = $errors" \
         "pump_charge_c = [pump_charges [lindex $texts 0] $count]"]
@@ -194,8 +196,7 @@ proc model_blocks::lock_pump_figures {errors texts} {
             error "[llength $texts] pump logs for $count runs at lock and [llength $check_errors] checks"
         }
         set checks [lmap text [lrange $texts 1 end] { pump_charges $text 1 }]
-        set step [format %.4g [expr {$::model_blocks::pump_step / $::model_blocks::check_divisor}]]
-        lappend figures "pump_check_step_s = $step" "pump_check_phase_error_s = $check_errors" \
+        lappend figures "pump_check_step_s = [check_step]" "pump_check_phase_error_s = $check_errors" \
             "pump_check_charge_c = $checks"
     }
     return $figures
@@ -601,7 +602,8 @@ proc model_blocks::measure {dir header netlist vdd} {
         dict set pairs $target [model_blocks::predicted_below $target]
     }
     # every run of a round is dealt over as many decks as there are workers, the longest first, so the
-    # decks end together
+    # decks end together; the pump's decks at lock run ahead of the first round's
+    set pump_texts {}
     for {set attempt 0} {$attempt < 3} {incr attempt} {
         set items {}
         set fresh {}
@@ -620,7 +622,7 @@ proc model_blocks::measure {dir header netlist vdd} {
             model_blocks::ring_deck {*}$deck
         }]
 
-        # the pump at lock goes first in the first round, its check decks being the longest
+        # the pump at lock, its check decks being the longest
         set pump_jobs {}
         if {$attempt == 0} {
             set pump_jobs [model_blocks::lock_pump_decks $dir $vmid $lock_errors $::model_blocks::pump_check]

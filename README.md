@@ -263,8 +263,8 @@ whole 0.45 to 1.25 V window at 1.71 V and -40 C.
 Icp = alpha * I_unit and Kvco follows m * I_unit, so Icp * Kvco / N stays near alpha * g * fref for every N
 and band. The measured Kvco falls away from that relation near the ends of the window, so the loop model
 is fitted at every corner from the block benches (the band curves, the slope of the pump's charge against
-phase error within 25 ps of zero charge with the real PFD, the filter read back from the netlist, and the ring's control pole from a vctrl step in
-a settled ring), and bandwidth and peaking are judged at the worst point where the band search can leave
+phase error within 25 ps of zero charge with the real PFD, the filter read back from the netlist, and the
+ring's control pole from a vctrl step in a settled ring), and bandwidth and peaking are judged at the worst point where the band search can leave
 the loop.
 
 | Quantity | Value | Source |

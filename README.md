@@ -33,16 +33,15 @@ Every figure below comes from ngspice simulations of the wire-loaded schematics 
 fitted to them; no block is drawn or extracted yet. The rows of the specification that are not met, or not
 built yet, stand in signoff/pending, which CI prints.
 
-The tables come from the CI run of 70beb57 (`.ci/run` on a clean clone with an empty HOME, 8 cores and no
+The tables come from the CI run of 613b7c7 (`.ci/run` on a clean clone with an empty HOME, 8 cores and no
 other work on the machine, three benches of four ngspice at a time), which ended SIGNOFF OPEN for both
-configurations after 1392 s (23 minutes), printed by `.ci/run`: 1205 s for the benches of signoff/pll.toml
-and 111 s for the planted faults. Its longest bench run, the loop bench at fast, took 385 s of its
-30-minute time-out. The CI run of 44118f5, the same circuit, read the same figures in 1883 s while a CI
-run on two cores (`taskset -c 0,1`) shared two of the machine's cores; that two-core run was stopped after
-75 minutes, in the loop bench at fast, so that the eight-core run could be repeated alone, and on two cores
-the loop bench had taken 486 s at typical and 470 s at slow. The CI run of 9fa7a61, before the standby
-gate, ended SIGNOFF OPEN on two cores in 3421 s (57 minutes), with its longest bench run at 362 s, a fifth
-of the time-out; no two-core run of the gated design ran alone.
+configurations after 2285 s (38 minutes), printed by `.ci/run`: 1857 s for the benches of signoff/pll.toml
+and 344 s for the planted faults. Its longest bench run, the model bench at typical, took 583 s of its
+30-minute time-out. The pump's runs at lock and their check add about 750 s of CPU time to each model
+bench run at its corner's own temperature and about 290 s to each loop bench run and model run at 125 C,
+which is most of the rise from 1392 s in the CI run of 70beb57. The CI run of 9fa7a61, before the standby
+gate, ended SIGNOFF OPEN on two cores in 3421 s (57 minutes); no two-core run of the present design was
+made.
 A table or cell that names another run comes from `signoff sim` or `make crossings` by hand.
 
 Oscillator from the tuning bench (benches/tuning.tcl), with the divider, the clock buffer and 0.5 pF and
@@ -61,8 +60,8 @@ the runs of an earlier ring and has not been redrawn.
 | band 15 at 1.25 V | 1400 MHz | 1042 MHz | 1820 MHz | 1230 MHz | 700 MHz |
 | least overlap of adjacent bands | 40.80% | 24.24% | 55.90% | 46.96% | 10% |
 | supply pushing at 700 MHz | 0.069 %/% | 0.715 %/% | 0.919 %/% | 0.813 %/% | 1.5 %/% |
-| control time constant, vctrl to frequency | 3.35 ns | 4.37 ns | 3.07 ns | 3.02 ns | 5 ns (project's own) |
-| settle error 50 ns after a start | 0.0001% | 0.0001% | 0.0092% | 0.0001% | 0.1% (project's own) |
+| control time constant, vctrl to frequency | 3.50 ns | 4.37 ns | 3.08 ns | 3.02 ns | 5 ns (project's own) |
+| settle error 50 ns after a start | 0.0003% | 0.0001% | 0.0092% | 0.0001% | 0.1% (project's own) |
 | band 0 and band 15 at vmid | 335, 1353 MHz | 333, 1022 MHz | 318, 1728 MHz | 314, 1166 MHz | |
 | w of the band for 700 MHz, of band 15 | 0.551, 0.646 | 0.608, 0.666 | 0.494, 0.625 | 0.532, 0.615 | |
 | band 15 at vmid over 1500 * w | 1.397 | 1.023 | 1.844 | 1.264 | 1 (project's own) |
@@ -72,7 +71,7 @@ the runs of an earlier ring and has not been redrawn.
 | ring power at 700 MHz | 3.33 mW | 3.07 mW | 3.77 mW | 2.44 mW | |
 | ring's step for a 5% supply drop, vctrl held | -0.59% | -4.04% | +3.86% | -4.45% | |
 | band-hold margin, calibrated at one extreme and checked at the other (bench tuning_hold) | 8.66% | 3.61% | 8.71% | | 0% (project's own) |
-| wall time of tuning, of tuning_hold, fewest steps a ring cycle | 175 s, 55 s, 48.3 | 168 s, 53 s, 47.5 | 220 s, 48 s, 49.5 | 135 s, 51.5 | |
+| wall time of tuning, of tuning_hold, fewest steps a ring cycle | 209 s, 62 s, 48.3 | 188 s, 63 s, 47.5 | 260 s, 55 s, 49.5 | 143 s, 51.5 | |
 
 Charge pump from the pump bench (benches/pump.tcl), nominal sample. The offset over the eight mismatch
 samples at typical (32.3 to 106.1 ps) is judged by the row pump_offset_mismatch, and the offset at slow
@@ -82,44 +81,46 @@ and -40 C comes from the bench pump_offset:
 |---|---|---|---|---|---|
 | offset worst over the window, nominal sample | 61.5 ps | 64.3 ps | 29.4 ps | 80.3 ps | 250 ps (project's own row at -40 C) |
 | pump current Icp and up/down mismatch | 24.1 uA, 3.9% | 24.8 uA, 3.3% | 24.5 uA, 4.5% | 17.7 uA, 6.6% | |
-| charge in the two cycles after a 5 ns one-sided pulse | 3.17 fC | 3.12 fC | 2.05 fC | | 2 fC (project's own row), unmet |
-| charge released at a wake or a start | 0.045 fC | 0.042 fC | 0.040 fC | | 2 fC (project's own row) |
+| charge in the two cycles after a 5 ns one-sided pulse | 3.18 fC | 3.16 fC | 2.06 fC | | 2 fC (project's own row), unmet |
+| charge released at a wake or a start | 0.044 fC | 0.058 fC | 0.062 fC | | 2 fC (project's own row) |
 | preset of both filter capacitors to vmid | 240 ns | 313 ns | 166 ns | | |
 | net vctrl leakage in standby at 125 C (bench pump_standby) | 0.20 nA | 0.20 nA | 0.20 nA | | 2 nA |
 
 Loop dynamics from the model bench (benches/model.tcl), fitted at each corner from block measurements made
 by the same run, with the ring's control pole measured by a vctrl step in the band nearest each target.
-Bandwidth and peaking are taken at the worst point where the band search can leave the loop; relock and
-the N step run the time-domain model with pll_control in the loop:
+The pump's gain is the slope of its charge per cycle within 25 ps of zero charge, and the same outer runs
+at a fifth of the step check it. Bandwidth and peaking are taken at the worst point where the band search
+can leave the loop; relock and the N step run the time-domain model with pll_control in the loop:
 
 | Figure | typical | slow | fast | Limit |
 |---|---|---|---|---|
-| fref/BW at N = 7 | 14.4 | 17.3 | 14.0 | 12 to 40 |
-| fref/BW at N = 14 | 24.5 | 48.3 | 17.9 | 12 to 40, unmet at slow |
-| peaking at N = 7 | 1.11 dB | 1.23 dB | 0.96 dB | 1.5 dB |
-| peaking at N = 14 | 0.97 dB | 1.17 dB | 1.05 dB | 1.5 dB |
-| control pole, longer of the two bands | 4.29 ns | 4.72 ns | 3.63 ns | |
-| relock after 100 us of standby at 125 C | 1.87 us | 2.49 us | 2.15 us | 3 us |
-| N step 10 to 14, band prediction included | 7.49 us | 7.11 us | 6.53 us | 10 us |
+| pump gain at lock and its check at a fifth of the step | 22.70, 22.65 uA | 22.37, 22.35 uA | 23.28, 23.26 uA | |
+| the gain against its check | 0.19% | 0.08% | 0.12% | 3% (project's own) |
+| fref/BW at N = 7 | 14.5 | 17.5 | 12.6 | 12 to 40 |
+| fref/BW at N = 14 | 24.9 | 49.6 | 16.0 | 12 to 40, unmet at slow |
+| peaking at N = 7 | 1.04 dB | 1.11 dB | 0.98 dB | 1.5 dB |
+| peaking at N = 14 | 1.01 dB | 1.23 dB | 1.03 dB | 1.5 dB |
+| control pole, longer of the two bands | 4.32 ns | 4.98 ns | 3.33 ns | |
+| relock after 100 us of standby at 125 C | 1.91 us | 2.55 us | 1.89 us | 3 us |
+| N step 10 to 14, band prediction included | 7.31 us | 6.97 us | 6.37 us | 10 us |
 | ring's step for a 5% supply drop, the larger of running and started low | -1.77% | -4.33% | +3.99% | |
-| 5% supply drop and return in lock at N = 14: lock and 100 ppm back, worse step | 3.29 us | 5.59 us | 3.03 us | 5 us (project's own), unmet at slow |
+| 5% supply drop and return in lock at N = 14: lock and 100 ppm back, worse step | 3.15 us | 5.33 us | 2.87 us | 5 us (project's own), unmet at slow |
 | the same: highest ring frequency above the target | 1.80% | 4.53% | 3.99% | 5% (project's own) |
 | standby supply current | 53.8 uA | 48.5 uA | 73.7 uA | 100 uA (project's own; reported in the specification) |
 | of it vco and bias_startup | 30.4, 23.4 uA | 25.0, 23.2 uA | 37.2, 24.5 uA | |
 | standby supply current at 125 C | 57.9 uA | 48.5 uA | 80.9 uA | 100 uA (project's own) |
-| wall time (block measurements), at 125 C | 277 s (132 s), 98 s | 133 s (126 s), 97 s | 153 s (145 s), 90 s | |
+| wall time (block measurements), at 125 C | 583 s (446 s), 269 s | 431 s (424 s), 264 s | 447 s (440 s), 258 s | |
 
 The low-threshold ring's Kvco per unit at slow falls from band 0 to band 5 by a factor of 2.4 (tuning
-bench), and the band for 700 MHz there (band 5) has the loop at fref/48.3. alpha cannot rise to close it,
-because fast's N = 7 loop (fref/14.0) is near the lower bound; three sizings of alpha and the filter are
-recorded (design notes, loop kept at alpha 5/10 on the low-threshold ring).
+bench), and the band for 700 MHz there (band 5) has the loop at fref/49.6. The loop gain cannot rise to
+close it, because fast's N = 7 loop (fref/12.6) is near the lower bound; the sizings of alpha and the
+filter are recorded (design notes, loop kept at alpha 5/10 on the low-threshold ring).
 
 In standby run gates the vco's five-fold bias. bias_startup draws 23 to 33 uA of what remains and the vco
 25 to 38 uA, most of it the vmid divider, which stays on (design notes, standby gating, third attempt).
 Relock at 125 C moves with where the divider's restart falls in a ring cycle. At slow it read 1.03 us with
 a fitted restart latency of 0.62 ns (model bench at 8ef7a61, before the floor filter's capacitor moved)
-and 2.49 us with 1.99 ns here, and the time model run with the latency alone changed gives at most about
-2.51 us over one ring period. At slow the supply step's return reaches 100 ppm 5.59 us after the step,
+and 2.55 us with 1.99 ns here. At slow the supply step's return reaches 100 ppm 5.33 us after the step,
 with the overshoot row met at every corner.
 
 Closed loop at N = 14, 700 MHz, from the loop bench in the specification's two-run form (benches/loop.tcl).
@@ -134,25 +135,25 @@ reference frequency step and a 5% drop of the supply in 2 ns (the reference on i
 
 | Figure | Run | typical | slow | fast | Limit |
 |---|---|---|---|---|---|
-| frequency error, last 20 reference cycles | settling | 64.4 ppm | 63.0 ppm | 60.8 ppm | 100 ppm |
-| static phase error (fb against ref) | settling | 62.2 ps | 54.8 ps | 39.7 ps | 250 ps |
-| lock flagged, frequency settled after the preset | settling | 2.58, 4.11 us | 1.26, 3.33 us | 1.98, 2.97 us | |
-| phase error at the first and tenth compare after the wake | transistor | 1038, 191 ps | 1995, 860 ps | 1605, -74 ps | |
-| reference spur at 50 MHz offset, in lock after the phase step | transistor | -48.7 dBc | -73.9 dBc | -42.3 dBc | -30 dBc (-35 stretch) |
+| frequency error, last 20 reference cycles | settling | 63.5 ppm | 67.1 ppm | 65.8 ppm | 100 ppm |
+| static phase error (fb against ref) | settling | 58.0 ps | 52.6 ps | 37.7 ps | 250 ps |
+| lock flagged, frequency settled after the preset | settling | 2.52, 3.97 us | 1.30, 3.21 us | 1.96, 2.87 us | |
+| phase error at the first and tenth compare after the wake | transistor | 1025, 213 ps | 1991, 889 ps | 1592, -49 ps | |
+| reference spur at 50 MHz offset, in lock after the phase step | transistor | -49.8 dBc | -72.8 dBc | -42.5 dBc | -30 dBc (-35 stretch) |
 | supply power, buffer and 0.5 pF included | transistor | 5.41 mW | 4.99 mW | 6.03 mW | 9 mW at typical |
-| phase-step response, model against transistors | transistor | 5.3% | 8.8% | 8.0% | 20% |
-| frequency-step response, model against transistors | transistor | 5.1% | 3.4% | 11.8% | 20% |
+| phase-step response, model against transistors | transistor | 8.3% | 11.9% | 7.3% | 20% |
+| frequency-step response, model against transistors | transistor | 5.2% | 3.3% | 7.0% | 20% |
 | supply drop: count and sign of the correction over ten compares | transistor | right, right | right, right | right, right | |
-| supply drop: ring's step, phase error at the first and tenth compare | transistor | -2.56%, 1057, 2290 ps | -4.58%, 2151, 7311 ps | +1.96%, 603, -2508 ps | |
-| ring's control pole and drift before the step | ring run | 3.28 ns, 0.0004% | 4.16 ns, 0.0011% | 2.95 ns, -0.0032% | |
-| wall time (block measurements), fewest steps a ring cycle | | 338 s (100 s), 56.5 | 320 s (96 s), 55.4 | 385 s (124 s), 51.6 | |
+| supply drop: ring's step, phase error at the first and tenth compare | transistor | -2.52%, 1055, 2344 ps | -4.57%, 2156, 7393 ps | +1.96%, 615, -2559 ps | |
+| ring's control pole and drift before the step | ring run | 3.34 ns, 0.0014% | 4.14 ns, 0.0014% | 2.87 ns, -0.0057% | |
+| wall time (block measurements), fewest steps a ring cycle | | 459 s (241 s), 56.5 | 432 s (228 s), 55.4 | 537 s (271 s), 51.6 | |
 
 In the supply deck the reference keeps its own supply and the sources that hold pll_control's levels
 follow vdd. At every corner the phase error is still outside the PFD's window at the tenth compare after
 the drop, so pll_control would clear lock and re-acquire in its band, which the model bench's supply-step
 rows follow.
 
-Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 14.19 ps rms against 15 ps (11 ps stretch, missed). It is a
+Jitter at 700 MHz, typical, 10 kHz to 25 MHz: 14.18 ps rms against 15 ps (11 ps stretch, missed). It is a
 model estimate (benches/jitter/noise.tcl and model/jitter.py), not a noisy transient. The ring's own
 devices reach it through the impulse sensitivity from charge kicks and .noise of each node (Hajimiri's
 relations), with the flicker term's upconversion taken device by device. The noise runs hold run and the
@@ -167,17 +168,17 @@ the corner:
 |---|---|
 | bias distribution (nbias and pbias lines) | 11.89 ps |
 | ring devices | 7.57 ps |
-| filter resistor | 1.25 ps |
-| charge pump | 1.01 ps |
-| divider | 0.164 ps |
+| filter resistor | 1.23 ps |
+| charge pump | 0.97 ps |
+| divider | 0.163 ps |
 | PFD | 0.074 ps |
 | clock buffer | 0.064 ps |
 | reference drivers | 0.016 ps |
-| total | 14.19 ps |
+| total | 14.18 ps |
 
 Flicker noise is 46% of the bias lines' share. doc/plots/phase_noise_typical.png shows the spectra by
 source from an earlier model run (model/plot_phase_noise.py from its phase_noise.csv) and has not been
-redrawn. The jitter part of the model bench took 138 s of wall time.
+redrawn. The jitter part of the model bench took 129 s of wall time.
 
 Logic from the logic bench (bench logic, pll_control in Icarus with cocotb around the time-domain model,
 stepped in half cycles with each output taken at the instant it changes): all 44 cases of the row
@@ -201,8 +202,10 @@ Planted faults, each a patch applied to a copy by signoff: the search keeping th
 corner alone so that the fault reruns one model run), and a pump switch's pfet gate on its partner's net
 (tests/faults/pump_switch_gate.patch) against pump_leakage_125c. Two were caught in the same run:
 logic_bench read 21 failures and pump_leakage_125c 4.1 to 49.7 nA against 2 nA. The pump fault cannot be
-judged while bandwidth_n14_slow fails on the design itself (48.2 against 40), so it stands in
-signoff/pending.
+judged while bandwidth_n14_slow fails on the design itself (49.6 against 40), so it stands in
+signoff/pending. A copy of the model's fit that takes the pump's gain from the secant over +-0.3 ns
+(tests/faults/pump_gain_secant.patch) reads 7.7% against the 3% of pump_gain_at_lock on the fast run's
+charges (tests/test_pump_gain_fault.py).
 
 Crossings from `make crossings` (schematic, by hand, on 9fa7a61, the oscillator made final), one run a
 bench and crossing with two ngspice workers while other simulations shared the machine. Every tuning run

@@ -1614,17 +1614,12 @@ Loop kept at alpha 5/10 on the low-threshold ring
    (signoff sim of the bench model at each corner at 04894e2, schematic).
 
 Pump gain read off lock
-   The model took the pump's gain as the secant of the charge per cycle over -0.3 and +0.3 ns of phase
-   error, from runs at a 50 ps step that used trap, because their gear setting came before each reset. At
-   fast that read 20.07 uA against 23.37 uA for the slope within 25 ps of zero charge at 0.49 ps, so with
-   R at 22 kOhm the loop at N = 7 sat at fref/12.01 while the model read 14.0. At 50 ps the charges near
-   lock did not even rise monotonically, and steps of 2 and 10 ps, which divide the edges' times, stopped
-   ngspice with "timestep too small" at an edge or at the end. The gain now comes from three runs within
-   25 ps of the zero of a first line, at 2.45 ps with gear set after each reset, and the model bench reads
-   the outer two again at 0.49 ps (row pump_gain_at_lock, at most 3%). At 4.9 ps the same runs read 3.4%
-   high with trap and 3.0% low with gear at fast. R was then lowered from 22 to 20.9 kOhm. The runs were
-   the block measurements at fast on the 22 kOhm filter by hand and signoff sim of the bench model at each
-   corner on 20.9 kOhm at 04894e2, both on the schematic.
+   Cause: the model's pump gain was the secant over +-0.3 ns of phase error at a 50 ps step, and the deck's
+   gear came before each reset, which undoes it, so the runs used trap. At fast it read 20.07 uA against
+   23.37 uA at lock, and N = 7 sat at fref/12.01 (22 kOhm) while the model read 14.0. Fix: three runs within
+   25 ps of zero charge at 2.45 ps with gear after each reset (2 and 10 ps divide the edges' times and stop
+   ngspice), checked at 0.49 ps by the row pump_gain_at_lock, and R lowered to 20.9 kOhm. Runs: block
+   measurements at fast by hand on 22 kOhm, then the CI run of 613b7c7 (schematic).
 
 Noise estimate
 --------------
